@@ -9,7 +9,7 @@ XCpre VDD IB_PRE VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24
 * KRUMMENACHER TAIL, 24 nA, line NB_KRUM
 XMkrum1 IB_KRUM IB_KRUM krum_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit of the tail, two in series
 XMkrum2 krum_stack IB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCkrum IB_KRUM VSS VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.2 pF
+XCkrum VSS IB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.2 pF
 
 * KRUMMENACHER HALF CURRENT, line PB_KRUM
 * One tail unit sinks 24 nA from two load units in parallel, so each carries exactly half.
@@ -27,11 +27,11 @@ XChalf VDD PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=
 
 * DISCRIMINATOR, 50 nA, line NB_DISC
 XMdisc IB_DISC IB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit of the tail and pull-up bias
-XCdisc IB_DISC VSS VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.2 pF
+XCdisc VSS IB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.2 pF
 
 * TRIM DAC, 8.5 nA, line NB_TRIM
 XMtrim IB_TRIM IB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit of the DAC
-XCtrim IB_TRIM VSS VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.2 pF
+XCtrim VSS IB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.2 pF
 
 * WIRES
 Cwire_pb_load IB_PRE VSS 5f ; wire estimate, the line runs under 23 units

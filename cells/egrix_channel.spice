@@ -7,7 +7,8 @@ Xbias IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD VSS egrix_bias
 
 * SIGNAL PATH
 Xinject INJ INJ_EN VCAL_HI VCAL_LO CAL VDD VSS egrix_inject
-Xpreamp IN OUT CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM VDD VSS egrix_preamp
+* the preamplifier is drawn with its three loops open, and they close here
+Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM VDD VSS egrix_preamp
 Xdisc OUT VTH TRIM_A TRIM_B IB_DISC HIT VDD VSS egrix_disc
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM TRIM_A TRIM_B VDD VSS egrix_trimdac
 

@@ -1,4 +1,4 @@
-.subckt egrix_preamp_open IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM PB_LOAD PB_KRUM VDD VSS
+.subckt egrix_preamp IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM PB_LOAD PB_KRUM VDD VSS
 
 * INPUT AND REGULATED CASCODE
 XMinput input_drain IN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion, 13 fF of gate
@@ -58,8 +58,5 @@ Cwire_input_drain input_drain VSS 1f ; wire estimate
 Cwire_bo BO VSS 1f ; wire estimate
 Cwire_lo LO VSS 1f ; wire estimate
 Cwire_tail tail VSS 1f ; wire estimate
-.ends egrix_preamp_open
-
-.subckt egrix_preamp IN OUT CAL VREF_KRUM NB_KRUM PB_LOAD PB_KRUM VDD VSS
-Xcore IN OUT OUT BO BO LO LO CAL VREF_KRUM NB_KRUM PB_LOAD PB_KRUM VDD VSS egrix_preamp_open
 .ends egrix_preamp
+
