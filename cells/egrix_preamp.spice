@@ -4,42 +4,47 @@
 XMinput input_drain IN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion, 13 fF of gate
 XMcascode OUT BI input_drain VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; narrow to keep OUT light
 XMbooster BO input_drain VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide, keeps BO clear of its load
-XMbooster_load BO PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbooster_load BO PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT LOAD
-XMload1 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 22 units give 2.75 uA
-XMload2 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload3 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload4 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload5 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload6 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload7 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload8 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload9 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload10 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload11 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload12 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload13 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload14 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload15 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload16 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload17 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload18 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload19 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload20 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload21 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMload22 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload1 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 22 units give 2.75 uA
+XMload2 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload3 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload4 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload5 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload6 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload7 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload8 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload9 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload10 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload11 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload12 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload13 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload14 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload15 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload16 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload17 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload18 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload19 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload20 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload21 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload22 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload23 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload24 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload25 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload26 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload27 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CAPACITORS
-XCf IN FB sky130_fd_pr__cap_mim_m3_1 W=1.75 L=1.75 ; 7.2 fF, set by the loop phase margin at cap low
+XCf IN FB sky130_fd_pr__cap_mim_m3_1 W=1.65 L=1.65 ; 7.2 fF, set by the loop phase margin at cap low
 XCinj IN CAL sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XCshape OUT VSS sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; 10 fF, slows the rise so the noise bandwidth falls faster than the peak
 
 * KRUMMENACHER FEEDBACK
-XM1 IN VREF_KRUM tail VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 LO FB tail VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtail1 tail NB_KRUM tail_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one NB_KRUM unit, two in series, so the tail and half currents match to about 2 %
-XMtail2 tail_stack NB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1 IN VREF_KRUM tail VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 LO FB tail VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtail1 tail NB_KRUM tail_stack VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one NB_KRUM unit, two in series, so the tail and half currents match to about 2 %
+XMtail2 tail_stack NB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SLOW LEAKAGE LOOP
 XMhalf1 LO PB_KRUM half_1 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one PB_KRUM unit is four in series
