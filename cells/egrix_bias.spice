@@ -3,18 +3,18 @@
 * capacitor filters the diode's noise with the diode's gm.
 
 * PREAMPLIFIER LOAD, 125 nA, line PB_LOAD
-XMpre IB_PRE IB_PRE VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; unit of the 23 on OUT and the booster
-XCpre VDD IB_PRE VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.2 pF, pole near 150 kHz
+XMpre IB_PRE IB_PRE VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; unit of the 27 on OUT and the booster's one
+XCpre VDD IB_PRE VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.0 pF at tt
 
-* KRUMMENACHER TAIL, 24 nA, line NB_KRUM
-XMkrum1 IB_KRUM IB_KRUM krum_stack VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit of the tail, two in series
-XMkrum2 krum_stack IB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCkrum VSS IB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.2 pF
+* KRUMMENACHER TAIL, 20 nA, line NB_KRUM
+XMkrum1 IB_KRUM IB_KRUM krum_stack VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; unit of the tail, two in series
+XMkrum2 krum_stack IB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCkrum VSS IB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.0 pF at tt
 
 * KRUMMENACHER HALF CURRENT, line PB_KRUM
-* One tail unit sinks 24 nA from two load units in parallel, so each carries exactly half.
-XMhalf1 PB_KRUM IB_KRUM half_stack VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhalf2 half_stack IB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One tail unit sinks 20 nA from two load units in parallel, so each carries exactly half.
+XMhalf1 PB_KRUM IB_KRUM half_stack VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMhalf2 half_stack IB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMhalf_a1 half_a1 PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhalf_a2 half_a2 PB_KRUM half_a1 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhalf_a3 half_a3 PB_KRUM half_a2 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,15 +23,15 @@ XMhalf_b1 half_b1 PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.
 XMhalf_b2 half_b2 PB_KRUM half_b1 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhalf_b3 half_b3 PB_KRUM half_b2 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhalf_b4 PB_KRUM PB_KRUM half_b3 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XChalf VDD PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.2 pF
+XChalf VDD PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 0.8 pF at tt
 
 * DISCRIMINATOR, 50 nA, line NB_DISC
 XMdisc IB_DISC IB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit of the tail and pull-up bias
-XCdisc VSS IB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.2 pF
+XCdisc VSS IB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 0.9 pF at tt
 
 * TRIM DAC, 8.5 nA, line NB_TRIM
 XMtrim IB_TRIM IB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit of the DAC
-XCtrim VSS IB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.2 pF
+XCtrim VSS IB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 0.8 pF at tt
 
 * WIRES
 Cwire_pb_load IB_PRE VSS 5f ; wire estimate, the line runs under 23 units

@@ -1,13 +1,13 @@
 .subckt egrix_preamp IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM PB_LOAD PB_KRUM VDD VSS
 
 * INPUT AND REGULATED CASCODE
-XMinput input_drain IN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion, 13 fF of gate
+XMinput input_drain IN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 3.4 uA at the edge of weak inversion, 76 uS at tt
 XMcascode OUT BI input_drain VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; narrow to keep OUT light
 XMbooster BO input_drain VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide, keeps BO clear of its load
 XMbooster_load BO PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT LOAD
-XMload1 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 22 units give 2.75 uA
+XMload1 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 27 units of 125 nA, long for a low gm
 XMload2 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMload3 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMload4 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -36,15 +36,15 @@ XMload26 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.14
 XMload27 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CAPACITORS
-XCf IN FB sky130_fd_pr__cap_mim_m3_1 W=1.65 L=1.65 ; 7.2 fF, set by the loop phase margin at cap low
+XCf IN FB sky130_fd_pr__cap_mim_m3_1 W=1.65 L=1.65 ; 6.5 fF at tt, the smallest that keeps 65 deg at ff_hot
 XCinj IN CAL sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XCshape OUT VSS sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; 10 fF, slows the rise so the noise bandwidth falls faster than the peak
 
 * KRUMMENACHER FEEDBACK
 XM1 IN VREF_KRUM tail VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 LO FB tail VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtail1 tail NB_KRUM tail_stack VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one NB_KRUM unit, two in series, so the tail and half currents match to about 2 %
-XMtail2 tail_stack NB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtail1 tail NB_KRUM tail_stack VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one NB_KRUM unit is two in series, narrow for a low gm
+XMtail2 tail_stack NB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SLOW LEAKAGE LOOP
 XMhalf1 LO PB_KRUM half_1 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one PB_KRUM unit is four in series
@@ -53,7 +53,7 @@ XMhalf3 half_2 PB_KRUM half_3 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.
 XMhalf4 half_3 PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * M_N is one long device because a series stack adds channel noise above 1 MHz, where its inner nodes are shorted by gate capacitance.
 XMN IN LI VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XClp1 VDD LO VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_LP, about 4 pF with XClp2
+XClp1 VDD LO VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_LP, 3.6 pF with XClp2 at tt
 XClp2 VDD LO VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * WIRES
