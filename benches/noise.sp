@@ -12,9 +12,19 @@ Vq q_src 0 PWL(0 1.2 100n 1.2 101n {1.2+qstep}) ac 1
 .control
 * OUTPUT NOISE
 noise v(xdut.out) vq dec 20 1k 10g
+setplot noise1
+let noise_gain = onoise_spectrum[60] / inoise_spectrum[60]
+set noise_gain = "$&noise_gain"
 setplot noise2
 let rms = onoise_total
 setplot const
+
+* SAME OPERATING POINT
+* .noise solves its own operating point and goes on silently when that fails, so its gain
+* at 1 MHz must agree with that of an .ac run
+ac lin 1 1meg 1meg
+let ac_gain = mag(v(xdut.out))
+set ac_gain = "$&ac_gain"
 
 * GAIN PER ELECTRON from a small step
 save xdut.out vq#branch
@@ -29,6 +39,12 @@ let gain_uv = gain * 1e6
 let rms_uv = noise2.rms * 1e6
 echo "gain_uv_per_e = $&gain_uv"
 echo "noise_uv = $&rms_uv"
-echo "enc_e = $&enc"
+let gain_error = abs($noise_gain / $ac_gain - 1)
+echo "noise_gain_error = $&gain_error"
+if gain_error < 0.01
+  echo "enc_e = $&enc"
+else
+  echo "no ENC: the noise analysis ran at another operating point"
+end
 .endc
 .end
