@@ -18,6 +18,11 @@ Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM VDD 0 egrix_
 Xdisc OUT VTH TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM TRIM_A TRIM_B VDD 0 egrix_trimdac
 
+* STARTING POINT
+* Without it the extracted block's operating point fails every stepping method at ff_hot and
+* .noise goes on from a transient start, away from the settled leakage loop.
+.nodeset v(in)=0.6 v(out)=0.72 v(bo)=1.2 v(lo)=0.8
+
 * CHANNEL WIRE ESTIMATES
 Cwire_out OUT 0 5f
 Cwire_trim_a TRIM_A 0 0.5f
@@ -26,9 +31,19 @@ Cwire_trim_b TRIM_B 0 0.5f
 .control
 * OUTPUT NOISE
 noise v(out) vq dec 20 1k 10g
+setplot noise1
+let noise_gain = onoise_spectrum[60] / inoise_spectrum[60]
+set noise_gain = "$&noise_gain"
 setplot noise2
 let rms = onoise_total
 setplot const
+
+* SAME OPERATING POINT
+* .noise solves its own operating point and goes on silently when that fails, so its gain
+* at 1 MHz must agree with that of an .ac run
+ac lin 1 1meg 1meg
+let ac_gain = mag(v(out))
+set ac_gain = "$&ac_gain"
 
 * GAIN PER ELECTRON from a small step
 save out vq#branch
@@ -43,6 +58,12 @@ let gain_uv = gain * 1e6
 let rms_uv = noise2.rms * 1e6
 echo "gain_uv_per_e = $&gain_uv"
 echo "noise_uv = $&rms_uv"
-echo "enc_e = $&enc"
+let gain_error = abs($noise_gain / $ac_gain - 1)
+echo "noise_gain_error = $&gain_error"
+if gain_error < 0.01
+  echo "enc_e = $&enc"
+else
+  echo "no ENC: the noise analysis ran at another operating point"
+end
 .endc
 .end
