@@ -7,6 +7,7 @@ mkdir -p "$out"
 iverilog -g2012 -Wall -s egrix_trim_search_tb -o "$out/search_tb.vvp" \
     rtl/egrix_trim_search.sv tests/rtl/egrix_pixel_model.sv tests/rtl/egrix_trim_search_tb.sv
 vvp -n "$out/search_tb.vvp" > "$out/search_tb.log"
+grep '^FAIL' "$out/search_tb.log" >&2 || true
 grep '^failures = [0-9]*$' "$out/search_tb.log"
 
 iverilog -g2012 -Wall -s egrix_trim_search_reset_tb -o "$out/reset_tb.vvp" \

@@ -1,15 +1,26 @@
 import math
+import numbers
 
 import numpy as np
 
 ELECTRON = 1.602176634e-19
+
+# S-curve points of an error function at minus and plus one sigma
+LOW_POINT = 0.1587
+HIGH_POINT = 0.8413
 
 
 class MeasureError(ValueError):
     pass
 
 
-def _checked(t, v):
+def finite(**values):
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise MeasureError(f"{name} must be a finite number, not {value!r}")
+
+
+def record(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -23,9 +34,10 @@ def _checked(t, v):
 
 def crossings(t, v, level, direction):
     """Interpolated times where v crosses level, rising (+1) or falling (-1)."""
-    if direction not in (1, -1):
+    if direction not in (1, -1) or isinstance(direction, bool):
         raise MeasureError("direction is +1 or -1")
-    t, v = _checked(t, v)
+    finite(level=level)
+    t, v = record(t, v)
     above = v > level
     if direction > 0:
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -41,7 +53,8 @@ def pulses(t, v, level):
     A record that starts above the level or ends above it is not a complete
     pulse, so it is refused rather than measured short.
     """
-    t, v = _checked(t, v)
+    finite(level=level)
+    t, v = record(t, v)
     if v[0] > level:
         raise MeasureError("record starts above the level")
     if v[-1] > level:
@@ -62,11 +75,13 @@ def pulse_width(t, v, level):
 
 def charge(t, i, start=None, end=None):
     """Integral of a current over [start, end], trapezoidal."""
-    t, i = _checked(t, i)
+    t, i = record(t, i)
     mask = np.ones(t.shape, bool)
     if start is not None:
+        finite(start=start)
         mask &= t >= start
     if end is not None:
+        finite(end=end)
         mask &= t <= end
     if mask.sum() < 2:
         raise MeasureError("window holds fewer than two points")
@@ -83,17 +98,27 @@ def bisect(fires, low, high, resolution, steps):
     fires(x) is called at most steps times after the two ends are checked;
     the bracket must hold a change, or the search has nothing to find.
     """
+    finite(low=low, high=high, resolution=resolution)
+    if isinstance(steps, bool) or not isinstance(steps, numbers.Integral):
+        raise MeasureError(f"step count must be an integer, not {steps!r}")
     if not high > low or resolution <= 0 or steps < 1:
         raise MeasureError("bad bracket, resolution or step count")
-    if fires(low):
+
+    def decide(x):
+        fired = fires(x)
+        if not isinstance(fired, (bool, np.bool_)):
+            raise MeasureError(f"decision at {x} is {fired!r}, not true or false")
+        return bool(fired)
+
+    if decide(low):
         raise MeasureError(f"fires already at the low end {low}")
-    if not fires(high):
+    if not decide(high):
         raise MeasureError(f"does not fire at the high end {high}")
     for _ in range(steps):
         if high - low <= resolution:
             break
         middle = 0.5 * (low + high)
-        if fires(middle):
+        if decide(middle):
             high = middle
         else:
             low = middle
@@ -105,7 +130,7 @@ def bisect(fires, low, high, resolution, steps):
 
 def integrated_noise(frequency, density):
     """RMS value of a noise density (per root hertz) over its frequency grid."""
-    f, s = _checked(frequency, density)
+    f, s = record(frequency, density)
     if np.any(f <= 0) or np.any(s < 0):
         raise MeasureError("frequency must be positive and density not negative")
     return math.sqrt(float(np.trapezoid(s * s, f)))
@@ -113,6 +138,7 @@ def integrated_noise(frequency, density):
 
 def enc(frequency, density, volts_per_electron):
     """Equivalent noise charge in electrons: output RMS over peak gain."""
+    finite(volts_per_electron=volts_per_electron)
     if not volts_per_electron > 0:
         raise MeasureError("gain must be positive")
     return integrated_noise(frequency, density) / volts_per_electron
@@ -121,19 +147,21 @@ def enc(frequency, density, volts_per_electron):
 def s_curve(charges, fractions):
     """50 % point and width (sigma) of an occupancy curve.
 
-    The width is half the distance between the 16 % and 84 % points, which
-    for an error-function curve is its sigma.
+    The width is half the distance between the 15.87 % and 84.13 % points,
+    which for an error-function curve is its sigma.
     """
     q = np.asarray(charges, float)
     p = np.asarray(fractions, float)
     if q.ndim != 1 or q.shape != p.shape or q.size < 3:
         raise MeasureError("charges and fractions must be equal 1-D arrays of three or more")
+    if not (np.all(np.isfinite(q)) and np.all(np.isfinite(p))):
+        raise MeasureError("charges and fractions must be finite")
     if np.any(np.diff(q) <= 0):
         raise MeasureError("charges must rise")
-    if np.any((p < 0) | (p > 1)) or not np.all(np.isfinite(p)):
+    if np.any((p < 0) | (p > 1)):
         raise MeasureError("fractions lie in [0, 1]")
-    if p[0] > 0.16 or p[-1] < 0.84:
-        raise MeasureError("curve does not span 16 % to 84 %")
+    if p[0] > LOW_POINT or p[-1] < HIGH_POINT:
+        raise MeasureError("curve does not span 15.87 % to 84.13 %")
     smooth = np.maximum.accumulate(p)
 
     def point(level):
@@ -143,4 +171,4 @@ def s_curve(charges, fractions):
         p0, p1 = smooth[index - 1], smooth[index]
         return q[index - 1] + (level - p0) * (q[index] - q[index - 1]) / (p1 - p0)
 
-    return point(0.5), 0.5 * (point(0.8413) - point(0.1587))
+    return point(0.5), 0.5 * (point(HIGH_POINT) - point(LOW_POINT))

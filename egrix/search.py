@@ -84,6 +84,18 @@ def code_at(wave, time, vdd):
     return 16 + magnitude if level(wave, "sign", time, vdd) else 16 - magnitude
 
 
+def checked_wave(wave, vdd):
+    """The time vector and every logic and HIT record, or an error for a missing or bad one."""
+    measure.finite(vdd=vdd)
+    if not vdd > 0:
+        raise measure.MeasureError(f"supply {vdd} is not positive")
+    missing = [name for name in ("time", "hit") + OUTPUTS if name not in wave]
+    if missing:
+        raise measure.MeasureError("no record of " + ", ".join(missing))
+    for name in ("hit",) + OUTPUTS:
+        measure.record(wave["time"], wave[name])
+
+
 def review(wave, vdd):
     """Replay the search from the waveforms and count the logic's wrong decisions.
 
@@ -92,6 +104,7 @@ def review(wave, vdd):
     and compared, step by step, with the codes and flags the logic drove. Returns
     the error count, the final k that the logic drives, and notes.
     """
+    checked_wave(wave, vdd)
     time = wave["time"]
     notes = []
     done = measure.crossings(time, wave["done"], vdd / 2, 1)
@@ -99,6 +112,7 @@ def review(wave, vdd):
         return 1, None, [f"done rose {len(done)} times: the logic did not run"]
     end = done[0]
     injections = measure.crossings(time, wave["inject_l"], vdd / 2, 1)
+    late = injections[injections >= end]
     injections = injections[injections < end]
     hits = measure.crossings(time, wave["hit"], vdd / 2, 1)
     # a hit is an edge inside the window, or HIT already high as the injection starts
@@ -108,9 +122,12 @@ def review(wave, vdd):
     trials = [code_at(wave, start + 10e-9, vdd) for start in injections]
 
     errors = 0
+    if len(late):
+        notes.append(f"{len(late)} injections after done")
+        errors += 1
     search = [index for index, check in enumerate(checks) if not check]
     if len(search) != DECISIONS:
-        return 1, None, [f"{len(search)} search injections, expected {DECISIONS}"]
+        return errors + 1, None, notes + [f"{len(search)} search injections, expected {DECISIONS}"]
     k = 0
     for step, index in enumerate(search):
         bit = 1 << (DECISIONS - 1 - step)
@@ -126,15 +143,70 @@ def review(wave, vdd):
         if len(check_runs) != 1:
             notes.append(f"k=31 gave {len(check_runs)} check injections, expected 1")
             errors += 1
+        elif check_runs[0] < search[-1] or trials[check_runs[0]] != 31:
+            notes.append(f"check injection at k={trials[check_runs[0]]} out of order")
+            errors += 1
         else:
             expected_range = observed[check_runs[0]]
     elif check_runs:
         notes.append(f"check injections at k={k}")
         errors += 1
-    if k != 0 and final != k:
-        notes.append(f"final code k={final}, decisions give k={k}")
+    # k = 0 cannot be driven, so the logic ends at k = 1
+    if final != max(k, 1):
+        notes.append(f"final code k={final}, decisions give k={max(k, 1)}")
         errors += 1
     if level(wave, "oor", end + 50e-9, vdd) != expected_range:
         notes.append(f"out_of_range is {not expected_range}, decisions give {expected_range}")
         errors += 1
     return errors, final, notes
+
+
+def sweep_code(fired, fired_lowered=None):
+    """Code and range that the search's rule gives from decisions taken at every code.
+
+    fired maps each code from -15 to +15 to whether the search charge fired there,
+    and fired_lowered is the decision at +15 with the charge one LSB lower, which
+    is needed only when +15 fires. Returns (code, in range); a pixel that fires at
+    no code ends at -15 out of range, as the logic does.
+    """
+    codes = list(range(-15, 16))
+    if sorted(fired) != codes or not all(isinstance(fired[code], (bool, np.bool_)) for code in codes):
+        raise measure.MeasureError("a decision is needed at every code from -15 to +15")
+    firing = [code for code in codes if fired[code]]
+    if firing != codes[:len(firing)]:
+        raise measure.MeasureError("decisions over the codes are not monotonic: fired at "
+                                   + " ".join(f"{code:+d}" for code in firing))
+    if not firing:
+        return -15, False
+    if firing[-1] < 15:
+        return firing[-1], True
+    if not isinstance(fired_lowered, (bool, np.bool_)):
+        raise measure.MeasureError("+15 fires, so the decision one LSB lower is needed")
+    return 15, not fired_lowered
+
+
+def probe_errors(time, hit, vdd, probes, stop):
+    """Count hits after the search that fired when they should not, or not when they should.
+
+    probes holds (time, electrons, expected to fire), in order; each probe owns the
+    record up to the next one. The record from the first probe on must start and
+    end with HIT low, or the pixel is still held high.
+    """
+    time, hit = measure.record(time, hit)
+    bounds = [start for start, _, _ in probes] + [stop]
+    window = (time >= bounds[0]) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasureError("the record does not reach the probes")
+    if hit[window][0] > vdd / 2:
+        return 1, ["HIT is still high after the search"]
+    if hit[window][-1] > vdd / 2:
+        return 1, ["HIT is high at the end of the record"]
+    found = measure.pulses(time[window], hit[window], vdd / 2)
+    notes = []
+    errors = 0
+    for index, (start, electrons, expected) in enumerate(probes):
+        count = sum(1 for rise, _ in found if bounds[index] <= rise < bounds[index + 1])
+        if count != (1 if expected else 0):
+            notes.append(f"{electrons:.0f} e- after the search gave {count} pulses")
+            errors += 1
+    return errors, notes

@@ -15,6 +15,8 @@ module egrix_pixel_model #(
 
     real offset_e       = 0.0;    // untrimmed threshold error
     real dither_e       = 0.0;    // half-spread of the charge within a block
+    real noise_e        = 0.0;    // rms of the Gaussian noise on each injection
+    int  seed           = 1;
     real hit_delay_ns   = 40.0;   // from inject rising to hit rising
     real hit_width_ns   = 2.0;
     real stray_delay_ns = 0.0;    // stray pulse after inject falls, none at zero
@@ -31,6 +33,11 @@ module egrix_pixel_model #(
         dither = dither_e * (((37 * n) % BLOCK) - (BLOCK - 1) / 2.0) / (BLOCK / 2.0);
     endfunction
 
+    // $dist_normal returns an integer, so it is drawn in millionths of the rms.
+    function automatic real noise();
+        noise = noise_e > 0.0 ? noise_e * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
+    endfunction
+
     function automatic real threshold_e();
         int code;
         code = trim_sign ? int'(trim_mag) : -int'(trim_mag);
@@ -43,7 +50,7 @@ module egrix_pixel_model #(
     // Search charge is the target plus half an LSB, one LSB lower while check is high.
     always @(posedge inject) begin
         real charge;
-        charge = TARGET_E + (check ? -0.5 : 0.5) * LSB_E + dither(injections);
+        charge = TARGET_E + (check ? -0.5 : 0.5) * LSB_E + dither(injections) + noise();
         injections = injections + 1;
         if (charge > threshold_e()) begin
             pulse <= #(hit_delay_ns) 1'b1;

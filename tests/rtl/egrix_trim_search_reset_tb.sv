@@ -10,9 +10,11 @@ module egrix_trim_search_reset_tb;
     logic rst_n = 1'b1;
     logic start = 1'b0;
     logic hit   = 1'b0;
+    logic held  = 1'b1;       // hit of a pixel that idles high
 
     logic [8:0] model_out;    // default parameters
     logic [8:0] single_out;   // one injection per decision
+    logic [8:0] held_out;     // one injection per decision, hit high throughout
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -28,6 +30,12 @@ module egrix_trim_search_reset_tb;
         .trim_mag(single_out[6:3]), .done(single_out[7]), .out_of_range(single_out[8])
     );
 
+    egrix_trim_search #(.INJECTIONS(1)) held_search (
+        .clk, .rst_n, .start, .hit(held),
+        .inject(held_out[0]), .check(held_out[1]), .trim_sign(held_out[2]),
+        .trim_mag(held_out[6:3]), .done(held_out[7]), .out_of_range(held_out[8])
+    );
+
     // COUNT
     int unknowns = 0;
     int samples  = 0;
@@ -38,13 +46,14 @@ module egrix_trim_search_reset_tb;
             for (int i = 0; i < 9; i++) begin
                 if ($isunknown(model_out[i]))  unknowns++;
                 if ($isunknown(single_out[i])) unknowns++;
+                if ($isunknown(held_out[i]))   unknowns++;
             end
             samples++;
         end
     end
 
     // SEQUENCE
-    // A start pulse after reset takes both searches through their first injection.
+    // A start pulse after reset takes every search through its first injection.
     initial begin
         #(PERIOD_NS / 5) rst_n = 1'b0;
         @(negedge clk);

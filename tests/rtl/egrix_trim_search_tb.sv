@@ -28,6 +28,8 @@ module egrix_trim_search_harness #(
     int  failures   = 0;
     int  cases      = 0;
     real baseline_e = -1.0e9;   // pixel threshold below which hit holds high
+    real noise_e    = 0.0;      // rms noise on each injection
+    int  tolerance  = 0;        // codes by which a noisy search may miss the noise-free answer
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -122,6 +124,7 @@ module egrix_trim_search_harness #(
         pixel.hit_delay_ns   = delay_cycles * PERIOD_NS;
         pixel.stray_delay_ns = stray_cycles * PERIOD_NS;
         pixel.baseline_e     = baseline_e;
+        pixel.noise_e        = noise_e;
         rises            = 0;
         check_rises      = 0;
         spacing_errors   = 0;
@@ -145,13 +148,24 @@ module egrix_trim_search_harness #(
         // result
         code = trim_sign ? int'(trim_mag) : -int'(trim_mag);
         threshold = TARGET_E + offset_lsb * LSB_E + code * LSB_E;
-        if (done !== 1'b1) errors++;
-        if (code !== expected_code || trim_sign !== (expected_code >= 0)) errors++;
+        // Icarus 13 reports a concatenation as unknown, so each output is tested alone.
+        if (done !== 1'b1 || $isunknown(trim_sign) || $isunknown(trim_mag) ||
+            $isunknown(out_of_range))
+            errors++;
+        if (code > expected_code + tolerance || code < expected_code - tolerance ||
+            trim_sign !== (code >= 0))
+            errors++;
         if (out_of_range !== expected_range) errors++;
         if (check !== 1'b0 || inject !== 1'b0) errors++;
+
+        // a noisy search that ends at +15 makes its end check whatever the noise-free answer
+        if (tolerance != 0) begin
+            expected_check = code == 15 ? INJECTIONS : 0;
+            expected_rises = 5 * INJECTIONS + expected_check;
+        end
         if (rises != expected_rises || check_rises != expected_check) errors++;
         if (spacing_errors != 0 || width_errors != 0 || zero_code_errors != 0) errors++;
-        if (counted && dither_lsb == 0.0 && !expected_range &&
+        if (counted && dither_lsb == 0.0 && noise_e == 0.0 && !expected_range &&
             (threshold < TARGET_E - LSB_E / 2 || threshold >= TARGET_E + LSB_E / 2))
             errors++;
 
@@ -162,8 +176,8 @@ module egrix_trim_search_harness #(
         cases++;
         if (errors != 0) begin
             failures++;
-            $display("FAIL N=%0d %s: offset %.2f LSB, code %0d (expected %0d), out_of_range %b (expected %b), %0d injections (expected %0d), %0d errors",
-                     INJECTIONS, name, offset_lsb, code, expected_code, out_of_range,
+            $display("FAIL N=%0d %s: offset %.2f LSB, code %0d (expected %0d within %0d), out_of_range %b (expected %b), %0d injections (expected %0d), %0d errors",
+                     INJECTIONS, name, offset_lsb, code, expected_code, tolerance, out_of_range,
                      expected_range, rises, expected_rises, errors);
         end
     endtask
@@ -176,6 +190,50 @@ module egrix_trim_search_harness #(
         baseline_e = TARGET_E + (offset_lsb + held_code + 0.5) * LSB_E;
         run_case(name, offset_lsb, dither_lsb, 1.6, 0.0, 1'b1);
         baseline_e = -1.0e9;
+    endtask
+
+    // BASELINE AT 0 E-
+    // The pixel holds hit high wherever its threshold is below a baseline at 0 e-, so one
+    // with a negative threshold at code 0 idles high through reset and start. The answer is
+    // given by hand and must agree with the noise-free reference before the search runs.
+    task automatic run_idle_case(input string name, input real offset_e, input int known_code,
+                                 input bit beyond, input real noise_rms_e, input int seed);
+        int  best;
+        int  model_code;
+        bit  model_range;
+        bit  idle_high;
+
+        baseline_e = 0.0;
+        best = 0;
+        for (int k = 1; k <= 31; k++)
+            if (2 * fires(k, 1'b0, offset_e, 0.0) >= INJECTIONS) best = k;
+        model_code  = (best == 0 ? 1 : best) - 16;
+        model_range = best == 0 || (best == 31 && 2 * fires(31, 1'b1, offset_e, 0.0) >= INJECTIONS);
+        if (model_code != known_code || model_range != beyond) begin
+            failures++;
+            $display("FAIL N=%0d %s: reference gives code %0d, out_of_range %b, against %0d, %b",
+                     INJECTIONS, name, model_code, model_range, known_code, beyond);
+        end
+
+        // idle level at code 0
+        pixel.offset_e   = offset_e;
+        pixel.baseline_e = baseline_e;
+        pixel.seed       = seed;
+        power_up();
+        idle_high = TARGET_E + offset_e < baseline_e;
+        if (hit !== idle_high) begin
+            failures++;
+            $display("FAIL N=%0d %s: hit idles at %b, expected %b", INJECTIONS, name, hit, idle_high);
+        end
+
+        noise_e   = noise_rms_e;
+        tolerance = noise_rms_e > 0.0 ? 1 : 0;
+        run_case(name, offset_e / LSB_E, 0.0, 1.6, 0.0, 1'b1);
+        $display("N=%0d %s: hit idles at %b, code %0d, out_of_range %b", INJECTIONS, name,
+                 idle_high, trim_sign ? int'(trim_mag) : -int'(trim_mag), out_of_range);
+        baseline_e = -1.0e9;
+        noise_e    = 0.0;
+        tolerance  = 0;
     endtask
 
     // Reset is asserted by an edge, because the capture flop only sees its clear on one.
@@ -195,6 +253,7 @@ module egrix_trim_search_tb;
 
     localparam real WINDOW = 32.0;
     localparam real GAP    = 800.0 - 40.0;
+    localparam real NOISE  = 150.0;   // e- rms, near the channel's ENC
 
     // SINGLE INJECTION
     task automatic single_cases();
@@ -227,6 +286,14 @@ module egrix_trim_search_tb;
         single.run_held_case("needs -15, held at -15", 15.0, -15, 0.0);
         single.run_held_case("needs +6, held from -1", -6.2, -1, 0.0);
         single.run_held_case("held at every code", 5.0, 15, 0.0);
+
+        // baseline at 0 e-, in range and beyond it
+        single.run_idle_case("idles high, -1200 e-", -1200.0, 15, 1'b0, 0.0, 1);
+        single.run_idle_case("at the baseline, -1000 e-", -1000.0, 12, 1'b0, 0.0, 1);
+        single.run_idle_case("+1100 e-", 1100.0, -13, 1'b0, 0.0, 1);
+        single.run_idle_case("idles high, beyond top, -1400 e-", -1400.0, 15, 1'b1, 0.0, 1);
+        single.run_idle_case("beyond bottom, +1400 e-", 1400.0, -15, 1'b1, 0.0, 1);
+        single.run_idle_case("held at every code, -3000 e-", -3000.0, 15, 1'b1, 0.0, 1);
 
         for (real offset = -17.05; offset < 17.1; offset += 0.3)
             single.run_case("sweep", offset, 0.0, 1.6, 0.0, 1'b1);
@@ -264,6 +331,14 @@ module egrix_trim_search_tb;
         repeated.run_held_case("noisy, held at the answer", 0.7, -1, 1.5);
         repeated.run_held_case("noisy, needs -15, held at -15", 15.0, -15, 1.5);
         repeated.run_held_case("noisy, held at every code", 5.0, 15, 1.5);
+
+        // baseline at 0 e- with 150 e- rms of noise on every injection
+        repeated.run_idle_case("noise, idles high, -1200 e-", -1200.0, 15, 1'b0, NOISE, 11);
+        repeated.run_idle_case("noise, at the baseline, -1000 e-", -1000.0, 12, 1'b0, NOISE, 12);
+        repeated.run_idle_case("noise, +1100 e-", 1100.0, -13, 1'b0, NOISE, 13);
+        repeated.run_idle_case("noise, idles high, beyond top, -1400 e-", -1400.0, 15, 1'b1, NOISE, 14);
+        repeated.run_idle_case("noise, beyond bottom, +1400 e-", 1400.0, -15, 1'b1, NOISE, 15);
+        repeated.run_idle_case("noise, held at every code, -3000 e-", -3000.0, 15, 1'b1, NOISE, 16);
     endtask
 
     initial begin
