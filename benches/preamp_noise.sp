@@ -19,8 +19,8 @@ Xdisc OUT VTH TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM TRIM_A TRIM_B VDD 0 egrix_trimdac
 
 * STARTING POINT
-* Without it the extracted block's operating point fails every stepping method at ff_hot and
-* .noise goes on from a transient start, away from the settled leakage loop.
+* Without it the extracted block's operating point fails every stepping method at ff_hot, and
+* .noise goes on from a transient start whose gain at 1 MHz is 97 % off that of the .ac run.
 .nodeset v(in)=0.6 v(out)=0.72 v(bo)=1.2 v(lo)=0.8
 
 * CHANNEL WIRE ESTIMATES
