@@ -56,12 +56,5 @@ XMN IN LI VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 p
 XClp1 VDD LO VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_LP, 3.6 pF with XClp2 at tt
 XClp2 VDD LO VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* WIRES
-Cwire_in IN VSS 3f ; wire estimate
-Cwire_out OUT VSS 2f ; wire estimate
-Cwire_input_drain input_drain VSS 1f ; wire estimate
-Cwire_bo BO VSS 1f ; wire estimate
-Cwire_lo LO VSS 1f ; wire estimate
-Cwire_tail tail VSS 1f ; wire estimate
 .ends egrix_preamp
 
