@@ -43,8 +43,8 @@ XCshape OUT VSS sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; 10 fF, slows the rise s
 * KRUMMENACHER FEEDBACK
 XM1 IN VREF_KRUM tail VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 LO FB tail VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtail1 tail NB_KRUM tail_stack VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one NB_KRUM unit is two in series, narrow for a low gm
-XMtail2 tail_stack NB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtail1 tail NB_KRUM tail_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one NB_KRUM unit is two in series, wide for the ratio to the half current
+XMtail2 tail_stack NB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SLOW LEAKAGE LOOP
 XMhalf1 LO PB_KRUM half_1 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one PB_KRUM unit is four in series

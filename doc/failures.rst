@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the channel was built is kept here with its cause and its fix. The
-figures come from ``signoff sim`` runs of the named benches on the schematic.
+Each failure met while the channel was built is kept here with its cause, its fix and the
+bench or test that now covers it. The figures come from ``signoff sim`` runs of the named
+benches, on the schematic unless an entry says extracted.
 
 Bias lines stuck after a supply ramp
 ------------------------------------
@@ -16,7 +17,8 @@ every bench that starts from an operating point passed.
 
 The series resistors were removed. Each bench current now enters its diode directly, the
 diode's gate is the bias line, and the line's capacitor filters the diode's noise with the
-diode's own gm (poles between 40 and 150 kHz). The channel bench at tt then gave no error.
+diode's own gm. The channel bench at tt then gave no error. The channel bench, which starts
+from a supply ramp at every corner, covers it.
 
 ENC over the limit at ss_hot
 ----------------------------
@@ -24,7 +26,8 @@ ENC over the limit at ss_hot
 The preamplifier alone gave 175 e- at ss_hot, but the assembled channel gave 182.6 e-, against
 180 e-. The discriminator's input pair and the wire estimate moved the loop, and the output's
 noise bandwidth was wider than the signal needed. A smaller input pair made it worse (185 e-). A
-10 fF MIM on OUT brought it to 175 e- and kept the CSA phase margin above 66 deg.
+10 fF MIM on OUT brought it to 175 e-, and the stability bench then gave 63.8 deg of CSA
+phase margin at ff_hot. The noise and stability benches at every corner cover it.
 
 Trim search walked down on a held-high pixel
 --------------------------------------------
@@ -41,7 +44,8 @@ In the mismatch run the trimmed thresholds spread from 910 to 1097 e-, outside t
 below the search charge. One sample fired at code +4 during the search with HIT reaching 0.91 V,
 while the same pixel held at code +4 had a threshold 60 e- above the search charge. The comparator
 had not settled 2 us after the code change: with 5, 10 and 20 us the same injection gave a HIT peak
-of 0.79, 0.71 and 0.69 V. The search now waits 10 us after each code change.
+of 0.79, 0.71 and 0.69 V. The search now waits 10 us after each code change. The trim_mc
+bench's dispersion rows cover it.
 
 Untrimmed spread too wide for the DAC
 -------------------------------------
@@ -52,4 +56,34 @@ point left 27 e- unexplained, so those two were the whole story. The Krummenache
 half-current load were single 0.5 um wide devices whose 6 % ratio error moved the pair's balance
 by 4 mV, and the comparator's pair (4/0.5) and loads (0.42/3) gave 4.4 mV. Longer and wider
 mirrors and a longer pair and loads brought the spread to 370 e-. Enlarging the Krummenacher pair
-as well cost too much phase margin and was dropped.
+as well cost too much phase margin and was dropped. The trim_mc bench's untrimmed and
+trim_range rows cover it.
+
+Bias line capacitors wired off
+------------------------------
+
+The MOS capacitors of NB_KRUM, NB_DISC and NB_TRIM had their gates on VSS and the line on a
+drain, so each line carried a junction of a few aF. Every capacitor now has its gate on its line
+(0.8 to 1.0 pF at tt from a small-signal run of each device at its line's voltage). With that
+alone ToT for 6000 e- at ss_hot fell from 194 to 190 ns. The tot and noise benches cover it.
+
+A noise analysis at a failed operating point
+--------------------------------------------
+
+Once HIT was loaded by the kit's flop netlists, the noise bench gave 3.6 e- at ff_cold. The
+noise analysis solves its own operating point, its gmin and source stepping failed, and it went
+on silently from the last iterate, where the preamplifier had almost no gain. The transient that
+measures the gain converged, so nothing else looked wrong. A 1 Tohm shunt on every node
+(``rshunt``) lets the operating point converge at every corner, and the noise bench now prints
+no ENC unless the noise analysis's gain at 1 MHz agrees with that of an ac run within 1 %. With
+the shunt removed the check gave a gain error of 0.999 at ff_cold and withheld the ENC.
+
+Phase margin lost to a smaller Cf
+---------------------------------
+
+A smaller Cf shortens ToT and lowers the ENC, but the Krummenacher pair's current into IN then
+weighs more against Cf's at the loop's crossover, and its lag grows. At ff_hot Cf of 1.55 um gave
+60.5 deg and 1.4 um gave 48 deg. A larger pair or a larger Cshape added load on OUT and lost
+margin too. Cf stays at 1.65 um (68 deg at ff_hot on the schematic, 69.4 deg with the drawn
+block), with IB_KRUM lowered to 20 nA, which weakens the pair's path. The stability bench at
+every corner covers it.

@@ -10,7 +10,7 @@ BOOSTER = dict(w=8, l=0.5, fingers=2)         # XMbooster
 BOOSTER_LOAD = dict(w=0.5, l=20)              # XMbooster_load, drawn in the load sheet
 LOAD = dict(w=0.5, l=20, units=27)            # XMload1 to XMload27
 PAIR = dict(w=1, l=2, fingers=2)              # XM1 and XM2, each
-TAIL = dict(w=0.5, l=20, units=2)             # XMtail1 and XMtail2 in series
+TAIL = dict(w=1, l=20, units=2)               # XMtail1 and XMtail2 in series
 HALF = dict(w=1, l=16, units=4)               # XMhalf1 to XMhalf4 in series
 MN = dict(w=0.5, l=20)                        # XMN
 CLP = dict(w=20, l=20, units=2)               # XClp1 and XClp2
