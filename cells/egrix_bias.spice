@@ -3,16 +3,16 @@
 * capacitor filters the diode's noise with the diode's gm.
 
 * PREAMPLIFIER LOAD, 125 nA, line PB_LOAD
-XMpre IB_PRE IB_PRE VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; unit of the 27 on OUT and the booster's one
+XMpre IB_PRE IB_PRE VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; unit of the 25 on OUT and the booster's one
 XCpre VDD IB_PRE VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.0 pF at tt
 
-* KRUMMENACHER TAIL, 20 nA, line NB_KRUM
+* KRUMMENACHER TAIL, 24 nA, line NB_KRUM
 XMkrum1 IB_KRUM IB_KRUM krum_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit of the tail, two in series
 XMkrum2 krum_stack IB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCkrum VSS IB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.0 pF at tt
 
 * KRUMMENACHER HALF CURRENT, line PB_KRUM
-* One tail unit sinks 20 nA from two load units in parallel, so each carries exactly half.
+* One tail unit sinks 24 nA from two load units in parallel, so each carries exactly half.
 XMhalf1 PB_KRUM IB_KRUM half_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhalf2 half_stack IB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhalf_a1 half_a1 PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58

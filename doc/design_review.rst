@@ -24,8 +24,8 @@ schematic, at the corner or over the samples named; the signed-off figures are t
        target (code -15, about 445 e-) and none for one 500 e- above.
      - Offset-binary successive approximation on k = code + 16 with one rule. k = 0 is out of
        range. At k = 31 an end check with the charge one LSB lower is made while CHECK is high.
-     - Icarus testbench (both signs, exactly +15 and -15, beyond each end); cosim and trim_mc
-       benches (decisions replayed from the waveforms)
+     - Icarus testbench (both signs, exactly +15 and -15, beyond each end); cosim bench, whose
+       errors (function_tt) count every decision replayed from the waveforms
    * - R2
      - serious
      - A residual spread over plus or minus one LSB gives LSB/sqrt(3), about 33 e-, and a
@@ -73,7 +73,8 @@ schematic, at the corner or over the samples named; the signed-off figures are t
    * - R9
      - minor
      - From a supply ramp LP slews at Ikrum/2 into C_LP, so OUT stays railed for up to 170 us.
-     - The channel bench waits 0.5 ms after the ramp, the tester 1 ms.
+     - The channel bench waits 0.5 ms after the ramp. The production procedure, which is not
+       written yet, must wait at least as long before the first injection.
      - function row
    * - R10
      - minor
@@ -97,15 +98,16 @@ schematic, at the corner or over the samples named; the signed-off figures are t
        without ``reset``, so one deck cannot hold both the search and the bisections.
      - The logic runs in its own deck inside the sample's session. Reloading the same channel
        netlist draws the same mismatch from the sample's seed, and the bench compares the
-       operating point of eight channel nodes before and after (to 1 uV) and fails the sample
-       if they differ.
+       operating point of eight channel nodes before and after and fails the sample if any moves
+       by more than 50 uV (another draw moves them by millivolts).
      - trim_mc (the same-draw check on every sample)
    * - R14
      - serious
      - The 40 MHz clock as an analog pulse through a bridge took 175 s of CPU for the 175 us
        search, because every edge cuts the time step.
      - The tester's clock is a digital oscillator straight into the logic. It never enters an
-       analog block. The same search then takes about 4 s.
+       analog block. The 230 us record of the cosim bench's search, with the kit's flops on HIT,
+       then takes about 21 s of CPU at tt.
      - cosim and trim_mc CPU time in their logs
    * - R15
      - serious
@@ -122,7 +124,8 @@ schematic, at the corner or over the samples named; the signed-off figures are t
        and the search drops every bit (a pixel that needs code -2 ended at -15).
      - The logic also counts a decision as fired when the synchronised HIT is high as the
        injection starts. The replay in the benches does the same.
-     - Icarus testbench (held-high cases at N = 1 and N = 64), trim_mc
+     - Icarus testbench (held-high cases at N = 1 and N = 64, and pixels with the baseline at
+       0 e- from R26); cosim bench (a pixel whose HIT idles high, function_tt)
    * - R17
      - serious
      - The comparator settles slowly after a code change. With the search's 2 us between a

@@ -20,6 +20,13 @@ def logic_lines(root):
     vvp = os.path.join(root, LOGIC)
     if not os.path.exists(vvp):
         raise SystemExit(f"{vvp} is missing: run make rtl")
+
+    # ngspice lowercases the model line, so a path with capitals would not open: the logic is
+    # reached through a link in the run folder instead
+    link = os.path.join(os.getcwd(), "logic.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(vvp, link)
     return f"""
 * TESTER: 40 MHz clock straight into the logic, reset and start through 1 k
 * The clock never enters an analog block, and an analog clock source costs 50 times the
@@ -42,7 +49,7 @@ Abridge [rst_a start_a HIT] [rst_d start_d hit_d] to_logic
 .model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p)
 Asearch [clk_d rst_d start_d hit_d] [oor_d done_d mag3_d mag2_d mag1_d mag0_d sign_d check_d
 + inject_d] search
-.model search d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=500p)
+.model search d_cosim(simulation="ivlng" sim_args=["logic.vvp"] delay=500p)
 Aout [oor_d done_d mag3_d mag2_d mag1_d mag0_d sign_d check_d inject_d]
 + [oor done mag3 mag2 mag1 mag0 sign check inject_l] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 input_load=1f

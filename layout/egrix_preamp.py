@@ -8,7 +8,7 @@ INPUT = dict(w=10, l=0.3, fingers=2)          # XMinput
 CASCODE = dict(w=4, l=0.3, fingers=2)         # XMcascode
 BOOSTER = dict(w=8, l=0.5, fingers=2)         # XMbooster
 BOOSTER_LOAD = dict(w=0.5, l=20)              # XMbooster_load, drawn in the load sheet
-LOAD = dict(w=0.5, l=20, units=27)            # XMload1 to XMload27
+LOAD = dict(w=0.5, l=20, units=25)            # XMload1 to XMload25
 PAIR = dict(w=1, l=2, fingers=2)              # XM1 and XM2, each
 TAIL = dict(w=1, l=20, units=2)               # XMtail1 and XMtail2 in series
 HALF = dict(w=1, l=16, units=4)               # XMhalf1 to XMhalf4 in series
