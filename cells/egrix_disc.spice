@@ -32,8 +32,8 @@ XPB PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 p
 * The clamp carries the idle difference current into HIT and turns off where the pair balances,
 * which keeps the output devices out of the trip point. Its loop through HIT is negative.
 XNCLAMP TRIM_A TRIM_A HIT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, its gate charge sets the delay
-XNO HIT TRIM_A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds 0.2 uA with 0.6 V of gate
-XPU1 HIT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 x 50 nA charges the logic input in 20 ns
+XNO HIT TRIM_A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sinks 0.33 uA at idle at tt, the pull-ups and the clamp
+XPU1 HIT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 54 nA each at tt
 XPU2 HIT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPU3 HIT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPU4 HIT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -3,11 +3,12 @@ Design review
 
 The channel plan was reviewed against the specification before any transistor was drawn.
 Each finding below names the case that fails, its severity, the fix taken into the design,
-and the bench or run that covers it. Findings R1 to R12 come from that review. Findings from
-R13 on were met while the first cut was built and simulated, and the plan's figures that the
-simulations moved are listed after the table. Every figure from R13 on, and in the
-paragraph after the table, comes from a ``signoff sim`` run of the named bench on the
-schematic, at the corner or over the samples named; the signed-off figures are the README's.
+and the bench or run that covers it. Findings R1 to R12 come from that review. R13 to R19 were
+met while the first cut was built and simulated, and R20 to R34 come from a review of the first
+cut's netlists and waveforms and of the changed plan. The plan's figures that the simulations
+moved are listed after the table. Every figure from R13 on comes from a ``signoff sim`` run of
+the named bench, at the corner or over the samples named, on the schematic unless it says
+extracted; the signed-off figures are the README's.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +38,10 @@ schematic, at the corner or over the samples named; the signed-off figures are t
      - serious
      - A railed first-stage node cannot be charged by the 0.6 fC that 1200 e- delivers above a
        1000 e- threshold.
-     - Diode-loaded first stage with a gain of about 3 and class-AB second stage, sized by
-       charge. Trailing-edge delay is part of the ToT budget.
+     - The plan called for a diode-loaded first stage and a class-AB second stage. The first
+       cut was built instead with a mirror-loaded first stage whose output is clamped to HIT
+       and a class-A output against a fixed pull-up (see R21), and the trailing-edge delay is
+       part of the ToT budget.
      - walk, tot and their threshold rows at every corner
    * - R4
      - serious
@@ -138,28 +141,116 @@ schematic, at the corner or over the samples named; the signed-off figures are t
      - minor
      - The trim LSB was 125 e- at the planned 13 nA, because the discriminator pair's gm is
        lower than planned.
-     - IB_TRIM is 8.5 nA, which gives 75 to 90 e- a code at tt.
-     - trim_range and dispersion rows
+     - IB_TRIM is 8.5 nA. The dac bench on the nominal pixel gives the LSB and the range in
+       electrons at every corner (LSB_TT e- a code and RANGE_TT e- each way at tt).
+     - trim_range and dispersion rows, dac bench
    * - R19
      - serious
      - The untrimmed spread was 478 e- rms against the 270 e- planned, so codes reached 15 and
-       one sample fell outside the DAC's range. A fit over 30 samples put it all on the OUT
-       baseline (5.6 mV rms) and the comparator's trip point (4.4 mV rms), at 65 e- per mV.
-       The baseline came mostly from the ratio of the Krummenacher tail to its half-current
-       load: a 6 % ratio error moves the pair's balance by 4 mV, because a weak-inversion pair
-       at 12 nA converts a current ratio into 67 mV per unit.
-     - The tail and half-current mirrors are twice the width and twice the length (stacks of
-       W = 1 um units), the discriminator pair is 4/1 and its loads 0.42/6. Baseline 4.0 mV and
-       trip 3.5 mV rms, untrimmed 370 e- rms (a 30-sample run of the same fit). A larger
-       Krummenacher pair (4/2) halved the baseline spread but put a pole at its source node
-       and left 25 deg of phase margin, so it was not taken.
+       one sample fell outside the DAC's range. The OUT baseline and the comparator's trip
+       point carried it, and the baseline came mostly from the ratio of the Krummenacher tail
+       to its half-current load, because a weak-inversion pair converts a current ratio into
+       about 67 mV per unit of ratio.
+     - The tail and half-current mirrors are stacks of W = 1 um units, the discriminator pair
+       is 4/1 and its loads 0.42/6. A larger Krummenacher pair (4/2) put a pole at its source
+       node and cost too much phase margin, so it was not taken.
      - untrimmed, trim_range and dispersion rows
+   * - R20
+     - serious
+     - The MOS capacitors of NB_KRUM, NB_DISC and NB_TRIM had their gates on VSS, so the
+       lines carried a few aF.
+     - Every line capacitor has its gate on its line. A small-signal run of each device at its
+       line's voltage gives 0.8 to 1.0 pF at tt, and 1.8 pF for each half of C_LP.
+     - enc, tot (ToT at ss_hot fell from 194 to 190 ns with the fix alone)
+   * - R21
+     - serious
+     - The discriminator's output is class A, not push-pull, and draws 1.32 uA at idle.
+     - Still open. A push-pull stage with a clamped first stage was built and met ToT and walk
+       at ss_hot, but its mismatch run left one of 30 pixels beyond the DAC's range, so the
+       channel keeps the first cut's stage (see doc/failures.rst).
+     - pending (disc-push-pull)
+   * - R22
+     - serious
+     - TRIM_A rails during a hit and takes 62 ns to recover, which adds to ToT.
+     - Still open with R21. The power that the new stage was to free went into a wider
+       preamplifier margin instead (below).
+     - tot at every corner
+   * - R23
+     - moderate
+     - XM2 has 21 mV above Vdsat at ss_cold with the DAC at +15.
+     - Still open with R21. The headroom deck is to list the new stage's devices.
+     - pending (headroom)
+   * - R24
+     - serious
+     - ENC at ss_hot was 174 e-, and 10 fF more on IN gave 180 e-.
+     - 25 load units of L = 20 um (3.1 uA), Cf of 1.65 um and the drawn IN net at 3.6 fF of
+       wiring. ENC at ss_hot is ENC_SSHOT e- with the extracted preamplifier in the channel,
+       and PREAMP_ENC e- in the preamplifier's own configuration.
+     - enc in both configurations
+   * - R25
+     - moderate
+     - HIT was loaded by a minimum inverter and 2 fF.
+     - Every bench loads HIT with the clock pin of one sky130_fd_sc_hd__dfrtp_1 and the D pin
+       of another, as the kit's transistor netlists, and 3 fF of wire. Their operating point
+       needed a 1 Tohm shunt on every node (see doc/failures.rst).
+     - every bench with HIT
+   * - R26
+     - minor
+     - No testbench pixel had its baseline at 0 e- with a real idle HIT level.
+     - Icarus cases at -1200, -1000 and +1100 e- (in range) and -1400, +1400 and -3000 e-
+       (beyond it), at N = 1 and at N = 64 with noise. The cosim bench searches a pixel with
+       VTH lowered by 1200 e- in a process of its own and compares the code with a sweep over
+       every code (both +13 at tt).
+     - rtl_bench, function_tt
+   * - R27
+     - moderate
+     - s_curve accepted a NaN charge, and nine single changes of the measurement and replay
+       code passed the tests.
+     - Finite checks on every input, and a test that fails on each of the nine changes. Each
+       change was applied to a scratch copy and seen to fail pytest, with 33 others.
+     - pytest
+   * - R28
+     - serious
+     - A linear push-pull stage cannot fire within 40 ns at 3 mV with HIT's load.
+     - Still open with R21.
+     - pending (disc-push-pull)
+   * - R29
+     - serious
+     - The population's spreads have no source in the model bench.
+     - Belongs to the model, which is not built yet.
+     - pending (model-search)
+   * - R30
+     - serious
+     - Production timing makes the population run far too long.
+     - Belongs to the model's population run, not built yet.
+     - pending (model-search)
+   * - R31
+     - moderate
+     - Rice's rate from the spectrum at OUT does not converge.
+     - Belongs to the model, not built yet.
+     - pending (model-search)
+   * - R32
+     - moderate
+     - HIT's edge is far slower than the flop pins allow.
+     - Still open with R21, and the flow's constraints wait for the flow.
+     - pending (disc-push-pull, flow)
+   * - R33
+     - minor
+     - The tail and Ikrum/2 units cannot share one common-centroid row.
+     - The layout draws the Krummenacher pair as B A A B with shorted dummies at both ends and
+       one gate orientation, and the tail and Ikrum/2 stacks as units of their references'
+       size and orientation.
+     - lvs of signoff/preamp.toml, trim_mc with the extracted preamplifier
+   * - R34
+     - minor
+     - The trailing edge is a ramp, not a step.
+     - Belongs to the model, not built yet.
+     - pending (model)
 
-The simulations moved these figures of the plan. Cf is 7.2 fF (1.75 um square) because the
-input device's gm is 57 uS rather than 74 uS and OUT carries about 40 fF, so 5 fF left 39 deg of
-phase margin at ff_hot. The input device is 10/0.3, with 22 load units of 125 nA (2.75 uA), and
-the booster takes one unit. M_N is a single 0.5/20 device and C_LP about 4 pF, because a stack of
-M_N added 4 e- of noise. The discriminator's first stage has one diode load and its mirror as the
-output, held off the rail by a clamp to HIT, in place of two diode loads, because the two-diode
-version with a second pair mismatched by 14 mV. The bias block has no series filter resistors
-(see doc/failures.rst): each bench current enters the diode that is its own bias line.
+The simulations moved these figures of the plan. The input device is 10/0.3 at 3.1 uA, with 25
+load units of 125 nA, and the booster takes one unit. Cf is 1.65 um square (6.5 fF at tt), the
+smallest that keeps the CSA phase margin near 65 deg at ff_hot, because a smaller Cf lets the
+Krummenacher pair's current lag Cf's at the crossover. M_N is a single 0.5/20 device, and C_LP is
+3.6 pF at tt. IB_KRUM stays at 24 nA, because ToT at ss_hot sits within 8 ns of its limit with the
+first cut's discriminator. The bias block has no series filter resistors (see doc/failures.rst):
+each bench current enters the diode that is its own bias line.

@@ -87,3 +87,39 @@ weighs more against Cf's at the loop's crossover, and its lag grows. At ff_hot C
 margin too. Cf stays at 1.65 um (68 deg at ff_hot on the schematic, 69.4 deg with the drawn
 block), with IB_KRUM lowered to 20 nA, which weakens the pair's path. The stability bench at
 every corner covers it.
+
+A push-pull discriminator with too wide an offset
+-------------------------------------------------
+
+A two-stage discriminator was built to replace the first cut's class-A stage: an NMOS pair of
+2/2 with a PMOS mirror load, a first-stage node held near its trip point by clamp devices driven
+from a diode reference, a push-pull second stage whose pull-up and pull-down are both driven
+from the first stage, and an inverter chain to HIT. In the channel with the extracted
+preamplifier (25 load units, IB_KRUM 22 nA) it gave 163 ns of ToT and 25 ns of walk at ss_hot,
+121 ns of ToT at ff_cold, no error in the channel bench at ss_cold and ff_hot, and 8.0 uW at tt.
+Its 30-sample trim_mc run gave an untrimmed spread of 481 e- rms, and one pixel sat at -387 e-,
+so its search ended at +15 with out_of_range set, and the trimmed spread was 81 e- rms against
+the limit of 40 e-. The first stage's smaller pair and shorter loads, and the second stage's trip
+point over a first stage whose gain the clamp limits, carry the offset. The channel keeps the
+first cut's discriminator until the new stage's offset fits the DAC, and the redesign stays on
+the pending list.
+
+Margins on the schematic not reached with the first cut's discriminator
+-----------------------------------------------------------------------
+
+Three attempts at the preamplifier were recorded with ``signoff sim`` at ss_hot and ff_hot,
+the last with the drawn block extracted:
+
+- 27 load units, Cf 1.65 um, IB_KRUM 20 nA: ENC 151 e- extracted at ss_hot and 69 deg at ff_hot,
+  but 217 ns of ToT at ss_hot with the first cut's discriminator and 9.1 uW at tt.
+- The same with the push-pull discriminator above, 25 load units and IB_KRUM 22 nA: ENC 159 e-,
+  65.7 deg, ToT 163 ns and 8.0 uW, met every target but the mismatch run.
+- 25 load units and IB_KRUM 24 nA with the first cut's discriminator, the channel as it stands:
+  ENC 160.6 e- at ss_hot, 63.9 deg at ff_hot, ToT 192 ns at ss_hot and 8.7 uW at tt.
+
+So with the first cut's discriminator the targets of ENC at most 160 e-, ToT at most 170 ns,
+65 deg of CSA phase margin and 8.0 uW at tt are missed, by 0.6 e-, 22 ns, 1.1 deg and 0.7 uW,
+while every limit of the specification holds. The DAC's range is also short of four sigma of the
+untrimmed spread: the trim_mc run of the channel as it stands gives 402 e- rms untrimmed and codes
+up to 10, with an LSB of about 85 e-, so the 15 codes cover about 3.2 sigma each way. The discriminator's trailing edge is the lever for
+ToT and power, and it waits for the push-pull stage.
