@@ -110,8 +110,8 @@ Margins on the schematic not reached with the first cut's discriminator
 Three attempts at the preamplifier were recorded with ``signoff sim`` at ss_hot and ff_hot,
 the last with the drawn block extracted:
 
-- 27 load units, Cf 1.65 um, IB_KRUM 20 nA: ENC 151 e- extracted at ss_hot and 69 deg at ff_hot,
-  but 217 ns of ToT at ss_hot with the first cut's discriminator and 9.1 uW at tt.
+- 27 load units, Cf 1.65 um, IB_KRUM 20 nA: ENC 153.9 e- extracted at ss_hot and 70.4 deg at
+  ff_hot, but 217 ns of ToT at ss_hot with the first cut's discriminator and 9.1 uW at tt.
 - The same with the push-pull discriminator above, 25 load units and IB_KRUM 22 nA: ENC 159 e-,
   65.7 deg, ToT 163 ns and 8.0 uW, met every target but the mismatch run.
 - 25 load units and IB_KRUM 24 nA with the first cut's discriminator, the channel as it stands:
@@ -120,6 +120,7 @@ the last with the drawn block extracted:
 So with the first cut's discriminator the targets of ENC at most 160 e-, ToT at most 170 ns,
 65 deg of CSA phase margin and 8.0 uW at tt are missed, by 0.6 e-, 22 ns, 1.1 deg and 0.7 uW,
 while every limit of the specification holds. The DAC's range is also short of four sigma of the
-untrimmed spread: the trim_mc run of the channel as it stands gives 402 e- rms untrimmed and codes
-up to 10, with an LSB of about 85 e-, so the 15 codes cover about 3.2 sigma each way. The discriminator's trailing edge is the lever for
-ToT and power, and it waits for the push-pull stage.
+untrimmed spread: the trim_mc run of the channel as it stands gives 402 e- rms untrimmed and
+codes up to 10, and the dac bench gives 82 e- a code and 1193 e- on the smaller side at tt, so
+the 15 codes cover 3.0 sigma. The discriminator's trailing edge is the lever for ToT and power,
+and it waits for the push-pull stage.

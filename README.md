@@ -25,56 +25,91 @@ search in SystemVerilog sets the trim code in production.
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/egrix.toml` of this commit, on the
-schematic (hand-written SPICE with junction areas and estimated wire loads). No block is drawn
-yet, so nothing here is extracted, and the model does not exist yet. The worst value over the
-five corners (tt, ss at 0 C and 70 C with 1.62 V, ff at 0 C and 70 C with 1.98 V) is given.
+Every figure below comes from one `bash .ci/run` on a clean clone of this design (the commit
+before this README), whose `signoff run signoff/egrix.toml` ended SIGNOFF OPEN, with what it
+did not meet listed in `signoff/pending`. The preamplifier is simulated as its drawn and
+extracted netlist in every bench of the channel; the discriminator, trim DAC, injection switch
+and bias block are hand-written schematics with junction areas and estimated wire loads, so a
+row marked extracted below has the preamplifier extracted and the rest schematic. signoff
+itself labels each row of this kind of configuration "on the schematic", because not every
+block is drawn. The worst corner is given with the tt figure beside it. Power, dispersion,
+function_tt and the logic rows are held at tt only.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Threshold dispersion after trim, 1000 e- target | at most 40 e- rms | 24.9 e- rms | tt, 30 mismatch samples, codes from the search through d_cosim |
-| Mean trimmed threshold | 940 to 1060 e- | 991 e- | same run |
-| Trim codes used | at most 12 | 10 | same run |
-| Untrimmed dispersion (reported) | none | 369 e- rms | same run |
-| Threshold shift, 0 to 1 nA leakage | at most 100 e- | 5.6 e- | ss_hot |
-| ENC, 100 fF, no leakage (estimate from .noise) | at most 180 e- (stretch 120) | 174 e- | ss_hot (137 e- at ff_cold) |
-| ToT, 6000 e- at a 1000 e- threshold | at most 200 ns | 194 ns | ss_hot (122 ns at ff_cold) |
-| Time walk, 1200 to 6000 e- | at most 100 ns | 35 ns | ss_hot |
-| Supply power, idle, trim DAC at full code | at most 9 uW (stretch 5) | 8.0 uW | tt |
-| CSA loop phase margin | at least 60 deg | 63.8 deg | ff_hot |
-| Booster loop phase margin | at least 45 deg | 56.3 deg | ff_cold |
-| Leakage loop phase margin | at least 45 deg | 89.7 deg | ss_hot |
-| Trim search on transistors (function_tt) | 0 errors | 0 | tt |
-| Channel from a supply ramp, hit train (function) | 0 errors | 0 | every corner |
-| Trim search testbench, reset test (Icarus) | 0 failures, 0 unknowns | 0, 0 | no corner |
-| Model against transistors on ToT | at most 10 % | not built | |
-| Trim search through the OpenROAD flow | no violation, no negative slack | not built | |
+| Row | Limit | tt | Worst | At | Netlist |
+|---|---|---|---|---|---|
+| dispersion: threshold spread after trim, 1000 e- target | at most 40 e- rms | 25.6 e- | | tt, 30 samples | extracted preamplifier |
+| dispersion_mean | 940 to 1060 e- | 1015 e- | | tt, 30 samples | extracted preamplifier |
+| trim_range: codes used | at most 12 | 10 | | tt, 30 samples | extracted preamplifier |
+| untrimmed (reported) | none | 402 e- rms | | tt, 30 samples | extracted preamplifier |
+| leakage_shift, 0 to 1 nA | at most 100 e- | 5.7 e- | 10.3 e- | ss_hot | extracted preamplifier |
+| leakage_threshold | 980 to 1020 e- | 1010 e- | 1015 e- | ff_cold | extracted preamplifier |
+| enc, 100 fF, no leakage (estimate from .noise) | at most 180 e- | 142 e- | 161 e- | ss_hot | extracted preamplifier |
+| tot, 6000 e- at 1000 e- | at most 200 ns | 146 ns | 192 ns | ss_hot | extracted preamplifier |
+| tot_threshold | 980 to 1020 e- | 1010 e- | 1015 e- | ff_cold | extracted preamplifier |
+| walk, 1200 to 6000 e- | at most 100 ns | 28.6 ns | 37.6 ns | ss_hot | extracted preamplifier |
+| walk_threshold | 980 to 1020 e- | 1010 e- | 1015 e- | ff_cold | extracted preamplifier |
+| power, idle, trim DAC at full code | at most 9 uW | 8.69 uW | | tt | extracted preamplifier |
+| enc_stretch | at most 120 e- | 142 e- | 161 e- (missed) | ss_hot | extracted preamplifier |
+| power_stretch | at most 5 uW | 8.69 uW (missed) | | tt | extracted preamplifier |
+| model_tot: model against transistors on ToT | at most 10 % | not built | | | |
+| noise_hits (reported) | none | not built | | | |
+| function_tt: search through d_cosim, then hits | 0 errors | 0 | | tt | extracted preamplifier |
+| function: hit train from a supply ramp | 0 errors | 0 | 0 | every corner | extracted preamplifier |
+| csa_phase_margin | at least 60 deg | 73.4 deg | 63.9 deg | ff_hot | extracted preamplifier |
+| booster_phase_margin | at least 45 deg | 63.5 deg | 62.0 deg | ff_cold | extracted preamplifier |
+| leakage_loop_phase_margin | at least 45 deg | 89.8 deg | 89.8 deg | ff_hot | extracted preamplifier |
+| rtl_bench: testbench failures | 0 | 0 | | no corner | RTL, Icarus |
+| rtl_reset: unknown outputs after reset | 0 | 0 | | no corner | RTL, Icarus |
+| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, and no negative slack | not built | | | |
+| flow_derate, flow_period | at least 5 %, at most 25 ns | not built | | | |
 
 The ENC is an estimate from `.noise` at the preamplifier output, integrated from 1 kHz to
-10 GHz and divided by the peak output per electron of a small transient. The whole signoff run
-took 204 s of the 3 min 34 s that `bash .ci/run` needed on a clean clone with 8 cores (26
-CPU-minutes, of which the 30 mismatch samples take about 17). On 2 cores that is about 14 minutes,
-an estimate from the CPU time that was not run.
+10 GHz and divided by the peak output per electron of a small transient. The bench prints no
+ENC unless the noise analysis's gain at 1 MHz agrees with an ac run's, because a noise analysis
+whose operating point fails goes on silently.
+
+The drawn preamplifier has a configuration of its own, `signoff/preamp.toml`, with drc (the
+kit's KLayout deck and Magic's full rules), lvs, pex, its ENC row and a planted layout fault.
+PREAMP_LINE
+
+The trim DAC on the nominal pixel, from `signoff sim signoff/egrix.toml dac` on the same tree
+(a bench with no row), shifts the threshold by these amounts at codes -15 and +15:
+
+| Corner | LSB | Range, the smaller side |
+|---|---|---|
+| tt | 82 e- | 1193 e- |
+| ss_cold | 93 e- | 1382 e- |
+| ss_hot | 107 e- | 1603 e- |
+| ff_cold | 65 e- | 913 e- |
+| ff_hot | 75 e- | 1066 e- |
+
+At tt the range covers 3.0 sigma of the untrimmed spread, short of the 4 sigma aimed at (see
+doc/failures.rst).
+
+CI_TIME_LINE
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this flow. Only a run whose last line is
 `SIGNOFF PASS` is signed off. It also needs ngspice 45 with its shared library and XSPICE code
-models (d_cosim), Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, and Python 3.11 with the
-packages in `requirements.txt`.
+models (d_cosim), Icarus Verilog, the SKY130 kit under `$PDK_ROOT` (its sky130_fd_sc_hd
+transistor netlists load HIT), KLayout's Python module in `$PYTHON_EXE` for the layout, and
+Python 3.11 with the packages in `requirements.txt`.
 
 On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic and simulates the whole channel at tt, every bench but the mismatch run, and prints its figures |
+| `python3 -m pip install -r requirements.txt` | installs the Python packages (`.ci/run` does this and the system packages) |
+| `make layout` | draws the preamplifier into build/gds/egrix_preamp.gds |
+| `make sim` | builds the logic and the layout and simulates the whole channel at tt, every bench but the mismatch run, and prints its figures |
 | `bash .ci/run` | installs what the project uses, then builds everything and runs every test: the Python tests and `signoff run` on each configuration in `signoff/` |
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
-| egrix_preamp | cells/egrix_preamp.spice | IN OUT CAL VREF_KRUM NB_KRUM PB_LOAD PB_KRUM VDD VSS |
+| egrix_preamp | cells/egrix_preamp.spice, layout/egrix_preamp.py | IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM PB_LOAD PB_KRUM VDD VSS |
 | egrix_disc | cells/egrix_disc.spice | OUT VTH TRIM_A TRIM_B NB_DISC HIT VDD VSS |
 | egrix_trimdac | cells/egrix_trimdac.spice | TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN NB_TRIM TRIM_A TRIM_B VDD VSS |
 | egrix_inject | cells/egrix_inject.spice | INJ INJ_EN VCAL_HI VCAL_LO CAL VDD VSS |
@@ -83,27 +118,55 @@ On a fresh machine, from the project's root:
 | egrix_trim_search | rtl/egrix_trim_search.sv | clk rst_n start hit inject check trim_sign trim_mag[3:0] done out_of_range |
 
 Each bench current's pin on egrix_bias is also its bias line (IB_PRE is PB_LOAD, IB_KRUM is
-NB_KRUM, IB_DISC is NB_DISC, IB_TRIM is NB_TRIM). egrix_preamp_open, in the preamplifier's
-file, is the same circuit with its three loops opened for the stability bench.
+NB_KRUM, IB_DISC is NB_DISC, IB_TRIM is NB_TRIM). The preamplifier is drawn with its three
+loops open: egrix_channel joins FB to OUT, BI to BO and LI to LO, and the stability bench opens
+them at the drawn block's own pins.
 
-The bench supplies these, each through a source resistance:
+The bench supplies these:
 
-| Input | Value |
-|---|---|
-| IB_PRE | 125 nA, drawn from a PMOS diode |
-| IB_KRUM | 24 nA |
-| IB_DISC | 50 nA |
-| IB_TRIM | 8.5 nA (one LSB) |
-| VREF_KRUM | 0.72 V |
-| VTH | tuned per corner for a 1000 e- threshold, about 12 mV above VREF_KRUM |
-| VCAL_HI, VCAL_LO | 1.0 V and about 63 mV lower for the search charge |
+| Input | Value | Source |
+|---|---|---|
+| IB_PRE | 125 nA out of a PMOS diode | current source with 10 Gohm |
+| IB_KRUM | 24 nA | current source with 10 Gohm |
+| IB_DISC | 50 nA | current source with 10 Gohm |
+| IB_TRIM | 8.5 nA, one LSB | current source with 10 Gohm |
+| VREF_KRUM | 0.72 V | 1 kohm and 10 pF |
+| VTH | tuned per corner for 1000 e-, 733.9 mV at tt (13.9 mV above VREF_KRUM, 16.6 uV per electron) | 1 kohm and 10 pF |
+| VCAL_HI, VCAL_LO | 1.0 V, and 57.0 mV lower for 1000 e- at tt (the tester's scale, measured on the nominal pixel) | 1 kohm and 10 pF |
+| TRIM0 to TRIM3, TRIM_SIGN, INJ, INJ_EN | 0 or VDD, 1 ns edges | 1 kohm |
+| VDD | 1.62, 1.8 or 1.98 V | 1 ohm |
+
+The trim search runs at 40 MHz with one injection a decision on transistors, 20 us between
+injections and 10 us after each code change, so a search with its end check takes 190 us. Its
+injections use the tester's nominal LSB of 82 e- (the search charge is 1041 e-). The channel
+bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| IN | input | about 0.6 V, the input device's Vgs | sensor input, electrons collected |
+| HIT | output | CMOS, 0 or VDD | discriminator output, high while OUT is above the threshold |
+| INJ | input | CMOS | injection strobe: its rise steps CAL from VCAL_HI to VCAL_LO |
+| INJ_EN | input | CMOS | enables the injection switch |
+| VCAL_HI, VCAL_LO | input | 0.9 to 1.0 V | injection levels, Q = -Cinj (VCAL_HI - VCAL_LO) |
+| TRIM0 to TRIM3 | input | CMOS | trim magnitude, TRIM3 the most significant bit |
+| TRIM_SIGN | input | CMOS | trim sign, high raises the threshold |
+| VTH | input | about 15 mV above VREF_KRUM | threshold voltage, tuned per chip |
+| VREF_KRUM | input | 0.72 V | baseline of OUT, set by the Krummenacher pair |
+| IB_PRE | bias | PMOS diode to VDD, 125 nA out | preamplifier load and booster current |
+| IB_KRUM | bias | NMOS diode to VSS, 24 nA in | Krummenacher tail |
+| IB_DISC | bias | NMOS diode to VSS, 50 nA in | discriminator |
+| IB_TRIM | bias | NMOS diode to VSS, 8.5 nA in | trim DAC LSB |
+| VDD, VSS | supply | 1.62 to 1.98 V | supply and ground |
 
 ## Benches
 
 The sensor is a bench model: 100 fF of kit MIM, 10 fF of which is driven by a step with a 1 ns
 edge through 50 ohm, and a leakage source of 0 or 1 nA. Charge is the integral of the step
-source's current. HIT is loaded by a minimum inverter. The trim search benches run the logic
-through d_cosim with Icarus.
+source's current. HIT is loaded by the clock pin of one sky130_fd_sc_hd__dfrtp_1 and the D pin
+of another, as the kit's transistor netlists held in reset, and 3 fF of wire. The trim search
+benches run the logic through d_cosim with Icarus.
 
 | Bench | File | Figures |
 |---|---|---|
@@ -113,14 +176,23 @@ through d_cosim with Icarus.
 | tot | benches/tot.py | threshold_e, tot_ns |
 | walk | benches/walk.py | threshold_e, walk_ns |
 | leakage | benches/leakage.py | threshold_e, shift_e |
+| dac | benches/dac.py | lsb_e, range_e and both end shifts (no row) |
 | channel | benches/channel.py | errors over the hit train from a supply ramp |
-| cosim | benches/cosim.py | errors of the trim search on transistors at tt |
+| cosim | benches/cosim.py | errors of the trim search on transistors at tt, with a second pixel whose HIT idles high |
 | trim_mc | benches/trim_mc.py | threshold_e, untrimmed_e, code_magnitude over 30 mismatch samples |
 | rtl | benches/rtl.sh | failures, reset_unknowns (Icarus) |
+| preamp noise | benches/preamp_noise.sp, in signoff/preamp.toml | enc_e of the drawn preamplifier alone |
 
 The benches that search for a threshold drive one ngspice session through its shared library
 (`egrix/spice.py`), with the threshold searches in `egrix/bench.py` and the measurements in
 `egrix/measure.py`. `tests/` holds their tests with known answers.
+
+Planted faults, each a patch that signoff applies to a copy:
+
+| Patch | What it breaks | Caught by |
+|---|---|---|
+| tests/faults/trim_sign_steering_swapped.patch | the DAC's steering switches exchanged | function_tt |
+| tests/faults/layout_cf_cinj_swapped.patch | Cf and Cinj drawn at each other's size | lvs of the preamplifier |
 
 ## Open items
 
