@@ -25,14 +25,12 @@ search in SystemVerilog sets the trim code in production.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of this design (the commit
-before this README), whose `signoff run signoff/egrix.toml` ended SIGNOFF OPEN, with what it
+Every figure below comes from one `bash .ci/run` on a clean clone of commit d432a77, whose `signoff run signoff/egrix.toml` ended SIGNOFF OPEN, with what it
 did not meet listed in `signoff/pending`. The preamplifier is simulated as its drawn and
 extracted netlist in every bench of the channel; the discriminator, trim DAC, injection switch
 and bias block are hand-written schematics with junction areas and estimated wire loads, so a
-row marked extracted below has the preamplifier extracted and the rest schematic. signoff
-itself labels each row of this kind of configuration "on the schematic", because not every
-block is drawn. The worst corner is given with the tt figure beside it. Power, dispersion,
+row marked extracted below has the preamplifier extracted and the rest schematic (signoff's own
+table calls these rows "on the schematic"). The worst corner is given with the tt figure beside it. Power, dispersion,
 function_tt and the logic rows are held at tt only.
 
 | Row | Limit | tt | Worst | At | Netlist |
@@ -70,7 +68,10 @@ whose operating point fails goes on silently.
 
 The drawn preamplifier has a configuration of its own, `signoff/preamp.toml`, with drc (the
 kit's KLayout deck and Magic's full rules), lvs, pex, its ENC row and a planted layout fault.
-PREAMP_LINE
+Its run in the same CI ended SIGNOFF PASS: the block is 2485 um2 (43.8 x 56.7 um, bounding box
+with implants), its extracted wiring is 3.6 fF on IN, 7.6 fF on OUT and 5.6 fF on FB (which
+joins OUT in the channel), and the drawn preamplifier alone with the discriminator's input as its
+load gives an ENC of 142.0 e- at tt and 160.7 e- at ss_hot (limit 180 e-).
 
 The trim DAC on the nominal pixel, from `signoff sim signoff/egrix.toml dac` on the same tree
 (a bench with no row), shifts the threshold by these amounts at codes -15 and +15:
@@ -86,7 +87,10 @@ The trim DAC on the nominal pixel, from `signoff sim signoff/egrix.toml dac` on 
 At tt the range covers 3.0 sigma of the untrimmed spread, short of the 4 sigma aimed at (see
 doc/failures.rst).
 
-CI_TIME_LINE
+That `bash .ci/run` took 9 min 54 s on 8 cores (50 CPU-minutes), of which the 30 mismatch
+samples take about 32 CPU-minutes and the cosim bench, with its second search on a pixel whose
+HIT idles high, about 1.5. On 2 cores that would be about 27 minutes, an estimate from the CPU
+time that was not run.
 
 ## Tools
 
