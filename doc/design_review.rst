@@ -142,7 +142,7 @@ extracted; the signed-off figures are the README's.
      - The trim LSB was 125 e- at the planned 13 nA, because the discriminator pair's gm is
        lower than planned.
      - IB_TRIM is 8.5 nA. The dac bench on the nominal pixel gives the LSB and the range in
-       electrons at every corner (LSB_TT e- a code and RANGE_TT e- each way at tt).
+       electrons at every corner (82 e- a code and 1193 e- on the smaller side at tt).
      - trim_range and dispersion rows, dac bench
    * - R19
      - serious
@@ -184,8 +184,9 @@ extracted; the signed-off figures are the README's.
      - serious
      - ENC at ss_hot was 174 e-, and 10 fF more on IN gave 180 e-.
      - 25 load units of L = 20 um (3.1 uA), Cf of 1.65 um and the drawn IN net at 3.6 fF of
-       wiring. ENC at ss_hot is ENC_SSHOT e- with the extracted preamplifier in the channel,
-       and PREAMP_ENC e- in the preamplifier's own configuration.
+       wiring. ENC at ss_hot is 160.6 e- with the extracted preamplifier in the channel,
+       and 160.7 e- in the preamplifier's own configuration, 0.6 e- over the 160 e- aimed at
+       (see doc/failures.rst).
      - enc in both configurations
    * - R25
      - moderate
