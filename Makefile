@@ -42,5 +42,13 @@ check: rtl test signoff
 sim: rtl layout
 	signoff sim signoff/egrix.toml noise power stability tot walk leakage channel cosim --corner tt
 
+# SIGNAL-PATH HEADROOM at the two extreme corners, with the DAC at -15, 0 and +15; the deck
+# names devices as in the schematic, so it runs on the schematic (the extracted preamplifier
+# adds only capacitance)
+headroom: rtl layout
+	signoff sim signoff/egrix.toml headroom --corner ss_cold --schematic --out build/headroom/ss_cold
+	signoff sim signoff/egrix.toml headroom --corner ff_hot --schematic --out build/headroom/ff_hot
+	@cat build/headroom/ss_cold/spec/headroom/ss_cold/command.log build/headroom/ff_hot/spec/headroom/ff_hot/command.log
+
 clean:
 	rm -rf build

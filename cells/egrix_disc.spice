@@ -1,10 +1,20 @@
 .subckt egrix_disc OUT VTH TRIM_A TRIM_B NB_DISC HIT VDD VSS
+* Two stages. The input pair's imbalance current flows into TRIM_A, the mirror's output, a
+* high-impedance node that drives XNO. DEC is pulled up by a limited bias current and down by
+* XNO, so it flips where XNO carries that current. Two clamps keep TRIM_A within a few n U_T of
+* that trip point: at idle the diode XNC passes the imbalance into DEC, which XNO holds low, and
+* during a hit the follower XFC supplies the imbalance from XPD, whose copy XPO adds to the
+* pull-up. Between the clamps only TRIM_A's own capacitance is charged. The output is push-pull,
+* XNO and XPO both driven from TRIM_A, and its idle current is the limited pull-up. An inverter
+* pair squares DEC up for HIT. Figures in the comments are from the discriminator bench at tt,
+* with OUT 18 mV below VTH.
 
 * INPUT PAIR
-XM1 TRIM_A OUT TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for offset, weak inversion at 0.3 uA
+XM1 TRIM_A OUT TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for offset, weak inversion at 0.23 uA a side
 XM2 TRIM_B VTH TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* TAIL, 12 BIAS UNITS
+* TAIL, 10 BIAS UNITS, 0.46 uA
+* ten rather than twelve: the lower gm1 makes each DAC code a larger step at the same I_LSB
 XT1 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the 50 nA diode
 XT2 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT3 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -15,31 +25,38 @@ XT7 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58
 XT8 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT9 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT10 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT11 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT12 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PMOS LOADS
-* TRIM_B is the diode and TRIM_A the mirror output that carries the difference current.
-* TRIM_A does not rail at idle because XNCLAMP holds it one Vgs above HIT.
-XLB TRIM_B TRIM_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion, long so its gm and offset stay low
-XLA TRIM_A TRIM_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PMOS MIRROR LOAD
+* TRIM_B is the diode, TRIM_A the output that carries the imbalance into the second stage.
+XLB TRIM_B TRIM_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 um2 for offset; 1.13 V of Vsg at tt, 1.18 V at ss_cold
+XLA TRIM_A TRIM_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PMOS BIAS
-XNB PBIAS NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one bias unit, 50 nA
-XPB PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SECOND STAGE BIAS
+* XNB sets PBIAS at 18 nA; the pull-up XPU, short, carries 65 nA, and XPR 18 nA into the stack
+* that sets the follower's gate, so XFC stays off until TRIM_A has passed the trip point
+XNB PBIAS NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPB PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU DEC PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the limited pull-up, the output's idle current
+XPR VB PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XR2 VB VB VM VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ larger than XFC and XNO, for matching
+XR1 VM VM VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* OUTPUT STAGE
-* The clamp carries the idle difference current into HIT and turns off where the pair balances,
-* which keeps the output devices out of the trip point. Its loop through HIT is negative.
-XNCLAMP TRIM_A TRIM_A HIT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, its gate charge sets the delay
-XNO HIT TRIM_A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sinks 0.33 uA at idle at tt, the pull-ups and the clamp
-XPU1 HIT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 54 nA each at tt
-XPU2 HIT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPU3 HIT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPU4 HIT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PULL-DOWN AND CLAMPS OF TRIM_A, each small because TRIM_A is the node that the signal charges
+XNO DEC TRIM_A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds DEC at 41 mV, 164 nA: the pull-up and the clamp's
+XNC TRIM_A TRIM_A DEC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries the 100 nA idle imbalance
+XFC PD VB TRIM_A VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.1 nA at idle
+XPD PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPO DEC PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the follower's current onto DEC
+
+* OUTPUT INVERTER PAIR, HIT's edges within the flop's max_transition
+XO1N DEC_B DEC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO1P DEC_B DEC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO2N HIT DEC_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XO2P HIT DEC_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * WIRING
 Cwire_trim_a TRIM_A VSS 0.3f $ wire estimate
 Cwire_trim_b TRIM_B VSS 0.5f $ wire estimate
+Cwire_dec DEC VSS 0.3f $ wire estimate
 
 .ends

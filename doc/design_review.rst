@@ -39,9 +39,10 @@ extracted; the signed-off figures are the README's.
      - A railed first-stage node cannot be charged by the 0.6 fC that 1200 e- delivers above a
        1000 e- threshold.
      - The plan called for a diode-loaded first stage and a class-AB second stage. The first
-       cut was built instead with a mirror-loaded first stage whose output is clamped to HIT
-       and a class-A output against a fixed pull-up (see R21), and the trailing-edge delay is
-       part of the ToT budget.
+       cut was built with a mirror-loaded first stage whose output was clamped to HIT and a
+       class-A output against a fixed 216 nA pull-up. The discriminator now keeps TRIM_A, the
+       mirror's output, within a few n U_T of its trip point by two clamps and drives a
+       push-pull output from it (R21), and its trailing-edge delay is part of the ToT budget.
      - walk, tot and their threshold rows at every corner
    * - R4
      - serious
@@ -141,8 +142,10 @@ extracted; the signed-off figures are the README's.
      - minor
      - The trim LSB was 125 e- at the planned 13 nA, because the discriminator pair's gm is
        lower than planned.
-     - IB_TRIM is 8.5 nA. The dac bench on the nominal pixel gives the LSB and the range in
-       electrons at every corner (82 e- a code and 1193 e- on the smaller side at tt).
+     - IB_TRIM was 8.5 nA for 82 e- a code with the first cut's discriminator. With the
+       push-pull discriminator's ten-unit tail it is 10 nA: the dac bench on the nominal pixel
+       gives 119 e- a code and 1707 e- on the smaller side at tt, because one code at 99 e-
+       left a sample at code 14 (doc/failures.rst).
      - trim_range and dispersion rows, dac bench
    * - R19
      - serious
@@ -152,7 +155,7 @@ extracted; the signed-off figures are the README's.
        to its half-current load, because a weak-inversion pair converts a current ratio into
        about 67 mV per unit of ratio.
      - The tail and half-current mirrors are stacks of W = 1 um units, the discriminator pair
-       is 4/1 and its loads 0.42/6. A larger Krummenacher pair (4/2) put a pole at its source
+       is 4/1 and its loads were 0.42/6 (1/4 since R23). A larger Krummenacher pair (4/2) put a pole at its source
        node and cost too much phase margin, so it was not taken.
      - untrimmed, trim_range and dispersion rows
    * - R20
@@ -165,21 +168,29 @@ extracted; the signed-off figures are the README's.
    * - R21
      - serious
      - The discriminator's output is class A, not push-pull, and draws 1.32 uA at idle.
-     - Still open. A push-pull stage with a clamped first stage was built and met ToT and walk
-       at ss_hot, but its mismatch run left one of 30 pixels beyond the DAC's range, so the
-       channel keeps the first cut's stage (see doc/failures.rst).
-     - pending (disc-push-pull)
+     - TRIM_A drives XNO, the pull-down of DEC, against a pull-up limited to 65 nA at tt; a
+       follower that clamps TRIM_A during a hit supplies the imbalance through a PMOS diode
+       whose copy XPO adds to the pull-up, so both are driven from TRIM_A and the idle current
+       is set by the limit. The discriminator bench gives 659 nA at idle at tt, 0.46 uA of it
+       the pair's tail, against 936 nA for the first cut on the same bench; power at tt is 8.26
+       uW with the DAC at full code (8.69 uW before). Five stages were tried (doc/failures.rst).
+     - discriminator bench (idle current), power
    * - R22
      - serious
      - TRIM_A rails during a hit and takes 62 ns to recover, which adds to ToT.
-     - Still open with R21. The power that the new stage was to free went into a wider
-       preamplifier margin instead (below).
-     - tot at every corner
+     - A diode from TRIM_A into DEC holds it at idle and a follower from a reference stack
+       holds it during a hit, so TRIM_A spans 0.37 to 0.63 V at tt in a DC sweep from 18 mV
+       below to 40 mV above the trip point and never rails. ToT at ss_hot is 165 ns on the
+       schematic and 179 ns extracted (192 ns before).
+     - tot at every corner, the discriminator bench
    * - R23
      - moderate
      - XM2 has 21 mV above Vdsat at ss_cold with the DAC at +15.
-     - Still open with R21. The headroom deck is to list the new stage's devices.
-     - pending (headroom)
+     - Mirror loads of 1/4 (1.18 V of Vsg at ss_cold) in place of 0.42/6. ``make headroom``
+       runs benches/headroom.py at ss_cold and ff_hot with VTH tuned for 1000 e- at each code;
+       its table is below. XM2 keeps 216 mV at ss_cold with the DAC at +15. The booster's load
+       keeps only 0.6 mV at ss_cold, which is recorded in doc/failures.rst and stays pending.
+     - ``make headroom``, recorded below
    * - R24
      - serious
      - ENC at ss_hot was 174 e-, and 10 fF more on IN gave 180 e-.
@@ -213,8 +224,13 @@ extracted; the signed-off figures are the README's.
    * - R28
      - serious
      - A linear push-pull stage cannot fire within 40 ns at 3 mV with HIT's load.
-     - Still open with R21.
-     - pending (disc-push-pull)
+     - The gain is in TRIM_A's voltage, not in copied currents: a class-AB clamp whose currents
+       were copied onto DEC was built and needed VTH only 3 mV above the baseline to fire at
+       1000 e- (doc/failures.rst). The stage taken fires on 3 mV of peak overdrive above its
+       static trip point in 98 ns at tt and 110 ns at ss_hot on the discriminator bench, so the
+       40 ns aimed at is missed; walk, which the specification bounds, is 57 ns at ss_cold
+       extracted, against 100 ns.
+     - walk and tot at every corner, the discriminator bench at 3 mV
    * - R29
      - serious
      - The population's spreads have no source in the model bench.
@@ -233,8 +249,10 @@ extracted; the signed-off figures are the README's.
    * - R32
      - moderate
      - HIT's edge is far slower than the flop pins allow.
-     - Still open with R21, and the flow's constraints wait for the flow.
-     - pending (disc-push-pull, flow)
+     - An inverter pair after DEC drives HIT: the discriminator bench gives HIT 10-90 % edges of
+       0.5 ns rising and 0.2 ns falling at tt, at most 0.95 ns (ff_hot). The flow's
+       set_input_transition waits for the flow.
+     - the discriminator bench (HIT edges); pending (flow)
    * - R33
      - minor
      - The tail and Ikrum/2 units cannot share one common-centroid row.
@@ -248,10 +266,167 @@ extracted; the signed-off figures are the README's.
      - Belongs to the model, not built yet.
      - pending (model)
 
+Headroom
+--------
+
+``make headroom`` (benches/headroom.py on the schematic, whose operating point the extracted
+preamplifier does not move) gives |Vds| - |Vdsat| in mV of every signal-path device that should
+be saturated, with VTH tuned for a 1000 e- threshold at each code. Of a series stack it lists the
+device at the drain end, and of a group of equal units the smallest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10
+
+   * - Device
+     - ss_cold -15
+     - ss_cold 0
+     - ss_cold +15
+     - ff_hot -15
+     - ff_hot 0
+     - ff_hot +15
+   * - xpreamp.xminput
+     - 456
+     - 456
+     - 456
+     - 337
+     - 337
+     - 337
+   * - xpreamp.xmcascode
+     - 163
+     - 163
+     - 163
+     - 256
+     - 256
+     - 256
+   * - xpreamp.xmbooster
+     - 1249
+     - 1249
+     - 1249
+     - 1027
+     - 1027
+     - 1027
+   * - xpreamp.xmbooster_load
+     - 1
+     - 1
+     - 1
+     - 557
+     - 557
+     - 557
+   * - xpreamp.xm1
+     - 425
+     - 425
+     - 425
+     - 235
+     - 235
+     - 235
+   * - xpreamp.xm2
+     - 363
+     - 363
+     - 363
+     - 740
+     - 740
+     - 740
+   * - xpreamp.xmtail1
+     - 62
+     - 62
+     - 62
+     - 136
+     - 136
+     - 136
+   * - xpreamp.xmhalf1
+     - 890
+     - 890
+     - 890
+     - 746
+     - 746
+     - 746
+   * - xpreamp.xmn
+     - 873
+     - 873
+     - 873
+     - 1312
+     - 1312
+     - 1312
+   * - xpreamp.xmload1 to 25
+     - 565
+     - 565
+     - 565
+     - 913
+     - 913
+     - 913
+   * - xdisc.xm1
+     - 465
+     - 489
+     - 495
+     - 276
+     - 300
+     - 308
+   * - xdisc.xm2
+     - 227
+     - 264
+     - 252
+     - 618
+     - 658
+     - 647
+   * - xdisc.xla
+     - 785
+     - 789
+     - 774
+     - 1230
+     - 1236
+     - 1220
+   * - xdisc.xlb
+     - 1018
+     - 1012
+     - 1018
+     - 883
+     - 877
+     - 884
+   * - xdisc.xpu
+     - 1506
+     - 1509
+     - 1509
+     - 1829
+     - 1834
+     - 1832
+   * - xdisc.xpr
+     - 393
+     - 393
+     - 393
+     - 974
+     - 974
+     - 974
+   * - xdisc.xnb
+     - 601
+     - 601
+     - 601
+     - 1081
+     - 1081
+     - 1081
+   * - xdisc.xt1 to 10
+     - 102
+     - 90
+     - 79
+     - 166
+     - 151
+     - 138
+   * - xtrim.xu, the 15 units
+     - 601
+     - off
+     - 376
+     - 497
+     - off
+     - 840
+
+Every device keeps at least 62 mV but the booster's load at ss_cold, 0.6 mV (doc/failures.rst).
+The DAC's units carry no current at code 0.
+
 The simulations moved these figures of the plan. The input device is 10/0.3 at 3.1 uA, with 25
 load units of 125 nA, and the booster takes one unit. Cf is 1.65 um square (6.5 fF at tt), the
 smallest that keeps the CSA phase margin near 65 deg at ff_hot, because a smaller Cf lets the
-Krummenacher pair's current lag Cf's at the crossover. M_N is a single 0.5/20 device, and C_LP is
-3.6 pF at tt. IB_KRUM stays at 24 nA, because ToT at ss_hot sits within 8 ns of its limit with the
-first cut's discriminator. The bias block has no series filter resistors (see doc/failures.rst):
-each bench current enters the diode that is its own bias line.
+Krummenacher pair's current lag Cf's at the crossover. M_N is a single 0.5/20 device, and C_LP
+is 3.6 pF at tt. IB_KRUM stays at 24 nA. The discriminator's tail is ten bias units (0.46 uA at
+tt) rather than the planned 0.6 uA, and IB_TRIM is 10 nA (R18). The bias block has no series
+filter resistors (see doc/failures.rst): each bench current enters the diode that is its own
+bias line.

@@ -100,27 +100,79 @@ preamplifier (25 load units, IB_KRUM 22 nA) it gave 163 ns of ToT and 25 ns of w
 Its 30-sample trim_mc run gave an untrimmed spread of 481 e- rms, and one pixel sat at -387 e-,
 so its search ended at +15 with out_of_range set, and the trimmed spread was 81 e- rms against
 the limit of 40 e-. The first stage's smaller pair and shorter loads, and the second stage's trip
-point over a first stage whose gain the clamp limits, carry the offset. The channel keeps the
-first cut's discriminator until the new stage's offset fits the DAC, and the redesign stays on
-the pending list.
+point over a first stage whose gain the clamp limits, carry the offset. That stage was set aside.
 
-Margins on the schematic not reached with the first cut's discriminator
------------------------------------------------------------------------
+Push-pull discriminators that were too slow or too wide
+-------------------------------------------------------
 
-Three attempts at the preamplifier were recorded with ``signoff sim`` at ss_hot and ff_hot,
-the last with the drawn block extracted:
+Four more second stages were built on the same first stage and simulated with ``signoff sim``
+on the schematic, the discriminator bench (benches/disc.sp) and the offset bench
+(benches/offset.py, 30 samples at tt) beside the channel's tot, walk and power benches:
+
+- A current comparator after Traff: an inverter from TRIM_A to DEC, current-limited by a bias
+  unit, with an NMOS and a PMOS follower from DEC back onto TRIM_A. TRIM_A stayed within about
+  100 mV during a 6000 e- hit, but DEC had to slew across Vgs_n + Vsg_p, about 1.1 V, on the
+  limit current of 50 nA, and at 1.62 V the PMOS follower's Vsg left a dead zone of its own. The
+  bench gave 46 ns of rising delay at 30 mV and 86 ns of trailing delay at tt; a limit boosted
+  during the hit brought them to 22 and 56 ns, and each inverter still idled at its limit.
+- A class-AB clamp: TRIM_A held between a diode and a follower that both carry a reference
+  current at balance, with XNO and XPO copying the two clamp currents onto DEC. TRIM_A then is a
+  low-impedance node (1.7 mV per mV of input in a DC sweep), so DEC is driven by the first
+  stage's imbalance times the mirror ratio, the linear push-pull that R28 rules out: VTH had to
+  sit only 3 mV above the baseline to fire at 1000 e-, and ToT was 181 ns and walk 51 ns at
+  ss_hot.
+- The stage that was taken, a high-impedance TRIM_A driving XNO against a limited pull-up, with
+  a diode clamp at idle and a follower clamp during a hit whose current XPO adds to the pull-up.
+  Its speed follows the pull-up: at 75 nA the rising delay at 30 mV was 52 ns and walk 52 ns at
+  ss_hot; at 236 nA walk was 34 ns but the idle current was the first cut's; at 65 nA ToT is
+  165 ns and walk 47 ns at ss_hot on the schematic, with 65 nA of pull-up and 36 nA of bias at
+  idle.
+- Larger devices on TRIM_A (XNO, XFC and their references 1/1) and mirror loads of 1/8 cut the
+  static discriminator offset from 4.3 to 3.3 mV rms, but gave 200 ns of ToT at ss_hot; loads of
+  1/8 alone gave 3.1 mV and 191 ns. TRIM_A's capacitance and the mirror's pole set the trailing
+  edge, so the devices on TRIM_A stay minimal and only the bias devices off it were enlarged.
+
+With that stage in the channel the 30-sample trim_mc run at tt (extracted preamplifier) gave
+461 e- rms untrimmed, against 402 e- with the first cut's stage: the offset bench puts 4.7 mV rms
+in the OUT baseline and 3.5 mV in the discriminator, whose second stage and loads add to the
+pair. At the LSB that IB_TRIM of 8.5 nA gave (100 e- at tt) one sample needed code -14,
+beyond the trim_range limit of 12. IB_TRIM is now 10 nA: the dac bench gives 119 e- a code and
+1707 e- on the smaller side at tt, and the same run gives codes up to 12, a trimmed spread of
+33.0 e- rms and a mean of 1016 e-. The trim_mc run covers it.
+
+Headroom of the booster's load at ss_cold
+-----------------------------------------
+
+The headroom deck (``make headroom``) gives every signal-path device at least 62 mV above
+Vdsat at ss_cold and ff_hot with the DAC at -15, 0 and +15, except the booster's load
+XMbooster_load at ss_cold: 0.6 mV. BO sits one cascode Vgs above the input device's drain,
+about 1.2 V, and the load is a 0.5/20 unit of the PB_LOAD line, whose Vdsat at 125 nA is about
+0.4 V. A wider cascode or booster would lower BO by tens of millivolts and move the drawn
+preamplifier, so it is not done yet; the channel bench, the stability bench (booster 75.6 deg at
+ss_cold) and the noise bench at ss_cold show no effect. It stays on the pending list.
+
+Margins on the schematic not reached
+------------------------------------
+
+Four states of the channel were recorded with ``signoff sim`` at ss_hot and ff_hot, the last
+two with the drawn block extracted as well:
 
 - 27 load units, Cf 1.65 um, IB_KRUM 20 nA: ENC 153.9 e- extracted at ss_hot and 70.4 deg at
   ff_hot, but 217 ns of ToT at ss_hot with the first cut's discriminator and 9.1 uW at tt.
-- The same with the push-pull discriminator above, 25 load units and IB_KRUM 22 nA: ENC 159 e-,
-  65.7 deg, ToT 163 ns and 8.0 uW, met every target but the mismatch run.
-- 25 load units and IB_KRUM 24 nA with the first cut's discriminator, the channel as it stands:
-  ENC 160.6 e- at ss_hot, 63.9 deg at ff_hot, ToT 192 ns at ss_hot and 8.7 uW at tt.
+- The same with the first push-pull discriminator above, 25 load units and IB_KRUM 22 nA: ENC
+  159 e-, 65.7 deg, ToT 163 ns and 8.0 uW, met every target but the mismatch run.
+- 25 load units and IB_KRUM 24 nA with the first cut's discriminator: ENC 160.6 e- at ss_hot,
+  63.9 deg at ff_hot, ToT 192 ns at ss_hot and 8.7 uW at tt, extracted.
+- The same preamplifier with the push-pull discriminator that was taken, the channel as it
+  stands: on the schematic ENC 162.7 e- at ss_hot, 63.2 deg at ff_hot, ToT 165 ns at ss_hot;
+  extracted ENC 161.7 e-, 64.1 deg, ToT 179 ns, walk 57 ns at ss_cold, 8.26 uW at tt with the
+  DAC at full code, and 33.0 e- rms after trim.
 
-So with the first cut's discriminator the targets of ENC at most 160 e-, ToT at most 170 ns,
-65 deg of CSA phase margin and 8.0 uW at tt are missed, by 0.6 e-, 22 ns, 1.1 deg and 0.7 uW,
-while every limit of the specification holds. The DAC's range is also short of four sigma of the
-untrimmed spread: the trim_mc run of the channel as it stands gives 402 e- rms untrimmed and
-codes up to 10, and the dac bench gives 82 e- a code and 1193 e- on the smaller side at tt, so
-the 15 codes cover 3.0 sigma. The discriminator's trailing edge is the lever for ToT and power,
-and it waits for the push-pull stage.
+So the targets of ToT at most 170 ns and walk at most 60 ns are met on the schematic, and ENC at
+most 160 e-, 65 deg of CSA phase margin, 8.0 uW at tt and 30 e- rms after trim are missed, by
+2.7 e-, 1.8 deg, 0.26 uW and 3.0 e-, while every limit of the specification holds. The DAC's
+range covers 3.7 sigma of the untrimmed spread at tt (1707 e- on the smaller side against
+461 e- rms), short of four. The preamplifier's ENC and phase margin trade against each other
+through Cf and the Krummenacher current (see above), and the trimmed spread against the range
+through the LSB, so none of them moves without another; the untrimmed spread, 4.7 mV rms of it
+in the OUT baseline from the Krummenacher pair, is the lever that is left.

@@ -1,0 +1,95 @@
+"""Headroom of the signal path: |Vds| - |Vdsat| of every device that should be saturated, at the
+channel's operating point, with the trim DAC at -15, 0 and +15.
+
+At each code VTH is first tuned so that 1000 e- just fires, so the pixel idles as a trimmed pixel
+does, 1000 e- below its threshold, whatever the code.
+
+The devices are named as in the schematic, so the bench runs with `signoff sim ... --schematic`
+(`make headroom`, at ss_cold and ff_hot); the extracted preamplifier adds only capacitance, so
+the operating point is the same. A design bench, with no row: it prints the table and the
+smallest margin of each code.
+"""
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from egrix.bench import ROOT, Channel, emit, trim_levels
+
+CODES = (-15, 0, 15)
+AIM_MV = 50.0
+TARGET = 1000.0
+SPAN = (-0.06, 0.15)         # volts of VTH below VREF_KRUM, wide enough for both ends of the DAC
+
+# signal-path devices that carry current at idle and must stay saturated; of a series stack,
+# which acts as one long device, the device at its drain end
+PREAMP = (["xminput", "xmcascode", "xmbooster", "xmbooster_load", "xm1", "xm2", "xmtail1",
+           "xmhalf1", "xmn"]
+          + [f"xmload{unit}" for unit in range(1, 26)])
+DISC = ["xm1", "xm2", "xla", "xlb", "xpu", "xpr", "xnb"] + [f"xt{unit}" for unit in range(1, 11)]
+# the DAC's units carry current only in the bits that are on, all of them at -15 and +15
+DAC = [f"xu{bit}_{unit}" for bit in range(4) for unit in range(1, 2 ** bit + 1)]
+
+
+def devices(code):
+    names = [("xpreamp", name) for name in PREAMP] + [("xdisc", name) for name in DISC]
+    if code != 0:
+        names += [("xtrim", name) for name in DAC]
+    return names
+
+
+def models():
+    """Kit model of every device in the three blocks, from the schematics."""
+    found = {}
+    for block, cell in (("xpreamp", "egrix_preamp"), ("xdisc", "egrix_disc"), ("xtrim", "egrix_trimdac")):
+        with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as handle:
+            for line in handle:
+                match = re.match(r"^(X\w+)\s.*?(sky130_fd_pr__[np]fet_01v8)\s", line)
+                if match:
+                    found[(block, match.group(1).lower())] = match.group(2)
+    return found
+
+
+def margins(channel, names, kinds):
+    """|Vds| - |Vdsat| in mV of each named device at the operating point."""
+    channel.spice.command("op")
+    result = {}
+    for block, name in names:
+        if (block, name) not in kinds:
+            raise SystemExit(f"{block}.{name} is not in the schematic")
+        device = f"@m.xdut.{block}.{name}.m{kinds[(block, name)]}"
+        values = {}
+        for parameter in ("vds", "vdsat"):
+            lines = channel.spice.command(f"print {device}[{parameter}]")
+            numbers = [line.split("=")[-1] for line in lines if "=" in line]
+            if len(numbers) != 1:
+                raise SystemExit(f"no {parameter} for {device}: {lines}")
+            values[parameter] = float(numbers[0])
+        result[(block, name)] = 1e3 * (abs(values["vds"]) - abs(values["vdsat"]))
+    return result
+
+
+def main():
+    channel = Channel("signal-path headroom")
+    kinds = models()
+    worst = {}
+    for code in CODES:
+        channel.set(**trim_levels(code))
+        vth = channel.tune_threshold(TARGET, span=SPAN)
+        found = margins(channel, devices(code), kinds)
+        print(f"code {code:+d}, VTH {vth * 1e3:.1f} mV: |Vds| - |Vdsat| in mV")
+        for block, name in devices(code):
+            margin = found[(block, name)]
+            flag = "" if margin >= AIM_MV else f"  below {AIM_MV:.0f} mV"
+            print(f"  {block}.{name:16s} {margin:8.1f}{flag}")
+        low = min(devices(code), key=lambda key: found[key])
+        worst[code] = found[low]
+        print(f"  smallest: {low[0]}.{low[1]} {found[low]:.1f} mV")
+    emit("margin_minus15_mv", worst[-15])
+    emit("margin_0_mv", worst[0])
+    emit("margin_plus15_mv", worst[15])
+
+
+if __name__ == "__main__":
+    main()

@@ -12,8 +12,8 @@ search in SystemVerilog sets the trim code in production.
       |     |     |    |
    +--v-----v-----v----v--+  CAL    +-------------------------------+  OUT  +--------------------+
    | egrix_inject         |-------->| egrix_preamp                  |------>| egrix_disc         |--> HIT
-   | CMOS switches        |         | NMOS input, regulated cascode |       | NMOS pair, current |
-   +----------------------+   IN -->| Cf, Cinj, Krummenacher pair,  |       | comparator output  |
+   | CMOS switches        |         | NMOS input, regulated cascode |       | NMOS pair, clamped |
+   +----------------------+   IN -->| Cf, Cinj, Krummenacher pair,  |       | push-pull output   |
    sensor: 100 fF, leakage          | slow leakage loop             |       +---^------^-----^---+
                                     +------^------------^-----------+        VTH  |TRIM_A|TRIM_B
                                        VREF_KRUM   bias lines                     | +----+-----+
@@ -78,13 +78,13 @@ The trim DAC on the nominal pixel, from `signoff sim signoff/egrix.toml dac` on 
 
 | Corner | LSB | Range, the smaller side |
 |---|---|---|
-| tt | 82 e- | 1193 e- |
-| ss_cold | 93 e- | 1382 e- |
-| ss_hot | 107 e- | 1603 e- |
-| ff_cold | 65 e- | 913 e- |
-| ff_hot | 75 e- | 1066 e- |
+| tt | 119 e- | 1707 e- |
+| ss_cold | 137 e- | 2005 e- |
+| ss_hot | 156 e- | 2272 e- |
+| ff_cold | 96 e- | 1339 e- |
+| ff_hot | 107 e- | 1504 e- |
 
-At tt the range covers 3.0 sigma of the untrimmed spread, short of the 4 sigma aimed at (see
+At tt the range covers 3.7 sigma of the untrimmed spread, short of the 4 sigma aimed at (see
 doc/failures.rst).
 
 That `bash .ci/run` took 9 min 54 s on 8 cores (50 CPU-minutes), of which the 30 mismatch
@@ -133,16 +133,17 @@ The bench supplies these:
 | IB_PRE | 125 nA out of a PMOS diode | current source with 10 Gohm |
 | IB_KRUM | 24 nA | current source with 10 Gohm |
 | IB_DISC | 50 nA | current source with 10 Gohm |
-| IB_TRIM | 8.5 nA, one LSB | current source with 10 Gohm |
+| IB_TRIM | 10 nA, one LSB | current source with 10 Gohm |
 | VREF_KRUM | 0.72 V | 1 kohm and 10 pF |
-| VTH | tuned per corner for 1000 e-, 733.9 mV at tt (13.9 mV above VREF_KRUM, 16.6 uV per electron) | 1 kohm and 10 pF |
+| VTH | tuned per corner for 1000 e-, 731.0 mV at tt (11.0 mV above VREF_KRUM, 16.1 uV per electron) | 1 kohm and 10 pF |
 | VCAL_HI, VCAL_LO | 1.0 V, and 57.0 mV lower for 1000 e- at tt (the tester's scale, measured on the nominal pixel) | 1 kohm and 10 pF |
 | TRIM0 to TRIM3, TRIM_SIGN, INJ, INJ_EN | 0 or VDD, 1 ns edges | 1 kohm |
 | VDD | 1.62, 1.8 or 1.98 V | 1 ohm |
 
 The trim search runs at 40 MHz with one injection a decision on transistors, 20 us between
 injections and 10 us after each code change, so a search with its end check takes 190 us. Its
-injections use the tester's nominal LSB of 82 e- (the search charge is 1041 e-). The channel
+injections use the tester's nominal LSB of 119 e-, the dac bench's figure at tt (the search
+charge is 1059.5 e-). The channel
 bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 
 ## Pins
@@ -161,7 +162,7 @@ bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 | IB_PRE | bias | PMOS diode to VDD, 125 nA out | preamplifier load and booster current |
 | IB_KRUM | bias | NMOS diode to VSS, 24 nA in | Krummenacher tail |
 | IB_DISC | bias | NMOS diode to VSS, 50 nA in | discriminator |
-| IB_TRIM | bias | NMOS diode to VSS, 8.5 nA in | trim DAC LSB |
+| IB_TRIM | bias | NMOS diode to VSS, 10 nA in | trim DAC LSB |
 | VDD, VSS | supply | 1.62 to 1.98 V | supply and ground |
 
 ## Benches
@@ -181,6 +182,9 @@ benches run the logic through d_cosim with Icarus.
 | walk | benches/walk.py | threshold_e, walk_ns |
 | leakage | benches/leakage.py | threshold_e, shift_e |
 | dac | benches/dac.py | lsb_e, range_e and both end shifts (no row) |
+| disc | benches/disc.sp | the discriminator and DAC alone: static trip point, rising delay at 3 and 30 mV of peak overdrive, trailing delay on a 0.4 mV/ns ramp and on a step, HIT's 10-90 % edges, idle current (no row) |
+| headroom | benches/headroom.py, `make headroom` | \|Vds\| - \|Vdsat\| of the signal-path devices at ss_cold and ff_hot, DAC at -15, 0 and +15 (no row, schematic names) |
+| offset | benches/offset.py | static threshold offset of a mismatch sample, split into the OUT baseline and the discriminator (no row, `--samples 30`) |
 | channel | benches/channel.py | errors over the hit train from a supply ramp |
 | cosim | benches/cosim.py | errors of the trim search on transistors at tt, with a second pixel whose HIT idles high |
 | trim_mc | benches/trim_mc.py | threshold_e, untrimmed_e, code_magnitude over 30 mismatch samples |
