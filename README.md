@@ -25,35 +25,36 @@ search in SystemVerilog sets the trim code in production.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit d432a77, whose `signoff run signoff/egrix.toml` ended SIGNOFF OPEN, with what it
-did not meet listed in `signoff/pending`. The preamplifier is simulated as its drawn and
-extracted netlist in every bench of the channel; the discriminator, trim DAC, injection switch
-and bias block are hand-written schematics with junction areas and estimated wire loads, so a
-row marked extracted below has the preamplifier extracted and the rest schematic (signoff's own
-table calls these rows "on the schematic"). The worst corner is given with the tt figure beside it. Power, dispersion,
+Every figure below comes from one `bash .ci/run` on a clean clone of commit ed9bf9f, whose
+`signoff run signoff/egrix.toml` ended SIGNOFF OPEN, with what it did not meet listed in
+`signoff/pending`. The preamplifier is simulated as its drawn and extracted netlist in every
+bench of the channel; the discriminator, trim DAC, injection switch and bias block are
+hand-written schematics with junction areas and estimated wire loads, so a row marked extracted
+below has the preamplifier extracted and the rest schematic (signoff's own table calls these rows
+"on the schematic"). The worst corner is given with the tt figure beside it. Power, dispersion,
 function_tt and the logic rows are held at tt only.
 
 | Row | Limit | tt | Worst | At | Netlist |
 |---|---|---|---|---|---|
-| dispersion: threshold spread after trim, 1000 e- target | at most 40 e- rms | 25.6 e- | | tt, 30 samples | extracted preamplifier |
-| dispersion_mean | 940 to 1060 e- | 1015 e- | | tt, 30 samples | extracted preamplifier |
-| trim_range: codes used | at most 12 | 10 | | tt, 30 samples | extracted preamplifier |
-| untrimmed (reported) | none | 402 e- rms | | tt, 30 samples | extracted preamplifier |
-| leakage_shift, 0 to 1 nA | at most 100 e- | 5.7 e- | 10.3 e- | ss_hot | extracted preamplifier |
-| leakage_threshold | 980 to 1020 e- | 1010 e- | 1015 e- | ff_cold | extracted preamplifier |
-| enc, 100 fF, no leakage (estimate from .noise) | at most 180 e- | 142 e- | 161 e- | ss_hot | extracted preamplifier |
-| tot, 6000 e- at 1000 e- | at most 200 ns | 146 ns | 192 ns | ss_hot | extracted preamplifier |
-| tot_threshold | 980 to 1020 e- | 1010 e- | 1015 e- | ff_cold | extracted preamplifier |
-| walk, 1200 to 6000 e- | at most 100 ns | 28.6 ns | 37.6 ns | ss_hot | extracted preamplifier |
-| walk_threshold | 980 to 1020 e- | 1010 e- | 1015 e- | ff_cold | extracted preamplifier |
-| power, idle, trim DAC at full code | at most 9 uW | 8.69 uW | | tt | extracted preamplifier |
-| enc_stretch | at most 120 e- | 142 e- | 161 e- (missed) | ss_hot | extracted preamplifier |
-| power_stretch | at most 5 uW | 8.69 uW (missed) | | tt | extracted preamplifier |
+| dispersion: threshold spread after trim, 1000 e- target | at most 40 e- rms | 33.0 e- | | tt, 30 samples | extracted preamplifier |
+| dispersion_mean | 940 to 1060 e- | 1016 e- | | tt, 30 samples | extracted preamplifier |
+| trim_range: codes used | at most 12 | 12 | | tt, 30 samples | extracted preamplifier |
+| untrimmed (reported) | none | 461 e- rms | | tt, 30 samples | extracted preamplifier |
+| leakage_shift, 0 to 1 nA | at most 100 e- | 5.6 e- | 10.3 e- | ss_hot | extracted preamplifier |
+| leakage_threshold | 980 to 1020 e- | 1010 e- | 1014 e- | ff_cold | extracted preamplifier |
+| enc, 100 fF, no leakage (estimate from .noise) | at most 180 e- | 142 e- | 162 e- | ss_hot | extracted preamplifier |
+| tot, 6000 e- at 1000 e- | at most 200 ns | 145 ns | 179 ns | ss_hot | extracted preamplifier |
+| tot_threshold | 980 to 1020 e- | 1010 e- | 1014 e- | ff_cold | extracted preamplifier |
+| walk, 1200 to 6000 e- | at most 100 ns | 45.6 ns | 57.1 ns | ss_cold | extracted preamplifier |
+| walk_threshold | 980 to 1020 e- | 1010 e- | 1014 e- | ff_cold | extracted preamplifier |
+| power, idle, trim DAC at full code | at most 9 uW | 8.26 uW | | tt | extracted preamplifier |
+| enc_stretch | at most 120 e- | 142 e- | 162 e- (missed) | ss_hot | extracted preamplifier |
+| power_stretch | at most 5 uW | 8.26 uW (missed) | | tt | extracted preamplifier |
 | model_tot: model against transistors on ToT | at most 10 % | not built | | | |
 | noise_hits (reported) | none | not built | | | |
 | function_tt: search through d_cosim, then hits | 0 errors | 0 | | tt | extracted preamplifier |
 | function: hit train from a supply ramp | 0 errors | 0 | 0 | every corner | extracted preamplifier |
-| csa_phase_margin | at least 60 deg | 73.4 deg | 63.9 deg | ff_hot | extracted preamplifier |
+| csa_phase_margin | at least 60 deg | 73.6 deg | 64.1 deg | ff_hot | extracted preamplifier |
 | booster_phase_margin | at least 45 deg | 63.5 deg | 62.0 deg | ff_cold | extracted preamplifier |
 | leakage_loop_phase_margin | at least 45 deg | 89.8 deg | 89.8 deg | ff_hot | extracted preamplifier |
 | rtl_bench: testbench failures | 0 | 0 | | no corner | RTL, Icarus |
@@ -71,10 +72,11 @@ kit's KLayout deck and Magic's full rules), lvs, pex, its ENC row and a planted 
 Its run in the same CI ended SIGNOFF PASS: the block is 2485 um2 (43.8 x 56.7 um, bounding box
 with implants), its extracted wiring is 3.6 fF on IN, 7.6 fF on OUT and 5.6 fF on FB (which
 joins OUT in the channel), and the drawn preamplifier alone with the discriminator's input as its
-load gives an ENC of 142.0 e- at tt and 160.7 e- at ss_hot (limit 180 e-).
+load gives an ENC of 142.0 e- at tt and 161.7 e- at ss_hot (limit 180 e-).
 
-The trim DAC on the nominal pixel, from `signoff sim signoff/egrix.toml dac` on the same tree
-(a bench with no row), shifts the threshold by these amounts at codes -15 and +15:
+The trim DAC on the nominal pixel, from `signoff sim signoff/egrix.toml dac` at each corner on
+the tree of commit ed9bf9f (a bench with no row), shifts the threshold by these amounts at codes
+-15 and +15:
 
 | Corner | LSB | Range, the smaller side |
 |---|---|---|
@@ -87,10 +89,23 @@ The trim DAC on the nominal pixel, from `signoff sim signoff/egrix.toml dac` on 
 At tt the range covers 3.7 sigma of the untrimmed spread, short of the 4 sigma aimed at (see
 doc/failures.rst).
 
-That `bash .ci/run` took 9 min 54 s on 8 cores (50 CPU-minutes), of which the 30 mismatch
-samples take about 32 CPU-minutes and the cosim bench, with its second search on a pixel whose
-HIT idles high, about 1.5. On 2 cores that would be about 27 minutes, an estimate from the CPU
-time that was not run.
+That `bash .ci/run` took 7 min 48 s on 8 cores (42 CPU-minutes), of which the 30 mismatch
+samples take about 35 CPU-minutes. On 2 cores that would be about 22 minutes, an estimate from
+the CPU time that was not run.
+
+The discriminator alone, from `signoff sim signoff/egrix.toml disc` on the same tree
+(benches/disc.sp, schematic, no row), with delays taken from OUT crossing the static trip point:
+
+| Corner | Idle current | Rise, 3 mV | Rise, 30 mV | Fall, 0.4 mV/ns ramp | Fall, step | HIT rise / fall |
+|---|---|---|---|---|---|---|
+| tt | 659 nA | 98 ns | 51 ns | 54 ns | 51 ns | 0.52 / 0.24 ns |
+| ss_cold | 630 nA | 111 ns | 57 ns | 58 ns | 55 ns | 0.59 / 0.29 ns |
+| ss_hot | 646 nA | 110 ns | 60 ns | 64 ns | 62 ns | 0.69 / 0.34 ns |
+| ff_cold | 675 nA | 91 ns | 44 ns | 47 ns | 44 ns | 0.50 / 0.26 ns |
+| ff_hot | 741 nA | 89 ns | 46 ns | 53 ns | 50 ns | 0.95 / 0.33 ns |
+
+`make headroom` prints |Vds| - |Vdsat| of the signal-path devices at ss_cold and ff_hot, and
+doc/design_review.rst records its table.
 
 ## Tools
 
