@@ -52,3 +52,30 @@ headroom: rtl layout
 
 clean:
 	rm -rf build
+
+# TRIM SEARCH OVER A MODEL POPULATION
+# A model pixel has no slow loop to recover, so injections come 35 cycles apart and a code
+# change settles in one cycle. The harness is compiled with the same values.
+VERILATOR ?= verilator
+POPULATION_TIMING := INJECTIONS=64 SPACING=35 PULSE_WIDTH=4 SETTLE=1 WINDOW=32
+POPULATION_HARNESS := build/population/egrix_population
+
+$(POPULATION_HARNESS): rtl/egrix_trim_search.sv rtl/harness/egrix_population.cpp Makefile
+	mkdir -p build/population
+	$(VERILATOR) --cc --exe --build -O3 --x-assign fast --x-initial fast -Wall -Wno-WIDTHEXPAND \
+	  --build-jobs 2 --top-module egrix_trim_search --Mdir build/population/obj \
+	  $(addprefix -G,$(POPULATION_TIMING)) \
+	  -CFLAGS "$(addprefix -D,$(POPULATION_TIMING))" -MAKEFLAGS "OPT_FAST=-O2 OPT_GLOBAL=-O2" \
+	  -o ../egrix_population rtl/egrix_trim_search.sv rtl/harness/egrix_population.cpp
+
+population-harness: $(POPULATION_HARNESS)
+
+# 10,000 pixels, printed only
+population-check: $(POPULATION_HARNESS)
+	$(PYTHON) -m egrix.population --pixels 10000
+
+# 100,000 pixels, recorded with their figures in doc/population.rst
+population: $(POPULATION_HARNESS)
+	$(PYTHON) -m egrix.population --pixels 100000 --jobs 2 --record doc/population.rst
+
+.PHONY: population-harness population-check population

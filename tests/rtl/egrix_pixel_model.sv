@@ -20,13 +20,35 @@ module egrix_pixel_model #(
     real hit_delay_ns   = 40.0;   // from inject rising to hit rising
     real hit_width_ns   = 2.0;
     real stray_delay_ns = 0.0;    // stray pulse after inject falls, none at zero
-    real baseline_e     = -1.0e9; // hit holds high for a threshold below this
+    real baseline_e     = -1.0e9; // hit holds high for a threshold at or below this
+    real weights_e [0:1][0:3];    // [sign][bit], sign 1 for codes at or above zero
     int  injections     = 0;
 
     logic pulse = 1'b0;
     logic held  = 1'b0;
 
     assign hit = pulse | held;
+
+    event mismatched;
+
+    // DAC WEIGHTS
+    initial nominal();
+
+    task automatic nominal();
+        for (int b = 0; b < 4; b++) begin
+            weights_e[0][b] = -LSB_E * (1 << b);
+            weights_e[1][b] = LSB_E * (1 << b);
+        end
+        -> mismatched;
+    endtask
+
+    // The weights of the bits set in bits, in the row of sign, are scaled from nominal.
+    task automatic mismatch(input bit sign, input logic [3:0] bits, input real scale);
+        nominal();
+        for (int b = 0; b < 4; b++)
+            if (bits[b]) weights_e[sign][b] *= scale;
+        -> mismatched;
+    endtask
 
     // CHARGE AND THRESHOLD
     function automatic real dither(input int n);
@@ -38,14 +60,27 @@ module egrix_pixel_model #(
         noise = noise_e > 0.0 ? noise_e * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
     endfunction
 
+    // The threshold at a code adds the weights of the set bits of its magnitude, taken from
+    // the row of its sign.
+    function automatic real threshold_at(input int code, input real offset);
+        real shift;
+        int  magnitude;
+        int  sign;
+        shift     = 0.0;
+        magnitude = code < 0 ? -code : code;
+        sign      = code >= 0 ? 1 : 0;
+        for (int b = 0; b < 4; b++)
+            if (magnitude[b]) shift += weights_e[sign][b];
+        threshold_at = TARGET_E + offset + shift;
+    endfunction
+
     function automatic real threshold_e();
-        int code;
-        code = trim_sign ? int'(trim_mag) : -int'(trim_mag);
-        threshold_e = TARGET_E + offset_e + code * LSB_E;
+        threshold_e = threshold_at(trim_sign ? int'(trim_mag) : -int'(trim_mag), offset_e);
     endfunction
 
     // BASELINE
-    always @(trim_sign or trim_mag or offset_e or baseline_e) held = threshold_e() < baseline_e;
+    always @(trim_sign or trim_mag or offset_e or baseline_e or mismatched)
+        held = threshold_e() <= baseline_e;
 
     // Search charge is the target plus half an LSB, one LSB lower while check is high.
     always @(posedge inject) begin

@@ -27,7 +27,7 @@ module egrix_trim_search_harness #(
 
     int  failures   = 0;
     int  cases      = 0;
-    real baseline_e = -1.0e9;   // pixel threshold below which hit holds high
+    real baseline_e = -1.0e9;   // pixel threshold at or below which hit holds high
     real noise_e    = 0.0;      // rms noise on each injection
     int  tolerance  = 0;        // codes by which a noisy search may miss the noise-free answer
 
@@ -83,8 +83,8 @@ module egrix_trim_search_harness #(
             real threshold;
             charge = TARGET_E + (lowered ? -0.5 : 0.5) * LSB_E
                      + dither_e * (n - (INJECTIONS - 1) / 2.0) / (INJECTIONS / 2.0);
-            threshold = TARGET_E + offset_e + (k - 16) * LSB_E;
-            if (charge > threshold || threshold < baseline_e) count++;
+            threshold = pixel.threshold_at(k - 16, offset_e);
+            if (charge > threshold || threshold <= baseline_e) count++;
         end
         return count;
     endfunction
@@ -147,7 +147,7 @@ module egrix_trim_search_harness #(
 
         // result
         code = trim_sign ? int'(trim_mag) : -int'(trim_mag);
-        threshold = TARGET_E + offset_lsb * LSB_E + code * LSB_E;
+        threshold = pixel.threshold_at(code, offset_lsb * LSB_E);
         // Icarus 13 reports a concatenation as unknown, so each output is tested alone.
         if (done !== 1'b1 || $isunknown(trim_sign) || $isunknown(trim_mag) ||
             $isunknown(out_of_range))
@@ -193,7 +193,7 @@ module egrix_trim_search_harness #(
     endtask
 
     // BASELINE AT 0 E-
-    // The pixel holds hit high wherever its threshold is below a baseline at 0 e-, so one
+    // The pixel holds hit high wherever its threshold is at or below a baseline at 0 e-, so one
     // with a negative threshold at code 0 idles high through reset and start. The answer is
     // given by hand and must agree with the noise-free reference before the search runs.
     task automatic run_idle_case(input string name, input real offset_e, input int known_code,
@@ -220,7 +220,7 @@ module egrix_trim_search_harness #(
         pixel.baseline_e = baseline_e;
         pixel.seed       = seed;
         power_up();
-        idle_high = TARGET_E + offset_e < baseline_e;
+        idle_high = pixel.threshold_at(0, offset_e) <= baseline_e;
         if (hit !== idle_high) begin
             failures++;
             $display("FAIL N=%0d %s: hit idles at %b, expected %b", INJECTIONS, name, hit, idle_high);
@@ -234,6 +234,40 @@ module egrix_trim_search_harness #(
         baseline_e = -1.0e9;
         noise_e    = 0.0;
         tolerance  = 0;
+    endtask
+
+    // MISMATCHED DAC
+    // The weights of the bits set in bits, in the row of sign (1 for codes at or above zero),
+    // are scaled from nominal. The answer is given by hand and must agree with the reference on
+    // the same weights before the search runs.
+    task automatic run_mismatch_case(input string name, input real offset_e, input bit sign,
+                                     input logic [3:0] bits, input real scale, input int known_code,
+                                     input bit beyond, input real noise_rms_e, input int seed);
+        int best;
+        int model_code;
+        bit model_range;
+
+        pixel.mismatch(sign, bits, scale);
+        best = 0;
+        for (int k = 1; k <= 31; k++)
+            if (2 * fires(k, 1'b0, offset_e, 0.0) >= INJECTIONS) best = k;
+        model_code  = (best == 0 ? 1 : best) - 16;
+        model_range = best == 0 || (best == 31 && 2 * fires(31, 1'b1, offset_e, 0.0) >= INJECTIONS);
+        if (model_code != known_code || model_range != beyond) begin
+            failures++;
+            $display("FAIL N=%0d %s: reference gives code %0d, out_of_range %b, against %0d, %b",
+                     INJECTIONS, name, model_code, model_range, known_code, beyond);
+        end
+
+        pixel.seed = seed;
+        noise_e    = noise_rms_e;
+        tolerance  = noise_rms_e > 0.0 ? 1 : 0;
+        run_case(name, offset_e / LSB_E, 0.0, 1.6, 0.0, 1'b1);
+        $display("N=%0d %s: code %0d, out_of_range %b", INJECTIONS, name,
+                 trim_sign ? int'(trim_mag) : -int'(trim_mag), out_of_range);
+        noise_e   = 0.0;
+        tolerance = 0;
+        pixel.nominal();
     endtask
 
     // Reset is asserted by an edge, because the capture flop only sees its clear on one.
@@ -295,6 +329,18 @@ module egrix_trim_search_tb;
         single.run_idle_case("beyond bottom, +1400 e-", 1400.0, -15, 1'b1, 0.0, 1);
         single.run_idle_case("held at every code, -3000 e-", -3000.0, 15, 1'b1, 0.0, 1);
 
+        // mismatched DAC, where the nominal answer would differ
+        single.run_mismatch_case("bit 3 of + low by 10 %, -760 e-", -760.0,
+                                 1'b1, 4'b1000, 0.9, 10, 1'b0, 0.0, 1);
+        single.run_mismatch_case("bit 3 of - low by 10 %, +760 e-", 760.0,
+                                 1'b0, 4'b1000, 0.9, -10, 1'b0, 0.0, 1);
+        single.run_mismatch_case("- row halved, -300 e-", -300.0,
+                                 1'b0, 4'b1111, 0.5, 4, 1'b0, 0.0, 1);
+        single.run_mismatch_case("+ row short, beyond top, -1200 e-", -1200.0,
+                                 1'b1, 4'b1111, 0.9, 15, 1'b1, 0.0, 1);
+        single.run_mismatch_case("- row short, beyond bottom, +1200 e-", 1200.0,
+                                 1'b0, 4'b1111, 0.9, -15, 1'b1, 0.0, 1);
+
         for (real offset = -17.05; offset < 17.1; offset += 0.3)
             single.run_case("sweep", offset, 0.0, 1.6, 0.0, 1'b1);
 
@@ -339,6 +385,16 @@ module egrix_trim_search_tb;
         repeated.run_idle_case("noise, idles high, beyond top, -1400 e-", -1400.0, 15, 1'b1, NOISE, 14);
         repeated.run_idle_case("noise, beyond bottom, +1400 e-", 1400.0, -15, 1'b1, NOISE, 15);
         repeated.run_idle_case("noise, held at every code, -3000 e-", -3000.0, 15, 1'b1, NOISE, 16);
+
+        // mismatched DAC with 150 e- rms of noise
+        repeated.run_mismatch_case("noise, bit 3 of + low by 10 %, -760 e-", -760.0,
+                                   1'b1, 4'b1000, 0.9, 10, 1'b0, NOISE, 21);
+        repeated.run_mismatch_case("noise, bit 3 of - low by 10 %, +760 e-", 760.0,
+                                   1'b0, 4'b1000, 0.9, -10, 1'b0, NOISE, 22);
+        repeated.run_mismatch_case("noise, + row short, beyond top, -1300 e-", -1300.0,
+                                   1'b1, 4'b1111, 0.9, 15, 1'b1, NOISE, 23);
+        repeated.run_mismatch_case("noise, - row short, beyond bottom, +1300 e-", 1300.0,
+                                   1'b0, 4'b1111, 0.9, -15, 1'b1, NOISE, 24);
     endtask
 
     initial begin

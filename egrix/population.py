@@ -1,0 +1,376 @@
+import argparse
+import dataclasses
+import os
+import subprocess
+import sys
+import textwrap
+import time
+
+import numpy as np
+
+try:
+    from egrix.model import dac_shift_e, threshold_e
+except ModuleNotFoundError as error:
+    if error.name != "egrix.model":
+        raise
+
+    def dac_shift_e(code, weights_e):
+        """Threshold shift at a signed code from the weights [sign][bit] of its pixel."""
+        code = np.asarray(code)
+        weights = np.asarray(weights_e, dtype=float)
+        if not np.issubdtype(code.dtype, np.integer) or np.any(np.abs(code) > CODE_MAX):
+            raise ValueError("trim codes are whole numbers from -15 to +15")
+        chosen = np.where((code >= 0)[..., None], weights[..., 1, :], weights[..., 0, :])
+        bits = (np.abs(code)[..., None] >> np.arange(BITS)) & 1
+        return (bits * chosen).sum(axis=-1)
+
+    def threshold_e(code, offset_e, weights_e, nominal_e):
+        return nominal_e + np.asarray(offset_e, dtype=float) + dac_shift_e(code, weights_e)
+
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HARNESS = os.path.join(ROOT, "build", "population", "egrix_population")
+POPULATION_FORMAT = "egrix_population 1"
+CODES_FORMAT = "egrix_codes 1"
+POPULATION_SEED = 7130     # offsets and DAC units
+NOISE_SEED = 7131          # the harness draws each injection's noise from it
+BITS = 4
+CODE_MAX = 15
+INJECTIONS = 64            # the harness's timing, which the Makefile sets
+SPACING = 35
+SETTLE = 1
+GOAL_IN_RANGE = 99.99      # percent
+
+
+class PopulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Spreads:
+    offset_rms_e: float        # untrimmed threshold offset
+    unit_mismatch: float       # relative rms of one DAC unit
+    lsb_e: float               # nominal shift of one code, also the tester's LSB
+    enc_e: float               # noise on each injection, rms
+    target_e: float = 1000.0
+    nominal_e: float = None    # threshold at code 0 without offset, the target if not given
+
+    @property
+    def nominal(self):
+        return self.target_e if self.nominal_e is None else self.nominal_e
+
+
+# These stand in until the model bench supplies its own: the untrimmed spread, LSB and ENC of
+# the signed-off run at tt, and 4 % for one W = 1 um, L = 8 um unit of the trim DAC.
+PLACEHOLDER = Spreads(offset_rms_e=402.0, unit_mismatch=0.04, lsb_e=119.0, enc_e=142.0)
+
+
+# POPULATION
+def nominal_weights(lsb_e):
+    magnitude = lsb_e * 2.0 ** np.arange(BITS)
+    return np.stack([-magnitude, magnitude])
+
+
+def draw(pixels, spreads, seed=POPULATION_SEED):
+    """Offsets (pixels,) and DAC weights (pixels, 2, 4) of a population in electrons."""
+    rng = np.random.default_rng(seed)
+    offset = rng.normal(0.0, spreads.offset_rms_e, pixels)
+
+    # The sign only steers the same 15 units into the other load, so both signs share one draw.
+    units = rng.normal(1.0, spreads.unit_mismatch, (pixels, 2 ** BITS - 1))
+    edges = np.concatenate([[0], np.cumsum(2 ** np.arange(BITS))])
+    magnitude = spreads.lsb_e * np.stack(
+        [units[:, edges[b]:edges[b + 1]].sum(axis=1) for b in range(BITS)], axis=1)
+    weights = np.stack([-magnitude, magnitude], axis=1)
+    return offset, weights
+
+
+def write_population(path, offset_e, weights_e, spreads, noise_seed=NOISE_SEED):
+    offset_e = np.asarray(offset_e, dtype=float)
+    weights_e = np.asarray(weights_e, dtype=float)
+    if weights_e.shape != offset_e.shape + (2, BITS):
+        raise PopulationError("weights must be (pixels, 2, 4)")
+    if not (np.all(np.isfinite(offset_e)) and np.all(np.isfinite(weights_e))):
+        raise PopulationError("population holds a value that is not finite")
+
+    with open(path, "w") as file:
+        file.write(POPULATION_FORMAT + "\n")
+        file.write(f"target_e {spreads.target_e!r}\nlsb_e {spreads.lsb_e!r}\n")
+        file.write(f"nominal_e {spreads.nominal!r}\nenc_e {spreads.enc_e!r}\n")
+        file.write(f"noise_seed {int(noise_seed)}\npixels {offset_e.size}\n")
+        for index, (offset, weights) in enumerate(zip(offset_e, weights_e)):
+            values = " ".join(repr(float(w)) for w in weights.ravel())
+            file.write(f"{index} {float(offset)!r} {values}\n")
+        file.write("end\n")
+
+
+# SEARCH
+def build():
+    """Brings the Verilator harness up to date through make."""
+    result = subprocess.run(["make", "-s", "-C", ROOT, "population-harness"],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.exists(HARNESS):
+        raise PopulationError("harness build failed:\n" + result.stdout + result.stderr)
+
+
+def read_codes(path, first, pixels):
+    """Codes, out_of_range and injection counts from one harness output, checked line by line."""
+    try:
+        with open(path) as file:
+            lines = file.read().splitlines()
+    except OSError as error:
+        raise PopulationError(f"{path}: {error}") from None
+
+    header = [CODES_FORMAT, f"injections {INJECTIONS}", f"spacing {SPACING}", f"settle {SETTLE}",
+              f"first {first}", f"pixels {pixels}"]
+    if len(lines) != len(header) + pixels + 2:
+        raise PopulationError(f"{path}: {len(lines)} lines, expected {len(header) + pixels + 2}")
+    for number, (line, expected) in enumerate(zip(lines, header), start=1):
+        if line != expected:
+            raise PopulationError(f"{path}:{number}: '{line}', expected '{expected}'")
+
+    codes = np.empty(pixels, dtype=int)
+    flags = np.empty(pixels, dtype=int)
+    injections = np.empty(pixels, dtype=int)
+    for row, line in enumerate(lines[len(header):len(header) + pixels]):
+        fields = line.split()
+        try:
+            index, code, flag, count = (int(field) for field in fields)
+        except ValueError:
+            raise PopulationError(f"{path}: unparsed pixel line '{line}'") from None
+        if index != first + row or abs(code) > CODE_MAX or flag not in (0, 1):
+            raise PopulationError(f"{path}: bad pixel line '{line}'")
+        if count != (6 if code == CODE_MAX else 5) * INJECTIONS:
+            raise PopulationError(f"{path}: pixel {index} made {count} injections")
+        codes[row], flags[row], injections[row] = code, flag, count
+
+    cycles = lines[-2].split()
+    if len(cycles) != 2 or cycles[0] != "cycles" or not cycles[1].isdigit() or lines[-1] != "end":
+        raise PopulationError(f"{path}: no cycle count and end line")
+    return codes, flags.astype(bool), int(cycles[1])
+
+
+def search(population_path, pixels, jobs=1, work=None):
+    """Runs the harness on the population in shards and returns codes, out_of_range, cycles."""
+    if not os.path.exists(HARNESS):
+        raise PopulationError(f"{HARNESS} is missing: run make population-harness")
+    work = work or os.path.dirname(os.path.abspath(population_path))
+    jobs = max(1, min(jobs, pixels))
+    bounds = np.linspace(0, pixels, jobs + 1).astype(int)
+
+    runs = []
+    for shard, (first, last) in enumerate(zip(bounds[:-1], bounds[1:])):
+        out = os.path.join(work, f"codes_{shard}.txt")
+        process = subprocess.Popen([HARNESS, population_path, out, str(first), str(last - first)],
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        runs.append((process, out, int(first), int(last - first)))
+
+    results = []
+    errors = []
+    for process, out, first, count in runs:
+        stdout, stderr = process.communicate()
+        if process.returncode != 0:
+            errors.append(f"shard from pixel {first}: exit {process.returncode}: {stderr.strip()}")
+        else:
+            results.append(read_codes(out, first, count))
+    if errors:
+        raise PopulationError("\n".join(errors))
+
+    codes = np.concatenate([r[0] for r in results])
+    flags = np.concatenate([r[1] for r in results])
+    return codes, flags, sum(r[2] for r in results)
+
+
+def reference_search(offset_e, weights_e, spreads):
+    """The search's own rule on noise-free pixels, vectorised: codes and out_of_range."""
+    offset_e = np.asarray(offset_e, dtype=float)
+    charge = spreads.target_e + 0.5 * spreads.lsb_e
+
+    def fires(k, lowered=False):
+        threshold = threshold_e(k - 16, offset_e, weights_e, spreads.nominal)
+        return (charge - (spreads.lsb_e if lowered else 0.0) > threshold) | (threshold <= 0.0)
+
+    k = np.zeros(offset_e.shape, dtype=int)
+    for b in reversed(range(BITS + 1)):
+        trial = k | (1 << b)
+        k = np.where(fires(trial), trial, k)
+
+    low = k == 0
+    high = (k == 31) & fires(np.full_like(k, 31), lowered=True)
+    return np.where(low, 1, k) - 16, low | high
+
+
+# FIGURES
+def figures(offset_e, weights_e, codes, out_of_range, spreads):
+    offset_e = np.asarray(offset_e, dtype=float)
+    codes = np.asarray(codes)
+    out_of_range = np.asarray(out_of_range, dtype=bool)
+    pixels = offset_e.size
+    if codes.shape != offset_e.shape or out_of_range.shape != offset_e.shape or pixels == 0:
+        raise PopulationError("codes and population differ in size")
+
+    untrimmed = threshold_e(np.zeros_like(codes), offset_e, weights_e, spreads.nominal)
+    trimmed = threshold_e(codes, offset_e, weights_e, spreads.nominal)
+    kept = trimmed[~out_of_range]
+    reference, reference_flags = reference_search(offset_e, weights_e, spreads)
+    noise_free = threshold_e(reference, offset_e, weights_e, spreads.nominal)[~reference_flags]
+
+    result = {
+        "pixels": pixels,
+        "untrimmed_mean_e": float(untrimmed.mean()),
+        "untrimmed_rms_e": float(untrimmed.std()),
+        "trimmed_mean_e": float(kept.mean()) if kept.size else float("nan"),
+        "trimmed_rms_e": float(kept.std()) if kept.size else float("nan"),
+        "trimmed_worst_e": float(np.abs(kept - spreads.target_e).max()) if kept.size else float("nan"),
+        "in_range_percent": 100.0 * float((~out_of_range).mean()),
+        "out_of_range": int(out_of_range.sum()),
+        "out_of_range_low": int((out_of_range & (codes < 0)).sum()),
+        "out_of_range_high": int((out_of_range & (codes > 0)).sum()),
+        "noise_free_rms_e": float(noise_free.std()) if noise_free.size else float("nan"),
+        "codes_off_noise_free": int((np.abs(codes - reference) > 1).sum()),
+    }
+    for code in range(-CODE_MAX, CODE_MAX + 1):
+        result[code_name(code)] = int((codes == code).sum())
+    return result
+
+
+def run(spreads, pixels=10000, jobs=1, work=None, seed=POPULATION_SEED, noise_seed=NOISE_SEED,
+        out=sys.stdout):
+    """Draws, trims and measures a population and prints its figures as name = number lines."""
+    work = work or os.path.join(ROOT, "build", "population", f"run_{pixels}")
+    os.makedirs(work, exist_ok=True)
+    build()
+
+    offset, weights = draw(pixels, spreads, seed)
+    path = os.path.join(work, "population.txt")
+    write_population(path, offset, weights, spreads, noise_seed)
+
+    start = os.times()
+    codes, flags, cycles = search(path, pixels, jobs, work)
+    end = os.times()
+
+    result = figures(offset, weights, codes, flags, spreads)
+    result["search_cycles"] = cycles
+    result["search_cpu_s"] = round(end.children_user - start.children_user
+                                   + end.children_system - start.children_system, 2)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}",
+              file=out)
+    return result
+
+
+# RECORD
+MEANINGS = {
+    "pixels": "pixels trimmed",
+    "untrimmed_mean_e": "threshold mean at code 0 (e-)",
+    "untrimmed_rms_e": "threshold rms at code 0 (e-)",
+    "trimmed_mean_e": "threshold mean at the chosen code, pixels in range (e-)",
+    "trimmed_rms_e": "threshold rms at the chosen code, pixels in range (e-)",
+    "trimmed_worst_e": "largest distance from the target, pixels in range (e-)",
+    "noise_free_rms_e": "trimmed rms had every decision been noise-free (e-)",
+    "in_range_percent": "share of pixels in range (%)",
+    "out_of_range": "pixels with out_of_range set",
+    "out_of_range_low": "of which at code -15",
+    "out_of_range_high": "of which at code +15",
+    "codes_off_noise_free": "pixels more than one code from the noise-free search",
+    "search_cycles": "clock cycles of the search",
+    "search_cpu_s": "CPU time of the harness (s)",
+}
+
+
+def code_name(code):
+    return f"code_{'m' if code < 0 else 'p' if code > 0 else ''}{abs(code)}"
+
+
+def record(path, spreads, pixels, result=None, failure=None, seed=POPULATION_SEED,
+           noise_seed=NOISE_SEED):
+    title = "Trim search over a model population"
+    lines = [
+        title, "=" * len(title), "",
+        ".. Written by make population through egrix/population.py. Edit the generator, not "
+        "this file.", "",
+        f"The trim search of rtl/egrix_trim_search.sv was run in Verilator on {pixels:,} model "
+        f"pixels with {INJECTIONS} injections a decision. A model pixel has no slow loop to "
+        f"recover, so the harness (rtl/harness/egrix_population.cpp) runs the search with "
+        f"{SPACING} cycles between injections and {SETTLE} cycle of settling after a code "
+        "change. Every figure below comes from the model, not from transistors, and was made by "
+        "the make population run that wrote this file.", "",
+        "A pixel's threshold at code c is the nominal threshold plus its offset plus the weights "
+        "of the set bits of abs(c), taken from the row of the sign of c. Bit b is built from 2^b "
+        "units drawn separately, and both signs steer the same units. An injection fires when "
+        "the search charge plus a Gaussian draw of the ENC exceeds the threshold. The search "
+        "charge is the target plus half an LSB, and one LSB lower while check is high. A pixel "
+        "whose threshold is at or below 0 e- holds HIT high.", "",
+        "Inputs", "------", "",
+        ".. csv-table::", "   :header: Input, Value", "",
+        f"   offset rms, {spreads.offset_rms_e:g} e-",
+        f"   DAC unit mismatch (relative rms of one unit), {spreads.unit_mismatch:g}",
+        f"   nominal LSB, {spreads.lsb_e:g} e-",
+        f"   ENC on each injection, {spreads.enc_e:g} e- rms",
+        f"   target, {spreads.target_e:g} e-",
+        f"   nominal threshold at code 0, {spreads.nominal:g} e-",
+        f"   population seed, {seed}",
+        f"   noise seed, {noise_seed}", "",
+        "These spreads are placeholders until the model bench supplies its own at its corner. "
+        "The untrimmed spread, LSB and ENC are the tt figures of the signed-off run, and the "
+        "unit mismatch is an estimate for one W = 1 um, L = 8 um unit of the trim DAC.", "",
+        "Results", "-------", ""]
+
+    if failure is not None:
+        lines += ["The run failed and gave no figures. It reported:", "", "::", ""]
+        lines += ["   " + line for line in str(failure).splitlines()] + [""]
+    else:
+        met = result["in_range_percent"] >= GOAL_IN_RANGE
+        added = np.sqrt(max(result["trimmed_rms_e"] ** 2 - result["noise_free_rms_e"] ** 2, 0.0))
+        lines += [".. csv-table::", "   :header: Figure, Value, Meaning", ""]
+        for name, value in result.items():
+            if name in MEANINGS:
+                text = f"{value:.4g}" if isinstance(value, float) else f"{value}"
+                if name == "in_range_percent":
+                    text = f"{value:.4f}"
+                lines.append(f'   {name}, {text}, "{MEANINGS[name]}"')
+        lines += [
+            "",
+            f"The share in range is {result['in_range_percent']:.4f} %, so the goal of at least "
+            f"{GOAL_IN_RANGE} % is {'met' if met else 'not met'}. The trimmed figures leave out "
+            "the pixels that are out of range, because production masks them. The noise of "
+            f"{INJECTIONS} injections a decision adds {added:.1f} e- in quadrature to the "
+            "noise-free trimmed rms.", "",
+            "Codes", "-----", "",
+            ".. csv-table::", "   :header: Code, Pixels", ""]
+        lines += [f"   {code:+d}, {result[code_name(code)]}" if code else
+                  f"   0, {result[code_name(code)]}" for code in range(-CODE_MAX, CODE_MAX + 1)]
+    text = [line if line.startswith((" ", ".")) else textwrap.fill(line, 96) for line in lines]
+    with open(path, "w") as file:
+        file.write("\n".join(text) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m egrix.population")
+    parser.add_argument("--pixels", type=int, default=10000)
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--offset-rms-e", type=float, default=PLACEHOLDER.offset_rms_e)
+    parser.add_argument("--unit-mismatch", type=float, default=PLACEHOLDER.unit_mismatch)
+    parser.add_argument("--lsb-e", type=float, default=PLACEHOLDER.lsb_e)
+    parser.add_argument("--enc-e", type=float, default=PLACEHOLDER.enc_e)
+    parser.add_argument("--target-e", type=float, default=PLACEHOLDER.target_e)
+    parser.add_argument("--record", help="write the result to this reStructuredText file")
+    args = parser.parse_args(argv)
+
+    spreads = Spreads(args.offset_rms_e, args.unit_mismatch, args.lsb_e, args.enc_e, args.target_e)
+    started = time.time()
+    try:
+        result = run(spreads, args.pixels, args.jobs)
+    except PopulationError as error:
+        if args.record:
+            record(args.record, spreads, args.pixels, failure=error)
+        print(f"population failed: {error}", file=sys.stderr)
+        return 1
+    print(f"wall_s = {time.time() - started:.1f}")
+    if args.record:
+        record(args.record, spreads, args.pixels, result)
+    return 0 if result["in_range_percent"] >= GOAL_IN_RANGE else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

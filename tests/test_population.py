@@ -1,0 +1,198 @@
+import io
+
+import numpy as np
+import pytest
+
+from egrix import population
+from egrix.population import PopulationError, Spreads
+
+LSB = 119.0
+CLEAN = Spreads(offset_rms_e=0.0, unit_mismatch=0.0, lsb_e=LSB, enc_e=0.0)
+
+
+@pytest.fixture(scope="module")
+def harness():
+    population.build()
+
+
+def trim(tmp_path, offset, weights, spreads, jobs=1, name="population.txt"):
+    path = tmp_path / name
+    population.write_population(path, offset, weights, spreads)
+    codes, flags, _ = population.search(str(path), len(offset), jobs, str(tmp_path))
+    return codes, flags
+
+
+def nominal(pixels):
+    return np.repeat(population.nominal_weights(LSB)[None], pixels, axis=0)
+
+
+# EQUATIONS
+def test_shift_follows_the_set_bits_and_the_sign():
+    weights = np.array([[-1.0, -20.0, -300.0, -4000.0], [5.0, 60.0, 700.0, 8000.0]])
+    assert population.dac_shift_e(0, weights) == 0.0
+    assert population.dac_shift_e(5, weights) == 705.0
+    assert population.dac_shift_e(-5, weights) == -301.0
+    assert population.dac_shift_e(-10, weights) == -4020.0
+    assert population.dac_shift_e(15, weights) == 8765.0
+    assert population.threshold_e(-3, 40.0, weights, 1000.0) == 1000.0 + 40.0 - 21.0
+
+
+def test_shift_on_nominal_weights_is_code_times_lsb():
+    codes = np.arange(-15, 16)
+    shift = population.dac_shift_e(codes, nominal(codes.size))
+    assert np.allclose(shift, codes * LSB)
+
+
+def test_code_beyond_the_dac_is_refused():
+    with pytest.raises(ValueError):
+        population.dac_shift_e(16, population.nominal_weights(LSB))
+
+
+# POPULATION
+def test_each_bit_spreads_with_its_unit_count():
+    spreads = Spreads(offset_rms_e=400.0, unit_mismatch=0.05, lsb_e=LSB, enc_e=0.0)
+    offset, weights = population.draw(40000, spreads, seed=3)
+    assert np.std(offset) == pytest.approx(400.0, rel=0.02)
+    assert np.array_equal(weights[:, 0], -weights[:, 1])
+    for b in range(4):
+        assert np.mean(weights[:, 1, b]) == pytest.approx(2 ** b * LSB, rel=0.002)
+        assert np.std(weights[:, 1, b]) == pytest.approx(0.05 * LSB * np.sqrt(2 ** b), rel=0.03)
+
+
+def test_a_named_seed_draws_the_same_population():
+    first = population.draw(50, population.PLACEHOLDER)
+    again = population.draw(50, population.PLACEHOLDER)
+    other = population.draw(50, population.PLACEHOLDER, seed=population.POPULATION_SEED + 1)
+    assert np.array_equal(first[0], again[0]) and np.array_equal(first[1], again[1])
+    assert not np.array_equal(first[0], other[0])
+
+
+# KNOWN ANSWERS
+# The search charge is 1059.5 e-, and each code is the highest whose threshold lies strictly
+# below it: offset + code x 119 < 59.5.
+KNOWN = [  # offset e-, code, out_of_range
+    (0.0, 0, False),
+    (59.0, 0, False),
+    (60.0, -1, False),
+    (300.0, -3, False),
+    (-300.0, 3, False),
+    (1000.0, -8, False),
+    (-1200.0, 10, False),      # idles high at code 0
+    (1780.0, -15, False),
+    (-1780.0, 15, False),
+    (1900.0, -15, True),
+    (-1900.0, 15, True),
+    (3000.0, -15, True),
+    (-3000.0, 15, True),       # idles high at every code
+]
+
+
+def test_noise_free_pixels_end_at_the_code_of_the_equations(tmp_path, harness):
+    offset = np.array([k[0] for k in KNOWN])
+    codes, flags = trim(tmp_path, offset, nominal(offset.size), CLEAN)
+    assert codes.tolist() == [k[1] for k in KNOWN]
+    assert flags.tolist() == [k[2] for k in KNOWN]
+
+    threshold = population.threshold_e(codes, offset, nominal(offset.size), 1000.0)
+    inside = threshold[~flags]
+    assert np.all(inside < 1000.0 + LSB / 2) and np.all(inside >= 1000.0 - LSB / 2)
+
+
+def test_mismatched_pixels_follow_the_search_rule(tmp_path, harness):
+    spreads = Spreads(offset_rms_e=600.0, unit_mismatch=0.08, lsb_e=LSB, enc_e=0.0)
+    offset, weights = population.draw(400, spreads, seed=11)
+    codes, flags = trim(tmp_path, offset, weights, spreads)
+    expected, expected_flags = population.reference_search(offset, weights, spreads)
+    assert np.array_equal(codes, expected)
+    assert np.array_equal(flags, expected_flags)
+    assert flags.any() and (codes == 15).any() and (codes == -15).any()
+
+
+def test_noisy_search_lands_within_one_code_and_repeats(tmp_path, harness):
+    spreads = Spreads(offset_rms_e=400.0, unit_mismatch=0.04, lsb_e=LSB, enc_e=142.0)
+    offset, weights = population.draw(300, spreads, seed=12)
+    codes, flags = trim(tmp_path, offset, weights, spreads)
+    expected, _ = population.reference_search(offset, weights, spreads)
+    assert np.all(np.abs(codes - expected) <= 1)
+    assert (codes != expected).any()
+
+    sharded, sharded_flags = trim(tmp_path, offset, weights, spreads, jobs=2, name="again.txt")
+    assert np.array_equal(codes, sharded) and np.array_equal(flags, sharded_flags)
+
+
+# FIGURES
+def test_figures_from_known_codes():
+    offset = np.array([0.0, 300.0, -300.0, 1900.0])
+    codes = np.array([0, -3, 3, -15])
+    flags = np.array([False, False, False, True])
+    result = population.figures(offset, nominal(4), codes, flags, CLEAN)
+    trimmed = np.array([1000.0, 943.0, 1057.0])
+    assert result["trimmed_mean_e"] == pytest.approx(trimmed.mean())
+    assert result["trimmed_rms_e"] == pytest.approx(trimmed.std())
+    assert result["trimmed_worst_e"] == pytest.approx(57.0)
+    assert result["untrimmed_rms_e"] == pytest.approx(np.std(1000.0 + offset))
+    assert result["in_range_percent"] == 75.0
+    assert (result["out_of_range"], result["out_of_range_low"], result["out_of_range_high"]) == (1, 1, 0)
+    assert (result["code_m3"], result["code_p3"], result["code_0"], result["code_m15"]) == (1, 1, 1, 1)
+    assert result["codes_off_noise_free"] == 0
+
+
+def test_run_prints_every_figure(tmp_path, harness):
+    out = io.StringIO()
+    result = population.run(population.PLACEHOLDER, pixels=200, work=str(tmp_path), out=out)
+    lines = out.getvalue().splitlines()
+    assert len(lines) == len(result)
+    for line in lines:
+        name, value = line.split(" = ")
+        assert name in result and np.isfinite(float(value))
+    assert result["pixels"] == 200 and result["search_cycles"] > 200 * 5 * 64 * 35
+
+
+# BAD INPUT
+def good_file(tmp_path):
+    path = tmp_path / "good.txt"
+    population.write_population(path, np.array([0.0, 300.0]), nominal(2), CLEAN)
+    return path.read_text().splitlines()
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[:1] + lines[2:],                                  # no target
+    lambda lines: [lines[0].replace("1", "2")] + lines[1:],               # format
+    lambda lines: [line.replace("pixels 2", "pixels 3") for line in lines],
+    lambda lines: lines[:-1],                                             # cut short
+    lambda lines: lines[:-2] + lines[-1:],                                # one pixel missing
+    lambda lines: lines[:-1] + [lines[-2]] + lines[-1:],                  # one pixel twice
+    lambda lines: [line.replace("300.0", "3OO.0") for line in lines],     # not a number
+    lambda lines: [line.replace("300.0", "nan") for line in lines],
+    lambda lines: lines[:-2] + [lines[-2].rsplit(" ", 1)[0]] + lines[-1:],  # a weight missing
+    lambda lines: lines[:2] + ["gain_e 1.0"] + lines[2:],                 # unknown field
+])
+def test_garbled_population_fails(tmp_path, harness, change):
+    path = tmp_path / "garbled.txt"
+    path.write_text("\n".join(change(good_file(tmp_path))) + "\n")
+    with pytest.raises(PopulationError):
+        population.search(str(path), 2, 1, str(tmp_path))
+
+
+def test_missing_population_fails(tmp_path, harness):
+    with pytest.raises(PopulationError):
+        population.search(str(tmp_path / "none.txt"), 2, 1, str(tmp_path))
+
+
+def test_garbled_codes_fail(tmp_path, harness):
+    path = tmp_path / "good.txt"
+    population.write_population(path, np.array([0.0, 300.0]), nominal(2), CLEAN)
+    population.search(str(path), 2, 1, str(tmp_path))
+    lines = (tmp_path / "codes_0.txt").read_text().splitlines()
+    assert population.read_codes(tmp_path / "codes_0.txt", 0, 2)[0].tolist() == [0, -3]
+
+    for bad in (lines[:-1], lines[:-3] + lines[-2:], [l.replace("1 -3 0 320", "1 -3 x 320") for l in lines],
+                [l.replace("1 -3 0 320", "1 -3 0 319") for l in lines],
+                [l.replace("1 -3 0", "1 -16 0") for l in lines]):
+        (tmp_path / "bad.txt").write_text("\n".join(bad) + "\n")
+        with pytest.raises(PopulationError):
+            population.read_codes(tmp_path / "bad.txt", 0, 2)
+    with pytest.raises(PopulationError):
+        population.read_codes(tmp_path / "none.txt", 0, 2)
+    with pytest.raises(PopulationError):
+        population.read_codes(tmp_path / "codes_0.txt", 0, 3)
