@@ -1,0 +1,521 @@
+import math
+import os
+import re
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from egrix import measure, model
+from egrix.bench import ROOT, STEP_TIME, Channel, emit, environment, trim_levels
+
+THRESHOLD = 1000.0
+CHARGE = 6000.0
+PULSE_CHARGES = (1000.0, 1500.0, 3000.0, 4500.0, 10000.0)
+EDGE_CHARGES = (1500.0, 3000.0, 4500.0, 10000.0)
+RETURN_CHARGES = (4500.0, 10000.0)    # the pair switches fully above about 4000 e-
+GATE_SHIFT = 1e-3
+LEAKAGE = 1e-9
+NOISE_SWEEP = "dec 20 1k 10g"
+UPPER_ENDS = (1e8, 1e9, 1e10)
+DISC_STEP = 0.5e-9
+SHAPE_START = 0.2e-6
+SHAPE_SPACING = 1e-6
+
+
+# KIT AND NETLIST
+
+def kit_files(header):
+    paths = re.findall(r'^\s*\.include\s+"?([^"\s]+)', open(header).read(), re.MULTILINE)
+    found = {}
+    for name in ("models_fet.spice", "models_global.spice"):
+        matches = [path for path in paths if path.endswith(name)]
+        if len(matches) != 1:
+            raise SystemExit(f"the header includes {len(matches)} copies of {name}")
+        found[name] = matches[0]
+    return found
+
+
+class Mismatch:
+    """Vth sigma of one device, from the kit's own delvto expression and constants."""
+
+    def __init__(self, header):
+        files = kit_files(header)
+        constants = dict(re.findall(r"(sw_mm_\w+)\s*=\s*([-+0-9.eE]+)",
+                                    open(files["models_global.spice"]).read()))
+        text = "\n".join(line for line in open(files["models_fet.spice"])
+                         if not line.lstrip().startswith("*"))
+        self.constants = {name: float(value) for name, value in constants.items()}
+        self.expressions = {}
+        for kind in ("nfet_01v8", "pfet_01v8"):
+            body = re.search(rf"\.subckt\s+sky130_fd_pr__{kind}\s+d\s+g\s+s\s+b.*?\.ends", text,
+                             re.DOTALL | re.IGNORECASE)
+            if body is None:
+                raise SystemExit(f"no subcircuit sky130_fd_pr__{kind} in the kit")
+            found = dict(re.findall(r"(swx_vth|delvto)\s*=\s*\{([^}]*)\}", body.group(0)))
+            if "delvto" not in found:
+                raise SystemExit(f"sky130_fd_pr__{kind} sets no delvto")
+            self.expressions[kind] = found
+
+    def _evaluate(self, expression, names):
+        expression = re.sub(r"AGAUSS\s*\(\s*0\s*,\s*1(\.0)?\s*,\s*1\s*\)", "draw", expression)
+        for name in set(re.findall(r"[A-Za-z_]\w*", expression)) - set(names) - {"sqrt"}:
+            if name.startswith("sw_vth0_"):
+                names[name] = 0.0      # corner shift, common to every device
+            elif name in self.constants:
+                names[name] = self.constants[name]
+            else:
+                raise SystemExit(f"unknown name {name} in the kit's mismatch expression")
+        return eval(expression, {"__builtins__": {}, "sqrt": math.sqrt}, names)
+
+    def sigma(self, kind, width, length):
+        values = []
+        for draw in (0.0, 1.0):
+            names = {"draw": draw, "w": width, "l": length, "mult": 1.0, "mismatch_factor": 1.0,
+                     "MC_MM_SWITCH": 1.0}
+            found = self.expressions[kind]
+            if "swx_vth" in found:
+                names["swx_vth"] = self._evaluate(found["swx_vth"], dict(names))
+            values.append(self._evaluate(found["delvto"], names))
+        return values[1] - values[0]
+
+
+def devices(netlist, blocks):
+    """MOS instances of the listed blocks: (block, instance, kind, W, L)."""
+    found = []
+    block = None
+    for line in open(netlist):
+        words = re.split(r"[$;]", line, maxsplit=1)[0].split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            block = words[1]
+        elif head == ".ends":
+            block = None
+        elif block in blocks and head.startswith("x"):
+            kinds = [word[len("sky130_fd_pr__"):] for word in words
+                     if word.lower() in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")]
+            if kinds:
+                sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+                found.append((block, head, kinds[0].lower(), float(sizes["w"]), float(sizes["l"])))
+    for block in blocks:
+        if not any(entry[0] == block for entry in found):
+            raise SystemExit(f"no MOS of {block} in the netlist")
+    return found
+
+
+def instances(path):
+    """Block name to instance name in a subcircuit file of the channel."""
+    found = {}
+    for line in open(path):
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            found[words[-1]] = words[0].lower()
+    return found
+
+
+class Shift:
+    """Adds a gate shift to one device for the duration of a block."""
+
+    def __init__(self, spice, path, volts):
+        self.spice, self.name, self.volts = spice, f"@{path}[delvto]", volts
+
+    def __enter__(self):
+        line = self.spice.command(f"print {self.name}")[-1]
+        self.base = float(line.split("=")[-1])
+        self.spice.command(f"alter {self.name} = {self.base + self.volts:.9g}")
+
+    def __exit__(self, *exception):
+        self.spice.command(f"alter {self.name} = {self.base:.9g}")
+
+
+def mos_path(prefix, instance, kind):
+    return f"m.{prefix}{instance}.msky130_fd_pr__{kind}"
+
+
+# PREAMPLIFIER, LEAKAGE, NOISE AND TRANSISTOR ToT IN THE CHANNEL
+
+def baseline(channel):
+    spice = channel.spice
+    spice.command("destroy all")
+    spice.command("save xdut.out")
+    spice.command("op")
+    value = float(spice.vector("xdut.out")[0])
+    spice.command("save " + " ".join(channel.save))
+    return value
+
+
+def preamplifier_pulses(channel):
+    pulses = {}
+    for charge in PULSE_CHARGES:
+        wave = channel.hit_at(charge, stop=STEP_TIME + 1.5e-6)
+        before = wave["time"] < STEP_TIME
+        rest = float(np.mean(wave["xdut.out"][before]))
+        pulses[charge] = (wave["time"] - STEP_TIME, wave["xdut.out"] - rest, wave["electrons"])
+    return pulses
+
+
+def output_noise(channel):
+    channel.load(step=channel.default_step + " ac 1")
+    spice = channel.spice
+    spice.command("destroy all")
+    spice.command("save all")      # a shorter save list leaves .noise with nothing to write
+    spice.command(f"noise v(xdut.out) vq {NOISE_SWEEP}")
+    spice.command("setplot noise1")
+    frequency = spice.vector("frequency").real
+    density = np.abs(spice.vector("onoise_spectrum"))
+    spice.command("setplot const")
+    channel.load(step=channel.default_step)
+    return frequency, density
+
+
+def transistor_tot(channel):
+    channel.tune_threshold(THRESHOLD)
+    threshold = channel.threshold()
+    wave = channel.hit_at(CHARGE, stop=STEP_TIME + 1.5e-6)
+    after = wave["time"] > STEP_TIME / 2
+    tot = measure.pulse_width(wave["time"][after], wave["hit"][after], channel.vdd / 2)
+    return threshold, wave["electrons"], tot
+
+
+# DISCRIMINATOR AND DAC ALONE
+
+def pwl(name, nodes, points):
+    pairs = [f"{t:.9g} {v:.9g}" for t, v in points]
+    rows = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return f"{name} {nodes} PWL(" + "\n+ ".join(rows) + ")"
+
+
+def discriminator_deck(folder, name, header, netlist, vth, points):
+    lines = [f"* model: discriminator and trim DAC alone, {name}", f".include {header}",
+             f".include {netlist}", "Vdd vdd_src 0 {vdd}", "Rdd vdd_src VDD 1",
+             "Vddd VDDD VDD 0",
+             "Xbias IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias",
+             "Ipre IB_PRE 0 125n", "Ikrum VDD IB_KRUM 24n", "Idisc VDD IB_DISC 50n",
+             "Itrim VDD IB_TRIM 10n"]
+    for pin in ("0", "1", "2", "3", "s"):
+        lines += [f"Vt{pin} t{pin}_src 0 0", f"Rt{pin} t{pin}_src TRIM{pin.upper()} 1k"]
+    lines += ["Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIMS IB_TRIM TRIM_A TRIM_B VDD 0 egrix_trimdac",
+              "Cwire_trim_a TRIM_A 0 0.5f", "Cwire_trim_b TRIM_B 0 0.5f",
+              "Xdisc OUT VTH TRIM_A TRIM_B IB_DISC HIT VDDD 0 egrix_disc",
+              f"Vth VTH 0 {vth:.9g}", f".include {ROOT}/benches/fixture/hit_load.spice",
+              # OUT through the preamplifier's closed-loop output impedance, as benches/disc.sp
+              "Vbase base 0 DC 0.7 ac 1", pwl("Vpulse", "out_src base", points),
+              "Rout out_src OUT 220k", "Cout OUT 0 45f", ".end"]
+    path = os.path.join(folder, f"discriminator_{name}.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+class Discriminator:
+    def __init__(self, spice, vdd):
+        self.spice = spice
+        self.vdd = vdd
+        self.runs = 0
+
+    def code(self, code):
+        levels = trim_levels(code)
+        for bit in range(4):
+            self.spice.command(f"alter vt{bit} = {levels[f'trim{bit}'] * self.vdd:.6g}")
+        self.spice.command(f"alter vts = {levels['trim_sign'] * self.vdd:.6g}")
+
+    def trip(self, center, half, step):
+        """OUT level at which HIT rises in a slow sweep, the window widened if it misses."""
+        for attempt in range(3):
+            self.spice.command("destroy all")
+            self.spice.command("save hit")
+            self.spice.command(f"dc vbase {center - half:.9g} {center + half:.9g} {step:.6g}")
+            self.runs += 1
+            level, hit = self.spice.vector("v-sweep"), self.spice.vector("hit")
+            if hit[0] < self.vdd / 2 < hit[-1]:
+                break
+            half, step = 4 * half, 4 * step
+        else:
+            raise SystemExit(f"HIT did not rise across {center - half:.4f} to {center + half:.4f} V")
+        found = measure.crossings(level, hit, self.vdd / 2, 1)
+        if len(found) != 1:
+            raise SystemExit(f"HIT crossed VDD/2 {len(found)} times in the sweep")
+        return float(found[0])
+
+    def transient(self, base, stop):
+        self.spice.command(f"alter vbase dc = {base:.9g}")
+        self.spice.command("destroy all")
+        self.spice.command("save hit out")
+        self.spice.command(f"tran {DISC_STEP:g} {stop:g}")
+        self.runs += 1
+        return self.spice.vector("time"), self.spice.vector("out"), self.spice.vector("hit")
+
+    def fires(self, base, stop):
+        time, out, hit = self.transient(base, stop)
+        return bool(np.max(hit) > self.vdd / 2)
+
+
+def falling_slope(time, value, level):
+    """Slope where a pulse falls through a level, from the points either side of it."""
+    crossing = measure.crossings(time, value, level, -1)
+    if len(crossing) != 1:
+        raise SystemExit(f"the pulse fell through {level * 1e3:.2f} mV {len(crossing)} times")
+    index = int(np.searchsorted(time, crossing[0]))
+    window = slice(max(index - 3, 0), index + 3)
+    slope, _ = np.polyfit(time[window], value[window], 1)
+    return -slope, float(crossing[0])
+
+
+def edges(time, out, hit, level, half, start, end):
+    """Rising and trailing delays, peak overdrive and falling slope of one pulse."""
+    window = (time >= start) & (time <= end)
+    t, v, h = time[window], out[window], hit[window]
+    rises = measure.crossings(t, v, level, 1)
+    fired = measure.crossings(t, h, half, 1)
+    released = measure.crossings(t, h, half, -1)
+    if not (len(rises) == len(fired) == len(released) == 1):
+        raise SystemExit(f"the pulse at {start * 1e6:.2f} us did not give one clean hit")
+    slope, fall = falling_slope(t, v, level)
+    return fired[0] - rises[0], released[0] - fall, float(np.max(v)) - level, slope
+
+
+def stage(name, began):
+    print(f"{name}: {time.process_time() - began:.1f} s of CPU so far", file=sys.stderr, flush=True)
+
+
+def main():
+    began = time.process_time()
+    folder = environment("SIGNOFF_DIR")
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    corner = environment("SIGNOFF_CORNER")
+    kit = Mismatch(header)
+    print("model: parameters from this corner's block simulations; "
+          "noise figures are estimates from .noise")
+
+    # CHANNEL
+    channel = Channel("model: preamplifier pulse, leakage, noise and time over threshold")
+    vdd = channel.vdd
+    paths = instances(os.path.join(ROOT, "cells", "egrix_channel.spice"))
+    channel_blocks = ("egrix_preamp", "egrix_bias", "egrix_inject")
+    disc_blocks = ("egrix_disc", "egrix_trimdac", "egrix_bias")
+    every = devices(netlist, set(channel_blocks) | set(disc_blocks))
+
+    # preamplifier part of the offset, the baseline under each device's gate shift
+    rest = baseline(channel)
+    baseline_shift = {}
+    for block, name, kind, width, length in every:
+        if block in channel_blocks:
+            with Shift(channel.spice, mos_path(f"xdut.{paths[block]}.", name, kind), GATE_SHIFT):
+                baseline_shift[block, name] = baseline(channel) - rest
+
+    stage("offset in the channel", began)
+
+    # leakage
+    channel.set(ileak=LEAKAGE)
+    leakage_v_per_a = (baseline(channel) - rest) / LEAKAGE
+    channel.set(ileak=0.0)
+
+    # pulse
+    pulses = preamplifier_pulses(channel)
+    peaks = {charge: (float(np.max(excursion)), electrons)
+             for charge, (_, excursion, electrons) in pulses.items()}
+    (low_peak, low_charge), (high_peak, high_charge) = peaks[1000.0], peaks[1500.0]
+    peak_gain = (high_peak - low_peak) / (high_charge - low_charge)
+    peak_offset = low_peak - peak_gain * low_charge
+
+    stage("pulses", began)
+
+    # noise at OUT
+    frequency, density = output_noise(channel)
+
+    stage("noise", began)
+
+    # transistors
+    tot_threshold, tot_charge, tot = transistor_tot(channel)
+    channel_runs = channel.runs
+
+    stage("transistor ToT", began)
+
+    # DISCRIMINATOR
+    # OUT replays the preamplifier's own pulses, the threshold's 1000 e- pulse first and then
+    # those that give the edge delays, each a microsecond after the one before.
+    shape_points = [(0.0, 0.0)]
+    for index, charge in enumerate((1000.0,) + EDGE_CHARGES):
+        shape_time, shape, _ = pulses[charge]
+        keep = (shape_time > 0) & (shape_time < 0.8 * SHAPE_SPACING)
+        start = SHAPE_START + index * SHAPE_SPACING
+        shape_points += list(zip(shape_time[keep] + start, shape[keep]))
+        shape_points.append((start + 0.9 * SHAPE_SPACING, 0.0))
+    vth = rest + low_peak
+    channel.spice.load(discriminator_deck(folder, "threshold", header, netlist, vth, shape_points))
+    disc = Discriminator(channel.spice, vdd)
+    trip = disc.trip(vth, 0.05, 1e-4)
+
+    # DAC steps, one bit at a time
+    weights = np.zeros((2, 4))
+    for bit in range(4):
+        for side, sign in ((0, -1), (1, 1)):
+            disc.code(sign * (1 << bit))
+            shift = disc.trip(trip, 0.04, 5e-5) - trip
+            if not sign * shift > 0:
+                raise SystemExit(f"code {sign * (1 << bit)} moved the trip point the wrong way")
+            weights[side, bit] = abs(shift) / peak_gain
+
+    stage("DAC steps", began)
+
+    # DAC unit mismatch
+    disc.code(1)
+    lsb_trip = disc.trip(trip, 0.04, 5e-5)
+    with Shift(channel.spice, mos_path(f"{paths['egrix_trimdac']}.", "xu0_1", "nfet_01v8"),
+               GATE_SHIFT):
+        shifted = disc.trip(lsb_trip, 0.004, 1e-5)
+    unit_sigma = kit.sigma("nfet_01v8", 1.0, 8.0)
+    step_mismatch = abs(shifted - lsb_trip) / abs(lsb_trip - trip) * unit_sigma / GATE_SHIFT
+    disc.code(0)
+
+    stage("DAC unit", began)
+
+    # discriminator part of the offset
+    trip_shift = {}
+    for block, name, kind, width, length in every:
+        if block in disc_blocks:
+            with Shift(channel.spice, mos_path(f"{paths[block]}.", name, kind), GATE_SHIFT):
+                trip_shift[block, name] = disc.trip(trip, 0.003, 3e-5) - trip
+    shifts, sigmas = [], []
+    for block, name, kind, width, length in every:
+        key = (block, name)
+        shifts.append((trip_shift.get(key, 0.0) - baseline_shift.get(key, 0.0)) / GATE_SHIFT)
+        sigmas.append(kit.sigma(kind, width, length))
+    offset_sigma = model.offset_sigma_e(shifts, sigmas, peak_gain)
+
+    stage("offset in the discriminator", began)
+
+    # transfer to the decision node at the trip point
+    channel.spice.command(f"alter vbase dc = {trip:.9g}")
+    channel.spice.command("destroy all")
+    channel.spice.command("save out xdisc.dec trim_a")
+    channel.spice.command(f"ac {NOISE_SWEEP}")
+    disc.runs += 1
+    ac_frequency = channel.spice.vector("frequency").real
+    if ac_frequency.shape != frequency.shape or not np.allclose(ac_frequency, frequency, rtol=1e-9):
+        raise SystemExit("the .ac and .noise sweeps are on different grids")
+    drive = channel.spice.vector("out")
+    transfer = {node: np.abs(channel.spice.vector(node) / drive)
+                for node in ("xdisc.dec", "trim_a")}
+
+    # least overdrive that fires on the threshold's own pulse, driven stiffly
+    channel.spice.command("alter rout = 1000")
+
+    def fires(overdrive):
+        return disc.fires(trip + overdrive - low_peak, SHAPE_START + 0.8 * SHAPE_SPACING)
+
+    below, above = measure.bisect(fires, 0.0, 0.5 * low_peak, 2e-5, 16)
+    fire_overdrive = 0.5 * (below + above)
+    level = low_peak - fire_overdrive
+
+    stage("least overdrive", began)
+
+    # edge delays on the replayed pulses
+    stop = SHAPE_START + (len(EDGE_CHARGES) + 1) * SHAPE_SPACING
+    wave = disc.transient(trip - level, stop)
+    rise_table, fall_table = [], []
+    for index in range(1, len(EDGE_CHARGES) + 1):
+        start = SHAPE_START + index * SHAPE_SPACING
+        rise, fall, overdrive, slope = edges(*wave, trip, vdd / 2, start - 0.1e-6,
+                                             start + 0.9 * SHAPE_SPACING)
+        rise_table.append((overdrive, rise))
+        fall_table.append((slope, fall))
+    rise_table.sort()
+    fall_table.sort()
+
+    stage("edge delays", began)
+
+    # return current from the time OUT spends above the trip level
+    charges, over, peak_table, slope_table = [], [], [], []
+    for charge in PULSE_CHARGES:
+        shape_time, shape, electrons = pulses[charge]
+        slope, fall = falling_slope(shape_time, shape, level)
+        peak_table.append(float(np.max(shape)))
+        slope_table.append(slope)
+        charges.append(electrons)
+        if charge in RETURN_CHARGES:
+            over.append(fall - measure.crossings(shape_time, shape, level, 1)[0])
+    time_large, shape_large, _ = pulses[RETURN_CHARGES[-1]]
+    after = time_large > time_large[np.argmax(shape_large)]
+    linear = after & (shape_large < 0.75 * shape_large.max()) & (shape_large > 0.25 * shape_large.max())
+    discharge_slope = -np.polyfit(time_large[linear], shape_large[linear], 1)[0]
+    return_rate, lag_charge = model.discharge_from_pulses(
+        [pulses[charge][2] for charge in RETURN_CHARGES], over, level, discharge_slope)
+
+    def bandwidth(response):
+        below = np.nonzero(response < response[0] / math.sqrt(2))[0]
+        if below.size == 0:
+            raise SystemExit("the discriminator's response never fell 3 dB")
+        return float(frequency[below[0]])
+
+    crossings = [model.rice_moments(frequency, density, transfer["xdisc.dec"], upper)[1]
+                 for upper in UPPER_ENDS]
+    noise_sigma, crossing_hz = model.rice_moments(frequency, density, transfer["xdisc.dec"])
+    unweighted = [model.rice_moments(frequency, density, None, upper)[1] for upper in UPPER_ENDS]
+    enc = model.enc_e(frequency, density, low_peak / low_charge)
+
+    # MODEL
+    parameters = model.Parameters(
+        corner=corner, peak_gain_v_per_e=peak_gain, peak_offset_v=peak_offset,
+        return_e_per_s=return_rate, discharge_slope_v_per_s=discharge_slope,
+        lag_charge_e=lag_charge, fire_overdrive_v=fire_overdrive,
+        pulse_charge_e=np.array(charges), pulse_peak_v=np.array(peak_table),
+        pulse_slope_v_per_s=np.array(slope_table),
+        rise_overdrive_v=np.array([x for x, _ in rise_table]),
+        rise_delay_s=np.array([y for _, y in rise_table]),
+        fall_slope_v_per_s=np.array([x for x, _ in fall_table]),
+        fall_delay_s=np.array([y for _, y in fall_table]),
+        dac_weights_e=weights, step_mismatch=step_mismatch, offset_sigma_e=offset_sigma,
+        enc_e=enc, leakage_v_per_a=leakage_v_per_a, noise_sigma_v=noise_sigma,
+        crossing_hz=crossing_hz)
+    model_tot = model.tot_s(tot_charge, THRESHOLD, parameters)
+    level = float(model.trip_level_v(THRESHOLD, parameters))
+
+    # FIGURES
+    emit("tot_ns", model_tot * 1e9)
+    emit("transistor_tot_ns", tot * 1e9)
+    emit("tot_error_pct", abs(model_tot / tot - 1) * 100)
+    emit("transistor_threshold_e", tot_threshold)
+    emit("charge_e", tot_charge)
+    emit("peak_gain_uv_per_e", peak_gain * 1e6)
+    emit("return_na", return_rate * measure.ELECTRON * 1e9)
+    emit("discharge_slope_mv_per_ns", discharge_slope * 1e-6)
+    emit("lag_charge_e", lag_charge)
+    emit("trip_level_mv", level * 1e3)
+    emit("fire_overdrive_mv", fire_overdrive * 1e3)
+    emit("model_over_level_ns", model.over_level_s(tot_charge, level, parameters) * 1e9)
+    emit("model_rise_delay_ns", model.rise_delay_s(
+        model.pulse_peak_v(tot_charge, parameters) - level, parameters) * 1e9)
+    emit("model_fall_delay_ns", model.fall_delay_s(
+        model.crossing_slope_v_per_s(tot_charge, parameters), parameters) * 1e9)
+    for (overdrive, rise), (slope, fall) in zip(rise_table, fall_table):
+        emit(f"rise_delay_{overdrive * 1e3:.0f}mv_ns", rise * 1e9)
+        emit(f"fall_delay_{slope * 1e-3:.0f}uv_per_ns_ns", fall * 1e9)
+    for side, name in ((0, "minus"), (1, "plus")):
+        for bit in range(4):
+            emit(f"dac_{name}_bit{bit}_e", weights[side, bit])
+    emit("lsb_e", (weights[0].sum() + weights[1].sum()) / 30)
+    emit("step_mismatch_pct", step_mismatch * 100)
+    print("model: offset_sigma_e comes from gate-shift sensitivities and the kit's Vth sigma; "
+          "the untrimmed sigma of trim_mc is the transistor comparison")
+    emit("offset_sigma_e", offset_sigma)
+    emit("leakage_shift_e", abs(model.leakage_shift_e(LEAKAGE, parameters)))
+    emit("enc_e", enc)
+    emit("disc_bandwidth_mhz", bandwidth(transfer["xdisc.dec"]) * 1e-6)
+    emit("first_stage_bandwidth_mhz", bandwidth(transfer["trim_a"]) * 1e-6)
+    for upper, weighted, bare in zip(UPPER_ENDS, crossings, unweighted):
+        emit(f"crossing_mhz_to_{upper * 1e-9:g}ghz".replace(".", "p"), weighted * 1e-6)
+        emit(f"out_crossing_mhz_to_{upper * 1e-9:g}ghz".replace(".", "p"), bare * 1e-6)
+    emit("noise_sigma_mv", noise_sigma * 1e3)
+    emit("noise_hit_rate_hz", float(model.noise_hit_rate_hz([THRESHOLD], parameters)[0]))
+    emit("runs", channel_runs + disc.runs)
+    emit("cpu_s", time.process_time() - began)
+
+
+if __name__ == "__main__":
+    main()

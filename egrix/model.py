@@ -1,0 +1,263 @@
+import dataclasses
+import math
+import numbers
+
+import numpy as np
+
+from egrix import measure
+
+
+class ParameterError(ValueError):
+    pass
+
+
+# PARAMETERS OF ONE CORNER
+
+TABLES = (("rise_overdrive_v", "rise_delay_s"), ("fall_slope_v_per_s", "fall_delay_s"),
+          ("pulse_charge_e", "pulse_peak_v"), ("pulse_charge_e", "pulse_slope_v_per_s"))
+POSITIVE = ("peak_gain_v_per_e", "return_e_per_s", "discharge_slope_v_per_s", "enc_e",
+            "offset_sigma_e", "noise_sigma_v", "crossing_hz")
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    """The channel at one corner, every field taken from that corner's block simulations."""
+
+    corner: str
+    peak_gain_v_per_e: float        # rise of the OUT peak per electron near threshold
+    peak_offset_v: float            # OUT peak of the line through the two threshold charges at 0 e-
+    return_e_per_s: float           # discharge current of Cf at full switching, in electrons
+    discharge_slope_v_per_s: float  # fall of OUT at that current, q I / Cf
+    lag_charge_e: float             # charge at no time above a level, the level's own charge removed
+    fire_overdrive_v: float         # least peak overdrive that fires on the threshold's pulse
+    pulse_charge_e: np.ndarray
+    pulse_peak_v: np.ndarray
+    pulse_slope_v_per_s: np.ndarray  # slope of OUT where it falls through the trip level
+    rise_overdrive_v: np.ndarray
+    rise_delay_s: np.ndarray
+    fall_slope_v_per_s: np.ndarray
+    fall_delay_s: np.ndarray
+    dac_weights_e: np.ndarray       # (2, 4) magnitudes: [0] negative codes, [1] positive codes
+    step_mismatch: float            # sigma of one DAC unit, a fraction of the unit
+    offset_sigma_e: float
+    enc_e: float
+    leakage_v_per_a: float          # rise of the OUT baseline per ampere of leakage
+    noise_sigma_v: float            # at the decision point, referred to OUT
+    crossing_hz: float              # Rice's zero-crossing rate at the decision point
+
+    def __post_init__(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ParameterError(f"corner must be a name, not {self.corner!r}")
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if field.type is float:
+                if isinstance(value, bool) or not isinstance(value, numbers.Real) \
+                        or not math.isfinite(value):
+                    raise ParameterError(f"{field.name} must be a finite number, not {value!r}")
+                object.__setattr__(self, field.name, float(value))
+            elif field.type is np.ndarray:
+                try:
+                    array = np.array(value, dtype=float)
+                except (TypeError, ValueError):
+                    raise ParameterError(f"{field.name} is not numeric: {value!r}") from None
+                if not np.all(np.isfinite(array)):
+                    raise ParameterError(f"{field.name} holds a value that is not finite")
+                array.flags.writeable = False
+                object.__setattr__(self, field.name, array)
+        for name in POSITIVE:
+            if not getattr(self, name) > 0:
+                raise ParameterError(f"{name} must be positive")
+        if not 0 <= self.step_mismatch < 1:
+            raise ParameterError("step_mismatch is a fraction of one unit")
+        if not self.fire_overdrive_v >= 0:
+            raise ParameterError("fire_overdrive_v cannot be negative")
+        for abscissa, ordinate in TABLES:
+            x, y = getattr(self, abscissa), getattr(self, ordinate)
+            if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+                raise ParameterError(f"{abscissa} and {ordinate} must be equal 1-D tables")
+            if np.any(x <= 0) or np.any(np.diff(x) <= 0):
+                raise ParameterError(f"{abscissa} must be positive and rising")
+            if np.any(y < 0):
+                raise ParameterError(f"{ordinate} cannot be negative")
+        check_weights(self.dac_weights_e)
+
+    @classmethod
+    def from_mapping(cls, mapping):
+        names = {field.name for field in dataclasses.fields(cls)}
+        if not isinstance(mapping, dict):
+            raise ParameterError(f"a parameter record is a mapping, not {type(mapping).__name__}")
+        missing = sorted(names - set(mapping))
+        unknown = sorted(set(mapping) - names)
+        if missing or unknown:
+            raise ParameterError(f"parameter record: missing {missing}, unknown {unknown}")
+        return cls(**mapping)
+
+
+def check_weights(weights_e):
+    weights = np.asarray(weights_e, dtype=float)
+    if weights.shape != (2, 4):
+        raise ParameterError(f"DAC weights are (2, 4), not {weights.shape}")
+    if not np.all(np.isfinite(weights)) or np.any(weights < 0):
+        raise ParameterError("DAC weights are finite magnitudes in electrons")
+    return weights
+
+
+# THRESHOLD
+
+def trip_level_v(threshold_e, parameters):
+    """OUT level above the baseline at which a pixel of this threshold trips.
+
+    The threshold's own pulse must overdrive the static trip level a little to fire,
+    so the level sits that overdrive below the pulse's peak.
+    """
+    peak = parameters.peak_offset_v + parameters.peak_gain_v_per_e * np.asarray(threshold_e, float)
+    return peak - parameters.fire_overdrive_v
+
+
+def dac_shift_e(code, weights_e):
+    """Threshold shift in electrons at a signed trim code (-15..+15).
+
+    weights_e[0][b] and weights_e[1][b] are the magnitudes by which bit b lowers the
+    threshold for a negative code and raises it for a positive one.
+    """
+    weights = check_weights(weights_e)
+    codes = np.asarray(code)
+    if codes.dtype == bool or not np.issubdtype(codes.dtype, np.integer):
+        raise ValueError(f"trim code must be an integer, not {code!r}")
+    if np.any(np.abs(codes) > 15):
+        raise ValueError(f"trim code {code!r} out of range")
+    magnitude = np.abs(codes)
+    bits = (magnitude[..., None] >> np.arange(4)) & 1
+    shift = np.where(codes < 0, -(bits * weights[0]).sum(-1), (bits * weights[1]).sum(-1))
+    return float(shift) if shift.ndim == 0 else shift
+
+
+def threshold_e(code, offset_e, weights_e, nominal_e):
+    """Threshold of a pixel in electrons, its own offset and trim code included."""
+    return nominal_e + offset_e + dac_shift_e(code, weights_e)
+
+
+def offset_sigma_e(shift_v, sigma_v, peak_gain_v_per_e):
+    """Threshold spread in electrons from each device's trip shift per volt of its own draw.
+
+    shift_v[i] is the trip shift for one volt on device i, and sigma_v[i] that device's
+    mismatch sigma; the draws are independent, so they add in power.
+    """
+    shift = np.asarray(shift_v, float)
+    sigma = np.asarray(sigma_v, float)
+    if shift.shape != sigma.shape or shift.ndim != 1 or shift.size == 0:
+        raise measure.MeasureError("one shift and one sigma a device")
+    if not (np.all(np.isfinite(shift)) and np.all(np.isfinite(sigma))) or np.any(sigma < 0):
+        raise measure.MeasureError("shifts and sigmas must be finite, sigmas not negative")
+    return math.sqrt(float(np.sum((shift * sigma) ** 2))) / peak_gain_v_per_e
+
+
+def leakage_shift_e(leakage_a, parameters):
+    """Threshold shift with leakage: the baseline rises toward a fixed VTH."""
+    return -parameters.leakage_v_per_a * leakage_a / parameters.peak_gain_v_per_e
+
+
+def enc_e(frequency, density, peak_gain_v_per_e):
+    """ENC: the OUT noise in rms volts over the peak gain per electron."""
+    return measure.enc(frequency, density, peak_gain_v_per_e)
+
+
+# TIME OVER THRESHOLD
+
+def over_level_s(charge_e, level_v, parameters):
+    """Time OUT spends above a level: the charge above it returned at the return current.
+
+    The pair is not fully switched while OUT rises and nears the level, so the return
+    current is the slope of charge against time above the level, and lag_charge_e takes
+    up the difference; it comes out negative when the pulse returns faster at first.
+    """
+    above = charge_e - parameters.lag_charge_e - level_v * (
+        parameters.return_e_per_s / parameters.discharge_slope_v_per_s)
+    return max(above, 0.0) / parameters.return_e_per_s
+
+
+def discharge_from_pulses(charges_e, over_s, level_v, slope_v_per_s):
+    """Return current and lag charge from OUT's time above one level at two or more charges."""
+    charges = np.asarray(charges_e, float)
+    over = np.asarray(over_s, float)
+    if charges.shape != over.shape or charges.size < 2 or np.any(np.diff(charges) <= 0):
+        raise measure.MeasureError("one time a charge, at two or more rising charges")
+    measure.finite(level_v=level_v, slope_v_per_s=slope_v_per_s)
+    per_second, _ = np.polyfit(over, charges, 1)
+    if not per_second > 0 or not slope_v_per_s > 0:
+        raise measure.MeasureError("time above the level does not rise with charge")
+    lag = float(np.mean(charges - per_second * over - level_v * per_second / slope_v_per_s))
+    return float(per_second), lag
+
+
+def _table(x, xs, ys):
+    return float(np.interp(math.log(x), np.log(xs), ys))
+
+
+def pulse_peak_v(charge_e, parameters):
+    return _table(charge_e, parameters.pulse_charge_e, parameters.pulse_peak_v)
+
+
+def crossing_slope_v_per_s(charge_e, parameters):
+    return _table(charge_e, parameters.pulse_charge_e, parameters.pulse_slope_v_per_s)
+
+
+def rise_delay_s(overdrive_v, parameters):
+    """Discriminator's rising delay at a peak overdrive, held at the table's ends."""
+    return _table(overdrive_v, parameters.rise_overdrive_v, parameters.rise_delay_s)
+
+
+def fall_delay_s(slope_v_per_s, parameters):
+    """Discriminator's trailing delay on a falling input, held at the table's ends."""
+    return _table(slope_v_per_s, parameters.fall_slope_v_per_s, parameters.fall_delay_s)
+
+
+def tot_s(charge_e, threshold, parameters):
+    """Time over threshold of one hit; a hit that does not reach the trip level gives 0."""
+    measure.finite(charge_e=charge_e, threshold=threshold)
+    level = float(trip_level_v(threshold, parameters))
+    if not level > 0:
+        raise measure.MeasureError("the trip level is not above the baseline")
+    overdrive = pulse_peak_v(charge_e, parameters) - level
+    if overdrive <= 0:
+        return 0.0
+    trailing = fall_delay_s(crossing_slope_v_per_s(charge_e, parameters), parameters)
+    width = over_level_s(charge_e, level, parameters) + trailing - rise_delay_s(overdrive, parameters)
+    return max(width, 0.0)
+
+
+# NOISE HITS
+
+def rice_moments(frequency, density, transfer=None, upper_hz=None):
+    """RMS voltage and zero-crossing rate of a noise density (per root hertz).
+
+    transfer weights the density by the discriminator's response up to its decision
+    point, normalised to its value at the low end; upper_hz cuts the sweep.
+    """
+    f, s = measure.record(frequency, density)
+    if np.any(f <= 0) or np.any(s < 0) or np.any(np.diff(f) <= 0):
+        raise measure.MeasureError("frequency must rise from above 0 and density not be negative")
+    power = s * s
+    if transfer is not None:
+        h = np.abs(np.asarray(transfer))
+        if h.shape != f.shape or not np.all(np.isfinite(h)) or not h[0] > 0:
+            raise measure.MeasureError("transfer must be finite, on the density's grid")
+        power = power * (h / h[0]) ** 2
+    if upper_hz is not None:
+        keep = f <= upper_hz
+        if keep.sum() < 2:
+            raise measure.MeasureError("the upper end leaves fewer than two points")
+        f, power = f[keep], power[keep]
+    zeroth = float(np.trapezoid(power, f))
+    second = float(np.trapezoid(power * f * f, f))
+    if not zeroth > 0:
+        raise measure.MeasureError("the density holds no power")
+    return math.sqrt(zeroth), math.sqrt(second / zeroth)
+
+
+def noise_hit_rate_hz(thresholds_e, parameters):
+    """Rice's rate of upward crossings of the trip level by noise, for each threshold."""
+    level = trip_level_v(np.asarray(thresholds_e, float), parameters)
+    if np.any(level <= 0):
+        raise measure.MeasureError("a trip level is not above the baseline")
+    return parameters.crossing_hz * np.exp(-0.5 * (level / parameters.noise_sigma_v) ** 2)

@@ -1,0 +1,194 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from egrix import model
+from egrix.measure import MeasureError
+from egrix.model import ParameterError
+
+WEIGHTS = np.array([[100.0, 210.0, 400.0, 830.0], [110.0, 220.0, 450.0, 900.0]])
+
+
+def record(**changes):
+    values = dict(
+        corner="tt", peak_gain_v_per_e=15e-6, peak_offset_v=0.0, return_e_per_s=7.5e10,
+        discharge_slope_v_per_s=1.5e6, lag_charge_e=200.0, fire_overdrive_v=5e-3,
+        pulse_charge_e=np.array([1000.0, 10000.0]), pulse_peak_v=np.array([0.02, 0.2]),
+        pulse_slope_v_per_s=np.array([2e6, 2e6]),
+        rise_overdrive_v=np.array([0.01, 0.1]), rise_delay_s=np.array([40e-9, 25e-9]),
+        fall_slope_v_per_s=np.array([0.5e6, 2e6]), fall_delay_s=np.array([50e-9, 30e-9]),
+        dac_weights_e=WEIGHTS, step_mismatch=0.03, offset_sigma_e=400.0, enc_e=140.0,
+        leakage_v_per_a=1e6, noise_sigma_v=2e-3, crossing_hz=10e6)
+    values.update(changes)
+    return values
+
+
+# TIME OVER THRESHOLD
+# At 10000 e- and a 1000 e- threshold the trip level is 10 mV, so the charge above it is
+# 10000 - 200 - 0.010 x 7.5e10 / 1.5e6 = 9300 e-, returned in 124 ns.
+
+def test_tot_is_the_discharge_plus_trailing_less_rising_delay():
+    parameters = model.Parameters(**record())
+    assert model.trip_level_v(1000.0, parameters) == pytest.approx(0.010, abs=1e-12)
+    assert model.over_level_s(10000.0, 0.010, parameters) == pytest.approx(124e-9, rel=1e-12)
+    assert model.tot_s(10000.0, 1000.0, parameters) == pytest.approx(124e-9 + 30e-9 - 25e-9,
+                                                                     rel=1e-12)
+
+
+def test_tot_takes_the_trailing_delay_at_the_crossing_slope():
+    slow = model.Parameters(**record(pulse_slope_v_per_s=np.array([0.5e6, 0.5e6])))
+    assert model.tot_s(10000.0, 1000.0, slow) == pytest.approx(124e-9 + 50e-9 - 25e-9, rel=1e-12)
+    middle = model.Parameters(**record(pulse_slope_v_per_s=np.array([1e6, 1e6])))
+    assert model.fall_delay_s(1e6, middle) == pytest.approx(40e-9, rel=1e-12)
+    assert model.tot_s(10000.0, 1000.0, middle) == pytest.approx(139e-9, rel=1e-12)
+
+
+def test_rising_delay_follows_the_overdrive():
+    parameters = model.Parameters(**record())
+    assert model.rise_delay_s(0.01, parameters) == pytest.approx(40e-9, rel=1e-12)
+    assert model.rise_delay_s(math.sqrt(0.01 * 0.1), parameters) == pytest.approx(32.5e-9)
+    assert model.rise_delay_s(0.5, parameters) == pytest.approx(25e-9)
+
+
+def test_return_current_doubles_the_discharge_time_when_halved():
+    parameters = model.Parameters(**record())
+    halved = model.Parameters(**record(return_e_per_s=3.75e10, discharge_slope_v_per_s=0.75e6))
+    assert model.over_level_s(10000.0, 0.010, halved) == pytest.approx(
+        2 * model.over_level_s(10000.0, 0.010, parameters), rel=1e-12)
+
+
+def test_hit_below_the_trip_level_has_no_tot():
+    parameters = model.Parameters(**record())
+    assert model.tot_s(1000.0, 2000.0, parameters) == 0.0
+    assert model.tot_s(1000.0, 1500.0, parameters) == 0.0
+
+
+def test_return_current_and_lag_from_pulses():
+    rate, lag, slope, level = 7.5e10, 300.0, 1.8e6, 0.014
+    charges = np.array([4500.0, 10000.0])
+    over = (charges - lag - level * rate / slope) / rate
+    found_rate, found_lag = model.discharge_from_pulses(charges, over, level, slope)
+    assert found_rate == pytest.approx(rate, rel=1e-9)
+    assert found_lag == pytest.approx(lag, abs=1e-6)
+    with pytest.raises(MeasureError):
+        model.discharge_from_pulses(charges[::-1], over[::-1], level, slope)
+
+
+# TRIM DAC
+
+@pytest.mark.parametrize("code, shift", [(15, 1680.0), (-15, -1540.0), (5, 560.0), (-6, -610.0),
+                                         (1, 110.0), (-1, -100.0), (8, 900.0), (-8, -830.0),
+                                         (0, 0.0)])
+def test_dac_code_to_shift(code, shift):
+    assert model.dac_shift_e(code, WEIGHTS) == pytest.approx(shift, abs=1e-12)
+
+
+def test_dac_codes_as_an_array():
+    codes = np.array([-15, -1, 0, 1, 15])
+    assert model.dac_shift_e(codes, WEIGHTS) == pytest.approx([-1540, -100, 0, 110, 1680])
+
+
+@pytest.mark.parametrize("code", [16, -16, 2.0, True, "3"])
+def test_dac_refuses_a_bad_code(code):
+    with pytest.raises((ValueError, TypeError)):
+        model.dac_shift_e(code, WEIGHTS)
+
+
+@pytest.mark.parametrize("weights", [WEIGHTS.T, -WEIGHTS, np.full((2, 4), np.nan)])
+def test_dac_refuses_bad_weights(weights):
+    with pytest.raises(ParameterError):
+        model.dac_shift_e(3, weights)
+
+
+def test_threshold_of_a_pixel():
+    assert model.threshold_e(3, -250.0, WEIGHTS, 1000.0) == pytest.approx(1080.0)
+    assert model.threshold_e(-3, 250.0, WEIGHTS, 1000.0) == pytest.approx(940.0)
+
+
+# OFFSET, LEAKAGE AND ENC
+
+def test_offset_sigma_adds_in_power():
+    assert model.offset_sigma_e([1.0, -0.5], [2e-3, 4e-3], 20e-6) == pytest.approx(
+        math.sqrt(8e-6) / 20e-6)
+    with pytest.raises(MeasureError):
+        model.offset_sigma_e([1.0], [2e-3, 4e-3], 20e-6)
+
+
+def test_leakage_lowers_the_threshold():
+    parameters = model.Parameters(**record())
+    assert model.leakage_shift_e(1e-9, parameters) == pytest.approx(-1e-3 / 15e-6)
+
+
+def test_enc_of_a_white_spectrum():
+    frequency = np.linspace(1.0, 1e8 + 1.0, 1001)
+    density = np.full(frequency.shape, 1e-6)
+    assert model.enc_e(frequency, density, 20e-6) == pytest.approx(500.0, rel=1e-9)
+
+
+# NOISE HITS
+# White noise through CR-RC^2 has |H|^2 = x^2 / (1 + x^2)^3 with x = 2 pi f tau, so the power
+# is pi / 16 and the second moment 3 pi / 16 over 2 pi tau: f0 = sqrt(3) / (2 pi tau).
+
+def cr_rc2(tau, points=40001):
+    frequency = np.logspace(0, 13, points)
+    x = 2 * math.pi * frequency * tau
+    return frequency, 1e-6 * x / (1 + x * x) ** 1.5
+
+
+def test_rice_rate_of_cr_rc2():
+    tau = 10e-9
+    frequency, density = cr_rc2(tau)
+    sigma, crossing = model.rice_moments(frequency, density)
+    assert crossing == pytest.approx(math.sqrt(3) / (2 * math.pi * tau), rel=1e-3)
+    assert sigma == pytest.approx(1e-6 * math.sqrt(math.pi / 16 / (2 * math.pi * tau)), rel=1e-3)
+
+
+def test_noise_hit_rate_of_each_threshold():
+    parameters = model.Parameters(**record())
+    levels = np.array([0.010, 0.013])
+    expected = 10e6 * np.exp(-0.5 * (levels / 2e-3) ** 2)
+    assert model.noise_hit_rate_hz([1000.0, 1200.0], parameters) == pytest.approx(expected,
+                                                                                  rel=1e-12)
+
+
+def test_one_pole_diverges_and_the_weighted_rate_converges():
+    frequency = np.logspace(3, 10, 141)
+    density = 1e-6 / np.sqrt(1 + (frequency / 10e6) ** 2)
+    transfer = 1 / (1 + 1j * frequency / 1e6)
+    bare = [model.rice_moments(frequency, density, None, upper)[1] for upper in (1e9, 1e10)]
+    weighted = [model.rice_moments(frequency, density, transfer, upper)[1] for upper in (1e9, 1e10)]
+    assert bare[1] > 2 * bare[0]
+    assert weighted[1] == pytest.approx(weighted[0], rel=0.01)
+
+
+# PARAMETER RECORD
+
+def test_record_from_a_mapping():
+    parameters = model.Parameters.from_mapping(record())
+    assert parameters.corner == "tt"
+    assert parameters.dac_weights_e.shape == (2, 4)
+
+
+@pytest.mark.parametrize("name", [field.name for field in dataclasses.fields(model.Parameters)])
+def test_missing_field_fails(name):
+    values = record()
+    del values[name]
+    with pytest.raises(ParameterError, match=name):
+        model.Parameters.from_mapping(values)
+
+
+@pytest.mark.parametrize("changes", [
+    {"return_e_per_s": float("nan")}, {"peak_gain_v_per_e": "15u"}, {"enc_e": -140.0},
+    {"fire_overdrive_v": True}, {"rise_delay_s": np.array([40e-9])},
+    {"fall_slope_v_per_s": np.array([2e6, 0.5e6])}, {"dac_weights_e": np.ones((4, 2))},
+    {"pulse_peak_v": ["a", "b"]}, {"step_mismatch": 3.0}, {"corner": ""}, {"extra": 1.0}])
+def test_garbled_record_fails(changes):
+    with pytest.raises(ParameterError):
+        model.Parameters.from_mapping(record(**changes))
+
+
+def test_record_must_be_a_mapping():
+    with pytest.raises(ParameterError):
+        model.Parameters.from_mapping([("corner", "tt")])
