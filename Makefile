@@ -5,7 +5,7 @@ RTL := rtl/egrix_trim_search.sv rtl/egrix_trim_search_cosim.sv
 
 .PHONY: all rtl layout test signoff check sim headroom clean
 
-all: rtl layout
+all: rtl layout population-harness
 
 # LOGIC
 build/rtl/egrix_trim_search_cosim.vvp: $(RTL)
@@ -28,7 +28,7 @@ doc/layout_preamp.png: build/gds/egrix_preamp.gds layout/render_png.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout population-harness
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

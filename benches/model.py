@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from egrix import measure, model
+from egrix import measure, model, population
 from egrix.bench import ROOT, STEP_TIME, Channel, emit, environment, trim_levels
 
 THRESHOLD = 1000.0
@@ -23,6 +23,7 @@ UPPER_ENDS = (1e8, 1e9, 1e10)
 DISC_STEP = 0.5e-9
 SHAPE_START = 0.2e-6
 SHAPE_SPACING = 1e-6
+POPULATION_PIXELS = 10000
 
 
 # KIT AND NETLIST
@@ -512,7 +513,23 @@ def main():
         emit(f"crossing_mhz_to_{upper * 1e-9:g}ghz".replace(".", "p"), weighted * 1e-6)
         emit(f"out_crossing_mhz_to_{upper * 1e-9:g}ghz".replace(".", "p"), bare * 1e-6)
     emit("noise_sigma_mv", noise_sigma * 1e3)
-    emit("noise_hit_rate_hz", float(model.noise_hit_rate_hz([THRESHOLD], parameters)[0]))
+
+    # POPULATION
+    # The SystemVerilog search trims model pixels drawn with this run's own spreads.
+    print("model: the population below is trimmed by the search in Verilator on model pixels, "
+          "with the offset spread, unit mismatch, LSB and ENC of this run")
+    spreads = population.Spreads(offset_rms_e=float(offset_sigma),
+                                 unit_mismatch=float(step_mismatch),
+                                 lsb_e=float(weights[0].sum() + weights[1].sum()) / 30,
+                                 enc_e=float(enc), target_e=THRESHOLD)
+    trimmed = []
+    population.run(spreads, POPULATION_PIXELS, work=os.path.join(folder, "population"),
+                   trimmed=trimmed)
+    sys.stdout.flush()
+    if not trimmed:
+        raise SystemExit("no pixel of the population ended in range")
+    print("model: the noise figures are estimates from .noise")
+    emit("noise_hit_rate_hz", float(np.mean(model.noise_hit_rate_hz(trimmed, parameters))))
     emit("runs", channel_runs + disc.runs)
     emit("cpu_s", time.process_time() - began)
 

@@ -95,8 +95,8 @@ class Parameters:
 
 def check_weights(weights_e):
     weights = np.asarray(weights_e, dtype=float)
-    if weights.shape != (2, 4):
-        raise ParameterError(f"DAC weights are (2, 4), not {weights.shape}")
+    if weights.ndim < 2 or weights.shape[-2:] != (2, 4):
+        raise ParameterError(f"DAC weights are (2, 4) or a (2, 4) per pixel, not {weights.shape}")
     if not np.all(np.isfinite(weights)) or np.any(weights < 0):
         raise ParameterError("DAC weights are finite magnitudes in electrons")
     return weights
@@ -118,7 +118,8 @@ def dac_shift_e(code, weights_e):
     """Threshold shift in electrons at a signed trim code (-15..+15).
 
     weights_e[0][b] and weights_e[1][b] are the magnitudes by which bit b lowers the
-    threshold for a negative code and raises it for a positive one.
+    threshold for a negative code and raises it for a positive one. A population passes one
+    (2, 4) record per pixel, shape (pixels, 2, 4), with one code per pixel.
     """
     weights = check_weights(weights_e)
     codes = np.asarray(code)
@@ -128,7 +129,8 @@ def dac_shift_e(code, weights_e):
         raise ValueError(f"trim code {code!r} out of range")
     magnitude = np.abs(codes)
     bits = (magnitude[..., None] >> np.arange(4)) & 1
-    shift = np.where(codes < 0, -(bits * weights[0]).sum(-1), (bits * weights[1]).sum(-1))
+    shift = np.where(codes < 0, -(bits * weights[..., 0, :]).sum(-1),
+                     (bits * weights[..., 1, :]).sum(-1))
     return float(shift) if shift.ndim == 0 else shift
 
 

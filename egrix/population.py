@@ -8,24 +8,7 @@ import time
 
 import numpy as np
 
-try:
-    from egrix.model import dac_shift_e, threshold_e
-except ModuleNotFoundError as error:
-    if error.name != "egrix.model":
-        raise
-
-    def dac_shift_e(code, weights_e):
-        """Threshold shift at a signed code from the weights [sign][bit] of its pixel."""
-        code = np.asarray(code)
-        weights = np.asarray(weights_e, dtype=float)
-        if not np.issubdtype(code.dtype, np.integer) or np.any(np.abs(code) > CODE_MAX):
-            raise ValueError("trim codes are whole numbers from -15 to +15")
-        chosen = np.where((code >= 0)[..., None], weights[..., 1, :], weights[..., 0, :])
-        bits = (np.abs(code)[..., None] >> np.arange(BITS)) & 1
-        return (bits * chosen).sum(axis=-1)
-
-    def threshold_e(code, offset_e, weights_e, nominal_e):
-        return nominal_e + np.asarray(offset_e, dtype=float) + dac_shift_e(code, weights_e)
+from egrix.model import dac_shift_e, threshold_e
 
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -67,8 +50,9 @@ PLACEHOLDER = Spreads(offset_rms_e=402.0, unit_mismatch=0.04, lsb_e=119.0, enc_e
 
 # POPULATION
 def nominal_weights(lsb_e):
+    """Magnitudes [sign][bit] in electrons, as egrix.model takes them."""
     magnitude = lsb_e * 2.0 ** np.arange(BITS)
-    return np.stack([-magnitude, magnitude])
+    return np.stack([magnitude, magnitude])
 
 
 def draw(pixels, spreads, seed=POPULATION_SEED):
@@ -81,7 +65,7 @@ def draw(pixels, spreads, seed=POPULATION_SEED):
     edges = np.concatenate([[0], np.cumsum(2 ** np.arange(BITS))])
     magnitude = spreads.lsb_e * np.stack(
         [units[:, edges[b]:edges[b + 1]].sum(axis=1) for b in range(BITS)], axis=1)
-    weights = np.stack([-magnitude, magnitude], axis=1)
+    weights = np.stack([magnitude, magnitude], axis=1)
     return offset, weights
 
 
@@ -92,13 +76,19 @@ def write_population(path, offset_e, weights_e, spreads, noise_seed=NOISE_SEED):
         raise PopulationError("weights must be (pixels, 2, 4)")
     if not (np.all(np.isfinite(offset_e)) and np.all(np.isfinite(weights_e))):
         raise PopulationError("population holds a value that is not finite")
+    if np.any(weights_e < 0):
+        raise PopulationError("DAC weights are magnitudes")
+
+    # the harness adds the weights of the set bits as they stand, so the row of the negative
+    # codes goes into the file with its sign
+    signed = weights_e * np.array([-1.0, 1.0])[:, None]
 
     with open(path, "w") as file:
         file.write(POPULATION_FORMAT + "\n")
-        file.write(f"target_e {spreads.target_e!r}\nlsb_e {spreads.lsb_e!r}\n")
-        file.write(f"nominal_e {spreads.nominal!r}\nenc_e {spreads.enc_e!r}\n")
+        file.write(f"target_e {float(spreads.target_e)!r}\nlsb_e {float(spreads.lsb_e)!r}\n")
+        file.write(f"nominal_e {float(spreads.nominal)!r}\nenc_e {float(spreads.enc_e)!r}\n")
         file.write(f"noise_seed {int(noise_seed)}\npixels {offset_e.size}\n")
-        for index, (offset, weights) in enumerate(zip(offset_e, weights_e)):
+        for index, (offset, weights) in enumerate(zip(offset_e, signed)):
             values = " ".join(repr(float(w)) for w in weights.ravel())
             file.write(f"{index} {float(offset)!r} {values}\n")
         file.write("end\n")
@@ -235,8 +225,11 @@ def figures(offset_e, weights_e, codes, out_of_range, spreads):
 
 
 def run(spreads, pixels=10000, jobs=1, work=None, seed=POPULATION_SEED, noise_seed=NOISE_SEED,
-        out=sys.stdout):
-    """Draws, trims and measures a population and prints its figures as name = number lines."""
+        out=sys.stdout, trimmed=None):
+    """Draws, trims and measures a population and prints its figures as name = number lines.
+
+    A list passed as trimmed receives the thresholds of the pixels that ended in range.
+    """
     work = work or os.path.join(ROOT, "build", "population", f"run_{pixels}")
     os.makedirs(work, exist_ok=True)
     build()
@@ -250,6 +243,8 @@ def run(spreads, pixels=10000, jobs=1, work=None, seed=POPULATION_SEED, noise_se
     end = os.times()
 
     result = figures(offset, weights, codes, flags, spreads)
+    if trimmed is not None:
+        trimmed.extend(threshold_e(codes, offset, weights, spreads.nominal)[~flags])
     result["search_cycles"] = cycles
     result["search_cpu_s"] = round(end.children_user - start.children_user
                                    + end.children_system - start.children_system, 2)
@@ -257,6 +252,7 @@ def run(spreads, pixels=10000, jobs=1, work=None, seed=POPULATION_SEED, noise_se
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}",
               file=out)
     return result
+
 
 
 # RECORD

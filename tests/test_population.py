@@ -28,7 +28,7 @@ def nominal(pixels):
 
 # EQUATIONS
 def test_shift_follows_the_set_bits_and_the_sign():
-    weights = np.array([[-1.0, -20.0, -300.0, -4000.0], [5.0, 60.0, 700.0, 8000.0]])
+    weights = np.array([[1.0, 20.0, 300.0, 4000.0], [5.0, 60.0, 700.0, 8000.0]])
     assert population.dac_shift_e(0, weights) == 0.0
     assert population.dac_shift_e(5, weights) == 705.0
     assert population.dac_shift_e(-5, weights) == -301.0
@@ -53,7 +53,7 @@ def test_each_bit_spreads_with_its_unit_count():
     spreads = Spreads(offset_rms_e=400.0, unit_mismatch=0.05, lsb_e=LSB, enc_e=0.0)
     offset, weights = population.draw(40000, spreads, seed=3)
     assert np.std(offset) == pytest.approx(400.0, rel=0.02)
-    assert np.array_equal(weights[:, 0], -weights[:, 1])
+    assert np.array_equal(weights[:, 0], weights[:, 1])
     for b in range(4):
         assert np.mean(weights[:, 1, b]) == pytest.approx(2 ** b * LSB, rel=0.002)
         assert np.std(weights[:, 1, b]) == pytest.approx(0.05 * LSB * np.sqrt(2 ** b), rel=0.03)
