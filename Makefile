@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/egrix_trim_search.sv rtl/egrix_trim_search_cosim.sv
 
-.PHONY: all rtl layout test signoff check sim headroom clean
+.PHONY: all rtl layout test signoff check sim headroom datasheet clean
 
 all: rtl layout population-harness
 
@@ -50,6 +50,12 @@ headroom: rtl layout
 	signoff sim signoff/egrix.toml headroom --corner ff_hot --schematic --out build/headroom/ff_hot
 	@cat build/headroom/ss_cold/spec/headroom/ss_cold/command.log build/headroom/ff_hot/spec/headroom/ff_hot/command.log
 
+# DATASHEET PLOTS, from the model bench and the datasheet bench at tt; the PNGs are committed
+datasheet: rtl layout population-harness
+	signoff sim signoff/egrix.toml model --corner tt --out build/datasheet/model
+	signoff sim signoff/egrix.toml datasheet --corner tt --out build/datasheet/transistors
+	$(PYTHON) benches/datasheet_plots.py build/datasheet doc
+
 clean:
 	rm -rf build
 
@@ -74,8 +80,11 @@ population-harness: $(POPULATION_HARNESS)
 population-check: $(POPULATION_HARNESS)
 	$(PYTHON) -m egrix.population --pixels 10000
 
-# 100,000 pixels, recorded with their figures in doc/population.rst
-population: $(POPULATION_HARNESS)
-	$(PYTHON) -m egrix.population --pixels 100000 --jobs 2 --record doc/population.rst
+# 100,000 pixels with the spreads of the model bench at tt, recorded with their figures in
+# doc/population.rst
+population: $(POPULATION_HARNESS) rtl layout
+	signoff sim signoff/egrix.toml model --corner tt --out build/population/model
+	$(PYTHON) -m egrix.population --pixels 100000 --jobs 2 --record doc/population.rst \
+	  --spreads-from build/population/model/spec/model/tt/model_record.npz
 
 .PHONY: population-harness population-check population

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -528,6 +529,14 @@ def main():
     sys.stdout.flush()
     if not trimmed:
         raise SystemExit("no pixel of the population ended in range")
+
+    # record of this run in its own folder, which the datasheet's plots read
+    untrimmed = model.threshold_e(np.zeros(POPULATION_PIXELS, dtype=int),
+                                  *population.draw(POPULATION_PIXELS, spreads), THRESHOLD)
+    record = {field.name: getattr(parameters, field.name) for field in dataclasses.fields(parameters)}
+    np.savez(os.path.join(folder, "model_record.npz"), frequency=frequency, density=density,
+             transfer=transfer["xdisc.dec"], trimmed_e=np.array(trimmed), untrimmed_e=untrimmed,
+             **{f"parameter_{name}": np.asarray(value) for name, value in record.items()})
     print("model: the noise figures are estimates from .noise")
     emit("noise_hit_rate_hz", float(np.mean(model.noise_hit_rate_hz(trimmed, parameters))))
     emit("runs", channel_runs + disc.runs)

@@ -94,8 +94,10 @@ extracted; the signed-off figures are the README's.
      - minor
      - A model that takes ToT where OUT crosses the threshold misses the discriminator's edge
        delays by about 23 %.
-     - The model takes both edge delays from the discriminator bench.
-     - model_tot row (the model is not built yet, so this row is pending)
+     - The model takes both edge delays from the discriminator, trim DAC and bias simulated alone
+       in the model bench, the rising delay against overdrive and the trailing delay against
+       slope. Its ToT is within 1.9 % of the transistors' at every corner.
+     - model_tot row
    * - R13
      - serious
      - d_cosim cannot run a second transient in one session: the second ``tran`` hangs, with or
@@ -234,25 +236,33 @@ extracted; the signed-off figures are the README's.
    * - R29
      - serious
      - The population's spreads have no source in the model bench.
-     - Belongs to the model, which is not built yet.
-     - pending (model-search)
+     - The model bench takes the offset spread from each matched device's effect on the trip
+       point and on the OUT baseline for a 1 mV gate shift, times that device's Vth sigma from
+       the kit's own mismatch expression, and the DAC unit mismatch from one unit. At tt it
+       prints 512 e- rms beside trim_mc's 461 e- on transistors.
+     - model bench output
    * - R30
      - serious
      - Production timing makes the population run far too long.
-     - Belongs to the model's population run, not built yet.
-     - pending (model-search)
+     - The harness runs the search with SPACING 35 and SETTLE 1 in Verilator, built by make
+       before signoff runs. 10,000 pixels take 1.1e8 cycles and about 10 s of CPU at each corner
+       of the model bench.
+     - CI wall time in the README
    * - R31
      - moderate
      - Rice's rate from the spectrum at OUT does not converge.
-     - Belongs to the model, not built yet.
-     - pending (model-search)
+     - The model weights the spectrum at OUT by the discriminator's transfer to DEC, linearised
+       at the static trip point. At tt the rate is 1.2677 MHz for sweeps ending at 0.1, 1 and
+       10 GHz, where OUT alone gives 14.6, 41.6 and 194 MHz. A CR-RC^2 spectrum of known rate is
+       tested.
+     - model tests, noise_hits
    * - R32
      - moderate
      - HIT's edge is far slower than the flop pins allow.
      - An inverter pair after DEC drives HIT: the discriminator bench gives HIT 10-90 % edges of
-       0.5 ns rising and 0.2 ns falling at tt, at most 0.95 ns (ff_hot). The flow's
-       set_input_transition waits for the flow.
-     - the discriminator bench (HIT edges); pending (flow)
+       0.5 ns rising and 0.2 ns falling at tt, at most 0.95 ns (ff_hot), and the search's flow
+       takes that edge as set_input_transition on hit.
+     - the discriminator bench (HIT edges); the flow's SDC sets a 0.95 ns transition on hit
    * - R33
      - minor
      - The tail and Ikrum/2 units cannot share one common-centroid row.
@@ -263,8 +273,10 @@ extracted; the signed-off figures are the README's.
    * - R34
      - minor
      - The trailing edge is a ramp, not a step.
-     - Belongs to the model, not built yet.
-     - pending (model)
+     - The model takes the trailing delay against the slope at which OUT crosses the trip level,
+       measured on the preamplifier's own pulses replayed into the discriminator. At 6000 e- the
+       crossing slope is about 1.1 mV/ns at tt, steeper than the 0.4 mV/ns of the first cut.
+     - model_tot at every corner
 
 Headroom
 --------

@@ -176,3 +176,16 @@ range covers 3.7 sigma of the untrimmed spread at tt (1707 e- on the smaller sid
 through Cf and the Krummenacher current (see above), and the trimmed spread against the range
 through the LSB, so none of them moves without another; the untrimmed spread, 4.7 mV rms of it
 in the OUT baseline from the Krummenacher pair, is the lever that is left.
+
+Model population short of the in-range goal
+-------------------------------------------
+
+The model bench's population of 10,000 pixels, drawn with its own spreads and trimmed by the
+search in Verilator, ends 99.76 % in range at tt and 99.52 % at ff_cold, against the 99.99 %
+aimed at; every other corner gives 100 %. The model's offset spread (512 e- rms at tt, against
+461 e- from trim_mc on transistors) comes from the kit's own Vth mismatch expression, whose
+geometry factor for narrow NMOS is up to 2.2, and its LSB (97 e- at tt, against 119 e- from the
+dac bench) converts volts to electrons at the pulse's peak, so the model's DAC covers 2.8 sigma
+where the transistors' covers 3.7. The 100,000-pixel run of ``make population`` with the tt
+spreads gives 99.66 % in range and 35.8 e- rms after trim (doc/population.rst). The model bench
+at every corner covers it.

@@ -22,18 +22,17 @@ Inputs
 .. csv-table::
    :header: Input, Value
 
-   offset rms, 402 e-
-   DAC unit mismatch (relative rms of one unit), 0.04
-   nominal LSB, 119 e-
-   ENC on each injection, 142 e- rms
+   offset rms, 512.231 e-
+   DAC unit mismatch (relative rms of one unit), 0.0284234
+   nominal LSB, 96.6485 e-
+   ENC on each injection, 141.385 e- rms
    target, 1000 e-
    nominal threshold at code 0, 1000 e-
    population seed, 7130
    noise seed, 7131
 
-These spreads are placeholders until the model bench supplies its own at its corner. The
-untrimmed spread, LSB and ENC are the tt figures of the signed-off run, and the unit mismatch is
-an estimate for one W = 1 um, L = 8 um unit of the trim DAC.
+These spreads come from the model bench's own simulations at tt (benches/model.py, run by make
+population before the search).
 
 Results
 -------
@@ -43,20 +42,20 @@ Results
 
    pixels, 100000, "pixels trimmed"
    untrimmed_mean_e, 1001, "threshold mean at code 0 (e-)"
-   untrimmed_rms_e, 399.7, "threshold rms at code 0 (e-)"
-   trimmed_mean_e, 1002, "threshold mean at the chosen code, pixels in range (e-)"
-   trimmed_rms_e, 41.2, "threshold rms at the chosen code, pixels in range (e-)"
-   trimmed_worst_e, 158.8, "largest distance from the target, pixels in range (e-)"
-   in_range_percent, 99.9990, "share of pixels in range (%)"
-   out_of_range, 1, "pixels with out_of_range set"
-   out_of_range_low, 0, "of which at code -15"
-   out_of_range_high, 1, "of which at code +15"
-   noise_free_rms_e, 34.81, "trimmed rms had every decision been noise-free (e-)"
+   untrimmed_rms_e, 509.3, "threshold rms at code 0 (e-)"
+   trimmed_mean_e, 1003, "threshold mean at the chosen code, pixels in range (e-)"
+   trimmed_rms_e, 35.75, "threshold rms at the chosen code, pixels in range (e-)"
+   trimmed_worst_e, 137.3, "largest distance from the target, pixels in range (e-)"
+   in_range_percent, 99.6640, "share of pixels in range (%)"
+   out_of_range, 336, "pixels with out_of_range set"
+   out_of_range_low, 175, "of which at code -15"
+   out_of_range_high, 161, "of which at code +15"
+   noise_free_rms_e, 28.18, "trimmed rms had every decision been noise-free (e-)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
-   search_cycles, 1120402241, "clock cycles of the search"
-   search_cpu_s, 112.9, "CPU time of the harness (s)"
+   search_cycles, 1121072300, "clock cycles of the search"
+   search_cpu_s, 112.1, "CPU time of the harness (s)"
 
-The share in range is 99.9990 %, so the goal of at least 99.99 % is met. The trimmed figures
+The share in range is 99.6640 %, so the goal of at least 99.99 % is not met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 64
 injections a decision adds 22.0 e- in quadrature to the noise-free trimmed rms.
 
@@ -66,34 +65,34 @@ Codes
 .. csv-table::
    :header: Code, Pixels
 
-   -15, 1
-   -14, 1
-   -13, 8
-   -12, 19
-   -11, 57
-   -10, 168
-   -9, 343
-   -8, 696
-   -7, 1360
-   -6, 2400
-   -5, 3924
-   -4, 5834
-   -3, 8058
-   -2, 9753
-   -1, 11218
-   0, 11911
-   +1, 11190
-   +2, 9953
-   +3, 8150
-   +4, 5842
-   +5, 4023
-   +6, 2456
-   +7, 1308
-   +8, 735
-   +9, 345
-   +10, 166
-   +11, 54
-   +12, 16
-   +13, 7
-   +14, 3
-   +15, 1
+   -15, 326
+   -14, 223
+   -13, 379
+   -12, 541
+   -11, 849
+   -10, 1259
+   -9, 1711
+   -8, 2395
+   -7, 3184
+   -6, 3922
+   -5, 4820
+   -4, 5654
+   -3, 6307
+   -2, 6939
+   -1, 7532
+   0, 7592
+   +1, 7406
+   +2, 6971
+   +3, 6425
+   +4, 5726
+   +5, 4946
+   +6, 3971
+   +7, 3153
+   +8, 2462
+   +9, 1734
+   +10, 1269
+   +11, 801
+   +12, 606
+   +13, 363
+   +14, 234
+   +15, 300

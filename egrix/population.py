@@ -278,8 +278,26 @@ def code_name(code):
     return f"code_{'m' if code < 0 else 'p' if code > 0 else ''}{abs(code)}"
 
 
+def spreads_from_record(path, target_e=1000.0):
+    """The spreads of a model bench run, from the record that it writes in its own folder."""
+    try:
+        record = np.load(path)
+        weights = np.asarray(record["parameter_dac_weights_e"], dtype=float)
+        spreads = Spreads(offset_rms_e=float(record["parameter_offset_sigma_e"]),
+                          unit_mismatch=float(record["parameter_step_mismatch"]),
+                          lsb_e=float(weights.sum()) / 30, enc_e=float(record["parameter_enc_e"]),
+                          target_e=target_e)
+        corner = str(record["parameter_corner"])
+    except (OSError, KeyError, ValueError) as error:
+        raise PopulationError(f"{path}: not a model bench record ({error})") from None
+    if not all(np.isfinite([spreads.offset_rms_e, spreads.unit_mismatch, spreads.lsb_e,
+                            spreads.enc_e])):
+        raise PopulationError(f"{path}: a spread is not finite")
+    return spreads, corner
+
+
 def record(path, spreads, pixels, result=None, failure=None, seed=POPULATION_SEED,
-           noise_seed=NOISE_SEED):
+           noise_seed=NOISE_SEED, source=None):
     title = "Trim search over a model population"
     lines = [
         title, "=" * len(title), "",
@@ -307,9 +325,9 @@ def record(path, spreads, pixels, result=None, failure=None, seed=POPULATION_SEE
         f"   nominal threshold at code 0, {spreads.nominal:g} e-",
         f"   population seed, {seed}",
         f"   noise seed, {noise_seed}", "",
-        "These spreads are placeholders until the model bench supplies its own at its corner. "
-        "The untrimmed spread, LSB and ENC are the tt figures of the signed-off run, and the "
-        "unit mismatch is an estimate for one W = 1 um, L = 8 um unit of the trim DAC.", "",
+        (f"These spreads come from {source}." if source else
+         "These spreads are placeholders: the untrimmed spread, LSB and ENC of a signed-off "
+         "run at tt, and an estimate for one W = 1 um, L = 8 um unit of the trim DAC."), "",
         "Results", "-------", ""]
 
     if failure is not None:
@@ -351,20 +369,30 @@ def main(argv=None):
     parser.add_argument("--enc-e", type=float, default=PLACEHOLDER.enc_e)
     parser.add_argument("--target-e", type=float, default=PLACEHOLDER.target_e)
     parser.add_argument("--record", help="write the result to this reStructuredText file")
+    parser.add_argument("--spreads-from", help="take the spreads from a model bench's record")
     args = parser.parse_args(argv)
 
     spreads = Spreads(args.offset_rms_e, args.unit_mismatch, args.lsb_e, args.enc_e, args.target_e)
+    source = None
+    if args.spreads_from:
+        try:
+            spreads, corner = spreads_from_record(args.spreads_from, args.target_e)
+        except PopulationError as error:
+            print(f"population failed: {error}", file=sys.stderr)
+            return 1
+        source = (f"the model bench's own simulations at {corner} (benches/model.py, run by "
+                  "make population before the search)")
     started = time.time()
     try:
         result = run(spreads, args.pixels, args.jobs)
     except PopulationError as error:
         if args.record:
-            record(args.record, spreads, args.pixels, failure=error)
+            record(args.record, spreads, args.pixels, failure=error, source=source)
         print(f"population failed: {error}", file=sys.stderr)
         return 1
     print(f"wall_s = {time.time() - started:.1f}")
     if args.record:
-        record(args.record, spreads, args.pixels, result)
+        record(args.record, spreads, args.pixels, result, source=source)
     return 0 if result["in_range_percent"] >= GOAL_IN_RANGE else 1
 
 

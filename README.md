@@ -25,9 +25,9 @@ search in SystemVerilog sets the trim code in production.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit ed9bf9f, whose
-`signoff run signoff/egrix.toml` ended SIGNOFF OPEN, with what it did not meet listed in
-`signoff/pending`. The preamplifier is simulated as its drawn and extracted netlist in every
+Every figure below comes from one `bash .ci/run` on a clean clone of commit 966934c, whose
+`signoff run` ended SIGNOFF PASS on both configurations; what is still short of an aim of the
+design is listed in `signoff/pending`. The preamplifier is simulated as its drawn and extracted netlist in every
 bench of the channel; the discriminator, trim DAC, injection switch and bias block are
 hand-written schematics with junction areas and estimated wire loads, so a row marked extracted
 below has the preamplifier extracted and the rest schematic (signoff's own table calls these rows
@@ -50,8 +50,8 @@ function_tt and the logic rows are held at tt only.
 | power, idle, trim DAC at full code | at most 9 uW | 8.26 uW | | tt | extracted preamplifier |
 | enc_stretch | at most 120 e- | 142 e- | 162 e- (missed) | ss_hot | extracted preamplifier |
 | power_stretch | at most 5 uW | 8.26 uW (missed) | | tt | extracted preamplifier |
-| model_tot: model against transistors on ToT | at most 10 % | not built | | | |
-| noise_hits (reported) | none | not built | | | |
+| model_tot: model against transistors on ToT | at most 10 % | 1.47 % | 1.90 % | ff_cold | model against extracted preamplifier |
+| noise_hits (reported), an estimate from .noise | none | 1e-135 Hz | 8e-107 Hz | ss_hot | model |
 | function_tt: search through d_cosim, then hits | 0 errors | 0 | | tt | extracted preamplifier |
 | function: hit train from a supply ramp | 0 errors | 0 | 0 | every corner | extracted preamplifier |
 | csa_phase_margin | at least 60 deg | 73.6 deg | 64.1 deg | ff_hot | extracted preamplifier |
@@ -59,8 +59,10 @@ function_tt and the logic rows are held at tt only.
 | leakage_loop_phase_margin | at least 45 deg | 89.8 deg | 89.8 deg | ff_hot | extracted preamplifier |
 | rtl_bench: testbench failures | 0 | 0 | | no corner | RTL, Icarus |
 | rtl_reset: unknown outputs after reset | 0 | 0 | | no corner | RTL, Icarus |
-| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, and no negative slack | not built | | | |
-| flow_derate, flow_period | at least 5 %, at most 25 ns | not built | | | |
+| flow_violations: routing and DRC | 0 | 0 | | no corner | routed trim search, OpenROAD |
+| flow_setup_slow, flow_hold_slow | no negative slack | 17.8 ns, 0.68 ns | | slow corner | routed trim search, OpenROAD |
+| flow_setup_fast, flow_hold_fast | no negative slack | 19.3 ns, 0.21 ns | | fast corner | routed trim search, OpenROAD |
+| flow_derate, flow_period | at least 5 %, at most 25 ns | 5 %, 25 ns | | | routed trim search, OpenROAD |
 
 The ENC is an estimate from `.noise` at the preamplifier output, integrated from 1 kHz to
 10 GHz and divided by the peak output per electron of a small transient. The bench prints no
@@ -89,9 +91,18 @@ the tree of commit ed9bf9f (a bench with no row), shifts the threshold by these 
 At tt the range covers 3.7 sigma of the untrimmed spread, short of the 4 sigma aimed at (see
 doc/failures.rst).
 
-That `bash .ci/run` took 7 min 48 s on 8 cores (42 CPU-minutes), of which the 30 mismatch
-samples take about 35 CPU-minutes. On 2 cores that would be about 22 minutes, an estimate from
-the CPU time that was not run.
+That `bash .ci/run` took 10 min 37 s on 8 cores (56 CPU-minutes). The 30 mismatch samples take
+about 35 CPU-minutes, the model bench about 1.5 CPU-minutes a corner (10,000 model pixels
+trimmed in Verilator take 10 s of that), and the OpenROAD flow of the trim search 132 s of wall
+time and 173 s of CPU. On 2 cores that would be about 30 minutes, an estimate from the CPU time
+that was not run.
+
+The model bench (benches/model.py) sets the model's parameters from its own block simulations at
+each corner, compares its ToT with the transistors' (above), and trims 10,000 model pixels drawn
+with its own spreads with the SystemVerilog search in Verilator. At tt it gives an offset spread
+of 512 e- rms (trim_mc's transistors give 461 e-), 35.6 e- rms after trim and 99.76 % of the
+pixels in range, short of the 99.99 % aimed at; doc/population.rst records 100,000 pixels.
+The datasheet is doc/datasheet.rst and the production procedure doc/procedure.rst.
 
 The discriminator alone, from `signoff sim signoff/egrix.toml disc` on the same tree
 (benches/disc.sp, schematic, no row), with delays taken from OUT crossing the static trip point:
@@ -111,9 +122,11 @@ doc/design_review.rst records its table.
 
 The project needs `signoff`, the sign-off command of this flow. Only a run whose last line is
 `SIGNOFF PASS` is signed off. It also needs ngspice 45 with its shared library and XSPICE code
-models (d_cosim), Icarus Verilog, the SKY130 kit under `$PDK_ROOT` (its sky130_fd_sc_hd
-transistor netlists load HIT), KLayout's Python module in `$PYTHON_EXE` for the layout, and
-Python 3.11 with the packages in `requirements.txt`.
+models (d_cosim), Icarus Verilog, Verilator and g++ for the population harness, the
+OpenROAD flow scripts in `$FLOW_HOME` with Yosys and OpenROAD for the trim search's flow, the
+SKY130 kit under `$PDK_ROOT` (its sky130_fd_sc_hd transistor netlists load HIT, its Liberty
+times the flow), KLayout's Python module in `$PYTHON_EXE` for the layout, and Python 3.11 with
+the packages in `requirements.txt` (matplotlib only for the datasheet's plots).
 
 On a fresh machine, from the project's root:
 
@@ -122,6 +135,10 @@ On a fresh machine, from the project's root:
 | `python3 -m pip install -r requirements.txt` | installs the Python packages (`.ci/run` does this and the system packages) |
 | `make layout` | draws the preamplifier into build/gds/egrix_preamp.gds |
 | `make sim` | builds the logic and the layout and simulates the whole channel at tt, every bench but the mismatch run, and prints its figures |
+| `make headroom` | prints the signal path's headroom at ss_cold and ff_hot with the DAC at -15, 0 and +15 |
+| `make population` | trims 100,000 model pixels with the search in Verilator and records the result in doc/population.rst |
+| `make datasheet` | remakes the datasheet's plots in doc/ from the model bench and benches/datasheet.py at tt |
+| `sh flow/run.sh` | takes the trim search through the stock OpenROAD flow on sky130hd into build/flow |
 | `bash .ci/run` | installs what the project uses, then builds everything and runs every test: the Python tests and `signoff run` on each configuration in `signoff/` |
 
 ## Blocks
@@ -203,7 +220,10 @@ benches run the logic through d_cosim with Icarus.
 | channel | benches/channel.py | errors over the hit train from a supply ramp |
 | cosim | benches/cosim.py | errors of the trim search on transistors at tt, with a second pixel whose HIT idles high |
 | trim_mc | benches/trim_mc.py | threshold_e, untrimmed_e, code_magnitude over 30 mismatch samples |
+| model | benches/model.py | the model's parameters from block simulations at the corner, tot_error_pct against the transistors' ToT, the population trimmed in Verilator, noise_hit_rate_hz |
 | rtl | benches/rtl.sh | failures, reset_unknowns (Icarus) |
+| flow | benches/flow.py, flow/ | route_violations, setup and hold slack at the slow and fast corners, derate_pct, period_ns (OpenROAD) |
+| datasheet | benches/datasheet.py | ToT against charge and the DAC's transfer on transistors at tt, for the plots (no row) |
 | preamp noise | benches/preamp_noise.sp, in signoff/preamp.toml | enc_e of the drawn preamplifier alone |
 
 The benches that search for a threshold drive one ngspice session through its shared library
@@ -216,6 +236,8 @@ Planted faults, each a patch that signoff applies to a copy:
 |---|---|---|
 | tests/faults/trim_sign_steering_swapped.patch | the DAC's steering switches exchanged | function_tt |
 | tests/faults/layout_cf_cinj_swapped.patch | Cf and Cinj drawn at each other's size | lvs of the preamplifier |
+| tests/faults/logic_end_check_inverted.patch | the search's end check taken with the wrong sense | rtl_bench |
+| tests/faults/krum_reference_one_unit.patch | the Krummenacher reference diode drawn as one unit of a two-unit stack, so the return current falls | tot, a figure the model computes from the return current |
 
 ## Open items
 
