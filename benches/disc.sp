@@ -1,35 +1,17 @@
 Egrix discriminator and trim DAC alone: edge delays against overdrive and slope, HIT edges, idle current
-* OUT is driven through the preamplifier's closed-loop output impedance with its node capacitance,
-* in pulses shaped like the preamplifier's: an exponential rise that settles at the peak, a
-* hold, then a linear fall. A slow DC sweep first finds the static trip point, the OUT level at
-* which HIT flips with VTH fixed, and every level below is taken from it: the idle level 18 mV
-* under it, as a trimmed pixel idles, and the overdrives above it. The discriminator has a
-* supply source of its own, so its current is
-* read alone. The bias block takes the bench currents of the channel, the DAC is at code 0 and
-* HIT carries the logic's inputs.
+* OUT is driven through the preamplifier's closed-loop output impedance with its node capacitance
+* (benches/fixture/discriminator.spice), in pulses shaped like the preamplifier's: an exponential
+* rise that settles at the peak, a hold, then a linear fall. A slow DC sweep first finds the
+* static trip point, the OUT level at which HIT flips with VTH fixed, and every level below is
+* taken from it: the idle level 18 mV under it, as a trimmed pixel idles, and the overdrives
+* above it. The DAC is at code 0. With tau = 2 ns at the source, OUT rises 10-90 % in about
+* 22 ns, against 18 ns for 1200 e- in the channel.
 .include cells/egrix_channel.spice
-* rout and cout from an ac run of the channel at tt: |Z| at OUT is 220 kohm at 10 MHz, and above
-* 100 MHz OUT holds 62 fF, of which XM1's gate is about 16 fF. With tau = 2 ns at the source, OUT
-* rises 10-90 % in about 22 ns, against 18 ns for 1200 e- in the channel.
-.param vth=0.74 idle=-18m tau=2n slope=0.4e6 rout=220k cout=45f
+.param vth=0.74 idle=-18m tau=2n slope=0.4e6
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src VDD 1
-Vddd VDDD VDD 0
-
-* BIAS AND DAC
-Xbias IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias
-Ipre IB_PRE 0 125n
-Ikrum VDD IB_KRUM 24n
-Idisc VDD IB_DISC 50n
-Itrim VDD IB_TRIM 10n
-Xtrim 0 0 0 0 0 IB_TRIM TRIM_A TRIM_B VDD 0 egrix_trimdac
-Cwire_trim_a TRIM_A 0 0.5f
-Cwire_trim_b TRIM_B 0 0.5f
-
-* DISCRIMINATOR
-Xdisc OUT VTH TRIM_A TRIM_B IB_DISC HIT VDDD 0 egrix_disc
+.include benches/fixture/discriminator.spice
 Vth VTH 0 {vth}
-.include benches/fixture/hit_load.spice
 
 * OUT: one pulse a microsecond
 *   1 us  3 mV of peak overdrive, then the ramp
@@ -39,8 +21,6 @@ Vth VTH 0 {vth}
 Vbase base 0 {vth + idle}
 Bout out_src base V = bump(1u, 3m - idle, 150n, slope) + bump(3u, 30m - idle, 150n, slope)
 + + bump(5u, 30m - idle, 150n, 1e9)
-Rout out_src OUT {rout}
-Cout OUT 0 {cout}
 
 .control
 save hit out vth vdd_src vddd#branch

@@ -15,12 +15,11 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from egrix.bench import ROOT, Channel, emit, trim_levels
+from egrix.bench import DAC_SPAN, ROOT, Channel, emit, trim_levels
 
 CODES = (-15, 0, 15)
 AIM_MV = 50.0
 TARGET = 1000.0
-SPAN = (-0.06, 0.15)         # volts of VTH below VREF_KRUM, wide enough for both ends of the DAC
 
 # signal-path devices that carry current at idle and must stay saturated; of a series stack,
 # which acts as one long device, the device at its drain end
@@ -76,7 +75,7 @@ def main():
     worst = {}
     for code in CODES:
         channel.set(**trim_levels(code))
-        vth = channel.tune_threshold(TARGET, span=SPAN)
+        vth = channel.tune_threshold(TARGET, span=DAC_SPAN)
         found = margins(channel, devices(code), kinds)
         print(f"code {code:+d}, VTH {vth * 1e3:.1f} mV: |Vds| - |Vdsat| in mV")
         for block, name in devices(code):

@@ -192,21 +192,11 @@ def pwl(name, nodes, points):
 
 
 def discriminator_deck(folder, name, header, netlist, vth, points):
+    """benches/disc.sp's circuit, with OUT replaying the given points."""
     lines = [f"* model: discriminator and trim DAC alone, {name}", f".include {header}",
              f".include {netlist}", "Vdd vdd_src 0 {vdd}", "Rdd vdd_src VDD 1",
-             "Vddd VDDD VDD 0",
-             "Xbias IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias",
-             "Ipre IB_PRE 0 125n", "Ikrum VDD IB_KRUM 24n", "Idisc VDD IB_DISC 50n",
-             "Itrim VDD IB_TRIM 10n"]
-    for pin in ("0", "1", "2", "3", "s"):
-        lines += [f"Vt{pin} t{pin}_src 0 0", f"Rt{pin} t{pin}_src TRIM{pin.upper()} 1k"]
-    lines += ["Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIMS IB_TRIM TRIM_A TRIM_B VDD 0 egrix_trimdac",
-              "Cwire_trim_a TRIM_A 0 0.5f", "Cwire_trim_b TRIM_B 0 0.5f",
-              "Xdisc OUT VTH TRIM_A TRIM_B IB_DISC HIT VDDD 0 egrix_disc",
-              f"Vth VTH 0 {vth:.9g}", f".include {ROOT}/benches/fixture/hit_load.spice",
-              # OUT through the preamplifier's closed-loop output impedance, as benches/disc.sp
-              "Vbase base 0 DC 0.7 ac 1", pwl("Vpulse", "out_src base", points),
-              "Rout out_src OUT 220k", "Cout OUT 0 45f", ".end"]
+             f".include {ROOT}/benches/fixture/discriminator.spice", f"Vth VTH 0 {vth:.9g}",
+             "Vbase base 0 DC 0.7 ac 1", pwl("Vpulse", "out_src base", points), ".end"]
     path = os.path.join(folder, f"discriminator_{name}.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -35,6 +35,7 @@ STEP_EDGE = 1e-9
 SETTLE = 1.5e-6         # a run lasts this long after the step
 DECIDE = 300e-9         # a threshold run lasts this long after the step
 MAX_STEP = 2e-9         # ToT and edges agree with a 0.5 ns step within 0.1 ns
+DAC_SPAN = (-0.06, 0.15)  # VTH below VREF_KRUM; at +15 the target fires below the baseline
 
 
 def environment(name):
@@ -267,6 +268,24 @@ class Channel:
 
         below, above = measure.bisect(fires, low, high, resolution, steps)
         return 0.5 * (record[below] + record[above])
+
+
+def code_shifts(channel, codes, target=1000.0, slope_charge=1500.0):
+    """Threshold shift in electrons of each trim code on the present pixel.
+
+    A code moves the comparator's trip point, so each code's shift is read as the VTH that
+    keeps the target firing, converted with the threshold's own slope in volts per electron.
+    The channel is left at the last code. Returns the slope and the shifts.
+    """
+    vth = {0: channel.tune_threshold(target, span=DAC_SPAN)}
+    slope = (channel.tune_threshold(slope_charge, span=DAC_SPAN) - vth[0]) / (slope_charge - target)
+    if not slope > 0:
+        raise SystemExit("VTH did not rise with charge")
+    for code in codes:
+        if code:
+            channel.set(**trim_levels(code))
+            vth[code] = channel.tune_threshold(target, span=DAC_SPAN)
+    return slope, {code: (vth[0] - vth[code]) / slope for code in codes}
 
 
 def emit(name, value):

@@ -192,18 +192,14 @@ module egrix_trim_search_harness #(
         baseline_e = -1.0e9;
     endtask
 
-    // BASELINE AT 0 E-
-    // The pixel holds hit high wherever its threshold is at or below a baseline at 0 e-, so one
-    // with a negative threshold at code 0 idles high through reset and start. The answer is
-    // given by hand and must agree with the noise-free reference before the search runs.
-    task automatic run_idle_case(input string name, input real offset_e, input int known_code,
-                                 input bit beyond, input real noise_rms_e, input int seed);
-        int  best;
-        int  model_code;
-        bit  model_range;
-        bit  idle_high;
+    // NOISE-FREE REFERENCE
+    // The search rule on the pixel's own equations, against an answer given by hand.
+    task automatic check_reference(input string name, input real offset_e, input int known_code,
+                                   input bit beyond);
+        int best;
+        int model_code;
+        bit model_range;
 
-        baseline_e = 0.0;
         best = 0;
         for (int k = 1; k <= 31; k++)
             if (2 * fires(k, 1'b0, offset_e, 0.0) >= INJECTIONS) best = k;
@@ -214,6 +210,18 @@ module egrix_trim_search_harness #(
             $display("FAIL N=%0d %s: reference gives code %0d, out_of_range %b, against %0d, %b",
                      INJECTIONS, name, model_code, model_range, known_code, beyond);
         end
+    endtask
+
+    // BASELINE AT 0 E-
+    // The pixel holds hit high wherever its threshold is at or below a baseline at 0 e-, so one
+    // with a negative threshold at code 0 idles high through reset and start. The answer is
+    // given by hand and must agree with the noise-free reference before the search runs.
+    task automatic run_idle_case(input string name, input real offset_e, input int known_code,
+                                 input bit beyond, input real noise_rms_e, input int seed);
+        bit idle_high;
+
+        baseline_e = 0.0;
+        check_reference(name, offset_e, known_code, beyond);
 
         // idle level at code 0
         pixel.offset_e   = offset_e;
@@ -243,21 +251,8 @@ module egrix_trim_search_harness #(
     task automatic run_mismatch_case(input string name, input real offset_e, input bit sign,
                                      input logic [3:0] bits, input real scale, input int known_code,
                                      input bit beyond, input real noise_rms_e, input int seed);
-        int best;
-        int model_code;
-        bit model_range;
-
         pixel.mismatch(sign, bits, scale);
-        best = 0;
-        for (int k = 1; k <= 31; k++)
-            if (2 * fires(k, 1'b0, offset_e, 0.0) >= INJECTIONS) best = k;
-        model_code  = (best == 0 ? 1 : best) - 16;
-        model_range = best == 0 || (best == 31 && 2 * fires(31, 1'b1, offset_e, 0.0) >= INJECTIONS);
-        if (model_code != known_code || model_range != beyond) begin
-            failures++;
-            $display("FAIL N=%0d %s: reference gives code %0d, out_of_range %b, against %0d, %b",
-                     INJECTIONS, name, model_code, model_range, known_code, beyond);
-        end
+        check_reference(name, offset_e, known_code, beyond);
 
         pixel.seed = seed;
         noise_e    = noise_rms_e;
