@@ -7,7 +7,7 @@
 * pull-up. Between the clamps only TRIM_A's own capacitance is charged. The output is push-pull,
 * XNO and XPO both driven from TRIM_A, and its idle current is the limited pull-up. An inverter
 * pair squares DEC up for HIT. Figures in the comments are from the discriminator bench at tt,
-* with OUT 18 mV below VTH.
+* with OUT 18 mV below the trip point.
 
 * INPUT PAIR
 XM1 TRIM_A OUT TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for offset, weak inversion at 0.23 uA a side
@@ -42,8 +42,8 @@ XR2 VB VB VM VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 
 XR1 VM VM VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PULL-DOWN AND CLAMPS OF TRIM_A, each small because TRIM_A is the node that the signal charges
-XNO DEC TRIM_A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds DEC at 41 mV, 164 nA: the pull-up and the clamp's
-XNC TRIM_A TRIM_A DEC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries the 100 nA idle imbalance
+XNO DEC TRIM_A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds DEC at 41 mV, 158 nA: the pull-up and the clamp's
+XNC TRIM_A TRIM_A DEC VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries the 93 nA idle imbalance
 XFC PD VB TRIM_A VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.1 nA at idle
 XPD PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPO DEC PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the follower's current onto DEC

@@ -248,16 +248,16 @@ Electrical characteristics
      - dac bench, extracted preamplifier
    * - Discriminator idle current
      - 18 mV below its trip point
-     - 630 (ss_cold)
-     - 659
-     - 741 (ff_hot)
+     - 632 (ss_cold)
+     - 661
+     - 743 (ff_hot)
      - nA
      - discriminator bench, schematic
    * - HIT rise time, 10 to 90 %
      - two flop inputs and 3 fF
-     - 0.50 (ff_cold)
-     - 0.52
-     - 0.95 (ff_hot)
+     - 0.49 (tt)
+     - 0.49
+     - 0.94 (ff_hot)
      - ns
      - discriminator bench, schematic
    * - Model ToT error

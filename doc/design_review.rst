@@ -173,9 +173,9 @@ extracted; the signed-off figures are the README's.
      - TRIM_A drives XNO, the pull-down of DEC, against a pull-up limited to 65 nA at tt; a
        follower that clamps TRIM_A during a hit supplies the imbalance through a PMOS diode
        whose copy XPO adds to the pull-up, so both are driven from TRIM_A and the idle current
-       is set by the limit. The discriminator bench gives 659 nA at idle at tt, 0.46 uA of it
-       the pair's tail, against 936 nA for the first cut on the same bench; power at tt is 8.26
-       uW with the DAC at full code (8.69 uW before). Five stages were tried (doc/failures.rst).
+       is set by the limit. The discriminator bench gives 661 nA at idle at tt, 0.46 uA of it
+       the pair's tail, against 939 nA for the first cut on the same bench; power at tt is 8.26
+       uW with the DAC at full code (8.69 uW before). A first push-pull stage, a Traff current comparator and a class-AB clamp were built before it, and it was simulated with three pull-up currents and with larger devices (doc/failures.rst).
      - discriminator bench (idle current), power
    * - R22
      - serious
@@ -190,15 +190,15 @@ extracted; the signed-off figures are the README's.
      - XM2 has 21 mV above Vdsat at ss_cold with the DAC at +15.
      - Mirror loads of 1/4 (1.18 V of Vsg at ss_cold) in place of 0.42/6. ``make headroom``
        runs benches/headroom.py at ss_cold and ff_hot with VTH tuned for 1000 e- at each code;
-       its table is below. XM2 keeps 216 mV at ss_cold with the DAC at +15. The booster's load
+       its table is below. XM2 keeps 252 mV at ss_cold with the DAC at +15. The booster's load
        keeps only 0.6 mV at ss_cold, which is recorded in doc/failures.rst and stays pending.
      - ``make headroom``, recorded below
    * - R24
      - serious
      - ENC at ss_hot was 174 e-, and 10 fF more on IN gave 180 e-.
      - 25 load units of L = 20 um (3.1 uA), Cf of 1.65 um and the drawn IN net at 3.6 fF of
-       wiring. ENC at ss_hot is 160.6 e- with the extracted preamplifier in the channel,
-       and 160.7 e- in the preamplifier's own configuration, 0.6 e- over the 160 e- aimed at
+       wiring. ENC at ss_hot is 161.7 e- with the extracted preamplifier in the channel,
+       and 161.7 e- in the preamplifier's own configuration, 1.7 e- over the 160 e- aimed at
        (see doc/failures.rst).
      - enc in both configurations
    * - R25
@@ -260,9 +260,9 @@ extracted; the signed-off figures are the README's.
      - moderate
      - HIT's edge is far slower than the flop pins allow.
      - An inverter pair after DEC drives HIT: the discriminator bench gives HIT 10-90 % edges of
-       0.5 ns rising and 0.2 ns falling at tt, at most 0.95 ns (ff_hot), and the search's flow
+       0.49 ns rising and 0.25 ns falling at tt, at most 0.94 ns (ff_hot), and the search's flow
        takes that edge as set_input_transition on hit.
-     - the discriminator bench (HIT edges); the flow's SDC sets a 0.95 ns transition on hit
+     - the discriminator bench (HIT edges); the flow's SDC sets a 0.95 ns transition on hit, above the 0.94 ns measured
    * - R33
      - minor
      - The tail and Ikrum/2 units cannot share one common-centroid row.

@@ -187,5 +187,43 @@ aimed at; every other corner gives 100 %. The model's offset spread (512 e- rms 
 geometry factor for narrow NMOS is up to 2.2, and its LSB (97 e- at tt, against 119 e- from the
 dac bench) converts volts to electrons at the pulse's peak, so the model's DAC covers 2.8 sigma
 where the transistors' covers 3.7. The 100,000-pixel run of ``make population`` with the tt
-spreads gives 99.66 % in range and 35.8 e- rms after trim (doc/population.rst). The model bench
+spreads gives 99.70 % in range and 36.0 e- rms after trim (doc/population.rst). The model bench
 at every corner covers it.
+
+A clock tree on HIT
+-------------------
+
+The stock flow builds a tree on every clock of the SDC, so its first run put two clkbuf_16
+inputs (15 fF) on hit and hung the level synchroniser's D pin off a clock buffer. The flow's
+CTS_ARGS now name clk alone, so HIT drives the capture flop's clock pin and the synchroniser's
+D pin directly (8.3 fF routed, see signoff/pending). The flow bench covers it.
+
+Model edge delays from synthetic pulses
+---------------------------------------
+
+The model first took its discriminator delays from the discriminator bench's pulses, an
+exponential rise and a 0.4 mV/ns ramp through the preamplifier's output impedance. The trailing
+delay came out about 15 ns longer than in the channel (58 against 43 ns at tt) and the model's
+ToT was 16 % off. The crossing slope at 6000 e- is about 1.1 mV/ns, and the extracted pulse
+undershoots its baseline, so neither the ramp nor the tanh law of the return current fits it.
+The model bench now replays the preamplifier's own pulses into the same circuit and takes the
+return current from the charge against the time OUT spends above the trip level. The model_tot
+row at every corner covers it.
+
+Two signs for the DAC's weights
+-------------------------------
+
+The model took the DAC's weights as magnitudes, one (2, 4) record a corner, and the population
+code as signed weights, one record a pixel, so seven population tests failed when the two were
+put together. Both now take magnitudes with an optional pixel axis in egrix/model.py, and only
+the harness's input file carries the sign of the negative row. The same merge found the
+population file written with numpy's repr of a number, which the harness refused. The
+population tests and the model bench cover both.
+
+The DAC bench's search window
+-----------------------------
+
+With one code at 119 e- or more, a 1000 e- pulse at code +15 fires only with VTH below the OUT
+baseline, outside the window that the threshold search used, so the dac bench failed at ss_hot.
+The DAC's benches now search VTH from 60 mV below to 150 mV above VREF_KRUM (DAC_SPAN in
+egrix/bench.py). The dac, datasheet and headroom benches cover it.

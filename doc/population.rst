@@ -22,9 +22,9 @@ Inputs
 .. csv-table::
    :header: Input, Value
 
-   offset rms, 512.231 e-
-   DAC unit mismatch (relative rms of one unit), 0.0284234
-   nominal LSB, 96.6485 e-
+   offset rms, 510.463 e-
+   DAC unit mismatch (relative rms of one unit), 0.0269627
+   nominal LSB, 97.6971 e-
    ENC on each injection, 141.385 e- rms
    target, 1000 e-
    nominal threshold at code 0, 1000 e-
@@ -42,22 +42,22 @@ Results
 
    pixels, 100000, "pixels trimmed"
    untrimmed_mean_e, 1001, "threshold mean at code 0 (e-)"
-   untrimmed_rms_e, 509.3, "threshold rms at code 0 (e-)"
+   untrimmed_rms_e, 507.5, "threshold rms at code 0 (e-)"
    trimmed_mean_e, 1003, "threshold mean at the chosen code, pixels in range (e-)"
-   trimmed_rms_e, 35.75, "threshold rms at the chosen code, pixels in range (e-)"
-   trimmed_worst_e, 137.3, "largest distance from the target, pixels in range (e-)"
-   in_range_percent, 99.6640, "share of pixels in range (%)"
-   out_of_range, 336, "pixels with out_of_range set"
-   out_of_range_low, 175, "of which at code -15"
-   out_of_range_high, 161, "of which at code +15"
-   noise_free_rms_e, 28.18, "trimmed rms had every decision been noise-free (e-)"
+   trimmed_rms_e, 36.04, "threshold rms at the chosen code, pixels in range (e-)"
+   trimmed_worst_e, 132.6, "largest distance from the target, pixels in range (e-)"
+   in_range_percent, 99.7030, "share of pixels in range (%)"
+   out_of_range, 297, "pixels with out_of_range set"
+   out_of_range_low, 153, "of which at code -15"
+   out_of_range_high, 144, "of which at code +15"
+   noise_free_rms_e, 28.47, "trimmed rms had every decision been noise-free (e-)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
-   search_cycles, 1121072300, "clock cycles of the search"
-   search_cpu_s, 112.1, "CPU time of the harness (s)"
+   search_cycles, 1121009552, "clock cycles of the search"
+   search_cpu_s, 110.6, "CPU time of the harness (s)"
 
-The share in range is 99.6640 %, so the goal of at least 99.99 % is not met. The trimmed figures
+The share in range is 99.7030 %, so the goal of at least 99.99 % is not met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 64
-injections a decision adds 22.0 e- in quadrature to the noise-free trimmed rms.
+injections a decision adds 22.1 e- in quadrature to the noise-free trimmed rms.
 
 Codes
 -----
@@ -65,34 +65,34 @@ Codes
 .. csv-table::
    :header: Code, Pixels
 
-   -15, 326
-   -14, 223
-   -13, 379
-   -12, 541
-   -11, 849
-   -10, 1259
-   -9, 1711
-   -8, 2395
-   -7, 3184
-   -6, 3922
-   -5, 4820
-   -4, 5654
-   -3, 6307
-   -2, 6939
-   -1, 7532
-   0, 7592
-   +1, 7406
-   +2, 6971
-   +3, 6425
-   +4, 5726
-   +5, 4946
-   +6, 3971
-   +7, 3153
-   +8, 2462
-   +9, 1734
-   +10, 1269
-   +11, 801
-   +12, 606
-   +13, 363
-   +14, 234
-   +15, 300
+   -15, 282
+   -14, 216
+   -13, 339
+   -12, 515
+   -11, 807
+   -10, 1242
+   -9, 1648
+   -8, 2352
+   -7, 3140
+   -6, 3923
+   -5, 4817
+   -4, 5668
+   -3, 6388
+   -2, 7014
+   -1, 7618
+   0, 7711
+   +1, 7515
+   +2, 7042
+   +3, 6482
+   +4, 5791
+   +5, 4943
+   +6, 3939
+   +7, 3126
+   +8, 2418
+   +9, 1701
+   +10, 1202
+   +11, 770
+   +12, 567
+   +13, 348
+   +14, 204
+   +15, 272

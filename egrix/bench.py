@@ -35,7 +35,7 @@ STEP_EDGE = 1e-9
 SETTLE = 1.5e-6         # a run lasts this long after the step
 DECIDE = 300e-9         # a threshold run lasts this long after the step
 MAX_STEP = 2e-9         # ToT and edges agree with a 0.5 ns step within 0.1 ns
-DAC_SPAN = (-0.06, 0.15)  # VTH below VREF_KRUM; at +15 the target fires below the baseline
+DAC_SPAN = (-0.06, 0.15)  # VTH from 60 mV below to 150 mV above VREF_KRUM; at +15 the target fires below the baseline
 
 
 def environment(name):

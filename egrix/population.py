@@ -43,9 +43,9 @@ class Spreads:
         return self.target_e if self.nominal_e is None else self.nominal_e
 
 
-# These stand in until the model bench supplies its own: the untrimmed spread, LSB and ENC of
-# the signed-off run at tt, and 4 % for one W = 1 um, L = 8 um unit of the trim DAC.
-PLACEHOLDER = Spreads(offset_rms_e=402.0, unit_mismatch=0.04, lsb_e=119.0, enc_e=142.0)
+# Defaults of the command line when no model bench record is given: the untrimmed spread of
+# trim_mc and the LSB and ENC at tt, and a round 4 % for one unit of the trim DAC.
+PLACEHOLDER = Spreads(offset_rms_e=461.0, unit_mismatch=0.04, lsb_e=119.0, enc_e=142.0)
 
 
 # POPULATION

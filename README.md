@@ -104,16 +104,17 @@ of 512 e- rms (trim_mc's transistors give 461 e-), 35.6 e- rms after trim and 99
 pixels in range, short of the 99.99 % aimed at; doc/population.rst records 100,000 pixels.
 The datasheet is doc/datasheet.rst and the production procedure doc/procedure.rst.
 
-The discriminator alone, from `signoff sim signoff/egrix.toml disc` on the same tree
-(benches/disc.sp, schematic, no row), with delays taken from OUT crossing the static trip point:
+The discriminator alone, from `signoff sim signoff/egrix.toml disc` at each corner on the tree
+of commit c8f6292 (benches/disc.sp, schematic, no row), with delays taken from OUT crossing the
+static trip point:
 
 | Corner | Idle current | Rise, 3 mV | Rise, 30 mV | Fall, 0.4 mV/ns ramp | Fall, step | HIT rise / fall |
 |---|---|---|---|---|---|---|
-| tt | 659 nA | 98 ns | 51 ns | 54 ns | 51 ns | 0.52 / 0.24 ns |
-| ss_cold | 630 nA | 111 ns | 57 ns | 58 ns | 55 ns | 0.59 / 0.29 ns |
-| ss_hot | 646 nA | 110 ns | 60 ns | 64 ns | 62 ns | 0.69 / 0.34 ns |
-| ff_cold | 675 nA | 91 ns | 44 ns | 47 ns | 44 ns | 0.50 / 0.26 ns |
-| ff_hot | 741 nA | 89 ns | 46 ns | 53 ns | 50 ns | 0.95 / 0.33 ns |
+| tt | 661 nA | 98 ns | 51 ns | 54 ns | 51 ns | 0.49 / 0.25 ns |
+| ss_cold | 632 nA | 111 ns | 57 ns | 58 ns | 55 ns | 0.61 / 0.30 ns |
+| ss_hot | 647 nA | 110 ns | 60 ns | 64 ns | 62 ns | 0.68 / 0.34 ns |
+| ff_cold | 677 nA | 90 ns | 44 ns | 47 ns | 44 ns | 0.52 / 0.25 ns |
+| ff_hot | 743 nA | 88 ns | 46 ns | 53 ns | 50 ns | 0.94 / 0.32 ns |
 
 `make headroom` prints |Vds| - |Vdsat| of the signal-path devices at ss_cold and ff_hot, and
 doc/design_review.rst records its table.
@@ -189,7 +190,7 @@ bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 | VCAL_HI, VCAL_LO | input | 0.9 to 1.0 V | injection levels, Q = -Cinj (VCAL_HI - VCAL_LO) |
 | TRIM0 to TRIM3 | input | CMOS | trim magnitude, TRIM3 the most significant bit |
 | TRIM_SIGN | input | CMOS | trim sign, high raises the threshold |
-| VTH | input | about 15 mV above VREF_KRUM | threshold voltage, tuned per chip |
+| VTH | input | about 11 mV above VREF_KRUM | threshold voltage, tuned per chip |
 | VREF_KRUM | input | 0.72 V | baseline of OUT, set by the Krummenacher pair |
 | IB_PRE | bias | PMOS diode to VDD, 125 nA out | preamplifier load and booster current |
 | IB_KRUM | bias | NMOS diode to VSS, 24 nA in | Krummenacher tail |
