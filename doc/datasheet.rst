@@ -263,36 +263,37 @@ Electrical characteristics
    * - Model ToT error
      - 6000 e-, 1000 e- threshold
      - 0.08 (ff_hot)
-     - 1.47
-     - 1.90 (ff_cold)
+     - 1.45
+     - 1.87 (ff_cold)
      - %
      - model bench against transistors; limit 10
    * - Model population in range
      - 10,000 pixels, 64 injections a decision
-     - 99.52 (ff_cold)
-     - 99.76
+     - 99.63 (ff_cold)
+     - 99.80
      - 100 (ss, ff_hot)
      - %
      - model
    * - Model trimmed spread
      - same population
-     - 29.3 (ff_cold)
-     - 35.6
-     - 44.9 (ss_hot)
+     - 29.7 (ff_cold)
+     - 36.1
+     - 46.0 (ss_hot)
      - e- rms
      - model
    * - Noise hits at threshold
      - trimmed model population
      - 
-     - 1e-135
-     - 8e-107 (ss_hot)
+     - 1e-128
+     - 2e-92 (ss_hot)
      - Hz
      - model, an estimate from .noise
 
 Typ is tt; min and max are over the five corners, with the corner in brackets. Every figure
-comes from one `bash .ci/run` on a clean clone of commit 966934c, whose two configurations
-ended SIGNOFF PASS, except the DAC and discriminator rows, which come from `signoff sim` of
-benches/dac.py and benches/disc.sp on the tree of commit ed9bf9f, whose circuit is the same.
+comes from one `bash .ci/run` on a clean clone of commit fffb5f6, whose two configurations
+ended SIGNOFF PASS, except the DAC rows, from `signoff sim` of benches/dac.py on the tree of
+commit ed9bf9f, and the discriminator rows, from benches/disc.sp on commit c8f6292, whose
+circuit is the same.
 "Extracted preamplifier" means the drawn preamplifier extracted and the other blocks schematic.
 The trim search's own flow closes timing at 25 ns with a 5 % derate, with 17.8 ns of setup and
 0.68 ns of hold slack at the slow corner and 19.3 and 0.21 ns at the fast one, and no routing
@@ -327,7 +328,7 @@ Curves
 
 The plots come from `make datasheet`, which runs the model bench and benches/datasheet.py at tt
 with `signoff sim` and draws them with benches/datasheet_plots.py. The model's DAC steps sit
-about 19 % below the transistors', because the model converts volts to electrons at the pulse's
+about 18 % below the transistors', because the model converts volts to electrons at the pulse's
 peak, while the threshold moves with the charge that just fires.
 
 Layout

@@ -239,7 +239,7 @@ extracted; the signed-off figures are the README's.
      - The model bench takes the offset spread from each matched device's effect on the trip
        point and on the OUT baseline for a 1 mV gate shift, times that device's Vth sigma from
        the kit's own mismatch expression, and the DAC unit mismatch from one unit. At tt it
-       prints 512 e- rms beside trim_mc's 461 e- on transistors.
+       prints 510 e- rms beside trim_mc's 461 e- on transistors.
      - model bench output
    * - R30
      - serious

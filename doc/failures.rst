@@ -181,11 +181,11 @@ Model population short of the in-range goal
 -------------------------------------------
 
 The model bench's population of 10,000 pixels, drawn with its own spreads and trimmed by the
-search in Verilator, ends 99.76 % in range at tt and 99.52 % at ff_cold, against the 99.99 %
-aimed at; every other corner gives 100 %. The model's offset spread (512 e- rms at tt, against
+search in Verilator, ends 99.80 % in range at tt and 99.63 % at ff_cold, against the 99.99 %
+aimed at; every other corner gives 100 %. The model's offset spread (510 e- rms at tt, against
 461 e- from trim_mc on transistors) comes from the kit's own Vth mismatch expression, whose
-geometry factor for narrow NMOS is up to 2.2, and its LSB (97 e- at tt, against 119 e- from the
-dac bench) converts volts to electrons at the pulse's peak, so the model's DAC covers 2.8 sigma
+geometry factor for narrow NMOS is up to 2.2, and its LSB (98 e- at tt, against 119 e- from the
+dac bench) converts volts to electrons at the pulse's peak, so the model's DAC covers 2.9 sigma
 where the transistors' covers 3.7. The 100,000-pixel run of ``make population`` with the tt
 spreads gives 99.70 % in range and 36.0 e- rms after trim (doc/population.rst). The model bench
 at every corner covers it.

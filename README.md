@@ -25,7 +25,7 @@ search in SystemVerilog sets the trim code in production.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit 966934c, whose
+Every figure below comes from one `bash .ci/run` on a clean clone of commit fffb5f6, whose
 `signoff run` ended SIGNOFF PASS on both configurations; what is still short of an aim of the
 design is listed in `signoff/pending`. The preamplifier is simulated as its drawn and extracted netlist in every
 bench of the channel; the discriminator, trim DAC, injection switch and bias block are
@@ -50,8 +50,8 @@ function_tt and the logic rows are held at tt only.
 | power, idle, trim DAC at full code | at most 9 uW | 8.26 uW | | tt | extracted preamplifier |
 | enc_stretch | at most 120 e- | 142 e- | 162 e- (missed) | ss_hot | extracted preamplifier |
 | power_stretch | at most 5 uW | 8.26 uW (missed) | | tt | extracted preamplifier |
-| model_tot: model against transistors on ToT | at most 10 % | 1.47 % | 1.90 % | ff_cold | model against extracted preamplifier |
-| noise_hits (reported), an estimate from .noise | none | 1e-135 Hz | 8e-107 Hz | ss_hot | model |
+| model_tot: model against transistors on ToT | at most 10 % | 1.45 % | 1.87 % | ff_cold | model against extracted preamplifier |
+| noise_hits (reported), an estimate from .noise | none | 1e-128 Hz | 2e-92 Hz | ss_hot | model |
 | function_tt: search through d_cosim, then hits | 0 errors | 0 | | tt | extracted preamplifier |
 | function: hit train from a supply ramp | 0 errors | 0 | 0 | every corner | extracted preamplifier |
 | csa_phase_margin | at least 60 deg | 73.6 deg | 64.1 deg | ff_hot | extracted preamplifier |
@@ -91,16 +91,16 @@ the tree of commit ed9bf9f (a bench with no row), shifts the threshold by these 
 At tt the range covers 3.7 sigma of the untrimmed spread, short of the 4 sigma aimed at (see
 doc/failures.rst).
 
-That `bash .ci/run` took 10 min 37 s on 8 cores (56 CPU-minutes). The 30 mismatch samples take
+That `bash .ci/run` took 9 min 44 s on 8 cores (55 CPU-minutes). The 30 mismatch samples take
 about 35 CPU-minutes, the model bench about 1.5 CPU-minutes a corner (10,000 model pixels
-trimmed in Verilator take 10 s of that), and the OpenROAD flow of the trim search 132 s of wall
-time and 173 s of CPU. On 2 cores that would be about 30 minutes, an estimate from the CPU time
+trimmed in Verilator take 10 s of that), and the OpenROAD flow of the trim search 120 s of wall
+time and 155 s of CPU. On 2 cores that would be about 30 minutes, an estimate from the CPU time
 that was not run.
 
 The model bench (benches/model.py) sets the model's parameters from its own block simulations at
 each corner, compares its ToT with the transistors' (above), and trims 10,000 model pixels drawn
 with its own spreads with the SystemVerilog search in Verilator. At tt it gives an offset spread
-of 512 e- rms (trim_mc's transistors give 461 e-), 35.6 e- rms after trim and 99.76 % of the
+of 510 e- rms (trim_mc's transistors give 461 e-), 36.1 e- rms after trim and 99.80 % of the
 pixels in range, short of the 99.99 % aimed at; doc/population.rst records 100,000 pixels.
 The datasheet is doc/datasheet.rst and the production procedure doc/procedure.rst.
 
