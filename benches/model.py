@@ -270,6 +270,21 @@ def edges(time, out, hit, level, half, start, end):
     return fired[0] - rises[0], released[0] - fall, float(np.max(v)) - level, slope
 
 
+def offset_budget(every, trip_shift, baseline_shift, sigmas, peak_gain, total_e):
+    """Each matched device's part of the offset spread, largest first."""
+    rows = []
+    for (block, name, kind, width, length), sigma in zip(every, sigmas):
+        trip = trip_shift.get((block, name), 0.0) / GATE_SHIFT
+        base = baseline_shift.get((block, name), 0.0) / GATE_SHIFT
+        part = abs(trip - base) * sigma / peak_gain
+        rows.append((part, block, name, kind, width, length, trip, base, sigma))
+    rows.sort(reverse=True)
+    print("budget: block device kind W L trip_mv_per_mv baseline_mv_per_mv sigma_mv part_e share_pct")
+    for part, block, name, kind, width, length, trip, base, sigma in rows:
+        print(f"budget: {block} {name} {kind} {width:g} {length:g} {trip:.4f} {base:.4f} "
+              f"{sigma * 1e3:.3f} {part:.1f} {100 * (part / total_e) ** 2:.1f}")
+
+
 def stage(name, began):
     print(f"{name}: {time.process_time() - began:.1f} s of CPU so far", file=sys.stderr, flush=True)
 
@@ -379,6 +394,7 @@ def main():
         shifts.append((trip_shift.get(key, 0.0) - baseline_shift.get(key, 0.0)) / GATE_SHIFT)
         sigmas.append(kit.sigma(kind, width, length))
     offset_sigma = model.offset_sigma_e(shifts, sigmas, peak_gain)
+    offset_budget(every, trip_shift, baseline_shift, sigmas, peak_gain, offset_sigma)
 
     stage("offset in the discriminator", began)
 

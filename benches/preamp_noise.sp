@@ -16,7 +16,7 @@ Xbias IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias
 Xinject INJ INJ_EN VCAL_HI VCAL_LO CAL VDD 0 egrix_inject
 Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM VDD 0 egrix_preamp
 Xdisc OUT VTH TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
-Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM TRIM_A TRIM_B VDD 0 egrix_trimdac
+Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM VTH TRIM_A TRIM_B VDD 0 egrix_trimdac
 
 * STARTING POINT
 * Without it the extracted block's operating point fails every stepping method at ff_hot, and

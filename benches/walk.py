@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix import measure
-from egrix.bench import STEP_TIME, Channel, emit
+from egrix.bench import STEP_TIME, Channel, at_each_code, emit_worst
 
 
 def arrival(channel, electrons):
@@ -16,15 +16,13 @@ def arrival(channel, electrons):
     return edges[0] - STEP_TIME
 
 
+def walk_ns(channel):
+    return abs(arrival(channel, 1200.0) - arrival(channel, 6000.0)) * 1e9
+
+
 def main():
     channel = Channel("time walk")
-    channel.tune_threshold(1000.0)
-    emit("threshold_e", channel.threshold())
-    small = arrival(channel, 1200.0)
-    large = arrival(channel, 6000.0)
-    emit("delay_1200_ns", small * 1e9)
-    emit("delay_6000_ns", large * 1e9)
-    emit("walk_ns", abs(small - large) * 1e9)
+    emit_worst("walk_ns", at_each_code(channel, walk_ns))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ Xinject INJ INJ_EN VCAL_HI VCAL_LO CAL VDD VSS egrix_inject
 * the preamplifier is drawn with its three loops open, and they close here
 Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM VDD VSS egrix_preamp
 Xdisc OUT VTH TRIM_A TRIM_B IB_DISC HIT VDD VSS egrix_disc
-Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM TRIM_A TRIM_B VDD VSS egrix_trimdac
+Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM VTH TRIM_A TRIM_B VDD VSS egrix_trimdac
 
 * WIRE ESTIMATES between the blocks, removed once the channel is drawn
 * The DAC is placed beside the discriminator, because every femtofarad on TRIM_A adds to the

@@ -1,13 +1,18 @@
-.subckt egrix_trimdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN NB_TRIM TRIM_A TRIM_B VDD VSS
+.subckt egrix_trimdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN NB_TRIM VCAS TRIM_A TRIM_B VDD VSS
 
 * SIGN COMPLEMENT
 XINVN SIGN_N TRIM_SIGN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVP SIGN_N TRIM_SIGN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * STEERING
-* A set sign takes the current from the diode side TRIM_B and raises the threshold.
-XSB TRIM_B TRIM_SIGN SUM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSA TRIM_A SIGN_N SUM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, TRIM_A is the fast node
+* A set sign takes the current from the diode side TRIM_B and raises the threshold. The
+* switches meet at STEER, which the cascode XC holds apart from SUM and the set bits, so
+* TRIM_A and TRIM_B each see one small node at every code.
+XSB TRIM_B TRIM_SIGN STEER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSA TRIM_A SIGN_N STEER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, TRIM_A is the fast node
+
+* CASCODE, gate on VCAS (the channel's VTH, 0.74 V at every corner)
+XC STEER VCAS SUM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIT 0, 1 UNIT
 XS0 SUM TRIM0 BIT0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,5 +43,6 @@ XU3_8 BIT3 NB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.
 
 * WIRING
 Cwire_sum SUM VSS 0.3f $ wire estimate
+Cwire_steer STEER VSS 0.2f $ wire estimate
 
 .ends

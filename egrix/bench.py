@@ -36,6 +36,7 @@ SETTLE = 1.5e-6         # a run lasts this long after the step
 DECIDE = 300e-9         # a threshold run lasts this long after the step
 MAX_STEP = 2e-9         # ToT and edges agree with a 0.5 ns step within 0.1 ns
 DAC_SPAN = (-0.06, 0.15)  # VTH from 60 mV below to 150 mV above VREF_KRUM; at +15 the target fires below the baseline
+EXTREME_CODES = (-15, 0, 15)  # a trimmed pixel can sit at either end of the DAC
 
 
 def environment(name):
@@ -286,6 +287,33 @@ def code_shifts(channel, codes, target=1000.0, slope_charge=1500.0):
             channel.set(**trim_levels(code))
             vth[code] = channel.tune_threshold(target, span=DAC_SPAN)
     return slope, {code: (vth[0] - vth[code]) / slope for code in codes}
+
+
+def code_name(code):
+    return f"code_m{-code}" if code < 0 else f"code_{code}"
+
+
+def at_each_code(channel, figure, codes=EXTREME_CODES, target=1000.0):
+    """figure(channel) at each trim code, with VTH tuned again for the target at that code.
+
+    Returns {code: (threshold in electrons, figure)}; the channel is left at code 0.
+    """
+    found = {}
+    for code in codes:
+        channel.set(**trim_levels(code))
+        channel.tune_threshold(target, span=DAC_SPAN)
+        found[code] = (channel.threshold(), figure(channel))
+    channel.set(**trim_levels(0))
+    return found
+
+
+def emit_worst(name, found, target=1000.0):
+    """The largest figure over the codes, each code's figure, and the threshold furthest off target."""
+    for code, (threshold, value) in sorted(found.items()):
+        emit(f"{name}_{code_name(code)}", value)
+        emit(f"threshold_{code_name(code)}_e", threshold)
+    emit(name, max(value for _, value in found.values()))
+    emit("threshold_e", max((threshold for threshold, _ in found.values()), key=lambda t: abs(t - target)))
 
 
 def emit(name, value):
