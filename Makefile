@@ -3,7 +3,18 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/egrix_trim_search.sv rtl/egrix_trim_search_cosim.sv
 
-.PHONY: all rtl layout test signoff check sim headroom datasheet clean
+.PHONY: all venv rtl layout test signoff check sim headroom datasheet clean
+
+# PYTHON PACKAGES, in a virtual environment; put build/venv/bin first on PATH to use it
+VENV_PYTHON ?= python3
+
+venv: build/venv/requirements.txt
+
+build/venv/requirements.txt: requirements.txt
+	rm -rf build/venv
+	$(VENV_PYTHON) -m venv build/venv
+	build/venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 all: rtl layout population-harness
 
@@ -15,7 +26,7 @@ build/rtl/egrix_trim_search_cosim.vvp: $(RTL)
 rtl: build/rtl/egrix_trim_search_cosim.vvp
 
 # LAYOUT
-build/gds/egrix_preamp.gds: layout/egrix_preamp.py
+build/gds/egrix_preamp.gds: layout/egrix_preamp.py layout/primitives.py
 	$(PYTHON_EXE) layout/egrix_preamp.py
 
 layout: build/gds/egrix_preamp.gds

@@ -10,14 +10,14 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix import measure, model, population
-from egrix.bench import ROOT, STEP_TIME, Channel, emit, environment, trim_levels
+from egrix.bench import ROOT, STEP_TIME, Channel, code_shifts, emit, environment, trim_levels
 
 THRESHOLD = 1000.0
 CHARGE = 6000.0
 PULSE_CHARGES = (1000.0, 1500.0, 3000.0, 4500.0, 10000.0)
 EDGE_CHARGES = (1500.0, 3000.0, 4500.0, 10000.0)
 RETURN_CHARGES = (4500.0, 10000.0)    # the pair switches fully above about 4000 e-
-GATE_SHIFT = 1e-3
+GATE_SHIFT = 1e-3    # the DAC unit's shift; every other device is shifted by its own sigma
 LEAKAGE = 1e-9
 NOISE_SWEEP = "dec 20 1k 10g"
 UPPER_ENDS = (1e8, 1e9, 1e10)
@@ -270,13 +270,13 @@ def edges(time, out, hit, level, half, start, end):
     return fired[0] - rises[0], released[0] - fall, float(np.max(v)) - level, slope
 
 
-def offset_budget(every, trip_shift, baseline_shift, sigmas, peak_gain, total_e):
+def offset_budget(every, trip_shift, baseline_shift, sigmas, slope, total_e):
     """Each matched device's part of the offset spread, largest first."""
     rows = []
     for (block, name, kind, width, length), sigma in zip(every, sigmas):
-        trip = trip_shift.get((block, name), 0.0) / GATE_SHIFT
-        base = baseline_shift.get((block, name), 0.0) / GATE_SHIFT
-        part = abs(trip - base) * sigma / peak_gain
+        trip = trip_shift.get((block, name), 0.0) / sigma
+        base = baseline_shift.get((block, name), 0.0) / sigma
+        part = abs(trip - base) * sigma / slope
         rows.append((part, block, name, kind, width, length, trip, base, sigma))
     rows.sort(reverse=True)
     print("budget: block device kind W L trip_mv_per_mv baseline_mv_per_mv sigma_mv part_e share_pct")
@@ -307,12 +307,14 @@ def main():
     disc_blocks = ("egrix_disc", "egrix_trimdac", "egrix_bias")
     every = devices(netlist, set(channel_blocks) | set(disc_blocks))
 
-    # preamplifier part of the offset, the baseline under each device's gate shift
+    # preamplifier part of the offset, the baseline under a one-sigma shift of each device's
+    # gate; a shift of its own sigma keeps the trip search's 30 uV grain far below the figure
+    sigmas = [kit.sigma(kind, width, length) for _, _, kind, width, length in every]
     rest = baseline(channel)
     baseline_shift = {}
-    for block, name, kind, width, length in every:
+    for (block, name, kind, width, length), sigma in zip(every, sigmas):
         if block in channel_blocks:
-            with Shift(channel.spice, mos_path(f"xdut.{paths[block]}.", name, kind), GATE_SHIFT):
+            with Shift(channel.spice, mos_path(f"xdut.{paths[block]}.", name, kind), sigma):
                 baseline_shift[block, name] = baseline(channel) - rest
 
     stage("offset in the channel", began)
@@ -339,9 +341,17 @@ def main():
 
     # transistors
     tot_threshold, tot_charge, tot = transistor_tot(channel)
-    channel_runs = channel.runs
 
     stage("transistor ToT", began)
+
+    # threshold slope and the DAC's range from the dac bench's own threshold search; the
+    # slope converts every trip shift below into electrons
+    threshold_slope, search_shift = code_shifts(channel, (-15, 15))
+    search_lsb = (search_shift[15] - search_shift[-15]) / 30
+    channel.set(**trim_levels(0))
+    channel_runs = channel.runs
+
+    stage("threshold slope", began)
 
     # DISCRIMINATOR
     # OUT replays the preamplifier's own pulses, the threshold's 1000 e- pulse first and then
@@ -366,7 +376,7 @@ def main():
             shift = disc.trip(trip, 0.04, 5e-5) - trip
             if not sign * shift > 0:
                 raise SystemExit(f"code {sign * (1 << bit)} moved the trip point the wrong way")
-            weights[side, bit] = abs(shift) / peak_gain
+            weights[side, bit] = abs(shift) / threshold_slope
 
     stage("DAC steps", began)
 
@@ -384,17 +394,16 @@ def main():
 
     # discriminator part of the offset
     trip_shift = {}
-    for block, name, kind, width, length in every:
+    for (block, name, kind, width, length), sigma in zip(every, sigmas):
         if block in disc_blocks:
-            with Shift(channel.spice, mos_path(f"{paths[block]}.", name, kind), GATE_SHIFT):
+            with Shift(channel.spice, mos_path(f"{paths[block]}.", name, kind), sigma):
                 trip_shift[block, name] = disc.trip(trip, 0.003, 3e-5) - trip
-    shifts, sigmas = [], []
-    for block, name, kind, width, length in every:
+    shifts = []
+    for (block, name, kind, width, length), sigma in zip(every, sigmas):
         key = (block, name)
-        shifts.append((trip_shift.get(key, 0.0) - baseline_shift.get(key, 0.0)) / GATE_SHIFT)
-        sigmas.append(kit.sigma(kind, width, length))
-    offset_sigma = model.offset_sigma_e(shifts, sigmas, peak_gain)
-    offset_budget(every, trip_shift, baseline_shift, sigmas, peak_gain, offset_sigma)
+        shifts.append((trip_shift.get(key, 0.0) - baseline_shift.get(key, 0.0)) / sigma)
+    offset_sigma = model.offset_sigma_e(shifts, sigmas, threshold_slope)
+    offset_budget(every, trip_shift, baseline_shift, sigmas, threshold_slope, offset_sigma)
 
     stage("offset in the discriminator", began)
 
@@ -507,7 +516,11 @@ def main():
     for side, name in ((0, "minus"), (1, "plus")):
         for bit in range(4):
             emit(f"dac_{name}_bit{bit}_e", weights[side, bit])
+    emit("threshold_slope_uv_per_e", threshold_slope * 1e6)
     emit("lsb_e", (weights[0].sum() + weights[1].sum()) / 30)
+    emit("search_lsb_e", search_lsb)
+    emit("lsb_difference_pct", abs((weights[0].sum() + weights[1].sum()) / 30 / search_lsb - 1) * 100)
+    emit("search_range_e", min(-search_shift[-15], search_shift[15]))
     emit("step_mismatch_pct", step_mismatch * 100)
     print("model: offset_sigma_e comes from gate-shift sensitivities and the kit's Vth sigma; "
           "the untrimmed sigma of trim_mc is the transistor comparison")

@@ -139,11 +139,12 @@ def threshold_e(code, offset_e, weights_e, nominal_e):
     return nominal_e + offset_e + dac_shift_e(code, weights_e)
 
 
-def offset_sigma_e(shift_v, sigma_v, peak_gain_v_per_e):
+def offset_sigma_e(shift_v, sigma_v, slope_v_per_e):
     """Threshold spread in electrons from each device's trip shift per volt of its own draw.
 
     shift_v[i] is the trip shift for one volt on device i, and sigma_v[i] that device's
-    mismatch sigma; the draws are independent, so they add in power.
+    mismatch sigma; the draws are independent, so they add in power. slope_v_per_e is the
+    threshold's slope, the VTH that moves the threshold by one electron.
     """
     shift = np.asarray(shift_v, float)
     sigma = np.asarray(sigma_v, float)
@@ -151,7 +152,7 @@ def offset_sigma_e(shift_v, sigma_v, peak_gain_v_per_e):
         raise measure.MeasureError("one shift and one sigma a device")
     if not (np.all(np.isfinite(shift)) and np.all(np.isfinite(sigma))) or np.any(sigma < 0):
         raise measure.MeasureError("shifts and sigmas must be finite, sigmas not negative")
-    return math.sqrt(float(np.sum((shift * sigma) ** 2))) / peak_gain_v_per_e
+    return math.sqrt(float(np.sum((shift * sigma) ** 2))) / slope_v_per_e
 
 
 def leakage_shift_e(leakage_a, parameters):
