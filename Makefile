@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/egrix_trim_search.sv rtl/egrix_trim_search_cosim.sv
 
-.PHONY: all venv rtl layout test signoff check sim headroom datasheet clean
+.PHONY: all venv rtl layout test signoff check sim headroom datasheet mismatch clean
 
 # PYTHON PACKAGES, in a virtual environment; put build/venv/bin first on PATH to use it
 VENV_PYTHON ?= python3
@@ -66,6 +66,13 @@ datasheet: rtl layout population-harness
 	signoff sim signoff/egrix.toml model --corner tt --out build/datasheet/model
 	signoff sim signoff/egrix.toml datasheet --corner tt --out build/datasheet/transistors
 	$(PYTHON) benches/datasheet_plots.py build/datasheet doc
+
+# UNTRIMMED SPREAD, 200 fixed-seed samples of the offset bench at tt against the model's budget,
+# recorded in doc/mismatch.rst
+mismatch: rtl layout population-harness
+	signoff sim signoff/egrix.toml offset --corner tt --samples 200 --out build/mismatch/offset
+	signoff sim signoff/egrix.toml model --corner tt --out build/mismatch/model
+	$(PYTHON) benches/mismatch_record.py build/mismatch/offset build/mismatch/model doc/mismatch.rst
 
 clean:
 	rm -rf build

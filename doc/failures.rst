@@ -227,3 +227,68 @@ With one code at 119 e- or more, a 1000 e- pulse at code +15 fires only with VTH
 baseline, outside the window that the threshold search used, so the dac bench failed at ss_hot.
 The DAC's benches now search VTH from 60 mV below to 150 mV above VREF_KRUM (DAC_SPAN in
 egrix/bench.py). The dac, datasheet and headroom benches cover it.
+
+The DAC's set bits on TRIM_A
+----------------------------
+
+At negative codes the sign switch joined SUM and every set bit's node to TRIM_A, about 0.75 fF
+a unit, so a pixel trimmed to -15 had 212.2 ns of ToT for 6000 e- at ss_hot against 174.6 ns at
+code 0 (the tot bench with VTH tuned again at each code, extracted preamplifier, the rest
+schematic). A cascode XC now sits between SUM and the steering switches, its gate on VTH, so
+TRIM_A and TRIM_B each see only the small node STEER at every code. The same bench then gave
+182.2, 174.7 and 170.9 ns at codes -15, 0 and +15 at ss_hot. tot and walk now report the worst
+of codes -15, 0 and +15, and the trim DAC's steps bench covers the cascode's headroom.
+
+A measurement floor in the offset budget
+----------------------------------------
+
+The model bench's first per-device budget gave eight minimum-size switches and inverters of the
+DAC and the discriminator's output 131 e- each, more than half of the 510 e- total. Each device
+was shifted by 1 mV and the trip point read from a DC sweep with a 30 uV step, so every device
+showed about 45 uV of shift from the sweep's grain alone, and the kit gives a 0.42/0.15 device
+55 mV of Vth sigma. Each device is now shifted by its own sigma, which puts the grain far below
+any part that matters. The same bench converted trip shifts into electrons with the pulse's
+peak gain (19.1 uV/e at tt), while a threshold moves with VTH along the threshold's own slope
+(15.5 uV/e). Both the DAC's weights and the offset now use that slope, taken from the same
+threshold search as the dac bench. At tt the model then gives 400 e- of offset spread and a
+114.8 e- LSB against the search's 116.7 e-.
+
+A larger Krummenacher pair or discriminator pair
+------------------------------------------------
+
+The budget puts two thirds of the offset spread in the Krummenacher pair (its four 0.5/2 fingers
+each carry the kit's narrow-device sigma of 5.3 mV), 17 % in the discriminator's pair and 8 % in
+its mirror loads. Each attempt to enlarge a pair was run on the schematic (stability at ff_hot,
+noise and tot at ss_hot):
+
+- Both Krummenacher devices 2/4: CSA phase margin 15 deg. M2's gate is on FB, and its larger
+  gate capacitance feeds OUT into the tail, which M1 passes into IN as a lagging second path
+  beside Cf.
+- M1 alone 2/4 (the same W/L as M2, so no systematic offset): 76.5 deg at ff_hot, but the pulse
+  rang at ss_hot (two HIT pulses for 6000 e-) and the ENC rose to 202 e-, because the tail node
+  got slower.
+- M1 4/2 and M2 2/1: 16 deg.
+- Both 2/1, the same gate area as now: 62.1 deg and 164.1 e-, for a pair sigma 0.93 times that
+  of one 1/2 device.
+- The discriminator's pair 4/2 instead of 4/1: 55.0 deg, below the 60 deg limit, and 56.1 deg
+  with Cshape cut from 10 to 7.5 fF to make room for its gate.
+
+So the pair keeps its sizes, and the Krummenacher devices are drawn as one 1/2 finger each
+(3.0 mV of sigma against 3.7 mV for two 0.5 um fingers), which changes no node's capacitance.
+
+The booster's load at ss_cold, mended
+-------------------------------------
+
+BO sits a cascode Vgs above the input device's drain, which the booster's Vgs sets, so the
+booster's 0.5/20 load had 0.6 mV above Vdsat at ss_cold. Six pairs of sizes were run on the
+schematic (headroom at ss_cold, stability at ff_hot and ff_cold):
+
+- Booster 16/0.5: 31.6 mV, CSA 62.5 deg.
+- Booster 16/0.3: 26.3 mV.
+- Booster 24/0.5: 49.2 mV, booster loop 49.6 deg at ff_hot.
+- Booster 16/0.5 and cascode 8/0.3: 67.8 mV, but CSA 59.3 deg, because the cascode's drain is
+  OUT.
+- Booster 16/0.5 and cascode 6/0.3: 54.3 mV, CSA 60.8 deg.
+- Booster 20/0.5 and cascode 5/0.3: 54.4 mV, CSA 61.3 deg, booster loop 49.3 deg at ff_cold.
+
+The last is taken. ``make headroom`` covers it.

@@ -126,15 +126,15 @@ The project needs `signoff`, the sign-off command of this flow. Only a run whose
 models (d_cosim), Icarus Verilog, Verilator and g++ for the population harness, the
 OpenROAD flow scripts in `$FLOW_HOME` with Yosys and OpenROAD for the trim search's flow, the
 SKY130 kit under `$PDK_ROOT` (its sky130_fd_sc_hd transistor netlists load HIT, its Liberty
-times the flow), KLayout's Python module in `$PYTHON_EXE` for the layout, and Python 3.11 with
+times the flow), KLayout's Python module in `$PYTHON_EXE` for the layout, and Python 3.11 or newer with
 the packages in `requirements.txt` (matplotlib only for the datasheet's plots).
 
 On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `python3 -m pip install -r requirements.txt` | installs the Python packages (`.ci/run` does this and the system packages) |
-| `make layout` | draws the preamplifier into build/gds/egrix_preamp.gds |
+| `make venv` and `export PATH="$PWD/build/venv/bin:$PATH"` | installs the Python packages into a virtual environment under build/ and puts its python3 first (an operating system's own python3 refuses pip; Debian's python3-venv provides venv; `.ci/run` does all of this and the system packages) |
+| `make layout` | draws the preamplifier, the discriminator and the trim DAC into build/gds/ |
 | `make sim` | builds the logic and the layout and simulates the whole channel at tt, every bench but the mismatch run, and prints its figures |
 | `make headroom` | prints the signal path's headroom at ss_cold and ff_hot with the DAC at -15, 0 and +15 |
 | `make population` | trims 100,000 model pixels with the search in Verilator and records the result in doc/population.rst |
