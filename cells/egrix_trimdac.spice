@@ -41,8 +41,4 @@ XU3_6 BIT3 NB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.
 XU3_7 BIT3 NB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU3_8 BIT3 NB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRING
-Cwire_sum SUM VSS 0.3f $ wire estimate
-Cwire_steer STEER VSS 0.2f $ wire estimate
-
 .ends
