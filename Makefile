@@ -29,11 +29,14 @@ rtl: build/rtl/egrix_trim_search_cosim.vvp
 build/gds/egrix_preamp.gds: layout/egrix_preamp.py layout/primitives.py
 	$(PYTHON_EXE) layout/egrix_preamp.py
 
-layout: build/gds/egrix_preamp.gds
+build/gds/egrix_trimdac.gds: layout/egrix_trimdac.py layout/primitives.py
+	$(PYTHON_EXE) layout/egrix_trimdac.py
 
-# the committed picture of the layout, remade by hand after a layout change
-doc/layout_preamp.png: build/gds/egrix_preamp.gds layout/render_png.py
-	$(PYTHON_EXE) layout/render_png.py build/gds/egrix_preamp.gds doc/layout_preamp.png
+layout: build/gds/egrix_preamp.gds build/gds/egrix_trimdac.gds
+
+# the committed pictures of the layouts, remade by hand after a layout change
+doc/layout_%.png: build/gds/egrix_%.gds layout/render_png.py
+	$(PYTHON_EXE) layout/render_png.py $< $@
 
 # TESTS
 test:

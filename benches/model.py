@@ -109,6 +109,24 @@ def devices(netlist, blocks):
     return found
 
 
+def bit0_unit(netlist):
+    """The DAC's bit-0 unit, by its nodes: its schematic and extracted names differ."""
+    block, found = None, []
+    for line in open(netlist):
+        words = re.split(r"[$;]", line, maxsplit=1)[0].lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            block = words[1]
+        elif words[0] == ".ends":
+            block = None
+        elif block == "egrix_trimdac" and words[0].startswith("x") and words[1:3] == ["bit0", "nb_trim"]:
+            found.append(words[0])
+    if len(found) != 1:
+        raise SystemExit(f"{len(found)} bit-0 units in the trim DAC")
+    return found[0]
+
+
 def instances(path):
     """Block name to instance name in a subcircuit file of the channel."""
     found = {}
@@ -383,7 +401,7 @@ def main():
     # DAC unit mismatch
     disc.code(1)
     lsb_trip = disc.trip(trip, 0.04, 5e-5)
-    with Shift(channel.spice, mos_path(f"{paths['egrix_trimdac']}.", "xu0_1", "nfet_01v8"),
+    with Shift(channel.spice, mos_path(f"{paths['egrix_trimdac']}.", bit0_unit(netlist), "nfet_01v8"),
                GATE_SHIFT):
         shifted = disc.trip(lsb_trip, 0.004, 1e-5)
     unit_sigma = kit.sigma("nfet_01v8", 1.0, 8.0)
