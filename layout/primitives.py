@@ -69,11 +69,11 @@ def cuts(length, pitch, margin, size=CUT):
     return [start + k * pitch + size / 2 for k in range(count)]
 
 
-# VIAS between li, met1, met2, met3 and met4
-STACK = ["li", "met1", "met2", "met3", "met4"]
+# VIAS between li and met5
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
 VIA = {"li": ("mcon", 0.17, 0.33), "met1": ("via", 0.15, PAD), "met2": ("via2", 0.2, 0.4),
-       "met3": ("via3", 0.2, 0.5)}
-ABOVE = {"li": PAD, "met1": PAD, "met2": 0.5, "met3": 0.5}
+       "met3": ("via3", 0.2, 0.5), "met4": ("via4", 0.8, 1.18)}
+ABOVE = {"li": PAD, "met1": PAD, "met2": 0.5, "met3": 0.5, "met4": 1.42}
 
 
 def vias(c, x, y, lower, upper):
