@@ -7,11 +7,11 @@ from primitives import IMPLANT, PAD, STRAP, STRAP_GAP, STRIP, WELL, CUT, Canvas,
 
 # DEVICE SIZES (um), one line a device of cells/egrix_preamp.spice
 INPUT = dict(w=10, l=0.3, fingers=2)          # XMinput
-CASCODE = dict(w=4, l=0.3, fingers=2)         # XMcascode
-BOOSTER = dict(w=8, l=0.5, fingers=2)         # XMbooster
+CASCODE = dict(w=5, l=0.3, fingers=2)         # XMcascode
+BOOSTER = dict(w=20, l=0.5, fingers=4)        # XMbooster
 BOOSTER_LOAD = dict(w=0.5, l=20)              # XMbooster_load, drawn in the load sheet
 LOAD = dict(w=0.5, l=20, units=25)            # XMload1 to XMload25
-PAIR = dict(w=1, l=2, fingers=2)              # XM1 and XM2, each
+PAIR = dict(w=1, l=2)                         # XM1 and XM2, each
 TAIL = dict(w=1, l=20, units=2)               # XMtail1 and XMtail2 in series
 HALF = dict(w=1, l=16, units=4)               # XMhalf1 to XMhalf4 in series
 MN = dict(w=0.5, l=20)                        # XMN
@@ -19,6 +19,9 @@ CLP = dict(w=20, l=20, units=2)               # XClp1 and XClp2
 CF = dict(w=1.65, l=1.65)                     # XCf
 CINJ = dict(w=1, l=1)                         # XCinj
 CSHAPE = dict(w=2.1, l=2.1)                   # XCshape
+
+BUMP = 20.0                                   # met5 bump pad, square
+OPENING = 2.0                                 # passivation opening, inset from the pad's edge
 
 GDS = "build/gds/egrix_preamp.gds"
 
@@ -52,39 +55,38 @@ def draw():
     m1((tail.strips[0], 0.4), (tail.strips[0], tail.bottom))
 
     # KRUMMENACHER PAIR
-    # B A A B in one row: M1's two fingers share the IN strip in the middle, M2's fingers sit
-    # at both ends, and a dummy at each end has gate, source and drain on LO.
-    finger = PAIR["w"] / PAIR["fingers"]
+    # Dummy, M1, M2 and dummy in one row, each device one finger with its source on the left.
+    # The diffusion breaks after M1's drain so that both keep that orientation. The left dummy
+    # sits on the tail and the right one on LO.
     pitch = PAIR["l"] + STRIP
-    pair = Mos(c, "n", in_x - STRIP / 2 - 3 * pitch, 4.5, finger, PAIR["l"], 6)
-    s = pair.strips
-    vref = (pair.gate_centre(2), pair.strap([2, 3], "top", [pair.gate_centre(2)]))
-    for g, tie in ((0, 0), (5, 6)):
-        gy = pair.strap([g], "top", [pair.gate_centre(g)])
-        m1((s[tie], pair.bottom), (s[tie], gy), (pair.gate_centre(g), gy))
-    fb_pad = (pair.gate_centre(1), pair.strap([1], "bottom", [pair.gate_centre(1)]))
-    pair.strap([4], "bottom", [pair.gate_centre(4)], metal=False)
-    c.box("li", fb_pad[0] - 0.165, fb_pad[1] - CUT / 2, pair.gate_centre(4) + 0.165, fb_pad[1] + CUT / 2)
+    m1_row = Mos(c, "n", in_x - STRIP / 2 - 2 * pitch, 4.5, PAIR["w"], PAIR["l"], 2)
+    m2_row = Mos(c, "n", m1_row.right + 0.27, 4.5, PAIR["w"], PAIR["l"], 2)
+    c.box("nsdm", m1_row.right, 4.5 - IMPLANT, m2_row.x, m2_row.top + IMPLANT)
+    a, b = m1_row.strips, m2_row.strips
+    vref = (m1_row.gate_centre(1), m1_row.strap([1], "top", [m1_row.gate_centre(1)]))
+    fb_pad = (m2_row.gate_centre(0), m2_row.strap([0], "bottom", [m2_row.gate_centre(0)]))
     tail_bar, lo_bar = 3.6, 6.6
-    for k in (2, 4):
-        m1((s[k], tail_bar), (s[k], pair.bottom))
-    m1((s[2], tail_bar), (tail.strips[-1], tail_bar), (tail.strips[-1], tail.top))
-    for k in (0, 1, 5, 6):
-        m1((s[k], pair.top), (s[k], lo_bar))
-    c.box("met1", s[0] - 0.13, lo_bar - 0.14, s[6] + 0.13, lo_bar + 0.14)
-    m1((in_x, pair.top), (in_x, 5.84))
+    for row, g, tie, end in ((m1_row, 0, a[0], tail_bar), (m2_row, 1, b[2], lo_bar)):
+        gy = row.strap([g], "top", [row.gate_centre(g)])
+        m1((row.gate_centre(g), gy), (tie, gy), (tie, end))
+    for x in (a[0], a[1], b[0]):
+        m1((x, tail_bar), (x, m1_row.bottom))
+    m1((a[0], tail_bar), (tail.strips[-1], tail_bar), (tail.strips[-1], tail.top))
+    for x in (b[1], b[2]):
+        m1((x, m2_row.top), (x, lo_bar))
+    in_foot = m1_row.top - 0.16
 
     # INPUT DEVICE above the pair, its gate pad on the IN riser
     input_device = Mos(c, "n", in_x + 0.35, 7.5, INPUT["w"] / INPUT["fingers"], INPUT["l"], INPUT["fingers"])
     in_pad = (in_x, input_device.strap(range(INPUT["fingers"]), "bottom", [in_x]))
 
     # CASCODE AND BOOSTER
-    cascode = Mos(c, "n", pair.right + 0.65, 4.5, CASCODE["w"] / CASCODE["fingers"], CASCODE["l"],
+    cascode = Mos(c, "n", m2_row.right + 0.65, 4.5, CASCODE["w"] / CASCODE["fingers"], CASCODE["l"],
                   CASCODE["fingers"])
     bi = (cascode.right + 0.35, cascode.strap(range(CASCODE["fingers"]), "bottom", [cascode.right + 0.35]))
     booster = Mos(c, "n", bi[0] + 0.68, 4.5, BOOSTER["w"] / BOOSTER["fingers"], BOOSTER["l"], BOOSTER["fingers"])
     booster_gate = (booster.x - 0.35, booster.strap(range(BOOSTER["fingers"]), "top", [booster.x - 0.35]))
-    c.box("nsdm", cascode.x - IMPLANT, 4.5 - IMPLANT, booster.right + IMPLANT, 6.5 + IMPLANT)
+    c.box("nsdm", cascode.x - IMPLANT, 4.5 - IMPLANT, booster.right + IMPLANT, cascode.top + IMPLANT)
 
     # VSS from the sources above the band to the rail
     vss_bar = 13.3
@@ -98,7 +100,7 @@ def draw():
     for x in (cascode.strips[0], cascode.strips[2]):
         m1((x, idrain_bar), (x, cascode.top))
         vias(c, x, idrain_bar, "met1", "met2")
-    m1(booster_gate, (booster_gate[0], idrain_bar))
+    c.box("met1", booster_gate[0] - PAD / 2, booster_gate[1], booster_gate[0] + PAD / 2, idrain_bar)
     vias(c, booster_gate[0], idrain_bar, "met1", "met2")
     vias(c, input_device.strips[1], idrain_bar, "met1", "met2")
     m2((input_device.strips[1], idrain_bar), (booster_gate[0], idrain_bar))
@@ -128,12 +130,14 @@ def draw():
     m2((out_x, vss_bar - 0.45), (out_x, rows["drain"]))
     vias(c, out_x, rows["drain"], "met1", "met2")
 
-    # BO to the booster's load
-    bo_x = booster.strips[1]
+    # BO to the booster's load, its two drains joined on met2 over the middle source
+    bo_x, bo_end = booster.strips[1], booster.strips[3]
     bo_track = vss_bar + 0.6
-    m1((bo_x, booster.top), (bo_x, vss_bar - 0.45))
-    vias(c, bo_x, vss_bar - 0.45, "met1", "met2")
-    m2((bo_x, vss_bar - 0.45), (bo_x, bo_track), (columns[-1], bo_track), (columns[-1], rows["drain"]))
+    for x in (bo_x, bo_end):
+        m1((x, booster.top), (x, vss_bar - 0.45))
+        vias(c, x, vss_bar - 0.45, "met1", "met2")
+    m2((bo_x, vss_bar - 0.45), (bo_end, vss_bar - 0.45), (bo_end, bo_track), (columns[-1], bo_track),
+       (columns[-1], rows["drain"]))
     vias(c, columns[-1], rows["drain"], "met1", "met2")
 
     # CF AND CINJ, top plates joined on met4 at the IN riser
@@ -218,16 +222,25 @@ def draw():
 
     # LO riser from the pair to C_LP and on to half1's drain
     lo_end = (stack[0].strips[-1], centre[0])
+    c.box("met1", lo_x - 0.16, lo_bar - 0.14, b[2] + 0.13, lo_bar + 0.14)
     vias(c, lo_x, lo_bar, "met1", "met2")
     vias(c, lo_pad[0], lo_pad[1], "met1", "met2")
     vias(c, lo_end[0], lo_end[1], "met1", "met2")
     m2((lo_x, lo_bar), lo_pad, (lo_end[0], lo_pad[1]), lo_end)
 
     # IN riser from the pair to the input gate and M_N's drain
-    vias(c, in_x, 5.84, "met1", "met2")
+    vias(c, in_x, in_foot, "met1", "met2")
     vias(c, in_pad[0], in_pad[1], "met1", "met2")
     vias(c, in_x, mn["drain"], "met1", "met2")
-    m2((in_x, 5.84), (in_x, mn["drain"]))
+    m2((in_x, in_foot), (in_x, mn["drain"]))
+
+    # BUMP PAD over C_LP, on a via stack at M_N's drain in its lower right corner
+    # Only VDD and LO lie under the pad, and no met4. Met5 over met4 is ten times met5 over
+    # field, so no wire of the channel may cross the pad on any layer either.
+    vias(c, in_x, mn["drain"], "met2", "met5")
+    bump = (in_x + 0.71 - BUMP, mn["drain"] - 0.71)
+    c.box("met5", bump[0], bump[1], bump[0] + BUMP, bump[1] + BUMP)
+    c.box("pad", bump[0] + OPENING, bump[1] + OPENING, bump[0] + BUMP - OPENING, bump[1] + BUMP - OPENING)
 
     # N-WELL
     c.box("nwell", 0.0, low_tap - WELL, sheet_right + 0.8, top_tap + 0.41 + WELL)
