@@ -13,8 +13,8 @@ view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 
 # Implants and pin shapes hide the devices at this scale, so only drawn layers are shown.
-shown = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44),
-         (67, 5), (68, 5), (69, 5), (70, 5), (71, 5)}
+shown = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20),
+         (76, 20), (89, 44), (67, 5), (68, 5), (69, 5), (70, 5), (71, 5)}
 layers = view.begin_layers()
 while not layers.at_end():
     node = layers.current()
