@@ -18,11 +18,6 @@ Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM VDD 0 egrix_
 Xdisc OUT VTH TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM VTH TRIM_A TRIM_B VDD 0 egrix_trimdac
 
-* STARTING POINT
-* Without it the extracted block's operating point fails every stepping method at ff_hot, and
-* .noise goes on from a transient start whose gain at 1 MHz is 97 % off that of the .ac run.
-.nodeset v(in)=0.6 v(out)=0.72 v(bo)=1.2 v(lo)=0.8
-
 * CHANNEL WIRE ESTIMATES
 Cwire_out OUT 0 5f
 Cwire_trim_a TRIM_A 0 0.5f
