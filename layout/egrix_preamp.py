@@ -59,29 +59,29 @@ def draw():
     # The diffusion breaks after M1's drain so that both keep that orientation. The left dummy
     # sits on the tail and the right one on LO.
     pitch = PAIR["l"] + STRIP
-    m1_row = Mos(c, "n", in_x - STRIP / 2 - 2 * pitch, 4.5, PAIR["w"], PAIR["l"], 2)
-    m2_row = Mos(c, "n", m1_row.right + 0.27, 4.5, PAIR["w"], PAIR["l"], 2)
-    c.box("nsdm", m1_row.right, 4.5 - IMPLANT, m2_row.x, m2_row.top + IMPLANT)
-    a, b = m1_row.strips, m2_row.strips
-    vref = (m1_row.gate_centre(1), m1_row.strap([1], "top", [m1_row.gate_centre(1)]))
-    fb_pad = (m2_row.gate_centre(0), m2_row.strap([0], "bottom", [m2_row.gate_centre(0)]))
+    vref_row = Mos(c, "n", in_x - STRIP / 2 - 2 * pitch, 4.5, PAIR["w"], PAIR["l"], 2)
+    fb_row = Mos(c, "n", vref_row.right + 0.27, 4.5, PAIR["w"], PAIR["l"], 2)
+    c.box("nsdm", vref_row.right, 4.5 - IMPLANT, fb_row.x, fb_row.top + IMPLANT)
+    a, b = vref_row.strips, fb_row.strips
+    vref = (vref_row.gate_centre(1), vref_row.strap([1], "top", [vref_row.gate_centre(1)]))
+    fb_pad = (fb_row.gate_centre(0), fb_row.strap([0], "bottom", [fb_row.gate_centre(0)]))
     tail_bar, lo_bar = 3.6, 6.6
-    for row, g, tie, end in ((m1_row, 0, a[0], tail_bar), (m2_row, 1, b[2], lo_bar)):
+    for row, g, tie, end in ((vref_row, 0, a[0], tail_bar), (fb_row, 1, b[2], lo_bar)):
         gy = row.strap([g], "top", [row.gate_centre(g)])
         m1((row.gate_centre(g), gy), (tie, gy), (tie, end))
     for x in (a[0], a[1], b[0]):
-        m1((x, tail_bar), (x, m1_row.bottom))
+        m1((x, tail_bar), (x, vref_row.bottom))
     m1((a[0], tail_bar), (tail.strips[-1], tail_bar), (tail.strips[-1], tail.top))
     for x in (b[1], b[2]):
-        m1((x, m2_row.top), (x, lo_bar))
-    in_foot = m1_row.top - 0.16
+        m1((x, fb_row.top), (x, lo_bar))
+    in_foot = vref_row.top - 0.16
 
     # INPUT DEVICE above the pair, its gate pad on the IN riser
     input_device = Mos(c, "n", in_x + 0.35, 7.5, INPUT["w"] / INPUT["fingers"], INPUT["l"], INPUT["fingers"])
     in_pad = (in_x, input_device.strap(range(INPUT["fingers"]), "bottom", [in_x]))
 
     # CASCODE AND BOOSTER
-    cascode = Mos(c, "n", m2_row.right + 0.65, 4.5, CASCODE["w"] / CASCODE["fingers"], CASCODE["l"],
+    cascode = Mos(c, "n", fb_row.right + 0.65, 4.5, CASCODE["w"] / CASCODE["fingers"], CASCODE["l"],
                   CASCODE["fingers"])
     bi = (cascode.right + 0.35, cascode.strap(range(CASCODE["fingers"]), "bottom", [cascode.right + 0.35]))
     booster = Mos(c, "n", bi[0] + 0.68, 4.5, BOOSTER["w"] / BOOSTER["fingers"], BOOSTER["l"], BOOSTER["fingers"])
