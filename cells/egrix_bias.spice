@@ -29,7 +29,7 @@ XChalf VDD PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=
 XMdisc IB_DISC IB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit of the tail and pull-up bias
 XCdisc VSS IB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 0.9 pF at tt
 
-* TRIM DAC, 10 nA, line NB_TRIM
+* TRIM DAC, 9.5 nA, line NB_TRIM
 XMtrim IB_TRIM IB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit of the DAC
 XCtrim VSS IB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 0.8 pF at tt
 

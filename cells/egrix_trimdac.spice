@@ -16,7 +16,7 @@ XC STEER VCAS SUM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 
 
 * BIT 0, 1 UNIT
 XS0 SUM TRIM0 BIT0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU0_1 BIT0 NB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the 10 nA diode; 8 um2, 2.7 % rms a unit at tt (model bench)
+XU0_1 BIT0 NB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the NB_TRIM diode; 8 um2, 3.6 % rms a unit at tt (model bench)
 
 * BIT 1, 2 UNITS
 XS1 SUM TRIM1 BIT1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -88,7 +88,7 @@ Pins
      - discriminator
    * - IB_TRIM
      - bias
-     - NMOS diode to VSS, 10 nA in
+     - NMOS diode to VSS, 9.5 nA in
      - trim DAC unit
    * - VDD, VSS
      - supply

@@ -21,7 +21,7 @@ Test conditions
      - 1.8 V (1.62 to 1.98 V)
      - 
    * - IB_PRE, IB_KRUM, IB_DISC, IB_TRIM
-     - 125 nA, 24 nA, 50 nA, 10 nA
+     - 125 nA, 24 nA, 50 nA, 9.5 nA
      - each from a high-impedance source
    * - VREF_KRUM
      - 0.72 V
