@@ -88,6 +88,33 @@ def charge(t, i, start=None, end=None):
     return float(np.trapezoid(i[mask], t[mask]))
 
 
+def simplify(t, v, tolerance):
+    """Indices of the samples that keep a waveform within tolerance of its linear interpolation.
+
+    Ramer-Douglas-Peucker: the first and last samples stay, and a span is split at its worst
+    sample until every dropped sample lies within tolerance of the line between kept ones.
+    """
+    finite(tolerance=tolerance)
+    if not tolerance > 0:
+        raise MeasureError("tolerance must be positive")
+    t, v = record(t, v)
+    keep = {0, len(t) - 1}
+    spans = [(0, len(t) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = slice(first + 1, last)
+        line = v[first] + (v[last] - v[first]) * (t[inner] - t[first]) / (t[last] - t[first])
+        error = np.abs(v[inner] - line)
+        worst = int(np.argmax(error))
+        if error[worst] > tolerance:
+            split = first + 1 + worst
+            keep.add(split)
+            spans += [(first, split), (split, last)]
+    return np.array(sorted(keep))
+
+
 def electrons(coulombs):
     return coulombs / ELECTRON
 

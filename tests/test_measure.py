@@ -137,6 +137,29 @@ def test_charge_window_keeps_its_sign_and_edges():
 
 # THRESHOLD BISECTION
 
+# DECIMATION
+
+def test_simplify_keeps_corners_of_a_trapezoid():
+    t, v = trapezoid_pulse(50e-9, 120e-9)
+    kept = measure.simplify(t, v, 1e-3)
+    assert list(t[kept]) == pytest.approx([0, 50e-9, 51e-9, 171e-9, 172e-9, t[-1]], abs=0.05e-9)
+
+
+def test_simplify_stays_within_tolerance():
+    t = np.linspace(0, 1e-6, 4001)
+    v = 0.02 * (1 - np.exp(-t / 10e-9)) * np.exp(-t / 200e-9)
+    kept = measure.simplify(t, v, 5e-5)
+    assert np.max(np.abs(np.interp(t, t[kept], v[kept]) - v)) <= 5e-5
+    assert 10 < len(kept) < 100
+
+
+def test_simplify_refuses_bad_tolerance():
+    t, v = trapezoid_pulse(50e-9, 120e-9)
+    for tolerance in (0, -1e-3, float("nan")):
+        with pytest.raises(MeasureError):
+            measure.simplify(t, v, tolerance)
+
+
 def test_bisect_finds_known_threshold():
     calls = []
 
