@@ -54,9 +54,4 @@ XO1P DEC_B DEC VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 XO2N HIT DEC_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XO2P HIT DEC_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* WIRING
-Cwire_trim_a TRIM_A VSS 0.3f $ wire estimate
-Cwire_trim_b TRIM_B VSS 0.5f $ wire estimate
-Cwire_dec DEC VSS 0.3f $ wire estimate
-
 .ends
