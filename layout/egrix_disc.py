@@ -144,9 +144,16 @@ def draw():
     for x, y in vth_pads:
         vias(c, x, y, "met1", "met3")
     m3(*vth_pads)
+    drains = [unit.strips[1] for unit in units]
     for k in (1, 3):
-        riser(s[k], y_bar, y_pair)
-        vias(c, s[k], y_bar, "met1", "met2")
+        near = min(drains, key=lambda x: abs(x - s[k]))
+        if abs(near - s[k]) < 0.5:                # too close for a via of its own: share the drain's
+            riser(s[k], y_bar + 0.45, y_pair)
+            m1((s[k], y_bar + 0.45), (near, y_bar + 0.45))
+            riser(near, y_bar, y_bar + 0.45)
+        else:
+            riser(s[k], y_bar, y_pair)
+            vias(c, s[k], y_bar, "met1", "met2")
 
     dummies = []
     for x in (pair_x - DIFF_GAP - length(XM1), pair.right + DIFF_GAP):
@@ -165,12 +172,29 @@ def draw():
     vias(c, out_pad[0], out_pad[1], "met1", "met3")
     m3(out_pad, (x_c, 0.0))
 
+    # MIRROR STRIPS, placed before the mirror is drawn so that the wires past it keep clear
+    cs_right = x_c + clamp_l + STRIP              # the clamp row's PD strip
+    load_x = x_c - STRIP / 2 - 2 * (load_l + STRIP)
+    load_strips = [x_c + (k - 2) * (load_l + STRIP) for k in range(5)]
+    dummy_x = (load_x - DIFF_GAP - length(XLA), load_strips[4] + STRIP / 2 + DIFF_GAP)
+    dummy_strips = [x + STRIP / 2 + k * (load_l + STRIP) for x in dummy_x for k in (0, 1)]
+
+    def clear_of(x, others, gap=0.45):
+        return all(abs(x - other) >= gap for other in others)
+
     # TRIM_B joins the outer strips across the pair's uncontacted lower part, then rises on the
-    # right to the mirror's gate bar
+    # right to the mirror's gate bar, landing between the mirror's strips
     trim_b_y = y_pair + 0.2
     for k in (0, 4):
         vias(c, s[k], trim_b_y, "met1", "met2")
-    m2((s[0], trim_b_y), (s[4], trim_b_y), (s[4], bar_y))
+    pd_turn = cs_right + 1.3                      # PD's riser, well right of TRIM_A
+    gaps = [(a + b) / 2 for a, b in zip(load_strips[2:], load_strips[3:])]
+    # a jog from the riser to the landing point must not pass PD's via stack
+    landings = [s[4]] + gaps if clear_of(s[4], load_strips + [pd_turn]) else gaps
+    x_tb = min((x for x in landings if clear_of(x, [pd_turn]) and not min(x, s[4]) < pd_turn < max(x, s[4])),
+               key=lambda x: abs(x - s[4]))
+    y_tb = y_load - 0.25
+    m2((s[0], trim_b_y), (s[4], trim_b_y), (s[4], y_tb), (x_tb, y_tb), (x_tb, bar_y))
 
     # CLAMP ROW: VSS | XNO | DEC | XNC | TRIM_A | XFC | PD
     clamp_x = x_c - STRIP / 2 - 2 * (clamp_l + STRIP)
@@ -219,12 +243,11 @@ def draw():
     for x in (o2n.strips[0], o2n.strips[2], o1n.strips[1]):
         riser(x, y_strap, y_clamp)
     riser(dummies[0].strips[1], pair_top, y_strap)
-    m1((o2n.strips[0], y_strap), (cs[0], y_strap), width=0.29)
+    m1((min(o2n.strips[0], dummies[0].strips[1]), y_strap), (cs[0], y_strap), width=0.29)
 
     # PD rises well right of TRIM_A and crosses it on met3 above the pocket
     pd_gate = po.strap([0, 1], "top", [x_pd])
     riser(x_pd, y_pocket, pd_gate)
-    pd_turn = cs[3] + 1.3
     riser(cs[3], y_clamp, y_gap)
     m1((cs[3], y_gap), (pd_turn, y_gap), width=M1)
     riser(pd_turn, y_gap, pd_gate)
@@ -246,7 +269,11 @@ def draw():
     vss_below(rs[2], y_clamp)
 
     # XPR and XPB beside the stack in a pocket of their own, XNB below them in the pair's band
+    # moved right where its VDD strip would rise onto one of the mirror's other strips
+    not_vdd = [load_strips[0], load_strips[2], load_strips[4], x_tb]
     bias_x = stack.right + N_TO_WELL + WELL
+    while not clear_of(bias_x + STRIP / 2 + XPR["l"] + STRIP, not_vdd):
+        bias_x += 0.1
     bias = Mos(c, "p", bias_x, y_clamp, XPR["w"], XPR["l"], 2)                       # VB | XPR | VDD | XPB | PBIAS
     bp = bias.strips
     c.box("psdm", bias.x - IMPLANT, y_clamp - IMPLANT, bias.right + IMPLANT, y_clamp + XPB["w"] + IMPLANT)
@@ -261,7 +288,7 @@ def draw():
     vss_below(nb.strips[0], y_pair)
     vias(c, nb_pad[0], nb_pad[1], "met1", "met2")
     vias(c, nb_gate[0], nb_gate[1], "met1", "met2")
-    m2(nb_pad, (nb_pad[0], nb_gate[1]), nb_gate)
+    m2(nb_pad, (nb_pad[0], nb_gate[1]), nb_gate, width=0.32)
     x_right = bias.right + WELL
     tap(c, "p", x_tail, 0.2, on_pitch(x_tail, x_right), 0.61)
 
@@ -269,18 +296,17 @@ def draw():
     m3((x_vth, y_vth), (x_right, y_vth))
 
     # MIRROR LOAD, B A A B, gates on one bar with TRIM_B, dummies on VDD
-    load_x = x_c - STRIP / 2 - 2 * (load_l + STRIP)
     load = Mos(c, "p", load_x, y_load, load_finger, load_l, 4)
     ls = load.strips
-    load.strap([0, 1, 2, 3], "top", [ls[0], s[4], ls[4]])
+    load.strap([0, 1, 2, 3], "top", [ls[0], x_tb, ls[4]])
     for k in (0, 4):
         riser(ls[k], y_load, bar_y)
-    vias(c, s[4], bar_y, "met1", "met2")
+    vias(c, x_tb, bar_y, "met1", "met2")
     c.box("met1", x_c - NARROW / 2, y_clamp + clamp_w, x_c + NARROW / 2, y_load)
     for k in (1, 3):
         riser(ls[k], load_top, y_vdd)
     load_dummies = []
-    for x in (load_x - DIFF_GAP - length(XLA), load.right + DIFF_GAP):
+    for x in dummy_x:
         dummy = Mos(c, "p", x, y_load, load_finger, load_l, 1)
         pad_y = dummy.strap([0], "top", [dummy.gate_centre(0)])
         for strip in dummy.strips:
@@ -293,9 +319,15 @@ def draw():
     well_left = min(load_dummies[0].x, o2p.x) - WELL
     well_right = max(load_dummies[1].right, bias.right) + WELL
     tap(c, "n", well_left + 0.3, y_vdd - 0.205, on_pitch(well_left + 0.3, well_right - 0.3), y_vdd + 0.205)
-    for x in (po.strips[1], o1p.strips[1], o2p.strips[0], o2p.strips[2]):
-        riser(x, y_pocket, y_vdd)
-    riser(bp[1], y_clamp, y_vdd)
+    vdd_strips = [load_strips[1], load_strips[3]] + dummy_strips
+    for x, y in [(x, y_pocket) for x in (po.strips[1], o1p.strips[1], o2p.strips[0], o2p.strips[2])] + [(bp[1], y_clamp)]:
+        assert clear_of(x, not_vdd), "a VDD riser meets the mirror: XLA and XLB under 4 um long need the pocket moved"
+        near = min(vdd_strips, key=lambda strip: abs(strip - x))
+        if clear_of(x, [near], 0.6):
+            riser(x, y, y_vdd)
+        else:                                     # too near the mirror's own VDD strip: joins it below the mirror
+            riser(x, y, y_load - 0.2)
+            c.box("met1", min(x, near) - M1 / 2, y_load - 0.2, max(x, near) + M1 / 2, y_load)
 
     # PBIAS goes over the mirror to XPU's gate, clear of the gate bar and of TRIM_A's riser
     pu_gate = (pu.gate_centre(0), pu.strap([0], "top", [pu.gate_centre(0)]))
