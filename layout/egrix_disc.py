@@ -75,7 +75,7 @@ def draw():
         c.box("poly", min(x_gate, x_pad - 0.165), y - 0.165, max(x_gate, x_pad + 0.165), y + 0.165)
         poly_contact(c, x_pad, y)
 
-    # COLUMN: the TRIM_A strips of the pair, the clamp row and the mirror stand one above the other
+    # TRIM_A COLUMN, where the middle strips of the pair, the clamp row and the mirror stand in line
     x_c = 15.0
     pair_finger, pair_l = XM1["w"] / 2, XM1["l"]
     load_finger, load_l = XLA["w"] / 2, XLA["l"]
@@ -116,14 +116,14 @@ def draw():
         vias(c, unit.strips[1], y_bar, "met1", "met2")
     m2((units[0].strips[1], y_bar), (units[-1].strips[1], y_bar), width=0.3)
 
+    y_jog = y_bar + 0.5
+
     def vss_below(x, y):
         """A source at x reaches VSS through the nearest tail source."""
         source = min(sources, key=lambda s: abs(s - x))
         riser(x, y_jog, y)
         m1((x, y_jog), (source, y_jog), width=M1)
         riser(source, y_tail + XT["w"], y_jog)
-
-    y_jog = y_bar + 0.5
 
     # INPUT PAIR, B A A B with TRIM_A on the middle strip and a dummy at each end on VSS
     pair_x = x_c - STRIP / 2 - 2 * (pair_l + STRIP)
@@ -196,7 +196,7 @@ def draw():
     y_tb = y_load - 0.25
     m2((s[0], trim_b_y), (s[4], trim_b_y), (s[4], y_tb), (x_tb, y_tb), (x_tb, bar_y))
 
-    # CLAMP ROW: VSS | XNO | DEC | XNC | TRIM_A | XFC | PD
+    # CLAMP ROW, VSS | XNO | DEC | XNC | TRIM_A | XFC | PD
     clamp_x = x_c - STRIP / 2 - 2 * (clamp_l + STRIP)
     clamp = Mos(c, "n", clamp_x, y_clamp, clamp_w, clamp_l, 3)
     cs = clamp.strips
@@ -207,8 +207,8 @@ def draw():
     c.box("met1", trim_a_pad, y_strap - 0.145, x_c, y_strap + 0.145)
     riser(cs[0], y_strap, y_clamp)
 
-    # POCKET OF THE SECOND STAGE over the clamp row's DEC side:
-    # XO2 | XO1 sharing its source with XPU | XPO and XPD, each NMOS inverter half under its PMOS
+    # POCKET OF THE SECOND STAGE over the clamp row's DEC side, left to right XO2, XO1 sharing its
+    # source with XPU, then XPO and XPD, each inverter's NMOS half under its PMOS half
     po_dec = cs[1] - 0.51
     po = Mos(c, "p", po_dec - STRIP / 2 - 2 * (XPO["l"] + STRIP), y_pocket, XPO["w"], XPO["l"], 2)  # PD | XPD | VDD | XPO | DEC
     x_pd = po.strips[0]
@@ -315,7 +315,7 @@ def draw():
         load_dummies.append(dummy)
     c.box("psdm", load_dummies[0].x - IMPLANT, y_load - IMPLANT, load_dummies[1].right + IMPLANT, load_top + IMPLANT)
 
-    # VDD: the n tap over the mirror, and risers from the pockets' sources past the mirror
+    # VDD, the n tap over the mirror and risers from the pockets' sources past it
     well_left = min(load_dummies[0].x, o2p.x) - WELL
     well_right = max(load_dummies[1].right, bias.right) + WELL
     tap(c, "n", well_left + 0.3, y_vdd - 0.205, on_pitch(well_left + 0.3, well_right - 0.3), y_vdd + 0.205)
