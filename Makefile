@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/egrix_trim_search.sv rtl/egrix_trim_search_cosim.sv
 
-.PHONY: all venv rtl layout test signoff check sim headroom datasheet mismatch clean
+.PHONY: all venv rtl layout test signoff check sim headroom datasheet mismatch pulses clean
 
 # PYTHON PACKAGES, in a virtual environment; put build/venv/bin first on PATH to use it
 VENV_PYTHON ?= python3
@@ -32,7 +32,10 @@ build/gds/egrix_preamp.gds: layout/egrix_preamp.py layout/primitives.py
 build/gds/egrix_trimdac.gds: layout/egrix_trimdac.py layout/primitives.py
 	$(PYTHON_EXE) layout/egrix_trimdac.py
 
-layout: build/gds/egrix_preamp.gds build/gds/egrix_trimdac.gds
+build/gds/egrix_disc.gds: layout/egrix_disc.py layout/primitives.py
+	$(PYTHON_EXE) layout/egrix_disc.py
+
+layout: build/gds/egrix_preamp.gds build/gds/egrix_disc.gds build/gds/egrix_trimdac.gds
 
 # the committed pictures of the layouts, remade by hand after a layout change
 doc/layout_%.png: build/gds/egrix_%.gds layout/render_png.py
@@ -69,6 +72,12 @@ datasheet: rtl layout population-harness
 	signoff sim signoff/egrix.toml model --corner tt --out build/datasheet/model
 	signoff sim signoff/egrix.toml datasheet --corner tt --out build/datasheet/transistors
 	$(PYTHON) benches/datasheet_plots.py build/datasheet doc
+
+# PREAMPLIFIER PULSES at OUT and its output capacitance at every corner, which the discriminator's
+# walk bench replays from tests/cases/; rerun after a change to the preamplifier
+pulses: rtl layout
+	signoff sim signoff/egrix.toml pulses zout --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/pulses
+	$(PYTHON) benches/pulses_record.py build/pulses tests/cases
 
 # UNTRIMMED SPREAD, 200 fixed-seed samples of the offset bench at tt against the model's budget,
 # recorded in doc/mismatch.rst

@@ -21,9 +21,6 @@ SPAN = (-0.06, 0.15)    # VTH from 60 mV below to 150 mV above OUT's baseline
 RESOLUTION = 2e-5
 SOURCE_R = 220e3        # Rout of benches/fixture/discriminator.spice
 FIXTURE_C = 45e-15      # Cout of the same fixture
-# OUT's capacitance on the preamplifier's side at 300 MHz, c300_ff of benches/zout.sp on the
-# channel of signoff/egrix.toml (extracted preamplifier); the fixture's Cout is topped up to it
-PREAMP_C = {"tt": 50.4e-15, "ss_cold": 55.2e-15, "ss_hot": 55.3e-15, "ff_cold": 46.4e-15, "ff_hot": 45.8e-15}
 
 
 def table(name):
@@ -32,17 +29,19 @@ def table(name):
 
 
 def pulses(corner):
-    """OUT's excursions at the corner, {charge: (time, volts)}, and its baseline in volts."""
+    """OUT's excursions at the corner, {charge: (time, volts)}, its baseline in volts, and OUT's
+    capacitance on the preamplifier's side (benches/zout.sp at 300 MHz), which the fixture's Cout
+    is topped up to."""
     shapes = {}
     for row in table("preamp_pulses.csv"):
         if row["corner"] == corner:
             shapes.setdefault(int(row["charge_e"]), []).append((float(row["time_ns"]) * 1e-9,
                                                                 float(row["out_mv"]) * 1e-3))
-    baseline = [float(row["baseline_mv"]) * 1e-3 for row in table("preamp_baselines.csv")
-                if row["corner"] == corner]
-    if not shapes or len(baseline) != 1:
+    rows = [row for row in table("preamp_baselines.csv") if row["corner"] == corner]
+    if not shapes or len(rows) != 1:
         raise SystemExit(f"no pulses recorded at {corner}")
-    return {q: np.array(points).T for q, points in shapes.items()}, baseline[0]
+    return ({q: np.array(points).T for q, points in shapes.items()},
+            float(rows[0]["baseline_mv"]) * 1e-3, float(rows[0]["preamp_c_ff"]) * 1e-15)
 
 
 def source_points(time, excursion, tau):
@@ -76,11 +75,11 @@ class Discriminator:
         self.folder = environment("SIGNOFF_DIR")
         self.corner = environment("SIGNOFF_CORNER")
         self.vdd = float(environment("SIGNOFF_VDD"))
-        self.shapes, self.baseline = pulses(self.corner)
+        self.shapes, self.baseline, preamp_c = pulses(self.corner)
         os.chdir(self.folder)
         self.log = open(os.path.join(self.folder, "ngspice.log"), "w", buffering=1)
         self.spice = Session(self.log)
-        extra = PREAMP_C[self.corner] - FIXTURE_C
+        extra = preamp_c - FIXTURE_C
         common = [
             "* Egrix discriminator and trim DAC alone, time walk",
             f".include {environment('SIGNOFF_HEADER')}",

@@ -35,6 +35,7 @@ STEP_EDGE = 1e-9
 SETTLE = 1.5e-6         # a run lasts this long after the step
 DECIDE = 300e-9         # a threshold run lasts this long after the step
 MAX_STEP = 2e-9         # ToT and edges agree with a 0.5 ns step within 0.1 ns
+CALIBRATION_STEP = 0.5e-9
 DAC_SPAN = (-0.06, 0.15)  # VTH from 60 mV below to 150 mV above VREF_KRUM; at +15 the target fires below the baseline
 EXTREME_CODES = (-15, 0, 15)  # a trimmed pixel can sit at either end of the DAC
 
@@ -195,7 +196,8 @@ class Channel:
     def calibrate(self, volts=0.016):
         """Electrons per volt of step, from a small step and a long record."""
         self.set(qstep=-volts)
-        wave = self.transient(stop=STEP_TIME + 1e-6)
+        # a fine step, because the integral of the step's current moved 0.9 % at the 2 ns step
+        wave = self.transient(stop=STEP_TIME + 1e-6, step=CALIBRATION_STEP)
         self.electrons_per_volt = self.injected(wave) / volts
         if not self.electrons_per_volt > 0:
             raise measure.MeasureError("the step source delivered no charge")
