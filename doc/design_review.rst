@@ -266,9 +266,9 @@ extracted; the signed-off figures are the README's.
    * - R33
      - minor
      - The tail and Ikrum/2 units cannot share one common-centroid row.
-     - The layout draws the Krummenacher pair as B A A B with shorted dummies at both ends and
-       one gate orientation, and the tail and Ikrum/2 stacks as units of their references'
-       size and orientation.
+     - The layout draws the Krummenacher pair with shorted dummies at both ends and one gate
+       orientation (one 1/2 finger a device since R45), and the tail and Ikrum/2 stacks as
+       units of their references' size and orientation.
      - lvs of signoff/preamp.toml, trim_mc with the extracted preamplifier
    * - R34
      - minor
@@ -277,6 +277,116 @@ extracted; the signed-off figures are the README's.
        measured on the preamplifier's own pulses replayed into the discriminator. At 6000 e- the
        crossing slope is about 1.1 mV/ns at tt, steeper than the 0.4 mV/ns of the first cut.
      - model_tot at every corner
+
+Review of the signed-off channel
+--------------------------------
+
+The channel signed off at e5ccfe3 was run whole on a clean clone, its netlists and pending
+list were read, the leakage bench was swept to 20 nA, and the set-up was tried on a machine
+whose python3 is the operating system's own (R35 to R43). The plan for the drawn channel was
+then read against those runs (R44 onward; R46, R49 and R51 concern the island and its
+injection and bias blocks). Figures come from ``signoff sim`` runs on the extracted
+preamplifier and trim DAC with the discriminator's schematic unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R35
+     - serious
+     - The 30-sample run used 12 codes (sample 9) against the trim_range limit of 12, so any
+       redraw of a matched device could fail a met row.
+     - The untrimmed spread narrowed (R36, R45) with the LSB kept at IB_TRIM = 10 nA.
+     - trim_range (trim_mc)
+   * - R36
+     - serious
+     - The trimmed spread sits on its LSB/sqrt(12) floor (33.0 e- against 34 e- at 119 e- a
+       code), and the DAC covered only 3.7 sigma of 461 e- untrimmed.
+     - Area spent where the budget of R42 says, within the phase margin and ToT (R45).
+     - trim_mc rows, ``make mismatch``, the model population
+   * - R37
+     - moderate
+     - The model converted the DAC's trip shifts at the pulse's peak gain (19.1 uV/e at tt)
+       and gave 98 e- a code against 119 e- from the dac bench.
+     - Weights and offset converted with the threshold slope from the dac bench's own search
+       (15.5 uV/e at tt); the model bench prints lsb_e, search_lsb_e and their difference.
+     - model bench at every corner (1.7 % at tt, 2.2 % at ff_cold)
+   * - R38
+     - moderate
+     - The routed search puts 4.81 fF of wire on hit beside its two flop pins; the benches
+       carried 3 fF.
+     - HIT loaded by the same two flop pins and 5 fF in benches/fixture/hit_load.spice.
+     - every bench with HIT
+   * - R39
+     - moderate
+     - The booster's load had 0.6 mV above Vdsat at ss_cold.
+     - Booster 20/0.5 and cascode 5/0.3, redrawn: 54.4 mV at ss_cold (doc/failures.rst).
+     - ``make headroom``
+   * - R40
+     - moderate
+     - With the operating system's own python3 and an empty HOME, pip refused to install
+       (PEP 668) and .ci/run stopped after 1.4 s.
+     - ``make venv`` builds build/venv from requirements.txt (python3-venv installed where
+       missing), and .ci/run puts its python3 first on PATH.
+     - .ci/run with either python3
+   * - R41
+     - minor
+     - signoff/pending's margins row named its targets after a work item.
+     - The row lists the design targets by figure.
+     - signoff/pending
+   * - R42
+     - moderate
+     - The model bench printed one offset figure and no budget, so the devices to enlarge
+       could not be seen.
+     - It prints every matched device's trip and baseline shift, sigma, part and share at
+       every corner. A 1 mV probe had put the sweep's 30 uV grain times 55 mV of sigma into
+       eight minimum switches (131 e- each); each device is now shifted by its own sigma.
+     - model bench; tt's table below
+   * - R43
+     - minor
+     - Nothing recorded the threshold beyond 1 nA of leakage.
+     - The leakage bench prints the shift at 5 and 10 nA at every corner, and the datasheet
+       tabulates them.
+     - leakage bench, doc/datasheet.rst
+   * - R44
+     - serious
+     - Codes used grow with sigma/LSB, so a narrower spread and a smaller LSB together free
+       no codes.
+     - The LSB was left at 10 nA (about 117 e- at tt) because the spread did not fall below
+       346 e- (R45); sigma/LSB is then below 3.3 where the spread is.
+     - trim_range, the dac bench at every corner, the model population
+   * - R45
+     - serious
+     - Three times the area on every baseline device, a 4x Krummenacher pair or 1/8
+       discriminator loads each cost phase margin or ToT.
+     - Budget first. The Krummenacher pair, two thirds of the spread, is drawn as one 1/2
+       finger a device (3.0 mV of sigma against 3.7 mV for two 0.5 um fingers); every larger
+       pair was tried and lost phase margin (doc/failures.rst).
+     - trim_mc untrimmed, tot, csa_phase_margin
+   * - R47
+     - serious
+     - No pad on IN, and at negative codes the DAC's set bits hung on TRIM_A: 212.2 ns of ToT
+       at code -15 at ss_hot.
+     - A 20 um met5 pad with its opening over C_LP inside the preamplifier (IN 11.0 fF
+       extracted, 3.7 fF of it before the pad); a cascode between SUM and the steering
+       switches; tot and walk report the worst of codes -15, 0 and +15.
+     - enc, preamp enc, tot, walk
+   * - R48
+     - serious
+     - A patch to a drawn block's schematic alone never reaches a simulation.
+     - The steering fault and the DAC's bit-3 fault patch cells/egrix_trimdac.spice and
+       layout/egrix_trimdac.py together, with the script as their build.
+     - faults of signoff/egrix.toml and signoff/trimdac.toml
+   * - R50
+     - moderate
+     - 0.09 fF from a rail-to-rail net to IN is 1000 e-.
+     - Under the pad lie only VDD, LO and LI; no logic net crosses the preamplifier.
+     - the island's row (next step)
 
 Headroom
 --------

@@ -147,9 +147,8 @@ The headroom deck (``make headroom``) gives every signal-path device at least 62
 Vdsat at ss_cold and ff_hot with the DAC at -15, 0 and +15, except the booster's load
 XMbooster_load at ss_cold: 0.6 mV. BO sits one cascode Vgs above the input device's drain,
 about 1.2 V, and the load is a 0.5/20 unit of the PB_LOAD line, whose Vdsat at 125 nA is about
-0.4 V. A wider cascode or booster would lower BO by tens of millivolts and move the drawn
-preamplifier, so it is not done yet; the channel bench, the stability bench (booster 75.6 deg at
-ss_cold) and the noise bench at ss_cold show no effect. It stays on the pending list.
+0.4 V. A wider cascode or booster lowers BO by tens of millivolts, and the preamplifier was
+redrawn for it (see below).
 
 Margins on the schematic not reached
 ------------------------------------
@@ -292,3 +291,43 @@ schematic (headroom at ss_cold, stability at ff_hot and ff_cold):
 - Booster 20/0.5 and cascode 5/0.3: 54.4 mV, CSA 61.3 deg, booster loop 49.3 deg at ff_cold.
 
 The last is taken. ``make headroom`` covers it.
+
+Drawing the trim DAC
+--------------------
+
+The first dummies of the unit array had their gates on the NB_TRIM strap and their source and
+drain on VSS, so netgen merged them into one more NMOS and LVS counted 13 devices against 12.
+Each dummy now has every terminal on NB_TRIM and is dropped as shorted. The first DRC runs also
+found a poly spacing between a switch's strap pad and the next gate's end cap, an 80 nm nsdm gap
+between the two switch islands, contact clashes where a vertical tap crossed the row taps and a
+psdm gap at the edge tap; each was mended in the script. The cascode commit had moved the
+switches' source from SUM to STEER without updating the steering fault's patch, which then no
+longer applied; the patch now changes the schematic and the script together. The trimdac
+configuration's drc, lvs and faults checks cover these.
+
+Drawing the discriminator
+-------------------------
+
+DEC first ran across the mirror with 2.4 fF of wiring, and walk at tt rose from 46.7 ns on the
+schematic to 63.7 ns. The pull-ups and the output inverters now sit in an n-well pocket right
+over the clamp row (DEC 1.41 fF, 54.3 ns). TRIM_A first coupled 1.75 fF to nodes that move with
+the signal (DEC, OUT, PD), and ToT at ss_hot was 185.9 ns. The pair's middle strip is now
+contacted only on its upper part, the XNO and XNC gate contact sits beside the riser, the
+mirror's gate bar is at the top, VTH's gates are joined on met3 and the riser is narrower
+(1.36 fF, 184.4 ns with the earlier preamplifier). OUT on met2 beside the tail bar put 1.45 fF on
+TAIL, so OUT now drops on met3. A tap whose length was no multiple of 10 nm put its cuts off the
+5 nm grid (85 contact errors), so the tap's end is snapped. The disc configuration's walk row and
+the channel's tot and walk rows cover these.
+
+Redrawing the preamplifier
+--------------------------
+
+The preamplifier's ENC bench had a node set for the old booster (BO 1.2 V, LO 0.8 V). With the
+new booster ff_hot fell back to a transient start, the noise analysis's gain was 97.7 % off the ac
+run's and no ENC was printed, so the node set was removed and every corner converges. The
+single-finger Krummenacher pair raised the ENC at ss_hot from 161.7 to 167.0 e-, because the kit's
+1/2 device has more channel noise than two 0.5/2 fingers (XM1 alone 1.20 mV rms at OUT against
+1.05 mV), and the 20 um pad took it to 172.4 e- (12 um gave 170.6 e-). It stays, because the pair
+sets two thirds of the offset spread, and the limit of 180 e- holds. The booster's 5 um fingers
+put its gate contact 0.07 um from the input drain's via, so the two are joined on met1. The enc
+rows of both configurations cover these.

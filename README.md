@@ -138,6 +138,8 @@ On a fresh machine, from the project's root:
 | `make sim` | builds the logic and the layout and simulates the whole channel at tt, every bench but the mismatch run, and prints its figures |
 | `make headroom` | prints the signal path's headroom at ss_cold and ff_hot with the DAC at -15, 0 and +15 |
 | `make population` | trims 100,000 model pixels with the search in Verilator and records the result in doc/population.rst |
+| `make mismatch` | runs the offset bench over 200 fixed-seed samples at tt and records the untrimmed spread with its 95 % interval, beside the model's, in doc/mismatch.rst |
+| `make pulses` | records the preamplifier's pulses and output capacitance at every corner into tests/cases/, for the discriminator's walk bench |
 | `make datasheet` | remakes the datasheet's plots in doc/ from the model bench and benches/datasheet.py at tt |
 | `sh flow/run.sh` | takes the trim search through the stock OpenROAD flow on sky130hd into build/flow |
 | `bash .ci/run` | installs what the project uses, then builds everything and runs every test: the Python tests and `signoff run` on each configuration in `signoff/` |
@@ -147,8 +149,8 @@ On a fresh machine, from the project's root:
 | Block | File | Ports |
 |---|---|---|
 | egrix_preamp | cells/egrix_preamp.spice, layout/egrix_preamp.py | IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM PB_LOAD PB_KRUM VDD VSS |
-| egrix_disc | cells/egrix_disc.spice | OUT VTH TRIM_A TRIM_B NB_DISC HIT VDD VSS |
-| egrix_trimdac | cells/egrix_trimdac.spice | TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN NB_TRIM TRIM_A TRIM_B VDD VSS |
+| egrix_disc | cells/egrix_disc.spice, layout/egrix_disc.py | OUT VTH TRIM_A TRIM_B NB_DISC HIT VDD VSS |
+| egrix_trimdac | cells/egrix_trimdac.spice, layout/egrix_trimdac.py | TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN NB_TRIM VCAS TRIM_A TRIM_B VDD VSS |
 | egrix_inject | cells/egrix_inject.spice | INJ INJ_EN VCAL_HI VCAL_LO CAL VDD VSS |
 | egrix_bias | cells/egrix_bias.spice | IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD VSS |
 | egrix_channel | cells/egrix_channel.spice | IN HIT INJ INJ_EN VCAL_HI VCAL_LO TRIM0..3 TRIM_SIGN VTH VREF_KRUM IB_PRE IB_KRUM IB_DISC IB_TRIM VDD VSS |
@@ -157,7 +159,7 @@ On a fresh machine, from the project's root:
 Each bench current's pin on egrix_bias is also its bias line (IB_PRE is PB_LOAD, IB_KRUM is
 NB_KRUM, IB_DISC is NB_DISC, IB_TRIM is NB_TRIM). The preamplifier is drawn with its three
 loops open: egrix_channel joins FB to OUT, BI to BO and LI to LO, and the stability bench opens
-them at the drawn block's own pins.
+them at the drawn block's own pins. The trim DAC's cascode gate VCAS is tied to VTH.
 
 The bench supplies these:
 
@@ -166,7 +168,7 @@ The bench supplies these:
 | IB_PRE | 125 nA out of a PMOS diode | current source with 10 Gohm |
 | IB_KRUM | 24 nA | current source with 10 Gohm |
 | IB_DISC | 50 nA | current source with 10 Gohm |
-| IB_TRIM | 10 nA, one LSB | current source with 10 Gohm |
+| IB_TRIM | 9.5 nA, one LSB | current source with 10 Gohm |
 | VREF_KRUM | 0.72 V | 1 kohm and 10 pF |
 | VTH | tuned per corner for 1000 e-, 731.0 mV at tt (11.0 mV above VREF_KRUM, 16.1 uV per electron) | 1 kohm and 10 pF |
 | VCAL_HI, VCAL_LO | 1.0 V, and 57.0 mV lower for 1000 e- at tt (the tester's scale, measured on the nominal pixel) | 1 kohm and 10 pF |
@@ -175,8 +177,8 @@ The bench supplies these:
 
 The trim search runs at 40 MHz with one injection a decision on transistors, 20 us between
 injections and 10 us after each code change, so a search with its end check takes 190 us. Its
-injections use the tester's nominal LSB of 119 e-, the dac bench's figure at tt (the search
-charge is 1059.5 e-). The channel
+injections use the tester's nominal LSB of 111 e-, the dac bench's figure at tt (the search
+charge is 1055.5 e-). The channel
 bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 
 ## Pins
@@ -195,7 +197,7 @@ bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 | IB_PRE | bias | PMOS diode to VDD, 125 nA out | preamplifier load and booster current |
 | IB_KRUM | bias | NMOS diode to VSS, 24 nA in | Krummenacher tail |
 | IB_DISC | bias | NMOS diode to VSS, 50 nA in | discriminator |
-| IB_TRIM | bias | NMOS diode to VSS, 10 nA in | trim DAC LSB |
+| IB_TRIM | bias | NMOS diode to VSS, 9.5 nA in | trim DAC LSB |
 | VDD, VSS | supply | 1.62 to 1.98 V | supply and ground |
 
 ## Benches
@@ -203,7 +205,8 @@ bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 The sensor is a bench model: 100 fF of kit MIM, 10 fF of which is driven by a step with a 1 ns
 edge through 50 ohm, and a leakage source of 0 or 1 nA. Charge is the integral of the step
 source's current. HIT is loaded by the clock pin of one sky130_fd_sc_hd__dfrtp_1 and the D pin
-of another, as the kit's transistor netlists held in reset, and 3 fF of wire. The trim search
+of another, as the kit's transistor netlists held in reset, and 5 fF of wire: the routed trim
+search puts exactly these pins and 4.81 fF of wire on hit. The trim search
 benches run the logic through d_cosim with Icarus.
 
 | Bench | File | Figures |
@@ -211,9 +214,9 @@ benches run the logic through d_cosim with Icarus.
 | noise | benches/noise.sp | enc_e |
 | power | benches/power.sp | power_uw (idle, trim DAC at full code) |
 | stability | benches/stability.sp | csa_pm_deg, booster_pm_deg, leakage_pm_deg (Tian's method) |
-| tot | benches/tot.py | threshold_e, tot_ns |
-| walk | benches/walk.py | threshold_e, walk_ns |
-| leakage | benches/leakage.py | threshold_e, shift_e |
+| tot | benches/tot.py | threshold_e, tot_ns, the worst of codes -15, 0 and +15 with VTH tuned again at each |
+| walk | benches/walk.py | threshold_e, walk_ns, the worst of codes -15, 0 and +15 |
+| leakage | benches/leakage.py | threshold_e, shift_e, and the shifts at 5 and 10 nA |
 | dac | benches/dac.py | lsb_e, range_e and both end shifts (no row) |
 | disc | benches/disc.sp | the discriminator and DAC alone: static trip point, rising delay at 3 and 30 mV of peak overdrive, trailing delay on a 0.4 mV/ns ramp and on a step, HIT's 10-90 % edges, idle current (no row) |
 | headroom | benches/headroom.py, `make headroom` | \|Vds\| - \|Vdsat\| of the signal-path devices at ss_cold and ff_hot, DAC at -15, 0 and +15 (no row, schematic names) |
@@ -226,6 +229,10 @@ benches run the logic through d_cosim with Icarus.
 | flow | benches/flow.py, flow/ | route_violations, setup and hold slack at the slow and fast corners, derate_pct, period_ns (OpenROAD) |
 | datasheet | benches/datasheet.py | ToT against charge and the DAC's transfer on transistors at tt, for the plots (no row) |
 | preamp noise | benches/preamp_noise.sp, in signoff/preamp.toml | enc_e of the drawn preamplifier alone |
+| disc walk | benches/disc_walk.py, in signoff/disc.toml | walk_ns of the drawn discriminator and DAC alone, on the preamplifier's recorded pulses (tests/cases/, `make pulses`) |
+| steps | benches/trimdac_steps.py, in signoff/trimdac.toml | errors (steps under half an LSB), lsb_na and each bit's weight, the drawn DAC alone at the discriminator's load voltages |
+| pulses, zout | benches/pulses.py, benches/zout.sp | the preamplifier's pulses at OUT and its output capacitance, which `make pulses` records for the disc walk bench (no row) |
+| disc_idle | benches/disc_idle.sp | TRIM_A and TRIM_B at the discriminator's trip point, the steps bench's levels (no row) |
 
 The benches that search for a threshold drive one ngspice session through its shared library
 (`egrix/spice.py`), with the threshold searches in `egrix/bench.py` and the measurements in
@@ -235,7 +242,8 @@ Planted faults, each a patch that signoff applies to a copy:
 
 | Patch | What it breaks | Caught by |
 |---|---|---|
-| tests/faults/trim_sign_steering_swapped.patch | the DAC's steering switches exchanged | function_tt |
+| tests/faults/trim_sign_steering_swapped.patch | the DAC's steering switches exchanged, in the schematic and the layout script | function_tt |
+| tests/faults/trimdac_bit3_seven_units.patch | bit 3 of the DAC drawn with seven units, schematic and script | monotonic of the trim DAC |
 | tests/faults/layout_cf_cinj_swapped.patch | Cf and Cinj drawn at each other's size | lvs of the preamplifier |
 | tests/faults/logic_end_check_inverted.patch | the search's end check taken with the wrong sense | rtl_bench |
 | tests/faults/krum_reference_one_unit.patch | the Krummenacher reference diode drawn as one unit of a two-unit stack, so the return current falls | tot, a figure the model computes from the return current |
