@@ -45,11 +45,20 @@ doc/layout_%.png: build/gds/egrix_%.gds layout/render_png.py
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once, each into its own log, then each log in turn; the channel's run
+# is the longest, and the others take the cores that its fault and flow runs leave idle. A
+# configuration without an exit status of 0 fails the target.
 signoff: rtl layout population-harness
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); rm -f build/logs/$$name.rc; \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log || status=1; \
+	  [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || { echo "== $$config did not pass"; status=1; }; \
+	done; exit $$status
 
 check: rtl test signoff
 	@echo "== signoff/pending"

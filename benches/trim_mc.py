@@ -25,6 +25,26 @@ def same_draw(reference, values, stage):
         raise SystemExit(f"{stage}: operating point moved ({moved}), not the same draw")
 
 
+class NominalSlope:
+    """The nominal pixel's slope of VTH against charge, tuned only for a pixel that needs it.
+
+    A pixel that fires below the lowest charge is measured through VTH, and only that needs
+    the nominal pixel tuned at twice the target; most samples never do.
+    """
+
+    def __init__(self, channel, vth):
+        self.channel, self.vth, self.value = channel, vth, None
+
+    def __call__(self):
+        if self.value is None:
+            self.channel.mismatch(False)
+            double = self.channel.tune_threshold(2 * TARGET)
+            self.channel.mismatch(True)
+            self.channel.set(vth=self.vth)
+            self.value = (double - self.vth) / TARGET
+        return self.value
+
+
 def measured_threshold(channel, vth, slope):
     """Threshold by charge; for a pixel that fires below the lowest charge, through VTH.
 
@@ -38,7 +58,7 @@ def measured_threshold(channel, vth, slope):
             raise
     own = channel.tune_threshold(TARGET)
     channel.set(vth=vth)
-    threshold = TARGET - (own - vth) / slope
+    threshold = TARGET - (own - vth) / slope()
     print(f"threshold below {LOWEST:.0f} e-, taken through VTH: {threshold:.1f} e-")
     return threshold
 
@@ -48,13 +68,12 @@ def main():
 
     # POPULATION SET-UP on the nominal pixel, as the tester tunes VTH and the injection scale
     channel.mismatch(False)
-    vth_double = channel.tune_threshold(2 * TARGET)
     vth, volts_per_electron = search.tester_setup(channel)
     channel.mismatch(True)
     reference = channel.fingerprint()
     emit("vth_mv", vth * 1e3)
 
-    slope = (vth_double - vth) / TARGET
+    slope = NominalSlope(channel, vth)
     untrimmed = measured_threshold(channel, vth, slope)
 
     # SEARCH through the logic
