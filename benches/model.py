@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix import measure, model, population
-from egrix.bench import ROOT, STEP_TIME, Channel, code_shifts, emit, environment, trim_levels
+from egrix.bench import (ROOT, STEP_TIME, THRESHOLD_HALF, Channel, code_shifts, emit, environment,
+                         trim_levels)
 
 THRESHOLD = 1000.0
 CHARGE = 6000.0
@@ -194,7 +195,7 @@ def output_noise(channel):
 
 def transistor_tot(channel):
     channel.tune_threshold(THRESHOLD)
-    threshold = channel.threshold()
+    threshold = channel.threshold(near=(THRESHOLD - THRESHOLD_HALF, THRESHOLD + THRESHOLD_HALF))
     wave = channel.hit_at(CHARGE, stop=STEP_TIME + 1.5e-6)
     after = wave["time"] > STEP_TIME / 2
     tot = measure.pulse_width(wave["time"][after], wave["hit"][after], channel.vdd / 2)

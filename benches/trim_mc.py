@@ -10,6 +10,7 @@ from egrix.measure import MeasureError
 from egrix.bench import FINGERPRINT, Channel, emit, trim_levels
 from egrix.search import TARGET
 
+TRIMMED_HALF = 200.0         # electrons; where a trimmed threshold is looked for first
 LOWEST = 20.0                # electrons; a pixel that fires below this is measured through VTH
 STOP = 190e-6               # five decisions of 30 us and the end check
 SAME_DRAW = 50e-6            # volts; another draw moves these nodes by millivolts, and the
@@ -45,14 +46,14 @@ class NominalSlope:
         return self.value
 
 
-def measured_threshold(channel, vth, slope):
+def measured_threshold(channel, vth, slope, near=None):
     """Threshold by charge; for a pixel that fires below the lowest charge, through VTH.
 
     The second way finds the VTH at which 1000 e- just fires and goes back to the
     population's VTH along the nominal pixel's slope of VTH against charge.
     """
     try:
-        return channel.threshold(low=LOWEST, high=4000.0, resolution=2.0)
+        return channel.threshold(low=LOWEST, high=4000.0, resolution=2.0, near=near)
     except MeasureError as error:
         if "low end" not in str(error):
             raise
@@ -97,7 +98,8 @@ def main():
     channel.load(drivers=True, extra="", save=("hit", "xdut.out", "vq#branch"))
     same_draw(reference, channel.fingerprint(), "trimmed deck")
     channel.set(**trim_levels(code))
-    trimmed = measured_threshold(channel, vth, slope)
+    trimmed = measured_threshold(channel, vth, slope,
+                                 near=(TARGET - TRIMMED_HALF, TARGET + TRIMMED_HALF))
 
     emit("untrimmed_e", untrimmed)
     emit("code", code)

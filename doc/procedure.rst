@@ -52,9 +52,9 @@ Steps
    1000 e- target before trim (731 mV at tt, about 11 mV above VREF_KRUM). VTH then stays fixed
    for the rest of the test.
 
-4. **Search.** Set VCAL_LO for the search charge, the target plus half an LSB (1055.5 e-, with
-   the tester's nominal LSB of 111 e- from the dac bench at tt), pulse start, and follow the
-   search's check output: while check is high the charge is one LSB lower (944.5 e-). Production
+4. **Search.** Set VCAL_LO for the search charge, the target plus half an LSB (1061.5 e-, with
+   the tester's nominal LSB of 123 e- from the dac bench at tt), pulse start, and follow the
+   search's check output: while check is high the charge is one LSB lower (938.5 e-). Production
    runs the search with 64 injections a decision, because the charge source and the channel are
    noisy (ENC 152 e- rms at tt, an estimate from .noise).
 

@@ -35,9 +35,16 @@ STEP_EDGE = 1e-9
 SETTLE = 1.5e-6         # a run lasts this long after the step
 DECIDE = 300e-9         # a threshold run lasts this long after the step
 MAX_STEP = 2e-9         # ToT and edges agree with a 0.5 ns step within 0.1 ns
+DECIDE_STEP = 5e-9      # fire or not: thresholds at this step agree with 2 ns within 1 e- (tt,
+                        # ss_hot, ff_hot at codes 0 and -15), and a run takes 30 % less CPU
 CALIBRATION_STEP = 0.5e-9
 DAC_SPAN = (-0.06, 0.15)  # VTH from 60 mV below to 150 mV above VREF_KRUM; at +15 the target fires below the baseline
 EXTREME_CODES = (-15, 0, 15)  # a trimmed pixel can sit at either end of the DAC
+MIRROR_HALF = 5e-3      # volts; a guess that misses costs only the runs of the wider search
+THRESHOLD_HALF = 40.0   # electrons; a channel tuned for the target fires within a few e- of it
+# bench settings that leave the step source's charge as it was: IN does not move with them
+KEEP_CALIBRATION = {"vth", "vcal_hi", "vcal_lo", "qstep", "trim0", "trim1", "trim2", "trim3",
+                    "trim_sign"}
 
 
 def environment(name):
@@ -94,6 +101,7 @@ class Channel:
         self.log = open(os.path.join(self.folder, "ngspice.log"), "w", buffering=1)
         self.spice = Session(self.log)
         self.electrons_per_volt = None
+        self.calibrated_for = None      # the charge of the last calibration on this circuit
         self.runs = 0
         self.decks = 0
         self.guess = guess
@@ -126,6 +134,7 @@ class Channel:
         """Write the deck with the present parameters and load it as the active circuit."""
         for key, value in changes.items():
             setattr(self, key, value)
+        self.calibrated_for = None
         lines = [f"* {self.title}", f".include {self.header}", f".include {self.netlist}",
                  f".include {ROOT}/cells/egrix_channel.spice"]
         lines += [f".param {key}={value:.9g}" for key, value in self.params.items()]
@@ -166,6 +175,8 @@ class Channel:
             if self.params[key] == value:
                 continue
             self.params[key] = value
+            if key not in KEEP_CALIBRATION:
+                self.calibrated_for = None
             # the parameter too, so that a later re-parse keeps the altered source
             self.spice.command(f"alterparam {key}={value:.9g}")
             command = self._alter(key, value)
@@ -202,12 +213,12 @@ class Channel:
         if not self.electrons_per_volt > 0:
             raise measure.MeasureError("the step source delivered no charge")
 
-    def hit_at(self, electrons, stop=None):
+    def hit_at(self, electrons, stop=None, step=MAX_STEP):
         """Set the step for a charge in electrons, run, and return the waveforms."""
         if self.electrons_per_volt is None:
             self.calibrate()
         self.set(qstep=-electrons / self.electrons_per_volt)
-        wave = self.transient(stop=stop)
+        wave = self.transient(stop=stop, step=step)
         wave["electrons"] = self.injected(wave)
         return wave
 
@@ -232,6 +243,7 @@ class Channel:
         """Switch the sample's mismatch off for the population's nominal pixel, and back on."""
         self.spice.command(f"alterparam mc_mm_switch={1 if on else 0}")
         self.spice.command("reset")
+        self.calibrated_for = None
 
     def injection_threshold(self, low=0.005, high=0.25, resolution=2e-5, steps=24):
         """VCAL step in volts at which the on-chip injection starts to fire."""
@@ -239,7 +251,7 @@ class Channel:
 
         def fires(volts):
             self.set(vcal_lo=high_level - volts, inj_en=1, inj_level=1, qstep=0.0)
-            return self.fired(self.transient(stop=STEP_TIME + DECIDE))
+            return self.fired(self.transient(stop=STEP_TIME + DECIDE, step=DECIDE_STEP))
 
         below, above = measure.bisect(fires, low, high, resolution, steps)
         self.set(vcal_lo=high_level - 0.065, inj_en=0, inj_level=0)
@@ -247,29 +259,40 @@ class Channel:
 
     # THRESHOLD
 
-    def tune_threshold(self, target=1000.0, span=(-0.02, 0.15), resolution=2e-5, steps=24):
-        """Highest VTH at which the target charge still fires; the channel is left there."""
+    def tune_threshold(self, target=1000.0, span=(-0.02, 0.15), resolution=2e-5, steps=24,
+                       near=None):
+        """Highest VTH at which the target charge still fires; the channel is left there.
+
+        near, a (low, high) range of VTH where it is expected, is tried first.
+        """
         vref = self.params["vref_krum"]
-        self.calibrate(target / self.electrons_per_volt if self.electrons_per_volt else 0.016)
+        # calibrated once for each charge on a circuit (see KEEP_CALIBRATION)
+        if self.calibrated_for != target:
+            self.calibrate(target / self.electrons_per_volt if self.electrons_per_volt else 0.016)
+            self.calibrated_for = target
 
         def fires(offset):
             self.set(vth=vref - offset)
-            return self.fired(self.hit_at(target, stop=STEP_TIME + DECIDE))
+            return self.fired(self.hit_at(target, stop=STEP_TIME + DECIDE, step=DECIDE_STEP))
 
-        low, high = measure.bisect(fires, -span[1], -span[0], resolution, steps)
+        inner = None if near is None else (vref - near[1], vref - near[0])
+        low, high = measure.bisect(fires, -span[1], -span[0], resolution, steps, near=inner)
         self.set(vth=vref - high)
         return vref - high
 
-    def threshold(self, low=200.0, high=4000.0, resolution=1.0, steps=24):
-        """Charge in electrons, as measured at the source, at which the channel starts to fire."""
+    def threshold(self, low=200.0, high=4000.0, resolution=1.0, steps=24, near=None):
+        """Charge in electrons, as measured at the source, at which the channel starts to fire.
+
+        near, a (low, high) range of charge where it is expected, is tried first.
+        """
         record = {}
 
         def fires(electrons):
-            wave = self.hit_at(electrons, stop=STEP_TIME + DECIDE)
+            wave = self.hit_at(electrons, stop=STEP_TIME + DECIDE, step=DECIDE_STEP)
             record[electrons] = wave["electrons"]
             return self.fired(wave)
 
-        below, above = measure.bisect(fires, low, high, resolution, steps)
+        below, above = measure.bisect(fires, low, high, resolution, steps, near=near)
         return 0.5 * (record[below] + record[above])
 
 
@@ -287,8 +310,16 @@ def code_shifts(channel, codes, target=1000.0, slope_charge=1500.0):
     for code in codes:
         if code:
             channel.set(**trim_levels(code))
-            vth[code] = channel.tune_threshold(target, span=DAC_SPAN)
+            vth[code] = channel.tune_threshold(target, span=DAC_SPAN, near=mirrored(vth, code))
     return slope, {code: (vth[0] - vth[code]) / slope for code in codes}
+
+
+def mirrored(vth, code, half=MIRROR_HALF):
+    """The VTH range where a code is expected from code 0 and the opposite code, or None."""
+    if 0 not in vth or -code not in vth or not code:
+        return None
+    guess = 2 * vth[0] - vth[-code]
+    return guess - half, guess + half
 
 
 def code_name(code):
@@ -300,11 +331,12 @@ def at_each_code(channel, figure, codes=EXTREME_CODES, target=1000.0):
 
     Returns {code: (threshold in electrons, figure)}; the channel is left at code 0.
     """
-    found = {}
+    found, vth = {}, {}
     for code in codes:
         channel.set(**trim_levels(code))
-        channel.tune_threshold(target, span=DAC_SPAN)
-        found[code] = (channel.threshold(), figure(channel))
+        vth[code] = channel.tune_threshold(target, span=DAC_SPAN, near=mirrored(vth, code))
+        threshold = channel.threshold(near=(target - THRESHOLD_HALF, target + THRESHOLD_HALF))
+        found[code] = (threshold, figure(channel))
     channel.set(**trim_levels(0))
     return found
 

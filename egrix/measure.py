@@ -119,11 +119,13 @@ def electrons(coulombs):
     return coulombs / ELECTRON
 
 
-def bisect(fires, low, high, resolution, steps):
+def bisect(fires, low, high, resolution, steps, near=None):
     """Boundary of a monotonic decision between low (False) and high (True).
 
     fires(x) is called at most steps times after the two ends are checked;
-    the bracket must hold a change, or the search has nothing to find.
+    the bracket must hold a change, or the search has nothing to find. near, a narrower
+    (low, high) where the boundary is expected, is checked first and taken as the bracket
+    when it holds the change; where it does not, its ends narrow the outer bracket.
     """
     finite(low=low, high=high, resolution=resolution)
     if isinstance(steps, bool) or not isinstance(steps, numbers.Integral):
@@ -137,9 +139,24 @@ def bisect(fires, low, high, resolution, steps):
             raise MeasureError(f"decision at {x} is {fired!r}, not true or false")
         return bool(fired)
 
-    if decide(low):
+    low_known = high_known = False
+    if near is not None:
+        inner_low, inner_high = near
+        finite(near_low=inner_low, near_high=inner_high)
+        inner_low, inner_high = max(low, inner_low), min(high, inner_high)
+        if not inner_high > inner_low:
+            raise MeasureError("the near bracket lies outside the bracket")
+        if decide(inner_low):
+            high, high_known = inner_low, True
+        else:
+            low, low_known = inner_low, True
+            if decide(inner_high):
+                high, high_known = inner_high, True
+            else:
+                low = inner_high
+    if not low_known and decide(low):
         raise MeasureError(f"fires already at the low end {low}")
-    if not decide(high):
+    if not high_known and not decide(high):
         raise MeasureError(f"does not fire at the high end {high}")
     for _ in range(steps):
         if high - low <= resolution:

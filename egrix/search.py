@@ -7,7 +7,7 @@ from egrix import measure
 from egrix.bench import ROOT
 
 TARGET = 1000.0         # electrons
-LSB = 111.0             # the tester's nominal LSB in electrons, from the dac bench at tt
+LSB = 123.0             # the tester's nominal LSB in electrons, from the dac bench at tt
 LOGIC = "build/rtl/egrix_trim_search_cosim.vvp"
 START = 1e-6            # start pulse after reset
 WINDOW = 800e-9         # the logic counts a hit this long after inject rises

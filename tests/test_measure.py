@@ -192,6 +192,41 @@ def test_bisect_keeps_the_firing_side_high():
     assert measure.bisect(lambda q: q >= 2.1, 0.0, 16.0, 1.0, 4) == (2.0, 3.0)
 
 
+def test_bisect_takes_a_near_bracket_that_holds_the_change():
+    calls = []
+
+    def fires(q):
+        calls.append(q)
+        return q >= 5.3
+
+    assert measure.bisect(fires, 0.0, 16.0, 1.0, 4, near=(4.0, 8.0)) == (5.0, 6.0)
+    assert calls == [4.0, 8.0, 6.0, 5.0]
+
+
+def test_bisect_falls_back_on_either_side_of_a_near_bracket():
+    for boundary, near in ((2.1, (4.0, 8.0)), (12.7, (4.0, 8.0)), (7.5, (-3.0, 9.0))):
+        calls = []
+
+        def fires(q):
+            calls.append(q)
+            return q >= boundary
+
+        low, high = measure.bisect(fires, 0.0, 16.0, 0.25, 12, near=near)
+        assert low < boundary <= high and high - low <= 0.25
+        assert len(calls) == len(set(calls))
+
+
+def test_bisect_near_bracket_keeps_the_end_checks():
+    with pytest.raises(MeasureError, match="low end"):
+        measure.bisect(lambda q: q >= -1.0, 0.0, 16.0, 1.0, 8, near=(4.0, 8.0))
+    with pytest.raises(MeasureError, match="high end"):
+        measure.bisect(lambda q: q >= 20.0, 0.0, 16.0, 1.0, 8, near=(4.0, 8.0))
+    with pytest.raises(MeasureError, match="outside"):
+        measure.bisect(lambda q: q >= 5.0, 0.0, 16.0, 1.0, 8, near=(20.0, 30.0))
+    with pytest.raises(MeasureError):
+        measure.bisect(lambda q: q >= 5.0, 0.0, 16.0, 1.0, 8, near=(np.nan, 8.0))
+
+
 def test_bisect_refuses_garbled_arguments():
     fires = lambda q: q > 30  # noqa: E731
     for low, high, resolution, steps in ((np.nan, 40.0, 0.1, 30), (20.0, np.nan, 0.1, 30),

@@ -177,8 +177,8 @@ The bench supplies these:
 
 The trim search runs at 40 MHz with one injection a decision on transistors, 20 us between
 injections and 10 us after each code change, so a search with its end check takes 190 us. Its
-injections use the tester's nominal LSB of 111 e-, the dac bench's figure at tt (the search
-charge is 1055.5 e-). The channel
+injections use the tester's nominal LSB of 123 e-, the dac bench's figure at tt (the search
+charge is 1061.5 e-). The channel
 bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 
 ## Pins
