@@ -9,11 +9,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from egrix import measure
-from egrix.bench import EXTREME_CODES, code_name, emit, environment, trim_levels
+from egrix.bench import DECIDE_STEP, EXTREME_CODES, code_name, emit, environment, mirrored, trim_levels
 from egrix.spice import Session
 
 START = 100e-9          # the pulse starts after the operating point
 DECIDE = 300e-9         # a threshold run lasts this long after the pulse starts
+# fire decisions run at DECIDE_STEP: the trips at tt and ss_cold came within 0.013 mV of those
+# at MAX_STEP, and walk within 0.05 ns
 ARRIVAL = 600e-9
 MAX_STEP = 0.5e-9
 EDGE = 10e-12           # between the source's segments
@@ -125,7 +127,7 @@ class Discriminator:
             source = "vts" if name == "trim_sign" else "vt" + name[-1]
             self.spice.command(f"alter {source} = {level * self.vdd:.9g}")
 
-    def run(self, charge, vth, stop):
+    def run(self, charge, vth, stop, step=MAX_STEP):
         if self.chosen != charge:
             for other in self.shapes:
                 self.spice.command(f"alter ep{other} gain = {1 if other == charge else 0}")
@@ -133,17 +135,21 @@ class Discriminator:
         self.spice.command(f"alter vth = {vth:.9g}")
         self.spice.command("destroy all")
         self.spice.command("save hit out")
-        self.spice.command(f"tran {MAX_STEP:g} {stop:g}")
+        self.spice.command(f"tran {step:g} {stop:g}")
         return self.spice.vector("time"), self.spice.vector("hit")
 
     def fires(self, charge, vth):
-        time, hit = self.run(charge, vth, START + DECIDE)
+        time, hit = self.run(charge, vth, START + DECIDE, DECIDE_STEP)
         return bool(np.max(hit) > self.vdd / 2)
 
-    def trip(self, charge=1000):
-        """Highest VTH at which the pulse still fires, by bisection on its distance below."""
+    def trip(self, charge=1000, near=None):
+        """Highest VTH at which the pulse still fires, by bisection on its distance below.
+
+        near, a (low, high) range of VTH where it is expected, is tried first.
+        """
+        inner = None if near is None else (self.baseline - near[1], self.baseline - near[0])
         low, high = measure.bisect(lambda below: self.fires(charge, self.baseline - below),
-                                   -SPAN[1], -SPAN[0], RESOLUTION, 24)
+                                   -SPAN[1], -SPAN[0], RESOLUTION, 24, near=inner)
         return self.baseline - high
 
     def arrival(self, charge, vth):
@@ -165,10 +171,10 @@ class Discriminator:
 def main():
     bench = Discriminator()
     emit("out_node_ff", bench.tau / SOURCE_R * 1e15)
-    found = {}
+    found, trips = {}, {}
     for code in EXTREME_CODES:
         bench.code(code)
-        vth = bench.trip()
+        vth = trips[code] = bench.trip(near=mirrored(trips, code))
         emit(f"vth_{code_name(code)}_mv", (vth - bench.baseline) * 1e3)
         found[code] = abs(bench.arrival(1200, vth) - bench.arrival(6000, vth)) * 1e9
         emit(f"walk_ns_{code_name(code)}", found[code])

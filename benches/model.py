@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix import measure, model, population
-from egrix.bench import (ROOT, STEP_TIME, THRESHOLD_HALF, Channel, code_shifts, emit, environment,
-                         trim_levels)
+from egrix.bench import (DECIDE_STEP, ROOT, STEP_TIME, THRESHOLD_HALF, Channel, code_shifts, emit,
+                         environment, trim_levels)
 
 THRESHOLD = 1000.0
 CHARGE = 6000.0
@@ -252,16 +252,16 @@ class Discriminator:
             raise SystemExit(f"HIT crossed VDD/2 {len(found)} times in the sweep")
         return float(found[0])
 
-    def transient(self, base, stop):
+    def transient(self, base, stop, step=DISC_STEP):
         self.spice.command(f"alter vbase dc = {base:.9g}")
         self.spice.command("destroy all")
         self.spice.command("save hit out")
-        self.spice.command(f"tran {DISC_STEP:g} {stop:g}")
+        self.spice.command(f"tran {step:g} {stop:g}")
         self.runs += 1
         return self.spice.vector("time"), self.spice.vector("out"), self.spice.vector("hit")
 
     def fires(self, base, stop):
-        time, out, hit = self.transient(base, stop)
+        time, out, hit = self.transient(base, stop, DECIDE_STEP)
         return bool(np.max(hit) > self.vdd / 2)
 
 

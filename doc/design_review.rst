@@ -301,7 +301,8 @@ preamplifier and trim DAC with the discriminator's schematic unless they say oth
      - serious
      - The 30-sample run used 12 codes (sample 9) against the trim_range limit of 12, so any
        redraw of a matched device could fail a met row.
-     - The untrimmed spread narrowed (R36, R45) with the LSB kept at IB_TRIM = 10 nA.
+     - The untrimmed spread narrowed to 343 e- (R36, R45) and IB_TRIM is 9.5 nA (R44): the
+       30-sample run now uses 7 codes at most.
      - trim_range (trim_mc)
    * - R36
      - serious
@@ -357,8 +358,10 @@ preamplifier and trim DAC with the discriminator's schematic unless they say oth
      - serious
      - Codes used grow with sigma/LSB, so a narrower spread and a smaller LSB together free
        no codes.
-     - The LSB was left at 10 nA (about 117 e- at tt) because the spread did not fall below
-       346 e- (R45); sigma/LSB is then below 3.3 where the spread is.
+     - IB_TRIM = 9.5 nA: 123 e- a code at tt with every block drawn, so sigma/LSB is 2.8 at
+       343 e-, and the range is at least 4.4 sigma at every corner (model bench). 8.7 nA gave
+       112 e- a code, 4.0 sigma at ff_cold and ss_cold and no smaller trimmed spread
+       (doc/failures.rst).
      - trim_range, the dac bench at every corner, the model population
    * - R45
      - serious

@@ -331,3 +331,38 @@ single-finger Krummenacher pair raised the ENC at ss_hot from 161.7 to 167.0 e-,
 sets two thirds of the offset spread, and the limit of 180 e- holds. The booster's 5 um fingers
 put its gate contact 0.07 um from the input drain's via, so the two are joined on met1. The enc
 rows of both configurations cover these.
+
+The LSB set again
+-----------------
+
+With the discriminator drawn, the threshold's slope fell from 15.5 to 14.1 uV/e at tt, so the
+same DAC current moves the threshold by more electrons: the dac bench gives 122.9 e- a code at
+tt at IB_TRIM = 9.5 nA, against 111.3 e- with the discriminator's schematic. The target was an
+LSB of at most 104 e- with the DAC's range, the smaller side, at least four times the untrimmed
+sigma at every corner. Three currents were run (trim_mc at tt over 30 samples, the model bench
+for the range and the sigma at each corner):
+
+- 10 nA, discriminator schematic: 117 e- at tt, 34.9 e- rms after trim, 7 codes at most.
+- 9.5 nA, every block drawn: 122.9 e- at tt, 35.0 e- rms after trim, 7 codes at most; the range
+  is 4.4 sigma at ff_cold and ss_cold, the smallest.
+- 8.7 nA, every block drawn: 112.2 e- at tt (the model bench's search), 37.7 e- rms after trim,
+  7 codes at most; the range is 4.00 sigma at ff_cold (1366 e- against 342 e-) and at ss_cold
+  (1928 e- against 482 e-).
+
+The range falls with the LSB at ff_cold and ss_cold faster than the spread does, so 104 e- at tt
+(about 8.0 nA) would leave 3.7 sigma there, and the smaller LSB did not lower the trimmed spread
+of 30 samples, whose own scatter is about 13 %. IB_TRIM stays 9.5 nA, and the tester's LSB is
+123 e-. The LSB and the trimmed spread targets stay in signoff/pending with these figures.
+
+Benches too slow for CI
+-----------------------
+
+With all three blocks extracted, a clean clone's ``.ci/run`` took 29 min 59 s and then, with the
+configurations run side by side, 30 min 12 s, against 30 minutes on 8 cores. The threshold
+searches were most of it: a fire-or-not run of 400 ns at the 2 ns step took 0.8 s of CPU, and
+trim_mc tuned the nominal pixel at twice the target in every sample. Fire decisions now run at
+a 5 ns step (thresholds within 1 e- of the 2 ns step's at tt, ss_hot and ff_hot, codes 0 and -15),
+a channel is calibrated once for each charge, a threshold after a tune is looked for first within
+40 e- of the target, code +15 is tuned first near the mirror of code -15, and trim_mc tunes the
+nominal pixel at twice the target only for a pixel that fires below 20 e-. The tot bench at tt
+went from 90 to 70 short runs. The CI time in the README covers it.

@@ -9,4 +9,4 @@ work=$(cd "$work" && pwd)
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    NUM_CORES=${FLOW_CORES:-2} finish
+    NUM_CORES=${FLOW_CORES:-4} finish
