@@ -68,7 +68,7 @@ Pins
      - trim sign, high raises the threshold
    * - VTH
      - input
-     - about 11 mV above VREF_KRUM
+     - about 10 mV above VREF_KRUM
      - threshold voltage, set once a chip
    * - VREF_KRUM
      - input
@@ -131,7 +131,7 @@ Bias and reference inputs
 
 Each bias current enters the diode that is its own bias line in egrix_bias, and every line has
 a MOS capacitor of 0.8 to 1.0 pF at tt. VTH is tuned once a chip so that the population's median fires
-at the 1000 e- target with every code at 0, 731 mV at tt. The injection scale is 57.0 mV of
+at the 1000 e- target with every code at 0, 730 mV at tt. The injection scale is 56.5 mV of
 VCAL step per 1000 e- at tt, and moves with the MIM corner.
 
 Electrical characteristics
@@ -150,154 +150,198 @@ Electrical characteristics
      - Source
    * - ENC, an estimate from .noise
      - 100 fF, no leakage
-     - 128 (ff_cold)
-     - 142
-     - 162 (ss_hot)
+     - 137 (ff_cold)
+     - 152
+     - 172 (ss_hot)
      - e- rms
-     - extracted preamplifier; limit 180
+     - channel; limit 180
    * - Time over threshold
-     - 6000 e-, 1000 e- threshold
-     - 129 (ff_cold)
-     - 145
-     - 179 (ss_hot)
+     - 6000 e-, 1000 e- threshold, worst of codes -15, 0, +15
+     - 134 (ff_cold)
+     - 148
+     - 177 (ss_hot)
      - ns
-     - extracted preamplifier; limit 200
+     - channel; limit 200
    * - Time walk
-     - 1200 to 6000 e-
-     - 35.4 (ff_hot)
-     - 45.6
-     - 57.1 (ss_cold)
+     - 1200 to 6000 e-, worst of the same codes
+     - 41.1 (ff_hot)
+     - 55.1
+     - 69.5 (ss_cold)
      - ns
-     - extracted preamplifier; limit 100
+     - channel; limit 100
    * - Threshold shift with leakage
      - 0 to 1 nA
-     - 2.8 (ff_cold)
-     - 5.6
-     - 10.3 (ss_hot)
+     - 2.5 (ff_cold)
+     - 3.8
+     - 5.7 (ss_hot)
      - e-
-     - extracted preamplifier; limit 100
+     - channel; limit 100
    * - Threshold spread after trim
      - 1000 e- target, 30 mismatch samples
-     - 
-     - 33.0
-     - 
+     -
+     - 34.7
+     -
      - e- rms
-     - extracted preamplifier, tt only; limit 40
+     - channel, tt only; limit 40
    * - Mean trimmed threshold
      - same samples
-     - 
-     - 1016
-     - 
+     -
+     - 993
+     -
      - e-
-     - extracted preamplifier, tt only; 940 to 1060
+     - channel, tt only; 940 to 1060
    * - Threshold spread before trim
      - same samples
-     - 
-     - 461
-     - 
+     -
+     - 343
+     -
      - e- rms
-     - extracted preamplifier, tt only
+     - channel, tt only
    * - Trim codes used
      - same samples
-     - 
-     - 
-     - 12
-     - 
-     - extracted preamplifier, tt only; limit 12
+     -
+     -
+     - 7
+     -
+     - channel, tt only; limit 12
    * - Supply power
      - idle, DAC at full code
-     - 
-     - 8.26
-     - 
+     -
+     - 8.20
+     -
      - uW
-     - extracted preamplifier, tt only; limit 9
+     - channel, tt only; limit 9
    * - CSA phase margin
-     - 
-     - 64.0 (ff_hot)
-     - 73.6
-     - 80.4 (ss_cold)
+     -
+     - 65.8 (ff_hot)
+     - 76.0
+     - 81.8 (ss_cold)
      - deg
-     - extracted preamplifier; limit 60
+     - channel; limit 60
    * - Booster phase margin
-     - 
-     - 62.0 (ff_cold)
-     - 63.5
-     - 75.6 (ss_cold)
+     -
+     - 55.3 (ff_cold)
+     - 57.2
+     - 62.9 (ss_cold)
      - deg
-     - extracted preamplifier; limit 45
+     - channel; limit 45
    * - Leakage loop phase margin
-     - 
+     -
+     - 89.8 (ff_hot)
      - 89.8
-     - 89.8
-     - 89.8
+     - 89.9 (ss_cold)
      - deg
-     - extracted preamplifier; limit 45
+     - channel; limit 45
    * - DAC step
      - nominal pixel
-     - 96 (ff_cold)
-     - 119
-     - 156 (ss_hot)
+     - 101.8 (ff_cold)
+     - 122.9
+     - 156.7 (ss_hot)
      - e-
-     - dac bench, extracted preamplifier
+     - dac bench, channel
    * - DAC range, the smaller side
      - codes -15 and +15
-     - 1339 (ff_cold)
-     - 1707
-     - 2272 (ss_hot)
+     - 1516 (ff_cold)
+     - 1819
+     - 2310 (ss_hot)
      - e-
-     - dac bench, extracted preamplifier
+     - dac bench, channel
    * - Discriminator idle current
      - 18 mV below its trip point
-     - 632 (ss_cold)
-     - 661
-     - 743 (ff_hot)
+     - 630 (ss_cold)
+     - 660
+     - 739 (ff_hot)
      - nA
-     - discriminator bench, schematic
+     - discriminator bench, discriminator and DAC extracted
    * - HIT rise time, 10 to 90 %
-     - two flop inputs and 3 fF
-     - 0.49 (tt)
-     - 0.49
-     - 0.94 (ff_hot)
+     - two flop inputs and 5 fF
+     - 0.70 (tt)
+     - 0.70
+     - 1.39 (ff_hot)
      - ns
-     - discriminator bench, schematic
+     - discriminator bench, discriminator and DAC extracted
    * - Model ToT error
      - 6000 e-, 1000 e- threshold
-     - 0.08 (ff_hot)
-     - 1.45
-     - 1.87 (ff_cold)
+     - 0.14 (ss_hot)
+     - 1.97
+     - 2.26 (ff_cold)
      - %
-     - model bench against transistors; limit 10
+     - model bench against the channel; limit 10
+   * - Model LSB against the dac bench's
+     - nominal pixel
+     - 1.17 (ss_cold)
+     - 1.35
+     - 2.05 (ff_cold)
+     - %
+     - model bench
    * - Model population in range
      - 10,000 pixels, 64 injections a decision
-     - 99.63 (ff_cold)
-     - 99.80
-     - 100 (ss, ff_hot)
+     - 100
+     - 100
+     - 100
      - %
      - model
    * - Model trimmed spread
      - same population
-     - 29.7 (ff_cold)
-     - 36.1
-     - 46.0 (ss_hot)
+     - 35.7 (ff_cold)
+     - 42.9
+     - 52.6 (ss_hot)
      - e- rms
      - model
    * - Noise hits at threshold
      - trimmed model population
-     - 
-     - 1e-128
-     - 2e-92 (ss_hot)
+     -
+     - 5e-143
+     - 3e-81 (ss_hot)
      - Hz
      - model, an estimate from .noise
 
-Typ is tt; min and max are over the five corners, with the corner in brackets. Every figure
-comes from one `bash .ci/run` on a clean clone of commit fffb5f6, whose two configurations
-ended SIGNOFF PASS, except the DAC rows, from `signoff sim` of benches/dac.py on the tree of
-commit ed9bf9f, and the discriminator rows, from benches/disc.sp on commit c8f6292, whose
-circuit is the same.
-"Extracted preamplifier" means the drawn preamplifier extracted and the other blocks schematic.
-The trim search's own flow closes timing at 25 ns with a 5 % derate, with 17.8 ns of setup and
-0.68 ns of hold slack at the slow corner and 19.3 and 0.21 ns at the fast one, and no routing
-violation.
+Typ is tt; min and max are over the five corners, with the corner in brackets. "Channel" means
+the channel's configuration, signoff/egrix.toml, whose benches simulate the preamplifier, the
+discriminator and the trim DAC as their drawn and extracted netlists, with the injection switch
+and the bias block as schematics. Every figure comes from one ``bash .ci/run`` on a clean clone
+of commit @COMMIT@, whose four configurations ended SIGNOFF PASS, except the DAC and
+discriminator rows, from ``signoff sim`` of benches/dac.py and benches/disc.sp at every corner on
+the tree of commit da3f187, whose circuit and benches are the same. The model's trimmed spread
+includes the noise of 64 injections a decision, which the transistor run's noise-free search
+does not see. The trim search's own flow closes timing at
+25 ns with a 5 % derate, with 17.8 ns of setup and 0.68 ns of hold slack at the slow corner and
+19.3 and 0.21 ns at the fast one, and no routing violation.
+
+Threshold shift with more leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's leakage range ends at 1 nA. The leakage bench of the same run also steps the
+detector leakage to 5 and 10 nA, with VTH left where it was tuned at 0 nA:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - 1 nA
+     - 5 nA
+     - 10 nA
+   * - tt
+     - 3.8 e-
+     - 17.1 e-
+     - 30.4 e-
+   * - ss_cold
+     - 4.9 e-
+     - 22.3 e-
+     - 40.3 e-
+   * - ss_hot
+     - 5.7 e-
+     - 24.2 e-
+     - 44.6 e-
+   * - ff_cold
+     - 2.5 e-
+     - 12.4 e-
+     - 21.9 e-
+   * - ff_hot
+     - 2.9 e-
+     - 13.8 e-
+     - 24.1 e-
 
 Curves
 ------
@@ -327,14 +371,46 @@ Curves
    The drawn preamplifier, made by layout/render_png.py from layout/egrix_preamp.py.
 
 The plots come from `make datasheet`, which runs the model bench and benches/datasheet.py at tt
-with `signoff sim` and draws them with benches/datasheet_plots.py. The model's DAC steps sit
-about 18 % below the transistors', because the model converts volts to electrons at the pulse's
-peak, while the threshold moves with the charge that just fires.
+with `signoff sim` and draws them with benches/datasheet_plots.py. The model converts the DAC's
+trip shifts to electrons with the threshold's own slope from the dac bench's search, so its LSB
+lies within 2.1 % of the transistors' at every corner (model bench, the run above).
 
 Layout
 ------
 
-The preamplifier is drawn by layout/egrix_preamp.py: 2485 um2 (43.8 x 56.7 um, bounding box
-with implants), 3.6 fF of extracted wiring on IN and 7.6 fF on OUT. It passes the kit's DRC
-decks and LVS, and every bench of the channel simulates it extracted. The discriminator, DAC,
-injection switch and bias block are schematics with junction areas and estimated wire loads.
+Three blocks are drawn, each by a klayout.db script, and pass the kit's KLayout DRC deck,
+Magic's full rules and LVS in their own configurations of the same run; every bench of the
+channel simulates them extracted (capacitance only). Areas are bounding boxes with implants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 16 44
+
+   * - Block
+     - Script
+     - Area
+     - Extracted wiring
+   * - egrix_preamp
+     - layout/egrix_preamp.py
+     - 2485 um2 (43.8 x 56.7 um)
+     - IN 10.97 fF (3.67 fF without the 20 um pad), OUT 7.70 fF, FB 4.37 fF
+   * - egrix_disc
+     - layout/egrix_disc.py
+     - 347.75 um2 (30.0 x 11.6 um)
+     - TRIM_A 1.36 fF, TRIM_B 8.12 fF, DEC 1.41 fF, OUT 1.81 fF
+   * - egrix_trimdac
+     - layout/egrix_trimdac.py
+     - 557.45 um2 (22.0 x 25.4 um)
+     - TRIM_A 0.235 fF, TRIM_B 0.236 fF, SUM 1.33 fF, STEER 0.60 fF
+
+The wiring is each net's capacitance to every other net in the pex netlists of that run. The
+injection switch and the bias block are still schematics with junction areas and estimated wire
+loads.
+
+.. figure:: layout_disc.png
+
+   The drawn discriminator, made by layout/render_png.py from layout/egrix_disc.py.
+
+.. figure:: layout_trimdac.png
+
+   The drawn trim DAC, made by layout/render_png.py from layout/egrix_trimdac.py.

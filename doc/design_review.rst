@@ -286,7 +286,8 @@ list were read, the leakage bench was swept to 20 nA, and the set-up was tried o
 whose python3 is the operating system's own (R35 to R43). The plan for the drawn channel was
 then read against those runs (R44 onward; R46, R49 and R51 concern the island and its
 injection and bias blocks). Figures come from ``signoff sim`` runs on the extracted
-preamplifier and trim DAC with the discriminator's schematic unless they say otherwise.
+preamplifier and trim DAC with the discriminator's schematic unless they say otherwise; those of
+R35, R37 and R44 come from the CI run that the README names, with all three blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +317,7 @@ preamplifier and trim DAC with the discriminator's schematic unless they say oth
        and gave 98 e- a code against 119 e- from the dac bench.
      - Weights and offset converted with the threshold slope from the dac bench's own search
        (15.5 uV/e at tt); the model bench prints lsb_e, search_lsb_e and their difference.
-     - model bench at every corner (1.7 % at tt, 2.2 % at ff_cold)
+     - model bench at every corner (1.3 % at tt, 2.0 % at ff_cold, the most)
    * - R38
      - moderate
      - The routed search puts 4.81 fF of wire on hit beside its two flop pins; the benches
@@ -391,11 +392,86 @@ preamplifier and trim DAC with the discriminator's schematic unless they say oth
      - Under the pad lie only VDD, LO and LI; no logic net crosses the preamplifier.
      - the island's row (next step)
 
+Offset budget at tt
+-------------------
+
+The model bench's budget at tt on the channel with all three blocks extracted (the CI run that
+the README names, benches/model.py): each matched device shifted by its own Vth sigma, the trip
+and baseline shifts per mV of Vth, and its part of the 394 e- rms offset spread, converted with
+the threshold's slope of 14.07 uV/e. The extracted netlist splits a device into its fingers;
+fingers of one device are added here, and the names are the schematic's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 10 10
+
+   * - Devices
+     - W/L a finger (um)
+     - Trip per mV
+     - Baseline per mV
+     - Sigma (mV)
+     - Part (e-)
+     - Share
+   * - egrix_preamp XM1, XM2 (Krummenacher pair), one finger each
+     - 1/2
+     - 0
+     - 1.00, -0.99
+     - 3.02
+     - 215, 213
+     - 58.9 %
+   * - egrix_disc XM1, XM2 (input pair), two fingers each
+     - 2/1
+     - -0.50, 0.48
+     - 0
+     - 2.80
+     - 99, 95 a finger
+     - 24.2 %
+   * - egrix_disc XLA, XLB (mirror load), two fingers each
+     - 0.5/4
+     - -0.22, 0.21
+     - 0
+     - 4.14
+     - 65, 61 a finger
+     - 10.2 %
+   * - egrix_preamp XMtail1, XMtail2 (Krummenacher tail stack)
+     - 1/20
+     - 0
+     - 0.79, 0.48
+     - 0.91
+     - 51, 31
+     - 2.3 %
+   * - egrix_bias XMhalf1, XMhalf2 (the half-current reference stack)
+     - 1/20
+     - -0.05
+     - -0.78, -0.49
+     - 0.91
+     - 47, 29
+     - 1.9 %
+   * - egrix_preamp XMhalf1 to XMhalf4 (Ikrum/2 stack)
+     - 1/16
+     - 0
+     - 0.33 to 0.14
+     - 1.46
+     - 35 to 14
+     - 1.4 %
+   * - the other 128 devices
+     -
+     -
+     -
+     -
+     - 18 or less each
+     - about 1 %
+
+Two thirds of the spread is still the Krummenacher pair, whose gates are IN and FB (R45), and a
+quarter the discriminator's pair, whose larger sizes cost phase margin (doc/failures.rst). The
+model's 394 e- lies above trim_mc's 343 e- over 30 samples; doc/mismatch.rst holds 200 samples of
+the offset bench against the model.
+
 Headroom
 --------
 
-``make headroom`` (benches/headroom.py on the schematic, whose operating point the extracted
-preamplifier does not move) gives |Vds| - |Vdsat| in mV of every signal-path device that should
+``make headroom`` on the tree of commit da3f187 (benches/headroom.py on the schematic, whose
+operating point the extracted blocks do not move) gives |Vds| - |Vdsat| in mV of every signal-path device that should
 be saturated, with VTH tuned for a 1000 e- threshold at each code. Of a series stack it lists the
 device at the drain end, and of a group of equal units the smallest.
 
@@ -411,40 +487,40 @@ device at the drain end, and of a group of equal units the smallest.
      - ff_hot 0
      - ff_hot +15
    * - xpreamp.xminput
-     - 456
-     - 456
-     - 456
-     - 337
-     - 337
-     - 337
+     - 422
+     - 422
+     - 422
+     - 296
+     - 296
+     - 296
    * - xpreamp.xmcascode
-     - 163
-     - 163
-     - 163
-     - 256
-     - 256
-     - 256
+     - 200
+     - 200
+     - 200
+     - 301
+     - 301
+     - 301
    * - xpreamp.xmbooster
-     - 1249
-     - 1249
-     - 1249
-     - 1027
-     - 1027
-     - 1027
+     - 1196
+     - 1196
+     - 1196
+     - 963
+     - 963
+     - 963
    * - xpreamp.xmbooster_load
-     - 1
-     - 1
-     - 1
-     - 557
-     - 557
-     - 557
+     - 54.4
+     - 54.4
+     - 54.4
+     - 621
+     - 621
+     - 621
    * - xpreamp.xm1
-     - 425
-     - 425
-     - 425
-     - 235
-     - 235
-     - 235
+     - 426
+     - 426
+     - 426
+     - 236
+     - 236
+     - 236
    * - xpreamp.xm2
      - 363
      - 363
@@ -453,9 +529,9 @@ device at the drain end, and of a group of equal units the smallest.
      - 740
      - 740
    * - xpreamp.xmtail1
-     - 62
-     - 62
-     - 62
+     - 62.4
+     - 62.4
+     - 62.4
      - 136
      - 136
      - 136
@@ -481,40 +557,40 @@ device at the drain end, and of a group of equal units the smallest.
      - 913
      - 913
    * - xdisc.xm1
-     - 465
-     - 489
-     - 495
-     - 276
-     - 300
-     - 308
+     - 474
+     - 490
+     - 496
+     - 283
+     - 301
+     - 310
    * - xdisc.xm2
      - 227
      - 264
      - 252
-     - 618
+     - 617
      - 658
-     - 647
+     - 646
    * - xdisc.xla
-     - 785
-     - 789
-     - 774
-     - 1230
-     - 1236
-     - 1220
+     - 776
+     - 788
+     - 773
+     - 1222
+     - 1235
+     - 1218
    * - xdisc.xlb
      - 1018
      - 1012
      - 1018
-     - 883
+     - 884
      - 877
      - 884
    * - xdisc.xpu
-     - 1506
+     - 1508
+     - 1510
      - 1509
-     - 1509
-     - 1829
-     - 1834
      - 1832
+     - 1834
+     - 1833
    * - xdisc.xpr
      - 393
      - 393
@@ -531,27 +607,27 @@ device at the drain end, and of a group of equal units the smallest.
      - 1081
    * - xdisc.xt1 to 10
      - 102
-     - 90
-     - 79
+     - 89.8
+     - 80.1
      - 166
      - 151
-     - 138
-   * - xtrim.xu, the 15 units
-     - 601
+     - 139
+   * - xtrim.xu, the units that are on
+     - 103
      - off
-     - 376
-     - 497
+     - 61.9
+     - 177
      - off
-     - 840
+     - 133
 
-Every device keeps at least 62 mV but the booster's load at ss_cold, 0.6 mV (doc/failures.rst).
-The DAC's units carry no current at code 0.
+The smallest is the booster's load at ss_cold, 54.4 mV (doc/failures.rst), so every device keeps
+at least 50 mV. The DAC's units carry no current at code 0.
 
 The simulations moved these figures of the plan. The input device is 10/0.3 at 3.1 uA, with 25
 load units of 125 nA, and the booster takes one unit. Cf is 1.65 um square (6.5 fF at tt), the
 smallest that keeps the CSA phase margin near 65 deg at ff_hot, because a smaller Cf lets the
 Krummenacher pair's current lag Cf's at the crossover. M_N is a single 0.5/20 device, and C_LP
 is 3.6 pF at tt. IB_KRUM stays at 24 nA. The discriminator's tail is ten bias units (0.46 uA at
-tt) rather than the planned 0.6 uA, and IB_TRIM is 10 nA (R18). The bias block has no series
+tt) rather than the planned 0.6 uA, and IB_TRIM is 9.5 nA (R18, R44). The bias block has no series
 filter resistors (see doc/failures.rst): each bench current enters the diode that is its own
 bias line.

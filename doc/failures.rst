@@ -189,6 +189,11 @@ where the transistors' covers 3.7. The 100,000-pixel run of ``make population`` 
 spreads gives 99.70 % in range and 36.0 e- rms after trim (doc/population.rst). The model bench
 at every corner covers it.
 
+With the conversion of R37, the narrower spread and every block drawn, the model bench's 10,000
+pixels end 100 % in range at every corner, and ``make population`` on the tree of the README's
+records trims 100,000 pixels to 99.9990 % in range (one pixel at +15) and 42.8 e- rms, 35.7 e-
+of it noise-free (doc/population.rst). The goal is met.
+
 A clock tree on HIT
 -------------------
 
@@ -366,3 +371,39 @@ a channel is calibrated once for each charge, a threshold after a tune is looked
 40 e- of the target, code +15 is tuned first near the mirror of code -15, and trim_mc tunes the
 nominal pixel at twice the target only for a pixel that fires below 20 e-. The tot bench at tt
 went from 90 to 70 short runs. The CI time in the README covers it.
+
+Walk at ss_cold and the discriminator's current
+-----------------------------------------------
+
+Walk is worst at ss_cold at code -15, where the 1200 e- pulse gives the first stage the least
+overdrive: 69.5 ns against the 65 ns aimed at (CI run of the README). The drawn discriminator
+first had 2.4 fF on DEC (63.7 ns at tt, see above); with DEC in its pocket the channel gives
+55.1 ns at tt and 69.5 ns at ss_cold. A third run raised IB_DISC from 50 to 55 nA (``signoff
+sim`` of walk at ss_cold, power at tt and dac at ff_cold, all three blocks extracted): walk
+65.2 ns at ss_cold and 8.34 uW at tt, but the larger first-stage gm cut the LSB at ff_cold from
+100.8 to 89.2 e- and the range there to 1326 e-, 3.9 sigma of the model's 342 e-, so IB_TRIM
+would have to rise to about 9.9 nA with it, and walk would still be 0.2 ns over. IB_DISC stays
+50 nA; the walk target stays in signoff/pending with 69.5 ns.
+
+Targets of the drawn channel
+----------------------------
+
+The design targets of the drawn channel, with their best figures, each from the CI run that the
+README names unless it says otherwise:
+
+- Met: untrimmed spread 343 e- rms over 30 samples (346 e- at most), codes used 7 (10 at most),
+  the DAC's range at least 4.4 sigma at every corner, ToT 177.5 ns at ss_hot at the worst code
+  (185 ns), CSA phase margin 65.8 deg at ff_hot (62 deg), power 8.20 uW at tt (8.5 uW), the
+  model population 100 % in range at every corner (10,000 pixels; doc/population.rst for
+  100,000 at tt).
+- Missed, with three recorded attempts each: the LSB, 122.9 e- at tt (104 e-), and the trimmed
+  spread, 34.7 e- rms (33 e-), both in "The LSB set again"; walk, 69.5 ns at ss_cold (65 ns),
+  above.
+- Missed: ENC 172.4 e- at ss_hot with the 20 um pad (168 e-). The recorded states are the
+  two-finger Krummenacher pair without a pad (161.7 e-), the single-finger pair that the offset
+  budget needs (167.0 e-), and that pair with a 12 um pad (170.6 e-) and with the 20 um pad
+  (172.4 e-); the limit of 180 e- holds.
+- The model population's trimmed spread is 42.9 e- rms at tt with 64 injections a decision,
+  where the transistor run's noise-free search gives 34.7 e-: the search's own noise adds to the
+  LSB's floor. It is a figure of the production procedure, not a row; more injections a decision
+  narrow it.

@@ -22,10 +22,10 @@ Inputs
 .. csv-table::
    :header: Input, Value
 
-   offset rms, 510.463 e-
-   DAC unit mismatch (relative rms of one unit), 0.0269627
-   nominal LSB, 97.6971 e-
-   ENC on each injection, 141.385 e- rms
+   offset rms, 393.808 e-
+   DAC unit mismatch (relative rms of one unit), 0.0473238
+   nominal LSB, 121.268 e-
+   ENC on each injection, 151.539 e- rms
    target, 1000 e-
    nominal threshold at code 0, 1000 e-
    population seed, 7130
@@ -42,22 +42,22 @@ Results
 
    pixels, 100000, "pixels trimmed"
    untrimmed_mean_e, 1001, "threshold mean at code 0 (e-)"
-   untrimmed_rms_e, 507.5, "threshold rms at code 0 (e-)"
+   untrimmed_rms_e, 391.5, "threshold rms at code 0 (e-)"
    trimmed_mean_e, 1003, "threshold mean at the chosen code, pixels in range (e-)"
-   trimmed_rms_e, 36.04, "threshold rms at the chosen code, pixels in range (e-)"
-   trimmed_worst_e, 132.6, "largest distance from the target, pixels in range (e-)"
-   in_range_percent, 99.7030, "share of pixels in range (%)"
-   out_of_range, 297, "pixels with out_of_range set"
-   out_of_range_low, 153, "of which at code -15"
-   out_of_range_high, 144, "of which at code +15"
-   noise_free_rms_e, 28.47, "trimmed rms had every decision been noise-free (e-)"
+   trimmed_rms_e, 42.82, "threshold rms at the chosen code, pixels in range (e-)"
+   trimmed_worst_e, 168.2, "largest distance from the target, pixels in range (e-)"
+   in_range_percent, 99.9990, "share of pixels in range (%)"
+   out_of_range, 1, "pixels with out_of_range set"
+   out_of_range_low, 0, "of which at code -15"
+   out_of_range_high, 1, "of which at code +15"
+   noise_free_rms_e, 35.68, "trimmed rms had every decision been noise-free (e-)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
-   search_cycles, 1121009552, "clock cycles of the search"
-   search_cpu_s, 110.6, "CPU time of the harness (s)"
+   search_cycles, 1120402241, "clock cycles of the search"
+   search_cpu_s, 313.9, "CPU time of the harness (s)"
 
-The share in range is 99.7030 %, so the goal of at least 99.99 % is not met. The trimmed figures
+The share in range is 99.9990 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 64
-injections a decision adds 22.1 e- in quadrature to the noise-free trimmed rms.
+injections a decision adds 23.7 e- in quadrature to the noise-free trimmed rms.
 
 Codes
 -----
@@ -65,34 +65,34 @@ Codes
 .. csv-table::
    :header: Code, Pixels
 
-   -15, 282
-   -14, 216
-   -13, 339
-   -12, 515
-   -11, 807
-   -10, 1242
-   -9, 1648
-   -8, 2352
-   -7, 3140
-   -6, 3923
-   -5, 4817
-   -4, 5668
-   -3, 6388
-   -2, 7014
-   -1, 7618
-   0, 7711
-   +1, 7515
-   +2, 7042
-   +3, 6482
-   +4, 5791
-   +5, 4943
-   +6, 3939
-   +7, 3126
-   +8, 2418
-   +9, 1701
-   +10, 1202
-   +11, 770
-   +12, 567
-   +13, 348
-   +14, 204
-   +15, 272
+   -15, 0
+   -14, 2
+   -13, 4
+   -12, 16
+   -11, 32
+   -10, 119
+   -9, 288
+   -8, 564
+   -7, 1169
+   -6, 2203
+   -5, 3722
+   -4, 5741
+   -3, 8007
+   -2, 10099
+   -1, 11611
+   0, 12392
+   +1, 11610
+   +2, 10186
+   +3, 8204
+   +4, 5756
+   +5, 3812
+   +6, 2252
+   +7, 1162
+   +8, 612
+   +9, 264
+   +10, 130
+   +11, 25
+   +12, 12
+   +13, 4
+   +14, 1
+   +15, 1

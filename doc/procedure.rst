@@ -42,14 +42,14 @@ Steps
    0.5 ms after a 20 us ramp, with no error at any corner).
 
 2. **Injection scale.** One injection puts Q = Cinj (VCAL_HI - VCAL_LO) on IN. At tt 1000 e-
-   needs a step of 57.0 mV (cosim bench, measured on the nominal pixel against the bench's
+   needs a step of 56.5 mV (cosim bench, measured on the nominal pixel against the bench's
    charge source). Cinj is a 1 um MIM whose value moves by up to 30 % over the capacitor
    corners, so the scale is calibrated once a wafer against a known charge and stored with the
    wafer's records.
 
 3. **VTH with every code at 0.** Inject 1000 e- on every pixel and step VTH until half of the
    pixels fire on at least half of 64 injections. This puts the population's median at the
-   1000 e- target before trim (731 mV at tt, about 11 mV above VREF_KRUM). VTH then stays fixed
+   1000 e- target before trim (730 mV at tt, about 10 mV above VREF_KRUM). VTH then stays fixed
    for the rest of the test.
 
 4. **Search.** Set VCAL_LO for the search charge, the target plus half an LSB (1061.5 e-, with
@@ -87,9 +87,10 @@ Steps
 6. **S-curve of every trimmed pixel.** With the codes applied, inject from 800 to 1200 e- in
    steps of 10 e-, 100 injections a step, and fit the 50 % point and the width of each pixel's
    S-curve. The search leaves a one-sided residual below the search charge, so a good pixel
-   sits between 940 and 1060 e-. A pixel outside 930 to 1070 e-, or whose width is over
+   sits within half an LSB of the target (938.5 to 1061.5 e- at tt). A pixel outside 930 to 1070 e-, or whose width is over
    180 e- rms, is masked too. The trimmed spread of the population is the rms of the 50 %
-   points (33.0 e- over 30 mismatch samples on transistors at tt, limit 40 e-).
+   points (34.7 e- over 30 mismatch samples on transistors at tt with a noise-free search,
+   limit 40 e-; the model population gives 42.9 e- with the noise of 64 injections a decision).
 
 7. **Records.** Store for each chip its VTH, the injection scale and the temperature, and for
    each pixel its code, out_of_range, mask bit, S-curve 50 % point and width.
@@ -98,5 +99,5 @@ Retest
 ------
 
 The codes are valid for the VTH and bias settings they were found with. A change of VTH moves
-every threshold by about 1000 e- per 16 mV at tt, so it needs a new S-curve check, and a change
+every threshold by about 1000 e- per 14.5 mV at tt, so it needs a new S-curve check, and a change
 of IB_TRIM scales every code's step and needs a new search.

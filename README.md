@@ -25,38 +25,43 @@ search in SystemVerilog sets the trim code in production.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit fffb5f6, whose
-`signoff run` ended SIGNOFF PASS on both configurations; what is still short of an aim of the
-design is listed in `signoff/pending`. The preamplifier is simulated as its drawn and extracted netlist in every
-bench of the channel; the discriminator, trim DAC, injection switch and bias block are
-hand-written schematics with junction areas and estimated wire loads, so a row marked extracted
-below has the preamplifier extracted and the rest schematic (signoff's own table calls these rows
-"on the schematic"). The worst corner is given with the tt figure beside it. Power, dispersion,
-function_tt and the logic rows are held at tt only.
+Every figure in this section comes from one `bash .ci/run` on a clean clone of commit @COMMIT@,
+run beside ../shared with a PATH whose python3 is the operating system's own and an empty HOME,
+unless it names another run. Its four `signoff run`s each ended SIGNOFF PASS; what is still
+short of an aim of the design is listed in `signoff/pending`.
+
+In the channel's configuration every bench simulates the preamplifier, the discriminator and the
+trim DAC as their drawn and extracted netlists (capacitance only), joined by the wire estimates
+between blocks; the injection switch and the bias block are hand-written schematics with junction
+areas and estimated wire loads until they are drawn, so signoff's own table calls every row of
+the channel "on the schematic". The Netlist column says which blocks were extracted. The worst
+corner is given with the tt figure beside it. Power, dispersion, function_tt and the logic rows
+are held at tt only; tot and walk are the worst of codes -15, 0 and +15, with VTH tuned again
+for 1000 e- at each.
 
 | Row | Limit | tt | Worst | At | Netlist |
 |---|---|---|---|---|---|
-| dispersion: threshold spread after trim, 1000 e- target | at most 40 e- rms | 33.0 e- | | tt, 30 samples | extracted preamplifier |
-| dispersion_mean | 940 to 1060 e- | 1016 e- | | tt, 30 samples | extracted preamplifier |
-| trim_range: codes used | at most 12 | 12 | | tt, 30 samples | extracted preamplifier |
-| untrimmed (reported) | none | 461 e- rms | | tt, 30 samples | extracted preamplifier |
-| leakage_shift, 0 to 1 nA | at most 100 e- | 5.6 e- | 10.3 e- | ss_hot | extracted preamplifier |
-| leakage_threshold | 980 to 1020 e- | 1010 e- | 1014 e- | ff_cold | extracted preamplifier |
-| enc, 100 fF, no leakage (estimate from .noise) | at most 180 e- | 142 e- | 162 e- | ss_hot | extracted preamplifier |
-| tot, 6000 e- at 1000 e- | at most 200 ns | 145 ns | 179 ns | ss_hot | extracted preamplifier |
-| tot_threshold | 980 to 1020 e- | 1010 e- | 1014 e- | ff_cold | extracted preamplifier |
-| walk, 1200 to 6000 e- | at most 100 ns | 45.6 ns | 57.1 ns | ss_cold | extracted preamplifier |
-| walk_threshold | 980 to 1020 e- | 1010 e- | 1014 e- | ff_cold | extracted preamplifier |
-| power, idle, trim DAC at full code | at most 9 uW | 8.26 uW | | tt | extracted preamplifier |
-| enc_stretch | at most 120 e- | 142 e- | 162 e- (missed) | ss_hot | extracted preamplifier |
-| power_stretch | at most 5 uW | 8.26 uW (missed) | | tt | extracted preamplifier |
-| model_tot: model against transistors on ToT | at most 10 % | 1.45 % | 1.87 % | ff_cold | model against extracted preamplifier |
-| noise_hits (reported), an estimate from .noise | none | 1e-128 Hz | 2e-92 Hz | ss_hot | model |
-| function_tt: search through d_cosim, then hits | 0 errors | 0 | | tt | extracted preamplifier |
-| function: hit train from a supply ramp | 0 errors | 0 | 0 | every corner | extracted preamplifier |
-| csa_phase_margin | at least 60 deg | 73.6 deg | 64.1 deg | ff_hot | extracted preamplifier |
-| booster_phase_margin | at least 45 deg | 63.5 deg | 62.0 deg | ff_cold | extracted preamplifier |
-| leakage_loop_phase_margin | at least 45 deg | 89.8 deg | 89.8 deg | ff_hot | extracted preamplifier |
+| dispersion: threshold spread after trim, 1000 e- target | at most 40 e- rms | 34.7 e- | | tt, 30 samples | preamplifier, discriminator, DAC extracted |
+| dispersion_mean | 940 to 1060 e- | 993 e- | | tt, 30 samples | the same |
+| trim_range: codes used | at most 12 | 7 | | tt, 30 samples | the same |
+| untrimmed (reported) | none | 343 e- rms | | tt, 30 samples | the same |
+| leakage_shift, 0 to 1 nA | at most 100 e- | 3.8 e- | 5.7 e- | ss_hot | the same |
+| leakage_threshold | 980 to 1020 e- | 999 e- | 1005 e- | ff_cold | the same |
+| enc, 100 fF, no leakage (estimate from .noise) | at most 180 e- | 152 e- | 172 e- | ss_hot | the same |
+| tot, 6000 e- at 1000 e- | at most 200 ns | 148 ns | 177 ns | ss_hot | the same |
+| tot_threshold | 980 to 1020 e- | 998 e- | 1005 e- | ff_cold | the same |
+| walk, 1200 to 6000 e- | at most 100 ns | 55.1 ns | 69.5 ns | ss_cold | the same |
+| walk_threshold | 980 to 1020 e- | 998 e- | 1005 e- | ff_cold | the same |
+| power, idle, trim DAC at full code | at most 9 uW | 8.20 uW | | tt | the same |
+| enc_stretch | at most 120 e- | 152 e- | 172 e- (missed) | ss_hot | the same |
+| power_stretch | at most 5 uW | 8.20 uW (missed) | | tt | the same |
+| model_tot: model against transistors on ToT | at most 10 % | 1.97 % | 2.26 % | ff_cold | model against the same |
+| noise_hits (reported), an estimate from .noise | none | 5e-143 Hz | 3e-81 Hz | ss_hot | model |
+| function_tt: search through d_cosim, then hits | 0 errors | 0 | | tt | preamplifier, discriminator, DAC extracted |
+| function: hit train from a supply ramp | 0 errors | 0 | 0 | every corner | the same |
+| csa_phase_margin | at least 60 deg | 76.0 deg | 65.8 deg | ff_hot | the same |
+| booster_phase_margin | at least 45 deg | 57.2 deg | 55.3 deg | ff_cold | the same |
+| leakage_loop_phase_margin | at least 45 deg | 89.8 deg | 89.8 deg | ff_hot | the same |
 | rtl_bench: testbench failures | 0 | 0 | | no corner | RTL, Icarus |
 | rtl_reset: unknown outputs after reset | 0 | 0 | | no corner | RTL, Icarus |
 | flow_violations: routing and DRC | 0 | 0 | | no corner | routed trim search, OpenROAD |
@@ -69,52 +74,63 @@ The ENC is an estimate from `.noise` at the preamplifier output, integrated from
 ENC unless the noise analysis's gain at 1 MHz agrees with an ac run's, because a noise analysis
 whose operating point fails goes on silently.
 
-The drawn preamplifier has a configuration of its own, `signoff/preamp.toml`, with drc (the
-kit's KLayout deck and Magic's full rules), lvs, pex, its ENC row and a planted layout fault.
-Its run in the same CI ended SIGNOFF PASS: the block is 2485 um2 (43.8 x 56.7 um, bounding box
-with implants), its extracted wiring is 3.6 fF on IN, 7.6 fF on OUT and 5.6 fF on FB (which
-joins OUT in the channel), and the drawn preamplifier alone with the discriminator's input as its
-load gives an ENC of 142.0 e- at tt and 161.7 e- at ss_hot (limit 180 e-).
+### Configurations
+
+| Configuration | What it judges | Extracted | Verdict and figures of that run |
+|---|---|---|---|
+| signoff/egrix.toml | the whole channel: every row above, three planted faults | egrix_preamp, egrix_disc, egrix_trimdac | SIGNOFF PASS |
+| signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF PASS; 2485.3 um2 (43.8 x 56.7 um with implants); ENC 151.8 e- at tt, 172.4 e- at ss_hot (limit 180 e-) |
+| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; egrix_disc 347.75 um2; walk 55.2 ns at tt, 69.7 ns at ss_cold (limit 100 ns) |
+| signoff/trimdac.toml | the drawn DAC alone: drc, lvs, pex, monotonic over 30 mismatch samples at tt and monotonic_nominal at every corner, one fault | egrix_trimdac | SIGNOFF PASS; 557.45 um2; 0 errors in every sample and at every corner |
+
+The extracted wiring, each net's capacitance to every other net in that run's pex netlists: IN
+10.97 fF (3.67 fF of it without the 20 um pad), OUT 7.70 fF and FB 4.37 fF (which joins OUT in
+the channel) in the preamplifier; TRIM_A 1.36 fF, TRIM_B 8.12 fF, DEC 1.41 fF and OUT 1.81 fF in
+the discriminator; TRIM_A 0.235 fF, TRIM_B 0.236 fF, SUM 1.33 fF and STEER 0.60 fF in the DAC.
+
+That `bash .ci/run` took @WALL@ on 8 cores (@CPU@ CPU-minutes of user time); the four
+configurations run side by side, and the channel's, whose 30 mismatch samples and the model
+bench at five corners are most of its work, sets the time.
+
+### Trim
 
 The trim DAC on the nominal pixel, from `signoff sim signoff/egrix.toml dac` at each corner on
-the tree of commit ed9bf9f (a bench with no row), shifts the threshold by these amounts at codes
+the tree of commit da3f187 (a bench with no row), shifts the threshold by these amounts at codes
 -15 and +15:
 
 | Corner | LSB | Range, the smaller side |
 |---|---|---|
-| tt | 119 e- | 1707 e- |
-| ss_cold | 137 e- | 2005 e- |
-| ss_hot | 156 e- | 2272 e- |
-| ff_cold | 96 e- | 1339 e- |
-| ff_hot | 107 e- | 1504 e- |
+| tt | 122.9 e- | 1819 e- |
+| ss_cold | 143.0 e- | 2101 e- |
+| ss_hot | 156.7 e- | 2310 e- |
+| ff_cold | 101.8 e- | 1516 e- |
+| ff_hot | 108.7 e- | 1615 e- |
 
-At tt the range covers 3.7 sigma of the untrimmed spread, short of the 4 sigma aimed at (see
-doc/failures.rst).
-
-That `bash .ci/run` took 9 min 44 s on 8 cores (55 CPU-minutes). The 30 mismatch samples take
-about 35 CPU-minutes, the model bench about 1.5 CPU-minutes a corner (10,000 model pixels
-trimmed in Verilator take 10 s of that), and the OpenROAD flow of the trim search 120 s of wall
-time and 155 s of CPU. On 2 cores that would be about 30 minutes, an estimate from the CPU time
-that was not run.
+IB_TRIM is 9.5 nA. The model bench's offset spread over its DAC range (the smaller side) is the
+margin of the trim: 4.6 sigma at tt, 4.4 at ss_cold, 5.0 at ss_hot, 4.4 at ff_cold and 5.0 at ff_hot (1819 e- against 394 e- at tt; trim_mc's 343 e- gives 5.3 at tt). doc/failures.rst records why the LSB stays above the 104 e-
+aimed at.
 
 The model bench (benches/model.py) sets the model's parameters from its own block simulations at
 each corner, compares its ToT with the transistors' (above), and trims 10,000 model pixels drawn
 with its own spreads with the SystemVerilog search in Verilator. At tt it gives an offset spread
-of 510 e- rms (trim_mc's transistors give 461 e-), 36.1 e- rms after trim and 99.80 % of the
-pixels in range, short of the 99.99 % aimed at; doc/population.rst records 100,000 pixels.
-The datasheet is doc/datasheet.rst and the production procedure doc/procedure.rst.
+of 394 e- rms (trim_mc's transistors give 343 e-) and an LSB within 2.1 % of the dac
+bench's, and every corner ends 100 % in range; doc/population.rst records 100,000 pixels and
+doc/mismatch.rst 200 samples of the offset bench. The datasheet is doc/datasheet.rst and the
+production procedure doc/procedure.rst.
 
-The discriminator alone, from `signoff sim signoff/egrix.toml disc` at each corner on the tree
-of commit c8f6292 (benches/disc.sp, schematic, no row), with delays taken from OUT crossing the
-static trip point:
+### Discriminator
+
+The discriminator alone, from `signoff sim signoff/egrix.toml disc` at each corner on the tree of
+commit da3f187 (benches/disc.sp, the drawn discriminator and DAC extracted, no row), with delays
+taken from OUT crossing the static trip point:
 
 | Corner | Idle current | Rise, 3 mV | Rise, 30 mV | Fall, 0.4 mV/ns ramp | Fall, step | HIT rise / fall |
 |---|---|---|---|---|---|---|
-| tt | 661 nA | 98 ns | 51 ns | 54 ns | 51 ns | 0.49 / 0.25 ns |
-| ss_cold | 632 nA | 111 ns | 57 ns | 58 ns | 55 ns | 0.61 / 0.30 ns |
-| ss_hot | 647 nA | 110 ns | 60 ns | 64 ns | 62 ns | 0.68 / 0.34 ns |
-| ff_cold | 677 nA | 90 ns | 44 ns | 47 ns | 44 ns | 0.52 / 0.25 ns |
-| ff_hot | 743 nA | 88 ns | 46 ns | 53 ns | 50 ns | 0.94 / 0.32 ns |
+| tt | 660 nA | 122 ns | 62.7 ns | 60.2 ns | 58.7 ns | 0.70 / 0.33 ns |
+| ss_cold | 630 nA | 137 ns | 69.1 ns | 63.5 ns | 61.9 ns | 0.86 / 0.37 ns |
+| ss_hot | 647 nA | 135 ns | 72.6 ns | 69.5 ns | 68.9 ns | 0.96 / 0.42 ns |
+| ff_cold | 676 nA | 116 ns | 55.5 ns | 53.4 ns | 51.4 ns | 0.75 / 0.35 ns |
+| ff_hot | 739 nA | 112 ns | 56.9 ns | 60.4 ns | 59.1 ns | 1.39 / 0.44 ns |
 
 `make headroom` prints |Vds| - |Vdsat| of the signal-path devices at ss_cold and ff_hot, and
 doc/design_review.rst records its table.
@@ -141,8 +157,8 @@ On a fresh machine, from the project's root:
 | `make mismatch` | runs the offset bench over 200 fixed-seed samples at tt and records the untrimmed spread with its 95 % interval, beside the model's, in doc/mismatch.rst |
 | `make pulses` | records the preamplifier's pulses and output capacitance at every corner into tests/cases/, for the discriminator's walk bench |
 | `make datasheet` | remakes the datasheet's plots in doc/ from the model bench and benches/datasheet.py at tt |
-| `sh flow/run.sh` | takes the trim search through the stock OpenROAD flow on sky130hd into build/flow |
-| `bash .ci/run` | installs what the project uses, then builds everything and runs every test: the Python tests and `signoff run` on each configuration in `signoff/` |
+| `sh flow/run.sh` | takes the trim search through the stock OpenROAD flow on sky130hd into build/flow, on FLOW_CORES cores (4 unless set) |
+| `bash .ci/run` | installs what the project uses, then builds everything and runs every test: the Python tests and `signoff run` on each configuration in `signoff/`, side by side, each log printed in turn |
 
 ## Blocks
 
@@ -170,8 +186,8 @@ The bench supplies these:
 | IB_DISC | 50 nA | current source with 10 Gohm |
 | IB_TRIM | 9.5 nA, one LSB | current source with 10 Gohm |
 | VREF_KRUM | 0.72 V | 1 kohm and 10 pF |
-| VTH | tuned per corner for 1000 e-, 731.0 mV at tt (11.0 mV above VREF_KRUM, 16.1 uV per electron) | 1 kohm and 10 pF |
-| VCAL_HI, VCAL_LO | 1.0 V, and 57.0 mV lower for 1000 e- at tt (the tester's scale, measured on the nominal pixel) | 1 kohm and 10 pF |
+| VTH | tuned per corner for 1000 e-, 730.0 mV at tt (10.0 mV above VREF_KRUM, 14.5 uV per electron) | 1 kohm and 10 pF |
+| VCAL_HI, VCAL_LO | 1.0 V, and 56.5 mV lower for 1000 e- at tt (the tester's scale, measured on the nominal pixel) | 1 kohm and 10 pF |
 | TRIM0 to TRIM3, TRIM_SIGN, INJ, INJ_EN | 0 or VDD, 1 ns edges | 1 kohm |
 | VDD | 1.62, 1.8 or 1.98 V | 1 ohm |
 
@@ -192,7 +208,7 @@ bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 | VCAL_HI, VCAL_LO | input | 0.9 to 1.0 V | injection levels, Q = -Cinj (VCAL_HI - VCAL_LO) |
 | TRIM0 to TRIM3 | input | CMOS | trim magnitude, TRIM3 the most significant bit |
 | TRIM_SIGN | input | CMOS | trim sign, high raises the threshold |
-| VTH | input | about 11 mV above VREF_KRUM | threshold voltage, tuned per chip |
+| VTH | input | about 10 mV above VREF_KRUM | threshold voltage, tuned per chip |
 | VREF_KRUM | input | 0.72 V | baseline of OUT, set by the Krummenacher pair |
 | IB_PRE | bias | PMOS diode to VDD, 125 nA out | preamplifier load and booster current |
 | IB_KRUM | bias | NMOS diode to VSS, 24 nA in | Krummenacher tail |
