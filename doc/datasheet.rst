@@ -300,7 +300,7 @@ Typ is tt; min and max are over the five corners, with the corner in brackets. "
 the channel's configuration, signoff/egrix.toml, whose benches simulate the preamplifier, the
 discriminator and the trim DAC as their drawn and extracted netlists, with the injection switch
 and the bias block as schematics. Every figure comes from one ``bash .ci/run`` on a clean clone
-of commit @COMMIT@, whose four configurations ended SIGNOFF PASS, except the DAC and
+of commit b399724, whose four configurations ended SIGNOFF PASS, except the DAC and
 discriminator rows, from ``signoff sim`` of benches/dac.py and benches/disc.sp at every corner on
 the tree of commit da3f187, whose circuit and benches are the same. The model's trimmed spread
 includes the noise of 64 injections a decision, which the transistor run's noise-free search

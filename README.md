@@ -25,7 +25,7 @@ search in SystemVerilog sets the trim code in production.
 
 ## Results
 
-Every figure in this section comes from one `bash .ci/run` on a clean clone of commit @COMMIT@,
+Every figure in this section comes from one `bash .ci/run` on a clean clone of commit b399724,
 run beside ../shared with a PATH whose python3 is the operating system's own and an empty HOME,
 unless it names another run. Its four `signoff run`s each ended SIGNOFF PASS; what is still
 short of an aim of the design is listed in `signoff/pending`.
@@ -80,7 +80,7 @@ whose operating point fails goes on silently.
 |---|---|---|---|
 | signoff/egrix.toml | the whole channel: every row above, three planted faults | egrix_preamp, egrix_disc, egrix_trimdac | SIGNOFF PASS |
 | signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF PASS; 2485.3 um2 (43.8 x 56.7 um with implants); ENC 151.8 e- at tt, 172.4 e- at ss_hot (limit 180 e-) |
-| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; egrix_disc 347.75 um2; walk 55.2 ns at tt, 69.7 ns at ss_cold (limit 100 ns) |
+| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; egrix_disc 347.75 um2; walk 55.2 ns at tt, 69.6 ns at ss_cold (limit 100 ns) |
 | signoff/trimdac.toml | the drawn DAC alone: drc, lvs, pex, monotonic over 30 mismatch samples at tt and monotonic_nominal at every corner, one fault | egrix_trimdac | SIGNOFF PASS; 557.45 um2; 0 errors in every sample and at every corner |
 
 The extracted wiring, each net's capacitance to every other net in that run's pex netlists: IN
@@ -88,7 +88,7 @@ The extracted wiring, each net's capacitance to every other net in that run's pe
 the channel) in the preamplifier; TRIM_A 1.36 fF, TRIM_B 8.12 fF, DEC 1.41 fF and OUT 1.81 fF in
 the discriminator; TRIM_A 0.235 fF, TRIM_B 0.236 fF, SUM 1.33 fF and STEER 0.60 fF in the DAC.
 
-That `bash .ci/run` took @WALL@ on 8 cores (@CPU@ CPU-minutes of user time); the four
+That `bash .ci/run` took 23 min 1 s on 8 cores (136 CPU-minutes of user time); the four
 configurations run side by side, and the channel's, whose 30 mismatch samples and the model
 bench at five corners are most of its work, sets the time.
 
