@@ -106,8 +106,10 @@ the tree of commit da3f187 (a bench with no row), shifts the threshold by these 
 | ff_cold | 101.8 e- | 1516 e- |
 | ff_hot | 108.7 e- | 1615 e- |
 
-IB_TRIM is 9.5 nA. The model bench's offset spread over its DAC range (the smaller side) is the
-margin of the trim: 4.6 sigma at tt, 4.4 at ss_cold, 5.0 at ss_hot, 4.4 at ff_cold and 5.0 at ff_hot (1819 e- against 394 e- at tt; trim_mc's 343 e- gives 5.3 at tt). doc/failures.rst records why the LSB stays above the 104 e-
+IB_TRIM is 9.5 nA. The margin of the trim is the DAC's range (the smaller side, from the model
+bench's own search) over the model bench's offset spread at the same corner: 4.6 sigma at tt,
+4.4 at ss_cold, 5.0 at ss_hot, 4.4 at ff_cold and 5.0 at ff_hot (1819 e- against 394 e- at tt;
+trim_mc's 343 e- gives 5.3 at tt). doc/failures.rst records why the LSB stays above the 104 e-
 aimed at.
 
 The model bench (benches/model.py) sets the model's parameters from its own block simulations at
