@@ -46,8 +46,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration at once, each into its own log, then each log in turn; the channel's run
-# is the longest, and the others take the cores that its fault and flow runs leave idle. A
-# configuration without an exit status of 0 fails the target.
+# is the longest and sets the time, and the others end within it. A configuration without an
+# exit status of 0 fails the target.
 signoff: rtl layout population-harness
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \

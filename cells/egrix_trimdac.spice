@@ -11,12 +11,12 @@ XINVP SIGN_N TRIM_SIGN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 a
 XSB TRIM_B TRIM_SIGN STEER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSA TRIM_A SIGN_N STEER VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, TRIM_A is the fast node
 
-* CASCODE, gate on VCAS (the channel's VTH, 0.74 V at every corner)
+* CASCODE, gate on VCAS (the channel's VTH, 0.70 to 0.76 V over the codes at ss_cold and ff_hot, make headroom)
 XC STEER VCAS SUM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIT 0, 1 UNIT
 XS0 SUM TRIM0 BIT0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU0_1 BIT0 NB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the NB_TRIM diode; 8 um2, 3.6 % rms a unit at tt (model bench)
+XU0_1 BIT0 NB_TRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the NB_TRIM diode; 8 um2, 4.7 % rms a unit at tt (model bench)
 
 * BIT 1, 2 UNITS
 XS1 SUM TRIM1 BIT1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -370,9 +370,10 @@ Curves
 
    The drawn preamplifier, made by layout/render_png.py from layout/egrix_preamp.py.
 
-The plots come from `make datasheet`, which runs the model bench and benches/datasheet.py at tt
-with `signoff sim` and draws them with benches/datasheet_plots.py. The model converts the DAC's
-trip shifts to electrons with the threshold's own slope from the dac bench's search, so its LSB
+The plots come from `make datasheet` on the tree of commit da3f187, which runs the model bench
+and benches/datasheet.py at tt with `signoff sim` on the channel with its three blocks
+extracted, and draws them with benches/datasheet_plots.py. The model converts the DAC's trip
+shifts to electrons with the threshold's own slope from the dac bench's search, so its LSB
 lies within 2.1 % of the transistors' at every corner (model bench, the run above).
 
 Layout

@@ -188,8 +188,8 @@ The bench supplies these:
 | IB_DISC | 50 nA | current source with 10 Gohm |
 | IB_TRIM | 9.5 nA, one LSB | current source with 10 Gohm |
 | VREF_KRUM | 0.72 V | 1 kohm and 10 pF |
-| VTH | tuned per corner for 1000 e-, 730.0 mV at tt (10.0 mV above VREF_KRUM, 14.5 uV per electron) | 1 kohm and 10 pF |
-| VCAL_HI, VCAL_LO | 1.0 V, and 56.5 mV lower for 1000 e- at tt (the tester's scale, measured on the nominal pixel) | 1 kohm and 10 pF |
+| VTH | tuned per corner for 1000 e-, 730.0 mV at tt (10.0 mV above VREF_KRUM, 14.5 uV per electron; cosim bench of the CI run above, extracted blocks) | 1 kohm and 10 pF |
+| VCAL_HI, VCAL_LO | 1.0 V, and 56.5 mV lower for 1000 e- at tt (the tester's scale, measured on the nominal pixel by the same cosim bench) | 1 kohm and 10 pF |
 | TRIM0 to TRIM3, TRIM_SIGN, INJ, INJ_EN | 0 or VDD, 1 ns edges | 1 kohm |
 | VDD | 1.62, 1.8 or 1.98 V | 1 ohm |
 
