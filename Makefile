@@ -35,7 +35,11 @@ build/gds/egrix_trimdac.gds: layout/egrix_trimdac.py layout/primitives.py
 build/gds/egrix_disc.gds: layout/egrix_disc.py layout/primitives.py
 	$(PYTHON_EXE) layout/egrix_disc.py
 
-layout: build/gds/egrix_preamp.gds build/gds/egrix_disc.gds build/gds/egrix_trimdac.gds
+build/gds/egrix_inject.gds: layout/egrix_inject.py layout/primitives.py
+	$(PYTHON_EXE) layout/egrix_inject.py
+
+layout: build/gds/egrix_preamp.gds build/gds/egrix_disc.gds build/gds/egrix_trimdac.gds \
+	build/gds/egrix_inject.gds
 
 # the committed pictures of the layouts, remade by hand after a layout change
 doc/layout_%.png: build/gds/egrix_%.gds layout/render_png.py

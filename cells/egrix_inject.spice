@@ -15,6 +15,4 @@ XMhigh_p CAL select VCAL_HI VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.
 * LOW LEVEL SWITCH
 XMlow_n CAL select VCAL_LO VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlow_p CAL select_b VCAL_LO VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-Cwire_cal CAL VSS 2f ; wire estimate
 .ends egrix_inject
