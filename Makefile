@@ -131,3 +131,10 @@ population: $(POPULATION_HARNESS) rtl layout
 	  --spreads-from build/population/model/spec/model/tt/model_record.npz
 
 .PHONY: population-harness population-check population
+
+# ISLAND SEARCH through the stock flow on two cores, with the single search inside; a record
+# outside CI
+island-flow:
+	FLOW_CORES=2 sh flow/run.sh build/flow_island flow/island/config.mk
+
+.PHONY: island-flow

@@ -1,16 +1,45 @@
 #!/bin/sh
-# Trim search in Icarus: the self-checking testbench around the pixel model, then the reset test
+# Trim search and island search in Icarus: the self-checking testbenches around the pixel model, then the reset tests
 set -eu
 out=${SIGNOFF_DIR:-build/rtl}
 mkdir -p "$out"
 
-iverilog -g2012 -Wall -s egrix_trim_search_tb -o "$out/search_tb.vvp" \
-    rtl/egrix_trim_search.sv tests/rtl/egrix_pixel_model.sv tests/rtl/egrix_trim_search_tb.sv
-vvp -n "$out/search_tb.vvp" > "$out/search_tb.log"
-grep '^FAIL' "$out/search_tb.log" >&2 || true
-grep '^failures = [0-9]*$' "$out/search_tb.log"
+# RUN
+bench() {
+    name=$1
+    top=$2
+    shift 2
+    iverilog -g2012 -Wall -s "$top" -o "$out/$name.vvp" "$@"
+    vvp -n "$out/$name.vvp" > "$out/$name.log"
+}
 
-iverilog -g2012 -Wall -s egrix_trim_search_reset_tb -o "$out/reset_tb.vvp" \
+bench search_tb egrix_trim_search_tb \
+    rtl/egrix_trim_search.sv tests/rtl/egrix_pixel_model.sv tests/rtl/egrix_trim_search_tb.sv
+bench island_tb egrix_island_search_tb \
+    rtl/egrix_trim_search.sv rtl/egrix_island_search.sv tests/rtl/egrix_pixel_model.sv \
+    tests/rtl/egrix_island_search_tb.sv
+bench reset_tb egrix_trim_search_reset_tb \
     rtl/egrix_trim_search.sv tests/rtl/egrix_trim_search_reset_tb.sv
-vvp -n "$out/reset_tb.vvp" > "$out/reset_tb.log"
-grep '^reset_unknowns = [0-9]*$' "$out/reset_tb.log"
+bench island_reset_tb egrix_island_search_reset_tb \
+    rtl/egrix_trim_search.sv rtl/egrix_island_search.sv tests/rtl/egrix_island_search_reset_tb.sv
+
+# TOTALS
+# Every log must hold its count exactly once, or the bench fails.
+total() {
+    label=$1
+    shift
+    awk -v label="$label" '
+        $0 ~ "^" label " = [0-9]+$" { sum += $3; seen[FILENAME]++ }
+        END {
+            for (i = 1; i < ARGC; i++)
+                if (seen[ARGV[i]] != 1) {
+                    print ARGV[i] ": no single " label " line" > "/dev/stderr"
+                    exit 1
+                }
+            print label " = " sum
+        }' "$@"
+}
+
+grep -h '^FAIL' "$out/search_tb.log" "$out/island_tb.log" >&2 || true
+total failures "$out/search_tb.log" "$out/island_tb.log"
+total reset_unknowns "$out/reset_tb.log" "$out/island_reset_tb.log"
