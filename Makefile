@@ -38,8 +38,16 @@ build/gds/egrix_disc.gds: layout/egrix_disc.py layout/primitives.py
 build/gds/egrix_inject.gds: layout/egrix_inject.py layout/primitives.py
 	$(PYTHON_EXE) layout/egrix_inject.py
 
-layout: build/gds/egrix_preamp.gds build/gds/egrix_disc.gds build/gds/egrix_trimdac.gds \
-	build/gds/egrix_inject.gds
+build/gds/egrix_bias.gds: layout/egrix_bias.py layout/primitives.py
+	$(PYTHON_EXE) layout/egrix_bias.py
+
+# the island places the drawn blocks as they are built
+ISLAND_BLOCKS := $(foreach block,preamp disc trimdac inject bias,build/gds/egrix_$(block).gds)
+
+build/gds/egrix_island.gds: layout/egrix_island.py layout/primitives.py $(ISLAND_BLOCKS)
+	$(PYTHON_EXE) layout/egrix_island.py
+
+layout: $(ISLAND_BLOCKS) build/gds/egrix_island.gds
 
 # the committed pictures of the layouts, remade by hand after a layout change
 doc/layout_%.png: build/gds/egrix_%.gds layout/render_png.py

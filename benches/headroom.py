@@ -24,7 +24,7 @@ TARGET = 1000.0
 # signal-path devices that carry current at idle and must stay saturated; of a series stack,
 # which acts as one long device, the device at its drain end
 PREAMP = (["xminput", "xmcascode", "xmbooster", "xmbooster_load", "xm1", "xm2", "xmtail1",
-           "xmhalf1", "xmn"]
+           "xmhalf1", "xmn", "xmload_diode", "xmload_sink"]
           + [f"xmload{unit}" for unit in range(1, 26)])
 DISC = ["xm1", "xm2", "xla", "xlb", "xpu", "xpr", "xnb"] + [f"xt{unit}" for unit in range(1, 11)]
 # the DAC's units carry current only in the bits that are on, all of them at -15 and +15
@@ -57,7 +57,7 @@ def margins(channel, names, kinds):
     for block, name in names:
         if (block, name) not in kinds:
             raise SystemExit(f"{block}.{name} is not in the schematic")
-        device = f"@m.xdut.{block}.{name}.m{kinds[(block, name)]}"
+        device = f"@m.xdut.xpixel.{block}.{name}.m{kinds[(block, name)]}"
         values = {}
         for parameter in ("vds", "vdsat"):
             lines = channel.spice.command(f"print {device}[{parameter}]")

@@ -131,7 +131,8 @@ def bit0_unit(netlist):
 def instances(path):
     """Block name to instance name in a subcircuit file of the channel."""
     found = {}
-    for line in open(path):
+    text = re.sub(r"\n\+", " ", open(path).read())
+    for line in text.splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x"):
             found[words[-1]] = words[0].lower()
@@ -321,7 +322,13 @@ def main():
     # CHANNEL
     channel = Channel("model: preamplifier pulse, leakage, noise and time over threshold")
     vdd = channel.vdd
-    paths = instances(os.path.join(ROOT, "cells", "egrix_channel.spice"))
+    # block instances by their local names, which the discriminator's fixture shares, and
+    # their paths in the channel
+    outer = instances(os.path.join(ROOT, "cells", "egrix_channel.spice"))
+    paths = instances(os.path.join(ROOT, "cells", "egrix_pixel.spice"))
+    in_channel = {block: f"xdut.{outer['egrix_pixel']}.{name}" for block, name in paths.items()}
+    paths["egrix_bias"] = outer["egrix_bias"]
+    in_channel["egrix_bias"] = f"xdut.{outer['egrix_bias']}"
     channel_blocks = ("egrix_preamp", "egrix_bias", "egrix_inject")
     disc_blocks = ("egrix_disc", "egrix_trimdac", "egrix_bias")
     every = devices(netlist, set(channel_blocks) | set(disc_blocks))
@@ -333,7 +340,7 @@ def main():
     baseline_shift = {}
     for (block, name, kind, width, length), sigma in zip(every, sigmas):
         if block in channel_blocks:
-            with Shift(channel.spice, mos_path(f"xdut.{paths[block]}.", name, kind), sigma):
+            with Shift(channel.spice, mos_path(f"{in_channel[block]}.", name, kind), sigma):
                 baseline_shift[block, name] = baseline(channel) - rest
 
     stage("offset in the channel", began)

@@ -1,9 +1,9 @@
-.subckt egrix_preamp IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM PB_LOAD PB_KRUM VDD VSS
+.subckt egrix_preamp IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM NB_LOAD PB_KRUM VDD VSS
 
 * INPUT AND REGULATED CASCODE
-XMinput input_drain IN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 3.4 uA at the edge of weak inversion, 76 uS at tt
+XMinput input_drain IN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 3.1 uA at the edge of weak inversion, 70 uS at tt
 XMcascode OUT BI input_drain VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; narrow to keep OUT light (66 deg of CSA phase margin at ff_hot extracted), wide enough to lower BO
-XMbooster BO input_drain VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for a low input drain, so BO leaves its load 54 mV above Vdsat at ss_cold, with 55 deg of booster phase margin at ff_cold extracted
+XMbooster BO input_drain VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for a low input drain, so BO leaves its load 59 mV above Vdsat at ss_cold, with 55 deg of booster phase margin at ff_cold extracted
 XMbooster_load BO PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT LOAD
@@ -32,6 +32,14 @@ XMload22 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.14
 XMload23 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMload24 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMload25 OUT PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* LOAD BIAS
+* PB_LOAD stays inside the pixel and the island shares only NB_LOAD. An overload takes the load
+* units out of saturation and their gates draw charge from PB_LOAD, which on a shared line
+* reached the neighbours' loads.
+XMload_diode PB_LOAD PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; the load unit, drawn in the sheet
+XMload_sink PB_LOAD NB_LOAD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copies the NB_LOAD diode, 1.8% short at ss_cold where its Vds falls to 0.28 V
+XCload VDD PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.0 pF at tt
 
 * CAPACITORS
 XCf IN FB sky130_fd_pr__cap_mim_m3_1 W=1.65 L=1.65 ; 6.5 fF at tt, the smallest that keeps 65 deg at ff_hot

@@ -21,8 +21,8 @@ DEFAULTS = {
     "qstep": -0.016,
 }
 
-FINGERPRINT = ("xdut.out", "xdut.trim_a", "xdut.trim_b", "xdut.pb_krum", "ib_pre", "ib_krum",
-               "ib_disc", "ib_trim")
+FINGERPRINT = ("xdut.out", "xdut.trim_a", "xdut.trim_b", "xdut.pb_krum",
+               "ib_pre", "ib_krum", "ib_disc", "ib_trim")
 # bench sources that alter sets without a re-parse: (source, scaled by vdd, a static driver)
 SOURCES = {"vth": ("vth", False, False), "vref_krum": ("vref", False, False),
            "vcal_hi": ("vcalhi", False, False), "ileak": ("ileak", False, False),
@@ -82,7 +82,8 @@ class Channel:
     """The whole channel with the bench sensor and sources, driven by parameters."""
 
     def __init__(self, title, extra="", drivers=True, save=("hit", "xdut.out", "vq#branch"),
-                 supply="Vdd vdd_src 0 {vdd}", step=None, params=None, guess=True):
+                 supply="Vdd vdd_src 0 {vdd}", step=None, params=None, guess=True,
+                 cells=("egrix_channel.spice",), dut="dut.spice"):
         self.folder = environment("SIGNOFF_DIR")
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.header = environment("SIGNOFF_HEADER")
@@ -94,6 +95,8 @@ class Channel:
         self.drivers = drivers
         self.save = save
         self.supply = supply
+        self.cells = cells
+        self.dut = dut
         self.default_step = (f"Vq q_src 0 PWL(0 1.2 {STEP_TIME:g} 1.2 {STEP_TIME + STEP_EDGE:g} "
                              "{1.2+qstep})")
         self.step = step or self.default_step
@@ -135,13 +138,13 @@ class Channel:
         for key, value in changes.items():
             setattr(self, key, value)
         self.calibrated_for = None
-        lines = [f"* {self.title}", f".include {self.header}", f".include {self.netlist}",
-                 f".include {ROOT}/cells/egrix_channel.spice"]
+        lines = [f"* {self.title}", f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT}/cells/{name}" for name in self.cells]
         lines += [f".param {key}={value:.9g}" for key, value in self.params.items()]
         lines += [self.supply, "Rdd vdd_src VDD 1", f".include {ROOT}/benches/fixture/sources.spice"]
         if self.drivers:
             lines.append(f".include {ROOT}/benches/fixture/drivers.spice")
-        lines += [f".include {ROOT}/benches/fixture/dut.spice", self.step, self.extra]
+        lines += [f".include {ROOT}/benches/fixture/{self.dut}", self.step, self.extra]
         if self.guess:
             lines.append(self.nodeset)
         lines.append(".end")

@@ -19,6 +19,9 @@ CLP = dict(w=20, l=20, units=2)               # XClp1 and XClp2
 CF = dict(w=1.65, l=1.65)                     # XCf
 CINJ = dict(w=1, l=1)                         # XCinj
 CSHAPE = dict(w=2.1, l=2.1)                   # XCshape
+LOAD_DIODE = dict(w=0.5, l=20)                # XMload_diode, drawn in the load sheet
+SINK = dict(w=1, l=20)                        # XMload_sink
+CLOAD = dict(w=12, l=12)                      # XCload
 
 BUMP = 20.0                                   # met5 bump pad, square
 OPENING = 2.0                                 # passivation opening, inset from the pad's edge
@@ -33,6 +36,7 @@ def draw():
     m3 = lambda *points: c.wire("met3", points, 0.3)
     m4 = lambda *points: c.wire("met4", points, 0.5)
     assert (BOOSTER_LOAD["w"], BOOSTER_LOAD["l"]) == (LOAD["w"], LOAD["l"]), "the booster load is a sheet unit"
+    assert (LOAD_DIODE["w"], LOAD_DIODE["l"]) == (LOAD["w"], LOAD["l"]), "the load diode is a sheet unit"
 
     # PLACEMENT
     # M_N stands beside the load sheet with its drain right above the IN riser, and C_LP fills
@@ -105,12 +109,16 @@ def draw():
     vias(c, input_device.strips[1], idrain_bar, "met1", "met2")
     m2((input_device.strips[1], idrain_bar), (booster_gate[0], idrain_bar))
 
-    # LOAD SHEET beside M_N, the booster's load last
+    # LOAD SHEET beside M_N: the 25 loads, the PB_LOAD diode, and the booster's load last
+    # The diode stands between the loads and the booster's load so that it sees the same
+    # neighbours as the loads do.
     sheet_x, sheet_y = mn_x + 0.97, band_top
-    count = LOAD["units"] + 1
+    count = LOAD["units"] + 2
+    diode = LOAD["units"]
     columns, rows, pb_load, sheet_right = sheet(c, sheet_x, sheet_y, count, LOAD["w"], LOAD["l"],
-                                                [range(count - 1), [count - 1]])
+                                                [range(diode), [diode], [count - 1]])
     sheet_top = sheet_y + LOAD["l"] + 2 * STRIP
+    m1((columns[diode], rows["drain"]), (columns[diode], pb_load[1]), pb_load)
 
     # M_N
     mn = column(c, mn_x, sheet_y, MN["w"], MN["l"])
@@ -242,6 +250,31 @@ def draw():
     c.box("met5", bump[0], bump[1], bump[0] + BUMP, bump[1] + BUMP)
     c.box("pad", bump[0] + OPENING, bump[1] + OPENING, bump[0] + BUMP - OPENING, bump[1] + BUMP - OPENING)
 
+    # LOAD SINK below the substrate tie, source on the left as in its NB_LOAD reference
+    sink = Mos(c, "n", tail.right - SINK["l"] - 2 * STRIP, -1.1, SINK["w"], SINK["l"], 1)
+    m1((sink.strips[0], sink.top), (sink.strips[0], 0.4))
+    nb_load_pad = (sink.right + 0.55, sink.strap([0], "bottom", [sink.right + 0.55]))
+    nb_load_x = sheet_right + 0.65
+    vias(c, nb_load_pad[0], nb_load_pad[1], "met1", "met3")
+    m3(nb_load_pad, (nb_load_x, nb_load_pad[1]), (nb_load_x, pb_load[1]))
+
+    # CLOAD in the corner above the Ikrum/2 stack, its diffusion on VDD
+    cload_x = sheet_right - CLOAD["l"] - 2 * STRIP
+    cload = Mos(c, "p", cload_x, top_tap - 0.42 - CLOAD["w"], CLOAD["w"], CLOAD["l"], 1)
+    for x in cload.strips:
+        m1((x, cload.top), (x, top_tap + 0.2))
+
+    # PB_LOAD from the sink's drain over the sheet to its gate contact and on to CLOAD
+    pb_x = sink.strips[-1]
+    cload_gate = (pb_x, cload.strap([0], "bottom", [pb_x]))
+    sink_drain = (pb_x, sink.y + SINK["w"] / 2)
+    vias(c, sink_drain[0], sink_drain[1], "met1", "met3")
+    vias(c, pb_x, pb_load[1], "met2", "met3")
+    vias(c, pb_load[0], pb_load[1], "met1", "met2")
+    vias(c, cload_gate[0], cload_gate[1], "met1", "met3")
+    m3(sink_drain, cload_gate)
+    m2((pb_x, pb_load[1]), pb_load)
+
     # N-WELL
     c.box("nwell", 0.0, low_tap - WELL, sheet_right + 0.8, top_tap + 0.41 + WELL)
 
@@ -258,7 +291,7 @@ def draw():
             ("BO", "met1", (bo_x, booster.y + 0.3)), ("BI", "met1", bi),
             ("LO", "met2", (lo_x, li_pad[1])), ("LI", "met1", li_pad),
             ("CAL", "met2", cal), ("VREF_KRUM", "met2", (0.2, vref[1])), ("NB_KRUM", "met2", (0.2, nb_krum[1])),
-            ("PB_LOAD", "met1", pb_load), ("PB_KRUM", "met1", pb_krum[0]),
+            ("NB_LOAD", "met3", (nb_load_x, pb_load[1])), ("PB_KRUM", "met1", pb_krum[0]),
             ("VDD", "met1", (20.0, top_tap + 0.2)), ("VSS", "met1", (20.0, 0.4))):
         c.label(text, layer, x, y)
     return c

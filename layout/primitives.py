@@ -49,14 +49,17 @@ class Canvas:
     def label(self, text, layer, x, y):
         self.labels.append((text, layer, x, y))
 
-    def write(self, path, top):
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = layout.create_cell(top)
+    def insert(self, layout, cell):
         for name, region in self.shapes.items():
             cell.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
         for text, layer, x, y in self.labels:
             cell.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, grid(x), grid(y)))
+
+    def write(self, path, top):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(top)
+        self.insert(layout, cell)
         os.makedirs(os.path.dirname(path), exist_ok=True)
         layout.write(path)
         return cell.dbbox()

@@ -1,0 +1,156 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from primitives import IMPLANT, STRAP, STRAP_GAP, STRIP, Canvas, Mos, tap, vias  # noqa: E402
+
+# DEVICE SIZES (um), one line a device group of cells/egrix_bias.spice
+CAP = dict(w=4, l=12, fingers=3)    # XCpre, XCkrum, XCdisc, XCtrim, XChalf: W=12 L=12 as three fingers
+PRE = dict(w=1, l=20, units=1)      # XMpre, the pixel's load sink
+KRUM = dict(w=1, l=20, units=2)     # XMkrum1 and XMkrum2 in series, the preamplifier's tail
+HALF_N = dict(w=1, l=20, units=2)   # XMhalf1 and XMhalf2, a tail unit
+HALF_P = dict(w=1, l=16, units=4)   # XMhalf_a1 to a4 and XMhalf_b1 to b4, the preamplifier's Ikrum/2 stack
+DISC = dict(w=1, l=2, units=1)      # XMdisc, the discriminator's tail unit
+TRIM = dict(w=1, l=8, units=1)      # XMtrim, the DAC's unit
+
+GDS = "build/gds/egrix_bias.gds"
+
+LEFT = 0.8          # diffusion edge, clear of the supply spines
+RIGHT = 42.2        # block edge, where every bias line ends
+TAP = 0.41
+TAP_GAP = 0.35      # tap to diffusion
+ROW_GAP = 0.4       # gate end cap to the next tap
+SHARED = 2 * STRAP_GAP + STRAP   # diffusion to diffusion across one gate strap
+UNIT_GAP = 0.27     # between the separate units of a PMOS row
+
+
+def draw():
+    c = Canvas()
+    m1 = lambda *points: c.wire("met1", points, 0.26)
+    m2 = lambda *points: c.wire("met2", points)
+    m3 = lambda *points: c.wire("met3", points, 0.3)
+
+    def stack(kind, y, size, straps):
+        """A series stack in one diffusion, source on the left; straps is a list of sides."""
+        device = Mos(c, kind, LEFT, y, size["w"], size["l"], size["units"],
+                     metal=[True] + [False] * (size["units"] - 1) + [True])
+        for side in straps:
+            device.strap(range(size["units"]), side, [])
+        return device
+
+    def capacitor(kind, tap_y):
+        """A line capacitor above its tap, strips on the tap's supply, gate strap on top."""
+        device = Mos(c, kind, LEFT, tap_y + TAP + TAP_GAP, CAP["w"], CAP["l"], CAP["fingers"])
+        for x in device.strips:
+            m1((x, tap_y + TAP / 2), (x, device.bottom))
+        device.strap(range(CAP["fingers"]), "top", [])
+        return device
+
+    def diode(lower, size, straps=("bottom",)):
+        """An NMOS diode on the strap above lower: drain to a poly contact, source to lower's source."""
+        device = stack("n", lower.top + SHARED, size, [side for side in straps if side != "bottom"])
+        drain = device.strips[-1]
+        line = device.strap(range(size["units"]), "bottom", [drain])
+        m1((drain, line), (drain, device.bottom))
+        m1((device.strips[0], lower.top), (device.strips[0], device.bottom))
+        return device, (drain, line)
+
+    def line_out(point):
+        vias(c, point[0], point[1], "met1", "met2")
+        m2(point, (RIGHT - 0.1, point[1]))
+        return (RIGHT - 0.1, point[1])
+
+    pins = {}
+
+    # NMOS LINES, each diode on the strap of its capacitor
+    y = 0.2
+    taps = [y]
+    for name, size in (("IB_PRE", PRE), ("IB_TRIM", TRIM), ("IB_DISC", DISC)):
+        cap = capacitor("n", y)
+        device, pad = diode(cap, size)
+        pins[name] = line_out(pad)
+        y = device.top + ROW_GAP
+        taps.append(y)
+
+    # KRUMMENACHER TAIL REFERENCE and the tail unit that sinks the half current
+    cap = capacitor("n", y)
+    krum, pad = diode(cap, KRUM, straps=("bottom", "top"))
+    pins["IB_KRUM"] = line_out(pad)
+    half_n = stack("n", krum.top + SHARED, HALF_N, ["bottom"])
+    m1((half_n.strips[0], krum.top), (half_n.strips[0], half_n.bottom))
+    half_drain = (half_n.strips[-1], half_n.y + HALF_N["w"] / 2)
+    vias(c, half_drain[0], half_drain[1], "met1", "met3")
+    y = half_n.top + ROW_GAP
+    taps.append(y)
+
+    for tap_y in taps:
+        tap(c, "p", 0.2, tap_y, RIGHT - 0.2, tap_y + TAP)
+    c.box("met1", 0.2, taps[0], 0.49, taps[-1] + TAP)
+    vss_rail = taps[0] + TAP / 2
+    c.box("met1", 0, vss_rail - 0.145, RIGHT, vss_rail + 0.145)
+
+    # PMOS HALF-CURRENT STACKS
+    # Two units a row, a pair of rows a stack around one strap: the lower row holds units 1
+    # and 2 from VDD, the upper row 3 and 4 with the diode's drain at its right end.
+    well_y = taps[-1] + TAP + 0.6
+    n_taps = [well_y + 0.3]
+    half_cap = capacitor("p", n_taps[0])
+    rows = []
+    lower_y = half_cap.top + SHARED
+    for pair in range(2):
+        lower = [Mos(c, "p", LEFT + k * (HALF_P["l"] + 2 * STRIP + UNIT_GAP), lower_y, HALF_P["w"], HALF_P["l"], 1)
+                 for k in range(2)]
+        upper_y = lower[0].top + SHARED
+        upper = [Mos(c, "p", unit.x, upper_y, HALF_P["w"], HALF_P["l"], 1) for unit in lower]
+        for unit in lower:
+            if pair == 0:
+                unit.strap([0], "bottom", [])
+            unit.strap([0], "top", [])
+        for unit in upper[:1]:
+            unit.strap([0], "bottom", [])
+        drain = upper[1].strips[-1]
+        line = upper[1].strap([0], "bottom", [drain])
+        c.box("poly", lower[0].gates[0], line - STRAP / 2, lower[1].gates[0] + HALF_P["l"], line + STRAP / 2)
+        m1((drain, line), (drain, upper_y))
+        middle = [row[0].y + HALF_P["w"] / 2 for row in (lower, upper)]
+        for row in (lower, upper):
+            c.box("met1", row[0].strips[1] - 0.13, row[0].y, row[1].strips[0] + 0.13, row[0].top)
+            c.box("psdm", row[0].x - IMPLANT, row[0].y - IMPLANT, row[1].right + IMPLANT, row[0].top + IMPLANT)
+        # unit 2's drain to unit 3's source on met2, past the strap
+        inner = lower[1].strips[-1], upper[0].strips[0]
+        vias(c, inner[0], middle[0], "met1", "met2")
+        vias(c, inner[1], middle[1], "met1", "met2")
+        m2((inner[0], middle[0]), (inner[1], middle[0]), (inner[1], middle[1]))
+        vdd_from = half_cap.top if pair == 0 else n_taps[-1] + TAP / 2
+        m1((lower[0].strips[0], vdd_from), (lower[0].strips[0], lower_y))
+        rows.append((drain, middle[1]))
+        n_taps.append(upper[0].top + ROW_GAP)
+        lower_y = n_taps[-1] + TAP + TAP_GAP
+
+    for tap_y in n_taps:
+        tap(c, "n", 0.2, tap_y, RIGHT - 0.2, tap_y + TAP)
+    c.box("met1", 0.2, n_taps[0], 0.49, n_taps[-1] + TAP)
+    vdd_rail = n_taps[-1] + TAP / 2
+    c.box("met1", 0, vdd_rail - 0.145, RIGHT, vdd_rail + 0.145)
+    c.box("nwell", 0, well_y, RIGHT, n_taps[-1] + TAP + 0.2)
+
+    # PB_KRUM from the NMOS tail unit up to both PMOS diodes
+    for x, y_row in rows:
+        vias(c, x, y_row, "met1", "met3")
+    m3(half_drain, (half_drain[0], rows[0][1]), rows[0], rows[1])
+    vias(c, half_drain[0], rows[0][1], "met2", "met3")
+    m2((half_drain[0], rows[0][1]), (RIGHT - 0.1, rows[0][1]))
+    pins["PB_KRUM"] = (RIGHT - 0.1, rows[0][1])
+
+    # PORT LABELS
+    for name, (x, y_pin) in pins.items():
+        c.label(name, "met2", x, y_pin)
+    c.label("VSS", "met1", 0.1, vss_rail)
+    c.label("VDD", "met1", 0.1, vdd_rail)
+    return c
+
+
+if __name__ == "__main__":
+    box = draw().write(GDS, "egrix_bias")
+    print(f"{GDS}: {box.width():.2f} x {box.height():.2f} um")
