@@ -20,8 +20,8 @@ Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM VTH TRIM_A TRIM_B VDD 0 egrix_tr
 
 * CHANNEL WIRE ESTIMATES
 Cwire_out OUT 0 5f
-Cwire_trim_a TRIM_A 0 0.5f
-Cwire_trim_b TRIM_B 0 0.5f
+Cwire_trim_a TRIM_A 0 0.8f
+Cwire_trim_b TRIM_B 0 0.8f
 
 .control
 * OUTPUT NOISE

@@ -15,8 +15,8 @@ Xpreamp IN OUT FB BO BI LO LI CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM VDD 0 egrix_p
 Xdisc OUT VTH TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM VTH TRIM_A TRIM_B VDD 0 egrix_trimdac
 Cwire_out OUT 0 5f
-Cwire_trim_a TRIM_A 0 0.5f
-Cwire_trim_b TRIM_B 0 0.5f
+Cwire_trim_a TRIM_A 0 0.8f
+Cwire_trim_b TRIM_B 0 0.8f
 
 * PROBES, driver side first: a 0 V source in series and a current into the driver side
 * (one probe at a time carries an AC stimulus, so the other loops stay closed)

@@ -16,8 +16,8 @@ Xdisc DISC_IN VTH TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
 Vdisc_in DISC_IN 0 0.72
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM VTH TRIM_A TRIM_B VDD 0 egrix_trimdac
 Cwire_out OUT 0 5f
-Cwire_trim_a TRIM_A 0 0.5f
-Cwire_trim_b TRIM_B 0 0.5f
+Cwire_trim_a TRIM_A 0 0.8f
+Cwire_trim_b TRIM_B 0 0.8f
 Iprobe 0 OUT dc 0 ac 1
 
 .control

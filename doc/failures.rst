@@ -407,3 +407,73 @@ README names unless it says otherwise:
   where the transistor run's noise-free search gives 34.7 e-: the search's own noise adds to the
   LSB's floor. It is a figure of the production procedure, not a row; more injections a decision
   narrow it.
+
+Overload kick on the shared load line
+-------------------------------------
+
+In the first island every pixel's 25 load units and booster load took their gates from one
+shared PB_LOAD. A 50000 e- overload drives OUT to about 1.5 V, the units leave saturation and
+their gates draw charge from the line, and the step reached every neighbour's loads. The island
+bench on the schematic island (the preamplifier, discriminator and DAC extracted, ``signoff
+sim`` of benches/island.py) found the neighbours' OUT moving by the equivalent of 650 e- at tt
+and 730 e- at ss_cold, against a quarter of the 1000 e- threshold, with no extra hit yet.
+
+Each preamplifier now has its own PMOS load diode, drawn in the load sheet between the units,
+and its own 1 pF line capacitor, fed by an NMOS sink that copies the shared NMOS line NB_LOAD.
+The bench current now enters an NMOS diode in the bias block. On the same schematic island the
+disturbance fell to 40.0 e- at tt and 50.7 e- at ss_cold, and NB_LOAD moved 0.07 mV. What is left
+comes from IB_DISC (1.0 mV) and IB_KRUM (0.6 mV), which no pixel's swinging drain loads. The
+island row prints the disturbance on the extracted island at every corner.
+
+ENC raised by the local load bias
+---------------------------------
+
+With the local diode, ENC at ss_hot rose from 172.4 to 172.9 e- on the drawn preamplifier alone
+and to 172.8 e- in the channel. The sink's drain sits one PMOS Vsg below VDD (0.33 V at ss_hot,
+0.28 V at ss_cold) while its reference in egrix_bias has its drain at its own Vgs of 0.70 V, so
+the sink carries 1.2 % less than the bench's 125 nA at ss_hot and 1.8 % less at ss_cold. The
+input device's gm falls by the same 1.2 %, and the pulse peaks 0.17 % lower and 0.3 ns later.
+The new devices' own noise adds about 0.06 e-. Units of 1, 2 and 4 um at L = 20 um are all 1.1 to
+1.3 % short at ss_hot. A sink 2 % wider than its reference restores the current, but the two
+would no longer be one matched unit, so the matched unit was kept and the 0.4 e- accepted (the
+limit is 180 e-). The noise bench at ss_hot covers it.
+
+Implant slots in the injection switch and the bias block
+---------------------------------------------------------
+
+The first DRC of the injection switch failed nsdm.1 and psdm.1 (0.38 um) in the kit's KLayout
+deck: each MOS drawn with its own implant left 0.02 um slots between the NAND and the inverter
+and 0.25 um slots between the stacked switches. The bias block failed psdm.1 the same way
+between the two PMOS units of each half-current row, which stand 0.27 um apart so that each
+keeps its own diffusion like its copies. One implant box over each row fixed both.
+
+Charge offset in the injection bench
+------------------------------------
+
+The first run of the injection bench gave every INJ edge, with INJ_EN high or low, about 0.75 e-
+more than expected. The run's rshunt of 1e12 ohm draws 0.6 pA from the held node over each
+200 ns window. The bench now subtracts the steady current measured just before each edge. The
+charge from the integrated current also depends on the maximum step (5.4 e- of error at 50 ps,
+0.10 e- at 10 ps at tt), so the bench runs at 10 ps.
+
+Straps of the first island
+--------------------------
+
+The first island script failed KLayout's DRC and LVS in ways that each block alone could not
+show:
+
+- Via pads of 0.32 um on met1 and 0.5 um on met3 and met4 sat 0.11 to 0.25 um from the DAC's
+  tap row and from the neighbouring taps, where the 0.23 um and 0.4 um wires alone had room.
+  The taps now keep 0.8 um between centres, and the supply lines lie 0.35 um clear of the
+  pads on the neighbouring signal lines.
+- A via2 placed on the injection switch's VCAL pins overlapped the block's own via2 and made
+  one via 0.35 um long (via2.1a). The taps now start from the block's met3.
+- LVS found TRIM2 shorted to TRIM3, where one pin's riser crossed the other's exit, and
+  VREF_KRUM to IB_KRUM, where both risers shared one column on met2 and met3.
+- The first route of OUT ran on met4 along the bump pad's edge and added 0.53 fF between IN and
+  OUT, 8 % of Cf. OUT now turns round the far side of the Krummenacher pair, and the island adds
+  0.14 fF (IN to OUT 0.76 fF against the preamplifier's own 0.62 fF).
+- HIT first rose straight over the DAC's unit array and coupled 0.94 fF into NB_TRIM, a line that
+  every pixel's DAC shares. It now rises beside the DAC and couples 0.01 fF into NB_TRIM.
+
+Each was found by ``signoff run signoff/island.toml --only drc,lvs,pex``, which now passes.

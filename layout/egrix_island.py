@@ -109,11 +109,13 @@ def draw_pixel(layout, pixel):
     vias(c, *li, "met1", "met2")
     m2(lo, li)
 
-    # OUT, on met4 below the discriminator and clear of IN
+    # OUT, on met4 round the far side of the Krummenacher pair and in under the discriminator
+    # A first route along the bump pad's edge added 0.53 fF between IN and OUT, 8 % of Cf.
     out, disc_out = preamp.pin("OUT"), disc.pin("OUT")
+    turn, edge = preamp.at(29.22, 4.0), (preamp.box.right + 0.33, 0)
     out_y = 61.8
     vias(c, disc_out[0], disc_out[1], "met3", "met4")
-    m4(out, (out[0], out_y), (disc_out[0], out_y), disc_out)
+    m4(out, turn, (edge[0], turn[1]), (edge[0], out_y), (disc_out[0], out_y), disc_out)
 
     # TRIM_A AND TRIM_B, straight down from the DAC's outputs
     dac_a, dac_b = dac.at(10.75, 0.35), dac.at(11.63, 0.35)
@@ -133,10 +135,10 @@ def draw_pixel(layout, pixel):
     # TRIM1 and TRIM3 rise from their contacts at the pad's own width, so no notch is left
     for bit, pad_x in ((1, 10.6), (3, 12.1)):
         c.box("met1", *to(dac, pad_x, 5.5), *to(dac, pad_x + 0.32, 6.105))
-    m1(dac.pin("TRIM0"), to(dac, -0.8, 4.575))
-    pin("TRIM0", *to(dac, -0.8, 4.575), "met1")
-    m1(to(dac, 10.6, 5.99), to(dac, -1.5, 5.99))
-    pin("TRIM1", *to(dac, -1.5, 5.99), "met1")
+    m1(dac.pin("TRIM0"), to(dac, -0.3, 4.575))
+    pin("TRIM0", *to(dac, -0.3, 4.575), "met1")
+    m1(to(dac, 10.6, 5.99), to(dac, -1.0, 5.99))
+    pin("TRIM1", *to(dac, -1.0, 5.99), "met1")
     m1(to(dac, 12.42, 5.99), to(dac, 21.3, 5.99))
     vias(c, *to(dac, 21.3, 5.9), "met1", "met2")
     m2(to(dac, 21.3, 5.9), to(dac, 22.9, 5.9))
@@ -147,9 +149,13 @@ def draw_pixel(layout, pixel):
     pin("TRIM3", *to(dac, 22.9, 5.9), "met2")
     pin("TRIM_SIGN", *to(dac, 24.1, 0.5), "met1")
 
-    # HIT, up past the DAC
-    hit = disc.pin("HIT")
-    pin("HIT", *hit, "met1")
+    # HIT, over to the discriminator's left end on met4 and up beside the DAC
+    # Straight up over the DAC it coupled 0.94 fF into NB_TRIM.
+    hit, riser = disc.pin("HIT"), to(disc, 2.3, 7.4)
+    vias(c, *hit, "met1", "met4")
+    m4(hit, riser)
+    vias(c, *riser, "met2", "met4")
+    pin("HIT", *riser, "met2")
 
     # INJ_EN
     pin("INJ_EN", *to(inject, -0.6, 2.7), "met1")
