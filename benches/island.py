@@ -48,6 +48,8 @@ def judge(time_axis, hits_wave, outs, hits, level):
     """Missed and extra hits in the pixel hit, hits in its neighbours, and the largest excursion
     of a neighbour's OUT above its own baseline in volts."""
     start = RAMP + WAIT
+    for wave in list(hits_wave) + list(outs):
+        measure.record(time_axis, wave)
     errors = 0
     for pixel, wave in enumerate(hits_wave):
         quiet = (time_axis >= start - 10e-6) & (time_axis < start)

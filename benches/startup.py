@@ -36,6 +36,8 @@ def deck(vdd):
 
 def settling(time, wave, target):
     """Time from the ramp's start after which the wave stays within TOLERANCE of target."""
+    time, wave = measure.record(time, wave)
+    measure.finite(target=target)
     off = np.abs(wave - target) > TOLERANCE * abs(target)
     if not off.any():
         return 0.0
