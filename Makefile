@@ -23,7 +23,13 @@ build/rtl/egrix_trim_search_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s egrix_trim_search_cosim $(RTL)
 
-rtl: build/rtl/egrix_trim_search_cosim.vvp
+ISLAND_RTL := rtl/egrix_trim_search.sv rtl/egrix_island_search.sv rtl/egrix_island_search_cosim.sv
+
+build/rtl/egrix_island_search_cosim.vvp: $(ISLAND_RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s egrix_island_search_cosim $(ISLAND_RTL)
+
+rtl: build/rtl/egrix_trim_search_cosim.vvp build/rtl/egrix_island_search_cosim.vvp
 
 # LAYOUT
 build/gds/egrix_preamp.gds: layout/egrix_preamp.py layout/primitives.py
@@ -145,4 +151,10 @@ population: $(POPULATION_HARNESS) rtl layout
 island-flow:
 	FLOW_CORES=2 sh flow/run.sh build/flow_island flow/island/config.mk
 
-.PHONY: island-flow
+# ISLAND TRIM SEARCH on transistors at tt, the island extracted whole, recorded in
+# doc/island_trim.rst; the bench has no row, so CI never runs it (about 25 CPU-minutes and 8 GB)
+island-trim: rtl layout
+	signoff sim signoff/island.toml island_trim --corner tt --out build/island_trim/run
+	$(PYTHON) benches/island_trim_record.py build/island_trim/run doc/island_trim.rst
+
+.PHONY: island-flow island-trim
