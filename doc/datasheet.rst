@@ -76,7 +76,7 @@ Pins
      - baseline of the preamplifier output
    * - IB_PRE
      - bias
-     - PMOS diode to VDD, 125 nA out
+     - NMOS diode to VSS, 125 nA in
      - preamplifier load and booster
    * - IB_KRUM
      - bias
@@ -130,7 +130,9 @@ Bias and reference inputs
 -------------------------
 
 Each bias current enters the diode that is its own bias line in egrix_bias, and every line has
-a MOS capacitor of 0.8 to 1.0 pF at tt. VTH is tuned once a chip so that the population's median fires
+a MOS capacitor of 0.8 to 1.0 pF at tt. IB_PRE enters an NMOS diode, and each preamplifier copies
+that line into a PMOS load diode of its own with its own 1.0 pF, so pixels share no line whose
+loads' drains swing with OUT. VTH is tuned once a chip so that the population's median fires
 at the 1000 e- target with every code at 0, 730 mV at tt. The injection scale is 56.5 mV of
 VCAL step per 1000 e- at tt, and moves with the MIM corner.
 
@@ -152,48 +154,48 @@ Electrical characteristics
      - 100 fF, no leakage
      - 137 (ff_cold)
      - 152
-     - 172 (ss_hot)
+     - 172.8 (ss_hot)
      - e- rms
      - channel; limit 180
    * - Time over threshold
      - 6000 e-, 1000 e- threshold, worst of codes -15, 0, +15
      - 134 (ff_cold)
      - 148
-     - 177 (ss_hot)
+     - 178 (ss_hot)
      - ns
      - channel; limit 200
    * - Time walk
      - 1200 to 6000 e-, worst of the same codes
-     - 41.1 (ff_hot)
-     - 55.1
-     - 69.5 (ss_cold)
+     - 41.3 (ff_hot)
+     - 55.4
+     - 69.9 (ss_cold)
      - ns
      - channel; limit 100
    * - Threshold shift with leakage
      - 0 to 1 nA
-     - 2.5 (ff_cold)
-     - 3.8
-     - 5.7 (ss_hot)
+     - 2.6 (ff_cold)
+     - 3.3
+     - 5.1 (ss_hot)
      - e-
      - channel; limit 100
    * - Threshold spread after trim
      - 1000 e- target, 30 mismatch samples
      -
-     - 34.7
+     - 33.5
      -
      - e- rms
      - channel, tt only; limit 40
    * - Mean trimmed threshold
      - same samples
      -
-     - 993
+     - 1008
      -
      - e-
      - channel, tt only; 940 to 1060
    * - Threshold spread before trim
      - same samples
      -
-     - 343
+     - 454
      -
      - e- rms
      - channel, tt only
@@ -201,28 +203,28 @@ Electrical characteristics
      - same samples
      -
      -
-     - 7
+     - 8
      -
      - channel, tt only; limit 12
    * - Supply power
      - idle, DAC at full code
      -
-     - 8.20
+     - 8.39
      -
      - uW
      - channel, tt only; limit 9
    * - CSA phase margin
      -
-     - 65.8 (ff_hot)
-     - 76.0
-     - 81.8 (ss_cold)
+     - 66.0 (ff_hot)
+     - 75.9
+     - 81.6 (ss_cold)
      - deg
      - channel; limit 60
    * - Booster phase margin
      -
-     - 55.3 (ff_cold)
-     - 57.2
-     - 62.9 (ss_cold)
+     - 55.5 (ff_cold)
+     - 57.4
+     - 62.8 (ss_cold)
      - deg
      - channel; limit 45
    * - Leakage loop phase margin
@@ -262,9 +264,9 @@ Electrical characteristics
      - discriminator bench, discriminator and DAC extracted
    * - Model ToT error
      - 6000 e-, 1000 e- threshold
-     - 0.14 (ss_hot)
-     - 1.97
-     - 2.26 (ff_cold)
+     - 0.15 (ff_hot)
+     - 2.05
+     - 2.30 (ff_cold)
      - %
      - model bench against the channel; limit 10
    * - Model LSB against the dac bench's
@@ -284,25 +286,27 @@ Electrical characteristics
    * - Model trimmed spread
      - same population
      - 35.7 (ff_cold)
-     - 42.9
-     - 52.6 (ss_hot)
+     - 43.0
+     - 52.9 (ss_hot)
      - e- rms
      - model
    * - Noise hits at threshold
      - trimmed model population
      -
-     - 5e-143
-     - 3e-81 (ss_hot)
+     - 4e-142
+     - 1.5e-80 (ss_hot)
      - Hz
      - model, an estimate from .noise
 
 Typ is tt; min and max are over the five corners, with the corner in brackets. "Channel" means
-the channel's configuration, signoff/egrix.toml, whose benches simulate the preamplifier, the
-discriminator and the trim DAC as their drawn and extracted netlists, with the injection switch
-and the bias block as schematics. Every figure comes from one ``bash .ci/run`` on a clean clone
-of commit b399724, whose four configurations ended SIGNOFF PASS, except the DAC and
+the channel's configuration, signoff/egrix.toml, whose benches simulate all five blocks as their
+drawn and extracted netlists. Every figure comes from one ``bash .ci/run`` on a clean clone of
+commit 74306b7, whose seven configurations ended SIGNOFF PASS, except the DAC and
 discriminator rows, from ``signoff sim`` of benches/dac.py and benches/disc.sp at every corner on
-the tree of commit da3f187, whose circuit and benches are the same. The model's trimmed spread
+the tree of commit da3f187, before each preamplifier had its own load diode and before the
+island's HIT strap was added to the discriminator's load. The spread before trim of these 30
+samples lies above the 200-sample record (381 e-, doc/mismatch.rst) because the newly drawn
+blocks redraw every sample's mismatch; the model bench's budget in the same run is 394.7 e-. The model's trimmed spread
 includes the noise of 64 injections a decision, which the transistor run's noise-free search
 does not see. The trim search's own flow closes timing at
 25 ns with a 5 % derate, with 17.8 ns of setup and 0.68 ns of hold slack at the slow corner and
@@ -379,9 +383,10 @@ lies within 2.1 % of the transistors' at every corner (model bench, the run abov
 Layout
 ------
 
-Three blocks are drawn, each by a klayout.db script, and pass the kit's KLayout DRC deck,
-Magic's full rules and LVS in their own configurations of the same run; every bench of the
-channel simulates them extracted (capacitance only). Areas are bounding boxes with implants.
+Every block is drawn by a klayout.db script and passes the kit's KLayout DRC deck, Magic's full
+rules and LVS in its own configuration; every bench of the channel simulates the five blocks
+extracted (capacitance only). Areas are bounding boxes with implants, from the lvs figures of
+``signoff run`` on commit 74306b7.
 
 .. list-table::
    :header-rows: 1
@@ -393,8 +398,9 @@ channel simulates them extracted (capacitance only). Areas are bounding boxes wi
      - Extracted wiring
    * - egrix_preamp
      - layout/egrix_preamp.py
-     - 2485 um2 (43.8 x 56.7 um)
-     - IN 10.97 fF (3.67 fF without the 20 um pad), OUT 7.70 fF, FB 4.37 fF
+     - 2607 um2 (44.6 x 58.5 um)
+     - IN 10.97 fF (3.67 fF without the 20 um pad), OUT 7.73 fF, FB 4.39 fF, NB_LOAD 8.03 fF,
+       PB_LOAD 35.8 fF
    * - egrix_disc
      - layout/egrix_disc.py
      - 347.75 um2 (30.0 x 11.6 um)
@@ -403,10 +409,21 @@ channel simulates them extracted (capacitance only). Areas are bounding boxes wi
      - layout/egrix_trimdac.py
      - 557.45 um2 (22.0 x 25.4 um)
      - TRIM_A 0.235 fF, TRIM_B 0.236 fF, SUM 1.33 fF, STEER 0.60 fF
+   * - egrix_inject
+     - layout/egrix_inject.py
+     - 54.90 um2 (5.91 x 9.29 um)
+     - CAL 1.66 fF, INJ 1.24 fF, INJ_EN 1.19 fF
+   * - egrix_bias
+     - layout/egrix_bias.py
+     - 1823 um2 (42.2 x 43.2 um)
+     - IB_PRE 14.8 fF, IB_KRUM 19.9 fF, PB_KRUM 34.3 fF, IB_DISC 14.6 fF, IB_TRIM 14.6 fF
 
-The wiring is each net's capacitance to every other net in the pex netlists of that run. The
-injection switch and the bias block are still schematics with junction areas and estimated wire
-loads.
+The wiring is each net's capacitance to every other net in ``signoff extract`` netlists of the
+same tree.
+
+.. figure:: layout_preamp.png
+
+   The drawn preamplifier, made by layout/render_png.py from layout/egrix_preamp.py.
 
 .. figure:: layout_disc.png
 
@@ -415,3 +432,123 @@ loads.
 .. figure:: layout_trimdac.png
 
    The drawn trim DAC, made by layout/render_png.py from layout/egrix_trimdac.py.
+
+.. figure:: layout_inject.png
+
+   The drawn injection switch, made by layout/render_png.py from layout/egrix_inject.py.
+
+.. figure:: layout_bias.png
+
+   The drawn bias block, made by layout/render_png.py from layout/egrix_bias.py.
+
+Island
+------
+
+Four pixels are tiled into a 2x2 island at a pitch of 100 um, mirrored about the island's
+centre, with one bias block at the centre and one trim search for the four. Each pixel is the
+channel without its bias block (cells/egrix_pixel.spice), with its bump pad on IN at its own
+centre, so the bumps keep the sensor's 100 um pitch across islands. The shared lines run down
+the island's middle on met3, each pixel reaches them on met4, and every pin is at the island's
+top or bottom edge. layout/egrix_island.py places the drawn blocks and wires them with explicit
+straps.
+
+::
+
+     HIT0 TRIM0_0 .. TRIM_SIGN_0 INJ_EN0      shared lines, pins at the top      HIT1 .. INJ_EN1
+   +------------------------------------+  +------------+  +------------------------------------+
+   | pixel 0: inject, preamp, disc, DAC |--| VSS IB_TRIM |--| pixel 1, mirrored                  |
+   |          bump pad on IN0           |  | IB_DISC     |  |          bump pad on IN1           |
+   +------------------------------------+  | VCAL_LO     |  +------------------------------------+
+                                           | VCAL_HI INJ |
+                                           | VTH         |<-- egrix_bias at the centre
+   +------------------------------------+  | VREF_KRUM   |  +------------------------------------+
+   | pixel 2, mirrored                  |--| IB_KRUM     |--| pixel 3, turned                    |
+   |          bump pad on IN2           |  | PB_KRUM     |  |          bump pad on IN3           |
+   +------------------------------------+  | IB_PRE VDD  |  +------------------------------------+
+     HIT2 .. INJ_EN2                       +------------+                      HIT3 .. INJ_EN3
+
+Each pixel's PB_LOAD stays inside its preamplifier: the island shares NB_LOAD, an NMOS line
+whose loads' drains do not swing, because a shared PB_LOAD let one pixel's overload move its
+neighbours by 730 e- at ss_cold (doc/failures.rst). The island is extracted whole, so the
+couplings between pixels come from its layout.
+
+The figures below come from ``signoff run signoff/island.toml`` on commit 74306b7, the island
+extracted whole (capacitance only), with its bench benches/island.py: all four pixels at code 0
+with VTH tuned for 1000 e- on pixel 0, a 20 us supply ramp and 0.5 ms of wait, then each pixel
+hit in turn with 6000 e- and a 50000 e- overload.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Missed, extra and neighbour hits (row: 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Largest disturbance at a neighbour's OUT, e- (a quarter of the threshold is 250 e-)
+     - 53.9
+     - 68.6
+     - 58.2
+     - 49.2
+     - 48.7
+   * - Island power, uW
+     - 29.2
+     - 25.7
+     - 26.0
+     - 32.6
+     - 33.4
+   * - Power a pixel, uW
+     - 7.31
+     - 6.42
+     - 6.50
+     - 8.14
+     - 8.35
+   * - Largest movement of IB_DISC and IB_KRUM during the train, mV
+     - 1.02, 0.83
+     - 1.00, 0.82
+     - 0.76, 0.70
+     - 1.31, 0.94
+     - 1.13, 0.89
+   * - CPU time of the bench, s
+     - 594
+     - 574
+     - 578
+     - 587
+     - 582
+
+The disturbance is the largest rise of a neighbour's OUT above its own baseline while another
+pixel is hit, in electrons of the pixels' own OUT gain at 6000 e- (19.9 uV/e at tt). Every other
+shared line moves less than 0.26 mV (PB_KRUM at ff_cold), NB_LOAD 0.08 mV, NB_TRIM 0.014 mV
+and VTH 0.10 mV. In the extracted island no pixel's IN, OUT or HIT couples to another pixel's,
+and no IN couples to HIT, INJ, INJ_EN or a trim line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Island figure
+     - Value
+   * - Pitch
+     - 100 um, four pixels in 200 x 200 um
+   * - Drawn area
+     - 33027 um2 (165.3 x 199.8 um bounding box), 8257 um2 a pixel
+   * - Wiring in the worst pixel (pex)
+     - IN 11.03 fF, OUT 18.85 fF, TRIM_A 2.39 fF, TRIM_B 9.13 fF, HIT 4.48 fF
+   * - IN to OUT
+     - 0.76 fF (the preamplifier alone 0.62 fF)
+   * - Shared trim search (``make island-flow``)
+     - 5648 um2 of cells, 6477 um2 after routing, on a 121 um square die at 40.8 %
+       utilisation, no route violation, setup and hold slack 17.8 and 0.64 ns (slow), 19.3 and
+       0.19 ns (fast)
+
+.. figure:: layout_island.png
+
+   The drawn 2x2 island, made by layout/render_png.py from layout/egrix_island.py.

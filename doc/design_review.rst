@@ -392,6 +392,99 @@ R35, R37 and R44 come from the CI run that the README names, with all three bloc
      - Under the pad lie only VDD, LO and LI; no logic net crosses the preamplifier.
      - the island's row (next step)
 
+Review of the island
+--------------------
+
+The injection switch and the bias block were drawn, and four pixels were tiled into a 2x2 island
+that shares one bias block and one trim search. R46 and R48 to R51 of the plan are taken into
+the design as below, and I1 to I5 were met while the island was drawn and simulated. Figures
+come from ``signoff run signoff/island.toml``, ``signoff/inject.toml`` and ``signoff/bias.toml``
+on commit 74306b7, where the island is extracted whole, unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R46
+     - serious
+     - With one PB_LOAD for the island, a 50000 e- overload moved the neighbours' OUT by the
+       equivalent of 650 e- at tt and 730 e- at ss_cold (schematic island, the three signal
+       blocks extracted).
+     - Each preamplifier has its own PB_LOAD diode in its load sheet and a 1 pF line capacitor,
+       fed by an NMOS sink from the shared NB_LOAD; IB_PRE enters an NMOS diode. The extracted
+       island gives 53.9 e- at tt and 68.6 e- at ss_cold, against 250 e-.
+     - the island's function row, which prints the disturbance at every corner
+   * - R48
+     - serious
+     - The Krummenacher reference fault patched only the bias block's schematic.
+     - It patches cells/egrix_bias.spice and layout/egrix_bias.py together, with the script as
+       its build. ToT at tt goes from 148 to 247 ns with it (``signoff sim`` of tot on a patched
+       copy with the drawn bias block).
+     - faults of signoff/egrix.toml
+   * - R49
+     - moderate
+     - A settling check cannot fail on a drawn switch.
+     - The injection row judges charge from a Cinj-sized MIM into a held node at the tester's
+       levels (1000 e-, the search charge, one LSB below it, and a 100 mV step). Its worst
+       error is 0.30 e- at ss_hot against 12 e-, and an INJ edge with INJ_EN low moves at most
+       0.01 e-.
+     - the injection switch's function row
+   * - R50
+     - moderate
+     - 0.09 fF from a rail-to-rail net to IN is 1000 e-.
+     - In the extracted island no IN couples to HIT, INJ, INJ_EN, any trim line or any
+       neighbour's net (none in the netlist). IN to its own OUT is 0.76 fF against the
+       preamplifier's own 0.62 fF.
+     - the island's pex and its function row
+   * - R51
+     - moderate
+     - A routed search in every pixel does not fit a 100 um pitch.
+     - One search serves the island's four pixels in turn (rtl/egrix_island_search.sv), with a
+       register for each pixel's code; 5648 um2 of cells, 6477 um2 after routing, on a
+       121 um square die (``make island-flow``).
+     - rtl_bench and rtl_reset, which include the wrapper's testbench and reset test
+   * - I1
+     - minor
+     - The local sink's drain sits 0.28 to 0.33 V from VDD at ss, against its reference's
+       0.70 V, so it carries 1.2 to 1.8 % less and ENC at ss_hot rises 0.4 e-.
+     - The matched unit was kept (doc/failures.rst); ENC stays under its limit.
+     - enc
+   * - I2
+     - moderate
+     - The first island route of OUT ran along the bump pad's edge (0.53 fF more from IN to OUT),
+       and HIT crossed the DAC's array (0.94 fF into NB_TRIM, shared by every pixel).
+     - OUT turns round the far side of the Krummenacher pair and HIT rises beside the DAC; HIT
+       couples 0.01 fF into NB_TRIM.
+     - the island's pex and function row
+   * - I3
+     - minor
+     - The channel's wire estimates between blocks were lighter than the drawn island on TRIM_A,
+       TRIM_B and HIT.
+     - egrix_channel carries at least the island's own addition in its worst pixel: IN 0.1 fF,
+       OUT 5 fF, TRIM_A and TRIM_B 0.8 fF, HIT 4 fF; the discriminator's fixture and the decks
+       that place the blocks directly carry the same.
+     - every row of signoff/egrix.toml and signoff/disc.toml
+   * - I4
+     - minor
+     - The bench currents of the start-up row are ideal sources from VDD, so IB_PRE and IB_TRIM
+       sit at their operating point before the supply has risen; PB_KRUM, IB_KRUM and IB_DISC
+       settle in 84, 20 and 13 us at tt.
+     - Recorded; a ramped current source would test the NMOS lines too.
+     - the bias block's startup row
+   * - I5
+     - minor
+     - The island's search lets the searched pixel's register follow the search, one cycle late,
+       so a pixel sees SETTLE - 1 cycles (9.975 us) after a code change where the single search
+       gives SETTLE.
+     - Recorded. The testbench checks that every pixel gets at least SETTLE - 1 cycles, and
+       ``make island-trim`` runs the island's search on transistors at tt.
+     - rtl_bench, ``make island-trim``
+
 Offset budget at tt
 -------------------
 

@@ -1,11 +1,12 @@
 Production trim procedure
 =========================
 
-Every channel carries its own trim search (rtl/egrix_trim_search.sv), so the tester trims all
-pixels of a chip at once. It supplies the bias currents, VREF_KRUM, VTH and the two injection
-levels, runs the search clock, and reads back each pixel's code and out_of_range flag. The
-steps below are in the order the tester runs them. Figures come from the benches named beside
-them, at tt unless the step says otherwise.
+The chip is tiled from 2x2 islands, and each island carries one trim search for its four pixels
+(rtl/egrix_island_search.sv around rtl/egrix_trim_search.sv), so the tester trims every island of
+a chip at once and each island trims its pixels one after the other. The tester supplies the bias
+currents, VREF_KRUM, VTH and the two injection levels, runs the search clock, and reads back each
+pixel's code and out_of_range flag. The steps below are in the order the tester runs them.
+Figures come from the benches named beside them, at tt unless the step says otherwise.
 
 Test conditions
 ---------------
@@ -79,7 +80,43 @@ Steps
         - 309,600
         - 7.7 ms
 
-   Each pixel ends with done high, its code on trim_sign and trim_mag, and out_of_range.
+   Each pixel ends with its code on trim_sign and trim_mag and its out_of_range flag.
+
+   **In the island.** One start pulse trims pixels 0, 1, 2 and 3 in turn. During a pixel's
+   turn only its INJ_EN is high, so only that pixel is injected and only its HIT reaches the
+   search, and its trim lines follow the trial codes. The other three pixels hold their codes
+   and flags in their own registers. Every turn lasts six slots and four cycles, whether or not
+   the pixel needs the end check, so every island of the chip keeps the same schedule for the
+   shared VCAL_LO: the tester lowers VCAL_LO by one LSB in the sixth slot of every turn, check
+   rises only in an island whose pixel stands at +15, and the other islands are idle in that
+   slot. Done rises once, after pixel 3, 4 x 309,604 + 3 cycles after start at 64 injections a
+   decision (31.0 ms an island, four times a pixel's 7.7 ms).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 25 15 60
+
+      * - Port
+        - Width
+        - Function
+      * - start
+        - 1
+        - a rising edge starts the island, ignored while it runs
+      * - hit
+        - 4
+        - each pixel's HIT; only the searched pixel's reaches the search
+      * - inject, check
+        - 1 each
+        - the shared INJ, and the end check of the sixth slot
+      * - inj_en
+        - 4
+        - one-hot for the searched pixel, all low when idle
+      * - trim_sign, trim_mag
+        - 4, 4 x 4
+        - each pixel's code, held in its own register
+      * - done, out_of_range
+        - 1, 4
+        - done after pixel 3, each pixel's flag
 
 5. **Out-of-range pixels.** A pixel whose out_of_range is set ended at -15 or +15 with its
    threshold still off target, so the DAC cannot reach it. Such pixels are masked in the

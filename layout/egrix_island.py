@@ -8,7 +8,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from primitives import Canvas, vias  # noqa: E402
 
 PITCH = 100.0
-PIXELS = 4
 GDS = "build/gds/egrix_island.gds"
 BLOCKS = ["egrix_preamp", "egrix_disc", "egrix_trimdac", "egrix_inject", "egrix_bias"]
 
@@ -82,8 +81,10 @@ def draw_pixel(layout, pixel):
 
     def pin(name, x, y, lower):
         """One of the pixel's own pins, on met2 up to the outer edge."""
-        if lower != "met2":
-            vias(c, x, y, lower, "met2") if lower == "met1" else vias(c, x, y, "met2", lower)
+        if lower == "met1":
+            vias(c, x, y, "met1", "met2")
+        elif lower != "met2":
+            vias(c, x, y, "met2", lower)
         m2((x, y), (x, TOP))
         own[name] = (x, TOP)
 
@@ -95,11 +96,10 @@ def draw_pixel(layout, pixel):
     disc = place(layout, pixel, "egrix_disc", (0, False), 63.04, 62.45)
     dac = place(layout, pixel, "egrix_trimdac", (0, False), disc.pin("TRIM_A")[0] - 10.75, 74.215)
     inject = place(layout, pixel, "egrix_inject", (0, False), preamp.pin("CAL")[0] - 5.81, 78.0)
-    to = lambda block, x, y: block.at(x, y)
 
     # PREAMPLIFIER LOOPS, drawn open in the block and closed here
-    x1, y1 = to(preamp, 28.335, 10.75)
-    x2, y2 = to(preamp, 29.47, 11.15)
+    x1, y1 = preamp.at(28.335, 10.75)
+    x2, y2 = preamp.at(29.47, 11.15)
     c.box("met3", x1, y1, x2, y2)
     bo, bi = preamp.pin("BO"), preamp.pin("BI")
     vias(c, *bo, "met1", "met2")
@@ -133,38 +133,38 @@ def draw_pixel(layout, pixel):
 
     # DAC PINS brought to its sides: TRIM0 and TRIM1 on the left, the rest on the right
     # TRIM1 and TRIM3 rise from their contacts at the pad's own width, so no notch is left
-    for bit, pad_x in ((1, 10.6), (3, 12.1)):
-        c.box("met1", *to(dac, pad_x, 5.5), *to(dac, pad_x + 0.32, 6.105))
-    m1(dac.pin("TRIM0"), to(dac, -0.3, 4.575))
-    pin("TRIM0", *to(dac, -0.3, 4.575), "met1")
-    m1(to(dac, 10.6, 5.99), to(dac, -1.0, 5.99))
-    pin("TRIM1", *to(dac, -1.0, 5.99), "met1")
-    m1(to(dac, 12.42, 5.99), to(dac, 21.3, 5.99))
-    vias(c, *to(dac, 21.3, 5.9), "met1", "met2")
-    m2(to(dac, 21.3, 5.9), to(dac, 22.9, 5.9))
+    for pad_x in (10.6, 12.1):
+        c.box("met1", *dac.at(pad_x, 5.5), *dac.at(pad_x + 0.32, 6.105))
+    m1(dac.pin("TRIM0"), dac.at(-0.3, 4.575))
+    pin("TRIM0", *dac.at(-0.3, 4.575), "met1")
+    m1(dac.at(10.6, 5.99), dac.at(-1.0, 5.99))
+    pin("TRIM1", *dac.at(-1.0, 5.99), "met1")
+    m1(dac.at(12.42, 5.99), dac.at(21.3, 5.99))
+    vias(c, *dac.at(21.3, 5.9), "met1", "met2")
+    m2(dac.at(21.3, 5.9), dac.at(22.9, 5.9))
     vias(c, *dac.pin("TRIM2"), "met1", "met2")
-    m2(dac.pin("TRIM2"), to(dac, 23.5, 4.575))
-    m1(dac.pin("TRIM_SIGN"), to(dac, 12.4, 0.5), to(dac, 24.1, 0.5))
-    pin("TRIM2", *to(dac, 23.5, 4.575), "met2")
-    pin("TRIM3", *to(dac, 22.9, 5.9), "met2")
-    pin("TRIM_SIGN", *to(dac, 24.1, 0.5), "met1")
+    m2(dac.pin("TRIM2"), dac.at(23.5, 4.575))
+    m1(dac.pin("TRIM_SIGN"), dac.at(12.4, 0.5), dac.at(24.1, 0.5))
+    pin("TRIM2", *dac.at(23.5, 4.575), "met2")
+    pin("TRIM3", *dac.at(22.9, 5.9), "met2")
+    pin("TRIM_SIGN", *dac.at(24.1, 0.5), "met1")
 
     # HIT, over to the discriminator's left end on met4 and up beside the DAC
     # Straight up over the DAC it coupled 0.94 fF into NB_TRIM.
-    hit, riser = disc.pin("HIT"), to(disc, 2.3, 7.4)
+    hit, riser = disc.pin("HIT"), disc.at(2.3, 7.4)
     vias(c, *hit, "met1", "met4")
     m4(hit, riser)
     vias(c, *riser, "met2", "met4")
     pin("HIT", *riser, "met2")
 
     # INJ_EN
-    pin("INJ_EN", *to(inject, -0.6, 2.7), "met1")
-    m1(inject.pin("INJ_EN"), to(inject, -0.6, 2.7))
+    pin("INJ_EN", *inject.at(-0.6, 2.7), "met1")
+    m1(inject.pin("INJ_EN"), inject.at(-0.6, 2.7))
 
     # SHARED LINES
     vcas = dac.pin("VCAS")
-    m1(vcas, to(dac, 9.805, 0.45))
-    tap("VTH", *to(dac, 9.805, 0.45), "met1")
+    m1(vcas, dac.at(9.805, 0.45))
+    tap("VTH", *dac.at(9.805, 0.45), "met1")
     tap("VTH", *disc.pin("VTH"), "met3")
     nb_krum, vref = preamp.at(0.35, 2.475), preamp.at(0.35, 5.825)
     m2(preamp.pin("NB_KRUM"), nb_krum, preamp.at(0.35, -1.6), preamp.at(-0.6, -1.6))
@@ -176,12 +176,12 @@ def draw_pixel(layout, pixel):
         m3(point, (TAP_END - 1.5, point[1]))
         tap(net, TAP_END - 1.5, point[1], "met3")
     tap("IB_TRIM", *dac.pin("NB_TRIM"), "met1")
-    m2(to(disc, 29.565, 0.9), to(disc, 29.565, -0.8))
-    tap("IB_DISC", *to(disc, 29.565, -0.8), "met2")
+    m2(disc.at(29.565, 0.9), disc.at(29.565, -0.8))
+    tap("IB_DISC", *disc.at(29.565, -0.8), "met2")
     # the VCAL pins already rise to met3 at the switch's edge
     tap("INJ", *inject.pin("INJ"), "met1")
     for net in ("VCAL_LO", "VCAL_HI"):
-        tap(net, *to(inject, 0.25, inject.own(net)[1]), "met3")
+        tap(net, *inject.at(0.25, inject.own(net)[1]), "met3")
 
     # the preamplifier's load and half-current lines cross it below the bump pad
     nb_load = preamp.pin("NB_LOAD")
@@ -195,14 +195,14 @@ def draw_pixel(layout, pixel):
     tap("VDD", preamp.pin("VDD")[0], 34.6, "met4")
     tap("VSS", *preamp.at(18.0, 0.4), "met1")
     # the discriminator's supply joins the DAC's on its way out
-    disc_vdd, dac_vdd = disc.at(29.0, 11.045), (disc.at(29.0, 0)[0], to(dac, 22.0, 3.14)[1])
+    disc_vdd, dac_vdd = disc.at(29.0, 11.045), (disc.at(29.0, 0)[0], dac.at(22.0, 3.14)[1])
     vias(c, *disc_vdd, "met1", "met2")
     m2(disc_vdd, dac_vdd)
     vias(c, *dac_vdd, "met2", "met4")
     tap("VSS", *disc.at(28.5, 0.405), "met1")
     vias(c, *dac.pin("VDD"), "met1", "met2")
-    m2(dac.pin("VDD"), to(dac, 22.0, 3.14))
-    tap("VDD", *to(dac, 22.0, 3.14), "met2")
+    m2(dac.pin("VDD"), dac.at(22.0, 3.14))
+    tap("VDD", *dac.at(22.0, 3.14), "met2")
     tap("VSS", *dac.pin("VSS"), "met1")
     tap("VDD", *inject.pin("VDD"), "met1")
     tap("VSS", *inject.pin("VSS"), "met1")
@@ -240,10 +240,8 @@ def draw():
             point = trans * db.DPoint(x, y)
             if name == "IN":
                 island.label(f"IN{index}", "met5", point.x, point.y)
-            elif name.startswith("TRIM") and name != "TRIM_SIGN":
+            elif name.startswith("TRIM"):
                 island.label(f"{name}_{index}", "met2", point.x, point.y)
-            elif name == "TRIM_SIGN":
-                island.label(f"TRIM_SIGN_{index}", "met2", point.x, point.y)
             else:
                 island.label(f"{name}{index}", "met2", point.x, point.y)
 

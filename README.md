@@ -5,7 +5,8 @@ level on SKY130 at 1.8 V. A charge-sensitive preamplifier with Krummenacher feed
 the electrons from the sensor, a two-stage continuous-time discriminator turns the pulse into a
 time-over-threshold signal, and a 4-bit-plus-sign current DAC trims each channel's threshold.
 Charge injection and local bias mirrors complete the channel. A successive-approximation trim
-search in SystemVerilog sets the trim code in production.
+search in SystemVerilog sets the trim code in production. Four channels are tiled into a 2x2
+island at a 100 um pitch that shares one bias block and one trim search.
 
 ```
  VCAL_HI VCAL_LO INJ INJ_EN
@@ -21,76 +22,114 @@ search in SystemVerilog sets the trim code in production.
   -------------------------------->| egrix_bias: diodes and line caps   |---------+>| trimdac  |<-- TRIM_SIGN
                                    +------------------------------------+           +----------+
    egrix_trim_search (SystemVerilog) reads HIT and drives INJ, CHECK, TRIM[3:0] and TRIM_SIGN
+   egrix_island: four pixels (the channel without egrix_bias), one egrix_bias, one
+   egrix_island_search that trims the four in turn through their own INJ_EN and HIT
 ```
 
 ## Results
 
-Every figure in this section comes from one `bash .ci/run` on a clean clone of commit b399724,
+Every figure in this section comes from one `bash .ci/run` on a clean clone of commit 74306b7,
 run beside ../shared with a PATH whose python3 is the operating system's own and an empty HOME,
-unless it names another run. Its four `signoff run`s each ended SIGNOFF PASS; what is still
+unless it names another run. Its seven `signoff run`s each ended SIGNOFF PASS; what is still
 short of an aim of the design is listed in `signoff/pending`.
 
-In the channel's configuration every bench simulates the preamplifier, the discriminator and the
-trim DAC as their drawn and extracted netlists (capacitance only), joined by the wire estimates
-between blocks; the injection switch and the bias block are hand-written schematics with junction
-areas and estimated wire loads until they are drawn, so signoff's own table calls every row of
-the channel "on the schematic". The Netlist column says which blocks were extracted. The worst
-corner is given with the tt figure beside it. Power, dispersion, function_tt and the logic rows
-are held at tt only; tot and walk are the worst of codes -15, 0 and +15, with VTH tuned again
-for 1000 e- at each.
+In the channel's configuration every bench simulates all five blocks as their drawn and
+extracted netlists (capacitance only), joined by the wire estimates between blocks in
+egrix_channel, which are no lighter than the drawn island's worst pixel. signoff's own table
+calls the plain decks' rows (enc, power and the phase margins) "on the schematic" because
+those decks also hold the kit's flop netlists that load HIT. The worst corner is given with the
+tt figure beside it. Power, dispersion, function_tt and the logic rows are held at tt only; tot
+and walk are the worst of codes -15, 0 and +15, with VTH tuned again for 1000 e- at each.
 
 | Row | Limit | tt | Worst | At | Netlist |
 |---|---|---|---|---|---|
-| dispersion: threshold spread after trim, 1000 e- target | at most 40 e- rms | 34.7 e- | | tt, 30 samples | preamplifier, discriminator, DAC extracted |
-| dispersion_mean | 940 to 1060 e- | 993 e- | | tt, 30 samples | the same |
-| trim_range: codes used | at most 12 | 7 | | tt, 30 samples | the same |
-| untrimmed (reported) | none | 343 e- rms | | tt, 30 samples | the same |
-| leakage_shift, 0 to 1 nA | at most 100 e- | 3.8 e- | 5.7 e- | ss_hot | the same |
-| leakage_threshold | 980 to 1020 e- | 999 e- | 1005 e- | ff_cold | the same |
-| enc, 100 fF, no leakage (estimate from .noise) | at most 180 e- | 152 e- | 172 e- | ss_hot | the same |
-| tot, 6000 e- at 1000 e- | at most 200 ns | 148 ns | 177 ns | ss_hot | the same |
+| dispersion: threshold spread after trim, 1000 e- target | at most 40 e- rms | 33.5 e- | | tt, 30 samples | every block extracted |
+| dispersion_mean | 940 to 1060 e- | 1008 e- | | tt, 30 samples | the same |
+| trim_range: codes used | at most 12 | 8 | | tt, 30 samples | the same |
+| untrimmed (reported) | none | 454 e- rms | | tt, 30 samples | the same |
+| leakage_shift, 0 to 1 nA | at most 100 e- | 3.3 e- | 5.1 e- | ss_hot | the same |
+| leakage_threshold | 980 to 1020 e- | 998 e- | 1005 e- | ff_cold | the same |
+| enc, 100 fF, no leakage (estimate from .noise) | at most 180 e- | 152 e- | 172.8 e- | ss_hot | the same |
+| tot, 6000 e- at 1000 e- | at most 200 ns | 148 ns | 178 ns | ss_hot | the same |
 | tot_threshold | 980 to 1020 e- | 998 e- | 1005 e- | ff_cold | the same |
-| walk, 1200 to 6000 e- | at most 100 ns | 55.1 ns | 69.5 ns | ss_cold | the same |
+| walk, 1200 to 6000 e- | at most 100 ns | 55.4 ns | 69.9 ns | ss_cold | the same |
 | walk_threshold | 980 to 1020 e- | 998 e- | 1005 e- | ff_cold | the same |
-| power, idle, trim DAC at full code | at most 9 uW | 8.20 uW | | tt | the same |
-| enc_stretch | at most 120 e- | 152 e- | 172 e- (missed) | ss_hot | the same |
-| power_stretch | at most 5 uW | 8.20 uW (missed) | | tt | the same |
-| model_tot: model against transistors on ToT | at most 10 % | 1.97 % | 2.26 % | ff_cold | model against the same |
-| noise_hits (reported), an estimate from .noise | none | 5e-143 Hz | 3e-81 Hz | ss_hot | model |
-| function_tt: search through d_cosim, then hits | 0 errors | 0 | | tt | preamplifier, discriminator, DAC extracted |
+| power, idle, trim DAC at full code | at most 9 uW | 8.39 uW | | tt | the same |
+| enc_stretch | at most 120 e- | 152 e- | 172.8 e- (missed) | ss_hot | the same |
+| power_stretch | at most 5 uW | 8.39 uW (missed) | | tt | the same |
+| model_tot: model against transistors on ToT | at most 10 % | 2.05 % | 2.30 % | ff_cold | model against the same |
+| noise_hits (reported), an estimate from .noise | none | 4e-142 Hz | 1.5e-80 Hz | ss_hot | model |
+| function_tt: search through d_cosim, then hits | 0 errors | 0 | | tt | every block extracted |
 | function: hit train from a supply ramp | 0 errors | 0 | 0 | every corner | the same |
-| csa_phase_margin | at least 60 deg | 76.0 deg | 65.8 deg | ff_hot | the same |
-| booster_phase_margin | at least 45 deg | 57.2 deg | 55.3 deg | ff_cold | the same |
+| csa_phase_margin | at least 60 deg | 75.9 deg | 66.0 deg | ff_hot | the same |
+| booster_phase_margin | at least 45 deg | 57.4 deg | 55.5 deg | ff_cold | the same |
 | leakage_loop_phase_margin | at least 45 deg | 89.8 deg | 89.8 deg | ff_hot | the same |
-| rtl_bench: testbench failures | 0 | 0 | | no corner | RTL, Icarus |
-| rtl_reset: unknown outputs after reset | 0 | 0 | | no corner | RTL, Icarus |
+| rtl_bench: testbench failures (single and island search) | 0 | 0 | | no corner | RTL, Icarus |
+| rtl_reset: unknown outputs after reset (single and island search) | 0 | 0 | | no corner | RTL, Icarus |
 | flow_violations: routing and DRC | 0 | 0 | | no corner | routed trim search, OpenROAD |
 | flow_setup_slow, flow_hold_slow | no negative slack | 17.8 ns, 0.68 ns | | slow corner | routed trim search, OpenROAD |
 | flow_setup_fast, flow_hold_fast | no negative slack | 19.3 ns, 0.21 ns | | fast corner | routed trim search, OpenROAD |
 | flow_derate, flow_period | at least 5 %, at most 25 ns | 5 %, 25 ns | | | routed trim search, OpenROAD |
+| inject function: charge errors of the drawn switch | 0 errors | 0 | 0 | every corner | egrix_inject extracted |
+| bias startup: lines not settled 0.5 ms after a supply ramp | 0 errors | 0 | 0 | every corner | egrix_bias extracted |
+| island function: hits in the pixel hit, none in its neighbours | 0 errors | 0 | 0 | every corner | the island extracted whole |
 
 The ENC is an estimate from `.noise` at the preamplifier output, integrated from 1 kHz to
 10 GHz and divided by the peak output per electron of a small transient. The bench prints no
 ENC unless the noise analysis's gain at 1 MHz agrees with an ac run's, because a noise analysis
 whose operating point fails goes on silently.
 
+The untrimmed spread of these 30 samples (454 e-) lies above the 200-sample record of
+doc/mismatch.rst (381 e-, 347 to 423 e-) because the drawn injection switch, bias block and load
+diode redraw every sample's mismatch; the model bench's budget from device sensitivities in the
+same run is 394.7 e- at tt, as before (394 e-), and its 10,000 model pixels trim to 43.0 e- rms
+with 64 injections a decision, all in range.
+
 ### Configurations
 
 | Configuration | What it judges | Extracted | Verdict and figures of that run |
 |---|---|---|---|
-| signoff/egrix.toml | the whole channel: every row above, three planted faults | egrix_preamp, egrix_disc, egrix_trimdac | SIGNOFF PASS |
-| signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF PASS; 2485.3 um2 (43.8 x 56.7 um with implants); ENC 151.8 e- at tt, 172.4 e- at ss_hot (limit 180 e-) |
-| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; egrix_disc 347.75 um2; walk 55.2 ns at tt, 69.6 ns at ss_cold (limit 100 ns) |
+| signoff/egrix.toml | the whole channel: every row above but the last three, three planted faults | all five blocks | SIGNOFF PASS |
+| signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF PASS; 2607 um2 (44.6 x 58.5 um with implants); ENC 152.1 e- at tt, 172.9 e- at ss_hot (limit 180 e-) |
+| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; egrix_disc 347.75 um2; walk 55.4 ns at tt, 70.1 ns at ss_cold (limit 100 ns) |
 | signoff/trimdac.toml | the drawn DAC alone: drc, lvs, pex, monotonic over 30 mismatch samples at tt and monotonic_nominal at every corner, one fault | egrix_trimdac | SIGNOFF PASS; 557.45 um2; 0 errors in every sample and at every corner |
+| signoff/inject.toml | the drawn injection switch alone: drc, lvs, pex, its function row as charge into a held node at the tester's VCAL levels | egrix_inject | SIGNOFF PASS; 54.9 um2; worst charge error 0.30 e- (ss_hot) against 12 e-, 0.01 e- with INJ_EN low against 10 e- |
+| signoff/bias.toml | the drawn bias block alone: drc, lvs, pex, its startup row with four pixels' loads | egrix_bias | SIGNOFF PASS; 1823 um2; every line settled within 91 us of the ramp's start at every corner (PB_KRUM at ss_cold the slowest) |
+| signoff/island.toml | the drawn 2x2 island, extracted whole: drc, lvs, pex, its function row | egrix_island | SIGNOFF PASS; 33027 um2; largest neighbour disturbance 53.9 e- at tt, 68.6 e- at ss_cold; island power 29.2 uW at tt (7.31 uW a pixel) |
 
-The extracted wiring, each net's capacitance to every other net in that run's pex netlists: IN
-10.97 fF (3.67 fF of it without the 20 um pad), OUT 7.70 fF and FB 4.37 fF (which joins OUT in
-the channel) in the preamplifier; TRIM_A 1.36 fF, TRIM_B 8.12 fF, DEC 1.41 fF and OUT 1.81 fF in
-the discriminator; TRIM_A 0.235 fF, TRIM_B 0.236 fF, SUM 1.33 fF and STEER 0.60 fF in the DAC.
+The extracted wiring, each net's capacitance to every other net in `signoff extract` netlists of
+the same tree: IN 10.97 fF (3.67 fF of it without the 20 um pad), OUT 7.73 fF, FB 4.39 fF (which
+joins OUT in the channel), NB_LOAD 8.03 fF and PB_LOAD 35.8 fF in the preamplifier; TRIM_A
+1.36 fF, TRIM_B 8.12 fF, DEC 1.41 fF and OUT 1.81 fF in the discriminator; TRIM_A 0.235 fF, TRIM_B
+0.236 fF, SUM 1.33 fF and STEER 0.60 fF in the DAC; CAL 1.66 fF in the injection switch. In the
+island's worst pixel IN has 11.03 fF, OUT 18.85 fF, TRIM_A 2.39 fF, TRIM_B 9.13 fF and HIT
+4.48 fF, and no pixel's IN, OUT or HIT couples to another pixel's.
 
-That `bash .ci/run` took 23 min 1 s on 8 cores (136 CPU-minutes of user time); the four
-configurations run side by side, and the channel's, whose 30 mismatch samples and the model
-bench at five corners are most of its work, sets the time.
+CI_TIME_PARAGRAPH
+
+### Island
+
+Four pixels are tiled at a 100 um pitch, mirrored about the island's centre, with their bump
+pads at their own centres so the bumps keep the sensor's pitch, one bias block at the centre
+under the shared lines, and every pin at the island's top or bottom edge (doc/layout_island.png).
+Each preamplifier copies the shared NMOS line NB_LOAD into its own load diode, because a shared
+PB_LOAD let one pixel's 50000 e- overload move its neighbours by 730 e- at ss_cold
+(doc/failures.rst). The island's row, on the island extracted whole:
+
+| Corner | Neighbour disturbance | Island power | A pixel |
+|---|---|---|---|
+| tt | 53.9 e- | 29.2 uW | 7.31 uW |
+| ss_cold | 68.6 e- | 25.7 uW | 6.42 uW |
+| ss_hot | 58.2 e- | 26.0 uW | 6.50 uW |
+| ff_cold | 49.2 e- | 32.6 uW | 8.14 uW |
+| ff_hot | 48.7 e- | 33.4 uW | 8.35 uW |
+
+The disturbance is the largest rise of a neighbour's OUT above its baseline while another pixel
+takes 6000 e- or 50000 e-, in electrons of the pixels' own OUT gain, against a quarter of the
+1000 e- threshold. One trim search serves the island (rtl/egrix_island_search.sv): 5648 um2 of
+cells, 6477 um2 after routing, on a 121 um square die (`make island-flow` on the tree of commit
+479c656), against 40,000 um2 for the island. doc/datasheet.rst gives the rest, and
+doc/procedure.rst how the search maps onto the island.
 
 ### Trim
 
@@ -109,13 +148,14 @@ the tree of commit da3f187 (a bench with no row), shifts the threshold by these 
 IB_TRIM is 9.5 nA. The margin of the trim is the DAC's range (the smaller side, from the model
 bench's own search) over the model bench's offset spread at the same corner: 4.6 sigma at tt,
 4.4 at ss_cold, 5.0 at ss_hot, 4.4 at ff_cold and 5.0 at ff_hot (1819 e- against 394 e- at tt;
-trim_mc's 343 e- gives 5.3 at tt). doc/failures.rst records why the LSB stays above the 104 e-
+the 200-sample record's 381 e- gives 4.8, and the 454 e- of the CI run's 30-sample draw 4.0). doc/failures.rst records why the LSB stays above the 104 e-
 aimed at.
 
 The model bench (benches/model.py) sets the model's parameters from its own block simulations at
 each corner, compares its ToT with the transistors' (above), and trims 10,000 model pixels drawn
 with its own spreads with the SystemVerilog search in Verilator. At tt it gives an offset spread
-of 394 e- rms (trim_mc's transistors give 343 e-) and an LSB within 2.1 % of the dac
+of 394.7 e- rms in the CI run above (trim_mc's transistors give 454 e- over that run's 30
+samples, and 381 e- over the 200 of doc/mismatch.rst) and an LSB within 2.1 % of the dac
 bench's, and every corner ends 100 % in range; doc/population.rst records 100,000 pixels and
 doc/mismatch.rst 200 samples of the offset bench. The datasheet is doc/datasheet.rst and the
 production procedure doc/procedure.rst.
@@ -152,7 +192,7 @@ On a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make venv` and `export PATH="$PWD/build/venv/bin:$PATH"` | installs the Python packages into a virtual environment under build/ and puts its python3 first (an operating system's own python3 refuses pip; Debian's python3-venv provides venv; `.ci/run` does all of this and the system packages) |
-| `make layout` | draws the preamplifier, the discriminator and the trim DAC into build/gds/ |
+| `make layout` | draws the preamplifier, the discriminator, the trim DAC, the injection switch, the bias block and the 2x2 island into build/gds/ |
 | `make sim` | builds the logic and the layout and simulates the whole channel at tt, every bench but the mismatch run, and prints its figures |
 | `make headroom` | prints the signal path's headroom at ss_cold and ff_hot with the DAC at -15, 0 and +15 |
 | `make population` | trims 100,000 model pixels with the search in Verilator and records the result in doc/population.rst |
@@ -160,22 +200,31 @@ On a fresh machine, from the project's root:
 | `make pulses` | records the preamplifier's pulses and output capacitance at every corner into tests/cases/, for the discriminator's walk bench |
 | `make datasheet` | remakes the datasheet's plots in doc/ from the model bench and benches/datasheet.py at tt |
 | `sh flow/run.sh` | takes the trim search through the stock OpenROAD flow on sky130hd into build/flow, on FLOW_CORES cores (4 unless set) |
+| `make island-flow` | takes the island's search, with the single search inside, through the same flow into build/flow_island on two cores (a record) |
+| `make island-trim` | runs the island's search through d_cosim on the extracted island at tt, the four pixels in turn, and records the four codes against a threshold sweep in doc/island_trim.rst (a record) |
 | `bash .ci/run` | installs what the project uses, then builds everything and runs every test: the Python tests and `signoff run` on each configuration in `signoff/`, side by side, each log printed in turn |
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
-| egrix_preamp | cells/egrix_preamp.spice, layout/egrix_preamp.py | IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM PB_LOAD PB_KRUM VDD VSS |
+| egrix_preamp | cells/egrix_preamp.spice, layout/egrix_preamp.py | IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM NB_LOAD PB_KRUM VDD VSS |
 | egrix_disc | cells/egrix_disc.spice, layout/egrix_disc.py | OUT VTH TRIM_A TRIM_B NB_DISC HIT VDD VSS |
 | egrix_trimdac | cells/egrix_trimdac.spice, layout/egrix_trimdac.py | TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN NB_TRIM VCAS TRIM_A TRIM_B VDD VSS |
-| egrix_inject | cells/egrix_inject.spice | INJ INJ_EN VCAL_HI VCAL_LO CAL VDD VSS |
-| egrix_bias | cells/egrix_bias.spice | IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD VSS |
+| egrix_inject | cells/egrix_inject.spice, layout/egrix_inject.py | INJ INJ_EN VCAL_HI VCAL_LO CAL VDD VSS |
+| egrix_bias | cells/egrix_bias.spice, layout/egrix_bias.py | IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD VSS |
+| egrix_pixel | cells/egrix_pixel.spice | IN HIT INJ INJ_EN VCAL_HI VCAL_LO TRIM0..3 TRIM_SIGN VTH VREF_KRUM NB_LOAD NB_KRUM PB_KRUM NB_DISC NB_TRIM OUT TRIM_A TRIM_B VDD VSS |
 | egrix_channel | cells/egrix_channel.spice | IN HIT INJ INJ_EN VCAL_HI VCAL_LO TRIM0..3 TRIM_SIGN VTH VREF_KRUM IB_PRE IB_KRUM IB_DISC IB_TRIM VDD VSS |
+| egrix_island | cells/egrix_island.spice, layout/egrix_island.py | IN0..3 HIT0..3 INJ INJ_EN0..3 VCAL_HI VCAL_LO TRIM0_p..TRIM3_p TRIM_SIGN_p for each pixel p VTH VREF_KRUM IB_PRE IB_KRUM IB_DISC IB_TRIM VDD VSS |
 | egrix_trim_search | rtl/egrix_trim_search.sv | clk rst_n start hit inject check trim_sign trim_mag[3:0] done out_of_range |
+| egrix_island_search | rtl/egrix_island_search.sv | clk rst_n start hit[3:0] inject check inj_en[3:0] trim_sign[3:0] trim_mag[3:0][3:0] done out_of_range[3:0] |
 
-Each bench current's pin on egrix_bias is also its bias line (IB_PRE is PB_LOAD, IB_KRUM is
-NB_KRUM, IB_DISC is NB_DISC, IB_TRIM is NB_TRIM). The preamplifier is drawn with its three
+Each bench current's pin on egrix_bias is also its bias line (IB_PRE is NB_LOAD, IB_KRUM is
+NB_KRUM, IB_DISC is NB_DISC, IB_TRIM is NB_TRIM). Each preamplifier copies NB_LOAD into a PMOS
+diode of its own, PB_LOAD, which its 25 load units and its booster's load mirror, so no line
+that pixels share carries the gate of a device whose drain swings with OUT. egrix_pixel is the
+channel without its bias block; egrix_channel is one pixel and one bias block, and carries the
+wire estimates between the pixel's blocks, no lighter than the drawn island's worst pixel. The preamplifier is drawn with its three
 loops open: egrix_channel joins FB to OUT, BI to BO and LI to LO, and the stability bench opens
 them at the drawn block's own pins. The trim DAC's cascode gate VCAS is tied to VTH.
 
@@ -183,7 +232,7 @@ The bench supplies these:
 
 | Input | Value | Source |
 |---|---|---|
-| IB_PRE | 125 nA out of a PMOS diode | current source with 10 Gohm |
+| IB_PRE | 125 nA into an NMOS diode | current source with 10 Gohm |
 | IB_KRUM | 24 nA | current source with 10 Gohm |
 | IB_DISC | 50 nA | current source with 10 Gohm |
 | IB_TRIM | 9.5 nA, one LSB | current source with 10 Gohm |
@@ -212,7 +261,7 @@ bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 | TRIM_SIGN | input | CMOS | trim sign, high raises the threshold |
 | VTH | input | about 10 mV above VREF_KRUM | threshold voltage, tuned per chip |
 | VREF_KRUM | input | 0.72 V | baseline of OUT, set by the Krummenacher pair |
-| IB_PRE | bias | PMOS diode to VDD, 125 nA out | preamplifier load and booster current |
+| IB_PRE | bias | NMOS diode to VSS, 125 nA in | preamplifier load and booster current, copied into each pixel's own load diode |
 | IB_KRUM | bias | NMOS diode to VSS, 24 nA in | Krummenacher tail |
 | IB_DISC | bias | NMOS diode to VSS, 50 nA in | discriminator |
 | IB_TRIM | bias | NMOS diode to VSS, 9.5 nA in | trim DAC LSB |
@@ -251,6 +300,10 @@ benches run the logic through d_cosim with Icarus.
 | steps | benches/trimdac_steps.py, in signoff/trimdac.toml | errors (steps under half an LSB), lsb_na and each bit's weight, the drawn DAC alone at the discriminator's load voltages |
 | pulses, zout | benches/pulses.py, benches/zout.sp | the preamplifier's pulses at OUT and its output capacitance, which `make pulses` records for the disc walk bench (no row) |
 | disc_idle | benches/disc_idle.sp | TRIM_A and TRIM_B at the discriminator's trip point, the steps bench's levels (no row) |
+| inject | benches/inject.py, in signoff/inject.toml | errors of the drawn injection switch alone: the charge of every INJ edge into a held node through a Cinj-sized MIM, against Cinj (VCAL_HI - VCAL_LO) with the MIM's capacitance measured in the same run, at the tester's VCAL levels, and with INJ_EN low |
+| startup | benches/startup.py, in signoff/bias.toml | errors of the drawn bias block alone from a 20 us supply ramp, its lines loaded by four pixels' schematics (benches/fixture/bias_load.spice): lines not within 1 % of their operating point 0.5 ms later, each line's settling time |
+| island | benches/island.py, in signoff/island.toml | errors of the drawn island, extracted whole: each pixel hit in turn with 6000 e- and 50000 e- after a supply ramp, missed or extra hits in the pixel hit and any hit in a neighbour; the largest disturbance at a neighbour's OUT in electrons, each shared line's largest movement, the island's power and the bench's time |
+| island_trim | benches/island_trim.py, in signoff/island.toml, `make island-trim` | the island's search through d_cosim on the extracted island at tt against a threshold sweep of each pixel (no row) |
 
 The benches that search for a threshold drive one ngspice session through its shared library
 (`egrix/spice.py`), with the threshold searches in `egrix/bench.py` and the measurements in
@@ -264,7 +317,7 @@ Planted faults, each a patch that signoff applies to a copy:
 | tests/faults/trimdac_bit3_seven_units.patch | bit 3 of the DAC drawn with seven units, schematic and script | monotonic of the trim DAC |
 | tests/faults/layout_cf_cinj_swapped.patch | Cf and Cinj drawn at each other's size | lvs of the preamplifier |
 | tests/faults/logic_end_check_inverted.patch | the search's end check taken with the wrong sense | rtl_bench |
-| tests/faults/krum_reference_one_unit.patch | the Krummenacher reference diode drawn as one unit of a two-unit stack, so the return current falls | tot, a figure the model computes from the return current |
+| tests/faults/krum_reference_one_unit.patch | the Krummenacher reference diode drawn as one unit of a two-unit stack, in the schematic and the layout script, so the return current falls | tot, a figure the model computes from the return current |
 
 ## Open items
 
