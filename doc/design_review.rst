@@ -484,6 +484,18 @@ on commit 74306b7, where the island is extracted whole, unless they name another
      - Recorded. The testbench checks that every pixel gets at least SETTLE - 1 cycles, and
        ``make island-trim`` runs the island's search on transistors at tt.
      - rtl_bench, ``make island-trim``
+   * - I6
+     - moderate
+     - ``make island-trim`` agrees with each pixel's threshold sweep on 4 of 4 pixels at tt
+       (doc/island_trim.rst), but in one mismatch draw on the schematic island (``signoff sim``
+       of the same bench with ``--at MC_MM_SWITCH=1``) pixel 1 kept code -8, whose static
+       threshold is 1076.9 e-, above the 1061.5 e- search charge (the sweep gives -9). A
+       1.5 us record of the static decision at -8 does not fire either, so the 300 ns decision
+       window is not the cause; the 10 us of settling after the code change and the logic run's
+       20 ns step are suspected and not yet checked. Code +0 (sign set, the search's start)
+       also sits 18.5 e- below -0, where VTH is tuned.
+     - Open, in signoff/pending; the single channel's trim_mc and cosim rows pass.
+     - ``make island-trim``
 
 Offset budget at tt
 -------------------
