@@ -105,7 +105,13 @@ joins OUT in the channel), NB_LOAD 8.03 fF and PB_LOAD 35.8 fF in the preamplifi
 island's worst pixel IN has 11.03 fF, OUT 18.85 fF, TRIM_A 2.39 fF, TRIM_B 9.13 fF and HIT
 4.48 fF, and no pixel's IN, OUT or HIT couples to another pixel's.
 
-CI_TIME_PARAGRAPH
+That `bash .ci/run` took 31 min 19 s while another four-process simulation shared the machine.
+A second `bash .ci/run` of commit e2faf29 on a clean clone, with the same PATH and an empty HOME
+and nothing else running, gave the same figures in every configuration and took 27 min 53 s on
+8 cores (176 CPU-minutes of user time, 170 Python tests passed); the seven configurations run
+side by side, and the channel's, whose 30 mismatch samples and the model bench at five corners
+are most of its work, sets the time; the island's five corners run side by side in 14.5 minutes
+of it (13 to 14 minutes each on the shared cores).
 
 ### Island
 
