@@ -517,7 +517,7 @@ hit in turn with 6000 e- and a 50000 e- overload.
      - 0.76, 0.70
      - 1.31, 0.94
      - 1.13, 0.89
-   * - Time the bench took, s (wall clock, the six other configurations running beside it)
+   * - Time the bench took, s (wall clock, five other configurations running beside it)
      - 594
      - 574
      - 578
