@@ -115,16 +115,8 @@ def fingerprint(island):
 
 # LOGIC
 
-def logic_lines(folder):
-    vvp = os.path.join(ROOT, LOGIC)
-    if not os.path.exists(vvp):
-        raise SystemExit(f"{vvp} is missing: build it with iverilog (make rtl)")
-
-    # ngspice lowercases the model line, so the logic is reached through a link in the run folder
-    link = os.path.join(folder, "island_logic.vvp")
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(vvp, link)
+def logic_lines():
+    search.link_logic(os.path.join(ROOT, LOGIC), "island_logic.vvp")
 
     pixels = range(PIXELS - 1, -1, -1)
     hits = " ".join("HIT" if pixel == 0 else f"HIT{pixel}" for pixel in pixels)
@@ -134,18 +126,7 @@ def logic_lines(folder):
                + [f"sign{pixel}" for pixel in pixels] + [f"injen{pixel}" for pixel in pixels]
                + ["check", "inject_l"])
     digital = " ".join(f"{name}_d" for name in outputs)
-    lines = [f"""
-* TESTER: 40 MHz clock straight into the logic, reset and start through 1 k
-Vclock_rate clock_rate 0 0.5
-Aclock clock_rate clk_d clock
-.model clock d_osc(cntl_array=[0 1] freq_array=[40e6 40e6] duty_cycle=0.5 init_phase=180
-+ rise_delay=100p fall_delay=100p)
-Vrst rst_src 0 PWL(0 0 200n 0 201n {{vdd}})
-Rrst rst_src rst_a 1k
-Crst rst_a 0 5f
-Vstart start_src 0 PWL(0 0 {START:g} 0 {START + 1e-9:g} {{vdd}} {START + 500e-9:g} {{vdd}} {START + 501e-9:g} 0)
-Rstart start_src start_a 1k
-Cstart start_a 0 5f
+    lines = [search.TESTER_CLOCK + f"""
 
 * LOGIC
 Abridge [rst_a start_a {hits}] [rst_d start_d {hits_d}] to_logic
@@ -164,18 +145,13 @@ Rinj inject_l INJ 1k"""]
         for bit in range(4):
             lines.append(f"Rtrim{bit}_{pixel} mag{bit}_{pixel} TRIM{bit}{suffix(pixel)} 1k")
         lines.append(f"Rsign{pixel} sign{pixel} TRIM_SIGN{suffix(pixel)} 1k")
-    lines.append("""
-* TESTER: the search charge, one LSB less while CHECK is high
-Bcallo vcallo_src 0 V = vcal_lo + check_step * v(check) / vdd
-Rcallo vcallo_src VCAL_LO 1k
-Ccallo VCAL_LO 0 10p
-""")
+    lines.append(search.TESTER_CHECK)
     return "\n".join(lines), outputs
 
 
 def run_logic(island, volts_per_electron):
     """The island under the logic, in the only transient with d_cosim that a session can run."""
-    extra, outputs = logic_lines(island.folder)
+    extra, outputs = logic_lines()
     island.params["vcal_lo"] = island.params["vcal_hi"] - SEARCH_CHARGE * volts_per_electron
     island.params["check_step"] = search.LSB * volts_per_electron
     start = len(island.spice.lines)

@@ -15,22 +15,23 @@ DECISIONS = 5
 OUTPUTS = ("oor", "done", "mag3", "mag2", "mag1", "mag0", "sign", "check", "inject_l")
 
 
-def logic_lines(root):
-    """Tester clock, reset and start, the logic, and its outputs into the channel through 1 k."""
-    vvp = os.path.join(root, LOGIC)
+def link_logic(vvp, name):
+    """A link in the run folder to a compiled logic, which d_cosim then opens.
+
+    ngspice lowercases the model line, so a path with capitals would not open.
+    """
     if not os.path.exists(vvp):
         raise SystemExit(f"{vvp} is missing: run make rtl")
-
-    # ngspice lowercases the model line, so a path with capitals would not open: the logic is
-    # reached through a link in the run folder instead
-    link = os.path.join(os.getcwd(), "logic.vvp")
+    link = os.path.join(os.getcwd(), name)
     if os.path.lexists(link):
         os.remove(link)
     os.symlink(vvp, link)
-    return f"""
+
+
+# The clock never enters an analog block, and an analog clock source costs 50 times the CPU
+# time, because every edge cuts the time step.
+TESTER_CLOCK = f"""
 * TESTER: 40 MHz clock straight into the logic, reset and start through 1 k
-* The clock never enters an analog block, and an analog clock source costs 50 times the
-* CPU time, because every edge cuts the time step.
 Vclock_rate clock_rate 0 0.5
 Aclock clock_rate clk_d clock
 .model clock d_osc(cntl_array=[0 1] freq_array=[40e6 40e6] duty_cycle=0.5 init_phase=180
@@ -40,19 +41,32 @@ Rrst rst_src rst_a 1k
 Crst rst_a 0 5f
 Vstart start_src 0 PWL(0 0 {START:g} 0 {START + 1e-9:g} {{vdd}} {START + 500e-9:g} {{vdd}} {START + 501e-9:g} 0)
 Rstart start_src start_a 1k
-Cstart start_a 0 5f
-Vinjen injen_src 0 {{vdd}}
+Cstart start_a 0 5f"""
+
+TESTER_CHECK = """
+* TESTER: the search charge, one LSB less while CHECK is high
+Bcallo vcallo_src 0 V = vcal_lo + check_step * v(check) / vdd
+Rcallo vcallo_src VCAL_LO 1k
+Ccallo VCAL_LO 0 10p
+"""
+
+
+def logic_lines(root):
+    """Tester clock, reset and start, the logic, and its outputs into the channel through 1 k."""
+    link_logic(os.path.join(root, LOGIC), "logic.vvp")
+    return TESTER_CLOCK + """
+Vinjen injen_src 0 {vdd}
 Rinjen injen_src INJ_EN 1k
 
 * LOGIC
 Abridge [rst_a start_a HIT] [rst_d start_d hit_d] to_logic
-.model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p)
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 Asearch [clk_d rst_d start_d hit_d] [oor_d done_d mag3_d mag2_d mag1_d mag0_d sign_d check_d
 + inject_d] search
 .model search d_cosim(simulation="ivlng" sim_args=["logic.vvp"] delay=500p)
 Aout [oor_d done_d mag3_d mag2_d mag1_d mag0_d sign_d check_d inject_d]
 + [oor done mag3 mag2 mag1 mag0 sign check inject_l] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 input_load=1f
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f
 + t_rise=500p t_fall=500p)
 Rinj inject_l INJ 1k
 Rtrim0 mag0 TRIM0 1k
@@ -60,12 +74,7 @@ Rtrim1 mag1 TRIM1 1k
 Rtrim2 mag2 TRIM2 1k
 Rtrim3 mag3 TRIM3 1k
 Rsign sign TRIM_SIGN 1k
-
-* TESTER: the search charge, one LSB less while CHECK is high
-Bcallo vcallo_src 0 V = vcal_lo + check_step * v(check) / vdd
-Rcallo vcallo_src VCAL_LO 1k
-Ccallo VCAL_LO 0 10p
-"""
+""" + TESTER_CHECK
 
 
 def tester_setup(channel):
