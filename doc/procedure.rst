@@ -57,7 +57,7 @@ Steps
    the tester's nominal LSB of 123 e- from the dac bench at tt), pulse start, and follow the
    search's check output: while check is high the charge is one LSB lower (938.5 e-). Production
    runs the search with 64 injections a decision, because the charge source and the channel are
-   noisy (ENC 152 e- rms at tt, an estimate from .noise on the channel with its three blocks
+   noisy (ENC 152 e- rms at tt, an estimate from .noise on the channel with every block
    extracted, the README's CI run).
 
    .. list-table::
