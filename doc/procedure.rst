@@ -87,9 +87,9 @@ Steps
    search, and its trim lines follow the trial codes. The other three pixels hold their codes
    and flags in their own registers. Every turn lasts six slots and four cycles, whether or not
    the pixel needs the end check, so every island of the chip keeps the same schedule for the
-   shared VCAL_LO: the tester lowers VCAL_LO by one LSB in the sixth slot of every turn, check
-   rises only in an island whose pixel stands at +15, and the other islands are idle in that
-   slot. Done rises once, after pixel 3, 4 x 309,604 + 3 cycles after start at 64 injections a
+   shared VCAL_LO. The tester raises VCAL_LO by one LSB, for one LSB less charge, in the sixth
+   slot of every turn. Check rises only in an island whose pixel stands at +15, and the other
+   islands are idle in that slot. Done rises once, after pixel 3, 4 x 309,604 + 3 cycles after start at 64 injections a
    decision (31.0 ms an island, four times a pixel's 7.7 ms).
 
    .. list-table::
