@@ -64,13 +64,18 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration at once, each into its own log, then each log in turn; the channel's run
-# is the longest and sets the time, and the others end within it. A configuration without an
-# exit status of 0 fails the target.
+# is the longest and sets the time, and the others end within it. The others run at a lower
+# priority, so they take the cores that the channel's run leaves idle rather than slowing it. A
+# configuration without an exit status of 0 fails the target.
+LONGEST := egrix
+
 signoff: rtl layout population-harness
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); rm -f build/logs/$$name.rc; \
-	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	  priority=$$( [ $$name = $(LONGEST) ] && echo 0 || echo 10 ); \
+	  ( nice -n $$priority signoff run $$config > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.rc ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
