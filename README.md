@@ -106,12 +106,20 @@ island's worst pixel IN has 11.03 fF, OUT 18.85 fF, TRIM_A 2.39 fF, TRIM_B 9.13 
 4.48 fF, and no pixel's IN, OUT or HIT couples to another pixel's.
 
 That `bash .ci/run` took 31 min 19 s while another four-process simulation shared the machine.
-A second `bash .ci/run` of commit e2faf29 on a clean clone, with the same PATH and an empty HOME
-and nothing else running, gave the same figures in every configuration and took 27 min 53 s on
-8 cores (176 CPU-minutes of user time, 170 Python tests passed); the seven configurations run
+On clean clones with nothing else running, every later run gave the same figures in every
+configuration:
+
+| Commit | PATH's python3 | Wall | User CPU |
+|---|---|---|---|
+| e2faf29 | the operating system's own (3.13) | 27 min 53 s | 176 CPU-minutes |
+| c5efeb0 | the normal PATH's (3.11) | 30 min 51 s | 188 CPU-minutes |
+| 9c555b1, the configurations beside the channel's at a lower priority | the normal PATH's (3.11) | 29 min 5 s | 202 CPU-minutes |
+
+Each ran on 8 cores with an empty HOME and passed 170 Python tests. The seven configurations run
 side by side, and the channel's, whose 30 mismatch samples and the model bench at five corners
-are most of its work, sets the time; the island's five corners run side by side in 14.5 minutes
-of it (13 to 14 minutes each on the shared cores).
+are most of its work, sets the time (23 to 25 minutes of rows and 3.4 to 4.6 minutes of
+faults); the island's five corners take 14.5 minutes beside it, or 26 minutes at the lower
+priority.
 
 ### Island
 
