@@ -104,15 +104,6 @@ def code_levels(pixel, code):
     return {f"{key}{suffix(pixel)}": value for key, value in trim_levels(code).items()}
 
 
-def fingerprint(island):
-    island.spice.command("destroy all")
-    island.spice.command("save " + " ".join(FINGERPRINT))
-    island.spice.command("op")
-    values = np.array([island.spice.vector(name)[0] for name in FINGERPRINT])
-    island.spice.command("save " + " ".join(island.save))
-    return values
-
-
 # LOGIC
 
 def logic_lines():
@@ -260,7 +251,7 @@ def sweep_pixel(job, connection):
     island = open_island(folder, job["fixture"], job["cells"], f"island sweep, pixel {pixel}",
                          params={"vth": job["vth"]})
     island.electrons_per_volt = job["electrons_per_volt"]
-    moved = np.max(np.abs(fingerprint(island) - job["fingerprint"]))
+    moved = np.max(np.abs(island.fingerprint(FINGERPRINT) - job["fingerprint"]))
     if moved > SAME_CIRCUIT:
         raise SystemExit(f"the sweep of pixel {pixel} solved another circuit ({moved * 1e3:.3f} mV)")
 
@@ -347,7 +338,8 @@ def main():
     emit("vcal_target_mv", volts_per_electron * search.TARGET * 1e3)
     job = {"folder": folder, "fixture": fixture, "cells": cells, "vth": vth,
            "volts_per_electron": volts_per_electron,
-           "electrons_per_volt": island.electrons_per_volt, "fingerprint": fingerprint(island)}
+           "electrons_per_volt": island.electrons_per_volt,
+           "fingerprint": island.fingerprint(FINGERPRINT)}
 
     # SEARCH through the logic
     logic_began = time.process_time()

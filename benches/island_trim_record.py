@@ -1,24 +1,17 @@
 import os
-import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from egrix.bench import read_figures  # noqa: E402
+
 SOURCE = "benches/island_trim_record.py"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 PIXELS = 4
 NEEDED = (["vth_mv", "vcal_target_mv", "search_charge_e", "codes_agree", "errors", "cpu_s",
            "seconds", "logic_cpu_s", "island_extracted"]
           + [f"{name}_pixel{pixel}" for pixel in range(PIXELS)
              for name in ("code", "out_of_range")])
-
-
-def figures(log):
-    found = {}
-    for line in open(log):
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
 
 
 def commit(out):
@@ -38,7 +31,7 @@ def main():
     log = os.path.join(run, "spec", "island_trim", "tt", "command.log")
     if not os.path.exists(log):
         raise SystemExit(f"{log} is missing: the island_trim bench did not run")
-    found = figures(log)
+    found = read_figures(log)
     missing = [name for name in NEEDED if name not in found]
     if missing:
         raise SystemExit(f"{log} lacks " + ", ".join(missing))

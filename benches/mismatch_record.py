@@ -1,30 +1,23 @@
 """Writes the untrimmed-spread record of `make mismatch` from its signoff run folders."""
 import glob
 import os
-import re
 import sys
 
 import numpy as np
 from scipy.stats import chi2
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from egrix.bench import read_figures  # noqa: E402
+
 SOURCE = "benches/mismatch_record.py"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
-
-
-def figures(log):
-    found = {}
-    for line in open(log):
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
 
 
 def one(folder, bench, corner="tt"):
     logs = glob.glob(os.path.join(folder, "spec", bench, corner, "command.log"))
     if len(logs) != 1:
         raise SystemExit(f"no single {bench} log under {folder}")
-    return figures(logs[0])
+    return read_figures(logs[0])
 
 
 def sigma_interval(values, level=0.95):
@@ -38,7 +31,7 @@ def sigma_interval(values, level=0.95):
 def main():
     offset_run, model_run, out = sys.argv[1], sys.argv[2], sys.argv[3]
     logs = sorted(glob.glob(os.path.join(offset_run, "spec", "offset", "tt_sample_*", "command.log")))
-    samples = [figures(log) for log in logs]
+    samples = [read_figures(log) for log in logs]
     if len(samples) < 30 or any(not {"offset_mv", "baseline_mv", "disc_mv"} <= set(s) for s in samples):
         raise SystemExit(f"{len(samples)} offset samples, or a sample without its figures")
     model = one(model_run, "model")

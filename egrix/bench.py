@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 import time
 
@@ -233,12 +234,12 @@ class Channel:
         before = wave["time"] < STEP_TIME
         return bool(np.max(wave["hit"][before]) > self.vdd / 2)
 
-    def fingerprint(self):
-        """Channel-level node voltages at the operating point, which tell mismatch draws apart."""
+    def fingerprint(self, nodes=FINGERPRINT):
+        """Node voltages at the operating point, which tell mismatch draws apart."""
         self.spice.command("destroy all")
-        self.spice.command("save " + " ".join(FINGERPRINT))
+        self.spice.command("save " + " ".join(nodes))
         self.spice.command("op")
-        values = np.array([self.spice.vector(name)[0] for name in FINGERPRINT])
+        values = np.array([self.spice.vector(name)[0] for name in nodes])
         self.spice.command("save " + " ".join(self.save))
         return values
 
@@ -351,6 +352,19 @@ def emit_worst(name, found, target=1000.0):
         emit(f"threshold_{code_name(code)}_e", threshold)
     emit(name, max(value for _, value in found.values()))
     emit("threshold_e", max((threshold for threshold, _ in found.values()), key=lambda t: abs(t - target)))
+
+
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+
+
+def read_figures(log):
+    """The "name = number" figures that a bench printed into its log."""
+    found = {}
+    for line in open(log):
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
 
 
 def emit(name, value):
