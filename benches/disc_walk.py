@@ -9,7 +9,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from egrix import measure
-from egrix.bench import DECIDE_STEP, EXTREME_CODES, code_name, emit, environment, mirrored, trim_levels
+from egrix.bench import (DECIDE_STEP, EXTREME_CODES, IB_TRIM_CEILING, code_name, emit, environment,
+                         mirrored, trim_levels)
 from egrix.spice import Session
 
 START = 100e-9          # the pulse starts after the operating point
@@ -89,6 +90,7 @@ class Discriminator:
             f".include {ROOT}/cells/egrix_bias.spice",
             "Vdd vdd_src 0 {vdd}",
             "Rdd vdd_src VDD 1",
+            f".param ib_trim={IB_TRIM_CEILING:g}",
             f".include {ROOT}/benches/fixture/discriminator.spice",
             f"Cpreamp OUT 0 {extra:.6g}",
             f"Vth vth_src 0 {self.baseline:.6g}",

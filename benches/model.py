@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix import measure, model, population
-from egrix.bench import (DECIDE_STEP, ROOT, STEP_TIME, THRESHOLD_HALF, Channel, code_shifts, emit,
+from egrix.bench import (DECIDE_STEP, IB_TRIM_CEILING, ROOT, STEP_TIME, THRESHOLD_HALF, Channel, code_shifts, emit,
                          environment, trim_levels)
 
 THRESHOLD = 1000.0
@@ -215,6 +215,7 @@ def discriminator_deck(folder, name, header, netlist, vth, points):
     """benches/disc.sp's circuit, with OUT replaying the given points."""
     lines = [f"* model: discriminator and trim DAC alone, {name}", f".include {header}",
              f".include {netlist}", "Vdd vdd_src 0 {vdd}", "Rdd vdd_src VDD 1",
+             f".param ib_trim={IB_TRIM_CEILING:g}",
              f".include {ROOT}/benches/fixture/discriminator.spice", f"Vth VTH 0 {vth:.9g}",
              "Vbase base 0 DC 0.7 ac 1", pwl("Vpulse", "out_src base", points), ".end"]
     path = os.path.join(folder, f"discriminator_{name}.sp")

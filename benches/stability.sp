@@ -1,5 +1,5 @@
 Egrix loop gains of the preamplifier in .ac, by Tian's method, with the channel's loads
-.param vref_krum=0.72 vth=0.9 vcal_hi=1.0 vcal_lo=0.935 ileak=0 inj_en=0 inj_level=0
+.param vref_krum=0.72 vth=0.9 vcal_hi=1.0 vcal_lo=0.935 ileak=0 inj_en=0 inj_level=0 ib_trim=9.5n
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim_sign=0
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src VDD 1

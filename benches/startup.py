@@ -6,7 +6,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix import measure
-from egrix.bench import ROOT, emit, environment
+from egrix.bench import IB_TRIM_CEILING, ROOT, emit, environment
 from egrix.spice import Session
 
 LINES = ["IB_PRE", "IB_KRUM", "PB_KRUM", "IB_DISC", "IB_TRIM"]
@@ -24,6 +24,7 @@ def deck(vdd):
              f".include {environment('SIGNOFF_NETLIST')}",
              f"Vdd vdd_src 0 DC {vdd} PWL(0 0 {RAMP:g} {vdd})",
              "Rdd vdd_src VDD 1",
+             f".param ib_trim={IB_TRIM_CEILING:g}",
              f".include {os.path.join(fixture, 'bench_currents.spice')}",
              f".include {os.path.join(fixture, 'bias_load.spice')}",
              "Xdut IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias",

@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from egrix.bench import ROOT, emit, environment, trim_levels
+from egrix.bench import IB_TRIM_CEILING, ROOT, emit, environment, trim_levels
 from egrix.spice import Session
 
 # DISCRIMINATOR LOAD VOLTAGES (TRIM_A, TRIM_B) at its static trip point with the DAC at code 0,
@@ -27,6 +27,7 @@ def deck(trim_a, trim_b):
              f".include {environment('SIGNOFF_NETLIST')}", f".include {ROOT}/cells/egrix_bias.spice",
              "Vdd VDD 0 {vdd}",
              "Xbias IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias",
+             f".param ib_trim={IB_TRIM_CEILING:g}",
              f".include {ROOT}/benches/fixture/bench_currents.spice"]
     for name in BITS:
         lines += [f"V{name} {name}_src 0 0", f"R{name} {name}_src {name.upper()} 1k"]

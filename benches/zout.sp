@@ -1,7 +1,7 @@
 Egrix output impedance at OUT, the discriminator's input replaced by the baseline
 * An ac current into OUT with the channel's loads otherwise in place; the discriminator's OUT pin
 * sits on a fixed 0.72 V, so the capacitance read at high frequency is the preamplifier's side.
-.param vref_krum=0.72 vth=0.74 vcal_hi=1.0 vcal_lo=0.935 ileak=0 inj_en=0 inj_level=0
+.param vref_krum=0.72 vth=0.74 vcal_hi=1.0 vcal_lo=0.935 ileak=0 inj_en=0 inj_level=0 ib_trim=9.5n
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim_sign=0
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src VDD 1

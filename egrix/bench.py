@@ -20,7 +20,9 @@ DEFAULTS = {
     "inj_level": 0,
     "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 0, "trim_sign": 0,
     "qstep": -0.016,
+    "ib_trim": 9.5e-9,   # the rule's ceiling; trim_mc runs at the rule's setting at tt
 }
+IB_TRIM_CEILING = 9.5e-9
 
 FINGERPRINT = ("xdut.out", "xdut.trim_a", "xdut.trim_b", "xdut.pb_krum",
                "ib_pre", "ib_krum", "ib_disc", "ib_trim")
@@ -30,7 +32,7 @@ SOURCES = {"vth": ("vth", False, False), "vref_krum": ("vref", False, False),
            "vcal_lo": ("vcallo", False, True), "inj_en": ("vinjen", True, True),
            "trim0": ("vt0", True, True), "trim1": ("vt1", True, True),
            "trim2": ("vt2", True, True), "trim3": ("vt3", True, True),
-           "trim_sign": ("vts", True, True)}
+           "trim_sign": ("vts", True, True), "ib_trim": ("itrim", False, False)}
 STEP_TIME = 100e-9      # charge step after the operating point
 STEP_EDGE = 1e-9
 SETTLE = 1.5e-6         # a run lasts this long after the step
