@@ -118,14 +118,28 @@ mismatch: rtl layout population-harness
 	signoff sim signoff/egrix.toml model --corner tt --out build/mismatch/model
 	$(PYTHON) benches/mismatch_record.py build/mismatch/offset build/mismatch/model doc/mismatch.rst
 
+# TRIMMED SPREAD ON TRANSISTORS, 100 samples of trim_mc at tt on a seed that CI does not use,
+# recorded in doc/dispersion.rst (about 4 CPU-hours)
+DISPERSION_SEED := 20261
+DISPERSION_SAMPLES := 100
+JOBS ?= 8
+
+dispersion: rtl layout
+	signoff sim signoff/egrix.toml trim_mc --corner tt --samples $(DISPERSION_SAMPLES) \
+	  --seed $(DISPERSION_SEED) -j $(JOBS) --out build/dispersion/run
+	$(PYTHON) benches/dispersion_record.py build/dispersion/run doc/dispersion.rst $(DISPERSION_SEED)
+
+.PHONY: dispersion
+
 clean:
 	rm -rf build
 
 # TRIM SEARCH OVER A MODEL POPULATION
-# A model pixel has no slow loop to recover, so injections come 35 cycles apart and a code
-# change settles in one cycle. The harness is compiled with the same values.
+# The production count of injections a decision. A model pixel fires two cycles after the
+# injection and has no slow loop to recover, so injections come 8 cycles apart and a code change
+# settles in one cycle. The harness is compiled with the same values.
 VERILATOR ?= verilator
-POPULATION_TIMING := INJECTIONS=64 SPACING=35 PULSE_WIDTH=4 SETTLE=1 WINDOW=32
+POPULATION_TIMING := INJECTIONS=330 SPACING=8 PULSE_WIDTH=2 SETTLE=1 WINDOW=4
 POPULATION_HARNESS := build/population/egrix_population
 
 $(POPULATION_HARNESS): rtl/egrix_trim_search.sv rtl/harness/egrix_population.cpp Makefile

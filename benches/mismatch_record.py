@@ -4,11 +4,11 @@ import os
 import sys
 
 import numpy as np
-from scipy.stats import chi2
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix.bench import read_figures  # noqa: E402
+from egrix.measure import sigma_interval  # noqa: E402
 
 SOURCE = "benches/mismatch_record.py"
 
@@ -18,14 +18,6 @@ def one(folder, bench, corner="tt"):
     if len(logs) != 1:
         raise SystemExit(f"no single {bench} log under {folder}")
     return read_figures(logs[0])
-
-
-def sigma_interval(values, level=0.95):
-    count = len(values)
-    sigma = float(np.std(values, ddof=1))
-    low = sigma * np.sqrt((count - 1) / chi2.ppf(0.5 + level / 2, count - 1))
-    high = sigma * np.sqrt((count - 1) / chi2.ppf(0.5 - level / 2, count - 1))
-    return sigma, low, high
 
 
 def main():

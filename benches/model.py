@@ -128,6 +128,28 @@ def bit0_unit(netlist):
     return found[0]
 
 
+def dac_units(netlist):
+    """The DAC's units and their dummies, every device whose gate is NB_TRIM.
+
+    The unit mismatch covers the units, and a dummy's drain, gate and source are one net.
+    """
+    block, found = None, set()
+    for line in open(netlist):
+        words = re.split(r"[$;]", line, maxsplit=1)[0].lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            block = words[1]
+        elif words[0] == ".ends":
+            block = None
+        elif block == "egrix_trimdac" and words[0].startswith("x") and words[2] == "nb_trim":
+            found.add((words[0], words[1]))
+    units = [name for name, drain in found if drain.startswith("bit")]
+    if len(units) != 15 or any(drain != "nb_trim" for name, drain in found if name not in units):
+        raise SystemExit(f"{len(units)} units in the trim DAC, not 15, or a device of another kind")
+    return {name for name, _ in found}
+
+
 def instances(path):
     """Block name to instance name in a subcircuit file of the channel."""
     found = {}
@@ -166,6 +188,17 @@ def baseline(channel):
     spice.command("save xdut.out")
     spice.command("op")
     value = float(spice.vector("xdut.out")[0])
+    spice.command("save " + " ".join(channel.save))
+    return value
+
+
+def band_gain(channel, frequency):
+    """OUT per volt of the charge step at one frequency, at the present operating point."""
+    spice = channel.spice
+    spice.command("destroy all")
+    spice.command("save xdut.out")
+    spice.command(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
+    value = float(np.abs(spice.vector("xdut.out"))[0])
     spice.command("save " + " ".join(channel.save))
     return value
 
@@ -306,6 +339,17 @@ def offset_budget(every, trip_shift, baseline_shift, sigmas, slope, total_e):
               f"{sigma * 1e3:.3f} {part:.1f} {100 * (part / total_e) ** 2:.1f}")
 
 
+def step_budget(gain_change, stage_change, total):
+    """Each device's part of the pixel-wide step spread, largest first."""
+    rows = sorted(((abs(change), "gain", block, name) for (block, name), change in gain_change.items()),
+                  reverse=True)[:8]
+    rows += sorted(((abs(change), "stage", block, name)
+                    for (block, name), change in stage_change.items()), reverse=True)[:12]
+    print("step: part block device change_pct share_pct")
+    for change, part, block, name in rows:
+        print(f"step: {part} {block} {name} {100 * change:.3f} {100 * (change / total) ** 2:.1f}")
+
+
 def stage(name, began):
     print(f"{name}: {time.process_time() - began:.1f} s of CPU so far", file=sys.stderr, flush=True)
 
@@ -334,17 +378,8 @@ def main():
     disc_blocks = ("egrix_disc", "egrix_trimdac", "egrix_bias")
     every = devices(netlist, set(channel_blocks) | set(disc_blocks))
 
-    # preamplifier part of the offset, the baseline under a one-sigma shift of each device's
-    # gate; a shift of its own sigma keeps the trip search's 30 uV grain far below the figure
     sigmas = [kit.sigma(kind, width, length) for _, _, kind, width, length in every]
     rest = baseline(channel)
-    baseline_shift = {}
-    for (block, name, kind, width, length), sigma in zip(every, sigmas):
-        if block in channel_blocks:
-            with Shift(channel.spice, mos_path(f"{in_channel[block]}.", name, kind), sigma):
-                baseline_shift[block, name] = baseline(channel) - rest
-
-    stage("offset in the channel", began)
 
     # leakage
     channel.set(ileak=LEAKAGE)
@@ -358,8 +393,27 @@ def main():
     (low_peak, low_charge), (high_peak, high_charge) = peaks[1000.0], peaks[1500.0]
     peak_gain = (high_peak - low_peak) / (high_charge - low_charge)
     peak_offset = low_peak - peak_gain * low_charge
+    low_time, low_shape, _ = pulses[1000.0]
+    band = 1 / (2 * math.pi * float(low_time[np.argmax(low_shape)]))
 
     stage("pulses", began)
+
+    # preamplifier part of the offset, the baseline under a one-sigma shift of each device's
+    # gate; a shift of its own sigma keeps the trip search's 30 uV grain far below the figure.
+    # The gain's part of the step is the change of OUT per charge at the pulse's own band,
+    # because a transient for every device would cost ten times as much.
+    channel.load(step=channel.default_step + " ac 1")
+    nominal_band_gain = band_gain(channel, band)
+    baseline_shift, gain_change = {}, {}
+    for (block, name, kind, width, length), sigma in zip(every, sigmas):
+        if block in channel_blocks:
+            with Shift(channel.spice, mos_path(f"{in_channel[block]}.", name, kind), sigma):
+                baseline_shift[block, name] = baseline(channel) - rest
+                gain_change[block, name] = band_gain(channel, band) / nominal_band_gain - 1
+    channel.load(step=channel.default_step)
+    gain_sigma = model.relative_sigma(list(gain_change.values()), 1.0)
+
+    stage("offset and gain in the channel", began)
 
     # noise at OUT
     frequency, density = output_noise(channel)
@@ -419,18 +473,38 @@ def main():
 
     stage("DAC unit", began)
 
-    # discriminator part of the offset
-    trip_shift = {}
+    # discriminator part of the offset, and of each pixel's step at full scale; the units' own
+    # spread is the unit mismatch, so they are left out of the step's. A DC sweep of the
+    # comparator depends on where it starts, so every trip is compared with a nominal one
+    # taken on the same sweep.
+    center = {0: trip}
+    disc.code(15)
+    center[15] = disc.trip(trip + weights[1].sum() * threshold_slope, 0.01, 5e-5)
+    reference = {}
+    for code in (15, 0):
+        disc.code(code)
+        reference[code] = disc.trip(center[code], 0.003, 3e-5)
+    units = dac_units(netlist)
+    trip_shift, stage_change = {}, {}
     for (block, name, kind, width, length), sigma in zip(every, sigmas):
         if block in disc_blocks:
             with Shift(channel.spice, mos_path(f"{paths[block]}.", name, kind), sigma):
-                trip_shift[block, name] = disc.trip(trip, 0.003, 3e-5) - trip
+                shifted = disc.trip(center[0], 0.003, 3e-5)
+                trip_shift[block, name] = shifted - reference[0]
+                if block == "egrix_trimdac" and name in units:
+                    continue
+                disc.code(15)
+                full = disc.trip(center[15], 0.003, 3e-5)
+                disc.code(0)
+                stage_change[block, name] = (full - shifted) / (reference[15] - reference[0]) - 1
+    stage_sigma = model.relative_sigma(list(stage_change.values()), 1.0)
     shifts = []
     for (block, name, kind, width, length), sigma in zip(every, sigmas):
         key = (block, name)
         shifts.append((trip_shift.get(key, 0.0) - baseline_shift.get(key, 0.0)) / sigma)
     offset_sigma = model.offset_sigma_e(shifts, sigmas, threshold_slope)
     offset_budget(every, trip_shift, baseline_shift, sigmas, threshold_slope, offset_sigma)
+    step_budget(gain_change, stage_change, math.hypot(gain_sigma, stage_sigma))
 
     stage("offset in the discriminator", began)
 
@@ -514,7 +588,8 @@ def main():
         rise_delay_s=np.array([y for _, y in rise_table]),
         fall_slope_v_per_s=np.array([x for x, _ in fall_table]),
         fall_delay_s=np.array([y for _, y in fall_table]),
-        dac_weights_e=weights, step_mismatch=step_mismatch, offset_sigma_e=offset_sigma,
+        dac_weights_e=weights, step_mismatch=step_mismatch, gain_sigma=gain_sigma,
+        stage_sigma=stage_sigma, offset_sigma_e=offset_sigma,
         enc_e=enc, leakage_v_per_a=leakage_v_per_a, noise_sigma_v=noise_sigma,
         crossing_hz=crossing_hz)
     model_tot = model.tot_s(tot_charge, THRESHOLD, parameters)
@@ -561,14 +636,29 @@ def main():
         emit(f"out_crossing_mhz_to_{upper * 1e-9:g}ghz".replace(".", "p"), bare * 1e-6)
     emit("noise_sigma_mv", noise_sigma * 1e3)
 
-    # POPULATION
-    # The SystemVerilog search trims model pixels drawn with this run's own spreads.
-    print("model: the population below is trimmed by the search in Verilator on model pixels, "
-          "with the offset spread, unit mismatch, LSB and ENC of this run")
+    # TRIM RANGE RULE at this corner, from this run's offset budget and steps
     spreads = population.Spreads(offset_rms_e=float(offset_sigma),
                                  unit_mismatch=float(step_mismatch),
                                  lsb_e=float(weights[0].sum() + weights[1].sum()) / 30,
-                                 enc_e=float(enc), target_e=THRESHOLD)
+                                 enc_e=float(enc), target_e=THRESHOLD, gain_sigma=gain_sigma,
+                                 stage_sigma=stage_sigma)
+    rule = population.chip_rule(spreads)
+    ratio = rule.ib_trim_a / IB_TRIM_CEILING
+    emit("gain_sigma_pct", 100 * gain_sigma)
+    emit("stage_sigma_pct", 100 * stage_sigma)
+    population.print_rule(rule)
+    emit("rule_search_lsb_e", search_lsb * ratio)
+
+    # the tester's own rule, from scans of a population drawn at the ceiling
+    scanned = population.draw(POPULATION_PIXELS, spreads)
+    population.print_rule(population.tester_rule(*scanned, spreads), prefix="tester")
+
+    # POPULATION
+    # The SystemVerilog search trims model pixels drawn with this run's own spreads, the DAC at
+    # the rule's IB_TRIM and the production count of injections a decision.
+    print("model: the population below is trimmed by the search in Verilator on model pixels, "
+          "with the offset spread, unit mismatch, step spreads, LSB at the rule and ENC of this run")
+    spreads = population.at_rule(spreads, rule)
     trimmed = []
     population.run(spreads, POPULATION_PIXELS, work=os.path.join(folder, "population"),
                    trimmed=trimmed)
@@ -582,6 +672,8 @@ def main():
     record = {field.name: getattr(parameters, field.name) for field in dataclasses.fields(parameters)}
     np.savez(os.path.join(folder, "model_record.npz"), frequency=frequency, density=density,
              transfer=transfer["xdisc.dec"], trimmed_e=np.array(trimmed), untrimmed_e=untrimmed,
+             rule_ib_trim_a=rule.ib_trim_a, rule_lsb_e=rule.lsb_e,
+             rule_search_lsb_e=search_lsb * ratio,
              **{f"parameter_{name}": np.asarray(value) for name, value in record.items()})
     print("model: the noise figures are estimates from .noise")
     emit("noise_hit_rate_hz", float(np.mean(model.noise_hit_rate_hz(trimmed, parameters))))

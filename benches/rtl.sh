@@ -43,3 +43,7 @@ total() {
 grep -h '^FAIL' "$out/search_tb.log" "$out/island_tb.log" >&2 || true
 total failures "$out/search_tb.log" "$out/island_tb.log"
 total reset_unknowns "$out/reset_tb.log" "$out/island_reset_tb.log"
+
+# NOISE
+# The share of close decisions made right at 330 injections is printed, with no limit on it.
+grep -h '^decided_right_percent = ' "$out/search_tb.log"

@@ -12,9 +12,16 @@ from egrix.search import TARGET
 
 TRIMMED_HALF = 200.0         # electrons; where a trimmed threshold is looked for first
 LOWEST = 20.0                # electrons; a pixel that fires below this is measured through VTH
-STOP = 190e-6               # five decisions of 30 us and the end check
+STOP = 190e-6               # six slots of 30 us
 SAME_DRAW = 50e-6            # volts; another draw moves these nodes by millivolts, and the
                              # comparator node of a pixel at its trip point by microvolts
+
+# IB_TRIM AND LSB OF THE CHIP'S RULE AT TT
+# Typed in from the make population record (doc/population.rst, the model bench at tt on the
+# tree it names), as the tester sets them before the search: rule_ib_trim_na and
+# rule_search_lsb_e, the LSB of the channel's own threshold search at that current.
+IB_TRIM = 8.415e-9
+SEARCH_LSB = 109.08
 
 
 def same_draw(reference, values, stage):
@@ -65,7 +72,7 @@ def measured_threshold(channel, vth, slope, near=None):
 
 
 def main():
-    channel = Channel("trim search over mismatch")
+    channel = Channel("trim search over mismatch", params={"ib_trim": IB_TRIM})
 
     # POPULATION SET-UP on the nominal pixel, as the tester tunes VTH and the injection scale
     channel.mismatch(False)
@@ -81,7 +88,7 @@ def main():
     # d_cosim cannot run a second transient, so the logic has a deck of its own in this
     # session. Reloading the same channel netlist draws the same mismatch from the seed, and
     # the operating point is compared to prove it.
-    search.load_search(channel, volts_per_electron,
+    search.load_search(channel, volts_per_electron, lsb=SEARCH_LSB,
                        save=("hit", "vq#branch") + search.OUTPUTS + FINGERPRINT)
     wave = channel.transient(stop=STOP, step=20e-9)
     same_draw(reference, np.array([wave[name][0] for name in FINGERPRINT]), "search deck")
@@ -101,6 +108,8 @@ def main():
     trimmed = measured_threshold(channel, vth, slope,
                                  near=(TARGET - TRIMMED_HALF, TARGET + TRIMMED_HALF))
 
+    emit("ib_trim_na", IB_TRIM * 1e9)
+    emit("lsb_e", SEARCH_LSB)
     emit("untrimmed_e", untrimmed)
     emit("code", code)
     emit("code_magnitude", abs(code))

@@ -216,3 +216,17 @@ def s_curve(charges, fractions):
         return q[index - 1] + (level - p0) * (q[index] - q[index - 1]) / (p1 - p0)
 
     return point(0.5), 0.5 * (point(HIGH_POINT) - point(LOW_POINT))
+
+
+def sigma_interval(values, level=0.95):
+    """Sample sigma and its chi-square interval at the given confidence."""
+    from scipy.stats import chi2
+
+    values = np.asarray(values, float)
+    count = values.size
+    if values.ndim != 1 or count < 3 or not np.all(np.isfinite(values)):
+        raise MeasureError("three or more finite values are needed")
+    sigma = float(np.std(values, ddof=1))
+    low = sigma * math.sqrt((count - 1) / chi2.ppf(0.5 + level / 2, count - 1))
+    high = sigma * math.sqrt((count - 1) / chi2.ppf(0.5 - level / 2, count - 1))
+    return sigma, low, high

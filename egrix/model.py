@@ -39,6 +39,8 @@ class Parameters:
     fall_delay_s: np.ndarray
     dac_weights_e: np.ndarray       # (2, 4) magnitudes: [0] negative codes, [1] positive codes
     step_mismatch: float            # sigma of one DAC unit, a fraction of the unit
+    gain_sigma: float               # relative sigma of a pixel's electrons per volt of trip shift
+    stage_sigma: float              # relative sigma of a pixel's trip shift per unit of DAC current
     offset_sigma_e: float
     enc_e: float
     leakage_v_per_a: float          # rise of the OUT baseline per ampere of leakage
@@ -67,8 +69,9 @@ class Parameters:
         for name in POSITIVE:
             if not getattr(self, name) > 0:
                 raise ParameterError(f"{name} must be positive")
-        if not 0 <= self.step_mismatch < 1:
-            raise ParameterError("step_mismatch is a fraction of one unit")
+        for name in ("step_mismatch", "gain_sigma", "stage_sigma"):
+            if not 0 <= getattr(self, name) < 1:
+                raise ParameterError(f"{name} is a fraction, at least 0 and below 1")
         if not self.fire_overdrive_v >= 0:
             raise ParameterError("fire_overdrive_v cannot be negative")
         for abscissa, ordinate in TABLES:
@@ -134,6 +137,24 @@ def dac_shift_e(code, weights_e):
     return float(shift) if shift.ndim == 0 else shift
 
 
+def pixel_weights_e(lsb_e, units, gain=1.0, stage=1.0):
+    """DAC weights (pixels, 2, 4) of pixels built from their own 15 units.
+
+    units holds each unit's current relative to nominal, (pixels, 15), bit b taking the next
+    2^b of them. A pixel's gain (electrons per volt of trip shift) and first stage (trip shift
+    per unit of current) scale every unit alike, each relative to nominal. Both signs steer
+    the same units, so both rows are equal.
+    """
+    units = np.atleast_2d(np.asarray(units, dtype=float))
+    if units.shape[-1] != 15 or units.ndim != 2:
+        raise ParameterError(f"units are (pixels, 15), not {units.shape}")
+    scale = np.broadcast_to(np.asarray(gain, float) * np.asarray(stage, float), units.shape[:1])
+    edges = np.concatenate([[0], np.cumsum(2 ** np.arange(4))])
+    magnitude = lsb_e * scale[:, None] * np.stack(
+        [units[:, edges[b]:edges[b + 1]].sum(axis=1) for b in range(4)], axis=1)
+    return np.stack([magnitude, magnitude], axis=1)
+
+
 def threshold_e(code, offset_e, weights_e, nominal_e):
     """Threshold of a pixel in electrons, its own offset and trim code included."""
     return nominal_e + offset_e + dac_shift_e(code, weights_e)
@@ -153,6 +174,73 @@ def offset_sigma_e(shift_v, sigma_v, slope_v_per_e):
     if not (np.all(np.isfinite(shift)) and np.all(np.isfinite(sigma))) or np.any(sigma < 0):
         raise measure.MeasureError("shifts and sigmas must be finite, sigmas not negative")
     return math.sqrt(float(np.sum((shift * sigma) ** 2))) / slope_v_per_e
+
+
+def relative_sigma(change, reference):
+    """Relative sigma of a quantity from its change under each device's one-sigma draw."""
+    change = np.asarray(change, float)
+    if change.ndim != 1 or change.size == 0 or not np.all(np.isfinite(change)):
+        raise measure.MeasureError("one finite change a device")
+    if not reference > 0:
+        raise measure.MeasureError("the reference must be positive")
+    return math.sqrt(float(np.sum(change ** 2))) / reference
+
+
+# TRIM RANGE RULE
+# A pixel is in range when its offset lies within its own full-scale shift. Offsets are
+# Gaussian, and the full-scale shift of each pixel is the nominal one times a Gaussian factor:
+# its gain and first stage, and its 15 units averaged.
+
+GAUSS_POINTS = 96
+
+
+def full_scale_sigma(gain_sigma, stage_sigma, unit_mismatch):
+    """Relative sigma of a pixel's full-scale shift, all 15 units set."""
+    return math.sqrt(gain_sigma ** 2 + stage_sigma ** 2 + unit_mismatch ** 2 / 15)
+
+
+def in_range_share(offset_sigma_e, full_scale_e, scale_sigma, margin_e=0.0):
+    """Share of pixels whose offset lies within their own full-scale shift plus a margin.
+
+    full_scale_e is the nominal shift at code +15 and -15 (one number, or a pair for the
+    negative and positive side), and each pixel's factor on both sides is one Gaussian draw.
+    """
+    measure.finite(offset_sigma_e=offset_sigma_e, scale_sigma=scale_sigma, margin_e=margin_e)
+    if not offset_sigma_e > 0 or scale_sigma < 0:
+        raise measure.MeasureError("the offset sigma must be positive, the scale sigma not negative")
+    below, above = np.broadcast_to(np.asarray(full_scale_e, float), (2,))
+    x, w = np.polynomial.hermite_e.hermegauss(GAUSS_POINTS)
+    factor = np.maximum(1.0 + scale_sigma * x, 0.0)
+    scale = math.sqrt(2.0) * offset_sigma_e
+    low = np.array([math.erf(v) for v in (factor * below + margin_e) / scale])
+    high = np.array([math.erf(v) for v in (factor * above + margin_e) / scale])
+    return float(np.sum(w * (low + high) / 2) / np.sum(w))
+
+
+def rule_full_scale_e(offset_sigma_e, scale_sigma, share):
+    """Nominal full-scale shift at which the given share of pixels lies within its own."""
+    if not 0.5 < share < 1:
+        raise measure.MeasureError("the share in range is a fraction above one half")
+
+    def enough(full_scale):
+        return in_range_share(offset_sigma_e, full_scale, scale_sigma) >= share
+
+    low, high = 0.5 * offset_sigma_e, 20.0 * offset_sigma_e
+    if not enough(high):
+        raise measure.MeasureError(f"no full-scale shift up to {high:.0f} e- holds {share:.6f}")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (low, middle) if enough(middle) else (middle, high)
+    return high
+
+
+def percentile_sigma(values):
+    """Sigma from the 16th and 84th percentiles, which a tail of a few pixels does not move."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < 10 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("ten or more finite values are needed")
+    low, high = np.percentile(values, [15.865525, 84.134475])
+    return float(high - low) / 2
 
 
 def leakage_shift_e(leakage_a, parameters):

@@ -8,6 +8,7 @@ import time
 
 import numpy as np
 
+from egrix import model
 from egrix.model import dac_shift_e, threshold_e
 
 
@@ -19,10 +20,13 @@ POPULATION_SEED = 7130     # offsets and DAC units
 NOISE_SEED = 7131          # the harness draws each injection's noise from it
 BITS = 4
 CODE_MAX = 15
-INJECTIONS = 64            # the harness's timing, which the Makefile sets
-SPACING = 35
+INJECTIONS = 330           # the harness's timing, which the Makefile sets
+SPACING = 8
 SETTLE = 1
 GOAL_IN_RANGE = 99.99      # percent
+IB_TRIM_CEILING = 9.5e-9   # amperes; the model bench measures the DAC here
+SETTLE_US = 10.0           # the chip's timing: settling after a code change and
+SPACING_US = 20.0          # the time from one injection to the next
 
 
 class PopulationError(RuntimeError):
@@ -37,6 +41,8 @@ class Spreads:
     enc_e: float               # noise on each injection, rms
     target_e: float = 1000.0
     nominal_e: float = None    # threshold at code 0 without offset, the target if not given
+    gain_sigma: float = 0.0    # relative rms of a pixel's electrons per volt of trip shift
+    stage_sigma: float = 0.0   # relative rms of a pixel's trip shift per unit of DAC current
 
     @property
     def nominal(self):
@@ -62,11 +68,64 @@ def draw(pixels, spreads, seed=POPULATION_SEED):
 
     # The sign only steers the same 15 units into the other load, so both signs share one draw.
     units = rng.normal(1.0, spreads.unit_mismatch, (pixels, 2 ** BITS - 1))
-    edges = np.concatenate([[0], np.cumsum(2 ** np.arange(BITS))])
-    magnitude = spreads.lsb_e * np.stack(
-        [units[:, edges[b]:edges[b + 1]].sum(axis=1) for b in range(BITS)], axis=1)
-    weights = np.stack([magnitude, magnitude], axis=1)
-    return offset, weights
+    gain = rng.normal(1.0, spreads.gain_sigma, pixels)
+    stage = rng.normal(1.0, spreads.stage_sigma, pixels)
+    return offset, model.pixel_weights_e(spreads.lsb_e, units, gain, stage)
+
+
+# TRIM RANGE RULE
+@dataclasses.dataclass(frozen=True)
+class Rule:
+    ib_trim_a: float          # the tester's setting
+    lsb_e: float              # nominal LSB there, which the search charge uses
+    full_scale_e: float       # nominal shift at code +15 or -15
+    k: float                  # full-scale shift in offset sigmas
+    scale_sigma: float        # relative sigma of a pixel's full-scale shift
+    share_within: float       # offsets within their own full-scale shift, by integration
+    share_in_range: float     # pixels the search keeps in range, by integration
+
+
+def chip_rule(spreads, share=GOAL_IN_RANGE / 100, ceiling_a=IB_TRIM_CEILING):
+    """IB_TRIM and LSB that put the given share of offsets within their own full-scale shift.
+
+    spreads holds the DAC measured at the ceiling, and the step is taken as proportional to
+    IB_TRIM, which the dac bench shows at three currents.
+    """
+    sigma = model.full_scale_sigma(spreads.gain_sigma, spreads.stage_sigma, spreads.unit_mismatch)
+    full_scale = model.rule_full_scale_e(spreads.offset_rms_e, sigma, share)
+    lsb = full_scale / 15
+    return Rule(ib_trim_a=ceiling_a * lsb / spreads.lsb_e, lsb_e=lsb, full_scale_e=full_scale,
+                k=full_scale / spreads.offset_rms_e, scale_sigma=sigma,
+                share_within=model.in_range_share(spreads.offset_rms_e, full_scale, sigma),
+                share_in_range=model.in_range_share(spreads.offset_rms_e, full_scale, sigma,
+                                                    margin_e=lsb / 2))
+
+
+def at_rule(spreads, rule):
+    """The spreads with the DAC at the rule's IB_TRIM."""
+    return dataclasses.replace(spreads, lsb_e=rule.lsb_e)
+
+
+def tester_rule(offset_e, weights_e, spreads, share=GOAL_IN_RANGE / 100,
+                ceiling_a=IB_TRIM_CEILING):
+    """The rule as the tester applies it, from each pixel's offset and full-scale shifts.
+
+    The VTH scans at codes 0, +15 and -15 give each pixel's offset and its two full-scale
+    shifts at the ceiling; the sigmas come from the 16th and 84th percentiles.
+    """
+    offset_e = np.asarray(offset_e, float)
+    codes = np.full(offset_e.shape, 15)
+    shifts = 0.5 * (dac_shift_e(codes, weights_e) - dac_shift_e(-codes, weights_e))
+    median = float(np.median(shifts))
+    offset_sigma = model.percentile_sigma(offset_e)
+    scale_sigma = model.percentile_sigma(shifts / median)
+    full_scale = model.rule_full_scale_e(offset_sigma, scale_sigma, share)
+    lsb = full_scale / 15
+    return Rule(ib_trim_a=ceiling_a * full_scale / median, lsb_e=lsb, full_scale_e=full_scale,
+                k=full_scale / offset_sigma, scale_sigma=scale_sigma,
+                share_within=model.in_range_share(offset_sigma, full_scale, scale_sigma),
+                share_in_range=model.in_range_share(offset_sigma, full_scale, scale_sigma,
+                                                    margin_e=lsb / 2))
 
 
 def write_population(path, offset_e, weights_e, spreads, noise_seed=NOISE_SEED):
@@ -286,39 +345,60 @@ def spreads_from_record(path, target_e=1000.0):
         spreads = Spreads(offset_rms_e=float(record["parameter_offset_sigma_e"]),
                           unit_mismatch=float(record["parameter_step_mismatch"]),
                           lsb_e=float(weights.sum()) / 30, enc_e=float(record["parameter_enc_e"]),
-                          target_e=target_e)
+                          target_e=target_e, gain_sigma=float(record["parameter_gain_sigma"]),
+                          stage_sigma=float(record["parameter_stage_sigma"]))
         corner = str(record["parameter_corner"])
     except (OSError, KeyError, ValueError) as error:
         raise PopulationError(f"{path}: not a model bench record ({error})") from None
     if not all(np.isfinite([spreads.offset_rms_e, spreads.unit_mismatch, spreads.lsb_e,
-                            spreads.enc_e])):
+                            spreads.enc_e, spreads.gain_sigma, spreads.stage_sigma])):
         raise PopulationError(f"{path}: a spread is not finite")
     return spreads, corner
 
 
+def tree_commit():
+    """The commit of the working tree, and whether it holds changes outside build/."""
+    try:
+        head = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--", ".",
+                                  ":!build", ":!doc"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise PopulationError(f"no commit for the record: {error}") from None
+    return head + (" with changes not yet committed" if changes else "")
+
+
 def record(path, spreads, pixels, result=None, failure=None, seed=POPULATION_SEED,
-           noise_seed=NOISE_SEED, source=None):
+           noise_seed=NOISE_SEED, source=None, rule=None, commit=None):
     title = "Trim search over a model population"
+    slot_ms = (SETTLE_US + INJECTIONS * SPACING_US) * 1e-3
     lines = [
         title, "=" * len(title), "",
         ".. Written by make population through egrix/population.py. Edit the generator, not "
         "this file.", "",
         f"The trim search of rtl/egrix_trim_search.sv was run in Verilator on {pixels:,} model "
-        f"pixels with {INJECTIONS} injections a decision. A model pixel has no slow loop to "
-        f"recover, so the harness (rtl/harness/egrix_population.cpp) runs the search with "
-        f"{SPACING} cycles between injections and {SETTLE} cycle of settling after a code "
-        "change. Every figure below comes from the model, not from transistors, and was made by "
-        "the make population run that wrote this file.", "",
+        f"pixels with {INJECTIONS} injections a decision, the production count, on the tree of "
+        f"{commit or tree_commit()}. A model pixel has no slow loop to recover, so the harness "
+        f"(rtl/harness/egrix_population.cpp) runs the search with {SPACING} cycles between "
+        f"injections and {SETTLE} cycle of settling after a code change. On the chip a slot of "
+        f"{INJECTIONS} injections 20 us apart after 10 us of settling takes {slot_ms:.2f} ms, so "
+        f"the six slots of a pixel take {6 * slot_ms:.1f} ms and an island of four "
+        f"{24 * slot_ms:.1f} ms. Every figure below comes from the model, not from transistors, "
+        "and was made by the make population run that wrote this file.", "",
         "A pixel's threshold at code c is the nominal threshold plus its offset plus the weights "
         "of the set bits of abs(c), taken from the row of the sign of c. Bit b is built from 2^b "
-        "units drawn separately, and both signs steer the same units. An injection fires when "
-        "the search charge plus a Gaussian draw of the ENC exceeds the threshold. The search "
-        "charge is the target plus half an LSB, and one LSB lower while check is high. A pixel "
-        "whose threshold is at or below 0 e- holds HIT high.", "",
+        "units drawn separately, and both signs steer the same units. Every unit of a pixel is "
+        "scaled by the pixel's own gain and first stage, each drawn once for the pixel. An "
+        "injection fires when the search charge plus a Gaussian draw of the ENC exceeds the "
+        "threshold. The search charge is the target plus half an LSB, and one LSB lower while "
+        "check is high. A pixel whose threshold is at or below 0 e- holds HIT high.", "",
         "Inputs", "------", "",
         ".. csv-table::", "   :header: Input, Value", "",
         f"   offset rms, {spreads.offset_rms_e:g} e-",
         f"   DAC unit mismatch (relative rms of one unit), {spreads.unit_mismatch:g}",
+        f"   pixel gain (relative rms), {spreads.gain_sigma:g}",
+        f"   pixel first stage (relative rms), {spreads.stage_sigma:g}",
         f"   nominal LSB, {spreads.lsb_e:g} e-",
         f"   ENC on each injection, {spreads.enc_e:g} e- rms",
         f"   target, {spreads.target_e:g} e-",
@@ -327,8 +407,22 @@ def record(path, spreads, pixels, result=None, failure=None, seed=POPULATION_SEE
         f"   noise seed, {noise_seed}", "",
         (f"These spreads come from {source}." if source else
          "These spreads are placeholders: the untrimmed spread, LSB and ENC of a signed-off "
-         "run at tt, and an estimate for one W = 1 um, L = 8 um unit of the trim DAC."), "",
-        "Results", "-------", ""]
+         "run at tt, and an estimate for one W = 1 um, L = 8 um unit of the trim DAC."), ""]
+    if rule is not None:
+        lines += [
+            "Trim range", "----------", "",
+            f"IB_TRIM is set by the chip's rule: {GOAL_IN_RANGE} % of pixels must have their "
+            "offset within their own full-scale shift, each pixel's shift spreading with its "
+            "gain, its first stage and its 15 units. The model bench measured the DAC at "
+            f"{IB_TRIM_CEILING * 1e9:g} nA, and the step is taken as proportional to IB_TRIM.", "",
+            ".. csv-table::", "   :header: Figure, Value", "",
+            f"   IB_TRIM, {rule.ib_trim_a * 1e9:.3f} nA",
+            f"   LSB there, {rule.lsb_e:.2f} e-",
+            f"   full-scale shift, {rule.full_scale_e:.0f} e- ({rule.k:.3f} offset sigmas)",
+            f"   full-scale shift spread (relative rms), {rule.scale_sigma:.4f}",
+            f"   offsets within their own full-scale shift by integration, {100 * rule.share_within:.4f} %",
+            f"   pixels in range by integration, {100 * rule.share_in_range:.5f} %", ""]
+    lines += ["Results", "-------", ""]
 
     if failure is not None:
         lines += ["The run failed and gave no figures. It reported:", "", "::", ""]
@@ -359,6 +453,15 @@ def record(path, spreads, pixels, result=None, failure=None, seed=POPULATION_SEE
         file.write("\n".join(text) + "\n")
 
 
+def print_rule(rule, out=sys.stdout, prefix="rule"):
+    for name, value in (("ib_trim_na", rule.ib_trim_a * 1e9), ("lsb_e", rule.lsb_e),
+                        ("full_scale_e", rule.full_scale_e), ("k", rule.k),
+                        ("scale_sigma_pct", 100 * rule.scale_sigma),
+                        ("within_pct", 100 * rule.share_within),
+                        ("in_range_pct", 100 * rule.share_in_range)):
+        print(f"{prefix}_{name} = {value:.6g}", file=out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m egrix.population")
     parser.add_argument("--pixels", type=int, default=10000)
@@ -369,30 +472,37 @@ def main(argv=None):
     parser.add_argument("--enc-e", type=float, default=PLACEHOLDER.enc_e)
     parser.add_argument("--target-e", type=float, default=PLACEHOLDER.target_e)
     parser.add_argument("--record", help="write the result to this reStructuredText file")
-    parser.add_argument("--spreads-from", help="take the spreads from a model bench's record")
+    parser.add_argument("--spreads-from", help="take the spreads from a model bench's record, "
+                        "measured at the ceiling, and set IB_TRIM by the chip's rule")
     args = parser.parse_args(argv)
 
     spreads = Spreads(args.offset_rms_e, args.unit_mismatch, args.lsb_e, args.enc_e, args.target_e)
     source = None
+    rule = None
     if args.spreads_from:
         try:
             spreads, corner = spreads_from_record(args.spreads_from, args.target_e)
         except PopulationError as error:
             print(f"population failed: {error}", file=sys.stderr)
             return 1
+        rule = chip_rule(spreads)
+        print_rule(rule)
+        spreads = at_rule(spreads, rule)
         source = (f"the model bench's own simulations at {corner} (benches/model.py, run by "
-                  "make population before the search)")
+                  "make population before the search), with the LSB at the chip's rule")
+    commit = tree_commit()
     started = time.time()
     try:
         result = run(spreads, args.pixels, args.jobs)
     except PopulationError as error:
         if args.record:
-            record(args.record, spreads, args.pixels, failure=error, source=source)
+            record(args.record, spreads, args.pixels, failure=error, source=source, rule=rule,
+                   commit=commit)
         print(f"population failed: {error}", file=sys.stderr)
         return 1
     print(f"wall_s = {time.time() - started:.1f}")
     if args.record:
-        record(args.record, spreads, args.pixels, result, source=source)
+        record(args.record, spreads, args.pixels, result, source=source, rule=rule, commit=commit)
     return 0 if result["in_range_percent"] >= GOAL_IN_RANGE else 1
 
 

@@ -7,7 +7,7 @@ from egrix import measure
 from egrix.bench import ROOT
 
 TARGET = 1000.0         # electrons
-LSB = 123.0             # the tester's nominal LSB in electrons, from the dac bench at tt
+LSB = 123.0             # the tester's LSB in electrons at the 9.5 nA ceiling, the dac bench at tt
 LOGIC = "build/rtl/egrix_trim_search_cosim.vvp"
 START = 1e-6            # start pulse after reset
 WINDOW = 800e-9         # the logic counts a hit this long after inject rises
@@ -83,10 +83,10 @@ def tester_setup(channel):
     return vth, channel.injection_threshold() / TARGET
 
 
-def load_search(channel, volts_per_electron, **load):
+def load_search(channel, volts_per_electron, lsb=LSB, **load):
     """Load the channel with the logic driving it and the search charge on VCAL."""
-    channel.params["vcal_lo"] = channel.params["vcal_hi"] - (TARGET + LSB / 2) * volts_per_electron
-    channel.params["check_step"] = LSB * volts_per_electron
+    channel.params["vcal_lo"] = channel.params["vcal_hi"] - (TARGET + lsb / 2) * volts_per_electron
+    channel.params["check_step"] = lsb * volts_per_electron
     channel.load(drivers=False, extra=logic_lines(ROOT), **load)
 
 

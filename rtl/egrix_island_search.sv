@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module egrix_island_search #(
-    parameter int INJECTIONS  = 64,   // injections per decision
+    parameter int INJECTIONS  = 330,  // injections per decision
     parameter int SPACING     = 800,  // clock cycles from one injection to the next
     parameter int PULSE_WIDTH = 40,   // clock cycles that inject stays high
     parameter int SETTLE      = 400,  // clock cycles after a code change or check
@@ -20,15 +20,6 @@ module egrix_island_search #(
     output logic            done,
     output logic [3:0]      out_of_range
 );
-
-    // Every pixel is given six slots whether it needs the end check or not, so that islands
-    // sharing VCAL_LO stay in step. The four extra cycles cover the search's start
-    // synchroniser and the cycle its final code takes to reach the pixel's register.
-    localparam int SLOT         = SETTLE + INJECTIONS * SPACING;
-    localparam int PIXEL_CYCLES = 6 * SLOT + 4;
-    localparam int TIMER_BITS   = $clog2(PIXEL_CYCLES);
-
-    localparam logic [TIMER_BITS-1:0] PIXEL_LAST = TIMER_BITS'(PIXEL_CYCLES - 1);
 
     localparam logic [1:0] IDLE   = 2'd0;
     localparam logic [1:0] LAUNCH = 2'd1;
@@ -77,15 +68,15 @@ module egrix_island_search #(
     );
 
     // PIXEL SEQUENCE
-    logic [1:0]            state;
-    logic [1:0]            pixel;
-    logic [TIMER_BITS-1:0] timer;   // cycles since the pixel's search was started
+    // The search takes six slots for every pixel, so a turn ends at the same cycle in every
+    // island sharing VCAL_LO and no timer of its own is kept here.
+    logic [1:0] state;
+    logic [1:0] pixel;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
             pixel        <= 2'd0;
-            timer        <= '0;
             search_start <= 1'b0;
             inj_en       <= 4'b0000;
             done         <= 1'b0;
@@ -95,7 +86,6 @@ module egrix_island_search #(
                     if (start_rise) begin
                         state        <= LAUNCH;
                         pixel        <= 2'd0;
-                        timer        <= '0;
                         search_start <= 1'b1;
                         inj_en       <= 4'b0001;
                         done         <= 1'b0;
@@ -105,7 +95,6 @@ module egrix_island_search #(
                 // The search clears done as it takes the start, and done is still low from
                 // reset before the first pixel, so a low done is the acknowledge in both cases.
                 LAUNCH: begin
-                    timer <= timer + 1'b1;
                     if (!search_done) begin
                         state        <= RUN;
                         search_start <= 1'b0;
@@ -113,10 +102,7 @@ module egrix_island_search #(
                 end
 
                 default: begin
-                    if (timer != PIXEL_LAST) begin
-                        timer <= timer + 1'b1;
-                    end else if (search_done) begin
-                        timer <= '0;
+                    if (search_done) begin
                         if (pixel == 2'd3) begin
                             state  <= IDLE;
                             inj_en <= 4'b0000;

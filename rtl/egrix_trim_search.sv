@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module egrix_trim_search #(
-    parameter int INJECTIONS  = 64,   // injections per decision
+    parameter int INJECTIONS  = 330,  // injections per decision, for at most 12 e- of added noise at ss_hot
     parameter int SPACING     = 800,  // clock cycles from one injection to the next
     parameter int PULSE_WIDTH = 40,   // clock cycles that inject stays high
     parameter int SETTLE      = 400,  // clock cycles after a code change or check; the comparator needs 10 us
@@ -101,9 +101,14 @@ module egrix_trim_search #(
     logic [4:0]            code;   // offset binary, k = signed code + 16
     logic                  keep;
     logic [4:0]            kept;
+    logic                  firing;   // the slot injects
 
     assign keep = 2 * hits >= INJECTIONS;
     assign kept = keep ? code : code & ~(5'd1 << bit_index);
+
+    // The sixth slot runs for every pixel with check high, because VCAL_LO is lowered in it for
+    // the whole chip. Only a pixel at k = 31 is injected in it.
+    assign firing = !check || code == CODE_HIGH;
 
     function automatic logic [4:0] dac_word(input logic [4:0] k);
         dac_word = k[4] ? {1'b1, k[3:0]} : {1'b0, 4'd0 - k[3:0]};
@@ -145,8 +150,8 @@ module egrix_trim_search #(
                         timer         <= '0;
                         injection     <= '0;
                         hits          <= '0;
-                        inject        <= 1'b1;
-                        capture_clear <= 1'b0;
+                        inject        <= firing;
+                        capture_clear <= !firing;
                     end else begin
                         timer <= timer + 1'b1;
                     end
@@ -167,33 +172,25 @@ module egrix_trim_search #(
                         timer <= '0;
                         if (injection != BLOCK_LAST) begin
                             injection     <= injection + 1'b1;
-                            inject        <= 1'b1;
-                            capture_clear <= 1'b0;
+                            inject        <= firing;
+                            capture_clear <= !firing;
                         end else if (check) begin
                             state        <= FINISH;
                             check        <= 1'b0;
-                            out_of_range <= keep;
+                            out_of_range <= code == 5'd0 || (code == CODE_HIGH && keep);
                             done         <= 1'b1;
                         end else if (bit_index != 3'd0) begin
                             state     <= WAIT;
                             bit_index <= bit_index - 1'b1;
                             code      <= kept | (5'd1 << (bit_index - 1'b1));
                             {trim_sign, trim_mag} <= dac_word(kept | (5'd1 << (bit_index - 1'b1)));
-                        end else if (kept == 5'd0) begin
-                            state        <= FINISH;
-                            code         <= CODE_LOW;
-                            {trim_sign, trim_mag} <= dac_word(CODE_LOW);
-                            out_of_range <= 1'b1;
-                            done         <= 1'b1;
-                        end else if (kept == CODE_HIGH) begin
-                            // The tester lowers the charge by one LSB while check is high.
+                        end else begin
+                            // The tester lowers the charge by one LSB while check is high. Code
+                            // keeps k = 0 for the flag, and the DAC is given k = 1 in its place.
                             state <= WAIT;
                             check <= 1'b1;
-                        end else begin
-                            state <= FINISH;
                             code  <= kept;
-                            {trim_sign, trim_mag} <= dac_word(kept);
-                            done  <= 1'b1;
+                            {trim_sign, trim_mag} <= dac_word(kept == 5'd0 ? CODE_LOW : kept);
                         end
                     end
                 end

@@ -19,7 +19,8 @@ def record(**changes):
         pulse_slope_v_per_s=np.array([2e6, 2e6]),
         rise_overdrive_v=np.array([0.01, 0.1]), rise_delay_s=np.array([40e-9, 25e-9]),
         fall_slope_v_per_s=np.array([0.5e6, 2e6]), fall_delay_s=np.array([50e-9, 30e-9]),
-        dac_weights_e=WEIGHTS, step_mismatch=0.03, offset_sigma_e=400.0, enc_e=140.0,
+        dac_weights_e=WEIGHTS, step_mismatch=0.03, gain_sigma=0.01, stage_sigma=0.08,
+        offset_sigma_e=400.0, enc_e=140.0,
         leakage_v_per_a=1e6, noise_sigma_v=2e-3, crossing_hz=10e6)
     values.update(changes)
     return values
@@ -192,3 +193,69 @@ def test_garbled_record_fails(changes):
 def test_record_must_be_a_mapping():
     with pytest.raises(ParameterError):
         model.Parameters.from_mapping([("corner", "tt")])
+
+
+# PIXEL STEP
+def test_a_pixels_step_scales_with_its_gain_and_first_stage():
+    units = np.ones((3, 15))
+    weights = model.pixel_weights_e(100.0, units, gain=np.array([1.0, 1.2, 1.0]),
+                                    stage=np.array([1.0, 1.0, 0.9]))
+    assert np.allclose(weights[0, 1], [100.0, 200.0, 400.0, 800.0])
+    assert np.allclose(weights[1], 1.2 * weights[0])
+    assert np.allclose(weights[2], 0.9 * weights[0])
+    assert model.dac_shift_e(np.array([15, 15, 15]), weights).tolist() == pytest.approx(
+        [1500.0, 1800.0, 1350.0])
+
+
+def test_each_bit_takes_its_own_units():
+    units = np.ones((1, 15))
+    units[0, 0] = 1.1       # bit 0
+    units[0, 3] = 0.5       # one of bit 2's four
+    weights = model.pixel_weights_e(10.0, units)
+    assert np.allclose(weights[0, 0], [11.0, 20.0, 35.0, 80.0])
+
+
+def test_units_must_be_fifteen():
+    with pytest.raises(ParameterError):
+        model.pixel_weights_e(10.0, np.ones((2, 14)))
+
+
+def test_relative_sigma_adds_in_power():
+    assert model.relative_sigma([0.03, 0.04], 1.0) == pytest.approx(0.05)
+    assert model.relative_sigma([3.0, 4.0], 100.0) == pytest.approx(0.05)
+
+
+# TRIM RANGE RULE
+def test_share_without_step_spread_is_the_normal_integral():
+    assert model.in_range_share(400.0, 1200.0, 0.0) == pytest.approx(math.erf(3 / math.sqrt(2)))
+    assert model.in_range_share(400.0, (800.0, 1600.0), 0.0) == pytest.approx(
+        (math.erf(2 / math.sqrt(2)) + math.erf(4 / math.sqrt(2))) / 2)
+    assert model.in_range_share(400.0, 1000.0, 0.0, margin_e=200.0) == pytest.approx(
+        math.erf(3 / math.sqrt(2)))
+
+
+def test_step_spread_lowers_the_share():
+    assert model.in_range_share(400.0, 1560.0, 0.1) < model.in_range_share(400.0, 1560.0, 0.0)
+
+
+def test_rule_without_step_spread_is_the_normal_quantile():
+    # 99.99 % of a normal lies within 3.8906 sigma
+    full_scale = model.rule_full_scale_e(400.0, 0.0, 0.9999)
+    assert full_scale / 400.0 == pytest.approx(3.8906, abs=2e-4)
+    assert model.in_range_share(400.0, full_scale, 0.0) == pytest.approx(0.9999, abs=1e-9)
+
+
+def test_rule_with_the_transistors_step_spread_needs_more_sigmas():
+    # an 11.6 % spread of each pixel's step puts 99.99 % near 4.3 sigma
+    assert model.rule_full_scale_e(394.0, 0.116, 0.9999) / 394.0 == pytest.approx(4.36, abs=0.02)
+
+
+def test_full_scale_sigma_averages_the_units():
+    assert model.full_scale_sigma(0.0, 0.0, 0.15) == pytest.approx(0.15 / math.sqrt(15))
+    assert model.full_scale_sigma(0.03, 0.04, 0.0) == pytest.approx(0.05)
+
+
+def test_percentile_sigma_of_a_normal_ignores_a_tail():
+    values = np.random.default_rng(5).normal(0.0, 100.0, 20000)
+    values[:20] = -1e6
+    assert model.percentile_sigma(values) == pytest.approx(100.0, rel=0.02)

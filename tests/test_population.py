@@ -1,3 +1,4 @@
+import dataclasses
 import io
 
 import numpy as np
@@ -145,7 +146,8 @@ def test_run_prints_every_figure(tmp_path, harness):
     for line in lines:
         name, value = line.split(" = ")
         assert name in result and np.isfinite(float(value))
-    assert result["pixels"] == 200 and result["search_cycles"] > 200 * 5 * 64 * 35
+    slot = population.SETTLE + population.INJECTIONS * population.SPACING
+    assert result["pixels"] == 200 and result["search_cycles"] >= 200 * (6 * slot - 1)
 
 
 # BAD INPUT
@@ -186,8 +188,10 @@ def test_garbled_codes_fail(tmp_path, harness):
     lines = (tmp_path / "codes_0.txt").read_text().splitlines()
     assert population.read_codes(tmp_path / "codes_0.txt", 0, 2)[0].tolist() == [0, -3]
 
-    for bad in (lines[:-1], lines[:-3] + lines[-2:], [l.replace("1 -3 0 320", "1 -3 x 320") for l in lines],
-                [l.replace("1 -3 0 320", "1 -3 0 319") for l in lines],
+    count = 5 * population.INJECTIONS
+    for bad in (lines[:-1], lines[:-3] + lines[-2:],
+                [l.replace(f"1 -3 0 {count}", f"1 -3 x {count}") for l in lines],
+                [l.replace(f"1 -3 0 {count}", f"1 -3 0 {count - 1}") for l in lines],
                 [l.replace("1 -3 0", "1 -16 0") for l in lines]):
         (tmp_path / "bad.txt").write_text("\n".join(bad) + "\n")
         with pytest.raises(PopulationError):
@@ -196,3 +200,54 @@ def test_garbled_codes_fail(tmp_path, harness):
         population.read_codes(tmp_path / "none.txt", 0, 2)
     with pytest.raises(PopulationError):
         population.read_codes(tmp_path / "codes_0.txt", 0, 3)
+
+
+# PIXEL STEP AND THE TRIM RANGE RULE
+STEPPED = Spreads(offset_rms_e=394.0, unit_mismatch=0.047, lsb_e=121.0, enc_e=0.0,
+                  gain_sigma=0.02, stage_sigma=0.09)
+
+
+def test_each_pixel_scales_all_its_units_alike():
+    offset, weights = population.draw(40000, STEPPED, seed=4)
+    full = population.dac_shift_e(np.full(offset.size, 15), weights)
+    expected = np.sqrt(0.02 ** 2 + 0.09 ** 2 + 0.047 ** 2 / 15)
+    assert np.std(full) / np.mean(full) == pytest.approx(expected, rel=0.03)
+    # bit 0 and bit 3 share the pixel's scale, so they correlate
+    assert np.corrcoef(weights[:, 1, 0], weights[:, 1, 3])[0, 1] > 0.5
+
+
+def test_without_step_spread_the_draw_is_the_earlier_one():
+    plain = Spreads(offset_rms_e=394.0, unit_mismatch=0.047, lsb_e=121.0, enc_e=0.0)
+    offset, weights = population.draw(100, plain, seed=9)
+    rng = np.random.default_rng(9)
+    assert np.array_equal(offset, rng.normal(0.0, 394.0, 100))
+    units = rng.normal(1.0, 0.047, (100, 15))
+    assert np.allclose(weights[:, 1, 0], 121.0 * units[:, 0])
+
+
+def test_integral_agrees_with_a_drawn_population():
+    # a narrow range, so that about 1 % of 200,000 pixels fall out and the count is resolved
+    spreads = dataclasses.replace(STEPPED, lsb_e=2.6 * 394.0 / 15)
+    offset, weights = population.draw(200000, spreads, seed=21)
+    _, flags = population.reference_search(offset, weights, spreads)
+    sigma = population.model.full_scale_sigma(0.02, 0.09, 0.047)
+    share = population.model.in_range_share(394.0, 15 * spreads.lsb_e, sigma,
+                                            margin_e=spreads.lsb_e / 2)
+    drawn = 1 - flags.mean()
+    error = np.sqrt(share * (1 - share) / offset.size)
+    assert abs(drawn - share) < 4 * error + 2e-4
+
+
+def test_rule_puts_the_goal_within_range():
+    rule = population.chip_rule(STEPPED)
+    assert rule.share_within == pytest.approx(0.9999, abs=1e-8)
+    assert rule.share_in_range > rule.share_within
+    assert rule.ib_trim_a == pytest.approx(9.5e-9 * rule.lsb_e / STEPPED.lsb_e)
+    assert 4.1 < rule.k < 4.3
+
+
+def test_tester_rule_from_scans_agrees_with_the_spreads():
+    rule = population.chip_rule(STEPPED)
+    scanned = population.draw(100000, STEPPED, seed=22)
+    tester = population.tester_rule(*scanned, STEPPED)
+    assert tester.ib_trim_a == pytest.approx(rule.ib_trim_a, rel=0.02)

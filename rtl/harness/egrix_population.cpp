@@ -29,7 +29,12 @@ namespace {
 const char *const POPULATION_FORMAT = "egrix_population 1";
 const char *const CODES_FORMAT = "egrix_codes 1";
 const int HIT_DELAY = 2;                    // cycles from inject rising to the hit pulse
-const long SEARCH_LIMIT = 7L * (SETTLE + long(INJECTIONS) * SPACING) + 100;
+const long SLOT = SETTLE + long(INJECTIONS) * SPACING;
+const long SEARCH_LIMIT = 7 * SLOT + 100;
+
+// Every search takes six slots, check high through the sixth. Done is seen this many cycles
+// after start falls, the search's synchroniser taking three of the four start cycles.
+const long SEARCH_CYCLES = 6 * SLOT - 1;
 
 [[noreturn]] void fail(const std::string &message) {
     std::fprintf(stderr, "egrix_population: %s\n", message.c_str());
@@ -237,6 +242,7 @@ public:
         pulse_ = false;
         last_inject_ = false;
         injections_ = 0;
+        check_cycles_ = 0;
 
         // reset is given by an edge, because the capture flop only sees its clear on one
         top_->rst_n = 1;
@@ -259,6 +265,10 @@ public:
         }
 
         if (top_->check || top_->inject) fail("pixel " + std::to_string(pixel.index) + ": check or inject high at done");
+        if (cycles != SEARCH_CYCLES || check_cycles_ != SLOT)
+            fail("pixel " + std::to_string(pixel.index) + ": done after " + std::to_string(cycles) +
+                 " cycles with check high for " + std::to_string(check_cycles_) + ", expected " +
+                 std::to_string(SEARCH_CYCLES) + " and " + std::to_string(SLOT));
         if (!top_->trim_sign && top_->trim_mag == 0)
             fail("pixel " + std::to_string(pixel.index) + ": ends at the unused code k = 0");
         Result result;
@@ -278,6 +288,7 @@ private:
     bool pulse_ = false;
     bool last_inject_ = false;
     long injections_ = 0;
+    long check_cycles_ = 0;
 
     int present_code() const { return top_->trim_sign ? int(top_->trim_mag) : -int(top_->trim_mag); }
 
@@ -296,6 +307,7 @@ private:
         top_->clk = 1;
         top_->eval();
 
+        if (top_->check) check_cycles_++;
         bool inject = top_->inject;
         if (inject && !last_inject_) {
             injections_++;

@@ -36,7 +36,10 @@ module egrix_island_search_harness #(
 
     event configure;
 
-    always #(PERIOD_NS / 2) clk = ~clk;
+    // The clock is stopped once the harness has run its cases, to spare the simulator.
+    bit running = 1'b1;
+
+    initial while (running) #(PERIOD_NS / 2) clk = ~clk;
 
     egrix_island_search #(
         .INJECTIONS (INJECTIONS),
@@ -128,7 +131,13 @@ module egrix_island_search_harness #(
     always @(inj_en) if (inject === 1'b1) enable_errors++;
 
     // Codes are compared one negative edge to the next, against the INJ_EN of the earlier one.
-    always @(negedge clk) begin
+    // The comparison is skipped at an edge where nothing has moved since the last one.
+    bit moved = 1'b1;
+
+    always @(trim_sign or trim_mag or out_of_range or inj_en or rst_n) moved = 1'b1;
+
+    always @(negedge clk) if (moved) begin
+        moved = 1'b0;
         if (rst_n) begin
             if ((inj_en & (inj_en - 1'b1)) != 4'b0000) enable_errors++;
             for (int p = 0; p < 4; p++) begin
@@ -301,10 +310,214 @@ module egrix_island_search_harness #(
 
 endmodule
 
+// Two islands on one clock and one start, whose pixels see the same lowered charge.
+module egrix_island_pair_harness #(
+    parameter int INJECTIONS = 1
+);
+
+    localparam int  SPACING      = 800;
+    localparam int  PULSE_WIDTH  = 40;
+    localparam int  SETTLE       = 80;
+    localparam int  WINDOW       = 32;
+    localparam real PERIOD_NS    = 25.0;
+    localparam real TARGET_E     = 1000.0;
+    localparam real LSB_E        = 82.0;
+    localparam int  SLOT         = SETTLE + INJECTIONS * SPACING;
+    localparam int  PIXEL_CYCLES = 6 * SLOT + 4;
+    localparam int  TIMEOUT      = 4 * PIXEL_CYCLES + 100;
+
+    logic            clk   = 1'b0;
+    logic            rst_n = 1'b1;
+    logic            start = 1'b0;
+    logic [3:0]      hit [2];
+    logic [1:0]      inject;
+    logic [1:0]      check;
+    logic [3:0]      inj_en [2];
+    logic [3:0]      trim_sign [2];
+    logic [3:0][3:0] trim_mag [2];       // [island][pixel][bit]
+    logic [1:0]      done;
+    logic [3:0]      out_of_range [2];
+    logic            lowered;            // VCAL_LO one LSB up, for the whole chip
+
+    int  failures = 0;
+    int  cases    = 0;
+    real offsets_lsb [2][4];
+
+    event configure;
+
+    bit running = 1'b1;
+
+    initial while (running) #(PERIOD_NS / 2) clk = ~clk;
+
+    // The tester lowers the charge from the first island's check alone.
+    assign lowered = check[0];
+
+    // ISLANDS AND PIXELS
+    int rises [2][4];
+    int check_rises [2][4];
+
+    for (genvar i = 0; i < 2; i++) begin : islands
+        egrix_island_search #(
+            .INJECTIONS (INJECTIONS),
+            .SPACING    (SPACING),
+            .PULSE_WIDTH(PULSE_WIDTH),
+            .SETTLE     (SETTLE),
+            .WINDOW     (WINDOW)
+        ) island (
+            .clk,
+            .rst_n,
+            .start,
+            .hit         (hit[i]),
+            .inject      (inject[i]),
+            .check       (check[i]),
+            .inj_en      (inj_en[i]),
+            .trim_sign   (trim_sign[i]),
+            .trim_mag    (trim_mag[i]),
+            .done        (done[i]),
+            .out_of_range(out_of_range[i])
+        );
+
+        for (genvar p = 0; p < 4; p++) begin : pixels
+            logic pixel_inject;
+
+            assign pixel_inject = inject[i] & inj_en[i][p];
+
+            egrix_pixel_model #(
+                .BLOCK   (INJECTIONS),
+                .TARGET_E(TARGET_E),
+                .LSB_E   (LSB_E)
+            ) pixel (
+                .inject   (pixel_inject),
+                .check    (lowered),
+                .trim_sign(trim_sign[i][p]),
+                .trim_mag (trim_mag[i][p]),
+                .hit      (hit[i][p])
+            );
+
+            always @(configure) begin
+                pixel.offset_e     = offsets_lsb[i][p] * LSB_E;
+                pixel.hit_delay_ns = 1.6 * PERIOD_NS;
+            end
+
+            always @(posedge pixel_inject) begin
+                rises[i][p]++;
+                if (lowered) check_rises[i][p]++;
+            end
+        end
+    end
+
+    function automatic int code_of(input int i, input int p);
+        return trim_sign[i][p] ? int'(trim_mag[i][p]) : -int'(trim_mag[i][p]);
+    endfunction
+
+    // STEP MONITOR
+    // Check, INJ_EN and done must agree at every edge, and so must inject outside the sixth
+    // slot. Inside it, an island at +15 must inject on the same grid as in the other slots.
+    int  step_errors;
+    int  grid_errors;
+    real check_rise = -1.0e9;
+
+    always @(negedge clk) begin
+        if (check[0] !== check[1] || inj_en[0] !== inj_en[1] || done[0] !== done[1] ||
+            (!check[0] && inject[0] !== inject[1]))
+            step_errors++;
+    end
+
+    always @(posedge lowered) check_rise = $realtime;
+
+    for (genvar i = 0; i < 2; i++) begin : grid
+        always @(posedge inject[i]) begin
+            if (lowered) begin
+                int offset;
+                offset = $rtoi(($realtime - check_rise) / PERIOD_NS + 0.5) - SETTLE;
+                if (offset < 0 || offset % SPACING != 0 || offset >= INJECTIONS * SPACING)
+                    grid_errors++;
+            end
+        end
+    end
+
+    // REFERENCE
+    function automatic bit fires(input int k, input bit low, input int i, input int p);
+        real charge;
+        real threshold;
+        charge    = TARGET_E + (low ? -0.5 : 0.5) * LSB_E;
+        threshold = islands[0].pixels[0].pixel.threshold_at(k - 16, offsets_lsb[i][p] * LSB_E);
+        return charge > threshold;
+    endfunction
+
+    // ONE PAIR
+    task automatic run_pair(input string name);
+        int    expected_code [2][4];
+        bit    expected_range [2][4];
+        int    errors;
+        string summary;
+
+        for (int i = 0; i < 2; i++) begin
+            for (int p = 0; p < 4; p++) begin
+                int best;
+                best = 0;
+                for (int k = 1; k <= 31; k++)
+                    if (fires(k, 1'b0, i, p)) best = k;
+                expected_code[i][p]  = (best == 0 ? 1 : best) - 16;
+                expected_range[i][p] = best == 0 || (best == 31 && fires(31, 1'b1, i, p));
+                rises[i][p]       = 0;
+                check_rises[i][p] = 0;
+            end
+        end
+        -> configure;
+        step_errors = 0;
+        grid_errors = 0;
+        errors      = 0;
+
+        @(negedge clk) start = 1'b1;
+        repeat (4) @(negedge clk);
+        start = 1'b0;
+        fork
+            wait (done === 2'b11);
+            #(TIMEOUT * PERIOD_NS);
+        join_any
+        disable fork;
+        @(negedge clk);
+
+        if (done !== 2'b11 || step_errors != 0 || grid_errors != 0) errors++;
+        summary = "";
+        for (int i = 0; i < 2; i++) begin
+            for (int p = 0; p < 4; p++) begin
+                int checks;
+                checks = code_of(i, p) == 15 ? INJECTIONS : 0;
+                if (code_of(i, p) != expected_code[i][p] || out_of_range[i][p] !== expected_range[i][p] ||
+                    rises[i][p] != 5 * INJECTIONS + checks || check_rises[i][p] != checks)
+                    errors++;
+                summary = {summary, $sformatf(" [%0d.%0d: code %0d/%0d, range %b/%b, %0d injections]",
+                                              i, p, code_of(i, p), expected_code[i][p],
+                                              out_of_range[i][p], expected_range[i][p], rises[i][p])};
+            end
+        end
+
+        cases++;
+        $display("N=%0d pair, %s:%s", INJECTIONS, name, summary);
+        if (errors != 0) begin
+            failures++;
+            $display("FAIL N=%0d pair, %s: %0d errors, %0d steps apart, %0d injections off the grid",
+                     INJECTIONS, name, errors, step_errors, grid_errors);
+        end
+    endtask
+
+    // Reset is asserted by an edge, because the capture flop only sees its clear on one.
+    task automatic power_up();
+        @(negedge clk) rst_n = 1'b0;
+        repeat (5) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (5) @(negedge clk);
+    endtask
+
+endmodule
+
 module egrix_island_search_tb;
 
     egrix_island_search_harness #(.INJECTIONS(1)) single ();
     egrix_island_search_harness #(.INJECTIONS(4)) repeated ();
+    egrix_island_pair_harness   #(.INJECTIONS(1)) pair ();
 
     // SINGLE INJECTION
     task automatic single_cases();
@@ -383,6 +596,7 @@ module egrix_island_search_tb;
             $display("FAIL N=1 reset during pixel 2: an output is not at its reset value");
         end
         single.run_island("after reset");
+        single.running = 1'b0;
     endtask
 
     // REPEATED INJECTIONS
@@ -400,15 +614,34 @@ module egrix_island_search_tb;
         repeated.set_pixel(2, -16.5);
         repeated.set_held_pixel(3, 2.3, -3);
         repeated.run_island("pixel 1 held at every code, pixel 2 beyond top");
+        repeated.running = 1'b0;
+    endtask
+
+    // SHARED CHARGE
+    // The charge is lowered from the first island's check, so the end checks of the second
+    // island are right only if the first lowers it in the sixth slot of every turn.
+    task automatic pair_cases();
+        pair.power_up();
+
+        pair.offsets_lsb = '{'{2.3, -3.7, 4.1, 0.0}, '{-16.5, -15.0, 16.5, -6.2}};
+        pair.run_pair("the second island beyond top and at +15");
+
+        pair.offsets_lsb = '{'{-15.6, 1.2, -15.0, 16.5}, '{3.3, -3.3, 0.0, 11.1}};
+        pair.run_pair("the first island beyond top and at +15");
+
+        pair.offsets_lsb = '{'{-15.0, 7.7, -16.5, -2.8}, '{-16.5, -15.0, 5.5, -15.6}};
+        pair.run_pair("both islands at +15 in some turns");
+        pair.running = 1'b0;
     endtask
 
     initial begin
         fork
             single_cases();
             repeated_cases();
+            pair_cases();
         join
-        $display("%0d islands checked", single.cases + repeated.cases);
-        $display("failures = %0d", single.failures + repeated.failures);
+        $display("%0d islands checked", single.cases + repeated.cases + 2 * pair.cases);
+        $display("failures = %0d", single.failures + repeated.failures + pair.failures);
         $finish(0);
     end
 

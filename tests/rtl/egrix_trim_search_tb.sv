@@ -2,17 +2,20 @@
 `timescale 1ns / 1ps
 
 module egrix_trim_search_harness #(
-    parameter int INJECTIONS = 1
+    parameter int  INJECTIONS  = 1,
+    parameter int  SPACING     = 800,
+    parameter int  PULSE_WIDTH = 40,
+    parameter int  SETTLE      = 80,
+    parameter int  WINDOW      = 32,
+    parameter real LSB_E       = 82.0
 );
 
-    localparam int  SPACING     = 800;
-    localparam int  PULSE_WIDTH = 40;
-    localparam int  SETTLE      = 80;
-    localparam int  WINDOW      = 32;
-    localparam real PERIOD_NS   = 25.0;
-    localparam real TARGET_E    = 1000.0;
-    localparam real LSB_E       = 82.0;
-    localparam int  TIMEOUT     = 7 * (SETTLE + INJECTIONS * SPACING) + 100;
+    localparam real PERIOD_NS    = 25.0;
+    localparam real TARGET_E     = 1000.0;
+    localparam int  SLOT         = SETTLE + INJECTIONS * SPACING;
+    localparam int  SEARCH_EDGES = 6 * SLOT + 3;   // clock edges from start to done
+    localparam int  CHECK_EDGES  = 5 * SLOT + 3;   // clock edges from start to check
+    localparam int  TIMEOUT      = 7 * SLOT + 100;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b1;
@@ -30,8 +33,12 @@ module egrix_trim_search_harness #(
     real baseline_e = -1.0e9;   // pixel threshold at or below which hit holds high
     real noise_e    = 0.0;      // rms noise on each injection
     int  tolerance  = 0;        // codes by which a noisy search may miss the noise-free answer
+    int  search_edges;          // clock edges from start to done of the last search
 
-    always #(PERIOD_NS / 2) clk = ~clk;
+    // The clock is stopped once the harness has run its cases, to spare the simulator.
+    bit running = 1'b1;
+
+    initial while (running) #(PERIOD_NS / 2) clk = ~clk;
 
     egrix_trim_search #(
         .INJECTIONS (INJECTIONS),
@@ -53,7 +60,14 @@ module egrix_trim_search_harness #(
     int  spacing_errors;
     int  width_errors;
     int  zero_code_errors;
-    real last_rise = -1.0e9;
+    int  checks;
+    int  check_code_errors;   // a code change while check is high
+    logic [4:0] check_code;   // code as check rose
+    real last_rise   = -1.0e9;
+    real check_rise  = -1.0e9;
+    real check_fall  = -1.0e9;
+    real done_rise   = -1.0e9;
+    real range_rise  = -1.0e9;
 
     always @(posedge inject) begin
         rises = rises + 1;
@@ -71,19 +85,35 @@ module egrix_trim_search_harness #(
 
     always @(trim_sign or trim_mag) begin
         if (rst_n && !trim_sign && trim_mag == 4'd0) zero_code_errors = zero_code_errors + 1;
+        if (check === 1'b1 && $realtime > check_rise + 0.01) check_code_errors++;
     end
+
+    always @(posedge check) begin
+        checks++;
+        check_rise = $realtime;
+        @(negedge clk) check_code = {trim_sign, trim_mag};
+    end
+
+    always @(negedge check) check_fall = $realtime;
+    always @(posedge done) done_rise = $realtime;
+    always @(posedge out_of_range) range_rise = $realtime;
+
+    // Edges are counted from the negative edge that raised start.
+    function automatic int edges_to(input real time_ns, input real from_ns);
+        return $rtoi((time_ns - from_ns) / PERIOD_NS + 1.0);
+    endfunction
 
     // REFERENCE
     function automatic int fires(input int k, input bit lowered, input real offset_e,
                                  input real dither_e);
-        int count;
-        count = 0;
+        int  count;
+        real threshold;
+        count     = 0;
+        threshold = pixel.threshold_at(k - 16, offset_e);
         for (int n = 0; n < INJECTIONS; n++) begin
             real charge;
-            real threshold;
             charge = TARGET_E + (lowered ? -0.5 : 0.5) * LSB_E
                      + dither_e * (n - (INJECTIONS - 1) / 2.0) / (INJECTIONS / 2.0);
-            threshold = pixel.threshold_at(k - 16, offset_e);
             if (charge > threshold || threshold <= baseline_e) count++;
         end
         return count;
@@ -100,10 +130,10 @@ module egrix_trim_search_harness #(
         int  expected_code;
         int  expected_rises;
         int  expected_check;
-        int  cycles;
         int  errors;
         int  code;
         real threshold;
+        real start_rise;
 
         // expected answer
         best = 0;
@@ -129,21 +159,32 @@ module egrix_trim_search_harness #(
         check_rises      = 0;
         spacing_errors   = 0;
         width_errors     = 0;
-        zero_code_errors = 0;
-        last_rise        = -1.0e9;
-        errors           = 0;
+        zero_code_errors  = 0;
+        checks            = 0;
+        check_code_errors = 0;
+        check_code        = 'x;
+        last_rise         = -1.0e9;
+        check_rise        = -1.0e9;
+        check_fall        = -1.0e9;
+        done_rise         = -1.0e9;
+        range_rise        = -1.0e9;
+        errors            = 0;
 
         // search
         @(negedge clk) start = 1'b1;
+        start_rise = $realtime;
         repeat (4) @(negedge clk);
         start = 1'b0;
         if (done !== 1'b0 || out_of_range !== 1'b0) errors++;
 
-        cycles = 0;
-        while (done !== 1'b1 && cycles < TIMEOUT) begin
-            @(negedge clk);
-            cycles++;
-        end
+        // The wait is timed rather than counted in cycles, to spare the simulator a process
+        // woken at every cycle.
+        fork
+            wait (done === 1'b1);
+            #(TIMEOUT * PERIOD_NS);
+        join_any
+        disable fork;
+        @(negedge clk);
 
         // result
         code = trim_sign ? int'(trim_mag) : -int'(trim_mag);
@@ -165,6 +206,14 @@ module egrix_trim_search_harness #(
         end
         if (rises != expected_rises || check_rises != expected_check) errors++;
         if (spacing_errors != 0 || width_errors != 0 || zero_code_errors != 0) errors++;
+
+        // six slots, check through the sixth, flag with done
+        search_edges = edges_to(done_rise, start_rise);
+        if (search_edges != SEARCH_EDGES || checks != 1 || check_code_errors != 0 ||
+            edges_to(check_rise, start_rise) != CHECK_EDGES || check_fall != done_rise)
+            errors++;
+        if (out_of_range && range_rise != done_rise) errors++;
+        if ({trim_sign, trim_mag} !== check_code) errors++;
         if (counted && dither_lsb == 0.0 && noise_e == 0.0 && !expected_range &&
             (threshold < TARGET_E - LSB_E / 2 || threshold >= TARGET_E + LSB_E / 2))
             errors++;
@@ -176,10 +225,72 @@ module egrix_trim_search_harness #(
         cases++;
         if (errors != 0) begin
             failures++;
-            $display("FAIL N=%0d %s: offset %.2f LSB, code %0d (expected %0d within %0d), out_of_range %b (expected %b), %0d injections (expected %0d), %0d errors",
+            $display("FAIL N=%0d %s: offset %.2f LSB, code %0d (expected %0d within %0d), out_of_range %b (expected %b), %0d injections (expected %0d), %0d check injections (expected %0d), %0d edges to done (expected %0d), %0d checks, %0d errors",
                      INJECTIONS, name, offset_lsb, code, expected_code, tolerance, out_of_range,
-                     expected_range, rises, expected_rises, errors);
+                     expected_range, rises, expected_rises, check_rises, expected_check,
+                     search_edges, SEARCH_EDGES, checks, errors);
         end
+    endtask
+
+    // SIX SLOTS
+    // A pixel that ends in range and one at +15 are done at the same edge. The first idles in
+    // the sixth slot with check high, and the second makes its end check there.
+    task automatic run_slot_pair(input string name, input real in_range_lsb, input real top_lsb);
+        int idle_edges;
+        int idle_checks;
+
+        run_case({name, ", in range"}, in_range_lsb, 0.0, 1.6, 0.0, 1'b1);
+        idle_edges  = search_edges;
+        idle_checks = check_rises;
+        run_case({name, ", at +15"}, top_lsb, 0.0, 1.6, 0.0, 1'b1);
+
+        $display("N=%0d %s: done after %0d and %0d edges, %0d and %0d injections in the sixth slot",
+                 INJECTIONS, name, idle_edges, search_edges, idle_checks, check_rises);
+        if (idle_edges != search_edges || idle_checks != 0 || check_rises != INJECTIONS) begin
+            failures++;
+            $display("FAIL N=%0d %s: the two searches differ in length or in their sixth slot",
+                     INJECTIONS, name);
+        end
+    endtask
+
+    // FIRST DECISION
+    // The search is stopped by a reset as soon as its first decision moves the code, to +8 if
+    // bit 4 was kept and to -8 if not. Any other move, or a decision after other than
+    // INJECTIONS injections, is a failure.
+    task automatic run_first_decision(input string name, input real offset_lsb, output bit kept);
+        bit moved;
+
+        pixel.offset_e       = offset_lsb * LSB_E;
+        pixel.dither_e       = 0.0;
+        pixel.hit_delay_ns   = 1.6 * PERIOD_NS;
+        pixel.stray_delay_ns = 0.0;
+        pixel.baseline_e     = -1.0e9;
+        pixel.noise_e        = noise_e;
+        rises = 0;
+
+        @(negedge clk) start = 1'b1;
+        repeat (4) @(negedge clk);
+        start = 1'b0;
+
+        moved = 1'b0;
+        fork
+            begin
+                @(trim_sign or trim_mag);
+                moved = 1'b1;
+            end
+            repeat (2 * SLOT) @(negedge clk);
+        join_any
+        disable fork;
+        @(negedge clk);
+
+        kept = trim_sign === 1'b1 && trim_mag === 4'd8;
+        cases++;
+        if (!moved || rises != INJECTIONS || !(kept || (trim_sign === 1'b0 && trim_mag === 4'd8))) begin
+            failures++;
+            $display("FAIL N=%0d %s: the first decision took %0d injections and moved the code to %b %0d",
+                     INJECTIONS, name, rises, trim_sign, trim_mag);
+        end
+        power_up();
     endtask
 
     // HELD HIT
@@ -280,9 +391,16 @@ module egrix_trim_search_tb;
     egrix_trim_search_harness #(.INJECTIONS(1))  single ();
     egrix_trim_search_harness #(.INJECTIONS(64)) repeated ();
 
+    // The pixel model has no slow loop, so the production count runs on short slots.
+    egrix_trim_search_harness #(
+        .INJECTIONS(330), .SPACING(8), .PULSE_WIDTH(2), .SETTLE(1), .WINDOW(4), .LSB_E(113.0)
+    ) production ();
+
     localparam real WINDOW = 32.0;
     localparam real GAP    = 800.0 - 40.0;
     localparam real NOISE  = 150.0;   // e- rms, near the channel's ENC
+    localparam real ENC    = 152.0;   // e- rms at tt
+    localparam int  SEEDS  = 200;
 
     // SINGLE INJECTION
     task automatic single_cases();
@@ -301,6 +419,10 @@ module egrix_trim_search_tb;
         single.run_case("just beyond top", -15.6, 0.0, 1.6, 0.0, 1'b1);
         single.run_case("beyond bottom", 16.5, 0.0, 1.6, 0.0, 1'b1);
         single.run_case("just beyond bottom", 15.6, 0.0, 1.6, 0.0, 1'b1);
+
+        // six slots whatever the code
+        single.run_slot_pair("needs +3 against beyond top", -3.0, -16.5);
+        single.run_slot_pair("beyond bottom against needs +15", 16.5, -15.0);
 
         // capture window edges and stray pulses between injections
         single.run_case("hit late in window", 2.3, 0.0, WINDOW - 0.5, 0.0, 1'b1);
@@ -352,6 +474,7 @@ module egrix_trim_search_tb;
             single.trim_mag !== 4'd0)
             single.failures++;
         single.run_case("after reset", 3.3, 0.0, 1.6, 0.0, 1'b1);
+        single.running = 1'b0;
     endtask
 
     // REPEATED INJECTIONS
@@ -366,6 +489,7 @@ module egrix_trim_search_tb;
         repeated.run_case("noisy, needs +15", -15.0, 1.5, 1.6, 0.0, 1'b1);
         repeated.run_case("noisy, beyond top", -15.8, 1.5, 1.6, 0.0, 1'b1);
         repeated.run_case("noisy, beyond bottom", 16.7, 1.5, 1.6, 0.0, 1'b1);
+        repeated.run_slot_pair("noisy, needs -6 against beyond top", 6.1, -16.5);
 
         // hit held high below the baseline
         repeated.run_held_case("noisy, needs -2, held from -8", 2.3, -8, 1.5);
@@ -390,15 +514,51 @@ module egrix_trim_search_tb;
                                    1'b1, 4'b1111, 0.9, 15, 1'b1, NOISE, 23);
         repeated.run_mismatch_case("noise, - row short, beyond bottom, +1300 e-", 1300.0,
                                    1'b0, 4'b1111, 0.9, -15, 1'b1, NOISE, 24);
+        repeated.running = 1'b0;
+    endtask
+
+    // NOISE AT THE PRODUCTION COUNT
+    // The pixel's threshold at code 0 is a quarter LSB below the search charge, so the first
+    // decision is the close one and bit 4 should be kept. The share kept over the seeds is
+    // printed as a figure and not held to a bar. A few whole searches follow, which a wrong
+    // first decision leaves at code -1, within the tolerance.
+    task automatic production_cases();
+        int stream;
+        int right;
+        bit kept;
+
+        production.power_up();
+        production.noise_e = ENC;
+        stream = 330;
+        right  = 0;
+        for (int s = 0; s < SEEDS; s++) begin
+            production.pixel.seed = $random(stream);
+            production.run_first_decision("a quarter LSB below the charge", 0.25, kept);
+            right += kept;
+        end
+        $display("N=330 a quarter LSB below the charge, ENC %.0f e-, LSB 113 e-: bit 4 kept in %0d of %0d decisions",
+                 ENC, right, SEEDS);
+        $display("decided_right_percent = %.1f", 100.0 * right / SEEDS);
+
+        production.tolerance = 1;
+        for (int s = 0; s < 4; s++) begin
+            production.pixel.seed = $random(stream);
+            production.run_case("whole search, a quarter LSB below the charge", 0.25, 0.0, 1.6,
+                                0.0, 1'b1);
+            $display("N=330 whole search, a quarter LSB below the charge: code %0d",
+                     production.trim_sign ? int'(production.trim_mag) : -int'(production.trim_mag));
+        end
+        production.running = 1'b0;
     endtask
 
     initial begin
         fork
             single_cases();
             repeated_cases();
+            production_cases();
         join
-        $display("%0d searches checked", single.cases + repeated.cases);
-        $display("failures = %0d", single.failures + repeated.failures);
+        $display("%0d searches checked", single.cases + repeated.cases + production.cases);
+        $display("failures = %0d", single.failures + repeated.failures + production.failures);
         $finish(0);
     end
 
