@@ -1,4 +1,5 @@
 """Writes the trimmed-spread record of `make dispersion` from its signoff run folder."""
+import argparse
 import glob
 import os
 import re
@@ -19,11 +20,11 @@ FIGURES = ("ib_trim_na", "lsb_e", "untrimmed_e", "code", "threshold_e", "out_of_
            "decision_errors")
 
 
-def samples(folder):
+def samples(folder, given=None):
     logs = glob.glob(os.path.join(folder, "spec", "trim_mc", "tt_sample_*", "command.log"))
     found = []
     for log in logs:
-        figures = read_figures(log)
+        figures = dict(given or {}, **read_figures(log))
         missing = [name for name in FIGURES if name not in figures]
         if missing:
             raise SystemExit(f"{log}: no {', '.join(missing)}")
@@ -42,8 +43,21 @@ def table(header, rows):
 
 
 def main():
-    run, out, seed = sys.argv[1], sys.argv[2], sys.argv[3]
-    found = samples(run)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run")
+    parser.add_argument("out")
+    parser.add_argument("seed")
+    parser.add_argument("--tree", default=None, help="the repository that the run was made in")
+    parser.add_argument("--settings", help="IB_TRIM in nA and LSB in e- of a run whose bench "
+                        "printed neither, as 9.5,123")
+    args = parser.parse_args()
+    run, out, seed = args.run, args.out, args.seed
+    commit = tree_commit(args.tree) if args.tree else tree_commit()
+    given = None
+    if args.settings:
+        ib_trim, lsb = (float(value) for value in args.settings.split(","))
+        given = {"ib_trim_na": ib_trim, "lsb_e": lsb}
+    found = samples(run, given)
     settings = {(f["ib_trim_na"], f["lsb_e"]) for f in found}
     if len(settings) != 1:
         raise SystemExit(f"the samples ran at {len(settings)} settings of IB_TRIM and LSB")
@@ -67,7 +81,7 @@ def main():
         "Trimmed threshold spread on transistors", "=======================================", "",
         f".. Written by make dispersion through {SOURCE}. Edit the generator, not this file.", "",
         f"The trim_mc bench ran {len(found)} mismatch samples at tt (signoff's seed {seed}, which "
-        f"CI does not use) on the tree of {tree_commit()}, the channel as signoff/egrix.toml "
+        f"CI does not use) on the tree of {commit}, the channel as signoff/egrix.toml "
         "builds it with every drawn block extracted. Each sample is one pixel. The tester's "
         "set-up tunes VTH on the nominal pixel, the search runs through the logic on "
         f"transistors with one injection a decision, IB_TRIM is {ib_trim:g} nA and the search "

@@ -15,7 +15,7 @@ XM2 TRIM_B VTH TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 
 
 * TAIL, 10 BIAS UNITS, 0.46 uA
 * ten rather than twelve: the lower gm1 makes each DAC code a larger step at the same I_LSB
-XT1 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the 50 nA diode
+XT1 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of one unit of the NB_DISC array
 XT2 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT3 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT4 TAIL NB_DISC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -356,12 +356,12 @@ def spreads_from_record(path, target_e=1000.0):
     return spreads, corner
 
 
-def tree_commit():
-    """The commit of the working tree, and whether it holds changes outside build/."""
+def tree_commit(root=ROOT):
+    """The commit of a working tree, and whether it holds changes outside build/ and doc/."""
     try:
-        head = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"],
+        head = subprocess.run(["git", "-C", root, "rev-parse", "--short", "HEAD"],
                               capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--", ".",
+        changes = subprocess.run(["git", "-C", root, "status", "--porcelain", "--", ".",
                                   ":!build", ":!doc"],
                                  capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:

@@ -11,8 +11,8 @@ PRE = dict(w=1, l=20, units=1)      # XMpre, the pixel's load sink
 KRUM = dict(w=1, l=20, units=2)     # XMkrum1 and XMkrum2 in series, the preamplifier's tail
 HALF_N = dict(w=1, l=20, units=2)   # XMhalf1 and XMhalf2, a tail unit
 HALF_P = dict(w=1, l=16, units=4)   # XMhalf_a1 to a4 and XMhalf_b1 to b4, the preamplifier's Ikrum/2 stack
-DISC = dict(w=1, l=2, units=1)      # XMdisc, the discriminator's tail unit
-TRIM = dict(w=1, l=8, units=1)      # XMtrim, the DAC's unit
+DISC = dict(w=1, l=2, units=4, strings=4)   # XMdisc_a1 to d4, the discriminator's tail unit 4 x 4
+TRIM = dict(w=1, l=8, units=2, strings=2)   # XMtrim_a1 to b2, the DAC's unit 2 x 2
 
 GDS = "build/gds/egrix_bias.gds"
 
@@ -22,7 +22,7 @@ TAP = 0.41
 TAP_GAP = 0.35      # tap to diffusion
 ROW_GAP = 0.4       # gate end cap to the next tap
 SHARED = 2 * STRAP_GAP + STRAP   # diffusion to diffusion across one gate strap
-UNIT_GAP = 0.27     # between the separate units of a PMOS row
+UNIT_GAP = 0.27     # between separate units or strings in a row
 
 
 def draw():
@@ -31,9 +31,9 @@ def draw():
     m2 = lambda *points: c.wire("met2", points)
     m3 = lambda *points: c.wire("met3", points, 0.3)
 
-    def stack(kind, y, size, straps):
+    def stack(kind, y, size, straps, x=LEFT):
         """A series stack in one diffusion, source on the left; straps is a list of sides."""
-        device = Mos(c, kind, LEFT, y, size["w"], size["l"], size["units"],
+        device = Mos(c, kind, x, y, size["w"], size["l"], size["units"],
                      metal=[True] + [False] * (size["units"] - 1) + [True])
         for side in straps:
             device.strap(range(size["units"]), side, [])
@@ -48,18 +48,32 @@ def draw():
         return device
 
     def diode(lower, size, straps=("bottom",)):
-        """An NMOS diode on the strap above lower: drain to a poly contact, source to lower's source."""
-        device = stack("n", lower.top + SHARED, size, [side for side in straps if side != "bottom"])
-        drain = device.strips[-1]
-        line = device.strap(range(size["units"]), "bottom", [drain])
-        m1((drain, line), (drain, device.bottom))
-        m1((device.strips[0], lower.top), (device.strips[0], device.bottom))
-        return device, (drain, line)
+        """NMOS diode strings side by side on the strap above lower, each drain on a poly contact
+        of the strap. The first string's source drops to lower's source, the others rise to the next tap."""
+        strings, pads = [], []
+        x = LEFT
+        for k in range(size.get("strings", 1)):
+            device = stack("n", lower.top + SHARED, size, [side for side in straps if side != "bottom"], x)
+            drain = device.strips[-1]
+            line = device.strap(range(size["units"]), "bottom", [drain])
+            m1((drain, line), (drain, device.bottom))
+            if k == 0:
+                m1((device.strips[0], lower.top), (device.strips[0], device.bottom))
+            else:
+                m1((device.strips[0], device.top), (device.strips[0], device.top + ROW_GAP + TAP / 2))
+            strings.append(device)
+            pads.append((drain, line))
+            x = device.right + UNIT_GAP
+        first, last = strings[0], strings[-1]
+        c.box("poly", first.gates[0], line - STRAP / 2, last.gates[-1] + size["l"], line + STRAP / 2)
+        c.box("nsdm", first.x - IMPLANT, first.y - IMPLANT, last.right + IMPLANT, first.top + IMPLANT)
+        return first, pads
 
-    def line_out(point):
-        vias(c, point[0], point[1], "met1", "met2")
-        m2(point, (RIGHT - 0.1, point[1]))
-        return (RIGHT - 0.1, point[1])
+    def line_out(pads):
+        for x, y_pad in pads:
+            vias(c, x, y_pad, "met1", "met2")
+        m2(pads[0], (RIGHT - 0.1, pads[0][1]))
+        return (RIGHT - 0.1, pads[0][1])
 
     pins = {}
 
@@ -68,15 +82,15 @@ def draw():
     taps = [y]
     for name, size in (("IB_PRE", PRE), ("IB_TRIM", TRIM), ("IB_DISC", DISC)):
         cap = capacitor("n", y)
-        device, pad = diode(cap, size)
-        pins[name] = line_out(pad)
+        device, pads = diode(cap, size)
+        pins[name] = line_out(pads)
         y = device.top + ROW_GAP
         taps.append(y)
 
     # KRUMMENACHER TAIL REFERENCE and the tail unit that sinks the half current
     cap = capacitor("n", y)
-    krum, pad = diode(cap, KRUM, straps=("bottom", "top"))
-    pins["IB_KRUM"] = line_out(pad)
+    krum, pads = diode(cap, KRUM, straps=("bottom", "top"))
+    pins["IB_KRUM"] = line_out(pads)
     half_n = stack("n", krum.top + SHARED, HALF_N, ["bottom"])
     m1((half_n.strips[0], krum.top), (half_n.strips[0], half_n.bottom))
     half_drain = (half_n.strips[-1], half_n.y + HALF_N["w"] / 2)
