@@ -150,6 +150,22 @@ def dac_units(netlist):
     return {name for name, _ in found}
 
 
+def gates(netlist, block):
+    """Instance name to gate net of every device of one block."""
+    current, found = None, {}
+    for line in open(netlist):
+        words = re.split(r"[$;]", line, maxsplit=1)[0].lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            current = words[1]
+        elif words[0] == ".ends":
+            current = None
+        elif current == block and words[0].startswith("x") and len(words) > 3:
+            found[words[0]] = words[2]
+    return found
+
+
 def instances(path):
     """Block name to instance name in a subcircuit file of the channel."""
     found = {}
@@ -449,12 +465,13 @@ def main():
     disc = Discriminator(channel.spice, vdd)
     trip = disc.trip(vth, 0.05, 1e-4)
 
-    # DAC steps, one bit at a time
+    # DAC steps, one bit at a time, each against code 0 on the same sweep
     weights = np.zeros((2, 4))
+    base = disc.trip(trip, 0.04, 5e-5)
     for bit in range(4):
         for side, sign in ((0, -1), (1, 1)):
             disc.code(sign * (1 << bit))
-            shift = disc.trip(trip, 0.04, 5e-5) - trip
+            shift = disc.trip(trip, 0.04, 5e-5) - base
             if not sign * shift > 0:
                 raise SystemExit(f"code {sign * (1 << bit)} moved the trip point the wrong way")
             weights[side, bit] = abs(shift) / threshold_slope
@@ -462,13 +479,17 @@ def main():
     stage("DAC steps", began)
 
     # DAC unit mismatch
+    # (the shifted trip against a nominal one on the same sweep, as below)
+    disc.code(0)
+    zero = disc.trip(trip, 0.004, 1e-5)
     disc.code(1)
-    lsb_trip = disc.trip(trip, 0.04, 5e-5)
+    lsb_center = disc.trip(trip, 0.04, 5e-5)
+    lsb_trip = disc.trip(lsb_center, 0.004, 1e-5)
     with Shift(channel.spice, mos_path(f"{paths['egrix_trimdac']}.", bit0_unit(netlist), "nfet_01v8"),
                GATE_SHIFT):
-        shifted = disc.trip(lsb_trip, 0.004, 1e-5)
+        shifted = disc.trip(lsb_center, 0.004, 1e-5)
     unit_sigma = kit.sigma("nfet_01v8", 1.0, 8.0)
-    step_mismatch = abs(shifted - lsb_trip) / abs(lsb_trip - trip) * unit_sigma / GATE_SHIFT
+    step_mismatch = abs(shifted - lsb_trip) / abs(lsb_trip - zero) * unit_sigma / GATE_SHIFT
     disc.code(0)
 
     stage("DAC unit", began)
@@ -484,9 +505,17 @@ def main():
     for code in (15, 0):
         disc.code(code)
         reference[code] = disc.trip(center[code], 0.003, 3e-5)
+    # Of the bias block only the NB_DISC and NB_TRIM lines reach this deck; the others feed
+    # the preamplifier, which it does not hold.
     units = dac_units(netlist)
+    bias_gates = gates(netlist, "egrix_bias")
+    reaching = {name for name, gate in bias_gates.items() if gate in ("ib_disc", "ib_trim")}
+    if len(reaching) < 4:
+        raise SystemExit(f"{len(reaching)} bias devices on IB_DISC and IB_TRIM")
     trip_shift, stage_change = {}, {}
     for (block, name, kind, width, length), sigma in zip(every, sigmas):
+        if block == "egrix_bias" and name not in reaching:
+            continue
         if block in disc_blocks:
             with Shift(channel.spice, mos_path(f"{paths[block]}.", name, kind), sigma):
                 shifted = disc.trip(center[0], 0.003, 3e-5)
