@@ -12,7 +12,7 @@ from egrix.search import TARGET
 
 TRIMMED_HALF = 200.0         # electrons; where a trimmed threshold is looked for first
 LOWEST = 20.0                # electrons; a pixel that fires below this is measured through VTH
-STOP = 190e-6               # six slots of 30 us
+STOP = 250e-6               # six slots of 40 us
 SAME_DRAW = 50e-6            # volts; another draw moves these nodes by millivolts, and the
                              # comparator node of a pixel at its trip point by microvolts
 
@@ -20,8 +20,8 @@ SAME_DRAW = 50e-6            # volts; another draw moves these nodes by millivol
 # Typed in from the make population record (doc/population.rst, the model bench at tt on the
 # tree it names), as the tester sets them before the search: rule_ib_trim_na and
 # rule_search_lsb_e, the LSB of the channel's own threshold search at that current.
-IB_TRIM = 8.415e-9
-SEARCH_LSB = 109.08
+IB_TRIM = 8.79e-9
+SEARCH_LSB = 104.54
 
 
 def same_draw(reference, values, stage):

@@ -370,7 +370,7 @@ def tree_commit(root=ROOT):
 
 
 def record(path, spreads, pixels, result=None, failure=None, seed=POPULATION_SEED,
-           noise_seed=NOISE_SEED, source=None, rule=None, commit=None):
+           noise_seed=NOISE_SEED, source=None, rule=None, commit=None, search_lsb=None):
     title = "Trim search over a model population"
     slot_ms = (SETTLE_US + INJECTIONS * SPACING_US) * 1e-3
     lines = [
@@ -421,7 +421,10 @@ def record(path, spreads, pixels, result=None, failure=None, seed=POPULATION_SEE
             f"   full-scale shift, {rule.full_scale_e:.0f} e- ({rule.k:.3f} offset sigmas)",
             f"   full-scale shift spread (relative rms), {rule.scale_sigma:.4f}",
             f"   offsets within their own full-scale shift by integration, {100 * rule.share_within:.4f} %",
-            f"   pixels in range by integration, {100 * rule.share_in_range:.5f} %", ""]
+            f"   pixels in range by integration, {100 * rule.share_in_range:.5f} %"]
+        if search_lsb is not None:
+            lines.append(f"   LSB of the channel's own threshold search there, {search_lsb:.2f} e-")
+        lines.append("")
     lines += ["Results", "-------", ""]
 
     if failure is not None:
@@ -479,6 +482,7 @@ def main(argv=None):
     spreads = Spreads(args.offset_rms_e, args.unit_mismatch, args.lsb_e, args.enc_e, args.target_e)
     source = None
     rule = None
+    search_lsb = None
     if args.spreads_from:
         try:
             spreads, corner = spreads_from_record(args.spreads_from, args.target_e)
@@ -487,6 +491,11 @@ def main(argv=None):
             return 1
         rule = chip_rule(spreads)
         print_rule(rule)
+        try:
+            search_lsb = float(np.load(args.spreads_from)["rule_search_lsb_e"])
+        except (OSError, KeyError, ValueError) as error:
+            print(f"population failed: {args.spreads_from}: {error}", file=sys.stderr)
+            return 1
         spreads = at_rule(spreads, rule)
         source = (f"the model bench's own simulations at {corner} (benches/model.py, run by "
                   "make population before the search), with the LSB at the chip's rule")
@@ -497,12 +506,13 @@ def main(argv=None):
     except PopulationError as error:
         if args.record:
             record(args.record, spreads, args.pixels, failure=error, source=source, rule=rule,
-                   commit=commit)
+                   commit=commit, search_lsb=search_lsb)
         print(f"population failed: {error}", file=sys.stderr)
         return 1
     print(f"wall_s = {time.time() - started:.1f}")
     if args.record:
-        record(args.record, spreads, args.pixels, result, source=source, rule=rule, commit=commit)
+        record(args.record, spreads, args.pixels, result, source=source, rule=rule, commit=commit,
+               search_lsb=search_lsb)
     return 0 if result["in_range_percent"] >= GOAL_IN_RANGE else 1
 
 

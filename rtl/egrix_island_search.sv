@@ -5,7 +5,7 @@ module egrix_island_search #(
     parameter int INJECTIONS  = 330,  // injections per decision
     parameter int SPACING     = 800,  // clock cycles from one injection to the next
     parameter int PULSE_WIDTH = 40,   // clock cycles that inject stays high
-    parameter int SETTLE      = 400,  // clock cycles after a code change or check
+    parameter int SETTLE      = 1600, // clock cycles after a code change or check
     parameter int WINDOW      = 32    // clock cycles after inject rises in which a hit counts
 ) (
     input  logic            clk,

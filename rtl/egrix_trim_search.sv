@@ -5,7 +5,7 @@ module egrix_trim_search #(
     parameter int INJECTIONS  = 330,  // injections per decision, for at most 12 e- of added noise at ss_hot
     parameter int SPACING     = 800,  // clock cycles from one injection to the next
     parameter int PULSE_WIDTH = 40,   // clock cycles that inject stays high
-    parameter int SETTLE      = 400,  // clock cycles after a code change or check; the comparator needs 10 us
+    parameter int SETTLE      = 1600, // clock cycles after a code change or check; 40 us settles at ss_cold
     parameter int WINDOW      = 32    // clock cycles after inject rises in which a hit counts
 ) (
     input  logic       clk,

@@ -5,7 +5,7 @@ module egrix_trim_search_cosim #(
     parameter int INJECTIONS  = 1,
     parameter int SPACING     = 800,
     parameter int PULSE_WIDTH = 40,
-    parameter int SETTLE      = 400,  // 10 us: the comparator settles slowly after a code change
+    parameter int SETTLE      = 800,  // 20 us, enough at tt; the DAC's switched units kick the first stage
     parameter int WINDOW      = 32
 ) (
     input  logic [3:0] in,   // {clk, rst_n, start, hit}
