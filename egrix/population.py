@@ -25,7 +25,7 @@ SPACING = 8
 SETTLE = 1
 GOAL_IN_RANGE = 99.99      # percent
 IB_TRIM_CEILING = 9.5e-9   # amperes; the model bench measures the DAC here
-SETTLE_US = 10.0           # the chip's timing: settling after a code change and
+SETTLE_US = 40.0           # the chip's timing: settling after a code change and
 SPACING_US = 20.0          # the time from one injection to the next
 
 
@@ -382,7 +382,8 @@ def record(path, spreads, pixels, result=None, failure=None, seed=POPULATION_SEE
         f"{commit or tree_commit()}. A model pixel has no slow loop to recover, so the harness "
         f"(rtl/harness/egrix_population.cpp) runs the search with {SPACING} cycles between "
         f"injections and {SETTLE} cycle of settling after a code change. On the chip a slot of "
-        f"{INJECTIONS} injections 20 us apart after 10 us of settling takes {slot_ms:.2f} ms, so "
+        f"{INJECTIONS} injections {SPACING_US:g} us apart after {SETTLE_US:g} us of settling takes "
+        f"{slot_ms:.2f} ms, so "
         f"the six slots of a pixel take {6 * slot_ms:.1f} ms and an island of four "
         f"{24 * slot_ms:.1f} ms. Every figure below comes from the model, not from transistors, "
         "and was made by the make population run that wrote this file.", "",
