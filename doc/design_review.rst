@@ -497,6 +497,177 @@ on commit 74306b7, where the island is extracted whole, unless they name another
      - Open, in signoff/pending; the single channel's trim_mc and cosim rows pass.
      - ``make island-trim``
 
+Review of the production trim
+-----------------------------
+
+The trim was made to meet the specification as a tester runs it: with the noise of every
+injection, one schedule for the whole chip, and IB_TRIM set from each chip's own scans. R52 to
+R60 of the plan are taken into the design as below, and P1 to P3 were met on the way. Figures
+come from the runs that each entry names; "model bench at every corner" is ``signoff sim
+signoff/egrix.toml model`` at the five corners on the tree of 3c332aa, with every drawn block
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R52
+     - serious
+     - The dispersion row stood at its limit over 100 samples: ``make dispersion`` at 9.5 nA on
+       the tree of f02fc51 gave 40.0 e- rms (35.1 to 46.5 e-), eight pixels outside half an LSB
+       of the target and a residual below the search charge from -14 to 183 e-.
+     - The chip's rule sets IB_TRIM (R57, R58), the bias diodes that scale every step of a
+       pixel were stacked (P2), and the search waits for the DAC to settle (P3). The same 100
+       samples on the final tree: DISPERSION_AFTER.
+     - the dispersion rows, ``make dispersion`` (doc/dispersion.rst)
+   * - R53
+     - serious
+     - 64 injections a decision at a fixed 9.5 nA left the model population at 42.9 e- at tt.
+     - 330 injections a decision at the rule's IB_TRIM. The model population as production
+       runs it ends at 32.0 e- at tt over 100,000 pixels (doc/population.rst) and at 38.2,
+       37.3, 27.8 and 26.7 e- at ss_cold, ss_hot, ff_cold and ff_hot over 10,000 (model bench
+       at every corner), all below 40 e-.
+     - the model bench's population at every corner, ``make population``
+   * - R54
+     - moderate
+     - The untrimmed spread was judged on one favourable 30-sample draw.
+     - The README, the datasheet and doc/failures.rst quote it from the 200-sample record
+       (381 e-, 347 to 423 e-, doc/mismatch.rst, on the tree of 7e56a99) and from the 100
+       samples of ``make dispersion`` (UNTRIMMED_AFTER), each with its interval, beside CI's 30.
+     - ``make mismatch``, ``make dispersion``
+   * - R55
+     - moderate
+     - Nothing printed where ENC came from.
+     - The noise bench prints each device group's share of ENC squared at every corner (table
+       below). ENC is unchanged, 152.1 e- at tt and 172.8 e- at ss_hot.
+     - the noise bench at every corner
+   * - R56
+     - serious
+     - Only the last decision had many injections, but every bit errs alike.
+     - Every decision takes N = 330 injections, at least (pi/2) ENC squared over (12 e-)
+       squared at ss_hot (326). A slot takes 6.64 ms with 40 us of settling, a pixel 39.8 ms
+       and an island 159.4 ms. A behavioural pixel a quarter LSB below the search charge kept
+       its bit in 200 of 200 noisy decisions at ENC 152 e- and N = 330 (about 99.7 % expected).
+     - rtl_bench, which prints that share without a bar
+   * - R57
+     - serious
+     - A charge scan cannot measure the offsets and shifts that the rule needs.
+     - doc/procedure.rst sets IB_TRIM from VTH scans at a fixed 1000 e- injection at codes 0,
+       +15 and -15, with sigmas from the 16th and 84th percentiles. The model bench emulates the
+       scans on 10,000 pixels at every corner: 8.74 nA at tt against 8.79 nA from its spreads.
+     - the model bench at every corner
+   * - R58
+     - serious
+     - A nominal step underrates the range that 99.99 % of pixels need.
+     - Each model pixel carries its own gain and first stage beside its units. The rule
+       integrates a Gaussian offset over each pixel's own full-scale shift (3.8 % rms at tt),
+       which needs 3.93 sigmas: 8.79 nA and an LSB of 103.5 e- at tt, 8.04 to 9.31 nA over the
+       corners, so 9.5 nA stays the ceiling at which tot, walk and power are judged. By
+       integration 99.9942 % of pixels end in range; 100,000 model pixels at tt give 99.991 %
+       (9 out), and 10,000 at each corner give 100 %.
+     - the model bench at every corner, ``make population``, the model tests
+   * - R59
+     - serious
+     - One island's end check lowered the charge under another island's first decision.
+     - Every pixel's search takes six slots, the sixth with check high and an injection only at
+       k = 31, and the tester lowers VCAL_LO in every sixth slot. Two island wrappers that share
+       one charge stay in step edge by edge with out-of-range pixels in either.
+     - rtl_bench
+   * - R60
+     - serious
+     - In the planned hole mode INJ's rise still injects electrons.
+     - Not built; the mode stands in signoff/pending.
+     - the mode's rows, when it is built
+   * - P1
+     - moderate
+     - The model bench's shifted trips were compared with nominal trips of another DC sweep,
+       which put a common 0.69 % on every device's step and 4.7 % on the DAC unit (3.7 % in
+       truth).
+     - Every shifted trip is compared on the same sweep (doc/failures.rst).
+     - the model bench's budgets
+   * - P2
+     - moderate
+     - The NB_DISC and NB_TRIM diodes, one unit each, set 88 % of the pixel-wide step spread
+       (7.8 % at tt).
+     - Four strings of four tail units and two strings of two DAC units, at the same block
+       outline; IB_DISC 52 nA keeps the tail's current. The spread is 3.6 % at tt, and the
+       rule's LSB fell from 107.6 to 103.5 e-.
+     - the model bench, the bias block's configuration
+   * - P3
+     - serious
+     - Ten microseconds after a code change from 0 to +8 the threshold was still 27 e- high at
+       ss_cold, and the search on transistors dropped bits.
+     - 40 us of settling in production and 20 us on transistors at tt (doc/failures.rst).
+     - function_tt, the dispersion rows, ``make dispersion``
+
+Noise budget
+~~~~~~~~~~~~
+
+Shares of ENC squared in percent, from ngspice's device totals of the noise bench mapped onto
+the preamplifier's schematic (``signoff sim`` of the noise bench at every corner on the tree
+of 9d83816, before the bias diodes were stacked; their share is in the rest):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_hot
+   * - Input device, channel noise
+     - 27.6
+     - 29.4
+   * - Input device, flicker noise
+     - 12.0
+     - 11.8
+   * - Krummenacher M1
+     - 20.8
+     - 19.1
+   * - Krummenacher M2
+     - 5.5
+     - 5.9
+   * - Krummenacher tail
+     - 13.8
+     - 13.9
+   * - M_N
+     - 11.3
+     - 10.8
+   * - Loads
+     - 4.3
+     - 4.4
+   * - Cascode
+     - 1.8
+     - 1.9
+   * - Booster
+     - 2.9
+     - 2.7
+   * - The rest
+     - 0.1
+     - 0.2
+   * - ENC (e- rms)
+     - 152.1
+     - 172.8
+
+The Krummenacher M1, its tail and M_N carry the parallel noise of Ikrum/2 into IN, 45.9 % of
+ENC squared at tt, and that current also sets ToT's discharge, so ENC and ToT trade through
+Ikrum. Almost all of the tail's share comes from its upper device.
+
+Step budget at tt
+~~~~~~~~~~~~~~~~~
+
+Each device's part of the pixel-wide step spread, from the model bench at tt (one sigma of
+each device's Vth, the relative change of the full-scale shift at code +15):
+
+- before the diodes were stacked: the NB_DISC diode 6.4 %, the NB_TRIM diode 3.5 %, each of the
+  discriminator's mirror loads 0.9 %, each tail unit 0.6 %, 7.8 % in all;
+- after: each of the four NB_TRIM units 0.8 to 0.9 %, each mirror load 0.9 to 1.0 %, each tail
+  unit 0.5 %, no NB_DISC unit among the largest twenty, 3.6 % in all. The gain adds 0.65 %.
+
+
 Offset budget at tt
 -------------------
 
@@ -733,6 +904,6 @@ load units of 125 nA, and the booster takes one unit. Cf is 1.65 um square (6.5 
 smallest that keeps the CSA phase margin near 65 deg at ff_hot, because a smaller Cf lets the
 Krummenacher pair's current lag Cf's at the crossover. M_N is a single 0.5/20 device, and C_LP
 is 3.6 pF at tt. IB_KRUM stays at 24 nA. The discriminator's tail is ten bias units (0.46 uA at
-tt) rather than the planned 0.6 uA, and IB_TRIM is 9.5 nA (R18, R44). The bias block has no series
+tt) rather than the planned 0.6 uA, and IB_TRIM is set for each chip by the rule of R57 and R58, at most 9.5 nA, and IB_DISC is 52 nA (P2). The bias block has no series
 filter resistors (see doc/failures.rst): each bench current enters the diode that is its own
 bias line.

@@ -477,3 +477,45 @@ show:
   every pixel's DAC shares. It now rises beside the DAC and couples 0.01 fF into NB_TRIM.
 
 Each was found by ``signoff run signoff/island.toml --only drc,lvs,pex``, which now passes.
+
+Model bench sensitivities against another sweep
+-----------------------------------------------
+
+The model bench compared each device's shifted trip point with a nominal one taken on a wider
+and coarser DC sweep. The discriminator's trip in a DC sweep depends on the sweep's window and
+step by about 40 uV at tt, so every device of the discriminator's deck carried a common part:
+about 3 e- of offset each (some 1 e- of the 394 e- budget), 0.69 % of step change each when
+the full-scale step was first measured, which summed to a false 5.8 % of pixel-wide step
+spread, and a DAC unit mismatch of 4.7 % where ngspice alone gives 3.7 % (code 1's trip moves
+40 uV of its 1.56 mV for a 1 mV shift of the bit-0 unit, whose sigma is 1.44 mV). Every
+shifted trip is now compared with a nominal trip on the same sweep, and the bias devices that
+the discriminator's deck does not reach are left out of that loop. The model bench prints the
+budgets at every corner.
+
+Stacked bias diodes carry a different current
+---------------------------------------------
+
+The NB_DISC and NB_TRIM diodes were each one unit, and their Vth spread scaled every DAC step
+of a pixel alike: 6.4 % and 3.5 % of step a sigma at tt, 88 % of the step's pixel-wide variance
+(model bench). Each became a series-parallel array of its copies' unit (four strings of four
+tail units, two strings of two DAC units), which keeps the unit's W/L and cut the pixel-wide
+spread to 3.6 %. In the kit's models the stacked arrays sit a few mV below one unit at the
+same current, so each copy carried less: 3.9 % in the discriminator's tail and 7.8 % in a DAC
+unit at tt. With IB_DISC unchanged, walk at ss_cold rose from 69.9 to 71.1 ns. IB_DISC is now
+52 nA, which gives 69.2 ns at ss_cold, ToT 178.1 ns at ss_hot and 8.36 uW at tt (``signoff
+sim`` of walk, tot and power on a copy of the tree). The DAC's lower current is taken up by the
+chip's IB_TRIM rule, which asks for at most 9.31 nA at any corner.
+
+Trim search decisions before the DAC settles
+--------------------------------------------
+
+Over 100 trim_mc samples at tt at 9.5 nA (``make dispersion`` on the tree of f02fc51) the
+trimmed spread was 40.0 e- rms, and four pixels ended more than one LSB below the search
+charge. Two of them sat only 58 and 105 e- above the baseline at code 0 and ended at +7 where
++8 fires statically. A code change sets or clears DAC units at once, and the first stage
+recovers from that kick for tens of microseconds: emulated on the nominal pixel with VTH moved
+for the same offset, the threshold at +8 after a change from code 0 was 27 e- above its final
+value 10 us later at ss_cold, 5 e- after 20 us and settled after 40 us, and at tt the search
+kept +8 only with 20 us. The production search now waits 40 us after each code change (0.2 ms
+more a pixel) and the transistor runs at tt wait 20 us. The other two pixels ended at -3 with
+a large step between -2 and -3, which is the step's own spread.

@@ -21,9 +21,12 @@ Test conditions
    * - VDD
      - 1.8 V (1.62 to 1.98 V)
      - 
-   * - IB_PRE, IB_KRUM, IB_DISC, IB_TRIM
-     - 125 nA, 24 nA, 50 nA, 9.5 nA
+   * - IB_PRE, IB_KRUM, IB_DISC
+     - 125 nA, 24 nA, 50 nA
      - each from a high-impedance source
+   * - IB_TRIM
+     - set for each chip in step 4, at most 9.5 nA
+     - the same
    * - VREF_KRUM
      - 0.72 V
      - baseline of OUT
@@ -50,15 +53,55 @@ Steps
 
 3. **VTH with every code at 0.** Inject 1000 e- on every pixel and step VTH until half of the
    pixels fire on at least half of 64 injections. This puts the population's median at the
-   1000 e- target before trim (730 mV at tt, about 10 mV above VREF_KRUM). VTH then stays fixed
-   for the rest of the test.
+   1000 e- target before trim (730 mV at tt, about 10 mV above VREF_KRUM). Repeat at 2000 e-:
+   the median's move is the chip's slope, about 14.0 mV per 1000 e- at tt. VTH then stays at the
+   1000 e- setting for the rest of the test.
 
-4. **Search.** Set VCAL_LO for the search charge, the target plus half an LSB (1061.5 e-, with
-   the tester's nominal LSB of 123 e- from the dac bench at tt), pulse start, and follow the
-   search's check output: while check is high the charge is one LSB lower (938.5 e-). Production
-   runs the search with 64 injections a decision, because the charge source and the channel are
-   noisy (ENC 152 e- rms at tt, an estimate from .noise on the channel with every block
-   extracted, the README's CI run).
+4. **Trim range.** IB_TRIM scales every step of every pixel's DAC, so the tester sets it from
+   the chip it measures. With IB_TRIM at its ceiling of 9.5 nA and a fixed 1000 e- injection,
+   find for every pixel the VTH that puts its 50 % point at 1000 e-, once at code 0 and once at
+   each of -15 and +15. The differences, divided by the chip's slope, give each pixel's offset
+   and its two full-scale shifts in electrons. The scans run in VTH because a charge scan
+   cannot reach these points: at code -15 most thresholds lie below the baseline (about
+   -850 e- at 9.5 nA), where HIT is held high, and at code 0 about 8 % of pixels lie below 3
+   ENC, where noise hits swamp the count.
+
+   - The offset sigma and the relative spread of the full-scale shifts are each taken as half
+     the distance between their 16th and 84th percentiles, so the low tail does not bias them.
+   - IB_TRIM is then scaled so that 99.99 % of pixels have their own offset within their own
+     full-scale shift. The share is the integral of a Gaussian offset over a Gaussian
+     full-scale shift with the measured sigmas (egrix/population.py, ``tester_rule``). Each
+     pixel's full-scale shift spreads 3.8 % rms with its own first stage, bias diodes and
+     units, so the shift must reach about 3.93 offset sigmas, against 3.89 for a nominal step.
+   - The step is proportional to IB_TRIM within 3 % over 7.5 to 9.5 nA (the dac bench at tt,
+     ss_cold and ff_cold), so the new setting is 9.5 nA times the needed over the measured
+     full-scale shift. The ceiling holds if the rule asks for more, and the pixels beyond it
+     are then masked in step 6.
+   - Scan codes -15 and +15 again at the new setting. Their median difference over 30 is the
+     LSB that the search charge uses.
+
+   At tt the model bench's emulation of these scans on 10,000 model pixels gives IB_TRIM =
+   8.74 nA and an LSB of 103.0 e-, against 8.79 nA and 103.5 e- from the spreads themselves,
+   and the channel's own threshold search measures an LSB of 104.5 e- at 8.79 nA. The rule
+   asks for 8.04 to 9.31 nA over the five corners, so 9.5 nA stays the ceiling. The rows of the
+   specification that take the DAC at codes -15 and +15 (tot, walk and power) are judged at the
+   9.5 nA ceiling, the worst case.
+
+5. **Search.** Set VCAL_LO for the search charge, the target plus half an LSB (1052.3 e- at
+   tt), and pulse start. Every decision takes 330 injections, so that the noise on the charge
+   and the channel (ENC 152 e- rms at tt and 172.8 e- at ss_hot, estimates from .noise on the
+   channel with every block extracted) adds at most 12 e- in quadrature to the trimmed spread:
+   N must be at least (pi/2) ENC squared over (12 e-) squared, 326 at ss_hot. A decision errs
+   only where the threshold at the code it tests lies within about ENC over sqrt(N) of the
+   charge, and the pixel then ends one code off whichever bit erred, so every decision takes
+   the same N.
+
+   Every pixel takes six slots: five decisions and a sixth in which check is high. The tester
+   lowers VCAL_LO by one LSB, for one LSB less charge (947.7 e- at tt), in the sixth slot of
+   every pixel on the whole chip, because VCAL_HI and VCAL_LO are shared by every island. Only
+   a pixel that stands at +15 is injected in that slot, and every other pixel's search idles
+   through it with its code held. So every island keeps the same schedule, and no island's
+   end check moves the charge under another island's decision.
 
    .. list-table::
       :header-rows: 1
@@ -71,26 +114,32 @@ Steps
         - 800
         - 20 us
       * - After a code change (SETTLE)
-        - 400
-        - 10 us
-      * - One decision of 64 injections
-        - 51,600
-        - 1.29 ms
-      * - Five decisions and the end check
-        - 309,600
-        - 7.7 ms
+        - 1,600
+        - 40 us
+      * - One slot of 330 injections
+        - 265,600
+        - 6.64 ms
+      * - Six slots, one pixel
+        - 1,593,600
+        - 39.8 ms
+      * - Four pixels, one island
+        - 6,374,419
+        - 159.4 ms
+
+   A code change sets or clears DAC units at once, and the first stage takes tens of
+   microseconds to recover from the kick: after a change from code 0 to +8 the threshold is
+   still 27 e- above its final value 10 us later at ss_cold, 5 e- after 20 us and settled
+   after 40 us. SETTLE is therefore 40 us, which costs 0.2 ms a pixel. The transistor runs at
+   tt take 20 us, enough there.
 
    Each pixel ends with its code on trim_sign and trim_mag and its out_of_range flag.
 
    **In the island.** One start pulse trims pixels 0, 1, 2 and 3 in turn. During a pixel's
    turn only its INJ_EN is high, so only that pixel is injected and only its HIT reaches the
    search, and its trim lines follow the trial codes. The other three pixels hold their codes
-   and flags in their own registers. Every turn lasts six slots and four cycles, whether or not
-   the pixel needs the end check, so every island of the chip keeps the same schedule for the
-   shared VCAL_LO. The tester raises VCAL_LO by one LSB, for one LSB less charge, in the sixth
-   slot of every turn. Check rises only in an island whose pixel stands at +15, and the other
-   islands are idle in that slot. Done rises once, after pixel 3, 4 x 309,604 + 3 cycles after start at 64 injections a
-   decision (31.0 ms an island, four times a pixel's 7.7 ms).
+   and flags in their own registers. Every turn lasts six slots and four cycles, and done
+   rises once, after pixel 3, 4 x 1,593,604 + 3 cycles after start. Every island of the chip
+   runs at once, so the chip takes the island's 159.4 ms.
 
    .. list-table::
       :header-rows: 1
@@ -107,7 +156,7 @@ Steps
         - each pixel's HIT; only the searched pixel's reaches the search
       * - inject, check
         - 1 each
-        - the shared INJ, and the end check of the sixth slot
+        - the shared INJ, and the sixth slot of every turn
       * - inj_en
         - 4
         - one-hot for the searched pixel, all low when idle
@@ -118,24 +167,41 @@ Steps
         - 1, 4
         - done after pixel 3, each pixel's flag
 
-5. **Out-of-range pixels.** A pixel whose out_of_range is set ended at -15 or +15 with its
+6. **Out-of-range pixels.** A pixel whose out_of_range is set ended at -15 or +15 with its
    threshold still off target, so the DAC cannot reach it. Such pixels are masked in the
    chip's pixel configuration and left out of the next step.
 
-6. **S-curve of every trimmed pixel.** With the codes applied, inject from 800 to 1200 e- in
+7. **S-curve of every trimmed pixel.** With the codes applied, inject from 800 to 1200 e- in
    steps of 10 e-, 100 injections a step, and fit the 50 % point and the width of each pixel's
    S-curve. The search leaves a one-sided residual below the search charge, so a good pixel
-   sits within half an LSB of the target (938.5 to 1061.5 e- at tt). A pixel outside 930 to 1070 e-, or whose width is over
-   180 e- rms, is masked too. The trimmed spread of the population is the rms of the 50 %
-   points (34.7 e- over 30 mismatch samples on transistors at tt with a noise-free search,
-   limit 40 e-; the model population gives 42.9 e- with the noise of 64 injections a decision).
+   sits within half an LSB of the target (947.7 to 1052.3 e- at tt). A pixel outside 930 to
+   1070 e-, or whose width is over 180 e- rms, is masked too. The trimmed spread of the chip is
+   the rms of the 50 % points.
 
-7. **Records.** Store for each chip its VTH, the injection scale and the temperature, and for
-   each pixel its code, out_of_range, mask bit, S-curve 50 % point and width.
+8. **Records.** Store for each chip its VTH, slope, IB_TRIM, LSB, the injection scale and the
+   temperature, and for each pixel its code, out_of_range, mask bit, S-curve 50 % point and
+   width.
+
+Figures of the production trim
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Source
+   * - Trimmed spread, model population as production runs it, tt
+     - 33.8 e- rms
+     - PLACEHOLDER
+   * - Trimmed spread on transistors, noise-free search, tt
+     - PLACEHOLDER
+     - PLACEHOLDER
 
 Retest
 ------
 
 The codes are valid for the VTH and bias settings they were found with. A change of VTH moves
-every threshold by about 1000 e- per 14.5 mV at tt, so it needs a new S-curve check, and a change
+every threshold by about 1000 e- per 14.0 mV at tt, so it needs a new S-curve check, and a change
 of IB_TRIM scales every code's step and needs a new search.
