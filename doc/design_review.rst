@@ -560,7 +560,9 @@ extracted.
      - doc/procedure.rst sets IB_TRIM from VTH scans at a fixed 1000 e- injection at codes 0,
        +15 and -15, with sigmas from the 16th and 84th percentiles. The model bench emulates the
        scans on 10,000 pixels at every corner: 8.74 nA at tt against 8.79 nA from its spreads.
-     - the model bench at every corner
+       The step is proportional to IB_TRIM within 1.0 % and linear within 0.07 % over 7.5 to
+       9.5 nA at tt, ss_cold and ff_cold (the dac bench on the tree of bd3f68d).
+     - the model bench at every corner, the dac bench
    * - R58
      - serious
      - A nominal step underrates the range that 99.99 % of pixels need.

@@ -3,18 +3,22 @@ Trim search over a model population
 
 .. Written by make population through egrix/population.py. Edit the generator, not this file.
 
-The trim search of rtl/egrix_trim_search.sv was run in Verilator on 100,000 model pixels with 64
-injections a decision. A model pixel has no slow loop to recover, so the harness
-(rtl/harness/egrix_population.cpp) runs the search with 35 cycles between injections and 1 cycle
-of settling after a code change. Every figure below comes from the model, not from transistors,
-and was made by the make population run that wrote this file.
+The trim search of rtl/egrix_trim_search.sv was run in Verilator on 100,000 model pixels with
+330 injections a decision, the production count, on the tree of 9409375 with changes not yet
+committed. A model pixel has no slow loop to recover, so the harness
+(rtl/harness/egrix_population.cpp) runs the search with 8 cycles between injections and 1 cycle
+of settling after a code change. On the chip a slot of 330 injections 20 us apart after 10 us of
+settling takes 6.61 ms, so the six slots of a pixel take 39.7 ms and an island of four 158.6 ms.
+Every figure below comes from the model, not from transistors, and was made by the make
+population run that wrote this file.
 
 A pixel's threshold at code c is the nominal threshold plus its offset plus the weights of the
 set bits of abs(c), taken from the row of the sign of c. Bit b is built from 2^b units drawn
-separately, and both signs steer the same units. An injection fires when the search charge plus
-a Gaussian draw of the ENC exceeds the threshold. The search charge is the target plus half an
-LSB, and one LSB lower while check is high. A pixel whose threshold is at or below 0 e- holds
-HIT high.
+separately, and both signs steer the same units. Every unit of a pixel is scaled by the pixel's
+own gain and first stage, each drawn once for the pixel. An injection fires when the search
+charge plus a Gaussian draw of the ENC exceeds the threshold. The search charge is the target
+plus half an LSB, and one LSB lower while check is high. A pixel whose threshold is at or below
+0 e- holds HIT high.
 
 Inputs
 ------
@@ -22,17 +26,36 @@ Inputs
 .. csv-table::
    :header: Input, Value
 
-   offset rms, 393.808 e-
-   DAC unit mismatch (relative rms of one unit), 0.0473238
-   nominal LSB, 121.268 e-
-   ENC on each injection, 151.539 e- rms
+   offset rms, 394.805 e-
+   DAC unit mismatch (relative rms of one unit), 0.0366943
+   pixel gain (relative rms), 0.00652852
+   pixel first stage (relative rms), 0.0357695
+   nominal LSB, 103.514 e-
+   ENC on each injection, 151.819 e- rms
    target, 1000 e-
    nominal threshold at code 0, 1000 e-
    population seed, 7130
    noise seed, 7131
 
 These spreads come from the model bench's own simulations at tt (benches/model.py, run by make
-population before the search).
+population before the search), with the LSB at the chip's rule.
+
+Trim range
+----------
+
+IB_TRIM is set by the chip's rule: 99.99 % of pixels must have their offset within their own
+full-scale shift, each pixel's shift spreading with its gain, its first stage and its 15 units.
+The model bench measured the DAC at 9.5 nA, and the step is taken as proportional to IB_TRIM.
+
+.. csv-table::
+   :header: Figure, Value
+
+   IB_TRIM, 8.790 nA
+   LSB there, 103.51 e-
+   full-scale shift, 1553 e- (3.933 offset sigmas)
+   full-scale shift spread (relative rms), 0.0376
+   offsets within their own full-scale shift by integration, 99.9900 %
+   pixels in range by integration, 99.99419 %
 
 Results
 -------
@@ -42,22 +65,22 @@ Results
 
    pixels, 100000, "pixels trimmed"
    untrimmed_mean_e, 1001, "threshold mean at code 0 (e-)"
-   untrimmed_rms_e, 391.5, "threshold rms at code 0 (e-)"
-   trimmed_mean_e, 1003, "threshold mean at the chosen code, pixels in range (e-)"
-   trimmed_rms_e, 42.82, "threshold rms at the chosen code, pixels in range (e-)"
-   trimmed_worst_e, 168.2, "largest distance from the target, pixels in range (e-)"
-   in_range_percent, 99.9990, "share of pixels in range (%)"
-   out_of_range, 1, "pixels with out_of_range set"
-   out_of_range_low, 0, "of which at code -15"
-   out_of_range_high, 1, "of which at code +15"
-   noise_free_rms_e, 35.68, "trimmed rms had every decision been noise-free (e-)"
+   untrimmed_rms_e, 392.5, "threshold rms at code 0 (e-)"
+   trimmed_mean_e, 1000, "threshold mean at the chosen code, pixels in range (e-)"
+   trimmed_rms_e, 31.97, "threshold rms at the chosen code, pixels in range (e-)"
+   trimmed_worst_e, 100.5, "largest distance from the target, pixels in range (e-)"
+   in_range_percent, 99.9910, "share of pixels in range (%)"
+   out_of_range, 9, "pixels with out_of_range set"
+   out_of_range_low, 5, "of which at code -15"
+   out_of_range_high, 4, "of which at code +15"
+   noise_free_rms_e, 30.26, "trimmed rms had every decision been noise-free (e-)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
-   search_cycles, 1120402241, "clock cycles of the search"
-   search_cpu_s, 313.9, "CPU time of the harness (s)"
+   search_cycles, 1584500000, "clock cycles of the search"
+   search_cpu_s, 466.2, "CPU time of the harness (s)"
 
-The share in range is 99.9990 %, so the goal of at least 99.99 % is met. The trimmed figures
-leave out the pixels that are out of range, because production masks them. The noise of 64
-injections a decision adds 23.7 e- in quadrature to the noise-free trimmed rms.
+The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
+leave out the pixels that are out of range, because production masks them. The noise of 330
+injections a decision adds 10.3 e- in quadrature to the noise-free trimmed rms.
 
 Codes
 -----
@@ -65,34 +88,34 @@ Codes
 .. csv-table::
    :header: Code, Pixels
 
-   -15, 0
-   -14, 2
-   -13, 4
-   -12, 16
-   -11, 32
-   -10, 119
-   -9, 288
-   -8, 564
-   -7, 1169
-   -6, 2203
-   -5, 3722
-   -4, 5741
-   -3, 8007
-   -2, 10099
-   -1, 11611
-   0, 12392
-   +1, 11610
-   +2, 10186
-   +3, 8204
-   +4, 5756
-   +5, 3812
-   +6, 2252
-   +7, 1162
-   +8, 612
-   +9, 264
-   +10, 130
-   +11, 25
-   +12, 12
-   +13, 4
-   +14, 1
-   +15, 1
+   -15, 8
+   -14, 12
+   -13, 26
+   -12, 83
+   -11, 189
+   -10, 330
+   -9, 625
+   -8, 1203
+   -7, 1854
+   -6, 3022
+   -5, 4493
+   -4, 6034
+   -3, 7685
+   -2, 8989
+   -1, 10140
+   0, 10538
+   +1, 10169
+   +2, 9018
+   +3, 7802
+   +4, 6002
+   +5, 4444
+   +6, 3029
+   +7, 1907
+   +8, 1122
+   +9, 631
+   +10, 342
+   +11, 169
+   +12, 89
+   +13, 26
+   +14, 10
+   +15, 9

@@ -73,8 +73,8 @@ Steps
      full-scale shift with the measured sigmas (egrix/population.py, ``tester_rule``). Each
      pixel's full-scale shift spreads 3.8 % rms with its own first stage, bias diodes and
      units, so the shift must reach about 3.93 offset sigmas, against 3.89 for a nominal step.
-   - The step is proportional to IB_TRIM within 3 % over 7.5 to 9.5 nA (the dac bench at tt,
-     ss_cold and ff_cold), so the new setting is 9.5 nA times the needed over the measured
+   - The step is proportional to IB_TRIM within 1.0 % over 7.5 to 9.5 nA (the dac bench at tt,
+     ss_cold and ff_cold on the tree of bd3f68d), so the new setting is 9.5 nA times the needed over the measured
      full-scale shift. The ceiling holds if the rule asks for more, and the pixels beyond it
      are then masked in step 6.
    - Scan codes -15 and +15 again at the new setting. Their median difference over 30 is the

@@ -147,32 +147,38 @@ doc/procedure.rst how the search maps onto the island.
 
 ### Trim
 
-The trim DAC on the nominal pixel, from `signoff sim signoff/egrix.toml dac` at each corner on
-the tree of commit da3f187 (a bench with no row), shifts the threshold by these amounts at codes
--15 and +15:
+IB_TRIM is a bench current, so the tester sets it for each chip (doc/procedure.rst): VTH scans at
+a fixed 1000 e- injection at codes 0, +15 and -15 give each pixel's offset and full-scale shifts
+at the 9.5 nA ceiling, and IB_TRIM is scaled until 99.99 % of pixels have their own offset within
+their own full-scale shift. The model bench applies that rule at every corner from its own
+simulations there: the offset spread from its gate-shift budget, the DAC's steps, and each
+pixel's step spread from its gain, its first stage and its units. It then trims 10,000 model
+pixels with the SystemVerilog search in Verilator at the rule's LSB, with 330 injections a
+decision and the ENC of the same run on every injection. From the CI run above:
 
-| Corner | LSB | Range, the smaller side |
-|---|---|---|
-| tt | 122.9 e- | 1819 e- |
-| ss_cold | 143.0 e- | 2101 e- |
-| ss_hot | 156.7 e- | 2310 e- |
-| ff_cold | 101.8 e- | 1516 e- |
-| ff_hot | 108.7 e- | 1615 e- |
+| Corner | Offset spread | LSB at 9.5 nA | IB_TRIM by the rule | LSB there | From emulated scans | Trimmed, production | Noise-free | In range |
+|---|---|---|---|---|---|---|---|---|
+| tt | 394.8 e- | 113.0 e- | 8.79 nA | 104.5 e- | 8.74 nA | 32.0 e- | 30.3 e- | 100 % |
+| ss_cold | 480.2 e- | 130.8 e- | 9.22 nA | 127.0 e- | 9.17 nA | 38.2 e- | 36.8 e- | 100 % |
+| ss_hot | 467.1 e- | 145.8 e- | 8.04 nA | 123.4 e- | 8.00 nA | 37.3 e- | 35.5 e- | 100 % |
+| ff_cold | 342.3 e- | 93.1 e- | 9.31 nA | 91.2 e- | 9.25 nA | 27.8 e- | 26.3 e- | 100 % |
+| ff_hot | 323.8 e- | 100.1 e- | 8.13 nA | 85.7 e- | 8.08 nA | 26.7 e- | 24.7 e- | 100 % |
 
-IB_TRIM is 9.5 nA. The margin of the trim is the DAC's range (the smaller side, from the model
-bench's own search) over the model bench's offset spread at the same corner: 4.6 sigma at tt,
-4.4 at ss_cold, 5.0 at ss_hot, 4.4 at ff_cold and 5.0 at ff_hot (1819 e- against 394 e- at tt;
-the 200-sample record's 381 e- gives 4.8, and the 454 e- of the CI run's 30-sample draw 4.0). doc/failures.rst records why the LSB stays above the 104 e-
-aimed at.
+The LSBs are those of the channel's own threshold search (the dac bench's), the rule's
+full-scale shift is 3.93 offset sigmas at every corner, and no corner needs more than the 9.5 nA
+at which tot, walk and power are judged. By integration 99.9942 % of pixels end in range at
+every corner; `make population` trims 100,000 pixels at tt to 31.97 e- rms with 99.991 % in
+range (doc/population.rst). The DAC's step is proportional to IB_TRIM within 1.0 % and linear within 0.07 % over 7.5 to
+9.5 nA at tt, ss_cold and ff_cold (`signoff sim signoff/egrix.toml dac` at those corners on the
+tree of bd3f68d: 88.3, 100.6 and 113.0 e- at tt).
 
-The model bench (benches/model.py) sets the model's parameters from its own block simulations at
-each corner, compares its ToT with the transistors' (above), and trims 10,000 model pixels drawn
-with its own spreads with the SystemVerilog search in Verilator. At tt it gives an offset spread
-of 394.7 e- rms in the CI run above (trim_mc's transistors give 454 e- over that run's 30
-samples, and 381 e- over the 200 of doc/mismatch.rst) and an LSB within 2.1 % of the dac
-bench's, and every corner ends 100 % in range; doc/population.rst records 100,000 pixels and
-doc/mismatch.rst 200 samples of the offset bench. The datasheet is doc/datasheet.rst and the
-production procedure doc/procedure.rst.
+On transistors, trim_mc runs at the rule's 8.79 nA and the LSB of 104.54 e- that the channel's
+search measures there, typed in from doc/population.rst. Over CI's 30 samples it gives
+DISPERSION_CI, and over the 100 samples of `make dispersion` DISPERSION_AFTER (doc/dispersion.rst),
+against 40.0 e- (35.1 to 46.5 e-) at 9.5 nA on the same seeds before this work. The untrimmed
+spread is 381 e- over the 200 samples of doc/mismatch.rst (347 to 423 e-, on the tree of
+7e56a99), UNTRIMMED_AFTER over the 100 of doc/dispersion.rst and UNTRIMMED_CI over CI's 30; the
+model's budget is 394.8 e-.
 
 ### Discriminator
 
@@ -209,7 +215,8 @@ On a fresh machine, from the project's root:
 | `make layout` | draws the preamplifier, the discriminator, the trim DAC, the injection switch, the bias block and the 2x2 island into build/gds/ |
 | `make sim` | builds the logic and the layout and simulates the whole channel at tt, every bench but the mismatch run, and prints its figures |
 | `make headroom` | prints the signal path's headroom at ss_cold and ff_hot with the DAC at -15, 0 and +15 |
-| `make population` | trims 100,000 model pixels with the search in Verilator and records the result in doc/population.rst |
+| `make population` | runs the model bench at tt, sets IB_TRIM by the chip's rule from its spreads, trims 100,000 model pixels with the search in Verilator at 330 injections a decision and records the result in doc/population.rst (trim_mc types its IB_TRIM and LSB from this record) |
+| `make dispersion` | runs trim_mc over 100 samples at tt on a seed that CI does not use and records the trimmed and untrimmed spreads with their intervals, the codes and each pixel's step and residual in doc/dispersion.rst (about 4 CPU-hours) |
 | `make mismatch` | runs the offset bench over 200 fixed-seed samples at tt and records the untrimmed spread with its 95 % interval, beside the model's, in doc/mismatch.rst |
 | `make pulses` | records the preamplifier's pulses and output capacitance at every corner into tests/cases/, for the discriminator's walk bench |
 | `make datasheet` | remakes the datasheet's plots in doc/ from the model bench and benches/datasheet.py at tt |
@@ -248,8 +255,8 @@ The bench supplies these:
 |---|---|---|
 | IB_PRE | 125 nA into an NMOS diode | current source with 10 Gohm |
 | IB_KRUM | 24 nA | current source with 10 Gohm |
-| IB_DISC | 50 nA | current source with 10 Gohm |
-| IB_TRIM | 9.5 nA, one LSB | current source with 10 Gohm |
+| IB_DISC | 52 nA | current source with 10 Gohm |
+| IB_TRIM | 9.5 nA, the ceiling of the chip's rule, in every bench but trim_mc, which runs at the rule's 8.79 nA at tt (doc/population.rst) | current source with 10 Gohm |
 | VREF_KRUM | 0.72 V | 1 kohm and 10 pF |
 | VTH | tuned per corner for 1000 e-, 730.0 mV at tt (10.0 mV above VREF_KRUM, 14.5 uV per electron; cosim bench of the CI run above, extracted blocks) | 1 kohm and 10 pF |
 | VCAL_HI, VCAL_LO | 1.0 V, and 56.5 mV lower for 1000 e- at tt (the tester's scale, measured on the nominal pixel by the same cosim bench) | 1 kohm and 10 pF |
@@ -257,9 +264,10 @@ The bench supplies these:
 | VDD | 1.62, 1.8 or 1.98 V | 1 ohm |
 
 The trim search runs at 40 MHz with one injection a decision on transistors, 20 us between
-injections and 10 us after each code change, so a search with its end check takes 190 us. Its
-injections use the tester's nominal LSB of 123 e-, the dac bench's figure at tt (the search
-charge is 1061.5 e-). The channel
+injections and 20 us after each code change (40 us in production), and every search takes six
+slots, so it ends 241 us after its start. Its injections use the channel's own LSB at the
+bench's IB_TRIM: 123 e- at 9.5 nA (search charge 1061.5 e-) in the cosim bench and 104.54 e- at
+8.79 nA (1052.27 e-) in trim_mc. The channel
 bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 
 ## Pins
@@ -277,8 +285,8 @@ bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 | VREF_KRUM | input | 0.72 V | baseline of OUT, set by the Krummenacher pair |
 | IB_PRE | bias | NMOS diode to VSS, 125 nA in | preamplifier load and booster current, copied into each pixel's own load diode |
 | IB_KRUM | bias | NMOS diode to VSS, 24 nA in | Krummenacher tail |
-| IB_DISC | bias | NMOS diode to VSS, 50 nA in | discriminator |
-| IB_TRIM | bias | NMOS diode to VSS, 9.5 nA in | trim DAC LSB |
+| IB_DISC | bias | NMOS diode array to VSS, 52 nA in | discriminator |
+| IB_TRIM | bias | NMOS diode array to VSS, set for each chip, at most 9.5 nA in | trim DAC LSB |
 | VDD, VSS | supply | 1.62 to 1.98 V | supply and ground |
 
 ## Benches
@@ -292,21 +300,21 @@ benches run the logic through d_cosim with Icarus.
 
 | Bench | File | Figures |
 |---|---|---|
-| noise | benches/noise.sp | enc_e |
+| noise | benches/noise.sp, with benches/noise.py after it | enc_e, and each device group's share of ENC squared (noise_share_*_pct) from ngspice's device totals |
 | power | benches/power.sp | power_uw (idle, trim DAC at full code) |
 | stability | benches/stability.sp | csa_pm_deg, booster_pm_deg, leakage_pm_deg (Tian's method) |
 | tot | benches/tot.py | threshold_e, tot_ns, the worst of codes -15, 0 and +15 with VTH tuned again at each |
 | walk | benches/walk.py | threshold_e, walk_ns, the worst of codes -15, 0 and +15 |
 | leakage | benches/leakage.py | threshold_e, shift_e, and the shifts at 5 and 10 nA |
-| dac | benches/dac.py | lsb_e, range_e and both end shifts (no row) |
+| dac | benches/dac.py | lsb_e, range_e and both end shifts at the 9.5 nA ceiling, the LSB and range at 8.5 and 7.5 nA, and the LSB's deviation from proportional and from linear in IB_TRIM (no row) |
 | disc | benches/disc.sp | the discriminator and DAC alone: static trip point, rising delay at 3 and 30 mV of peak overdrive, trailing delay on a 0.4 mV/ns ramp and on a step, HIT's 10-90 % edges, idle current (no row) |
 | headroom | benches/headroom.py, `make headroom` | \|Vds\| - \|Vdsat\| of the signal-path devices at ss_cold and ff_hot, DAC at -15, 0 and +15 (no row, schematic names) |
 | offset | benches/offset.py | static threshold offset of a mismatch sample, split into the OUT baseline and the discriminator (no row, `--samples 30`) |
 | channel | benches/channel.py | errors over the hit train from a supply ramp |
 | cosim | benches/cosim.py | errors of the trim search on transistors at tt, with a second pixel whose HIT idles high |
-| trim_mc | benches/trim_mc.py | threshold_e, untrimmed_e, code_magnitude over 30 mismatch samples |
-| model | benches/model.py | the model's parameters from block simulations at the corner, tot_error_pct against the transistors' ToT, the population trimmed in Verilator, noise_hit_rate_hz |
-| rtl | benches/rtl.sh | failures, reset_unknowns (Icarus) |
+| trim_mc | benches/trim_mc.py | threshold_e, untrimmed_e, code_magnitude over 30 mismatch samples, at the IB_TRIM and LSB of the chip's rule at tt |
+| model | benches/model.py | the model's parameters from block simulations at the corner with the offset and step budgets, tot_error_pct against the transistors' ToT, the chip's IB_TRIM rule from its spreads and from emulated scans, the population trimmed in Verilator at the rule's LSB and 330 injections a decision, noise_hit_rate_hz |
+| rtl | benches/rtl.sh | failures, reset_unknowns (Icarus), and decided_right_percent, the share of noisy decisions kept right a quarter LSB below the charge (no bar) |
 | flow | benches/flow.py, flow/ | route_violations, setup and hold slack at the slow and fast corners, derate_pct, period_ns (OpenROAD) |
 | datasheet | benches/datasheet.py | ToT against charge and the DAC's transfer on transistors at tt, for the plots (no row) |
 | preamp noise | benches/preamp_noise.sp, in signoff/preamp.toml | enc_e of the drawn preamplifier alone |
