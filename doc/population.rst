@@ -4,13 +4,12 @@ Trim search over a model population
 .. Written by make population through egrix/population.py. Edit the generator, not this file.
 
 The trim search of rtl/egrix_trim_search.sv was run in Verilator on 100,000 model pixels with
-330 injections a decision, the production count, on the tree of 9409375 with changes not yet
-committed. A model pixel has no slow loop to recover, so the harness
-(rtl/harness/egrix_population.cpp) runs the search with 8 cycles between injections and 1 cycle
-of settling after a code change. On the chip a slot of 330 injections 20 us apart after 10 us of
-settling takes 6.61 ms, so the six slots of a pixel take 39.7 ms and an island of four 158.6 ms.
-Every figure below comes from the model, not from transistors, and was made by the make
-population run that wrote this file.
+330 injections a decision, the production count, on the tree of 046d644. A model pixel has no
+slow loop to recover, so the harness (rtl/harness/egrix_population.cpp) runs the search with 8
+cycles between injections and 1 cycle of settling after a code change. On the chip a slot of 330
+injections 20 us apart after 40 us of settling takes 6.64 ms, so the six slots of a pixel take
+39.8 ms and an island of four 159.4 ms. Every figure below comes from the model, not from
+transistors, and was made by the make population run that wrote this file.
 
 A pixel's threshold at code c is the nominal threshold plus its offset plus the weights of the
 set bits of abs(c), taken from the row of the sign of c. Bit b is built from 2^b units drawn
@@ -56,6 +55,7 @@ The model bench measured the DAC at 9.5 nA, and the step is taken as proportiona
    full-scale shift spread (relative rms), 0.0376
    offsets within their own full-scale shift by integration, 99.9900 %
    pixels in range by integration, 99.99419 %
+   LSB of the channel's own threshold search there, 104.54 e-
 
 Results
 -------
@@ -76,7 +76,7 @@ Results
    noise_free_rms_e, 30.26, "trimmed rms had every decision been noise-free (e-)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 466.2, "CPU time of the harness (s)"
+   search_cpu_s, 474, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330
