@@ -84,11 +84,11 @@ Pins
      - Krummenacher tail, sets the return current
    * - IB_DISC
      - bias
-     - NMOS diode to VSS, 50 nA in
+     - NMOS diode array to VSS, 52 nA in
      - discriminator
    * - IB_TRIM
      - bias
-     - NMOS diode to VSS, 9.5 nA in
+     - NMOS diode array to VSS, set for each chip, at most 9.5 nA in
      - trim DAC unit
    * - VDD, VSS
      - supply
@@ -134,7 +134,11 @@ a MOS capacitor of 0.8 to 1.0 pF at tt. IB_PRE enters an NMOS diode, and each pr
 that line into a PMOS load diode of its own with its own 1.0 pF, so pixels share no line whose
 loads' drains swing with OUT. VTH is tuned once a chip so that the population's median fires
 at the 1000 e- target with every code at 0, 730 mV at tt. The injection scale is 56.5 mV of
-VCAL step per 1000 e- at tt, and moves with the MIM corner.
+VCAL step per 1000 e- at tt, and moves with the MIM corner. IB_TRIM is set for each chip from
+VTH scans of its pixels (doc/procedure.rst), 8.79 nA at tt and 8.04 to 9.31 nA over the corners
+in the model bench's emulation of the rule; the rows that take the DAC at codes -15 and +15 are
+held at the 9.5 nA ceiling. The NB_DISC and NB_TRIM diodes are series-parallel arrays of their
+copies' units, which keeps every pixel's DAC step within 3.6 % rms of the others at tt.
 
 Electrical characteristics
 --------------------------
@@ -166,9 +170,9 @@ Electrical characteristics
      - channel; limit 200
    * - Time walk
      - 1200 to 6000 e-, worst of the same codes
-     - 41.3 (ff_hot)
-     - 55.4
-     - 69.9 (ss_cold)
+     - 41.4 (ff_hot)
+     - 55.3
+     - 69.2 (ss_cold)
      - ns
      - channel; limit 100
    * - Threshold shift with leakage
@@ -179,37 +183,58 @@ Electrical characteristics
      - e-
      - channel; limit 100
    * - Threshold spread after trim
-     - 1000 e- target, 30 mismatch samples
+     - 1000 e- target, 30 mismatch samples, IB_TRIM at the rule's 8.79 nA
      -
-     - 33.5
+     - 23.6
      -
      - e- rms
      - channel, tt only; limit 40
+   * - Threshold spread after trim
+     - 100 mismatch samples of ``make dispersion``, the same setting
+     - 28.5
+     - 32.4
+     - 37.6
+     - e- rms
+     - channel, tt only, doc/dispersion.rst; min and max the 95 % interval
+   * - Threshold spread after trim, as production runs it
+     - 100,000 model pixels at 330 injections a decision, IB_TRIM by the rule
+     - 26.7 (ff_hot)
+     - 32.0
+     - 38.2 (ss_cold)
+     - e- rms
+     - model, doc/population.rst at tt, 10,000 pixels at the other corners
    * - Mean trimmed threshold
-     - same samples
+     - 30 samples
      -
-     - 1008
+     - 1015
      -
      - e-
      - channel, tt only; 940 to 1060
    * - Threshold spread before trim
-     - same samples
+     - 30 samples
      -
-     - 454
+     - 490
      -
      - e- rms
      - channel, tt only
+   * - Threshold spread before trim
+     - 200 samples of ``make mismatch`` (on 7e56a99) and 100 of ``make dispersion``
+     - 347
+     - 381
+     - 423
+     - e- rms
+     - channel, tt only; min and max the 95 % interval of the 200
    * - Trim codes used
-     - same samples
+     - 30 samples
      -
      -
-     - 8
+     - 10
      -
      - channel, tt only; limit 12
    * - Supply power
-     - idle, DAC at full code
+     - idle, DAC at full code, IB_TRIM at 9.5 nA
      -
-     - 8.39
+     - 8.36
      -
      - uW
      - channel, tt only; limit 9
@@ -234,20 +259,34 @@ Electrical characteristics
      - 89.9 (ss_cold)
      - deg
      - channel; limit 45
-   * - DAC step
+   * - DAC step at 9.5 nA
      - nominal pixel
-     - 101.8 (ff_cold)
-     - 122.9
-     - 156.7 (ss_hot)
+     - 93.1 (ff_cold)
+     - 113.0
+     - 145.8 (ss_hot)
      - e-
-     - dac bench, channel
-   * - DAC range, the smaller side
+     - the model bench's own search, channel
+   * - DAC range at 9.5 nA, the smaller side
      - codes -15 and +15
-     - 1516 (ff_cold)
-     - 1819
-     - 2310 (ss_hot)
+     - 1382 (ff_cold)
+     - 1670
+     - 2150 (ss_hot)
      - e-
-     - dac bench, channel
+     - the same
+   * - IB_TRIM by the chip's rule
+     - 99.99 % of offsets within their own full-scale shift
+     - 8.04 (ss_hot)
+     - 8.79
+     - 9.31 (ff_cold)
+     - nA
+     - model bench, from its own spreads
+   * - DAC step at the rule's IB_TRIM
+     - nominal pixel
+     - 85.7 (ff_hot)
+     - 104.5
+     - 127.0 (ss_cold)
+     - e-
+     - the same
    * - Discriminator idle current
      - 18 mV below its trip point
      - 630 (ss_cold)
@@ -277,19 +316,12 @@ Electrical characteristics
      - %
      - model bench
    * - Model population in range
-     - 10,000 pixels, 64 injections a decision
+     - 10,000 pixels, 330 injections a decision, IB_TRIM by the rule
      - 100
      - 100
      - 100
      - %
-     - model
-   * - Model trimmed spread
-     - same population
-     - 35.7 (ff_cold)
-     - 43.0
-     - 52.9 (ss_hot)
-     - e- rms
-     - model
+     - model; 99.9942 % by integration, 99.991 % of 100,000 at tt
    * - Noise hits at threshold
      - trimmed model population
      -
@@ -301,16 +333,63 @@ Electrical characteristics
 Typ is tt; min and max are over the five corners, with the corner in brackets. "Channel" means
 the channel's configuration, signoff/egrix.toml, whose benches simulate all five blocks as their
 drawn and extracted netlists. Every figure comes from one ``bash .ci/run`` on a clean clone of
-commit 74306b7, whose seven configurations ended SIGNOFF PASS, except the DAC and
-discriminator rows, from ``signoff sim`` of benches/dac.py and benches/disc.sp at every corner on
-the tree of commit da3f187, before each preamplifier had its own load diode and before the
-island's HIT strap was added to the discriminator's load. The spread before trim of these 30
-samples lies above the 200-sample record (381 e-, doc/mismatch.rst) because the newly drawn
-blocks redraw every sample's mismatch; the model bench's budget in the same run is 394.7 e-. The model's trimmed spread
-includes the noise of 64 injections a decision, which the transistor run's noise-free search
-does not see. The trim search's own flow closes timing at
-25 ns with a 5 % derate, with 17.8 ns of setup and 0.68 ns of hold slack at the slow corner and
-19.3 and 0.21 ns at the fast one, and no routing violation.
+commit c459e8e, whose channel configuration ended SIGNOFF PASS, except the discriminator rows,
+from ``signoff sim`` of benches/disc.sp at every corner on the tree of commit da3f187, before each
+preamplifier had its own load diode and the bias diodes were stacked, and the records named in
+the rows. The spread before trim of CI's 30 samples lies above the records because those 30
+draws are a small sample; the model bench's budget in the same run is 394.8 e-. The model's
+trimmed spread includes the noise of 330 injections a decision, which the transistor runs'
+noise-free search does not see. The rows that take the DAC at codes -15 and +15 run at the
+9.5 nA ceiling of the chip's rule. The trim search's own flow closes timing at 25 ns with a 5 %
+derate, with 17.8 ns of setup and 0.64 ns of hold slack at the slow corner and 19.3 and 0.19 ns at the fast one, and no routing violation.
+
+Noise
+~~~~~
+
+ENC squared splits between the devices of the preamplifier as below, from ngspice's device
+totals of the noise bench (``signoff sim`` at every corner on the tree of 9d83816, before the
+bias diodes were stacked, whose share is in the rest):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - tt
+     - ss_hot
+   * - Input device, channel noise
+     - 27.6 %
+     - 29.4 %
+   * - Input device, flicker noise
+     - 12.0 %
+     - 11.8 %
+   * - Krummenacher M1 (reference side)
+     - 20.8 %
+     - 19.1 %
+   * - Krummenacher tail
+     - 13.8 %
+     - 13.9 %
+   * - M_N
+     - 11.3 %
+     - 10.8 %
+   * - Krummenacher M2 (OUT side)
+     - 5.5 %
+     - 5.9 %
+   * - The 25 load units and the local load diode
+     - 4.3 %
+     - 4.4 %
+   * - Booster and its load
+     - 2.9 %
+     - 2.7 %
+   * - Cascode
+     - 1.8 %
+     - 1.9 %
+   * - The rest (slow loop, capacitors, bias, discriminator, DAC, injection)
+     - 0.1 %
+     - 0.2 %
+
+The Krummenacher M1, its tail and M_N carry the parallel noise of Ikrum/2 into IN, almost half
+of ENC squared, and that current also sets the discharge that ToT measures.
 
 Threshold shift with more leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -519,3 +519,28 @@ value 10 us later at ss_cold, 5 e- after 20 us and settled after 40 us, and at t
 kept +8 only with 20 us. The production search now waits 40 us after each code change (0.2 ms
 more a pixel) and the transistor runs at tt wait 20 us. The other two pixels ended at -3 with
 a large step between -2 and -3, which is the step's own spread.
+
+Targets of the production trim
+------------------------------
+
+The targets of the production trim, each from the run named:
+
+- Met: the trimmed spread over 100 samples of ``make dispersion`` at tt, 32.4 e- rms (28.5 to
+  37.6 e-) against 35 e- and 33 e- aimed (doc/dispersion.rst); the model population as
+  production runs it, 31.97 e- rms at tt over 100,000 pixels (37 e-, 35 e- aimed) with
+  99.991 % in range, and at most 38.2 e- at any corner over 10,000 (40 e-), every corner 100 %
+  in range and 99.9942 % by integration (doc/population.rst, the model bench of the README's
+  CI run); the model's noise-free spread at tt, 30.26 e-, within 3 e- of the transistors'
+  32.4 e-; the rule's LSB at tt, 104.5 e- (about 113 e-); the time of a pixel, 39.8 ms (40 ms),
+  and of an island, 159.4 ms (160 ms).
+- Met in the CI run of c459e8e: the trimmed spread over CI's 30 samples, 23.6 e- rms (35 e-);
+  codes used, 10 (10 at most); ToT 178.1 ns at ss_hot, walk 69.2 ns at ss_cold, power 8.36 uW
+  at tt, all no worse than before.
+- Missed: ENC at ss_hot is 172.8 e- against the aim of no worse than 172.4 e-, the 0.4 e- that
+  each preamplifier's local load diode added in the island's work (I1); the model's pixel step
+  still leaves out the threshold slope's own spread (doc/design_review.rst, P4); and CI took
+  longer than its 30 minutes (signoff/pending).
+- The untrimmed spread target of the drawn channel (346 e-) was judged on CI's 30 samples
+  (343 e-). On the records it is 381 e- over the 200 samples of doc/mismatch.rst (347 to
+  423 e-, on the tree of 7e56a99) and 381 e- over the 100 of doc/dispersion.rst (335 to
+  443 e-), so that target is missed; the model's budget is 394.8 e-.

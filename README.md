@@ -28,10 +28,13 @@ island at a 100 um pitch that shares one bias block and one trim search.
 
 ## Results
 
-Every figure in this section comes from one `bash .ci/run` on a clean clone of commit 74306b7,
+Every figure in this section comes from one `bash .ci/run` on a clean clone of commit c459e8e,
 run beside ../shared with a PATH whose python3 is the operating system's own and an empty HOME,
-unless it names another run. Its seven `signoff run`s each ended SIGNOFF PASS; what is still
-short of an aim of the design is listed in `signoff/pending`.
+unless it names another run. The trim DAC's, the injection switch's and the bias block's `signoff
+run`s ended SIGNOFF PASS, ISLAND_CI; the channel's, the preamplifier's and the discriminator's
+failed on a bench that could not run (a model run killed when memory ran out, the ENC deck's
+operating point at ff_hot and the walk bench's 30-minute time-out; the last two are fixed, see
+"CI time" below). What is still short of an aim of the design is listed in `signoff/pending`.
 
 In the channel's configuration every bench simulates all five blocks as their drawn and
 extracted netlists (capacitance only), joined by the wire estimates between blocks in
@@ -43,20 +46,20 @@ and walk are the worst of codes -15, 0 and +15, with VTH tuned again for 1000 e-
 
 | Row | Limit | tt | Worst | At | Netlist |
 |---|---|---|---|---|---|
-| dispersion: threshold spread after trim, 1000 e- target | at most 40 e- rms | 33.5 e- | | tt, 30 samples | every block extracted |
-| dispersion_mean | 940 to 1060 e- | 1008 e- | | tt, 30 samples | the same |
-| trim_range: codes used | at most 12 | 8 | | tt, 30 samples | the same |
-| untrimmed (reported) | none | 454 e- rms | | tt, 30 samples | the same |
+| dispersion: threshold spread after trim, 1000 e- target | at most 40 e- rms | 23.6 e- | | tt, 30 samples at the rule's 8.79 nA | every block extracted |
+| dispersion_mean | 940 to 1060 e- | 1015 e- | | tt, 30 samples | the same |
+| trim_range: codes used | at most 12 | 10 | | tt, 30 samples | the same |
+| untrimmed (reported) | none | 490 e- rms | | tt, 30 samples | the same |
 | leakage_shift, 0 to 1 nA | at most 100 e- | 3.3 e- | 5.1 e- | ss_hot | the same |
 | leakage_threshold | 980 to 1020 e- | 998 e- | 1005 e- | ff_cold | the same |
 | enc, 100 fF, no leakage (estimate from .noise) | at most 180 e- | 152 e- | 172.8 e- | ss_hot | the same |
-| tot, 6000 e- at 1000 e- | at most 200 ns | 148 ns | 178 ns | ss_hot | the same |
-| tot_threshold | 980 to 1020 e- | 998 e- | 1005 e- | ff_cold | the same |
-| walk, 1200 to 6000 e- | at most 100 ns | 55.4 ns | 69.9 ns | ss_cold | the same |
-| walk_threshold | 980 to 1020 e- | 998 e- | 1005 e- | ff_cold | the same |
-| power, idle, trim DAC at full code | at most 9 uW | 8.39 uW | | tt | the same |
+| tot, 6000 e- at 1000 e- | at most 200 ns | 148 ns | 178 ns | ss_hot | the same, DAC at 9.5 nA |
+| tot_threshold | 980 to 1020 e- | 998 e- | 1006 e- | ff_cold | the same |
+| walk, 1200 to 6000 e- | at most 100 ns | 55.3 ns | 69.2 ns | ss_cold | the same, DAC at 9.5 nA |
+| walk_threshold | 980 to 1020 e- | 998 e- | 1006 e- | ff_cold | the same |
+| power, idle, trim DAC at full code | at most 9 uW | 8.36 uW | | tt | the same, DAC at 9.5 nA |
 | enc_stretch | at most 120 e- | 152 e- | 172.8 e- (missed) | ss_hot | the same |
-| power_stretch | at most 5 uW | 8.39 uW (missed) | | tt | the same |
+| power_stretch | at most 5 uW | 8.36 uW (missed) | | tt | the same |
 | model_tot: model against transistors on ToT | at most 10 % | 2.05 % | 2.30 % | ff_cold | model against the same |
 | noise_hits (reported), an estimate from .noise | none | 4e-142 Hz | 1.5e-80 Hz | ss_hot | model |
 | function_tt: search through d_cosim, then hits | 0 errors | 0 | | tt | every block extracted |
@@ -79,22 +82,22 @@ The ENC is an estimate from `.noise` at the preamplifier output, integrated from
 ENC unless the noise analysis's gain at 1 MHz agrees with an ac run's, because a noise analysis
 whose operating point fails goes on silently.
 
-The untrimmed spread of these 30 samples (454 e-) lies above the 200-sample record of
-doc/mismatch.rst (381 e-, 347 to 423 e-) because the drawn injection switch, bias block and load
-diode redraw every sample's mismatch; the model bench's budget from device sensitivities in the
-same run is 394.7 e- at tt, as before (394 e-), and its 10,000 model pixels trim to 43.0 e- rms
-with 64 injections a decision, all in range.
+The untrimmed spread of these 30 samples is 490 e- (391 to 659 e-), against 381 e- over the 200
+samples of doc/mismatch.rst (347 to 423 e-) and over the 100 of doc/dispersion.rst (335 to
+443 e-); the stacked bias diodes redraw every sample's mismatch. The model bench's budget from
+device sensitivities in the same run is 394.8 e- at tt, and its 10,000 model pixels trim to
+32.0 e- rms as production runs them, all in range.
 
 ### Configurations
 
 | Configuration | What it judges | Extracted | Verdict and figures of that run |
 |---|---|---|---|
-| signoff/egrix.toml | the whole channel: every row above but the last three, three planted faults | all five blocks | SIGNOFF PASS |
-| signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF PASS; 2607 um2 (44.6 x 58.5 um with implants); ENC 152.1 e- at tt, 172.9 e- at ss_hot (limit 180 e-) |
-| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; egrix_disc 347.75 um2; walk 55.4 ns at tt, 70.1 ns at ss_cold (limit 100 ns) |
+| signoff/egrix.toml | the whole channel: every row above but the last three, three planted faults | all five blocks | SIGNOFF FAIL in that run: 25 of 26 rows met, and model_tot gave no value at ss_cold, where the kernel killed the model bench when memory ran out (the same bench gave every figure in a run of its own); FAULTS_CI |
+| signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF FAIL in that run (the ENC deck's operating point at ff_hot); `signoff run` of 803c2a1, with 1000 Newton iterations: SIGNOFF PASS; 2607 um2 (44.6 x 58.5 um with implants) |
+| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF FAIL in that run (the walk bench's 30-minute time-out at every corner at the lower priority; 55.4 ns at tt alone on 47d680c's bench); egrix_disc 347.75 um2 |
 | signoff/trimdac.toml | the drawn DAC alone: drc, lvs, pex, monotonic over 30 mismatch samples at tt and monotonic_nominal at every corner, one fault | egrix_trimdac | SIGNOFF PASS; 557.45 um2; 0 errors in every sample and at every corner |
 | signoff/inject.toml | the drawn injection switch alone: drc, lvs, pex, its function row as charge into a held node at the tester's VCAL levels | egrix_inject | SIGNOFF PASS; 54.9 um2; worst charge error 0.30 e- (ss_hot) against 12 e-, 0.01 e- with INJ_EN low against 10 e- |
-| signoff/bias.toml | the drawn bias block alone: drc, lvs, pex, its startup row with four pixels' loads | egrix_bias | SIGNOFF PASS; 1823 um2; every line settled within 91 us of the ramp's start at every corner (PB_KRUM at ss_cold the slowest) |
+| signoff/bias.toml | the drawn bias block alone: drc, lvs, pex, its startup row with four pixels' loads | egrix_bias | SIGNOFF PASS; 1823 um2, the stacked diodes inside the same outline; every line settled within 91 us of the ramp's start at every corner (PB_KRUM the slowest) |
 | signoff/island.toml | the drawn 2x2 island, extracted whole: drc, lvs, pex, its function row | egrix_island | SIGNOFF PASS; 33027 um2; largest neighbour disturbance 53.9 e- at tt, 68.6 e- at ss_cold; island power 29.2 uW at tt (7.31 uW a pixel) |
 
 The extracted wiring, each net's capacitance to every other net in `signoff extract` netlists of
@@ -105,9 +108,19 @@ joins OUT in the channel), NB_LOAD 8.03 fF and PB_LOAD 35.8 fF in the preamplifi
 island's worst pixel IN has 11.03 fF, OUT 18.85 fF, TRIM_A 2.39 fF, TRIM_B 9.13 fF and HIT
 4.48 fF, and no pixel's IN, OUT or HIT couples to another pixel's.
 
-That `bash .ci/run` took 31 min 19 s while another four-process simulation shared the machine.
-On clean clones with nothing else running, every later run gave the same figures in every
-configuration:
+### CI time
+
+The `bash .ci/run` of c459e8e shared the machine with two other studies for its first minutes
+and with a run of the preamplifier's configuration and one walk bench for about ten minutes
+later on, and it took CI_RUN. Its channel configuration's rows took 39 minutes (2340 s) and
+failed one run: the model bench at ss_cold was killed by the kernel when memory ran out, at
+threshold slope (the same bench at ss_cold gave every figure in a run of its own on the same
+code, the table above). The preamplifier's configuration failed on its ENC deck at ff_hot,
+whose operating point needs more than 100 Newton iterations with the stacked bias diodes, and
+the discriminator's on its walk bench's 30-minute time-out at the lower priority. Both are fixed
+(1000 iterations in signoff/preamp.toml, 60 minutes for the walk bench); ``signoff run
+signoff/preamp.toml`` then ended SIGNOFF PASS and the walk bench at tt gave 55.4 ns alone. No
+full run of the fixed tree was made before the stop. Earlier clean runs, before this work:
 
 | Commit | PATH's python3 | Wall | User CPU |
 |---|---|---|---|
@@ -115,11 +128,9 @@ configuration:
 | c5efeb0 | the normal PATH's (3.11) | 30 min 51 s | 188 CPU-minutes |
 | 9c555b1, the configurations beside the channel's at a lower priority | the normal PATH's (3.11) | 29 min 5 s | 202 CPU-minutes |
 
-Each ran on 8 cores with an empty HOME and passed 170 Python tests. The seven configurations run
-side by side, and the channel's, whose 30 mismatch samples and the model bench at five corners
-are most of its work, sets the time (23 to 25 minutes of rows and 3.4 to 4.6 minutes of
-faults); the island's five corners take 14.5 minutes beside it, or 26 minutes at the lower
-priority.
+The channel's configuration sets the time: its 30 mismatch samples now run the six-slot search
+with 20 us of settling, and its model bench adds the step budget and the chip's rule, about 7
+minutes a corner, so CI no longer fits the 30 minutes aimed at (signoff/pending).
 
 ### Island
 
@@ -154,7 +165,10 @@ their own full-scale shift. The model bench applies that rule at every corner fr
 simulations there: the offset spread from its gate-shift budget, the DAC's steps, and each
 pixel's step spread from its gain, its first stage and its units. It then trims 10,000 model
 pixels with the SystemVerilog search in Verilator at the rule's LSB, with 330 injections a
-decision and the ENC of the same run on every injection. From the CI run above:
+decision and the ENC of the same run on every injection. From the CI run above, whose run at
+ss_cold was killed (see "CI time"), and at ss_cold from `signoff sim signoff/egrix.toml model` at
+every corner on the working tree that became 9409375, which gave the same figures as CI at the
+other four corners:
 
 | Corner | Offset spread | LSB at 9.5 nA | IB_TRIM by the rule | LSB there | From emulated scans | Trimmed, production | Noise-free | In range |
 |---|---|---|---|---|---|---|---|---|
@@ -174,10 +188,10 @@ tree of bd3f68d: 88.3, 100.6 and 113.0 e- at tt).
 
 On transistors, trim_mc runs at the rule's 8.79 nA and the LSB of 104.54 e- that the channel's
 search measures there, typed in from doc/population.rst. Over CI's 30 samples it gives
-DISPERSION_CI, and over the 100 samples of `make dispersion` DISPERSION_AFTER (doc/dispersion.rst),
+23.6 e- rms (18.8 to 31.7 e-), and over the 100 samples of `make dispersion` 32.4 e- rms (28.5 to 37.6 e-), one pixel outside half an LSB of the target and a residual from 1 to 113 e- (doc/dispersion.rst),
 against 40.0 e- (35.1 to 46.5 e-) at 9.5 nA on the same seeds before this work. The untrimmed
 spread is 381 e- over the 200 samples of doc/mismatch.rst (347 to 423 e-, on the tree of
-7e56a99), UNTRIMMED_AFTER over the 100 of doc/dispersion.rst and UNTRIMMED_CI over CI's 30; the
+7e56a99), 381 e-, 335 to 443 e- over the 100 of doc/dispersion.rst and 490 e- (391 to 659 e-) over CI's 30; the
 model's budget is 394.8 e-.
 
 ### Discriminator
