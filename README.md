@@ -31,7 +31,7 @@ island at a 100 um pitch that shares one bias block and one trim search.
 Every figure in this section comes from one `bash .ci/run` on a clean clone of commit c459e8e,
 run beside ../shared with a PATH whose python3 is the operating system's own and an empty HOME,
 unless it names another run. The trim DAC's, the injection switch's and the bias block's `signoff
-run`s ended SIGNOFF PASS, ISLAND_CI; the channel's, the preamplifier's and the discriminator's
+run`s ended SIGNOFF PASS, and so did the island's (SIGNOFF PASS, 0 errors at every corner); the channel's, the preamplifier's and the discriminator's
 failed on a bench that could not run (a model run killed when memory ran out, the ENC deck's
 operating point at ff_hot and the walk bench's 30-minute time-out; the last two are fixed, see
 "CI time" below). What is still short of an aim of the design is listed in `signoff/pending`.
@@ -92,13 +92,13 @@ device sensitivities in the same run is 394.8 e- at tt, and its 10,000 model pix
 
 | Configuration | What it judges | Extracted | Verdict and figures of that run |
 |---|---|---|---|
-| signoff/egrix.toml | the whole channel: every row above but the last three, three planted faults | all five blocks | SIGNOFF FAIL in that run: 25 of 26 rows met, and model_tot gave no value at ss_cold, where the kernel killed the model bench when memory ran out (the same bench gave every figure in a run of its own); FAULTS_CI |
+| signoff/egrix.toml | the whole channel: every row above but the last three, three planted faults | all five blocks | SIGNOFF FAIL in that run: 25 of 26 rows met, and model_tot gave no value at ss_cold, where the kernel killed the model bench when memory ran out (the same bench gave every figure in a run of its own); its three planted faults caught |
 | signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF FAIL in that run (the ENC deck's operating point at ff_hot); `signoff run` of 803c2a1, with 1000 Newton iterations: SIGNOFF PASS; 2607 um2 (44.6 x 58.5 um with implants) |
 | signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF FAIL in that run (the walk bench's 30-minute time-out at every corner at the lower priority; 55.4 ns at tt alone on 47d680c's bench); egrix_disc 347.75 um2 |
 | signoff/trimdac.toml | the drawn DAC alone: drc, lvs, pex, monotonic over 30 mismatch samples at tt and monotonic_nominal at every corner, one fault | egrix_trimdac | SIGNOFF PASS; 557.45 um2; 0 errors in every sample and at every corner |
 | signoff/inject.toml | the drawn injection switch alone: drc, lvs, pex, its function row as charge into a held node at the tester's VCAL levels | egrix_inject | SIGNOFF PASS; 54.9 um2; worst charge error 0.30 e- (ss_hot) against 12 e-, 0.01 e- with INJ_EN low against 10 e- |
 | signoff/bias.toml | the drawn bias block alone: drc, lvs, pex, its startup row with four pixels' loads | egrix_bias | SIGNOFF PASS; 1823 um2, the stacked diodes inside the same outline; every line settled within 91 us of the ramp's start at every corner (PB_KRUM the slowest) |
-| signoff/island.toml | the drawn 2x2 island, extracted whole: drc, lvs, pex, its function row | egrix_island | SIGNOFF PASS; 33027 um2; largest neighbour disturbance 53.9 e- at tt, 68.6 e- at ss_cold; island power 29.2 uW at tt (7.31 uW a pixel) |
+| signoff/island.toml | the drawn 2x2 island, extracted whole: drc, lvs, pex, its function row | egrix_island | SIGNOFF PASS; 33027 um2; largest neighbour disturbance 53.9 e- at tt, 68.8 e- at ss_cold; island power 29.2 uW at tt (7.31 uW a pixel) |
 
 The extracted wiring, each net's capacitance to every other net in `signoff extract` netlists of
 the same tree: IN 10.97 fF (3.67 fF of it without the 20 um pad), OUT 7.73 fF, FB 4.39 fF (which
@@ -112,7 +112,7 @@ island's worst pixel IN has 11.03 fF, OUT 18.85 fF, TRIM_A 2.39 fF, TRIM_B 9.13 
 
 The `bash .ci/run` of c459e8e shared the machine with two other studies for its first minutes
 and with a run of the preamplifier's configuration and one walk bench for about ten minutes
-later on, and it took CI_RUN. Its channel configuration's rows took 39 minutes (2340 s) and
+later on, and it took 47 min 0 s of wall and 281 CPU-minutes. Its channel configuration's rows took 39 minutes (2340 s) and
 failed one run: the model bench at ss_cold was killed by the kernel when memory ran out, at
 threshold slope (the same bench at ss_cold gave every figure in a run of its own on the same
 code, the table above). The preamplifier's configuration failed on its ENC deck at ff_hot,
@@ -144,10 +144,10 @@ PB_LOAD let one pixel's 50000 e- overload move its neighbours by 730 e- at ss_co
 | Corner | Neighbour disturbance | Island power | A pixel |
 |---|---|---|---|
 | tt | 53.9 e- | 29.2 uW | 7.31 uW |
-| ss_cold | 68.6 e- | 25.7 uW | 6.42 uW |
-| ss_hot | 58.2 e- | 26.0 uW | 6.50 uW |
+| ss_cold | 68.8 e- | 25.7 uW | 6.44 uW |
+| ss_hot | 58.2 e- | 26.0 uW | 6.49 uW |
 | ff_cold | 49.2 e- | 32.6 uW | 8.14 uW |
-| ff_hot | 48.7 e- | 33.4 uW | 8.35 uW |
+| ff_hot | 46.8 e- | 33.3 uW | 8.32 uW |
 
 The disturbance is the largest rise of a neighbour's OUT above its baseline while another pixel
 takes 6000 e- or 50000 e-, in electrons of the pixels' own OUT gain, against a quarter of the
