@@ -193,11 +193,20 @@ Figures of the production trim
      - Value
      - Source
    * - Trimmed spread, model population as production runs it, tt
-     - 33.8 e- rms
-     - PLACEHOLDER
+     - 31.97 e- rms
+     - ``make population``, 100,000 model pixels, 99.991 % in range (doc/population.rst)
+   * - The same at the other corners
+     - 26.7 to 38.2 e- rms
+     - the model bench, 10,000 model pixels a corner, every one in range (README)
    * - Trimmed spread on transistors, noise-free search, tt
-     - PLACEHOLDER
-     - PLACEHOLDER
+     - 32.4 e- rms (28.5 to 37.6 e-)
+     - ``make dispersion``, 100 samples at 8.79 nA (doc/dispersion.rst)
+   * - The same over CI's 30 samples
+     - 23.6 e- rms
+     - trim_mc in the README's CI run
+   * - Time of a pixel, of an island
+     - 39.8 ms, 159.4 ms
+     - the timing above
 
 Retest
 ------
