@@ -94,7 +94,7 @@ device sensitivities in the same run is 394.8 e- at tt, and its 10,000 model pix
 |---|---|---|---|
 | signoff/egrix.toml | the whole channel: every row above but the last three, three planted faults | all five blocks | SIGNOFF FAIL in that run: 25 of 26 rows met, and model_tot gave no value at ss_cold, where the kernel killed the model bench when memory ran out (the same bench gave every figure in a run of its own); its three planted faults caught |
 | signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF FAIL in that run (the ENC deck's operating point at ff_hot); `signoff run` of 803c2a1, with 1000 Newton iterations: SIGNOFF PASS; 2607 um2 (44.6 x 58.5 um with implants) |
-| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF FAIL in that run (the walk bench's 30-minute time-out at every corner at the lower priority; 55.4 ns at tt alone on 47d680c's bench); egrix_disc 347.75 um2 |
+| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF FAIL in that run (the walk bench's 30-minute time-out at every corner at the lower priority); `signoff run` of 9516612 alone: SIGNOFF PASS, walk 55.4 ns at tt and 69.3 ns at ss_cold; egrix_disc 347.75 um2 |
 | signoff/trimdac.toml | the drawn DAC alone: drc, lvs, pex, monotonic over 30 mismatch samples at tt and monotonic_nominal at every corner, one fault | egrix_trimdac | SIGNOFF PASS; 557.45 um2; 0 errors in every sample and at every corner |
 | signoff/inject.toml | the drawn injection switch alone: drc, lvs, pex, its function row as charge into a held node at the tester's VCAL levels | egrix_inject | SIGNOFF PASS; 54.9 um2; worst charge error 0.30 e- (ss_hot) against 12 e-, 0.01 e- with INJ_EN low against 10 e- |
 | signoff/bias.toml | the drawn bias block alone: drc, lvs, pex, its startup row with four pixels' loads | egrix_bias | SIGNOFF PASS; 1823 um2, the stacked diodes inside the same outline; every line settled within 91 us of the ramp's start at every corner (PB_KRUM the slowest) |
@@ -118,9 +118,12 @@ threshold slope (the same bench at ss_cold gave every figure in a run of its own
 code, the table above). The preamplifier's configuration failed on its ENC deck at ff_hot,
 whose operating point needs more than 100 Newton iterations with the stacked bias diodes, and
 the discriminator's on its walk bench's 30-minute time-out at the lower priority. Both are fixed
-(1000 iterations in signoff/preamp.toml, 60 minutes for the walk bench); ``signoff run
-signoff/preamp.toml`` then ended SIGNOFF PASS and the walk bench at tt gave 55.4 ns alone. No
-full run of the fixed tree was made before the stop. Earlier clean runs, before this work:
+(1000 iterations in signoff/preamp.toml, 60 minutes for the walk bench); `signoff run
+signoff/preamp.toml` then ended SIGNOFF PASS, `signoff run signoff/disc.toml` on 9516612
+SIGNOFF PASS, and the model bench at ss_cold on 9516612 gave model_tot 2.24 % with the same
+figures as the table above. No full run of the fixed tree was made before the stop.
+
+Earlier clean runs, before this work:
 
 | Commit | PATH's python3 | Wall | User CPU |
 |---|---|---|---|
