@@ -3,7 +3,9 @@
 
 module egrix_trim_search_cosim #(
     parameter int INJECTIONS  = 1,
-    parameter int SPACING     = 800,
+    parameter int SPACING     = 80,   // 2 us: one injection a decision, so the code changes 1 us after
+                                      // inject falls and the next injection comes 21 us after it (19 us
+                                      // between production's injections)
     parameter int PULSE_WIDTH = 40,
     parameter int SETTLE      = 800,  // 20 us, enough at tt; the DAC's switched units kick the first stage
     parameter int WINDOW      = 32
