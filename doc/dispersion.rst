@@ -4,7 +4,7 @@ Trimmed threshold spread on transistors
 .. Written by make dispersion through benches/dispersion_record.py. Edit the generator, not this file.
 
 The trim_mc bench ran 100 mismatch samples at tt (signoff's seed 20261, which CI does not use)
-on the tree of 3c332aa, the channel as signoff/egrix.toml builds it with every drawn block
+on the tree of 61aa526, the channel as signoff/egrix.toml builds it with every drawn block
 extracted. Each sample is one pixel. The tester's set-up tunes VTH on the nominal pixel, the
 search runs through the logic on transistors with one injection a decision, IB_TRIM is 8.79 nA
 and the search charge is the target plus half of an LSB of 104.54 e- (1052.27 e-). The 95 %

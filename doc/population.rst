@@ -4,7 +4,7 @@ Trim search over a model population
 .. Written by make population through egrix/population.py. Edit the generator, not this file.
 
 The trim search of rtl/egrix_trim_search.sv was run in Verilator on 100,000 model pixels with
-330 injections a decision, the production count, on the tree of 046d644. A model pixel has no
+330 injections a decision, the production count, on the tree of 61aa526. A model pixel has no
 slow loop to recover, so the harness (rtl/harness/egrix_population.cpp) runs the search with 8
 cycles between injections and 1 cycle of settling after a code change. On the chip a slot of 330
 injections 20 us apart after 40 us of settling takes 6.64 ms, so the six slots of a pixel take
@@ -76,7 +76,7 @@ Results
    noise_free_rms_e, 30.26, "trimmed rms had every decision been noise-free (e-)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 474, "CPU time of the harness (s)"
+   search_cpu_s, 221.3, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330
