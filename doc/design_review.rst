@@ -112,8 +112,8 @@ extracted; the signed-off figures are the README's.
      - The 40 MHz clock as an analog pulse through a bridge took 175 s of CPU for the 175 us
        search, because every edge cuts the time step.
      - The tester's clock is a digital oscillator straight into the logic. It never enters an
-       analog block. The 230 us record of the cosim bench's search, with the kit's flops on HIT,
-       then takes about 21 s of CPU at tt.
+       analog block. The 185 us record of the cosim bench's search, with the kit's flops on HIT,
+       then takes 17.5 s of CPU at tt (``signoff sim`` of cosim on 61aa526).
      - cosim and trim_mc CPU time in their logs
    * - R15
      - serious
@@ -493,7 +493,10 @@ on commit 74306b7, where the island is extracted whole, unless they name another
        1.5 us record of the static decision at -8 does not fire either, so the 300 ns decision
        window is not the cause; the 10 us of settling after the code change and the logic run's
        20 ns step are suspected and not yet checked. Code +0 (sign set, the search's start)
-       also sits 18.5 e- below -0, where VTH is tuned.
+       also sits 18.5 e- below -0, where VTH is tuned. The settling is now 20 us, and
+       ``make island-trim`` with it on 61aa526 gave 4 of 4 codes and 0 errors, as did a run with
+       20 us after each injection, but in both Icarus's shim printed a time reversal at the
+       hand-over to pixel 1, which voids the run (doc/failures.rst).
      - Open, in signoff/pending; the single channel's trim_mc and cosim rows pass.
      - ``make island-trim``
 
@@ -619,6 +622,18 @@ figures at the four corners where its model bench ran.
        99.9912 % in range by integration (egrix/model.py). Taking the slope into the model bench
        needs a channel transient for each discriminator device.
      - the model bench, when it measures the slope
+   * - P5
+     - moderate
+     - With one injection a decision the search on transistors waited out a whole 20 us
+       spacing after each injection before the next code change, so 108 us of its 250 us
+       transient only repeated the settling that follows.
+     - The single channel's cosimulation wrapper changes the code 2 us after its injection, and
+       the next injection still comes 21 us after inject falls (19 us between production's
+       injections). Over the 100 samples of ``make dispersion`` every code and trimmed threshold
+       was the same as with 20 us (doc/dispersion.rst on 61aa526 against 3c332aa), and the
+       search transient fell from 26.5 to 15.5 s of CPU a sample. The island's wrapper keeps
+       20 us (doc/failures.rst).
+     - trim_mc, function_tt, ``make dispersion``
 
 Noise budget
 ~~~~~~~~~~~~

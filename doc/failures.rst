@@ -520,6 +520,20 @@ kept +8 only with 20 us. The production search now waits 40 us after each code c
 more a pixel) and the transistor runs at tt wait 20 us. The other two pixels ended at -3 with
 a large step between -2 and -3, which is the step's own spread.
 
+Time reversal in the island's cosimulation
+------------------------------------------
+
+``make island-trim`` ran the island's search on the extracted island at tt twice, once with
+2 us and once with 20 us after each injection. Both times the search ran to its end, all four
+codes agreed with the threshold sweeps and the bench counted no error, but Icarus's shim in
+ngspice's d_cosim printed "Error: time reversal" as pixel 0 handed over to pixel 1 (at 133.17
+and 241.17 us, 9 and 5 ns back), and signoff voids a run that prints it. d_cosim has no way to
+take back a time step that the analog solver abandons after the logic has run ahead. It
+appeared at no code change in the 100 samples of ``make dispersion`` or in CI's 30, only at the
+island's hand-over, where INJ_EN of two pixels, CHECK and VCAL_LO switch within a few cycles.
+It is not fixed, and the island's search on transistors stays in signoff/pending. Running the
+logic through d_cosim's Verilator interface was not tried.
+
 Targets of the production trim
 ------------------------------
 
