@@ -57,7 +57,7 @@ def main():
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     finish(figure, os.path.join(out, "datasheet_tot.png"),
-           "transistors with the extracted preamplifier, and the model")
+           "transistors with every drawn block extracted, and the model")
 
     # S-CURVE OF A TRIMMED PIXEL
     trimmed = record["trimmed_e"]
@@ -96,7 +96,8 @@ def main():
     axes.set_title("Trim DAC on the nominal pixel")
     axes.grid(True, alpha=0.3)
     axes.legend()
-    finish(figure, os.path.join(out, "datasheet_dac.png"), "transistors and the model")
+    finish(figure, os.path.join(out, "datasheet_dac.png"),
+           "transistors with every drawn block extracted, and the model")
 
     # THRESHOLDS OF THE POPULATION
     figure, axes = plt.subplots(figsize=(5.5, 3.6))

@@ -289,30 +289,30 @@ Electrical characteristics
      - the same
    * - Discriminator idle current
      - 18 mV below its trip point
-     - 630 (ss_cold)
+     - 638 (ss_cold)
      - 660
-     - 739 (ff_hot)
+     - 725 (ff_hot)
      - nA
      - discriminator bench, discriminator and DAC extracted
    * - HIT rise time, 10 to 90 %
      - two flop inputs and 5 fF
-     - 0.70 (tt)
-     - 0.70
-     - 1.39 (ff_hot)
+     - 0.76 (tt)
+     - 0.76
+     - 1.45 (ff_hot)
      - ns
      - discriminator bench, discriminator and DAC extracted
    * - Model ToT error
      - 6000 e-, 1000 e- threshold
-     - 0.15 (ff_hot)
-     - 2.05
-     - 2.30 (ff_cold)
+     - 0.12 (ss_hot)
+     - 1.99
+     - 2.29 (ff_cold)
      - %
      - model bench against the channel; limit 10
    * - Model LSB against the dac bench's
      - nominal pixel
-     - 1.17 (ss_cold)
-     - 1.35
-     - 2.05 (ff_cold)
+     - 0.70 (ss_cold)
+     - 0.98
+     - 1.47 (ff_cold)
      - %
      - model bench
    * - Model population in range
@@ -325,18 +325,17 @@ Electrical characteristics
    * - Noise hits at threshold
      - trimmed model population
      -
-     - 4e-142
-     - 1.5e-80 (ss_hot)
+     - 9e-164
+     - 7e-96 (ss_hot)
      - Hz
      - model, an estimate from .noise
 
 Typ is tt; min and max are over the five corners, with the corner in brackets. "Channel" means
 the channel's configuration, signoff/egrix.toml, whose benches simulate all five blocks as their
 drawn and extracted netlists. Every figure comes from one ``bash .ci/run`` on a clean clone of
-commit c459e8e, whose channel configuration ended SIGNOFF PASS, except the discriminator rows,
-from ``signoff sim`` of benches/disc.sp at every corner on the tree of commit da3f187, before each
-preamplifier had its own load diode and the bias diodes were stacked, and the records named in
-the rows. The spread before trim of CI's 30 samples lies above the records because those 30
+commit 7f950d6, whose seven configurations ended SIGNOFF PASS, except the discriminator rows,
+from ``signoff sim`` of benches/disc.sp at every corner on the same tree, and the records named
+in the rows. The spread before trim of CI's 30 samples lies above the records because those 30
 draws are a small sample; the model bench's budget in the same run is 394.8 e-. The model's
 trimmed spread includes the noise of 330 injections a decision, which the transistor runs'
 noise-free search does not see. The rows that take the DAC at codes -15 and +15 run at the
@@ -453,11 +452,11 @@ Curves
 
    The drawn preamplifier, made by layout/render_png.py from layout/egrix_preamp.py.
 
-The plots come from `make datasheet` on the tree of commit da3f187, which runs the model bench
-and benches/datasheet.py at tt with `signoff sim` on the channel with its three blocks
+The plots come from `make datasheet` on the tree of commit 7f950d6, which runs the model bench
+and benches/datasheet.py at tt with `signoff sim` on the channel with every drawn block
 extracted, and draws them with benches/datasheet_plots.py. The model converts the DAC's trip
 shifts to electrons with the threshold's own slope from the dac bench's search, so its LSB
-lies within 2.1 % of the transistors' at every corner (model bench, the run above).
+lies within 1.5 % of the transistors' at every corner (model bench, the run above).
 
 Layout
 ------

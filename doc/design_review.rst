@@ -505,11 +505,11 @@ Review of the production trim
 
 The trim was made to meet the specification as a tester runs it: with the noise of every
 injection, one schedule for the whole chip, and IB_TRIM set from each chip's own scans. R52 to
-R60 of the plan are taken into the design as below, and P1 to P4 were met on the way. Figures
+R60 of the plan are taken into the design as below, and P1 to P5 were met on the way. Figures
 come from the runs that each entry names; "model bench at every corner" is ``signoff sim
 signoff/egrix.toml model`` at the five corners on the working tree that became 9409375, with
-every drawn block extracted; the CI run of c459e8e, which the README names, gives the same
-figures at the four corners where its model bench ran.
+every drawn block extracted, and the CI run of 7f950d6, which the README names, gives the same
+figures at all five.
 
 .. list-table::
    :header-rows: 1

@@ -436,7 +436,11 @@ input device's gm falls by the same 1.2 %, and the pulse peaks 0.17 % lower and 
 The new devices' own noise adds about 0.06 e-. Units of 1, 2 and 4 um at L = 20 um are all 1.1 to
 1.3 % short at ss_hot. A sink 2 % wider than its reference restores the current, but the two
 would no longer be one matched unit, so the matched unit was kept and the 0.4 e- accepted (the
-limit is 180 e-). The noise bench at ss_hot covers it.
+limit is 180 e-). A third try stacked two units in series in both the sink and its reference,
+as the Krummenacher tail is, to make the pair longer: on the schematic it took ENC at ss_hot
+only from 165.01 to 164.94 e- and at ss_cold from 146.15 to 146.03 e- (``signoff sim`` of the
+noise bench with ``--schematic`` on copies of 7f950d6), for twice the area, so it was not
+drawn. The noise bench at ss_hot covers it.
 
 Implant slots in the injection switch and the bias block
 ---------------------------------------------------------
@@ -547,13 +551,14 @@ The targets of the production trim, each from the run named:
   CI run); the model's noise-free spread at tt, 30.26 e-, within 3 e- of the transistors'
   32.4 e-; the rule's LSB at tt, 104.5 e- (about 113 e-); the time of a pixel, 39.8 ms (40 ms),
   and of an island, 159.4 ms (160 ms).
-- Met in the CI run of c459e8e: the trimmed spread over CI's 30 samples, 23.6 e- rms (35 e-);
+- Met in the CI run of 7f950d6: the trimmed spread over CI's 30 samples, 23.6 e- rms (35 e-);
   codes used, 10 (10 at most); ToT 178.1 ns at ss_hot, walk 69.2 ns at ss_cold, power 8.36 uW
-  at tt, all no worse than before.
+  at tt, all no worse than before; CI itself took 18 min 2 s on 8 cores (30 minutes). The
+  landing run of b1e2db8 had taken 31 min 55 s, and in the session before it the model bench
+  took 380 to 550 s of CPU a corner against 220 to 245 s in this run.
 - Missed: ENC at ss_hot is 172.8 e- against the aim of no worse than 172.4 e-, the 0.4 e- that
   each preamplifier's local load diode added in the island's work (I1); the model's pixel step
-  still leaves out the threshold slope's own spread (doc/design_review.rst, P4); and CI took
-  longer than its 30 minutes (signoff/pending).
+  still leaves out the threshold slope's own spread (doc/design_review.rst, P4).
 - The untrimmed spread target of the drawn channel (346 e-) was judged on CI's 30 samples
   (343 e-). On the records it is 381 e- over the 200 samples of doc/mismatch.rst (347 to
   423 e-, on the tree of 7e56a99) and 381 e- over the 100 of doc/dispersion.rst (335 to

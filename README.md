@@ -28,13 +28,10 @@ island at a 100 um pitch that shares one bias block and one trim search.
 
 ## Results
 
-Every figure in this section comes from one `bash .ci/run` on a clean clone of commit c459e8e,
+Every figure in this section comes from one `bash .ci/run` on a clean clone of commit 7f950d6,
 run beside ../shared with a PATH whose python3 is the operating system's own and an empty HOME,
-unless it names another run. The trim DAC's, the injection switch's and the bias block's `signoff
-run`s ended SIGNOFF PASS, and so did the island's (SIGNOFF PASS, 0 errors at every corner); the channel's, the preamplifier's and the discriminator's
-failed on a bench that could not run (a model run killed when memory ran out, the ENC deck's
-operating point at ff_hot and the walk bench's 30-minute time-out; the last two are fixed, see
-"CI time" below). What is still short of an aim of the design is listed in `signoff/pending`.
+unless it names another run. All seven `signoff run`s ended SIGNOFF PASS. What is still short of
+an aim of the design is listed in `signoff/pending`.
 
 In the channel's configuration every bench simulates all five blocks as their drawn and
 extracted netlists (capacitance only), joined by the wire estimates between blocks in
@@ -60,8 +57,8 @@ and walk are the worst of codes -15, 0 and +15, with VTH tuned again for 1000 e-
 | power, idle, trim DAC at full code | at most 9 uW | 8.36 uW | | tt | the same, DAC at 9.5 nA |
 | enc_stretch | at most 120 e- | 152 e- | 172.8 e- (missed) | ss_hot | the same |
 | power_stretch | at most 5 uW | 8.36 uW (missed) | | tt | the same |
-| model_tot: model against transistors on ToT | at most 10 % | 2.05 % | 2.30 % | ff_cold | model against the same |
-| noise_hits (reported), an estimate from .noise | none | 4e-142 Hz | 1.5e-80 Hz | ss_hot | model |
+| model_tot: model against transistors on ToT | at most 10 % | 1.99 % | 2.29 % | ff_cold | model against the same |
+| noise_hits (reported), an estimate from .noise | none | 9e-164 Hz | 7e-96 Hz | ss_hot | model |
 | function_tt: search through d_cosim, then hits | 0 errors | 0 | | tt | every block extracted |
 | function: hit train from a supply ramp | 0 errors | 0 | 0 | every corner | the same |
 | csa_phase_margin | at least 60 deg | 75.9 deg | 66.0 deg | ff_hot | the same |
@@ -70,8 +67,8 @@ and walk are the worst of codes -15, 0 and +15, with VTH tuned again for 1000 e-
 | rtl_bench: testbench failures (single and island search) | 0 | 0 | | no corner | RTL, Icarus |
 | rtl_reset: unknown outputs after reset (single and island search) | 0 | 0 | | no corner | RTL, Icarus |
 | flow_violations: routing and DRC | 0 | 0 | | no corner | routed trim search, OpenROAD |
-| flow_setup_slow, flow_hold_slow | no negative slack | 17.8 ns, 0.68 ns | | slow corner | routed trim search, OpenROAD |
-| flow_setup_fast, flow_hold_fast | no negative slack | 19.3 ns, 0.21 ns | | fast corner | routed trim search, OpenROAD |
+| flow_setup_slow, flow_hold_slow | no negative slack | 17.8 ns, 0.64 ns | | slow corner | routed trim search, OpenROAD |
+| flow_setup_fast, flow_hold_fast | no negative slack | 19.3 ns, 0.19 ns | | fast corner | routed trim search, OpenROAD |
 | flow_derate, flow_period | at least 5 %, at most 25 ns | 5 %, 25 ns | | | routed trim search, OpenROAD |
 | inject function: charge errors of the drawn switch | 0 errors | 0 | 0 | every corner | egrix_inject extracted |
 | bias startup: lines not settled 0.5 ms after a supply ramp | 0 errors | 0 | 0 | every corner | egrix_bias extracted |
@@ -92,9 +89,9 @@ device sensitivities in the same run is 394.8 e- at tt, and its 10,000 model pix
 
 | Configuration | What it judges | Extracted | Verdict and figures of that run |
 |---|---|---|---|
-| signoff/egrix.toml | the whole channel: every row above but the last three, three planted faults | all five blocks | SIGNOFF FAIL in that run: 25 of 26 rows met, and model_tot gave no value at ss_cold, where the kernel killed the model bench when memory ran out (the same bench gave every figure in a run of its own); its three planted faults caught |
-| signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF FAIL in that run (the ENC deck's operating point at ff_hot); `signoff run` of 803c2a1, with 1000 Newton iterations: SIGNOFF PASS; 2607 um2 (44.6 x 58.5 um with implants) |
-| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF FAIL in that run (the walk bench's 30-minute time-out at every corner at the lower priority); `signoff run` of 9516612 alone: SIGNOFF PASS, walk 55.4 ns at tt and 69.3 ns at ss_cold; egrix_disc 347.75 um2 |
+| signoff/egrix.toml | the whole channel: every row above but the last three, three planted faults | all five blocks | SIGNOFF PASS; 26 of 26 rows met, its three planted faults caught |
+| signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF PASS; 2607 um2 (44.6 x 58.5 um with implants); ENC 152.1 e- at tt and 172.9 e- at ss_hot |
+| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; walk 55.4 ns at tt and 69.3 ns at ss_cold; egrix_disc 347.75 um2 |
 | signoff/trimdac.toml | the drawn DAC alone: drc, lvs, pex, monotonic over 30 mismatch samples at tt and monotonic_nominal at every corner, one fault | egrix_trimdac | SIGNOFF PASS; 557.45 um2; 0 errors in every sample and at every corner |
 | signoff/inject.toml | the drawn injection switch alone: drc, lvs, pex, its function row as charge into a held node at the tester's VCAL levels | egrix_inject | SIGNOFF PASS; 54.9 um2; worst charge error 0.30 e- (ss_hot) against 12 e-, 0.01 e- with INJ_EN low against 10 e- |
 | signoff/bias.toml | the drawn bias block alone: drc, lvs, pex, its startup row with four pixels' loads | egrix_bias | SIGNOFF PASS; 1823 um2, the stacked diodes inside the same outline; every line settled within 91 us of the ramp's start at every corner (PB_KRUM the slowest) |
@@ -110,30 +107,23 @@ island's worst pixel IN has 11.03 fF, OUT 18.85 fF, TRIM_A 2.39 fF, TRIM_B 9.13 
 
 ### CI time
 
-The `bash .ci/run` of c459e8e shared the machine with two other studies for its first minutes
-and with a run of the preamplifier's configuration and one walk bench for about ten minutes
-later on, and it took 47 min 0 s of wall and 281 CPU-minutes. Its channel configuration's rows took 39 minutes (2340 s) and
-failed one run: the model bench at ss_cold was killed by the kernel when memory ran out, at
-threshold slope (the same bench at ss_cold gave every figure in a run of its own on the same
-code, the table above). The preamplifier's configuration failed on its ENC deck at ff_hot,
-whose operating point needs more than 100 Newton iterations with the stacked bias diodes, and
-the discriminator's on its walk bench's 30-minute time-out at the lower priority. Both are fixed
-(1000 iterations in signoff/preamp.toml, 60 minutes for the walk bench); `signoff run
-signoff/preamp.toml` then ended SIGNOFF PASS, `signoff run signoff/disc.toml` on 9516612
-SIGNOFF PASS, and the model bench at ss_cold on 9516612 gave model_tot 2.24 % with the same
-figures as the table above. No full run of the fixed tree was made before the stop.
-
-Earlier clean runs, before this work:
+The `bash .ci/run` of 7f950d6 above took 18 min 2 s of wall and 122 CPU-minutes on 8 cores, with
+nothing else on the machine. The channel's configuration sets the time: alone on the same
+machine it took 15 min 53 s (on b1e2db8), of which its 30 trim_mc samples, each about 70 s of CPU
+before the shorter slots of the logic on transistors (doc/design_review.rst, P5), took the first
+five minutes on every core, and its model bench about 4 minutes of CPU a corner. The landing run
+of b1e2db8 took 31 min 55 s. In the session before it the model bench took 380 to 550 s of CPU
+a corner, against 220 to 245 s in the run above, so the time depends on the machine as much as
+on the tree.
 
 | Commit | PATH's python3 | Wall | User CPU |
 |---|---|---|---|
+| 7f950d6 | the operating system's own (3.13) | 18 min 2 s | 122 CPU-minutes |
+| b1e2db8, the landing run | not known | 31 min 55 s | not known |
+| c459e8e, with other runs on the machine | the operating system's own (3.13) | 47 min 0 s | 281 CPU-minutes |
 | e2faf29 | the operating system's own (3.13) | 27 min 53 s | 176 CPU-minutes |
 | c5efeb0 | the normal PATH's (3.11) | 30 min 51 s | 188 CPU-minutes |
 | 9c555b1, the configurations beside the channel's at a lower priority | the normal PATH's (3.11) | 29 min 5 s | 202 CPU-minutes |
-
-The channel's configuration sets the time: its 30 mismatch samples now run the six-slot search
-with 20 us of settling, and its model bench adds the step budget and the chip's rule, about 7
-minutes a corner, so CI no longer fits the 30 minutes aimed at (signoff/pending).
 
 ### Island
 
@@ -168,10 +158,7 @@ their own full-scale shift. The model bench applies that rule at every corner fr
 simulations there: the offset spread from its gate-shift budget, the DAC's steps, and each
 pixel's step spread from its gain, its first stage and its units. It then trims 10,000 model
 pixels with the SystemVerilog search in Verilator at the rule's LSB, with 330 injections a
-decision and the ENC of the same run on every injection. From the CI run above, whose run at
-ss_cold was killed (see "CI time"), and at ss_cold from `signoff sim signoff/egrix.toml model` at
-every corner on the working tree that became 9409375, which gave the same figures as CI at the
-other four corners:
+decision and the ENC of the same run on every injection. From the CI run above:
 
 | Corner | Offset spread | LSB at 9.5 nA | IB_TRIM by the rule | LSB there | From emulated scans | Trimmed, production | Noise-free | In range |
 |---|---|---|---|---|---|---|---|---|
@@ -200,16 +187,16 @@ model's budget is 394.8 e-.
 ### Discriminator
 
 The discriminator alone, from `signoff sim signoff/egrix.toml disc` at each corner on the tree of
-commit da3f187 (benches/disc.sp, the drawn discriminator and DAC extracted, no row), with delays
+commit 7f950d6 (benches/disc.sp, the drawn discriminator and DAC extracted, no row), with delays
 taken from OUT crossing the static trip point:
 
 | Corner | Idle current | Rise, 3 mV | Rise, 30 mV | Fall, 0.4 mV/ns ramp | Fall, step | HIT rise / fall |
 |---|---|---|---|---|---|---|
-| tt | 660 nA | 122 ns | 62.7 ns | 60.2 ns | 58.7 ns | 0.70 / 0.33 ns |
-| ss_cold | 630 nA | 137 ns | 69.1 ns | 63.5 ns | 61.9 ns | 0.86 / 0.37 ns |
-| ss_hot | 647 nA | 135 ns | 72.6 ns | 69.5 ns | 68.9 ns | 0.96 / 0.42 ns |
-| ff_cold | 676 nA | 116 ns | 55.5 ns | 53.4 ns | 51.4 ns | 0.75 / 0.35 ns |
-| ff_hot | 739 nA | 112 ns | 56.9 ns | 60.4 ns | 59.1 ns | 1.39 / 0.44 ns |
+| tt | 660 nA | 123 ns | 63.2 ns | 61.0 ns | 59.5 ns | 0.76 / 0.37 ns |
+| ss_cold | 638 nA | 137 ns | 69.1 ns | 63.9 ns | 62.4 ns | 0.94 / 0.42 ns |
+| ss_hot | 643 nA | 136 ns | 73.5 ns | 71.0 ns | 70.4 ns | 1.07 / 0.48 ns |
+| ff_cold | 677 nA | 117 ns | 55.8 ns | 54.0 ns | 52.0 ns | 0.78 / 0.37 ns |
+| ff_hot | 725 nA | 116 ns | 58.3 ns | 61.9 ns | 60.8 ns | 1.45 / 0.47 ns |
 
 `make headroom` prints |Vds| - |Vdsat| of the signal-path devices at ss_cold and ff_hot, and
 doc/design_review.rst records its table.
