@@ -9,9 +9,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from egrix import measure, search
 from egrix.bench import DECIDE, STEP_TIME, Channel, emit, falling_steps, trim_levels
 
-PROBES = [(150e-6, search.TARGET - 2 * search.LSB, False),
-          (170e-6, search.TARGET + 2 * search.LSB, True)]
-STOP = 185e-6
+PROBES = [(search.SEARCH_END + 17e-6, search.TARGET - 2 * search.LSB, False),
+          (search.SEARCH_END + 37e-6, search.TARGET + 2 * search.LSB, True)]
+STOP = search.SEARCH_END + 52e-6
 HELD_OFFSET = -1200.0   # electrons of VTH below the tuned one, so HIT idles high at code 0
 SAME_CIRCUIT = 50e-6    # volts between the two processes' operating points
 

@@ -14,11 +14,8 @@ from egrix.bench import (DECIDE, DECIDE_STEP, ROOT, STEP_TIME, Channel, emit, en
 
 PIXELS = 4
 LOGIC = "build/rtl/egrix_island_search_cosim.vvp"
-PERIOD = 25e-9
-START = 1e-6
-SLOT_CYCLES = 800 + 80                # SETTLE and SPACING at one injection a decision
-PIXEL_CYCLES = 6 * SLOT_CYCLES + 4
-STOP = START + (PIXELS * PIXEL_CYCLES + 20) * PERIOD + 2e-6
+PIXEL_CYCLES = search.SLOTS * search.SLOT_CYCLES + 4
+STOP = search.START + (PIXELS * PIXEL_CYCLES + 20) * search.PERIOD + 2e-6
 SEARCH_CHARGE = search.TARGET + search.LSB / 2
 SAME_CIRCUIT = 50e-6                  # volts between the processes' operating points
 FINGERPRINT = ("in", "in1", "in2", "in3", "ib_pre", "ib_krum", "ib_disc", "ib_trim")

@@ -12,7 +12,7 @@ from egrix.search import TARGET
 
 TRIMMED_HALF = 200.0         # electrons; where a trimmed threshold is looked for first
 LOWEST = 20.0                # electrons; a pixel that fires below this is measured through VTH
-STOP = 140e-6               # six slots of 22 us after the start at 1 us
+STOP = search.SEARCH_END + 7e-6
 SAME_DRAW = 50e-6            # volts; another draw moves these nodes by millivolts, and the
                              # comparator node of a pixel at its trip point by microvolts
 

@@ -631,8 +631,9 @@ figures at all five.
        the next injection still comes 21 us after inject falls (19 us between production's
        injections). Over the 100 samples of ``make dispersion`` every code and trimmed threshold
        was the same as with 20 us (doc/dispersion.rst on 61aa526 against 3c332aa), and the
-       search transient fell from 26.5 to 15.5 s of CPU a sample. The island's wrapper keeps
-       20 us (doc/failures.rst).
+       search transient fell from 26.5 to 15.5 s of CPU a sample. The island's wrapper takes
+       the same 2 us (its time reversal, doc/failures.rst, came with 20 us too). Every bench
+       takes the slot's length from egrix/search.py.
      - trim_mc, function_tt, ``make dispersion``
 
 Noise budget

@@ -10,6 +10,11 @@ TARGET = 1000.0         # electrons
 LSB = 123.0             # the tester's LSB in electrons at the 9.5 nA ceiling, the dac bench at tt
 LOGIC = "build/rtl/egrix_trim_search_cosim.vvp"
 START = 1e-6            # start pulse after reset
+PERIOD = 25e-9          # the tester's 40 MHz clock
+# SETTLE and SPACING of the cosimulation wrappers in clock cycles, at one injection a decision
+SLOT_CYCLES = 800 + 80
+SLOTS = 6
+SEARCH_END = START + SLOTS * SLOT_CYCLES * PERIOD
 WINDOW = 800e-9         # the logic counts a hit this long after inject rises
 DECISIONS = 5
 OUTPUTS = ("oor", "done", "mag3", "mag2", "mag1", "mag0", "sign", "check", "inject_l")
@@ -34,8 +39,8 @@ TESTER_CLOCK = f"""
 * TESTER: 40 MHz clock straight into the logic, reset and start through 1 k
 Vclock_rate clock_rate 0 0.5
 Aclock clock_rate clk_d clock
-.model clock d_osc(cntl_array=[0 1] freq_array=[40e6 40e6] duty_cycle=0.5 init_phase=180
-+ rise_delay=100p fall_delay=100p)
+.model clock d_osc(cntl_array=[0 1] freq_array=[{1 / PERIOD:g} {1 / PERIOD:g}] duty_cycle=0.5
++ init_phase=180 rise_delay=100p fall_delay=100p)
 Vrst rst_src 0 PWL(0 0 200n 0 201n {{vdd}})
 Rrst rst_src rst_a 1k
 Crst rst_a 0 5f

@@ -270,7 +270,7 @@ The bench supplies these:
 The trim search runs at 40 MHz with one injection a decision on transistors, the code changing
 2 us after each injection and the next injection 20 us after each code change (40 us in
 production), and every search takes six slots, so it ends 132 us after its start. The island's
-search on transistors (`make island-trim`) keeps 20 us after each injection. Its injections use the channel's own LSB at the
+search on transistors (`make island-trim`) has the same slots. Its injections use the channel's own LSB at the
 bench's IB_TRIM: 123 e- at 9.5 nA (search charge 1061.5 e-) in the cosim bench and 104.54 e- at
 8.79 nA (1052.27 e-) in trim_mc. The channel
 bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
