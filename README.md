@@ -30,8 +30,10 @@ island at a 100 um pitch that shares one bias block and one trim search.
 
 Every figure in this section comes from one `bash .ci/run` on a clean clone of commit 7f950d6,
 run beside ../shared with a PATH whose python3 is the operating system's own and an empty HOME,
-unless it names another run. All seven `signoff run`s ended SIGNOFF PASS. What is still short of
-an aim of the design is listed in `signoff/pending`.
+unless it names another run. All seven `signoff run`s ended SIGNOFF PASS. Two clean runs of
+9de85ad, which takes the cosimulation's slot timing from one place, gave every channel figure
+the same and ended SIGNOFF PASS in all seven (see "CI time"). What is still short of an aim of
+the design is listed in `signoff/pending`.
 
 In the channel's configuration every bench simulates all five blocks as their drawn and
 extracted netlists (capacitance only), joined by the wire estimates between blocks in
@@ -118,6 +120,8 @@ on the tree.
 
 | Commit | PATH's python3 | Wall | User CPU |
 |---|---|---|---|
+| 9de85ad | the operating system's own (3.13), empty HOME | 20 min 46 s | 150 CPU-minutes |
+| 9de85ad | the normal PATH's (3.11), a new temporary HOME | 19 min 33 s | 136 CPU-minutes |
 | 7f950d6 | the operating system's own (3.13) | 18 min 2 s | 122 CPU-minutes |
 | b1e2db8, the landing run | not known | 31 min 55 s | not known |
 | c459e8e, with other runs on the machine | the operating system's own (3.13) | 47 min 0 s | 281 CPU-minutes |
