@@ -25,11 +25,18 @@ build/rtl/egrix_trim_search_cosim.vvp: $(RTL)
 
 ISLAND_RTL := rtl/egrix_trim_search.sv rtl/egrix_island_search.sv rtl/egrix_island_search_cosim.sv
 
-build/rtl/egrix_island_search_cosim.vvp: $(ISLAND_RTL)
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s egrix_island_search_cosim $(ISLAND_RTL)
+# The island's search on transistors runs in Verilator, whose shim in d_cosim keeps no time of
+# its own (doc/failures.rst). vlnggen names the library after its first .v file, and these are
+# .sv, so it writes .so and the rule renames it.
+ISLAND_LOGIC := build/island_trim/logic/egrix_island_search_cosim.so
 
-rtl: build/rtl/egrix_trim_search_cosim.vvp build/rtl/egrix_island_search_cosim.vvp
+$(ISLAND_LOGIC): $(ISLAND_RTL)
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && ngspice -b vlnggen -- -Wall --top-module egrix_island_search_cosim $(abspath $(ISLAND_RTL))
+	mv $(@D)/.so $@
+
+rtl: build/rtl/egrix_trim_search_cosim.vvp
 
 # LAYOUT
 build/gds/egrix_preamp.gds: layout/egrix_preamp.py layout/primitives.py
@@ -171,8 +178,9 @@ island-flow:
 	FLOW_CORES=2 sh flow/run.sh build/flow_island flow/island/config.mk
 
 # ISLAND TRIM SEARCH on transistors at tt, the island extracted whole, recorded in
-# doc/island_trim.rst; the bench has no row, so CI never runs it (about 25 CPU-minutes and 8 GB)
-island-trim: rtl layout
+# doc/island_trim.rst; the bench has no row, so CI never runs it (about 13 CPU-minutes, with at
+# most three ngspice processes at once)
+island-trim: rtl layout $(ISLAND_LOGIC)
 	signoff sim signoff/island.toml island_trim --corner tt --out build/island_trim/run
 	$(PYTHON) benches/island_trim_record.py build/island_trim/run doc/island_trim.rst
 

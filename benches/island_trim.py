@@ -1,4 +1,5 @@
 import multiprocessing
+import multiprocessing.connection
 import os
 import resource
 import sys
@@ -13,8 +14,19 @@ from egrix.bench import (DECIDE, DECIDE_STEP, ROOT, STEP_TIME, Channel, emit, en
                          trim_levels)
 
 PIXELS = 4
-LOGIC = "build/rtl/egrix_island_search_cosim.vvp"
+LOGIC = "build/island_trim/logic/egrix_island_search_cosim.so"
 PIXEL_CYCLES = search.SLOTS * search.SLOT_CYCLES + 4
+# cycles from a pixel's INJ_EN rise: the start synchroniser and SETTLE before the first
+# injection, inject's width, and check's rise at the end of the fifth slot
+FIRST_INJECTION = 803
+PULSE_CYCLES = 40
+SPACING = 80
+CHECK_RISE = FIRST_INJECTION + (search.SLOTS - 2) * search.SLOT_CYCLES + SPACING
+EDGE_TOLERANCE = 5e-9
+WORKERS = 3                           # sweep processes at a time
+# d_cosim's notices when the analog solver steps back behind the logic
+COSIM_NOTICES = ("simulated event is in the past", "xspice time is behind vtime",
+                 "impossible delay", "requested output in the past")
 STOP = search.START + (PIXELS * PIXEL_CYCLES + 20) * search.PERIOD + 2e-6
 SEARCH_CHARGE = search.TARGET + search.LSB / 2
 SAME_CIRCUIT = 50e-6                  # volts between the processes' operating points
@@ -104,7 +116,7 @@ def code_levels(pixel, code):
 # LOGIC
 
 def logic_lines():
-    search.link_logic(os.path.join(ROOT, LOGIC), "island_logic.vvp")
+    search.link_logic(os.path.join(ROOT, LOGIC), "island_logic.so")
 
     pixels = range(PIXELS - 1, -1, -1)
     hits = " ".join("HIT" if pixel == 0 else f"HIT{pixel}" for pixel in pixels)
@@ -121,7 +133,7 @@ Abridge [rst_a start_a {hits}] [rst_d start_d {hits_d}] to_logic
 .model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p)
 Asearch [clk_d rst_d start_d {hits_d}]
 + [{digital}] search
-.model search d_cosim(simulation="ivlng" sim_args=["island_logic.vvp"] delay=500p)
+.model search d_cosim(simulation="./island_logic.so" delay=500p)
 Aout [{digital}]
 + [{" ".join(outputs)}] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 input_load=1f
@@ -147,11 +159,14 @@ def run_logic(island, volts_per_electron):
     wave = island.transient(stop=STOP, step=20e-9)
     # d_cosim opens the logic as the transient starts, and a wrong path or port count only
     # warns there, leaving the outputs at zero
-    warnings = [line for line in island.spice.lines[start:]
-                if "unable to open" in line.lower() or "co-simulator" in line.lower()]
+    lines = [line.lower() for line in island.spice.lines[start:]]
+    warnings = [line for line in lines
+                if any(word in line for word in ("unable to open", "cannot open", "failed to load",
+                                                 "co-simulator"))]
     if warnings:
         raise SystemExit("the logic did not load: " + " | ".join(warnings))
-    return wave
+    notices = [line for line in lines if any(word in line for word in COSIM_NOTICES)]
+    return wave, notices
 
 
 def pixel_wave(wave, pixel, vdd):
@@ -171,6 +186,48 @@ def pixel_wave(wave, pixel, vdd):
     for bit in range(4):
         view[f"mag{bit}"] = wave[f"mag{bit}_{pixel}"]
     return view, rises[0], falls[0]
+
+
+def schedule_errors(wave, vdd, codes):
+    """Edges of the logic that are off the tester's schedule, counted from pixel 0's INJ_EN.
+
+    Verilator's shim keeps no time, so a clock edge that d_cosim delivered twice or lost
+    would only show as a cycle more or less between two edges of the logic.
+    """
+    time_axis = wave["time"]
+
+    def edges(name, sense):
+        return measure.crossings(time_axis, wave[name], vdd / 2, sense)
+
+    origin = edges("injen0", 1)[0]
+    expected = {("done", 1): [PIXELS * PIXEL_CYCLES], ("done", -1): [],
+                ("inject_l", 1): [], ("inject_l", -1): [], ("check", 1): [], ("check", -1): []}
+    for pixel in range(PIXELS):
+        begin = pixel * PIXEL_CYCLES
+        expected[(f"injen{pixel}", 1)] = [begin]
+        expected[(f"injen{pixel}", -1)] = [begin + PIXEL_CYCLES]
+        expected[("check", 1)].append(begin + CHECK_RISE)
+        expected[("check", -1)].append(begin + CHECK_RISE + search.SLOT_CYCLES)
+        # the sixth slot injects only a pixel at k = 31
+        slots = search.SLOTS if codes[pixel] == 15 else search.SLOTS - 1
+        for slot in range(slots):
+            rise = begin + FIRST_INJECTION + slot * search.SLOT_CYCLES
+            expected[("inject_l", 1)].append(rise)
+            expected[("inject_l", -1)].append(rise + PULSE_CYCLES)
+
+    notes = []
+    for (name, sense), cycles in expected.items():
+        found = edges(name, sense)
+        edge = "rises" if sense > 0 else "falls"
+        if len(found) != len(cycles):
+            notes.append(f"{name} {edge} {len(found)} times, the schedule {len(cycles)}")
+            continue
+        late = (found - origin) / search.PERIOD - np.array(cycles, dtype=float)
+        worst = int(np.argmax(np.abs(late))) if len(late) else 0
+        if len(late) and abs(late[worst]) * search.PERIOD > EDGE_TOLERANCE:
+            notes.append(f"{name} {edge} {late[worst]:+.2f} cycles off the schedule at "
+                         f"{found[worst] * 1e6:.4f} us")
+    return len(notes), notes
 
 
 def review_island(wave, vdd):
@@ -208,7 +265,10 @@ def review_island(wave, vdd):
     if not done[0] >= previous_end - 1e-9:
         notes.append("done rose before the last pixel's search ended")
         errors += 1
-    return codes, flags, errors, notes
+    late, late_notes = schedule_errors(wave, vdd, codes)
+    errors += late
+    notes += late_notes
+    return codes, flags, errors, notes, len(injections)
 
 
 # SWEEPS
@@ -297,25 +357,29 @@ def sweep_pixel(job, connection):
 
 def run_sweeps(job, codes):
     context = multiprocessing.get_context("spawn")
-    running = []
-    for pixel in range(PIXELS):
-        receiver, sender = context.Pipe(duplex=False)
-        process = context.Process(target=sweep_pixel,
-                                  args=(dict(job, pixel=pixel, codes=codes), sender))
-        process.start()
-        sender.close()
-        running.append((receiver, process))
-    results = []
-    for pixel, (receiver, process) in enumerate(running):
-        try:
-            result = receiver.recv()
-        except EOFError:
-            result = None
-        process.join()
-        if result is None or process.exitcode != 0:
-            raise SystemExit(f"the sweep of pixel {pixel} failed (exit code {process.exitcode})")
-        results.append(result)
-    return results
+    waiting = list(range(PIXELS))
+    running = {}
+    results = {}
+    while waiting or running:
+        while waiting and len(running) < WORKERS:
+            pixel = waiting.pop(0)
+            receiver, sender = context.Pipe(duplex=False)
+            process = context.Process(target=sweep_pixel,
+                                      args=(dict(job, pixel=pixel, codes=codes), sender))
+            process.start()
+            sender.close()
+            running[receiver] = (pixel, process)
+        for receiver in multiprocessing.connection.wait(list(running)):
+            pixel, process = running.pop(receiver)
+            try:
+                result = receiver.recv()
+            except EOFError:
+                result = None
+            process.join()
+            if result is None or process.exitcode != 0:
+                raise SystemExit(f"the sweep of pixel {pixel} failed (exit code {process.exitcode})")
+            results[pixel] = result
+    return [results[pixel] for pixel in range(PIXELS)]
 
 
 def main():
@@ -340,11 +404,13 @@ def main():
 
     # SEARCH through the logic
     logic_began = time.process_time()
-    wave = run_logic(island, volts_per_electron)
+    wave, notices = run_logic(island, volts_per_electron)
     emit("logic_cpu_s", time.process_time() - logic_began)
-    codes, flags, errors, notes = review_island(wave, island.vdd)
-    for note in notes:
+    codes, flags, errors, notes, injections = review_island(wave, island.vdd)
+    for note in notes + notices[:5]:
         print(note)
+    emit("injections", injections)
+    emit("cosim_notices", len(notices))
 
     # SWEEPS, one process a pixel
     results = run_sweeps(job, codes)

@@ -535,8 +535,21 @@ and 241.17 us, 9 and 5 ns back), and signoff voids a run that prints it. d_cosim
 take back a time step that the analog solver abandons after the logic has run ahead. It
 appeared at no code change in the 100 samples of ``make dispersion`` or in CI's 30, only at the
 island's hand-over, where INJ_EN of two pixels, CHECK and VCAL_LO switch within a few cycles.
-It is not fixed, and the island's search on transistors stays in signoff/pending. Running the
-logic through d_cosim's Verilator interface was not tried.
+The island's search now runs in Verilator through d_cosim, from a shared library that ngspice's
+vlnggen builds from rtl/egrix_island_search_cosim.sv. Verilator's shim keeps no time of its own,
+so it has no time to reverse. In the first such run d_cosim printed "XSPICE time is behind
+vtime" four times, once at the end of each pixel's turn (133.17, 265.27, 397.37 and 529.47 us).
+Each time the analog solver was 9.2 ns behind the logic, the same step back that Icarus had
+reported at the first hand-over.
+
+Verilator would also take a clock edge delivered a second time after such a step, and would
+print nothing. The bench therefore checks every edge of inject, check, INJ_EN and done against
+the tester's schedule in clock cycles from pixel 0's INJ_EN rise, within 5 ns, and it still
+replays each decision against HIT. ``make island-trim`` on 3c3429e with these changes put no
+edge off the schedule. It gave 20 injections, 4 of 4 codes agreeing with the threshold sweeps and
+0 errors on the island extracted whole (doc/island_trim.rst). The step back itself comes from
+d_cosim, which cannot take back a time step that the analog solver abandons after the logic has
+run ahead.
 
 Targets of the production trim
 ------------------------------
