@@ -138,6 +138,22 @@ dispersion: rtl layout
 
 .PHONY: dispersion
 
+# S-CURVE AND NOISE HITS ON TRANSISTORS at every corner, one corner at a time on eight workers,
+# with counts at 2.5 and 3 ENC, beside the model bench at the same corners; recorded in
+# doc/scurve.rst with the datasheet's S-curve and noise-hit plots
+SCURVE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+scurve: rtl layout population-harness
+	@for corner in $(SCURVE_CORNERS); do \
+	  SIGNOFF_SCURVE_RECORD=1 signoff sim signoff/egrix.toml scurve --corner $$corner \
+	    --out build/scurve/$$corner || exit 1; \
+	done
+	signoff sim signoff/egrix.toml model --corner $$(echo $(SCURVE_CORNERS) | tr ' ' ,) \
+	  -j 5 --out build/scurve/model
+	$(PYTHON) benches/scurve_record.py build/scurve doc/scurve.rst
+
+.PHONY: scurve
+
 clean:
 	rm -rf build
 

@@ -7,7 +7,6 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-from scipy.special import ndtr
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -59,26 +58,13 @@ def main():
     finish(figure, os.path.join(out, "datasheet_tot.png"),
            "transistors with every drawn block extracted, and the model")
 
-    # S-CURVE OF A TRIMMED PIXEL
-    trimmed = record["trimmed_e"]
-    pixel = float(np.median(trimmed))
-    figure, axes = plt.subplots(figsize=(5.5, 3.6))
-    charge = np.linspace(pixel - 4 * parameters.enc_e, pixel + 4 * parameters.enc_e, 200)
-    axes.plot(charge, 100 * ndtr((charge - pixel) / parameters.enc_e))
-    axes.axvline(pixel, color="0.6", linestyle=":")
-    axes.set_xlabel("injected charge (e-)")
-    axes.set_ylabel("injections that fire (%)")
-    axes.set_title(f"S-curve of the median trimmed pixel, {pixel:.0f} e-, "
-                   f"width {parameters.enc_e:.0f} e- rms")
-    axes.grid(True, alpha=0.3)
-    finish(figure, os.path.join(out, "datasheet_s_curve.png"), "model")
-
     # NOISE AT OUT
     frequency, density = record["frequency"], record["density"]
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     axes.loglog(frequency, density * 1e9, label="OUT")
-    axes.loglog(frequency, density * record["transfer"] * 1e9 / record["transfer"][0],
-                label="weighted by the discriminator")
+    pole = float(record["decision_pole_hz"])
+    axes.loglog(frequency, record["decision_density"] / np.sqrt(1 + (frequency / pole) ** 2) * 1e9,
+                label=f"decision noise through its {pole * 1e-6:.1f} MHz pole")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise density (nV/sqrt(Hz))")
     axes.set_title("Output noise, 100 fF, no leakage (.noise)")
@@ -103,7 +89,7 @@ def main():
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     bins = np.arange(-1000.0, 3000.0, 20.0)
     axes.hist(record["untrimmed_e"], bins=bins, histtype="step", label="code 0")
-    axes.hist(trimmed, bins=bins, histtype="step", label="trimmed")
+    axes.hist(record["trimmed_e"], bins=bins, histtype="step", label="trimmed")
     axes.set_xlabel("threshold (e-)")
     axes.set_ylabel("pixels")
     axes.set_title(f"Thresholds of {record['untrimmed_e'].size:,} model pixels")

@@ -9,9 +9,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from egrix import measure, model, population
-from egrix.bench import (DECIDE_STEP, IB_TRIM_CEILING, ROOT, STEP_TIME, THRESHOLD_HALF, Channel, code_shifts, emit,
-                         environment, trim_levels)
+from egrix import measure, model, population, scurve
+from egrix.bench import (DECIDE_STEP, IB_TRIM_CEILING, NOISE_SWEEP, ROOT, STEP_TIME, THRESHOLD_HALF,
+                         Channel, code_shifts, emit, environment, noise_densities, trim_levels)
 
 THRESHOLD = 1000.0
 CHARGE = 6000.0
@@ -20,8 +20,6 @@ EDGE_CHARGES = (1500.0, 3000.0, 4500.0, 10000.0)
 RETURN_CHARGES = (4500.0, 10000.0)    # the pair switches fully above about 4000 e-
 GATE_SHIFT = 1e-3    # the DAC unit's shift; every other device is shifted by its own sigma
 LEAKAGE = 1e-9
-NOISE_SWEEP = "dec 20 1k 10g"
-UPPER_ENDS = (1e8, 1e9, 1e10)
 DISC_STEP = 0.5e-9
 SHAPE_START = 0.2e-6
 SHAPE_SPACING = 1e-6
@@ -229,20 +227,6 @@ def preamplifier_pulses(channel):
     return pulses
 
 
-def output_noise(channel):
-    channel.load(step=channel.default_step + " ac 1")
-    spice = channel.spice
-    spice.command("destroy all")
-    spice.command("save all")      # a shorter save list leaves .noise with nothing to write
-    spice.command(f"noise v(xdut.out) vq {NOISE_SWEEP}")
-    spice.command("setplot noise1")
-    frequency = spice.vector("frequency").real
-    density = np.abs(spice.vector("onoise_spectrum"))
-    spice.command("setplot const")
-    channel.load(step=channel.default_step)
-    return frequency, density
-
-
 def transistor_tot(channel):
     channel.tune_threshold(THRESHOLD)
     threshold = channel.threshold(near=(THRESHOLD - THRESHOLD_HALF, THRESHOLD + THRESHOLD_HALF))
@@ -431,15 +415,16 @@ def main():
 
     stage("offset and gain in the channel", began)
 
-    # noise at OUT
-    frequency, density = output_noise(channel)
-
-    stage("noise", began)
-
-    # transistors
+    # transistors, which leaves VTH at the 1000 e- threshold
     tot_threshold, tot_charge, tot = transistor_tot(channel)
 
     stage("transistor ToT", began)
+
+    # noise at OUT and the discriminator's own, input-referred, at that VTH
+    noise = noise_densities(channel)
+    frequency, density = noise["frequency"], noise["out"]
+
+    stage("noise", began)
 
     # threshold slope and the DAC's range from the dac bench's own threshold search; the
     # slope converts every trip shift below into electrons
@@ -600,11 +585,18 @@ def main():
             raise SystemExit("the discriminator's response never fell 3 dB")
         return float(frequency[below[0]])
 
-    crossings = [model.rice_moments(frequency, density, transfer["xdisc.dec"], upper)[1]
-                 for upper in UPPER_ENDS]
-    noise_sigma, crossing_hz = model.rice_moments(frequency, density, transfer["xdisc.dec"])
-    unweighted = [model.rice_moments(frequency, density, None, upper)[1] for upper in UPPER_ENDS]
     enc = model.enc_e(frequency, density, low_peak / low_charge)
+
+    # decision noise: OUT's and the discriminator's own through the decision's pole, and the
+    # threshold's own pulse through the same pole
+    decision_density = model.decision_density(frequency, density, noise["vth"],
+                                              noise["vth_to_stage"], noise["charge_to_stage"],
+                                              noise["charge_to_out"])
+    pole = model.decision_pole_hz(fire_overdrive, [x for x, _ in rise_table],
+                                  [y for _, y in rise_table])
+    threshold_time, threshold_shape, threshold_charge = pulses[1000.0]
+    noise_sigma, noise_slope, decision_gain = model.decision_noise(
+        frequency, decision_density, threshold_time, threshold_shape / threshold_charge, pole)
 
     # MODEL
     parameters = model.Parameters(
@@ -620,7 +612,8 @@ def main():
         dac_weights_e=weights, step_mismatch=step_mismatch, gain_sigma=gain_sigma,
         stage_sigma=stage_sigma, offset_sigma_e=offset_sigma,
         enc_e=enc, leakage_v_per_a=leakage_v_per_a, noise_sigma_v=noise_sigma,
-        crossing_hz=crossing_hz)
+        crossing_hz=model.crossing_hz(noise_sigma, noise_slope), decision_gain_v_per_e=decision_gain)
+    width = model.decision_width_e(parameters)
     model_tot = model.tot_s(tot_charge, THRESHOLD, parameters)
     level = float(model.trip_level_v(THRESHOLD, parameters))
 
@@ -660,16 +653,29 @@ def main():
     emit("enc_e", enc)
     emit("disc_bandwidth_mhz", bandwidth(transfer["xdisc.dec"]) * 1e-6)
     emit("first_stage_bandwidth_mhz", bandwidth(transfer["trim_a"]) * 1e-6)
-    for upper, weighted, bare in zip(UPPER_ENDS, crossings, unweighted):
-        emit(f"crossing_mhz_to_{upper * 1e-9:g}ghz".replace(".", "p"), weighted * 1e-6)
-        emit(f"out_crossing_mhz_to_{upper * 1e-9:g}ghz".replace(".", "p"), bare * 1e-6)
-    emit("noise_sigma_mv", noise_sigma * 1e3)
+    emit("stage_unity_mhz", model.unity_hz(frequency, noise["vth_to_stage"]) * 1e-6)
+    emit("decision_pole_mhz", pole * 1e-6)
+    emit("decision_sigma_mv", noise_sigma * 1e3)
+    emit("decision_gain_uv_per_e", decision_gain * 1e6)
+    emit("crossing_mhz", parameters.crossing_hz * 1e-6)
+    emit("decision_width_e", width)
+    emit("decision_offset_e", model.decision_offset_e(parameters))
+    emit("width_over_enc", width / enc)
+    emit("noise_hit_rate_quiet_hz",
+         float(model.noise_hit_rate_hz(scurve.QUIET_THRESHOLD_E, parameters)))
+    emit("one_hz_threshold_e", model.threshold_at_rate_e(1.0, parameters))
+    emit("injections_needed", population.injections_needed(width))
+    for name, value in population.search_times_ms().items():
+        if name != "islands":
+            emit(f"search_{name}_ms", value)
 
     # TRIM RANGE RULE at this corner, from this run's offset budget and steps
     spreads = population.Spreads(offset_rms_e=float(offset_sigma),
                                  unit_mismatch=float(step_mismatch),
                                  lsb_e=float(weights[0].sum() + weights[1].sum()) / 30,
-                                 enc_e=float(enc), target_e=THRESHOLD, gain_sigma=gain_sigma,
+                                 width_e=float(width),
+                                 offset_e=float(model.decision_offset_e(parameters)),
+                                 target_e=THRESHOLD, gain_sigma=gain_sigma,
                                  stage_sigma=stage_sigma)
     rule = population.chip_rule(spreads)
     ratio = rule.ib_trim_a / IB_TRIM_CEILING
@@ -686,7 +692,8 @@ def main():
     # The SystemVerilog search trims model pixels drawn with this run's own spreads, the DAC at
     # the rule's IB_TRIM and the production count of injections a decision.
     print("model: the population below is trimmed by the search in Verilator on model pixels, "
-          "with the offset spread, unit mismatch, step spreads, LSB at the rule and ENC of this run")
+          "with the offset spread, unit mismatch, step spreads, LSB at the rule and the S-curve "
+          "width and offset of this run")
     spreads = population.at_rule(spreads, rule)
     trimmed = []
     population.run(spreads, POPULATION_PIXELS, work=os.path.join(folder, "population"),
@@ -700,12 +707,15 @@ def main():
                                   *population.draw(POPULATION_PIXELS, spreads), THRESHOLD)
     record = {field.name: getattr(parameters, field.name) for field in dataclasses.fields(parameters)}
     np.savez(os.path.join(folder, "model_record.npz"), frequency=frequency, density=density,
-             transfer=transfer["xdisc.dec"], trimmed_e=np.array(trimmed), untrimmed_e=untrimmed,
+             decision_density=decision_density, decision_pole_hz=pole,
+             trimmed_e=np.array(trimmed), untrimmed_e=untrimmed,
              rule_ib_trim_a=rule.ib_trim_a, rule_lsb_e=rule.lsb_e,
              rule_search_lsb_e=search_lsb * ratio,
              **{f"parameter_{name}": np.asarray(value) for name, value in record.items()})
     print("model: the noise figures are estimates from .noise")
     emit("noise_hit_rate_hz", float(np.mean(model.noise_hit_rate_hz(trimmed, parameters))))
+    emit("trimmed_one_hz_share_pct",
+         100 * float(np.mean(model.noise_hit_rate_hz(trimmed, parameters) > 1.0)))
     emit("runs", channel_runs + disc.runs)
     emit("cpu_s", time.process_time() - began)
 

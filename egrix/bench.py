@@ -302,6 +302,61 @@ class Channel:
         return 0.5 * (record[below] + record[above])
 
 
+# NOISE DENSITIES at the channel's own operating point
+
+NOISE_SWEEP = "dec 20 1k 10g"
+
+
+def noise_density(channel, output, source):
+    spice = channel.spice
+    spice.command("destroy all")
+    spice.command("save all")
+    spice.command(f"noise v({output}) {source} {NOISE_SWEEP}")
+    spice.command("setplot noise1")
+    frequency = spice.vector("frequency").real
+    onoise = np.abs(spice.vector("onoise_spectrum"))
+    inoise = np.abs(spice.vector("inoise_spectrum"))
+    spice.command("setplot const")
+    return frequency, onoise, inoise
+
+
+def transfers(channel, source, nodes):
+    spice = channel.spice
+    spice.command("destroy all")
+    spice.command("save " + " ".join(nodes))
+    spice.command(f"ac {NOISE_SWEEP}")
+    found = {node: np.abs(spice.vector(node)) for node in nodes}
+    frequency = spice.vector("frequency").real
+    spice.command("setplot const")
+    return frequency, found
+
+
+def noise_densities(channel):
+    """Input-referred densities at the charge source and at VTH's source, per root hertz.
+
+    The first reproduces .noise's density at OUT. The second is the discriminator's own:
+    its first stage's output noise less what the preamplifier sends through OUT, referred to
+    VTH. Both sources get a unit ac drive in turn.
+    """
+    channel.load(step=channel.default_step + " ac 1")
+    frequency, out_noise, charge_density = noise_density(channel, "xdut.out", "vq")
+    _, stage_noise, _ = noise_density(channel, "xdut.trim_a", "vq")
+    _, from_charge = transfers(channel, "vq", ("xdut.out", "xdut.trim_a"))
+    channel.spice.command("alter vq acmag = 0")
+    channel.spice.command("alter vth acmag = 1")
+    grid, from_vth = transfers(channel, "vth", ("xdut.trim_a",))
+    if not np.allclose(grid, frequency, rtol=1e-9):
+        raise SystemExit("the .ac and .noise sweeps are on different grids")
+    through_out = from_charge["xdut.trim_a"] * charge_density
+    own = np.sqrt(np.maximum(stage_noise ** 2 - through_out ** 2, 0.0))
+    vth_density = own / from_vth["xdut.trim_a"]
+    channel.load(step=channel.default_step)
+    return {"frequency": frequency, "out": out_noise, "charge": charge_density,
+            "vth": vth_density, "charge_to_out": from_charge["xdut.out"],
+            "charge_to_stage": from_charge["xdut.trim_a"],
+            "vth_to_stage": from_vth["xdut.trim_a"]}
+
+
 def code_shifts(channel, codes, target=1000.0, slope_charge=1500.0):
     """Threshold shift in electrons of each trim code on the present pixel.
 

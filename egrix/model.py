@@ -16,7 +16,7 @@ class ParameterError(ValueError):
 TABLES = (("rise_overdrive_v", "rise_delay_s"), ("fall_slope_v_per_s", "fall_delay_s"),
           ("pulse_charge_e", "pulse_peak_v"), ("pulse_charge_e", "pulse_slope_v_per_s"))
 POSITIVE = ("peak_gain_v_per_e", "return_e_per_s", "discharge_slope_v_per_s", "enc_e",
-            "offset_sigma_e", "noise_sigma_v", "crossing_hz")
+            "offset_sigma_e", "noise_sigma_v", "crossing_hz", "decision_gain_v_per_e")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -44,8 +44,9 @@ class Parameters:
     offset_sigma_e: float
     enc_e: float
     leakage_v_per_a: float          # rise of the OUT baseline per ampere of leakage
-    noise_sigma_v: float            # at the decision point, referred to OUT
-    crossing_hz: float              # Rice's zero-crossing rate at the decision point
+    noise_sigma_v: float            # decision noise at OUT through the decision's pole
+    crossing_hz: float              # its Rice rate of zero upcrossings
+    decision_gain_v_per_e: float    # peak per electron of the threshold's pulse through the pole
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -317,38 +318,129 @@ def tot_s(charge_e, threshold, parameters):
     return max(width, 0.0)
 
 
-# NOISE HITS
+# DECISION NOISE
+# The discriminator decides on OUT against VTH, so the noise that moves a decision is OUT's own
+# and the discriminator's, referred to OUT. The first stage integrates the overdrive on TRIM_A,
+# so the decision follows OUT through a pole set by its rising delay at the least overdrive
+# that fires, and the threshold's own pulse passes the same pole. The filtered noise is slow
+# against the pulse, so a charge fires when one Gaussian draw lifts the filtered pulse's peak
+# to the threshold's: the S-curve is an error function of width sigma over the filtered peak
+# gain, with no offset. With no charge, Rice's rate of upcrossings of the threshold's level is
+# the noise-hit rate.
 
-def rice_moments(frequency, density, transfer=None, upper_hz=None):
-    """RMS voltage and zero-crossing rate of a noise density (per root hertz).
+def decision_density(frequency, out_density, vth_density, vth_to_stage, charge_to_stage,
+                     charge_to_out):
+    """Noise density at OUT as the decision sees it, per root hertz.
 
-    transfer weights the density by the discriminator's response up to its decision
-    point, normalised to its value at the low end; upper_hz cuts the sweep.
+    The discriminator's own density at VTH is referred to OUT through the first stage's
+    response to VTH and to OUT, the latter from the charge source's response at both nodes.
+    Above the frequency where the first stage's gain from VTH falls below one its own noise is
+    no longer an input noise, and is left out.
     """
+    arrays = [np.asarray(value, float) for value in
+              (frequency, out_density, vth_density, vth_to_stage, charge_to_stage, charge_to_out)]
+    if len({array.shape for array in arrays}) != 1 or arrays[0].ndim != 1:
+        raise measure.MeasureError("densities and responses must share one grid")
+    if not all(np.all(np.isfinite(array)) for array in arrays) or np.any(arrays[4] <= 0):
+        raise measure.MeasureError("densities and responses must be finite, responses positive")
+    f, out, vth, vth_gain, charge_gain, out_gain = arrays
+    referred = np.where(f < unity_hz(f, vth_gain), vth * vth_gain * out_gain / charge_gain, 0.0)
+    return np.sqrt(out ** 2 + referred ** 2)
+
+
+def unity_hz(frequency, gain):
+    """First frequency at which a response falls below one."""
+    below = np.nonzero(np.asarray(gain) < 1.0)[0]
+    if below.size == 0 or below[0] == 0:
+        raise measure.MeasureError("the first stage's gain does not fall through one on the sweep")
+    return float(frequency[below[0]])
+
+
+def decision_pole_hz(overdrive_v, rise_overdrive_v, rise_delay_s):
+    """Pole of the decision: one over 2 pi the rising delay at the least overdrive that fires.
+
+    The delay follows a power law of the overdrive through the table's two smallest entries,
+    because the least overdrive lies below the table.
+    """
+    x, y = measure.record(rise_overdrive_v, rise_delay_s)
+    x, y = x[:2], y[:2]
+    if not (0 < x[0] < x[1] and y[0] > 0 and y[1] > 0):
+        raise measure.MeasureError("the rising-delay table needs two positive, rising overdrives")
+    exponent = math.log(y[1] / y[0]) / math.log(x[1] / x[0])
+    delay = y[0] * (overdrive_v / x[0]) ** exponent
+    if not delay > 0 or not math.isfinite(delay):
+        raise measure.MeasureError("no rising delay at the least overdrive")
+    return 1.0 / (2 * math.pi * delay)
+
+
+def decision_moments(frequency, density, pole_hz):
+    """RMS voltage and RMS slope (volts per second) of a density through one pole."""
     f, s = measure.record(frequency, density)
     if np.any(f <= 0) or np.any(s < 0) or np.any(np.diff(f) <= 0):
         raise measure.MeasureError("frequency must rise from above 0 and density not be negative")
-    power = s * s
-    if transfer is not None:
-        h = np.abs(np.asarray(transfer))
-        if h.shape != f.shape or not np.all(np.isfinite(h)) or not h[0] > 0:
-            raise measure.MeasureError("transfer must be finite, on the density's grid")
-        power = power * (h / h[0]) ** 2
-    if upper_hz is not None:
-        keep = f <= upper_hz
-        if keep.sum() < 2:
-            raise measure.MeasureError("the upper end leaves fewer than two points")
-        f, power = f[keep], power[keep]
+    measure.finite(pole_hz=pole_hz)
+    if not pole_hz > 0:
+        raise measure.MeasureError("the pole must be positive")
+    power = s * s / (1 + (f / pole_hz) ** 2)
     zeroth = float(np.trapezoid(power, f))
-    second = float(np.trapezoid(power * f * f, f))
+    second = float(np.trapezoid(power * (2 * math.pi * f) ** 2, f))
     if not zeroth > 0:
         raise measure.MeasureError("the density holds no power")
-    return math.sqrt(zeroth), math.sqrt(second / zeroth)
+    return math.sqrt(zeroth), math.sqrt(second)
+
+
+def filtered_peak(time_s, pulse, pole_hz):
+    """Peak of a pulse through one pole, the pulse held at its first value before it starts."""
+    t, v = measure.record(time_s, pulse)
+    measure.finite(pole_hz=pole_hz)
+    tau = 1.0 / (2 * math.pi * pole_hz)
+    grid = np.arange(t[0], t[-1], min(tau / 20, float(np.min(np.diff(t)[np.diff(t) > 0]))))
+    x = np.interp(grid, t, v)
+    decay = math.exp(-(grid[1] - grid[0]) / tau)
+    y = np.empty_like(x)
+    y[0] = x[0]
+    for index in range(1, x.size):
+        y[index] = x[index - 1] + (y[index - 1] - x[index - 1]) * decay
+    return float(np.max(y))
+
+
+def decision_noise(frequency, density, pulse_time_s, pulse_v_per_e, pole_hz):
+    """Sigma, RMS slope and filtered peak gain of the decision: (volts, volts per second,
+    volts per electron)."""
+    sigma, slope = decision_moments(frequency, density, pole_hz)
+    gain = filtered_peak(pulse_time_s, pulse_v_per_e, pole_hz)
+    if not gain > 0:
+        raise measure.MeasureError("the filtered pulse does not rise above its baseline")
+    return sigma, slope, gain
+
+
+def crossing_hz(sigma_v, slope_v_per_s):
+    """Rice's rate of zero upcrossings from the rms and the rms slope."""
+    return slope_v_per_s / (2 * math.pi * sigma_v)
+
+
+def decision_width_e(parameters):
+    """Width of the S-curve, sigma over the filtered peak gain."""
+    return parameters.noise_sigma_v / parameters.decision_gain_v_per_e
+
+
+def decision_offset_e(parameters):
+    """50 % point less the noise-free threshold: none, as the filtered noise is slow."""
+    return 0.0
 
 
 def noise_hit_rate_hz(thresholds_e, parameters):
-    """Rice's rate of upward crossings of the trip level by noise, for each threshold."""
-    level = trip_level_v(np.asarray(thresholds_e, float), parameters)
+    """Rice's rate of upcrossings of each threshold's level by the decision noise, a pixel."""
+    level = np.asarray(thresholds_e, float) * parameters.decision_gain_v_per_e
     if np.any(level <= 0):
-        raise measure.MeasureError("a trip level is not above the baseline")
+        raise measure.MeasureError("a threshold is not above the baseline")
     return parameters.crossing_hz * np.exp(-0.5 * (level / parameters.noise_sigma_v) ** 2)
+
+
+def threshold_at_rate_e(rate_hz, parameters):
+    """Threshold at which the noise-hit rate a pixel falls to the given rate."""
+    measure.finite(rate_hz=rate_hz)
+    if not 0 < rate_hz < parameters.crossing_hz:
+        raise measure.MeasureError("the rate must lie between 0 and the crossing rate")
+    return (parameters.noise_sigma_v * math.sqrt(2 * math.log(parameters.crossing_hz / rate_hz))
+            / parameters.decision_gain_v_per_e)

@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import math
 import os
 import subprocess
 import sys
@@ -14,7 +15,7 @@ from egrix.model import dac_shift_e, threshold_e
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HARNESS = os.path.join(ROOT, "build", "population", "egrix_population")
-POPULATION_FORMAT = "egrix_population 1"
+POPULATION_FORMAT = "egrix_population 2"
 CODES_FORMAT = "egrix_codes 1"
 POPULATION_SEED = 7130     # offsets and DAC units
 NOISE_SEED = 7131          # the harness draws each injection's noise from it
@@ -29,8 +30,31 @@ SETTLE_US = 40.0           # the chip's timing: settling after a code change and
 SPACING_US = 20.0          # the time from one injection to the next
 
 
+CHIP_PIXELS = 256 * 256
+ISLAND_PIXELS = 4
+DECISION_NOISE_E = 12.0    # the noise of N decisions may add this much to the trimmed spread
+
+
 class PopulationError(RuntimeError):
     pass
+
+
+def injections_needed(width_e, added_e=DECISION_NOISE_E):
+    """Injections a decision so that the decisions' noise adds at most added_e in quadrature.
+
+    A decision errs where the threshold lies within the width over sqrt(N) of the charge, and
+    the pixel then ends a code off, which adds about sqrt(pi / 2) width / sqrt(N).
+    """
+    return math.ceil(math.pi / 2 * (width_e / added_e) ** 2)
+
+
+def search_times_ms(injections=INJECTIONS):
+    """Search time of a pixel, an island and a chip, every island of the chip at once."""
+    slot = (SETTLE_US + injections * SPACING_US) * 1e-3
+    pixel = 6 * slot
+    island = ISLAND_PIXELS * pixel
+    return {"pixel": pixel, "island": island, "chip": island,
+            "islands": CHIP_PIXELS // ISLAND_PIXELS}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -38,20 +62,22 @@ class Spreads:
     offset_rms_e: float        # untrimmed threshold offset
     unit_mismatch: float       # relative rms of one DAC unit
     lsb_e: float               # nominal shift of one code, also the tester's LSB
-    enc_e: float               # noise on each injection, rms
+    width_e: float             # S-curve width, the noise of each decision, rms
     target_e: float = 1000.0
     nominal_e: float = None    # threshold at code 0 without offset, the target if not given
     gain_sigma: float = 0.0    # relative rms of a pixel's electrons per volt of trip shift
     stage_sigma: float = 0.0   # relative rms of a pixel's trip shift per unit of DAC current
+    offset_e: float = 0.0      # the S-curve's 50 % point less the noise-free threshold
 
     @property
     def nominal(self):
-        return self.target_e if self.nominal_e is None else self.nominal_e
+        """The 50 % point at code 0 without offset, as a tester measures thresholds."""
+        return (self.target_e if self.nominal_e is None else self.nominal_e) + self.offset_e
 
 
 # Defaults of the command line when no model bench record is given: the untrimmed spread of
-# trim_mc and the LSB and ENC at tt, and a round 4 % for one unit of the trim DAC.
-PLACEHOLDER = Spreads(offset_rms_e=461.0, unit_mismatch=0.04, lsb_e=119.0, enc_e=142.0)
+# trim_mc, the LSB and the S-curve width at tt, and a round 4 % for one unit of the trim DAC.
+PLACEHOLDER = Spreads(offset_rms_e=461.0, unit_mismatch=0.04, lsb_e=119.0, width_e=150.0)
 
 
 # POPULATION
@@ -145,7 +171,7 @@ def write_population(path, offset_e, weights_e, spreads, noise_seed=NOISE_SEED):
     with open(path, "w") as file:
         file.write(POPULATION_FORMAT + "\n")
         file.write(f"target_e {float(spreads.target_e)!r}\nlsb_e {float(spreads.lsb_e)!r}\n")
-        file.write(f"nominal_e {float(spreads.nominal)!r}\nenc_e {float(spreads.enc_e)!r}\n")
+        file.write(f"nominal_e {float(spreads.nominal)!r}\nwidth_e {float(spreads.width_e)!r}\n")
         file.write(f"noise_seed {int(noise_seed)}\npixels {offset_e.size}\n")
         for index, (offset, weights) in enumerate(zip(offset_e, signed)):
             values = " ".join(repr(float(w)) for w in weights.ravel())
@@ -342,16 +368,17 @@ def spreads_from_record(path, target_e=1000.0):
     try:
         record = np.load(path)
         weights = np.asarray(record["parameter_dac_weights_e"], dtype=float)
+        width = float(record["parameter_noise_sigma_v"]) / float(record["parameter_decision_gain_v_per_e"])
         spreads = Spreads(offset_rms_e=float(record["parameter_offset_sigma_e"]),
                           unit_mismatch=float(record["parameter_step_mismatch"]),
-                          lsb_e=float(weights.sum()) / 30, enc_e=float(record["parameter_enc_e"]),
+                          lsb_e=float(weights.sum()) / 30, width_e=width,
                           target_e=target_e, gain_sigma=float(record["parameter_gain_sigma"]),
                           stage_sigma=float(record["parameter_stage_sigma"]))
         corner = str(record["parameter_corner"])
     except (OSError, KeyError, ValueError) as error:
         raise PopulationError(f"{path}: not a model bench record ({error})") from None
     if not all(np.isfinite([spreads.offset_rms_e, spreads.unit_mismatch, spreads.lsb_e,
-                            spreads.enc_e, spreads.gain_sigma, spreads.stage_sigma])):
+                            spreads.width_e, spreads.gain_sigma, spreads.stage_sigma])):
         raise PopulationError(f"{path}: a spread is not finite")
     return spreads, corner
 
@@ -391,7 +418,7 @@ def record(path, spreads, pixels, result=None, failure=None, seed=POPULATION_SEE
         "of the set bits of abs(c), taken from the row of the sign of c. Bit b is built from 2^b "
         "units drawn separately, and both signs steer the same units. Every unit of a pixel is "
         "scaled by the pixel's own gain and first stage, each drawn once for the pixel. An "
-        "injection fires when the search charge plus a Gaussian draw of the ENC exceeds the "
+        "injection fires when the search charge plus a Gaussian draw of the S-curve width exceeds the "
         "threshold. The search charge is the target plus half an LSB, and one LSB lower while "
         "check is high. A pixel whose threshold is at or below 0 e- holds HIT high.", "",
         "Inputs", "------", "",
@@ -401,13 +428,14 @@ def record(path, spreads, pixels, result=None, failure=None, seed=POPULATION_SEE
         f"   pixel gain (relative rms), {spreads.gain_sigma:g}",
         f"   pixel first stage (relative rms), {spreads.stage_sigma:g}",
         f"   nominal LSB, {spreads.lsb_e:g} e-",
-        f"   ENC on each injection, {spreads.enc_e:g} e- rms",
+        f"   S-curve width, the noise of each decision, {spreads.width_e:g} e- rms",
+        f"   S-curve offset, {spreads.offset_e:g} e-",
         f"   target, {spreads.target_e:g} e-",
         f"   nominal threshold at code 0, {spreads.nominal:g} e-",
         f"   population seed, {seed}",
         f"   noise seed, {noise_seed}", "",
         (f"These spreads come from {source}." if source else
-         "These spreads are placeholders: the untrimmed spread, LSB and ENC of a signed-off "
+         "These spreads are placeholders: the untrimmed spread, LSB and S-curve width of a signed-off "
          "run at tt, and an estimate for one W = 1 um, L = 8 um unit of the trim DAC."), ""]
     if rule is not None:
         lines += [
@@ -473,14 +501,14 @@ def main(argv=None):
     parser.add_argument("--offset-rms-e", type=float, default=PLACEHOLDER.offset_rms_e)
     parser.add_argument("--unit-mismatch", type=float, default=PLACEHOLDER.unit_mismatch)
     parser.add_argument("--lsb-e", type=float, default=PLACEHOLDER.lsb_e)
-    parser.add_argument("--enc-e", type=float, default=PLACEHOLDER.enc_e)
+    parser.add_argument("--width-e", type=float, default=PLACEHOLDER.width_e)
     parser.add_argument("--target-e", type=float, default=PLACEHOLDER.target_e)
     parser.add_argument("--record", help="write the result to this reStructuredText file")
     parser.add_argument("--spreads-from", help="take the spreads from a model bench's record, "
                         "measured at the ceiling, and set IB_TRIM by the chip's rule")
     args = parser.parse_args(argv)
 
-    spreads = Spreads(args.offset_rms_e, args.unit_mismatch, args.lsb_e, args.enc_e, args.target_e)
+    spreads = Spreads(args.offset_rms_e, args.unit_mismatch, args.lsb_e, args.width_e, args.target_e)
     source = None
     rule = None
     search_lsb = None

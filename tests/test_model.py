@@ -21,7 +21,7 @@ def record(**changes):
         fall_slope_v_per_s=np.array([0.5e6, 2e6]), fall_delay_s=np.array([50e-9, 30e-9]),
         dac_weights_e=WEIGHTS, step_mismatch=0.03, gain_sigma=0.01, stage_sigma=0.08,
         offset_sigma_e=400.0, enc_e=140.0,
-        leakage_v_per_a=1e6, noise_sigma_v=2e-3, crossing_hz=10e6)
+        leakage_v_per_a=1e6, noise_sigma_v=2e-3, crossing_hz=10e6, decision_gain_v_per_e=10e-6)
     values.update(changes)
     return values
 
@@ -128,7 +128,7 @@ def test_enc_of_a_white_spectrum():
     assert model.enc_e(frequency, density, 20e-6) == pytest.approx(500.0, rel=1e-9)
 
 
-# NOISE HITS
+# DECISION NOISE
 # White noise through CR-RC^2 has |H|^2 = x^2 / (1 + x^2)^3 with x = 2 pi f tau, so the power
 # is pi / 16 and the second moment 3 pi / 16 over 2 pi tau: f0 = sqrt(3) / (2 pi tau).
 
@@ -141,27 +141,68 @@ def cr_rc2(tau, points=40001):
 def test_rice_rate_of_cr_rc2():
     tau = 10e-9
     frequency, density = cr_rc2(tau)
-    sigma, crossing = model.rice_moments(frequency, density)
-    assert crossing == pytest.approx(math.sqrt(3) / (2 * math.pi * tau), rel=1e-3)
+    sigma, slope = model.decision_moments(frequency, density, 1e18)
+    assert model.crossing_hz(sigma, slope) == pytest.approx(math.sqrt(3) / (2 * math.pi * tau),
+                                                            rel=1e-3)
     assert sigma == pytest.approx(1e-6 * math.sqrt(math.pi / 16 / (2 * math.pi * tau)), rel=1e-3)
+
+
+def test_one_pole_through_the_decision_pole():
+    # white 1 uV/rtHz through poles at 10 MHz and 1 MHz: power pi/2 f1 f2 / (f1 + f2), and a
+    # crossing rate of sqrt(f1 f2)
+    frequency = np.logspace(0, 13, 60001)
+    density = 1e-6 / np.sqrt(1 + (frequency / 10e6) ** 2)
+    sigma, slope = model.decision_moments(frequency, density, 1e6)
+    assert sigma ** 2 == pytest.approx(1e-12 * math.pi / 2 * 1e13 / 11e6, rel=1e-3)
+    assert model.crossing_hz(sigma, slope) == pytest.approx(math.sqrt(10e6 * 1e6), rel=2e-3)
+    wider, _ = model.decision_moments(frequency, density, 2e6)
+    assert wider > 1.2 * sigma
 
 
 def test_noise_hit_rate_of_each_threshold():
     parameters = model.Parameters(**record())
-    levels = np.array([0.010, 0.013])
+    levels = np.array([0.010, 0.012])
     expected = 10e6 * np.exp(-0.5 * (levels / 2e-3) ** 2)
     assert model.noise_hit_rate_hz([1000.0, 1200.0], parameters) == pytest.approx(expected,
                                                                                   rel=1e-12)
+    assert model.decision_width_e(parameters) == pytest.approx(200.0, rel=1e-12)
+    one = model.threshold_at_rate_e(1.0, parameters)
+    assert model.noise_hit_rate_hz(one, parameters) == pytest.approx(1.0, rel=1e-9)
+    with pytest.raises(MeasureError):
+        model.threshold_at_rate_e(20e6, parameters)
 
 
-def test_one_pole_diverges_and_the_weighted_rate_converges():
-    frequency = np.logspace(3, 10, 141)
-    density = 1e-6 / np.sqrt(1 + (frequency / 10e6) ** 2)
-    transfer = 1 / (1 + 1j * frequency / 1e6)
-    bare = [model.rice_moments(frequency, density, None, upper)[1] for upper in (1e9, 1e10)]
-    weighted = [model.rice_moments(frequency, density, transfer, upper)[1] for upper in (1e9, 1e10)]
-    assert bare[1] > 2 * bare[0]
-    assert weighted[1] == pytest.approx(weighted[0], rel=0.01)
+def test_filtered_peak_of_a_step_and_a_short_pulse():
+    time = np.linspace(0.0, 1e-6, 10001)
+    step = np.where(time > 0.1e-6, 1.0, 0.0)
+    assert model.filtered_peak(time, step, 10e6) == pytest.approx(1.0, rel=1e-6)
+    short = np.where((time > 0.1e-6) & (time < 0.1e-6 + 10e-9), 1.0, 0.0)
+    # a 10 ns pulse through a 1 MHz pole rises to 1 - exp(-10 ns / 159 ns)
+    expected = 1 - math.exp(-10e-9 * 2 * math.pi * 1e6)
+    assert model.filtered_peak(time, short, 1e6) == pytest.approx(expected, rel=0.02)
+
+
+def test_decision_pole_from_the_rising_delay():
+    # delay 80 ns at 10 mV and 40 ns at 40 mV: a power of -1/2, so 160 ns at 2.5 mV
+    pole = model.decision_pole_hz(2.5e-3, [0.01, 0.04, 0.1], [80e-9, 40e-9, 20e-9])
+    assert pole == pytest.approx(1 / (2 * math.pi * 160e-9), rel=1e-9)
+    with pytest.raises(MeasureError):
+        model.decision_pole_hz(2.5e-3, [0.04, 0.01], [40e-9, 80e-9])
+
+
+def test_decision_density_adds_the_discriminator_below_its_unity_gain():
+    frequency = np.array([1e3, 1e6, 1e7, 1e8])
+    out = np.full(4, 3e-7)
+    vth = np.full(4, 4e-7)
+    stage = np.array([3.0, 3.0, 1.5, 0.5])
+    # OUT reaches the stage with the same gain as VTH, so the own density adds as it is
+    charge_to_stage = np.array([6.0, 6.0, 3.0, 1.0])
+    charge_to_out = np.full(4, 2.0)
+    density = model.decision_density(frequency, out, vth, stage, charge_to_stage, charge_to_out)
+    assert density[:3] == pytest.approx(np.full(3, 5e-7), rel=1e-12)
+    assert density[3] == pytest.approx(3e-7, rel=1e-12)
+    with pytest.raises(MeasureError):
+        model.decision_density(frequency, out, vth, stage, -charge_to_stage, charge_to_out)
 
 
 # PARAMETER RECORD
@@ -181,7 +222,7 @@ def test_missing_field_fails(name):
 
 
 @pytest.mark.parametrize("changes", [
-    {"return_e_per_s": float("nan")}, {"peak_gain_v_per_e": "15u"}, {"enc_e": -140.0},
+    {"return_e_per_s": float("nan")}, {"peak_gain_v_per_e": "15u"}, {"enc_e": -140.0}, {"decision_gain_v_per_e": 0.0},
     {"fire_overdrive_v": True}, {"rise_delay_s": np.array([40e-9])},
     {"fall_slope_v_per_s": np.array([2e6, 0.5e6])}, {"dac_weights_e": np.ones((4, 2))},
     {"pulse_peak_v": ["a", "b"]}, {"step_mismatch": 3.0}, {"corner": ""}, {"extra": 1.0}])

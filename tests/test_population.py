@@ -8,7 +8,7 @@ from egrix import population
 from egrix.population import PopulationError, Spreads
 
 LSB = 119.0
-CLEAN = Spreads(offset_rms_e=0.0, unit_mismatch=0.0, lsb_e=LSB, enc_e=0.0)
+CLEAN = Spreads(offset_rms_e=0.0, unit_mismatch=0.0, lsb_e=LSB, width_e=0.0)
 
 
 @pytest.fixture(scope="module")
@@ -51,7 +51,7 @@ def test_code_beyond_the_dac_is_refused():
 
 # POPULATION
 def test_each_bit_spreads_with_its_unit_count():
-    spreads = Spreads(offset_rms_e=400.0, unit_mismatch=0.05, lsb_e=LSB, enc_e=0.0)
+    spreads = Spreads(offset_rms_e=400.0, unit_mismatch=0.05, lsb_e=LSB, width_e=0.0)
     offset, weights = population.draw(40000, spreads, seed=3)
     assert np.std(offset) == pytest.approx(400.0, rel=0.02)
     assert np.array_equal(weights[:, 0], weights[:, 1])
@@ -100,7 +100,7 @@ def test_noise_free_pixels_end_at_the_code_of_the_equations(tmp_path, harness):
 
 
 def test_mismatched_pixels_follow_the_search_rule(tmp_path, harness):
-    spreads = Spreads(offset_rms_e=600.0, unit_mismatch=0.08, lsb_e=LSB, enc_e=0.0)
+    spreads = Spreads(offset_rms_e=600.0, unit_mismatch=0.08, lsb_e=LSB, width_e=0.0)
     offset, weights = population.draw(400, spreads, seed=11)
     codes, flags = trim(tmp_path, offset, weights, spreads)
     expected, expected_flags = population.reference_search(offset, weights, spreads)
@@ -110,7 +110,7 @@ def test_mismatched_pixels_follow_the_search_rule(tmp_path, harness):
 
 
 def test_noisy_search_lands_within_one_code_and_repeats(tmp_path, harness):
-    spreads = Spreads(offset_rms_e=400.0, unit_mismatch=0.04, lsb_e=LSB, enc_e=142.0)
+    spreads = Spreads(offset_rms_e=400.0, unit_mismatch=0.04, lsb_e=LSB, width_e=142.0)
     offset, weights = population.draw(300, spreads, seed=12)
     codes, flags = trim(tmp_path, offset, weights, spreads)
     expected, _ = population.reference_search(offset, weights, spreads)
@@ -159,7 +159,7 @@ def good_file(tmp_path):
 
 @pytest.mark.parametrize("change", [
     lambda lines: lines[:1] + lines[2:],                                  # no target
-    lambda lines: [lines[0].replace("1", "2")] + lines[1:],               # format
+    lambda lines: [lines[0].replace("2", "3")] + lines[1:],               # format
     lambda lines: [line.replace("pixels 2", "pixels 3") for line in lines],
     lambda lines: lines[:-1],                                             # cut short
     lambda lines: lines[:-2] + lines[-1:],                                # one pixel missing
@@ -203,7 +203,7 @@ def test_garbled_codes_fail(tmp_path, harness):
 
 
 # PIXEL STEP AND THE TRIM RANGE RULE
-STEPPED = Spreads(offset_rms_e=394.0, unit_mismatch=0.047, lsb_e=121.0, enc_e=0.0,
+STEPPED = Spreads(offset_rms_e=394.0, unit_mismatch=0.047, lsb_e=121.0, width_e=0.0,
                   gain_sigma=0.02, stage_sigma=0.09)
 
 
@@ -217,7 +217,7 @@ def test_each_pixel_scales_all_its_units_alike():
 
 
 def test_without_step_spread_the_draw_is_the_earlier_one():
-    plain = Spreads(offset_rms_e=394.0, unit_mismatch=0.047, lsb_e=121.0, enc_e=0.0)
+    plain = Spreads(offset_rms_e=394.0, unit_mismatch=0.047, lsb_e=121.0, width_e=0.0)
     offset, weights = population.draw(100, plain, seed=9)
     rng = np.random.default_rng(9)
     assert np.array_equal(offset, rng.normal(0.0, 394.0, 100))
@@ -251,3 +251,21 @@ def test_tester_rule_from_scans_agrees_with_the_spreads():
     scanned = population.draw(100000, STEPPED, seed=22)
     tester = population.tester_rule(*scanned, STEPPED)
     assert tester.ib_trim_a == pytest.approx(rule.ib_trim_a, rel=0.02)
+
+
+# PRODUCTION TIMING
+
+def test_injections_for_the_added_noise():
+    # (pi / 2) (172.8 / 12)^2 = 325.7, so 326; twice the width needs four times the injections
+    assert population.injections_needed(172.8) == 326
+    assert population.injections_needed(345.6) == pytest.approx(4 * 325.7, abs=2)
+    assert population.injections_needed(172.8, added_e=24.0) == 82
+
+
+def test_search_times_of_a_pixel_an_island_and_a_chip():
+    times = population.search_times_ms(330)
+    # six slots of 40 us and 330 injections 20 us apart
+    assert times["pixel"] == pytest.approx(6 * 6.64, rel=1e-12)
+    assert times["island"] == pytest.approx(4 * times["pixel"], rel=1e-12)
+    assert times["chip"] == times["island"]
+    assert times["islands"] == 16384

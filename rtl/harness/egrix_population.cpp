@@ -26,7 +26,7 @@
 
 namespace {
 
-const char *const POPULATION_FORMAT = "egrix_population 1";
+const char *const POPULATION_FORMAT = "egrix_population 2";
 const char *const CODES_FORMAT = "egrix_codes 1";
 const int HIT_DELAY = 2;                    // cycles from inject rising to the hit pulse
 const long SLOT = SETTLE + long(INJECTIONS) * SPACING;
@@ -52,7 +52,7 @@ struct Population {
     double target_e = NAN;
     double lsb_e = NAN;
     double nominal_e = NAN;
-    double enc_e = NAN;
+    double width_e = NAN;   // S-curve width: the noise of each decision
     uint64_t noise_seed = 0;
     bool has_seed = false;
     std::vector<Pixel> pixels;
@@ -119,7 +119,7 @@ Population read_population(const char *path) {
             if (key == "target_e") population.target_e = number(items[1], where());
             else if (key == "lsb_e") population.lsb_e = number(items[1], where());
             else if (key == "nominal_e") population.nominal_e = number(items[1], where());
-            else if (key == "enc_e") population.enc_e = number(items[1], where());
+            else if (key == "width_e") population.width_e = number(items[1], where());
             else if (key == "noise_seed") {
                 population.noise_seed = whole(items[1], where());
                 population.has_seed = true;
@@ -141,14 +141,14 @@ Population read_population(const char *path) {
     }
 
     if (std::isnan(population.target_e) || std::isnan(population.lsb_e) ||
-        std::isnan(population.nominal_e) || std::isnan(population.enc_e) || !population.has_seed ||
+        std::isnan(population.nominal_e) || std::isnan(population.width_e) || !population.has_seed ||
         declared < 0)
         fail(std::string(path) + ": a header field is missing");
     if (!ended) fail(std::string(path) + ": no end line, the file is cut short");
     if (long(population.pixels.size()) != declared)
         fail(std::string(path) + ": " + std::to_string(population.pixels.size()) + " pixels, " +
              std::to_string(declared) + " declared");
-    if (population.lsb_e <= 0.0 || population.enc_e < 0.0) fail(std::string(path) + ": bad lsb_e or enc_e");
+    if (population.lsb_e <= 0.0 || population.width_e < 0.0) fail(std::string(path) + ": bad lsb_e or width_e");
     return population;
 }
 
@@ -312,7 +312,7 @@ private:
         if (inject && !last_inject_) {
             injections_++;
             double charge = population_->target_e + (top_->check ? -0.5 : 0.5) * population_->lsb_e +
-                            population_->enc_e * noise_->next();
+                            population_->width_e * noise_->next();
             if (charge > threshold_e(*pixel_, *population_, present_code())) countdown_ = HIT_DELAY;
         }
         last_inject_ = inject;
