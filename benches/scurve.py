@@ -13,7 +13,8 @@ from egrix.bench import STEP_EDGE, THRESHOLD_HALF, Channel, emit, environment, n
 
 THRESHOLD = 1000.0
 INJECTIONS = 1400        # the width within 4 % at 1.6 widths either side, with a margin
-WORKERS = 8              # one noise record, one run folder and one ngspice a worker
+WORKERS = 6              # one noise record, one run folder and one ngspice a worker, about
+                         # 0.6 GB each beside the rest of CI
 SEED = 20620
 RECORD_STEP = 10e-9      # records up to RECORD_UPPER; a 2 ns record costs sixteen times the CPU
 RECORD_UPPER = 25e6      # the discriminator's own density rises above it as its gain falls
@@ -102,7 +103,7 @@ def worker(task):
     result["quiet"] = []
     for number, (vth_quiet, span) in enumerate(zip(task["vth_quiet"], task["quiet_span"])):
         quiet_stop = LEAD + span
-        seeds = task["seeds"][2 + 2 * number:4 + 2 * number]
+        seeds = task["seeds"][2 + 2 * number:4 + 2 * number]  # a record of its own at each level
         charge_line, vth_line = noise_sources(folder, f"quiet{number}", task["density"],
                                               quiet_stop, seeds)
         channel.params["vth"] = vth_quiet
@@ -164,6 +165,7 @@ def main():
               "electrons_per_volt": electrons_per_volt, "quiet_span": quiet_span,
               "seeds": tuple(SEED + 8 * index + offset for offset in range(1, 7))}
              for index, share in enumerate(shares)]
+    channel.spice.command("destroy all")
     results = run_workers(tasks)
     train = quiet = results
 
@@ -183,6 +185,7 @@ def main():
     emit("offset_e", mu - free_point)
     emit("width_over_enc", width / enc)
     emit("strays", sum(result["strays"] for result in train))
+    emit("already_high", sum(result["high"] for result in train))
     emit("noise_free_strays", sum(result["free_strays"] for result in train))
     counts = []
     for number, (level, rate) in enumerate(zip(levels, rates)):

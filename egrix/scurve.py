@@ -17,6 +17,8 @@ PLAN_OFFSETS = (-3.0, -1.6, 0.0, 1.6, 3.0)
 PLAN_SHARES = (0.05, 0.40, 0.10, 0.40, 0.05)
 PLAN_JITTER = 0.25       # widths; each charge is drawn this far about its offset, so the
                          # noise-free train resolves its own 50 % point
+STEP_OVERLAP = 2.0       # electrons; the train's history moves a noise-free threshold by less
+                         # (0.4 e- at ss_cold), so its misses and hits may overlap this much
 
 
 # NOISE RECORDS
@@ -141,18 +143,20 @@ def fit_s_curve(charges, fired):
     return mu, sigma, math.sqrt(covariance[0, 0]), math.sqrt(covariance[1, 1])
 
 
-def step_point(charges, fired):
+def step_point(charges, fired, overlap_e=STEP_OVERLAP):
     """50 % point of a noise-free train: between the highest miss and the lowest hit.
 
-    A miss above a hit means the decisions are not a step, which is refused.
-    Returns (point, half of the gap).
+    The misses and hits may overlap by up to overlap_e, and the point is then the middle of the
+    overlap; a miss further above a hit means the decisions are not a step, which is refused.
+    Returns (point, half the distance between the highest miss and the lowest hit).
     """
     q, y = _decisions(charges, fired)
+    measure.finite(overlap_e=overlap_e)
     highest_miss, lowest_hit = float(np.max(q[~y])), float(np.min(q[y]))
-    if not highest_miss < lowest_hit:
+    if highest_miss - lowest_hit > overlap_e:
         raise measure.MeasureError(f"a noise-free train missed {highest_miss:.1f} e- above a "
                                    f"hit at {lowest_hit:.1f} e-")
-    return 0.5 * (highest_miss + lowest_hit), 0.5 * (lowest_hit - highest_miss)
+    return 0.5 * (highest_miss + lowest_hit), 0.5 * abs(lowest_hit - highest_miss)
 
 
 # NOISE HITS

@@ -125,6 +125,14 @@ def test_step_point_on_a_plan():
     assert abs(point - 1020.0) <= half < 0.25 * WIDTH
 
 
+def test_step_point_takes_a_small_overlap():
+    charges = np.array([900.0, 1000.2, 999.8, 1100.0])
+    point, half = scurve.step_point(charges, [0, 0, 1, 1])
+    assert (point, half) == pytest.approx((1000.0, 0.2), abs=1e-9)
+    with pytest.raises(MeasureError):
+        scurve.step_point(charges, [0, 0, 1, 1], overlap_e=0.1)
+
+
 def test_step_point_refuses_a_miss_above_a_hit():
     charges = np.array([900.0, 950.0, 1000.0, 1050.0, 1100.0])
     with pytest.raises(MeasureError, match="missed 1000.0 e- above a hit at 950.0"):
