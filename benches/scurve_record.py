@@ -58,7 +58,15 @@ def ratio(model_rate, figures, name):
     return model_rate / figures[f"{name}_rate_hz"] if figures[f"{name}_hits"] else float("inf")
 
 
-def write(out, runs, commit, cpu_minutes):
+def workers(root, corner):
+    folder = os.path.join(root, corner, "spec", "scurve", corner)
+    count = len([name for name in os.listdir(folder) if name.startswith("worker")])
+    if not count:
+        raise SystemExit(f"{folder}: no worker folders")
+    return count
+
+
+def write(out, runs, commit, cpu_minutes, count):
     width_rows, hit_rows = [], []
     for corner, (figures, _, parameters) in runs.items():
         width = model.decision_width_e(parameters)
@@ -82,7 +90,7 @@ def write(out, runs, commit, cpu_minutes):
         f".. Written by make scurve through {SOURCE}. Edit the generator, not this file.", "",
         "The scurve bench (benches/scurve.py) was run at every corner on the channel with every "
         f"drawn block extracted, on the tree of {commit}, and the model bench at the same corners. "
-        "ngspice's devices are silent in transient, so each of the bench's eight workers drives a "
+        f"ngspice's devices are silent in transient, so each of the bench's {count} workers drives a "
         "seeded record of the input-referred density at the charge source, and one of the "
         "discriminator's own input-referred density at VTH, both from the bench's own .noise run "
         "at its corner. The records are 10 ns a point up to 25 MHz. Every figure here is an "
@@ -148,7 +156,7 @@ def plots(runs, folder, worst):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     finish(figure, os.path.join(folder, "datasheet_s_curve.png"),
-           "transistors with every drawn block extracted and seeded noise from .noise, tt")
+           "extracted blocks, seeded noise from .noise, tt")
 
     # NOISE-HIT RATE AGAINST THRESHOLD
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
@@ -170,15 +178,19 @@ def plots(runs, folder, worst):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     finish(figure, os.path.join(folder, "datasheet_noise_hits.png"),
-           "model from .noise; points counted on transistors with seeded noise")
+           "model from .noise; points counted on transistors")
 
 
 def main():
     root, out = sys.argv[1], sys.argv[2]
-    commit = tree_commit()
+    # a third argument names the tree of runs that are written up again later
+    commit = sys.argv[3] if len(sys.argv) > 3 else tree_commit()
     runs = {corner: corner_run(root, corner) for corner in CORNERS}
     cpu = sum(figures["worker_cpu_s"] for figures, _, _ in runs.values()) / 60
-    write(out, runs, commit, cpu)
+    counts = {workers(root, corner) for corner in CORNERS}
+    if len(counts) != 1:
+        raise SystemExit(f"the corners ran with {sorted(counts)} workers")
+    write(out, runs, commit, cpu, counts.pop())
     worst = max(CORNERS, key=lambda corner: runs[corner][0]["width_e"])
     plots(runs, os.path.dirname(out), worst)
 

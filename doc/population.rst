@@ -4,7 +4,7 @@ Trim search over a model population
 .. Written by make population through egrix/population.py. Edit the generator, not this file.
 
 The trim search of rtl/egrix_trim_search.sv was run in Verilator on 100,000 model pixels with
-330 injections a decision, the production count, on the tree of 61aa526. A model pixel has no
+330 injections a decision, the production count, on the tree of a1f9f96. A model pixel has no
 slow loop to recover, so the harness (rtl/harness/egrix_population.cpp) runs the search with 8
 cycles between injections and 1 cycle of settling after a code change. On the chip a slot of 330
 injections 20 us apart after 40 us of settling takes 6.64 ms, so the six slots of a pixel take
@@ -15,9 +15,9 @@ A pixel's threshold at code c is the nominal threshold plus its offset plus the 
 set bits of abs(c), taken from the row of the sign of c. Bit b is built from 2^b units drawn
 separately, and both signs steer the same units. Every unit of a pixel is scaled by the pixel's
 own gain and first stage, each drawn once for the pixel. An injection fires when the search
-charge plus a Gaussian draw of the ENC exceeds the threshold. The search charge is the target
-plus half an LSB, and one LSB lower while check is high. A pixel whose threshold is at or below
-0 e- holds HIT high.
+charge plus a Gaussian draw of the S-curve width exceeds the threshold. The search charge is the
+target plus half an LSB, and one LSB lower while check is high. A pixel whose threshold is at or
+below 0 e- holds HIT high.
 
 Inputs
 ------
@@ -30,7 +30,8 @@ Inputs
    pixel gain (relative rms), 0.00652852
    pixel first stage (relative rms), 0.0357695
    nominal LSB, 103.514 e-
-   ENC on each injection, 151.819 e- rms
+   S-curve width, the noise of each decision, 148.467 e- rms
+   S-curve offset, 0 e-
    target, 1000 e-
    nominal threshold at code 0, 1000 e-
    population seed, 7130
@@ -67,7 +68,7 @@ Results
    untrimmed_mean_e, 1001, "threshold mean at code 0 (e-)"
    untrimmed_rms_e, 392.5, "threshold rms at code 0 (e-)"
    trimmed_mean_e, 1000, "threshold mean at the chosen code, pixels in range (e-)"
-   trimmed_rms_e, 31.97, "threshold rms at the chosen code, pixels in range (e-)"
+   trimmed_rms_e, 31.89, "threshold rms at the chosen code, pixels in range (e-)"
    trimmed_worst_e, 100.5, "largest distance from the target, pixels in range (e-)"
    in_range_percent, 99.9910, "share of pixels in range (%)"
    out_of_range, 9, "pixels with out_of_range set"
@@ -76,11 +77,11 @@ Results
    noise_free_rms_e, 30.26, "trimmed rms had every decision been noise-free (e-)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 221.3, "CPU time of the harness (s)"
+   search_cpu_s, 199.4, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330
-injections a decision adds 10.3 e- in quadrature to the noise-free trimmed rms.
+injections a decision adds 10.1 e- in quadrature to the noise-free trimmed rms.
 
 Codes
 -----
@@ -90,29 +91,29 @@ Codes
 
    -15, 8
    -14, 12
-   -13, 26
-   -12, 83
-   -11, 189
-   -10, 330
-   -9, 625
-   -8, 1203
-   -7, 1854
-   -6, 3022
+   -13, 25
+   -12, 84
+   -11, 190
+   -10, 329
+   -9, 626
+   -8, 1201
+   -7, 1857
+   -6, 3021
    -5, 4493
-   -4, 6034
-   -3, 7685
-   -2, 8989
-   -1, 10140
-   0, 10538
-   +1, 10169
-   +2, 9018
-   +3, 7802
-   +4, 6002
-   +5, 4444
-   +6, 3029
-   +7, 1907
-   +8, 1122
-   +9, 631
+   -4, 6036
+   -3, 7679
+   -2, 8996
+   -1, 10137
+   0, 10541
+   +1, 10166
+   +2, 9013
+   +3, 7804
+   +4, 6009
+   +5, 4442
+   +6, 3022
+   +7, 1908
+   +8, 1121
+   +9, 635
    +10, 342
    +11, 169
    +12, 89
