@@ -322,13 +322,27 @@ Electrical characteristics
      - 100
      - %
      - model; 99.9942 % by integration, 99.991 % of 100,000 at tt
+   * - S-curve width, an estimate from .noise
+     - 1000 e- threshold, through the discriminator
+     - 137.6 (ff_cold)
+     - 146.6
+     - 174.2 (ss_hot)
+     - e- rms
+     - transistors with seeded noise, ``make scurve``
    * - Noise hits at threshold
-     - trimmed model population
-     -
-     - 9e-164
-     - 7e-96 (ss_hot)
+     - trimmed model population, mean a pixel
+     - 4.8e-6 (ff_cold)
+     - 1.1e-3
+     - 0.14 (ss_hot)
      - Hz
-     - model, an estimate from .noise
+     - model, an estimate from .noise; ``make scurve``
+   * - Threshold for 1 Hz of noise hits a pixel
+     -
+     - 730 (ff_cold)
+     - 813
+     - 920 (ss_hot)
+     - e-
+     - model, an estimate from .noise; ``make scurve``
 
 Typ is tt; min and max are over the five corners, with the corner in brackets. "Channel" means
 the channel's configuration, signoff/egrix.toml, whose benches simulate all five blocks as their
@@ -390,6 +404,60 @@ bias diodes were stacked, whose share is in the rest):
 The Krummenacher M1, its tail and M_N carry the parallel noise of Ikrum/2 into IN, almost half
 of ENC squared, and that current also sets the discharge that ToT measures.
 
+A tester sees the noise as the width of each pixel's S-curve and as hits with no charge. The
+scurve bench drives seeded records of the input-referred densities from its own .noise run (at
+the charge source, and the discriminator's own at VTH) into the extracted channel, and fits the
+S-curve of 1400 injections. The model takes the same densities through the pole of the
+discriminator's rising delay at its least overdrive (egrix/model.py). From ``make scurve`` on
+a1f9f96 (doc/scurve.rst), estimates from .noise:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 16 14 16
+
+   * - Corner
+     - ENC (e-)
+     - S-curve width (e-)
+     - Model width (e-)
+     - Offset (e-)
+     - 1 Hz at (e-)
+   * - tt
+     - 148.8
+     - 146.6 +- 5.6
+     - 148.5
+     - -11.5 +- 7.8
+     - 813
+   * - ss_cold
+     - 150.1
+     - 154.2 +- 5.9
+     - 153.6
+     - -10.6 +- 8.0
+     - 836
+   * - ss_hot
+     - 168.4
+     - 174.2 +- 6.6
+     - 169.1
+     - -6.9 +- 9.0
+     - 920
+   * - ff_cold
+     - 135.2
+     - 137.6 +- 5.2
+     - 132.6
+     - -4.3 +- 7.2
+     - 730
+   * - ff_hot
+     - 151.0
+     - 149.9 +- 5.7
+     - 148.0
+     - -6.5 +- 8.0
+     - 813
+
+The ENC here is the scurve bench's own, its .noise over the peak gain of a 500 e- pulse, and
+lies 2 to 4 e- below the noise bench's, which takes the gain from a smaller step. The offset is
+the 50 % point less that of the same train without noise. The model's Rice rate is 0.91 to
+1.74 times the noise hits counted at 2.5 and 3 ENC, above the count in nine of ten, so its rate
+and its 1 Hz threshold mostly err on the high side.
+
 Threshold shift with more leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -434,11 +502,17 @@ Curves
 
 .. figure:: datasheet_s_curve.png
 
-   S-curve of the median trimmed pixel of the model population, its width the ENC.
+   S-curve at a 1000 e- threshold at tt, transistors with seeded noise from .noise
+   (``make scurve`` on a1f9f96), its fit and the model's.
+
+.. figure:: datasheet_noise_hits.png
+
+   Noise-hit rate a pixel against threshold at tt and ss_hot, the model and the counts on
+   transistors (``make scurve`` on a1f9f96), estimates from .noise.
 
 .. figure:: datasheet_noise.png
 
-   Noise density at OUT from .noise, alone and weighted by the discriminator's transfer.
+   Noise density at OUT from .noise, and the decision noise through its pole.
 
 .. figure:: datasheet_dac.png
 

@@ -699,6 +699,107 @@ each device's Vth, the relative change of the full-scale shift at code +15):
   unit 0.5 %, no NB_DISC unit among the largest twenty, 3.6 % in all. The gain adds 0.65 %.
 
 
+Review of the tester's noise
+----------------------------
+
+A tester sees a pixel's noise as the width of its S-curve and as hits with no charge, both
+through the discriminator's large-signal decision. R61 and V3 to V6 of the plan are taken into
+the design as below, and N1 to N4 were met on the way. The figures come from ``make scurve`` on
+a1f9f96 (doc/scurve.rst: 1400 injections at every corner on six workers, the model bench beside
+it), from two earlier ``signoff sim`` runs of the scurve bench at tt with 1300 injections on
+eight workers on the working tree that became f9a6a6d, and from the probes named in each entry,
+all on the channel with every drawn block extracted. Every noise figure is an estimate from
+.noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R61
+     - serious
+     - The model's two noise figures disagreed: the decisions used the ENC at OUT (152 e- at
+       tt), and the noise-hit rate used OUT's density weighted by the discriminator's transfer
+       to DEC normalised at 1 kHz (0.387 mV, about 28 e-), which gave 9e-164 Hz a pixel.
+     - One decision noise in egrix/model.py: OUT's density and the discriminator's own,
+       referred to OUT below the first stage's unity gain, through one pole at 1/(2 pi) of the
+       rising delay at the least overdrive that fires (1.59 MHz at tt). The threshold's own
+       pulse passes the same pole. The width is sigma over the filtered peak gain, and Rice's
+       rate at the threshold's level gives the noise hits (1.1e-3 Hz a trimmed pixel at tt,
+       1 Hz at 813 e-). Over the five corners the model's width lies within -3.7 % to +1.3 %
+       of the transistors' (146.6 to 174.2 e-), and its rate 0.91 to 1.74 times the counts at
+       2.5 and 3 ENC (68 to 156 hits each).
+     - scurve bench and its goals at tt, ``make scurve``
+   * - V3
+     - serious
+     - A one-way train of charge steps lowers OUT's baseline through the slow loop, so the
+       S-curve's 50 % point reads high.
+     - Each injection goes back 0.5 us later, and the next comes 1.4 us after it. The offset is
+       taken against the same train with the noise records left out: -4.3 to -11.5 e- at the
+       five corners, each +- 7 to 9 e-, and +14.0 and -13.7 e- in the two runs at tt with 1300
+       injections. The model takes no offset (egrix/model.py), which these runs do not
+       contradict one by one, though their mean is about -8 e-.
+     - scurve_offset, ``make scurve``
+   * - V4
+     - moderate
+     - With the S-curve only at tt in CI, the model's noise at the other corners would come
+       from a record that CI never makes.
+     - The model bench takes every density and response from its own .noise and .ac at its
+       corner, with VTH at the 1000 e- threshold, as the scurve bench does, through the same
+       code (egrix/bench.py, noise_densities).
+     - model bench at every corner, goals at tt, ``make scurve``
+   * - V5
+     - moderate
+     - 1000 injections over 11 charges give the width a standard error of about 5.8 %.
+     - 80 % of the injections at 1.6 ENC either side of the threshold, 10 % at the threshold
+       and 10 % at 3 ENC, each jittered by a quarter ENC so that the noise-free train finds its
+       own 50 % point. 1300 injections gave 3.96 % at tt, so the bench takes 1400, which gave
+       3.80 to 3.82 % at the five corners. The width must agree within 12 % and the rate within
+       a factor of 2.
+     - goals width_agreement and hit_rate_ratio
+   * - V6
+     - moderate
+     - doc/procedure.rst told the tester to lower VCAL_LO by one LSB for the end check, which
+       adds an LSB.
+     - The end check is one LSB less charge, so VCAL_LO moves one LSB up toward VCAL_HI, as the
+       cosimulation's tester already does.
+     - doc/procedure.rst, the cosim bench's tester lines
+   * - N1
+     - moderate
+     - A record at 2 ns, as the plan had it, took 49 s of CPU for 10 us of the channel against
+       2.5 to 3.1 s at 10 ns, so 1300 injections would have cost about 4 CPU-hours.
+     - Records at 10 ns up to 25 MHz, raised by the loss of linear interpolation, and a largest
+       step of 10 ns. On 150 injections with the same white sequence, 0 decisions differed
+       between these and 5 ns records up to 50 MHz, and 0 between a 10 ns and a 5 ns step.
+     - the probes, recorded here
+   * - N2
+     - moderate
+     - Referred to VTH, the discriminator's own density rises as 1/|H| above the first stage's
+       unity gain (17.8 MHz at tt, gain 2.8 below 3 MHz with the idle clamp), to tens of
+       microvolts a root hertz, which no input of the discriminator carries.
+     - The model adds it only below the unity gain; the records stop at 25 MHz.
+     - model bench (stage_unity_mhz), the probes
+   * - N3
+     - minor
+     - The noise-free train at the noisy train's 5 ns step cost nearly as much as the noisy one.
+     - The noise-free train takes a 20 ns step: over 100 charges within 30 e- of the threshold
+       its 50 % point was 998.1 e- at 5 ns, 997.0 e- at 10 ns and 998.8 e- at 20 ns.
+     - scurve_offset
+   * - N4
+     - moderate
+     - Rice's rate of OUT's own noise in the records' band at 350 e- is 315 to 367 kHz, and OUT
+       crosses that level 340 kHz in the transient, but HIT rises only 132 to 150 kHz: the
+       first stage integrates the overdrive, so a short noise excursion needs more height than
+       the threshold's pulse. A model without the decision's pole overstates the count about
+       2.4 times, and one with the first stage's idle response (8 MHz) put the width 14 % low.
+     - The decision's pole, applied to the noise and to the threshold's pulse alike, keeps the
+       width within 1.1 % at tt and brings the rate within 1.5 times the count.
+     - goals at tt, ``make scurve``
+
 Offset budget at tt
 -------------------
 

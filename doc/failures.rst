@@ -551,6 +551,32 @@ edge off the schedule. It gave 20 injections, 4 of 4 codes agreeing with the thr
 d_cosim, which cannot take back a time step that the analog solver abandons after the logic has
 run ahead.
 
+Decision noise from a count of crossings
+----------------------------------------
+
+The first model of the S-curve took Rice's rate of upcrossings of the level that the
+threshold's pulse reaches, moving with the pulse, and fired with probability one less the
+exponential of the expected count. For noise that is slow against the pulse there is at most
+one crossing, so the probability is the count itself, and the exponential put the 50 % point
+high: at the threshold the model fired 39 % of injections, and its width came out three times
+the ENC on the densities of the scurve bench at tt.
+
+The model now filters the noise and the threshold's pulse through the decision's one pole, and
+takes one Gaussian draw at the filtered pulse's peak. A first choice of that filter, the first
+stage's own response at idle (an 8 MHz corner with the idle clamp), put the width 14 % below the
+transistors' 150 e-. The pole of the rising delay at the least overdrive, 1.59 MHz at tt, gives
+148.8 e- against 150.5 e- and 149.9 e-, and is what egrix/model.py takes (doc/design_review.rst,
+N4).
+
+Discriminator noise at another threshold
+----------------------------------------
+
+The model bench first took its noise densities with VTH at the bench's default 0.74 V, before it
+tuned VTH for the 1000 e- threshold. The discriminator's first stage then sat in another state
+of its idle clamp, and its unity gain from VTH fell at 12.6 MHz against 17.8 MHz in the scurve
+bench. The model bench now takes the densities after the ToT run, with VTH at the threshold, as
+the scurve bench does.
+
 Targets of the production trim
 ------------------------------
 

@@ -88,17 +88,21 @@ Steps
    9.5 nA ceiling, the worst case.
 
 5. **Search.** Set VCAL_LO for the search charge, the target plus half an LSB (1052.3 e- at
-   tt), and pulse start. Every decision takes 330 injections, so that the noise on the charge
-   and the channel (ENC 152 e- rms at tt and 172.8 e- at ss_hot, estimates from .noise on the
-   channel with every block extracted) adds at most 12 e- in quadrature to the trimmed spread:
-   N must be at least (pi/2) ENC squared over (12 e-) squared, 326 at ss_hot. A decision errs
-   only where the threshold at the code it tests lies within about ENC over sqrt(N) of the
-   charge, and the pixel then ends one code off whichever bit erred, so every decision takes
-   the same N.
+   tt), and pulse start. Every decision takes 330 injections, so that the noise of the
+   decisions adds at most 12 e- in quadrature to the trimmed spread: N must be at least
+   (pi/2) W squared over (12 e-) squared, where W is the S-curve width, the noise that a
+   decision sees through the discriminator. The widest S-curve is at ss_hot: the model's
+   169.1 e- needs 312 injections, and the transistors' 174.2 +- 6.6 e- needs 332 (307 to 358
+   within its standard error), so the count stays at 330, which adds 12.0 e- at the
+   transistors' width (``make scurve`` on a1f9f96, estimates from .noise on the channel with
+   every block extracted, doc/scurve.rst). A decision errs only where the threshold at the code
+   it tests lies within about W over sqrt(N) of the charge, and the pixel then ends one code
+   off whichever bit erred, so every decision takes the same N.
 
    Every pixel takes six slots: five decisions and a sixth in which check is high. The tester
-   lowers VCAL_LO by one LSB, for one LSB less charge (947.7 e- at tt), in the sixth slot of
-   every pixel on the whole chip, because VCAL_HI and VCAL_LO are shared by every island. Only
+   takes one LSB less charge (947.7 e- at tt) in the sixth slot of every pixel on the whole
+   chip, because VCAL_HI and VCAL_LO are shared by every island. The charge is
+   Cinj (VCAL_HI - VCAL_LO), so VCAL_LO moves one LSB up toward VCAL_HI for the check. Only
    a pixel that stands at +15 is injected in that slot, and every other pixel's search idles
    through it with its code held. So every island keeps the same schedule, and no island's
    end check moves the charge under another island's decision.
@@ -139,7 +143,8 @@ Steps
    search, and its trim lines follow the trial codes. The other three pixels hold their codes
    and flags in their own registers. Every turn lasts six slots and four cycles, and done
    rises once, after pixel 3, 4 x 1,593,604 + 3 cycles after start. Every island of the chip
-   runs at once, so the chip takes the island's 159.4 ms.
+   runs at once, so a 256 x 256 chip of 16,384 islands takes the island's 159.4 ms, which the
+   model bench prints at every corner (search_pixel_ms, search_island_ms, search_chip_ms).
 
    .. list-table::
       :header-rows: 1
@@ -193,19 +198,26 @@ Figures of the production trim
      - Value
      - Source
    * - Trimmed spread, model population as production runs it, tt
-     - 31.97 e- rms
-     - ``make population``, 100,000 model pixels, 99.991 % in range (doc/population.rst)
-   * - The same at the other corners
-     - 26.7 to 38.2 e- rms
-     - the model bench, 10,000 model pixels a corner, every one in range (README)
+     - 31.89 e- rms
+     - ``make population`` on a1f9f96, 100,000 model pixels with the S-curve width on every
+       decision, 99.991 % in range (doc/population.rst)
    * - Trimmed spread on transistors, noise-free search, tt
      - 32.4 e- rms (28.5 to 37.6 e-)
      - ``make dispersion``, 100 samples at 8.79 nA (doc/dispersion.rst)
    * - The same over CI's 30 samples
      - 23.6 e- rms
      - trim_mc in the README's CI run
-   * - Time of a pixel, of an island
-     - 39.8 ms, 159.4 ms
+   * - The same with the S-curve width on every decision, each corner
+     - 31.9, 38.2, 37.3, 27.7 and 26.6 e- rms at tt, ss_cold, ss_hot, ff_cold and ff_hot
+     - the model bench of ``make scurve`` on a1f9f96, 10,000 model pixels a corner, every one
+       in range, against 32.0, 38.2, 37.3, 27.8 and 26.7 e- with the ENC on every decision
+       (the CI run of 7f950d6)
+   * - Noise-hit rate a trimmed pixel
+     - 1.1e-3 Hz at tt, 0.14 Hz at ss_hot
+     - the same model benches; 1 Hz a pixel at 813 e- at tt and 920 e- at ss_hot, so 0.29 % of
+       the trimmed pixels at ss_hot exceed 1 Hz
+   * - Time of a pixel, of an island, of a 256 x 256 chip
+     - 39.8 ms, 159.4 ms, 159.4 ms
      - the timing above
 
 Retest
