@@ -230,7 +230,8 @@ On a fresh machine, from the project's root:
 | `make datasheet` | remakes the datasheet's plots in doc/ from the model bench and benches/datasheet.py at tt |
 | `sh flow/run.sh` | takes the trim search through the stock OpenROAD flow on sky130hd into build/flow, on FLOW_CORES cores (4 unless set) |
 | `make island-flow` | takes the island's search, with the single search inside, through the same flow into build/flow_island on two cores (a record) |
-| `make island-trim` | runs the island's search through d_cosim on the extracted island at tt, the four pixels in turn, and records the four codes against a threshold sweep in doc/island_trim.rst (a record) |
+| `make island-trim` | runs the island's search in Verilator through d_cosim on the extracted island at tt, the four pixels in turn, and records the four codes against a threshold sweep in doc/island_trim.rst (a record; ngspice's vlnggen builds the library) |
+| `make scurve` | runs the scurve bench at every corner with noise-hit counts at 2.5 and 3 ENC, and the model bench at the same corners, and records the widths, offsets and counts beside the model's in doc/scurve.rst with the datasheet's S-curve and noise-hit plots (about 3 CPU-hours) |
 | `bash .ci/run` | installs what the project uses, then builds everything and runs every test: the Python tests and `signoff run` on each configuration in `signoff/`, side by side, each log printed in turn |
 
 ## Blocks
@@ -304,8 +305,9 @@ The sensor is a bench model: 100 fF of kit MIM, 10 fF of which is driven by a st
 edge through 50 ohm, and a leakage source of 0 or 1 nA. Charge is the integral of the step
 source's current. HIT is loaded by the clock pin of one sky130_fd_sc_hd__dfrtp_1 and the D pin
 of another, as the kit's transistor netlists held in reset, and 5 fF of wire: the routed trim
-search puts exactly these pins and 4.81 fF of wire on hit. The trim search
-benches run the logic through d_cosim with Icarus.
+search puts exactly these pins and 4.81 fF of wire on hit. The cosim bench and trim_mc run the
+logic through d_cosim with Icarus, and the island's search (island_trim) runs it with
+Verilator, from a library that ngspice's vlnggen builds.
 
 | Bench | File | Figures |
 |---|---|---|
@@ -322,7 +324,8 @@ benches run the logic through d_cosim with Icarus.
 | channel | benches/channel.py | errors over the hit train from a supply ramp |
 | cosim | benches/cosim.py | errors of the trim search on transistors at tt, with a second pixel whose HIT idles high |
 | trim_mc | benches/trim_mc.py | threshold_e, untrimmed_e, code_magnitude over 30 mismatch samples, at the IB_TRIM and LSB of the chip's rule at tt |
-| model | benches/model.py | the model's parameters from block simulations at the corner with the offset and step budgets, tot_error_pct against the transistors' ToT, the chip's IB_TRIM rule from its spreads and from emulated scans, the population trimmed in Verilator at the rule's LSB and 330 injections a decision, noise_hit_rate_hz |
+| scurve | benches/scurve.py, `make scurve` | the S-curve through the discriminator on transistors with seeded noise records from .noise: width_e and its standard error, offset_e (50 % point less that of the same train noise-free), width_over_enc, and the noise hits with no charge at 350 e- (quiet_hits, quiet_rate_hz with its 95 % interval); eight workers, 1400 injections |
+| model | benches/model.py | the model's parameters from block simulations at the corner with the offset and step budgets, tot_error_pct against the transistors' ToT, the decision noise (decision_width_e, noise_hit_rate_quiet_hz at 350 e-, one_hz_threshold_e), the chip's IB_TRIM rule from its spreads and from emulated scans, the population trimmed in Verilator at the rule's LSB and 330 injections a decision with the S-curve width on each, noise_hit_rate_hz of its trimmed pixels, injections_needed, the search's time a pixel, an island and a chip |
 | rtl | benches/rtl.sh | failures, reset_unknowns (Icarus), and decided_right_percent, the share of noisy decisions kept right a quarter LSB below the charge (no bar) |
 | flow | benches/flow.py, flow/ | route_violations, setup and hold slack at the slow and fast corners, derate_pct, period_ns (OpenROAD) |
 | datasheet | benches/datasheet.py | ToT against charge and the DAC's transfer on transistors at tt, for the plots (no row) |
@@ -334,7 +337,7 @@ benches run the logic through d_cosim with Icarus.
 | inject | benches/inject.py, in signoff/inject.toml | errors of the drawn injection switch alone: the charge of every INJ edge into a held node through a Cinj-sized MIM, against Cinj (VCAL_HI - VCAL_LO) with the MIM's capacitance measured in the same run, at the tester's VCAL levels, and with INJ_EN low |
 | startup | benches/startup.py, in signoff/bias.toml | errors of the drawn bias block alone from a 20 us supply ramp, its lines loaded by four pixels' schematics (benches/fixture/bias_load.spice): lines not within 1 % of their operating point 0.5 ms later, each line's settling time |
 | island | benches/island.py, in signoff/island.toml | errors of the drawn island, extracted whole: each pixel hit in turn with 6000 e- and 50000 e- after a supply ramp, missed or extra hits in the pixel hit and any hit in a neighbour; the largest disturbance at a neighbour's OUT in electrons, each shared line's largest movement, the island's power and the bench's time |
-| island_trim | benches/island_trim.py, in signoff/island.toml, `make island-trim` | the island's search through d_cosim on the extracted island at tt against a threshold sweep of each pixel (no row) |
+| island_trim | benches/island_trim.py, in signoff/island.toml, `make island-trim` | the island's search in Verilator through d_cosim on the extracted island at tt against a threshold sweep of each pixel, with every edge of the logic checked against the tester's schedule (no row) |
 
 The benches that search for a threshold drive one ngspice session through its shared library
 (`egrix/spice.py`), with the threshold searches in `egrix/bench.py` and the measurements in
