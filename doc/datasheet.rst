@@ -349,7 +349,7 @@ the channel's configuration, signoff/egrix.toml, whose benches simulate all five
 drawn and extracted netlists. Every figure comes from one ``bash .ci/run`` on a clean clone of
 commit 7f950d6, whose seven configurations ended SIGNOFF PASS, except the discriminator rows,
 from ``signoff sim`` of benches/disc.sp at every corner on the same tree, and the records named
-in the rows. The spread before trim of CI's 30 samples lies above the records because those 30
+in the rows. The CI run of 3868b99 gave every figure of the rows that both runs have the same. The spread before trim of CI's 30 samples lies above the records because those 30
 draws are a small sample; the model bench's budget in the same run is 394.8 e-. The model's
 trimmed spread includes the noise of 330 injections a decision, which the transistor runs'
 noise-free search does not see. The rows that take the DAC at codes -15 and +15 run at the

@@ -496,8 +496,12 @@ on commit 74306b7, where the island is extracted whole, unless they name another
        also sits 18.5 e- below -0, where VTH is tuned. The settling is now 20 us, and
        ``make island-trim`` with it on 61aa526 gave 4 of 4 codes and 0 errors, as did a run with
        20 us after each injection, but in both Icarus's shim printed a time reversal at the
-       hand-over to pixel 1, which voids the run (doc/failures.rst).
-     - Open, in signoff/pending; the single channel's trim_mc and cosim rows pass.
+       hand-over to pixel 1, which voids the run (doc/failures.rst). The logic now runs in
+       Verilator, whose shim keeps no time, with every edge checked against the tester's
+       schedule: ``make island-trim`` on 3c3429e with that change gave 4 of 4 codes, no edge
+       off the schedule and 0 errors at tt, a valid record.
+     - Open, in signoff/pending, for the mismatch draw, which was not rerun; the single
+       channel's trim_mc and cosim rows pass.
      - ``make island-trim``
 
 Review of the production trim

@@ -28,12 +28,11 @@ island at a 100 um pitch that shares one bias block and one trim search.
 
 ## Results
 
-Every figure in this section comes from one `bash .ci/run` on a clean clone of commit 7f950d6,
-run beside ../shared with a PATH whose python3 is the operating system's own and an empty HOME,
-unless it names another run. All seven `signoff run`s ended SIGNOFF PASS. Two clean runs of
-9de85ad, which takes the cosimulation's slot timing from one place, gave every channel figure
-the same and ended SIGNOFF PASS in all seven (see "CI time"). What is still short of an aim of
-the design is listed in `signoff/pending`.
+Every figure in this section comes from one `bash .ci/run` on a clean clone of commit 3868b99,
+run beside ../shared with CI=true, the machine's own environment and a new empty HOME, unless it
+names another run. All seven `signoff run`s ended SIGNOFF PASS, and every figure of the rows
+that the run of 7f950d6 also had came out the same. What is still short of an aim of the design
+is listed in `signoff/pending`.
 
 In the channel's configuration every bench simulates all five blocks as their drawn and
 extracted netlists (capacitance only), joined by the wire estimates between blocks in
@@ -60,7 +59,14 @@ and walk are the worst of codes -15, 0 and +15, with VTH tuned again for 1000 e-
 | enc_stretch | at most 120 e- | 152 e- | 172.8 e- (missed) | ss_hot | the same |
 | power_stretch | at most 5 uW | 8.36 uW (missed) | | tt | the same |
 | model_tot: model against transistors on ToT | at most 10 % | 1.99 % | 2.29 % | ff_cold | model against the same |
-| noise_hits (reported), an estimate from .noise | none | 9e-164 Hz | 7e-96 Hz | ss_hot | model |
+| noise_hits (reported): a trimmed pixel's noise-hit rate, an estimate from .noise | none | 1.1e-3 Hz | 0.14 Hz | ss_hot | model, 10,000 trimmed pixels |
+| scurve_width (reported): S-curve width through the discriminator, 1400 injections | none | 146.6 e- +- 3.8 % | | tt | every block extracted, seeded noise from .noise |
+| scurve_offset (reported): 50 % point less that of the same train noise-free | none | -11.5 +- 7.8 e- | | tt | the same |
+| scurve_hits, scurve_hit_rate (reported): noise hits with no charge at 350 e- | none | 82 hits, 129 kHz | | tt | the same |
+| model_width, model_hit_rate (reported): the model's width and Rice rate at 350 e- | none | 148.5 e-, 198 kHz | | tt | model |
+| goal width_agreement: the model's width against the transistors' | at most 12 % | 1.3 % | | tt | model against transistors |
+| goal hit_rate_ratio: the model's rate over the count | 0.5 to 2 | 1.54 | | tt | the same |
+| goal on scurve_hits | at least 50 | 82 | | tt | transistors |
 | function_tt: search through d_cosim, then hits | 0 errors | 0 | | tt | every block extracted |
 | function: hit train from a supply ramp | 0 errors | 0 | 0 | every corner | the same |
 | csa_phase_margin | at least 60 deg | 75.9 deg | 66.0 deg | ff_hot | the same |
@@ -81,17 +87,24 @@ The ENC is an estimate from `.noise` at the preamplifier output, integrated from
 ENC unless the noise analysis's gain at 1 MHz agrees with an ac run's, because a noise analysis
 whose operating point fails goes on silently.
 
+The S-curve and the noise hits are taken on the extracted channel with seeded records of the
+input-referred densities that the scurve bench's own .noise run finds, at the charge source and
+(the discriminator's own) at VTH, because ngspice's devices are silent in transient. The model's
+one noise figure takes the same densities through the pole of the discriminator's rising delay
+at its least overdrive (egrix/model.py), and `make scurve` confirms it at every corner: widths
+within -3.7 % to +1.3 % and Rice rates 0.91 to 1.74 times the counts (doc/scurve.rst).
+
 The untrimmed spread of these 30 samples is 490 e- (391 to 659 e-), against 381 e- over the 200
 samples of doc/mismatch.rst (347 to 423 e-) and over the 100 of doc/dispersion.rst (335 to
 443 e-); the stacked bias diodes redraw every sample's mismatch. The model bench's budget from
 device sensitivities in the same run is 394.8 e- at tt, and its 10,000 model pixels trim to
-32.0 e- rms as production runs them, all in range.
+31.9 e- rms as production runs them, with the S-curve width on every decision, all in range.
 
 ### Configurations
 
 | Configuration | What it judges | Extracted | Verdict and figures of that run |
 |---|---|---|---|
-| signoff/egrix.toml | the whole channel: every row above but the last three, three planted faults | all five blocks | SIGNOFF PASS; 26 of 26 rows met, its three planted faults caught |
+| signoff/egrix.toml | the whole channel: every row above but the last three, four goals, three planted faults | all five blocks | SIGNOFF PASS; 26 of 26 rows met, 4 of 4 goals, its three planted faults caught |
 | signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF PASS; 2607 um2 (44.6 x 58.5 um with implants); ENC 152.1 e- at tt and 172.9 e- at ss_hot |
 | signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; walk 55.4 ns at tt and 69.3 ns at ss_cold; egrix_disc 347.75 um2 |
 | signoff/trimdac.toml | the drawn DAC alone: drc, lvs, pex, monotonic over 30 mismatch samples at tt and monotonic_nominal at every corner, one fault | egrix_trimdac | SIGNOFF PASS; 557.45 um2; 0 errors in every sample and at every corner |
@@ -109,17 +122,27 @@ island's worst pixel IN has 11.03 fF, OUT 18.85 fF, TRIM_A 2.39 fF, TRIM_B 9.13 
 
 ### CI time
 
-The `bash .ci/run` of 7f950d6 above took 18 min 2 s of wall and 122 CPU-minutes on 8 cores, with
-nothing else on the machine. The channel's configuration sets the time: alone on the same
-machine it took 15 min 53 s (on b1e2db8), of which its 30 trim_mc samples, each about 70 s of CPU
-before the shorter slots of the logic on transistors (doc/design_review.rst, P5), took the first
-five minutes on every core, and its model bench about 4 minutes of CPU a corner. The landing run
-of b1e2db8 took 31 min 55 s. In the session before it the model bench took 380 to 550 s of CPU
-a corner, against 220 to 245 s in the run above, so the time depends on the machine as much as
-on the tree.
+The `bash .ci/run` of 3868b99 above took 22 min 42 s of wall and 160 CPU-minutes on 8 cores, with
+nothing else on the machine, under the 30 minutes aimed at. The scurve bench added about
+27 CPU-minutes and the run's memory peaked at 20.4 GB of the machine's 23 GB (free's used
+memory every 10 s). The benches' own records of their CPU in that run:
+
+| Bench | Runs | CPU | What the bench records |
+|---|---|---|---|
+| scurve | 1 (tt, six workers) | 27.2 min | its processes' CPU, printed as cpu_s and worker_cpu_s |
+| trim_mc | 30 samples | 25.3 min | ngspice's transients |
+| model | 5 corners | 21.8 min | its process's CPU, printed as cpu_s, without the Verilator harness |
+| island (signoff/island.toml) | 5 corners | 15.5 min | ngspice's transients |
+| channel | 5 corners | 7.0 min | ngspice's transients |
+| tot, walk, leakage | 5 corners each | 4.7, 4.2 and 2.6 min | ngspice's transients |
+| cosim | 1 | 1.6 min | ngspice's transient, without the logic's process |
+
+The other benches (the plain decks, the flow, the logic and the other configurations) record no
+CPU of their own. The earlier runs:
 
 | Commit | PATH's python3 | Wall | User CPU |
 |---|---|---|---|
+| 3868b99 | the normal PATH's (3.11), a new empty HOME | 22 min 42 s | 160 CPU-minutes |
 | 9de85ad | the operating system's own (3.13), empty HOME | 20 min 46 s | 150 CPU-minutes |
 | 9de85ad | the normal PATH's (3.11), a new temporary HOME | 19 min 33 s | 136 CPU-minutes |
 | 7f950d6 | the operating system's own (3.13) | 18 min 2 s | 122 CPU-minutes |
@@ -162,20 +185,25 @@ their own full-scale shift. The model bench applies that rule at every corner fr
 simulations there: the offset spread from its gate-shift budget, the DAC's steps, and each
 pixel's step spread from its gain, its first stage and its units. It then trims 10,000 model
 pixels with the SystemVerilog search in Verilator at the rule's LSB, with 330 injections a
-decision and the ENC of the same run on every injection. From the CI run above:
+decision and the model's S-curve width of the same run on every decision. From the CI run above:
 
 | Corner | Offset spread | LSB at 9.5 nA | IB_TRIM by the rule | LSB there | From emulated scans | Trimmed, production | Noise-free | In range |
 |---|---|---|---|---|---|---|---|---|
-| tt | 394.8 e- | 113.0 e- | 8.79 nA | 104.5 e- | 8.74 nA | 32.0 e- | 30.3 e- | 100 % |
+| tt | 394.8 e- | 113.0 e- | 8.79 nA | 104.5 e- | 8.74 nA | 31.9 e- | 30.3 e- | 100 % |
 | ss_cold | 480.2 e- | 130.8 e- | 9.22 nA | 127.0 e- | 9.17 nA | 38.2 e- | 36.8 e- | 100 % |
 | ss_hot | 467.1 e- | 145.8 e- | 8.04 nA | 123.4 e- | 8.00 nA | 37.3 e- | 35.5 e- | 100 % |
-| ff_cold | 342.3 e- | 93.1 e- | 9.31 nA | 91.2 e- | 9.25 nA | 27.8 e- | 26.3 e- | 100 % |
-| ff_hot | 323.8 e- | 100.1 e- | 8.13 nA | 85.7 e- | 8.08 nA | 26.7 e- | 24.7 e- | 100 % |
+| ff_cold | 342.3 e- | 93.1 e- | 9.31 nA | 91.2 e- | 9.25 nA | 27.7 e- | 26.3 e- | 100 % |
+| ff_hot | 323.8 e- | 100.1 e- | 8.13 nA | 85.7 e- | 8.08 nA | 26.6 e- | 24.7 e- | 100 % |
+
+The model's S-curve width there is 148.5, 153.6, 169.1, 132.6 and 148.0 e-, a trimmed pixel's
+noise-hit rate 1.1e-3, 4.9e-3, 0.14, 4.8e-6 and 8.2e-4 Hz, and the rate reaches 1 Hz a pixel at
+813, 836, 920, 730 and 813 e-. The widest S-curve, at ss_hot, needs 312 injections a decision
+for 12 e- of added noise, so the production count stays at 330 (doc/procedure.rst).
 
 The LSBs are those of the channel's own threshold search (the dac bench's), the rule's
 full-scale shift is 3.93 offset sigmas at every corner, and no corner needs more than the 9.5 nA
 at which tot, walk and power are judged. By integration 99.9942 % of pixels end in range at
-every corner; `make population` trims 100,000 pixels at tt to 31.97 e- rms with 99.991 % in
+every corner; `make population` trims 100,000 pixels at tt to 31.89 e- rms with 99.991 % in
 range (doc/population.rst). The DAC's step is proportional to IB_TRIM within 1.0 % and linear within 0.07 % over 7.5 to
 9.5 nA at tt, ss_cold and ff_cold (`signoff sim signoff/egrix.toml dac` at those corners on the
 tree of bd3f68d: 88.3, 100.6 and 113.0 e- at tt).
