@@ -142,6 +142,7 @@ CPU of their own. The earlier runs:
 
 | Commit | PATH's python3 | Wall | User CPU |
 |---|---|---|---|
+| d4e4bee (docs only since 3868b99), env -i | the operating system's own (3.13), empty HOME | 22 min 28 s | 157 CPU-minutes |
 | 3868b99 | the normal PATH's (3.11), a new empty HOME | 22 min 42 s | 160 CPU-minutes |
 | 9de85ad | the operating system's own (3.13), empty HOME | 20 min 46 s | 150 CPU-minutes |
 | 9de85ad | the normal PATH's (3.11), a new temporary HOME | 19 min 33 s | 136 CPU-minutes |
