@@ -1,4 +1,3 @@
-import dataclasses
 import os
 import sys
 
@@ -19,13 +18,7 @@ THRESHOLD = 1000.0
 def load(runs):
     """The model bench's record and the datasheet bench's curves from their tt run folders."""
     record = np.load(os.path.join(runs, "model", "spec", "model", "tt", "model_record.npz"))
-    fields = {field.name for field in dataclasses.fields(model.Parameters)}
-    mapping = {}
-    for name in fields:
-        value = record[f"parameter_{name}"]
-        mapping[name] = value.item() if value.ndim == 0 else value
-    mapping["corner"] = str(mapping["corner"])
-    parameters = model.Parameters.from_mapping(mapping)
+    parameters = model.Parameters.from_record(record)
     curves = np.load(os.path.join(runs, "transistors", "spec", "datasheet", "tt",
                                   "transistor_curves.npz"))
     return record, parameters, curves

@@ -1,4 +1,3 @@
-import dataclasses
 import os
 import sys
 import textwrap
@@ -25,16 +24,6 @@ FIGURES = ("enc_e", "width_e", "width_error_pct", "fifty_e", "fifty_error_e", "o
            "worker_cpu_s")
 
 
-def parameters_of(path):
-    record = np.load(path)
-    mapping = {}
-    for field in dataclasses.fields(model.Parameters):
-        value = record[f"parameter_{field.name}"]
-        mapping[field.name] = value.item() if value.ndim == 0 else value
-    mapping["corner"] = str(mapping["corner"])
-    return model.Parameters.from_mapping(mapping)
-
-
 def corner_run(root, corner):
     folder = os.path.join(root, corner, "spec", "scurve", corner)
     figures = read_figures(os.path.join(folder, "command.log"))
@@ -42,8 +31,8 @@ def corner_run(root, corner):
     if missing:
         raise SystemExit(f"{folder}: no {', '.join(missing)}")
     record = np.load(os.path.join(folder, "scurve_record.npz"))
-    parameters = parameters_of(os.path.join(root, "model", "spec", "model", corner,
-                                            "model_record.npz"))
+    parameters = model.Parameters.from_record(
+        np.load(os.path.join(root, "model", "spec", "model", corner, "model_record.npz")))
     return figures, record, parameters
 
 

@@ -96,6 +96,19 @@ class Parameters:
             raise ParameterError(f"parameter record: missing {missing}, unknown {unknown}")
         return cls(**mapping)
 
+    @classmethod
+    def from_record(cls, record, prefix="parameter_"):
+        """The parameters that a model bench record holds under their prefixed names."""
+        mapping = {}
+        for field in dataclasses.fields(cls):
+            try:
+                value = np.asarray(record[prefix + field.name])
+            except KeyError:
+                raise ParameterError(f"the record holds no {prefix + field.name}") from None
+            mapping[field.name] = value.item() if value.ndim == 0 else value
+        mapping["corner"] = str(mapping["corner"])
+        return cls.from_mapping(mapping)
+
 
 def check_weights(weights_e):
     weights = np.asarray(weights_e, dtype=float)

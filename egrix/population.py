@@ -366,15 +366,14 @@ def code_name(code):
 def spreads_from_record(path, target_e=1000.0):
     """The spreads of a model bench run, from the record that it writes in its own folder."""
     try:
-        record = np.load(path)
-        weights = np.asarray(record["parameter_dac_weights_e"], dtype=float)
-        width = float(record["parameter_noise_sigma_v"]) / float(record["parameter_decision_gain_v_per_e"])
-        spreads = Spreads(offset_rms_e=float(record["parameter_offset_sigma_e"]),
-                          unit_mismatch=float(record["parameter_step_mismatch"]),
-                          lsb_e=float(weights.sum()) / 30, width_e=width,
-                          target_e=target_e, gain_sigma=float(record["parameter_gain_sigma"]),
-                          stage_sigma=float(record["parameter_stage_sigma"]))
-        corner = str(record["parameter_corner"])
+        parameters = model.Parameters.from_record(np.load(path))
+        spreads = Spreads(offset_rms_e=parameters.offset_sigma_e,
+                          unit_mismatch=parameters.step_mismatch,
+                          lsb_e=float(parameters.dac_weights_e.sum()) / 30,
+                          width_e=model.decision_width_e(parameters),
+                          offset_e=model.decision_offset_e(parameters), target_e=target_e,
+                          gain_sigma=parameters.gain_sigma, stage_sigma=parameters.stage_sigma)
+        corner = parameters.corner
     except (OSError, KeyError, ValueError) as error:
         raise PopulationError(f"{path}: not a model bench record ({error})") from None
     if not all(np.isfinite([spreads.offset_rms_e, spreads.unit_mismatch, spreads.lsb_e,

@@ -300,3 +300,17 @@ def test_percentile_sigma_of_a_normal_ignores_a_tail():
     values = np.random.default_rng(5).normal(0.0, 100.0, 20000)
     values[:20] = -1e6
     assert model.percentile_sigma(values) == pytest.approx(100.0, rel=0.02)
+
+
+def test_parameters_from_a_bench_record(tmp_path):
+    parameters = model.Parameters(**record())
+    path = tmp_path / "model_record.npz"
+    np.savez(path, density=np.ones(3), **{f"parameter_{field.name}": np.asarray(getattr(parameters, field.name))
+                                          for field in dataclasses.fields(parameters)})
+    again = model.Parameters.from_record(np.load(path))
+    assert again.corner == "tt"
+    assert again.decision_gain_v_per_e == parameters.decision_gain_v_per_e
+    assert np.array_equal(again.dac_weights_e, parameters.dac_weights_e)
+    with pytest.raises(ParameterError, match="parameter_enc_e"):
+        model.Parameters.from_record({key: value for key, value in np.load(path).items()
+                                      if key != "parameter_enc_e"})
