@@ -577,6 +577,16 @@ of its idle clamp, and its unity gain from VTH fell at 12.6 MHz against 17.8 MHz
 bench. The model bench now takes the densities after the ToT run, with VTH at the threshold, as
 the scurve bench does.
 
+A noise-free train that was not quite a step
+--------------------------------------------
+
+The first ``make scurve`` stopped at ss_cold because the scurve bench refused its noise-free
+train: the train missed at 1004.2 e- above a hit at 1003.8 e-. The history of the train and the
+20 ns step move a noise-free threshold by a fraction of an electron, so the highest miss and the
+lowest hit may cross. The bench now accepts an overlap of up to 2 e- and takes the middle of it
+(egrix/scurve.py, step_point, with a test of a 0.4 e- overlap and of a 50 e- one that is still
+refused), and ``make scurve`` then ran at every corner.
+
 Targets of the production trim
 ------------------------------
 
