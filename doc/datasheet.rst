@@ -493,6 +493,77 @@ detector leakage to 5 and 10 nA, with VTH left where it was tuned at 0 nA:
      - 13.8 e-
      - 24.1 e-
 
+Return after a hit
+~~~~~~~~~~~~~~~~~~
+
+OUT returns to its baseline at constant current and then undershoots, because the Krummenacher
+pair's tail lags the feedback (doc/design_review.rst, R62). A hit that arrives during the
+undershoot sees its threshold raised by the undershoot's charge, and one that arrives on the
+second lobe sees it lowered. The figures come from the damping bench of c7e3b21 on the channel
+with every drawn block extracted, VTH at the 1000 e- threshold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - After a hit of
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 1500 e-: peak, undershoot (mV)
+     - 27.8, 8.8
+     - 23.3, 6.8
+     - 23.0, 5.5
+     - 33.7, 13.7
+     - 33.1, 11.9
+   * - 6000 e-: peak, undershoot (mV)
+     - 118.6, 40.0
+     - 98.5, 31.3
+     - 93.2, 24.5
+     - 149.3, 61.8
+     - 135.8, 54.9
+   * - 6000 e-: undershoot at (ns after the charge)
+     - 220
+     - 240
+     - 262
+     - 200
+     - 215
+   * - 6000 e-: second lobe (mV)
+     - 6.2
+     - 4.4
+     - 3.0
+     - 10.3
+     - 9.6
+   * - 50000 e-: undershoot (mV)
+     - 84.2
+     - 68.4
+     - 62.3
+     - 113.6
+     - 116.5
+   * - Undershoot over the peak, the worse charge (%)
+     - 33.7
+     - 31.8
+     - 26.3
+     - 41.4
+     - 40.4
+   * - Undershoot as input charge (e-)
+     - 2121
+     - 1972
+     - 1564
+     - 2715
+     - 2450
+   * - Second lobe over a 1000 e- threshold's height (%)
+     - 32.7
+     - 27.6
+     - 19.3
+     - 45.4
+     - 42.7
+
+The design aims are an undershoot of at most 10 % and a second lobe under 25 %, and both are
+missed (signoff/pending, damping).
+
 Curves
 ------
 

@@ -804,6 +804,67 @@ all on the channel with every drawn block extracted. Every noise figure is an es
        width within 1.1 % at tt and brings the rate within 1.5 times the count.
      - goals at tt, ``make scurve``
 
+Review of the boosted discharge and the return
+----------------------------------------------
+
+The plan's boosted discharge was built on the schematic preamplifier and bias block, with the
+other blocks extracted, and judged in a study outside the benches (doc/failures.rst, the boost
+that rings). It gave the ENC margin that the plan expected, but its boosted state rang harder
+than today's return, so the preamplifier keeps today's circuit and nothing of the boost is drawn.
+The return itself is now measured by the damping bench at every corner on the extracted channel
+(c7e3b21). Each case below says what was run for it, and what was not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - What was run
+     - Covered by
+   * - B1
+     - serious
+     - The boost starts when HIT rises, so a boosted discharge of 12 nA takes ToT past 200 ns.
+     - At IB_KRUM 4 nA and IB_BOOST 32 nA (18 nA of boosted discharge) HIT was 128 ns wide for
+       6000 e- at ss_hot on the schematic, at one VTH and code 0. The tot bench at codes -15, 0
+       and +15 and the stability bench with the boost steered in were not run.
+     - not covered; signoff/pending, boost
+   * - B2
+     - serious
+     - Switching the pair's tail moves its common source and takes 740 to 850 e- out of IN.
+     - The study's boost had its own always-on tail, and nothing in the main pair switched.
+     - not covered on the extracted channel
+   * - B3
+     - serious
+     - After the supply ramp the slow loop would settle at the idle current in about 1 ms.
+     - Not run: the channel bench's start-up order was not changed, because the boost was not
+       kept.
+     - not covered
+   * - B4
+     - serious
+     - The boost's steering puts charge into IN at each HIT edge.
+     - Into IN held near its operating level, -28 to +63 e- at HIT's fall and 219 to 1233 e- at
+       its rise over the five corners, with the dump sides at the rails. A dump held at IN's
+       level was not tried.
+     - not covered; signoff/pending, boost
+   * - B5
+     - serious
+     - A switched gate on a bias line dips it for every pixel of the island.
+     - The study switched no gate on a mirror line. Its steering rails VSW_N and VSW_P were
+       separate lines with their own capacitors, and their dips were not measured.
+     - not covered
+   * - R62
+     - serious
+     - The Krummenacher return is underdamped, and the phase-margin rows do not see it.
+     - The damping bench on the extracted channel: the undershoot is 26 to 41 % of the peak and
+       the second lobe 19 to 45 % of a 1000 e- threshold's height over the five corners (aims
+       10 % and 25 %). Three damping tries on the schematic (a lighter pair, a zero from FB to
+       the tail, less current in the boosted state) each failed a row or an aim
+       (doc/failures.rst). The double-pulse resolution and the count rate at 10 % loss are
+       recorded by ``make rate`` (doc/rate.rst).
+     - return_undershoot, return_lobe, ``make rate``; signoff/pending, damping
+
 Offset budget at tt
 -------------------
 

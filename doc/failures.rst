@@ -612,3 +612,58 @@ The targets of the production trim, each from the run named:
   (343 e-). On the records it is 381 e- over the 200 samples of doc/mismatch.rst (347 to
   423 e-, on the tree of 7e56a99) and 381 e- over the 100 of doc/dispersion.rst (335 to
   443 e-), so that target is missed; the model's budget is 394.8 e-.
+
+Boosted discharge that rings in its boosted state
+-------------------------------------------------
+
+We built the plan's boosted discharge on the schematic preamplifier and bias block, with the
+discriminator, the DAC and the injection switch extracted. A second Krummenacher network at
+IB_BOOST (pair W=1 L=2 like M1 and M2, tail of two W=1 L=20 units, a four-unit source into IN
+and a four-unit load on LO from a PB_BOOST line) was always on, and each of its four drain
+currents was steered at the drain by a pair of W=2 L=0.15 switches biased in saturation, so the
+conducting side acted as the source's cascode and the dump side went to a rail. The NMOS pairs'
+gates swung between VSS and VSW_N, a rail made in the bias block as VREF_KRUM moved up by the
+difference of two gate voltages (it left the boost pair 124 to 134 mV of drain room at every
+corner), and the PMOS pairs' gates between VSW_P, a half-current unit's gate voltage below VDD,
+and VDD. Three tries, each judged on transients of the channel bench's sources at 6000 e- with
+VTH 19 mV above VREF_KRUM and a 2 ns step, in a study outside the benches:
+
+- IB_KRUM 4 nA and IB_BOOST 32 nA. ENC fell to 111.7 e- at tt, 132.4 e- at ss_hot and 107.2 e-
+  at ff_hot, against 146.1 e- and 167.0 e- with the same devices at 24 nA and no boost. ToT at ss_hot
+  was 128 ns (HIT 155.1 to 283.2 ns). But OUT undershot 72 mV after a 115 mV peak at ss_hot
+  (62 %) and 117 mV after 189 mV at ff_cold. The steering charge into IN held near its operating
+  level was -28 to +63 e- at HIT's fall but 219 to 1233 e- at its rise, because the dump side's
+  drain at a rail moves the short switch's source by its drain-induced barrier lowering, and
+  that charge is drawn from IN when the current comes back.
+- Less boost: IB_KRUM 8 nA with IB_BOOST 16 nA gave ENC 120.5 e- at tt and 141.3 e- at ss_hot,
+  with undershoots of 42 % at ss_hot and 45 % at ff_cold. IB_KRUM 12 nA with 12 nA gave 37 % and
+  40 %.
+- Damping in the pairs. Both pairs at W=0.42 L=1, a lighter tail node, brought today's setting
+  to 10.4 % at ff_cold but left the boosted state at 26 % (8 and 16 nA) to 42 % (4 and 32 nA),
+  and by area it would raise the pair's offset about 2.2 times, which sets the baseline and most
+  of the untrimmed spread. A 5 to 20 fF capacitor from FB to each tail (a zero in the pair's
+  path) left the boosted state at 31 to 45 %.
+
+The cause is the same loop that makes today's return ring (R62). The boost's pair senses OUT,
+which lags the charge at IN by the amplifier's rise, and with both pairs in the loop the network
+carries 18 nA a side against today's 12 nA. HIT also rises 50 ns after OUT crosses VTH and falls
+46 ns after it crosses back at ss_hot, so the boost acts late at both ends. The preamplifier
+keeps today's circuit. The boost was not drawn and none of its rows were judged on the extracted
+channel, so it stays open in signoff/pending with these figures. A next try would hold each dump
+at its node's level, so that the switch's drain does not move between states, and take the boost
+out before OUT reaches the baseline.
+
+A zero in today's Krummenacher pair
+-----------------------------------
+
+The same probe judged damping for today's setting. A MIM capacitor from FB to the pair's tail
+makes the tail follow OUT and brings the undershoot of the schematic preamplifier under 10 % at
+every corner with a 3 x 3 um capacitor, about 20 fF (0.3 to 7.6 %, and ENC 156.1 e- at ss_hot
+against 164.8 e- without it, which we did not split by device). It fails twice, though. During
+the discharge the capacitor draws its current from the tail, so M1 turns on and takes back part
+of the discharge (ToT 257 ns at ss_hot at 3 x 3 um, 181.5 ns at 1.2 x 1.2 um, against 200 ns),
+and the amplifier's loop through Cf then sees the feed-forward path (csa phase margin 46.7 deg
+at ff_hot at 3 x 3 um and 58.2 deg at 1.2 x 1.2 um, against 60 deg). The lighter pair was not
+judged on ToT or phase margin, and it raises the offset, as above. The return's aims stay unmet
+on today's circuit, and the damping bench prints its figures at every corner (signoff/pending,
+damping).

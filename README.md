@@ -351,6 +351,7 @@ Verilator, from a library that ngspice's vlnggen builds.
 | headroom | benches/headroom.py, `make headroom` | \|Vds\| - \|Vdsat\| of the signal-path devices at ss_cold and ff_hot, DAC at -15, 0 and +15 (no row, schematic names) |
 | offset | benches/offset.py | static threshold offset of a mismatch sample, split into the OUT baseline and the discriminator (no row, `--samples 30`) |
 | channel | benches/channel.py | errors over the hit train from a supply ramp |
+| damping | benches/damping.py | OUT's return after 1500 e-, 6000 e- and a 50000 e- overload with VTH at the 1000 e- threshold: each peak, undershoot and its time, and second lobe in mV; undershoot_pct (the worse over the peak), undershoot_e (the larger undershoot over the gain a electron) and second_lobe_pct (over a 1000 e- threshold's height) |
 | cosim | benches/cosim.py | errors of the trim search on transistors at tt, with a second pixel whose HIT idles high |
 | trim_mc | benches/trim_mc.py | threshold_e, untrimmed_e, code_magnitude over 30 mismatch samples, at the IB_TRIM and LSB of the chip's rule at tt |
 | scurve | benches/scurve.py, `make scurve` | the S-curve through the discriminator on transistors with seeded noise records from .noise: width_e and its standard error, offset_e (50 % point less that of the same train noise-free), width_over_enc, and the noise hits with no charge at 350 e- (quiet_hits, quiet_rate_hz with its 95 % interval); eight workers, 1400 injections |
