@@ -809,8 +809,9 @@ Review of the boosted discharge and the return
 
 The plan's boosted discharge was built on the schematic preamplifier and bias block, with the
 other blocks extracted, and judged in a study outside the benches (doc/failures.rst, the boost
-that rings). It gave the ENC margin that the plan expected, but its boosted state rang harder
-than today's return, so the preamplifier keeps today's circuit and nothing of the boost is drawn.
+that rings). It gave the ENC margin that the plan expected, but in its boosted state the CSA phase
+margin fell below its row and the return rang harder than today's, so the preamplifier keeps
+today's circuit and nothing of the boost is drawn.
 The return itself is now measured by the damping bench at every corner on the extracted channel
 (c7e3b21). Each case below says what was run for it, and what was not.
 
@@ -827,9 +828,10 @@ The return itself is now measured by the damping bench at every corner on the ex
      - serious
      - The boost starts when HIT rises, so a boosted discharge of 12 nA takes ToT past 200 ns.
      - At IB_KRUM 4 nA and IB_BOOST 32 nA (18 nA of boosted discharge) HIT was 128 ns wide for
-       6000 e- at ss_hot on the schematic, at one VTH and code 0. The tot bench at codes -15, 0
-       and +15 and the stability bench with the boost steered in were not run.
-     - not covered; signoff/pending, boost
+       6000 e- at ss_hot on the schematic, at one VTH and code 0; the tot bench at codes -15, 0
+       and +15 was not run. The stability bench with the boost steered in gave a CSA phase
+       margin of 27.2 deg at ff_cold (60 deg at least), and 50.6 to 55.7 deg with less boost.
+     - the stability bench on the study's netlists; signoff/pending, boost
    * - B2
      - serious
      - Switching the pair's tail moves its common source and takes 740 to 850 e- out of IN.

@@ -644,12 +644,22 @@ VTH 19 mV above VREF_KRUM and a 2 ns step, in a study outside the benches:
   of the untrimmed spread. A 5 to 20 fF capacitor from FB to each tail (a zero in the pair's
   path) left the boosted state at 31 to 45 %.
 
+The stability bench, run on the same netlists with the preamplifier's HIT held high so that
+the boost is steered in, then found the binding row broken. The CSA phase margin fell to 27.2
+deg at ff_cold, 29.2 deg at ff_hot, 43.3 deg at tt and 57.0 deg at ss_hot at 4 and 32 nA,
+against 60 deg (83.5 to 85.7 deg with the boost steered out). With less boost it was 50.6 deg
+(8 and 16 nA) and 55.7 deg (12 and 12 nA) at ff_cold, and with the zero 13.8 to 20.1 deg. Only
+the lighter pair at W=0.42 L=0.5 with 8 and 16 nA kept 73.1 deg, at about three times the
+pair's offset by area. Power at tt was 8.60 uW at 4 and 32 nA, against the 8.5 uW aimed, with
+the two steering rails and the boost's lines in the bias block.
+
 The cause is the same loop that makes today's return ring (R62). The boost's pair senses OUT,
 which lags the charge at IN by the amplifier's rise, and with both pairs in the loop the network
 carries 18 nA a side against today's 12 nA. HIT also rises 50 ns after OUT crosses VTH and falls
-46 ns after it crosses back at ss_hot, so the boost acts late at both ends. The preamplifier
-keeps today's circuit. The boost was not drawn and none of its rows were judged on the extracted
-channel, so it stays open in signoff/pending with these figures. A next try would hold each dump
+46 ns after it crosses back at ss_hot, so the boost acts late at both ends. Because a binding
+row fails in the boosted state after three tries, the preamplifier keeps today's circuit, with
+no device of the boost left in it. The boost was not drawn and none of its rows were judged on
+the extracted channel, and its figures stay in signoff/pending. A next try would hold each dump
 at its node's level, so that the switch's drain does not move between states, and take the boost
 out before OUT reaches the baseline.
 
