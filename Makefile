@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/egrix_trim_search.sv rtl/egrix_trim_search_cosim.sv
 
-.PHONY: all venv rtl layout test signoff check sim headroom datasheet mismatch pulses clean
+.PHONY: all venv rtl layout lef test signoff check sim headroom datasheet mismatch pulses clean
 
 # PYTHON PACKAGES, in a virtual environment; put build/venv/bin first on PATH to use it
 VENV_PYTHON ?= python3
@@ -62,6 +62,18 @@ build/gds/egrix_island.gds: layout/egrix_island.py layout/primitives.py $(ISLAND
 
 layout: $(ISLAND_BLOCKS) build/gds/egrix_island.gds
 
+# LEF ABSTRACTS of every drawn block and the island, from the drawn GDS by Magic's lef write
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEFS := $(foreach block,preamp disc trimdac inject bias island,build/lef/egrix_$(block).lef)
+
+build/lef/egrix_%.lef: build/gds/egrix_%.gds cells/egrix_%.spice layout/write_lef.tcl
+	@mkdir -p build/lef
+	CELL=egrix_$* GDS=$< SCHEMATIC=cells/egrix_$*.spice LEF=$@ \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/write_lef.tcl > build/lef/egrix_$*.log 2>&1 \
+	  || { cat build/lef/egrix_$*.log; exit 1; }
+
+lef: $(LEFS)
+
 # the committed pictures of the layouts, remade by hand after a layout change
 doc/layout_%.png: build/gds/egrix_%.gds layout/render_png.py
 	$(PYTHON_EXE) layout/render_png.py $< $@
@@ -76,7 +88,7 @@ test:
 # configuration without an exit status of 0 fails the target.
 LONGEST := egrix
 
-signoff: rtl layout population-harness
+signoff: rtl layout lef population-harness
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); rm -f build/logs/$$name.rc; \
@@ -153,6 +165,14 @@ scurve: rtl layout population-harness
 	$(PYTHON) benches/scurve_record.py build/scurve doc/scurve.rst
 
 .PHONY: scurve
+
+# DOUBLE-PULSE RESOLUTION AND COUNT RATE ON TRANSISTORS at tt, on three workers, recorded in
+# doc/rate.rst with doc/datasheet_rate.png; the bench has no row, so CI never runs it
+rate: layout
+	signoff sim signoff/egrix.toml rate --corner tt --out build/rate/tt
+	$(PYTHON) benches/rate_record.py build/rate/tt doc/rate.rst
+
+.PHONY: rate
 
 clean:
 	rm -rf build

@@ -140,6 +140,11 @@ in the model bench's emulation of the rule; the rows that take the DAC at codes 
 held at the 9.5 nA ceiling. The NB_DISC and NB_TRIM diodes are series-parallel arrays of their
 copies' units, which keeps every pixel's DAC step within 3.6 % rms of the others at tt.
 
+The channel has one setting, IB_PRE 125 nA and IB_KRUM 24 nA, because ToT needs the 12 nA of
+discharge at every corner. A discharge boosted while HIT is high would allow a lower idle
+IB_KRUM and settings for low noise and low power, but with the boost steered in the CSA phase
+margin fell to 27 to 56 deg at ff_cold on the schematic, so it was not kept (doc/failures.rst).
+
 Electrical characteristics
 --------------------------
 
@@ -564,6 +569,24 @@ with every drawn block extracted, VTH at the 1000 e- threshold.
 The design aims are an undershoot of at most 10 % and a second lobe under 25 %, and both are
 missed (signoff/pending, damping).
 
+The same return sets the channel's rate. ``make rate`` measured on transistors at tt, every
+block extracted (doc/rate.rst):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - tt
+   * - Double-pulse resolution, a second 6000 e- hit counted with its threshold within 10 %
+     - 434 ns
+   * - Second hit's threshold, 190 ns after a 6000 e- hit (the shortest counted) and at 360 ns
+     - +208 %, -34 %
+   * - Count rate at 10 % loss, Poisson train of 6000 e- hits
+     - 0.69 MHz
+   * - Dead time, paralysable model fitted to the losses
+     - 149 ns
+
 Curves
 ------
 
@@ -592,6 +615,11 @@ Curves
 .. figure:: datasheet_thresholds.png
 
    Thresholds of the model population at code 0 and after the search.
+
+.. figure:: datasheet_rate.png
+
+   The second hit's threshold against its interval after a 6000 e- hit, and the counted rate
+   of Poisson trains, transistors at tt (``make rate``).
 
 .. figure:: layout_preamp.png
 

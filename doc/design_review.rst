@@ -863,8 +863,8 @@ The return itself is now measured by the damping bench at every corner on the ex
        the second lobe 19 to 45 % of a 1000 e- threshold's height over the five corners (aims
        10 % and 25 %). Three damping tries on the schematic (a lighter pair, a zero from FB to
        the tail, less current in the boosted state) each failed a row or an aim
-       (doc/failures.rst). The double-pulse resolution and the count rate at 10 % loss are
-       recorded by ``make rate`` (doc/rate.rst).
+       (doc/failures.rst). The double-pulse resolution (434 ns) and the count rate at 10 % loss
+       (0.69 MHz) at tt are recorded by ``make rate`` (doc/rate.rst).
      - return_undershoot, return_lobe, ``make rate``; signoff/pending, damping
 
 Offset budget at tt

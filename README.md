@@ -105,12 +105,12 @@ device sensitivities in the same run is 394.8 e- at tt, and its 10,000 model pix
 | Configuration | What it judges | Extracted | Verdict and figures of that run |
 |---|---|---|---|
 | signoff/egrix.toml | the whole channel: every row above but the last three, four goals, three planted faults | all five blocks | SIGNOFF PASS; 26 of 26 rows met, 4 of 4 goals, its three planted faults caught |
-| signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF PASS; 2607 um2 (44.6 x 58.5 um with implants); ENC 152.1 e- at tt and 172.9 e- at ss_hot |
-| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; walk 55.4 ns at tt and 69.3 ns at ss_cold; egrix_disc 347.75 um2 |
-| signoff/trimdac.toml | the drawn DAC alone: drc, lvs, pex, monotonic over 30 mismatch samples at tt and monotonic_nominal at every corner, one fault | egrix_trimdac | SIGNOFF PASS; 557.45 um2; 0 errors in every sample and at every corner |
-| signoff/inject.toml | the drawn injection switch alone: drc, lvs, pex, its function row as charge into a held node at the tester's VCAL levels | egrix_inject | SIGNOFF PASS; 54.9 um2; worst charge error 0.30 e- (ss_hot) against 12 e-, 0.01 e- with INJ_EN low against 10 e- |
-| signoff/bias.toml | the drawn bias block alone: drc, lvs, pex, its startup row with four pixels' loads | egrix_bias | SIGNOFF PASS; 1823 um2, the stacked diodes inside the same outline; every line settled within 91 us of the ramp's start at every corner (PB_KRUM the slowest) |
-| signoff/island.toml | the drawn 2x2 island, extracted whole: drc, lvs, pex, its function row | egrix_island | SIGNOFF PASS; 33027 um2; largest neighbour disturbance 53.9 e- at tt, 68.8 e- at ss_cold; island power 29.2 uW at tt (7.31 uW a pixel) |
+| signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, lef, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF PASS; 2607 um2 (44.6 x 58.5 um with implants); ENC 152.1 e- at tt and 172.9 e- at ss_hot |
+| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, lef, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; walk 55.4 ns at tt and 69.3 ns at ss_cold; egrix_disc 347.75 um2 |
+| signoff/trimdac.toml | the drawn DAC alone: drc, lvs, pex, lef, monotonic over 30 mismatch samples at tt and monotonic_nominal at every corner, one fault | egrix_trimdac | SIGNOFF PASS; 557.45 um2; 0 errors in every sample and at every corner |
+| signoff/inject.toml | the drawn injection switch alone: drc, lvs, pex, lef, its function row as charge into a held node at the tester's VCAL levels | egrix_inject | SIGNOFF PASS; 54.9 um2; worst charge error 0.30 e- (ss_hot) against 12 e-, 0.01 e- with INJ_EN low against 10 e- |
+| signoff/bias.toml | the drawn bias block alone: drc, lvs, pex, lef, its startup row with four pixels' loads | egrix_bias | SIGNOFF PASS; 1823 um2, the stacked diodes inside the same outline; every line settled within 91 us of the ramp's start at every corner (PB_KRUM the slowest) |
+| signoff/island.toml | the drawn 2x2 island, extracted whole: drc, lvs, pex, lef, its function row | egrix_island | SIGNOFF PASS; 33027 um2; largest neighbour disturbance 53.9 e- at tt, 68.8 e- at ss_cold; island power 29.2 uW at tt (7.31 uW a pixel) |
 
 The extracted wiring, each net's capacitance to every other net in `signoff extract` netlists of
 the same tree: IN 10.97 fF (3.67 fF of it without the 20 um pad), OUT 7.73 fF, FB 4.39 fF (which
@@ -241,7 +241,7 @@ The project needs `signoff`, the sign-off command of this flow. Only a run whose
 models (d_cosim), Icarus Verilog, Verilator and g++ for the population harness, the
 OpenROAD flow scripts in `$FLOW_HOME` with Yosys and OpenROAD for the trim search's flow, the
 SKY130 kit under `$PDK_ROOT` (its sky130_fd_sc_hd transistor netlists load HIT, its Liberty
-times the flow), KLayout's Python module in `$PYTHON_EXE` for the layout, and Python 3.11 or newer with
+times the flow), KLayout's Python module in `$PYTHON_EXE` for the layout, Magic for the LEF abstracts, and Python 3.11 or newer with
 the packages in `requirements.txt` (matplotlib only for the datasheet's plots).
 
 On a fresh machine, from the project's root:
@@ -250,6 +250,7 @@ On a fresh machine, from the project's root:
 |---|---|
 | `make venv` and `export PATH="$PWD/build/venv/bin:$PATH"` | installs the Python packages into a virtual environment under build/ and puts its python3 first (an operating system's own python3 refuses pip; Debian's python3-venv provides venv; `.ci/run` does all of this and the system packages) |
 | `make layout` | draws the preamplifier, the discriminator, the trim DAC, the injection switch, the bias block and the 2x2 island into build/gds/ |
+| `make lef` | writes a LEF abstract of every drawn block and of the island into build/lef/ with Magic's `lef write` (layout/write_lef.tcl): the schematic's ports become pins and every other shape an obstruction; each analog configuration's lef check judges them |
 | `make sim` | builds the logic and the layout and simulates the whole channel at tt, every bench but the mismatch run, and prints its figures |
 | `make headroom` | prints the signal path's headroom at ss_cold and ff_hot with the DAC at -15, 0 and +15 |
 | `make population` | runs the model bench at tt, sets IB_TRIM by the chip's rule from its spreads, trims 100,000 model pixels with the search in Verilator at 330 injections a decision and records the result in doc/population.rst (trim_mc types its IB_TRIM and LSB from this record) |
