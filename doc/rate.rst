@@ -8,11 +8,11 @@ baseline and rings back before OUT settles. A second hit in that time sees a mov
 its threshold differs from that of a single hit, and a hit that comes while HIT is still high is
 not counted at all. We measured both effects with the rate bench (benches/rate.py), run by make
 rate through signoff sim at tt on the channel with every drawn block extracted, on the tree of
-9b6b084 with changes not yet committed. Every figure here comes from transistors (extracted
-blocks) at tt, not from the model. VTH was tuned so that a single 1000 e- hit just fires (730.0
-mV), as the channel bench does, and stayed there for every run. Charges are the step source's
-steps in the channel's own calibration, whose single-hit threshold the channel bench's method
-reads as 998.0 e- at the source.
+7f0d1e5. Every figure here comes from transistors (extracted blocks) at tt, not from the model.
+VTH was tuned so that a single 1000 e- hit just fires (730.0 mV), as the channel bench does, and
+stayed there for every run. Charges are the step source's steps in the channel's own
+calibration, whose single-hit threshold the channel bench's method reads as 998.0 e- at the
+source.
 
 Double-pulse resolution
 -----------------------
@@ -221,7 +221,7 @@ baseline shift is OUT before a hit that follows a 1.5 us gap less OUT before the
 averaged over the last half of the warm-up and over the counted span.
 
 The trains take a 10 ns maximum step. At 1 MHz the same train at 2 ns counted 214 of 247 hits,
-and at 10 ns 214 of 247, in 373 and 125 s of CPU.
+and at 10 ns 214 of 247, in 427 and 144 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -323,7 +323,7 @@ each share of the grid, the refinement and each train ran in a process of its ow
    * - Setting
      - Value
    * - Tree
-     - 9b6b084 with changes not yet committed
+     - 7f0d1e5
    * - Corner
      - tt (1.8 V, 27 C), every drawn block extracted
    * - Hit charge
@@ -339,7 +339,7 @@ each share of the grid, the refinement and each train ran in a process of its ow
    * - Train step
      - 10 ns maximum, 2 ns at 1 MHz for the check
    * - Worker CPU
-     - 34.4 CPU-minutes in 13.1 minutes
+     - 37.8 CPU-minutes in 14.1 minutes
 
 .. figure:: datasheet_rate.png
 

@@ -69,6 +69,9 @@ and walk are the worst of codes -15, 0 and +15, with VTH tuned again for 1000 e-
 | goal on scurve_hits | at least 50 | 82 | | tt | transistors |
 | function_tt: search through d_cosim, then hits | 0 errors | 0 | | tt | every block extracted |
 | function: hit train from a supply ramp | 0 errors | 0 | 0 | every corner | the same |
+| return_undershoot (reported): OUT's undershoot over its peak after 1500 e- and 6000 e- (aim at most 10 %) | none | 33.7 % | 41.4 % | ff_cold | every block extracted |
+| return_undershoot_e (reported): the undershoot as input charge | none | 2121 e- | 2715 e- | ff_cold | the same |
+| return_lobe (reported): the second lobe over a 1000 e- threshold's height (aim under 25 %) | none | 32.7 % | 45.4 % | ff_cold | the same |
 | csa_phase_margin | at least 60 deg | 75.9 deg | 66.0 deg | ff_hot | the same |
 | booster_phase_margin | at least 45 deg | 57.4 deg | 55.5 deg | ff_cold | the same |
 | leakage_loop_phase_margin | at least 45 deg | 89.8 deg | 89.8 deg | ff_hot | the same |
@@ -93,6 +96,13 @@ input-referred densities that the scurve bench's own .noise run finds, at the ch
 one noise figure takes the same densities through the pole of the discriminator's rising delay
 at its least overdrive (egrix/model.py), and `make scurve` confirms it at every corner: widths
 within -3.7 % to +1.3 % and Rice rates 0.91 to 1.74 times the counts (doc/scurve.rst).
+
+The Krummenacher return undershoots and rings back (doc/design_review.rst, R62), so a hit soon
+after another sees its threshold moved: `make rate` finds a double-pulse resolution of 434 ns
+and a count rate of 0.69 MHz at 10 % loss at tt on transistors (doc/rate.rst). A discharge
+boosted while HIT is high was tried on the schematic and not kept, because with the boost
+steered in the CSA phase margin fell to 27 to 56 deg at ff_cold (doc/failures.rst), so the
+channel keeps its one setting, IB_PRE 125 nA and IB_KRUM 24 nA.
 
 The untrimmed spread of these 30 samples is 490 e- (391 to 659 e-), against 381 e- over the 200
 samples of doc/mismatch.rst (347 to 423 e-) and over the 100 of doc/dispersion.rst (335 to
@@ -262,6 +272,7 @@ On a fresh machine, from the project's root:
 | `make island-flow` | takes the island's search, with the single search inside, through the same flow into build/flow_island on two cores (a record) |
 | `make island-trim` | runs the island's search in Verilator through d_cosim on the extracted island at tt, the four pixels in turn, and records the four codes against a threshold sweep in doc/island_trim.rst (a record; ngspice's vlnggen builds the library) |
 | `make scurve` | runs the scurve bench at every corner with noise-hit counts at 2.5 and 3 ENC, and the model bench at the same corners, and records the widths, offsets and counts beside the model's in doc/scurve.rst with the datasheet's S-curve and noise-hit plots (about 3 CPU-hours) |
+| `make rate` | measures the double-pulse resolution and the count rate at 10 % loss on transistors at tt on three workers and records them in doc/rate.rst with the datasheet's rate plot (about 35 CPU-minutes) |
 | `bash .ci/run` | installs what the project uses, then builds everything and runs every test: the Python tests and `signoff run` on each configuration in `signoff/`, side by side, each log printed in turn |
 
 ## Blocks
@@ -356,6 +367,7 @@ Verilator, from a library that ngspice's vlnggen builds.
 | cosim | benches/cosim.py | errors of the trim search on transistors at tt, with a second pixel whose HIT idles high |
 | trim_mc | benches/trim_mc.py | threshold_e, untrimmed_e, code_magnitude over 30 mismatch samples, at the IB_TRIM and LSB of the chip's rule at tt |
 | scurve | benches/scurve.py, `make scurve` | the S-curve through the discriminator on transistors with seeded noise records from .noise: width_e and its standard error, offset_e (50 % point less that of the same train noise-free), width_over_enc, and the noise hits with no charge at 350 e- (quiet_hits, quiet_rate_hz with its 95 % interval); eight workers, 1400 injections |
+| rate | benches/rate.py, `make rate` | the double-pulse resolution (resolution_ns: the interval after a 6000 e- hit beyond which a second hit's threshold stays within 10 % of a single hit's, with the threshold at each interval) and the count rate at 10 % loss of Poisson trains of 6000 e- hits (rate_10pct_mhz), with the dead times of the paralysable and non-paralysable models; three workers, no row |
 | model | benches/model.py | the model's parameters from block simulations at the corner with the offset and step budgets, tot_error_pct against the transistors' ToT, the decision noise (decision_width_e, noise_hit_rate_quiet_hz at 350 e-, one_hz_threshold_e), the chip's IB_TRIM rule from its spreads and from emulated scans, the population trimmed in Verilator at the rule's LSB and 330 injections a decision with the S-curve width on each, noise_hit_rate_hz of its trimmed pixels, injections_needed, the search's time a pixel, an island and a chip |
 | rtl | benches/rtl.sh | failures, reset_unknowns (Icarus), and decided_right_percent, the share of noisy decisions kept right a quarter LSB below the charge (no bar) |
 | flow | benches/flow.py, flow/ | route_violations, setup and hold slack at the slow and fast corners, derate_pct, period_ns (OpenROAD) |
