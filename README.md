@@ -28,10 +28,10 @@ island at a 100 um pitch that shares one bias block and one trim search.
 
 ## Results
 
-Every figure in this section comes from one `bash .ci/run` on a clean clone of commit 3868b99,
+Every figure in this section comes from one `bash .ci/run` on a clean clone of commit 54fb819,
 run beside ../shared with CI=true, the machine's own environment and a new empty HOME, unless it
 names another run. All seven `signoff run`s ended SIGNOFF PASS, and every figure of the rows
-that the run of 7f950d6 also had came out the same. What is still short of an aim of the design
+that the run of 3868b99 also had came out the same. What is still short of an aim of the design
 is listed in `signoff/pending`.
 
 In the channel's configuration every bench simulates all five blocks as their drawn and
@@ -132,26 +132,28 @@ island's worst pixel IN has 11.03 fF, OUT 18.85 fF, TRIM_A 2.39 fF, TRIM_B 9.13 
 
 ### CI time
 
-The `bash .ci/run` of 3868b99 above took 22 min 42 s of wall and 160 CPU-minutes on 8 cores, with
-nothing else on the machine, under the 30 minutes aimed at. The scurve bench added about
-27 CPU-minutes and the run's memory peaked at 20.4 GB of the machine's 23 GB (free's used
-memory every 10 s). The benches' own records of their CPU in that run:
+The `bash .ci/run` of 54fb819 above took 20 min 8 s of wall and 146 CPU-minutes on 8 cores, with
+nothing else on the machine, under the 30 minutes aimed at. The run's memory peaked at 20.5 GB
+of the machine's 23 GB (free's used memory every 10 s). The benches' own records of their CPU
+in that run:
 
 | Bench | Runs | CPU | What the bench records |
 |---|---|---|---|
-| scurve | 1 (tt, six workers) | 27.2 min | its processes' CPU, printed as cpu_s and worker_cpu_s |
-| trim_mc | 30 samples | 25.3 min | ngspice's transients |
-| model | 5 corners | 21.8 min | its process's CPU, printed as cpu_s, without the Verilator harness |
-| island (signoff/island.toml) | 5 corners | 15.5 min | ngspice's transients |
-| channel | 5 corners | 7.0 min | ngspice's transients |
-| tot, walk, leakage | 5 corners each | 4.7, 4.2 and 2.6 min | ngspice's transients |
-| cosim | 1 | 1.6 min | ngspice's transient, without the logic's process |
+| scurve | 1 (tt, six workers) | 23.5 min | its processes' CPU, printed as cpu_s and worker_cpu_s |
+| trim_mc | 30 samples | 21.4 min | ngspice's transients |
+| model | 5 corners | 20.0 min | its process's CPU, printed as cpu_s, without the Verilator harness |
+| island (signoff/island.toml) | 5 corners | 13.0 min | ngspice's transients |
+| channel | 5 corners | 6.1 min | ngspice's transients |
+| tot, walk, leakage | 5 corners each | 4.3, 4.2 and 2.2 min | ngspice's transients |
+| damping | 5 corners | 1.5 min | ngspice's transients |
+| cosim | 1 | 0.8 min | ngspice's transient, without the logic's process |
 
 The other benches (the plain decks, the flow, the logic and the other configurations) record no
 CPU of their own. The earlier runs:
 
 | Commit | PATH's python3 | Wall | User CPU |
 |---|---|---|---|
+| c98cdd1, env -i | the operating system's own (3.13), empty HOME | 19 min 36 s | 139 CPU-minutes |
 | d4e4bee (docs only since 3868b99), env -i | the operating system's own (3.13), empty HOME | 22 min 28 s | 157 CPU-minutes |
 | 3868b99 | the normal PATH's (3.11), a new empty HOME | 22 min 42 s | 160 CPU-minutes |
 | 9de85ad | the operating system's own (3.13), empty HOME | 20 min 46 s | 150 CPU-minutes |
