@@ -10,7 +10,7 @@ from egrix.bench import MAX_STEP, STEP_TIME, Channel, emit
 
 CHARGES = (1500.0, 6000.0)
 OVERLOAD = 50000.0
-RECORD = 2.5e-6         # the second lobe ends within 1.2 us at every corner
+RECORD = 2.5e-6         # the second lobe peaks within 0.5 us at every corner
 THRESHOLD = 1000.0
 
 

@@ -9,12 +9,13 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix import measure
+from egrix.scurve import binomial_interval
 from egrix.bench import (DECIDE, MAX_STEP, STEP_EDGE, STEP_TIME, THRESHOLD_HALF, Channel, emit,
                          environment, falling_steps)
 
 THRESHOLD = 1000.0
 CHARGE = 6000.0
-WORKERS = 3              # one ngspice a worker, about 0.6 GB each
+WORKERS = 3              # one ngspice a worker
 TOLERANCE = 0.10         # the second hit's threshold against the single hit's
 
 # DOUBLE PULSE
@@ -211,37 +212,6 @@ def run(tasks):
 
 # STATISTICS
 
-def binomial_tail(successes, trials, p, upper):
-    """P(X >= successes) if upper, else P(X <= successes), for X binomial(trials, p)."""
-    span = range(successes, trials + 1) if upper else range(0, successes + 1)
-    if p <= 0:
-        return 1.0 if (upper and successes == 0) or not upper else 0.0
-    if p >= 1:
-        return 1.0 if upper or successes == trials else 0.0
-    return sum(math.exp(math.lgamma(trials + 1) - math.lgamma(k + 1) - math.lgamma(trials - k + 1)
-                        + k * math.log(p) + (trials - k) * math.log1p(-p)) for k in span)
-
-
-def clopper_pearson(successes, trials, level=0.95):
-    """Exact binomial interval of a proportion."""
-    alpha = 1 - level
-
-    def solve(target, upper):
-        low, high = 0.0, 1.0
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            tail = binomial_tail(successes, trials, middle, upper)
-            if (tail < target) == upper:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
-
-    low = 0.0 if successes == 0 else solve(alpha / 2, True)
-    high = 1.0 if successes == trials else solve(alpha / 2, False)
-    return low, high
-
-
 def dead_time_fit(rates, losses, injected):
     """Dead time of the non-paralysable and paralysable models, least squares on the losses
     weighted by their binomial variance, with the chi-square of each."""
@@ -333,7 +303,7 @@ def main():
     print("mean rate (MHz)  injected rate (MHz)  injected  counted  loss  95 % interval")
     intervals = []
     for result, rate, loss in zip(trains, rates, losses):
-        low, high = clopper_pearson(result["injected"] - result["counted"], result["injected"])
+        low, high = binomial_interval(result["injected"] - result["counted"], result["injected"])
         intervals.append((low, high))
         print(f"{result['rate'] / 1e6:15.2f}  {rate / 1e6:19.3f}  {result['injected']:8d}  "
               f"{result['counted']:7d}  {100 * loss:4.1f}  {100 * low:.1f} to {100 * high:.1f} %")

@@ -9,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
+from scipy.stats import chi2  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -121,13 +122,8 @@ def margins(record):
                    "where that offset ends.")
 
 
-def chi_square_95(degrees):
-    """95 % point of the chi-square distribution, by the Wilson-Hilferty approximation."""
-    return degrees * (1 - 2 / (9 * degrees) + 1.6449 * math.sqrt(2 / (9 * degrees))) ** 3
-
-
 def fit_text(chi_np, chi_p, degrees, better):
-    limit = chi_square_95(degrees)
+    limit = chi2.ppf(0.95, degrees)
     consistent = [name for name, chi in (("non-paralysable", chi_np), ("paralysable", chi_p))
                   if chi <= limit]
     if len(consistent) == 2:

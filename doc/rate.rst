@@ -292,7 +292,7 @@ The loss reaches 10 % at an injected rate of 0.693 MHz, interpolated linearly be
 rates that bracket it.
 
 Both dead-time models were fitted to the losses by least squares weighted by the binomial
-variance. Both are consistent with the counts (chi-square below about 11.0, the 95 % point), and
+variance. Both are consistent with the counts (chi-square below about 11.1, the 95 % point), and
 the paralysable model fits a little better.
 
 .. list-table::

@@ -182,3 +182,18 @@ def poisson_interval(count, level=0.95):
     low = 0.0 if count == 0 else 0.5 * chi2.ppf(0.5 - level / 2, 2 * count)
     high = 0.5 * chi2.ppf(0.5 + level / 2, 2 * count + 2)
     return float(low), float(high)
+
+
+def binomial_interval(successes, trials, level=0.95):
+    """Exact (Clopper-Pearson) interval of a proportion."""
+    from scipy.stats import beta
+
+    measure.finite(successes=successes, trials=trials)
+    if int(successes) != successes or int(trials) != trials or not 0 <= successes <= trials:
+        raise measure.MeasureError("a proportion needs whole counts with successes <= trials")
+    if trials == 0:
+        raise measure.MeasureError("no trials")
+    low = 0.0 if successes == 0 else beta.ppf(0.5 - level / 2, successes, trials - successes + 1)
+    high = 1.0 if successes == trials else beta.ppf(0.5 + level / 2, successes + 1,
+                                                    trials - successes)
+    return float(low), float(high)

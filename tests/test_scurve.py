@@ -405,3 +405,17 @@ def test_fit_refuses_decisions_that_do_not_overlap():
     charges = scurve.charge_plan(THRESHOLD, WIDTH, 200, 13)
     with pytest.raises(MeasureError, match="do not overlap"):
         scurve.fit_s_curve(charges, charges > THRESHOLD)
+
+
+def test_binomial_interval_known_values():
+    # Clopper-Pearson for 0, 5 and 10 of 10 at 95 %
+    assert scurve.binomial_interval(0, 10) == pytest.approx((0.0, 0.30850), abs=1e-5)
+    low, high = scurve.binomial_interval(5, 10)
+    assert (low, high) == pytest.approx((0.18709, 0.81291), abs=1e-5)
+    assert scurve.binomial_interval(10, 10) == pytest.approx((0.69150, 1.0), abs=1e-5)
+
+
+def test_binomial_interval_refuses_impossible_counts():
+    for successes, trials in ((3, 2), (-1, 5), (1.5, 4), (0, 0), (float("nan"), 3)):
+        with pytest.raises(MeasureError):
+            scurve.binomial_interval(successes, trials)
