@@ -140,10 +140,11 @@ in the model bench's emulation of the rule; the rows that take the DAC at codes 
 held at the 9.5 nA ceiling. The NB_DISC and NB_TRIM diodes are series-parallel arrays of their
 copies' units, which keeps every pixel's DAC step within 3.6 % rms of the others at tt.
 
-The channel has one setting, IB_PRE 125 nA and IB_KRUM 24 nA, because ToT needs the 12 nA of
-discharge at every corner. A discharge boosted while HIT is high would allow a lower idle
+The channel has one setting, IB_PRE 125 nA and IB_KRUM 24 nA, whose 12 nA of discharge gives a
+ToT of 178 ns at ss_hot against 200 ns (the CI run of 54fb819, extracted). A discharge boosted while HIT is high would allow a lower idle
 IB_KRUM and settings for low noise and low power, but with the boost steered in the CSA phase
-margin fell to 27 to 56 deg at ff_cold on the schematic, so it was not kept (doc/failures.rst).
+margin fell to 27 to 56 deg at ff_cold on the schematic preamplifier and bias block of a study
+on 40c4488, so it was not kept (doc/failures.rst).
 
 Electrical characteristics
 --------------------------
@@ -501,8 +502,8 @@ detector leakage to 5 and 10 nA, with VTH left where it was tuned at 0 nA:
 Return after a hit
 ~~~~~~~~~~~~~~~~~~
 
-OUT returns to its baseline at constant current and then undershoots, because the Krummenacher
-pair's tail lags the feedback (doc/design_review.rst, R62). A hit that arrives during the
+OUT returns to its baseline at constant current, then undershoots and rings back
+(doc/design_review.rst, R62). A hit that arrives during the
 undershoot sees its threshold raised by the undershoot's charge, and one that arrives on the
 second lobe sees it lowered. The figures come from the damping bench of c7e3b21 on the channel
 with every drawn block extracted, VTH at the 1000 e- threshold.
@@ -569,8 +570,8 @@ with every drawn block extracted, VTH at the 1000 e- threshold.
 The design aims are an undershoot of at most 10 % and a second lobe under 25 %, and both are
 missed (signoff/pending, damping).
 
-The same return sets the channel's rate. ``make rate`` measured on transistors at tt, every
-block extracted (doc/rate.rst):
+The same return sets the channel's rate. ``make rate`` on 7f0d1e5 measured on transistors at tt,
+every block extracted (doc/rate.rst):
 
 .. list-table::
    :header-rows: 1

@@ -807,8 +807,8 @@ all on the channel with every drawn block extracted. Every noise figure is an es
 Review of the boosted discharge and the return
 ----------------------------------------------
 
-The plan's boosted discharge was built on the schematic preamplifier and bias block, with the
-other blocks extracted, and judged in a study outside the benches (doc/failures.rst, the boost
+The plan's boosted discharge was built on the schematic preamplifier and bias block of 40c4488,
+with the other blocks extracted, and judged in a study whose netlists were not committed (doc/failures.rst, the boost
 that rings). It gave the ENC margin that the plan expected, but in its boosted state the CSA phase
 margin fell below its row and the return rang harder than today's, so the preamplifier keeps
 today's circuit and nothing of the boost is drawn.

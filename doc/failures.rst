@@ -616,25 +616,26 @@ The targets of the production trim, each from the run named:
 Boosted discharge that rings in its boosted state
 -------------------------------------------------
 
-We built the plan's boosted discharge on the schematic preamplifier and bias block, with the
-discriminator, the DAC and the injection switch extracted. A second Krummenacher network at
-IB_BOOST (pair W=1 L=2 like M1 and M2, tail of two W=1 L=20 units, a four-unit source into IN
-and a four-unit load on LO from a PB_BOOST line) was always on, and each of its four drain
-currents was steered at the drain by a pair of W=2 L=0.15 switches biased in saturation, so the
-conducting side acted as the source's cascode and the dump side went to a rail. The NMOS pairs'
-gates swung between VSS and VSW_N, a rail made in the bias block as VREF_KRUM moved up by the
-difference of two gate voltages (it left the boost pair 124 to 134 mV of drain room at every
-corner), and the PMOS pairs' gates between VSW_P, a half-current unit's gate voltage below VDD,
-and VDD. Three tries, each judged on transients of the channel bench's sources at 6000 e- with
-VTH 19 mV above VREF_KRUM and a 2 ns step, in a study outside the benches:
+We built the plan's boosted discharge on the schematic preamplifier and bias block of 40c4488,
+with the discriminator, the DAC and the injection switch extracted. The study's netlists were
+not committed. A second Krummenacher network at IB_BOOST (pair W=1 L=2 like M1 and M2, tail of
+two W=1 L=20 units, a four-unit source into IN and a four-unit load on LO from a PB_BOOST line)
+was always on, and each of its four drain currents was steered at the drain by a pair of W=2
+L=0.15 switches biased in saturation, so the conducting side acted as the source's cascode and
+the dump side went to a rail. The NMOS pairs' gates swung between VSS and VSW_N, a rail made in
+the bias block as VREF_KRUM moved up by the difference of two gate voltages (it left the boost
+pair 124 to 134 mV of drain room at tt, ss_cold and ff_hot), and the PMOS pairs' gates between
+VSW_P, a half-current unit's gate voltage below VDD, and VDD. Three tries, each judged on
+transients of the channel bench's sources at 6000 e- with VTH 19 mV above VREF_KRUM and a 2 ns
+step, in a study outside the benches:
 
 - IB_KRUM 4 nA and IB_BOOST 32 nA. ENC fell to 111.7 e- at tt, 132.4 e- at ss_hot and 107.2 e-
-  at ff_hot, against 146.1 e- and 167.0 e- with the same devices at 24 nA and no boost. ToT at ss_hot
-  was 128 ns (HIT 155.1 to 283.2 ns). But OUT undershot 72 mV after a 115 mV peak at ss_hot
-  (62 %) and 117 mV after 189 mV at ff_cold. The steering charge into IN held near its operating
-  level was -28 to +63 e- at HIT's fall but 219 to 1233 e- at its rise, because the dump side's
-  drain at a rail moves the short switch's source by its drain-induced barrier lowering, and
-  that charge is drawn from IN when the current comes back.
+  at ff_hot, against 146.1 e- and 167.0 e- with the same devices at 24 nA and no boost. ToT at
+  ss_hot was 128 ns (HIT 155.1 to 283.2 ns). But OUT undershot 72 mV after a 115 mV peak at
+  ss_hot (62 %) and 117 mV after 189 mV at ff_cold. The steering charge into IN held near its
+  operating level was -28 to +63 e- at HIT's fall but 219 to 1233 e- at its rise, because the
+  steered node sits 45 to 71 mV apart in the two states (tt and ff_hot) with the dump side's
+  drain at a rail, and that node's charge is drawn from IN when the current comes back.
 - Less boost: IB_KRUM 8 nA with IB_BOOST 16 nA gave ENC 120.5 e- at tt and 141.3 e- at ss_hot,
   with undershoots of 42 % at ss_hot and 45 % at ff_cold. IB_KRUM 12 nA with 12 nA gave 37 % and
   40 %.
@@ -644,16 +645,16 @@ VTH 19 mV above VREF_KRUM and a 2 ns step, in a study outside the benches:
   of the untrimmed spread. A 5 to 20 fF capacitor from FB to each tail (a zero in the pair's
   path) left the boosted state at 31 to 45 %.
 
-The stability bench, run on the same netlists with the preamplifier's HIT held high so that
-the boost is steered in, then found the binding row broken. The CSA phase margin fell to 27.2
-deg at ff_cold, 29.2 deg at ff_hot, 43.3 deg at tt and 57.0 deg at ss_hot at 4 and 32 nA,
-against 60 deg (83.5 to 85.7 deg with the boost steered out). With less boost it was 50.6 deg
-(8 and 16 nA) and 55.7 deg (12 and 12 nA) at ff_cold, and with the zero 13.8 to 20.1 deg. Only
-the lighter pair at W=0.42 L=0.5 with 8 and 16 nA kept 73.1 deg, at about three times the
-pair's offset by area. Power at tt was 8.60 uW at 4 and 32 nA, against the 8.5 uW aimed, with
-the two steering rails and the boost's lines in the bias block.
+The stability bench, run on the same netlists with the preamplifier's HIT held high so that the
+boost is steered in, then found the binding row broken. The CSA phase margin fell to 27.2 deg at
+ff_cold, 29.2 deg at ff_hot, 43.3 deg at tt and 57.0 deg at ss_hot at 4 and 32 nA, against 60
+deg (83.5 to 85.7 deg with the boost steered out). With less boost it was 50.6 deg (8 and 16 nA)
+and 55.7 deg (12 and 12 nA) at ff_cold, and with the zero 13.8 to 20.1 deg. Only the lighter
+pair at W=0.42 L=0.5 with 8 and 16 nA kept 73.1 deg, at about three times the pair's offset by
+area. Power at tt was 8.60 uW at 4 and 32 nA, against the 8.5 uW aimed, with the two steering
+rails and the boost's lines in the bias block.
 
-The cause is the same loop that makes today's return ring (R62). The boost's pair senses OUT,
+We read the cause as the loop that makes today's return ring (R62). The boost's pair senses OUT,
 which lags the charge at IN by the amplifier's rise, and with both pairs in the loop the network
 carries 18 nA a side against today's 12 nA. HIT also rises 50 ns after OUT crosses VTH and falls
 46 ns after it crosses back at ss_hot, so the boost acts late at both ends. Because a binding
@@ -666,14 +667,23 @@ out before OUT reaches the baseline.
 A zero in today's Krummenacher pair
 -----------------------------------
 
-The same probe judged damping for today's setting. A MIM capacitor from FB to the pair's tail
-makes the tail follow OUT and brings the undershoot of the schematic preamplifier under 10 % at
-every corner with a 3 x 3 um capacitor, about 20 fF (0.3 to 7.6 %, and ENC 156.1 e- at ss_hot
-against 164.8 e- without it, which we did not split by device). It fails twice, though. During
-the discharge the capacitor draws its current from the tail, so M1 turns on and takes back part
-of the discharge (ToT 257 ns at ss_hot at 3 x 3 um, 181.5 ns at 1.2 x 1.2 um, against 200 ns),
-and the amplifier's loop through Cf then sees the feed-forward path (csa phase margin 46.7 deg
-at ff_hot at 3 x 3 um and 58.2 deg at 1.2 x 1.2 um, against 60 deg). The lighter pair was not
-judged on ToT or phase margin, and it raises the offset, as above. The return's aims stay unmet
-on today's circuit, and the damping bench prints its figures at every corner (signoff/pending,
-damping).
+The same study, on 40c4488's schematic preamplifier, judged damping for today's setting. A MIM
+capacitor from FB to the pair's tail makes the tail follow OUT and brings the undershoot of the
+schematic preamplifier under 10 % at every corner with a 3 x 3 um capacitor, about 20 fF (0.3 to
+7.6 %, and ENC 156.1 e- at ss_hot against 164.8 e- without it, which we did not split by
+device). It fails twice, though. We read the longer ToT as the capacitor drawing its current
+from the tail during the discharge, so that M1 turns on and takes back part of the discharge
+(ToT 257 ns at ss_hot at 3 x 3 um, 181.5 ns at 1.2 x 1.2 um, against 200 ns), and the
+amplifier's loop through Cf then sees the feed-forward path (csa phase margin 46.7 deg at ff_hot
+at 3 x 3 um and 58.2 deg at 1.2 x 1.2 um, against 60 deg). The lighter pair was not judged on
+ToT or phase margin, and it raises the offset, as above. The return's aims stay unmet on today's
+circuit, and the damping bench prints its figures at every corner (signoff/pending, damping).
+
+Extra pin in the island's abstract
+----------------------------------
+
+The first LEF of the island, with every label made a port, had a pin PB_KRUM, which the island
+labels for its benches but which is no port of its schematic, and signoff's lef check failed on
+it. layout/write_lef.tcl now makes a pin of each port of the schematic's .subckt line only, reads
+the abstract back, and fails when a port is missing or a pin is extra. Every block's and the
+island's lef check passes (the CI run of 54fb819).
