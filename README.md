@@ -153,6 +153,8 @@ CPU of their own. The earlier runs:
 
 | Commit | PATH's python3 | Wall | User CPU |
 |---|---|---|---|
+| de09793 (tests, docs and the rate bench's interval since 54fb819), env -i | the operating system's own (3.13), empty HOME | 20 min 35 s | 150 CPU-minutes |
+| de09793 | the normal PATH's (3.11), a new empty HOME | 23 min 5 s | 167 CPU-minutes |
 | c98cdd1, env -i | the operating system's own (3.13), empty HOME | 19 min 36 s | 139 CPU-minutes |
 | d4e4bee (docs only since 3868b99), env -i | the operating system's own (3.13), empty HOME | 22 min 28 s | 157 CPU-minutes |
 | 3868b99 | the normal PATH's (3.11), a new empty HOME | 22 min 42 s | 160 CPU-minutes |
