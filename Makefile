@@ -110,13 +110,17 @@ check: rtl test signoff
 sim: rtl layout
 	signoff sim signoff/egrix.toml noise power stability tot walk leakage channel cosim --corner tt
 
-# SIGNAL-PATH HEADROOM at the two extreme corners, with the DAC at -15, 0 and +15; the deck
+# SIGNAL-PATH HEADROOM at the two extreme corners, with the DAC at -15, 0 and +15, and in hole
+# mode at ss_cold, where OUT falls toward the input cascode's edge; the deck
 # names devices as in the schematic, so it runs on the schematic (the extracted preamplifier
 # adds only capacitance)
 headroom: rtl layout
 	signoff sim signoff/egrix.toml headroom --corner ss_cold --schematic --out build/headroom/ss_cold
 	signoff sim signoff/egrix.toml headroom --corner ff_hot --schematic --out build/headroom/ff_hot
-	@cat build/headroom/ss_cold/spec/headroom/ss_cold/command.log build/headroom/ff_hot/spec/headroom/ff_hot/command.log
+	signoff sim signoff/egrix.toml headroom --corner ss_cold --schematic --at pol=1 \
+	  --out build/headroom/ss_cold_holes
+	@cat build/headroom/ss_cold/spec/headroom/ss_cold/command.log build/headroom/ff_hot/spec/headroom/ff_hot/command.log \
+	  build/headroom/ss_cold_holes/spec/headroom/ss_cold_pol_1.0/command.log
 
 # DATASHEET PLOTS, from the model bench and the datasheet bench at tt; the PNGs are committed
 datasheet: rtl layout population-harness
@@ -165,6 +169,22 @@ scurve: rtl layout population-harness
 	$(PYTHON) benches/scurve_record.py build/scurve doc/scurve.rst
 
 .PHONY: scurve
+
+# HOLE-MODE ROWS OUTSIDE CI: the trimmed spread over 30 samples at tt (the seeds of CI's own
+# samples, so the same pixels as its electron-mode run) and the island's row at every corner,
+# both with POL high, and the hole-mode headroom at ss_cold; recorded in doc/holes.rst
+HOLE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+holes: rtl layout
+	signoff sim signoff/egrix.toml trim_mc --corner tt --samples 30 --at pol=1 -j $(JOBS) \
+	  --out build/holes/trim_mc
+	signoff sim signoff/island.toml island --corner $(HOLE_CORNERS) --at pol=1 -j 5 \
+	  --out build/holes/island
+	signoff sim signoff/egrix.toml headroom --corner ss_cold --schematic --at pol=1 \
+	  --out build/holes/headroom
+	$(PYTHON) benches/holes_record.py build/holes doc/holes.rst
+
+.PHONY: holes
 
 # DOUBLE-PULSE RESOLUTION AND COUNT RATE ON TRANSISTORS at tt, on three workers, recorded in
 # doc/rate.rst with doc/datasheet_rate.png; the bench has no row, so CI never runs it

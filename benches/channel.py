@@ -54,7 +54,10 @@ def main():
 
     channel.params["ramp"] = 0
     hits = [(RAMP + WAIT + offset, electrons) for offset, electrons, _ in TRAIN]
-    channel.load(step=falling_steps(hits, channel.electrons_per_volt), guess=False)
+    # a train of holes rises from a low start, as one of electrons falls from a high one
+    start = 0.2 if channel.holes else 1.8
+    channel.load(step=falling_steps(hits, channel.electrons_per_volt, start=start,
+                                    holes=channel.holes), guess=False)
     stop = RAMP + WAIT + TRAIN[-1][0] + TAIL
     wave = channel.transient(stop=stop, step=20e-9)
     errors, widths = judge(wave["time"], wave["hit"], channel.vdd / 2)

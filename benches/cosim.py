@@ -7,36 +7,52 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix import measure, search
-from egrix.bench import DECIDE, STEP_TIME, Channel, emit, falling_steps, trim_levels
+from egrix.bench import DAC_SPAN, DECIDE, STEP_TIME, Channel, emit, falling_steps, trim_levels
 
 PROBES = [(search.SEARCH_END + 17e-6, search.TARGET - 2 * search.LSB, False),
           (search.SEARCH_END + 37e-6, search.TARGET + 2 * search.LSB, True)]
 STOP = search.SEARCH_END + 52e-6
-HELD_OFFSET = -1200.0   # electrons of VTH below the tuned one, so HIT idles high at code 0
+HELD_OFFSET = -1200.0   # electrons of threshold below the tuned one, past OUT's baseline
+TOP = 15                # the code at which the top pixel's threshold reaches the target
 SAME_CIRCUIT = 50e-6    # volts between the two processes' operating points
 
 
 def search_deck(channel, volts_per_electron):
     """Run the search through the logic with sensor hits after it, and count its errors."""
-    probes = [(time, electrons) for time, electrons, _ in PROBES]
+    probes = [(time, charge) for time, charge, _ in PROBES]
+    # a train of holes rises from a low start, as one of electrons falls from a high one
+    start = 0.2 if channel.holes else 1.8
     search.load_search(channel, volts_per_electron,
-                       step=falling_steps(probes, channel.electrons_per_volt),
-                       save=("hit", "vq#branch") + search.OUTPUTS)
+                       step=falling_steps(probes, channel.electrons_per_volt, start=start,
+                                          holes=channel.holes),
+                       save=("hit", "vq#branch") + search.OUTPUTS + search.LEVELS)
     wave = channel.transient(stop=STOP, step=20e-9)
     errors, k, notes = search.review(wave, channel.vdd)
+    charges = search.injection_charges(wave, volts_per_electron, channel.sign, channel.vdd)
+    charge_errors, charge_notes = search.charge_errors(charges)
     probe_errors, probe_notes = search.probe_errors(wave["time"], wave["hit"], channel.vdd,
-                                                    PROBES, STOP)
-    out_of_range = search.level(wave, "oor", STOP, channel.vdd)
-    return errors + probe_errors, k, notes + probe_notes, out_of_range, wave
+                                                    PROBES, STOP, carrier=carrier(channel))
+    checks = [charge for charge, check in charges if check]
+    return {"errors": errors + charge_errors + probe_errors,
+            "code": None if k is None else k - 16,
+            "notes": notes + charge_notes + probe_notes,
+            "out_of_range": search.level(wave, "oor", STOP, channel.vdd),
+            "idle_high": bool(wave["hit"][0] > channel.vdd / 2),
+            "search_charge": [charge for charge, check in charges if not check],
+            "check_charge": checks[0] if len(checks) == 1 else None}
+
+
+def carrier(channel):
+    return "holes" if channel.holes else "e-"
 
 
 def decisions(channel, volts_per_electron):
     """Whether the injected search charge fires at every code, and at +15 one LSB lower."""
     high = channel.params["vcal_hi"]
 
-    def fires(code, electrons):
-        channel.set(vcal_lo=high - electrons * volts_per_electron, inj_en=1, inj_level=1,
-                    qstep=0.0, **trim_levels(code))
+    def fires(code, charge):
+        channel.set(vcal_lo=search.vcal_low_level(high, charge, volts_per_electron, channel.sign),
+                    inj_en=1, inj_level=1, qstep=0.0, **trim_levels(code))
         return channel.fired(channel.transient(stop=STEP_TIME + DECIDE))
 
     fired = {code: fires(code, search.TARGET + search.LSB / 2) for code in range(-15, 16)}
@@ -44,57 +60,101 @@ def decisions(channel, volts_per_electron):
     return fired, lowered
 
 
-def held_pixel(tester, connection):
-    """The pixel whose HIT idles high, in an ngspice process of its own.
+def swept(channel, tester, name):
+    """The search's rule over decisions taken at every code, or None with an error."""
+    fired, lowered = decisions(channel, tester["volts_per_electron"])
+    notes = [f"{name}: the search charge fires at "
+             + " ".join(f"{code:+d}" for code in fired if fired[code])]
+    try:
+        code, in_range = search.sweep_code(fired, lowered)
+    except measure.MeasureError as error:
+        return None, False, 1, notes + [f"{name}: {error}"]
+    return code, in_range, 0, notes
 
-    d_cosim with Icarus hangs on a second transient in one session, so this pixel's
-    search cannot follow the first one in the same process.
-    """
-    folder = os.path.join(tester["folder"], "held")
+
+def second_channel(tester, name, title):
+    """The tester's channel again in a process of its own, checked to be the same circuit."""
+    folder = os.path.join(tester["folder"], name)
     os.makedirs(folder, exist_ok=True)
     os.environ["SIGNOFF_DIR"] = folder
-    channel = Channel("trim search on transistors, HIT idle high", params={"vth": tester["vth"]})
+    channel = Channel(title, params={"vth": tester["vth"]})
     channel.electrons_per_volt = tester["electrons_per_volt"]
     moved = np.max(np.abs(channel.fingerprint() - tester["fingerprint"]))
     if moved > SAME_CIRCUIT:
-        raise SystemExit(f"the second process solved another circuit ({moved * 1e3:.3f} mV)")
+        raise SystemExit(f"the {name} process solved another circuit ({moved * 1e3:.3f} mV)")
+    return channel
+
+
+def held_pixel(tester):
+    """The pixel whose HIT idles high at code 0."""
+    channel = second_channel(tester, "held", "trim search on transistors, HIT idle high")
     channel.set(vth=tester["held_vth"])
 
-    # SWEEP over the codes at the lowered VTH
-    notes = []
-    errors = 0
-    fired, lowered = decisions(channel, tester["volts_per_electron"])
-    notes.append("held pixel: the search charge fires at "
-                 + " ".join(f"{code:+d}" for code in fired if fired[code]))
-    try:
-        sweep, sweep_in_range = search.sweep_code(fired, lowered)
-    except measure.MeasureError as error:
-        notes.append(f"held pixel: {error}")
-        errors += 1
-        sweep, sweep_in_range = None, False
+    # SWEEP over the codes at the moved VTH
+    sweep, sweep_in_range, errors, notes = swept(channel, tester, "held pixel")
 
     # SEARCH through the logic
-    search_errors, k, search_notes, out_of_range, wave = search_deck(channel,
-                                                                     tester["volts_per_electron"])
-    if not wave["hit"][0] > channel.vdd / 2:
-        raise SystemExit("HIT does not idle high at code 0 with VTH lowered")
-    errors += search_errors
-    notes += [f"held pixel: {note}" for note in search_notes]
-    code = None if k is None else k - 16
-    if (out_of_range or not sweep_in_range or code is None or sweep is None
+    result = search_deck(channel, tester["volts_per_electron"])
+    if not result["idle_high"]:
+        raise SystemExit("HIT does not idle high at code 0 with VTH past the baseline")
+    errors += result["errors"]
+    notes += [f"held pixel: {note}" for note in result["notes"]]
+    code = result["code"]
+    if (result["out_of_range"] or not sweep_in_range or code is None or sweep is None
             or abs(code - sweep) > 1):
-        notes.append(f"held pixel: search ended at {code}, out_of_range {int(out_of_range)}, "
-                     f"sweep gives {sweep}, in range {sweep_in_range}")
+        notes.append(f"held pixel: search ended at {code}, out_of_range "
+                     f"{int(result['out_of_range'])}, sweep gives {sweep}, in range {sweep_in_range}")
         errors += 1
-    connection.send({"errors": errors, "code": code, "sweep": sweep,
-                     "out_of_range": out_of_range, "notes": notes})
+    return {"errors": errors, "code": code, "sweep": sweep,
+            "out_of_range": result["out_of_range"], "notes": notes}
+
+
+def top_pixel(tester):
+    """The pixel whose threshold reaches the target only at +15, searched from reset.
+
+    It ends in range only if the end check takes one LSB less charge than the search.
+    """
+    channel = second_channel(tester, "top", "trim search on transistors, target reached at +15")
+    channel.set(**trim_levels(TOP))
+    # near OUT's baseline a code moves VTH by less than a nominal LSB's worth
+    full_scale = tester["vth"] - TOP * search.LSB * tester["slope"]
+    vth = channel.tune_threshold(search.TARGET, span=DAC_SPAN, near=(full_scale, tester["vth"]))
+
+    # SWEEP over the codes at that VTH
+    sweep, sweep_in_range, errors, notes = swept(channel, tester, "top pixel")
+    if sweep != TOP or not sweep_in_range:
+        notes.append(f"top pixel: sweep gives {sweep}, in range {sweep_in_range}, "
+                     f"against {TOP:+d} in range")
+        errors += 1
+
+    # SEARCH through the logic
+    result = search_deck(channel, tester["volts_per_electron"])
+    errors += result["errors"]
+    notes += [f"top pixel: {note}" for note in result["notes"]]
+    if result["code"] != TOP or result["out_of_range"] or result["check_charge"] is None:
+        notes.append(f"top pixel: search ended at {result['code']}, out_of_range "
+                     f"{int(result['out_of_range'])}, end check "
+                     f"{'made' if result['check_charge'] is not None else 'missing'}")
+        errors += 1
+    return {"errors": errors, "vth": vth, "code": result["code"], "sweep": sweep,
+            "out_of_range": result["out_of_range"], "check_charge": result["check_charge"],
+            "notes": notes}
+
+
+def serve(case, tester, connection):
+    connection.send(case(tester))
     connection.close()
 
 
-def run_held_pixel(tester):
+def apart(case, tester):
+    """case(tester) in an ngspice process of its own, which the caller waits out.
+
+    d_cosim with Icarus hangs on a second transient in one session, so each search after
+    the first cannot follow it in the same process.
+    """
     context = multiprocessing.get_context("spawn")
     receiver, sender = context.Pipe(duplex=False)
-    process = context.Process(target=held_pixel, args=(tester, sender))
+    process = context.Process(target=serve, args=(case, tester, sender))
     process.start()
     sender.close()
     try:
@@ -103,7 +163,7 @@ def run_held_pixel(tester):
         result = None
     process.join()
     if result is None or process.exitcode != 0:
-        raise SystemExit(f"the held pixel's process failed (exit code {process.exitcode})")
+        raise SystemExit(f"the process of {case.__name__} failed (exit code {process.exitcode})")
     return result
 
 
@@ -112,24 +172,34 @@ def main():
     channel = Channel("trim search on transistors")
     vth_double = channel.tune_threshold(2 * search.TARGET)
     vth, volts_per_electron = search.tester_setup(channel)
+    # signed, so that the held pixel's VTH moves down for electrons and up for holes
     slope = (vth_double - vth) / search.TARGET
     emit("vth_mv", vth * 1e3)
     emit("vth_uv_per_e", slope * 1e6)
     emit("vcal_target_mv", volts_per_electron * search.TARGET * 1e3)
     tester = {"folder": channel.folder, "vth": vth, "held_vth": vth + HELD_OFFSET * slope,
-              "volts_per_electron": volts_per_electron,
+              "slope": slope, "volts_per_electron": volts_per_electron,
               "electrons_per_volt": channel.electrons_per_volt,
               "fingerprint": channel.fingerprint()}
 
     # SEARCH through the logic, then sensor hits
-    errors, k, notes, _, _ = search_deck(channel, volts_per_electron)
+    result = search_deck(channel, volts_per_electron)
+    errors = result["errors"]
+    notes = result["notes"]
+    code = result["code"]
+    if code is None or abs(code) > 1 or result["out_of_range"]:
+        notes.append(f"search ended at {code}, out_of_range {int(result['out_of_range'])}, "
+                     "with VTH tuned at code 0")
+        errors += 1
     for note in notes:
         print(note)
-    if k is not None:
-        emit("code", k - 16)
+    if code is not None:
+        emit("code", code)
+    if result["search_charge"]:
+        emit("search_charge_e", np.mean(result["search_charge"]))
 
     # PIXEL WHOSE HIT IDLES HIGH
-    held = run_held_pixel(tester)
+    held = apart(held_pixel, tester)
     for note in held["notes"]:
         print(note)
     emit("held_vth_mv", tester["held_vth"] * 1e3)
@@ -138,7 +208,20 @@ def main():
     if held["code"] is not None:
         emit("held_code", held["code"])
     emit("held_out_of_range", int(held["out_of_range"]))
-    emit("errors", errors + held["errors"])
+
+    # PIXEL THAT NEEDS +15
+    top = apart(top_pixel, tester)
+    for note in top["notes"]:
+        print(note)
+    emit("top_vth_mv", top["vth"] * 1e3)
+    if top["sweep"] is not None:
+        emit("top_sweep_code", top["sweep"])
+    if top["code"] is not None:
+        emit("top_code", top["code"])
+    emit("top_out_of_range", int(top["out_of_range"]))
+    if top["check_charge"] is not None:
+        emit("top_check_charge_e", top["check_charge"])
+    emit("errors", errors + held["errors"] + top["errors"])
 
 
 if __name__ == "__main__":

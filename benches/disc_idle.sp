@@ -3,7 +3,7 @@ Egrix discriminator load voltages on TRIM_A and TRIM_B at the static trip point,
 .include cells/egrix_bias.spice
 .include cells/egrix_disc.spice
 .include cells/egrix_trimdac.spice
-.param vth=0.74 ib_trim=9.5n
+.param pol=0 vth=0.74 ib_trim=9.5n
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src VDD 1
 .include benches/fixture/discriminator.spice

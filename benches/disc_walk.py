@@ -90,7 +90,7 @@ class Discriminator:
             f".include {ROOT}/cells/egrix_bias.spice",
             "Vdd vdd_src 0 {vdd}",
             "Rdd vdd_src VDD 1",
-            f".param ib_trim={IB_TRIM_CEILING:g}",
+            f".param pol=0 ib_trim={IB_TRIM_CEILING:g}",
             f".include {ROOT}/benches/fixture/discriminator.spice",
             f"Cpreamp OUT 0 {extra:.6g}",
             f"Vth vth_src 0 {self.baseline:.6g}",

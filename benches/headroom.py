@@ -8,6 +8,11 @@ The devices are named as in the schematic, so the bench runs with `signoff sim .
 (`make headroom`, at ss_cold and ff_hot); the extracted preamplifier adds only capacitance, so
 the operating point is the same. A design bench, with no row: it prints the table and the
 smallest margin of each code.
+
+The same devices are then followed through a 6000 e- pulse at code 0, whose swing takes OUT up
+in electron mode and down in hole mode (SIGNOFF_POL=1), and the least margin of each over the
+pulse is printed. The pull-up XPU is left out there, because DEC's flip takes it out of
+saturation by design. The pulse comes last, because its saves stay with the session.
 """
 import os
 import re
@@ -15,11 +20,14 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from egrix.bench import DAC_SPAN, ROOT, Channel, emit, trim_levels
+import numpy as np
+
+from egrix.bench import DAC_SPAN, ROOT, STEP_TIME, Channel, emit, trim_levels
 
 CODES = (-15, 0, 15)
 AIM_MV = 50.0
 TARGET = 1000.0
+PULSE = 6000.0
 
 # signal-path devices that carry current at idle and must stay saturated; of a series stack,
 # which acts as one long device, the device at its drain end
@@ -48,6 +56,34 @@ def models():
                 if match:
                     found[(block, match.group(1).lower())] = match.group(2)
     return found
+
+
+def device_name(block, name, kinds):
+    return f"@m.xdut.xpixel.{block}.{name}.m{kinds[(block, name)]}"
+
+
+def pulse_margins(channel, names, kinds, electrons=PULSE):
+    """Least |Vds| - |Vdsat| in mV of each named device over a pulse, and OUT's swing in mV."""
+    vectors = [f"{device_name(block, name, kinds)}[{parameter}]" for block, name in names
+               for parameter in ("vds", "vdsat")]
+    # save adds to the list, and a long command line is cut, so a few devices a line
+    channel.spice.command("save " + " ".join(channel.save))
+    for start in range(0, len(vectors), 4):
+        channel.spice.command("save " + " ".join(vectors[start:start + 4]))
+    wave = channel.hit_at(electrons, stop=STEP_TIME + 1e-6)
+    after = wave["time"] > STEP_TIME
+    result = {}
+    for index, (block, name) in enumerate(names):
+        # a name with @ reads the device's present value, so the record is copied by let
+        device = device_name(block, name, kinds)
+        channel.spice.command(f"let margin{index} = abs({device}[vds]) - abs({device}[vdsat])")
+        margin = channel.spice.vector(f"margin{index}").real
+        if margin.shape != wave["time"].shape:
+            raise SystemExit(f"{device}: no record through the pulse")
+        result[(block, name)] = 1e3 * float(np.min(margin[after]))
+    out = wave["xdut.out"].real
+    swing = 1e3 * float(np.max(np.abs(out[after] - out[0])))
+    return result, swing
 
 
 def margins(channel, names, kinds):
@@ -85,6 +121,22 @@ def main():
         low = min(devices(code), key=lambda key: found[key])
         worst[code] = found[low]
         print(f"  smallest: {low[0]}.{low[1]} {found[low]:.1f} mV")
+
+    # THROUGH A PULSE at code 0
+    channel.set(**trim_levels(0))
+    channel.tune_threshold(TARGET, span=DAC_SPAN)
+    during = [device for device in devices(0) if device != ("xdisc", "xpu")]
+    found, swing = pulse_margins(channel, during, kinds)
+    carrier = "holes" if channel.holes else "e-"
+    print(f"{PULSE:.0f} {carrier} at code 0, OUT swings {swing:.1f} mV: least |Vds| - |Vdsat| in mV")
+    for block, name in during:
+        margin = found[(block, name)]
+        flag = "" if margin >= AIM_MV else f"  below {AIM_MV:.0f} mV"
+        print(f"  {block}.{name:16s} {margin:8.1f}{flag}")
+    low = min(during, key=lambda key: found[key])
+    print(f"  smallest: {low[0]}.{low[1]} {found[low]:.1f} mV")
+    emit("pulse_swing_mv", swing)
+    emit("pulse_margin_mv", found[low])
     emit("margin_minus15_mv", worst[-15])
     emit("margin_0_mv", worst[0])
     emit("margin_plus15_mv", worst[15])

@@ -19,6 +19,9 @@ LEVELS = {
     "check": VCAL_HI - VOLTS_PER_KILO_ELECTRON * 0.9385,    # one LSB below the search charge
     "large": 0.9,
 }
+# Hole mode exchanges the levels, so that INJ's rise carries holes. The switches' feedthrough
+# keeps its sign while the signal flips, so the row is judged in both orders.
+HOLE_LEVELS = {f"holes_{name}": 2 * VCAL_HI - level for name, level in LEVELS.items()}
 HELD = 0.6                  # IN's level
 ON_LIMIT = 12.0             # electrons off Cinj (VCAL_HI - VCAL_LO), INJ_EN high
 OFF_LIMIT = 10.0            # electrons moved, INJ_EN low
@@ -104,9 +107,12 @@ def main():
     spice = Session(open(os.path.join(folder, "ngspice.log"), "w", buffering=1))
     spice.load(deck(vdd))
 
-    errors = enable_errors = 0
-    worst = {"error": 0.0, "idle": 0.0, "enable": 0.0, "settle": 0.0}
-    for name, vcal_lo in LEVELS.items():
+    errors = {"": 0, "_holes": 0}
+    enable_errors = 0
+    worst = {"error": 0.0, "idle": 0.0, "enable": 0.0, "settle": 0.0, "error_holes": 0.0,
+             "idle_holes": 0.0}
+    for name, vcal_lo in {**LEVELS, **HOLE_LEVELS}.items():
+        mode = "_holes" if name in HOLE_LEVELS else ""
         spice.command(f"alter vcallo = {vcal_lo:.9g}")
         spice.command("destroy all")
         spice.command("save vheld#branch")
@@ -132,8 +138,8 @@ def main():
             error = abs(charge - sign * expected)
             emit(f"{name}_{label}_e", abs(charge))
             emit(f"{name}_{label}_error_e", error)
-            errors += error > ON_LIMIT
-            worst["error"] = max(worst["error"], error)
+            errors[mode] += error > ON_LIMIT
+            worst["error" + mode] = max(worst["error" + mode], error)
             worst["settle"] = max(worst["settle"], settle)
         emit(f"{name}_expected_e", expected)
 
@@ -143,17 +149,21 @@ def main():
                 moved = abs(delivered(time, current, edge)[0] / measure.ELECTRON)
                 emit(f"{name}_{group}_{label}_e", moved)
                 if group == "idle":
-                    errors += moved > limit
+                    errors[mode] += moved > limit
+                    worst["idle" + mode] = max(worst["idle" + mode], moved)
                 else:
                     enable_errors += moved > limit
-                worst[group] = max(worst[group], moved)
+                    worst[group] = max(worst[group], moved)
 
     emit("charge_error_e", worst["error"])
     emit("idle_charge_e", worst["idle"])
     emit("enable_charge_e", worst["enable"])
     emit("enable_errors", enable_errors)
     emit("settle_ns", worst["settle"] * 1e9)
-    emit("errors", errors)
+    emit("errors", errors[""])
+    emit("charge_error_holes_e", worst["error_holes"])
+    emit("idle_charge_holes_e", worst["idle_holes"])
+    emit("errors_holes", errors["_holes"])
 
 
 if __name__ == "__main__":

@@ -33,20 +33,22 @@ def train():
             for pixel in range(PIXELS) for offset, electrons in HITS]
 
 
-def step_sources(hits, electrons_per_volt):
+def step_sources(hits, electrons_per_volt, holes=False):
     lines = []
     for pixel in range(PIXELS):
         own = [(when, electrons) for when, who, electrons in hits if who == pixel]
-        line = falling_steps(own, electrons_per_volt)
+        # holes rise from a low start, as electrons fall from a high one
+        line = falling_steps(own, electrons_per_volt, start=0.2 if holes else 1.8, holes=holes)
         if pixel:
             line = line.replace("Vq q_src", f"Vq{pixel} q_src{pixel}", 1)
         lines.append(line)
     return lines
 
 
-def judge(time_axis, hits_wave, outs, hits, level):
+def judge(time_axis, hits_wave, outs, hits, level, sign=1):
     """Missed and extra hits in the pixel hit, hits in its neighbours, and the largest excursion
-    of a neighbour's OUT above its own baseline in volts."""
+    of a neighbour's OUT from its own baseline toward its threshold in volts (sign -1 for holes,
+    whose pulses fall)."""
     start = RAMP + WAIT
     for wave in list(hits_wave) + list(outs):
         measure.record(time_axis, wave)
@@ -74,7 +76,7 @@ def judge(time_axis, hits_wave, outs, hits, level):
                 continue
             before = (time_axis >= when - BEFORE) & (time_axis < when)
             during = (time_axis >= window[0]) & (time_axis < window[1])
-            rise = np.max(outs[other][during]) - np.mean(outs[other][before])
+            rise = np.max(sign * (outs[other][during] - np.mean(outs[other][before])))
             excursion[other] = max(excursion[other], rise)
     stray = sum(1 for pixel_edges in edges for rise, _ in pixel_edges if rise < bounds[0])
     if stray:
@@ -97,14 +99,15 @@ def main():
 
     hits = train()
     island.params["ramp"] = 0
-    island.load(step="\n".join(step_sources(hits, island.electrons_per_volt)), extra="",
+    island.load(step="\n".join(step_sources(hits, island.electrons_per_volt, island.holes)),
+                extra="",
                 save=tuple(HIT_NETS + OUT_NETS + list(LINES.values()) + ["vdd#branch", "vdd_src"]),
                 guess=False)
     stop = hits[-1][0] + SLOT - HITS[-1][0]
     wave = island.transient(stop=stop, step=STEP)
     time_axis = wave["time"]
     errors, excursion = judge(time_axis, [wave[name] for name in HIT_NETS],
-                              [wave[name] for name in OUT_NETS], hits, island.vdd / 2)
+                              [wave[name] for name in OUT_NETS], hits, island.vdd / 2, island.sign)
 
     # OUT's gain in volts per electron, from each pixel's own 6000 e- peak
     gains = []
@@ -114,10 +117,10 @@ def main():
         out = wave[OUT_NETS[pixel]]
         before = (time_axis >= when - BEFORE) & (time_axis < when)
         after = (time_axis >= when) & (time_axis < when + 2e-6)
-        gains.append((np.max(out[after]) - np.mean(out[before])) / electrons)
+        gains.append(np.max(island.sign * (out[after] - np.mean(out[before]))) / electrons)
     gain = float(np.mean(gains))
     if not gain > 0:
-        raise SystemExit("OUT did not rise with charge")
+        raise SystemExit("OUT did not move with charge toward its threshold")
     for pixel in range(PIXELS):
         emit(f"disturbance_pixel{pixel}_e", excursion[pixel] / gain)
     emit("disturbance_e", float(np.max(np.abs(excursion))) / gain)

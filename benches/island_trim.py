@@ -50,7 +50,7 @@ def fixture_text():
     lines = ["* ISLAND, pixel 0 on the channel's bench nets",
              "Xdut IN IN1 IN2 IN3 HIT HIT1 HIT2 HIT3 INJ INJ_EN INJ_EN1 INJ_EN2 INJ_EN3 VCAL_HI VCAL_LO"]
     lines += [f"+ {line}" for line in pins]
-    lines += ["+ VTH VREF_KRUM IB_PRE IB_KRUM IB_DISC IB_TRIM VDD 0 egrix_island",
+    lines += ["+ POL VTH VREF_KRUM IB_PRE IB_KRUM IB_DISC IB_TRIM VDD 0 egrix_island",
               "",
               "* SENSORS of pixels 1 to 3, their step sources held"]
     for pixel in range(1, PIXELS):

@@ -175,6 +175,20 @@ def instances(path):
     return found
 
 
+def netlist_kind(netlist):
+    """Whether the cells are the schematic or the extracted layout, from signoff's cell headers."""
+    cells = re.findall(r"^\* (egrix_\w+)(, extracted by \w+)?\s*$", open(netlist).read(), re.MULTILINE)
+    extracted = [cell for cell, note in cells if note]
+    drawn = [cell for cell, note in cells if not note]
+    if not cells:
+        raise SystemExit("the netlist names none of the channel's cells")
+    if not extracted:
+        return "schematic"
+    if not drawn:
+        return "extracted layout"
+    return f"extracted layout of {', '.join(extracted)} and schematic of {', '.join(drawn)}"
+
+
 class Shift:
     """Adds a gate shift to one device for the duration of a block."""
 
@@ -206,6 +220,15 @@ def baseline(channel):
     return value
 
 
+def leakage_v_per_a(channel, rest):
+    """Move of the baseline toward VTH per ampere of leakage, out of IN for electrons and into
+    IN for holes."""
+    channel.set(ileak=channel.sign * LEAKAGE)
+    moved = channel.sign * (baseline(channel) - rest) / LEAKAGE
+    channel.set(ileak=0.0)
+    return moved
+
+
 def band_gain(channel, frequency):
     """OUT per volt of the charge step at one frequency, at the present operating point."""
     spice = channel.spice
@@ -218,13 +241,24 @@ def band_gain(channel, frequency):
 
 
 def preamplifier_pulses(channel):
+    """OUT's excursion from its rest toward the signal's side, so that a hole pulse is positive too."""
     pulses = {}
     for charge in PULSE_CHARGES:
         wave = channel.hit_at(charge, stop=STEP_TIME + 1.5e-6)
         before = wave["time"] < STEP_TIME
         rest = float(np.mean(wave["xdut.out"][before]))
-        pulses[charge] = (wave["time"] - STEP_TIME, wave["xdut.out"] - rest, wave["electrons"])
+        pulses[charge] = (wave["time"] - STEP_TIME, channel.sign * (wave["xdut.out"] - rest),
+                          wave["electrons"])
     return pulses
+
+
+def peak_line(pulses):
+    """Peak gain and offset of the line through the two threshold charges, and its low end."""
+    peaks = {charge: (float(np.max(excursion)), electrons)
+             for charge, (_, excursion, electrons) in pulses.items()}
+    (low_peak, low_charge), (high_peak, high_charge) = peaks[1000.0], peaks[1500.0]
+    peak_gain = (high_peak - low_peak) / (high_charge - low_charge)
+    return peak_gain, low_peak - peak_gain * low_charge, low_peak, low_charge
 
 
 def transistor_tot(channel):
@@ -244,11 +278,11 @@ def pwl(name, nodes, points):
     return f"{name} {nodes} PWL(" + "\n+ ".join(rows) + ")"
 
 
-def discriminator_deck(folder, name, header, netlist, vth, points):
+def discriminator_deck(folder, name, header, netlist, vth, points, pol=0):
     """benches/disc.sp's circuit, with OUT replaying the given points."""
     lines = [f"* model: discriminator and trim DAC alone, {name}", f".include {header}",
              f".include {netlist}", "Vdd vdd_src 0 {vdd}", "Rdd vdd_src VDD 1",
-             f".param ib_trim={IB_TRIM_CEILING:g}",
+             f".param pol={pol} ib_trim={IB_TRIM_CEILING:g}",
              f".include {ROOT}/benches/fixture/discriminator.spice", f"Vth VTH 0 {vth:.9g}",
              "Vbase base 0 DC 0.7 ac 1", pwl("Vpulse", "out_src base", points), ".end"]
     path = os.path.join(folder, f"discriminator_{name}.sp")
@@ -257,10 +291,24 @@ def discriminator_deck(folder, name, header, netlist, vth, points):
     return path
 
 
+def replayed_pulses(pulses, sign):
+    """OUT's points for the threshold's 1000 e- pulse and then those that give the edge delays,
+    each a microsecond after the one before, falling from the baseline for holes."""
+    points = [(0.0, 0.0)]
+    for index, charge in enumerate((1000.0,) + EDGE_CHARGES):
+        shape_time, shape, _ = pulses[charge]
+        keep = (shape_time > 0) & (shape_time < 0.8 * SHAPE_SPACING)
+        start = SHAPE_START + index * SHAPE_SPACING
+        points += list(zip(shape_time[keep] + start, sign * shape[keep]))
+        points.append((start + 0.9 * SHAPE_SPACING, 0.0))
+    return points
+
+
 class Discriminator:
-    def __init__(self, spice, vdd):
+    def __init__(self, spice, vdd, sign=1):
         self.spice = spice
         self.vdd = vdd
+        self.sign = sign     # the signal's side of OUT: +1 electrons, -1 holes
         self.runs = 0
 
     def code(self, code):
@@ -270,22 +318,24 @@ class Discriminator:
         self.spice.command(f"alter vts = {levels['trim_sign'] * self.vdd:.6g}")
 
     def trip(self, center, half, step):
-        """OUT level at which HIT rises in a slow sweep, the window widened if it misses."""
+        """OUT level at which HIT rises in a slow sweep toward the signal's side, the window
+        widened if it misses."""
         for attempt in range(3):
+            start, stop = center - self.sign * half, center + self.sign * half
             self.spice.command("destroy all")
             self.spice.command("save hit")
-            self.spice.command(f"dc vbase {center - half:.9g} {center + half:.9g} {step:.6g}")
+            self.spice.command(f"dc vbase {start:.9g} {stop:.9g} {self.sign * step:.6g}")
             self.runs += 1
             level, hit = self.spice.vector("v-sweep"), self.spice.vector("hit")
             if hit[0] < self.vdd / 2 < hit[-1]:
                 break
             half, step = 4 * half, 4 * step
         else:
-            raise SystemExit(f"HIT did not rise across {center - half:.4f} to {center + half:.4f} V")
-        found = measure.crossings(level, hit, self.vdd / 2, 1)
+            raise SystemExit(f"HIT did not rise across {start:.4f} to {stop:.4f} V")
+        found = measure.crossings(self.sign * level, hit, self.vdd / 2, 1)
         if len(found) != 1:
             raise SystemExit(f"HIT crossed VDD/2 {len(found)} times in the sweep")
-        return float(found[0])
+        return self.sign * float(found[0])
 
     def transient(self, base, stop, step=DISC_STEP):
         self.spice.command(f"alter vbase dc = {base:.9g}")
@@ -298,6 +348,35 @@ class Discriminator:
     def fires(self, base, stop):
         time, out, hit = self.transient(base, stop, DECIDE_STEP)
         return bool(np.max(hit) > self.vdd / 2)
+
+
+def dac_weights(disc, trip, threshold_slope):
+    """Each bit's threshold shift, one bit at a time, each against code 0 on the same sweep.
+
+    A set code raises the threshold in either mode, so the trip point moves toward the signal's
+    side for a positive code.
+    """
+    weights = np.zeros((2, 4))
+    base = disc.trip(trip, 0.04, 5e-5)
+    for bit in range(4):
+        for side, sign in ((0, -1), (1, 1)):
+            disc.code(sign * (1 << bit))
+            shift = disc.trip(trip, 0.04, 5e-5) - base
+            if not sign * disc.sign * shift > 0:
+                raise SystemExit(f"code {sign * (1 << bit)} moved the trip point the wrong way")
+            weights[side, bit] = abs(shift) / threshold_slope
+    return weights
+
+
+def least_overdrive(disc, trip, low_peak):
+    """Least overdrive that fires on the threshold's own pulse; OUT must be driven stiffly."""
+
+    def fires(overdrive):
+        return disc.fires(trip + disc.sign * overdrive - disc.sign * low_peak,
+                          SHAPE_START + 0.8 * SHAPE_SPACING)
+
+    below, above = measure.bisect(fires, 0.0, 0.5 * low_peak, 2e-5, 16)
+    return 0.5 * (below + above)
 
 
 def falling_slope(time, value, level):
@@ -324,18 +403,82 @@ def edges(time, out, hit, level, half, start, end):
     return fired[0] - rises[0], released[0] - fall, float(np.max(v)) - level, slope
 
 
-def offset_budget(every, trip_shift, baseline_shift, sigmas, slope, total_e):
+def edge_tables(disc, trip, level):
+    """Rising delay against peak overdrive and trailing delay against slope, on the replayed
+    pulses, each sorted; OUT is taken as its excursion toward the signal's side."""
+    stop = SHAPE_START + (len(EDGE_CHARGES) + 1) * SHAPE_SPACING
+    time, out, hit = disc.transient(trip - disc.sign * level, stop)
+    rise_table, fall_table = [], []
+    for index in range(1, len(EDGE_CHARGES) + 1):
+        start = SHAPE_START + index * SHAPE_SPACING
+        rise, fall, overdrive, slope = edges(time, disc.sign * out, hit, disc.sign * trip,
+                                             disc.vdd / 2, start - 0.1e-6,
+                                             start + 0.9 * SHAPE_SPACING)
+        rise_table.append((overdrive, rise))
+        fall_table.append((slope, fall))
+    return sorted(rise_table), sorted(fall_table)
+
+
+def return_tables(pulses, level):
+    """Peak and crossing slope of each pulse, and the return current and lag charge from the
+    time OUT spends beyond the trip level."""
+    charges, over, peak_table, slope_table = [], [], [], []
+    for charge in PULSE_CHARGES:
+        shape_time, shape, electrons = pulses[charge]
+        slope, fall = falling_slope(shape_time, shape, level)
+        peak_table.append(float(np.max(shape)))
+        slope_table.append(slope)
+        charges.append(electrons)
+        if charge in RETURN_CHARGES:
+            over.append(fall - measure.crossings(shape_time, shape, level, 1)[0])
+    time_large, shape_large, _ = pulses[RETURN_CHARGES[-1]]
+    after = time_large > time_large[np.argmax(shape_large)]
+    linear = after & (shape_large < 0.75 * shape_large.max()) & (shape_large > 0.25 * shape_large.max())
+    discharge_slope = -np.polyfit(time_large[linear], shape_large[linear], 1)[0]
+    return_rate, lag_charge = model.discharge_from_pulses(
+        [pulses[charge][2] for charge in RETURN_CHARGES], over, level, discharge_slope)
+    return {"pulse_charge_e": np.array(charges), "pulse_peak_v": np.array(peak_table),
+            "pulse_slope_v_per_s": np.array(slope_table), "discharge_slope_v_per_s": discharge_slope,
+            "return_e_per_s": return_rate, "lag_charge_e": lag_charge}
+
+
+def decision(frequency, density, noise, fire_overdrive, rise_table, pulses):
+    """OUT's and the discriminator's own noise through the decision's pole, and the threshold's
+    own pulse through the same pole: density, pole, sigma, RMS slope and filtered gain."""
+    decision_density = model.decision_density(frequency, density, noise["vth"],
+                                              noise["vth_to_stage"], noise["charge_to_stage"],
+                                              noise["charge_to_out"])
+    pole = model.decision_pole_hz(fire_overdrive, [x for x, _ in rise_table],
+                                  [y for _, y in rise_table])
+    threshold_time, threshold_shape, threshold_charge = pulses[1000.0]
+    sigma, slope, gain = model.decision_noise(
+        frequency, decision_density, threshold_time, threshold_shape / threshold_charge, pole)
+    return decision_density, pole, sigma, slope, gain
+
+
+def offset_shifts(every, trip_shift, baseline_shift, sigmas, holes):
+    """Each matched device's threshold shift at OUT per volt of its own draw."""
+    shifts = []
+    for (block, name, kind, width, length), sigma in zip(every, sigmas):
+        key = (block, name)
+        shifts.append(model.threshold_shift_v(trip_shift.get(key, 0.0), baseline_shift.get(key, 0.0),
+                                              holes) / sigma)
+    return shifts
+
+
+def offset_budget(every, trip_shift, baseline_shift, sigmas, slope, total_e, holes=False):
     """Each matched device's part of the offset spread, largest first."""
+    label = "budget_holes" if holes else "budget"
     rows = []
     for (block, name, kind, width, length), sigma in zip(every, sigmas):
         trip = trip_shift.get((block, name), 0.0) / sigma
         base = baseline_shift.get((block, name), 0.0) / sigma
-        part = abs(trip - base) * sigma / slope
+        part = abs(model.threshold_shift_v(trip, base, holes)) * sigma / slope
         rows.append((part, block, name, kind, width, length, trip, base, sigma))
     rows.sort(reverse=True)
-    print("budget: block device kind W L trip_mv_per_mv baseline_mv_per_mv sigma_mv part_e share_pct")
+    print(f"{label}: block device kind W L trip_mv_per_mv baseline_mv_per_mv sigma_mv part_e share_pct")
     for part, block, name, kind, width, length, trip, base, sigma in rows:
-        print(f"budget: {block} {name} {kind} {width:g} {length:g} {trip:.4f} {base:.4f} "
+        print(f"{label}: {block} {name} {kind} {width:g} {length:g} {trip:.4f} {base:.4f} "
               f"{sigma * 1e3:.3f} {part:.1f} {100 * (part / total_e) ** 2:.1f}")
 
 
@@ -354,6 +497,37 @@ def stage(name, began):
     print(f"{name}: {time.process_time() - began:.1f} s of CPU so far", file=sys.stderr, flush=True)
 
 
+def figure(name, unit, holes):
+    return f"{name}_holes_{unit}" if holes else f"{name}_{unit}"
+
+
+def emit_tot(parameters, transistor_tot_s, transistor_threshold, charge, rise_table, fall_table):
+    """The model's ToT against the transistors' and its parts, under the mode's names."""
+    holes = parameters.holes
+    model_tot = model.tot_s(charge, THRESHOLD, parameters)
+    level = float(model.trip_level_v(THRESHOLD, parameters))
+    emit(figure("tot", "ns", holes), model_tot * 1e9)
+    emit(figure("transistor_tot", "ns", holes), transistor_tot_s * 1e9)
+    emit(figure("tot_error", "pct", holes), abs(model_tot / transistor_tot_s - 1) * 100)
+    emit(figure("transistor_threshold", "e", holes), transistor_threshold)
+    emit(figure("charge", "e", holes), charge)
+    emit(figure("peak_gain", "uv_per_e", holes), parameters.peak_gain_v_per_e * 1e6)
+    emit(figure("return", "na", holes), parameters.return_e_per_s * measure.ELECTRON * 1e9)
+    emit(figure("discharge_slope", "mv_per_ns", holes), parameters.discharge_slope_v_per_s * 1e-6)
+    emit(figure("lag_charge", "e", holes), parameters.lag_charge_e)
+    emit(figure("trip_level", "mv", holes), level * 1e3)
+    emit(figure("fire_overdrive", "mv", holes), parameters.fire_overdrive_v * 1e3)
+    emit(figure("model_over_level", "ns", holes), model.over_level_s(charge, level, parameters) * 1e9)
+    emit(figure("model_rise_delay", "ns", holes), model.rise_delay_s(
+        model.pulse_peak_v(charge, parameters) - level, parameters) * 1e9)
+    emit(figure("model_fall_delay", "ns", holes), model.fall_delay_s(
+        model.crossing_slope_v_per_s(charge, parameters), parameters) * 1e9)
+    mode = "_holes" if holes else ""
+    for (overdrive, rise), (slope, fall) in zip(rise_table, fall_table):
+        emit(f"rise_delay{mode}_{overdrive * 1e3:.0f}mv_ns", rise * 1e9)
+        emit(f"fall_delay{mode}_{slope * 1e-3:.0f}uv_per_ns_ns", fall * 1e9)
+
+
 def main():
     began = time.process_time()
     folder = environment("SIGNOFF_DIR")
@@ -361,11 +535,13 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     corner = environment("SIGNOFF_CORNER")
     kit = Mismatch(header)
-    print("model: parameters from this corner's block simulations; "
+    print("model: parameters from this corner's block simulations in both modes; "
           "noise figures are estimates from .noise")
 
     # CHANNEL
-    channel = Channel("model: preamplifier pulse, leakage, noise and time over threshold")
+    # The bench takes both modes itself, electrons first, whatever the row's POL.
+    channel = Channel("model: preamplifier pulse, leakage, noise and time over threshold",
+                      params={"pol": 0})
     vdd = channel.vdd
     # block instances by their local names, which the discriminator's fixture shares, and
     # their paths in the channel
@@ -380,19 +556,11 @@ def main():
 
     sigmas = [kit.sigma(kind, width, length) for _, _, kind, width, length in every]
     rest = baseline(channel)
-
-    # leakage
-    channel.set(ileak=LEAKAGE)
-    leakage_v_per_a = (baseline(channel) - rest) / LEAKAGE
-    channel.set(ileak=0.0)
+    leakage = leakage_v_per_a(channel, rest)
 
     # pulse
     pulses = preamplifier_pulses(channel)
-    peaks = {charge: (float(np.max(excursion)), electrons)
-             for charge, (_, excursion, electrons) in pulses.items()}
-    (low_peak, low_charge), (high_peak, high_charge) = peaks[1000.0], peaks[1500.0]
-    peak_gain = (high_peak - low_peak) / (high_charge - low_charge)
-    peak_offset = low_peak - peak_gain * low_charge
+    peak_gain, peak_offset, low_peak, low_charge = peak_line(pulses)
     low_time, low_shape, _ = pulses[1000.0]
     band = 1 / (2 * math.pi * float(low_time[np.argmax(low_shape)]))
 
@@ -436,30 +604,12 @@ def main():
     stage("threshold slope", began)
 
     # DISCRIMINATOR
-    # OUT replays the preamplifier's own pulses, the threshold's 1000 e- pulse first and then
-    # those that give the edge delays, each a microsecond after the one before.
-    shape_points = [(0.0, 0.0)]
-    for index, charge in enumerate((1000.0,) + EDGE_CHARGES):
-        shape_time, shape, _ = pulses[charge]
-        keep = (shape_time > 0) & (shape_time < 0.8 * SHAPE_SPACING)
-        start = SHAPE_START + index * SHAPE_SPACING
-        shape_points += list(zip(shape_time[keep] + start, shape[keep]))
-        shape_points.append((start + 0.9 * SHAPE_SPACING, 0.0))
     vth = rest + low_peak
-    channel.spice.load(discriminator_deck(folder, "threshold", header, netlist, vth, shape_points))
+    channel.spice.load(discriminator_deck(folder, "threshold", header, netlist, vth,
+                                          replayed_pulses(pulses, 1)))
     disc = Discriminator(channel.spice, vdd)
     trip = disc.trip(vth, 0.05, 1e-4)
-
-    # DAC steps, one bit at a time, each against code 0 on the same sweep
-    weights = np.zeros((2, 4))
-    base = disc.trip(trip, 0.04, 5e-5)
-    for bit in range(4):
-        for side, sign in ((0, -1), (1, 1)):
-            disc.code(sign * (1 << bit))
-            shift = disc.trip(trip, 0.04, 5e-5) - base
-            if not sign * shift > 0:
-                raise SystemExit(f"code {sign * (1 << bit)} moved the trip point the wrong way")
-            weights[side, bit] = abs(shift) / threshold_slope
+    weights = dac_weights(disc, trip, threshold_slope)
 
     stage("DAC steps", began)
 
@@ -512,10 +662,7 @@ def main():
                 disc.code(0)
                 stage_change[block, name] = (full - shifted) / (reference[15] - reference[0]) - 1
     stage_sigma = model.relative_sigma(list(stage_change.values()), 1.0)
-    shifts = []
-    for (block, name, kind, width, length), sigma in zip(every, sigmas):
-        key = (block, name)
-        shifts.append((trip_shift.get(key, 0.0) - baseline_shift.get(key, 0.0)) / sigma)
+    shifts = offset_shifts(every, trip_shift, baseline_shift, sigmas, False)
     offset_sigma = model.offset_sigma_e(shifts, sigmas, threshold_slope)
     offset_budget(every, trip_shift, baseline_shift, sigmas, threshold_slope, offset_sigma)
     step_budget(gain_change, stage_change, math.hypot(gain_sigma, stage_sigma))
@@ -537,47 +684,16 @@ def main():
 
     # least overdrive that fires on the threshold's own pulse, driven stiffly
     channel.spice.command("alter rout = 1000")
-
-    def fires(overdrive):
-        return disc.fires(trip + overdrive - low_peak, SHAPE_START + 0.8 * SHAPE_SPACING)
-
-    below, above = measure.bisect(fires, 0.0, 0.5 * low_peak, 2e-5, 16)
-    fire_overdrive = 0.5 * (below + above)
+    fire_overdrive = least_overdrive(disc, trip, low_peak)
     level = low_peak - fire_overdrive
 
     stage("least overdrive", began)
 
-    # edge delays on the replayed pulses
-    stop = SHAPE_START + (len(EDGE_CHARGES) + 1) * SHAPE_SPACING
-    wave = disc.transient(trip - level, stop)
-    rise_table, fall_table = [], []
-    for index in range(1, len(EDGE_CHARGES) + 1):
-        start = SHAPE_START + index * SHAPE_SPACING
-        rise, fall, overdrive, slope = edges(*wave, trip, vdd / 2, start - 0.1e-6,
-                                             start + 0.9 * SHAPE_SPACING)
-        rise_table.append((overdrive, rise))
-        fall_table.append((slope, fall))
-    rise_table.sort()
-    fall_table.sort()
+    rise_table, fall_table = edge_tables(disc, trip, level)
 
     stage("edge delays", began)
 
-    # return current from the time OUT spends above the trip level
-    charges, over, peak_table, slope_table = [], [], [], []
-    for charge in PULSE_CHARGES:
-        shape_time, shape, electrons = pulses[charge]
-        slope, fall = falling_slope(shape_time, shape, level)
-        peak_table.append(float(np.max(shape)))
-        slope_table.append(slope)
-        charges.append(electrons)
-        if charge in RETURN_CHARGES:
-            over.append(fall - measure.crossings(shape_time, shape, level, 1)[0])
-    time_large, shape_large, _ = pulses[RETURN_CHARGES[-1]]
-    after = time_large > time_large[np.argmax(shape_large)]
-    linear = after & (shape_large < 0.75 * shape_large.max()) & (shape_large > 0.25 * shape_large.max())
-    discharge_slope = -np.polyfit(time_large[linear], shape_large[linear], 1)[0]
-    return_rate, lag_charge = model.discharge_from_pulses(
-        [pulses[charge][2] for charge in RETURN_CHARGES], over, level, discharge_slope)
+    returns = return_tables(pulses, level)
 
     def bandwidth(response):
         below = np.nonzero(response < response[0] / math.sqrt(2))[0]
@@ -586,57 +702,26 @@ def main():
         return float(frequency[below[0]])
 
     enc = model.enc_e(frequency, density, low_peak / low_charge)
-
-    # decision noise: OUT's and the discriminator's own through the decision's pole, and the
-    # threshold's own pulse through the same pole
-    decision_density = model.decision_density(frequency, density, noise["vth"],
-                                              noise["vth_to_stage"], noise["charge_to_stage"],
-                                              noise["charge_to_out"])
-    pole = model.decision_pole_hz(fire_overdrive, [x for x, _ in rise_table],
-                                  [y for _, y in rise_table])
-    threshold_time, threshold_shape, threshold_charge = pulses[1000.0]
-    noise_sigma, noise_slope, decision_gain = model.decision_noise(
-        frequency, decision_density, threshold_time, threshold_shape / threshold_charge, pole)
+    decision_density, pole, noise_sigma, noise_slope, decision_gain = decision(
+        frequency, density, noise, fire_overdrive, rise_table, pulses)
 
     # MODEL
     parameters = model.Parameters(
-        corner=corner, peak_gain_v_per_e=peak_gain, peak_offset_v=peak_offset,
-        return_e_per_s=return_rate, discharge_slope_v_per_s=discharge_slope,
-        lag_charge_e=lag_charge, fire_overdrive_v=fire_overdrive,
-        pulse_charge_e=np.array(charges), pulse_peak_v=np.array(peak_table),
-        pulse_slope_v_per_s=np.array(slope_table),
+        corner=corner, holes=False, peak_gain_v_per_e=peak_gain, peak_offset_v=peak_offset,
+        fire_overdrive_v=fire_overdrive, **returns,
         rise_overdrive_v=np.array([x for x, _ in rise_table]),
         rise_delay_s=np.array([y for _, y in rise_table]),
         fall_slope_v_per_s=np.array([x for x, _ in fall_table]),
         fall_delay_s=np.array([y for _, y in fall_table]),
         dac_weights_e=weights, step_mismatch=step_mismatch, gain_sigma=gain_sigma,
         stage_sigma=stage_sigma, offset_sigma_e=offset_sigma,
-        enc_e=enc, leakage_v_per_a=leakage_v_per_a, noise_sigma_v=noise_sigma,
+        enc_e=enc, leakage_v_per_a=leakage, noise_sigma_v=noise_sigma,
         crossing_hz=model.crossing_hz(noise_sigma, noise_slope), decision_gain_v_per_e=decision_gain)
     width = model.decision_width_e(parameters)
-    model_tot = model.tot_s(tot_charge, THRESHOLD, parameters)
-    level = float(model.trip_level_v(THRESHOLD, parameters))
+    disc_runs = disc.runs
 
     # FIGURES
-    emit("tot_ns", model_tot * 1e9)
-    emit("transistor_tot_ns", tot * 1e9)
-    emit("tot_error_pct", abs(model_tot / tot - 1) * 100)
-    emit("transistor_threshold_e", tot_threshold)
-    emit("charge_e", tot_charge)
-    emit("peak_gain_uv_per_e", peak_gain * 1e6)
-    emit("return_na", return_rate * measure.ELECTRON * 1e9)
-    emit("discharge_slope_mv_per_ns", discharge_slope * 1e-6)
-    emit("lag_charge_e", lag_charge)
-    emit("trip_level_mv", level * 1e3)
-    emit("fire_overdrive_mv", fire_overdrive * 1e3)
-    emit("model_over_level_ns", model.over_level_s(tot_charge, level, parameters) * 1e9)
-    emit("model_rise_delay_ns", model.rise_delay_s(
-        model.pulse_peak_v(tot_charge, parameters) - level, parameters) * 1e9)
-    emit("model_fall_delay_ns", model.fall_delay_s(
-        model.crossing_slope_v_per_s(tot_charge, parameters), parameters) * 1e9)
-    for (overdrive, rise), (slope, fall) in zip(rise_table, fall_table):
-        emit(f"rise_delay_{overdrive * 1e3:.0f}mv_ns", rise * 1e9)
-        emit(f"fall_delay_{slope * 1e-3:.0f}uv_per_ns_ns", fall * 1e9)
+    emit_tot(parameters, tot, tot_threshold, tot_charge, rise_table, fall_table)
     for side, name in ((0, "minus"), (1, "plus")):
         for bit in range(4):
             emit(f"dac_{name}_bit{bit}_e", weights[side, bit])
@@ -669,6 +754,103 @@ def main():
         if name != "islands":
             emit(f"search_{name}_ms", value)
 
+    # HOLES
+    # POL changes the pulse and its return, the threshold's slope, the decision's noise and the
+    # discriminator with OUT on G2, so these are taken again in the same session. The offset's
+    # device parts, the gain, the first stage and the DAC units are the electron mode's, and
+    # only the offset's composition differs. The channel is loaded afresh, its circuit having
+    # given way to the discriminator's.
+    channel.load()
+    channel.polarity(True)
+    channel.calibrate()
+    holes_rest = baseline(channel)
+    holes_leakage = leakage_v_per_a(channel, holes_rest)
+    holes_pulses = preamplifier_pulses(channel)
+    holes_peak_gain, holes_peak_offset, holes_low_peak, holes_low_charge = peak_line(holes_pulses)
+
+    stage("hole pulses", began)
+
+    holes_tot_threshold, holes_tot_charge, holes_tot = transistor_tot(channel)
+
+    stage("hole transistor ToT", began)
+
+    holes_noise = noise_densities(channel)
+
+    stage("hole noise", began)
+
+    # the slope comes out negative, VTH falling with charge, and is kept as a magnitude
+    holes_slope, holes_search_shift = code_shifts(channel, (-15, 15))
+    holes_threshold_slope = channel.sign * holes_slope
+    holes_search_lsb = (holes_search_shift[15] - holes_search_shift[-15]) / 30
+    channel.set(**trim_levels(0))
+    holes_channel_runs = channel.runs - channel_runs
+
+    stage("hole threshold slope", began)
+
+    # the DAC's cascode has VTH at its gate, now below the baseline, so its steps are taken again
+    holes_vth = holes_rest - holes_low_peak
+    channel.spice.load(discriminator_deck(folder, "holes", header, netlist, holes_vth,
+                                          replayed_pulses(holes_pulses, -1), pol=1))
+    holes_disc = Discriminator(channel.spice, vdd, sign=-1)
+    holes_trip = holes_disc.trip(holes_vth, 0.05, 1e-4)
+    holes_weights = dac_weights(holes_disc, holes_trip, holes_threshold_slope)
+    holes_disc.code(0)
+
+    stage("hole DAC steps", began)
+
+    channel.spice.command("alter rout = 1000")
+    holes_fire_overdrive = least_overdrive(holes_disc, holes_trip, holes_low_peak)
+    holes_level = holes_low_peak - holes_fire_overdrive
+
+    stage("hole least overdrive", began)
+
+    holes_rise_table, holes_fall_table = edge_tables(holes_disc, holes_trip, holes_level)
+
+    stage("hole edge delays", began)
+
+    holes_shifts = offset_shifts(every, trip_shift, baseline_shift, sigmas, True)
+    holes_offset_sigma = model.offset_sigma_e(holes_shifts, sigmas, holes_threshold_slope)
+    offset_budget(every, trip_shift, baseline_shift, sigmas, holes_threshold_slope,
+                  holes_offset_sigma, holes=True)
+    holes_frequency, holes_density = holes_noise["frequency"], holes_noise["out"]
+    if not np.allclose(holes_frequency, frequency, rtol=1e-9):
+        raise SystemExit("the two modes' .noise sweeps are on different grids")
+    holes_enc = model.enc_e(frequency, holes_density, holes_low_peak / holes_low_charge)
+    holes_decision_density, holes_pole, holes_noise_sigma, holes_noise_slope, holes_gain = decision(
+        frequency, holes_density, holes_noise, holes_fire_overdrive, holes_rise_table, holes_pulses)
+    holes_parameters = model.Parameters(
+        corner=corner, holes=True, peak_gain_v_per_e=holes_peak_gain,
+        peak_offset_v=holes_peak_offset, fire_overdrive_v=holes_fire_overdrive,
+        **return_tables(holes_pulses, holes_level),
+        rise_overdrive_v=np.array([x for x, _ in holes_rise_table]),
+        rise_delay_s=np.array([y for _, y in holes_rise_table]),
+        fall_slope_v_per_s=np.array([x for x, _ in holes_fall_table]),
+        fall_delay_s=np.array([y for _, y in holes_fall_table]),
+        dac_weights_e=holes_weights, step_mismatch=step_mismatch, gain_sigma=gain_sigma,
+        stage_sigma=stage_sigma, offset_sigma_e=holes_offset_sigma, enc_e=holes_enc,
+        leakage_v_per_a=holes_leakage, noise_sigma_v=holes_noise_sigma,
+        crossing_hz=model.crossing_hz(holes_noise_sigma, holes_noise_slope),
+        decision_gain_v_per_e=holes_gain)
+    holes_width = model.decision_width_e(holes_parameters)
+
+    # FIGURES IN HOLE MODE, in holes
+    emit_tot(holes_parameters, holes_tot, holes_tot_threshold, holes_tot_charge,
+             holes_rise_table, holes_fall_table)
+    holes_lsb = (holes_weights[0].sum() + holes_weights[1].sum()) / 30
+    emit("threshold_slope_holes_uv_per_e", holes_threshold_slope * 1e6)
+    emit("lsb_holes_e", holes_lsb)
+    emit("search_lsb_holes_e", holes_search_lsb)
+    emit("lsb_difference_holes_pct", abs(holes_lsb / holes_search_lsb - 1) * 100)
+    emit("search_range_holes_e", min(-holes_search_shift[-15], holes_search_shift[15]))
+    emit("offset_sigma_holes_e", holes_offset_sigma)
+    emit("leakage_shift_holes_e", abs(model.leakage_shift_e(LEAKAGE, holes_parameters)))
+    emit("enc_holes_e", holes_enc)
+    emit("decision_pole_holes_mhz", holes_pole * 1e-6)
+    emit("decision_sigma_holes_mv", holes_noise_sigma * 1e3)
+    emit("decision_gain_holes_uv_per_e", holes_gain * 1e6)
+    emit("decision_width_holes_e", holes_width)
+    emit("runs_holes", holes_channel_runs + holes_disc.runs)
+
     # TRIM RANGE RULE at this corner, from this run's offset budget and steps
     spreads = population.Spreads(offset_rms_e=float(offset_sigma),
                                  unit_mismatch=float(step_mismatch),
@@ -688,6 +870,13 @@ def main():
     scanned = population.draw(POPULATION_PIXELS, spreads)
     population.print_rule(population.tester_rule(*scanned, spreads), prefix="tester")
 
+    # the rule in hole mode, which the tester applies from its own scans with POL high
+    holes_spreads = population.spreads_of(holes_parameters, THRESHOLD)
+    holes_rule = population.chip_rule(holes_spreads)
+    holes_search_lsb_at_rule = holes_search_lsb * holes_rule.ib_trim_a / IB_TRIM_CEILING
+    population.print_rule(holes_rule, holes=True)
+    emit("rule_search_lsb_holes_e", holes_search_lsb_at_rule)
+
     # POPULATION
     # The SystemVerilog search trims model pixels drawn with this run's own spreads, the DAC at
     # the rule's IB_TRIM and the production count of injections a decision.
@@ -702,21 +891,28 @@ def main():
     if not trimmed:
         raise SystemExit("no pixel of the population ended in range")
 
-    # record of this run in its own folder, which the datasheet's plots read
+    # record of this run in its own folder, which the datasheet's plots and make population read
     untrimmed = model.threshold_e(np.zeros(POPULATION_PIXELS, dtype=int),
                                   *population.draw(POPULATION_PIXELS, spreads), THRESHOLD)
-    record = {field.name: getattr(parameters, field.name) for field in dataclasses.fields(parameters)}
+    modes = {}
+    for mode in (parameters, holes_parameters):
+        prefix = model.record_prefix(mode.holes)
+        modes.update({f"{prefix}{field.name}": np.asarray(getattr(mode, field.name))
+                      for field in dataclasses.fields(mode)})
     np.savez(os.path.join(folder, "model_record.npz"), frequency=frequency, density=density,
              decision_density=decision_density, decision_pole_hz=pole,
              trimmed_e=np.array(trimmed), untrimmed_e=untrimmed,
              rule_ib_trim_a=rule.ib_trim_a, rule_lsb_e=rule.lsb_e,
              rule_search_lsb_e=search_lsb * ratio,
-             **{f"parameter_{name}": np.asarray(value) for name, value in record.items()})
+             holes_density=holes_density, holes_decision_density=holes_decision_density,
+             holes_decision_pole_hz=holes_pole, holes_rule_ib_trim_a=holes_rule.ib_trim_a,
+             holes_rule_lsb_e=holes_rule.lsb_e, holes_rule_search_lsb_e=holes_search_lsb_at_rule,
+             netlist=netlist_kind(netlist), **modes)
     print("model: the noise figures are estimates from .noise")
     emit("noise_hit_rate_hz", float(np.mean(model.noise_hit_rate_hz(trimmed, parameters))))
     emit("trimmed_one_hz_share_pct",
          100 * float(np.mean(model.noise_hit_rate_hz(trimmed, parameters) > 1.0)))
-    emit("runs", channel_runs + disc.runs)
+    emit("runs", channel_runs + disc_runs)
     emit("cpu_s", time.process_time() - began)
 
 

@@ -1,13 +1,16 @@
 Egrix ENC with 100 fF and no leakage, an estimate from .noise at the preamplifier output
 .include cells/egrix_channel.spice
-.param vref_krum=0.72 vth=0.9 vcal_hi=1.0 vcal_lo=0.935 ileak=0 inj_en=0 inj_level=0 ib_trim=9.5n
+.param pol=0
+* VTH far from the signal's side holds the discriminator idle in either mode
+.param vref_krum=0.72 vth={0.9-0.36*pol} vcal_hi=1.0 vcal_lo={0.935+0.13*pol} ileak=0 inj_en=0 inj_level=0 ib_trim=9.5n
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim_sign=0 qstep=-0.01
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src VDD 1
 .include benches/fixture/sources.spice
 .include benches/fixture/drivers.spice
 .include benches/fixture/dut.spice
-Vq q_src 0 PWL(0 1.2 100n 1.2 101n {1.2+qstep}) ac 1
+* the step carries holes when POL is high
+Vq q_src 0 PWL(0 1.2 100n 1.2 101n {1.2+qstep*(1-2*pol)}) ac 1
 
 .control
 * OUTPUT NOISE
@@ -35,9 +38,14 @@ save xdut.out vq#branch
 tran 0.1n 1u
 meas tran baseline avg v(xdut.out) from=50n to=99n
 meas tran peak max v(xdut.out) from=100n to=1u
-meas tran qin integ vq#branch from=99n to=1u
-let electrons = qin / 1.602176634e-19
-let gain = (peak - baseline) / electrons
+meas tran trough min v(xdut.out) from=100n to=1u
+meas tran qin_gross integ vq#branch from=99n to=1u
+* rshunt draws 2.4 pA through the step source at rest, 13 e- over the record
+meas tran standing avg vq#branch from=50n to=99n
+let qin = qin_gross - standing * (1u - 99n)
+* the pulse's main lobe, whichever way OUT moves, against its return's smaller one
+let electrons = abs(qin) / 1.602176634e-19
+let gain = max(peak - baseline, baseline - trough) / electrons
 let enc = noise2.rms / gain
 let gain_uv = gain * 1e6
 let rms_uv = noise2.rms * 1e6

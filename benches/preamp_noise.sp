@@ -3,7 +3,9 @@ Egrix preamplifier ENC with 100 fF and no leakage, the block alone with its loop
 .include cells/egrix_inject.spice
 .include cells/egrix_disc.spice
 .include cells/egrix_trimdac.spice
-.param vref_krum=0.72 vth=0.9 vcal_hi=1.0 vcal_lo=0.935 ileak=0 inj_en=0 inj_level=0 ib_trim=9.5n
+.param pol=0
+* VTH far from the signal's side holds the discriminator idle in either mode
+.param vref_krum=0.72 vth={0.9-0.36*pol} vcal_hi=1.0 vcal_lo={0.935+0.13*pol} ileak=0 inj_en=0 inj_level=0 ib_trim=9.5n
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim_sign=0 qstep=-0.01
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src VDD 1
@@ -15,7 +17,7 @@ Vq q_src 0 PWL(0 1.2 100n 1.2 101n {1.2+qstep}) ac 1
 Xbias IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias
 Xinject INJ INJ_EN VCAL_HI VCAL_LO CAL VDD 0 egrix_inject
 Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM VDD 0 egrix_preamp
-Xdisc OUT VTH TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
+Xdisc OUT VTH POL TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM VTH TRIM_A TRIM_B VDD 0 egrix_trimdac
 
 * CHANNEL WIRE ESTIMATES
@@ -45,7 +47,10 @@ save out vq#branch
 tran 0.1n 1u
 meas tran baseline avg v(out) from=50n to=99n
 meas tran peak max v(out) from=100n to=1u
-meas tran qin integ vq#branch from=99n to=1u
+meas tran qin_gross integ vq#branch from=99n to=1u
+* rshunt draws 2.4 pA through the step source at rest, 13 e- over the record
+meas tran standing avg vq#branch from=50n to=99n
+let qin = qin_gross - standing * (1u - 99n)
 let electrons = qin / 1.602176634e-19
 let gain = (peak - baseline) / electrons
 let enc = noise2.rms / gain

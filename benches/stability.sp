@@ -1,5 +1,7 @@
 Egrix loop gains of the preamplifier in .ac, by Tian's method, with the channel's loads
-.param vref_krum=0.72 vth=0.9 vcal_hi=1.0 vcal_lo=0.935 ileak=0 inj_en=0 inj_level=0 ib_trim=9.5n
+.param pol=0
+* VTH far from the signal's side holds the discriminator idle in either mode
+.param vref_krum=0.72 vth={0.9-0.36*pol} vcal_hi=1.0 vcal_lo={0.935+0.13*pol} ileak=0 inj_en=0 inj_level=0 ib_trim=9.5n
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim_sign=0
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src VDD 1
@@ -12,7 +14,7 @@ Vq q_src 0 1.2
 Xbias IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias
 Xinject INJ INJ_EN VCAL_HI VCAL_LO CAL VDD 0 egrix_inject
 Xpreamp IN OUT FB BO BI LO LI CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM VDD 0 egrix_preamp
-Xdisc OUT VTH TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
+Xdisc OUT VTH POL TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM VTH TRIM_A TRIM_B VDD 0 egrix_trimdac
 Cwire_out OUT 0 5f
 Cwire_trim_a TRIM_A 0 0.8f

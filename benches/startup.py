@@ -24,7 +24,7 @@ def deck(vdd):
              f".include {environment('SIGNOFF_NETLIST')}",
              f"Vdd vdd_src 0 DC {vdd} PWL(0 0 {RAMP:g} {vdd})",
              "Rdd vdd_src VDD 1",
-             f".param ib_trim={IB_TRIM_CEILING:g}",
+             f".param pol=0 ib_trim={IB_TRIM_CEILING:g}",
              f".include {os.path.join(fixture, 'bench_currents.spice')}",
              f".include {os.path.join(fixture, 'bias_load.spice')}",
              "Xdut IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias",

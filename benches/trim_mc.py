@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix import search
 from egrix.measure import MeasureError
-from egrix.bench import FINGERPRINT, Channel, emit, trim_levels
+from egrix.bench import FINGERPRINT, Channel, emit, polarity_parameter, trim_levels
 from egrix.search import TARGET
 
 TRIMMED_HALF = 200.0         # electrons; where a trimmed threshold is looked for first
@@ -22,6 +22,9 @@ SAME_DRAW = 50e-6            # volts; another draw moves these nodes by millivol
 # rule_search_lsb_e, the LSB of the channel's own threshold search at that current.
 IB_TRIM = 8.79e-9
 SEARCH_LSB = 104.54
+# the same rule applied to the population in hole mode (doc/population.rst)
+HOLE_IB_TRIM = 8.79e-9
+HOLE_SEARCH_LSB = 104.54
 
 
 def same_draw(reference, values, stage):
@@ -72,7 +75,9 @@ def measured_threshold(channel, vth, slope, near=None):
 
 
 def main():
-    channel = Channel("trim search over mismatch", params={"ib_trim": IB_TRIM})
+    holes = polarity_parameter() == 1
+    ib_trim, search_lsb = (HOLE_IB_TRIM, HOLE_SEARCH_LSB) if holes else (IB_TRIM, SEARCH_LSB)
+    channel = Channel("trim search over mismatch", params={"ib_trim": ib_trim})
 
     # POPULATION SET-UP on the nominal pixel, as the tester tunes VTH and the injection scale
     channel.mismatch(False)
@@ -88,7 +93,7 @@ def main():
     # d_cosim cannot run a second transient, so the logic has a deck of its own in this
     # session. Reloading the same channel netlist draws the same mismatch from the seed, and
     # the operating point is compared to prove it.
-    search.load_search(channel, volts_per_electron, lsb=SEARCH_LSB,
+    search.load_search(channel, volts_per_electron, lsb=search_lsb,
                        save=("hit", "vq#branch") + search.OUTPUTS + FINGERPRINT)
     wave = channel.transient(stop=STOP, step=20e-9)
     same_draw(reference, np.array([wave[name][0] for name in FINGERPRINT]), "search deck")
@@ -108,8 +113,8 @@ def main():
     trimmed = measured_threshold(channel, vth, slope,
                                  near=(TARGET - TRIMMED_HALF, TARGET + TRIMMED_HALF))
 
-    emit("ib_trim_na", IB_TRIM * 1e9)
-    emit("lsb_e", SEARCH_LSB)
+    emit("ib_trim_na", ib_trim * 1e9)
+    emit("lsb_e", search_lsb)
     emit("untrimmed_e", untrimmed)
     emit("code", code)
     emit("code_magnitude", abs(code))

@@ -27,7 +27,7 @@ def deck(trim_a, trim_b):
              f".include {environment('SIGNOFF_NETLIST')}", f".include {ROOT}/cells/egrix_bias.spice",
              "Vdd VDD 0 {vdd}",
              "Xbias IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias",
-             f".param ib_trim={IB_TRIM_CEILING:g}",
+             f".param pol=0 ib_trim={IB_TRIM_CEILING:g}",
              f".include {ROOT}/benches/fixture/bench_currents.spice"]
     for name in BITS:
         lines += [f"V{name} {name}_src 0 0", f"R{name} {name}_src {name.upper()} 1k"]

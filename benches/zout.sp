@@ -1,6 +1,7 @@
 Egrix output impedance at OUT, the discriminator's input replaced by the baseline
 * An ac current into OUT with the channel's loads otherwise in place; the discriminator's OUT pin
 * sits on a fixed 0.72 V, so the capacitance read at high frequency is the preamplifier's side.
+.param pol=0
 .param vref_krum=0.72 vth=0.74 vcal_hi=1.0 vcal_lo=0.935 ileak=0 inj_en=0 inj_level=0 ib_trim=9.5n
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim_sign=0
 Vdd vdd_src 0 {vdd}
@@ -12,7 +13,7 @@ Vq q_src 0 1.2
 Xbias IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias
 Xinject INJ INJ_EN VCAL_HI VCAL_LO CAL VDD 0 egrix_inject
 Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM VDD 0 egrix_preamp
-Xdisc DISC_IN VTH TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
+Xdisc DISC_IN VTH POL TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
 Vdisc_in DISC_IN 0 0.72
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM VTH TRIM_A TRIM_B VDD 0 egrix_trimdac
 Cwire_out OUT 0 5f

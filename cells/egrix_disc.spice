@@ -1,4 +1,4 @@
-.subckt egrix_disc OUT VTH TRIM_A TRIM_B NB_DISC HIT VDD VSS
+.subckt egrix_disc OUT VTH POL TRIM_A TRIM_B NB_DISC HIT VDD VSS
 * Two stages. The input pair's imbalance current flows into TRIM_A, the mirror's output, a
 * high-impedance node that drives XNO. DEC is pulled up by a limited bias current and down by
 * XNO, so it flips where XNO carries that current. Two clamps keep TRIM_A within a few n U_T of
@@ -8,10 +8,29 @@
 * XNO and XPO both driven from TRIM_A, and its idle current is the limited pull-up. An inverter
 * pair squares DEC up for HIT. Figures in the comments are from the discriminator bench at tt,
 * with OUT 18 mV below the trip point.
+* POL exchanges the pair's two inputs and nothing else: low, G1 takes OUT and G2 VTH (electron
+* collection, OUT rises); high, G1 takes VTH and G2 OUT (hole collection, OUT falls). The DAC
+* acts on TRIM_A and TRIM_B after the pair, so a set code raises the overdrive that the pair
+* needs in either mode and TRIM_SIGN keeps its meaning.
+
+* POLARITY EXCHANGE, four transmission gates of minimum size: each adds two small diffusions to
+* OUT or VTH, and its on-resistance against the pair's gate is far below the signal's rise
+* POL is static: its gates' charge injection at a mode change falls outside any measurement
+XSA_N G1 POLB OUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ OUT to G1, electron mode
+XSA_P G1 POL OUT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSB_N G2 POLB VTH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VTH to G2, electron mode
+XSB_P G2 POL VTH VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSC_N G1 POL VTH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VTH to G1, hole mode
+XSC_P G1 POLB VTH VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSD_N G2 POL OUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ OUT to G2, hole mode
+XSD_P G2 POLB OUT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* POL's complement for the gates, a minimum inverter with no static current
+XPIN POLB POL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPIP POLB POL VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT PAIR
-XM1 TRIM_A OUT TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for offset, weak inversion at 0.23 uA a side
-XM2 TRIM_B VTH TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1 TRIM_A G1 TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for offset, weak inversion at 0.23 uA a side
+XM2 TRIM_B G2 TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TAIL, 10 BIAS UNITS, 0.46 uA
 * ten rather than twelve: the lower gm1 makes each DAC code a larger step at the same I_LSB

@@ -687,3 +687,22 @@ labels for its benches but which is no port of its schematic, and signoff's lef 
 it. layout/write_lef.tcl now makes a pin of each port of the schematic's .subckt line only, reads
 the abstract back, and fails when a port is missing or a pin is extra. Every block's and the
 island's lef check passes (the CI run of 54fb819).
+
+Charge read through the step source's standing current
+------------------------------------------------------
+
+The hole-mode tot bench at tt first set its threshold at 980.7 e- against the row's 980 to 1020
+e-, where electron mode gave 1001.4 e-. The simulator option rshunt=1e12 puts a resistor from
+every node to ground, and those at the step source's two nodes, both at 1.2 V at rest, draw
+2.4 pA through the source. The benches integrated the source's whole current, so every
+charge read 2.4 pA times the record's length off: 15 e- over the calibration's 1.1 us and 13 e-
+over the noise deck's 0.9 us. In electron mode this made the channel's injected charge about
+1.5 % larger than the benches said, and the noise deck's gain 2.2 % high, so its ENC read low.
+Hole mode flips the charge but not the standing current, so the same error took the other sign.
+
+The standing current before the step is now taken off: Channel.injected subtracts the mean
+current of the rest before the step, and the noise decks subtract it from their integral. On
+c7057ae's circuit with only this change, ENC at ss_hot reads 176.0 e- where the CI run of
+de09793 printed 172.8 e-, and ToT at ss_hot 177.9 ns where it printed 178.1 ns (signoff sim
+noise tot at ss_hot on that tree). Every figure of the README and the datasheet is from a run
+with the correction.

@@ -3,13 +3,14 @@ Trim search over a model population
 
 .. Written by make population through egrix/population.py. Edit the generator, not this file.
 
-The trim search of rtl/egrix_trim_search.sv was run in Verilator on 100,000 model pixels with
-330 injections a decision, the production count, on the tree of a1f9f96. A model pixel has no
-slow loop to recover, so the harness (rtl/harness/egrix_population.cpp) runs the search with 8
-cycles between injections and 1 cycle of settling after a code change. On the chip a slot of 330
-injections 20 us apart after 40 us of settling takes 6.64 ms, so the six slots of a pixel take
-39.8 ms and an island of four 159.4 ms. Every figure below comes from the model, not from
-transistors, and was made by the make population run that wrote this file.
+The trim search of rtl/egrix_trim_search.sv was run in Verilator on 100,000 model pixels in each
+mode with 330 injections a decision, the production count, on the tree of c7057ae with changes
+not yet committed. A model pixel has no slow loop to recover, so the harness
+(rtl/harness/egrix_population.cpp) runs the search with 8 cycles between injections and 1 cycle
+of settling after a code change. On the chip a slot of 330 injections 20 us apart after 40 us of
+settling takes 6.64 ms, so the six slots of a pixel take 39.8 ms and an island of four 159.4 ms.
+Every figure below comes from the model, not from transistors, and was made by the run that
+wrote this file.
 
 A pixel's threshold at code c is the nominal threshold plus its offset plus the weights of the
 set bits of abs(c), taken from the row of the sign of c. Bit b is built from 2^b units drawn
@@ -19,29 +20,42 @@ charge plus a Gaussian draw of the S-curve width exceeds the threshold. The sear
 target plus half an LSB, and one LSB lower while check is high. A pixel whose threshold is at or
 below 0 e- holds HIT high.
 
+In hole mode (POL high) charges, thresholds and weights are counted in holes (h+). POL exchanges
+only the discriminator's inputs and the DAC acts after the exchange, so a set code raises the
+threshold in either mode and the search and its harness are the same. The hole-mode spreads are
+the model bench's with POL high: the offset has the same device parts with the preamplifier's
+baseline entering with the opposite sign, and the LSB and S-curve width follow the hole pulse
+and the discriminator with OUT on its other input. The DAC unit mismatch and the pixel gain and
+first stage spreads are the electron mode's. Both modes are drawn from the same seeds, and the
+shared spreads of the full-scale shift give the rule the same number of offset sigmas in both,
+so the same pixels fall out of range, decision noise aside.
+
+Electron mode
+-------------
+
 Inputs
-------
+~~~~~~
 
 .. csv-table::
    :header: Input, Value
 
-   offset rms, 394.805 e-
-   DAC unit mismatch (relative rms of one unit), 0.0366943
-   pixel gain (relative rms), 0.00652852
-   pixel first stage (relative rms), 0.0357695
-   nominal LSB, 103.514 e-
-   S-curve width, the noise of each decision, 148.467 e- rms
+   offset rms, 333.99 e-
+   DAC unit mismatch (relative rms of one unit), 0.0370767
+   pixel gain (relative rms), 0.00848946
+   pixel first stage (relative rms), 0.0398423
+   nominal LSB, 87.7993 e-
+   S-curve width, the noise of each decision, 140.916 e- rms
    S-curve offset, 0 e-
    target, 1000 e-
    nominal threshold at code 0, 1000 e-
    population seed, 7130
    noise seed, 7131
 
-These spreads come from the model bench's own simulations at tt (benches/model.py, run by make
-population before the search), with the LSB at the chip's rule.
+These spreads come from the model bench's own simulations at tt on the schematic
+(benches/model.py, the run in build/helperC/tt/spec/model/tt), with the LSB at the chip's rule.
 
 Trim range
-----------
+~~~~~~~~~~
 
 IB_TRIM is set by the chip's rule: 99.99 % of pixels must have their offset within their own
 full-scale shift, each pixel's shift spreading with its gain, its first stage and its 15 units.
@@ -50,73 +64,179 @@ The model bench measured the DAC at 9.5 nA, and the step is taken as proportiona
 .. csv-table::
    :header: Figure, Value
 
-   IB_TRIM, 8.790 nA
-   LSB there, 103.51 e-
-   full-scale shift, 1553 e- (3.933 offset sigmas)
-   full-scale shift spread (relative rms), 0.0376
+   IB_TRIM, 8.776 nA
+   LSB there, 87.80 e-
+   full-scale shift, 1317 e- (3.943 offset sigmas)
+   full-scale shift spread (relative rms), 0.0418
    offsets within their own full-scale shift by integration, 99.9900 %
    pixels in range by integration, 99.99419 %
-   LSB of the channel's own threshold search there, 104.54 e-
+   LSB of the channel's own threshold search there, 88.74 e-
 
 Results
--------
+~~~~~~~
 
 .. csv-table::
    :header: Figure, Value, Meaning
 
    pixels, 100000, "pixels trimmed"
    untrimmed_mean_e, 1001, "threshold mean at code 0 (e-)"
-   untrimmed_rms_e, 392.5, "threshold rms at code 0 (e-)"
+   untrimmed_rms_e, 332.1, "threshold rms at code 0 (e-)"
    trimmed_mean_e, 1000, "threshold mean at the chosen code, pixels in range (e-)"
-   trimmed_rms_e, 31.89, "threshold rms at the chosen code, pixels in range (e-)"
-   trimmed_worst_e, 100.5, "largest distance from the target, pixels in range (e-)"
+   trimmed_rms_e, 27.41, "threshold rms at the chosen code, pixels in range (e-)"
+   trimmed_worst_e, 88.89, "largest distance from the target, pixels in range (e-)"
    in_range_percent, 99.9910, "share of pixels in range (%)"
    out_of_range, 9, "pixels with out_of_range set"
    out_of_range_low, 5, "of which at code -15"
    out_of_range_high, 4, "of which at code +15"
-   noise_free_rms_e, 30.26, "trimmed rms had every decision been noise-free (e-)"
+   noise_free_rms_e, 25.67, "trimmed rms had every decision been noise-free (e-)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 199.4, "CPU time of the harness (s)"
+   search_cpu_s, 189.6, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330
-injections a decision adds 10.1 e- in quadrature to the noise-free trimmed rms.
+injections a decision adds 9.6 e- in quadrature to the noise-free trimmed rms.
 
 Codes
------
+~~~~~
 
 .. csv-table::
    :header: Code, Pixels
 
    -15, 8
-   -14, 12
-   -13, 25
-   -12, 84
+   -14, 10
+   -13, 27
+   -12, 78
+   -11, 190
+   -10, 328
+   -9, 627
+   -8, 1176
+   -7, 1857
+   -6, 3001
+   -5, 4503
+   -4, 6011
+   -3, 7671
+   -2, 9026
+   -1, 10169
+   0, 10565
+   +1, 10196
+   +2, 9018
+   +3, 7808
+   +4, 6000
+   +5, 4444
+   +6, 2997
+   +7, 1899
+   +8, 1129
+   +9, 627
+   +10, 332
+   +11, 172
+   +12, 89
+   +13, 24
+   +14, 9
+   +15, 9
+
+Hole mode
+---------
+
+Inputs
+~~~~~~
+
+.. csv-table::
+   :header: Input, Value
+
+   offset rms, 330.382 h+
+   DAC unit mismatch (relative rms of one unit), 0.0370767
+   pixel gain (relative rms), 0.00848946
+   pixel first stage (relative rms), 0.0398423
+   nominal LSB, 86.8509 h+
+   S-curve width, the noise of each decision, 141.052 h+ rms
+   S-curve offset, 0 h+
+   target, 1000 h+
+   nominal threshold at code 0, 1000 h+
+   population seed, 7130
+   noise seed, 7131
+
+These spreads come from the model bench's own simulations at tt on the schematic
+(benches/model.py, the run in build/helperC/tt/spec/model/tt), with the LSB at the chip's rule.
+
+Trim range
+~~~~~~~~~~
+
+IB_TRIM is set by the chip's rule: 99.99 % of pixels must have their offset within their own
+full-scale shift, each pixel's shift spreading with its gain, its first stage and its 15 units.
+The model bench measured the DAC at 9.5 nA, and the step is taken as proportional to IB_TRIM.
+
+.. csv-table::
+   :header: Figure, Value
+
+   IB_TRIM, 8.693 nA
+   LSB there, 86.85 h+
+   full-scale shift, 1303 h+ (3.943 offset sigmas)
+   full-scale shift spread (relative rms), 0.0418
+   offsets within their own full-scale shift by integration, 99.9900 %
+   pixels in range by integration, 99.99419 %
+   LSB of the channel's own threshold search there, 87.62 h+
+
+Results
+~~~~~~~
+
+.. csv-table::
+   :header: Figure, Value, Meaning
+
+   pixels, 100000, "pixels trimmed"
+   untrimmed_mean_e, 1001, "threshold mean at code 0 (h+)"
+   untrimmed_rms_e, 328.5, "threshold rms at code 0 (h+)"
+   trimmed_mean_e, 1000, "threshold mean at the chosen code, pixels in range (h+)"
+   trimmed_rms_e, 27.16, "threshold rms at the chosen code, pixels in range (h+)"
+   trimmed_worst_e, 87.93, "largest distance from the target, pixels in range (h+)"
+   in_range_percent, 99.9910, "share of pixels in range (%)"
+   out_of_range, 9, "pixels with out_of_range set"
+   out_of_range_low, 5, "of which at code -15"
+   out_of_range_high, 4, "of which at code +15"
+   noise_free_rms_e, 25.4, "trimmed rms had every decision been noise-free (h+)"
+   codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
+   search_cycles, 1584500000, "clock cycles of the search"
+   search_cpu_s, 221.2, "CPU time of the harness (s)"
+
+The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
+leave out the pixels that are out of range, because production masks them. The noise of 330
+injections a decision adds 9.6 h+ in quadrature to the noise-free trimmed rms.
+
+Codes
+~~~~~
+
+.. csv-table::
+   :header: Code, Pixels
+
+   -15, 8
+   -14, 10
+   -13, 27
+   -12, 78
    -11, 190
    -10, 329
    -9, 626
-   -8, 1201
+   -8, 1176
    -7, 1857
-   -6, 3021
-   -5, 4493
-   -4, 6036
-   -3, 7679
-   -2, 8996
-   -1, 10137
-   0, 10541
-   +1, 10166
-   +2, 9013
-   +3, 7804
-   +4, 6009
+   -6, 3001
+   -5, 4503
+   -4, 6011
+   -3, 7673
+   -2, 9021
+   -1, 10165
+   0, 10573
+   +1, 10190
+   +2, 9025
+   +3, 7808
+   +4, 6001
    +5, 4442
-   +6, 3022
-   +7, 1908
-   +8, 1121
-   +9, 635
-   +10, 342
-   +11, 169
+   +6, 2995
+   +7, 1900
+   +8, 1131
+   +9, 625
+   +10, 332
+   +11, 172
    +12, 89
-   +13, 26
-   +14, 10
+   +13, 24
+   +14, 9
    +15, 9
+

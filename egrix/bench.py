@@ -11,6 +11,7 @@ from egrix.spice import Session
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 DEFAULTS = {
+    "pol": 0,           # the chip's polarity bit: 0 collects electrons, 1 holes
     "vref_krum": 0.72,
     "vth": 0.74,
     "vcal_hi": 1.0,
@@ -57,18 +58,32 @@ def environment(name):
     return value
 
 
-def falling_steps(hits, electrons_per_volt, start=1.8):
+def falling_steps(hits, electrons_per_volt, start=1.8, holes=False):
     """Step source line for a train of (time, electrons) hits.
 
-    The source only falls, so every step injects electrons, and it never returns.
+    The source only falls, so every step injects electrons, and it never returns. For holes
+    it only rises, from start, which is then best low.
     """
     points = [(0.0, start)]
     level = start
+    sign = -1 if holes else 1
     for time, electrons in hits:
         points.append((time, level))
-        level -= electrons / electrons_per_volt
+        level -= sign * electrons / electrons_per_volt
         points.append((time + STEP_EDGE, level))
     return "Vq q_src 0 PWL(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+
+
+def polarity_parameter():
+    """POL from the run's parameters: 0 collects electrons, 1 holes."""
+    value = os.environ.get("SIGNOFF_POL", "0")
+    try:
+        pol = float(value)
+    except ValueError:
+        raise SystemExit(f"SIGNOFF_POL is {value!r}, not 0 or 1")
+    if pol not in (0.0, 1.0):
+        raise SystemExit(f"SIGNOFF_POL is {value!r}, not 0 or 1")
+    return int(pol)
 
 
 def trim_levels(code):
@@ -93,7 +108,13 @@ class Channel:
         self.netlist = environment("SIGNOFF_NETLIST")
         self.title = title
         self.params = dict(DEFAULTS)
-        self.params.update(params or {})
+        params = dict(params or {})
+        # a row's at = {pol = 1} reaches the bench as SIGNOFF_POL
+        params.setdefault("pol", polarity_parameter())
+        if params["pol"]:
+            # the tester exchanges the levels, so that INJ's rise carries holes
+            self.params["vcal_lo"] = 2 * DEFAULTS["vcal_hi"] - DEFAULTS["vcal_lo"]
+        self.params.update(params)
         self.extra = extra
         self.drivers = drivers
         self.save = save
@@ -116,6 +137,20 @@ class Channel:
         if guess:
             self.nodeset = self.operating_point()
             self.load()
+
+    @property
+    def sign(self):
+        """+1 when the channel collects electrons, -1 for holes (POL high)."""
+        return -1 if self.params["pol"] else 1
+
+    @property
+    def holes(self):
+        return bool(self.params["pol"])
+
+    def polarity(self, holes):
+        """Collect holes or electrons, with the tester's VCAL levels exchanged about VCAL_HI."""
+        if bool(holes) != self.holes:
+            self.set(pol=int(bool(holes)), vcal_lo=2 * self.params["vcal_hi"] - self.params["vcal_lo"])
 
     def operating_point(self):
         """Node voltages of the present circuit as .nodeset lines.
@@ -206,13 +241,23 @@ class Channel:
     # CHARGE
 
     def injected(self, wave):
-        """Electrons delivered by the step source, from the integral of its current."""
-        return measure.electrons(measure.charge(wave["time"], wave["vq#branch"],
-                                                STEP_TIME - STEP_EDGE))
+        """Charge delivered by the step source, from the integral of its current.
+
+        In electrons, or in holes when the channel collects holes, so it is positive in both.
+        The option rshunt puts 2.4 pA through the source at rest, 15 e- over a 1 us record, so
+        the standing current before the step is taken off.
+        """
+        time, current = wave["time"], wave["vq#branch"]
+        start = STEP_TIME - STEP_EDGE
+        rest = (time >= start / 2) & (time < start)
+        if np.count_nonzero(rest) < 2:
+            raise measure.MeasureError("the record holds no rest before the step")
+        standing = float(np.mean(current[rest]))
+        return self.sign * measure.electrons(measure.charge(time, current - standing, start))
 
     def calibrate(self, volts=0.016):
         """Electrons per volt of step, from a small step and a long record."""
-        self.set(qstep=-volts)
+        self.set(qstep=-self.sign * volts)
         # a fine step, because the integral of the step's current moved 0.9 % at the 2 ns step
         wave = self.transient(stop=STEP_TIME + 1e-6, step=CALIBRATION_STEP)
         self.electrons_per_volt = self.injected(wave) / volts
@@ -220,10 +265,10 @@ class Channel:
             raise measure.MeasureError("the step source delivered no charge")
 
     def hit_at(self, electrons, stop=None, step=MAX_STEP):
-        """Set the step for a charge in electrons, run, and return the waveforms."""
+        """Set the step for a charge in electrons (holes in hole mode), run, and return the waveforms."""
         if self.electrons_per_volt is None:
             self.calibrate()
-        self.set(qstep=-electrons / self.electrons_per_volt)
+        self.set(qstep=-self.sign * electrons / self.electrons_per_volt)
         wave = self.transient(stop=stop, step=step)
         wave["electrons"] = self.injected(wave)
         return wave
@@ -252,15 +297,18 @@ class Channel:
         self.calibrated_for = None
 
     def injection_threshold(self, low=0.005, high=0.25, resolution=2e-5, steps=24):
-        """VCAL step in volts at which the on-chip injection starts to fire."""
+        """VCAL step in volts at which the on-chip injection starts to fire.
+
+        VCAL_LO lies below VCAL_HI for electrons and above it for holes.
+        """
         high_level = self.params["vcal_hi"]
 
         def fires(volts):
-            self.set(vcal_lo=high_level - volts, inj_en=1, inj_level=1, qstep=0.0)
+            self.set(vcal_lo=high_level - self.sign * volts, inj_en=1, inj_level=1, qstep=0.0)
             return self.fired(self.transient(stop=STEP_TIME + DECIDE, step=DECIDE_STEP))
 
         below, above = measure.bisect(fires, low, high, resolution, steps)
-        self.set(vcal_lo=high_level - 0.065, inj_en=0, inj_level=0)
+        self.set(vcal_lo=high_level - self.sign * 0.065, inj_en=0, inj_level=0)
         return 0.5 * (below + above)
 
     # THRESHOLD
@@ -269,7 +317,9 @@ class Channel:
                        near=None):
         """Highest VTH at which the target charge still fires; the channel is left there.
 
-        near, a (low, high) range of VTH where it is expected, is tried first.
+        In hole mode OUT falls, and it is the lowest VTH. span holds the offsets of VTH from
+        VREF_KRUM, away from the signal's side and toward it. near, a (low, high) range of
+        VTH where it is expected, is tried first.
         """
         vref = self.params["vref_krum"]
         # calibrated once for each charge on a circuit (see KEEP_CALIBRATION)
@@ -277,14 +327,16 @@ class Channel:
             self.calibrate(target / self.electrons_per_volt if self.electrons_per_volt else 0.016)
             self.calibrated_for = target
 
+        sign = self.sign
+
         def fires(offset):
-            self.set(vth=vref - offset)
+            self.set(vth=vref - sign * offset)
             return self.fired(self.hit_at(target, stop=STEP_TIME + DECIDE, step=DECIDE_STEP))
 
-        inner = None if near is None else (vref - near[1], vref - near[0])
+        inner = None if near is None else tuple(sorted(sign * (vref - edge) for edge in near))
         low, high = measure.bisect(fires, -span[1], -span[0], resolution, steps, near=inner)
-        self.set(vth=vref - high)
-        return vref - high
+        self.set(vth=vref - sign * high)
+        return vref - sign * high
 
     def threshold(self, low=200.0, high=4000.0, resolution=1.0, steps=24, near=None):
         """Charge in electrons, as measured at the source, at which the channel starts to fire.
@@ -366,8 +418,8 @@ def code_shifts(channel, codes, target=1000.0, slope_charge=1500.0):
     """
     vth = {0: channel.tune_threshold(target, span=DAC_SPAN)}
     slope = (channel.tune_threshold(slope_charge, span=DAC_SPAN) - vth[0]) / (slope_charge - target)
-    if not slope > 0:
-        raise SystemExit("VTH did not rise with charge")
+    if not channel.sign * slope > 0:
+        raise SystemExit("VTH did not move with charge toward the signal's side")
     for code in codes:
         if code:
             channel.set(**trim_levels(code))

@@ -21,18 +21,26 @@ POSITIVE = ("peak_gain_v_per_e", "return_e_per_s", "discharge_slope_v_per_s", "e
 
 @dataclasses.dataclass(frozen=True)
 class Parameters:
-    """The channel at one corner, every field taken from that corner's block simulations."""
+    """The channel at one corner in one mode, every field taken from that corner's block
+    simulations in that mode.
+
+    With POL high the channel collects holes: OUT falls from its baseline and drives the
+    pair's diode side, so the pulse, its return and the discriminator's edges are each mode's
+    own. Charges are counted in the mode's carriers, and levels, peaks, overdrives and slopes
+    are magnitudes of OUT's excursion from its baseline toward the signal's side.
+    """
 
     corner: str
-    peak_gain_v_per_e: float        # rise of the OUT peak per electron near threshold
+    holes: bool                     # the mode, POL high
+    peak_gain_v_per_e: float        # growth of the OUT peak per carrier near threshold
     peak_offset_v: float            # OUT peak of the line through the two threshold charges at 0 e-
-    return_e_per_s: float           # discharge current of Cf at full switching, in electrons
-    discharge_slope_v_per_s: float  # fall of OUT at that current, q I / Cf
-    lag_charge_e: float             # charge at no time above a level, the level's own charge removed
+    return_e_per_s: float           # discharge current of Cf at full switching, in carriers
+    discharge_slope_v_per_s: float  # return slope of OUT at that current, q I / Cf
+    lag_charge_e: float             # charge at no time beyond a level, the level's own charge removed
     fire_overdrive_v: float         # least peak overdrive that fires on the threshold's pulse
     pulse_charge_e: np.ndarray
     pulse_peak_v: np.ndarray
-    pulse_slope_v_per_s: np.ndarray  # slope of OUT where it falls through the trip level
+    pulse_slope_v_per_s: np.ndarray  # slope of OUT where it returns through the trip level
     rise_overdrive_v: np.ndarray
     rise_delay_s: np.ndarray
     fall_slope_v_per_s: np.ndarray
@@ -43,7 +51,7 @@ class Parameters:
     stage_sigma: float              # relative sigma of a pixel's trip shift per unit of DAC current
     offset_sigma_e: float
     enc_e: float
-    leakage_v_per_a: float          # rise of the OUT baseline per ampere of leakage
+    leakage_v_per_a: float          # move of the OUT baseline toward VTH per ampere of leakage
     noise_sigma_v: float            # decision noise at OUT through the decision's pole
     crossing_hz: float              # its Rice rate of zero upcrossings
     decision_gain_v_per_e: float    # peak per electron of the threshold's pulse through the pole
@@ -53,7 +61,11 @@ class Parameters:
             raise ParameterError(f"corner must be a name, not {self.corner!r}")
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
-            if field.type is float:
+            if field.type is bool:
+                if not isinstance(value, (bool, np.bool_)):
+                    raise ParameterError(f"{field.name} must be True or False, not {value!r}")
+                object.__setattr__(self, field.name, bool(value))
+            elif field.type is float:
                 if isinstance(value, bool) or not isinstance(value, numbers.Real) \
                         or not math.isfinite(value):
                     raise ParameterError(f"{field.name} must be a finite number, not {value!r}")
@@ -104,10 +116,24 @@ class Parameters:
             try:
                 value = np.asarray(record[prefix + field.name])
             except KeyError:
+                # Records written before the hole mode hold electrons and name no mode.
+                if field.name == "holes" and prefix == record_prefix(False):
+                    mapping["holes"] = False
+                    continue
                 raise ParameterError(f"the record holds no {prefix + field.name}") from None
             mapping[field.name] = value.item() if value.ndim == 0 else value
         mapping["corner"] = str(mapping["corner"])
         return cls.from_mapping(mapping)
+
+
+def record_prefix(holes):
+    """Prefix of one mode's parameters in a model bench record."""
+    return "holes_parameter_" if holes else "parameter_"
+
+
+def polarity_sign(holes):
+    """+1 when OUT rises with the collected charge (electrons), -1 when it falls (holes)."""
+    return -1 if holes else 1
 
 
 def check_weights(weights_e):
@@ -122,7 +148,7 @@ def check_weights(weights_e):
 # THRESHOLD
 
 def trip_level_v(threshold_e, parameters):
-    """OUT level above the baseline at which a pixel of this threshold trips.
+    """OUT's excursion from the baseline at which a pixel of this threshold trips.
 
     The threshold's own pulse must overdrive the static trip level a little to fire,
     so the level sits that overdrive below the pulse's peak.
@@ -172,6 +198,17 @@ def pixel_weights_e(lsb_e, units, gain=1.0, stage=1.0):
 def threshold_e(code, offset_e, weights_e, nominal_e):
     """Threshold of a pixel in electrons, its own offset and trim code included."""
     return nominal_e + offset_e + dac_shift_e(code, weights_e)
+
+
+def threshold_shift_v(pair_shift_v, baseline_shift_v, holes):
+    """A device's shift of the threshold referred to OUT, from its two effects.
+
+    pair_shift_v is its move of the OUT level at which the pair trips with OUT on G1, and
+    baseline_shift_v its move of OUT's baseline. With the inputs exchanged the pair needs the
+    same imbalance to trip, so its part keeps its sign; a baseline that rises nears VTH for
+    electrons but leaves it for holes, whose VTH lies below.
+    """
+    return pair_shift_v - polarity_sign(holes) * baseline_shift_v
 
 
 def offset_sigma_e(shift_v, sigma_v, slope_v_per_e):
@@ -258,7 +295,11 @@ def percentile_sigma(values):
 
 
 def leakage_shift_e(leakage_a, parameters):
-    """Threshold shift with leakage: the baseline rises toward a fixed VTH."""
+    """Threshold shift with leakage: the baseline moves toward a fixed VTH.
+
+    Leakage flows out of IN for electrons and raises the baseline, and into IN for holes and
+    lowers it, so in either mode it lowers the threshold.
+    """
     return -parameters.leakage_v_per_a * leakage_a / parameters.peak_gain_v_per_e
 
 
@@ -270,10 +311,15 @@ def enc_e(frequency, density, peak_gain_v_per_e):
 # TIME OVER THRESHOLD
 
 def over_level_s(charge_e, level_v, parameters):
-    """Time OUT spends above a level: the charge above it returned at the return current.
+    """Time OUT spends beyond a level: the charge beyond it returned at the return current.
 
-    The pair is not fully switched while OUT rises and nears the level, so the return
-    current is the slope of charge against time above the level, and lag_charge_e takes
+    The Krummenacher pair returns either polarity at Ikrum/2: for electrons M1 turns off and
+    leaves M_N's Ikrum/2 into IN, for holes M1 takes the whole tail and sinks Ikrum against
+    it. The current is the same in both modes and the pulse's shape about it is not, so each
+    mode has its own return current and lag charge.
+
+    The pair is not fully switched while OUT moves out and nears the level, so the return
+    current is the slope of charge against time beyond the level, and lag_charge_e takes
     up the difference; it comes out negative when the pulse returns faster at first.
     """
     above = charge_e - parameters.lag_charge_e - level_v * (
@@ -282,7 +328,7 @@ def over_level_s(charge_e, level_v, parameters):
 
 
 def discharge_from_pulses(charges_e, over_s, level_v, slope_v_per_s):
-    """Return current and lag charge from OUT's time above one level at two or more charges."""
+    """Return current and lag charge from OUT's time beyond one level at two or more charges."""
     charges = np.asarray(charges_e, float)
     over = np.asarray(over_s, float)
     if charges.shape != over.shape or charges.size < 2 or np.any(np.diff(charges) <= 0):
@@ -290,7 +336,7 @@ def discharge_from_pulses(charges_e, over_s, level_v, slope_v_per_s):
     measure.finite(level_v=level_v, slope_v_per_s=slope_v_per_s)
     per_second, _ = np.polyfit(over, charges, 1)
     if not per_second > 0 or not slope_v_per_s > 0:
-        raise measure.MeasureError("time above the level does not rise with charge")
+        raise measure.MeasureError("time beyond the level does not grow with charge")
     lag = float(np.mean(charges - per_second * over - level_v * per_second / slope_v_per_s))
     return float(per_second), lag
 
@@ -313,7 +359,7 @@ def rise_delay_s(overdrive_v, parameters):
 
 
 def fall_delay_s(slope_v_per_s, parameters):
-    """Discriminator's trailing delay on a falling input, held at the table's ends."""
+    """Discriminator's trailing delay on a returning input, held at the table's ends."""
     return _table(slope_v_per_s, parameters.fall_slope_v_per_s, parameters.fall_delay_s)
 
 
@@ -322,7 +368,7 @@ def tot_s(charge_e, threshold, parameters):
     measure.finite(charge_e=charge_e, threshold=threshold)
     level = float(trip_level_v(threshold, parameters))
     if not level > 0:
-        raise measure.MeasureError("the trip level is not above the baseline")
+        raise measure.MeasureError("the trip level is not on the signal's side of the baseline")
     overdrive = pulse_peak_v(charge_e, parameters) - level
     if overdrive <= 0:
         return 0.0

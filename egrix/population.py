@@ -30,6 +30,9 @@ SETTLE_US = 40.0           # the chip's timing: settling after a code change and
 SPACING_US = 20.0          # the time from one injection to the next
 
 
+MODES = {False: "electron", True: "hole"}
+CARRIERS = {False: "e-", True: "h+"}
+
 CHIP_PIXELS = 256 * 256
 ISLAND_PIXELS = 4
 DECISION_NOISE_E = 12.0    # the noise of N decisions may add this much to the trimmed spread
@@ -73,6 +76,15 @@ class Spreads:
     def nominal(self):
         """The 50 % point at code 0 without offset, as a tester measures thresholds."""
         return (self.target_e if self.nominal_e is None else self.nominal_e) + self.offset_e
+
+
+def spreads_of(parameters, target_e=1000.0):
+    """The spreads of one mode of a model bench's parameters, its DAC at the ceiling."""
+    return Spreads(offset_rms_e=parameters.offset_sigma_e, unit_mismatch=parameters.step_mismatch,
+                   lsb_e=float(parameters.dac_weights_e.sum()) / 30,
+                   width_e=model.decision_width_e(parameters),
+                   offset_e=model.decision_offset_e(parameters), target_e=target_e,
+                   gain_sigma=parameters.gain_sigma, stage_sigma=parameters.stage_sigma)
 
 
 # Defaults of the command line when no model bench record is given: the untrimmed spread of
@@ -363,23 +375,43 @@ def code_name(code):
     return f"code_{'m' if code < 0 else 'p' if code > 0 else ''}{abs(code)}"
 
 
-def spreads_from_record(path, target_e=1000.0):
-    """The spreads of a model bench run, from the record that it writes in its own folder."""
+def spreads_from_record(path, target_e=1000.0, holes=False):
+    """One mode's spreads of a model bench run, from the record that it writes in its own folder."""
     try:
-        parameters = model.Parameters.from_record(np.load(path))
-        spreads = Spreads(offset_rms_e=parameters.offset_sigma_e,
-                          unit_mismatch=parameters.step_mismatch,
-                          lsb_e=float(parameters.dac_weights_e.sum()) / 30,
-                          width_e=model.decision_width_e(parameters),
-                          offset_e=model.decision_offset_e(parameters), target_e=target_e,
-                          gain_sigma=parameters.gain_sigma, stage_sigma=parameters.stage_sigma)
-        corner = parameters.corner
+        parameters = model.Parameters.from_record(np.load(path), model.record_prefix(holes))
+        spreads = spreads_of(parameters, target_e)
     except (OSError, KeyError, ValueError) as error:
         raise PopulationError(f"{path}: not a model bench record ({error})") from None
+    if parameters.holes != holes:
+        raise PopulationError(f"{path}: the {MODES[holes]} parameters are of the other mode")
     if not all(np.isfinite([spreads.offset_rms_e, spreads.unit_mismatch, spreads.lsb_e,
                             spreads.width_e, spreads.gain_sigma, spreads.stage_sigma])):
         raise PopulationError(f"{path}: a spread is not finite")
-    return spreads, corner
+    return spreads, parameters.corner
+
+
+def search_lsb_from_record(path, holes=False):
+    """LSB of the channel's own threshold search at the rule's IB_TRIM, in one mode."""
+    name = ("holes_" if holes else "") + "rule_search_lsb_e"
+    try:
+        return float(np.load(path)[name])
+    except (OSError, KeyError, ValueError) as error:
+        raise PopulationError(f"{path}: {error}") from None
+
+
+def record_source(path):
+    """The run that a record comes from, as the population's record names it."""
+    try:
+        corner = str(np.load(path)["parameter_corner"])
+    except (OSError, KeyError, ValueError) as error:
+        raise PopulationError(f"{path}: not a model bench record ({error})") from None
+    try:
+        netlist = "the " + str(np.load(path)["netlist"])
+    except KeyError:
+        netlist = "a netlist that the record does not name"
+    folder = os.path.relpath(os.path.dirname(os.path.abspath(path)), ROOT)
+    return f"the model bench's own simulations at {corner} on {netlist} (benches/model.py, " \
+           f"the run in {folder})"
 
 
 def tree_commit(root=ROOT):
@@ -395,8 +427,20 @@ def tree_commit(root=ROOT):
     return head + (" with changes not yet committed" if changes else "")
 
 
-def record(path, spreads, pixels, result=None, failure=None, seed=POPULATION_SEED,
-           noise_seed=NOISE_SEED, source=None, rule=None, commit=None, search_lsb=None):
+@dataclasses.dataclass
+class Trim:
+    """One mode's population for the record: its spreads and rule, and the search's figures or
+    its failure."""
+    holes: bool
+    spreads: Spreads
+    result: dict = None
+    failure: Exception = None
+    rule: Rule = None
+    search_lsb: float = None     # the channel's own threshold search at the rule's IB_TRIM
+
+
+def record(path, pixels, trims, seed=POPULATION_SEED, noise_seed=NOISE_SEED, source=None,
+           commit=None):
     title = "Trim search over a model population"
     slot_ms = (SETTLE_US + INJECTIONS * SPACING_US) * 1e-3
     lines = [
@@ -404,93 +448,124 @@ def record(path, spreads, pixels, result=None, failure=None, seed=POPULATION_SEE
         ".. Written by make population through egrix/population.py. Edit the generator, not "
         "this file.", "",
         f"The trim search of rtl/egrix_trim_search.sv was run in Verilator on {pixels:,} model "
-        f"pixels with {INJECTIONS} injections a decision, the production count, on the tree of "
-        f"{commit or tree_commit()}. A model pixel has no slow loop to recover, so the harness "
-        f"(rtl/harness/egrix_population.cpp) runs the search with {SPACING} cycles between "
-        f"injections and {SETTLE} cycle of settling after a code change. On the chip a slot of "
-        f"{INJECTIONS} injections {SPACING_US:g} us apart after {SETTLE_US:g} us of settling takes "
-        f"{slot_ms:.2f} ms, so "
+        f"pixels{' in each mode' if len(trims) > 1 else ''} with {INJECTIONS} injections a "
+        f"decision, the production count, on the tree of {commit or tree_commit()}. A model "
+        f"pixel has no slow loop to recover, so the harness (rtl/harness/egrix_population.cpp) "
+        f"runs the search with {SPACING} cycles "
+        f"between injections and {SETTLE} cycle of settling after a code change. On the chip a "
+        f"slot of {INJECTIONS} injections {SPACING_US:g} us apart after {SETTLE_US:g} us of "
+        f"settling takes {slot_ms:.2f} ms, so "
         f"the six slots of a pixel take {6 * slot_ms:.1f} ms and an island of four "
         f"{24 * slot_ms:.1f} ms. Every figure below comes from the model, not from transistors, "
-        "and was made by the make population run that wrote this file.", "",
+        "and was made by the run that wrote this file.", "",
         "A pixel's threshold at code c is the nominal threshold plus its offset plus the weights "
         "of the set bits of abs(c), taken from the row of the sign of c. Bit b is built from 2^b "
         "units drawn separately, and both signs steer the same units. Every unit of a pixel is "
         "scaled by the pixel's own gain and first stage, each drawn once for the pixel. An "
         "injection fires when the search charge plus a Gaussian draw of the S-curve width exceeds the "
         "threshold. The search charge is the target plus half an LSB, and one LSB lower while "
-        "check is high. A pixel whose threshold is at or below 0 e- holds HIT high.", "",
-        "Inputs", "------", "",
+        "check is high. A pixel whose threshold is at or below 0 e- holds HIT high.", ""]
+    if any(trim.holes for trim in trims):
+        lines += [
+            "In hole mode (POL high) charges, thresholds and weights are counted in holes (h+). POL "
+            "exchanges only the discriminator's inputs and the DAC acts after the exchange, so a "
+            "set code raises the threshold in either mode and the search and its harness are the "
+            "same. The hole-mode spreads are the model bench's with POL high: the offset has the "
+            "same device parts with the preamplifier's baseline entering with the opposite sign, "
+            "and the LSB and S-curve width follow the hole pulse and the discriminator with OUT on "
+            "its other input. The DAC unit mismatch and the pixel gain and first stage spreads are "
+            "the electron mode's."
+            + (" Both modes are drawn from the same seeds, and the shared spreads of the full-scale "
+               "shift give the rule the same number of offset sigmas in both, so the same pixels "
+               "fall out of range, decision noise aside." if len(trims) > 1 else ""), ""]
+    for trim in trims:
+        lines += mode_section(trim, seed, noise_seed, source)
+    text = [line if line.startswith((" ", ".")) else
+            textwrap.fill(line, 96, break_on_hyphens=False, break_long_words=False) for line in lines]
+    with open(path, "w") as file:
+        file.write("\n".join(text) + "\n")
+
+
+def mode_section(trim, seed, noise_seed, source):
+    """The record's section of one mode: inputs, trim range, results and codes."""
+    spreads, rule, result = trim.spreads, trim.rule, trim.result
+    unit = CARRIERS[trim.holes]
+    title = f"{MODES[trim.holes].capitalize()} mode"
+
+    def heading(text):
+        return [text, "~" * len(text), ""]
+
+    lines = [title, "-" * len(title), ""]
+    lines += heading("Inputs") + [
         ".. csv-table::", "   :header: Input, Value", "",
-        f"   offset rms, {spreads.offset_rms_e:g} e-",
+        f"   offset rms, {spreads.offset_rms_e:g} {unit}",
         f"   DAC unit mismatch (relative rms of one unit), {spreads.unit_mismatch:g}",
         f"   pixel gain (relative rms), {spreads.gain_sigma:g}",
         f"   pixel first stage (relative rms), {spreads.stage_sigma:g}",
-        f"   nominal LSB, {spreads.lsb_e:g} e-",
-        f"   S-curve width, the noise of each decision, {spreads.width_e:g} e- rms",
-        f"   S-curve offset, {spreads.offset_e:g} e-",
-        f"   target, {spreads.target_e:g} e-",
-        f"   nominal threshold at code 0, {spreads.nominal:g} e-",
+        f"   nominal LSB, {spreads.lsb_e:g} {unit}",
+        f"   S-curve width, the noise of each decision, {spreads.width_e:g} {unit} rms",
+        f"   S-curve offset, {spreads.offset_e:g} {unit}",
+        f"   target, {spreads.target_e:g} {unit}",
+        f"   nominal threshold at code 0, {spreads.nominal:g} {unit}",
         f"   population seed, {seed}",
         f"   noise seed, {noise_seed}", "",
-        (f"These spreads come from {source}." if source else
+        (f"These spreads come from {source}, with the LSB at the chip's rule." if source else
          "These spreads are placeholders: the untrimmed spread, LSB and S-curve width of a signed-off "
          "run at tt, and an estimate for one W = 1 um, L = 8 um unit of the trim DAC."), ""]
     if rule is not None:
-        lines += [
-            "Trim range", "----------", "",
+        lines += heading("Trim range") + [
             f"IB_TRIM is set by the chip's rule: {GOAL_IN_RANGE} % of pixels must have their "
             "offset within their own full-scale shift, each pixel's shift spreading with its "
             "gain, its first stage and its 15 units. The model bench measured the DAC at "
             f"{IB_TRIM_CEILING * 1e9:g} nA, and the step is taken as proportional to IB_TRIM.", "",
             ".. csv-table::", "   :header: Figure, Value", "",
             f"   IB_TRIM, {rule.ib_trim_a * 1e9:.3f} nA",
-            f"   LSB there, {rule.lsb_e:.2f} e-",
-            f"   full-scale shift, {rule.full_scale_e:.0f} e- ({rule.k:.3f} offset sigmas)",
+            f"   LSB there, {rule.lsb_e:.2f} {unit}",
+            f"   full-scale shift, {rule.full_scale_e:.0f} {unit} ({rule.k:.3f} offset sigmas)",
             f"   full-scale shift spread (relative rms), {rule.scale_sigma:.4f}",
             f"   offsets within their own full-scale shift by integration, {100 * rule.share_within:.4f} %",
             f"   pixels in range by integration, {100 * rule.share_in_range:.5f} %"]
-        if search_lsb is not None:
-            lines.append(f"   LSB of the channel's own threshold search there, {search_lsb:.2f} e-")
+        if trim.search_lsb is not None:
+            lines.append(f"   LSB of the channel's own threshold search there, "
+                         f"{trim.search_lsb:.2f} {unit}")
         lines.append("")
-    lines += ["Results", "-------", ""]
+    lines += heading("Results")
 
-    if failure is not None:
+    if trim.failure is not None:
         lines += ["The run failed and gave no figures. It reported:", "", "::", ""]
-        lines += ["   " + line for line in str(failure).splitlines()] + [""]
-    else:
-        met = result["in_range_percent"] >= GOAL_IN_RANGE
-        added = np.sqrt(max(result["trimmed_rms_e"] ** 2 - result["noise_free_rms_e"] ** 2, 0.0))
-        lines += [".. csv-table::", "   :header: Figure, Value, Meaning", ""]
-        for name, value in result.items():
-            if name in MEANINGS:
-                text = f"{value:.4g}" if isinstance(value, float) else f"{value}"
-                if name == "in_range_percent":
-                    text = f"{value:.4f}"
-                lines.append(f'   {name}, {text}, "{MEANINGS[name]}"')
-        lines += [
-            "",
-            f"The share in range is {result['in_range_percent']:.4f} %, so the goal of at least "
-            f"{GOAL_IN_RANGE} % is {'met' if met else 'not met'}. The trimmed figures leave out "
-            "the pixels that are out of range, because production masks them. The noise of "
-            f"{INJECTIONS} injections a decision adds {added:.1f} e- in quadrature to the "
-            "noise-free trimmed rms.", "",
-            "Codes", "-----", "",
-            ".. csv-table::", "   :header: Code, Pixels", ""]
-        lines += [f"   {code:+d}, {result[code_name(code)]}" if code else
-                  f"   0, {result[code_name(code)]}" for code in range(-CODE_MAX, CODE_MAX + 1)]
-    text = [line if line.startswith((" ", ".")) else textwrap.fill(line, 96) for line in lines]
-    with open(path, "w") as file:
-        file.write("\n".join(text) + "\n")
+        lines += ["   " + line for line in str(trim.failure).splitlines()] + [""]
+        return lines
+    met = result["in_range_percent"] >= GOAL_IN_RANGE
+    added = np.sqrt(max(result["trimmed_rms_e"] ** 2 - result["noise_free_rms_e"] ** 2, 0.0))
+    lines += [".. csv-table::", "   :header: Figure, Value, Meaning", ""]
+    for name, value in result.items():
+        if name in MEANINGS:
+            text = f"{value:.4g}" if isinstance(value, float) else f"{value}"
+            if name == "in_range_percent":
+                text = f"{value:.4f}"
+            lines.append(f'   {name}, {text}, "{MEANINGS[name].replace("(e-)", f"({unit})")}"')
+    lines += [
+        "",
+        f"The share in range is {result['in_range_percent']:.4f} %, so the goal of at least "
+        f"{GOAL_IN_RANGE} % is {'met' if met else 'not met'}. The trimmed figures leave out "
+        "the pixels that are out of range, because production masks them. The noise of "
+        f"{INJECTIONS} injections a decision adds {added:.1f} {unit} in quadrature to the "
+        "noise-free trimmed rms.", ""]
+    lines += heading("Codes") + [".. csv-table::", "   :header: Code, Pixels", ""]
+    lines += [f"   {code:+d}, {result[code_name(code)]}" if code else
+              f"   0, {result[code_name(code)]}" for code in range(-CODE_MAX, CODE_MAX + 1)]
+    return lines + [""]
 
 
-def print_rule(rule, out=sys.stdout, prefix="rule"):
-    for name, value in (("ib_trim_na", rule.ib_trim_a * 1e9), ("lsb_e", rule.lsb_e),
-                        ("full_scale_e", rule.full_scale_e), ("k", rule.k),
-                        ("scale_sigma_pct", 100 * rule.scale_sigma),
-                        ("within_pct", 100 * rule.share_within),
-                        ("in_range_pct", 100 * rule.share_in_range)):
-        print(f"{prefix}_{name} = {value:.6g}", file=out)
+def print_rule(rule, out=sys.stdout, prefix="rule", holes=False):
+    """The rule's figures as name = number lines, with _holes before the unit in hole mode."""
+    for name, unit, value in (("ib_trim", "na", rule.ib_trim_a * 1e9), ("lsb", "e", rule.lsb_e),
+                              ("full_scale", "e", rule.full_scale_e), ("k", "", rule.k),
+                              ("scale_sigma", "pct", 100 * rule.scale_sigma),
+                              ("within", "pct", 100 * rule.share_within),
+                              ("in_range", "pct", 100 * rule.share_in_range)):
+        words = [prefix, name] + (["holes"] if holes else []) + ([unit] if unit else [])
+        print(f"{'_'.join(words)} = {value:.6g}", file=out)
 
 
 def main(argv=None):
@@ -505,43 +580,48 @@ def main(argv=None):
     parser.add_argument("--record", help="write the result to this reStructuredText file")
     parser.add_argument("--spreads-from", help="take the spreads from a model bench's record, "
                         "measured at the ceiling, and set IB_TRIM by the chip's rule")
+    parser.add_argument("--mode", choices=("electrons", "holes", "both"),
+                        help="the modes to trim: both with --spreads-from, electrons without")
     args = parser.parse_args(argv)
+    modes = {"electrons": (False,), "holes": (True,), "both": (False, True)}[
+        args.mode or ("both" if args.spreads_from else "electrons")]
+    if True in modes and not args.spreads_from:
+        parser.error("hole mode takes its spreads from a model bench record, --spreads-from")
 
-    spreads = Spreads(args.offset_rms_e, args.unit_mismatch, args.lsb_e, args.width_e, args.target_e)
-    source = None
-    rule = None
-    search_lsb = None
+    trims, source = [], None
     if args.spreads_from:
         try:
-            spreads, corner = spreads_from_record(args.spreads_from, args.target_e)
+            source = record_source(args.spreads_from)
+            for holes in modes:
+                spreads, _ = spreads_from_record(args.spreads_from, args.target_e, holes)
+                rule = chip_rule(spreads)
+                print_rule(rule, holes=holes)
+                trims.append(Trim(holes, at_rule(spreads, rule), rule=rule,
+                                  search_lsb=search_lsb_from_record(args.spreads_from, holes)))
         except PopulationError as error:
             print(f"population failed: {error}", file=sys.stderr)
             return 1
-        rule = chip_rule(spreads)
-        print_rule(rule)
-        try:
-            search_lsb = float(np.load(args.spreads_from)["rule_search_lsb_e"])
-        except (OSError, KeyError, ValueError) as error:
-            print(f"population failed: {args.spreads_from}: {error}", file=sys.stderr)
-            return 1
-        spreads = at_rule(spreads, rule)
-        source = (f"the model bench's own simulations at {corner} (benches/model.py, run by "
-                  "make population before the search), with the LSB at the chip's rule")
+    else:
+        trims.append(Trim(False, Spreads(args.offset_rms_e, args.unit_mismatch, args.lsb_e,
+                                         args.width_e, args.target_e)))
+
     commit = tree_commit()
     started = time.time()
-    try:
-        result = run(spreads, args.pixels, args.jobs)
-    except PopulationError as error:
-        if args.record:
-            record(args.record, spreads, args.pixels, failure=error, source=source, rule=rule,
-                   commit=commit, search_lsb=search_lsb)
-        print(f"population failed: {error}", file=sys.stderr)
-        return 1
+    for trim in trims:
+        print(f"{MODES[trim.holes]} mode:")
+        work = os.path.join(ROOT, "build", "population",
+                            f"run_{args.pixels}" + ("_holes" if trim.holes else ""))
+        try:
+            trim.result = run(trim.spreads, args.pixels, args.jobs, work)
+        except PopulationError as error:
+            trim.failure = error
+            print(f"population failed in {MODES[trim.holes]} mode: {error}", file=sys.stderr)
     print(f"wall_s = {time.time() - started:.1f}")
     if args.record:
-        record(args.record, spreads, args.pixels, result, source=source, rule=rule, commit=commit,
-               search_lsb=search_lsb)
-    return 0 if result["in_range_percent"] >= GOAL_IN_RANGE else 1
+        record(args.record, args.pixels, trims, source=source, commit=commit)
+    met = [trim.result is not None and trim.result["in_range_percent"] >= GOAL_IN_RANGE
+           for trim in trims]
+    return 0 if all(met) else 1
 
 
 if __name__ == "__main__":

@@ -18,6 +18,9 @@ SEARCH_END = START + SLOTS * SLOT_CYCLES * PERIOD
 WINDOW = 800e-9         # the logic counts a hit this long after inject rises
 DECISIONS = 5
 OUTPUTS = ("oor", "done", "mag3", "mag2", "mag1", "mag0", "sign", "check", "inject_l")
+LEVELS = ("vcal_hi", "vcal_lo")
+LEVEL_LEAD = 10e-9      # the levels are read this long before inject rises, clear of its kick
+CHARGE_TOLERANCE = 1.0  # electrons
 
 
 def link_logic(vvp, name):
@@ -48,9 +51,11 @@ Vstart start_src 0 PWL(0 0 {START:g} 0 {START + 1e-9:g} {{vdd}} {START + 500e-9:
 Rstart start_src start_a 1k
 Cstart start_a 0 5f"""
 
+# One LSB less charge moves VCAL_LO toward VCAL_HI: up for electrons, down for holes, whose
+# levels the tester exchanges.
 TESTER_CHECK = """
 * TESTER: the search charge, one LSB less while CHECK is high
-Bcallo vcallo_src 0 V = vcal_lo + check_step * v(check) / vdd
+Bcallo vcallo_src 0 V = vcal_lo + check_step * sgn(vcal_hi - vcal_lo) * v(check) / vdd
 Rcallo vcallo_src VCAL_LO 1k
 Ccallo VCAL_LO 0 10p
 """
@@ -88,9 +93,24 @@ def tester_setup(channel):
     return vth, channel.injection_threshold() / TARGET
 
 
+def vcal_low_level(vcal_hi, charge, volts_per_electron, sign=1):
+    """VCAL_LO for a charge at INJ's rise, in electrons, or in holes for sign -1.
+
+    The injection gives Cinj (VCAL_HI - VCAL_LO) electrons, so VCAL_LO lies below VCAL_HI
+    for electrons and above it for holes.
+    """
+    measure.finite(vcal_hi=vcal_hi, charge=charge, volts_per_electron=volts_per_electron)
+    if sign not in (1, -1) or isinstance(sign, bool):
+        raise measure.MeasureError("sign is +1 for electrons or -1 for holes")
+    if not volts_per_electron > 0:
+        raise measure.MeasureError(f"{volts_per_electron} volts per electron is not positive")
+    return vcal_hi - sign * charge * volts_per_electron
+
+
 def load_search(channel, volts_per_electron, lsb=LSB, **load):
-    """Load the channel with the logic driving it and the search charge on VCAL."""
-    channel.params["vcal_lo"] = channel.params["vcal_hi"] - (TARGET + lsb / 2) * volts_per_electron
+    """Load the channel with the logic driving it and the search charge on VCAL, in either mode."""
+    channel.params["vcal_lo"] = vcal_low_level(channel.params["vcal_hi"], TARGET + lsb / 2,
+                                               volts_per_electron, channel.sign)
     channel.params["check_step"] = lsb * volts_per_electron
     channel.load(drivers=False, extra=logic_lines(ROOT), **load)
 
@@ -182,6 +202,45 @@ def review(wave, vdd):
     return errors, final, notes
 
 
+def injection_charges(wave, volts_per_electron, sign, vdd):
+    """The charge of every injection as the tester set it, and whether check was high.
+
+    Read from VCAL_HI less VCAL_LO just before inject rises, in electrons, or in holes for
+    sign -1, so that the search charge is positive in either mode.
+    """
+    measure.finite(volts_per_electron=volts_per_electron, vdd=vdd)
+    if sign not in (1, -1) or isinstance(sign, bool):
+        raise measure.MeasureError("sign is +1 for electrons or -1 for holes")
+    if not volts_per_electron > 0 or not vdd > 0:
+        raise measure.MeasureError("volts per electron and the supply must be positive")
+    missing = [name for name in ("time", "inject_l", "check") + LEVELS if name not in wave]
+    if missing:
+        raise measure.MeasureError("no record of " + ", ".join(missing))
+    time = wave["time"]
+    for name in ("inject_l", "check") + LEVELS:
+        measure.record(time, wave[name])
+    step = np.asarray(wave["vcal_hi"], float) - np.asarray(wave["vcal_lo"], float)
+    charges = []
+    for rise in measure.crossings(time, wave["inject_l"], vdd / 2, 1):
+        before = rise - LEVEL_LEAD
+        charges.append((sign * float(np.interp(before, time, step)) / volts_per_electron,
+                        level(wave, "check", before, vdd)))
+    return charges
+
+
+def charge_errors(charges, lsb=LSB, tolerance=CHARGE_TOLERANCE):
+    """Count injections off the search charge, or, with check high, off one LSB less."""
+    errors = 0
+    notes = []
+    for index, (charge, check) in enumerate(charges):
+        wanted = TARGET + (-0.5 if check else 0.5) * lsb
+        if abs(charge - wanted) > tolerance:
+            kind = "end check" if check else "search injection"
+            notes.append(f"{kind} {index} carried {charge:.1f}, expected {wanted:.1f}")
+            errors += 1
+    return errors, notes
+
+
 def sweep_code(fired, fired_lowered=None):
     """Code and range that the search's rule gives from decisions taken at every code.
 
@@ -206,10 +265,10 @@ def sweep_code(fired, fired_lowered=None):
     return 15, not fired_lowered
 
 
-def probe_errors(time, hit, vdd, probes, stop):
+def probe_errors(time, hit, vdd, probes, stop, carrier="e-"):
     """Count hits after the search that fired when they should not, or not when they should.
 
-    probes holds (time, electrons, expected to fire), in order; each probe owns the
+    probes holds (time, charge, expected to fire), in order; each probe owns the
     record up to the next one. The record from the first probe on must start and
     end with HIT low, or the pixel is still held high.
     """
@@ -225,9 +284,9 @@ def probe_errors(time, hit, vdd, probes, stop):
     found = measure.pulses(time[window], hit[window], vdd / 2)
     notes = []
     errors = 0
-    for index, (start, electrons, expected) in enumerate(probes):
+    for index, (start, charge, expected) in enumerate(probes):
         count = sum(1 for rise, _ in found if bounds[index] <= rise < bounds[index + 1])
         if count != (1 if expected else 0):
-            notes.append(f"{electrons:.0f} e- after the search gave {count} pulses")
+            notes.append(f"{charge:.0f} {carrier} after the search gave {count} pulses")
             errors += 1
     return errors, notes

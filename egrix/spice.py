@@ -1,5 +1,7 @@
+import atexit
 import ctypes
 import os
+import time
 
 import numpy as np
 
@@ -56,6 +58,12 @@ class Session:
         Session._library = library
         self.library = library
         self.command("set num_threads=1")
+        # the process's whole CPU time at exit, for the table of CPU time a bench and a mode
+        atexit.register(self._log_cpu)
+
+    def _log_cpu(self):
+        if self.log is not None and not self.log.closed:
+            self.log.write(f"process took {time.process_time():.2f} s of CPU\n")
 
     def _on_char(self, text, ident, user):
         line = text.decode(errors="replace")

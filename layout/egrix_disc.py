@@ -4,11 +4,11 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import klayout.db as db  # noqa: E402
-from primitives import CUT, IMPLANT, MCON_PITCH, STRAP, STRAP_GAP, STRIP, WELL, Canvas, Mos, cuts, grid, poly_contact, tap, vias  # noqa: E402
+from primitives import CUT, IMPLANT, MCON_PITCH, STRAP, STRAP_GAP, STRIP, WELL, Canvas, Chain, Mos, cuts, grid, poly_contact, tap, vias  # noqa: E402
 
 # DEVICE SIZES (um), one line a device of cells/egrix_disc.spice
-XM1 = dict(w=4, l=1)          # input pair, gate OUT, drawn as two fingers
-XM2 = dict(w=4, l=1)          # input pair, gate VTH, drawn as two fingers
+XM1 = dict(w=4, l=1)          # input pair, gate G1, drawn as two fingers
+XM2 = dict(w=4, l=1)          # input pair, gate G2, drawn as two fingers
 XT = dict(w=1, l=2)           # each of the ten tail units XT1 to XT10
 XLA = dict(w=1, l=4)          # mirror output on TRIM_A, drawn as two fingers
 XLB = dict(w=1, l=4)          # mirror diode on TRIM_B, drawn as two fingers
@@ -27,12 +27,19 @@ XO1N = dict(w=0.42, l=0.15)
 XO1P = dict(w=0.42, l=0.15)
 XO2N = dict(w=0.84, l=0.15)   # drawn as two fingers
 XO2P = dict(w=1.68, l=0.15)   # drawn as two fingers
+XS = dict(w=0.42, l=0.15)     # each of the eight exchange gates XSA_N to XSD_P
+XPIN = dict(w=0.42, l=0.15)
+XPIP = dict(w=0.42, l=0.15)
 TAIL_UNITS = 10
+
+# EXCHANGE GATES, bottom to top in both columns: VTH | XSC | G1 | XSA | OUT | XSD | G2 | XSB | VTH
+GATES = {"n": ["POL", "POLB", "POL", "POLB"], "p": ["POLB", "POL", "POLB", "POL"]}
 
 GDS = "build/gds/egrix_disc.gds"
 DIFF_GAP = 0.27      # between separate diffusions
 M1 = 0.26            # strip metal width
 NARROW = 0.17        # TRIM_A's riser and DEC's run, narrow to keep their capacitance down
+POLY_LINE = 0.17     # the exchange's gate straps
 POLY_GAP = 0.21
 END_CAP = 0.13
 N_TO_WELL = 0.34
@@ -59,6 +66,7 @@ def draw():
     assert XM1 == XM2 and XLA == XLB, "matched pairs are drawn alike"
     assert XNO == XNC == XFC and XPD == XPO and XR1 == XR2 and XPB == XPR, "shared diffusions"
     assert XO1P["w"] == XPU["w"], "XO1P and XPU share their source strip"
+    assert XS == XPIN == XPIP, "the exchange and its inverter share two columns"
     c = Canvas()
     m1 = lambda *points, width=0.2: c.wire("met1", points, width)
     m2 = lambda *points, width=0.2: c.wire("met2", points, width)
@@ -130,20 +138,21 @@ def draw():
     pair = Mos(c, "n", pair_x, y_pair, pair_finger, pair_l, 4, metal=[True, True, False, True, True])
     s = pair.strips
     # TRIM_A is contacted on the upper part of its strip only, which keeps its contact away from
-    # the OUT gates on either side and from the OUT contact below
+    # the G1 gates on either side and from G1's strap below
     rows = cuts(pair_finger, 0.34, 0.06)
     upper = [y_pair + rows[-1] - k * MCON_PITCH for k in range(max(1, min(2, len(rows) // 2)))]
     clear(c, ("licon", "li"), x_c - 0.2, y_pair - 0.2, x_c + 0.2, upper[-1] - 0.18)
     for y in upper:
         c.centred("mcon", x_c, y, CUT, CUT)
     c.box("met1", x_c - M1 / 2, upper[-1] - 0.145, x_c + M1 / 2, pair_top)
-    out_pad = (x_c, pair.strap([1, 2], "bottom", [x_c]))
-    # the outer gates are joined on met3, which crosses TRIM_A farther from it than a poly bar
-    vth_pads = [(pair.gate_centre(g), pair.strap([g], "top", [pair.gate_centre(g)])) for g in (0, 3)]
-    x_vth, y_vth = vth_pads[1]
-    for x, y in vth_pads:
+    # G1 from below and G2 from above, two pads each stacked to met3 for their bars; the outer gates
+    # are joined there because met3 crosses TRIM_A farther from it than a poly bar
+    g1_y = pair.strap([1, 2], "bottom", [pair.gate_centre(1), pair.gate_centre(2)])
+    g1_pads = [(pair.gate_centre(g), g1_y) for g in (1, 2)]
+    g2_pads = [(pair.gate_centre(g), pair.strap([g], "top", [pair.gate_centre(g)])) for g in (0, 3)]
+    g2_y = g2_pads[0][1]
+    for x, y in g1_pads + g2_pads:
         vias(c, x, y, "met1", "met3")
-    m3(*vth_pads)
     drains = [unit.strips[1] for unit in units]
     for k in (1, 3):
         near = min(drains, key=lambda x: abs(x - s[k]))
@@ -167,10 +176,6 @@ def draw():
     outer = (dummies[0].strips[0], dummies[1].strips[1])
     vss_below(outer[0], y_pair)
     vss_below(outer[1], y_pair)
-
-    # OUT drops on met3 to the bottom edge
-    vias(c, out_pad[0], out_pad[1], "met1", "met3")
-    m3(out_pad, (x_c, 0.0))
 
     # MIRROR STRIPS, placed before the mirror is drawn so that the wires past it keep clear
     cs_right = x_c + clamp_l + STRIP              # the clamp row's PD strip
@@ -245,6 +250,83 @@ def draw():
     riser(dummies[0].strips[1], pair_top, y_strap)
     m1((min(o2n.strips[0], dummies[0].strips[1]), y_strap), (cs[0], y_strap), width=0.29)
 
+    # POLARITY EXCHANGE left of the pair, a p column and an n column with OUT on the middle strip,
+    # so that G1's strip and wiring mirror G2's about OUT
+    y_m = y_pair + pair_finger / 2
+    x_n = o2n.x - 1.1                             # its nsdm more than 0.38 from the pocket's
+    stub = END_CAP + POLY_GAP                     # a gate end to a strap it does not join
+    x_p = x_n - XS["w"] - 2 * stub - POLY_LINE
+    tg_y = y_m - 2 * (XS["l"] + STRIP) - STRIP / 2
+    inverter_y = tg_y + length(XS, 4) + DIFF_GAP
+    tg = {kind: Chain(c, kind, x, tg_y, XS["w"], XS["l"], 4) for kind, x in (("p", x_p), ("n", x_n))}
+    inverter = {kind: Chain(c, kind, x, inverter_y, XPIN["w"], XPIN["l"], 1, metal=[False, True])
+                for kind, x in (("p", x_p), ("n", x_n))}
+    for kind, implant in (("p", "psdm"), ("n", "nsdm")):
+        column = tg[kind]
+        c.box(implant, column.x - IMPLANT, tg_y - IMPLANT, column.right + IMPLANT, inverter[kind].top + IMPLANT)
+    vth_low, g1_tg, out_tg, g2_tg, vth_high = tg["n"].strips
+
+    # gate straps: POL outside each column, POLB between them
+    x_mid = x_p + XS["w"] + stub + POLY_LINE / 2
+    x_pol = x_p - stub - POLY_LINE / 2
+    x_pol_right = x_n + XS["w"] + stub + POLY_LINE / 2
+    straps = {("p", "POL"): x_pol, ("p", "POLB"): x_mid, ("n", "POL"): x_pol_right, ("n", "POLB"): x_mid}
+    for kind, column in tg.items():
+        for gy, net in zip(column.gates, GATES[kind]):
+            x = straps[kind, net]
+            c.box("poly", min(x - POLY_LINE / 2, column.x), gy, max(x + POLY_LINE / 2, column.right), gy + XS["l"])
+    inverter_gate = inverter["n"].gates[0]
+    c.box("poly", x_pol - POLY_LINE / 2, inverter_gate, x_pol_right + POLY_LINE / 2, inverter_gate + XPIN["l"])
+    y_polb = tg["n"].gates[3] + XS["l"] + POLY_GAP + 0.165
+    y_stack = tg_y - STRAP_GAP - 0.165            # POL's pad and VTH's via, clear of the tail bar
+    for x, y1, y2 in ((x_mid, tg["n"].gates[0], y_polb), (x_pol, y_stack, inverter_gate + XPIN["l"]),
+                      (x_pol_right, tg["n"].gates[0], inverter_gate + XPIN["l"])):
+        c.box("poly", x - POLY_LINE / 2, y1, x + POLY_LINE / 2, y2)
+
+    # POLB from the inverter's drains to the middle strap on li
+    c.box("poly", x_mid - 0.135, y_polb - 0.165, x_mid + 0.135, y_polb + 0.165)
+    poly_contact(c, x_mid, y_polb, metal=False)
+    polb = inverter["n"].strips[0]
+    c.box("li", x_p + 0.045, polb - CUT / 2, x_n + XS["w"] - 0.045, polb + CUT / 2)
+    c.box("li", x_mid - 0.165, y_polb, x_mid + 0.165, polb)
+
+    # POL's pad under the left strap
+    c.box("poly", x_pol - 0.135, y_stack - 0.165, x_pol + 0.135, y_stack + 0.165)
+    poly_contact(c, x_pol, y_stack)
+    vias(c, x_pol, y_stack, "met1", "met3")
+
+    # VTH's strips joined left of POL's strap, OUT up to met3 between the columns
+    x_vth = x_pol - 0.85
+    for y in (vth_low, vth_high):
+        m1((x_vth, y), (x_n + XS["w"] - 0.13, y), width=M1)
+    riser(x_vth, y_stack, vth_high)
+    vias(c, x_vth, y_stack, "met1", "met3")
+    m1((x_p + 0.13, out_tg), (x_n + XS["w"] - 0.13, out_tg), width=M1)
+    vias(c, x_mid, out_tg, "met1", "met3")
+
+    # G1 and G2 leave as mirror images about OUT, over the dummy on met3, and turn to their bars
+    # between the dummy and the pair. G1's bar stops at its inner pad rather than running on to
+    # G2's length: beside the tail bar each micrometre loads G1 more than the same length loads G2,
+    # and so drawn the two extract within 1 %.
+    x_lead = x_pol_right + POLY_LINE / 2 + 0.4
+    x_turn = (dummies[0].strips[1] + s[0]) / 2
+    spread = 1.1                                  # the runs from OUT's height
+    leads = ((g1_tg, g1_y, pair.gate_centre(2), -1), (g2_tg, g2_y, pair.gate_centre(3), 1))
+    for y_tg, y_bar_g, x_end, side in leads:
+        y_run = y_m + side * spread
+        m1((x_p + 0.13, y_tg), (x_lead, y_tg), (x_lead, y_run), width=M1)
+        vias(c, x_lead, y_run, "met1", "met3")
+        m3((x_lead, y_run), (x_turn, y_run), (x_turn, y_bar_g), (x_end, y_bar_g))
+
+    # inverter sources: VSS along the pocket's strap, VDD up to the mirror's left dummy
+    m1((x_n + 0.13, y_strap), (o2n.strips[0], y_strap), width=0.29)
+    vdd_x = dummy_strips[1]
+    supply = inverter["p"].strips[1]
+    m1((min(x_p + 0.13, vdd_x), supply), (max(x_p + XS["w"] - 0.13, vdd_x), supply), width=M1)
+    riser(vdd_x, supply, y_load)
+    well_edge = x_p + XS["w"] + WELL
+    c.box("nwell", well_edge - 0.84, tg_y - WELL, well_edge, y_load - WELL)  # the minimum well width
+
     # PD rises well right of TRIM_A and crosses it on met3 above the pocket
     pd_gate = po.strap([0, 1], "top", [x_pd])
     riser(x_pd, y_pocket, pd_gate)
@@ -291,9 +373,22 @@ def draw():
     m2(nb_pad, (nb_pad[0], nb_gate[1]), nb_gate, width=0.32)
     x_right = bias.right + WELL
     tap(c, "p", x_tail, 0.2, on_pitch(x_tail, x_right), 0.61)
+    tap_y = (0.2 + 0.61) / 2
 
-    # VTH leaves on met3 to the right edge
-    m3((x_vth, y_vth), (x_right, y_vth))
+    # VTH AND POL from the right edge to the exchange, one over the other along the p tap and so
+    # far from G1's bar. Their pins stand 0.8 um apart and clear of the island's VSS tap, for
+    # the met4 pads of the island's taps.
+    y_vth_line = y_tail - 0.05
+    y_pol_line = y_vth_line + 0.8
+    y_low = tap_y
+    x_vth_drop = units[-1].strips[0]
+    x_pol_drop = units[-2].gate_centre(0)
+    m3((x_right, y_vth_line), (x_vth_drop, y_vth_line))
+    vias(c, x_vth_drop, y_vth_line, "met2", "met3")
+    m2((x_vth_drop, y_vth_line), (x_vth_drop, y_low), (x_vth, y_low))
+    vias(c, x_vth, y_low, "met2", "met3")
+    m3((x_vth, y_low), (x_vth, y_stack))
+    m3((x_right, y_pol_line), (x_pol_drop, y_pol_line), (x_pol_drop, y_low), (x_pol, y_low), (x_pol, y_stack))
 
     # MIRROR LOAD, B A A B, gates on one bar with TRIM_B, dummies on VDD
     load = Mos(c, "p", load_x, y_load, load_finger, load_l, 4)
@@ -344,7 +439,8 @@ def draw():
 
     # PORT LABELS
     for text, layer, (x, y) in (
-            ("OUT", "met3", (x_c, 0.2)), ("VTH", "met3", (x_right - 0.2, y_vth)),
+            ("OUT", "met3", (x_mid, out_tg)), ("VTH", "met3", (x_right - 0.2, y_vth_line)),
+            ("POL", "met3", (x_right - 0.2, y_pol_line)),
             ("TRIM_A", "met1", (x_c, pair_top + 0.3)), ("TRIM_B", "met2", (s[4], y_clamp)),
             ("NB_DISC", "met1", nb_pad), ("HIT", "met1", (o2p.strips[1], y_gap)),
             ("VDD", "met1", (x_c, y_vdd)), ("VSS", "met1", (x_c, 0.405))):

@@ -15,7 +15,7 @@ BLOCKS = ["egrix_preamp", "egrix_disc", "egrix_trimdac", "egrix_inject", "egrix_
 # reaches its line on met4 and drops onto it, so no tap crosses another line on its own layer
 BUS = {"VSS": -5.3, "IB_TRIM": -4.2, "IB_DISC": -3.4, "VCAL_LO": -2.6, "VCAL_HI": -1.8,
        "INJ": -1.0, "VTH": -0.2, "VREF_KRUM": 0.6, "IB_KRUM": 1.4, "PB_KRUM": 2.2,
-       "IB_PRE": 3.0, "VDD": 4.2}
+       "IB_PRE": 3.0, "VDD": 4.2, "POL": 5.4}
 RAIL = 1.0              # VDD and VSS
 BIAS_X = 80.0           # the bias block's met3 lies in its right part, clear of the lines
 LINE = 0.4
@@ -109,13 +109,13 @@ def draw_pixel(layout, pixel):
     vias(c, *li, "met1", "met2")
     m2(lo, li)
 
-    # OUT, on met4 round the far side of the Krummenacher pair and in under the discriminator
+    # OUT, on met4 round the far side of the Krummenacher pair and in from the discriminator's left
+    # end to its polarity exchange
     # A first route along the bump pad's edge added 0.53 fF between IN and OUT, 8 % of Cf.
     out, disc_out = preamp.pin("OUT"), disc.pin("OUT")
     turn, edge = preamp.at(29.22, 4.0), (preamp.box.right + 0.33, 0)
-    out_y = 61.8
     vias(c, disc_out[0], disc_out[1], "met3", "met4")
-    m4(out, turn, (edge[0], turn[1]), (edge[0], out_y), (disc_out[0], out_y), disc_out)
+    m4(out, turn, (edge[0], turn[1]), (edge[0], disc_out[1]), disc_out)
 
     # TRIM_A AND TRIM_B, straight down from the DAC's outputs
     dac_a, dac_b = dac.at(10.75, 0.35), dac.at(11.63, 0.35)
@@ -149,11 +149,12 @@ def draw_pixel(layout, pixel):
     pin("TRIM3", *dac.at(22.9, 5.9), "met2")
     pin("TRIM_SIGN", *dac.at(24.1, 0.5), "met1")
 
-    # HIT, over to the discriminator's left end on met4 and up beside the DAC
-    # Straight up over the DAC it coupled 0.94 fF into NB_TRIM.
-    hit, riser = disc.pin("HIT"), disc.at(2.3, 7.4)
+    # HIT, up and over to the discriminator's left end on met4, and up beside the DAC
+    # Straight up over the DAC it coupled 0.94 fF into NB_TRIM. The run keeps 4 um above OUT's
+    # entry to the polarity exchange, which it would otherwise couple into.
+    hit, riser = disc.pin("HIT"), disc.at(2.3, 8.6)
     vias(c, *hit, "met1", "met4")
-    m4(hit, riser)
+    m4(hit, (hit[0], riser[1]), riser)
     vias(c, *riser, "met2", "met4")
     pin("HIT", *riser, "met2")
 
@@ -166,6 +167,7 @@ def draw_pixel(layout, pixel):
     m1(vcas, dac.at(9.805, 0.45))
     tap("VTH", *dac.at(9.805, 0.45), "met1")
     tap("VTH", *disc.pin("VTH"), "met3")
+    tap("POL", *disc.pin("POL"), "met3")
     nb_krum, vref = preamp.at(0.35, 2.475), preamp.at(0.35, 5.825)
     m2(preamp.pin("NB_KRUM"), nb_krum, preamp.at(0.35, -1.6), preamp.at(-0.6, -1.6))
     vias(c, *vref, "met2", "met3")

@@ -144,6 +144,31 @@ class Mos:
         return self.gates[k] + self.l / 2
 
 
+class Chain:
+    """A column of fingers: vertical diffusion, horizontal gates, strips numbered from the bottom."""
+
+    def __init__(self, c, kind, x, y, w, l, fingers, metal=None):
+        self.x, self.w, self.l = x, w, l
+        length = fingers * l + (fingers + 1) * STRIP
+        self.right, self.top = x + w, y + length
+        c.box("diff", x, y, x + w, y + length)
+        c.box("nsdm" if kind == "n" else "psdm", x - IMPLANT, y - IMPLANT, x + w + IMPLANT, y + length + IMPLANT)
+        self.gates = [y + STRIP + k * (l + STRIP) for k in range(fingers)]
+        self.strips = [y + STRIP / 2 + k * (l + STRIP) for k in range(fingers + 1)]
+        for gy in self.gates:
+            c.box("poly", x - 0.13, gy, x + w + 0.13, gy + l)
+        metal = [True] * (fingers + 1) if metal is None else metal
+        rows = cuts(w, LICON_PITCH, 0.06)
+        for sy, has_metal in zip(self.strips, metal):
+            for cx in rows:
+                c.centred("licon", x + cx, sy, CUT, CUT)
+            c.box("li", x + rows[0] - 0.165, sy - CUT / 2, x + rows[-1] + 0.165, sy + CUT / 2)
+            if has_metal:
+                for cx in cuts(rows[-1] - rows[0] + CUT, MCON_PITCH, 0):
+                    c.centred("mcon", x + rows[0] - CUT / 2 + cx, sy, CUT, CUT)
+                c.box("met1", x, sy - 0.13, x + w, sy + 0.13)
+
+
 def tap(c, kind, x1, y1, x2, y2):
     """A contacted tap strip with its met1, p tap on VSS or n tap on VDD."""
     c.box("tap", x1, y1, x2, y2)

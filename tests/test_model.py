@@ -13,7 +13,7 @@ WEIGHTS = np.array([[100.0, 210.0, 400.0, 830.0], [110.0, 220.0, 450.0, 900.0]])
 
 def record(**changes):
     values = dict(
-        corner="tt", peak_gain_v_per_e=15e-6, peak_offset_v=0.0, return_e_per_s=7.5e10,
+        corner="tt", holes=False, peak_gain_v_per_e=15e-6, peak_offset_v=0.0, return_e_per_s=7.5e10,
         discharge_slope_v_per_s=1.5e6, lag_charge_e=200.0, fire_overdrive_v=5e-3,
         pulse_charge_e=np.array([1000.0, 10000.0]), pulse_peak_v=np.array([0.02, 0.2]),
         pulse_slope_v_per_s=np.array([2e6, 2e6]),
@@ -225,7 +225,8 @@ def test_missing_field_fails(name):
     {"return_e_per_s": float("nan")}, {"peak_gain_v_per_e": "15u"}, {"enc_e": -140.0}, {"decision_gain_v_per_e": 0.0},
     {"fire_overdrive_v": True}, {"rise_delay_s": np.array([40e-9])},
     {"fall_slope_v_per_s": np.array([2e6, 0.5e6])}, {"dac_weights_e": np.ones((4, 2))},
-    {"pulse_peak_v": ["a", "b"]}, {"step_mismatch": 3.0}, {"corner": ""}, {"extra": 1.0}])
+    {"pulse_peak_v": ["a", "b"]}, {"step_mismatch": 3.0}, {"corner": ""}, {"extra": 1.0},
+    {"holes": 1}, {"holes": "yes"}])
 def test_garbled_record_fails(changes):
     with pytest.raises(ParameterError):
         model.Parameters.from_mapping(record(**changes))
@@ -314,3 +315,72 @@ def test_parameters_from_a_bench_record(tmp_path):
     with pytest.raises(ParameterError, match="parameter_enc_e"):
         model.Parameters.from_record({key: value for key, value in np.load(path).items()
                                       if key != "parameter_enc_e"})
+
+
+# HOLE MODE
+def test_the_mode_is_a_flag():
+    assert model.Parameters(**record()).holes is False
+    assert model.Parameters(**record(holes=np.bool_(True))).holes is True
+    assert model.polarity_sign(False) == 1 and model.polarity_sign(True) == -1
+
+
+def test_the_pair_keeps_its_sign_and_the_baseline_turns_round():
+    # a pair device that raises the trip point by 2 mV, a preamplifier device that raises the
+    # baseline by 1 mV
+    assert model.threshold_shift_v(2e-3, 0.0, False) == model.threshold_shift_v(2e-3, 0.0, True) == 2e-3
+    assert model.threshold_shift_v(0.0, 1e-3, False) == -1e-3
+    assert model.threshold_shift_v(0.0, 1e-3, True) == 1e-3
+
+
+def test_a_device_in_both_parts_cancels_in_one_mode_and_adds_in_the_other():
+    # a bias device moving both the trip point and the baseline, a preamplifier device and a
+    # pair device, in volts per volt of their own draw
+    pair = np.array([1.5, 0.0, 0.3])
+    base = np.array([1.0, 0.4, 0.0])
+    sigma = np.full(3, 1e-3)
+    electrons = model.offset_sigma_e(model.threshold_shift_v(pair, base, False), sigma, 20e-6)
+    holes = model.offset_sigma_e(model.threshold_shift_v(pair, base, True), sigma, 20e-6)
+    assert electrons == pytest.approx(math.sqrt(0.5 ** 2 + 0.4 ** 2 + 0.3 ** 2) * 1e-3 / 20e-6)
+    assert holes == pytest.approx(math.sqrt(2.5 ** 2 + 0.4 ** 2 + 0.3 ** 2) * 1e-3 / 20e-6)
+
+
+def test_leakage_lowers_the_threshold_in_either_mode():
+    electrons = model.Parameters(**record())
+    holes = model.Parameters(**record(holes=True, peak_gain_v_per_e=12e-6))
+    assert model.leakage_shift_e(1e-9, electrons) == pytest.approx(-1e-3 / 15e-6)
+    assert model.leakage_shift_e(1e-9, holes) == pytest.approx(-1e-3 / 12e-6)
+
+
+def test_hole_tot_follows_its_own_pulse_and_discriminator():
+    # with OUT on G2 the trailing edge comes 16 ns later, and the pulse returns at 6e10 h+/s
+    electrons = model.Parameters(**record())
+    holes = model.Parameters(**record(holes=True, fall_delay_s=np.array([66e-9, 46e-9]),
+                                      return_e_per_s=6e10, discharge_slope_v_per_s=1.2e6))
+    assert model.tot_s(10000.0, 1000.0, electrons) == pytest.approx(129e-9, rel=1e-12)
+    assert model.tot_s(10000.0, 1000.0, holes) == pytest.approx(
+        (10000 - 200 - 0.010 * 6e10 / 1.2e6) / 6e10 + 46e-9 - 25e-9, rel=1e-12)
+
+
+def test_both_modes_from_one_bench_record(tmp_path):
+    electrons = model.Parameters(**record())
+    holes = model.Parameters(**record(holes=True, offset_sigma_e=520.0))
+    path = tmp_path / "model_record.npz"
+    entries = {}
+    for parameters in (electrons, holes):
+        prefix = model.record_prefix(parameters.holes)
+        entries.update({f"{prefix}{field.name}": np.asarray(getattr(parameters, field.name))
+                        for field in dataclasses.fields(parameters)})
+    np.savez(path, **entries)
+    assert model.Parameters.from_record(np.load(path)).holes is False
+    again = model.Parameters.from_record(np.load(path), model.record_prefix(True))
+    assert again.holes is True and again.offset_sigma_e == 520.0
+
+
+def test_a_record_from_before_the_hole_mode_holds_electrons(tmp_path):
+    parameters = model.Parameters(**record())
+    path = tmp_path / "model_record.npz"
+    np.savez(path, **{f"parameter_{field.name}": np.asarray(getattr(parameters, field.name))
+                      for field in dataclasses.fields(parameters) if field.name != "holes"})
+    assert model.Parameters.from_record(np.load(path)).holes is False
+    with pytest.raises(ParameterError, match="holes_parameter_"):
+        model.Parameters.from_record(np.load(path), model.record_prefix(True))

@@ -269,3 +269,94 @@ def test_search_times_of_a_pixel_an_island_and_a_chip():
     assert times["island"] == pytest.approx(4 * times["pixel"], rel=1e-12)
     assert times["chip"] == times["island"]
     assert times["islands"] == 16384
+
+
+# HOLE MODE
+def bench_parameters(mode, **changes):
+    values = dict(
+        corner="tt", holes=mode, peak_gain_v_per_e=15e-6, peak_offset_v=0.0,
+        return_e_per_s=7.5e10, discharge_slope_v_per_s=1.5e6, lag_charge_e=200.0,
+        fire_overdrive_v=5e-3, pulse_charge_e=np.array([1000.0, 10000.0]),
+        pulse_peak_v=np.array([0.02, 0.2]), pulse_slope_v_per_s=np.array([2e6, 2e6]),
+        rise_overdrive_v=np.array([0.01, 0.1]), rise_delay_s=np.array([40e-9, 25e-9]),
+        fall_slope_v_per_s=np.array([0.5e6, 2e6]), fall_delay_s=np.array([50e-9, 30e-9]),
+        dac_weights_e=np.array([[100.0, 200.0, 400.0, 800.0]] * 2), step_mismatch=0.037,
+        gain_sigma=0.0065, stage_sigma=0.036, offset_sigma_e=395.0, enc_e=140.0,
+        leakage_v_per_a=1e6, noise_sigma_v=1.5e-3, crossing_hz=3e6, decision_gain_v_per_e=10e-6)
+    values.update(changes)
+    return population.model.Parameters(**values)
+
+
+def bench_record(folder, netlist="schematic", **hole_changes):
+    """A record as the model bench writes it, both modes in one file."""
+    entries = {"rule_search_lsb_e": 101.0, "holes_rule_search_lsb_e": 109.0, "netlist": netlist}
+    for prefix, parameters in (("parameter_", bench_parameters(False)),
+                               ("holes_parameter_", bench_parameters(True, **hole_changes))):
+        entries.update({f"{prefix}{field.name}": np.asarray(getattr(parameters, field.name))
+                        for field in dataclasses.fields(parameters)})
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "model_record.npz"
+    np.savez(path, **entries)
+    return path
+
+
+def test_each_mode_takes_its_own_spreads_from_the_record(tmp_path):
+    path = bench_record(tmp_path, offset_sigma_e=450.0, noise_sigma_v=1.6e-3,
+                        dac_weights_e=np.array([[110.0, 220.0, 440.0, 880.0]] * 2))
+    electrons, corner = population.spreads_from_record(path)
+    holes, _ = population.spreads_from_record(path, holes=True)
+    assert corner == "tt"
+    assert electrons == population.spreads_of(bench_parameters(False))
+    assert (electrons.offset_rms_e, electrons.lsb_e, electrons.width_e) == (395.0, 100.0, 150.0)
+    assert (holes.offset_rms_e, holes.lsb_e) == (450.0, 110.0)
+    assert holes.width_e == pytest.approx(160.0)
+    assert holes.unit_mismatch == electrons.unit_mismatch
+    assert population.search_lsb_from_record(path, holes=True) == 109.0
+    assert population.chip_rule(holes).ib_trim_a > population.chip_rule(electrons).ib_trim_a
+
+
+def test_a_record_of_the_wrong_mode_is_refused(tmp_path):
+    path = bench_record(tmp_path, holes=False)
+    with pytest.raises(PopulationError, match="other mode"):
+        population.spreads_from_record(path, holes=True)
+
+
+def test_the_source_names_the_run_and_its_netlist(tmp_path):
+    path = bench_record(tmp_path / "spec" / "model" / "tt")
+    source = population.record_source(path)
+    assert "at tt on the schematic" in source and "spec/model/tt" in source
+    assert "extracted layout" in population.record_source(
+        bench_record(tmp_path / "other", netlist="extracted layout"))
+
+
+def test_hole_rule_figures_carry_the_mode_before_the_unit():
+    out = io.StringIO()
+    population.print_rule(population.chip_rule(STEPPED), out, holes=True)
+    names = [line.split(" = ")[0] for line in out.getvalue().splitlines()]
+    assert names == ["rule_ib_trim_holes_na", "rule_lsb_holes_e", "rule_full_scale_holes_e",
+                     "rule_k_holes", "rule_scale_sigma_holes_pct", "rule_within_holes_pct",
+                     "rule_in_range_holes_pct"]
+    out = io.StringIO()
+    population.print_rule(population.chip_rule(STEPPED), out)
+    assert out.getvalue().splitlines()[0].startswith("rule_ib_trim_na = ")
+
+
+def test_both_modes_trimmed_and_recorded(tmp_path, harness, monkeypatch):
+    path = bench_record(tmp_path / "run", offset_sigma_e=450.0)
+    doc = tmp_path / "population.rst"
+    monkeypatch.setattr(population, "tree_commit", lambda: "0000000")
+    status = population.main(["--pixels", "300", "--record", str(doc), "--spreads-from", str(path)])
+    text = doc.read_text()
+    assert status == 0
+    assert text.count("Electron mode\n-------------") == 1
+    assert text.count("Hole mode\n---------") == 1
+    assert text.count("Trim range\n~~~~~~~~~~") == 2
+    hole = text[text.index("Hole mode\n"):]
+    assert "offset rms, 450 h+" in hole and "LSB of the channel's own threshold search there, 109.00 h+" in hole
+    assert "trimmed_rms_e" in hole and "(h+)" in hole and "(e-)" not in hole
+    assert "on the schematic" in text and "0000000" in text
+
+
+def test_hole_mode_needs_a_record():
+    with pytest.raises(SystemExit):
+        population.main(["--mode", "holes"])

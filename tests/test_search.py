@@ -337,3 +337,104 @@ def test_trim_levels_both_signs():
         trim_levels(16)
     with pytest.raises(ValueError):
         trim_levels(-16)
+
+
+# TESTER LEVELS IN BOTH MODES
+
+VOLTS_PER_ELECTRON = 60.5e-6
+VCAL_HI = 1.0
+
+
+def with_levels(wave, sign, check_sign=None):
+    """VCAL levels for the search charge, one LSB less while check is high.
+
+    check_sign moves VCAL_LO at the end check the other way when it is -sign, as a tester
+    that adds an LSB would.
+    """
+    check_sign = sign if check_sign is None else check_sign
+    search_level = search.vcal_low_level(VCAL_HI, search.TARGET + search.LSB / 2,
+                                         VOLTS_PER_ELECTRON, sign)
+    checked = wave["check"] > VDD / 2
+    wave["vcal_hi"] = np.full(wave["time"].shape, VCAL_HI)
+    wave["vcal_lo"] = search_level + checked * check_sign * search.LSB * VOLTS_PER_ELECTRON
+    return wave
+
+
+def test_levels_exchange_about_vcal_hi():
+    electrons = search.vcal_low_level(VCAL_HI, 1000.0, VOLTS_PER_ELECTRON, 1)
+    holes = search.vcal_low_level(VCAL_HI, 1000.0, VOLTS_PER_ELECTRON, -1)
+    assert electrons == pytest.approx(VCAL_HI - 0.0605)
+    assert holes == pytest.approx(VCAL_HI + 0.0605)
+    for sign in (1, -1):
+        lower = search.vcal_low_level(VCAL_HI, 900.0, VOLTS_PER_ELECTRON, sign)
+        higher = search.vcal_low_level(VCAL_HI, 1000.0, VOLTS_PER_ELECTRON, sign)
+        assert abs(lower - VCAL_HI) < abs(higher - VCAL_HI)
+
+
+def test_levels_refuse_a_bad_mode_or_scale():
+    for sign in (0, 2, True, None):
+        with pytest.raises(MeasureError):
+            search.vcal_low_level(VCAL_HI, 1000.0, VOLTS_PER_ELECTRON, sign)
+    for scale in (0.0, -VOLTS_PER_ELECTRON, np.nan):
+        with pytest.raises(MeasureError):
+            search.vcal_low_level(VCAL_HI, 1000.0, scale, 1)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_charges_of_the_search_and_its_end_check(sign):
+    wave = with_levels(synthetic_search(31, fires_lowered=False), sign)
+    charges = search.injection_charges(wave, VOLTS_PER_ELECTRON, sign, VDD)
+    assert [check for _, check in charges] == [False] * 5 + [True]
+    assert [charge for charge, _ in charges] == pytest.approx(
+        [search.TARGET + search.LSB / 2] * 5 + [search.TARGET - search.LSB / 2])
+    assert search.charge_errors(charges) == (0, [])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_end_check_that_adds_an_lsb_is_counted(sign):
+    wave = with_levels(synthetic_search(31, fires_lowered=False), sign, check_sign=-sign)
+    charges = search.injection_charges(wave, VOLTS_PER_ELECTRON, sign, VDD)
+    assert charges[-1][0] == pytest.approx(search.TARGET + 1.5 * search.LSB)
+    errors, notes = search.charge_errors(charges)
+    assert errors == 1 and "end check" in notes[0]
+
+
+def test_levels_of_the_other_mode_are_counted():
+    wave = with_levels(synthetic_search(21), 1)
+    charges = search.injection_charges(wave, VOLTS_PER_ELECTRON, -1, VDD)
+    assert all(charge < 0 for charge, _ in charges)
+    assert search.charge_errors(charges)[0] == 5
+
+
+def test_charge_off_by_more_than_the_tolerance_is_counted():
+    charges = [(search.TARGET + search.LSB / 2 + 0.5, False),
+               (search.TARGET + search.LSB / 2 - 1.5, False),
+               (search.TARGET - search.LSB / 2 + 2.0, True)]
+    errors, notes = search.charge_errors(charges)
+    assert errors == 2
+    assert "search injection 1" in notes[0] and "end check 2" in notes[1]
+    assert search.charge_errors(charges, lsb=search.LSB + 10.0)[0] == 3
+
+
+def test_charges_refuse_missing_or_garbled_levels():
+    for name in ("vcal_hi", "vcal_lo", "inject_l"):
+        wave = with_levels(synthetic_search(21), 1)
+        del wave[name]
+        with pytest.raises(MeasureError):
+            search.injection_charges(wave, VOLTS_PER_ELECTRON, 1, VDD)
+    wave = with_levels(synthetic_search(21), -1)
+    wave["vcal_lo"][700] = np.nan
+    with pytest.raises(MeasureError):
+        search.injection_charges(wave, VOLTS_PER_ELECTRON, -1, VDD)
+    wave = with_levels(synthetic_search(21), 1)
+    for sign in (0, True):
+        with pytest.raises(MeasureError):
+            search.injection_charges(wave, VOLTS_PER_ELECTRON, sign, VDD)
+    with pytest.raises(MeasureError):
+        search.injection_charges(wave, 0.0, 1, VDD)
+
+
+def test_probe_notes_name_the_carrier():
+    time, hit = probe_record([])
+    errors, notes = search.probe_errors(time, hit, VDD, PROBES, 30e-6, carrier="holes")
+    assert errors == 1 and notes[0] == "1164 holes after the search gave 0 pulses"

@@ -20,6 +20,7 @@ module egrix_island_search_harness #(
     logic            clk   = 1'b0;
     logic            rst_n = 1'b1;
     logic            start = 1'b0;
+    logic            pol   = 1'b0;   // the chip's polarity bit, high to collect holes
     logic [3:0]      hit;
     logic            inject;
     logic            check;
@@ -31,8 +32,9 @@ module egrix_island_search_harness #(
 
     int  failures = 0;
     int  cases    = 0;
-    real offsets_lsb [4];   // untrimmed threshold error of each pixel
-    real baselines_e [4];   // threshold at or below which a pixel's hit holds high
+    real offsets_lsb [4];      // each pixel's pair offset as threshold error
+    real out_offsets_lsb [4];  // each pixel's OUT baseline above nominal
+    real baselines_e [4];      // threshold at or below which a pixel's hit holds high
 
     event configure;
 
@@ -66,6 +68,7 @@ module egrix_island_search_harness #(
         ) pixel (
             .inject   (pixel_inject),
             .check    (check),
+            .pol      (pol),
             .trim_sign(trim_sign[p]),
             .trim_mag (trim_mag[p]),
             .hit      (hit[p])
@@ -73,6 +76,7 @@ module egrix_island_search_harness #(
 
         always @(configure) begin
             pixel.offset_e     = offsets_lsb[p] * LSB_E;
+            pixel.out_offset_e = out_offsets_lsb[p] * LSB_E;
             pixel.baseline_e   = baselines_e[p];
             pixel.hit_delay_ns = 1.6 * PERIOD_NS;
         end
@@ -85,8 +89,9 @@ module egrix_island_search_harness #(
 
     initial begin
         for (int p = 0; p < 4; p++) begin
-            offsets_lsb[p] = 0.0;
-            baselines_e[p] = -1.0e9;
+            offsets_lsb[p]     = 0.0;
+            out_offsets_lsb[p] = 0.0;
+            baselines_e[p]     = -1.0e9;
             code_change[p] = 0.0;
         end
     end
@@ -157,21 +162,34 @@ module egrix_island_search_harness #(
         real charge;
         real threshold;
         charge    = TARGET_E + (lowered ? -0.5 : 0.5) * LSB_E;
-        threshold = pixels[0].pixel.threshold_at(k - 16, offsets_lsb[p] * LSB_E);
+        threshold = pixels[0].pixel.threshold_at(k - 16, untrimmed_e(p));
         return charge > threshold || threshold <= baselines_e[p];
+    endfunction
+
+    function automatic real untrimmed_e(input int p);
+        return pixels[0].pixel.untrimmed(pol, offsets_lsb[p] * LSB_E, out_offsets_lsb[p] * LSB_E);
     endfunction
 
     // PIXEL SETTINGS
     task automatic set_pixel(input int p, input real offset_lsb);
-        offsets_lsb[p] = offset_lsb;
-        baselines_e[p] = -1.0e9;
+        offsets_lsb[p]     = offset_lsb;
+        out_offsets_lsb[p] = 0.0;
+        baselines_e[p]     = -1.0e9;
+    endtask
+
+    // A pixel of both offsets, whose hit holds high wherever its threshold is at or below 0 e-.
+    task automatic set_offsets(input int p, input real pair_e, input real out_e);
+        offsets_lsb[p]     = pair_e / LSB_E;
+        out_offsets_lsb[p] = out_e / LSB_E;
+        baselines_e[p]     = 0.0;
     endtask
 
     // The baseline is placed half an LSB above the threshold at held_code, so hit holds high
     // at that code and every code below it.
     task automatic set_held_pixel(input int p, input real offset_lsb, input int held_code);
-        offsets_lsb[p] = offset_lsb;
-        baselines_e[p] = TARGET_E + (offset_lsb + held_code + 0.5) * LSB_E;
+        offsets_lsb[p]     = offset_lsb;
+        out_offsets_lsb[p] = 0.0;
+        baselines_e[p]     = TARGET_E + (offset_lsb + held_code + 0.5) * LSB_E;
     endtask
 
     // ONE ISLAND
@@ -389,6 +407,7 @@ module egrix_island_pair_harness #(
             ) pixel (
                 .inject   (pixel_inject),
                 .check    (lowered),
+                .pol      (1'b0),
                 .trim_sign(trim_sign[i][p]),
                 .trim_mag (trim_mag[i][p]),
                 .hit      (hit[i][p])
@@ -570,6 +589,21 @@ module egrix_island_search_tb;
         single.set_held_pixel(2, 0.7, -1);
         single.set_held_pixel(3, 2.3, -8);
         single.run_island("every pixel held below its own code");
+
+        // hole mode: the pair's offset keeps its sign and OUT's baseline offset enters reversed
+        single.pol = 1'b1;
+        single.set_offsets(0, 300.0, 500.0);
+        single.set_offsets(1, -250.0, -950.0);
+        single.set_offsets(2, 800.0, 600.0);
+        single.set_offsets(3, 200.0, -700.0);
+        single.run_island("holes, pixel 1 at +15 idling high, pixel 2 beyond bottom");
+
+        single.set_offsets(0, -600.0, -900.0);
+        single.set_offsets(1, -300.0, 500.0);
+        single.set_offsets(2, 600.0, 630.0);
+        single.set_offsets(3, 0.0, 0.0);
+        single.run_island("holes, pixel 0 beyond top, pixel 2 at -15");
+        single.pol = 1'b0;
 
         // sweep of offsets over the four pixels
         for (int island = 0; island < 6; island++) begin

@@ -8,12 +8,14 @@ module egrix_pixel_model #(
 ) (
     input  logic       inject,
     input  logic       check,
+    input  logic       pol,       // the chip's polarity bit, high to collect holes
     input  logic       trim_sign,
     input  logic [3:0] trim_mag,
     output logic       hit
 );
 
-    real offset_e       = 0.0;    // untrimmed threshold error
+    real offset_e       = 0.0;    // the pair's input offset, as threshold error in either mode
+    real out_offset_e   = 0.0;    // OUT's baseline above nominal, over the gain per electron
     real dither_e       = 0.0;    // half-spread of the charge within a block
     real noise_e        = 0.0;    // rms of the Gaussian noise on each injection
     int  seed           = 1;
@@ -61,7 +63,7 @@ module egrix_pixel_model #(
     endfunction
 
     // The threshold at a code adds the weights of the set bits of its magnitude, taken from
-    // the row of its sign.
+    // the row of its sign. The DAC acts after the exchange, so the weights hold in both modes.
     function automatic real threshold_at(input int code, input real offset);
         real shift;
         int  magnitude;
@@ -74,12 +76,19 @@ module egrix_pixel_model #(
         threshold_at = TARGET_E + offset + shift;
     endfunction
 
+    // POL exchanges the pair's inputs, so the pair's offset keeps its sign while OUT's baseline
+    // offset, which brings OUT nearer VTH for electrons, takes it away for holes.
+    function automatic real untrimmed(input logic holes, input real pair_e, input real out_e);
+        untrimmed = holes ? pair_e + out_e : pair_e - out_e;
+    endfunction
+
     function automatic real threshold_e();
-        threshold_e = threshold_at(trim_sign ? int'(trim_mag) : -int'(trim_mag), offset_e);
+        threshold_e = threshold_at(trim_sign ? int'(trim_mag) : -int'(trim_mag),
+                                   untrimmed(pol, offset_e, out_offset_e));
     endfunction
 
     // BASELINE
-    always @(trim_sign or trim_mag or offset_e or baseline_e or mismatched)
+    always @(trim_sign or trim_mag or pol or offset_e or out_offset_e or baseline_e or mismatched)
         held = threshold_e() <= baseline_e;
 
     // Search charge is the target plus half an LSB, one LSB lower while check is high.

@@ -20,6 +20,7 @@ module egrix_trim_search_harness #(
     logic       clk   = 1'b0;
     logic       rst_n = 1'b1;
     logic       start = 1'b0;
+    logic       pol   = 1'b0;   // the chip's polarity bit, high to collect holes
     logic       hit;
     logic       inject;
     logic       check;
@@ -31,6 +32,7 @@ module egrix_trim_search_harness #(
     int  failures   = 0;
     int  cases      = 0;
     real baseline_e = -1.0e9;   // pixel threshold at or below which hit holds high
+    real out_lsb    = 0.0;      // OUT's baseline offset; a case's own offset is the pair's
     real noise_e    = 0.0;      // rms noise on each injection
     int  tolerance  = 0;        // codes by which a noisy search may miss the noise-free answer
     int  search_edges;          // clock edges from start to done of the last search
@@ -134,22 +136,25 @@ module egrix_trim_search_harness #(
         int  code;
         real threshold;
         real start_rise;
+        real untrimmed_e;
 
         // expected answer
+        untrimmed_e = pixel.untrimmed(pol, offset_lsb * LSB_E, out_lsb * LSB_E);
         best = 0;
         for (int k = 1; k <= 31; k++)
-            if (counted && 2 * fires(k, 1'b0, offset_lsb * LSB_E, dither_lsb * LSB_E) >= INJECTIONS)
+            if (counted && 2 * fires(k, 1'b0, untrimmed_e, dither_lsb * LSB_E) >= INJECTIONS)
                 best = k;
         expected_k     = best == 0 ? 1 : best;
         expected_range = best == 0 ||
                          (best == 31 && counted &&
-                          2 * fires(31, 1'b1, offset_lsb * LSB_E, dither_lsb * LSB_E) >= INJECTIONS);
+                          2 * fires(31, 1'b1, untrimmed_e, dither_lsb * LSB_E) >= INJECTIONS);
         expected_code  = expected_k - 16;
         expected_check = best == 31 ? INJECTIONS : 0;
         expected_rises = 5 * INJECTIONS + expected_check;
 
         // pixel and monitors
         pixel.offset_e       = offset_lsb * LSB_E;
+        pixel.out_offset_e   = out_lsb * LSB_E;
         pixel.dither_e       = dither_lsb * LSB_E;
         pixel.hit_delay_ns   = delay_cycles * PERIOD_NS;
         pixel.stray_delay_ns = stray_cycles * PERIOD_NS;
@@ -188,7 +193,7 @@ module egrix_trim_search_harness #(
 
         // result
         code = trim_sign ? int'(trim_mag) : -int'(trim_mag);
-        threshold = pixel.threshold_at(code, offset_lsb * LSB_E);
+        threshold = pixel.threshold_at(code, untrimmed_e);
         // Icarus 13 reports a concatenation as unknown, so each output is tested alone.
         if (done !== 1'b1 || $isunknown(trim_sign) || $isunknown(trim_mag) ||
             $isunknown(out_of_range))
@@ -225,8 +230,8 @@ module egrix_trim_search_harness #(
         cases++;
         if (errors != 0) begin
             failures++;
-            $display("FAIL N=%0d %s: offset %.2f LSB, code %0d (expected %0d within %0d), out_of_range %b (expected %b), %0d injections (expected %0d), %0d check injections (expected %0d), %0d edges to done (expected %0d), %0d checks, %0d errors",
-                     INJECTIONS, name, offset_lsb, code, expected_code, tolerance, out_of_range,
+            $display("FAIL N=%0d %s: POL %b, offset %.2f LSB, code %0d (expected %0d within %0d), out_of_range %b (expected %b), %0d injections (expected %0d), %0d check injections (expected %0d), %0d edges to done (expected %0d), %0d checks, %0d errors",
+                     INJECTIONS, name, pol, untrimmed_e / LSB_E, code, expected_code, tolerance, out_of_range,
                      expected_range, rises, expected_rises, check_rises, expected_check,
                      search_edges, SEARCH_EDGES, checks, errors);
         end
@@ -261,6 +266,7 @@ module egrix_trim_search_harness #(
         bit moved;
 
         pixel.offset_e       = offset_lsb * LSB_E;
+        pixel.out_offset_e   = out_lsb * LSB_E;
         pixel.dither_e       = 0.0;
         pixel.hit_delay_ns   = 1.6 * PERIOD_NS;
         pixel.stray_delay_ns = 0.0;
@@ -298,7 +304,8 @@ module egrix_trim_search_harness #(
     // at that code and every code below it.
     task automatic run_held_case(input string name, input real offset_lsb, input int held_code,
                                  input real dither_lsb);
-        baseline_e = TARGET_E + (offset_lsb + held_code + 0.5) * LSB_E;
+        baseline_e = TARGET_E + pixel.untrimmed(pol, offset_lsb * LSB_E, out_lsb * LSB_E)
+                     + (held_code + 0.5) * LSB_E;
         run_case(name, offset_lsb, dither_lsb, 1.6, 0.0, 1'b1);
         baseline_e = -1.0e9;
     endtask
@@ -329,17 +336,20 @@ module egrix_trim_search_harness #(
     // given by hand and must agree with the noise-free reference before the search runs.
     task automatic run_idle_case(input string name, input real offset_e, input int known_code,
                                  input bit beyond, input real noise_rms_e, input int seed);
-        bit idle_high;
+        bit  idle_high;
+        real untrimmed_e;
 
-        baseline_e = 0.0;
-        check_reference(name, offset_e, known_code, beyond);
+        baseline_e  = 0.0;
+        untrimmed_e = pixel.untrimmed(pol, offset_e, out_lsb * LSB_E);
+        check_reference(name, untrimmed_e, known_code, beyond);
 
         // idle level at code 0
-        pixel.offset_e   = offset_e;
-        pixel.baseline_e = baseline_e;
-        pixel.seed       = seed;
+        pixel.offset_e     = offset_e;
+        pixel.out_offset_e = out_lsb * LSB_E;
+        pixel.baseline_e   = baseline_e;
+        pixel.seed         = seed;
         power_up();
-        idle_high = pixel.threshold_at(0, offset_e) <= baseline_e;
+        idle_high = pixel.threshold_at(0, untrimmed_e) <= baseline_e;
         if (hit !== idle_high) begin
             failures++;
             $display("FAIL N=%0d %s: hit idles at %b, expected %b", INJECTIONS, name, hit, idle_high);
@@ -348,8 +358,8 @@ module egrix_trim_search_harness #(
         noise_e   = noise_rms_e;
         tolerance = noise_rms_e > 0.0 ? 1 : 0;
         run_case(name, offset_e / LSB_E, 0.0, 1.6, 0.0, 1'b1);
-        $display("N=%0d %s: hit idles at %b, code %0d, out_of_range %b", INJECTIONS, name,
-                 idle_high, trim_sign ? int'(trim_mag) : -int'(trim_mag), out_of_range);
+        $display("N=%0d %s: POL %b, hit idles at %b, code %0d, out_of_range %b", INJECTIONS, name,
+                 pol, idle_high, trim_sign ? int'(trim_mag) : -int'(trim_mag), out_of_range);
         baseline_e = -1.0e9;
         noise_e    = 0.0;
         tolerance  = 0;
@@ -363,7 +373,7 @@ module egrix_trim_search_harness #(
                                      input logic [3:0] bits, input real scale, input int known_code,
                                      input bit beyond, input real noise_rms_e, input int seed);
         pixel.mismatch(sign, bits, scale);
-        check_reference(name, offset_e, known_code, beyond);
+        check_reference(name, pixel.untrimmed(pol, offset_e, out_lsb * LSB_E), known_code, beyond);
 
         pixel.seed = seed;
         noise_e    = noise_rms_e;
@@ -382,6 +392,13 @@ module egrix_trim_search_harness #(
         repeat (5) @(negedge clk);
         rst_n = 1'b1;
         repeat (5) @(negedge clk);
+    endtask
+
+    // COLLECTION MODE
+    // POL and OUT's baseline offset hold for the cases that follow, until set again.
+    task automatic collect(input bit holes, input real out_offset_e);
+        pol     = holes;
+        out_lsb = out_offset_e / LSB_E;
     endtask
 
 endmodule
@@ -461,6 +478,41 @@ module egrix_trim_search_tb;
         for (real offset = -17.05; offset < 17.1; offset += 0.3)
             single.run_case("sweep", offset, 0.0, 1.6, 0.0, 1'b1);
 
+        // The same seven pixels in both modes, each a pair offset and an OUT baseline offset.
+        // In hole mode the pair's offset keeps its sign and OUT's enters reversed, and HIT holds
+        // high wherever the threshold is at or below 0 e-.
+        for (int holes = 0; holes < 2; holes++) begin
+            string mode;
+            mode = holes ? "holes" : "electrons";
+            single.collect(holes, 500.0);
+            single.run_idle_case({mode, ", pair +300 e-, OUT +500 e-"}, 300.0,
+                                 holes ? -10 : 2, 1'b0, 0.0, 1);
+            single.run_idle_case({mode, ", pair -300 e-, OUT +500 e-"}, -300.0,
+                                 holes ? -2 : 10, 1'b0, 0.0, 1);
+            single.collect(holes, -700.0);
+            single.run_idle_case({mode, ", pair +200 e-, OUT -700 e-"}, 200.0,
+                                 holes ? 6 : -11, 1'b0, 0.0, 1);
+            single.collect(holes, -950.0);
+            single.run_idle_case({mode, ", pair -250 e-, OUT -950 e-"}, -250.0,
+                                 holes ? 15 : -9, 1'b0, 0.0, 1);
+            single.collect(holes, -900.0);
+            single.run_idle_case({mode, ", pair -600 e-, OUT -900 e-"}, -600.0,
+                                 holes ? 15 : -4, holes, 0.0, 1);
+            single.collect(holes, 600.0);
+            single.run_idle_case({mode, ", pair +800 e-, OUT +600 e-"}, 800.0,
+                                 holes ? -15 : -2, holes, 0.0, 1);
+            single.collect(holes, 630.0);
+            single.run_idle_case({mode, ", pair +600 e-, OUT +630 e-"}, 600.0,
+                                 holes ? -15 : 0, 1'b0, 0.0, 1);
+        end
+
+        // hole mode over the whole range, OUT's baseline 1.3 LSB low
+        single.collect(1'b1, -1.3 * 82.0);
+        for (real offset = -15.85; offset < 17.1; offset += 0.6)
+            single.run_case("holes, sweep", offset, 0.0, 1.6, 0.0, 1'b1);
+        single.run_held_case("holes, needs -2, held from -8", 2.3 + 1.3, -8, 0.0);
+        single.collect(1'b0, 0.0);
+
         // reset in the middle of a search
         fork
             single.run_case("interrupted", 3.3, 0.0, 1.6, 0.0, 1'b1);
@@ -514,6 +566,24 @@ module egrix_trim_search_tb;
                                    1'b1, 4'b1111, 0.9, 15, 1'b1, NOISE, 23);
         repeated.run_mismatch_case("noise, - row short, beyond bottom, +1300 e-", 1300.0,
                                    1'b0, 4'b1111, 0.9, -15, 1'b1, NOISE, 24);
+
+        // hole mode with 150 e- rms of noise, the pixels of the single cases
+        repeated.collect(1'b1, 500.0);
+        repeated.run_idle_case("noise, holes, pair +300 e-, OUT +500 e-", 300.0, -10, 1'b0, NOISE, 31);
+        repeated.collect(1'b1, -700.0);
+        repeated.run_idle_case("noise, holes, pair +200 e-, OUT -700 e-", 200.0, 6, 1'b0, NOISE, 32);
+        repeated.collect(1'b1, -950.0);
+        repeated.run_idle_case("noise, holes, pair -250 e-, OUT -950 e-", -250.0, 15, 1'b0, NOISE, 33);
+        repeated.collect(1'b1, -900.0);
+        repeated.run_idle_case("noise, holes, beyond top, pair -600 e-, OUT -900 e-", -600.0, 15,
+                               1'b1, NOISE, 34);
+        repeated.collect(1'b1, 600.0);
+        repeated.run_idle_case("noise, holes, beyond bottom, pair +800 e-, OUT +600 e-", 800.0, -15,
+                               1'b1, NOISE, 35);
+        repeated.collect(1'b1, -600.0);
+        repeated.run_mismatch_case("noise, holes, bit 3 of + low by 10 %, pair -160 e-, OUT -600 e-",
+                                   -160.0, 1'b1, 4'b1000, 0.9, 10, 1'b0, NOISE, 36);
+        repeated.collect(1'b0, 0.0);
         repeated.running = 1'b0;
     endtask
 
