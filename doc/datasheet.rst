@@ -41,7 +41,7 @@ Pins
    * - IN
      - input
      - about 0.6 V
-     - sensor input, electrons collected
+     - sensor input, electrons collected, or holes with POL high
    * - HIT
      - output
      - CMOS, 0 or VDD
@@ -56,8 +56,12 @@ Pins
      - enables the injection switch
    * - VCAL_HI, VCAL_LO
      - input
-     - 0.9 to 1.0 V
-     - injection levels, Q = Cinj (VCAL_HI - VCAL_LO)
+     - 0.9 to 1.1 V
+     - injection levels, Q = Cinj (VCAL_HI - VCAL_LO) electrons; VCAL_LO above VCAL_HI gives holes
+   * - POL
+     - input
+     - CMOS, static
+     - polarity for the whole chip, low collects electrons and high holes
    * - TRIM0 to TRIM3
      - input
      - CMOS
@@ -68,7 +72,7 @@ Pins
      - trim sign, high raises the threshold
    * - VTH
      - input
-     - about 10 mV above VREF_KRUM
+     - about 10 mV above VREF_KRUM, below it with POL high
      - threshold voltage, set once a chip
    * - VREF_KRUM
      - input
@@ -80,11 +84,11 @@ Pins
      - preamplifier load and booster
    * - IB_KRUM
      - bias
-     - NMOS diode to VSS, 24 nA in
+     - NMOS diode to VSS, 24 nA in, 26 nA with POL high
      - Krummenacher tail, sets the return current
    * - IB_DISC
      - bias
-     - NMOS diode array to VSS, 52 nA in
+     - NMOS diode array to VSS, 52 nA in, 62 nA with POL high
      - discriminator
    * - IB_TRIM
      - bias

@@ -585,14 +585,15 @@ figures at all five.
      - serious
      - One island's end check lowered the charge under another island's first decision.
      - Every pixel's search takes six slots, the sixth with check high and an injection only at
-       k = 31, and the tester lowers VCAL_LO in every sixth slot. Two island wrappers that share
+       k = 31, and the tester takes one LSB less charge in every sixth slot. Two island wrappers that share
        one charge stay in step edge by edge with out-of-range pixels in either.
      - rtl_bench
    * - R60
      - serious
      - In the planned hole mode INJ's rise still injects electrons.
-     - Not built; the mode stands in signoff/pending.
-     - the mode's rows, when it is built
+     - The tester exchanges VCAL_HI and VCAL_LO in hole mode (Review of the hole-collection
+       mode below).
+     - cosim and inject in hole mode
    * - P1
      - moderate
      - The model bench's shifted trips were compared with nominal trips of another DC sweep,
@@ -866,6 +867,96 @@ The return itself is now measured by the damping bench at every corner on the ex
        (doc/failures.rst). The double-pulse resolution (434 ns) and the count rate at 10 % loss
        (0.69 MHz) at tt are recorded by ``make rate`` (doc/rate.rst).
      - return_undershoot, return_lobe, ``make rate``; signoff/pending, damping
+
+Review of the hole-collection mode
+----------------------------------
+
+One static bit, POL, exchanges OUT and VTH at the discriminator's pair through four minimum
+transmission gates and an inverter, drawn in egrix_disc beside the pair's dummies, and the island
+carries POL to its four pixels as a shared line. Every row that the polarity changes runs again
+with POL high, as binding rows of signoff/egrix.toml and signoff/inject.toml at the
+specification's limits, on the extracted channel at every corner where the row runs in electron
+mode. The trimmed spread's 30 samples and the island's row in hole mode do not fit in CI's time
+and are recorded by ``make holes`` (doc/holes.rst). R60, V1, V2 and V6 of the plan are taken into
+the design as below, and H1 to H4 were met on the way. Figures without a run named come from
+``signoff sim`` of the named benches with POL high at the five corners on the tree that became
+7ee8b37, every drawn block extracted; the README's CI run gives the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - What was run
+     - Covered by
+   * - R60
+     - serious
+     - In hole mode INJ's rise still injects electrons, so the capture window sees no hit and
+       every pixel ends out of range.
+     - The tester exchanges VCAL_HI and VCAL_LO. The inject bench judges the switch in both
+       orders, and every charge lies within 0.17 e- of Cinj (VCAL_HI - VCAL_LO) at ss_cold
+       with VCAL_LO above VCAL_HI. The cosimulation in hole mode puts the search charge on the
+       exchanged levels and makes no error.
+     - inject's function_holes, function_tt_holes
+   * - V1
+     - serious
+     - If POL exchanged the DAC's sign too, the trim would run backwards in hole mode.
+     - POL exchanges OUT and VTH only. The Icarus trim testbench gains 76 cases, among them
+       seven pixels searched in both modes, a sweep of 55 offsets in hole mode and noisy cases,
+       and the island testbench two hole-mode islands. Its pixel takes the pair's offset with
+       its sign and the baseline's with the other sign in hole mode, and a model that composes
+       the offset alike in both modes fails 13 cases. On transistors, the cosimulation's hole-mode pixel
+       ends at code 0 and its held-high pixel at the code of its own sweep.
+     - rtl_bench, function_tt_holes, ``make holes``
+   * - V2
+     - serious
+     - A hole-mode copy of every bench would take CI past 30 minutes on 8 cores.
+     - The README's table gives the CPU time of each bench in each mode from its CI run. Only
+       the rows that the polarity changes run again, and the model bench and the inject bench
+       take both modes in one session. The trimmed spread's 30 samples and the island's row in
+       hole mode run in ``make holes``, whose record is committed.
+     - the README's CPU table, doc/holes.rst
+   * - V6
+     - moderate
+     - Lowering VCAL_LO for the end check adds an LSB in electron mode.
+     - The end check takes one LSB less charge in both modes: VCAL_LO moves toward VCAL_HI, up
+       for electrons and down for holes. A pixel that needs +15 ends there in range in both
+       modes on transistors, its end check at 938.5 against the search's 1061.5 carriers.
+     - function_tt, function_tt_holes, doc/procedure.rst
+   * - H1
+     - serious
+     - Hole mode's return is slower than the electrons': at IB_KRUM 24 nA and IB_DISC 52 nA ToT
+       for 6000 holes was 210.2 ns at ss_hot at code -15, against 179.3 ns for electrons.
+     - OUT's return fell at 661 against 851 mV/us between half and a fifth of the peak, and
+       HIT fell 28 ns after OUT crossed the level against 18 ns, because OUT then reaches the
+       pair through its mirror. Tries at ss_hot, code -15: IB_DISC 62 nA gave 204.7 ns, IB_KRUM
+       26 nA 198.5 ns with ENC 179.6 e-, 25 and 62 nA 198.8 ns, 25 and 70 nA 195.9 ns with
+       8.85 uW at tt. Hole mode now takes IB_KRUM 26 nA and IB_DISC 62 nA: ToT 193.4 ns, ENC
+       178.3 e- at ss_hot, 8.63 uW at tt.
+     - tot_holes, enc_holes, power_holes
+   * - H2
+     - serious
+     - The rshunt option's 2.4 pA through the step source at rest read as charge, with the
+       opposite sign in hole mode, so the hole-mode threshold first read 980.7 e-.
+     - The standing current is taken off every charge read (doc/failures.rst).
+     - the threshold rows in both modes
+   * - H3
+     - moderate
+     - OUT falls in hole mode, toward the input cascode's edge.
+     - The headroom bench at ss_cold in hole mode on the schematic: OUT falls 101.5 mV for 6000
+       holes at IB_KRUM 24 nA, and the least margin over the pulse is 51.8 mV, the
+       discriminator's tail. VREF_KRUM stays at 0.72 V, so electron mode is not judged again
+       for it. A 50000-hole overload at ss_cold takes OUT to 0.13 V, and it returns in about
+       0.7 us with one hit and none after it; the channel bench finds no error at any corner.
+     - ``make holes``, function_holes
+   * - H4
+     - moderate
+     - A transmission gate driven by the wrong phase of POL.
+     - XSA driven by POL's complement, patched in the schematic and the layout script: in hole
+       mode it joins OUT to VTH, and ENC in hole mode rose to 166 to 268 e- on the schematic.
+     - the planted fault, caught by enc_holes
 
 Offset budget at tt
 -------------------

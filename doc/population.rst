@@ -4,7 +4,7 @@ Trim search over a model population
 .. Written by make population through egrix/population.py. Edit the generator, not this file.
 
 The trim search of rtl/egrix_trim_search.sv was run in Verilator on 100,000 model pixels in each
-mode with 330 injections a decision, the production count, on the tree of c7057ae with changes
+mode with 330 injections a decision, the production count, on the tree of 7ee8b37 with changes
 not yet committed. A model pixel has no slow loop to recover, so the harness
 (rtl/harness/egrix_population.cpp) runs the search with 8 cycles between injections and 1 cycle
 of settling after a code change. On the chip a slot of 330 injections 20 us apart after 40 us of
@@ -39,20 +39,21 @@ Inputs
 .. csv-table::
    :header: Input, Value
 
-   offset rms, 333.99 e-
-   DAC unit mismatch (relative rms of one unit), 0.0370767
-   pixel gain (relative rms), 0.00848946
-   pixel first stage (relative rms), 0.0398423
-   nominal LSB, 87.7993 e-
-   S-curve width, the noise of each decision, 140.916 e- rms
+   offset rms, 396.976 e-
+   DAC unit mismatch (relative rms of one unit), 0.0346547
+   pixel gain (relative rms), 0.00682147
+   pixel first stage (relative rms), 0.0354616
+   nominal LSB, 104.061 e-
+   S-curve width, the noise of each decision, 152.284 e- rms
    S-curve offset, 0 e-
    target, 1000 e-
    nominal threshold at code 0, 1000 e-
    population seed, 7130
    noise seed, 7131
 
-These spreads come from the model bench's own simulations at tt on the schematic
-(benches/model.py, the run in build/helperC/tt/spec/model/tt), with the LSB at the chip's rule.
+These spreads come from the model bench's own simulations at tt on the extracted layout
+(benches/model.py, the run in build/population/model/spec/model/tt), with the LSB at the chip's
+rule.
 
 Trim range
 ~~~~~~~~~~
@@ -64,13 +65,13 @@ The model bench measured the DAC at 9.5 nA, and the step is taken as proportiona
 .. csv-table::
    :header: Figure, Value
 
-   IB_TRIM, 8.776 nA
-   LSB there, 87.80 e-
-   full-scale shift, 1317 e- (3.943 offset sigmas)
-   full-scale shift spread (relative rms), 0.0418
+   IB_TRIM, 8.788 nA
+   LSB there, 104.06 e-
+   full-scale shift, 1561 e- (3.932 offset sigmas)
+   full-scale shift spread (relative rms), 0.0372
    offsets within their own full-scale shift by integration, 99.9900 %
    pixels in range by integration, 99.99419 %
-   LSB of the channel's own threshold search there, 88.74 e-
+   LSB of the channel's own threshold search there, 105.09 e-
 
 Results
 ~~~~~~~
@@ -80,22 +81,22 @@ Results
 
    pixels, 100000, "pixels trimmed"
    untrimmed_mean_e, 1001, "threshold mean at code 0 (e-)"
-   untrimmed_rms_e, 332.1, "threshold rms at code 0 (e-)"
+   untrimmed_rms_e, 394.7, "threshold rms at code 0 (e-)"
    trimmed_mean_e, 1000, "threshold mean at the chosen code, pixels in range (e-)"
-   trimmed_rms_e, 27.41, "threshold rms at the chosen code, pixels in range (e-)"
-   trimmed_worst_e, 88.89, "largest distance from the target, pixels in range (e-)"
+   trimmed_rms_e, 32.1, "threshold rms at the chosen code, pixels in range (e-)"
+   trimmed_worst_e, 100.6, "largest distance from the target, pixels in range (e-)"
    in_range_percent, 99.9910, "share of pixels in range (%)"
    out_of_range, 9, "pixels with out_of_range set"
    out_of_range_low, 5, "of which at code -15"
    out_of_range_high, 4, "of which at code +15"
-   noise_free_rms_e, 25.67, "trimmed rms had every decision been noise-free (e-)"
+   noise_free_rms_e, 30.38, "trimmed rms had every decision been noise-free (e-)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 189.6, "CPU time of the harness (s)"
+   search_cpu_s, 196.2, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330
-injections a decision adds 9.6 e- in quadrature to the noise-free trimmed rms.
+injections a decision adds 10.4 e- in quadrature to the noise-free trimmed rms.
 
 Codes
 ~~~~~
@@ -104,35 +105,35 @@ Codes
    :header: Code, Pixels
 
    -15, 8
-   -14, 10
-   -13, 27
-   -12, 78
+   -14, 12
+   -13, 26
+   -12, 83
    -11, 190
    -10, 328
-   -9, 627
-   -8, 1176
-   -7, 1857
-   -6, 3001
-   -5, 4503
-   -4, 6011
-   -3, 7671
-   -2, 9026
-   -1, 10169
-   0, 10565
-   +1, 10196
-   +2, 9018
-   +3, 7808
-   +4, 6000
-   +5, 4444
-   +6, 2997
-   +7, 1899
-   +8, 1129
-   +9, 627
-   +10, 332
-   +11, 172
+   -9, 629
+   -8, 1195
+   -7, 1862
+   -6, 3030
+   -5, 4490
+   -4, 6040
+   -3, 7676
+   -2, 8985
+   -1, 10141
+   0, 10528
+   +1, 10173
+   +2, 9023
+   +3, 7788
+   +4, 6012
+   +5, 4451
+   +6, 3011
+   +7, 1916
+   +8, 1124
+   +9, 639
+   +10, 338
+   +11, 168
    +12, 89
-   +13, 24
-   +14, 9
+   +13, 26
+   +14, 10
    +15, 9
 
 Hole mode
@@ -144,20 +145,21 @@ Inputs
 .. csv-table::
    :header: Input, Value
 
-   offset rms, 330.382 h+
-   DAC unit mismatch (relative rms of one unit), 0.0370767
-   pixel gain (relative rms), 0.00848946
-   pixel first stage (relative rms), 0.0398423
-   nominal LSB, 86.8509 h+
-   S-curve width, the noise of each decision, 141.052 h+ rms
+   offset rms, 373.02 h+
+   DAC unit mismatch (relative rms of one unit), 0.0346547
+   pixel gain (relative rms), 0.00682147
+   pixel first stage (relative rms), 0.0354616
+   nominal LSB, 97.781 h+
+   S-curve width, the noise of each decision, 152.714 h+ rms
    S-curve offset, 0 h+
    target, 1000 h+
    nominal threshold at code 0, 1000 h+
    population seed, 7130
    noise seed, 7131
 
-These spreads come from the model bench's own simulations at tt on the schematic
-(benches/model.py, the run in build/helperC/tt/spec/model/tt), with the LSB at the chip's rule.
+These spreads come from the model bench's own simulations at tt on the extracted layout
+(benches/model.py, the run in build/population/model/spec/model/tt), with the LSB at the chip's
+rule.
 
 Trim range
 ~~~~~~~~~~
@@ -169,13 +171,13 @@ The model bench measured the DAC at 9.5 nA, and the step is taken as proportiona
 .. csv-table::
    :header: Figure, Value
 
-   IB_TRIM, 8.693 nA
-   LSB there, 86.85 h+
-   full-scale shift, 1303 h+ (3.943 offset sigmas)
-   full-scale shift spread (relative rms), 0.0418
+   IB_TRIM, 10.352 nA
+   LSB there, 97.78 h+
+   full-scale shift, 1467 h+ (3.932 offset sigmas)
+   full-scale shift spread (relative rms), 0.0372
    offsets within their own full-scale shift by integration, 99.9900 %
    pixels in range by integration, 99.99419 %
-   LSB of the channel's own threshold search there, 87.62 h+
+   LSB of the channel's own threshold search there, 98.21 h+
 
 Results
 ~~~~~~~
@@ -185,22 +187,22 @@ Results
 
    pixels, 100000, "pixels trimmed"
    untrimmed_mean_e, 1001, "threshold mean at code 0 (h+)"
-   untrimmed_rms_e, 328.5, "threshold rms at code 0 (h+)"
+   untrimmed_rms_e, 370.9, "threshold rms at code 0 (h+)"
    trimmed_mean_e, 1000, "threshold mean at the chosen code, pixels in range (h+)"
-   trimmed_rms_e, 27.16, "threshold rms at the chosen code, pixels in range (h+)"
-   trimmed_worst_e, 87.93, "largest distance from the target, pixels in range (h+)"
+   trimmed_rms_e, 30.38, "threshold rms at the chosen code, pixels in range (h+)"
+   trimmed_worst_e, 94.52, "largest distance from the target, pixels in range (h+)"
    in_range_percent, 99.9910, "share of pixels in range (%)"
    out_of_range, 9, "pixels with out_of_range set"
    out_of_range_low, 5, "of which at code -15"
    out_of_range_high, 4, "of which at code +15"
-   noise_free_rms_e, 25.4, "trimmed rms had every decision been noise-free (h+)"
+   noise_free_rms_e, 28.54, "trimmed rms had every decision been noise-free (h+)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 221.2, "CPU time of the harness (s)"
+   search_cpu_s, 186.3, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330
-injections a decision adds 9.6 h+ in quadrature to the noise-free trimmed rms.
+injections a decision adds 10.4 h+ in quadrature to the noise-free trimmed rms.
 
 Codes
 ~~~~~
@@ -209,34 +211,34 @@ Codes
    :header: Code, Pixels
 
    -15, 8
-   -14, 10
-   -13, 27
-   -12, 78
-   -11, 190
+   -14, 12
+   -13, 26
+   -12, 83
+   -11, 189
    -10, 329
-   -9, 626
-   -8, 1176
+   -9, 630
+   -8, 1199
    -7, 1857
-   -6, 3001
-   -5, 4503
-   -4, 6011
-   -3, 7673
-   -2, 9021
-   -1, 10165
-   0, 10573
-   +1, 10190
-   +2, 9025
-   +3, 7808
-   +4, 6001
-   +5, 4442
-   +6, 2995
-   +7, 1900
-   +8, 1131
-   +9, 625
-   +10, 332
-   +11, 172
+   -6, 3024
+   -5, 4493
+   -4, 6031
+   -3, 7686
+   -2, 8982
+   -1, 10149
+   0, 10531
+   +1, 10162
+   +2, 9016
+   +3, 7797
+   +4, 6018
+   +5, 4441
+   +6, 3025
+   +7, 1906
+   +8, 1128
+   +9, 634
+   +10, 342
+   +11, 168
    +12, 89
-   +13, 24
-   +14, 9
+   +13, 26
+   +14, 10
    +15, 9
 

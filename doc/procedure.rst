@@ -187,6 +187,45 @@ Steps
    temperature, and for each pixel its code, out_of_range, mask bit, S-curve 50 % point and
    width.
 
+Hole collection
+---------------
+
+A chip bonded to a p-on-n silicon sensor collects holes. The tester sets POL high for the whole
+chip, and the steps above then run with these changes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Step
+     - Electron mode
+     - Hole mode
+   * - Bias
+     - IB_KRUM 24 nA, IB_DISC 52 nA
+     - IB_KRUM 26 nA, IB_DISC 62 nA, because the return is slower with holes
+   * - Injection levels
+     - VCAL_LO below VCAL_HI
+     - VCAL_LO above VCAL_HI, so that INJ's rise carries holes inside the capture window
+   * - VTH
+     - above VREF_KRUM (730 mV at tt)
+     - below VREF_KRUM (@VTH_HOLES@ at tt), stepped until half of the pixels fire
+   * - End check
+     - VCAL_LO one LSB up, toward VCAL_HI
+     - VCAL_LO one LSB down, toward VCAL_HI
+   * - IB_TRIM and LSB
+     - the rule on the chip's scans
+     - the same rule on the chip's scans in hole mode
+
+The trim codes, TRIM_SIGN included, keep their meaning: a set code raises the overdrive that the
+discriminator's pair needs in either mode, so the search and its schedule are the same. A pixel's
+offset is not the same in the two modes, because the baseline's part of it changes sign, so a
+chip used in both modes is trimmed in each and keeps two sets of codes. POL and the hole-mode bias
+are set before step 1, and POL never moves during a measurement; a change of mode on a powered
+chip was not simulated. The
+injection scale in hole mode is @SCALE_HOLES@ of VCAL step per 1000 holes at tt
+(cosim bench), and leakage into IN is compensated up to the idle Ikrum/2, 13 nA at hole mode's
+26 nA.
+
 Figures of the production trim
 ------------------------------
 

@@ -24,6 +24,9 @@ DEFAULTS = {
     "ib_trim": 9.5e-9,   # the rule's ceiling; trim_mc runs at the rule's setting at tt
 }
 IB_TRIM_CEILING = 9.5e-9
+# In hole mode the DAC's step is about a fifth smaller in carriers, and the rule asks for up to
+# 10.9 nA over the corners (the model bench), so hole mode's ceiling is 11 nA.
+HOLE_IB_TRIM_CEILING = 11e-9
 
 FINGERPRINT = ("xdut.out", "xdut.trim_a", "xdut.trim_b", "xdut.pb_krum",
                "ib_pre", "ib_krum", "ib_disc", "ib_trim")
@@ -114,6 +117,7 @@ class Channel:
         if params["pol"]:
             # the tester exchanges the levels, so that INJ's rise carries holes
             self.params["vcal_lo"] = 2 * DEFAULTS["vcal_hi"] - DEFAULTS["vcal_lo"]
+            self.params["ib_trim"] = HOLE_IB_TRIM_CEILING
         self.params.update(params)
         self.extra = extra
         self.drivers = drivers
@@ -148,9 +152,18 @@ class Channel:
         return bool(self.params["pol"])
 
     def polarity(self, holes):
-        """Collect holes or electrons, with the tester's VCAL levels exchanged about VCAL_HI."""
-        if bool(holes) != self.holes:
-            self.set(pol=int(bool(holes)), vcal_lo=2 * self.params["vcal_hi"] - self.params["vcal_lo"])
+        """Collect holes or electrons, with the tester's VCAL levels exchanged about VCAL_HI.
+
+        An IB_TRIM at one mode's ceiling moves to the other's.
+        """
+        if bool(holes) == self.holes:
+            return
+        changes = {"pol": int(bool(holes)),
+                   "vcal_lo": 2 * self.params["vcal_hi"] - self.params["vcal_lo"]}
+        ceilings = (IB_TRIM_CEILING, HOLE_IB_TRIM_CEILING)
+        if self.params["ib_trim"] == ceilings[not holes]:
+            changes["ib_trim"] = ceilings[bool(holes)]
+        self.set(**changes)
 
     def operating_point(self):
         """Node voltages of the present circuit as .nodeset lines.
