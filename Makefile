@@ -175,13 +175,16 @@ scurve: rtl layout population-harness
 # both with POL high, and the hole-mode headroom at ss_cold; recorded in doc/holes.rst
 HOLE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
+# the island's five corners on five cores and the samples on three beside them, then the rest
 holes: rtl layout
-	signoff sim signoff/egrix.toml trim_mc --corner tt --samples 30 --at pol=1 -j $(JOBS) \
-	  --out build/holes/trim_mc
-	signoff sim signoff/island.toml island --corner $(HOLE_CORNERS) --at pol=1 -j 5 \
-	  --out build/holes/island
+	@mkdir -p build/holes
+	( signoff sim signoff/island.toml island --corner $(HOLE_CORNERS) --at pol=1 -j 5 \
+	  --out build/holes/island > build/holes/island.log 2>&1; echo $$? > build/holes/island.rc ) & \
+	signoff sim signoff/egrix.toml trim_mc --corner tt --samples 30 --at pol=1 -j 3 \
+	  --out build/holes/trim_mc > build/holes/trim_mc.log 2>&1; echo $$? > build/holes/trim_mc.rc; wait
 	signoff sim signoff/egrix.toml headroom --corner ss_cold --schematic --at pol=1 \
-	  --out build/holes/headroom
+	  --out build/holes/headroom > build/holes/headroom.log 2>&1
+	@for run in island trim_mc; do [ "$$(cat build/holes/$$run.rc)" = 0 ] || { cat build/holes/$$run.log; exit 1; }; done
 	$(PYTHON) benches/holes_record.py build/holes doc/holes.rst
 
 .PHONY: holes
