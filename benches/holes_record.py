@@ -54,10 +54,10 @@ def table(header, rows):
 
 
 def trim_samples(folder):
-    logs = glob.glob(os.path.join(folder, "spec", "trim_mc", "tt_sample_*_pol_1.0", "command.log"))
+    logs = glob.glob(os.path.join(folder, "spec", "trim_mc", "tt_pol_1.0_sample_*", "command.log"))
     found = []
     for log in logs:
-        number = int(re.search(r"tt_sample_(\d+)_pol", log).group(1))
+        number = int(re.search(r"tt_pol_1.0_sample_(\d+)", log).group(1))
         found.append((number, figures(log, ("ib_trim_na", "lsb_e", "untrimmed_e", "code",
                                              "threshold_e", "out_of_range", "decision_errors"))))
     if len(found) != 30:
@@ -76,11 +76,12 @@ def island_runs(folder):
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: holes_record.py BUILD_HOLES OUT.rst")
-    build, out = sys.argv[1:]
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: holes_record.py BUILD_HOLES OUT.rst [COMMIT OF THE RUNS]")
+    build, out = sys.argv[1:3]
     channel_rows, island_rows = limits("egrix"), limits("island")
-    commit = tree_commit()
+    # a record written again from the same run folders names the commit they were made on
+    commit = sys.argv[3] if len(sys.argv) == 4 else tree_commit()
 
     samples = trim_samples(os.path.join(build, "trim_mc"))
     settings = {(f["ib_trim_na"], f["lsb_e"]) for f in samples}
@@ -105,23 +106,23 @@ def main():
     lines = [
         "Hole-mode rows outside CI", "=========================", "",
         f".. Written by make holes through {SOURCE}. Edit the generator, not this file.", "",
-        f"make holes ran on the tree of {commit} with POL high, the tester's VCAL levels "
+        f"make holes ran on the tree of {commit}, with POL high, the tester's VCAL levels "
         "exchanged and every drawn block extracted, except the headroom bench, which names "
         "devices as in the schematic and runs on it. The trimmed spread takes 30 mismatch "
         "samples at tt with the seeds of CI's own 30, so its pixels are the same draws as the "
-        f"electron-mode row's. IB_TRIM is {ib_trim:g} nA and the search's LSB {lsb:g} e-, the "
+        f"electron-mode row's. IB_TRIM is {ib_trim:g} nA and the search's LSB {lsb:g} h+, the "
         "chip's rule applied to the model population in hole mode. The island is extracted "
-        "whole and hit in turn, as in electron mode. The 95 % interval of each sigma is the "
-        "chi-square interval of the sample sigma.", "",
+        "whole and hit in turn, as in electron mode. Charges are in holes (h+). The 95 % "
+        "interval of each sigma is the chi-square interval of the sample sigma.", "",
         "Rows", "----", ""]
     rows = [
-        ["dispersion", bound_text(channel_rows["dispersion"]), f"{sigma:.1f} e- rms "
+        ["dispersion", bound_text(channel_rows["dispersion"]), f"{sigma:.1f} h+ rms "
          f"({low:.1f} to {high:.1f})", status(channel_rows["dispersion"], sigma)],
         ["dispersion_mean", bound_text(channel_rows["dispersion_mean"]),
-         f"{trimmed.mean():.1f} e-", status(channel_rows["dispersion_mean"], trimmed.mean())],
+         f"{trimmed.mean():.1f} h+", status(channel_rows["dispersion_mean"], trimmed.mean())],
         ["trim_range", bound_text(channel_rows["trim_range"]), f"{magnitude}",
          status(channel_rows["trim_range"], magnitude)],
-        ["untrimmed", "reported", f"{raw:.0f} e- rms ({raw_low:.0f} to {raw_high:.0f})", ""]]
+        ["untrimmed", "reported", f"{raw:.0f} h+ rms ({raw_low:.0f} to {raw_high:.0f})", ""]]
     worst = max(island.values(), key=lambda f: f["errors"])
     rows.append(["island function", bound_text(island_rows["function"]),
                  f"{int(worst['errors'])} at worst", status(island_rows["function"], worst["errors"])])

@@ -2,7 +2,7 @@ Egrix output impedance at OUT, the discriminator's input replaced by the baselin
 * An ac current into OUT with the channel's loads otherwise in place; the discriminator's OUT pin
 * sits on a fixed 0.72 V, so the capacitance read at high frequency is the preamplifier's side.
 .param pol=0
-.param vref_krum=0.72 vth=0.74 vcal_hi=1.0 vcal_lo=0.935 ileak=0 inj_en=0 inj_level=0 ib_trim={9.5n+1.5n*pol}
+.param vref_krum={0.72+0.02*pol} vth=0.74 vcal_hi=1.0 vcal_lo=0.935 ileak=0 inj_en=0 inj_level=0 ib_trim={9.5n+1.5n*pol}
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim_sign=0
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src VDD 1

@@ -153,218 +153,29 @@ on 40c4488, so it was not kept (doc/failures.rst).
 Electrical characteristics
 --------------------------
 
+Each row is given in both modes: electrons with POL low, and holes with POL high at hole mode's
+bias (IB_KRUM 26 nA, IB_DISC 62 nA, IB_TRIM's ceiling 11 nA). Typ is tt; min and max are over
+the five corners, with the corner in brackets. "Channel" means the channel's configuration,
+signoff/egrix.toml, whose benches simulate all five blocks as their drawn and extracted
+netlists. The rows that take the DAC at codes -15 and +15 run at their mode's IB_TRIM ceiling.
+Charges are in electrons or in holes, as the mode collects.
+
+.. include:: datasheet_characteristics.rst
+
+The table above is written by benches/datasheet_table.py from @RUNS@. The figures below come
+from the records that each row names.
+
 .. list-table::
    :header-rows: 1
-   :widths: 22 20 12 8 12 7 19
+   :widths: 20 22 22 22 7 9
 
    * - Parameter
      - Conditions
-     - Min
-     - Typ
-     - Max
+     - Electrons, min / typ / max
+     - Holes, min / typ / max
      - Unit
      - Source
-   * - ENC, an estimate from .noise
-     - 100 fF, no leakage
-     - 137 (ff_cold)
-     - 152
-     - 172.8 (ss_hot)
-     - e- rms
-     - channel; limit 180
-   * - Time over threshold
-     - 6000 e-, 1000 e- threshold, worst of codes -15, 0, +15
-     - 134 (ff_cold)
-     - 148
-     - 178 (ss_hot)
-     - ns
-     - channel; limit 200
-   * - Time walk
-     - 1200 to 6000 e-, worst of the same codes
-     - 41.4 (ff_hot)
-     - 55.3
-     - 69.2 (ss_cold)
-     - ns
-     - channel; limit 100
-   * - Threshold shift with leakage
-     - 0 to 1 nA
-     - 2.6 (ff_cold)
-     - 3.3
-     - 5.1 (ss_hot)
-     - e-
-     - channel; limit 100
-   * - Threshold spread after trim
-     - 1000 e- target, 30 mismatch samples, IB_TRIM at the rule's 8.79 nA
-     -
-     - 23.6
-     -
-     - e- rms
-     - channel, tt only; limit 40
-   * - Threshold spread after trim
-     - 100 mismatch samples of ``make dispersion``, the same setting
-     - 28.5
-     - 32.4
-     - 37.6
-     - e- rms
-     - channel, tt only, doc/dispersion.rst; min and max the 95 % interval
-   * - Threshold spread after trim, as production runs it
-     - 100,000 model pixels at 330 injections a decision, IB_TRIM by the rule
-     - 26.7 (ff_hot)
-     - 32.0
-     - 38.2 (ss_cold)
-     - e- rms
-     - model, doc/population.rst at tt, 10,000 pixels at the other corners
-   * - Mean trimmed threshold
-     - 30 samples
-     -
-     - 1015
-     -
-     - e-
-     - channel, tt only; 940 to 1060
-   * - Threshold spread before trim
-     - 30 samples
-     -
-     - 490
-     -
-     - e- rms
-     - channel, tt only
-   * - Threshold spread before trim
-     - 200 samples of ``make mismatch`` (on 7e56a99) and 100 of ``make dispersion``
-     - 347
-     - 381
-     - 423
-     - e- rms
-     - channel, tt only; min and max the 95 % interval of the 200
-   * - Trim codes used
-     - 30 samples
-     -
-     -
-     - 10
-     -
-     - channel, tt only; limit 12
-   * - Supply power
-     - idle, DAC at full code, IB_TRIM at 9.5 nA
-     -
-     - 8.36
-     -
-     - uW
-     - channel, tt only; limit 9
-   * - CSA phase margin
-     -
-     - 66.0 (ff_hot)
-     - 75.9
-     - 81.6 (ss_cold)
-     - deg
-     - channel; limit 60
-   * - Booster phase margin
-     -
-     - 55.5 (ff_cold)
-     - 57.4
-     - 62.8 (ss_cold)
-     - deg
-     - channel; limit 45
-   * - Leakage loop phase margin
-     -
-     - 89.8 (ff_hot)
-     - 89.8
-     - 89.9 (ss_cold)
-     - deg
-     - channel; limit 45
-   * - DAC step at 9.5 nA
-     - nominal pixel
-     - 93.1 (ff_cold)
-     - 113.0
-     - 145.8 (ss_hot)
-     - e-
-     - the model bench's own search, channel
-   * - DAC range at 9.5 nA, the smaller side
-     - codes -15 and +15
-     - 1382 (ff_cold)
-     - 1670
-     - 2150 (ss_hot)
-     - e-
-     - the same
-   * - IB_TRIM by the chip's rule
-     - 99.99 % of offsets within their own full-scale shift
-     - 8.04 (ss_hot)
-     - 8.79
-     - 9.31 (ff_cold)
-     - nA
-     - model bench, from its own spreads
-   * - DAC step at the rule's IB_TRIM
-     - nominal pixel
-     - 85.7 (ff_hot)
-     - 104.5
-     - 127.0 (ss_cold)
-     - e-
-     - the same
-   * - Discriminator idle current
-     - 18 mV below its trip point
-     - 638 (ss_cold)
-     - 660
-     - 725 (ff_hot)
-     - nA
-     - discriminator bench, discriminator and DAC extracted
-   * - HIT rise time, 10 to 90 %
-     - two flop inputs and 5 fF
-     - 0.76 (tt)
-     - 0.76
-     - 1.45 (ff_hot)
-     - ns
-     - discriminator bench, discriminator and DAC extracted
-   * - Model ToT error
-     - 6000 e-, 1000 e- threshold
-     - 0.12 (ss_hot)
-     - 1.99
-     - 2.29 (ff_cold)
-     - %
-     - model bench against the channel; limit 10
-   * - Model LSB against the dac bench's
-     - nominal pixel
-     - 0.70 (ss_cold)
-     - 0.98
-     - 1.47 (ff_cold)
-     - %
-     - model bench
-   * - Model population in range
-     - 10,000 pixels, 330 injections a decision, IB_TRIM by the rule
-     - 100
-     - 100
-     - 100
-     - %
-     - model; 99.9942 % by integration, 99.991 % of 100,000 at tt
-   * - S-curve width, an estimate from .noise
-     - 1000 e- threshold, through the discriminator
-     - 137.6 (ff_cold)
-     - 146.6
-     - 174.2 (ss_hot)
-     - e- rms
-     - transistors with seeded noise, ``make scurve``
-   * - Noise hits at threshold
-     - trimmed model population, mean a pixel
-     - 4.8e-6 (ff_cold)
-     - 1.1e-3
-     - 0.14 (ss_hot)
-     - Hz
-     - model, an estimate from .noise; ``make scurve``
-   * - Threshold for 1 Hz of noise hits a pixel
-     -
-     - 730 (ff_cold)
-     - 813
-     - 920 (ss_hot)
-     - e-
-     - model, an estimate from .noise; ``make scurve``
-
-Typ is tt; min and max are over the five corners, with the corner in brackets. "Channel" means
-the channel's configuration, signoff/egrix.toml, whose benches simulate all five blocks as their
-drawn and extracted netlists. Every figure comes from one ``bash .ci/run`` on a clean clone of
-commit 7f950d6, whose seven configurations ended SIGNOFF PASS, except the discriminator rows,
-from ``signoff sim`` of benches/disc.sp at every corner on the same tree, and the records named
-in the rows. The CI run of 3868b99 gave every figure of the rows that both runs have the same. The spread before trim of CI's 30 samples lies above the records because those 30
-draws are a small sample; the model bench's budget in the same run is 394.8 e-. The model's
-trimmed spread includes the noise of 330 injections a decision, which the transistor runs'
-noise-free search does not see. The rows that take the DAC at codes -15 and +15 run at the
-9.5 nA ceiling of the chip's rule. The trim search's own flow closes timing at 25 ns with a 5 %
-derate, with 17.8 ns of setup and 0.64 ns of hold slack at the slow corner and 19.3 and 0.19 ns at the fast one, and no routing violation.
+@RECORDS@
 
 Noise
 ~~~~~

@@ -878,7 +878,7 @@ with POL high, as binding rows of signoff/egrix.toml and signoff/inject.toml at 
 specification's limits, on the extracted channel at every corner where the row runs in electron
 mode. The trimmed spread's 30 samples and the island's row in hole mode do not fit in CI's time
 and are recorded by ``make holes`` (doc/holes.rst). R60, V1, V2 and V6 of the plan are taken into
-the design as below, and H1 to H4 were met on the way. Figures without a run named come from
+the design as below, and E1 and H1 to H4 were met on the way. Figures without a run named come from
 ``signoff sim`` of the named benches with POL high at the five corners on the tree that became
 7ee8b37, every drawn block extracted; the README's CI run gives the same figures.
 
@@ -925,6 +925,14 @@ the design as below, and H1 to H4 were met on the way. Figures without a run nam
        for electrons and down for holes. A pixel that needs +15 ends there in range in both
        modes on transistors, its end check at 938.5 against the search's 1061.5 carriers.
      - function_tt, function_tt_holes, doc/procedure.rst
+   * - E1
+     - serious
+     - The exchange's gates load OUT and could raise electron mode's ENC and ToT.
+     - Minimum gates, with G1 and G2 drawn to within 0.6 % of each other's capacitance; OUT
+       with G1 hangs 0.65 fF heavier in the island's pixel. At ss_hot, extracted, ENC is
+       176.8 e- and ToT 179.3 ns, 0.5 % and 0.8 % above 176.0 e- and 177.9 ns on c7057ae's
+       circuit with the same charge reading (``signoff sim`` of noise and tot on both trees).
+     - enc, tot
    * - H1
      - serious
      - Hole mode's return is slower than the electrons': at IB_KRUM 24 nA and IB_DISC 52 nA ToT

@@ -27,6 +27,10 @@ IB_TRIM_CEILING = 9.5e-9
 # In hole mode the DAC's step is about a fifth smaller in carriers, and the rule asks for up to
 # 10.9 nA over the corners (the model bench), so hole mode's ceiling is 11 nA.
 HOLE_IB_TRIM_CEILING = 11e-9
+# Hole mode's tester sets VREF_KRUM 20 mV higher: with holes the pulse and VTH lie below the
+# baseline, and at 0.72 V the Krummenacher tail, the discriminator's tail and the DAC's units kept
+# only 41 mV beyond Vdsat at ss_cold (the headroom bench).
+HOLE_VREF_KRUM = 0.74
 
 FINGERPRINT = ("xdut.out", "xdut.trim_a", "xdut.trim_b", "xdut.pb_krum",
                "ib_pre", "ib_krum", "ib_disc", "ib_trim")
@@ -118,6 +122,7 @@ class Channel:
             # the tester exchanges the levels, so that INJ's rise carries holes
             self.params["vcal_lo"] = 2 * DEFAULTS["vcal_hi"] - DEFAULTS["vcal_lo"]
             self.params["ib_trim"] = HOLE_IB_TRIM_CEILING
+            self.params["vref_krum"] = HOLE_VREF_KRUM
         self.params.update(params)
         self.extra = extra
         self.drivers = drivers
@@ -154,7 +159,8 @@ class Channel:
     def polarity(self, holes):
         """Collect holes or electrons, with the tester's VCAL levels exchanged about VCAL_HI.
 
-        An IB_TRIM at one mode's ceiling moves to the other's.
+        An IB_TRIM at one mode's ceiling moves to the other's, and a VREF_KRUM at one mode's
+        setting to the other's.
         """
         if bool(holes) == self.holes:
             return
@@ -163,6 +169,9 @@ class Channel:
         ceilings = (IB_TRIM_CEILING, HOLE_IB_TRIM_CEILING)
         if self.params["ib_trim"] == ceilings[not holes]:
             changes["ib_trim"] = ceilings[bool(holes)]
+        references = (DEFAULTS["vref_krum"], HOLE_VREF_KRUM)
+        if self.params["vref_krum"] == references[not holes]:
+            changes["vref_krum"] = references[bool(holes)]
         self.set(**changes)
 
     def operating_point(self):

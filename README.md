@@ -276,6 +276,8 @@ On a fresh machine, from the project's root:
 | `make island-flow` | takes the island's search, with the single search inside, through the same flow into build/flow_island on two cores (a record) |
 | `make island-trim` | runs the island's search in Verilator through d_cosim on the extracted island at tt, the four pixels in turn, and records the four codes against a threshold sweep in doc/island_trim.rst (a record; ngspice's vlnggen builds the library) |
 | `make scurve` | runs the scurve bench at every corner with noise-hit counts at 2.5 and 3 ENC, and the model bench at the same corners, and records the widths, offsets and counts beside the model's in doc/scurve.rst with the datasheet's S-curve and noise-hit plots (about 3 CPU-hours) |
+| `make holes` | runs the hole-mode rows that do not fit in CI's time, with POL high: trim_mc over CI's 30 seeds at tt at hole mode's rule, the island's row at every corner, and the headroom bench at ss_cold, and records them in doc/holes.rst (about 2 CPU-hours) |
+| `python3 benches/cpu_table.py build/signoff` | prints the CPU time of every bench in each mode from the run folders of the last `signoff run`s |
 | `make rate` | measures the double-pulse resolution and the count rate at 10 % loss on transistors at tt on three workers and records them in doc/rate.rst with the datasheet's rate plot (about 35 CPU-minutes) |
 | `bash .ci/run` | installs what the project uses, then builds everything and runs every test: the Python tests and `signoff run` on each configuration in `signoff/`, side by side, each log printed in turn |
 
@@ -284,13 +286,13 @@ On a fresh machine, from the project's root:
 | Block | File | Ports |
 |---|---|---|
 | egrix_preamp | cells/egrix_preamp.spice, layout/egrix_preamp.py | IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM NB_LOAD PB_KRUM VDD VSS |
-| egrix_disc | cells/egrix_disc.spice, layout/egrix_disc.py | OUT VTH TRIM_A TRIM_B NB_DISC HIT VDD VSS |
+| egrix_disc | cells/egrix_disc.spice, layout/egrix_disc.py | OUT VTH POL TRIM_A TRIM_B NB_DISC HIT VDD VSS |
 | egrix_trimdac | cells/egrix_trimdac.spice, layout/egrix_trimdac.py | TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN NB_TRIM VCAS TRIM_A TRIM_B VDD VSS |
 | egrix_inject | cells/egrix_inject.spice, layout/egrix_inject.py | INJ INJ_EN VCAL_HI VCAL_LO CAL VDD VSS |
 | egrix_bias | cells/egrix_bias.spice, layout/egrix_bias.py | IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD VSS |
-| egrix_pixel | cells/egrix_pixel.spice | IN HIT INJ INJ_EN VCAL_HI VCAL_LO TRIM0..3 TRIM_SIGN VTH VREF_KRUM NB_LOAD NB_KRUM PB_KRUM NB_DISC NB_TRIM OUT TRIM_A TRIM_B VDD VSS |
-| egrix_channel | cells/egrix_channel.spice | IN HIT INJ INJ_EN VCAL_HI VCAL_LO TRIM0..3 TRIM_SIGN VTH VREF_KRUM IB_PRE IB_KRUM IB_DISC IB_TRIM VDD VSS |
-| egrix_island | cells/egrix_island.spice, layout/egrix_island.py | IN0..3 HIT0..3 INJ INJ_EN0..3 VCAL_HI VCAL_LO TRIM0_p..TRIM3_p TRIM_SIGN_p for each pixel p VTH VREF_KRUM IB_PRE IB_KRUM IB_DISC IB_TRIM VDD VSS |
+| egrix_pixel | cells/egrix_pixel.spice | IN HIT INJ INJ_EN VCAL_HI VCAL_LO TRIM0..3 TRIM_SIGN POL VTH VREF_KRUM NB_LOAD NB_KRUM PB_KRUM NB_DISC NB_TRIM OUT TRIM_A TRIM_B VDD VSS |
+| egrix_channel | cells/egrix_channel.spice | IN HIT INJ INJ_EN VCAL_HI VCAL_LO TRIM0..3 TRIM_SIGN POL VTH VREF_KRUM IB_PRE IB_KRUM IB_DISC IB_TRIM VDD VSS |
+| egrix_island | cells/egrix_island.spice, layout/egrix_island.py | IN0..3 HIT0..3 INJ INJ_EN0..3 VCAL_HI VCAL_LO TRIM0_p..TRIM3_p TRIM_SIGN_p for each pixel p POL VTH VREF_KRUM IB_PRE IB_KRUM IB_DISC IB_TRIM VDD VSS |
 | egrix_trim_search | rtl/egrix_trim_search.sv | clk rst_n start hit inject check trim_sign trim_mag[3:0] done out_of_range |
 | egrix_island_search | rtl/egrix_island_search.sv | clk rst_n start hit[3:0] inject check inj_en[3:0] trim_sign[3:0] trim_mag[3:0][3:0] done out_of_range[3:0] |
 
@@ -329,26 +331,27 @@ bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 
 | Pin | Direction | Level | Description |
 |---|---|---|---|
-| IN | input | about 0.6 V, the input device's Vgs | sensor input, electrons collected |
+| IN | input | about 0.6 V, the input device's Vgs | sensor input, electrons collected, or holes with POL high |
 | HIT | output | CMOS, 0 or VDD | discriminator output, high while OUT is above the threshold |
 | INJ | input | CMOS | injection strobe: its rise steps CAL from VCAL_HI to VCAL_LO |
 | INJ_EN | input | CMOS | enables the injection switch |
-| VCAL_HI, VCAL_LO | input | 0.9 to 1.0 V | injection levels, Q = -Cinj (VCAL_HI - VCAL_LO) |
+| VCAL_HI, VCAL_LO | input | 0.9 to 1.1 V | injection levels, Cinj (VCAL_HI - VCAL_LO) of electrons; the tester sets VCAL_LO above VCAL_HI for holes |
+| POL | input | CMOS, static | polarity for the whole chip: low collects electrons, high holes; it exchanges OUT and VTH at the discriminator's pair |
 | TRIM0 to TRIM3 | input | CMOS | trim magnitude, TRIM3 the most significant bit |
 | TRIM_SIGN | input | CMOS | trim sign, high raises the threshold |
-| VTH | input | about 10 mV above VREF_KRUM | threshold voltage, tuned per chip |
+| VTH | input | about 10 mV above VREF_KRUM, below it with POL high | threshold voltage, tuned per chip |
 | VREF_KRUM | input | 0.72 V | baseline of OUT, set by the Krummenacher pair |
 | IB_PRE | bias | NMOS diode to VSS, 125 nA in | preamplifier load and booster current, copied into each pixel's own load diode |
-| IB_KRUM | bias | NMOS diode to VSS, 24 nA in | Krummenacher tail |
-| IB_DISC | bias | NMOS diode array to VSS, 52 nA in | discriminator |
-| IB_TRIM | bias | NMOS diode array to VSS, set for each chip, at most 9.5 nA in | trim DAC LSB |
+| IB_KRUM | bias | NMOS diode to VSS, 24 nA in, 26 nA with POL high | Krummenacher tail |
+| IB_DISC | bias | NMOS diode array to VSS, 52 nA in, 62 nA with POL high | discriminator |
+| IB_TRIM | bias | NMOS diode array to VSS, set for each chip, at most 9.5 nA in, 11 nA with POL high | trim DAC LSB |
 | VDD, VSS | supply | 1.62 to 1.98 V | supply and ground |
 
 ## Benches
 
 The sensor is a bench model: 100 fF of kit MIM, 10 fF of which is driven by a step with a 1 ns
 edge through 50 ohm, and a leakage source of 0 or 1 nA. Charge is the integral of the step
-source's current. HIT is loaded by the clock pin of one sky130_fd_sc_hd__dfrtp_1 and the D pin
+source's current, less the 2.4 pA that the simulator's rshunt draws through it at rest. HIT is loaded by the clock pin of one sky130_fd_sc_hd__dfrtp_1 and the D pin
 of another, as the kit's transistor netlists held in reset, and 5 fF of wire: the routed trim
 search puts exactly these pins and 4.81 fF of wire on hit. The cosim bench and trim_mc run the
 logic through d_cosim with Icarus, and the island's search (island_trim) runs it with
@@ -361,14 +364,14 @@ Verilator, from a library that ngspice's vlnggen builds.
 | stability | benches/stability.sp | csa_pm_deg, booster_pm_deg, leakage_pm_deg (Tian's method) |
 | tot | benches/tot.py | threshold_e, tot_ns, the worst of codes -15, 0 and +15 with VTH tuned again at each |
 | walk | benches/walk.py | threshold_e, walk_ns, the worst of codes -15, 0 and +15 |
-| leakage | benches/leakage.py | threshold_e, shift_e, and the shifts at 5 and 10 nA |
+| leakage | benches/leakage.py | threshold_e, shift_e, and the shifts at 5 and 10 nA, in hole mode (leakage into IN) at 5, 10, 12 and 13 nA, up to the idle Ikrum/2 |
 | dac | benches/dac.py | lsb_e, range_e and both end shifts at the 9.5 nA ceiling, the LSB and range at 8.5 and 7.5 nA, and the LSB's deviation from proportional and from linear in IB_TRIM (no row) |
 | disc | benches/disc.sp | the discriminator and DAC alone: static trip point, rising delay at 3 and 30 mV of peak overdrive, trailing delay on a 0.4 mV/ns ramp and on a step, HIT's 10-90 % edges, idle current (no row) |
-| headroom | benches/headroom.py, `make headroom` | \|Vds\| - \|Vdsat\| of the signal-path devices at ss_cold and ff_hot, DAC at -15, 0 and +15 (no row, schematic names) |
+| headroom | benches/headroom.py, `make headroom` | \|Vds\| - \|Vdsat\| of the signal-path devices at ss_cold and ff_hot, DAC at -15, 0 and +15, then the least over a 6000 e- pulse; in hole mode at ss_cold in `make holes` (no row, schematic names) |
 | offset | benches/offset.py | static threshold offset of a mismatch sample, split into the OUT baseline and the discriminator (no row, `--samples 30`) |
 | channel | benches/channel.py | errors over the hit train from a supply ramp |
 | damping | benches/damping.py | OUT's return after 1500 e-, 6000 e- and a 50000 e- overload with VTH at the 1000 e- threshold: each peak, undershoot and its time, and second lobe in mV; undershoot_pct (the worse over the peak), undershoot_e (the larger undershoot over the gain a electron) and second_lobe_pct (over a 1000 e- threshold's height) |
-| cosim | benches/cosim.py | errors of the trim search on transistors at tt, with a second pixel whose HIT idles high |
+| cosim | benches/cosim.py | errors of the trim search on transistors at tt, with a second pixel whose HIT idles high and a third that needs +15, each in its own process |
 | trim_mc | benches/trim_mc.py | threshold_e, untrimmed_e, code_magnitude over 30 mismatch samples, at the IB_TRIM and LSB of the chip's rule at tt |
 | scurve | benches/scurve.py, `make scurve` | the S-curve through the discriminator on transistors with seeded noise records from .noise: width_e and its standard error, offset_e (50 % point less that of the same train noise-free), width_over_enc, and the noise hits with no charge at 350 e- (quiet_hits, quiet_rate_hz with its 95 % interval); eight workers, 1400 injections |
 | rate | benches/rate.py, `make rate` | the double-pulse resolution (resolution_ns: the interval after a 6000 e- hit beyond which a second hit's threshold stays within 10 % of a single hit's, with the threshold at each interval) and the count rate at 10 % loss of Poisson trains of 6000 e- hits (rate_10pct_mhz), with the dead times of the paralysable and non-paralysable models; three workers, no row |
@@ -381,10 +384,16 @@ Verilator, from a library that ngspice's vlnggen builds.
 | steps | benches/trimdac_steps.py, in signoff/trimdac.toml | errors (steps under half an LSB), lsb_na and each bit's weight, the drawn DAC alone at the discriminator's load voltages |
 | pulses, zout | benches/pulses.py, benches/zout.sp | the preamplifier's pulses at OUT and its output capacitance, which `make pulses` records for the disc walk bench (no row) |
 | disc_idle | benches/disc_idle.sp | TRIM_A and TRIM_B at the discriminator's trip point, the steps bench's levels (no row) |
-| inject | benches/inject.py, in signoff/inject.toml | errors of the drawn injection switch alone: the charge of every INJ edge into a held node through a Cinj-sized MIM, against Cinj (VCAL_HI - VCAL_LO) with the MIM's capacitance measured in the same run, at the tester's VCAL levels, and with INJ_EN low |
+| inject | benches/inject.py, in signoff/inject.toml | errors of the drawn injection switch alone: the charge of every INJ edge into a held node through a Cinj-sized MIM, against Cinj (VCAL_HI - VCAL_LO) with the MIM's capacitance measured in the same run, at the tester's VCAL levels, and with INJ_EN low; errors_holes the same with the levels exchanged |
 | startup | benches/startup.py, in signoff/bias.toml | errors of the drawn bias block alone from a 20 us supply ramp, its lines loaded by four pixels' schematics (benches/fixture/bias_load.spice): lines not within 1 % of their operating point 0.5 ms later, each line's settling time |
 | island | benches/island.py, in signoff/island.toml | errors of the drawn island, extracted whole: each pixel hit in turn with 6000 e- and 50000 e- after a supply ramp, missed or extra hits in the pixel hit and any hit in a neighbour; the largest disturbance at a neighbour's OUT in electrons, each shared line's largest movement, the island's power and the bench's time |
 | island_trim | benches/island_trim.py, in signoff/island.toml, `make island-trim` | the island's search in Verilator through d_cosim on the extracted island at tt against a threshold sweep of each pixel, with every edge of the logic checked against the tester's schedule (no row) |
+
+In hole mode a row's `at = {pol = 1}` sets the deck parameter pol, or SIGNOFF_POL for a bench
+script. The bench fixture then drives POL high, steps holes into the sensor, sets VTH on the
+other side of the baseline, exchanges the tester's VCAL levels and takes hole mode's bias
+(IB_KRUM 26 nA, IB_DISC 62 nA, the IB_TRIM ceiling at 11 nA); the leakage source then pushes
+current into IN. The model bench and the inject bench take both modes in one session.
 
 The benches that search for a threshold drive one ngspice session through its shared library
 (`egrix/spice.py`), with the threshold searches in `egrix/bench.py` and the measurements in
@@ -398,6 +407,7 @@ Planted faults, each a patch that signoff applies to a copy:
 | tests/faults/trimdac_bit3_seven_units.patch | bit 3 of the DAC drawn with seven units, schematic and script | monotonic of the trim DAC |
 | tests/faults/layout_cf_cinj_swapped.patch | Cf and Cinj drawn at each other's size | lvs of the preamplifier |
 | tests/faults/logic_end_check_inverted.patch | the search's end check taken with the wrong sense | rtl_bench |
+| tests/faults/pol_gate_wrong_phase.patch | the exchange's gate XSA, OUT to G1 in electron mode, driven by the wrong phase of POL, in the schematic and the layout script, so OUT meets VTH in hole mode | enc_holes |
 | tests/faults/krum_reference_one_unit.patch | the Krummenacher reference diode drawn as one unit of a two-unit stack, in the schematic and the layout script, so the return current falls | tot, a figure the model computes from the return current |
 
 ## Open items
