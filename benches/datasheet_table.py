@@ -39,7 +39,8 @@ ROWS = [
      "model bench against the channel; limit 10"),
 ]
 
-# model bench figures at every corner: (parameter, conditions, electron, hole, unit, digits)
+# model bench figures at every corner: (parameter, conditions, electron, hole, unit, digits);
+# a hole figure of None was not taken with POL high, and digits "e" prints two significant figures
 MODEL = [
     ("DAC step at 9.5 nA", "nominal pixel, the model bench's own search", "lsb_e", "lsb_holes_e",
      "carriers", 1),
@@ -49,6 +50,15 @@ MODEL = [
      "rule_search_lsb_holes_e", "carriers", 1),
     ("Offset spread before trim", "the model's budget of device mismatch", "offset_sigma_e",
      "offset_sigma_holes_e", "carriers rms", 0),
+    ("Model LSB against the channel's search", "nominal pixel", "lsb_difference_pct",
+     "lsb_difference_holes_pct", "%", 2),
+    ("S-curve width of the model's decision noise", "1000 threshold, an estimate from .noise",
+     "decision_width_e", "decision_width_holes_e", "carriers rms", 1),
+    ("Trimmed spread, model population", "10,000 pixels, 330 injections a decision, the rule's "
+     "IB_TRIM", "trimmed_rms_e", None, "e- rms", 1),
+    ("Model population in range", "the same", "in_range_percent", None, "%", 2),
+    ("Noise hits at threshold", "the same population, mean a pixel, an estimate from .noise",
+     "noise_hit_rate_hz", None, "Hz", "e"),
 ]
 
 
@@ -77,17 +87,22 @@ def model_values(build):
     return found
 
 
+def number(value, digits):
+    return f"{value:.1e}" if digits == "e" else f"{value:.{digits}f}"
+
+
 def cell(values, digits, corners=CORNERS):
     """Min (corner), typ, max (corner) text of {corner: value}."""
     present = [corner for corner in corners if corner in values]
     if not present:
         return "", "", ""
-    typical = f"{values['tt']:.{digits}f}" if "tt" in values else ""
+    typical = number(values["tt"], digits) if "tt" in values else ""
     if len(present) == 1:
         return "", typical, ""
     low = min(present, key=lambda corner: values[corner])
     high = max(present, key=lambda corner: values[corner])
-    return (f"{values[low]:.{digits}f} ({low})", typical, f"{values[high]:.{digits}f} ({high})")
+    return (f"{number(values[low], digits)} ({low})", typical,
+            f"{number(values[high], digits)} ({high})")
 
 
 def spread_text(values, digits):
@@ -133,13 +148,15 @@ def main():
         rows.append([name, conditions, spread_text(pick[electron], digits),
                      spread_text(pick[hole], digits), unit, source])
     for name, conditions, electron, hole, unit, digits in MODEL:
+        figures = [figure for figure in (electron, hole) if figure]
         pick = {figure: {corner: model[corner][figure] for corner in CORNERS if figure in model[corner]}
-                for figure in (electron, hole)}
+                for figure in figures}
         for figure, found in pick.items():
             if len(found) != len(CORNERS):
                 raise SystemExit(f"the model bench printed {figure} at {len(found)} corners")
-        rows.append([name, conditions, spread_text(pick[electron], digits),
-                     spread_text(pick[hole], digits), unit, "model bench, channel transistors"])
+        holes = spread_text(pick[hole], digits) if hole else "not taken with POL high"
+        rows.append([name, conditions, spread_text(pick[electron], digits), holes, unit,
+                     "model bench, from the channel's transistors"])
     for name, conditions, row, unit, digits, limit in [
             ("Threshold spread after trim", "1000 target, 30 mismatch samples, IB_TRIM by the rule",
              "dispersion", "carriers rms", 1, "limit 40"),

@@ -762,6 +762,8 @@ def main():
     # given way to the discriminator's.
     channel.load()
     channel.polarity(True)
+    # the rule scales steps measured at 9.5 nA, so the DAC stays there, below hole mode's ceiling
+    channel.set(ib_trim=IB_TRIM_CEILING)
     channel.calibrate()
     holes_rest = baseline(channel)
     holes_leakage = leakage_v_per_a(channel, holes_rest)

@@ -76,7 +76,7 @@ Pins
      - threshold voltage, set once a chip
    * - VREF_KRUM
      - input
-     - 0.72 V
+     - 0.72 V, 0.74 V with POL high
      - baseline of the preamplifier output
    * - IB_PRE
      - bias
@@ -154,7 +154,7 @@ Electrical characteristics
 --------------------------
 
 Each row is given in both modes: electrons with POL low, and holes with POL high at hole mode's
-bias (IB_KRUM 26 nA, IB_DISC 62 nA, IB_TRIM's ceiling 11 nA). Typ is tt; min and max are over
+settings (VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC 62 nA, IB_TRIM's ceiling 11 nA). Typ is tt; min and max are over
 the five corners, with the corner in brackets. "Channel" means the channel's configuration,
 signoff/egrix.toml, whose benches simulate all five blocks as their drawn and extracted
 netlists. The rows that take the DAC at codes -15 and +15 run at their mode's IB_TRIM ceiling.

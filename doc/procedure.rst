@@ -203,6 +203,12 @@ chip, and the steps above then run with these changes:
    * - Bias
      - IB_KRUM 24 nA, IB_DISC 52 nA
      - IB_KRUM 26 nA, IB_DISC 62 nA, because the return is slower with holes
+   * - VREF_KRUM
+     - 0.72 V
+     - 0.74 V, for the headroom of the tails and the DAC with the pulse and VTH below it
+   * - IB_TRIM ceiling
+     - 9.5 nA
+     - 11 nA, because the DAC's step is smaller in holes
    * - Injection levels
      - VCAL_LO below VCAL_HI
      - VCAL_LO above VCAL_HI, so that INJ's rise carries holes inside the capture window
@@ -219,7 +225,7 @@ chip, and the steps above then run with these changes:
 The trim codes, TRIM_SIGN included, keep their meaning: a set code raises the overdrive that the
 discriminator's pair needs in either mode, so the search and its schedule are the same. A pixel's
 offset is not the same in the two modes, because the baseline's part of it changes sign, so a
-chip used in both modes is trimmed in each and keeps two sets of codes. POL and the hole-mode bias
+chip used in both modes is trimmed in each and keeps two sets of codes. POL and the hole-mode settings
 are set before step 1, and POL never moves during a measurement; a change of mode on a powered
 chip was not simulated. The
 injection scale in hole mode is @SCALE_HOLES@ of VCAL step per 1000 holes at tt

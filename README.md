@@ -340,7 +340,7 @@ bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 | TRIM0 to TRIM3 | input | CMOS | trim magnitude, TRIM3 the most significant bit |
 | TRIM_SIGN | input | CMOS | trim sign, high raises the threshold |
 | VTH | input | about 10 mV above VREF_KRUM, below it with POL high | threshold voltage, tuned per chip |
-| VREF_KRUM | input | 0.72 V | baseline of OUT, set by the Krummenacher pair |
+| VREF_KRUM | input | 0.72 V, 0.74 V with POL high | baseline of OUT, set by the Krummenacher pair |
 | IB_PRE | bias | NMOS diode to VSS, 125 nA in | preamplifier load and booster current, copied into each pixel's own load diode |
 | IB_KRUM | bias | NMOS diode to VSS, 24 nA in, 26 nA with POL high | Krummenacher tail |
 | IB_DISC | bias | NMOS diode array to VSS, 52 nA in, 62 nA with POL high | discriminator |
@@ -391,8 +391,8 @@ Verilator, from a library that ngspice's vlnggen builds.
 
 In hole mode a row's `at = {pol = 1}` sets the deck parameter pol, or SIGNOFF_POL for a bench
 script. The bench fixture then drives POL high, steps holes into the sensor, sets VTH on the
-other side of the baseline, exchanges the tester's VCAL levels and takes hole mode's bias
-(IB_KRUM 26 nA, IB_DISC 62 nA, the IB_TRIM ceiling at 11 nA); the leakage source then pushes
+other side of the baseline, exchanges the tester's VCAL levels and takes hole mode's settings
+(VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC 62 nA, the IB_TRIM ceiling at 11 nA); the leakage source then pushes
 current into IN. The model bench and the inject bench take both modes in one session.
 
 The benches that search for a threshold drive one ngspice session through its shared library
