@@ -24,8 +24,8 @@ IB_TRIM = 8.79e-9
 SEARCH_LSB = 105.09
 # the same rule applied to the population in hole mode, above the electrons' ceiling of 9.5 nA
 # and under hole mode's 11 nA
-HOLE_IB_TRIM = 10.35e-9
-HOLE_SEARCH_LSB = 98.21
+HOLE_IB_TRIM = 10.39e-9
+HOLE_SEARCH_LSB = 100.25
 
 
 def same_draw(reference, values, stage):
