@@ -879,8 +879,8 @@ specification's limits, on the extracted channel at every corner where the row r
 mode. The trimmed spread's 30 samples and the island's row in hole mode do not fit in CI's time
 and are recorded by ``make holes`` (doc/holes.rst). R60, V1, V2 and V6 of the plan are taken into
 the design as below, and E1 and H1 to H4 were met on the way. Figures without a run named come from
-``signoff sim`` of the named benches with POL high at the five corners on the tree that became
-7ee8b37, every drawn block extracted; the README's CI run gives the same figures.
+``signoff sim`` of the named benches with POL high at the five corners on 402c74e, every drawn
+block extracted; the README's CI run gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -941,8 +941,9 @@ the design as below, and E1 and H1 to H4 were met on the way. Figures without a 
        HIT fell 28 ns after OUT crossed the level against 18 ns, because OUT then reaches the
        pair through its mirror. Tries at ss_hot, code -15: IB_DISC 62 nA gave 204.7 ns, IB_KRUM
        26 nA 198.5 ns with ENC 179.6 e-, 25 and 62 nA 198.8 ns, 25 and 70 nA 195.9 ns with
-       8.85 uW at tt. Hole mode now takes IB_KRUM 26 nA and IB_DISC 62 nA: ToT 193.4 ns, ENC
-       178.3 e- at ss_hot, 8.63 uW at tt.
+       8.85 uW at tt. Hole mode now takes IB_KRUM 26 nA and IB_DISC 62 nA, with VREF_KRUM at
+       0.74 V (H3) and the IB_TRIM ceiling at 11 nA: ToT 191.0 ns and ENC 178.1 e- at
+       ss_hot, 8.71 uW at tt. The electron mode's settings are unchanged.
      - tot_holes, enc_holes, power_holes
    * - H2
      - serious
@@ -953,11 +954,15 @@ the design as below, and E1 and H1 to H4 were met on the way. Figures without a 
    * - H3
      - moderate
      - OUT falls in hole mode, toward the input cascode's edge.
-     - The headroom bench at ss_cold in hole mode on the schematic: OUT falls 101.5 mV for 6000
-       holes at IB_KRUM 24 nA, and the least margin over the pulse is 51.8 mV, the
-       discriminator's tail. VREF_KRUM stays at 0.72 V, so electron mode is not judged again
-       for it. A 50000-hole overload at ss_cold takes OUT to 0.13 V, and it returns in about
-       0.7 us with one hit and none after it; the channel bench finds no error at any corner.
+     - The headroom bench at ss_cold in hole mode on the schematic, at hole mode's bias with
+       VREF_KRUM at 0.72 V: OUT fell 100.7 mV for 6000 holes with 99.7 mV left on the input
+       cascode, but the Krummenacher tail kept 41.1 mV beyond Vdsat over the pulse, the
+       discriminator's tail 44.0 mV and the DAC's units 41.0 mV at code -15 (VTH at 686 mV),
+       against the bench's aim of 50 mV. At 0.74 V every margin is 55.6 mV or more (0.76 V gave
+       56.0 mV), so hole mode's tester sets VREF_KRUM 0.74 V. Electron mode keeps 0.72 V and is
+       not judged again for it. A 50000-hole overload at ss_cold takes OUT to 0.14 V, and HIT
+       falls 0.73 us later, OUT returning 16 mV past its baseline, away from VTH, with no hit
+       after it; the channel bench finds no error at any corner.
      - ``make holes``, function_holes
    * - H4
      - moderate

@@ -3,13 +3,13 @@ Hole-mode rows outside CI
 
 .. Written by make holes through benches/holes_record.py. Edit the generator, not this file.
 
-make holes ran on the tree of d898792 with changes not yet committed with POL high, the tester's
-VCAL levels exchanged and every drawn block extracted, except the headroom bench, which names
-devices as in the schematic and runs on it. The trimmed spread takes 30 mismatch samples at tt
-with the seeds of CI's own 30, so its pixels are the same draws as the electron-mode row's.
-IB_TRIM is 10.35 nA and the search's LSB 98.21 e-, the chip's rule applied to the model
-population in hole mode. The island is extracted whole and hit in turn, as in electron mode. The
-95 % interval of each sigma is the chi-square interval of the sample sigma.
+make holes ran on the tree of ec6f2c5, with POL high, the tester's VCAL levels exchanged and
+every drawn block extracted, except the headroom bench, which names devices as in the schematic
+and runs on it. The trimmed spread takes 30 mismatch samples at tt with the seeds of CI's own
+30, so its pixels are the same draws as the electron-mode row's. IB_TRIM is 10.39 nA and the
+search's LSB 100.25 h+, the chip's rule applied to the model population in hole mode. The island
+is extracted whole and hit in turn, as in electron mode. Charges are in holes (h+). The 95 %
+interval of each sigma is the chi-square interval of the sample sigma.
 
 Rows
 ----
@@ -23,11 +23,11 @@ Rows
      - Status
    * - dispersion
      - at most 40
-     - 28.9 e- rms (23.1 to 38.9)
+     - 29.3 h+ rms (23.3 to 39.3)
      - met
    * - dispersion_mean
      - at least 940, at most 1060
-     - 997.9 e-
+     - 998.7 h+
      - met
    * - trim_range
      - at most 12
@@ -35,7 +35,7 @@ Rows
      - met
    * - untrimmed
      - reported
-     - 425 e- rms (339 to 572)
+     - 434 h+ rms (346 to 583)
      - 
    * - island function
      - at most 0
@@ -93,28 +93,28 @@ Island
    * - tt
      - 0
      - 14.3
-     - 7.54
+     - 7.55
    * - ss_cold
      - 0
-     - 19.1
-     - 6.63
+     - 15.9
+     - 6.64
    * - ss_hot
      - 0
-     - 18.8
-     - 6.69
+     - 19.0
+     - 6.70
    * - ff_cold
      - 0
-     - 11.1
+     - 11.2
      - 8.41
    * - ff_hot
      - 0
-     - 13.4
+     - 13.5
      - 8.60
 
 Headroom
 --------
 
-At ss_cold with POL high, OUT falls 100.7 mV for 6000 holes, and the least margin of |Vds| -
-|Vdsat| over that pulse among the signal path's saturated devices is 41.1 mV (the pull-up XPU,
-which DEC's flip takes out of saturation, left out). At idle the least margins are 41.0, 57.2
-and 57.2 mV at codes -15, 0 and +15.
+At ss_cold with POL high, OUT falls 99.0 mV for 6000 holes, and the least margin of |Vds| -
+|Vdsat| over that pulse among the signal path's saturated devices is 55.6 mV (the pull-up XPU,
+which DEC's flip takes out of saturation, left out). At idle the least margins are 57.0, 59.2
+and 59.2 mV at codes -15, 0 and +15.

@@ -4,13 +4,12 @@ Trim search over a model population
 .. Written by make population through egrix/population.py. Edit the generator, not this file.
 
 The trim search of rtl/egrix_trim_search.sv was run in Verilator on 100,000 model pixels in each
-mode with 330 injections a decision, the production count, on the tree of 7ee8b37 with changes
-not yet committed. A model pixel has no slow loop to recover, so the harness
-(rtl/harness/egrix_population.cpp) runs the search with 8 cycles between injections and 1 cycle
-of settling after a code change. On the chip a slot of 330 injections 20 us apart after 40 us of
-settling takes 6.64 ms, so the six slots of a pixel take 39.8 ms and an island of four 159.4 ms.
-Every figure below comes from the model, not from transistors, and was made by the run that
-wrote this file.
+mode with 330 injections a decision, the production count, on the tree of ec6f2c5. A model pixel
+has no slow loop to recover, so the harness (rtl/harness/egrix_population.cpp) runs the search
+with 8 cycles between injections and 1 cycle of settling after a code change. On the chip a slot
+of 330 injections 20 us apart after 40 us of settling takes 6.64 ms, so the six slots of a pixel
+take 39.8 ms and an island of four 159.4 ms. Every figure below comes from the model, not from
+transistors, and was made by the run that wrote this file.
 
 A pixel's threshold at code c is the nominal threshold plus its offset plus the weights of the
 set bits of abs(c), taken from the row of the sign of c. Bit b is built from 2^b units drawn
@@ -92,7 +91,7 @@ Results
    noise_free_rms_e, 30.38, "trimmed rms had every decision been noise-free (e-)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 196.2, "CPU time of the harness (s)"
+   search_cpu_s, 148.9, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330
@@ -145,12 +144,12 @@ Inputs
 .. csv-table::
    :header: Input, Value
 
-   offset rms, 373.02 h+
+   offset rms, 380.231 h+
    DAC unit mismatch (relative rms of one unit), 0.0346547
    pixel gain (relative rms), 0.00682147
    pixel first stage (relative rms), 0.0354616
-   nominal LSB, 97.781 h+
-   S-curve width, the noise of each decision, 152.714 h+ rms
+   nominal LSB, 99.6713 h+
+   S-curve width, the noise of each decision, 152.383 h+ rms
    S-curve offset, 0 h+
    target, 1000 h+
    nominal threshold at code 0, 1000 h+
@@ -171,13 +170,13 @@ The model bench measured the DAC at 9.5 nA, and the step is taken as proportiona
 .. csv-table::
    :header: Figure, Value
 
-   IB_TRIM, 10.352 nA
-   LSB there, 97.78 h+
-   full-scale shift, 1467 h+ (3.932 offset sigmas)
+   IB_TRIM, 10.392 nA
+   LSB there, 99.67 h+
+   full-scale shift, 1495 h+ (3.932 offset sigmas)
    full-scale shift spread (relative rms), 0.0372
    offsets within their own full-scale shift by integration, 99.9900 %
    pixels in range by integration, 99.99419 %
-   LSB of the channel's own threshold search there, 98.21 h+
+   LSB of the channel's own threshold search there, 100.25 h+
 
 Results
 ~~~~~~~
@@ -187,18 +186,18 @@ Results
 
    pixels, 100000, "pixels trimmed"
    untrimmed_mean_e, 1001, "threshold mean at code 0 (h+)"
-   untrimmed_rms_e, 370.9, "threshold rms at code 0 (h+)"
+   untrimmed_rms_e, 378, "threshold rms at code 0 (h+)"
    trimmed_mean_e, 1000, "threshold mean at the chosen code, pixels in range (h+)"
-   trimmed_rms_e, 30.38, "threshold rms at the chosen code, pixels in range (h+)"
-   trimmed_worst_e, 94.52, "largest distance from the target, pixels in range (h+)"
+   trimmed_rms_e, 30.9, "threshold rms at the chosen code, pixels in range (h+)"
+   trimmed_worst_e, 96.35, "largest distance from the target, pixels in range (h+)"
    in_range_percent, 99.9910, "share of pixels in range (%)"
    out_of_range, 9, "pixels with out_of_range set"
    out_of_range_low, 5, "of which at code -15"
    out_of_range_high, 4, "of which at code +15"
-   noise_free_rms_e, 28.54, "trimmed rms had every decision been noise-free (h+)"
+   noise_free_rms_e, 29.1, "trimmed rms had every decision been noise-free (h+)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 186.3, "CPU time of the harness (s)"
+   search_cpu_s, 157.1, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330
@@ -214,25 +213,25 @@ Codes
    -14, 12
    -13, 26
    -12, 83
-   -11, 189
-   -10, 329
+   -11, 190
+   -10, 328
    -9, 630
-   -8, 1199
-   -7, 1857
-   -6, 3024
+   -8, 1198
+   -7, 1856
+   -6, 3026
    -5, 4493
-   -4, 6031
-   -3, 7686
-   -2, 8982
-   -1, 10149
-   0, 10531
+   -4, 6035
+   -3, 7680
+   -2, 8979
+   -1, 10155
+   0, 10534
    +1, 10162
-   +2, 9016
-   +3, 7797
-   +4, 6018
-   +5, 4441
-   +6, 3025
-   +7, 1906
+   +2, 9020
+   +3, 7794
+   +4, 6013
+   +5, 4445
+   +6, 3019
+   +7, 1908
    +8, 1128
    +9, 634
    +10, 342
