@@ -175,7 +175,54 @@ from the records that each row names.
      - Holes, min / typ / max
      - Unit
      - Source
-@RECORDS@
+   * - Threshold spread after trim
+     - 100 mismatch samples of ``make dispersion``, IB_TRIM by the rule
+     - 28.5 / 32.4 / 37.6
+     - not run with POL high
+     - e- rms
+     - channel, tt only, doc/dispersion.rst, before the exchange; min and max the 95 % interval
+   * - Threshold spread after trim, as production runs it
+     - 100,000 model pixels at 330 injections a decision, IB_TRIM by the rule
+     - - / 32.1 / -
+     - - / 30.9 / -
+     - carriers rms
+     - model, ``make population`` on ec6f2c5 at tt, 99.991 % in range in each mode (doc/population.rst)
+   * - Threshold spread before trim
+     - 200 samples of ``make mismatch``
+     - 347 / 381 / 423
+     - not run with POL high
+     - e- rms
+     - channel, tt only, doc/mismatch.rst on 7e56a99; min and max the 95 % interval
+   * - Discriminator idle current
+     - 18 mV below its trip point
+     - 638 (ss_cold) / 660 / 725 (ff_hot)
+     - not run with POL high
+     - nA
+     - benches/disc.sp on 175746c, discriminator and DAC extracted
+   * - Discriminator rising delay
+     - 3 mV of peak overdrive
+     - 116 (ff_hot) / 124 / 151 (ss_cold)
+     - not run with POL high
+     - ns
+     - the same
+   * - HIT rise time, 10 to 90 %
+     - two flop inputs and 5 fF
+     - 0.78 (tt) / 0.78 / 1.45 (ff_hot)
+     - not run with POL high
+     - ns
+     - the same
+   * - S-curve width, an estimate from .noise
+     - 1000 e- threshold, through the discriminator
+     - 137.6 (ff_cold) / 146.6 / 174.2 (ss_hot)
+     - not run with POL high
+     - e- rms
+     - transistors with seeded noise, ``make scurve`` on a1f9f96, before the exchange
+   * - Threshold for 1 Hz of noise hits a pixel
+     - 
+     - 730 (ff_cold) / 813 / 920 (ss_hot)
+     - not run with POL high
+     - e-
+     - model, ``make scurve`` on a1f9f96, before the exchange
 
 Noise
 ~~~~~

@@ -932,7 +932,11 @@ block extracted; the README's CI run gives the same figures.
        with G1 hangs 0.65 fF heavier in the island's pixel. At ss_hot, extracted, ENC is
        176.8 e- and ToT 179.3 ns, 0.5 % and 0.8 % above 176.0 e- and 177.9 ns on c7057ae's
        circuit with the same charge reading (``signoff sim`` of noise and tot on both trees).
-     - enc, tot
+       At ss_cold both devices of a gate pass 0.72 V near their threshold, and the gates'
+       resistance slows the discriminator bench's rising delay at 3 mV of overdrive from 137
+       to 150.6 ns and at 30 mV from 69.1 to 80.9 ns (benches/disc.sp on 175746c against
+       7f950d6); wider or low-threshold gates were not tried.
+     - enc, tot, walk
    * - H1
      - serious
      - Hole mode's return is slower than the electrons': at IB_KRUM 24 nA and IB_DISC 52 nA ToT

@@ -706,3 +706,44 @@ c7057ae's circuit with only this change, ENC at ss_hot reads 176.0 e- where the 
 de09793 printed 172.8 e-, and ToT at ss_hot 177.9 ns where it printed 178.1 ns (signoff sim
 noise tot at ss_hot on that tree). Every figure of the README and the datasheet is from a run
 with the correction.
+
+Hole mode's ToT over the limit at ss_hot
+----------------------------------------
+
+With the exchange drawn and the electrons' settings, ToT for 6000 holes at a 1000-hole threshold
+was 210.2 ns at ss_hot at code -15, against 200 ns, where electrons gave 179.3 ns (tot bench,
+extracted). Between half and a fifth of the peak OUT returned at 661 mV/us against 851 mV/us
+for electrons, and HIT fell 28 ns after OUT crossed the level against 18 ns, because OUT then
+drives the pair's diode side and reaches TRIM_A through the mirror. At the peak the
+Krummenacher pair's off side carried 2.3 nA in hole mode and 2.8 nA in electron mode, but further
+down the return the off side carried more in hole mode (5.0 against 4.0 nA 60 mV from the
+baseline at ss_hot on the schematic), and the net discharge of IN there was 6.5 against 7.8 nA.
+
+Hole mode now has its own settings, which the tester sets with POL: IB_KRUM 26 nA and IB_DISC
+62 nA. Tries at ss_hot and code -15: IB_DISC 62 nA alone gave 204.7 ns, IB_KRUM 26 nA alone
+198.5 ns with ENC 179.6 e-, 25 and 62 nA 198.8 ns, 25 and 70 nA 195.9 ns with 8.85 uW at tt,
+and 26 and 62 nA 193.4 ns. With VREF_KRUM at 0.74 V (below) it is 191.0 ns, with ENC 178.1 e-
+and 8.71 uW at tt. The tot_holes, enc_holes and power_holes rows cover it.
+
+Hole mode's tails short of headroom at ss_cold
+----------------------------------------------
+
+At hole mode's bias with VREF_KRUM at 0.72 V, the headroom bench at ss_cold left the
+Krummenacher tail 41.1 mV beyond Vdsat while 6000 holes took OUT down, the discriminator's tail
+44.0 mV, and the DAC's units 41.0 mV at code -15, where VTH sat at 686 mV, against the bench's
+aim of 50 mV. In hole mode the pulse and VTH both lie below the baseline, so the pair's common
+source and the DAC's cascode gate sit lower than in electron mode. Hole mode's VREF_KRUM is now
+0.74 V, and every margin is 55.6 mV or more (make holes, doc/holes.rst).
+
+CI past the machine's memory
+----------------------------
+
+The first CI run with hole mode was stopped by the kernel's out-of-memory killer, which took three
+of the five model bench processes. Each had grown to 2.3 GB, because ngspice keeps every circuit
+that a session has sourced and the model bench, taking both modes in one session, sources a
+dozen copies of the extracted channel and the discriminator's fixture. Five of them beside the
+island's five runs and the S-curve bench's workers took the machine past its 23 GB. The model
+bench now removes each circuit before sourcing the next (Session.replace): at ss_hot its process
+peaked at 360 MB, and its 164 figures came out equal to those of a run that kept every circuit.
+The same removal in the cosim bench made its hole-mode pixel at +15 end one code low, so only the
+model bench removes circuits.

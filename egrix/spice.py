@@ -46,6 +46,8 @@ class Session:
         self.lines = []
         self.log = log
         self.dead = False
+        self.loaded = False
+        self.replace = False
         library = ctypes.CDLL(os.environ.get("EGRIX_LIBNGSPICE", "libngspice.so.0"))
         library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
@@ -88,7 +90,17 @@ class Session:
         return [line.split(" ", 1)[1] if " " in line else "" for line in new]
 
     def load(self, path):
+        """Source a deck; with replace set, it becomes the session's one circuit.
+
+        ngspice keeps every circuit it has sourced, and an extracted channel holds hundreds of
+        megabytes. The cosimulation's hole-mode search at +15 ended one code low when its
+        circuits before had been removed, so only a bench that sets replace drops them.
+        """
+        if self.replace and self.loaded:
+            self.command("destroy all")
+            self.command("remcirc")
         self.command(f"source {path}")
+        self.loaded = True
 
     def vector(self, name):
         info = self.library.ngGet_Vec_Info(name.encode())
