@@ -137,18 +137,56 @@ Each bias current enters the diode that is its own bias line in egrix_bias, and 
 a MOS capacitor of 0.8 to 1.0 pF at tt. IB_PRE enters an NMOS diode, and each preamplifier copies
 that line into a PMOS load diode of its own with its own 1.0 pF, so pixels share no line whose
 loads' drains swing with OUT. VTH is tuned once a chip so that the population's median fires
-at the 1000 e- target with every code at 0, 730 mV at tt. The injection scale is 56.5 mV of
+at the 1000 e- target with every code at 0, @VTH_E@ at tt. The injection scale is @SCALE_E@ of
 VCAL step per 1000 e- at tt, and moves with the MIM corner. IB_TRIM is set for each chip from
-VTH scans of its pixels (doc/procedure.rst), 8.79 nA at tt and 8.04 to 9.31 nA over the corners
-in the model bench's emulation of the rule; the rows that take the DAC at codes -15 and +15 are
-held at the 9.5 nA ceiling. The NB_DISC and NB_TRIM diodes are series-parallel arrays of their
-copies' units, which keeps every pixel's DAC step within 3.6 % rms of the others at tt.
+VTH scans of its pixels (doc/procedure.rst), @RULE_E@ in the model bench's emulation of the
+rule; the rows that take the DAC at codes -15 and +15 are held at the 9.5 nA ceiling. The
+NB_DISC and NB_TRIM diodes are series-parallel arrays of their copies' units, which keeps every
+pixel's DAC step within 3.6 % rms of the others at tt.
 
-The channel has one setting, IB_PRE 125 nA and IB_KRUM 24 nA, whose 12 nA of discharge gives a
-ToT of 178 ns at ss_hot against 200 ns (the CI run of 54fb819, extracted). A discharge boosted while HIT is high would allow a lower idle
-IB_KRUM and settings for low noise and low power, but with the boost steered in the CSA phase
-margin fell to 27 to 56 deg at ff_cold on the schematic preamplifier and bias block of a study
-on 40c4488, so it was not kept (doc/failures.rst).
+The channel has two settings, one a mode, which the tester sets with POL:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Input
+     - Electrons
+     - Holes
+     - Why
+   * - IB_PRE
+     - 125 nA
+     - 125 nA
+     -
+   * - IB_KRUM
+     - 24 nA
+     - 26 nA
+     - the return is slower with holes (doc/failures.rst)
+   * - IB_DISC
+     - 52 nA
+     - 62 nA
+     - HIT's fall comes through the pair's mirror with holes
+   * - VREF_KRUM
+     - 0.72 V
+     - 0.74 V
+     - headroom of the tails and the DAC with the pulse and VTH below the baseline
+   * - IB_TRIM ceiling
+     - 9.5 nA
+     - 11 nA
+     - the DAC's step is about a fifth smaller in holes
+   * - VTH at tt
+     - @VTH_E@
+     - 729.1 mV
+     - the median's 1000-carrier threshold, on the signal's side of the baseline
+   * - VCAL_LO
+     - below VCAL_HI
+     - above VCAL_HI
+     - INJ's rise carries the mode's carriers
+
+A discharge boosted while HIT is high would allow a lower idle IB_KRUM and settings for low
+noise and low power, but with the boost steered in the CSA phase margin fell to 27 to 56 deg at
+ff_cold on the schematic preamplifier and bias block of a study on 40c4488, so it was not kept
+(doc/failures.rst).
 
 Electrical characteristics
 --------------------------
@@ -574,7 +612,7 @@ straps.
    |          bump pad on IN0           |  | IB_DISC     |  |          bump pad on IN1           |
    +------------------------------------+  | VCAL_LO     |  +------------------------------------+
                                            | VCAL_HI INJ |
-                                           | VTH         |<-- egrix_bias at the centre
+                                           | VTH POL     |<-- egrix_bias at the centre
    +------------------------------------+  | VREF_KRUM   |  +------------------------------------+
    | pixel 2, mirrored                  |--| IB_KRUM     |--| pixel 3, turned                    |
    |          bump pad on IN2           |  | PB_KRUM     |  |          bump pad on IN3           |
@@ -643,6 +681,46 @@ pixel is hit, in electrons of the pixels' own OUT gain at 6000 e- (19.9 uV/e at 
 shared line moves less than 0.26 mV (PB_KRUM at ff_cold), NB_LOAD 0.08 mV, NB_TRIM 0.014 mV
 and VTH 0.10 mV. In the extracted island no pixel's IN, OUT or HIT couples to another pixel's,
 and no IN couples to HIT, INJ, INJ_EN or a trim line.
+
+POL runs beside the other shared lines to every pixel's discriminator. In hole mode the same
+bench, with POL high and hole mode's settings, gives the figures below (``make holes`` on
+ec6f2c5, doc/holes.rst). The disturbance is then a neighbour's OUT falling below its baseline,
+toward its threshold, in holes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure, hole mode
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Missed, extra and neighbour hits (row: 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Largest disturbance at a neighbour's OUT, holes
+     - 14.3
+     - 15.9
+     - 19.0
+     - 11.2
+     - 13.5
+   * - Island power, uW
+     - 30.2
+     - 26.5
+     - 26.8
+     - 33.6
+     - 34.4
+   * - Power a pixel, uW
+     - 7.55
+     - 6.64
+     - 6.70
+     - 8.41
+     - 8.60
 
 .. list-table::
    :header-rows: 1

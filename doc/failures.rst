@@ -745,5 +745,7 @@ dozen copies of the extracted channel and the discriminator's fixture. Five of t
 island's five runs and the S-curve bench's workers took the machine past its 23 GB. The model
 bench now removes each circuit before sourcing the next (Session.replace): at ss_hot its process
 peaked at 360 MB, and its 164 figures came out equal to those of a run that kept every circuit.
-The same removal in the cosim bench made its hole-mode pixel at +15 end one code low, so only the
-model bench removes circuits.
+The second run then lost an island process the same way: three copies of the extracted island
+took 2.4 GB each, and with the removal the island bench peaked at 846 MB at tt in hole mode with
+its 19 figures equal to those of make holes. The same removal in the cosim bench made its
+hole-mode pixel at +15 end one code low, so only these two benches remove circuits.

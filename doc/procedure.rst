@@ -214,7 +214,7 @@ chip, and the steps above then run with these changes:
      - VCAL_LO above VCAL_HI, so that INJ's rise carries holes inside the capture window
    * - VTH
      - above VREF_KRUM (730 mV at tt)
-     - below VREF_KRUM (@VTH_HOLES@ at tt), stepped until half of the pixels fire
+     - below VREF_KRUM (729.1 mV at tt, 10.9 mV under 0.74 V), stepped until half of the pixels fire
    * - End check
      - VCAL_LO one LSB up, toward VCAL_HI
      - VCAL_LO one LSB down, toward VCAL_HI
@@ -223,14 +223,18 @@ chip, and the steps above then run with these changes:
      - the same rule on the chip's scans in hole mode
 
 The trim codes, TRIM_SIGN included, keep their meaning: a set code raises the overdrive that the
-discriminator's pair needs in either mode, so the search and its schedule are the same. A pixel's
-offset is not the same in the two modes, because the baseline's part of it changes sign, so a
-chip used in both modes is trimmed in each and keeps two sets of codes. POL and the hole-mode settings
-are set before step 1, and POL never moves during a measurement; a change of mode on a powered
-chip was not simulated. The
-injection scale in hole mode is @SCALE_HOLES@ of VCAL step per 1000 holes at tt
-(cosim bench), and leakage into IN is compensated up to the idle Ikrum/2, 13 nA at hole mode's
-26 nA.
+discriminator's pair needs in either mode, so the search and its schedule are the same. A
+pixel's offset is not the same in the two modes, because the baseline's part of it changes sign,
+so a chip used in both modes is trimmed in each and keeps two sets of codes. POL and the
+hole-mode settings are set before step 1, and POL never moves during a measurement. A change of
+mode on a powered chip was not simulated.
+
+The injection scale in hole mode is 55.7 mV of VCAL step per 1000 holes at tt (cosim bench with
+POL high, extracted), and leakage into IN is compensated up to the idle Ikrum/2, 13 nA at hole
+mode's 26 nA.
+
+At tt the rule in hole mode asks for @HOLE_RULE@, and the 30 samples of ``make holes``
+trim to 29.3 h+ rms with codes from -6 to +11 (doc/holes.rst).
 
 Figures of the production trim
 ------------------------------
