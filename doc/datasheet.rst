@@ -3,7 +3,7 @@ Egrix readout channel
 
 Egrix is one readout channel of a hybrid-pixel X-ray inspection chip on SKY130 at 1.8 V. A
 charge-sensitive preamplifier with Krummenacher feedback integrates the electrons collected from
-the sensor and returns to its baseline at constant current, so the width of the discriminator's
+the sensor, or its holes with POL high, and returns to its baseline at constant current, so the width of the discriminator's
 pulse (time over threshold, ToT) measures the charge. A two-stage discriminator with a
 push-pull output drives HIT, a 4-bit-plus-sign current DAC trims each channel's threshold, and a
 successive-approximation trim search on the chip sets the code in production
@@ -137,10 +137,10 @@ Each bias current enters the diode that is its own bias line in egrix_bias, and 
 a MOS capacitor of 0.8 to 1.0 pF at tt. IB_PRE enters an NMOS diode, and each preamplifier copies
 that line into a PMOS load diode of its own with its own 1.0 pF, so pixels share no line whose
 loads' drains swing with OUT. VTH is tuned once a chip so that the population's median fires
-at the 1000 e- target with every code at 0, @VTH_E@ at tt. The injection scale is @SCALE_E@ of
+at the 1000 e- target with every code at 0, 729.8 mV at tt. The injection scale is 55.6 mV of
 VCAL step per 1000 e- at tt, and moves with the MIM corner. IB_TRIM is set for each chip from
-VTH scans of its pixels (doc/procedure.rst), @RULE_E@ in the model bench's emulation of the
-rule; the rows that take the DAC at codes -15 and +15 are held at the 9.5 nA ceiling. The
+VTH scans of its pixels (doc/procedure.rst), 8.79 nA at tt and 8.04 to 9.31 nA over the corners
+in the model bench's emulation of the rule, and 10.39 nA and 9.53 to 10.96 nA in hole mode; the rows that take the DAC at codes -15 and +15 are held at the 9.5 nA ceiling. The
 NB_DISC and NB_TRIM diodes are series-parallel arrays of their copies' units, which keeps every
 pixel's DAC step within 3.6 % rms of the others at tt.
 
@@ -175,7 +175,7 @@ The channel has two settings, one a mode, which the tester sets with POL:
      - 11 nA
      - the DAC's step is about a fifth smaller in holes
    * - VTH at tt
-     - @VTH_E@
+     - 729.8 mV
      - 729.1 mV
      - the median's 1000-carrier threshold, on the signal's side of the baseline
    * - VCAL_LO
@@ -200,7 +200,9 @@ Charges are in electrons or in holes, as the mode collects.
 
 .. include:: datasheet_characteristics.rst
 
-The table above is written by benches/datasheet_table.py from @RUNS@. The figures below come
+The table above is written by benches/datasheet_table.py from the run folders of the CI run of
+c23b229, whose seven configurations ended SIGNOFF PASS, and, for the hole-mode trimmed spread,
+of ``make holes`` on ec6f2c5. The figures below come
 from the records that each row names.
 
 .. list-table::
@@ -367,37 +369,71 @@ and its 1 Hz threshold mostly err on the high side.
 Threshold shift with more leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The specification's leakage range ends at 1 nA. The leakage bench of the same run also steps the
-detector leakage to 5 and 10 nA, with VTH left where it was tuned at 0 nA:
+The specification's leakage range ends at 1 nA. The leakage bench of the same CI run also steps
+the detector leakage further, with VTH left where it was tuned at 0 nA: out of IN to 5 and 10 nA
+in electron mode, and into IN to the idle Ikrum/2 in hole mode, 13 nA at hole mode's 26 nA,
+where the slow loop runs out of range. The shifts are in e- for electrons and in holes for holes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 12 11 11 11 11 11 11 11 11
 
    * - Corner
-     - 1 nA
+     - 1 nA, electrons
      - 5 nA
      - 10 nA
+     - 1 nA, holes
+     - 5 nA
+     - 10 nA
+     - 12 nA
+     - 13 nA
    * - tt
-     - 3.8 e-
-     - 17.1 e-
-     - 30.4 e-
+     - 4.2
+     - 16.9
+     - 30.8
+     - 3.8
+     - 20.7
+     - 59.4
+     - 105.0
+     - 598.1
    * - ss_cold
-     - 4.9 e-
-     - 22.3 e-
-     - 40.3 e-
+     - 4.9
+     - 22.4
+     - 41.7
+     - 5.3
+     - 27.8
+     - 77.2
+     - 134.4
+     - no threshold
    * - ss_hot
-     - 5.7 e-
-     - 24.2 e-
-     - 44.6 e-
+     - 5.5
+     - 24.9
+     - 45.8
+     - 5.5
+     - 31.0
+     - 84.3
+     - 143.8
+     - 663.0
    * - ff_cold
-     - 2.5 e-
-     - 12.4 e-
-     - 21.9 e-
+     - 3.0
+     - 12.4
+     - 22.4
+     - 2.5
+     - 15.9
+     - 45.4
+     - 84.0
+     - 550.5
    * - ff_hot
-     - 2.9 e-
-     - 13.8 e-
-     - 24.1 e-
+     - 3.0
+     - 14.1
+     - 24.9
+     - 2.9
+     - 17.2
+     - 50.0
+     - 90.3
+     - 438.0
+
+At 13 nA in hole mode the ss_cold pixel fires with no charge, so it has no threshold.
 
 Return after a hit
 ~~~~~~~~~~~~~~~~~~
@@ -406,7 +442,8 @@ OUT returns to its baseline at constant current, then undershoots and rings back
 (doc/design_review.rst, R62). A hit that arrives during the
 undershoot sees its threshold raised by the undershoot's charge, and one that arrives on the
 second lobe sees it lowered. The figures come from the damping bench of c7e3b21 on the channel
-with every drawn block extracted, VTH at the 1000 e- threshold.
+with every drawn block extracted, VTH at the 1000 e- threshold, before the exchange's gates, in
+electron mode; the bench was not run with POL high.
 
 .. list-table::
    :header-rows: 1
@@ -491,6 +528,9 @@ every block extracted (doc/rate.rst):
 Curves
 ------
 
+The curves show electron mode. Those of ``make datasheet`` were made before the polarity
+exchange was drawn and were not made again.
+
 .. figure:: datasheet_tot.png
 
    ToT against charge at a 1000 e- threshold, transistors and model.
@@ -555,8 +595,9 @@ extracted (capacitance only). Areas are bounding boxes with implants, from the l
        PB_LOAD 35.8 fF
    * - egrix_disc
      - layout/egrix_disc.py
-     - 347.75 um2 (30.0 x 11.6 um)
-     - TRIM_A 1.36 fF, TRIM_B 8.12 fF, DEC 1.41 fF, OUT 1.81 fF
+     - 340.99 um2 (30.0 x 11.4 um), from the CI run of c23b229
+     - TRIM_A 1.35 fF, TRIM_B 8.17 fF, DEC 1.42 fF, OUT 0.72 fF, G1 3.36 fF, G2 3.38 fF, POL
+       5.76 fF, with the polarity exchange
    * - egrix_trimdac
      - layout/egrix_trimdac.py
      - 557.45 um2 (22.0 x 25.4 um)
@@ -579,7 +620,8 @@ same tree.
 
 .. figure:: layout_disc.png
 
-   The drawn discriminator, made by layout/render_png.py from layout/egrix_disc.py.
+   The drawn discriminator with the polarity exchange at its left, made by layout/render_png.py
+   from layout/egrix_disc.py.
 
 .. figure:: layout_trimdac.png
 

@@ -896,8 +896,8 @@ block extracted; the README's CI run gives the same figures.
      - In hole mode INJ's rise still injects electrons, so the capture window sees no hit and
        every pixel ends out of range.
      - The tester exchanges VCAL_HI and VCAL_LO. The inject bench judges the switch in both
-       orders, and every charge lies within 0.17 e- of Cinj (VCAL_HI - VCAL_LO) at ss_cold
-       with VCAL_LO above VCAL_HI. The cosimulation in hole mode puts the search charge on the
+       orders, and with VCAL_LO above VCAL_HI every charge lies within 0.49 e- of
+       Cinj (VCAL_HI - VCAL_LO) over the corners (ff_hot the worst). The cosimulation in hole mode puts the search charge on the
        exchanged levels and makes no error.
      - inject's function_holes, function_tt_holes
    * - V1
@@ -972,7 +972,8 @@ block extracted; the README's CI run gives the same figures.
      - moderate
      - A transmission gate driven by the wrong phase of POL.
      - XSA driven by POL's complement, patched in the schematic and the layout script: in hole
-       mode it joins OUT to VTH, and ENC in hole mode rose to 166 to 268 e- on the schematic.
+       mode it joins OUT to VTH, and ENC in hole mode rose to 166 to 268 e- on the schematic and to
+       453 to 7562 e- on the extracted channel in the CI run of c23b229.
      - the planted fault, caught by enc_holes
 
 Offset budget at tt

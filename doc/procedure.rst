@@ -46,15 +46,15 @@ Steps
    0.5 ms after a 20 us ramp, with no error at any corner).
 
 2. **Injection scale.** One injection puts Q = Cinj (VCAL_HI - VCAL_LO) on IN. At tt 1000 e-
-   needs a step of 56.5 mV (cosim bench, measured on the nominal pixel against the bench's
+   needs a step of 55.6 mV (cosim bench, measured on the nominal pixel against the bench's
    charge source). Cinj is a 1 um MIM whose value moves by up to 30 % over the capacitor
    corners, so the scale is calibrated once a wafer against a known charge and stored with the
    wafer's records.
 
 3. **VTH with every code at 0.** Inject 1000 e- on every pixel and step VTH until half of the
    pixels fire on at least half of 64 injections. This puts the population's median at the
-   1000 e- target before trim (730 mV at tt, about 10 mV above VREF_KRUM). Repeat at 2000 e-:
-   the median's move is the chip's slope, about 14.0 mV per 1000 e- at tt. VTH then stays at the
+   1000 e- target before trim (729.8 mV at tt, about 10 mV above VREF_KRUM). Repeat at 2000 e-:
+   the median's move is the chip's slope, about 14.2 mV per 1000 e- at tt. VTH then stays at the
    1000 e- setting for the rest of the test.
 
 4. **Trim range.** IB_TRIM scales every step of every pixel's DAC, so the tester sets it from
@@ -81,13 +81,13 @@ Steps
      LSB that the search charge uses.
 
    At tt the model bench's emulation of these scans on 10,000 model pixels gives IB_TRIM =
-   8.74 nA and an LSB of 103.0 e-, against 8.79 nA and 103.5 e- from the spreads themselves,
-   and the channel's own threshold search measures an LSB of 104.5 e- at 8.79 nA. The rule
+   8.74 nA and an LSB of 103.5 e-, against 8.79 nA and 104.1 e- from the spreads themselves,
+   and the channel's own threshold search measures an LSB of 105.1 e- at 8.79 nA. The rule
    asks for 8.04 to 9.31 nA over the five corners, so 9.5 nA stays the ceiling. The rows of the
    specification that take the DAC at codes -15 and +15 (tot, walk and power) are judged at the
    9.5 nA ceiling, the worst case.
 
-5. **Search.** Set VCAL_LO for the search charge, the target plus half an LSB (1052.3 e- at
+5. **Search.** Set VCAL_LO for the search charge, the target plus half an LSB (1052.5 e- at
    tt), and pulse start. Every decision takes 330 injections, so that the noise of the
    decisions adds at most 12 e- in quadrature to the trimmed spread: N must be at least
    (pi/2) W squared over (12 e-) squared, where W is the S-curve width, the noise that a
@@ -100,7 +100,7 @@ Steps
    off whichever bit erred, so every decision takes the same N.
 
    Every pixel takes six slots: five decisions and a sixth in which check is high. The tester
-   takes one LSB less charge (947.7 e- at tt) in the sixth slot of every pixel on the whole
+   takes one LSB less charge (947.5 e- at tt) in the sixth slot of every pixel on the whole
    chip, because VCAL_HI and VCAL_LO are shared by every island. The charge is
    Cinj (VCAL_HI - VCAL_LO), so VCAL_LO moves one LSB up toward VCAL_HI for the check. Only
    a pixel that stands at +15 is injected in that slot, and every other pixel's search idles
@@ -179,7 +179,7 @@ Steps
 7. **S-curve of every trimmed pixel.** With the codes applied, inject from 800 to 1200 e- in
    steps of 10 e-, 100 injections a step, and fit the 50 % point and the width of each pixel's
    S-curve. The search leaves a one-sided residual below the search charge, so a good pixel
-   sits within half an LSB of the target (947.7 to 1052.3 e- at tt). A pixel outside 930 to
+   sits within half an LSB of the target (947.5 to 1052.5 e- at tt). A pixel outside 930 to
    1070 e-, or whose width is over 180 e- rms, is masked too. The trimmed spread of the chip is
    the rms of the 50 % points.
 
@@ -213,7 +213,7 @@ chip, and the steps above then run with these changes:
      - VCAL_LO below VCAL_HI
      - VCAL_LO above VCAL_HI, so that INJ's rise carries holes inside the capture window
    * - VTH
-     - above VREF_KRUM (730 mV at tt)
+     - above VREF_KRUM (729.8 mV at tt)
      - below VREF_KRUM (729.1 mV at tt, 10.9 mV under 0.74 V), stepped until half of the pixels fire
    * - End check
      - VCAL_LO one LSB up, toward VCAL_HI
@@ -233,8 +233,11 @@ The injection scale in hole mode is 55.7 mV of VCAL step per 1000 holes at tt (c
 POL high, extracted), and leakage into IN is compensated up to the idle Ikrum/2, 13 nA at hole
 mode's 26 nA.
 
-At tt the rule in hole mode asks for @HOLE_RULE@, and the 30 samples of ``make holes``
-trim to 29.3 h+ rms with codes from -6 to +11 (doc/holes.rst).
+At tt the rule in hole mode asks for 10.39 nA, where the channel's own search measures an LSB of
+100.25 h+ (the model bench on 175746c, doc/population.rst), and 9.53 to 10.96 nA over the
+corners (the CI run that the README names), so hole mode's ceiling is 11 nA. The DAC's step was
+measured proportional to IB_TRIM only up to 9.5 nA. The 30 samples of ``make holes`` trim to
+29.3 h+ rms with codes from -6 to +11 (doc/holes.rst).
 
 Figures of the production trim
 ------------------------------
@@ -247,24 +250,24 @@ Figures of the production trim
      - Value
      - Source
    * - Trimmed spread, model population as production runs it, tt
-     - 31.89 e- rms
-     - ``make population`` on a1f9f96, 100,000 model pixels with the S-curve width on every
-       decision, 99.991 % in range (doc/population.rst)
+     - 32.1 e- rms, 30.9 h+ rms in hole mode
+     - ``make population`` on ec6f2c5, 100,000 model pixels in each mode with the S-curve width
+       on every decision, 99.991 % in range in each (doc/population.rst)
    * - Trimmed spread on transistors, noise-free search, tt
      - 32.4 e- rms (28.5 to 37.6 e-)
-     - ``make dispersion``, 100 samples at 8.79 nA (doc/dispersion.rst)
+     - ``make dispersion`` on 61aa526, before the exchange, 100 samples at 8.79 nA
+       (doc/dispersion.rst)
    * - The same over CI's 30 samples
-     - 23.6 e- rms
-     - trim_mc in the README's CI run
+     - 32.3 e- rms (25.7 to 43.4 e-), 29.3 h+ rms (23.3 to 39.3 h+) in hole mode
+     - trim_mc in the README's CI run, and in ``make holes`` on ec6f2c5 (doc/holes.rst)
    * - The same with the S-curve width on every decision, each corner
-     - 31.9, 38.2, 37.3, 27.7 and 26.6 e- rms at tt, ss_cold, ss_hot, ff_cold and ff_hot
-     - the model bench of ``make scurve`` on a1f9f96, 10,000 model pixels a corner, every one
-       in range, against 32.0, 38.2, 37.3, 27.8 and 26.7 e- with the ENC on every decision
-       (the CI run of 7f950d6)
+     - 32.1, 40.3, 37.9, 27.9 and 26.9 e- rms at tt, ss_cold, ss_hot, ff_cold and ff_hot
+     - the model bench in the README's CI run, 10,000 model pixels a corner, every one in range,
+       electron mode
    * - Noise-hit rate a trimmed pixel
-     - 1.1e-3 Hz at tt, 0.14 Hz at ss_hot
-     - the same model benches; 1 Hz a pixel at 813 e- at tt and 920 e- at ss_hot, so 0.29 % of
-       the trimmed pixels at ss_hot exceed 1 Hz
+     - 3.1e-3 Hz at tt, 0.33 Hz at ss_hot
+     - the same model benches, estimates from .noise; 1 Hz a pixel at 833 e- at tt and 945 e- at
+       ss_hot
    * - Time of a pixel, of an island, of a 256 x 256 chip
      - 39.8 ms, 159.4 ms, 159.4 ms
      - the timing above
@@ -273,5 +276,5 @@ Retest
 ------
 
 The codes are valid for the VTH and bias settings they were found with. A change of VTH moves
-every threshold by about 1000 e- per 14.0 mV at tt, so it needs a new S-curve check, and a change
+every threshold by about 1000 e- per 14.2 mV at tt, so it needs a new S-curve check, and a change
 of IB_TRIM scales every code's step and needs a new search.

@@ -2,7 +2,7 @@
 
 Egrix is one readout channel of a hybrid-pixel X-ray inspection chip, designed at transistor
 level on SKY130 at 1.8 V. A charge-sensitive preamplifier with Krummenacher feedback integrates
-the electrons from the sensor, a two-stage continuous-time discriminator turns the pulse into a
+the electrons from the sensor, or its holes with the chip's polarity bit POL high, a two-stage continuous-time discriminator turns the pulse into a
 time-over-threshold signal, and a 4-bit-plus-sign current DAC trims each channel's threshold.
 Charge injection and local bias mirrors complete the channel. A successive-approximation trim
 search in SystemVerilog sets the trim code in production. Four channels are tiled into a 2x2
@@ -28,11 +28,10 @@ island at a 100 um pitch that shares one bias block and one trim search.
 
 ## Results
 
-Every figure in this section comes from one `bash .ci/run` on a clean clone of commit 54fb819,
+Every figure in this section comes from one `bash .ci/run` on a clean clone of commit c23b229,
 run beside ../shared with CI=true, the machine's own environment and a new empty HOME, unless it
-names another run. All seven `signoff run`s ended SIGNOFF PASS, and every figure of the rows
-that the run of 3868b99 also had came out the same. What is still short of an aim of the design
-is listed in `signoff/pending`.
+names another run. All seven `signoff run`s ended SIGNOFF PASS. What is still short of an aim of
+the design is listed in `signoff/pending`.
 
 In the channel's configuration every bench simulates all five blocks as their drawn and
 extracted netlists (capacitance only), joined by the wire estimates between blocks in
@@ -40,42 +39,45 @@ egrix_channel, which are no lighter than the drawn island's worst pixel. signoff
 calls the plain decks' rows (enc, power and the phase margins) "on the schematic" because
 those decks also hold the kit's flop netlists that load HIT. The worst corner is given with the
 tt figure beside it. Power, dispersion, function_tt and the logic rows are held at tt only; tot
-and walk are the worst of codes -15, 0 and +15, with VTH tuned again for 1000 e- at each.
+and walk are the worst of codes -15, 0 and +15, with VTH tuned again for 1000 e- at each. Every
+charge is read from the step source's current less the standing current that the simulator's
+rshunt draws through it, so ENC reads 2 % higher than in the runs before 7ee8b37
+(doc/failures.rst).
 
 | Row | Limit | tt | Worst | At | Netlist |
 |---|---|---|---|---|---|
-| dispersion: threshold spread after trim, 1000 e- target | at most 40 e- rms | 23.6 e- | | tt, 30 samples at the rule's 8.79 nA | every block extracted |
-| dispersion_mean | 940 to 1060 e- | 1015 e- | | tt, 30 samples | the same |
-| trim_range: codes used | at most 12 | 10 | | tt, 30 samples | the same |
-| untrimmed (reported) | none | 490 e- rms | | tt, 30 samples | the same |
-| leakage_shift, 0 to 1 nA | at most 100 e- | 3.3 e- | 5.1 e- | ss_hot | the same |
-| leakage_threshold | 980 to 1020 e- | 998 e- | 1005 e- | ff_cold | the same |
-| enc, 100 fF, no leakage (estimate from .noise) | at most 180 e- | 152 e- | 172.8 e- | ss_hot | the same |
-| tot, 6000 e- at 1000 e- | at most 200 ns | 148 ns | 178 ns | ss_hot | the same, DAC at 9.5 nA |
-| tot_threshold | 980 to 1020 e- | 998 e- | 1006 e- | ff_cold | the same |
-| walk, 1200 to 6000 e- | at most 100 ns | 55.3 ns | 69.2 ns | ss_cold | the same, DAC at 9.5 nA |
-| walk_threshold | 980 to 1020 e- | 998 e- | 1006 e- | ff_cold | the same |
+| dispersion: threshold spread after trim, 1000 e- target | at most 40 e- rms | 32.3 e- | | tt, 30 samples at the rule's 8.79 nA | every block extracted |
+| dispersion_mean | 940 to 1060 e- | 983.8 e- | | tt, 30 samples | the same |
+| trim_range: codes used | at most 12 | 7 | | tt, 30 samples | the same |
+| untrimmed (reported) | none | 385 e- rms | | tt, 30 samples | the same |
+| leakage_shift, 0 to 1 nA | at most 100 e- | 4.2 e- | 5.5 e- | ss_hot | the same |
+| leakage_threshold | 980 to 1020 e- | 987.7 e- | 987.6 e- | ss_cold | the same |
+| enc, 100 fF, no leakage (estimate from .noise) | at most 180 e- | 155.9 e- | 176.8 e- | ss_hot | the same |
+| tot, 6000 e- at 1000 e- | at most 200 ns | 148.6 ns | 179.3 ns | ss_hot | the same, DAC at 9.5 nA |
+| tot_threshold | 980 to 1020 e- | 987.2 e- | 986.9 e- | ss_hot | the same |
+| walk, 1200 to 6000 e- | at most 100 ns | 55.7 ns | 65.9 ns | ss_cold | the same, DAC at 9.5 nA |
+| walk_threshold | 980 to 1020 e- | 987.2 e- | 986.9 e- | ss_hot | the same |
 | power, idle, trim DAC at full code | at most 9 uW | 8.36 uW | | tt | the same, DAC at 9.5 nA |
-| enc_stretch | at most 120 e- | 152 e- | 172.8 e- (missed) | ss_hot | the same |
+| enc_stretch | at most 120 e- | 155.9 e- | 176.8 e- (missed) | ss_hot | the same |
 | power_stretch | at most 5 uW | 8.36 uW (missed) | | tt | the same |
-| model_tot: model against transistors on ToT | at most 10 % | 1.99 % | 2.29 % | ff_cold | model against the same |
-| noise_hits (reported): a trimmed pixel's noise-hit rate, an estimate from .noise | none | 1.1e-3 Hz | 0.14 Hz | ss_hot | model, 10,000 trimmed pixels |
-| scurve_width (reported): S-curve width through the discriminator, 1400 injections | none | 146.6 e- +- 3.8 % | | tt | every block extracted, seeded noise from .noise |
-| scurve_offset (reported): 50 % point less that of the same train noise-free | none | -11.5 +- 7.8 e- | | tt | the same |
-| scurve_hits, scurve_hit_rate (reported): noise hits with no charge at 350 e- | none | 82 hits, 129 kHz | | tt | the same |
-| model_width, model_hit_rate (reported): the model's width and Rice rate at 350 e- | none | 148.5 e-, 198 kHz | | tt | model |
-| goal width_agreement: the model's width against the transistors' | at most 12 % | 1.3 % | | tt | model against transistors |
-| goal hit_rate_ratio: the model's rate over the count | 0.5 to 2 | 1.54 | | tt | the same |
-| goal on scurve_hits | at least 50 | 82 | | tt | transistors |
+| model_tot: model against transistors on ToT | at most 10 % | 2.01 % | 2.48 % | ff_cold | model against the same |
+| noise_hits (reported): a trimmed pixel's noise-hit rate, an estimate from .noise | none | 3.1e-3 Hz | 0.33 Hz | ss_hot | model, 10,000 trimmed pixels |
+| scurve_width (reported): S-curve width through the discriminator, 1400 injections | none | 147.9 e- +- 3.8 % | | tt | every block extracted, seeded noise from .noise |
+| scurve_offset (reported): 50 % point less that of the same train noise-free | none | -10.5 e- | | tt | the same |
+| scurve_hits, scurve_hit_rate (reported): noise hits with no charge at 350 e- | none | 91 hits, 186 kHz | | tt | the same |
+| model_width, model_hit_rate (reported): the model's width and Rice rate at 350 e- | none | 152.3 e-, 223 kHz | | tt | model |
+| goal width_agreement: the model's width against the transistors' | at most 12 % | 2.9 % | | tt | model against transistors |
+| goal hit_rate_ratio: the model's rate over the count | 0.5 to 2 | 1.20 | | tt | the same |
+| goal on scurve_hits | at least 50 | 91 | | tt | transistors |
 | function_tt: search through d_cosim, then hits | 0 errors | 0 | | tt | every block extracted |
 | function: hit train from a supply ramp | 0 errors | 0 | 0 | every corner | the same |
-| return_undershoot (reported): OUT's undershoot over its peak after 1500 e- and 6000 e- (aim at most 10 %) | none | 33.7 % | 41.4 % | ff_cold | every block extracted |
-| return_undershoot_e (reported): the undershoot as input charge | none | 2121 e- | 2715 e- | ff_cold | the same |
-| return_lobe (reported): the second lobe over a 1000 e- threshold's height (aim under 25 %) | none | 32.7 % | 45.4 % | ff_cold | the same |
-| csa_phase_margin | at least 60 deg | 75.9 deg | 66.0 deg | ff_hot | the same |
+| return_undershoot (reported): OUT's undershoot over its peak after 1500 e- and 6000 e- (aim at most 10 %) | none | 34.7 % | 42.6 % | ff_cold | every block extracted |
+| return_undershoot_e (reported): the undershoot as input charge | none | 2197 e- | 2801 e- | ff_cold | the same |
+| return_lobe (reported): the second lobe over a 1000 e- threshold's height (aim under 25 %) | none | 35.9 % | 49.8 % | ff_cold | the same |
+| csa_phase_margin | at least 60 deg | 74.3 deg | 63.3 deg | ff_hot | the same |
 | booster_phase_margin | at least 45 deg | 57.4 deg | 55.5 deg | ff_cold | the same |
 | leakage_loop_phase_margin | at least 45 deg | 89.8 deg | 89.8 deg | ff_hot | the same |
-| rtl_bench: testbench failures (single and island search) | 0 | 0 | | no corner | RTL, Icarus |
+| rtl_bench: testbench failures (single and island search, both modes) | 0 | 0 | | no corner | RTL, Icarus |
 | rtl_reset: unknown outputs after reset (single and island search) | 0 | 0 | | no corner | RTL, Icarus |
 | flow_violations: routing and DRC | 0 | 0 | | no corner | routed trim search, OpenROAD |
 | flow_setup_slow, flow_hold_slow | no negative slack | 17.8 ns, 0.64 ns | | slow corner | routed trim search, OpenROAD |
@@ -88,71 +90,156 @@ and walk are the worst of codes -15, 0 and +15, with VTH tuned again for 1000 e-
 The ENC is an estimate from `.noise` at the preamplifier output, integrated from 1 kHz to
 10 GHz and divided by the peak output per electron of a small transient. The bench prints no
 ENC unless the noise analysis's gain at 1 MHz agrees with an ac run's, because a noise analysis
-whose operating point fails goes on silently.
+whose operating point fails goes on silently. With the exchange's gates on OUT, ENC and ToT at
+ss_hot are 0.5 % and 0.8 % above those of c7057ae's circuit with the same charge reading
+(doc/design_review.rst, E1).
 
 The S-curve and the noise hits are taken on the extracted channel with seeded records of the
 input-referred densities that the scurve bench's own .noise run finds, at the charge source and
 (the discriminator's own) at VTH, because ngspice's devices are silent in transient. The model's
 one noise figure takes the same densities through the pole of the discriminator's rising delay
-at its least overdrive (egrix/model.py), and `make scurve` confirms it at every corner: widths
-within -3.7 % to +1.3 % and Rice rates 0.91 to 1.74 times the counts (doc/scurve.rst).
+at its least overdrive (egrix/model.py). `make scurve` on a1f9f96, before the exchange,
+confirmed it at every corner (doc/scurve.rst).
 
 The Krummenacher return undershoots and rings back (doc/design_review.rst, R62), so a hit soon
 after another sees its threshold moved: `make rate` finds a double-pulse resolution of 434 ns
-and a count rate of 0.69 MHz at 10 % loss at tt on transistors (doc/rate.rst). A discharge
-boosted while HIT is high was tried on the schematic and not kept, because with the boost
-steered in the CSA phase margin fell to 27 to 56 deg at ff_cold (doc/failures.rst), so the
-channel keeps its one setting, IB_PRE 125 nA and IB_KRUM 24 nA.
+and a count rate of 0.69 MHz at 10 % loss at tt on transistors (doc/rate.rst, on 7f0d1e5). A
+discharge boosted while HIT is high was tried on the schematic and not kept, because with the
+boost steered in the CSA phase margin fell to 27 to 56 deg at ff_cold (doc/failures.rst).
 
-The untrimmed spread of these 30 samples is 490 e- (391 to 659 e-), against 381 e- over the 200
-samples of doc/mismatch.rst (347 to 423 e-) and over the 100 of doc/dispersion.rst (335 to
-443 e-); the stacked bias diodes redraw every sample's mismatch. The model bench's budget from
-device sensitivities in the same run is 394.8 e- at tt, and its 10,000 model pixels trim to
-31.9 e- rms as production runs them, with the S-curve width on every decision, all in range.
+The untrimmed spread of these 30 samples is 385 e-, against 381 e- over the 200 samples of
+doc/mismatch.rst (347 to 423 e-) and over the 100 of doc/dispersion.rst (335 to 443 e-). The
+model bench's budget from device sensitivities in the same run is 397 e- at tt, and its 10,000
+model pixels trim to 32.1 e- rms as production runs them, with the S-curve width on every
+decision, all in range.
+
+### Hole mode
+
+With POL high the channel collects holes: the discriminator's inputs are exchanged and the
+tester sets hole mode's own settings (VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC 62 nA, the
+IB_TRIM ceiling at 11 nA, VCAL_LO above VCAL_HI). CI judges every row that the polarity
+changes again with POL high, as binding rows of signoff/egrix.toml and signoff/inject.toml at the
+specification's limits, at every corner where the row runs in electron mode. The rows that do not
+fit in CI's time are judged by `make holes`, whose record is doc/holes.rst. The rows not listed
+here (the logic and flow rows, the damping and S-curve rows, the preamplifier's, the DAC's and
+the bias block's own configurations, and the discriminator's walk on recorded pulses) are judged
+in electron mode only.
+
+| Row (POL high) | Limit | tt | Worst | At | Judged by |
+|---|---|---|---|---|---|
+| dispersion: trimmed spread at the rule's 10.39 nA | at most 40 h+ rms | 29.3 h+ (23.3 to 39.3) | | tt, CI's 30 seeds | `make holes` on ec6f2c5 |
+| dispersion_mean | 940 to 1060 h+ | 998.7 h+ | | tt, the same | the same |
+| trim_range: codes used | at most 12 | 11 | | tt, the same | the same |
+| untrimmed (reported) | none | 434 h+ rms | | tt, the same | the same |
+| leakage_shift_holes, 0 to 1 nA into IN | at most 100 e- | 3.8 h+ | 5.5 h+ | ss_hot | CI |
+| leakage_threshold_holes | 980 to 1020 | 989.3 h+ | 988.2 h+ | ss_hot | CI |
+| enc_holes | at most 180 e- | 157.4 e- | 178.1 e- | ss_hot | CI |
+| tot_holes, 6000 holes at 1000 | at most 200 ns | 157.3 ns | 191.0 ns | ss_hot | CI, DAC at 11 nA |
+| tot_threshold_holes | 980 to 1020 | 989.2 h+ | 987.6 h+ | ss_hot | CI |
+| walk_holes, 1200 to 6000 holes | at most 100 ns | 47.3 ns | 60.2 ns | ss_cold | CI, DAC at 11 nA |
+| walk_threshold_holes | 980 to 1020 | 989.2 h+ | 987.6 h+ | ss_hot | CI |
+| power_holes | at most 9 uW | 8.71 uW | | tt | CI, DAC at 11 nA |
+| model_tot_holes | at most 10 % | 1.40 % | 1.58 % | ff_hot | CI, the model bench's own session |
+| csa_phase_margin_holes | at least 60 deg | 71.4 deg | 61.4 deg | ff_hot | CI |
+| booster_phase_margin_holes | at least 45 deg | 57.4 deg | 55.5 deg | ff_cold | CI |
+| leakage_loop_phase_margin_holes | at least 45 deg | 89.8 deg | 89.8 deg | ss_hot | CI |
+| function_tt_holes: search through d_cosim, then hits | 0 errors | 0 | | tt | CI |
+| function_holes: hit train from a supply ramp, a 50000-hole overload among it | 0 errors | 0 | 0 | every corner | CI |
+| inject function_holes: the switch with VCAL_LO above VCAL_HI | 0 errors | 0 | 0 | every corner | CI (signoff/inject.toml) |
+| island function with POL high | 0 errors | 0 | 0 | every corner | `make holes` on ec6f2c5 |
+| rtl_bench's hole-mode cases | 0 failures | 0 | | no corner | CI, within rtl_bench |
+
+The hole-mode rows of CI are binding rows of the channel's configuration rather than goals,
+because signoff's goals check cannot catch a planted fault ("fails = 'goals' is not a check that
+can catch a fault"), and the exchange's planted fault, XSA driven by the wrong phase of POL, is
+caught by enc_holes: 453 to 7562 e- over the corners. The cosimulation finds 0 errors in both
+modes, its held-high pixel ending at the code of its own sweep (+11 for electrons, +12 for holes)
+and its pixel that needs +15 at +15 with the end check at one LSB less charge. In hole mode VTH
+is 729.1 mV at tt, 10.9 mV below VREF_KRUM, and 1000 holes take 55.7 mV of VCAL step, against
+729.8 mV and 55.6 mV for electrons. The leakage bench in hole mode records the shift up to the
+idle Ikrum/2: 45 to 84 h+ at 10 nA and 84 to 144 h+ at 12 nA over the corners, and at 13 nA the
+slow loop runs out of range (438 to 663 h+, and at ss_cold the pixel fires with no charge). At ss_cold with POL high
+OUT falls 99.0 mV for 6000 holes, and every signal-path device keeps at least 55.6 mV beyond
+Vdsat over that pulse (`make holes`, schematic names).
 
 ### Configurations
 
 | Configuration | What it judges | Extracted | Verdict and figures of that run |
 |---|---|---|---|
-| signoff/egrix.toml | the whole channel: every row above but the last three, four goals, three planted faults | all five blocks | SIGNOFF PASS; 26 of 26 rows met, 4 of 4 goals, its three planted faults caught |
-| signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, lef, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF PASS; 2607 um2 (44.6 x 58.5 um with implants); ENC 152.1 e- at tt and 172.9 e- at ss_hot |
-| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, lef, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; walk 55.4 ns at tt and 69.3 ns at ss_cold; egrix_disc 347.75 um2 |
+| signoff/egrix.toml | the whole channel: every row of the first table but the last three, the hole-mode rows of the second marked CI, four goals, four planted faults | all five blocks | SIGNOFF PASS; 40 of 40 rows met, 4 of 4 goals, its four planted faults caught |
+| signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, lef, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF PASS; 2607 um2 (44.6 x 58.5 um with implants); ENC 155.7 e- at tt and 176.7 e- at ss_hot |
+| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, lef, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; walk 55.5 ns at tt and 67.0 ns at ss_cold; egrix_disc 340.99 um2 (30.0 x 11.4 um) |
 | signoff/trimdac.toml | the drawn DAC alone: drc, lvs, pex, lef, monotonic over 30 mismatch samples at tt and monotonic_nominal at every corner, one fault | egrix_trimdac | SIGNOFF PASS; 557.45 um2; 0 errors in every sample and at every corner |
-| signoff/inject.toml | the drawn injection switch alone: drc, lvs, pex, lef, its function row as charge into a held node at the tester's VCAL levels | egrix_inject | SIGNOFF PASS; 54.9 um2; worst charge error 0.30 e- (ss_hot) against 12 e-, 0.01 e- with INJ_EN low against 10 e- |
-| signoff/bias.toml | the drawn bias block alone: drc, lvs, pex, lef, its startup row with four pixels' loads | egrix_bias | SIGNOFF PASS; 1823 um2, the stacked diodes inside the same outline; every line settled within 91 us of the ramp's start at every corner (PB_KRUM the slowest) |
-| signoff/island.toml | the drawn 2x2 island, extracted whole: drc, lvs, pex, lef, its function row | egrix_island | SIGNOFF PASS; 33027 um2; largest neighbour disturbance 53.9 e- at tt, 68.8 e- at ss_cold; island power 29.2 uW at tt (7.31 uW a pixel) |
+| signoff/inject.toml | the drawn injection switch alone: drc, lvs, pex, lef, its function row as charge into a held node at the tester's VCAL levels, and function_holes with the levels exchanged | egrix_inject | SIGNOFF PASS; 54.9 um2; worst charge error 0.30 e- (ss_hot) and 0.48 e- with the levels exchanged (ff_hot) against 12 e-, 0.01 e- with INJ_EN low against 10 e- |
+| signoff/bias.toml | the drawn bias block alone: drc, lvs, pex, lef, its startup row with four pixels' loads | egrix_bias | SIGNOFF PASS; 1823 um2 |
+| signoff/island.toml | the drawn 2x2 island, extracted whole: drc, lvs, pex, lef, its function row | egrix_island | SIGNOFF PASS; 33027 um2; largest neighbour disturbance 54.6 e- at tt, 73.6 e- at ss_cold; island power 29.2 uW at tt (7.31 uW a pixel) |
 
-The extracted wiring, each net's capacitance to every other net in `signoff extract` netlists of
-the same tree: IN 10.97 fF (3.67 fF of it without the 20 um pad), OUT 7.73 fF, FB 4.39 fF (which
-joins OUT in the channel), NB_LOAD 8.03 fF and PB_LOAD 35.8 fF in the preamplifier; TRIM_A
-1.36 fF, TRIM_B 8.12 fF, DEC 1.41 fF and OUT 1.81 fF in the discriminator; TRIM_A 0.235 fF, TRIM_B
-0.236 fF, SUM 1.33 fF and STEER 0.60 fF in the DAC; CAL 1.66 fF in the injection switch. In the
-island's worst pixel IN has 11.03 fF, OUT 18.85 fF, TRIM_A 2.39 fF, TRIM_B 9.13 fF and HIT
-4.48 fF, and no pixel's IN, OUT or HIT couples to another pixel's.
+Every configuration's lef check passed on the abstracts that `make lef` writes. The extracted
+wiring of the discriminator, each net's capacitance to every other net in its extracted netlist
+of that run: TRIM_A 1.35 fF, TRIM_B 8.17 fF, DEC 1.42 fF, OUT 0.72 fF, G1 3.36 fF and G2 3.38 fF
+(the pair's gates behind the exchange), VTH 6.06 fF and POL 5.76 fF. The preamplifier, the DAC and
+the injection switch are as drawn before: IN 10.97 fF (3.67 fF of it without the 20 um pad), OUT
+7.73 fF, FB 4.39 fF, NB_LOAD 8.03 fF and PB_LOAD 35.8 fF in the preamplifier; TRIM_A 0.235 fF,
+TRIM_B 0.236 fF, SUM 1.33 fF and STEER 0.60 fF in the DAC; CAL 1.66 fF in the injection switch.
+The island adds IN 0.05 fF, OUT 3.75 fF, TRIM_A 0.80 fF, TRIM_B 0.76 fF and HIT 3.99 fF to each
+pixel beyond its blocks' own wiring, within egrix_channel's estimates. In the island before POL
+no pixel's IN, OUT or HIT coupled to another pixel's; that was not checked again.
 
 ### CI time
 
-The `bash .ci/run` of 54fb819 above took 20 min 8 s of wall and 146 CPU-minutes on 8 cores, with
-nothing else on the machine, under the 30 minutes aimed at. The run's memory peaked at 20.5 GB
-of the machine's 23 GB (free's used memory every 10 s). The benches' own records of their CPU
-in that run:
+The `bash .ci/run` of c23b229 above took 28 min 46 s of wall and 209 CPU-minutes (12258 s user,
+265 s system) on 8 cores, with nothing else on the machine, under the 30 minutes aimed at. The
+run's memory peaked at 16.3 GB of the machine's 23 GB (free's used memory every 10 s), after the
+model and island benches began to replace their circuits: the two runs before it lost processes
+to the kernel's out-of-memory killer and were stopped (doc/failures.rst). Hole mode added 30 CPU-minutes as its
+own runs, and the model bench, which takes both modes in one session, went from 20 to 36
+CPU-minutes. The table is `python3 benches/cpu_table.py build/signoff` on that run's folders:
+a bench that drives ngspice through egrix/spice.py logs each process's CPU, and a plain deck is
+timed from its command line to its last file, which for the configurations run at a lower
+priority beside the channel's (the preamplifier's noise deck) counts the time it waited.
 
-| Bench | Runs | CPU | What the bench records |
-|---|---|---|---|
-| scurve | 1 (tt, six workers) | 23.5 min | its processes' CPU, printed as cpu_s and worker_cpu_s |
-| trim_mc | 30 samples | 21.4 min | ngspice's transients |
-| model | 5 corners | 20.0 min | its process's CPU, printed as cpu_s, without the Verilator harness |
-| island (signoff/island.toml) | 5 corners | 13.0 min | ngspice's transients |
-| channel | 5 corners | 6.1 min | ngspice's transients |
-| tot, walk, leakage | 5 corners each | 4.3, 4.2 and 2.2 min | ngspice's transients |
-| damping | 5 corners | 1.5 min | ngspice's transients |
-| cosim | 1 | 0.8 min | ngspice's transient, without the logic's process |
+| Configuration | Bench | Mode | Runs | CPU-min | Timed by |
+|---|---|---|---|---|---|
+| bias | startup | electrons | 5 | 2.0 | process CPU |
+| disc | walk | electrons | 5 | 11.1 | process CPU |
+| egrix | channel | electrons | 5 | 7.2 | process CPU |
+| egrix | channel | holes | 5 | 7.0 | process CPU |
+| egrix | cosim | electrons | 1 | 3.2 | process CPU |
+| egrix | cosim | holes | 1 | 2.9 | process CPU |
+| egrix | damping | electrons | 5 | 2.2 | process CPU |
+| egrix | flow | electrons | 1 | 4.1 | wall |
+| egrix | leakage | electrons | 5 | 2.3 | process CPU |
+| egrix | leakage | holes | 5 | 4.3 | process CPU |
+| egrix | model | electrons | 5 | 36.4 | process CPU |
+| egrix | noise | electrons | 5 | 2.0 | wall |
+| egrix | noise | holes | 5 | 3.6 | wall |
+| egrix | power | electrons | 1 | 0.2 | wall |
+| egrix | power | holes | 1 | 0.3 | wall |
+| egrix | rtl | electrons | 1 | 1.1 | wall |
+| egrix | scurve | electrons | 1 | 30.1 | process CPU |
+| egrix | stability | electrons | 5 | 0.7 | wall |
+| egrix | stability | holes | 5 | 1.3 | wall |
+| egrix | tot | electrons | 5 | 4.3 | process CPU |
+| egrix | tot | holes | 5 | 5.2 | process CPU |
+| egrix | trim_mc | electrons | 30 | 26.8 | process CPU |
+| egrix | walk | electrons | 5 | 4.5 | process CPU |
+| egrix | walk | holes | 5 | 5.5 | process CPU |
+| inject | inject | electrons | 5 | 7.3 | process CPU |
+| island | island | electrons | 5 | 19.9 | process CPU |
+| preamp | noise | electrons | 5 | 24.4 | wall |
+| trimdac | steps | electrons | 35 | 0.6 | process CPU |
+| all | all | electrons | | 190.4 | |
+| all | all | holes | | 30.1 | |
 
-The other benches (the plain decks, the flow, the logic and the other configurations) record no
-CPU of their own. The earlier runs:
+`make holes` holds what did not fit: the 30 trim_mc samples in hole mode (25.2 CPU-minutes) and
+the island's five corners in hole mode (14.9 CPU-minutes), with the headroom bench (0.5), by the
+same table on its run folders; in CI they would have taken the run past 30 minutes. The
+earlier runs:
 
 | Commit | PATH's python3 | Wall | User CPU |
 |---|---|---|---|
+| 083d2f9, stopped after the kernel killed an island process | the normal PATH's (3.11), a new empty HOME | stopped after about 22 min | not taken |
+| 17370e0, stopped after the kernel killed three model processes | the normal PATH's (3.11), a new empty HOME | stopped after about 22 min | not taken |
 | de09793 (tests, docs and the rate bench's interval since 54fb819), env -i | the operating system's own (3.13), empty HOME | 20 min 35 s | 150 CPU-minutes |
 | de09793 | the normal PATH's (3.11), a new empty HOME | 23 min 5 s | 167 CPU-minutes |
 | c98cdd1, env -i | the operating system's own (3.13), empty HOME | 19 min 36 s | 139 CPU-minutes |
@@ -174,19 +261,20 @@ pads at their own centres so the bumps keep the sensor's pitch, one bias block a
 under the shared lines, and every pin at the island's top or bottom edge (doc/layout_island.png).
 Each preamplifier copies the shared NMOS line NB_LOAD into its own load diode, because a shared
 PB_LOAD let one pixel's 50000 e- overload move its neighbours by 730 e- at ss_cold
-(doc/failures.rst). The island's row, on the island extracted whole:
+(doc/failures.rst). POL runs beside the other shared lines. The island's row, on the island
+extracted whole, in CI and, with POL high, in `make holes`:
 
-| Corner | Neighbour disturbance | Island power | A pixel |
-|---|---|---|---|
-| tt | 53.9 e- | 29.2 uW | 7.31 uW |
-| ss_cold | 68.8 e- | 25.7 uW | 6.44 uW |
-| ss_hot | 58.2 e- | 26.0 uW | 6.49 uW |
-| ff_cold | 49.2 e- | 32.6 uW | 8.14 uW |
-| ff_hot | 46.8 e- | 33.3 uW | 8.32 uW |
+| Corner | Neighbour disturbance | Island power | A pixel | Disturbance, holes | A pixel, holes |
+|---|---|---|---|---|---|
+| tt | 54.6 e- | 29.2 uW | 7.31 uW | 14.3 h+ | 7.55 uW |
+| ss_cold | 73.6 e- | 25.7 uW | 6.43 uW | 15.9 h+ | 6.64 uW |
+| ss_hot | 59.4 e- | 26.0 uW | 6.49 uW | 19.0 h+ | 6.70 uW |
+| ff_cold | 50.6 e- | 32.5 uW | 8.14 uW | 11.2 h+ | 8.41 uW |
+| ff_hot | 50.8 e- | 33.3 uW | 8.32 uW | 13.5 h+ | 8.60 uW |
 
-The disturbance is the largest rise of a neighbour's OUT above its baseline while another pixel
-takes 6000 e- or 50000 e-, in electrons of the pixels' own OUT gain, against a quarter of the
-1000 e- threshold. One trim search serves the island (rtl/egrix_island_search.sv): 5648 um2 of
+The disturbance is the largest move of a neighbour's OUT from its baseline toward its threshold
+while another pixel takes 6000 or 50000 carriers, in carriers of the pixels' own OUT gain,
+against a quarter of the 1000 threshold. One trim search serves the island (rtl/egrix_island_search.sv): 5648 um2 of
 cells, 6477 um2 after routing, on a 121 um square die (`make island-flow` on the tree of commit
 479c656), against 40,000 um2 for the island. doc/datasheet.rst gives the rest, and
 doc/procedure.rst how the search maps onto the island.
@@ -204,49 +292,61 @@ decision and the model's S-curve width of the same run on every decision. From t
 
 | Corner | Offset spread | LSB at 9.5 nA | IB_TRIM by the rule | LSB there | From emulated scans | Trimmed, production | Noise-free | In range |
 |---|---|---|---|---|---|---|---|---|
-| tt | 394.8 e- | 113.0 e- | 8.79 nA | 104.5 e- | 8.74 nA | 31.9 e- | 30.3 e- | 100 % |
-| ss_cold | 480.2 e- | 130.8 e- | 9.22 nA | 127.0 e- | 9.17 nA | 38.2 e- | 36.8 e- | 100 % |
-| ss_hot | 467.1 e- | 145.8 e- | 8.04 nA | 123.4 e- | 8.00 nA | 37.3 e- | 35.5 e- | 100 % |
-| ff_cold | 342.3 e- | 93.1 e- | 9.31 nA | 91.2 e- | 9.25 nA | 27.7 e- | 26.3 e- | 100 % |
-| ff_hot | 323.8 e- | 100.1 e- | 8.13 nA | 85.7 e- | 8.08 nA | 26.6 e- | 24.7 e- | 100 % |
+| tt | 397.0 e- | 112.5 e- | 8.79 nA | 105.1 e- | 8.74 nA | 32.1 e- | 30.4 e- | 100 % |
+| ss_cold | 504.9 e- | 136.6 e- | 9.22 nA | 133.2 e- | 9.17 nA | 40.3 e- | 38.9 e- | 100 % |
+| ss_hot | 474.2 e- | 146.6 e- | 8.04 nA | 125.2 e- | 8.00 nA | 37.9 e- | 36.1 e- | 100 % |
+| ff_cold | 343.9 e- | 92.2 e- | 9.31 nA | 91.6 e- | 9.25 nA | 27.9 e- | 26.4 e- | 100 % |
+| ff_hot | 326.3 e- | 99.8 e- | 8.13 nA | 86.3 e- | 8.09 nA | 26.9 e- | 24.9 e- | 100 % |
 
-The model's S-curve width there is 148.5, 153.6, 169.1, 132.6 and 148.0 e-, a trimmed pixel's
-noise-hit rate 1.1e-3, 4.9e-3, 0.14, 4.8e-6 and 8.2e-4 Hz, and the rate reaches 1 Hz a pixel at
-813, 836, 920, 730 and 813 e-. The widest S-curve, at ss_hot, needs 312 injections a decision
-for 12 e- of added noise, so the production count stays at 330 (doc/procedure.rst).
+The model's S-curve width there is 152.3, 158.7, 173.7, 136.2 and 152.1 e-, a trimmed pixel's
+noise-hit rate 3.1e-3, 1.8e-2, 0.33, 2.0e-5 and 2.6e-3 Hz, and the rate reaches 1 Hz a pixel at
+833, 863, 945, 750 and 835 e-. The widest S-curve, at ss_hot, needs 330 injections a decision
+for 12 e- of added noise, the production count (doc/procedure.rst). The model's trimmed spread
+at ss_cold, 40.3 e-, lies above the 40 e- that the specification sets at tt (signoff/pending).
 
-The LSBs are those of the channel's own threshold search (the dac bench's), the rule's
-full-scale shift is 3.93 offset sigmas at every corner, and no corner needs more than the 9.5 nA
-at which tot, walk and power are judged. By integration 99.9942 % of pixels end in range at
-every corner; `make population` trims 100,000 pixels at tt to 31.89 e- rms with 99.991 % in
-range (doc/population.rst). The DAC's step is proportional to IB_TRIM within 1.0 % and linear within 0.07 % over 7.5 to
-9.5 nA at tt, ss_cold and ff_cold (`signoff sim signoff/egrix.toml dac` at those corners on the
-tree of bd3f68d: 88.3, 100.6 and 113.0 e- at tt).
+In hole mode the same bench gives an offset spread of 380, 460, 450, 332 and 318 h+, an LSB at
+9.5 nA of 91.1, 105.4, 117.3, 75.6 and 82.3 h+, and a rule of 10.39, 10.89, 9.53, 10.96 and
+9.62 nA, above electron mode's 9.5 nA ceiling, so hole mode's ceiling is 11 nA; the LSB there is
+100.2, 121.4, 118.1, 88.1 and 84.1 h+. The rows that take the DAC at codes -15 and +15 in hole
+mode run at 11 nA. The hole-mode population is not trimmed at every corner; `make population`
+trims 100,000 pixels at tt in each mode.
 
-On transistors, trim_mc runs at the rule's 8.79 nA and the LSB of 104.54 e- that the channel's
-search measures there, typed in from doc/population.rst. Over CI's 30 samples it gives
-23.6 e- rms (18.8 to 31.7 e-), and over the 100 samples of `make dispersion` 32.4 e- rms (28.5 to 37.6 e-), one pixel outside half an LSB of the target and a residual from 1 to 113 e- (doc/dispersion.rst),
-against 40.0 e- (35.1 to 46.5 e-) at 9.5 nA on the same seeds before this work. The untrimmed
-spread is 381 e- over the 200 samples of doc/mismatch.rst (347 to 423 e-, on the tree of
-7e56a99), 381 e-, 335 to 443 e- over the 100 of doc/dispersion.rst and 490 e- (391 to 659 e-) over CI's 30; the
-model's budget is 394.8 e-.
+The LSBs are those of the channel's own threshold search (the dac bench's), and the rule's
+full-scale shift is 3.93 offset sigmas at every corner. By integration 99.9942 % of pixels end
+in range at every corner; `make population` on ec6f2c5 trims 100,000 pixels at tt to 32.1 e- rms
+and, in hole mode, 30.9 h+ rms, with 99.991 % in range in each (doc/population.rst). The DAC's
+step is proportional to IB_TRIM within 1.0 % and linear within 0.07 % over 7.5 to 9.5 nA at tt,
+ss_cold and ff_cold (`signoff sim signoff/egrix.toml dac` at those corners on the tree of
+bd3f68d); above 9.5 nA, where hole mode's rule sets it, the proportion was not measured.
+
+On transistors, trim_mc runs at the rule's 8.79 nA and the LSB of 105.09 e- that the channel's
+search measures there, typed in from doc/population.rst. Over CI's 30 samples it gives 32.3 e-
+rms (25.7 to 43.4 e-) with codes up to 7 in magnitude, and over the 100 samples of `make
+dispersion` (on 61aa526, before the exchange) 32.4 e- rms (28.5 to 37.6 e-) (doc/dispersion.rst).
+In hole mode it runs at 10.39 nA and 100.25 h+, and over the same 30 seeds gives 29.3 h+ rms
+(23.3 to 39.3 h+) with codes up to 11 (`make holes`, doc/holes.rst). The untrimmed spread is
+381 e- over the 200 samples of doc/mismatch.rst (347 to 423 e-, on the tree of 7e56a99), 385 e-
+(307 to 518 e-) over CI's 30 and 434 h+ over the same 30 in hole mode; the model's budget is
+397.0 e- and 380.2 h+.
 
 ### Discriminator
 
 The discriminator alone, from `signoff sim signoff/egrix.toml disc` at each corner on the tree of
-commit 7f950d6 (benches/disc.sp, the drawn discriminator and DAC extracted, no row), with delays
-taken from OUT crossing the static trip point:
+commit 175746c (benches/disc.sp, the drawn discriminator and DAC extracted, electron mode, no
+row), with delays taken from OUT crossing the static trip point:
 
 | Corner | Idle current | Rise, 3 mV | Rise, 30 mV | Fall, 0.4 mV/ns ramp | Fall, step | HIT rise / fall |
 |---|---|---|---|---|---|---|
-| tt | 660 nA | 123 ns | 63.2 ns | 61.0 ns | 59.5 ns | 0.76 / 0.37 ns |
-| ss_cold | 638 nA | 137 ns | 69.1 ns | 63.9 ns | 62.4 ns | 0.94 / 0.42 ns |
-| ss_hot | 643 nA | 136 ns | 73.5 ns | 71.0 ns | 70.4 ns | 1.07 / 0.48 ns |
-| ff_cold | 677 nA | 117 ns | 55.8 ns | 54.0 ns | 52.0 ns | 0.78 / 0.37 ns |
-| ff_hot | 725 nA | 116 ns | 58.3 ns | 61.9 ns | 60.8 ns | 1.45 / 0.47 ns |
+| tt | 660 nA | 124 ns | 64.0 ns | 61.3 ns | 60.1 ns | 0.78 / 0.36 ns |
+| ss_cold | 638 nA | 151 ns | 80.9 ns | 72.1 ns | 72.2 ns | 0.96 / 0.43 ns |
+| ss_hot | 643 nA | 141 ns | 77.5 ns | 74.2 ns | 74.1 ns | 1.09 / 0.49 ns |
+| ff_cold | 678 nA | 117 ns | 56.4 ns | 54.1 ns | 52.4 ns | 0.81 / 0.37 ns |
+| ff_hot | 725 nA | 116 ns | 58.8 ns | 62.0 ns | 61.2 ns | 1.45 / 0.48 ns |
 
-`make headroom` prints |Vds| - |Vdsat| of the signal-path devices at ss_cold and ff_hot, and
-doc/design_review.rst records its table.
+The exchange's gates sit in series with the pair's gates, and at ss_cold, where both devices of
+each gate pass 0.72 V near their threshold, they add 14 ns to the rise at 3 mV and 12 ns at 30 mV
+against the discriminator of 7f950d6 (doc/design_review.rst, E1). `make headroom` prints
+|Vds| - |Vdsat| of the signal-path devices at ss_cold and ff_hot, and in hole mode at ss_cold.
 
 ## Tools
 
@@ -266,7 +366,7 @@ On a fresh machine, from the project's root:
 | `make layout` | draws the preamplifier, the discriminator, the trim DAC, the injection switch, the bias block and the 2x2 island into build/gds/ |
 | `make lef` | writes a LEF abstract of every drawn block and of the island into build/lef/ with Magic's `lef write` (layout/write_lef.tcl): the schematic's ports become pins and every other shape an obstruction; each analog configuration's lef check judges them |
 | `make sim` | builds the logic and the layout and simulates the whole channel at tt, every bench but the mismatch run, and prints its figures |
-| `make headroom` | prints the signal path's headroom at ss_cold and ff_hot with the DAC at -15, 0 and +15 |
+| `make headroom` | prints the signal path's headroom at ss_cold and ff_hot with the DAC at -15, 0 and +15, then through a 6000 e- pulse, and the same in hole mode at ss_cold |
 | `make population` | runs the model bench at tt, sets IB_TRIM by the chip's rule from its spreads, trims 100,000 model pixels with the search in Verilator at 330 injections a decision and records the result in doc/population.rst (trim_mc types its IB_TRIM and LSB from this record) |
 | `make dispersion` | runs trim_mc over 100 samples at tt on a seed that CI does not use and records the trimmed and untrimmed spreads with their intervals, the codes and each pixel's step and residual in doc/dispersion.rst (about 4 CPU-hours) |
 | `make mismatch` | runs the offset bench over 200 fixed-seed samples at tt and records the untrimmed spread with its 95 % interval, beside the model's, in doc/mismatch.rst |
@@ -278,6 +378,7 @@ On a fresh machine, from the project's root:
 | `make scurve` | runs the scurve bench at every corner with noise-hit counts at 2.5 and 3 ENC, and the model bench at the same corners, and records the widths, offsets and counts beside the model's in doc/scurve.rst with the datasheet's S-curve and noise-hit plots (about 3 CPU-hours) |
 | `make holes` | runs the hole-mode rows that do not fit in CI's time, with POL high: trim_mc over CI's 30 seeds at tt at hole mode's rule, the island's row at every corner, and the headroom bench at ss_cold, and records them in doc/holes.rst (about 2 CPU-hours) |
 | `python3 benches/cpu_table.py build/signoff` | prints the CPU time of every bench in each mode from the run folders of the last `signoff run`s |
+| `python3 benches/datasheet_table.py build/signoff build/holes COMMIT doc/datasheet_characteristics.rst` | writes the datasheet's electrical characteristics in both modes from the run folders of a CI run and of `make holes` |
 | `make rate` | measures the double-pulse resolution and the count rate at 10 % loss on transistors at tt on three workers and records them in doc/rate.rst with the datasheet's rate plot (about 35 CPU-minutes) |
 | `bash .ci/run` | installs what the project uses, then builds everything and runs every test: the Python tests and `signoff run` on each configuration in `signoff/`, side by side, each log printed in turn |
 
@@ -310,12 +411,13 @@ The bench supplies these:
 | Input | Value | Source |
 |---|---|---|
 | IB_PRE | 125 nA into an NMOS diode | current source with 10 Gohm |
-| IB_KRUM | 24 nA | current source with 10 Gohm |
-| IB_DISC | 52 nA | current source with 10 Gohm |
-| IB_TRIM | 9.5 nA, the ceiling of the chip's rule, in every bench but trim_mc, which runs at the rule's 8.79 nA at tt (doc/population.rst) | current source with 10 Gohm |
-| VREF_KRUM | 0.72 V | 1 kohm and 10 pF |
-| VTH | tuned per corner for 1000 e-, 730.0 mV at tt (10.0 mV above VREF_KRUM, 14.5 uV per electron; cosim bench of the CI run above, extracted blocks) | 1 kohm and 10 pF |
-| VCAL_HI, VCAL_LO | 1.0 V, and 56.5 mV lower for 1000 e- at tt (the tester's scale, measured on the nominal pixel by the same cosim bench) | 1 kohm and 10 pF |
+| IB_KRUM | 24 nA, 26 nA with POL high | current source with 10 Gohm |
+| IB_DISC | 52 nA, 62 nA with POL high | current source with 10 Gohm |
+| IB_TRIM | 9.5 nA, the ceiling of the chip's rule, 11 nA with POL high, in every bench but trim_mc, which runs at the rule's 8.79 nA at tt, 10.39 nA with POL high (doc/population.rst) | current source with 10 Gohm |
+| VREF_KRUM | 0.72 V, 0.74 V with POL high | 1 kohm and 10 pF |
+| VTH | tuned per corner for 1000 carriers, 729.8 mV at tt (9.8 mV above VREF_KRUM, 14.2 uV per electron), 729.1 mV with POL high (10.9 mV below, 14.7 uV per hole); cosim bench of the CI run above, extracted blocks | 1 kohm and 10 pF |
+| VCAL_HI, VCAL_LO | 1.0 V, and 55.6 mV lower for 1000 e- at tt, 55.7 mV higher for 1000 holes (the tester's scale, measured on the nominal pixel by the same cosim bench) | 1 kohm and 10 pF |
+| POL | 0 or VDD through 1 kohm, from the run's parameter pol | 1 kohm |
 | TRIM0 to TRIM3, TRIM_SIGN, INJ, INJ_EN | 0 or VDD, 1 ns edges | 1 kohm |
 | VDD | 1.62, 1.8 or 1.98 V | 1 ohm |
 
@@ -323,8 +425,8 @@ The trim search runs at 40 MHz with one injection a decision on transistors, the
 2 us after each injection and the next injection 20 us after each code change (40 us in
 production), and every search takes six slots, so it ends 132 us after its start. The island's
 search on transistors (`make island-trim`) has the same slots. Its injections use the channel's own LSB at the
-bench's IB_TRIM: 123 e- at 9.5 nA (search charge 1061.5 e-) in the cosim bench and 104.54 e- at
-8.79 nA (1052.27 e-) in trim_mc. The channel
+bench's IB_TRIM: 123 e- at 9.5 nA (search charge 1061.5 e-) in the cosim bench in both modes,
+105.09 e- at 8.79 nA (1052.5 e-) in trim_mc, and 100.25 h+ at 10.39 nA in trim_mc with POL high. The channel
 bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 
 ## Pins
