@@ -167,6 +167,18 @@ def apart(case, tester):
     return result
 
 
+def report(name, result, vth):
+    """The notes and figures of a pixel searched in its own process."""
+    for note in result["notes"]:
+        print(note)
+    emit(f"{name}_vth_mv", vth * 1e3)
+    if result["sweep"] is not None:
+        emit(f"{name}_sweep_code", result["sweep"])
+    if result["code"] is not None:
+        emit(f"{name}_code", result["code"])
+    emit(f"{name}_out_of_range", int(result["out_of_range"]))
+
+
 def main():
     # TESTER SET-UP at code 0: VTH per electron, threshold, then the injection's scale
     channel = Channel("trim search on transistors")
@@ -200,25 +212,11 @@ def main():
 
     # PIXEL WHOSE HIT IDLES HIGH
     held = apart(held_pixel, tester)
-    for note in held["notes"]:
-        print(note)
-    emit("held_vth_mv", tester["held_vth"] * 1e3)
-    if held["sweep"] is not None:
-        emit("held_sweep_code", held["sweep"])
-    if held["code"] is not None:
-        emit("held_code", held["code"])
-    emit("held_out_of_range", int(held["out_of_range"]))
+    report("held", held, tester["held_vth"])
 
     # PIXEL THAT NEEDS +15
     top = apart(top_pixel, tester)
-    for note in top["notes"]:
-        print(note)
-    emit("top_vth_mv", top["vth"] * 1e3)
-    if top["sweep"] is not None:
-        emit("top_sweep_code", top["sweep"])
-    if top["code"] is not None:
-        emit("top_code", top["code"])
-    emit("top_out_of_range", int(top["out_of_range"]))
+    report("top", top, top["vth"])
     if top["check_charge"] is not None:
         emit("top_check_charge_e", top["check_charge"])
     emit("errors", errors + held["errors"] + top["errors"])

@@ -3,7 +3,6 @@
     python3 benches/datasheet_table.py BUILD_SIGNOFF BUILD_HOLES COMMIT doc/datasheet_characteristics.rst
 """
 import csv
-import glob
 import os
 import re
 import sys
@@ -11,8 +10,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from egrix.bench import read_figures  # noqa: E402
+from holes_record import trim_samples  # noqa: E402
 
 SOURCE = "benches/datasheet_table.py"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -111,11 +112,7 @@ def spread_text(values, digits):
 
 
 def trim_rows(build_holes):
-    logs = glob.glob(os.path.join(build_holes, "trim_mc", "spec", "trim_mc", "tt_pol_1.0_sample_*",
-                                  "command.log"))
-    if len(logs) != 30:
-        raise SystemExit(f"{len(logs)} hole-mode trim_mc samples under {build_holes}, 30 are needed")
-    samples = [read_figures(log) for log in logs]
+    samples = trim_samples(os.path.join(build_holes, "trim_mc"))
     return {"dispersion": float(np.std([s["threshold_e"] for s in samples], ddof=1)),
             "dispersion_mean": float(np.mean([s["threshold_e"] for s in samples])),
             "trim_range": float(max(abs(s["code"]) for s in samples)),

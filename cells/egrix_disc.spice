@@ -13,8 +13,9 @@
 * acts on TRIM_A and TRIM_B after the pair, so a set code raises the overdrive that the pair
 * needs in either mode and TRIM_SIGN keeps its meaning.
 
-* POLARITY EXCHANGE, four transmission gates of minimum size: each adds two small diffusions to
-* OUT or VTH, and its on-resistance against the pair's gate is far below the signal's rise
+* POLARITY EXCHANGE, four transmission gates of minimum size, so that each adds only two small
+* diffusions to OUT or VTH. At ss_cold both devices pass 0.72 V near their threshold, and the
+* gates add 14 ns to the rise at 3 mV of overdrive (the discriminator bench)
 * POL is static: its gates' charge injection at a mode change falls outside any measurement
 XSA_N G1 POLB OUT VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ OUT to G1, electron mode
 XSA_P G1 POL OUT VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -749,3 +749,13 @@ The second run then lost an island process the same way: three copies of the ext
 took 2.4 GB each, and with the removal the island bench peaked at 846 MB at tt in hole mode with
 its 19 figures equal to those of make holes. The same removal in the cosim bench made its
 hole-mode pixel at +15 end one code low, so only these two benches remove circuits.
+
+Hole mode's search LSB measured at the wrong IB_TRIM
+----------------------------------------------------
+
+The first model bench run with hole mode's 11 nA ceiling gave a search LSB at the rule's IB_TRIM
+of 116.9 h+ at tt, where the run before gave 98.2 h+. The channel had switched to hole mode's
+ceiling when it changed polarity, so the search measured the DAC at 11 nA, while the rule
+scales steps measured at 9.5 nA. The model bench now sets IB_TRIM back to 9.5 nA after the
+switch, and gives 100.25 h+ at tt (the model bench on 175746c), which trim_mc takes for its
+hole-mode samples.

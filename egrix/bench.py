@@ -25,7 +25,7 @@ DEFAULTS = {
 }
 IB_TRIM_CEILING = 9.5e-9
 # In hole mode the DAC's step is about a fifth smaller in carriers, and the rule asks for up to
-# 10.9 nA over the corners (the model bench), so hole mode's ceiling is 11 nA.
+# 10.96 nA over the corners (the model bench), so hole mode's ceiling is 11 nA.
 HOLE_IB_TRIM_CEILING = 11e-9
 # Hole mode's tester sets VREF_KRUM 20 mV higher: with holes the pulse and VTH lie below the
 # baseline, and at 0.72 V the Krummenacher tail, the discriminator's tail and the DAC's units kept
