@@ -238,6 +238,8 @@ earlier runs:
 
 | Commit | PATH's python3 | Wall | User CPU |
 |---|---|---|---|
+| e683610, env -i | the operating system's own (3.13), empty HOME | 28 min 24 s | 204 CPU-minutes, memory peak 15.9 GB |
+| e683610 (review since c23b229: cosim's reporting, the datasheet generator, comments, docs) | the normal PATH's (3.11), a new empty HOME | 28 min 18 s | 199 CPU-minutes, memory peak 17.2 GB |
 | 083d2f9, stopped after the kernel killed an island process | the normal PATH's (3.11), a new empty HOME | stopped after about 22 min | not taken |
 | 17370e0, stopped after the kernel killed three model processes | the normal PATH's (3.11), a new empty HOME | stopped after about 22 min | not taken |
 | de09793 (tests, docs and the rate bench's interval since 54fb819), env -i | the operating system's own (3.13), empty HOME | 20 min 35 s | 150 CPU-minutes |
