@@ -197,6 +197,18 @@ rate: layout
 
 .PHONY: rate
 
+# SENSITIVITY BUDGET on the extracted channel in both modes: ToT, ENC, the CSA phase margin, power,
+# headroom and the return against one step of IB_KRUM, IB_DISC, IB_PRE, Cf and the tail's
+# capacitance, each given to the benches as a parameter; recorded in doc/budget.rst (about 50
+# CPU-minutes on three workers)
+BUDGET_JOBS ?= 3
+
+budget: rtl layout
+	$(PYTHON) benches/budget_record.py run build/budget --jobs $(BUDGET_JOBS)
+	$(PYTHON) benches/budget_record.py record build/budget doc/budget.rst
+
+.PHONY: budget
+
 clean:
 	rm -rf build
 

@@ -189,6 +189,10 @@ def main():
     emit("vth_mv", vth * 1e3)
     emit("vth_uv_per_e", slope * 1e6)
     emit("vcal_target_mv", volts_per_electron * search.TARGET * 1e3)
+    emit("typed_vcal_target_mv", search.VOLTS_PER_ELECTRON * search.TARGET * 1e3)
+    emit("typed_vcal_target_difference_pct",
+         abs(search.VOLTS_PER_ELECTRON / volts_per_electron - 1) * 100)
+    emit("typed_search_lsb_e", search.LSB)
     tester = {"folder": channel.folder, "vth": vth, "held_vth": vth + HELD_OFFSET * slope,
               "slope": slope, "volts_per_electron": volts_per_electron,
               "electrons_per_volt": channel.electrons_per_volt,

@@ -14,38 +14,28 @@ RECORD = 2.5e-6         # the second lobe peaks within 0.5 us at every corner
 THRESHOLD = 1000.0
 
 
-def lobes(wave):
-    """Peak, undershoot and second lobe of OUT about its baseline, in volts, and their times."""
-    time = wave["time"]
-    out = wave["xdut.out"]
-    before = (time > STEP_TIME / 2) & (time < STEP_TIME)
-    baseline = float(np.mean(out[before]))
-    after = time > STEP_TIME
-    time, signal = time[after], out[after] - baseline
-    first = int(np.argmax(signal))
-    low = first + int(np.argmin(signal[first:]))
-    second = low + int(np.argmax(signal[low:]))
-    if not signal[first] > 0:
-        raise measure.MeasureError("OUT did not rise after the charge")
-    return {"peak": signal[first], "undershoot": max(0.0, -signal[low]),
-            "lobe": max(0.0, signal[second]),
-            "undershoot_at": time[low] - STEP_TIME, "lobe_at": time[second] - STEP_TIME}
-
-
 def main():
     channel = Channel("return of OUT after a hit")
     channel.tune_threshold(THRESHOLD)
 
+    # OUT falls for holes, so each pulse is measured on its own side
     found = {}
+    records = {}
     for electrons in CHARGES + (OVERLOAD,):
         wave = channel.hit_at(electrons, stop=STEP_TIME + RECORD, step=MAX_STEP)
-        found[electrons] = lobes(wave)
+        found[electrons] = measure.pulse_return(wave["time"], wave["xdut.out"], STEP_TIME,
+                                                channel.sign)
         found[electrons]["electrons"] = wave["electrons"]
+        tag = f"{electrons:.0f}"
+        records.update({f"time_{tag}": wave["time"], f"out_{tag}": wave["xdut.out"],
+                        f"hit_{tag}": wave["hit"]})
+    np.savez(os.path.join(channel.folder, "damping_waves.npz"), **records)
 
     # the OUT height of a threshold hit, from the smaller charge where OUT is linear
     small = found[CHARGES[0]]
     gain = small["peak"] / small["electrons"]
     height = THRESHOLD * gain
+    carrier = "holes" if channel.holes else "e-"
     undershoot_pct = []
     lobe_pct = []
     for electrons in CHARGES:
@@ -53,7 +43,7 @@ def main():
         undershoot_pct.append(100 * shape["undershoot"] / shape["peak"])
         lobe_pct.append(100 * shape["lobe"] / height)
         tag = f"{electrons:.0f}e"
-        print(f"{electrons:.0f} e-: peak {shape['peak'] * 1e3:.1f} mV, undershoot "
+        print(f"{electrons:.0f} {carrier}: peak {shape['peak'] * 1e3:.1f} mV, undershoot "
               f"{shape['undershoot'] * 1e3:.1f} mV at {shape['undershoot_at'] * 1e9:.0f} ns, "
               f"second lobe {shape['lobe'] * 1e3:.2f} mV at {shape['lobe_at'] * 1e9:.0f} ns")
         emit(f"peak_{tag}_mv", shape["peak"] * 1e3)
@@ -61,7 +51,7 @@ def main():
         emit(f"undershoot_{tag}_ns", shape["undershoot_at"] * 1e9)
         emit(f"lobe_{tag}_mv", shape["lobe"] * 1e3)
     overload = found[OVERLOAD]
-    print(f"{OVERLOAD:.0f} e-: undershoot {overload['undershoot'] * 1e3:.1f} mV at "
+    print(f"{OVERLOAD:.0f} {carrier}: undershoot {overload['undershoot'] * 1e3:.1f} mV at "
           f"{overload['undershoot_at'] * 1e9:.0f} ns")
     emit("undershoot_overload_mv", overload["undershoot"] * 1e3)
 

@@ -22,6 +22,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np
 
+from egrix import measure
 from egrix.bench import DAC_SPAN, ROOT, STEP_TIME, Channel, emit, trim_levels
 
 CODES = (-15, 0, 15)
@@ -62,28 +63,63 @@ def device_name(block, name, kinds):
     return f"@m.xdut.xpixel.{block}.{name}.m{kinds[(block, name)]}"
 
 
-def pulse_margins(channel, names, kinds, electrons=PULSE):
-    """Least |Vds| - |Vdsat| in mV of each named device over a pulse, and OUT's swing in mV."""
+def pulse_windows(time, out, sign):
+    """The pulse (OUT on the signal's side of its baseline until it first comes back) and the
+    return past the baseline after it, as boolean masks of the record.
+    """
+    shape = measure.pulse_return(time, out, STEP_TIME, sign)
+    idle = (time > 0.5 * STEP_TIME) & (time < STEP_TIME)
+    excursion = sign * (out - float(np.mean(out[idle])))
+    after = time > STEP_TIME
+    peak = np.arange(time.size) >= np.searchsorted(time, STEP_TIME + shape["peak_at"])
+    back = np.nonzero(peak & (excursion <= 0))[0]
+    if back.size == 0:
+        raise measure.MeasureError("OUT did not come back to its baseline within the record")
+    pulse = after & (np.arange(time.size) < back[0])
+    undershoot = np.arange(time.size) >= back[0]
+    return pulse, undershoot
+
+
+def pulse_records(channel, names, kinds, electrons=PULSE):
+    """|Vds| - |Vdsat| of each named device through a pulse, in volts, with the waveforms.
+
+    M_N's overdrive |Vgs| - |Vth| and M2's Vds (LO less the tail) come with them.
+    """
     vectors = [f"{device_name(block, name, kinds)}[{parameter}]" for block, name in names
                for parameter in ("vds", "vdsat")]
+    m_n = device_name("xpreamp", "xmn", kinds)
+    vectors += [f"{m_n}[vgs]", f"{m_n}[vth]"]
     # save adds to the list, and a long command line is cut, so a few devices a line
     channel.spice.command("save " + " ".join(channel.save))
     for start in range(0, len(vectors), 4):
         channel.spice.command("save " + " ".join(vectors[start:start + 4]))
     wave = channel.hit_at(electrons, stop=STEP_TIME + 1e-6)
-    after = wave["time"] > STEP_TIME
-    result = {}
-    for index, (block, name) in enumerate(names):
+
+    def record(name, expression):
         # a name with @ reads the device's present value, so the record is copied by let
+        channel.spice.command(f"let {name} = {expression}")
+        values = channel.spice.vector(name).real
+        if values.shape != wave["time"].shape:
+            raise SystemExit(f"{expression}: no record through the pulse")
+        return values
+
+    margins = {}
+    for index, (block, name) in enumerate(names):
         device = device_name(block, name, kinds)
-        channel.spice.command(f"let margin{index} = abs({device}[vds]) - abs({device}[vdsat])")
-        margin = channel.spice.vector(f"margin{index}").real
-        if margin.shape != wave["time"].shape:
-            raise SystemExit(f"{device}: no record through the pulse")
-        result[(block, name)] = 1e3 * float(np.min(margin[after]))
-    out = wave["xdut.out"].real
-    swing = 1e3 * float(np.max(np.abs(out[after] - out[0])))
-    return result, swing
+        margins[(block, name)] = record(f"margin{index}", f"abs({device}[vds]) - abs({device}[vdsat])")
+    m2 = device_name("xpreamp", "xm2", kinds)
+    extra = {"m_n_overdrive": record("m_n_overdrive", f"abs({m_n}[vgs]) - abs({m_n}[vth])"),
+             "m2_vds": record("m2_vds", f"{m2}[vds]")}
+    return wave, margins, extra
+
+
+# rows of the Krummenacher headroom table: (figure, label, record key)
+TABLE = (("m_n_overdrive", "M_N overdrive |Vgs| - |Vth|", ("extra", "m_n_overdrive")),
+         ("m2_vds", "M2 Vds (LO less the tail)", ("extra", "m2_vds")),
+         ("m2_margin", "M2 |Vds| - |Vdsat|", ("margin", ("xpreamp", "xm2"))),
+         ("m1_margin", "M1 |Vds| - |Vdsat|", ("margin", ("xpreamp", "xm1"))),
+         ("tail_margin", "tail |Vds| - |Vdsat|", ("margin", ("xpreamp", "xmtail1"))),
+         ("cascode_margin", "input cascode |Vds| - |Vdsat|", ("margin", ("xpreamp", "xmcascode"))))
 
 
 def margins(channel, names, kinds):
@@ -126,7 +162,11 @@ def main():
     channel.set(**trim_levels(0))
     channel.tune_threshold(TARGET, span=DAC_SPAN)
     during = [device for device in devices(0) if device != ("xdisc", "xpu")]
-    found, swing = pulse_margins(channel, during, kinds)
+    wave, records, extra = pulse_records(channel, during, kinds)
+    time, out = wave["time"].real, wave["xdut.out"].real
+    after = time > STEP_TIME
+    found = {device: 1e3 * float(np.min(record[after])) for device, record in records.items()}
+    swing = 1e3 * float(np.max(np.abs(out[after] - out[0])))
     carrier = "holes" if channel.holes else "e-"
     print(f"{PULSE:.0f} {carrier} at code 0, OUT swings {swing:.1f} mV: least |Vds| - |Vdsat| in mV")
     for block, name in during:
@@ -135,6 +175,21 @@ def main():
         print(f"  {block}.{name:16s} {margin:8.1f}{flag}")
     low = min(during, key=lambda key: found[key])
     print(f"  smallest: {low[0]}.{low[1]} {found[low]:.1f} mV")
+
+    # KRUMMENACHER TABLE, idle and the least over the pulse and over the return past the baseline
+    pulse, undershoot = pulse_windows(time, out, channel.sign)
+    emit("vref_krum_mv", channel.params["vref_krum"] * 1e3)
+    print(f"Krummenacher headroom in mV, VREF_KRUM {channel.params['vref_krum'] * 1e3:.0f} mV: "
+          "idle, least in the pulse, least past the baseline")
+    table = {}
+    for figure, label, (kind, key) in TABLE:
+        values = 1e3 * (extra[key] if kind == "extra" else records[key])
+        table[figure] = (float(values[0]), float(np.min(values[pulse])), float(np.min(values[undershoot])))
+        print(f"  {label:32s} " + " ".join(f"{value:8.1f}" for value in table[figure]))
+    for figure, (idle, in_pulse, past) in table.items():
+        emit(f"{figure}_idle_mv", idle)
+        emit(f"{figure}_pulse_mv", in_pulse)
+        emit(f"{figure}_undershoot_mv", past)
     emit("pulse_swing_mv", swing)
     emit("pulse_margin_mv", found[low])
     emit("margin_minus15_mv", worst[-15])

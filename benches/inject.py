@@ -5,18 +5,17 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from egrix import measure
+from egrix import measure, search
 from egrix.bench import emit, environment
 from egrix.spice import Session
 
 # TESTER LEVELS
-# VCAL_HI is 1.0 V, and at tt 56.5 mV of step makes 1000 e- on the channel (doc/procedure.rst).
+# VCAL_HI is 1.0 V, and VCAL_LO follows the tester's injection scale at tt.
 VCAL_HI = 1.0
-VOLTS_PER_KILO_ELECTRON = 0.0565
 LEVELS = {
-    "target": VCAL_HI - VOLTS_PER_KILO_ELECTRON * 1.0,      # 1000 e-
-    "search": VCAL_HI - VOLTS_PER_KILO_ELECTRON * 1.0615,   # target plus half an LSB
-    "check": VCAL_HI - VOLTS_PER_KILO_ELECTRON * 0.9385,    # one LSB below the search charge
+    "target": VCAL_HI - search.VOLTS_PER_ELECTRON * search.TARGET,
+    "search": VCAL_HI - search.VOLTS_PER_ELECTRON * (search.TARGET + search.LSB / 2),
+    "check": VCAL_HI - search.VOLTS_PER_ELECTRON * (search.TARGET - search.LSB / 2),  # one LSB less
     "large": 0.9,
 }
 # Hole mode exchanges the levels, so that INJ's rise carries holes. The switches' feedthrough

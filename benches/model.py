@@ -13,6 +13,9 @@ from egrix import measure, model, population, scurve
 from egrix.bench import (DECIDE_STEP, IB_TRIM_CEILING, NOISE_SWEEP, ROOT, STEP_TIME, THRESHOLD_HALF,
                          Channel, code_shifts, emit, environment, noise_densities, trim_levels)
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import trim_mc  # noqa: E402
+
 THRESHOLD = 1000.0
 CHARGE = 6000.0
 PULSE_CHARGES = (1000.0, 1500.0, 3000.0, 4500.0, 10000.0)
@@ -880,6 +883,12 @@ def main():
     holes_search_lsb_at_rule = holes_search_lsb * holes_rule.ib_trim_a / IB_TRIM_CEILING
     population.print_rule(holes_rule, holes=True)
     emit("rule_search_lsb_holes_e", holes_search_lsb_at_rule)
+
+    # the rule's settings typed into trim_mc, against this run's
+    emit("typed_ib_trim_na", trim_mc.IB_TRIM * 1e9)
+    emit("typed_search_lsb_e", trim_mc.SEARCH_LSB)
+    emit("typed_ib_trim_holes_na", trim_mc.HOLE_IB_TRIM * 1e9)
+    emit("typed_search_lsb_holes_e", trim_mc.HOLE_SEARCH_LSB)
 
     # POPULATION
     # The SystemVerilog search trims model pixels drawn with this run's own spreads, the DAC at

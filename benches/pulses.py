@@ -5,9 +5,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from egrix import measure
 from egrix.bench import STEP_TIME, Channel, emit
+from disc_walk import pulses as recorded_pulses
 
 CHARGES = (1000, 1200, 6000)
 RECORD = 1.5e-6
@@ -51,6 +53,13 @@ def main():
              **{f"q{q}_{name}": value for q, (t, v, _) in waves.items() for name, value in (("time", t), ("out", v))})
     emit("baseline_mv", float(summary["baseline_mv"]))
     emit("points", len(rows))
+
+    # SNAPSHOT in tests/cases that the discriminator's walk bench replays, against this run
+    shapes, baseline, _ = recorded_pulses(corner)
+    peak = max(float(row[3]) for row in rows if row[1] == 6000)
+    emit("recorded_baseline_mv", baseline * 1e3)
+    emit("peak_6000_mv", peak)
+    emit("recorded_peak_6000_mv", float(np.max(shapes[6000][1])) * 1e3)
 
 
 if __name__ == "__main__":

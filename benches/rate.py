@@ -86,9 +86,10 @@ class Pair:
     def threshold(self, first, interval, near=None):
         """Second step's charge at which the second hit fires, or inf where it never does.
 
-        The charge is the step's, in the channel's calibration. The source's integrated
-        current after the second step also holds the charge that IN gives back as the first
-        hit recovers, about 100 e- at 190 ns, so it is not used.
+        The charge is the step's, in the channel's calibration, as the single hit's is. The
+        source's integrated current after the second step also holds the charge that IN gives
+        back as the first hit recovers (16 to 31 e- at 190 ns at tt), which
+        Channel.injected_at takes off against a run without the second step.
         """
         record = {}
 

@@ -759,3 +759,37 @@ ceiling when it changed polarity, so the search measured the DAC at 11 nA, while
 scales steps measured at 9.5 nA. The model bench now sets IB_TRIM back to 9.5 nA after the
 switch, and gives 100.25 h+ at tt (the model bench on 175746c), which trim_mc takes for its
 hole-mode samples.
+
+The return misread with POL high
+--------------------------------
+
+The damping bench took OUT's largest rise as the pulse. With POL high OUT falls, so it read the
+return's overshoot above the baseline (14.1 mV at tt after 6000 holes) as the pulse and the dip
+after it as the undershoot, and printed 23.3 % at tt where the return overshoots 13.0 % of a
+108.9 mV pulse. The bench now measures each pulse on its own side (egrix/measure.py,
+``pulse_return``), with tests on a synthetic pulse of each sign. Its electron-mode figures at
+tt and ff_cold are bit-identical to the old reading. With holes the 1500-hole pulse returns
+furthest against its peak, 23.6 % at tt and 28.9 % at ff_cold.
+
+The tail's moving capacitance read from the wrong entries
+---------------------------------------------------------
+
+The first reading of the Krummenacher tail gave 28.3 fF at tt, from the magnitudes of BSIM4's
+cgs, cgd, cgb, cbs and cbd entries of the devices on the tail. Those are the charges of the
+gate and the body, and the matrix is not reciprocal. The charge that the tail node itself
+supplies lies in the rows of the devices' own terminals on the tail (css, csd, csg, csb or the
+drain's row), summed with their signs. cbs and cbd are the channel's body terms, so the
+junctions (capbs, capbd, about 4.2 fF at tt) were left out, and the gate overlaps are in none of
+these entries. The tail bench sums the terminal rows and adds the junctions and the overlaps
+from the model's cgso, cgdo and cf. A probe with an ac source on a spare device's source and
+drain at tt agreed within 0.1 fF. The bench gives 26.3 fF and a slewing ratio of 1.48 at tt.
+
+Preamplifier pulses recorded before the charge reading and the exchange
+-----------------------------------------------------------------------
+
+The pulses in tests/cases, which the discriminator's walk bench replays, came from a run before
+the charge was read without the step source's standing current and before POL's gates were put
+on OUT. The recorded 6000 e- pulse peaked at 118.59 mV at tt, where a fresh run of the pulses
+bench on ddd4e88's circuit gives 115.36 mV, and its delivered charge read 6069.7 e-. Nothing
+failed, because no row compared the two. ``make pulses`` regenerated them, and goals on the
+pulses bench's baseline and peak at tt now fail when they drift apart again.

@@ -22,10 +22,10 @@ Test conditions
      - 1.8 V (1.62 to 1.98 V)
      - 
    * - IB_PRE, IB_KRUM, IB_DISC
-     - 125 nA, 24 nA, 50 nA
+     - 125 nA, 24 nA, 52 nA (hole mode 125 nA, 26 nA, 62 nA)
      - each from a high-impedance source
    * - IB_TRIM
-     - set for each chip in step 4, at most 9.5 nA
+     - set for each chip in step 4, at most 9.5 nA (11 nA in hole mode)
      - the same
    * - VREF_KRUM
      - 0.72 V
@@ -133,7 +133,8 @@ Steps
    A code change sets or clears DAC units at once, and the first stage takes tens of
    microseconds to recover from the kick: after a change from code 0 to +8 the threshold is
    still 27 e- above its final value 10 us later at ss_cold, 5 e- after 20 us and settled
-   after 40 us. SETTLE is therefore 40 us, which costs 0.2 ms a pixel. The transistor runs at
+   after 40 us (an emulation on the nominal pixel with VTH moved for the offset, on the tree of
+   f02fc51, doc/failures.rst). SETTLE is therefore 40 us, which costs 0.2 ms a pixel. The transistor runs at
    tt take 20 us, enough there.
 
    Each pixel ends with its code on trim_sign and trim_mag and its out_of_range flag.

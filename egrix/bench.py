@@ -93,6 +93,30 @@ def polarity_parameter():
     return int(pol)
 
 
+# settings that a sensitivity-budget run gives as parameters (make budget); the fixtures' own
+# values stand otherwise
+BUDGET_SETTINGS = ("delta_ib_pre", "delta_ib_krum", "delta_ib_disc", "extra_cf", "extra_tail")
+
+
+def budget_parameters():
+    """The budget settings that the run's parameters set, as {name: value}."""
+    found = {}
+    for name in BUDGET_SETTINGS:
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is None:
+            continue
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise SystemExit(f"SIGNOFF_{name.upper()} is {value!r}, not a number")
+        if not np.isfinite(found[name]):
+            raise SystemExit(f"SIGNOFF_{name.upper()} is {value!r}, not a finite number")
+        # a capacitor taken away would be a negative one, which no layout gives
+        if name.startswith("extra_") and found[name] < 0:
+            raise SystemExit(f"SIGNOFF_{name.upper()} is {value!r}: capacitance is only added")
+    return found
+
+
 def trim_levels(code):
     """Signed trim code (-15..+15) to the DAC's sign and magnitude bits."""
     if not -15 <= code <= 15:
@@ -101,6 +125,45 @@ def trim_levels(code):
     levels = {f"trim{bit}": (magnitude >> bit) & 1 for bit in range(4)}
     levels["trim_sign"] = 1 if code >= 0 else 0
     return levels
+
+
+def step_charge(time, current, without_time, without_current, start, end, rest=20e-9):
+    """Charge of one step of a train, in coulombs with the current's sign.
+
+    current is the step source's with the step, without_current the same source in a run of
+    the same train without it: that run carries the earlier hits' return and the standing
+    current exactly as they would have run on. Each record's charge is integrated on its own
+    time grid and read at start and end, and the two runs' mean difference over the rest span
+    before start (nothing but their time steps) is taken off.
+
+    The running charge is interpolated, never the current, because the trapezoidal rule leaves
+    the source's current ringing from point to point (8 nA at a 2 ns step at tt) while the
+    charge stays smooth. A second run is used rather than a fit to the record before the step,
+    because the return after a hit is no single exponential: it discharges at the Krummenacher
+    current, undershoots and rings. At tt a second 6000 e- step 190 ns after a first read within
+    5 e- of the same step alone over a 300 ns window and within 0.2 e- over 600 ns, in both
+    modes. The return held or fitted from the 60 ns before the step was 170 to 1110 e- off,
+    worse than no correction (16 to 31 e-).
+    """
+    for name, value in (("start", start), ("end", end), ("rest", rest)):
+        measure.finite(**{name: value})
+    if not end > start or not rest > 0:
+        raise measure.MeasureError("the window must end after it starts, and the rest be positive")
+    found = []
+    for label, t, i in (("the step's", time, current),
+                        ("the run without the step", without_time, without_current)):
+        t, i = measure.record(t, i)
+        if t[0] > start - rest:
+            raise measure.MeasureError(f"{label} record holds no rest before the step")
+        if t[-1] < end:
+            raise measure.MeasureError(f"{label} record ends before the window")
+        if np.count_nonzero((t >= start - rest) & (t < start)) < 2:
+            raise measure.MeasureError(f"{label} record holds fewer than two points of rest")
+        running = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+        before, opening, closing = np.interp((start - rest, start, end), t, running)
+        found.append((closing - opening, (opening - before) / rest))
+    (charge, level), (without, without_level) = found
+    return charge - without - (level - without_level) * (end - start)
 
 
 class Channel:
@@ -124,6 +187,7 @@ class Channel:
             self.params["ib_trim"] = HOLE_IB_TRIM_CEILING
             self.params["vref_krum"] = HOLE_VREF_KRUM
         self.params.update(params)
+        self.budget = budget_parameters()
         self.extra = extra
         self.drivers = drivers
         self.save = save
@@ -209,6 +273,8 @@ class Channel:
         lines += [f".include {ROOT}/benches/fixture/{self.dut}", self.step, self.extra]
         if self.guess:
             lines.append(self.nodeset)
+        # last, because the last definition of a parameter holds
+        lines += [f".param {key}={value:.9g}" for key, value in self.budget.items()]
         lines.append(".end")
         self.decks += 1
         deck = os.path.join(self.folder, f"bench{self.decks}.sp")
@@ -278,6 +344,20 @@ class Channel:
             raise measure.MeasureError("the record holds no rest before the step")
         standing = float(np.mean(current[rest]))
         return self.sign * measure.electrons(measure.charge(time, current - standing, start))
+
+    def injected_at(self, wave, step_time, without, end=None):
+        """Charge of the step at step_time in a train, without what earlier hits give back.
+
+        without is the record of the same train without that step (see step_charge). The
+        window runs from the step's edge to end, by default the end of the record. In
+        electrons, or holes when the channel collects holes.
+        """
+        if "vq#branch" not in wave or "vq#branch" not in without:
+            raise measure.MeasureError("a record holds no step source current")
+        end = wave["time"][-1] if end is None else end
+        coulombs = step_charge(wave["time"], wave["vq#branch"], without["time"],
+                               without["vq#branch"], step_time - STEP_EDGE, end)
+        return self.sign * measure.electrons(coulombs)
 
     def calibrate(self, volts=0.016):
         """Electrons per volt of step, from a small step and a long record."""

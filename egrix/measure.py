@@ -230,3 +230,43 @@ def sigma_interval(values, level=0.95):
     low = sigma * math.sqrt((count - 1) / chi2.ppf(0.5 + level / 2, count - 1))
     high = sigma * math.sqrt((count - 1) / chi2.ppf(0.5 - level / 2, count - 1))
     return sigma, low, high
+
+
+def pulse_return(t, v, step, sign):
+    """Peak, return past the baseline and second lobe of a pulse that follows a step at step.
+
+    sign is +1 for a pulse that rises from its baseline and -1 for one that falls. The
+    baseline is the mean over the second half of the rest before the step. Heights are
+    magnitudes in the units of v, and times are taken from the step.
+    """
+    if sign not in (1, -1) or isinstance(sign, bool):
+        raise MeasureError("sign is +1 or -1")
+    finite(step=step)
+    t, v = record(t, v)
+    rest = (t > step / 2) & (t < step)
+    if np.count_nonzero(rest) < 2:
+        raise MeasureError("the record holds no rest before the step")
+    baseline = float(np.mean(v[rest]))
+    after = t > step
+    if np.count_nonzero(after) < 3:
+        raise MeasureError("the record ends at the step")
+    time, signal = t[after] - step, sign * (v[after] - baseline)
+
+    # the leading edge must go to the pulse's side
+    largest = float(np.max(np.abs(signal)))
+    if not largest > 0:
+        raise MeasureError("the record does not move after the step")
+    lead = int(np.argmax(np.abs(signal) > largest / 2))
+    if not signal[lead] > 0:
+        raise MeasureError("the pulse goes the other way")
+
+    first = int(np.argmax(signal))
+    low = first + int(np.argmin(signal[first:]))
+    second = low + int(np.argmax(signal[low:]))
+    # A minimum below the baseline at the record's end is still deepening, so the record is
+    # refused rather than measured short.
+    if low == signal.size - 1 and signal[low] < 0:
+        raise MeasureError("the record ends before the return turns back")
+    return {"peak": float(signal[first]), "undershoot": max(0.0, -float(signal[low])),
+            "lobe": max(0.0, float(signal[second])), "peak_at": float(time[first]),
+            "undershoot_at": float(time[low]), "lobe_at": float(time[second])}

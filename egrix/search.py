@@ -7,7 +7,14 @@ from egrix import measure
 from egrix.bench import ROOT
 
 TARGET = 1000.0         # electrons
-LSB = 123.0             # the tester's LSB in electrons at the 9.5 nA ceiling, the dac bench at tt
+
+# TESTER SCALES AT TT
+# Typed in from the benches that measure them. The cosim bench prints both beside its own
+# figures, typed_search_lsb_e for the model bench's search_lsb_e and typed_vcal_target_mv
+# for its vcal_target_mv.
+LSB = 113.6             # electrons a code at the 9.5 nA ceiling, from the channel's own search
+VOLTS_PER_ELECTRON = 55.63e-6  # VCAL step against the bench's charge source, for the inject bench
+
 LOGIC = "build/rtl/egrix_trim_search_cosim.vvp"
 START = 1e-6            # start pulse after reset
 PERIOD = 25e-9          # the tester's 40 MHz clock

@@ -1,0 +1,220 @@
+"""Runs and writes the sensitivity budget of `make budget`.
+
+    python3 benches/budget_record.py run FOLDER [--jobs N]
+    python3 benches/budget_record.py record FOLDER RECORD
+"""
+import argparse
+import concurrent.futures
+import glob
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from egrix.bench import read_figures  # noqa: E402
+from egrix.population import tree_commit  # noqa: E402
+
+SOURCE = "benches/budget_record.py"
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "signoff/egrix.toml"
+
+# SETTINGS, each moved by one step from the tester's in both modes: (name, parameter, step, unit)
+# IB_PRE is lowered, because power is what a lower current buys; the others rise.
+CASES = (("IB_KRUM", "delta_ib_krum", 2e-9, "nA"),
+         ("IB_DISC", "delta_ib_disc", 5e-9, "nA"),
+         ("IB_PRE", "delta_ib_pre", -10e-9, "nA"),
+         ("Cf", "extra_cf", 1e-15, "fF"),
+         ("tail capacitance", "extra_tail", 5e-15, "fF"))
+UNITS = {"nA": 1e-9, "fF": 1e-15}
+
+# RUNS of each case: (folder, benches, corners, extra arguments); the rows with at = {pol = 1}
+# take hole mode into the same run, and the headroom bench, which has no row, is run in each mode
+RUNS = (("slow_hot", ["tot", "noise"], "ss_hot", []),
+        ("fast", ["stability"], "ff_hot,ff_cold", []),
+        ("typical", ["power", "damping", "tail"], "tt", []),
+        ("headroom", ["headroom"], "ss_cold", ["--schematic"]),
+        ("headroom_holes", ["headroom"], "ss_cold", ["--schematic", "--at", "pol=1"]))
+
+# FIGURES: (label, bench, corner, figure, unit, decimals)
+FIGURES = (("ToT, code -15, ss_hot", "tot", "ss_hot", "tot_ns_code_m15", "ns", 1),
+           ("ENC, ss_hot", "noise", "ss_hot", "enc_e", "e-", 1),
+           ("CSA phase margin, ff_hot", "stability", "ff_hot", "csa_pm_deg", "deg", 1),
+           ("CSA phase margin, ff_cold", "stability", "ff_cold", "csa_pm_deg", "deg", 1),
+           ("power, tt", "power", "tt", "power_uw", "uW", 3),
+           ("least margin in the pulse, ss_cold", "headroom", "ss_cold", "pulse_margin_mv", "mV", 1),
+           ("tail margin in the pulse, ss_cold", "headroom", "ss_cold", "tail_margin_pulse_mv", "mV", 1),
+           ("M2 Vds in the pulse, ss_cold", "headroom", "ss_cold", "m2_vds_pulse_mv", "mV", 1),
+           ("return past the baseline, tt", "damping", "tt", "undershoot_pct", "%", 1),
+           ("tail_slew_ratio, tt", "tail", "tt", "slew_ratio", "", 3))
+
+
+def case_names():
+    return ["base"] + [parameter for _, parameter, _, _ in CASES]
+
+
+def commands(folder):
+    """Every signoff sim of the budget, as (output folder, argument list)."""
+    found = []
+    for case in case_names():
+        setting = [] if case == "base" else ["--at", f"{case}={dict((c[1], c[2]) for c in CASES)[case]:g}"]
+        for name, benches, corners, extra in RUNS:
+            out = os.path.join(folder, case, name)
+            found.append((out, ["signoff", "sim", CONFIG] + benches
+                          + ["--corner", corners, "--out", out] + setting + extra))
+    return found
+
+
+def run(folder, jobs):
+    os.makedirs(folder, exist_ok=True)
+
+    def one(item):
+        out, arguments = item
+        log = out + ".log"
+        os.makedirs(os.path.dirname(out), exist_ok=True)
+        with open(log, "w") as handle:
+            status = subprocess.run(arguments, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+        return out, status, log
+
+    failed = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for out, status, log in pool.map(one, commands(folder)):
+            print(f"{'ok' if status == 0 else 'FAILED'}: {os.path.relpath(out, folder)}")
+            if status != 0:
+                failed.append(log)
+    if failed:
+        raise SystemExit("budget runs failed: " + ", ".join(failed))
+
+
+# RECORD
+
+def run_figures(folder, case, bench, corner, holes):
+    """Figures of one bench run of a case, in one mode, from its log."""
+    pattern = os.path.join(folder, case, "*", "spec", bench, f"{corner}*")
+    logs = []
+    for run_folder in glob.glob(pattern):
+        name = os.path.basename(run_folder)
+        if not (name == corner or name.startswith(corner + "_")):
+            continue
+        if ("_pol_1" in name) != holes:
+            continue
+        for log in ("command.log", "run.log"):
+            if os.path.exists(os.path.join(run_folder, log)):
+                logs.append(os.path.join(run_folder, log))
+    if len(logs) != 1:
+        raise SystemExit(f"{case}: {len(logs)} logs of {bench} at {corner} "
+                         f"({'holes' if holes else 'electrons'}) under {folder}, not one")
+    return read_figures(logs[0])
+
+
+def figure(folder, case, holes, row):
+    label, bench, corner, name, _, _ = row
+    found = run_figures(folder, case, bench, corner, holes)
+    if name not in found:
+        raise SystemExit(f"{case}: {bench} at {corner} printed no {name}")
+    return found[name]
+
+
+def applies(row, holes):
+    # the tail criterion is an electron-mode figure
+    return not (holes and row[1] == "tail")
+
+
+def budget(folder):
+    """Base figures and sensitivities per unit of each setting, for each mode."""
+    result = {}
+    for holes in (False, True):
+        rows = [row for row in FIGURES if applies(row, holes)]
+        base = {row[0]: figure(folder, "base", holes, row) for row in rows}
+        slopes = {}
+        for name, parameter, step, unit in CASES:
+            per_unit = step / UNITS[unit]
+            slopes[name] = {row[0]: (figure(folder, parameter, holes, row) - base[row[0]]) / per_unit
+                            for row in rows}
+        result[holes] = (rows, base, slopes)
+    return result
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+# HEADROOM TABLE from the base case's headroom runs: (label, figure stem)
+HEADROOM = (("VREF_KRUM", "vref_krum"),
+            ("M_N overdrive, abs(Vgs) - abs(Vth)", "m_n_overdrive"),
+            ("M2 Vds, LO less the tail", "m2_vds"),
+            ("M2 margin beyond Vdsat", "m2_margin"),
+            ("M1 margin beyond Vdsat", "m1_margin"),
+            ("tail margin beyond Vdsat (upper device)", "tail_margin"),
+            ("input cascode margin beyond Vdsat", "cascode_margin"))
+
+
+def headroom_table(folder):
+    header = ["mV at ss_cold, 1.62 V", "Electrons: idle", "in the pulse", "past the baseline",
+              "Holes: idle", "in the pulse", "past the baseline"]
+    found = {holes: run_figures(folder, "base", "headroom", "ss_cold", holes) for holes in (False, True)}
+    body = []
+    for label, stem in HEADROOM:
+        cells = [label]
+        for holes in (False, True):
+            if stem == "vref_krum":
+                cells += [f"{found[holes]['vref_krum_mv']:.0f}", "", ""]
+                continue
+            names = [f"{stem}_{when}_mv" for when in ("idle", "pulse", "undershoot")]
+            missing = [name for name in names if name not in found[holes]]
+            if missing:
+                raise SystemExit(f"the headroom bench printed no {', '.join(missing)}")
+            cells += [f"{found[holes][name]:.1f}" for name in names]
+        body.append(cells)
+    return table(header, body)
+
+
+def record(folder, path):
+    found = budget(folder)
+    lines = [f".. Written by make budget through {SOURCE} from {folder}, and included by "
+             "doc/design_review.rst. Edit the generator, not this file.", "",
+             f"Each setting was moved by one step from the tester's in both modes on {tree_commit()}, "
+             "every block extracted (the headroom bench on the schematic, whose operating point is the "
+             "extracted one's), and each figure's change is given per nA or per fF of the setting. "
+             "The steps: " + ", ".join(f"{name} {step / UNITS[unit]:+g} {unit}"
+                                       for name, _, step, unit in CASES) + ".", ""]
+    for holes in (False, True):
+        rows, base, slopes = found[holes]
+        lines += ["**Holes (POL high)**" if holes else "**Electrons**", ""]
+        header = ["Figure", "Tester's setting"] + [f"per {unit} of {name}" for name, _, _, unit in CASES]
+        body = []
+        for label, _, _, _, unit, decimals in rows:
+            cells = [f"{label} ({unit})" if unit else label, f"{base[label]:.{decimals}f}"]
+            cells += [f"{slopes[name][label]:+.{decimals + 1}f}" for name, _, _, _ in CASES]
+            body.append(cells)
+        lines += table(header, body)
+    lines += ["**Krummenacher headroom.** The headroom bench of the base case follows each "
+              "device through a 6000-carrier pulse at code 0, with VTH tuned for 1000 carriers. Each figure is the idle value and the "
+              "least in the pulse (OUT on the signal's side of its baseline) and past the baseline "
+              "(the return's undershoot, or its overshoot with holes).", ""]
+    lines += headroom_table(folder)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    sub = parser.add_subparsers(dest="step", required=True)
+    run_parser = sub.add_parser("run")
+    run_parser.add_argument("folder")
+    run_parser.add_argument("--jobs", type=int, default=3)
+    record_parser = sub.add_parser("record")
+    record_parser.add_argument("folder")
+    record_parser.add_argument("record")
+    arguments = parser.parse_args()
+    if arguments.step == "run":
+        run(arguments.folder, arguments.jobs)
+    else:
+        record(arguments.folder, arguments.record)
+
+
+if __name__ == "__main__":
+    main()
