@@ -11,8 +11,10 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from egrix.bench import read_figures  # noqa: E402
+from holes_record import table  # noqa: E402
 from egrix.population import tree_commit  # noqa: E402
 
 SOURCE = "benches/budget_record.py"
@@ -76,11 +78,19 @@ def run(folder, jobs):
             status = subprocess.run(arguments, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
         return out, status, log
 
+    # A moved setting may take a row past its limit, which signoff sim answers with status 1
+    # after a whole run, so a run counts as made when it ends with its own closing line.
     failed = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         for out, status, log in pool.map(one, commands(folder)):
-            print(f"{'ok' if status == 0 else 'FAILED'}: {os.path.relpath(out, folder)}")
-            if status != 0:
+            with open(log) as handle:
+                lines = handle.read().splitlines()
+            made = status in (0, 1) and bool(lines) and lines[-1].startswith("Not a sign-off")
+            missed = [line for line in lines if line.startswith("row ") and ", missed" in line
+                      and "_stretch" not in line]
+            print(f"{'made' if made else 'FAILED'}: {os.path.relpath(out, folder)}"
+                  + (f", {len(missed)} binding rows missed" if missed else ""))
+            if not made:
                 failed.append(log)
     if failed:
         raise SystemExit("budget runs failed: " + ", ".join(failed))
@@ -133,13 +143,6 @@ def budget(folder):
                             for row in rows}
         result[holes] = (rows, base, slopes)
     return result
-
-
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
 
 
 # HEADROOM TABLE from the base case's headroom runs: (label, figure stem)
