@@ -92,7 +92,7 @@ Pins
      - discriminator
    * - IB_TRIM
      - bias
-     - NMOS diode array to VSS, set for each chip, at most 9.5 nA in
+     - NMOS diode array to VSS, set for each chip, at most 9.5 nA in, 11 nA with POL high
      - trim DAC unit
    * - VDD, VSS
      - supply
@@ -139,8 +139,10 @@ that line into a PMOS load diode of its own with its own 1.0 pF, so pixels share
 loads' drains swing with OUT. VTH is tuned once a chip so that the population's median fires
 at the 1000 e- target with every code at 0, 729.8 mV at tt. The injection scale is 55.6 mV of
 VCAL step per 1000 e- at tt, and moves with the MIM corner. IB_TRIM is set for each chip from
-VTH scans of its pixels (doc/procedure.rst), 8.79 nA at tt and 8.04 to 9.31 nA over the corners
-in the model bench's emulation of the rule, and 10.39 nA and 9.53 to 10.96 nA in hole mode; the rows that take the DAC at codes -15 and +15 are held at the 9.5 nA ceiling. The
+VTH scans of its pixels (doc/procedure.rst). The chip's rule on the model bench's spreads gives
+8.79 nA at tt (8.74 nA from the model bench's emulation of the tester's scans) and 10.39 nA in
+hole mode, CORNERS_PLACEHOLDER. The rows that take the DAC at codes -15 and +15 are held at each
+mode's ceiling, 9.5 nA and 11 nA. The
 NB_DISC and NB_TRIM diodes are series-parallel arrays of their copies' units, which keeps every
 pixel's DAC step within 3.6 % rms of the others at tt.
 

@@ -783,7 +783,7 @@ all on the channel with every drawn block extracted. Every noise figure is an es
      - the probes, recorded here
    * - N2
      - moderate
-     - Referred to VTH, the discriminator's own density rises as 1/|H| above the first stage's
+     - Referred to VTH, the discriminator's own density rises as 1/\|H\| above the first stage's
        unity gain (17.8 MHz at tt, gain 2.8 below 3 MHz with the idle clamp), to tens of
        microvolts a root hertz, which no input of the discriminator carries.
      - The model adds it only below the unity gain; the records stop at 25 MHz.
@@ -976,6 +976,144 @@ block extracted; the README's CI run gives the same figures.
        453 to 7562 e- on the extracted channel in the CI run of c23b229.
      - the planted fault, caught by enc_holes
 
+Review of the margins and the return
+------------------------------------
+
+The signed-off channel was read against its own return and its margins at the worst corner, on
+a clean clone of ddd4e88. R63 to R66 come from that reading and T1 to T5 from the review of the
+plan's sections on the return and the margins. This step measures and does not redesign: the
+tail's criterion, the sensitivity budget and the headroom table below are what the next change
+to the preamplifier is chosen from, and the 5 % targets stay in signoff/pending until then.
+Figures without a run named come from ``signoff sim`` of the named bench on the tree of f2bf54f,
+every drawn block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - What was built or run
+     - Covered by
+   * - R63
+     - serious
+     - The return undershoots because the Krummenacher tail node cannot follow OUT back down on
+       the tail current alone.
+     - The tail bench reads the extracted preamplifier's devices and wiring on the tail and
+       prints the moving capacitance part by part, OUT's mean return slope between 80 % and
+       20 % of the peak after 6000 e-, and their product over the tail current. At tt the
+       moving capacitance is 26.3 fF (the upper tail device's drain 9.7 fF, M1's source
+       4.3 fF, the dummy 3.6 fF, the junctions 4.2 fF, wiring to fixed nets 3.7 fF, M2's
+       source to fixed nets 0.8 fF), the slope 1.33 mV/ns and the tail 23.7 nA, so
+       tail_slew_ratio is 1.48 (1.96 at ff_cold, 0.97 at ss_hot). When OUT crosses its
+       baseline the tail is still 18.5 mV high at tt and M1 carries 6.5 nA against 11.6 nA at
+       rest. The plan's 28 fF came from the gate's and body's entries of BSIM4's matrix, which
+       are not the tail's own charge (doc/failures.rst). Even at ss_hot, at a ratio under 1,
+       the tail lags, because its own time constant C over (gm1 + gm2), about 45 ns at tt, is
+       as long as OUT's fall. The tail is not lightened in this step.
+     - tail_slew_ratio and tail_coupling at every corner, the damping rows in both modes
+   * - R64
+     - moderate
+     - With POL high the damping bench read the return's overshoot as the pulse.
+     - The bench measures each pulse on its own side (egrix/measure.py, pulse_return), with
+       tests on synthetic pulses of each sign, and runs at every corner in both modes. Its
+       electron-mode figures are bit-identical to the old reading. With holes the 1500-hole
+       pulse returns furthest against its peak: 23.6 % at tt and 28.9 % at ff_cold, where
+       6000 holes return 13.0 % and 13.7 %.
+     - return_undershoot_holes, return_lobe_holes, tests/test_damping.py
+   * - R65
+     - serious
+     - The binding rows pass with 1.1 to 5.5 % at their worst corner in one mode.
+     - The sensitivity budget below, in both modes, from ``make budget``. The targets of 5 %
+       are not met by this step and stand in signoff/pending (margins).
+     - ``make budget`` (doc/budget.rst)
+   * - R66
+     - moderate
+     - Typed-in constants and document figures no longer matched the circuit.
+     - egrix/search.py types the search's LSB at 9.5 nA as 113.6 e- (the model bench's
+       search_lsb_e, 113.61 e- at tt, where lsb_e of 112.5 e- is the DAC weights' mean) and the
+       injection scale as 55.63 mV per 1000 e- (the cosimulation's 55.63 mV), which the inject
+       bench now takes, and goals compare both with the benches that measure them. The
+       cosimulation's search charge moved from 1061.5 to 1056.8 e- and its end check from
+       938.5 to 943.2 e-, with 0 errors in both modes. The procedure's IB_DISC, its IB_TRIM
+       ceilings and the figures that named no run were corrected, and the datasheet's island
+       figures were taken again from the CI run that the README names.
+     - goals cosim_lsb_snapshot, typed_vcal_scale and typed_vcal_scale_holes, the documents
+   * - T1
+     - critical
+     - A lighter tail node raises the coupling from OUT to the tail at the CSA's crossover and
+       costs phase margin.
+     - tail_coupling, (Cgs2 + Cw) / (Cgs2 + Cw + C) with Cw the tail's wiring to FB and OUT, is
+       0.130 at tt, 0.139 at ff_cold and 0.127 at ss_hot (Cgs2 3.5 fF at tt). The budget gives
+       the CSA phase margin at ff_hot and ff_cold against added tail capacitance in both modes.
+     - tail_coupling, the stability rows in the budget
+   * - T2
+     - serious
+     - Damping lengthens ToT, and ToT, ENC, phase margin and power trade through the same
+       settings.
+     - The budget below gives each figure per nA of IB_KRUM, IB_DISC and IB_PRE and per fF of
+       Cf and of the tail's capacitance, in both modes.
+     - ``make budget``
+   * - T3
+     - serious
+     - Whenever M1 carries the whole tail the tail sits lower, and a cascode needs room that
+       VREF_KRUM takes out of M2's margin.
+     - The headroom bench prints VREF_KRUM, M_N's overdrive, M2's Vds and margin, M1's, the
+       tail's and the input cascode's margins, idle, in the pulse and past the baseline, in
+       both modes at ss_cold and 1.62 V (the table below).
+     - the headroom bench, ``make headroom``, ``make budget``
+   * - T4
+     - moderate
+     - The plan gave a strong-inversion source's noise as (8/3) kT I / V_ov.
+     - The plan uses (16/3) kT I / V_ov. The noise bench prints each device group's share of
+       ENC squared at every corner in CI, and the budget's noise runs print it for each setting.
+     - the noise bench's shares
+   * - T5
+     - serious
+     - Benches replay snapshots that CI never regenerates.
+     - Goals compare a fresh run at tt with the committed: the pulses bench's baseline and
+       6000 e- peak against tests/cases, and the model bench's IB_TRIM and search LSB by the
+       chip's rule against trim_mc's, in both modes. The pulses were stale, recorded before
+       the charge reading and POL's gates (118.59 against 115.36 mV at tt), and ``make pulses``
+       regenerated them; trim_mc's values agreed (8.79 against 8.788 nA and 105.09 against
+       105.094 e- at tt). The discriminator decks' fixed VTH and the trim DAC steps bench's
+       load voltages are not compared and stand in signoff/pending (snapshots).
+     - goals pulses_baseline_snapshot_mv, pulses_peak_snapshot, ib_trim_snapshot,
+       search_lsb_snapshot and their hole-mode twins
+
+Sensitivity budget
+~~~~~~~~~~~~~~~~~~
+
+``make budget`` on f14902c moved each setting by one step in a run of its own, as a parameter
+of the benches (the bench currents' deltas and capacitors added across Cf and from the tail to
+VSS in the benches' fixtures), and read each figure's change. The committed circuit was not
+edited. The steps are small enough to read as slopes, and a pair of settings is not additive
+where a figure is near a corner of its curve.
+
+.. include:: budget.rst
+
+What the budget says for the next step:
+
+- Cf is the strongest lever on both the phase margin and the return. Each fF buys about 9.5 deg
+  at ff_hot and ff_cold in both modes and takes about 7.7 (electrons) and 5.7 (holes) points off
+  the return past the baseline, but costs about 12 ns of ToT at ss_hot and 1.2 e- of ENC.
+  Hole mode's ToT (191.0 ns) leaves room for under 1 fF.
+- IB_KRUM buys ToT at about 4.9 ns a nA in both modes, and pays 1.3 to 1.5 e- of ENC, 1.5 to
+  1.7 deg of phase margin and 2.4 to 2.6 mV of the tail's headroom at ss_cold a nA. Two more
+  nA take the CSA phase margin under 60 deg at ff_hot in both modes and hole mode's ENC over
+  180 e-.
+- IB_DISC shortens ToT by only 0.35 to 0.41 ns a nA and costs 0.028 uW a nA, so it is the
+  dearest way to ToT and the cheapest place to look for power.
+- IB_PRE costs 0.050 uW a nA. Ten nA less take 2.5 to 2.7 e- onto ENC at ss_hot, which puts hole
+  mode over 180 e-, and 3.5 to 3.9 deg off the phase margin, so IB_PRE is not a power lever at
+  today's operating point, contrary to the plan's reading.
+- The tail's moving capacitance moves the return by 1.7 (electrons) and 0.7 (holes) points a fF
+  and tail_slew_ratio by 0.053 a fF, while each fF taken off costs about 0.7 deg of phase margin
+  (T1) and saves 0.45 e- of ENC. Lightening the tail by 10 fF would bring the electron return
+  toward 18 % and take the phase margin at ff_hot under 60 deg unless Cf pays it back, and Cf
+  costs ToT, so a lighter tail needs its phase margin and ToT bought together.
+
 Offset budget at tt
 -------------------
 
@@ -1055,7 +1193,7 @@ Headroom
 --------
 
 ``make headroom`` on the tree of commit da3f187 (benches/headroom.py on the schematic, whose
-operating point the extracted blocks do not move) gives |Vds| - |Vdsat| in mV of every signal-path device that should
+operating point the extracted blocks do not move) gives \|Vds\| - \|Vdsat\| in mV of every signal-path device that should
 be saturated, with VTH tuned for a 1000 e- threshold at each code. Of a series stack it lists the
 device at the drain end, and of a group of equal units the smallest.
 
