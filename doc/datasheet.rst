@@ -140,8 +140,9 @@ loads' drains swing with OUT. VTH is tuned once a chip so that the population's 
 at the 1000 e- target with every code at 0, 729.8 mV at tt. The injection scale is 55.6 mV of
 VCAL step per 1000 e- at tt, and moves with the MIM corner. IB_TRIM is set for each chip from
 VTH scans of its pixels (doc/procedure.rst). The chip's rule on the model bench's spreads gives
-8.79 nA at tt (8.74 nA from the model bench's emulation of the tester's scans) and 10.39 nA in
-hole mode, CORNERS_PLACEHOLDER. The rows that take the DAC at codes -15 and +15 are held at each
+8.79 nA at tt (8.74 nA from the model bench's emulation of the tester's scans) and 8.04 to
+9.31 nA over the corners, and 10.39 nA at tt and 9.53 to 10.96 nA in hole mode (the model bench
+in the CI run of 55661b8). The rows that take the DAC at codes -15 and +15 are held at each
 mode's ceiling, 9.5 nA and 11 nA. The
 NB_DISC and NB_TRIM diodes are series-parallel arrays of their copies' units, which keeps every
 pixel's DAC step within 3.6 % rms of the others at tt.
@@ -440,71 +441,135 @@ At 13 nA in hole mode the ss_cold pixel fires with no charge, so it has no thres
 Return after a hit
 ~~~~~~~~~~~~~~~~~~
 
-OUT returns to its baseline at constant current, then undershoots and rings back
-(doc/design_review.rst, R62). A hit that arrives during the
-undershoot sees its threshold raised by the undershoot's charge, and one that arrives on the
-second lobe sees it lowered. The figures come from the damping bench of c7e3b21 on the channel
-with every drawn block extracted, VTH at the 1000 e- threshold, before the exchange's gates, in
-electron mode; the bench was not run with POL high.
+OUT returns to its baseline at constant current, then goes past it and rings back
+(doc/design_review.rst, R62 and R63). With electrons OUT rises and undershoots, and with holes
+it falls and overshoots, so a hit that arrives during that return sees its threshold raised by
+the return's charge, and one that arrives on the second lobe sees it lowered. The figures come
+from the damping bench in the CI run of 55661b8, every drawn block extracted, VTH at the
+1000-carrier threshold, each pulse measured on its own side.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 13 13 13 13 14
 
-   * - After a hit of
+   * - Electrons, after a hit of
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
-   * - 1500 e-: peak, undershoot (mV)
-     - 27.8, 8.8
-     - 23.3, 6.8
-     - 23.0, 5.5
-     - 33.7, 13.7
-     - 33.1, 11.9
-   * - 6000 e-: peak, undershoot (mV)
-     - 118.6, 40.0
-     - 98.5, 31.3
-     - 93.2, 24.5
-     - 149.3, 61.8
-     - 135.8, 54.9
-   * - 6000 e-: undershoot at (ns after the charge)
-     - 220
-     - 240
-     - 262
-     - 200
-     - 215
+   * - 1500 e-: peak, return past the baseline (mV)
+     - 27.1, 8.8
+     - 22.8, 6.6
+     - 22.5, 5.5
+     - 32.7, 13.6
+     - 32.1, 11.9
+   * - 6000 e-: peak, return past the baseline (mV)
+     - 115.3, 40.0
+     - 93.5, 30.5
+     - 90.2, 24.4
+     - 144.2, 61.5
+     - 131.7, 54.6
+   * - 6000 e-: return at (ns after the charge)
+     - 222
+     - 244
+     - 263
+     - 202
+     - 216
    * - 6000 e-: second lobe (mV)
-     - 6.2
-     - 4.4
-     - 3.0
-     - 10.3
-     - 9.6
-   * - 50000 e-: undershoot (mV)
-     - 84.2
-     - 68.4
-     - 62.3
-     - 113.6
-     - 116.5
-   * - Undershoot over the peak, the worse charge (%)
-     - 33.7
-     - 31.8
-     - 26.3
+     - 6.5
+     - 4.5
+     - 3.2
+     - 10.9
+     - 10.2
+   * - 50000 e-: return past the baseline (mV)
+     - 85.5
+     - 69.2
+     - 63.4
+     - 114.9
+     - 118.1
+   * - Return over the peak, the worse charge (%)
+     - 34.7
+     - 32.6
+     - 27.0
+     - 42.6
      - 41.4
-     - 40.4
-   * - Undershoot as input charge (e-)
-     - 2121
-     - 1972
-     - 1564
-     - 2715
-     - 2450
-   * - Second lobe over a 1000 e- threshold's height (%)
-     - 32.7
-     - 27.6
-     - 19.3
-     - 45.4
-     - 42.7
+   * - Return as input charge (e-)
+     - 2197
+     - 1990
+     - 1613
+     - 2801
+     - 2530
+   * - Second lobe over a 1000-carrier threshold's height (%)
+     - 35.9
+     - 29.2
+     - 21.2
+     - 49.8
+     - 47.2
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Holes (POL high), after a hit of
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 1500 holes: peak, return past the baseline (mV)
+     - 27.2, 6.4
+     - 22.8, 4.8
+     - 22.6, 4.2
+     - 32.5, 9.4
+     - 32.0, 8.8
+   * - 6000 holes: peak, return past the baseline (mV)
+     - 108.9, 14.1
+     - 92.1, 11.7
+     - 91.0, 10.6
+     - 129.8, 17.8
+     - 127.8, 18.3
+   * - 6000 holes: return at (ns after the charge)
+     - 216
+     - 243
+     - 261
+     - 187
+     - 203
+   * - 6000 holes: second lobe (mV)
+     - 3.2
+     - 2.1
+     - 1.6
+     - 5.6
+     - 5.4
+   * - 50000 holes: return past the baseline (mV)
+     - 16.6
+     - 15.8
+     - 14.4
+     - 20.8
+     - 19.0
+   * - Return over the peak, the worse charge (%)
+     - 23.6
+     - 21.2
+     - 18.4
+     - 28.9
+     - 27.5
+   * - Return as input charge (holes)
+     - 774
+     - 760
+     - 694
+     - 812
+     - 850
+   * - Second lobe over a 1000-carrier threshold's height (%)
+     - 17.6
+     - 13.6
+     - 10.4
+     - 25.8
+     - 25.2
+
+With holes the return is smaller against the pulse, and the 1500-hole pulse sets the worse
+figure, where 6000 e- sets it with electrons. The tail bench of the same run gives the cause in
+electron mode: the Krummenacher tail's moving capacitance slewed at OUT's return needs 1.48 times
+the tail current at tt, 0.97 to 1.96 over the corners (tail_slew_ratio).
 
 The design aims are an undershoot of at most 10 % and a second lobe under 25 %, and both are
 missed (signoff/pending, damping).
@@ -579,8 +644,8 @@ Layout
 
 Every block is drawn by a klayout.db script and passes the kit's KLayout DRC deck, Magic's full
 rules and LVS in its own configuration; every bench of the channel simulates the five blocks
-extracted (capacitance only). Areas are bounding boxes with implants, from the lvs figures of
-``signoff run`` on commit 74306b7.
+extracted (capacitance only). Areas are bounding boxes with implants, and the wiring comes from
+the extracted netlists, both of the CI run of 55661b8.
 
 .. list-table::
    :header-rows: 1
@@ -597,7 +662,7 @@ extracted (capacitance only). Areas are bounding boxes with implants, from the l
        PB_LOAD 35.8 fF
    * - egrix_disc
      - layout/egrix_disc.py
-     - 340.99 um2 (30.0 x 11.4 um), from the CI run of c23b229
+     - 340.99 um2 (30.0 x 11.4 um)
      - TRIM_A 1.35 fF, TRIM_B 8.17 fF, DEC 1.42 fF, OUT 0.72 fF, G1 3.36 fF, G2 3.38 fF, POL
        5.76 fF, with the polarity exchange
    * - egrix_trimdac
@@ -611,10 +676,9 @@ extracted (capacitance only). Areas are bounding boxes with implants, from the l
    * - egrix_bias
      - layout/egrix_bias.py
      - 1823 um2 (42.2 x 43.2 um)
-     - IB_PRE 14.8 fF, IB_KRUM 19.9 fF, PB_KRUM 34.3 fF, IB_DISC 14.6 fF, IB_TRIM 14.6 fF
+     - IB_PRE 14.8 fF, IB_KRUM 19.9 fF, PB_KRUM 34.3 fF, IB_DISC 18.9 fF, IB_TRIM 16.5 fF
 
-The wiring is each net's capacitance to every other net in ``signoff extract`` netlists of the
-same tree.
+The wiring is each net's capacitance to every other net in the block's extracted netlist.
 
 .. figure:: layout_preamp.png
 
@@ -668,7 +732,7 @@ whose loads' drains do not swing, because a shared PB_LOAD let one pixel's overl
 neighbours by 730 e- at ss_cold (doc/failures.rst). The island is extracted whole, so the
 couplings between pixels come from its layout.
 
-The figures below come from ``signoff run signoff/island.toml`` on commit 74306b7, the island
+The figures below come from ``signoff run signoff/island.toml`` in the CI run of 55661b8, the island
 extracted whole (capacitance only), with its bench benches/island.py: all four pixels at code 0
 with VTH tuned for 1000 e- on pixel 0, a 20 us supply ramp and 0.5 ms of wait, then each pixel
 hit in turn with 6000 e- and a 50000 e- overload.
@@ -690,40 +754,40 @@ hit in turn with 6000 e- and a 50000 e- overload.
      - 0
      - 0
    * - Largest disturbance at a neighbour's OUT, e- (a quarter of the threshold is 250 e-)
-     - 53.9
-     - 68.6
-     - 58.2
-     - 49.2
-     - 48.7
+     - 55.8
+     - 73.6
+     - 59.4
+     - 49.7
+     - 49.5
    * - Island power, uW
      - 29.2
      - 25.7
      - 26.0
-     - 32.6
-     - 33.4
+     - 32.5
+     - 33.3
    * - Power a pixel, uW
      - 7.31
-     - 6.42
-     - 6.50
+     - 6.43
+     - 6.49
      - 8.14
-     - 8.35
+     - 8.32
    * - Largest movement of IB_DISC and IB_KRUM during the train, mV
-     - 1.02, 0.83
-     - 1.00, 0.82
-     - 0.76, 0.70
-     - 1.31, 0.94
-     - 1.13, 0.89
-   * - Time the bench took, s (wall clock, five other configurations running beside it)
-     - 594
-     - 574
-     - 578
-     - 587
-     - 582
+     - 0.91, 0.83
+     - 0.90, 0.83
+     - 0.68, 0.70
+     - 1.16, 0.94
+     - 0.98, 0.88
+   * - Time the bench took, s (CPU-bound wall clock at a lower priority, beside the channel's configuration)
+     - 2552
+     - 2559
+     - 2547
+     - 2570
+     - 2557
 
 The disturbance is the largest rise of a neighbour's OUT above its own baseline while another
-pixel is hit, in electrons of the pixels' own OUT gain at 6000 e- (19.9 uV/e at tt). Every other
-shared line moves less than 0.26 mV (PB_KRUM at ff_cold), NB_LOAD 0.08 mV, NB_TRIM 0.014 mV
-and VTH 0.10 mV. In the extracted island no pixel's IN, OUT or HIT couples to another pixel's,
+pixel is hit, in electrons of the pixels' own OUT gain at 6000 e- (19.5 uV/e at tt). Every other
+shared line moves less than 0.27 mV (PB_KRUM at ff_cold), IB_PRE 0.08 mV, NB_TRIM 0.014 mV
+and VTH 0.13 mV. In the extracted island no pixel's IN, OUT or HIT couples to another pixel's,
 and no IN couples to HIT, INJ, INJ_EN or a trim line.
 
 POL runs beside the other shared lines to every pixel's discriminator. In hole mode the same
@@ -777,7 +841,7 @@ toward its threshold, in holes.
    * - Drawn area
      - 33027 um2 (165.3 x 199.8 um bounding box), 8257 um2 a pixel
    * - Wiring in the worst pixel (pex)
-     - IN 11.03 fF, OUT 18.85 fF, TRIM_A 2.39 fF, TRIM_B 9.13 fF, HIT 4.48 fF
+     - IN 11.03 fF, OUT 16.59 fF, TRIM_A 2.38 fF, TRIM_B 9.18 fF, HIT 4.60 fF (the CI run of 55661b8)
    * - IN to OUT
      - 0.76 fF (the preamplifier alone 0.62 fF)
    * - Shared trim search (``make island-flow``)

@@ -984,8 +984,8 @@ a clean clone of ddd4e88. R63 to R66 come from that reading and T1 to T5 from th
 plan's sections on the return and the margins. This step measures and does not redesign: the
 tail's criterion, the sensitivity budget and the headroom table below are what the next change
 to the preamplifier is chosen from, and the 5 % targets stay in signoff/pending until then.
-Figures without a run named come from ``signoff sim`` of the named bench on the tree of f2bf54f,
-every drawn block extracted.
+Figures without a run named come from ``signoff sim`` of the named bench on the working tree that
+became f2bf54f, every drawn block extracted, and the CI run of 55661b8 gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -1045,7 +1045,7 @@ every drawn block extracted.
      - A lighter tail node raises the coupling from OUT to the tail at the CSA's crossover and
        costs phase margin.
      - tail_coupling, (Cgs2 + Cw) / (Cgs2 + Cw + C) with Cw the tail's wiring to FB and OUT, is
-       0.130 at tt, 0.139 at ff_cold and 0.127 at ss_hot (Cgs2 3.5 fF at tt). The budget gives
+       0.130 at tt and 0.105 to 0.155 over the corners, the most at ff_hot (Cgs2 3.5 fF at tt). The budget gives
        the CSA phase margin at ff_hot and ff_cold against added tail capacitance in both modes.
      - tail_coupling, the stability rows in the budget
    * - T2

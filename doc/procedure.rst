@@ -63,8 +63,10 @@ Steps
    each of -15 and +15. The differences, divided by the chip's slope, give each pixel's offset
    and its two full-scale shifts in electrons. The scans run in VTH because a charge scan
    cannot reach these points: at code -15 most thresholds lie below the baseline (about
-   -850 e- at 9.5 nA), where HIT is held high, and at code 0 about 8 % of pixels lie below 3
-   ENC, where noise hits swamp the count.
+   -700 e- at 9.5 nA at tt, 1000 e- less the DAC's 1707 e- at -15), where HIT is held high, and
+   at code 0 about 9 % of pixels lie below 3 ENC, where noise hits swamp the count (an offset
+   sigma of 397 e- and an ENC of 155.9 e- put that share below 468 e-). These figures are the
+   model bench's and the noise bench's at tt in the CI run of 55661b8.
 
    - The offset sigma and the relative spread of the full-scale shifts are each taken as half
      the distance between their 16th and 84th percentiles, so the low tail does not bias them.
@@ -231,8 +233,12 @@ hole-mode settings are set before step 1, and POL never moves during a measureme
 mode on a powered chip was not simulated.
 
 The injection scale in hole mode is 55.7 mV of VCAL step per 1000 holes at tt (cosim bench with
-POL high, extracted), and leakage into IN is compensated up to the idle Ikrum/2, 13 nA at hole
-mode's 26 nA.
+POL high, extracted). The slow loop compensates leakage into IN up to the idle Ikrum/2, 13 nA at
+hole mode's 26 nA, but the threshold moves as it nears that current. The leakage bench with POL
+high in the CI run of 55661b8 gives a shift of 45 to 84 h+ at 10 nA over the corners, within the
+100 e- of the leakage row, 84 to 144 h+ at 12 nA (over it at tt, ss_cold and ss_hot) and 438 to
+663 h+ at 13 nA, where the ss_cold pixel fires with no charge. Hole mode is therefore specified
+for leakage up to 10 nA.
 
 At tt the rule in hole mode asks for 10.39 nA, where the channel's own search measures an LSB of
 100.25 h+ (the model bench on 175746c, doc/population.rst), and 9.53 to 10.96 nA over the

@@ -28,9 +28,18 @@ island at a 100 um pitch that shares one bias block and one trim search.
 
 ## Results
 
-Every figure in this section comes from one `bash .ci/run` on a clean clone of commit c23b229,
+Every figure in this section comes from one `bash .ci/run` on a clean clone of commit 55661b8,
 run beside ../shared with CI=true, the machine's own environment and a new empty HOME, unless it
-names another run. All seven `signoff run`s ended SIGNOFF PASS. What is still short of an aim of
+names another run. All seven `signoff run`s ended SIGNOFF PASS. Every row of the channel's
+configuration that the run of c23b229 also judged gives the same figure to the printed digit,
+and the cosimulation's search and check charges moved with its corrected LSB (1061.5 to
+1056.8 e- and 938.5 to 943.2 e-), its errors staying 0. Three figures moved elsewhere: the discriminator's own walk row, on the pulses that `make pulses` regenerated (55.5
+to 55.9 ns at tt and 67.0 to 67.4 ns at ss_cold), the injection bench's charges at the levels of
+the corrected injection scale (its errors stay 0), and the island's neighbour disturbance by
+about 1 e- (54.6 to 55.8 e- at tt, 50.6 to 49.7 e- at ff_cold). The island's bench takes a 100 ns
+step, which its own comment finds moves the disturbance by up to 3.3 e-, and the only change on
+its path is the bench currents written as expressions with zero deltas for `make budget`; that
+this moved it was not checked further. What is still short of an aim of
 the design is listed in `signoff/pending`.
 
 In the channel's configuration every bench simulates all five blocks as their drawn and
@@ -74,6 +83,9 @@ rshunt draws through it, so ENC reads 2 % higher than in the runs before 7ee8b37
 | return_undershoot (reported): OUT's undershoot over its peak after 1500 e- and 6000 e- (aim at most 10 %) | none | 34.7 % | 42.6 % | ff_cold | every block extracted |
 | return_undershoot_e (reported): the undershoot as input charge | none | 2197 e- | 2801 e- | ff_cold | the same |
 | return_lobe (reported): the second lobe over a 1000 e- threshold's height (aim under 25 %) | none | 35.9 % | 49.8 % | ff_cold | the same |
+| tail_slew_ratio (reported): the Krummenacher tail's moving capacitance times OUT's return slope after 6000 e-, over the tail current | none | 1.48 | 1.96 | ff_cold | the same |
+| tail_coupling (reported): (Cgs2 + Cw) / (Cgs2 + Cw + C), OUT to the tail | none | 0.130 | 0.155 | ff_hot | the same |
+| goals on the snapshots at tt: the pulses' baseline and 6000 e- peak against tests/cases, trim_mc's IB_TRIM and LSB and the cosimulation's LSB and injection scale against the benches that measure them | within 0.05 mV, 0.2 %, 0.5 % and 0.5 % | pulses equal to the printed digit; the typed constants within 0.046 % (the hole-mode injection scale) | | tt | the same |
 | csa_phase_margin | at least 60 deg | 74.3 deg | 63.3 deg | ff_hot | the same |
 | booster_phase_margin | at least 45 deg | 57.4 deg | 55.5 deg | ff_cold | the same |
 | leakage_loop_phase_margin | at least 45 deg | 89.8 deg | 89.8 deg | ff_hot | the same |
@@ -101,8 +113,9 @@ one noise figure takes the same densities through the pole of the discriminator'
 at its least overdrive (egrix/model.py). `make scurve` on a1f9f96, before the exchange,
 confirmed it at every corner (doc/scurve.rst).
 
-The Krummenacher return undershoots and rings back (doc/design_review.rst, R62), so a hit soon
-after another sees its threshold moved: `make rate` finds a double-pulse resolution of 434 ns
+The Krummenacher return undershoots and rings back (doc/design_review.rst, R62), because the
+pair's tail node cannot follow OUT back down on the tail current alone (R63, the tail bench), so
+a hit soon after another sees its threshold moved: `make rate` finds a double-pulse resolution of 434 ns
 and a count rate of 0.69 MHz at 10 % loss at tt on transistors (doc/rate.rst, on 7f0d1e5). A
 discharge boosted while HIT is high was tried on the schematic and not kept, because with the
 boost steered in the CSA phase margin fell to 27 to 56 deg at ff_cold (doc/failures.rst).
@@ -121,9 +134,9 @@ IB_TRIM ceiling at 11 nA, VCAL_LO above VCAL_HI). CI judges every row that the p
 changes again with POL high, as binding rows of signoff/egrix.toml and signoff/inject.toml at the
 specification's limits, at every corner where the row runs in electron mode. The rows that do not
 fit in CI's time are judged by `make holes`, whose record is doc/holes.rst. The rows not listed
-here (the logic and flow rows, the damping and S-curve rows, the preamplifier's, the DAC's and
-the bias block's own configurations, and the discriminator's walk on recorded pulses) are judged
-in electron mode only.
+here (the logic and flow rows, the S-curve rows, the tail's criterion, the pulses' snapshot goals, the
+preamplifier's, the DAC's and the bias block's own configurations, and the discriminator's walk
+on recorded pulses) are judged in electron mode only.
 
 | Row (POL high) | Limit | tt | Worst | At | Judged by |
 |---|---|---|---|---|---|
@@ -145,6 +158,9 @@ in electron mode only.
 | leakage_loop_phase_margin_holes | at least 45 deg | 89.8 deg | 89.8 deg | ss_hot | CI |
 | function_tt_holes: search through d_cosim, then hits | 0 errors | 0 | | tt | CI |
 | function_holes: hit train from a supply ramp, a 50000-hole overload among it | 0 errors | 0 | 0 | every corner | CI |
+| return_undershoot_holes (reported): OUT's return past the baseline over the pulse after 1500 and 6000 holes (aim at most 10 %) | none | 23.6 % | 28.9 % | ff_cold | CI |
+| return_undershoot_e_holes (reported): that return as input charge | none | 774 h+ | 850 h+ | ff_hot | CI |
+| return_lobe_holes (reported): the second lobe over a 1000-hole threshold's height (aim under 25 %) | none | 17.6 % | 25.8 % | ff_cold | CI |
 | inject function_holes: the switch with VCAL_LO above VCAL_HI | 0 errors | 0 | 0 | every corner | CI (signoff/inject.toml) |
 | island function with POL high | 0 errors | 0 | 0 | every corner | `make holes` on ec6f2c5 |
 | rtl_bench's hole-mode cases | 0 failures | 0 | | no corner | CI, within rtl_bench |
@@ -166,13 +182,13 @@ Vdsat over that pulse (`make holes`, schematic names).
 
 | Configuration | What it judges | Extracted | Verdict and figures of that run |
 |---|---|---|---|
-| signoff/egrix.toml | the whole channel: every row of the first table but the last three, the hole-mode rows of the second marked CI, four goals, four planted faults | all five blocks | SIGNOFF PASS; 40 of 40 rows met, 4 of 4 goals, its four planted faults caught |
+| signoff/egrix.toml | the whole channel: every row of the first table but the last three, the hole-mode rows of the second marked CI, the goals on the S-curve and on the snapshots, four planted faults | all five blocks | SIGNOFF PASS; 40 of 40 rows met, 13 of 13 goal items, its four planted faults caught |
 | signoff/preamp.toml | the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, lef, its enc row with the discriminator's input as load, one layout fault | egrix_preamp | SIGNOFF PASS; 2607 um2 (44.6 x 58.5 um with implants); ENC 155.7 e- at tt and 176.7 e- at ss_hot |
-| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, lef, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; walk 55.5 ns at tt and 67.0 ns at ss_cold; egrix_disc 340.99 um2 (30.0 x 11.4 um) |
+| signoff/disc.toml | the drawn discriminator and DAC: drc, lvs, pex, lef, the walk row on the preamplifier's recorded pulses (tests/cases/, `make pulses`) | egrix_disc, egrix_trimdac | SIGNOFF PASS; walk 55.9 ns at tt and 67.4 ns at ss_cold on the pulses that `make pulses` recorded on f2bf54f (55.5 and 67.0 ns on the stale pulses before); egrix_disc 340.99 um2 (30.0 x 11.4 um) |
 | signoff/trimdac.toml | the drawn DAC alone: drc, lvs, pex, lef, monotonic over 30 mismatch samples at tt and monotonic_nominal at every corner, one fault | egrix_trimdac | SIGNOFF PASS; 557.45 um2; 0 errors in every sample and at every corner |
 | signoff/inject.toml | the drawn injection switch alone: drc, lvs, pex, lef, its function row as charge into a held node at the tester's VCAL levels, and function_holes with the levels exchanged | egrix_inject | SIGNOFF PASS; 54.9 um2; worst charge error 0.30 e- (ss_hot) and 0.48 e- with the levels exchanged (ff_hot) against 12 e-, 0.01 e- with INJ_EN low against 10 e- |
 | signoff/bias.toml | the drawn bias block alone: drc, lvs, pex, lef, its startup row with four pixels' loads | egrix_bias | SIGNOFF PASS; 1823 um2 |
-| signoff/island.toml | the drawn 2x2 island, extracted whole: drc, lvs, pex, lef, its function row | egrix_island | SIGNOFF PASS; 33027 um2; largest neighbour disturbance 54.6 e- at tt, 73.6 e- at ss_cold; island power 29.2 uW at tt (7.31 uW a pixel) |
+| signoff/island.toml | the drawn 2x2 island, extracted whole: drc, lvs, pex, lef, its function row | egrix_island | SIGNOFF PASS; 33027 um2; largest neighbour disturbance 55.8 e- at tt, 73.6 e- at ss_cold; island power 29.2 uW at tt (7.31 uW a pixel) |
 
 Every configuration's lef check passed on the abstracts that `make lef` writes. The extracted
 wiring of the discriminator, each net's capacitance to every other net in its extracted netlist
@@ -182,54 +198,67 @@ the injection switch are as drawn before: IN 10.97 fF (3.67 fF of it without the
 7.73 fF, FB 4.39 fF, NB_LOAD 8.03 fF and PB_LOAD 35.8 fF in the preamplifier; TRIM_A 0.235 fF,
 TRIM_B 0.236 fF, SUM 1.33 fF and STEER 0.60 fF in the DAC; CAL 1.66 fF in the injection switch.
 The island adds IN 0.05 fF, OUT 3.75 fF, TRIM_A 0.80 fF, TRIM_B 0.76 fF and HIT 3.99 fF to each
-pixel beyond its blocks' own wiring, within egrix_channel's estimates. In the island before POL
-no pixel's IN, OUT or HIT coupled to another pixel's; that was not checked again.
+pixel beyond its blocks' own wiring, within egrix_channel's estimates (the run of c23b229). In the
+island extracted in the run of 55661b8 each pixel's nets carry IN 11.03 fF, OUT 16.59 fF, TRIM_A
+2.38 fF, TRIM_B 9.18 fF and HIT 4.60 fF in all, no pixel's IN, OUT or HIT couples to another
+pixel's, and no IN couples to HIT, INJ or a trim line.
 
 ### CI time
 
-The `bash .ci/run` of c23b229 above took 28 min 46 s of wall and 209 CPU-minutes (12258 s user,
-265 s system) on 8 cores, with nothing else on the machine, under the 30 minutes aimed at. The
-run's memory peaked at 16.3 GB of the machine's 23 GB (free's used memory every 10 s), after the
-model and island benches began to replace their circuits: the two runs before it lost processes
-to the kernel's out-of-memory killer and were stopped (doc/failures.rst). Hole mode added 30 CPU-minutes as its
-own runs, and the model bench, which takes both modes in one session, went from 20 to 36
-CPU-minutes. The table is `python3 benches/cpu_table.py build/signoff` on that run's folders:
-a bench that drives ngspice through egrix/spice.py logs each process's CPU, and a plain deck is
-timed from its command line to its last file, which for the configurations run at a lower
-priority beside the channel's (the preamplifier's noise deck) counts the time it waited.
+The `bash .ci/run` of 55661b8 above took 47 min 11 s of wall on 8 cores, with nothing else on the
+machine, 17 minutes past the 30 minutes aimed at. Its memory peaked at 17.4 GB of the machine's
+23 GB (free's used memory every 10 s). The whole run's user CPU was not taken; the benches'
+own CPU adds up to 380 CPU-minutes in the table below, against 221 in the run of c23b229. The
+rows new in this run (the damping bench with POL high, the tail bench and the pulses bench at tt
+for the snapshot goals) add 7.6 CPU-minutes of it. The rest is the same benches taking longer on
+this machine: the damping bench's electron runs, whose code did not change, took 3.5 against 2.2
+CPU-minutes, the model bench 59.8 against 36.4, trim_mc 48.2 against 26.8 and the island bench
+32.6 against 19.9, about 1.6 to 1.8 times as long for each run. No count of injections, samples
+or corners was cut to get under the aim. The table is `python3 benches/cpu_table.py
+build/signoff` on that run's folders: a bench that drives ngspice through egrix/spice.py logs
+each process's CPU, and a plain deck is timed from its command line to its last file, which for
+the configurations run at a lower priority beside the channel's (the preamplifier's noise deck)
+counts the time it waited.
 
 | Configuration | Bench | Mode | Runs | CPU-min | Timed by |
 |---|---|---|---|---|---|
-| bias | startup | electrons | 5 | 2.0 | process CPU |
-| disc | walk | electrons | 5 | 11.1 | process CPU |
-| egrix | channel | electrons | 5 | 7.2 | process CPU |
-| egrix | channel | holes | 5 | 7.0 | process CPU |
-| egrix | cosim | electrons | 1 | 3.2 | process CPU |
-| egrix | cosim | holes | 1 | 2.9 | process CPU |
-| egrix | damping | electrons | 5 | 2.2 | process CPU |
-| egrix | flow | electrons | 1 | 4.1 | wall |
-| egrix | leakage | electrons | 5 | 2.3 | process CPU |
-| egrix | leakage | holes | 5 | 4.3 | process CPU |
-| egrix | model | electrons | 5 | 36.4 | process CPU |
-| egrix | noise | electrons | 5 | 2.0 | wall |
-| egrix | noise | holes | 5 | 3.6 | wall |
-| egrix | power | electrons | 1 | 0.2 | wall |
-| egrix | power | holes | 1 | 0.3 | wall |
-| egrix | rtl | electrons | 1 | 1.1 | wall |
-| egrix | scurve | electrons | 1 | 30.1 | process CPU |
-| egrix | stability | electrons | 5 | 0.7 | wall |
-| egrix | stability | holes | 5 | 1.3 | wall |
-| egrix | tot | electrons | 5 | 4.3 | process CPU |
-| egrix | tot | holes | 5 | 5.2 | process CPU |
-| egrix | trim_mc | electrons | 30 | 26.8 | process CPU |
-| egrix | walk | electrons | 5 | 4.5 | process CPU |
-| egrix | walk | holes | 5 | 5.5 | process CPU |
-| inject | inject | electrons | 5 | 7.3 | process CPU |
-| island | island | electrons | 5 | 19.9 | process CPU |
-| preamp | noise | electrons | 5 | 24.4 | wall |
-| trimdac | steps | electrons | 35 | 0.6 | process CPU |
-| all | all | electrons | | 190.4 | |
-| all | all | holes | | 30.1 | |
+| bias | startup | electrons | 5 | 3.1 | process CPU |
+| disc | walk | electrons | 5 | 18.2 | process CPU |
+| egrix | channel | electrons | 5 | 12.0 | process CPU |
+| egrix | channel | holes | 5 | 10.7 | process CPU |
+| egrix | cosim | electrons | 1 | 5.2 | process CPU |
+| egrix | cosim | holes | 1 | 5.3 | process CPU |
+| egrix | damping | electrons | 5 | 3.5 | process CPU |
+| egrix | damping | holes | 5 | 4.5 | process CPU |
+| egrix | flow | electrons | 1 | 6.1 | wall |
+| egrix | leakage | electrons | 5 | 4.3 | process CPU |
+| egrix | leakage | holes | 5 | 6.4 | process CPU |
+| egrix | model | electrons | 5 | 59.8 | process CPU |
+| egrix | noise | electrons | 5 | 5.1 | wall |
+| egrix | noise | holes | 5 | 7.8 | wall |
+| egrix | power | electrons | 1 | 0.5 | wall |
+| egrix | power | holes | 1 | 0.4 | wall |
+| egrix | pulses | electrons | 1 | 1.6 | process CPU |
+| egrix | rtl | electrons | 1 | 1.4 | wall |
+| egrix | scurve | electrons | 1 | 50.4 | process CPU |
+| egrix | stability | electrons | 5 | 1.2 | wall |
+| egrix | stability | holes | 5 | 1.4 | wall |
+| egrix | tail | electrons | 5 | 1.5 | process CPU |
+| egrix | tot | electrons | 5 | 7.8 | process CPU |
+| egrix | tot | holes | 5 | 7.6 | process CPU |
+| egrix | trim_mc | electrons | 30 | 48.2 | process CPU |
+| egrix | walk | electrons | 5 | 7.9 | process CPU |
+| egrix | walk | holes | 5 | 7.5 | process CPU |
+| inject | inject | electrons | 5 | 10.5 | process CPU |
+| island | island | electrons | 5 | 32.6 | process CPU |
+| preamp | noise | electrons | 5 | 46.8 | wall |
+| trimdac | steps | electrons | 35 | 0.9 | process CPU |
+| all | all | electrons | | 328.6 | |
+| all | all | holes | | 51.6 | |
+
+The same table for the run of c23b229 (28 min 46 s of wall, 209 CPU-minutes) gave 190.4
+CPU-minutes in electron mode and 30.1 in hole mode, with no damping bench in hole mode and no tail
+or pulses bench.
 
 `make holes` holds what did not fit: the 30 trim_mc samples in hole mode (25.2 CPU-minutes) and
 the island's five corners in hole mode (14.9 CPU-minutes), with the headroom bench (0.5), by the
@@ -238,6 +267,7 @@ earlier runs:
 
 | Commit | PATH's python3 | Wall | User CPU |
 |---|---|---|---|
+| c23b229 | the normal PATH's (3.11), a new empty HOME | 28 min 46 s | 209 CPU-minutes, memory peak 16.3 GB |
 | e683610, env -i | the operating system's own (3.13), empty HOME | 28 min 24 s | 204 CPU-minutes, memory peak 15.9 GB |
 | e683610 (review since c23b229: cosim's reporting, the datasheet generator, comments, docs) | the normal PATH's (3.11), a new empty HOME | 28 min 18 s | 199 CPU-minutes, memory peak 17.2 GB |
 | 083d2f9, stopped after the kernel killed an island process | the normal PATH's (3.11), a new empty HOME | stopped after about 22 min | not taken |
@@ -268,11 +298,11 @@ extracted whole, in CI and, with POL high, in `make holes`:
 
 | Corner | Neighbour disturbance | Island power | A pixel | Disturbance, holes | A pixel, holes |
 |---|---|---|---|---|---|
-| tt | 54.6 e- | 29.2 uW | 7.31 uW | 14.3 h+ | 7.55 uW |
+| tt | 55.8 e- | 29.2 uW | 7.31 uW | 14.3 h+ | 7.55 uW |
 | ss_cold | 73.6 e- | 25.7 uW | 6.43 uW | 15.9 h+ | 6.64 uW |
 | ss_hot | 59.4 e- | 26.0 uW | 6.49 uW | 19.0 h+ | 6.70 uW |
-| ff_cold | 50.6 e- | 32.5 uW | 8.14 uW | 11.2 h+ | 8.41 uW |
-| ff_hot | 50.8 e- | 33.3 uW | 8.32 uW | 13.5 h+ | 8.60 uW |
+| ff_cold | 49.7 e- | 32.5 uW | 8.14 uW | 11.2 h+ | 8.41 uW |
+| ff_hot | 49.5 e- | 33.3 uW | 8.32 uW | 13.5 h+ | 8.60 uW |
 
 The disturbance is the largest move of a neighbour's OUT from its baseline toward its threshold
 while another pixel takes 6000 or 50000 carriers, in carriers of the pixels' own OUT gain,
@@ -372,7 +402,8 @@ On a fresh machine, from the project's root:
 | `make population` | runs the model bench at tt, sets IB_TRIM by the chip's rule from its spreads, trims 100,000 model pixels with the search in Verilator at 330 injections a decision and records the result in doc/population.rst (trim_mc types its IB_TRIM and LSB from this record) |
 | `make dispersion` | runs trim_mc over 100 samples at tt on a seed that CI does not use and records the trimmed and untrimmed spreads with their intervals, the codes and each pixel's step and residual in doc/dispersion.rst (about 4 CPU-hours) |
 | `make mismatch` | runs the offset bench over 200 fixed-seed samples at tt and records the untrimmed spread with its 95 % interval, beside the model's, in doc/mismatch.rst |
-| `make pulses` | records the preamplifier's pulses and output capacitance at every corner into tests/cases/, for the discriminator's walk bench |
+| `make pulses` | records the preamplifier's pulses and output capacitance at every corner into tests/cases/, for the discriminator's walk bench; rerun after any change to the preamplifier, because goals of signoff/egrix.toml compare the recorded baseline and 6000 e- peak at tt with a fresh run |
+| `make budget` | moves IB_KRUM, IB_DISC and IB_PRE by one step each and adds capacitance across Cf and on the Krummenacher tail, each as a parameter of the benches, and records ToT, ENC, the CSA phase margin, power, headroom, the return and tail_slew_ratio against each in both modes, with the Krummenacher headroom table, in doc/budget.rst (about 50 CPU-minutes on three workers) |
 | `make datasheet` | remakes the datasheet's plots in doc/ from the model bench and benches/datasheet.py at tt |
 | `sh flow/run.sh` | takes the trim search through the stock OpenROAD flow on sky130hd into build/flow, on FLOW_CORES cores (4 unless set) |
 | `make island-flow` | takes the island's search, with the single search inside, through the same flow into build/flow_island on two cores (a record) |
@@ -427,7 +458,10 @@ The trim search runs at 40 MHz with one injection a decision on transistors, the
 2 us after each injection and the next injection 20 us after each code change (40 us in
 production), and every search takes six slots, so it ends 132 us after its start. The island's
 search on transistors (`make island-trim`) has the same slots. Its injections use the channel's own LSB at the
-bench's IB_TRIM: 123 e- at 9.5 nA (search charge 1061.5 e-) in the cosim bench in both modes,
+bench's IB_TRIM: 113.6 e- at 9.5 nA (search charge 1056.8 e-, the model bench's search LSB at
+tt, which a goal compares) in the cosim bench in both modes, while the hole-mode search measures
+91.6 h+ at 11 nA (signoff/pending, hole_mode); doc/island_trim.rst's run of the island's search
+took 123 e- (1061.5 e-), the LSB typed before;
 105.09 e- at 8.79 nA (1052.5 e-) in trim_mc, and 100.25 h+ at 10.39 nA in trim_mc with POL high. The channel
 bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 
@@ -471,10 +505,11 @@ Verilator, from a library that ngspice's vlnggen builds.
 | leakage | benches/leakage.py | threshold_e, shift_e, and the shifts at 5 and 10 nA, in hole mode (leakage into IN) at 5, 10, 12 and 13 nA, up to the idle Ikrum/2 |
 | dac | benches/dac.py | lsb_e, range_e and both end shifts at the 9.5 nA ceiling, the LSB and range at 8.5 and 7.5 nA, and the LSB's deviation from proportional and from linear in IB_TRIM (no row) |
 | disc | benches/disc.sp | the discriminator and DAC alone: static trip point, rising delay at 3 and 30 mV of peak overdrive, trailing delay on a 0.4 mV/ns ramp and on a step, HIT's 10-90 % edges, idle current (no row) |
-| headroom | benches/headroom.py, `make headroom` | \|Vds\| - \|Vdsat\| of the signal-path devices at ss_cold and ff_hot, DAC at -15, 0 and +15, then the least over a 6000 e- pulse; in hole mode at ss_cold in `make holes` (no row, schematic names) |
+| headroom | benches/headroom.py, `make headroom` | \|Vds\| - \|Vdsat\| of the signal-path devices at ss_cold and ff_hot, DAC at -15, 0 and +15, then the least over a 6000 e- pulse, and the Krummenacher table (VREF_KRUM, M_N's overdrive, M2's Vds and margin, M1's, the tail's and the input cascode's margins) idle, in the pulse and past the baseline; in hole mode at ss_cold in `make holes` and `make budget` (no row, schematic names) |
 | offset | benches/offset.py | static threshold offset of a mismatch sample, split into the OUT baseline and the discriminator (no row, `--samples 30`) |
 | channel | benches/channel.py | errors over the hit train from a supply ramp |
-| damping | benches/damping.py | OUT's return after 1500 e-, 6000 e- and a 50000 e- overload with VTH at the 1000 e- threshold: each peak, undershoot and its time, and second lobe in mV; undershoot_pct (the worse over the peak), undershoot_e (the larger undershoot over the gain a electron) and second_lobe_pct (over a 1000 e- threshold's height) |
+| damping | benches/damping.py | OUT's return after 1500, 6000 and 50000 carriers with VTH at the 1000-carrier threshold, each pulse measured on its own side (OUT rises for electrons and falls for holes): each peak, the return past the baseline and its time, and the second lobe on the pulse's side in mV; undershoot_pct (the worse over the peak), undershoot_e (the larger return over the gain a carrier) and second_lobe_pct (over a 1000-carrier threshold's height), in both modes |
+| tail | benches/tail.py | the Krummenacher tail node's moving capacitance part by part (the upper tail device's drain, M1's and M2's sources, the dummy, the junctions, the wiring to fixed nets) from the extracted preamplifier's devices and wiring at the operating point, the tail current, OUT's mean return slope between 80 % and 20 % of the peak after 6000 e-, slew_ratio (their product over the tail current) and coupling ((Cgs2 + Cw) / (Cgs2 + Cw + C)); electron mode |
 | cosim | benches/cosim.py | errors of the trim search on transistors at tt, with a second pixel whose HIT idles high and a third that needs +15, each in its own process |
 | trim_mc | benches/trim_mc.py | threshold_e, untrimmed_e, code_magnitude over 30 mismatch samples, at the IB_TRIM and LSB of the chip's rule at tt |
 | scurve | benches/scurve.py, `make scurve` | the S-curve through the discriminator on transistors with seeded noise records from .noise: width_e and its standard error, offset_e (50 % point less that of the same train noise-free), width_over_enc, and the noise hits with no charge at 350 e- (quiet_hits, quiet_rate_hz with its 95 % interval); eight workers, 1400 injections |
@@ -486,7 +521,7 @@ Verilator, from a library that ngspice's vlnggen builds.
 | preamp noise | benches/preamp_noise.sp, in signoff/preamp.toml | enc_e of the drawn preamplifier alone |
 | disc walk | benches/disc_walk.py, in signoff/disc.toml | walk_ns of the drawn discriminator and DAC alone, on the preamplifier's recorded pulses (tests/cases/, `make pulses`) |
 | steps | benches/trimdac_steps.py, in signoff/trimdac.toml | errors (steps under half an LSB), lsb_na and each bit's weight, the drawn DAC alone at the discriminator's load voltages |
-| pulses, zout | benches/pulses.py, benches/zout.sp | the preamplifier's pulses at OUT and its output capacitance, which `make pulses` records for the disc walk bench (no row) |
+| pulses, zout | benches/pulses.py, benches/zout.sp | the preamplifier's pulses at OUT and its output capacitance, which `make pulses` records for the disc walk bench, and the recorded baseline and 6000 e- peak beside the fresh ones, which goals compare at tt |
 | disc_idle | benches/disc_idle.sp | TRIM_A and TRIM_B at the discriminator's trip point, the steps bench's levels (no row) |
 | inject | benches/inject.py, in signoff/inject.toml | errors of the drawn injection switch alone: the charge of every INJ edge into a held node through a Cinj-sized MIM, against Cinj (VCAL_HI - VCAL_LO) with the MIM's capacitance measured in the same run, at the tester's VCAL levels, and with INJ_EN low; errors_holes the same with the levels exchanged |
 | startup | benches/startup.py, in signoff/bias.toml | errors of the drawn bias block alone from a 20 us supply ramp, its lines loaded by four pixels' schematics (benches/fixture/bias_load.spice): lines not within 1 % of their operating point 0.5 ms later, each line's settling time |
@@ -498,6 +533,14 @@ script. The bench fixture then drives POL high, steps holes into the sensor, set
 other side of the baseline, exchanges the tester's VCAL levels and takes hole mode's settings
 (VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC 62 nA, the IB_TRIM ceiling at 11 nA); the leakage source then pushes
 current into IN. The model bench and the inject bench take both modes in one session.
+
+`make budget` gives the benches five more parameters in the same way: delta_ib_pre,
+delta_ib_krum and delta_ib_disc move the bench currents (benches/fixture/bench_currents.spice),
+and extra_cf and extra_tail add capacitance across Cf and from the Krummenacher tail to VSS
+(benches/fixture/dut.spice, benches/stability.sp). All five are zero in every row. A step's
+charge that comes during an earlier hit's recovery is read against a run of the same train
+without that step (`Channel.injected_at`), because the earlier hit's return through the charge
+capacitor is in the step source's current.
 
 The benches that search for a threshold drive one ngspice session through its shared library
 (`egrix/spice.py`), with the threshold searches in `egrix/bench.py` and the measurements in
@@ -518,4 +561,8 @@ Planted faults, each a patch that signoff applies to a copy:
 
 `signoff/pending` lists every figure not yet met and every part not yet built, each with its
 reason and best figure, and CI prints it. doc/design_review.rst holds the review of the plan and
-the findings since, and doc/failures.rst the design failures met and their fixes.
+the findings since, and doc/failures.rst the design failures met and their fixes. The 5 %
+margins at the worst corner in both modes are not reached yet (signoff/pending, margin_targets);
+the sensitivity budget and the Krummenacher headroom table that the next operating point is to
+be chosen from are in doc/budget.rst, which the design review's section on the margins and the
+return includes.
