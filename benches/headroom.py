@@ -12,7 +12,10 @@ smallest margin of each code.
 The same devices are then followed through a 6000 e- pulse at code 0, whose swing takes OUT up
 in electron mode and down in hole mode (SIGNOFF_POL=1), and the least margin of each over the
 pulse is printed. The pull-up XPU is left out there, because DEC's flip takes it out of
-saturation by design. The pulse comes last, because its saves stay with the session.
+saturation by design. The pulse comes last, because its saves stay with the session. Over the
+same pulse the Krummenacher table (M_N's overdrive, M2's Vds and the margins of M2, M1, the
+tail and the input cascode) is printed idle, as its least while OUT is on the signal's side of
+its baseline, and as its least in the return past the baseline.
 """
 import os
 import re
