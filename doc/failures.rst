@@ -793,3 +793,14 @@ on OUT. The recorded 6000 e- pulse peaked at 118.59 mV at tt, where a fresh run 
 bench on ddd4e88's circuit gives 115.36 mV, and its delivered charge read 6069.7 e-. Nothing
 failed, because no row compared the two. ``make pulses`` regenerated them, and goals on the
 pulses bench's baseline and peak at tt now fail when they drift apart again.
+
+Search LSB typed from an older bench
+------------------------------------
+
+The cosimulation's search and check charges came from an LSB of 123 e- typed into egrix/search.py
+from the dac bench before the DAC's cascode and the stacked bias diodes, and the inject bench
+typed its scale as 56.5 mV per 1000 e-. The model bench's own search now gives 113.6 e- at 9.5 nA
+at tt and the cosimulation measures 55.63 mV, so the search ran at 1061.5 e- where the tester
+would use 1056.8 e-. Nothing failed, because no row compared the typed values with the benches
+that measure them. Both are typed again from those benches, the inject bench takes its levels
+from them, and goals in signoff/egrix.toml compare each with a fresh run at tt.

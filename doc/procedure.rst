@@ -235,7 +235,7 @@ mode on a powered chip was not simulated.
 The injection scale in hole mode is 55.7 mV of VCAL step per 1000 holes at tt (cosim bench with
 POL high, extracted). The slow loop compensates leakage into IN up to the idle Ikrum/2, 13 nA at
 hole mode's 26 nA, but the threshold moves as it nears that current. The leakage bench with POL
-high in the CI run of 55661b8 gives a shift of 45 to 84 h+ at 10 nA over the corners, within the
+high in the CI run of 55661b8 gives a shift of 45 to 84 h+ at 10 nA over the corners on the extracted channel, within the
 100 e- of the leakage row, 84 to 144 h+ at 12 nA (over it at tt, ss_cold and ss_hot) and 438 to
 663 h+ at 13 nA, where the ss_cold pixel fires with no charge. Hole mode is therefore specified
 for leakage up to 10 nA.
