@@ -267,6 +267,8 @@ earlier runs:
 
 | Commit | PATH's python3 | Wall | User CPU |
 |---|---|---|---|
+| 5440369 (docs only since 55661b8), env -i | the operating system's own (3.13), empty HOME | 48 min 14 s | not taken; every row's figure equal to the run of 55661b8 |
+| 55661b8 | the normal PATH's (3.11), a new empty HOME | 47 min 11 s | not taken (380 CPU-minutes of benches), memory peak 17.4 GB |
 | c23b229 | the normal PATH's (3.11), a new empty HOME | 28 min 46 s | 209 CPU-minutes, memory peak 16.3 GB |
 | e683610, env -i | the operating system's own (3.13), empty HOME | 28 min 24 s | 204 CPU-minutes, memory peak 15.9 GB |
 | e683610 (review since c23b229: cosim's reporting, the datasheet generator, comments, docs) | the normal PATH's (3.11), a new empty HOME | 28 min 18 s | 199 CPU-minutes, memory peak 17.2 GB |
