@@ -10,6 +10,8 @@ import os
 import subprocess
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -145,6 +147,26 @@ def budget(folder):
     return result
 
 
+# TARGETS that two settings are solved for: (figure, target)
+TARGET_PAIR = (("CSA phase margin, ff_hot", 63.0), ("ToT, code -15, ss_hot", 190.0))
+
+
+def target_point(base, slopes, settings=("Cf", "IB_KRUM")):
+    """Moves of two settings that put both TARGET_PAIR figures on their targets, by the slopes.
+
+    Returns the moves in each setting's unit and every figure that the moves give, or None
+    where the two settings move the two figures in proportion.
+    """
+    matrix = np.array([[slopes[name][label] for name in settings] for label, _ in TARGET_PAIR])
+    wanted = np.array([target - base[label] for label, target in TARGET_PAIR])
+    if abs(np.linalg.det(matrix)) < 1e-12:
+        return None
+    moves = np.linalg.solve(matrix, wanted)
+    figures = {label: value + sum(move * slopes[name][label] for move, name in zip(moves, settings))
+               for label, value in base.items()}
+    return dict(zip(settings, moves)), figures
+
+
 # HEADROOM TABLE from the base case's headroom runs: (label, figure stem)
 HEADROOM = (("VREF_KRUM", "vref_krum"),
             ("M_N overdrive, abs(Vgs) - abs(Vth)", "m_n_overdrive"),
@@ -194,6 +216,17 @@ def record(folder, path):
             cells += [f"{slopes[name][label]:+.{decimals + 1}f}" for name, _, _, _ in CASES]
             body.append(cells)
         lines += table(header, body)
+        point = target_point(base, slopes)
+        if point is None:
+            lines += ["Cf and IB_KRUM move the phase margin and ToT in proportion, so no pair of "
+                      "moves puts both on their targets.", ""]
+        else:
+            moves, figures = point
+            lines += [f"By these slopes, Cf {moves['Cf']:+.2f} fF and IB_KRUM {moves['IB_KRUM']:+.2f} nA "
+                      f"put the CSA phase margin at ff_hot at {TARGET_PAIR[0][1]:.0f} deg and ToT at "
+                      f"{TARGET_PAIR[1][1]:.0f} ns, and ENC at ss_hot then reaches "
+                      f"{figures['ENC, ss_hot']:.1f} e- (180 e- at most, 171 e- the target) with the "
+                      f"phase margin at ff_cold at {figures['CSA phase margin, ff_cold']:.1f} deg.", ""]
     lines += ["**Krummenacher headroom.** The headroom bench of the base case follows each "
               "device through a 6000-carrier pulse at code 0, with VTH tuned for 1000 carriers. Each figure is the idle value and the "
               "least in the pulse (OUT on the signal's side of its baseline) and past the baseline "

@@ -57,6 +57,7 @@ def workers(root, corner):
 
 def write(out, runs, commit, cpu_minutes, count):
     width_rows, hit_rows = [], []
+    skipped = [corner for corner in CORNERS if corner not in runs]
     for corner, (figures, _, parameters) in runs.items():
         width = model.decision_width_e(parameters)
         width_rows.append([
@@ -77,8 +78,10 @@ def write(out, runs, commit, cpu_minutes, count):
     text = [
         title, "=" * len(title), "",
         f".. Written by make scurve through {SOURCE}. Edit the generator, not this file.", "",
-        "The scurve bench (benches/scurve.py) was run at every corner on the channel with every "
-        f"drawn block extracted, on the tree of {commit}, and the model bench at the same corners. "
+        f"The scurve bench (benches/scurve.py) was run at {', '.join(runs)} on the channel with "
+        f"every drawn block extracted, on the tree of {commit}, and the model bench at the same "
+        "corners. "
+        + (f"It was not run at {', '.join(skipped)} for this record. " if skipped else "") +
         f"ngspice's devices are silent in transient, so each of the bench's {count} workers drives a "
         "seeded record of the input-referred density at the charge source, and one of the "
         "discriminator's own input-referred density at VTH, both from the bench's own .noise run "
@@ -174,13 +177,17 @@ def main():
     root, out = sys.argv[1], sys.argv[2]
     # a third argument names the tree of runs that are written up again later
     commit = sys.argv[3] if len(sys.argv) > 3 else tree_commit()
-    runs = {corner: corner_run(root, corner) for corner in CORNERS}
+    # make scurve SCURVE_CORNERS="tt ss_hot" runs some corners; tt is always needed for the plots
+    corners = [corner for corner in CORNERS if os.path.isdir(os.path.join(root, corner))]
+    if "tt" not in corners:
+        raise SystemExit(f"{root}: no run at tt")
+    runs = {corner: corner_run(root, corner) for corner in corners}
     cpu = sum(figures["worker_cpu_s"] for figures, _, _ in runs.values()) / 60
-    counts = {workers(root, corner) for corner in CORNERS}
+    counts = {workers(root, corner) for corner in corners}
     if len(counts) != 1:
         raise SystemExit(f"the corners ran with {sorted(counts)} workers")
     write(out, runs, commit, cpu, counts.pop())
-    worst = max(CORNERS, key=lambda corner: runs[corner][0]["width_e"])
+    worst = max(corners, key=lambda corner: runs[corner][0]["width_e"])
     plots(runs, os.path.dirname(out), worst)
 
 

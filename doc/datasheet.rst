@@ -84,7 +84,7 @@ Pins
      - preamplifier load and booster
    * - IB_KRUM
      - bias
-     - NMOS diode to VSS, 24 nA in, 26 nA with POL high
+     - NMOS diode to VSS, 24 nA in, 26.3 nA with POL high
      - Krummenacher tail, sets the return current
    * - IB_DISC
      - bias
@@ -163,7 +163,7 @@ The channel has two settings, one a mode, which the tester sets with POL:
      -
    * - IB_KRUM
      - 24 nA
-     - 26 nA
+     - 26.3 nA
      - the return is slower with holes (doc/failures.rst)
    * - IB_DISC
      - 52 nA
@@ -195,7 +195,7 @@ Electrical characteristics
 --------------------------
 
 Each row is given in both modes: electrons with POL low, and holes with POL high at hole mode's
-settings (VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC 62 nA, IB_TRIM's ceiling 11 nA). Typ is tt; min and max are over
+settings (VREF_KRUM 0.74 V, IB_KRUM 26.3 nA, IB_DISC 62 nA, IB_TRIM's ceiling 11 nA). Typ is tt; min and max are over
 the five corners, with the corner in brackets. "Channel" means the channel's configuration,
 signoff/egrix.toml, whose benches simulate all five blocks as their drawn and extracted
 netlists. The rows that take the DAC at codes -15 and +15 run at their mode's IB_TRIM ceiling.
@@ -374,8 +374,8 @@ Threshold shift with more leakage
 
 The specification's leakage range ends at 1 nA. The leakage bench of the same CI run also steps
 the detector leakage further, with VTH left where it was tuned at 0 nA: out of IN to 5 and 10 nA
-in electron mode, and into IN to the idle Ikrum/2 in hole mode, 13 nA at hole mode's 26 nA,
-where the slow loop runs out of range. The shifts are in e- for electrons and in holes for holes.
+in electron mode, and into IN to the idle Ikrum/2 in hole mode, 13.15 nA at hole mode's
+26.3 nA, where the slow loop runs out of range. The shifts are in e- for electrons and in holes for holes.
 
 .. list-table::
    :header-rows: 1

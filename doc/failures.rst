@@ -804,3 +804,64 @@ at tt and the cosimulation measures 55.63 mV, so the search ran at 1061.5 e- whe
 would use 1056.8 e-. Nothing failed, because no row compared the typed values with the benches
 that measure them. Both are typed again from those benches, the inject bench takes its levels
 from them, and goals in signoff/egrix.toml compare each with a fresh run at tt.
+
+M_N in stronger inversion
+-------------------------
+
+The noise budget asked for M_N with more overdrive, since a current source in strong inversion
+pays for its current with less noise. One longer device is not possible, because the kit's
+continuous models that signoff loads stop at L = 20.2 um for pfet_01v8 (ngspice found no model
+for L = 40 and 80 um). A stack of W = 0.5 L = 20 units was worse. Two units gave 174.0 e- at
+ss_hot (175.5 e- with holes) and four gave 173.9 e- against 168.8 e- for the single device, all
+on the schematic, with M_N's share up from 9.8 % to 15.3 %. Above about 0.7 MHz the inner node
+is held by the units' gate capacitance, so the top unit alone sets the noise at its own higher
+gm. M_N stays one W = 0.5 L = 20 device.
+
+A single tail device
+--------------------
+
+The tail's share of ENC squared is almost all its upper unit, for the same reason as the stacked
+M_N. One W = 0.5 L = 20 device of the same W/L gave 167.3 e- at ss_hot on the schematic
+(169.1 e- with holes), 1.5 e- less, but it also took the stack's inner node off the tail and
+cost 4.6 deg of CSA phase margin (55.1 deg at ff_hot, 53.4 deg with holes). The tail stays a
+stack.
+
+Power from the local load diode
+-------------------------------
+
+The pixel's PB_LOAD diode and its sink carry 125 nA each, one load unit's current. Stacking
+two units in each halved that branch and saved 0.26 uW at tt on the schematic (8.09 uW, 8.45 uW
+with holes), but the stacked diode and sink also set the loads about 2.7 % low. The input
+device then lost gm, and the CSA phase margin fell 0.9 deg at ff_hot with ENC up 1.0 e- at
+ss_hot. Halving the booster's load as well saved another 0.11 uW and cost 2.2 deg more. The
+0.11 uW that the branch itself carries is worth less than what the loads' error costs, so the
+branch keeps one unit's current.
+
+The lighter tail costs ToT
+--------------------------
+
+Tying M1's edge dummy and its contact strip off the tail took the moving capacitance from 26.3
+to 19.9 fF at tt (the tail bench), 3.6 fF of it the dummy and 0.9 fF the strip's wiring. The budget's slope for added tail capacitance,
+0.68 deg a fF, was bought back with Cf at 1.71 um, 0.44 fF more. On the extracted channel
+(``signoff sim`` on 181c01c) ENC fell to 175.0 e- at ss_hot (176.5 e- with holes), the phase
+margin came to 63.9 deg at ff_hot (61.9 deg with holes), and the electrons' undershoot at
+ff_cold fell from 42.6 to 30.3 %. ToT at ss_hot rose from 179.3 to 188.9 ns, and from 191.0 to
+196.1 ns with holes. Cf gives about 5 ns of it in each mode. The other 4.4 ns in electron mode
+is the lag that the lighter tail no longer lends the discharge at the threshold, which the
+budget's slope for added capacitance (0.03 ns a fF) did not show. Hole mode's IB_KRUM went to
+26.3 nA, which gives 194.4 ns and 61.5 deg.
+
+Settings against the targets in hole mode
+-----------------------------------------
+
+On the circuit of 181c01c, hole mode's settings were moved in the direction the budget gives,
+each on the extracted channel at its worst corner:
+
+- IB_KRUM +1.15 nA, IB_DISC -6 nA and IB_PRE +6 nA gave 194.4 ns, 62.0 deg and 176.5 e-,
+  at 8.85 uW.
+- IB_KRUM -0.5 nA and IB_PRE +3 nA gave 63.2 deg, but 199.3 ns.
+- IB_DISC -6 nA alone gave 8.54 uW and 200.5 ns, over the tot row's limit.
+- IB_KRUM +2 nA gave 185.5 ns and 59.6 deg, under the phase-margin row.
+
+No setting meets both 190 ns and 63 deg. By the budget's slopes Cf and IB_KRUM alone would need
+Cf +0.33 fF and IB_KRUM +1.0 nA on the circuit before, where ENC reaches 179.9 e-.

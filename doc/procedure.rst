@@ -22,7 +22,7 @@ Test conditions
      - 1.8 V (1.62 to 1.98 V)
      - 
    * - IB_PRE, IB_KRUM, IB_DISC
-     - 125 nA, 24 nA, 52 nA (hole mode 125 nA, 26 nA, 62 nA)
+     - 125 nA, 24 nA, 52 nA (hole mode 125 nA, 26.3 nA, 62 nA)
      - each from a high-impedance source
    * - IB_TRIM
      - set for each chip in step 4, at most 9.5 nA (11 nA in hole mode)
@@ -205,7 +205,7 @@ chip, and the steps above then run with these changes:
      - Hole mode
    * - Bias
      - IB_KRUM 24 nA, IB_DISC 52 nA
-     - IB_KRUM 26 nA, IB_DISC 62 nA, because the return is slower with holes
+     - IB_KRUM 26.3 nA, IB_DISC 62 nA, because the return is slower with holes
    * - VREF_KRUM
      - 0.72 V
      - 0.74 V, for the headroom of the tails and the DAC with the pulse and VTH below it
@@ -233,8 +233,8 @@ hole-mode settings are set before step 1, and POL never moves during a measureme
 mode on a powered chip was not simulated.
 
 The injection scale in hole mode is 55.7 mV of VCAL step per 1000 holes at tt (cosim bench with
-POL high, extracted). The slow loop compensates leakage into IN up to the idle Ikrum/2, 13 nA at
-hole mode's 26 nA, but the threshold moves as it nears that current. The leakage bench with POL
+POL high, extracted). The slow loop compensates leakage into IN up to the idle Ikrum/2, 13.15 nA at
+hole mode's 26.3 nA, but the threshold moves as it nears that current. The leakage bench with POL
 high in the CI run of 55661b8 gives a shift of 45 to 84 h+ at 10 nA over the corners on the extracted channel, within the
 100 e- of the leakage row, 84 to 144 h+ at 12 nA (over it at tt, ss_cold and ss_hot) and 438 to
 663 h+ at 13 nA, where the ss_cold pixel fires with no charge. Hole mode is therefore specified

@@ -131,3 +131,33 @@ def test_every_case_runs_each_group_once_with_its_setting():
     base = [arguments for out, arguments in commands if "/base/" in out]
     assert not any(argument.startswith("delta_") or argument.startswith("extra_")
                    for arguments in base for argument in arguments)
+
+
+# TARGET POINT from the slopes
+
+def known_budget():
+    base = {"CSA phase margin, ff_hot": 62.0, "ToT, code -15, ss_hot": 194.0, "ENC, ss_hot": 178.0,
+            "CSA phase margin, ff_cold": 63.0}
+    slopes = {"Cf": {"CSA phase margin, ff_hot": 10.0, "ToT, code -15, ss_hot": 12.0,
+                     "ENC, ss_hot": 1.0, "CSA phase margin, ff_cold": 9.0},
+              "IB_KRUM": {"CSA phase margin, ff_hot": -2.0, "ToT, code -15, ss_hot": -5.0,
+                          "ENC, ss_hot": 1.5, "CSA phase margin, ff_cold": -2.0}}
+    return base, slopes
+
+
+def test_the_target_point_meets_both_targets_by_the_slopes():
+    base, slopes = known_budget()
+    moves, figures = budget_record.target_point(base, slopes)
+    # 10 c - 2 k = 1 and 12 c - 5 k = -4 give c = 0.5 and k = 2 by hand
+    assert moves["Cf"] == pytest.approx(0.5)
+    assert moves["IB_KRUM"] == pytest.approx(2.0)
+    assert figures["CSA phase margin, ff_hot"] == pytest.approx(63.0)
+    assert figures["ToT, code -15, ss_hot"] == pytest.approx(190.0)
+    assert figures["ENC, ss_hot"] == pytest.approx(178.0 + 0.5 + 3.0)
+    assert figures["CSA phase margin, ff_cold"] == pytest.approx(63.0 + 4.5 - 4.0)
+
+
+def test_settings_that_move_both_figures_in_proportion_give_no_point():
+    base, slopes = known_budget()
+    slopes["IB_KRUM"] = {label: 2 * value for label, value in slopes["Cf"].items()}
+    assert budget_record.target_point(base, slopes) is None

@@ -129,7 +129,7 @@ decision, all in range.
 ### Hole mode
 
 With POL high the channel collects holes: the discriminator's inputs are exchanged and the
-tester sets hole mode's own settings (VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC 62 nA, the
+tester sets hole mode's own settings (VREF_KRUM 0.74 V, IB_KRUM 26.3 nA, IB_DISC 62 nA, the
 IB_TRIM ceiling at 11 nA, VCAL_LO above VCAL_HI). CI judges every row that the polarity
 changes again with POL high, as binding rows of signoff/egrix.toml and signoff/inject.toml at the
 specification's limits, at every corner where the row runs in electron mode. The rows that do not
@@ -446,7 +446,7 @@ The bench supplies these:
 | Input | Value | Source |
 |---|---|---|
 | IB_PRE | 125 nA into an NMOS diode | current source with 10 Gohm |
-| IB_KRUM | 24 nA, 26 nA with POL high | current source with 10 Gohm |
+| IB_KRUM | 24 nA, 26.3 nA with POL high | current source with 10 Gohm |
 | IB_DISC | 52 nA, 62 nA with POL high | current source with 10 Gohm |
 | IB_TRIM | 9.5 nA, the ceiling of the chip's rule, 11 nA with POL high, in every bench but trim_mc, which runs at the rule's 8.79 nA at tt, 10.39 nA with POL high (doc/population.rst) | current source with 10 Gohm |
 | VREF_KRUM | 0.72 V, 0.74 V with POL high | 1 kohm and 10 pF |
@@ -482,7 +482,7 @@ bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 | VTH | input | about 10 mV above VREF_KRUM, below it with POL high | threshold voltage, tuned per chip |
 | VREF_KRUM | input | 0.72 V, 0.74 V with POL high | baseline of OUT, set by the Krummenacher pair |
 | IB_PRE | bias | NMOS diode to VSS, 125 nA in | preamplifier load and booster current, copied into each pixel's own load diode |
-| IB_KRUM | bias | NMOS diode to VSS, 24 nA in, 26 nA with POL high | Krummenacher tail |
+| IB_KRUM | bias | NMOS diode to VSS, 24 nA in, 26.3 nA with POL high | Krummenacher tail |
 | IB_DISC | bias | NMOS diode array to VSS, 52 nA in, 62 nA with POL high | discriminator |
 | IB_TRIM | bias | NMOS diode array to VSS, set for each chip, at most 9.5 nA in, 11 nA with POL high | trim DAC LSB |
 | VDD, VSS | supply | 1.62 to 1.98 V | supply and ground |
@@ -533,7 +533,7 @@ Verilator, from a library that ngspice's vlnggen builds.
 In hole mode a row's `at = {pol = 1}` sets the deck parameter pol, or SIGNOFF_POL for a bench
 script. The bench fixture then drives POL high, steps holes into the sensor, sets VTH on the
 other side of the baseline, exchanges the tester's VCAL levels and takes hole mode's settings
-(VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC 62 nA, the IB_TRIM ceiling at 11 nA); the leakage source then pushes
+(VREF_KRUM 0.74 V, IB_KRUM 26.3 nA, IB_DISC 62 nA, the IB_TRIM ceiling at 11 nA); the leakage source then pushes
 current into IN. The model bench and the inject bench take both modes in one session.
 
 `make budget` gives the benches five more parameters in the same way: delta_ib_pre,
