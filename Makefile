@@ -189,11 +189,15 @@ holes: rtl layout
 
 .PHONY: holes
 
-# DOUBLE-PULSE RESOLUTION AND COUNT RATE ON TRANSISTORS at tt, on three workers, recorded in
-# doc/rate.rst with doc/datasheet_rate.png; the bench has no row, so CI never runs it
+# DOUBLE-PULSE RESOLUTION AND COUNT RATE ON TRANSISTORS at tt on three workers, with electrons
+# and then with holes (POL high), recorded in doc/rate.rst and doc/rate_holes.rst with their
+# datasheet plots; the bench has no row, so CI never runs it. Both runs come before the records,
+# so a record can be written again without a run.
 rate: layout
 	signoff sim signoff/egrix.toml rate --corner tt --out build/rate/tt
+	signoff sim signoff/egrix.toml rate --corner tt --at pol=1 --out build/rate/tt_holes
 	$(PYTHON) benches/rate_record.py build/rate/tt doc/rate.rst
+	$(PYTHON) benches/rate_record.py build/rate/tt_holes doc/rate_holes.rst
 
 .PHONY: rate
 

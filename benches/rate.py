@@ -11,19 +11,21 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from egrix import measure
 from egrix.scurve import binomial_interval
 from egrix.bench import (DECIDE, MAX_STEP, STEP_EDGE, STEP_TIME, THRESHOLD_HALF, Channel, emit,
-                         environment, falling_steps)
+                         environment, falling_steps, polarity_parameter)
 
 THRESHOLD = 1000.0
 CHARGE = 6000.0
 WORKERS = 3              # one ngspice a worker
 TOLERANCE = 0.10         # the second hit's threshold against the single hit's
+START = 1.8              # the step source's level before the first hit, electrons
+HOLE_START = 0.0         # the same for holes, whose steps rise
 
 # DOUBLE PULSE
 FIRST = STEP_TIME
 INTERVALS = ([150e-9, 175e-9] + [dt * 1e-9 for dt in range(190, 400, 10)]
              + [dt * 1e-9 for dt in (425, 450, 500, 550, 600, 650, 700, 800, 900, 1000, 1200,
                                      1400, 1700, 2000)])
-SECOND_HIGH = 20000.0    # electrons; a second hit that does not fire at this is not resolved
+SECOND_HIGH = 20000.0    # carriers; a second hit that does not fire at this is not resolved
 RESOLUTION_E = 2.0
 REFINE_STEPS = 4         # bisections of the interval between the last grid point out of
                          # tolerance and the next one
@@ -33,7 +35,7 @@ SEED = 2026
 RATES = (0.25e6, 0.5e6, 0.75e6, 1.0e6, 1.5e6, 2.5e6)
 HITS = 250               # counted hits a rate, after the warm-up
 WARMUP = 40e-6           # hits in this span go uncounted while the slow loop takes up most of
-                         # the train's mean current; the baseline still falls after it, and the
+                         # the train's mean current; the baseline still moves after it, and the
                          # record gives by how much
 LEAD = 2e-6
 TAIL = 2e-6
@@ -44,31 +46,43 @@ QUIET_GAP = 1.5e-6       # the return has rung down this long after a hit
 
 # DOUBLE PULSE
 
-def pair_points(first, interval, second, electrons_per_volt):
-    """PWL points of the step source for two hits, the second a given interval after the first."""
-    level = 1.8
+def pair_points(first, interval, second, electrons_per_volt, holes=False):
+    """PWL points of the step source for two hits, the second a given interval after the first.
+
+    Electrons fall from START and holes rise from HOLE_START, as in train_steps.
+    """
+    level = HOLE_START if holes else START
+    sign = -1 if holes else 1
     points = [(0.0, level)]
-    for start, electrons in ((FIRST, first), (FIRST + interval, second)):
+    for start, carriers in ((FIRST, first), (FIRST + interval, second)):
         points.append((start, level))
-        level -= electrons / electrons_per_volt
+        level -= sign * carriers / electrons_per_volt
         points.append((start + STEP_EDGE, level))
     return points
 
 
+def train_steps(hits, electrons_per_volt, holes=False):
+    """Step source line for (time, carriers) hits in the run's mode."""
+    if holes:
+        return falling_steps(hits, electrons_per_volt, start=HOLE_START, holes=True)
+    return falling_steps(hits, electrons_per_volt, start=START)
+
+
 class Pair:
-    """The channel with two falling steps, the second's charge and interval altered in place."""
+    """The channel with two steps, the second's charge and interval altered in place."""
 
     def __init__(self, task):
         os.environ["SIGNOFF_DIR"] = task["folder"]
         os.makedirs(task["folder"], exist_ok=True)
         self.electrons_per_volt = task["electrons_per_volt"]
+        self.holes = task["holes"]
         hits = [(FIRST, CHARGE), (FIRST + 1e-6, CHARGE)]
         self.channel = Channel(f"rate pair {task['name']}", params={"vth": task["vth"]},
-                               step=falling_steps(hits, self.electrons_per_volt, start=1.8))
+                               step=train_steps(hits, self.electrons_per_volt, self.holes))
         self.level = self.channel.vdd / 2
 
     def run(self, first, interval, second, stop=None, step=MAX_STEP):
-        points = pair_points(first, interval, second, self.electrons_per_volt)
+        points = pair_points(first, interval, second, self.electrons_per_volt, self.holes)
         self.channel.spice.command("alter @vq[pwl] = [ "
                                    + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + " ]")
         start = FIRST + interval
@@ -89,7 +103,8 @@ class Pair:
         The charge is the step's, in the channel's calibration, as the single hit's is. The
         source's integrated current after the second step also holds the charge that IN gives
         back as the first hit recovers (16 to 31 e- at 190 ns at tt), which
-        Channel.injected_at takes off against a run without the second step.
+        Channel.injected_at takes off against a run without the second step. In hole mode the
+        charges are holes.
         """
         record = {}
 
@@ -160,7 +175,7 @@ def train_worker(task):
     times, warmup = train_times(task["rate"])
     hits = [(start, CHARGE) for start in times]
     channel = Channel(f"rate train {task['name']}", params={"vth": task["vth"]},
-                      step=falling_steps(hits, task["electrons_per_volt"]),
+                      step=train_steps(hits, task["electrons_per_volt"], task["holes"]),
                       save=("hit", "xdut.out"))
     level = channel.vdd / 2
     wave = channel.transient(stop=times[-1] + TAIL, step=task["step"])
@@ -245,9 +260,12 @@ def main():
     began = time.time()
     folder = environment("SIGNOFF_DIR")
 
+    holes = bool(polarity_parameter())
+    unit = "h+" if holes else "e-"
+
     tune = run([{"kind": "tune", "folder": os.path.join(folder, "tune")}])[0]
     vth, electrons_per_volt = tune["vth"], tune["electrons_per_volt"]
-    base = {"vth": vth, "electrons_per_volt": electrons_per_volt}
+    base = {"vth": vth, "electrons_per_volt": electrons_per_volt, "holes": holes}
     near = (THRESHOLD - THRESHOLD_HALF, THRESHOLD + THRESHOLD_HALF)
 
     # the trains first, the longest at the front
@@ -281,9 +299,9 @@ def main():
     points = sorted(grid + refine["points"])
     resolution = refine["bracket"][1]
 
-    print(f"single-hit threshold in the pair's deck: {single:.1f} e-, "
-          f"the channel bench's: {tune['channel_threshold']:.1f} e-")
-    print("interval (ns)  second threshold (e-)  against single  decisions")
+    print(f"single-hit threshold in the pair's deck: {single:.1f} {unit}, "
+          f"the channel bench's: {tune['channel_threshold']:.1f} {unit}")
+    print(f"interval (ns)  second threshold ({unit})  against single  decisions")
     for interval, value, runs in points:
         ratio = f"{100 * (value / single - 1):+7.1f} %" if math.isfinite(value) else "   none"
         shown = f"{value:10.1f}" if math.isfinite(value) else " not fired"
@@ -333,7 +351,7 @@ def main():
     emit("wall_s", time.time() - began)
 
     np.savez(os.path.join(folder, "rate_record.npz"),
-             single=single, channel_threshold=tune["channel_threshold"], vth=vth,
+             pol=int(holes), single=single, channel_threshold=tune["channel_threshold"], vth=vth,
              electrons_per_volt=electrons_per_volt,
              intervals=np.array([point[0] for point in points]),
              thresholds=np.array([point[1] for point in points]),
