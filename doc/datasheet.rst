@@ -574,29 +574,38 @@ the tail current at tt, 0.97 to 1.96 over the corners (tail_slew_ratio).
 The design aims are an undershoot of at most 10 % and a second lobe under 25 %, and both are
 missed (signoff/pending, damping).
 
-The same return sets the channel's rate. ``make rate`` on 7f0d1e5 measured on transistors at tt,
-every block extracted (doc/rate.rst):
+The same return sets the channel's rate. ``make rate`` on 022c726 measured it on transistors at
+tt in both modes, every block extracted (doc/rate.rst, doc/rate_holes.rst):
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 50 25 25
 
    * - Figure
-     - tt
-   * - Double-pulse resolution, a second 6000 e- hit counted with its threshold within 10 %
-     - 434 ns
-   * - Second hit's threshold, 190 ns after a 6000 e- hit (the shortest counted) and at 360 ns
-     - +208 %, -34 %
-   * - Count rate at 10 % loss, Poisson train of 6000 e- hits
-     - 0.69 MHz
+     - Electrons
+     - Holes
+   * - Double-pulse resolution, a second 6000-carrier hit counted with its threshold within 10 %
+     - 380 ns
+     - 243 ns
+   * - Second hit's threshold 190 ns after a 6000-carrier hit (the shortest counted), and its
+       deepest dip (at 340 ns with electrons, 310 ns with holes)
+     - +120 %, -14.5 %
+     - +47 %, -6.7 %
+   * - Count rate at 10 % loss, Poisson train of 6000-carrier hits
+     - 0.649 MHz
+     - 0.629 MHz
    * - Dead time, paralysable model fitted to the losses
-     - 149 ns
+     - 154 ns
+     - 158 ns
+
+With holes the return passes the baseline less, so the second threshold comes back within 10 %
+sooner. The rate at 10 % loss is set by the time over threshold in both modes.
 
 Curves
 ------
 
-The curves show electron mode. Those of ``make datasheet`` were made before the polarity
-exchange was drawn and were not made again.
+The curves show electron mode. Those of ``make datasheet`` and ``make scurve`` were made on
+022c726, every drawn block extracted.
 
 .. figure:: datasheet_tot.png
 
@@ -605,12 +614,12 @@ exchange was drawn and were not made again.
 .. figure:: datasheet_s_curve.png
 
    S-curve at a 1000 e- threshold at tt, transistors with seeded noise from .noise
-   (``make scurve`` on a1f9f96), its fit and the model's.
+   (``make scurve``), its fit and the model's.
 
 .. figure:: datasheet_noise_hits.png
 
    Noise-hit rate a pixel against threshold at tt and ss_hot, the model and the counts on
-   transistors (``make scurve`` on a1f9f96), estimates from .noise.
+   transistors (``make scurve``), estimates from .noise.
 
 .. figure:: datasheet_noise.png
 
@@ -628,6 +637,10 @@ exchange was drawn and were not made again.
 
    The second hit's threshold against its interval after a 6000 e- hit, and the counted rate
    of Poisson trains, transistors at tt (``make rate``).
+
+.. figure:: datasheet_rate_holes.png
+
+   The same with POL high, after 6000 h+ hits (``make rate``).
 
 .. figure:: layout_preamp.png
 

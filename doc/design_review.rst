@@ -1085,34 +1085,121 @@ became f2bf54f, every drawn block extracted, and the CI run of 55661b8 gives the
 Sensitivity budget
 ~~~~~~~~~~~~~~~~~~
 
-``make budget`` on f14902c moved each setting by one step in a run of its own, as a parameter
-of the benches (the bench currents' deltas and capacitors added across Cf and from the tail to
-VSS in the benches' fixtures), and read each figure's change. The committed circuit was not
-edited. The steps are small enough to read as slopes, and a pair of settings is not additive
-where a figure is near a corner of its curve.
+``make budget`` on 022c726, the present circuit, moved each setting by one step in a run of its
+own, as a parameter of the benches (the bench currents' deltas and capacitors added across Cf
+and from the tail to VSS in the benches' fixtures), and read each figure's change. The committed
+circuit was not edited. The steps are small enough to read as slopes, and a pair of settings is
+not additive where a figure is near a corner of its curve. The first budget, on f14902c before
+the tail was lightened, chose the operating point below.
 
 .. include:: budget.rst
 
-What the budget says for the next step:
+What the budget says:
 
-- Cf is the strongest lever on both the phase margin and the return. Each fF buys about 9.5 deg
-  at ff_hot and ff_cold in both modes and takes about 7.7 (electrons) and 5.7 (holes) points off
-  the return past the baseline, but costs about 12 ns of ToT at ss_hot and 1.2 e- of ENC.
-  Hole mode's ToT (191.0 ns) leaves room for under 1 fF.
-- IB_KRUM buys ToT at about 4.9 ns a nA in both modes, and pays 1.3 to 1.5 e- of ENC, 1.5 to
-  1.7 deg of phase margin and 2.4 to 2.6 mV of the tail's headroom at ss_cold a nA. Two more
-  nA take the CSA phase margin under 60 deg at ff_hot in both modes and hole mode's ENC over
-  180 e-.
-- IB_DISC shortens ToT by only 0.35 to 0.41 ns a nA and costs 0.028 uW a nA, so it is the
-  dearest way to ToT and the cheapest place to look for power.
-- IB_PRE costs 0.050 uW a nA. Ten nA less take 2.5 to 2.7 e- onto ENC at ss_hot, which puts hole
-  mode over 180 e-, and 3.5 to 3.9 deg off the phase margin, so IB_PRE is not a power lever at
-  today's operating point, contrary to the plan's reading.
-- The tail's moving capacitance moves the return by 1.7 (electrons) and 0.7 (holes) points a fF
-  and tail_slew_ratio by 0.053 a fF, while each fF taken off costs about 0.7 deg of phase margin
-  (T1) and saves 0.45 e- of ENC. Lightening the tail by 10 fF would bring the electron return
-  toward 18 % and take the phase margin at ff_hot under 60 deg unless Cf pays it back, and Cf
-  costs ToT, so a lighter tail needs its phase margin and ToT bought together.
+- Cf is the strongest lever on the phase margin and the return. With the lighter tail each fF
+  buys about 7.6 deg at ff_hot and ff_cold (9.5 deg on f14902c) and takes 5.6 (electrons) and
+  4.7 (holes) points off the return past the baseline, but costs about 15 ns of ToT at ss_hot
+  and 2 e- of ENC (12 ns and 1.2 e- on f14902c).
+- IB_KRUM buys ToT at about 5.3 ns a nA in both modes, and pays 1.2 to 1.3 e- of ENC, 1.2 deg
+  of phase margin and 2.4 to 2.6 mV of the tail's headroom at ss_cold a nA.
+- IB_DISC shortens ToT by only 0.5 ns a nA and costs 0.028 uW a nA, so it is the dearest way to
+  ToT and the cheapest place to look for power.
+- IB_PRE costs 0.050 uW a nA and buys 0.24 e- and 0.28 deg a nA, so power bought back from it
+  is paid in ENC and phase margin at about 5 e- and 6 deg a uW.
+- Tail capacitance added to the lighter tail shortens the electrons' ToT (0.66 ns a fF), because
+  it brings back the lag at the threshold, and costs 1.3 points of return and 0.38 e- a fF. Each
+  fF taken off still costs about 0.7 deg.
+- Hole mode cannot reach 63 deg and 190 ns together on this circuit: the two-setting solve under
+  its table needs ENC over 180 e-.
+
+Operating point from the budget
+-------------------------------
+
+The budget was read in the order of precedence that the margins step set: every binding row in
+both modes, then ToT at most 190 ns and the CSA phase margin at least 63 deg at ff_hot and
+ff_cold, then power at most 8.55 uW and ENC at most 171 e-, then the return. Hole mode cannot
+meet the second pair with ENC left under its limit. By the slopes of f14902c, Cf +0.33 fF and
+IB_KRUM +1.0 nA reach 63 deg and 190 ns there and take ENC to 179.9 e- (the sentence under each
+budget table gives the same solve on the present circuit). So the change was chosen to raise the
+least margin of each mode, and the return was damped with what that leaves:
+
+- M1's edge dummy has its gate and outer end on VSS instead of every terminal on the tail. The
+  tail's moving capacitance falls from 26.3 to 19.9 fF at tt (the dummy 3.9 to 0.25 fF, its
+  strip's wiring 0.9 fF), and tail_slew_ratio from 1.48 to 1.03.
+- Cf is 1.71 um (6.9 fF) instead of 1.65 um (6.5 fF), which buys back the phase margin that
+  the lighter tail costs (T1).
+- Hole mode's IB_KRUM is 26.3 nA instead of 26 nA, which shares what is left between ToT and
+  the phase margin.
+
+Every other setting and device is as before. The figures below come from ``signoff sim`` of each
+bench at its worst corner on 181c01c (the CI run of the final tree is in the README), every
+block extracted, against the CI run of 55661b8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Electrons, before
+     - Electrons, now
+     - Holes, before
+     - Holes, now
+     - Target
+   * - ENC, ss_hot
+     - 176.8 e-
+     - 175.0 e-
+     - 178.1 h+
+     - 176.8 h+
+     - 171
+   * - ToT, code -15, ss_hot
+     - 179.3 ns
+     - 188.9 ns
+     - 191.0 ns
+     - 194.4 ns
+     - 190
+   * - CSA phase margin, ff_hot
+     - 63.3 deg
+     - 63.9 deg
+     - 61.4 deg
+     - 61.5 deg
+     - 63
+   * - CSA phase margin, ff_cold
+     - 66.3 deg
+     - 66.7 deg
+     - 63.3 deg
+     - 63.3 deg
+     - 63
+   * - Power, tt
+     - 8.36 uW
+     - 8.36 uW
+     - 8.71 uW
+     - 8.71 uW
+     - 8.55
+   * - Return past the baseline, ff_cold
+     - 42.6 %
+     - 30.3 %
+     - 28.9 %
+     - 20.9 %
+     - 10
+   * - Least margin of the five
+     - 1.8 % (ENC)
+     - 2.8 % (ENC)
+     - 1.1 % (ENC)
+     - 1.8 % (ENC)
+     - 5 %
+
+The electrons' ToT rose by 9.6 ns, more than Cf's 5 ns, because the lighter tail no longer lends
+the discharge its lag at the threshold (doc/failures.rst). The heavier circuit with IB_KRUM at
+22 nA in electron mode gives the same ENC for the same ToT (173.8 e- and 190.5 ns, ``signoff
+sim`` on 1fa030f's circuit), so in electron mode the lighter tail buys the return and nothing
+else. In hole mode only the lighter tail brings ENC down, because hole mode's ToT leaves no
+IB_KRUM to give. Cf also scales the offsets and the DAC's step in carriers: the search's LSB at
+the 9.5 nA ceiling is 123.4 e- against 113.6 e-, and the rule's at tt 114.1 e- against
+105.1 e- (the model bench at tt), so the trimmed spread grows with it.
+
+The attempts at each target that stays missed are in doc/failures.rst ("M_N in stronger
+inversion", "A single tail device", "Power from the local load diode", "The lighter tail costs
+ToT", "Settings against the targets in hole mode"), and the rows stand in signoff/pending
+(margin_targets, damping).
 
 Offset budget at tt
 -------------------

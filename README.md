@@ -115,8 +115,9 @@ confirmed it at every corner (doc/scurve.rst).
 
 The Krummenacher return undershoots and rings back (doc/design_review.rst, R62), because the
 pair's tail node cannot follow OUT back down on the tail current alone (R63, the tail bench), so
-a hit soon after another sees its threshold moved: `make rate` finds a double-pulse resolution of 434 ns
-and a count rate of 0.69 MHz at 10 % loss at tt on transistors (doc/rate.rst, on 7f0d1e5). A
+a hit soon after another sees its threshold moved: `make rate` on 022c726 finds a double-pulse
+resolution of 380 ns and a count rate of 0.649 MHz at 10 % loss at tt on transistors, and
+243 ns and 0.629 MHz with holes (doc/rate.rst, doc/rate_holes.rst). A
 discharge boosted while HIT is high was tried on the schematic and not kept, because with the
 boost steered in the CSA phase margin fell to 27 to 56 deg at ff_cold (doc/failures.rst).
 
@@ -414,7 +415,7 @@ On a fresh machine, from the project's root:
 | `make holes` | runs the hole-mode rows that do not fit in CI's time, with POL high: trim_mc over CI's 30 seeds at tt at hole mode's rule, the island's row at every corner, and the headroom bench at ss_cold, and records them in doc/holes.rst (about 2 CPU-hours) |
 | `python3 benches/cpu_table.py build/signoff` | prints the CPU time of every bench in each mode from the run folders of the last `signoff run`s |
 | `python3 benches/datasheet_table.py build/signoff build/holes COMMIT doc/datasheet_characteristics.rst` | writes the datasheet's electrical characteristics in both modes from the run folders of a CI run and of `make holes` |
-| `make rate` | measures the double-pulse resolution and the count rate at 10 % loss on transistors at tt on three workers and records them in doc/rate.rst with the datasheet's rate plot (about 35 CPU-minutes) |
+| `make rate` | measures the double-pulse resolution and the count rate at 10 % loss on transistors at tt on three workers, in both modes, and records them in doc/rate.rst and doc/rate_holes.rst with the datasheet's rate plots (about 148 CPU-minutes in the run of 022c726, which shared the machine with other records) |
 | `bash .ci/run` | installs what the project uses, then builds everything and runs every test: the Python tests and `signoff run` on each configuration in `signoff/`, side by side, each log printed in turn |
 
 ## Blocks
