@@ -55,6 +55,11 @@ def workers(root, corner):
     return count
 
 
+def spoken(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def write(out, runs, commit, cpu_minutes, count):
     width_rows, hit_rows = [], []
     skipped = [corner for corner in CORNERS if corner not in runs]
@@ -78,10 +83,10 @@ def write(out, runs, commit, cpu_minutes, count):
     text = [
         title, "=" * len(title), "",
         f".. Written by make scurve through {SOURCE}. Edit the generator, not this file.", "",
-        f"The scurve bench (benches/scurve.py) was run at {', '.join(runs)} on the channel with "
+        f"The scurve bench (benches/scurve.py) was run at {spoken(runs)} on the channel with "
         f"every drawn block extracted, on the tree of {commit}, and the model bench at the same "
         "corners. "
-        + (f"It was not run at {', '.join(skipped)} for this record. " if skipped else "") +
+        + (f"It was not run at {spoken(skipped)} for this record. " if skipped else "") +
         f"ngspice's devices are silent in transient, so each of the bench's {count} workers drives a "
         "seeded record of the input-referred density at the charge source, and one of the "
         "discriminator's own input-referred density at VTH, both from the bench's own .noise run "

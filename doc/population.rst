@@ -4,13 +4,12 @@ Trim search over a model population
 .. Written by make population through egrix/population.py. Edit the generator, not this file.
 
 The trim search of rtl/egrix_trim_search.sv was run in Verilator on 100,000 model pixels in each
-mode with 330 injections a decision, the production count, on the tree of 181c01c with changes
-not yet committed. A model pixel has no slow loop to recover, so the harness
-(rtl/harness/egrix_population.cpp) runs the search with 8 cycles between injections and 1 cycle
-of settling after a code change. On the chip a slot of 330 injections 20 us apart after 40 us of
-settling takes 6.64 ms, so the six slots of a pixel take 39.8 ms and an island of four 159.4 ms.
-Every figure below comes from the model, not from transistors, and was made by the run that
-wrote this file.
+mode with 330 injections a decision, the production count, on the tree of b5c62eb. A model pixel
+has no slow loop to recover, so the harness (rtl/harness/egrix_population.cpp) runs the search
+with 8 cycles between injections and 1 cycle of settling after a code change. On the chip a slot
+of 330 injections 20 us apart after 40 us of settling takes 6.64 ms, so the six slots of a pixel
+take 39.8 ms and an island of four 159.4 ms. Every figure below comes from the model, not from
+transistors, and was made by the run that wrote this file.
 
 A pixel's threshold at code c is the nominal threshold plus its offset plus the weights of the
 set bits of abs(c), taken from the row of the sign of c. Bit b is built from 2^b units drawn
@@ -92,7 +91,7 @@ Results
    noise_free_rms_e, 33.01, "trimmed rms had every decision been noise-free (e-)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 437.6, "CPU time of the harness (s)"
+   search_cpu_s, 365.4, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330
@@ -198,7 +197,7 @@ Results
    noise_free_rms_e, 31.92, "trimmed rms had every decision been noise-free (h+)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 419.5, "CPU time of the harness (s)"
+   search_cpu_s, 439, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330
