@@ -256,23 +256,23 @@ from the records that each row names.
      - the same
    * - S-curve width, an estimate from .noise
      - 1000 e- threshold, through the discriminator
-     - 137.6 (ff_cold) / 146.6 / 174.2 (ss_hot)
+     - 147.8 (tt) / 170.8 (ss_hot), the other corners not run
      - not run with POL high
      - e- rms
-     - transistors with seeded noise, ``make scurve`` on a1f9f96, before the exchange
+     - transistors with seeded noise, ``make scurve`` on b5c62eb
    * - Threshold for 1 Hz of noise hits a pixel
      - 
-     - 730 (ff_cold) / 813 / 920 (ss_hot)
+     - 829 (tt) / 947 (ss_hot), the other corners not run
      - not run with POL high
      - e-
-     - model, ``make scurve`` on a1f9f96, before the exchange
+     - model, ``make scurve`` on b5c62eb
 
 Noise
 ~~~~~
 
 ENC squared splits between the devices of the preamplifier as below, from ngspice's device
-totals of the noise bench (``signoff sim`` at every corner on the tree of 9d83816, before the
-bias diodes were stacked, whose share is in the rest):
+totals of the noise bench on the extracted channel (``signoff sim`` on 022c726 at tt and on
+181c01c at ss_hot, electrons):
 
 .. list-table::
    :header-rows: 1
@@ -282,37 +282,37 @@ bias diodes were stacked, whose share is in the rest):
      - tt
      - ss_hot
    * - Input device, channel noise
-     - 27.6 %
-     - 29.4 %
+     - 28.2 %
+     - 29.9 %
    * - Input device, flicker noise
-     - 12.0 %
      - 11.8 %
+     - 11.5 %
    * - Krummenacher M1 (reference side)
-     - 20.8 %
-     - 19.1 %
+     - 18.0 %
+     - 16.3 %
    * - Krummenacher tail
-     - 13.8 %
-     - 13.9 %
+     - 15.2 %
+     - 15.1 %
    * - M_N
-     - 11.3 %
-     - 10.8 %
+     - 11.0 %
+     - 10.5 %
    * - Krummenacher M2 (OUT side)
-     - 5.5 %
-     - 5.9 %
+     - 6.1 %
+     - 6.4 %
    * - The 25 load units and the local load diode
-     - 4.3 %
      - 4.4 %
+     - 4.5 %
    * - Booster and its load
+     - 3.0 %
      - 2.9 %
-     - 2.7 %
    * - Cascode
-     - 1.8 %
-     - 1.9 %
+     - 2.0 %
+     - 2.4 %
    * - The rest (slow loop, capacitors, bias, discriminator, DAC, injection)
-     - 0.1 %
-     - 0.2 %
+     - 0.3 %
+     - 0.4 %
 
-The Krummenacher M1, its tail and M_N carry the parallel noise of Ikrum/2 into IN, almost half
+The Krummenacher M1, its tail and M_N carry the parallel noise of Ikrum/2 into IN, over 40 %
 of ENC squared, and that current also sets the discharge that ToT measures.
 
 A tester sees the noise as the width of each pixel's S-curve and as hits with no charge. The
@@ -320,7 +320,7 @@ scurve bench drives seeded records of the input-referred densities from its own 
 the charge source, and the discriminator's own at VTH) into the extracted channel, and fits the
 S-curve of 1400 injections. The model takes the same densities through the pole of the
 discriminator's rising delay at its least overdrive (egrix/model.py). From ``make scurve`` on
-a1f9f96 (doc/scurve.rst), estimates from .noise:
+b5c62eb at tt and ss_hot (doc/scurve.rst), estimates from .noise:
 
 .. list-table::
    :header-rows: 1
@@ -333,41 +333,22 @@ a1f9f96 (doc/scurve.rst), estimates from .noise:
      - Offset (e-)
      - 1 Hz at (e-)
    * - tt
-     - 148.8
-     - 146.6 +- 5.6
-     - 148.5
-     - -11.5 +- 7.8
-     - 813
-   * - ss_cold
-     - 150.1
-     - 154.2 +- 5.9
-     - 153.6
-     - -10.6 +- 8.0
-     - 836
+     - 153.2
+     - 147.8 +- 5.7
+     - 151.5
+     - -9.1 +- 8.0
+     - 829
    * - ss_hot
-     - 168.4
-     - 174.2 +- 6.6
-     - 169.1
-     - -6.9 +- 9.0
-     - 920
-   * - ff_cold
-     - 135.2
-     - 137.6 +- 5.2
-     - 132.6
-     - -4.3 +- 7.2
-     - 730
-   * - ff_hot
-     - 151.0
-     - 149.9 +- 5.7
-     - 148.0
-     - -6.5 +- 8.0
-     - 813
+     - 175.2
+     - 170.8 +- 6.5
+     - 173.9
+     - -11.6 +- 9.2
+     - 947
 
-The ENC here is the scurve bench's own, its .noise over the peak gain of a 500 e- pulse, and
-lies 2 to 4 e- below the noise bench's, which takes the gain from a smaller step. The offset is
-the 50 % point less that of the same train without noise. The model's Rice rate is 0.91 to
-1.74 times the noise hits counted at 2.5 and 3 ENC, above the count in nine of ten, so its rate
-and its 1 Hz threshold mostly err on the high side.
+The ENC here is the scurve bench's own, its .noise over the peak gain of a 500 e- pulse. The
+offset is the 50 % point less that of the same train without noise. The model's Rice rate is
+1.33 to 1.87 times the noise hits counted at 2.5 and 3 ENC, so its rate and its 1 Hz threshold
+err on the high side. The other three corners were not run on this preamplifier.
 
 Threshold shift with more leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1196,6 +1196,74 @@ IB_KRUM to give. Cf also scales the offsets and the DAC's step in carriers: the 
 the 9.5 nA ceiling is 123.4 e- against 113.6 e-, and the rule's at tt 114.1 e- against
 105.1 e- (the model bench at tt), so the trimmed spread grows with it.
 
+The noise budget was taken again after the tail change (T4), from ngspice's device totals of
+the noise bench on the extracted channel (``signoff sim`` on 181c01c at ss_hot and 022c726 at
+tt, and on 1fa030f before), in percent of ENC squared:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Electrons, tt
+     - Electrons, ss_hot
+     - Holes, ss_hot
+     - Electrons, ss_hot, before
+   * - Input device, channel noise
+     - 28.2
+     - 29.9
+     - 30.9
+     - 28.4
+   * - Input device, flicker noise
+     - 11.8
+     - 11.5
+     - 11.3
+     - 11.7
+   * - Krummenacher M1
+     - 18.0
+     - 16.3
+     - 15.5
+     - 19.2
+   * - Krummenacher M2
+     - 6.1
+     - 6.4
+     - 6.4
+     - 6.0
+   * - Krummenacher tail
+     - 15.2
+     - 15.1
+     - 15.4
+     - 14.2
+   * - M_N
+     - 11.0
+     - 10.5
+     - 10.0
+     - 11.0
+   * - Loads
+     - 4.4
+     - 4.5
+     - 4.7
+     - 4.3
+   * - Cascode and booster
+     - 5.0
+     - 5.3
+     - 5.4
+     - 4.7
+   * - The rest
+     - 0.3
+     - 0.4
+     - 0.5
+     - 0.4
+   * - ENC (e- rms)
+     - 153.1
+     - 175.0
+     - 176.5
+     - 176.8
+
+As T4 expected, the lighter tail moved share from M1 toward the tail and M2, because with less
+capacitance on the tail M1's own noise is partly taken back through M2 and the tail's reaches IN
+through M1. M_N, the tail and M1 together still carry 42 % at ss_hot, and none of them can be
+resized to a lower share within the kit's bins and the phase margin (doc/failures.rst).
+
 The attempts at each target that stays missed are in doc/failures.rst ("M_N in stronger
 inversion", "A single tail device", "Power from the local load diode", "The lighter tail costs
 ToT", "Settings against the targets in hole mode"), and the rows stand in signoff/pending
@@ -1433,10 +1501,12 @@ The smallest is the booster's load at ss_cold, 54.4 mV (doc/failures.rst), so ev
 at least 50 mV. The DAC's units carry no current at code 0.
 
 The simulations moved these figures of the plan. The input device is 10/0.3 at 3.1 uA, with 25
-load units of 125 nA, and the booster takes one unit. Cf is 1.65 um square (6.5 fF at tt), the
-smallest that keeps the CSA phase margin near 65 deg at ff_hot, because a smaller Cf lets the
-Krummenacher pair's current lag Cf's at the crossover. M_N is a single 0.5/20 device, and C_LP
-is 3.6 pF at tt. IB_KRUM stays at 24 nA. The discriminator's tail is ten bias units (0.46 uA at
+load units of 125 nA, and the booster takes one unit. Cf is 1.71 um square (6.9 fF at tt), which
+buys back the phase margin that the lighter Krummenacher tail costs (M1's edge dummy tied to
+VSS, "Operating point from the budget" above), because a smaller Cf lets the Krummenacher
+pair's current lag Cf's at the crossover. M_N is a single 0.5/20 device, because the kit's
+models end at L = 20.2 um and a stack is noisier, and C_LP is 3.6 pF at tt. IB_KRUM stays at
+24 nA, and 26.3 nA in hole mode. The discriminator's tail is ten bias units (0.46 uA at
 tt) rather than the planned 0.6 uA, and IB_TRIM is set for each chip by the rule of R57 and R58, at most 9.5 nA, and IB_DISC is 52 nA (P2). The bias block has no series
 filter resistors (see doc/failures.rst): each bench current enters the diode that is its own
 bias line.

@@ -110,8 +110,9 @@ The S-curve and the noise hits are taken on the extracted channel with seeded re
 input-referred densities that the scurve bench's own .noise run finds, at the charge source and
 (the discriminator's own) at VTH, because ngspice's devices are silent in transient. The model's
 one noise figure takes the same densities through the pole of the discriminator's rising delay
-at its least overdrive (egrix/model.py). `make scurve` on a1f9f96, before the exchange,
-confirmed it at every corner (doc/scurve.rst).
+at its least overdrive (egrix/model.py). `make scurve` on b5c62eb, on the present
+preamplifier, confirmed it within 2.5 % at tt and ss_hot, the two corners it ran
+(doc/scurve.rst).
 
 The Krummenacher return undershoots and rings back (doc/design_review.rst, R62), because the
 pair's tail node cannot follow OUT back down on the tail current alone (R63, the tail bench), so
