@@ -197,11 +197,12 @@ def headroom_table(folder):
     return table(header, body)
 
 
-def record(folder, path):
+def record(folder, path, commit=None):
     found = budget(folder)
+    commit = commit or tree_commit()
     lines = [f".. Written by make budget through {SOURCE} from {folder}, and included by "
              "doc/design_review.rst. Edit the generator, not this file.", "",
-             f"Each setting was moved by one step from the tester's in both modes on {tree_commit()}, "
+             f"Each setting was moved by one step from the tester's in both modes on {commit}, "
              "every block extracted (the headroom bench on the schematic, whose operating point is the "
              "extracted one's), and each figure's change is given per nA or per fF of the setting. "
              "The steps: " + ", ".join(f"{name} {step / UNITS[unit]:+g} {unit}"
@@ -245,11 +246,12 @@ def main():
     record_parser = sub.add_parser("record")
     record_parser.add_argument("folder")
     record_parser.add_argument("record")
+    record_parser.add_argument("tree", nargs="?", help="the tree of runs that are written up again later")
     arguments = parser.parse_args()
     if arguments.step == "run":
         run(arguments.folder, arguments.jobs)
     else:
-        record(arguments.folder, arguments.record)
+        record(arguments.folder, arguments.record, arguments.tree)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from egrix.bench import THRESHOLD_HALF, Channel, emit
 # the specification's range ends at 1 nA; 5 and 10 nA go to the datasheet
 SWEEP = (5e-9, 10e-9)
 # Holes bring leakage into IN, which the slow loop meets by lowering M_N's current, so it runs
-# out of range at the idle Ikrum/2, 13.15 nA at hole mode's 26.3 nA; the shift is recorded up to 13 nA.
+# out of range at the idle Ikrum/2, 13 nA at hole mode's 26 nA; the shift is recorded up to there.
 HOLE_SWEEP = (5e-9, 10e-9, 12e-9, 13e-9)
 SWEEP_HALF = 200.0      # electrons; where the swept thresholds are looked for first
 

@@ -21,11 +21,11 @@ SAME_DRAW = 50e-6            # volts; another draw moves these nodes by millivol
 # tree it names), as the tester sets them before the search: rule_ib_trim_na and
 # rule_search_lsb_e, the LSB of the channel's own threshold search at that current.
 IB_TRIM = 8.79e-9
-SEARCH_LSB = 114.08
+SEARCH_LSB = 105.09
 # the same rule applied to the population in hole mode, above the electrons' ceiling of 9.5 nA
 # and under hole mode's 11 nA
 HOLE_IB_TRIM = 10.39e-9
-HOLE_SEARCH_LSB = 109.86
+HOLE_SEARCH_LSB = 100.25
 
 
 def same_draw(reference, values, stage):

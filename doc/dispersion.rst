@@ -4,15 +4,11 @@ Trimmed threshold spread on transistors
 .. Written by make dispersion through benches/dispersion_record.py. Edit the generator, not this file.
 
 The trim_mc bench ran 100 mismatch samples at tt (signoff's seed 20261, which CI does not use)
-on the tree of 2c59f93, the channel as signoff/egrix.toml builds it with every drawn block
+on the tree of 61aa526, the channel as signoff/egrix.toml builds it with every drawn block
 extracted. Each sample is one pixel. The tester's set-up tunes VTH on the nominal pixel, the
 search runs through the logic on transistors with one injection a decision, IB_TRIM is 8.79 nA
-and the search charge is the target plus half of an LSB of 114.08 e- (1057.04 e-). The 95 %
+and the search charge is the target plus half of an LSB of 104.54 e- (1052.27 e-). The 95 %
 interval of each sigma is the chi-square interval of the sample sigma.
-
-Sample 202610026 is left out of every figure below, because ngspice printed "Error: time
-reversal (4.5075e-05->4.506821897e-05) in Icarus Shim VPI!" during its search and signoff voids
-such a run, whatever it printed after.
 
 Results
 -------
@@ -24,28 +20,28 @@ Results
      - Value
      - 95 % interval
    * - Trimmed spread (e- rms)
-     - 36.8
-     - 32.3 to 42.8
+     - 32.4
+     - 28.5 to 37.6
    * - Untrimmed spread (e- rms)
-     - 439
-     - 385 to 511
+     - 381
+     - 335 to 443
    * - Trimmed mean (e-)
-     - 994.0
+     - 999.7
      - 
    * - Largest code magnitude
-     - 9
+     - 10
      - 
    * - Pixels outside half an LSB of the target
-     - 10 of 99
+     - 1 of 100
      - 
    * - Residual below the search charge (e-)
-     - 3 to 164
+     - 1 to 113
      - 
    * - Step per code, mean (e-)
-     - 112.5
+     - 101.5
      - 
    * - Step per code, relative spread (%)
-     - 9.0
+     - 9.3
      - 
    * - Pixels out of range
      - 0
@@ -65,11 +61,10 @@ Codes
    :header-rows: 1
 
    * - Code
-     - -9
+     - -10
      - -8
      - -7
      - -6
-     - -5
      - -4
      - -3
      - -2
@@ -82,24 +77,25 @@ Codes
      - +5
      - +6
      - +7
+     - +8
    * - Pixels
+     - 2
      - 1
-     - 2
-     - 2
-     - 2
-     - 7
-     - 4
-     - 9
-     - 12
-     - 13
+     - 5
+     - 1
      - 6
-     - 5
-     - 5
      - 7
-     - 9
      - 8
+     - 9
+     - 14
      - 5
+     - 16
+     - 7
+     - 6
+     - 8
      - 2
+     - 2
+     - 1
 
 Pixels
 ------
@@ -114,596 +110,602 @@ Pixels
      - Step (e-)
      - Residual (e-)
    * - 1
-     - 918.8
-     - +1
-     - 1017.2
-     - 98.4
-     - 39.8
+     - 1214.6
+     - -2
+     - 1016.1
+     - 99.3
+     - 36.2
    * - 2
-     - 1453.1
-     - -4
-     - 961.9
-     - 122.8
-     - 95.1
+     - 934.0
+     - +1
+     - 1014.9
+     - 80.9
+     - 37.4
    * - 3
-     - 1349.3
-     - -3
-     - 1041.2
-     - 102.7
-     - 15.9
+     - 876.3
+     - +2
+     - 1045.0
+     - 84.3
+     - 7.3
    * - 4
-     - 521.5
-     - +4
-     - 1015.3
-     - 123.4
-     - 41.7
+     - 778.5
+     - +2
+     - 959.2
+     - 90.3
+     - 93.1
    * - 5
-     - 538.5
-     - +5
-     - 1029.4
-     - 98.2
-     - 27.6
+     - 1103.4
+     - -1
+     - 992.1
+     - 111.3
+     - 60.2
    * - 6
-     - 1759.1
-     - -6
-     - 1015.2
-     - 124.0
-     - 41.9
+     - 507.6
+     - +5
+     - 1009.4
+     - 100.3
+     - 42.9
    * - 7
-     - 2046.5
-     - -8
-     - 892.9
-     - 144.2
-     - 164.1
+     - 1005.8
+     - 0
+     - 992.1
+     - 
+     - 60.2
    * - 8
-     - 1700.8
-     - -6
-     - 1053.6
-     - 107.9
-     - 3.4
+     - 1027.2
+     - 0
+     - 1006.2
+     - 
+     - 46.1
    * - 9
-     - 151.3
-     - +6
-     - 924.4
-     - 128.9
-     - 132.6
+     - 799.6
+     - +2
+     - 994.0
+     - 97.2
+     - 58.3
    * - 10
-     - 1077.7
-     - -1
-     - 957.2
-     - 120.5
-     - 99.8
+     - 1695.8
+     - -7
+     - 967.4
+     - 104.1
+     - 84.8
    * - 11
-     - 1076.2
-     - -1
-     - 965.2
-     - 111.1
+     - 785.5
+     - +2
+     - 960.4
+     - 87.5
      - 91.9
    * - 12
-     - 1167.4
-     - -2
-     - 932.0
-     - 117.7
-     - 125.1
+     - 1095.6
+     - -1
+     - 987.7
+     - 107.8
+     - 64.5
    * - 13
-     - 1595.8
-     - -5
-     - 1025.9
-     - 114.0
-     - 31.1
+     - 952.6
+     - +1
+     - 1035.9
+     - 83.2
+     - 16.4
    * - 14
-     - 1234.0
-     - -2
-     - 999.5
-     - 117.3
-     - 57.6
+     - 1246.7
+     - -3
+     - 958.8
+     - 96.0
+     - 93.5
    * - 15
-     - 1017.0
-     - 0
-     - 998.3
-     - 
-     - 58.7
+     - 1360.1
+     - -3
+     - 1038.9
+     - 107.1
+     - 13.3
    * - 16
-     - 688.8
+     - 981.9
+     - 0
+     - 961.9
+     - 
+     - 90.4
+   * - 17
+     - 982.2
+     - 0
+     - 964.4
+     - 
+     - 87.9
+   * - 18
+     - 299.1
+     - +7
+     - 996.2
+     - 99.6
+     - 56.1
+   * - 19
+     - 409.7
+     - +5
+     - 957.4
+     - 109.5
+     - 94.9
+   * - 20
+     - 1011.2
+     - 0
+     - 992.0
+     - 
+     - 60.3
+   * - 21
+     - 688.1
+     - +4
+     - 1040.0
+     - 88.0
+     - 12.3
+   * - 22
+     - 352.7
+     - +6
+     - 967.6
+     - 102.5
+     - 84.7
+   * - 23
+     - 452.5
+     - +5
+     - 961.3
+     - 101.8
+     - 90.9
+   * - 24
+     - 1161.2
+     - -2
+     - 957.4
+     - 101.9
+     - 94.9
+   * - 25
+     - 1205.8
+     - -2
+     - 969.7
+     - 118.1
+     - 82.5
+   * - 26
+     - 723.1
      - +3
      - 1024.2
-     - 111.8
-     - 32.9
-   * - 17
-     - 1572.2
-     - -5
-     - 924.2
-     - 129.6
-     - 132.9
-   * - 18
-     - 556.9
-     - +3
-     - 935.8
-     - 126.3
-     - 121.2
-   * - 19
-     - 1205.1
-     - -2
-     - 976.2
-     - 114.5
-     - 80.9
-   * - 20
-     - 384.4
-     - +6
-     - 995.5
-     - 101.9
-     - 61.6
-   * - 21
-     - 1162.0
-     - -2
-     - 961.8
-     - 100.1
-     - 95.3
-   * - 22
-     - 1113.9
-     - -1
-     - 991.2
-     - 122.7
-     - 65.8
-   * - 23
-     - 1252.5
-     - -2
-     - 1029.8
-     - 111.3
-     - 27.3
-   * - 24
-     - 337.2
-     - +5
-     - 981.0
-     - 128.7
-     - 76.1
-   * - 25
-     - 1145.8
-     - -1
-     - 1032.0
-     - 113.9
-     - 25.1
-   * - 26
-     - 1284.7
-     - -3
-     - 944.2
-     - 113.5
-     - 112.9
-   * - 27
-     - 1809.6
-     - -7
-     - 1045.6
-     - 109.1
-     - 11.5
-   * - 28
-     - 485.1
-     - +5
-     - 1023.2
-     - 107.6
-     - 33.8
-   * - 29
-     - 1277.1
-     - -3
-     - 947.1
-     - 110.0
-     - 110.0
-   * - 30
-     - 723.3
-     - +3
-     - 1034.6
-     - 103.8
-     - 22.4
-   * - 31
-     - 302.3
-     - +6
-     - 1013.5
-     - 118.5
-     - 43.5
-   * - 32
-     - 589.8
-     - +4
-     - 1047.7
-     - 114.5
-     - 9.3
-   * - 33
-     - 1307.9
-     - -3
-     - 990.9
-     - 105.7
-     - 66.2
-   * - 34
-     - 1102.5
-     - -1
-     - 983.3
-     - 119.2
-     - 73.7
-   * - 35
-     - 682.2
-     - +3
-     - 1004.2
-     - 107.3
-     - 52.9
-   * - 36
-     - 1356.5
-     - -3
-     - 1022.4
-     - 111.4
-     - 34.7
-   * - 37
-     - 1161.9
-     - -1
-     - 1047.7
-     - 114.3
-     - 9.4
-   * - 38
-     - 1507.6
-     - -5
-     - 942.2
-     - 113.1
-     - 114.8
-   * - 39
-     - 475.6
-     - +5
-     - 1016.4
-     - 108.2
-     - 40.6
-   * - 40
-     - 449.1
-     - +5
-     - 961.7
-     - 102.5
-     - 95.3
-   * - 41
-     - 1905.0
-     - -8
-     - 1031.4
-     - 109.2
-     - 25.6
-   * - 42
-     - 730.0
-     - +3
-     - 1020.5
-     - 96.8
-     - 36.6
-   * - 43
-     - 694.8
-     - +2
-     - 934.6
-     - 119.9
-     - 122.5
-   * - 44
-     - 1072.1
-     - -1
-     - 946.7
-     - 125.4
-     - 110.4
-   * - 45
-     - 582.5
-     - +4
-     - 1043.1
-     - 115.1
-     - 13.9
-   * - 46
-     - 507.0
-     - +4
-     - 941.0
-     - 108.5
-     - 116.1
-   * - 47
-     - 480.7
-     - +5
-     - 992.8
-     - 102.4
-     - 64.3
-   * - 48
-     - 536.8
-     - +4
-     - 965.6
-     - 107.2
-     - 91.4
-   * - 49
-     - 1420.8
-     - -4
-     - 1001.8
-     - 104.8
-     - 55.3
-   * - 50
-     - 1182.7
-     - -2
-     - 956.6
-     - 113.1
      - 100.4
-   * - 51
-     - 1103.0
-     - -1
-     - 972.9
-     - 130.1
-     - 84.1
-   * - 52
-     - 321.4
-     - +7
-     - 1017.2
-     - 99.4
-     - 39.9
-   * - 53
-     - 662.1
-     - +3
-     - 977.9
-     - 105.3
-     - 79.2
-   * - 54
-     - 832.5
-     - +2
-     - 1053.2
-     - 110.3
-     - 3.9
-   * - 55
-     - 1124.4
-     - -1
-     - 1027.4
-     - 96.9
-     - 29.6
-   * - 56
-     - 1297.0
-     - -2
-     - 1037.4
-     - 129.8
-     - 19.6
-   * - 57
-     - 553.8
-     - +4
-     - 995.8
-     - 110.5
-     - 61.3
-   * - 58
-     - 590.9
-     - +4
-     - 1002.6
-     - 102.9
-     - 54.4
-   * - 59
-     - 1207.9
-     - -2
-     - 959.8
-     - 124.0
-     - 97.2
-   * - 60
-     - 815.3
-     - +2
-     - 1029.4
-     - 107.1
-     - 27.7
-   * - 61
-     - 642.3
-     - +3
-     - 985.0
-     - 114.2
-     - 72.0
-   * - 62
-     - 951.4
-     - +1
-     - 1040.6
-     - 89.3
-     - 16.4
-   * - 63
-     - 318.8
-     - +5
-     - 930.3
-     - 122.3
-     - 126.7
-   * - 64
-     - 575.2
-     - +4
-     - 1005.1
-     - 107.5
-     - 51.9
-   * - 65
-     - 1371.0
-     - -3
-     - 1004.4
-     - 122.2
-     - 52.6
-   * - 66
-     - 1331.4
-     - -3
-     - 986.5
-     - 115.0
-     - 70.5
-   * - 67
-     - 1017.9
-     - 0
-     - 996.5
-     - 
-     - 60.6
-   * - 68
-     - 1223.4
-     - -2
-     - 994.0
-     - 114.7
-     - 63.1
-   * - 69
-     - 1538.3
-     - -5
-     - 1032.3
-     - 101.2
-     - 24.7
-   * - 70
-     - 1200.1
-     - -2
-     - 967.5
-     - 116.3
-     - 89.5
-   * - 71
-     - 1714.8
+     - 28.1
+   * - 27
+     - 1686.8
      - -7
-     - 969.0
+     - 957.6
+     - 104.2
+     - 94.7
+   * - 28
+     - 1721.2
+     - -7
+     - 994.6
+     - 103.8
+     - 57.7
+   * - 29
+     - 1327.3
+     - -3
+     - 1007.7
      - 106.5
-     - 88.0
-   * - 72
-     - 2092.2
-     - -9
-     - 988.7
-     - 122.6
-     - 68.4
-   * - 73
-     - 1051.4
-     - 0
-     - 1033.8
-     - 
-     - 23.2
-   * - 74
-     - 828.4
-     - +2
-     - 1046.8
-     - 109.2
-     - 10.2
-   * - 75
-     - 1407.7
-     - -4
-     - 948.6
-     - 114.8
-     - 108.5
-   * - 76
-     - 1051.4
-     - 0
-     - 1034.8
-     - 
-     - 22.3
-   * - 77
-     - 1104.0
-     - -1
-     - 1001.4
-     - 102.6
-     - 55.6
-   * - 78
-     - 733.5
-     - +2
-     - 944.0
-     - 105.3
-     - 113.1
-   * - 79
-     - 879.9
-     - +1
-     - 978.4
-     - 98.5
-     - 78.6
-   * - 80
-     - 1250.1
+     - 44.5
+   * - 30
+     - 1225.7
      - -2
-     - 996.8
-     - 126.6
-     - 60.2
-   * - 81
-     - 1558.3
-     - -5
-     - 957.3
-     - 120.2
-     - 99.7
-   * - 82
-     - 906.3
-     - +1
-     - 1013.0
-     - 106.7
-     - 44.0
-   * - 83
-     - 1354.2
-     - -3
-     - 1003.2
-     - 117.0
-     - 53.8
-   * - 84
-     - 1489.2
-     - -4
-     - 1025.3
-     - 116.0
-     - 31.7
-   * - 85
-     - 251.6
-     - +6
-     - 954.3
-     - 117.1
-     - 102.8
-   * - 86
-     - 434.1
+     - 1020.4
+     - 102.7
+     - 31.9
+   * - 31
+     - 498.4
      - +5
-     - 996.4
-     - 112.5
-     - 60.6
-   * - 87
-     - 1573.5
-     - -5
-     - 923.6
-     - 130.0
-     - 133.5
-   * - 88
-     - 1134.3
-     - -1
-     - 1026.2
-     - 108.1
-     - 30.9
-   * - 89
-     - 1104.4
-     - -1
-     - 995.7
-     - 108.8
-     - 61.4
-   * - 90
-     - 340.3
-     - +7
-     - 1030.3
-     - 98.6
-     - 26.8
-   * - 91
-     - 1266.4
-     - -2
-     - 1034.8
-     - 115.8
-     - 22.2
-   * - 92
-     - 873.4
+     - 1041.2
+     - 108.6
+     - 11.1
+   * - 32
+     - 860.1
+     - +2
+     - 1048.2
+     - 94.0
+     - 4.1
+   * - 33
+     - 1385.5
+     - -4
+     - 974.3
+     - 102.8
+     - 78.0
+   * - 34
+     - 945.8
      - +1
-     - 954.0
-     - 80.6
-     - 103.1
-   * - 93
-     - 1330.1
-     - -3
-     - 984.1
-     - 115.3
-     - 72.9
-   * - 94
-     - 318.6
-     - +6
-     - 1023.1
-     - 117.4
-     - 33.9
-   * - 95
-     - 993.2
+     - 1031.7
+     - 85.8
+     - 20.6
+   * - 35
+     - 827.3
+     - +2
+     - 1022.6
+     - 97.7
+     - 29.6
+   * - 36
+     - 1045.4
      - 0
-     - 972.7
+     - 1027.9
      - 
-     - 84.3
-   * - 96
-     - 1538.8
-     - -5
-     - 1012.2
-     - 105.3
-     - 44.9
-   * - 97
-     - 1082.0
+     - 24.3
+   * - 37
+     - 484.7
+     - +5
+     - 1007.1
+     - 104.5
+     - 45.1
+   * - 38
+     - 1556.0
+     - -6
+     - 959.4
+     - 99.4
+     - 92.9
+   * - 39
+     - 764.7
+     - +2
+     - 959.1
+     - 97.2
+     - 93.2
+   * - 40
+     - 1425.4
+     - -4
+     - 963.2
+     - 115.6
+     - 89.1
+   * - 41
+     - 396.5
+     - +7
+     - 1027.2
+     - 90.1
+     - 25.1
+   * - 42
+     - 1170.2
      - -1
-     - 956.0
-     - 126.0
-     - 101.0
-   * - 98
-     - 1060.4
+     - 1047.8
+     - 122.4
+     - 4.5
+   * - 43
+     - 1038.8
      - 0
-     - 1043.4
+     - 1025.7
      - 
-     - 13.7
-   * - 99
-     - 583.1
+     - 26.6
+   * - 44
+     - 239.0
+     - +6
+     - 984.2
+     - 124.2
+     - 68.0
+   * - 45
+     - 621.8
      - +4
-     - 1002.4
-     - 104.8
-     - 54.7
+     - 1051.2
+     - 107.4
+     - 1.1
+   * - 46
+     - 1356.0
+     - -3
+     - 1049.8
+     - 102.0
+     - 2.4
+   * - 47
+     - 247.4
+     - +8
+     - 1029.9
+     - 97.8
+     - 22.3
+   * - 48
+     - 1665.5
+     - -7
+     - 962.8
+     - 100.4
+     - 89.4
+   * - 49
+     - 973.0
+     - 0
+     - 955.9
+     - 
+     - 96.4
+   * - 50
+     - 676.7
+     - +3
+     - 961.3
+     - 94.8
+     - 91.0
+   * - 51
+     - 963.5
+     - +1
+     - 1040.7
+     - 77.2
+     - 11.6
+   * - 52
+     - 1415.9
+     - -4
+     - 999.2
+     - 104.2
+     - 53.1
+   * - 53
+     - 849.0
+     - +2
+     - 1026.9
+     - 89.0
+     - 25.3
+   * - 54
+     - 661.0
+     - +4
+     - 1045.2
+     - 96.0
+     - 7.1
+   * - 55
+     - 1108.2
+     - -1
+     - 1002.3
+     - 105.9
+     - 50.0
+   * - 56
+     - 1243.0
+     - -2
+     - 1032.6
+     - 105.2
+     - 19.7
+   * - 57
+     - 987.4
+     - 0
+     - 967.8
+     - 
+     - 84.5
+   * - 58
+     - 687.9
+     - +3
+     - 976.9
+     - 96.4
+     - 75.3
+   * - 59
+     - 978.3
+     - 0
+     - 957.4
+     - 
+     - 94.8
+   * - 60
+     - 573.6
+     - +5
+     - 1031.7
+     - 91.6
+     - 20.6
+   * - 61
+     - 1177.2
+     - -2
+     - 938.9
+     - 119.2
+     - 113.4
+   * - 62
+     - 590.5
+     - +5
+     - 1035.1
+     - 88.9
+     - 17.1
+   * - 63
+     - 1067.5
+     - -1
+     - 963.3
+     - 104.1
+     - 89.0
+   * - 64
+     - 638.7
+     - +4
+     - 1045.4
+     - 101.7
+     - 6.8
+   * - 65
+     - 600.3
+     - +4
+     - 1027.1
+     - 106.7
+     - 25.2
+   * - 66
+     - 1036.5
+     - 0
+     - 1017.1
+     - 
+     - 35.2
+   * - 67
+     - 1234.4
+     - -2
+     - 1006.8
+     - 113.8
+     - 45.4
+   * - 68
+     - 810.2
+     - +2
+     - 1033.9
+     - 111.9
+     - 18.4
+   * - 69
+     - 1400.0
+     - -4
+     - 987.9
+     - 103.0
+     - 64.4
+   * - 70
+     - 1196.5
+     - -2
+     - 962.2
+     - 117.2
+     - 90.0
+   * - 71
+     - 521.9
+     - +5
+     - 980.0
+     - 91.6
+     - 72.3
+   * - 72
+     - 1066.5
+     - -1
+     - 959.6
+     - 107.0
+     - 92.7
+   * - 73
+     - 1260.7
+     - -3
+     - 951.2
+     - 103.1
+     - 101.0
+   * - 74
+     - 766.7
+     - +2
+     - 955.9
+     - 94.6
+     - 96.4
+   * - 75
+     - 864.9
+     - +2
+     - 1046.1
+     - 90.6
+     - 6.2
+   * - 76
+     - 2078.9
+     - -10
+     - 1026.5
+     - 105.2
+     - 25.8
+   * - 77
+     - 688.0
+     - +3
+     - 972.9
+     - 94.9
+     - 79.4
+   * - 78
+     - 1317.2
+     - -3
+     - 990.4
+     - 108.9
+     - 61.9
+   * - 79
+     - 870.1
+     - +2
+     - 1051.5
+     - 90.7
+     - 0.7
+   * - 80
+     - 1366.2
+     - -4
+     - 951.7
+     - 103.6
+     - 100.6
+   * - 81
+     - 1035.7
+     - 0
+     - 1010.7
+     - 
+     - 41.6
+   * - 82
+     - 819.4
+     - +2
+     - 1021.0
+     - 100.8
+     - 31.3
+   * - 83
+     - 750.4
+     - +3
+     - 1024.2
+     - 91.2
+     - 28.1
+   * - 84
+     - 525.8
+     - +4
+     - 959.5
+     - 108.4
+     - 92.7
+   * - 85
+     - 805.9
+     - +2
+     - 1008.6
+     - 101.4
+     - 43.6
+   * - 86
+     - 1125.4
+     - -1
+     - 1029.1
+     - 96.3
+     - 23.2
+   * - 87
+     - 769.2
+     - +2
+     - 968.3
+     - 99.6
+     - 84.0
+   * - 88
+     - 995.8
+     - 0
+     - 969.9
+     - 
+     - 82.4
+   * - 89
+     - 1143.7
+     - -1
+     - 1034.4
+     - 109.3
+     - 17.8
+   * - 90
+     - 747.2
+     - +3
+     - 1009.9
+     - 87.6
+     - 42.3
+   * - 91
+     - 1995.4
+     - -10
+     - 1016.3
+     - 97.9
+     - 36.0
+   * - 92
+     - 698.7
+     - +3
+     - 1018.0
+     - 106.5
+     - 34.2
+   * - 93
+     - 1085.9
+     - -1
+     - 970.5
+     - 115.3
+     - 81.8
+   * - 94
+     - 827.1
+     - +2
+     - 1048.2
+     - 110.5
+     - 4.1
+   * - 95
+     - 1751.7
+     - -7
+     - 965.5
+     - 112.3
+     - 86.8
+   * - 96
+     - 916.5
+     - +1
+     - 1028.7
+     - 112.2
+     - 23.5
+   * - 97
+     - 1028.2
+     - 0
+     - 1009.1
+     - 
+     - 43.1
+   * - 98
+     - 1928.4
+     - -8
+     - 1035.3
+     - 111.6
+     - 16.9
+   * - 99
+     - 1414.6
+     - -4
+     - 1000.0
+     - 103.7
+     - 52.2
+   * - 100
+     - 1312.4
+     - -3
+     - 981.9
+     - 110.2
+     - 70.4

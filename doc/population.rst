@@ -4,7 +4,7 @@ Trim search over a model population
 .. Written by make population through egrix/population.py. Edit the generator, not this file.
 
 The trim search of rtl/egrix_trim_search.sv was run in Verilator on 100,000 model pixels in each
-mode with 330 injections a decision, the production count, on the tree of b5c62eb. A model pixel
+mode with 330 injections a decision, the production count, on the tree of ec6f2c5. A model pixel
 has no slow loop to recover, so the harness (rtl/harness/egrix_population.cpp) runs the search
 with 8 cycles between injections and 1 cycle of settling after a code change. On the chip a slot
 of 330 injections 20 us apart after 40 us of settling takes 6.64 ms, so the six slots of a pixel
@@ -38,12 +38,12 @@ Inputs
 .. csv-table::
    :header: Input, Value
 
-   offset rms, 430.99 e-
-   DAC unit mismatch (relative rms of one unit), 0.0366596
-   pixel gain (relative rms), 0.00712813
-   pixel first stage (relative rms), 0.0344857
-   nominal LSB, 112.929 e-
-   S-curve width, the noise of each decision, 151.477 e- rms
+   offset rms, 396.976 e-
+   DAC unit mismatch (relative rms of one unit), 0.0346547
+   pixel gain (relative rms), 0.00682147
+   pixel first stage (relative rms), 0.0354616
+   nominal LSB, 104.061 e-
+   S-curve width, the noise of each decision, 152.284 e- rms
    S-curve offset, 0 e-
    target, 1000 e-
    nominal threshold at code 0, 1000 e-
@@ -64,13 +64,13 @@ The model bench measured the DAC at 9.5 nA, and the step is taken as proportiona
 .. csv-table::
    :header: Figure, Value
 
-   IB_TRIM, 8.784 nA
-   LSB there, 112.93 e-
-   full-scale shift, 1694 e- (3.930 offset sigmas)
-   full-scale shift spread (relative rms), 0.0365
+   IB_TRIM, 8.788 nA
+   LSB there, 104.06 e-
+   full-scale shift, 1561 e- (3.932 offset sigmas)
+   full-scale shift spread (relative rms), 0.0372
    offsets within their own full-scale shift by integration, 99.9900 %
    pixels in range by integration, 99.99419 %
-   LSB of the channel's own threshold search there, 114.08 e-
+   LSB of the channel's own threshold search there, 105.09 e-
 
 Results
 ~~~~~~~
@@ -80,22 +80,22 @@ Results
 
    pixels, 100000, "pixels trimmed"
    untrimmed_mean_e, 1001, "threshold mean at code 0 (e-)"
-   untrimmed_rms_e, 428.5, "threshold rms at code 0 (e-)"
+   untrimmed_rms_e, 394.7, "threshold rms at code 0 (e-)"
    trimmed_mean_e, 1000, "threshold mean at the chosen code, pixels in range (e-)"
-   trimmed_rms_e, 34.57, "threshold rms at the chosen code, pixels in range (e-)"
-   trimmed_worst_e, 108.9, "largest distance from the target, pixels in range (e-)"
+   trimmed_rms_e, 32.1, "threshold rms at the chosen code, pixels in range (e-)"
+   trimmed_worst_e, 100.6, "largest distance from the target, pixels in range (e-)"
    in_range_percent, 99.9910, "share of pixels in range (%)"
    out_of_range, 9, "pixels with out_of_range set"
    out_of_range_low, 5, "of which at code -15"
    out_of_range_high, 4, "of which at code +15"
-   noise_free_rms_e, 33.01, "trimmed rms had every decision been noise-free (e-)"
+   noise_free_rms_e, 30.38, "trimmed rms had every decision been noise-free (e-)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 365.4, "CPU time of the harness (s)"
+   search_cpu_s, 148.9, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330
-injections a decision adds 10.3 e- in quadrature to the noise-free trimmed rms.
+injections a decision adds 10.4 e- in quadrature to the noise-free trimmed rms.
 
 Codes
 ~~~~~
@@ -105,33 +105,33 @@ Codes
 
    -15, 8
    -14, 12
-   -13, 27
+   -13, 26
    -12, 83
-   -11, 192
-   -10, 322
-   -9, 639
-   -8, 1194
-   -7, 1868
+   -11, 190
+   -10, 328
+   -9, 629
+   -8, 1195
+   -7, 1862
    -6, 3030
-   -5, 4481
-   -4, 6051
-   -3, 7678
-   -2, 8980
-   -1, 10134
-   0, 10531
-   +1, 10170
-   +2, 9009
-   +3, 7806
-   +4, 5997
-   +5, 4458
-   +6, 3000
-   +7, 1927
-   +8, 1120
-   +9, 640
-   +10, 337
-   +11, 173
+   -5, 4490
+   -4, 6040
+   -3, 7676
+   -2, 8985
+   -1, 10141
+   0, 10528
+   +1, 10173
+   +2, 9023
+   +3, 7788
+   +4, 6012
+   +5, 4451
+   +6, 3011
+   +7, 1916
+   +8, 1124
+   +9, 639
+   +10, 338
+   +11, 168
    +12, 89
-   +13, 25
+   +13, 26
    +14, 10
    +15, 9
 
@@ -144,12 +144,12 @@ Inputs
 .. csv-table::
    :header: Input, Value
 
-   offset rms, 416.873 h+
-   DAC unit mismatch (relative rms of one unit), 0.0366596
-   pixel gain (relative rms), 0.00712813
-   pixel first stage (relative rms), 0.0344857
-   nominal LSB, 109.23 h+
-   S-curve width, the noise of each decision, 152.446 h+ rms
+   offset rms, 380.231 h+
+   DAC unit mismatch (relative rms of one unit), 0.0346547
+   pixel gain (relative rms), 0.00682147
+   pixel first stage (relative rms), 0.0354616
+   nominal LSB, 99.6713 h+
+   S-curve width, the noise of each decision, 152.383 h+ rms
    S-curve offset, 0 h+
    target, 1000 h+
    nominal threshold at code 0, 1000 h+
@@ -170,13 +170,13 @@ The model bench measured the DAC at 9.5 nA, and the step is taken as proportiona
 .. csv-table::
    :header: Figure, Value
 
-   IB_TRIM, 10.393 nA
-   LSB there, 109.23 h+
-   full-scale shift, 1638 h+ (3.930 offset sigmas)
-   full-scale shift spread (relative rms), 0.0365
+   IB_TRIM, 10.392 nA
+   LSB there, 99.67 h+
+   full-scale shift, 1495 h+ (3.932 offset sigmas)
+   full-scale shift spread (relative rms), 0.0372
    offsets within their own full-scale shift by integration, 99.9900 %
    pixels in range by integration, 99.99419 %
-   LSB of the channel's own threshold search there, 109.86 h+
+   LSB of the channel's own threshold search there, 100.25 h+
 
 Results
 ~~~~~~~
@@ -186,22 +186,22 @@ Results
 
    pixels, 100000, "pixels trimmed"
    untrimmed_mean_e, 1001, "threshold mean at code 0 (h+)"
-   untrimmed_rms_e, 414.5, "threshold rms at code 0 (h+)"
+   untrimmed_rms_e, 378, "threshold rms at code 0 (h+)"
    trimmed_mean_e, 1000, "threshold mean at the chosen code, pixels in range (h+)"
-   trimmed_rms_e, 33.56, "threshold rms at the chosen code, pixels in range (h+)"
-   trimmed_worst_e, 105.3, "largest distance from the target, pixels in range (h+)"
+   trimmed_rms_e, 30.9, "threshold rms at the chosen code, pixels in range (h+)"
+   trimmed_worst_e, 96.35, "largest distance from the target, pixels in range (h+)"
    in_range_percent, 99.9910, "share of pixels in range (%)"
    out_of_range, 9, "pixels with out_of_range set"
    out_of_range_low, 5, "of which at code -15"
    out_of_range_high, 4, "of which at code +15"
-   noise_free_rms_e, 31.92, "trimmed rms had every decision been noise-free (h+)"
+   noise_free_rms_e, 29.1, "trimmed rms had every decision been noise-free (h+)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 439, "CPU time of the harness (s)"
+   search_cpu_s, 157.1, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330
-injections a decision adds 10.3 h+ in quadrature to the noise-free trimmed rms.
+injections a decision adds 10.4 h+ in quadrature to the noise-free trimmed rms.
 
 Codes
 ~~~~~
@@ -212,31 +212,31 @@ Codes
    -15, 8
    -14, 12
    -13, 26
-   -12, 84
-   -11, 192
-   -10, 322
-   -9, 638
-   -8, 1195
-   -7, 1865
-   -6, 3027
-   -5, 4486
-   -4, 6050
-   -3, 7679
-   -2, 8986
-   -1, 10127
+   -12, 83
+   -11, 190
+   -10, 328
+   -9, 630
+   -8, 1198
+   -7, 1856
+   -6, 3026
+   -5, 4493
+   -4, 6035
+   -3, 7680
+   -2, 8979
+   -1, 10155
    0, 10534
    +1, 10162
-   +2, 9010
-   +3, 7798
-   +4, 6015
-   +5, 4449
-   +6, 3006
-   +7, 1923
-   +8, 1123
-   +9, 640
-   +10, 337
-   +11, 173
-   +12, 88
+   +2, 9020
+   +3, 7794
+   +4, 6013
+   +5, 4445
+   +6, 3019
+   +7, 1908
+   +8, 1128
+   +9, 634
+   +10, 342
+   +11, 168
+   +12, 89
    +13, 26
    +14, 10
    +15, 9

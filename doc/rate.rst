@@ -3,15 +3,15 @@ Double-pulse resolution and count rate on transistors
 
 .. Written by make rate through benches/rate_record.py from build/rate/tt. Edit the generator, not this file.
 
-A 6000 e- hit holds HIT high for 151 ns at tt, and the Krummenacher return then undershoots the
+A 6000 e- hit holds HIT high for 145 ns at tt, and the Krummenacher return then undershoots the
 baseline and rings back before OUT settles. A second hit in that time sees a moved baseline, so
 its threshold differs from that of a single hit, and a hit that comes while HIT is still high is
 not counted at all. We measured both effects with the rate bench (benches/rate.py), run by make
 rate through signoff sim at tt on the channel with every drawn block extracted, on the tree of
-022c726. Every figure here comes from transistors (extracted blocks) at tt, not from the model.
-VTH was tuned so that a single 1000 e- hit just fires (728.7 mV), as the channel bench does, and
+7f0d1e5. Every figure here comes from transistors (extracted blocks) at tt, not from the model.
+VTH was tuned so that a single 1000 e- hit just fires (730.0 mV), as the channel bench does, and
 stayed there for every run. Charges are the step source's steps in the channel's own
-calibration, whose single-hit threshold the channel bench's method reads as 989.2 e- at the
+calibration, whose single-hit threshold the channel bench's method reads as 998.0 e- at the
 source.
 
 Double-pulse resolution
@@ -25,7 +25,7 @@ channel's 2 ns maximum step. The resolution is the interval beyond which the sec
 stays within 10 % of the single hit's, found on the grid below and refined by bisection between
 the last grid point out of tolerance and the next.
 
-The double-pulse resolution is 380.0 ns (out of tolerance at 379.4 ns). "Not counted" means that
+The double-pulse resolution is 434.4 ns (out of tolerance at 432.8 ns). "Not counted" means that
 no second charge up to 20000 e- made HIT rise again, because HIT was still high from the first
 hit.
 
@@ -45,165 +45,165 @@ hit.
      - none
      - 1
    * - 190.0
-     - 2200
-     - +120.1 %
+     - 3077
+     - +207.9 %
      - 17
    * - 200.0
-     - 2064
-     - +106.5 %
+     - 2915
+     - +191.7 %
      - 17
    * - 210.0
-     - 1910
-     - +91.1 %
+     - 2702
+     - +170.4 %
      - 17
    * - 220.0
-     - 1751
-     - +75.2 %
+     - 2462
+     - +146.3 %
      - 17
    * - 230.0
-     - 1598
-     - +59.9 %
+     - 2211
+     - +121.2 %
      - 17
    * - 240.0
-     - 1456
-     - +45.7 %
+     - 1962
+     - +96.3 %
      - 17
    * - 250.0
-     - 1328
-     - +32.8 %
+     - 1727
+     - +72.8 %
      - 17
    * - 260.0
-     - 1216
-     - +21.7 %
+     - 1513
+     - +51.4 %
      - 17
    * - 270.0
-     - 1122
-     - +12.2 %
+     - 1324
+     - +32.5 %
      - 17
    * - 280.0
-     - 1043
-     - +4.4 %
+     - 1162
+     - +16.3 %
      - 17
    * - 290.0
-     - 981
-     - -1.9 %
-     - 9
-   * - 300.0
-     - 931
-     - -6.8 %
-     - 12
-   * - 310.0
-     - 895
-     - -10.4 %
-     - 12
-   * - 320.0
-     - 871
-     - -12.9 %
-     - 12
-   * - 330.0
-     - 858
-     - -14.2 %
-     - 12
-   * - 340.0
-     - 854
-     - -14.5 %
-     - 12
-   * - 350.0
-     - 856
-     - -14.4 %
-     - 12
-   * - 360.0
-     - 867
-     - -13.2 %
-     - 12
-   * - 370.0
-     - 882
-     - -11.7 %
-     - 12
-   * - 375.0 (refined)
-     - 892
-     - -10.8 %
-     - 12
-   * - 377.5 (refined)
-     - 895
-     - -10.4 %
-     - 12
-   * - 378.8 (refined)
-     - 897
-     - -10.2 %
-     - 12
-   * - 379.4 (refined)
-     - 899
-     - -10.0 %
-     - 12
-   * - 380.0
-     - 901
-     - -9.8 %
-     - 12
-   * - 390.0
-     - 922
-     - -7.8 %
-     - 12
-   * - 425.0
-     - 992
-     - -0.8 %
-     - 9
-   * - 450.0
      - 1027
      - +2.8 %
      - 9
+   * - 300.0
+     - 916
+     - -8.3 %
+     - 12
+   * - 310.0
+     - 828
+     - -17.2 %
+     - 12
+   * - 320.0
+     - 762
+     - -23.7 %
+     - 12
+   * - 330.0
+     - 712
+     - -28.8 %
+     - 12
+   * - 340.0
+     - 680
+     - -32.0 %
+     - 12
+   * - 350.0
+     - 661
+     - -33.9 %
+     - 12
+   * - 360.0
+     - 655
+     - -34.4 %
+     - 12
+   * - 370.0
+     - 663
+     - -33.7 %
+     - 12
+   * - 380.0
+     - 682
+     - -31.8 %
+     - 12
+   * - 390.0
+     - 708
+     - -29.2 %
+     - 12
+   * - 425.0
+     - 856
+     - -14.4 %
+     - 12
+   * - 431.2 (refined)
+     - 886
+     - -11.4 %
+     - 12
+   * - 432.8 (refined)
+     - 893
+     - -10.6 %
+     - 12
+   * - 434.4 (refined)
+     - 901
+     - -9.8 %
+     - 12
+   * - 437.5 (refined)
+     - 916
+     - -8.3 %
+     - 12
+   * - 450.0
+     - 969
+     - -3.0 %
+     - 9
    * - 500.0
-     - 1048
-     - +4.8 %
+     - 1095
+     - +9.6 %
      - 17
    * - 550.0
-     - 1034
-     - +3.5 %
-     - 9
+     - 1088
+     - +8.9 %
+     - 17
    * - 600.0
+     - 1037
+     - +3.8 %
+     - 9
+   * - 650.0
+     - 1003
+     - +0.4 %
+     - 9
+   * - 700.0
+     - 999
+     - +0.0 %
+     - 9
+   * - 800.0
      - 1019
      - +2.0 %
      - 9
-   * - 650.0
-     - 1016
-     - +1.6 %
+   * - 900.0
+     - 1021
+     - +2.1 %
      - 9
-   * - 700.0
+   * - 1000.0
      - 1017
      - +1.8 %
      - 9
-   * - 800.0
-     - 1021
-     - +2.1 %
-     - 9
-   * - 900.0
-     - 1019
-     - +2.0 %
-     - 9
-   * - 1000.0
-     - 1019
-     - +2.0 %
-     - 9
    * - 1200.0
-     - 1021
-     - +2.1 %
+     - 1018
+     - +1.9 %
      - 9
    * - 1400.0
-     - 1021
-     - +2.1 %
+     - 1018
+     - +1.9 %
      - 9
    * - 1700.0
-     - 1021
-     - +2.1 %
+     - 1018
+     - +1.9 %
      - 9
    * - 2000.0
-     - 1019
-     - +2.0 %
+     - 1018
+     - +1.9 %
      - 9
 
-Beyond the resolution the second threshold comes closest to the tolerance at 390 ns (-7.8 %). At
-the three longest intervals (1400 to 2000 ns) it is +2.0 to +2.1 % off the single hit's, and the
-grid does not reach the interval where that offset ends.
+Beyond the resolution the second threshold comes closest to the tolerance at 500 ns (+9.6 %). At
+the three longest intervals (1400 to 2000 ns) it is +1.9 % off the single hit's, and the grid
+does not reach the interval where that offset ends.
 
 Count rate
 ----------
@@ -220,8 +220,8 @@ the loss is one less their ratio, with its exact (Clopper-Pearson) 95 % binomial
 baseline shift is OUT before a hit that follows a 1.5 us gap less OUT before the first hit,
 averaged over the last half of the warm-up and over the counted span.
 
-The trains take a 10 ns maximum step. At 1 MHz the same train at 2 ns counted 213 of 247 hits,
-and at 10 ns 213 of 247, in 839 and 283 s of CPU.
+The trains take a 10 ns maximum step. At 1 MHz the same train at 2 ns counted 214 of 247 hits,
+and at 10 ns 214 of 247, in 427 and 144 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -245,50 +245,50 @@ and at 10 ns 213 of 247, in 839 and 283 s of CPU.
    * - 0.5
      - 0.448
      - 250
-     - 235
-     - 6.0
-     - 3.4 to 9.7
+     - 236
+     - 5.6
+     - 3.1 to 9.2
      - -2.2
      - -2.7
    * - 0.75
      - 0.673
      - 248
-     - 222
-     - 10.5
-     - 7.0 to 15.0
+     - 224
+     - 9.7
+     - 6.3 to 14.1
      - -3.5
      - -4.1
    * - 1
      - 0.895
      - 247
-     - 213
-     - 13.8
-     - 9.7 to 18.7
+     - 214
+     - 13.4
+     - 9.4 to 18.2
      - -4.3
-     - -5.4
+     - -5.5
    * - 1.5
      - 1.349
      - 247
-     - 199
-     - 19.4
-     - 14.7 to 24.9
-     - -6.3
-     - -8.0
+     - 200
+     - 19.0
+     - 14.3 to 24.5
+     - -6.4
+     - -8.1
    * - 2.5
      - 2.406
      - 246
-     - 171
-     - 30.5
-     - 24.8 to 36.7
-     - -10.0
-     - -12.6
+     - 172
+     - 30.1
+     - 24.4 to 36.2
+     - -10.1
+     - -12.8
 
-The baseline was still falling during the count, by up to 2.6 mV more in the counted span than
+The baseline was still falling during the count, by up to 2.7 mV more in the counted span than
 in the late warm-up (at 2.5 MHz), because the slow loop had not settled within these trains. The
 losses are therefore those of the first 102 to 1133 us of a beam after the warm-up, with OUT's
 baseline up to 13 mV low.
 
-The loss reaches 10 % at an injected rate of 0.649 MHz, interpolated linearly between the two
+The loss reaches 10 % at an injected rate of 0.693 MHz, interpolated linearly between the two
 rates that bracket it.
 
 Both dead-time models were fitted to the losses by least squares weighted by the binomial
@@ -304,12 +304,12 @@ the paralysable model fits a little better.
      - Chi-square (5 degrees of freedom)
    * - Non-paralysable
      - n tau / (1 + n tau)
-     - 171.9
-     - 2.72
+     - 165.8
+     - 2.85
    * - Paralysable
      - 1 - exp(-n tau)
-     - 154.1
-     - 1.95
+     - 149.2
+     - 1.80
 
 Run
 ---
@@ -323,13 +323,13 @@ each share of the grid, the refinement and each train ran in a process of its ow
    * - Setting
      - Value
    * - Tree
-     - 022c726
+     - 7f0d1e5
    * - Corner
      - tt (1.8 V, 27 C), every drawn block extracted
    * - Hit charge
      - 6000 e-
    * - Threshold
-     - 1000 e- single hit, VTH 728.7 mV
+     - 1000 e- single hit, VTH 730.0 mV
    * - Pair decision
      - 300 ns after the second step, 2 ns maximum step
    * - Train seed
@@ -339,7 +339,7 @@ each share of the grid, the refinement and each train ran in a process of its ow
    * - Train step
      - 10 ns maximum, 2 ns at 1 MHz for the check
    * - Worker CPU
-     - 74.0 CPU-minutes in 28.1 minutes
+     - 37.8 CPU-minutes in 14.1 minutes
 
 .. figure:: datasheet_rate.png
 

@@ -31,7 +31,6 @@ PREAMP_ROLES = {
     "XCshape": REST,
     "XM1": "krum_m1",
     "XM2": "krum_m2",
-    "XMdummy_tail": REST,
     "XMtail1": "krum_tail",
     "XMtail2": "krum_tail",
     **{f"XMhalf{unit}": REST for unit in range(1, 5)},

@@ -16,7 +16,7 @@ TAIL = dict(w=1, l=20, units=2)               # XMtail1 and XMtail2 in series
 HALF = dict(w=1, l=16, units=4)               # XMhalf1 to XMhalf4 in series
 MN = dict(w=0.5, l=20)                        # XMN
 CLP = dict(w=20, l=20, units=2)               # XClp1 and XClp2
-CF = dict(w=1.71, l=1.71)                     # XCf
+CF = dict(w=1.65, l=1.65)                     # XCf
 CINJ = dict(w=1, l=1)                         # XCinj
 CSHAPE = dict(w=2.1, l=2.1)                   # XCshape
 LOAD_DIODE = dict(w=0.5, l=20)                # XMload_diode, drawn in the load sheet
@@ -61,8 +61,7 @@ def draw():
     # KRUMMENACHER PAIR
     # Dummy, M1, M2 and dummy in one row, each device one finger with its source on the left.
     # The diffusion breaks after M1's drain so that both keep that orientation. The left dummy
-    # shares M1's source but has its gate and outer end on VSS, so that its channel is off the
-    # tail node (R63); the right one sits on LO.
+    # sits on the tail and the right one on LO.
     pitch = PAIR["l"] + STRIP
     vref_row = Mos(c, "n", in_x - STRIP / 2 - 2 * pitch, 4.5, PAIR["w"], PAIR["l"], 2)
     fb_row = Mos(c, "n", vref_row.right + 0.27, 4.5, PAIR["w"], PAIR["l"], 2)
@@ -74,13 +73,9 @@ def draw():
     for row, g, tie, end in ((vref_row, 0, a[0], tail_bar), (fb_row, 1, b[2], lo_bar)):
         gy = row.strap([g], "top", [row.gate_centre(g)])
         m1((row.gate_centre(g), gy), (tie, gy), (tie, end))
-    for x in (a[1], b[0]):
+    for x in (a[0], a[1], b[0]):
         m1((x, tail_bar), (x, vref_row.bottom))
-    m1((a[1], tail_bar), (tail.strips[-1], tail_bar), (tail.strips[-1], tail.top))
-    # the left dummy's gate and outer end go down on met2 over the tail stack to the VSS rail
-    vias(c, a[0], tail_bar, "met1", "met2")
-    m2((a[0], tail_bar), (a[0], 0.4))
-    vias(c, a[0], 0.4, "met1", "met2")
+    m1((a[0], tail_bar), (tail.strips[-1], tail_bar), (tail.strips[-1], tail.top))
     for x in (b[1], b[2]):
         m1((x, fb_row.top), (x, lo_bar))
     in_foot = vref_row.top - 0.16
