@@ -84,7 +84,7 @@ Pins
      - preamplifier load and booster
    * - IB_KRUM
      - bias
-     - NMOS diode to VSS, 24 nA in, 26.3 nA with POL high
+     - NMOS diode to VSS, 24 nA in, 26 nA with POL high
      - Krummenacher tail, sets the return current
    * - IB_DISC
      - bias
@@ -163,7 +163,7 @@ The channel has two settings, one a mode, which the tester sets with POL:
      -
    * - IB_KRUM
      - 24 nA
-     - 26.3 nA
+     - 26 nA
      - the return is slower with holes (doc/failures.rst)
    * - IB_DISC
      - 52 nA
@@ -195,7 +195,7 @@ Electrical characteristics
 --------------------------
 
 Each row is given in both modes: electrons with POL low, and holes with POL high at hole mode's
-settings (VREF_KRUM 0.74 V, IB_KRUM 26.3 nA, IB_DISC 62 nA, IB_TRIM's ceiling 11 nA). Typ is tt; min and max are over
+settings (VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC 62 nA, IB_TRIM's ceiling 11 nA). Typ is tt; min and max are over
 the five corners, with the corner in brackets. "Channel" means the channel's configuration,
 signoff/egrix.toml, whose benches simulate all five blocks as their drawn and extracted
 netlists. The rows that take the DAC at codes -15 and +15 run at their mode's IB_TRIM ceiling.
@@ -256,23 +256,23 @@ from the records that each row names.
      - the same
    * - S-curve width, an estimate from .noise
      - 1000 e- threshold, through the discriminator
-     - 147.8 (tt) / 170.8 (ss_hot), the other corners not run
+     - 137.6 (ff_cold) / 146.6 / 174.2 (ss_hot)
      - not run with POL high
      - e- rms
-     - transistors with seeded noise, ``make scurve`` on b5c62eb
+     - transistors with seeded noise, ``make scurve`` on a1f9f96, before the exchange
    * - Threshold for 1 Hz of noise hits a pixel
      - 
-     - 829 (tt) / 947 (ss_hot), the other corners not run
+     - 730 (ff_cold) / 813 / 920 (ss_hot)
      - not run with POL high
      - e-
-     - model, ``make scurve`` on b5c62eb
+     - model, ``make scurve`` on a1f9f96, before the exchange
 
 Noise
 ~~~~~
 
 ENC squared splits between the devices of the preamplifier as below, from ngspice's device
-totals of the noise bench on the extracted channel (``signoff sim`` on 022c726 at tt and on
-181c01c at ss_hot, electrons):
+totals of the noise bench (``signoff sim`` at every corner on the tree of 9d83816, before the
+bias diodes were stacked, whose share is in the rest):
 
 .. list-table::
    :header-rows: 1
@@ -282,37 +282,37 @@ totals of the noise bench on the extracted channel (``signoff sim`` on 022c726 a
      - tt
      - ss_hot
    * - Input device, channel noise
-     - 28.2 %
-     - 29.9 %
+     - 27.6 %
+     - 29.4 %
    * - Input device, flicker noise
+     - 12.0 %
      - 11.8 %
-     - 11.5 %
    * - Krummenacher M1 (reference side)
-     - 18.0 %
-     - 16.3 %
+     - 20.8 %
+     - 19.1 %
    * - Krummenacher tail
-     - 15.2 %
-     - 15.1 %
+     - 13.8 %
+     - 13.9 %
    * - M_N
-     - 11.0 %
-     - 10.5 %
+     - 11.3 %
+     - 10.8 %
    * - Krummenacher M2 (OUT side)
-     - 6.1 %
-     - 6.4 %
+     - 5.5 %
+     - 5.9 %
    * - The 25 load units and the local load diode
+     - 4.3 %
      - 4.4 %
-     - 4.5 %
    * - Booster and its load
-     - 3.0 %
      - 2.9 %
+     - 2.7 %
    * - Cascode
-     - 2.0 %
-     - 2.4 %
+     - 1.8 %
+     - 1.9 %
    * - The rest (slow loop, capacitors, bias, discriminator, DAC, injection)
-     - 0.3 %
-     - 0.4 %
+     - 0.1 %
+     - 0.2 %
 
-The Krummenacher M1, its tail and M_N carry the parallel noise of Ikrum/2 into IN, over 40 %
+The Krummenacher M1, its tail and M_N carry the parallel noise of Ikrum/2 into IN, almost half
 of ENC squared, and that current also sets the discharge that ToT measures.
 
 A tester sees the noise as the width of each pixel's S-curve and as hits with no charge. The
@@ -320,7 +320,7 @@ scurve bench drives seeded records of the input-referred densities from its own 
 the charge source, and the discriminator's own at VTH) into the extracted channel, and fits the
 S-curve of 1400 injections. The model takes the same densities through the pole of the
 discriminator's rising delay at its least overdrive (egrix/model.py). From ``make scurve`` on
-b5c62eb at tt and ss_hot (doc/scurve.rst), estimates from .noise:
+a1f9f96 (doc/scurve.rst), estimates from .noise:
 
 .. list-table::
    :header-rows: 1
@@ -333,30 +333,49 @@ b5c62eb at tt and ss_hot (doc/scurve.rst), estimates from .noise:
      - Offset (e-)
      - 1 Hz at (e-)
    * - tt
-     - 153.2
-     - 147.8 +- 5.7
-     - 151.5
-     - -9.1 +- 8.0
-     - 829
+     - 148.8
+     - 146.6 +- 5.6
+     - 148.5
+     - -11.5 +- 7.8
+     - 813
+   * - ss_cold
+     - 150.1
+     - 154.2 +- 5.9
+     - 153.6
+     - -10.6 +- 8.0
+     - 836
    * - ss_hot
-     - 175.2
-     - 170.8 +- 6.5
-     - 173.9
-     - -11.6 +- 9.2
-     - 947
+     - 168.4
+     - 174.2 +- 6.6
+     - 169.1
+     - -6.9 +- 9.0
+     - 920
+   * - ff_cold
+     - 135.2
+     - 137.6 +- 5.2
+     - 132.6
+     - -4.3 +- 7.2
+     - 730
+   * - ff_hot
+     - 151.0
+     - 149.9 +- 5.7
+     - 148.0
+     - -6.5 +- 8.0
+     - 813
 
-The ENC here is the scurve bench's own, its .noise over the peak gain of a 500 e- pulse. The
-offset is the 50 % point less that of the same train without noise. The model's Rice rate is
-1.33 to 1.87 times the noise hits counted at 2.5 and 3 ENC, so its rate and its 1 Hz threshold
-err on the high side. The other three corners were not run on this preamplifier.
+The ENC here is the scurve bench's own, its .noise over the peak gain of a 500 e- pulse, and
+lies 2 to 4 e- below the noise bench's, which takes the gain from a smaller step. The offset is
+the 50 % point less that of the same train without noise. The model's Rice rate is 0.91 to
+1.74 times the noise hits counted at 2.5 and 3 ENC, above the count in nine of ten, so its rate
+and its 1 Hz threshold mostly err on the high side.
 
 Threshold shift with more leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The specification's leakage range ends at 1 nA. The leakage bench of the same CI run also steps
 the detector leakage further, with VTH left where it was tuned at 0 nA: out of IN to 5 and 10 nA
-in electron mode, and into IN to the idle Ikrum/2 in hole mode, 13.15 nA at hole mode's
-26.3 nA, where the slow loop runs out of range. The shifts are in e- for electrons and in holes for holes.
+in electron mode, and into IN to the idle Ikrum/2 in hole mode, 13 nA at hole mode's 26 nA,
+where the slow loop runs out of range. The shifts are in e- for electrons and in holes for holes.
 
 .. list-table::
    :header-rows: 1
@@ -555,38 +574,29 @@ the tail current at tt, 0.97 to 1.96 over the corners (tail_slew_ratio).
 The design aims are an undershoot of at most 10 % and a second lobe under 25 %, and both are
 missed (signoff/pending, damping).
 
-The same return sets the channel's rate. ``make rate`` on 022c726 measured it on transistors at
-tt in both modes, every block extracted (doc/rate.rst, doc/rate_holes.rst):
+The same return sets the channel's rate. ``make rate`` on 7f0d1e5 measured on transistors at tt,
+every block extracted (doc/rate.rst):
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 60 40
 
    * - Figure
-     - Electrons
-     - Holes
-   * - Double-pulse resolution, a second 6000-carrier hit counted with its threshold within 10 %
-     - 380 ns
-     - 243 ns
-   * - Second hit's threshold 190 ns after a 6000-carrier hit (the shortest counted), and its
-       deepest dip (at 340 ns with electrons, 310 ns with holes)
-     - +120 %, -14.5 %
-     - +47 %, -6.7 %
-   * - Count rate at 10 % loss, Poisson train of 6000-carrier hits
-     - 0.649 MHz
-     - 0.629 MHz
+     - tt
+   * - Double-pulse resolution, a second 6000 e- hit counted with its threshold within 10 %
+     - 434 ns
+   * - Second hit's threshold, 190 ns after a 6000 e- hit (the shortest counted) and at 360 ns
+     - +208 %, -34 %
+   * - Count rate at 10 % loss, Poisson train of 6000 e- hits
+     - 0.69 MHz
    * - Dead time, paralysable model fitted to the losses
-     - 154 ns
-     - 158 ns
-
-With holes the return passes the baseline less, so the second threshold comes back within 10 %
-sooner. The rate at 10 % loss is set by the time over threshold in both modes.
+     - 149 ns
 
 Curves
 ------
 
-The curves show electron mode. Those of ``make datasheet`` and ``make scurve`` were made on
-022c726, every drawn block extracted.
+The curves show electron mode. Those of ``make datasheet`` were made before the polarity
+exchange was drawn and were not made again.
 
 .. figure:: datasheet_tot.png
 
@@ -595,12 +605,12 @@ The curves show electron mode. Those of ``make datasheet`` and ``make scurve`` w
 .. figure:: datasheet_s_curve.png
 
    S-curve at a 1000 e- threshold at tt, transistors with seeded noise from .noise
-   (``make scurve``), its fit and the model's.
+   (``make scurve`` on a1f9f96), its fit and the model's.
 
 .. figure:: datasheet_noise_hits.png
 
    Noise-hit rate a pixel against threshold at tt and ss_hot, the model and the counts on
-   transistors (``make scurve``), estimates from .noise.
+   transistors (``make scurve`` on a1f9f96), estimates from .noise.
 
 .. figure:: datasheet_noise.png
 
@@ -618,10 +628,6 @@ The curves show electron mode. Those of ``make datasheet`` and ``make scurve`` w
 
    The second hit's threshold against its interval after a 6000 e- hit, and the counted rate
    of Poisson trains, transistors at tt (``make rate``).
-
-.. figure:: datasheet_rate_holes.png
-
-   The same with POL high, after 6000 h+ hits (``make rate``).
 
 .. figure:: layout_preamp.png
 

@@ -1085,32 +1085,35 @@ became f2bf54f, every drawn block extracted, and the CI run of 55661b8 gives the
 Sensitivity budget
 ~~~~~~~~~~~~~~~~~~
 
-``make budget`` on 022c726, the present circuit, moved each setting by one step in a run of its
-own, as a parameter of the benches (the bench currents' deltas and capacitors added across Cf
-and from the tail to VSS in the benches' fixtures), and read each figure's change. The committed
-circuit was not edited. The steps are small enough to read as slopes, and a pair of settings is
-not additive where a figure is near a corner of its curve. The first budget, on f14902c before
-the tail was lightened, chose the operating point below.
+``make budget`` on f14902c moved each setting by one step in a run of its own, as a parameter
+of the benches (the bench currents' deltas and capacitors added across Cf and from the tail to
+VSS in the benches' fixtures), and read each figure's change. The committed circuit was not
+edited. The steps are small enough to read as slopes, and a pair of settings is not additive
+where a figure is near a corner of its curve.
 
 .. include:: budget.rst
 
 What the budget says:
 
-- Cf is the strongest lever on the phase margin and the return. With the lighter tail each fF
-  buys about 7.6 deg at ff_hot and ff_cold (9.5 deg on f14902c) and takes 5.6 (electrons) and
-  4.7 (holes) points off the return past the baseline, but costs about 15 ns of ToT at ss_hot
-  and 2 e- of ENC (12 ns and 1.2 e- on f14902c).
-- IB_KRUM buys ToT at about 5.3 ns a nA in both modes, and pays 1.2 to 1.3 e- of ENC, 1.2 deg
-  of phase margin and 2.4 to 2.6 mV of the tail's headroom at ss_cold a nA.
-- IB_DISC shortens ToT by only 0.5 ns a nA and costs 0.028 uW a nA, so it is the dearest way to
-  ToT and the cheapest place to look for power.
-- IB_PRE costs 0.050 uW a nA and buys 0.24 e- and 0.28 deg a nA, so power bought back from it
-  is paid in ENC and phase margin at about 5 e- and 6 deg a uW.
-- Tail capacitance added to the lighter tail shortens the electrons' ToT (0.66 ns a fF), because
-  it brings back the lag at the threshold, and costs 1.3 points of return and 0.38 e- a fF. Each
-  fF taken off still costs about 0.7 deg.
-- Hole mode cannot reach 63 deg and 190 ns together on this circuit: the two-setting solve under
-  its table needs ENC over 180 e-.
+- Cf is the strongest lever on both the phase margin and the return. Each fF buys about 9.5 deg
+  at ff_hot and ff_cold in both modes and takes about 7.7 (electrons) and 5.7 (holes) points off
+  the return past the baseline, but costs about 12 ns of ToT at ss_hot and 1.2 e- of ENC.
+  Hole mode's ToT (191.0 ns) leaves room for under 1 fF.
+- IB_KRUM buys ToT at about 4.9 ns a nA in both modes, and pays 1.3 to 1.5 e- of ENC, 1.5 to
+  1.7 deg of phase margin and 2.4 to 2.6 mV of the tail's headroom at ss_cold a nA. Two more
+  nA take the CSA phase margin under 60 deg at ff_hot in both modes and hole mode's ENC over
+  180 e-.
+- IB_DISC shortens ToT by only 0.35 to 0.41 ns a nA and costs 0.028 uW a nA, so it is the
+  dearest way to ToT and the cheapest place to look for power.
+- IB_PRE costs 0.050 uW a nA. Ten nA less take 2.5 to 2.7 e- onto ENC at ss_hot, which puts hole
+  mode over 180 e-, and 3.5 to 3.9 deg off the phase margin, so IB_PRE is not a power lever at
+  today's operating point.
+- The tail's moving capacitance moves the return by 1.7 (electrons) and 0.7 (holes) points a fF
+  and tail_slew_ratio by 0.053 a fF, while each fF taken off costs about 0.7 deg of phase margin
+  (T1) and saves 0.45 e- of ENC.
+- The two-setting solve under each table gives the price of the ToT and phase-margin targets.
+  Electron mode can meet both and lower ENC. Hole mode needs Cf +0.33 fF and IB_KRUM +1.0 nA,
+  where ENC reaches 179.9 e-.
 
 Operating point from the budget
 -------------------------------
@@ -1118,31 +1121,29 @@ Operating point from the budget
 The budget was read in the order of precedence that the margins step set: every binding row in
 both modes, then ToT at most 190 ns and the CSA phase margin at least 63 deg at ff_hot and
 ff_cold, then power at most 8.55 uW and ENC at most 171 e-, then the return. Hole mode cannot
-meet the second pair with ENC left under its limit. By the slopes of f14902c, Cf +0.33 fF and
-IB_KRUM +1.0 nA reach 63 deg and 190 ns there and take ENC to 179.9 e- (the sentence under each
-budget table gives the same solve on the present circuit). So the change was chosen to raise the
-least margin of each mode, and the return was damped with what that leaves:
+meet the second pair with ENC left under its limit (the solve under the budget's tables). So the
+change tried was chosen to raise the least margin of each mode and to damp the return with what
+that leaves:
 
-- M1's edge dummy has its gate and outer end on VSS instead of every terminal on the tail. The
-  tail's moving capacitance falls from 26.3 to 19.9 fF at tt (the dummy 3.9 to 0.25 fF, its
+- M1's edge dummy with its gate and outer end on VSS instead of every terminal on the tail. The
+  tail's moving capacitance fell from 26.3 to 19.9 fF at tt (the dummy 3.9 to 0.25 fF, its
   strip's wiring 0.9 fF), and tail_slew_ratio from 1.48 to 1.03.
-- Cf is 1.71 um (6.9 fF) instead of 1.65 um (6.5 fF), which buys back the phase margin that
-  the lighter tail costs (T1).
-- Hole mode's IB_KRUM is 26.3 nA instead of 26 nA, which shares what is left between ToT and
-  the phase margin.
+- Cf at 1.71 um (6.9 fF) instead of 1.65 um (6.5 fF), to buy back the phase margin that the
+  lighter tail costs (T1).
+- Hole mode's IB_KRUM at 26.3 nA instead of 26 nA, to share what is left between ToT and the
+  phase margin.
 
-Every other setting and device is as before. The figures below come from ``signoff sim`` of each
-bench at its worst corner on 181c01c (the CI run of the final tree is in the README), every
+The figures below come from ``signoff sim`` of each bench at its worst corner on 181c01c, every
 block extracted, against the CI run of 55661b8.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Electrons, before
-     - Electrons, now
-     - Holes, before
-     - Holes, now
+     - Electrons, kept circuit
+     - Electrons, tried
+     - Holes, kept circuit
+     - Holes, tried
      - Target
    * - ENC, ss_hot
      - 176.8 e-
@@ -1180,25 +1181,36 @@ block extracted, against the CI run of 55661b8.
      - 28.9 %
      - 20.9 %
      - 10
-   * - Least margin of the five
-     - 1.8 % (ENC)
-     - 2.8 % (ENC)
-     - 1.1 % (ENC)
-     - 1.8 % (ENC)
-     - 5 %
+   * - Trimmed spread, CI's 30 samples, tt
+     - 32.3 e-
+     - 42.0 e-
+     - 29.3 h+
+     - 32.8 h+
+     - 40 (the limit)
+
+The tried circuit raised the least margin of the five targets' figures in each mode (ENC at
+ss_hot, from 1.8 to 2.8 % with electrons and from 1.1 to 1.8 % with holes), but it failed the
+trimmed spread. Cf scales the offsets and the DAC's step in carriers, so the search's LSB at the
+9.5 nA ceiling rose from 113.6 to 123.4 e- and the rule's LSB at tt from 105.1 to 114.1 e- (the
+model bench at tt), and the clean-clone CI run of 220d6e8 trimmed CI's 30 samples to 42.0 e-
+against the limit of 40 e-. The added dummy also moved every later device's mismatch draw, so
+the 30 pixels were not the same as before (an untrimmed spread of 356 e- against 385 e-). Over
+``make dispersion``'s 100 other samples the spread was 36.8 e- (32.3 to 42.8 e-, 99 samples)
+against 32.4 e- on the kept circuit. The same run put the island's new via beside the island's
+own VSS tap, a via.1a_b error, and the island's bench did not finish within its 45 minutes at any
+corner. The preamplifier therefore keeps the circuit of 1fa030f, its records stand, and the
+targets and the return's aims stay in signoff/pending with the kept circuit's figures.
 
 The electrons' ToT rose by 9.6 ns, more than Cf's 5 ns, because the lighter tail no longer lends
-the discharge its lag at the threshold (doc/failures.rst). The heavier circuit with IB_KRUM at
-22 nA in electron mode gives the same ENC for the same ToT (173.8 e- and 190.5 ns, ``signoff
-sim`` on 1fa030f's circuit), so in electron mode the lighter tail buys the return and nothing
-else. In hole mode only the lighter tail brings ENC down, because hole mode's ToT leaves no
-IB_KRUM to give. Cf also scales the offsets and the DAC's step in carriers: the search's LSB at
-the 9.5 nA ceiling is 123.4 e- against 113.6 e-, and the rule's at tt 114.1 e- against
-105.1 e- (the model bench at tt), so the trimmed spread grows with it.
+the discharge its lag at the threshold (doc/failures.rst). The kept circuit with IB_KRUM at
+22 nA in electron mode gave 173.8 e- and 190.5 ns (``signoff sim`` on 1fa030f's circuit), so in
+electron mode the lighter tail bought only the return. Any further lightening has to be paid
+in phase margin by something other than Cf, or the trimmed spread has to gain margin first (a
+smaller step spread, or an offset budget that lets the rule take a smaller LSB).
 
-The noise budget was taken again after the tail change (T4), from ngspice's device totals of
-the noise bench on the extracted channel (``signoff sim`` on 181c01c at ss_hot and 022c726 at
-tt, and on 1fa030f before), in percent of ENC squared:
+The noise budget was taken again on the tried circuit (T4), from ngspice's device totals of the
+noise bench on the extracted channel (``signoff sim`` on 181c01c at ss_hot and 022c726 at tt,
+and on 1fa030f for the kept circuit), in percent of ENC squared:
 
 .. list-table::
    :header-rows: 1
@@ -1207,7 +1219,7 @@ tt, and on 1fa030f before), in percent of ENC squared:
      - Electrons, tt
      - Electrons, ss_hot
      - Holes, ss_hot
-     - Electrons, ss_hot, before
+     - Electrons, ss_hot, kept circuit
    * - Input device, channel noise
      - 28.2
      - 29.9
@@ -1263,11 +1275,12 @@ As T4 expected, the lighter tail moved share from M1 toward the tail and M2, bec
 capacitance on the tail M1's own noise is partly taken back through M2 and the tail's reaches IN
 through M1. M_N, the tail and M1 together still carry 42 % at ss_hot, and none of them can be
 resized to a lower share within the kit's bins and the phase margin (doc/failures.rst).
+The kept circuit's shares are those of the noise budget above.
 
 The attempts at each target that stays missed are in doc/failures.rst ("M_N in stronger
 inversion", "A single tail device", "Power from the local load diode", "The lighter tail costs
-ToT", "Settings against the targets in hole mode"), and the rows stand in signoff/pending
-(margin_targets, damping).
+ToT and the trimmed spread", "Settings against the targets in hole mode"), and the rows stand
+in signoff/pending (margin_targets, damping).
 
 Offset budget at tt
 -------------------
@@ -1501,12 +1514,11 @@ The smallest is the booster's load at ss_cold, 54.4 mV (doc/failures.rst), so ev
 at least 50 mV. The DAC's units carry no current at code 0.
 
 The simulations moved these figures of the plan. The input device is 10/0.3 at 3.1 uA, with 25
-load units of 125 nA, and the booster takes one unit. Cf is 1.71 um square (6.9 fF at tt), which
-buys back the phase margin that the lighter Krummenacher tail costs (M1's edge dummy tied to
-VSS, "Operating point from the budget" above), because a smaller Cf lets the Krummenacher
-pair's current lag Cf's at the crossover. M_N is a single 0.5/20 device, because the kit's
-models end at L = 20.2 um and a stack is noisier, and C_LP is 3.6 pF at tt. IB_KRUM stays at
-24 nA, and 26.3 nA in hole mode. The discriminator's tail is ten bias units (0.46 uA at
+load units of 125 nA, and the booster takes one unit. Cf is 1.65 um square (6.5 fF at tt), the
+smallest that keeps the CSA phase margin near 65 deg at ff_hot, because a smaller Cf lets the
+Krummenacher pair's current lag Cf's at the crossover. M_N is a single 0.5/20 device, because
+the kit's models end at L = 20.2 um and a stack is noisier, and C_LP is 3.6 pF at tt. IB_KRUM
+stays at 24 nA, and 26 nA in hole mode. The discriminator's tail is ten bias units (0.46 uA at
 tt) rather than the planned 0.6 uA, and IB_TRIM is set for each chip by the rule of R57 and R58, at most 9.5 nA, and IB_DISC is 52 nA (P2). The bias block has no series
 filter resistors (see doc/failures.rst): each bench current enters the diode that is its own
 bias line.

@@ -837,8 +837,8 @@ ss_hot. Halving the booster's load as well saved another 0.11 uW and cost 2.2 de
 0.11 uW that the branch itself carries is worth less than what the loads' error costs, so the
 branch keeps one unit's current.
 
-The lighter tail costs ToT
---------------------------
+The lighter tail costs ToT and the trimmed spread
+-------------------------------------------------
 
 Tying M1's edge dummy and its contact strip off the tail took the moving capacitance from 26.3
 to 19.9 fF at tt (the tail bench), 3.6 fF of it the dummy and 0.9 fF the strip's wiring. The budget's slope for added tail capacitance,
@@ -848,14 +848,23 @@ margin came to 63.9 deg at ff_hot (61.9 deg with holes), and the electrons' unde
 ff_cold fell from 42.6 to 30.3 %. ToT at ss_hot rose from 179.3 to 188.9 ns, and from 191.0 to
 196.1 ns with holes. Cf gives about 5 ns of it in each mode. The other 4.4 ns in electron mode
 is the lag that the lighter tail no longer lends the discharge at the threshold, which the
-budget's slope for added capacitance (0.03 ns a fF) did not show. Hole mode's IB_KRUM went to
-26.3 nA, which gives 194.4 ns and 61.5 deg.
+budget's slope for added capacitance (0.03 ns a fF) did not show. Hole mode's IB_KRUM at
+26.3 nA gave 194.4 ns and 61.5 deg.
+
+Cf also scales the offsets and the DAC's step in carriers. The rule's LSB at tt rose from 105.1
+to 114.1 e-, and the clean-clone CI run of 220d6e8 trimmed CI's 30 samples to 42.0 e- against
+the limit of 40 e- (36.8 e- over the 99 samples of ``make dispersion`` that signoff kept, 32.4 e-
+on the circuit before). The added dummy also moved every later device's mismatch draw, so the
+30 pixels differed from the earlier run's. The same run found the dummy's new via beside the
+island's VSS tap (via.1a_b, a cut 0.165 um long where the two overlap), and the island's bench
+did not finish in 45 minutes at any corner, which was not looked into further. The
+preamplifier went back to its circuit of 1fa030f.
 
 Settings against the targets in hole mode
 -----------------------------------------
 
-On the circuit of 181c01c, hole mode's settings were moved in the direction the budget gives,
-each on the extracted channel at its worst corner:
+On the tried circuit of 181c01c, hole mode's settings were moved in the direction the budget
+gives, each on the extracted channel at its worst corner:
 
 - IB_KRUM +1.15 nA, IB_DISC -6 nA and IB_PRE +6 nA gave 194.4 ns, 62.0 deg and 176.5 e-,
   at 8.85 uW.

@@ -22,7 +22,7 @@ Test conditions
      - 1.8 V (1.62 to 1.98 V)
      - 
    * - IB_PRE, IB_KRUM, IB_DISC
-     - 125 nA, 24 nA, 52 nA (hole mode 125 nA, 26.3 nA, 62 nA)
+     - 125 nA, 24 nA, 52 nA (hole mode 125 nA, 26 nA, 62 nA)
      - each from a high-impedance source
    * - IB_TRIM
      - set for each chip in step 4, at most 9.5 nA (11 nA in hole mode)
@@ -83,27 +83,26 @@ Steps
      LSB that the search charge uses.
 
    At tt the model bench's emulation of these scans on 10,000 model pixels gives IB_TRIM =
-   8.74 nA and an LSB of 112.3 e-, against 8.78 nA and 112.9 e- from the spreads themselves,
-   and the channel's own threshold search measures an LSB of 114.1 e- at 8.79 nA (the model
-   bench at tt on 181c01c). The rule
+   8.74 nA and an LSB of 103.5 e-, against 8.79 nA and 104.1 e- from the spreads themselves,
+   and the channel's own threshold search measures an LSB of 105.1 e- at 8.79 nA. The rule
    asks for 8.04 to 9.31 nA over the five corners, so 9.5 nA stays the ceiling. The rows of the
    specification that take the DAC at codes -15 and +15 (tot, walk and power) are judged at the
    9.5 nA ceiling, the worst case.
 
-5. **Search.** Set VCAL_LO for the search charge, the target plus half an LSB (1057.0 e- at
+5. **Search.** Set VCAL_LO for the search charge, the target plus half an LSB (1052.5 e- at
    tt), and pulse start. Every decision takes 330 injections, so that the noise of the
    decisions adds at most 12 e- in quadrature to the trimmed spread: N must be at least
    (pi/2) W squared over (12 e-) squared, where W is the S-curve width, the noise that a
    decision sees through the discriminator. The widest S-curve is at ss_hot: the model's
-   173.9 e- needs 330 injections, and the transistors' 170.8 +- 6.5 e- needs 318 (295 to 343
-   within its standard error), so the count stays at 330, which adds 12.0 e- at the model's
-   width (``make scurve`` on b5c62eb at tt and ss_hot, estimates from .noise on the channel
-   with every block extracted, doc/scurve.rst). A decision errs only where the threshold at the code
+   169.1 e- needs 312 injections, and the transistors' 174.2 +- 6.6 e- needs 332 (307 to 358
+   within its standard error), so the count stays at 330, which adds 12.0 e- at the
+   transistors' width (``make scurve`` on a1f9f96, estimates from .noise on the channel with
+   every block extracted, doc/scurve.rst). A decision errs only where the threshold at the code
    it tests lies within about W over sqrt(N) of the charge, and the pixel then ends one code
    off whichever bit erred, so every decision takes the same N.
 
    Every pixel takes six slots: five decisions and a sixth in which check is high. The tester
-   takes one LSB less charge (943.0 e- at tt) in the sixth slot of every pixel on the whole
+   takes one LSB less charge (947.5 e- at tt) in the sixth slot of every pixel on the whole
    chip, because VCAL_HI and VCAL_LO are shared by every island. The charge is
    Cinj (VCAL_HI - VCAL_LO), so VCAL_LO moves one LSB up toward VCAL_HI for the check. Only
    a pixel that stands at +15 is injected in that slot, and every other pixel's search idles
@@ -183,7 +182,7 @@ Steps
 7. **S-curve of every trimmed pixel.** With the codes applied, inject from 800 to 1200 e- in
    steps of 10 e-, 100 injections a step, and fit the 50 % point and the width of each pixel's
    S-curve. The search leaves a one-sided residual below the search charge, so a good pixel
-   sits within half an LSB of the target (943.0 to 1057.0 e- at tt). A pixel outside 930 to
+   sits within half an LSB of the target (947.5 to 1052.5 e- at tt). A pixel outside 930 to
    1070 e-, or whose width is over 180 e- rms, is masked too. The trimmed spread of the chip is
    the rms of the 50 % points.
 
@@ -206,7 +205,7 @@ chip, and the steps above then run with these changes:
      - Hole mode
    * - Bias
      - IB_KRUM 24 nA, IB_DISC 52 nA
-     - IB_KRUM 26.3 nA, IB_DISC 62 nA, because the return is slower with holes
+     - IB_KRUM 26 nA, IB_DISC 62 nA, because the return is slower with holes
    * - VREF_KRUM
      - 0.72 V
      - 0.74 V, for the headroom of the tails and the DAC with the pulse and VTH below it
@@ -234,18 +233,18 @@ hole-mode settings are set before step 1, and POL never moves during a measureme
 mode on a powered chip was not simulated.
 
 The injection scale in hole mode is 55.7 mV of VCAL step per 1000 holes at tt (cosim bench with
-POL high, extracted). The slow loop compensates leakage into IN up to the idle Ikrum/2, 13.15 nA at
-hole mode's 26.3 nA, but the threshold moves as it nears that current. The leakage bench with POL
+POL high, extracted). The slow loop compensates leakage into IN up to the idle Ikrum/2, 13 nA at
+hole mode's 26 nA, but the threshold moves as it nears that current. The leakage bench with POL
 high in the CI run of 55661b8 gives a shift of 45 to 84 h+ at 10 nA over the corners on the extracted channel, within the
 100 e- of the leakage row, 84 to 144 h+ at 12 nA (over it at tt, ss_cold and ss_hot) and 438 to
 663 h+ at 13 nA, where the ss_cold pixel fires with no charge. Hole mode is therefore specified
 for leakage up to 10 nA.
 
 At tt the rule in hole mode asks for 10.39 nA, where the channel's own search measures an LSB of
-109.86 h+ (the model bench on 181c01c, doc/population.rst), and 9.53 to 10.96 nA over the
+100.25 h+ (the model bench on 175746c, doc/population.rst), and 9.53 to 10.96 nA over the
 corners (the CI run that the README names), so hole mode's ceiling is 11 nA. The DAC's step was
 measured proportional to IB_TRIM only up to 9.5 nA. The 30 samples of ``make holes`` trim to
-32.8 h+ rms with codes from -7 to +8 (doc/holes.rst).
+29.3 h+ rms with codes from -6 to +11 (doc/holes.rst).
 
 Figures of the production trim
 ------------------------------
@@ -258,13 +257,13 @@ Figures of the production trim
      - Value
      - Source
    * - Trimmed spread, model population as production runs it, tt
-     - 34.6 e- rms, 33.6 h+ rms in hole mode
-     - ``make population`` on b5c62eb, 100,000 model pixels in each mode with the S-curve width
+     - 32.1 e- rms, 30.9 h+ rms in hole mode
+     - ``make population`` on ec6f2c5, 100,000 model pixels in each mode with the S-curve width
        on every decision, 99.991 % in range in each (doc/population.rst)
    * - Trimmed spread on transistors, noise-free search, tt
-     - 36.8 e- rms (32.3 to 42.8 e-)
-     - ``make dispersion`` on 2c59f93, 99 samples at 8.79 nA, one voided by d_cosim's time
-       reversal (doc/dispersion.rst)
+     - 32.4 e- rms (28.5 to 37.6 e-)
+     - ``make dispersion`` on 61aa526, before the exchange, 100 samples at 8.79 nA
+       (doc/dispersion.rst)
    * - The same over CI's 30 samples
      - 32.3 e- rms (25.7 to 43.4 e-), 29.3 h+ rms (23.3 to 39.3 h+) in hole mode
      - trim_mc in the README's CI run, and in ``make holes`` on ec6f2c5 (doc/holes.rst)

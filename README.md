@@ -110,15 +110,13 @@ The S-curve and the noise hits are taken on the extracted channel with seeded re
 input-referred densities that the scurve bench's own .noise run finds, at the charge source and
 (the discriminator's own) at VTH, because ngspice's devices are silent in transient. The model's
 one noise figure takes the same densities through the pole of the discriminator's rising delay
-at its least overdrive (egrix/model.py). `make scurve` on b5c62eb, on the present
-preamplifier, confirmed it within 2.5 % at tt and ss_hot, the two corners it ran
-(doc/scurve.rst).
+at its least overdrive (egrix/model.py). `make scurve` on a1f9f96, before the exchange,
+confirmed it at every corner (doc/scurve.rst).
 
 The Krummenacher return undershoots and rings back (doc/design_review.rst, R62), because the
 pair's tail node cannot follow OUT back down on the tail current alone (R63, the tail bench), so
-a hit soon after another sees its threshold moved: `make rate` on 022c726 finds a double-pulse
-resolution of 380 ns and a count rate of 0.649 MHz at 10 % loss at tt on transistors, and
-243 ns and 0.629 MHz with holes (doc/rate.rst, doc/rate_holes.rst). A
+a hit soon after another sees its threshold moved: `make rate` finds a double-pulse resolution of 434 ns
+and a count rate of 0.69 MHz at 10 % loss at tt on transistors (doc/rate.rst, on 7f0d1e5). A
 discharge boosted while HIT is high was tried on the schematic and not kept, because with the
 boost steered in the CSA phase margin fell to 27 to 56 deg at ff_cold (doc/failures.rst).
 
@@ -131,7 +129,7 @@ decision, all in range.
 ### Hole mode
 
 With POL high the channel collects holes: the discriminator's inputs are exchanged and the
-tester sets hole mode's own settings (VREF_KRUM 0.74 V, IB_KRUM 26.3 nA, IB_DISC 62 nA, the
+tester sets hole mode's own settings (VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC 62 nA, the
 IB_TRIM ceiling at 11 nA, VCAL_LO above VCAL_HI). CI judges every row that the polarity
 changes again with POL high, as binding rows of signoff/egrix.toml and signoff/inject.toml at the
 specification's limits, at every corner where the row runs in electron mode. The rows that do not
@@ -404,19 +402,19 @@ On a fresh machine, from the project's root:
 | `make sim` | builds the logic and the layout and simulates the whole channel at tt, every bench but the mismatch run, and prints its figures |
 | `make headroom` | prints the signal path's headroom at ss_cold and ff_hot with the DAC at -15, 0 and +15, then through a 6000 e- pulse, and the same in hole mode at ss_cold |
 | `make population` | runs the model bench at tt, sets IB_TRIM by the chip's rule from its spreads, trims 100,000 model pixels with the search in Verilator at 330 injections a decision and records the result in doc/population.rst (trim_mc types its IB_TRIM and LSB from this record) |
-| `make dispersion` | runs trim_mc over 100 samples at tt on a seed that CI does not use and records the trimmed and untrimmed spreads with their intervals, the codes and each pixel's step and residual in doc/dispersion.rst (about 4 CPU-hours) |
+| `make dispersion` | runs trim_mc over 100 samples at tt on a seed that CI does not use and records the trimmed and untrimmed spreads with their intervals, the codes and each pixel's step and residual in doc/dispersion.rst (about 4 CPU-hours); a sample that signoff voids is named in the record and left out of its figures, and the target then fails |
 | `make mismatch` | runs the offset bench over 200 fixed-seed samples at tt and records the untrimmed spread with its 95 % interval, beside the model's, in doc/mismatch.rst |
 | `make pulses` | records the preamplifier's pulses and output capacitance at every corner into tests/cases/, for the discriminator's walk bench; rerun after any change to the preamplifier, because goals of signoff/egrix.toml compare the recorded baseline and 6000 e- peak at tt with a fresh run |
-| `make budget` | moves IB_KRUM, IB_DISC and IB_PRE by one step each and adds capacitance across Cf and on the Krummenacher tail, each as a parameter of the benches, and records ToT, ENC, the CSA phase margin, power, headroom, the return and tail_slew_ratio against each in both modes, with the Krummenacher headroom table, in doc/budget.rst (about 50 CPU-minutes on three workers) |
+| `make budget` | moves IB_KRUM, IB_DISC and IB_PRE by one step each and adds capacitance across Cf and on the Krummenacher tail, each as a parameter of the benches, and records ToT, ENC, the CSA phase margin, power, headroom, the return and tail_slew_ratio against each in both modes, with the Krummenacher headroom table, in doc/budget.rst (about 50 CPU-minutes on three workers); under each mode's table it solves for the Cf and IB_KRUM that meet 63 deg at ff_hot and 190 ns at ss_hot, and gives the ENC that costs |
 | `make datasheet` | remakes the datasheet's plots in doc/ from the model bench and benches/datasheet.py at tt |
 | `sh flow/run.sh` | takes the trim search through the stock OpenROAD flow on sky130hd into build/flow, on FLOW_CORES cores (4 unless set) |
 | `make island-flow` | takes the island's search, with the single search inside, through the same flow into build/flow_island on two cores (a record) |
 | `make island-trim` | runs the island's search in Verilator through d_cosim on the extracted island at tt, the four pixels in turn, and records the four codes against a threshold sweep in doc/island_trim.rst (a record; ngspice's vlnggen builds the library) |
-| `make scurve` | runs the scurve bench at every corner with noise-hit counts at 2.5 and 3 ENC, and the model bench at the same corners, and records the widths, offsets and counts beside the model's in doc/scurve.rst with the datasheet's S-curve and noise-hit plots (about 3 CPU-hours) |
+| `make scurve` | runs the scurve bench at every corner with noise-hit counts at 2.5 and 3 ENC, and the model bench at the same corners, and records the widths, offsets and counts beside the model's in doc/scurve.rst with the datasheet's S-curve and noise-hit plots (about 3 CPU-hours); `make scurve SCURVE_CORNERS="tt ss_hot"` runs some corners, and the record names those it left out |
 | `make holes` | runs the hole-mode rows that do not fit in CI's time, with POL high: trim_mc over CI's 30 seeds at tt at hole mode's rule, the island's row at every corner, and the headroom bench at ss_cold, and records them in doc/holes.rst (about 2 CPU-hours) |
 | `python3 benches/cpu_table.py build/signoff` | prints the CPU time of every bench in each mode from the run folders of the last `signoff run`s |
 | `python3 benches/datasheet_table.py build/signoff build/holes COMMIT doc/datasheet_characteristics.rst` | writes the datasheet's electrical characteristics in both modes from the run folders of a CI run and of `make holes` |
-| `make rate` | measures the double-pulse resolution and the count rate at 10 % loss on transistors at tt on three workers, in both modes, and records them in doc/rate.rst and doc/rate_holes.rst with the datasheet's rate plots (about 148 CPU-minutes in the run of 022c726, which shared the machine with other records) |
+| `make rate` | measures the double-pulse resolution and the count rate at 10 % loss on transistors at tt on three workers, with electrons and then with holes, and records them in doc/rate.rst and doc/rate_holes.rst with the datasheet's rate plots (about 74 CPU-minutes a mode); doc/rate.rst is from the electron-mode run on 7f0d1e5, and no hole-mode record has been made on the present circuit |
 | `bash .ci/run` | installs what the project uses, then builds everything and runs every test: the Python tests and `signoff run` on each configuration in `signoff/`, side by side, each log printed in turn |
 
 ## Blocks
@@ -448,7 +446,7 @@ The bench supplies these:
 | Input | Value | Source |
 |---|---|---|
 | IB_PRE | 125 nA into an NMOS diode | current source with 10 Gohm |
-| IB_KRUM | 24 nA, 26.3 nA with POL high | current source with 10 Gohm |
+| IB_KRUM | 24 nA, 26 nA with POL high | current source with 10 Gohm |
 | IB_DISC | 52 nA, 62 nA with POL high | current source with 10 Gohm |
 | IB_TRIM | 9.5 nA, the ceiling of the chip's rule, 11 nA with POL high, in every bench but trim_mc, which runs at the rule's 8.79 nA at tt, 10.39 nA with POL high (doc/population.rst) | current source with 10 Gohm |
 | VREF_KRUM | 0.72 V, 0.74 V with POL high | 1 kohm and 10 pF |
@@ -484,7 +482,7 @@ bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
 | VTH | input | about 10 mV above VREF_KRUM, below it with POL high | threshold voltage, tuned per chip |
 | VREF_KRUM | input | 0.72 V, 0.74 V with POL high | baseline of OUT, set by the Krummenacher pair |
 | IB_PRE | bias | NMOS diode to VSS, 125 nA in | preamplifier load and booster current, copied into each pixel's own load diode |
-| IB_KRUM | bias | NMOS diode to VSS, 24 nA in, 26.3 nA with POL high | Krummenacher tail |
+| IB_KRUM | bias | NMOS diode to VSS, 24 nA in, 26 nA with POL high | Krummenacher tail |
 | IB_DISC | bias | NMOS diode array to VSS, 52 nA in, 62 nA with POL high | discriminator |
 | IB_TRIM | bias | NMOS diode array to VSS, set for each chip, at most 9.5 nA in, 11 nA with POL high | trim DAC LSB |
 | VDD, VSS | supply | 1.62 to 1.98 V | supply and ground |
@@ -535,7 +533,7 @@ Verilator, from a library that ngspice's vlnggen builds.
 In hole mode a row's `at = {pol = 1}` sets the deck parameter pol, or SIGNOFF_POL for a bench
 script. The bench fixture then drives POL high, steps holes into the sensor, sets VTH on the
 other side of the baseline, exchanges the tester's VCAL levels and takes hole mode's settings
-(VREF_KRUM 0.74 V, IB_KRUM 26.3 nA, IB_DISC 62 nA, the IB_TRIM ceiling at 11 nA); the leakage source then pushes
+(VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC 62 nA, the IB_TRIM ceiling at 11 nA); the leakage source then pushes
 current into IN. The model bench and the inject bench take both modes in one session.
 
 `make budget` gives the benches five more parameters in the same way: delta_ib_pre,
