@@ -1134,7 +1134,8 @@ that leaves:
   phase margin.
 
 The figures below come from ``signoff sim`` of each bench at its worst corner on 181c01c, every
-block extracted, against the CI run of 55661b8.
+block extracted, against the CI run of 55661b8. The tried circuit's trimmed spreads come from the
+CI run of 220d6e8 (electrons) and ``make holes`` on 022c726 (holes), both on CI's 30 seeds.
 
 .. list-table::
    :header-rows: 1
@@ -1188,7 +1189,7 @@ block extracted, against the CI run of 55661b8.
      - 32.8 h+
      - 40 (the limit)
 
-The tried circuit raised the least margin of the five targets' figures in each mode (ENC at
+The tried circuit raised the least margin of the four target figures in each mode (ENC at
 ss_hot, from 1.8 to 2.8 % with electrons and from 1.1 to 1.8 % with holes), but it failed the
 trimmed spread. Cf scales the offsets and the DAC's step in carriers, so the search's LSB at the
 9.5 nA ceiling rose from 113.6 to 123.4 e- and the rule's LSB at tt from 105.1 to 114.1 e- (the
