@@ -83,16 +83,18 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration at once, each into its own log, then each log in turn; the channel's run
-# is the longest and sets the time, and the others end within it. The others run at a lower
-# priority, so they take the cores that the channel's run leaves idle rather than slowing it. A
-# configuration without an exit status of 0 fails the target.
-LONGEST := egrix
+# is the longest and sets the time, and the others end within it. The short ones run at a lower
+# priority, so they take the cores that the channel's run leaves idle rather than slowing it.
+# The island's runs keep the channel's priority, because at the lower one they got a tenth of a
+# core each and ran past their 45-minute time-out. A configuration without an exit status of 0
+# fails the target.
+LONGEST := egrix island
 
 signoff: rtl layout lef population-harness
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); rm -f build/logs/$$name.rc; \
-	  priority=$$( [ $$name = $(LONGEST) ] && echo 0 || echo 10 ); \
+	  priority=$$(case " $(LONGEST) " in *" $$name "*) echo 0;; *) echo 10;; esac); \
 	  ( nice -n $$priority signoff run $$config > build/logs/$$name.log 2>&1; \
 	    echo $$? > build/logs/$$name.rc ) & \
 	done; wait
