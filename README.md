@@ -205,6 +205,14 @@ pixel's, and no IN couples to HIT, INJ or a trim line.
 
 ### CI time
 
+The `bash .ci/run` of 7b899c4 (the same circuit as 55661b8's, after the operating point tried for
+the margins was withdrawn, doc/design_review.rst) ended with all seven `signoff run`s SIGNOFF
+PASS and 355 tests, and every row's figure equal to the run of 55661b8's. It took 56 min 13 s of
+wall on 8 cores with a memory peak of 16.0 GB. At 20 minutes the island's benches, which that
+tree's Makefile ran at the lower priority, were reniced by hand to the channel's priority, as
+the Makefile of e94483b now starts them, because at a tenth of a core each they ran past their
+45-minute time-out in the run of 220d6e8.
+
 The `bash .ci/run` of 55661b8 above took 47 min 11 s of wall on 8 cores, with nothing else on the
 machine, 17 minutes past the 30 minutes aimed at. Its memory peaked at 17.4 GB of the machine's
 23 GB (free's used memory every 10 s). The whole run's user CPU was not taken; the benches'
