@@ -149,14 +149,10 @@ DISPERSION_SEED := 20261
 DISPERSION_SAMPLES := 100
 JOBS ?= 8
 
-# A sample that signoff voids (d_cosim's time reversal) is named in the record, and the target
-# still fails.
 dispersion: rtl layout
-	@mkdir -p build/dispersion
 	signoff sim signoff/egrix.toml trim_mc --corner tt --samples $(DISPERSION_SAMPLES) \
-	  --seed $(DISPERSION_SEED) -j $(JOBS) --out build/dispersion/run; echo $$? > build/dispersion/run.rc
+	  --seed $(DISPERSION_SEED) -j $(JOBS) --out build/dispersion/run
 	$(PYTHON) benches/dispersion_record.py build/dispersion/run doc/dispersion.rst $(DISPERSION_SEED)
-	@[ "$$(cat build/dispersion/run.rc)" = 0 ] || { echo "== a trim_mc sample failed, see doc/dispersion.rst"; exit 1; }
 
 .PHONY: dispersion
 

@@ -114,9 +114,6 @@ def tail_devices(devices):
             net_class(net)
         if drain == gate == source == TAIL:
             roles["dummy"].append(device)
-        elif gate == body == "vss" and sorted((drain, source)) == sorted((TAIL, "vss")):
-            # a dummy tied off the tail: only its overlap and the shared end reach the node
-            roles["dummy"].append(device)
         elif TAIL not in (drain, source) or TAIL in (gate, body) or drain == source:
             raise measure.MeasureError(f"{name} has the tail on {nets}, not one channel end")
         elif gate == "nb_krum":

@@ -813,7 +813,8 @@ pays for its current with less noise. One longer device is not possible, because
 continuous models that signoff loads stop at L = 20.2 um for pfet_01v8 (ngspice found no model
 for L = 40 and 80 um). A stack of W = 0.5 L = 20 units was worse. Two units gave 174.0 e- at
 ss_hot (175.5 e- with holes) and four gave 173.9 e- against 168.8 e- for the single device, all
-on the schematic, with M_N's share up from 9.8 % to 15.3 %. Above about 0.7 MHz the inner node
+from ``signoff sim`` of the noise bench on the schematic of 1fa030f, with M_N's share up from
+9.8 % to 15.3 %. Above about 0.7 MHz the inner node
 is held by the units' gate capacitance, so the top unit alone sets the noise at its own higher
 gm. M_N stays one W = 0.5 L = 20 device.
 
@@ -821,8 +822,8 @@ A single tail device
 --------------------
 
 The tail's share of ENC squared is almost all its upper unit, for the same reason as the stacked
-M_N. One W = 0.5 L = 20 device of the same W/L gave 167.3 e- at ss_hot on the schematic
-(169.1 e- with holes), 1.5 e- less, but it also took the stack's inner node off the tail and
+M_N. One W = 0.5 L = 20 device of the same W/L gave 167.3 e- at ss_hot on the schematic of
+1fa030f (169.1 e- with holes), 1.5 e- less, but it also took the stack's inner node off the tail and
 cost 4.6 deg of CSA phase margin (55.1 deg at ff_hot, 53.4 deg with holes). The tail stays a
 stack.
 
@@ -830,8 +831,8 @@ Power from the local load diode
 -------------------------------
 
 The pixel's PB_LOAD diode and its sink carry 125 nA each, one load unit's current. Stacking
-two units in each halved that branch and saved 0.26 uW at tt on the schematic (8.09 uW, 8.45 uW
-with holes), but the stacked diode and sink also set the loads about 2.7 % low. The input
+two units in each halved that branch and saved 0.26 uW at tt on the schematic of 1fa030f
+(8.09 uW, 8.45 uW with holes), but the stacked diode and sink also set the loads about 2.7 % low. The input
 device then lost gm, and the CSA phase margin fell 0.9 deg at ff_hot with ENC up 1.0 e- at
 ss_hot. Halving the booster's load as well saved another 0.11 uW and cost 2.2 deg more. The
 0.11 uW that the branch itself carries is worth less than what the loads' error costs, so the
@@ -857,8 +858,8 @@ the limit of 40 e- (36.8 e- over the 99 samples of ``make dispersion`` that sign
 on the circuit before). The added dummy also moved every later device's mismatch draw, so the
 30 pixels differed from the earlier run's. The same run found the dummy's new via beside the
 island's VSS tap (via.1a_b, a cut 0.165 um long where the two overlap), and the island's bench
-did not finish in 45 minutes at any corner, which was not looked into further. The
-preamplifier went back to its circuit of 1fa030f.
+did not finish in 45 minutes at any corner ("The island's benches starved at the lower
+priority" below). The preamplifier went back to its circuit of 1fa030f.
 
 Settings against the targets in hole mode
 -----------------------------------------
@@ -874,3 +875,35 @@ gives, each on the extracted channel at its worst corner:
 
 No setting meets both 190 ns and 63 deg. By the budget's slopes Cf and IB_KRUM alone would need
 Cf +0.33 fF and IB_KRUM +1.0 nA on the circuit before, where ENC reaches 179.9 e-.
+
+The island's benches starved at the lower priority
+--------------------------------------------------
+
+``make signoff`` ran every configuration but the channel's at nice 10. In the CI runs of 220d6e8
+and 7b899c4 the island's five benches then got about a tenth of a core each beside the channel's
+eight, and in 220d6e8's run none finished within its 45-minute time-out. In 7b899c4's run, on the
+kept circuit, they were as slow until they were reniced by hand to the channel's priority at
+20 minutes, and they then finished at every corner with 0 errors. The island now runs at the
+channel's priority (e94483b).
+
+The layout fault's patch written for the old Cf
+-----------------------------------------------
+
+The planted layout fault swaps Cf's and Cinj's sizes by a patch of layout/egrix_preamp.py. When
+Cf went to 1.71 um the patch's context no longer matched, so the first CI run of the tried
+circuit (220d6e8's parent, 6af8a38, stopped after the preamplifier's run) ended with the faults
+check in error. The patch was written again for the new size, then restored with the circuit.
+A fault patch has to be checked with ``git apply --check`` after every change to the file that
+it patches.
+
+A dispersion sample voided by time reversal
+-------------------------------------------
+
+One of the 100 samples of ``make dispersion`` on the tried circuit printed d_cosim's "Error:
+time reversal" at 45.07 us with Icarus's shim, and signoff voided it, so the target stopped
+before its record. It is the island's time reversal above, seen here once in 100 samples of the
+single channel. A record written from that run left the sample out, and was withdrawn with the
+circuit. The change to the record's generator was not kept, because it judged the void itself
+instead of taking signoff's verdict, so a voided sample still stops the target and the run has
+to be made again.
+

@@ -51,19 +51,6 @@ def test_roles_and_wiring_of_a_known_subcircuit():
     assert moving == femto(4.4e-16 + 1.3e-17)
 
 
-@pytest.mark.parametrize("line", ["X50 tail VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2",
-                                  "X50 VSS VSS tail VSS sky130_fd_pr__nfet_01v8 w=1 l=2"])
-def test_a_dummy_tied_off_the_tail_keeps_its_role(line):
-    devices = tail.subcircuit(netlist(dict(DEVICES, dummy=line)))[0]
-    assert [device[0] for device in tail.tail_devices(devices)["dummy"]] == ["x50"]
-
-
-def test_a_device_with_its_gate_on_vss_and_its_far_end_elsewhere_fails():
-    devices = tail.subcircuit(netlist(dict(DEVICES, dummy="X50 tail VSS IN VSS sky130_fd_pr__nfet_01v8 w=1 l=2")))[0]
-    with pytest.raises(MeasureError):
-        tail.tail_devices(devices)
-
-
 def test_a_netlist_without_the_tail_fails():
     devices = {key: line.replace("tail", "other") for key, line in DEVICES.items()}
     with pytest.raises(MeasureError):

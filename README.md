@@ -410,7 +410,7 @@ On a fresh machine, from the project's root:
 | `make sim` | builds the logic and the layout and simulates the whole channel at tt, every bench but the mismatch run, and prints its figures |
 | `make headroom` | prints the signal path's headroom at ss_cold and ff_hot with the DAC at -15, 0 and +15, then through a 6000 e- pulse, and the same in hole mode at ss_cold |
 | `make population` | runs the model bench at tt, sets IB_TRIM by the chip's rule from its spreads, trims 100,000 model pixels with the search in Verilator at 330 injections a decision and records the result in doc/population.rst (trim_mc types its IB_TRIM and LSB from this record) |
-| `make dispersion` | runs trim_mc over 100 samples at tt on a seed that CI does not use and records the trimmed and untrimmed spreads with their intervals, the codes and each pixel's step and residual in doc/dispersion.rst (about 4 CPU-hours); a sample that signoff voids is named in the record and left out of its figures, and the target then fails |
+| `make dispersion` | runs trim_mc over 100 samples at tt on a seed that CI does not use and records the trimmed and untrimmed spreads with their intervals, the codes and each pixel's step and residual in doc/dispersion.rst (about 4 CPU-hours) |
 | `make mismatch` | runs the offset bench over 200 fixed-seed samples at tt and records the untrimmed spread with its 95 % interval, beside the model's, in doc/mismatch.rst |
 | `make pulses` | records the preamplifier's pulses and output capacitance at every corner into tests/cases/, for the discriminator's walk bench; rerun after any change to the preamplifier, because goals of signoff/egrix.toml compare the recorded baseline and 6000 e- peak at tt with a fresh run |
 | `make budget` | moves IB_KRUM, IB_DISC and IB_PRE by one step each and adds capacitance across Cf and on the Krummenacher tail, each as a parameter of the benches, and records ToT, ENC, the CSA phase margin, power, headroom, the return and tail_slew_ratio against each in both modes, with the Krummenacher headroom table, in doc/budget.rst (about 50 CPU-minutes on three workers); under each mode's table it solves for the Cf and IB_KRUM that meet 63 deg at ff_hot and 190 ns at ss_hot, and gives the ENC that costs |
