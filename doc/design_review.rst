@@ -1274,8 +1274,9 @@ and on 1fa030f for the kept circuit), in percent of ENC squared:
 
 As T4 expected, the lighter tail moved share from M1 toward the tail and M2, because with less
 capacitance on the tail M1's own noise is partly taken back through M2 and the tail's reaches IN
-through M1. M_N, the tail and M1 together still carry 42 % at ss_hot, and none of them can be
-resized to a lower share within the kit's bins and the phase margin (doc/failures.rst).
+through M1. M_N, the tail and M1 together still carry 42 % at ss_hot. M_N and the tail could not be
+resized to a lower share within the kit's bins and the phase margin (doc/failures.rst), and M1
+is half of the pair, whose area sets the offset.
 The kept circuit's shares are those of the noise budget above.
 
 The attempts at each target that stays missed are in doc/failures.rst ("M_N in stronger
