@@ -203,9 +203,9 @@ Charges are in electrons or in holes, as the mode collects.
 
 .. include:: datasheet_characteristics.rst
 
-The table above is written by benches/datasheet_table.py from the run folders of the CI run of
-c23b229, whose seven configurations ended SIGNOFF PASS, and, for the hole-mode trimmed spread,
-of ``make holes`` on ec6f2c5. The figures below come
+The table above is written by benches/datasheet_table.py from the run folders of the
+clean-clone CI run of 7b899c4, whose seven configurations ended SIGNOFF PASS, and, for the
+hole-mode trimmed spread, of ``make holes`` on 2bc52bd, both on the preamplifier of 1fa030f. The figures below come
 from the records that each row names.
 
 .. list-table::
@@ -220,16 +220,16 @@ from the records that each row names.
      - Source
    * - Threshold spread after trim
      - 100 mismatch samples of ``make dispersion``, IB_TRIM by the rule
-     - 28.5 / 32.4 / 37.6
+     - 27.4 / 31.2 / 36.3
      - not run with POL high
      - e- rms
-     - channel, tt only, doc/dispersion.rst, before the exchange; min and max the 95 % interval
+     - channel, tt only, doc/dispersion.rst on 2bc52bd; min and max the 95 % interval
    * - Threshold spread after trim, as production runs it
      - 100,000 model pixels at 330 injections a decision, IB_TRIM by the rule
      - - / 32.1 / -
      - - / 30.9 / -
      - carriers rms
-     - model, ``make population`` on ec6f2c5 at tt, 99.991 % in range in each mode (doc/population.rst)
+     - model, ``make population`` on 2bc52bd at tt, 99.991 % in range in each mode (doc/population.rst)
    * - Threshold spread before trim
      - 200 samples of ``make mismatch``
      - 347 / 381 / 423
@@ -256,16 +256,16 @@ from the records that each row names.
      - the same
    * - S-curve width, an estimate from .noise
      - 1000 e- threshold, through the discriminator
-     - 137.6 (ff_cold) / 146.6 / 174.2 (ss_hot)
+     - 141.4 (ff_cold) / 147.9 / 175.0 (ss_hot)
      - not run with POL high
      - e- rms
-     - transistors with seeded noise, ``make scurve`` on a1f9f96, before the exchange
+     - transistors with seeded noise, ``make scurve`` on 2bc52bd
    * - Threshold for 1 Hz of noise hits a pixel
      - 
-     - 730 (ff_cold) / 813 / 920 (ss_hot)
+     - 750 (ff_cold) / 833 / 945 (ss_hot)
      - not run with POL high
      - e-
-     - model, ``make scurve`` on a1f9f96, before the exchange
+     - model, ``make scurve`` on 2bc52bd
 
 Noise
 ~~~~~
@@ -320,7 +320,7 @@ scurve bench drives seeded records of the input-referred densities from its own 
 the charge source, and the discriminator's own at VTH) into the extracted channel, and fits the
 S-curve of 1400 injections. The model takes the same densities through the pole of the
 discriminator's rising delay at its least overdrive (egrix/model.py). From ``make scurve`` on
-a1f9f96 (doc/scurve.rst), estimates from .noise:
+2bc52bd (doc/scurve.rst), estimates from .noise:
 
 .. list-table::
    :header-rows: 1
@@ -333,41 +333,41 @@ a1f9f96 (doc/scurve.rst), estimates from .noise:
      - Offset (e-)
      - 1 Hz at (e-)
    * - tt
-     - 148.8
-     - 146.6 +- 5.6
-     - 148.5
-     - -11.5 +- 7.8
-     - 813
+     - 156.2
+     - 147.9 +- 5.7
+     - 152.3
+     - -10.5 +- 8.2
+     - 833
    * - ss_cold
-     - 150.1
-     - 154.2 +- 5.9
-     - 153.6
-     - -10.6 +- 8.0
-     - 836
+     - 159.4
+     - 158.8 +- 6.1
+     - 158.7
+     - -11.4 +- 8.4
+     - 863
    * - ss_hot
-     - 168.4
-     - 174.2 +- 6.6
-     - 169.1
-     - -6.9 +- 9.0
-     - 920
+     - 177.2
+     - 175.0 +- 6.7
+     - 173.7
+     - -6.9 +- 9.3
+     - 945
    * - ff_cold
-     - 135.2
-     - 137.6 +- 5.2
-     - 132.6
-     - -4.3 +- 7.2
-     - 730
+     - 142.2
+     - 141.4 +- 5.4
+     - 136.2
+     - -7.3 +- 7.5
+     - 750
    * - ff_hot
-     - 151.0
-     - 149.9 +- 5.7
-     - 148.0
-     - -6.5 +- 8.0
-     - 813
+     - 158.7
+     - 156.5 +- 6.0
+     - 152.1
+     - -12.7 +- 8.4
+     - 835
 
 The ENC here is the scurve bench's own, its .noise over the peak gain of a 500 e- pulse, and
-lies 2 to 4 e- below the noise bench's, which takes the gain from a smaller step. The offset is
-the 50 % point less that of the same train without noise. The model's Rice rate is 0.91 to
-1.74 times the noise hits counted at 2.5 and 3 ENC, above the count in nine of ten, so its rate
-and its 1 Hz threshold mostly err on the high side.
+lies 0.2 to 0.5 e- above the noise bench's in the CI run of 7b899c4, which takes the gain from a
+smaller step. The offset is the 50 % point less that of the same train without noise. The
+model's Rice rate is 0.78 to 1.53 times the noise hits counted at 2.5 and 3 ENC, above the count
+in eight of ten, so its rate and its 1 Hz threshold mostly err on the high side.
 
 Threshold shift with more leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -574,29 +574,46 @@ the tail current at tt, 0.97 to 1.96 over the corners (tail_slew_ratio).
 The design aims are an undershoot of at most 10 % and a second lobe under 25 %, and both are
 missed (signoff/pending, damping).
 
-The same return sets the channel's rate. ``make rate`` on 7f0d1e5 measured on transistors at tt,
-every block extracted (doc/rate.rst):
+The same return sets the channel's rate. ``make rate`` on 2bc52bd measured it on transistors at
+tt, every block extracted, in both modes (doc/rate.rst, doc/rate_holes.rst):
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 50 25 25
 
    * - Figure
-     - tt
-   * - Double-pulse resolution, a second 6000 e- hit counted with its threshold within 10 %
-     - 434 ns
-   * - Second hit's threshold, 190 ns after a 6000 e- hit (the shortest counted) and at 360 ns
-     - +208 %, -34 %
-   * - Count rate at 10 % loss, Poisson train of 6000 e- hits
+     - Electrons, tt
+     - Holes, tt
+   * - Double-pulse resolution, a second 6000-carrier hit counted with its threshold within 10 %
+     - 550 ns
+     - 369 ns
+   * - Second hit's threshold at 190 ns after a 6000-carrier hit (the shortest counted)
+     - +213 %
+     - +73 %
+   * - Second hit's threshold at the return's deepest point
+     - -37 % at 360 ns
+     - -19 % at 320 ns
+   * - Second hit's threshold at the return's second lobe
+     - +11.5 % at 525 ns
+     - +6.2 % at 450 ns
+   * - Count rate at 10 % loss, Poisson train of 6000-carrier hits
      - 0.69 MHz
+     - 0.63 MHz
    * - Dead time, paralysable model fitted to the losses
      - 149 ns
+     - 163 ns
+
+In electron mode the second lobe of the return rings past the 10 % tolerance, so the resolution
+is set there, at 550 ns, and not where the undershoot comes back within it (about 437 ns, between
+the grid's 425 and 450 ns). On 7f0d1e5, before the polarity exchange was drawn, the lobe reached
++9.6 % at 500 ns and the resolution was 434 ns; which change since then moved the lobe was not
+looked into. In hole mode the return's overshoot and lobe are smaller (the damping rows), and the
+resolution is 369 ns.
 
 Curves
 ------
 
-The curves show electron mode. Those of ``make datasheet`` were made before the polarity
-exchange was drawn and were not made again.
+The curves show electron mode, and the rate plots both modes.
 
 .. figure:: datasheet_tot.png
 
@@ -605,12 +622,12 @@ exchange was drawn and were not made again.
 .. figure:: datasheet_s_curve.png
 
    S-curve at a 1000 e- threshold at tt, transistors with seeded noise from .noise
-   (``make scurve`` on a1f9f96), its fit and the model's.
+   (``make scurve`` on 2bc52bd), its fit and the model's.
 
 .. figure:: datasheet_noise_hits.png
 
    Noise-hit rate a pixel against threshold at tt and ss_hot, the model and the counts on
-   transistors (``make scurve`` on a1f9f96), estimates from .noise.
+   transistors (``make scurve`` on 2bc52bd), estimates from .noise.
 
 .. figure:: datasheet_noise.png
 
@@ -629,11 +646,15 @@ exchange was drawn and were not made again.
    The second hit's threshold against its interval after a 6000 e- hit, and the counted rate
    of Poisson trains, transistors at tt (``make rate``).
 
+.. figure:: datasheet_rate_holes.png
+
+   The same with POL high, after a 6000 h+ hit (``make rate``).
+
 .. figure:: layout_preamp.png
 
    The drawn preamplifier, made by layout/render_png.py from layout/egrix_preamp.py.
 
-The plots come from `make datasheet` on the tree of commit 7f950d6, which runs the model bench
+The plots come from `make datasheet` on the tree of commit 2bc52bd, which runs the model bench
 and benches/datasheet.py at tt with `signoff sim` on the channel with every drawn block
 extracted, and draws them with benches/datasheet_plots.py. The model converts the DAC's trip
 shifts to electrons with the threshold's own slope from the dac bench's search, so its LSB
@@ -792,7 +813,7 @@ and no IN couples to HIT, INJ, INJ_EN or a trim line.
 
 POL runs beside the other shared lines to every pixel's discriminator. In hole mode the same
 bench, with POL high and hole mode's settings, gives the figures below (``make holes`` on
-ec6f2c5, doc/holes.rst). The disturbance is then a neighbour's OUT falling below its baseline,
+2bc52bd, doc/holes.rst). The disturbance is then a neighbour's OUT falling below its baseline,
 toward its threshold, in holes.
 
 .. list-table::
@@ -813,10 +834,10 @@ toward its threshold, in holes.
      - 0
    * - Largest disturbance at a neighbour's OUT, holes
      - 14.3
-     - 15.9
-     - 19.0
+     - 15.8
+     - 18.8
      - 11.2
-     - 13.5
+     - 13.4
    * - Island power, uW
      - 30.2
      - 26.5

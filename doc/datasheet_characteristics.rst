@@ -1,4 +1,4 @@
-.. Written by benches/datasheet_table.py from the CI run of c23b229 and make holes. Edit the generator, not this file.
+.. Written by benches/datasheet_table.py from the CI run of 7b899c4 and make holes. Edit the generator, not this file.
 
 .. list-table::
    :header-rows: 1

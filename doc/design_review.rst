@@ -531,7 +531,11 @@ figures at all five.
        of the target and a residual below the search charge from -14 to 183 e-.
      - The chip's rule sets IB_TRIM (R57, R58), the bias diodes that scale every step of a
        pixel were stacked (P2), and the search waits for the DAC to settle (P3). The same 100
-       samples on the final tree: 32.4 e- rms (28.5 to 37.6 e-), one pixel outside half an LSB of the target and a residual from 1 to 113 e-.
+       samples on the tree of 2bc52bd: 31.2 e- rms (27.4 to 36.3 e-), nine pixels outside
+       half an LSB of the target and a residual from 5 to 135 e-, with the trimmed mean at
+       983.6 e- (999.7 e- on 3c332aa's tree, before the charge was read without the step
+       source's standing current, a change of 15 e- in the calibration's charge,
+       doc/failures.rst; how much of the 16 e- that change makes was not measured).
      - the dispersion rows, ``make dispersion`` (doc/dispersion.rst)
    * - R53
      - serious
@@ -546,7 +550,8 @@ figures at all five.
      - The untrimmed spread was judged on one favourable 30-sample draw.
      - The README, the datasheet and doc/failures.rst quote it from the 200-sample record
        (381 e-, 347 to 423 e-, doc/mismatch.rst, on the tree of 7e56a99) and from the 100
-       samples of ``make dispersion`` (381 e-, 335 to 443 e-), each with its interval, beside CI's 30.
+       samples of ``make dispersion`` (375 e-, 329 to 435 e-, on 2bc52bd), each with its interval,
+       beside CI's 30.
      - ``make mismatch``, ``make dispersion``
    * - R55
      - moderate
@@ -635,7 +640,7 @@ figures at all five.
      - The single channel's cosimulation wrapper changes the code 2 us after its injection, and
        the next injection still comes 21 us after inject falls (19 us between production's
        injections). Over the 100 samples of ``make dispersion`` every code and trimmed threshold
-       was the same as with 20 us (doc/dispersion.rst on 61aa526 against 3c332aa), and the
+       was the same as with 20 us (the record of ``make dispersion`` committed in 61aa526 against that of 3c332aa), and the
        search transient fell from 26.5 to 15.5 s of CPU a sample. The island's wrapper takes
        the same 2 us (its time reversal, doc/failures.rst, came with 20 us too). Every bench
        takes the slot's length from egrix/search.py.
@@ -710,7 +715,7 @@ Review of the tester's noise
 A tester sees a pixel's noise as the width of its S-curve and as hits with no charge, both
 through the discriminator's large-signal decision. R61 and V3 to V6 of the plan are taken into
 the design as below, and N1 to N4 were met on the way. The figures come from ``make scurve`` on
-a1f9f96 (doc/scurve.rst: 1400 injections at every corner on six workers, the model bench beside
+2bc52bd (doc/scurve.rst: 1400 injections at every corner on six workers, the model bench beside
 it), from two earlier ``signoff sim`` runs of the scurve bench at tt with 1300 injections on
 eight workers on the working tree that became f9a6a6d, and from the probes named in each entry,
 all on the channel with every drawn block extracted. Every noise figure is an estimate from
@@ -734,20 +739,20 @@ all on the channel with every drawn block extracted. Every noise figure is an es
        referred to OUT below the first stage's unity gain, through one pole at 1/(2 pi) of the
        rising delay at the least overdrive that fires (1.59 MHz at tt). The threshold's own
        pulse passes the same pole. The width is sigma over the filtered peak gain, and Rice's
-       rate at the threshold's level gives the noise hits (1.1e-3 Hz a trimmed pixel at tt,
-       1 Hz at 813 e-). Over the five corners the model's width lies within -3.7 % to +1.3 %
-       of the transistors' (146.6 to 174.2 e-), and its rate 0.91 to 1.74 times the counts at
-       2.5 and 3 ENC (68 to 156 hits each).
+       rate at the threshold's level gives the noise hits (3.1e-3 Hz a trimmed pixel at tt,
+       1 Hz at 833 e-). Over the five corners the model's width lies within -3.6 % to +2.9 %
+       of the transistors' (141.4 to 175.0 e-), and its rate 0.78 to 1.53 times the counts at
+       2.5 and 3 ENC (67 to 144 hits each).
      - scurve bench and its goals at tt, ``make scurve``
    * - V3
      - serious
      - A one-way train of charge steps lowers OUT's baseline through the slow loop, so the
        S-curve's 50 % point reads high.
      - Each injection goes back 0.5 us later, and the next comes 1.4 us after it. The offset is
-       taken against the same train with the noise records left out: -4.3 to -11.5 e- at the
-       five corners, each +- 7 to 9 e-, and +14.0 and -13.7 e- in the two runs at tt with 1300
+       taken against the same train with the noise records left out: -6.9 to -12.7 e- at the
+       five corners, each +- 7.5 to 9.3 e-, and +14.0 and -13.7 e- in the two runs at tt with 1300
        injections. The model takes no offset (egrix/model.py), which these runs do not
-       contradict one by one, though their mean is about -8 e-.
+       contradict one by one, though their mean is about -10 e-.
      - scurve_offset, ``make scurve``
    * - V4
      - moderate
@@ -1197,10 +1202,14 @@ model bench at tt), and the clean-clone CI run of 220d6e8 trimmed CI's 30 sample
 against the limit of 40 e-. The added dummy also moved every later device's mismatch draw, so
 the 30 pixels were not the same as before (an untrimmed spread of 356 e- against 385 e-). Over
 ``make dispersion``'s 100 other samples the spread was 36.8 e- (32.3 to 42.8 e-, 99 samples)
-against 32.4 e- on the kept circuit. The same run put the island's new via beside the island's
+against 31.2 e- on the kept circuit (``make dispersion`` on 2bc52bd). The same run put the island's new via beside the island's
 own VSS tap, a via.1a_b error, and the island's bench did not finish within its 45 minutes at any
-corner. The preamplifier therefore keeps the circuit of 1fa030f, its records stand, and the
-targets and the return's aims stay in signoff/pending with the kept circuit's figures.
+corner. The preamplifier therefore keeps the circuit of 1fa030f, and the targets and the return's
+aims stay in signoff/pending with the kept circuit's figures. Its records were made again on the
+tree of 2bc52bd: make pulses (the recorded pulses came out unchanged), make population, make
+rate in both modes, make scurve at every corner, make holes, make dispersion, make headroom
+(the table under Headroom below) and make datasheet, with the datasheet's table of
+characteristics written again from the CI run of 7b899c4.
 
 The electrons' ToT rose by 9.6 ns, more than Cf's 5 ns, because the lighter tail no longer lends
 the discharge its lag at the threshold (doc/failures.rst). The kept circuit with IB_KRUM at
@@ -1278,6 +1287,38 @@ through M1. M_N, the tail and M1 together still carry 42 % at ss_hot. M_N and th
 resized to a lower share within the kit's bins and the phase margin (doc/failures.rst), and M1
 is half of the pair, whose area sets the offset.
 The kept circuit's shares are those of the noise budget above.
+
+The final preamplifier is therefore the kept circuit, and its tail criterion stands as before. The
+tail bench of the clean-clone CI run of 7b899c4 prints, at every corner on the extracted channel:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tail_slew_ratio
+     - tail_coupling
+   * - tt
+     - 1.48
+     - 0.130
+   * - ss_cold
+     - 1.43
+     - 0.105
+   * - ss_hot
+     - 0.97
+     - 0.127
+   * - ff_cold
+     - 1.96
+     - 0.139
+   * - ff_hot
+     - 1.41
+     - 0.155
+
+The ratio is above 1 at every corner but ss_hot, the most at ff_cold, where the undershoot is
+worst (42.6 %). The tail bench's waveforms at ff_cold in that run (a 6000 e- step at 100 ns)
+show OUT peaking 143.6 mV above its baseline and undershooting to -61.6 mV at 300 ns. The tail
+node peaks 82.6 mV above its rest, is still 24.9 mV high when OUT crosses its baseline at
+235 ns, and falls 10.8 mV below its rest at 336 ns; OUT's second lobe is 11.0 mV at 454 ns, and
+OUT stays within 1 mV of its baseline after 650 ns.
 
 The attempts at each target that stays missed are in doc/failures.rst ("M_N in stronger
 inversion", "A single tail device", "Power from the local load diode", "The lighter tail costs
@@ -1362,14 +1403,15 @@ the offset bench against the model.
 Headroom
 --------
 
-``make headroom`` on the tree of commit da3f187 (benches/headroom.py on the schematic, whose
-operating point the extracted blocks do not move) gives \|Vds\| - \|Vdsat\| in mV of every signal-path device that should
-be saturated, with VTH tuned for a 1000 e- threshold at each code. Of a series stack it lists the
-device at the drain end, and of a group of equal units the smallest.
+``make headroom`` on the tree of commit 2bc52bd (benches/headroom.py on the schematic, whose
+operating point the extracted blocks do not move) gives \|Vds\| - \|Vdsat\| in mV of every
+signal-path device that should be saturated, with VTH tuned for a 1000-carrier threshold at each
+code, in electron mode at ss_cold and ff_hot and with POL high at ss_cold, where OUT falls toward
+the input cascode's edge. Of a series stack it lists the device at the drain end, and of a group
+of equal units the smallest.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 10 10 10 10 10
 
    * - Device
      - ss_cold -15
@@ -1378,6 +1420,9 @@ device at the drain end, and of a group of equal units the smallest.
      - ff_hot -15
      - ff_hot 0
      - ff_hot +15
+     - ss_cold holes -15
+     - ss_cold holes 0
+     - ss_cold holes +15
    * - xpreamp.xminput
      - 422
      - 422
@@ -1385,34 +1430,49 @@ device at the drain end, and of a group of equal units the smallest.
      - 296
      - 296
      - 296
+     - 422
+     - 422
+     - 422
    * - xpreamp.xmcascode
-     - 200
-     - 200
-     - 200
+     - 201
+     - 201
+     - 201
      - 301
      - 301
      - 301
+     - 221
+     - 221
+     - 221
    * - xpreamp.xmbooster
-     - 1196
-     - 1196
-     - 1196
-     - 963
-     - 963
-     - 963
+     - 1194
+     - 1194
+     - 1194
+     - 964
+     - 964
+     - 964
+     - 1194
+     - 1194
+     - 1194
    * - xpreamp.xmbooster_load
-     - 54.4
-     - 54.4
-     - 54.4
-     - 621
-     - 621
-     - 621
+     - 58.7
+     - 58.7
+     - 58.7
+     - 620
+     - 620
+     - 620
+     - 59.2
+     - 59.2
+     - 59.2
    * - xpreamp.xm1
-     - 426
-     - 426
-     - 426
+     - 425
+     - 425
+     - 425
      - 236
      - 236
      - 236
+     - 411
+     - 411
+     - 411
    * - xpreamp.xm2
      - 363
      - 363
@@ -1420,6 +1480,9 @@ device at the drain end, and of a group of equal units the smallest.
      - 740
      - 740
      - 740
+     - 342
+     - 342
+     - 342
    * - xpreamp.xmtail1
      - 62.4
      - 62.4
@@ -1427,6 +1490,9 @@ device at the drain end, and of a group of equal units the smallest.
      - 136
      - 136
      - 136
+     - 73.2
+     - 73.2
+     - 73.2
    * - xpreamp.xmhalf1
      - 890
      - 890
@@ -1434,86 +1500,152 @@ device at the drain end, and of a group of equal units the smallest.
      - 746
      - 746
      - 746
+     - 892
+     - 892
+     - 892
    * - xpreamp.xmn
-     - 873
-     - 873
-     - 873
-     - 1312
-     - 1312
-     - 1312
+     - 874
+     - 874
+     - 874
+     - 1311
+     - 1311
+     - 1311
+     - 870
+     - 870
+     - 870
+   * - xpreamp.xmload_diode
+     - 1010
+     - 1010
+     - 1010
+     - 885
+     - 885
+     - 885
+     - 1010
+     - 1010
+     - 1010
+   * - xpreamp.xmload_sink
+     - 142
+     - 142
+     - 142
+     - 586
+     - 586
+     - 586
+     - 142
+     - 142
+     - 142
    * - xpreamp.xmload1 to 25
-     - 565
-     - 565
-     - 565
-     - 913
-     - 913
-     - 913
+     - 568
+     - 568
+     - 568
+     - 912
+     - 912
+     - 912
+     - 548
+     - 548
+     - 548
    * - xdisc.xm1
-     - 474
-     - 490
-     - 496
-     - 283
-     - 301
-     - 310
+     - 475
+     - 489
+     - 495
+     - 282
+     - 299
+     - 307
+     - 503
+     - 498
+     - 486
    * - xdisc.xm2
-     - 227
+     - 230
      - 264
-     - 252
-     - 617
-     - 658
-     - 646
+     - 253
+     - 622
+     - 660
+     - 650
+     - 228
+     - 244
+     - 215
    * - xdisc.xla
-     - 776
-     - 788
-     - 773
-     - 1222
-     - 1235
-     - 1218
+     - 778
+     - 789
+     - 774
+     - 1227
+     - 1239
+     - 1224
+     - 752
+     - 765
+     - 750
    * - xdisc.xlb
      - 1018
      - 1012
      - 1018
-     - 884
-     - 877
-     - 884
+     - 882
+     - 876
+     - 883
+     - 1022
+     - 1017
+     - 1022
    * - xdisc.xpu
      - 1508
-     - 1510
      - 1509
+     - 1508
      - 1832
      - 1834
-     - 1833
+     - 1834
+     - 1503
+     - 1504
+     - 1504
    * - xdisc.xpr
-     - 393
-     - 393
-     - 393
-     - 974
-     - 974
-     - 974
+     - 392
+     - 392
+     - 392
+     - 976
+     - 976
+     - 976
+     - 373
+     - 373
+     - 373
    * - xdisc.xnb
-     - 601
-     - 601
-     - 601
-     - 1081
-     - 1081
-     - 1081
+     - 600
+     - 600
+     - 600
+     - 1083
+     - 1083
+     - 1083
+     - 588
+     - 588
+     - 588
    * - xdisc.xt1 to 10
-     - 102
-     - 89.8
+     - 100
+     - 88.9
      - 80.1
-     - 166
-     - 151
-     - 139
+     - 165
+     - 152
+     - 141
+     - 80.3
+     - 87.0
+     - 95.6
    * - xtrim.xu, the units that are on
      - 103
      - off
-     - 61.9
-     - 177
+     - 66.0
+     - 179
      - off
-     - 133
+     - 139
+     - 57.0
+     - off
+     - 90.4
 
-The smallest is the booster's load at ss_cold, 54.4 mV (doc/failures.rst), so every device keeps
-at least 50 mV. The DAC's units carry no current at code 0.
+The smallest is the booster's load at ss_cold, 58.7 mV with electrons and 59.2 mV with holes
+(doc/failures.rst), and with POL high at code -15 the DAC's largest units keep 57.0 mV, so every
+device keeps at least 50 mV at idle. The DAC's units carry no current at code 0.
+
+The same bench follows the devices through a 6000-carrier pulse at code 0. At ss_cold the least
+margin in the pulse is 54.3 mV (the booster's load) with electrons and 55.6 mV with holes. At
+ff_hot, where OUT swings 152.8 mV, the discriminator's input device XM1, whose gate is OUT in
+electron mode, falls to -55.1 mV: its source follows OUT up while the clamps hold its drain,
+TRIM_A, near the trip point, so it leaves saturation only while OUT is well past the threshold
+and the pair has already switched. At the trailing crossing OUT is back at VTH, where XM1's
+margin is its idle 299 mV. Of the preamplifier's devices the least in that pulse is the tail's,
+126.2 mV, past the baseline.
 
 The simulations moved these figures of the plan. The input device is 10/0.3 at 3.1 uA, with 25
 load units of 125 nA, and the booster takes one unit. Cf is 1.65 um square (6.5 fF at tt), the

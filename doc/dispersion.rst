@@ -4,10 +4,10 @@ Trimmed threshold spread on transistors
 .. Written by make dispersion through benches/dispersion_record.py. Edit the generator, not this file.
 
 The trim_mc bench ran 100 mismatch samples at tt (signoff's seed 20261, which CI does not use)
-on the tree of 61aa526, the channel as signoff/egrix.toml builds it with every drawn block
+on the tree of 2bc52bd, the channel as signoff/egrix.toml builds it with every drawn block
 extracted. Each sample is one pixel. The tester's set-up tunes VTH on the nominal pixel, the
 search runs through the logic on transistors with one injection a decision, IB_TRIM is 8.79 nA
-and the search charge is the target plus half of an LSB of 104.54 e- (1052.27 e-). The 95 %
+and the search charge is the target plus half of an LSB of 105.09 e- (1052.55 e-). The 95 %
 interval of each sigma is the chi-square interval of the sample sigma.
 
 Results
@@ -20,28 +20,28 @@ Results
      - Value
      - 95 % interval
    * - Trimmed spread (e- rms)
-     - 32.4
-     - 28.5 to 37.6
+     - 31.2
+     - 27.4 to 36.3
    * - Untrimmed spread (e- rms)
-     - 381
-     - 335 to 443
+     - 375
+     - 329 to 435
    * - Trimmed mean (e-)
-     - 999.7
+     - 983.6
      - 
    * - Largest code magnitude
      - 10
      - 
    * - Pixels outside half an LSB of the target
-     - 1 of 100
+     - 9 of 100
      - 
    * - Residual below the search charge (e-)
-     - 1 to 113
+     - 5 to 135
      - 
    * - Step per code, mean (e-)
-     - 101.5
+     - 102.1
      - 
    * - Step per code, relative spread (%)
-     - 9.3
+     - 10.4
      - 
    * - Pixels out of range
      - 0
@@ -63,8 +63,8 @@ Codes
    * - Code
      - -10
      - -8
-     - -7
      - -6
+     - -5
      - -4
      - -3
      - -2
@@ -77,25 +77,23 @@ Codes
      - +5
      - +6
      - +7
-     - +8
    * - Pixels
+     - 1
+     - 1
      - 2
-     - 1
-     - 5
-     - 1
-     - 6
-     - 7
-     - 8
-     - 9
-     - 14
-     - 5
-     - 16
      - 7
      - 6
+     - 11
      - 8
+     - 8
+     - 11
+     - 10
+     - 15
+     - 4
+     - 4
+     - 3
+     - 7
      - 2
-     - 2
-     - 1
 
 Pixels
 ------
@@ -110,602 +108,602 @@ Pixels
      - Step (e-)
      - Residual (e-)
    * - 1
+     - 1163.6
+     - -2
+     - 939.7
+     - 111.9
+     - 112.8
+   * - 2
+     - 968.2
+     - 0
+     - 947.9
+     - 
+     - 104.6
+   * - 3
+     - 1132.1
+     - -1
+     - 1033.2
+     - 98.8
+     - 19.3
+   * - 4
+     - 1220.8
+     - -2
+     - 982.7
+     - 119.1
+     - 69.9
+   * - 5
+     - 784.6
+     - +2
+     - 959.9
+     - 87.6
+     - 92.7
+   * - 6
+     - 1280.5
+     - -3
+     - 925.4
+     - 118.4
+     - 127.2
+   * - 7
+     - 1964.2
+     - -8
+     - 917.7
+     - 130.8
+     - 134.9
+   * - 8
+     - 1324.4
+     - -3
+     - 1018.1
+     - 102.1
+     - 34.4
+   * - 9
+     - 152.9
+     - +7
+     - 967.5
+     - 116.4
+     - 85.0
+   * - 10
+     - 1355.8
+     - -3
+     - 1034.1
+     - 107.2
+     - 18.4
+   * - 11
+     - 1069.0
+     - -1
+     - 966.9
+     - 102.1
+     - 85.7
+   * - 12
+     - 881.4
+     - +1
+     - 961.5
+     - 80.1
+     - 91.0
+   * - 13
+     - 1201.6
+     - -2
+     - 982.6
+     - 109.5
+     - 69.9
+   * - 14
      - 1214.6
      - -2
-     - 1016.1
-     - 99.3
-     - 36.2
-   * - 2
-     - 934.0
-     - +1
-     - 1014.9
-     - 80.9
-     - 37.4
-   * - 3
-     - 876.3
-     - +2
-     - 1045.0
-     - 84.3
-     - 7.3
-   * - 4
-     - 778.5
-     - +2
-     - 959.2
-     - 90.3
-     - 93.1
-   * - 5
-     - 1103.4
-     - -1
-     - 992.1
-     - 111.3
-     - 60.2
-   * - 6
-     - 507.6
-     - +5
-     - 1009.4
-     - 100.3
-     - 42.9
-   * - 7
-     - 1005.8
-     - 0
-     - 992.1
-     - 
-     - 60.2
-   * - 8
-     - 1027.2
-     - 0
-     - 1006.2
-     - 
-     - 46.1
-   * - 9
-     - 799.6
-     - +2
-     - 994.0
-     - 97.2
-     - 58.3
-   * - 10
-     - 1695.8
-     - -7
-     - 967.4
-     - 104.1
-     - 84.8
-   * - 11
-     - 785.5
-     - +2
-     - 960.4
-     - 87.5
-     - 91.9
-   * - 12
-     - 1095.6
-     - -1
-     - 987.7
-     - 107.8
-     - 64.5
-   * - 13
-     - 952.6
-     - +1
-     - 1035.9
-     - 83.2
-     - 16.4
-   * - 14
-     - 1246.7
-     - -3
-     - 958.8
-     - 96.0
-     - 93.5
+     - 999.3
+     - 107.7
+     - 53.3
    * - 15
-     - 1360.1
-     - -3
-     - 1038.9
-     - 107.1
-     - 13.3
-   * - 16
-     - 981.9
-     - 0
-     - 961.9
-     - 
-     - 90.4
-   * - 17
-     - 982.2
-     - 0
-     - 964.4
-     - 
-     - 87.9
-   * - 18
-     - 299.1
-     - +7
-     - 996.2
-     - 99.6
-     - 56.1
-   * - 19
-     - 409.7
-     - +5
-     - 957.4
-     - 109.5
-     - 94.9
-   * - 20
-     - 1011.2
-     - 0
-     - 992.0
-     - 
-     - 60.3
-   * - 21
-     - 688.1
-     - +4
-     - 1040.0
-     - 88.0
-     - 12.3
-   * - 22
-     - 352.7
-     - +6
-     - 967.6
-     - 102.5
-     - 84.7
-   * - 23
-     - 452.5
-     - +5
-     - 961.3
-     - 101.8
-     - 90.9
-   * - 24
-     - 1161.2
-     - -2
-     - 957.4
-     - 101.9
-     - 94.9
-   * - 25
-     - 1205.8
-     - -2
-     - 969.7
-     - 118.1
-     - 82.5
-   * - 26
-     - 723.1
-     - +3
-     - 1024.2
-     - 100.4
-     - 28.1
-   * - 27
-     - 1686.8
-     - -7
-     - 957.6
-     - 104.2
-     - 94.7
-   * - 28
-     - 1721.2
-     - -7
-     - 994.6
-     - 103.8
-     - 57.7
-   * - 29
-     - 1327.3
-     - -3
-     - 1007.7
-     - 106.5
-     - 44.5
-   * - 30
-     - 1225.7
-     - -2
-     - 1020.4
-     - 102.7
-     - 31.9
-   * - 31
-     - 498.4
-     - +5
-     - 1041.2
-     - 108.6
-     - 11.1
-   * - 32
-     - 860.1
-     - +2
-     - 1048.2
-     - 94.0
-     - 4.1
-   * - 33
-     - 1385.5
-     - -4
-     - 974.3
-     - 102.8
-     - 78.0
-   * - 34
-     - 945.8
-     - +1
-     - 1031.7
-     - 85.8
-     - 20.6
-   * - 35
-     - 827.3
-     - +2
-     - 1022.6
-     - 97.7
-     - 29.6
-   * - 36
-     - 1045.4
-     - 0
-     - 1027.9
-     - 
-     - 24.3
-   * - 37
-     - 484.7
-     - +5
-     - 1007.1
-     - 104.5
-     - 45.1
-   * - 38
-     - 1556.0
+     - 1723.6
      - -6
-     - 959.4
-     - 99.4
-     - 92.9
-   * - 39
-     - 764.7
-     - +2
-     - 959.1
-     - 97.2
-     - 93.2
-   * - 40
-     - 1425.4
-     - -4
-     - 963.2
-     - 115.6
-     - 89.1
-   * - 41
-     - 396.5
-     - +7
-     - 1027.2
-     - 90.1
-     - 25.1
-   * - 42
-     - 1170.2
-     - -1
-     - 1047.8
-     - 122.4
-     - 4.5
-   * - 43
-     - 1038.8
-     - 0
-     - 1025.7
-     - 
-     - 26.6
-   * - 44
-     - 239.0
-     - +6
-     - 984.2
-     - 124.2
-     - 68.0
-   * - 45
-     - 621.8
-     - +4
-     - 1051.2
-     - 107.4
-     - 1.1
-   * - 46
-     - 1356.0
+     - 1047.4
+     - 112.7
+     - 5.2
+   * - 16
+     - 1285.5
      - -3
-     - 1049.8
-     - 102.0
-     - 2.4
-   * - 47
-     - 247.4
-     - +8
-     - 1029.9
-     - 97.8
-     - 22.3
-   * - 48
-     - 1665.5
-     - -7
-     - 962.8
-     - 100.4
-     - 89.4
-   * - 49
-     - 973.0
+     - 962.3
+     - 107.8
+     - 90.3
+   * - 17
+     - 1259.9
+     - -2
+     - 1020.3
+     - 119.8
+     - 32.3
+   * - 18
+     - 362.1
+     - +5
+     - 965.1
+     - 120.6
+     - 87.5
+   * - 19
+     - 484.5
+     - +5
+     - 1016.5
+     - 106.4
+     - 36.1
+   * - 20
+     - 1034.7
      - 0
-     - 955.9
+     - 1021.4
      - 
-     - 96.4
-   * - 50
-     - 676.7
-     - +3
-     - 961.3
-     - 94.8
-     - 91.0
-   * - 51
-     - 963.5
+     - 31.1
+   * - 21
+     - 882.6
      - +1
-     - 1040.7
-     - 77.2
-     - 11.6
-   * - 52
-     - 1415.9
-     - -4
-     - 999.2
-     - 104.2
-     - 53.1
-   * - 53
-     - 849.0
-     - +2
-     - 1026.9
-     - 89.0
-     - 25.3
-   * - 54
-     - 661.0
-     - +4
-     - 1045.2
-     - 96.0
-     - 7.1
-   * - 55
-     - 1108.2
-     - -1
-     - 1002.3
-     - 105.9
-     - 50.0
-   * - 56
-     - 1243.0
-     - -2
-     - 1032.6
-     - 105.2
-     - 19.7
-   * - 57
-     - 987.4
-     - 0
-     - 967.8
-     - 
-     - 84.5
-   * - 58
-     - 687.9
-     - +3
-     - 976.9
-     - 96.4
-     - 75.3
-   * - 59
-     - 978.3
-     - 0
-     - 957.4
-     - 
-     - 94.8
-   * - 60
-     - 573.6
-     - +5
-     - 1031.7
-     - 91.6
-     - 20.6
-   * - 61
-     - 1177.2
-     - -2
-     - 938.9
-     - 119.2
-     - 113.4
-   * - 62
-     - 590.5
-     - +5
-     - 1035.1
-     - 88.9
-     - 17.1
-   * - 63
-     - 1067.5
-     - -1
-     - 963.3
-     - 104.1
-     - 89.0
-   * - 64
-     - 638.7
-     - +4
-     - 1045.4
-     - 101.7
-     - 6.8
-   * - 65
-     - 600.3
-     - +4
-     - 1027.1
-     - 106.7
-     - 25.2
-   * - 66
-     - 1036.5
-     - 0
-     - 1017.1
-     - 
-     - 35.2
-   * - 67
-     - 1234.4
-     - -2
-     - 1006.8
-     - 113.8
-     - 45.4
-   * - 68
-     - 810.2
-     - +2
-     - 1033.9
-     - 111.9
-     - 18.4
-   * - 69
-     - 1400.0
-     - -4
-     - 987.9
-     - 103.0
-     - 64.4
-   * - 70
-     - 1196.5
-     - -2
-     - 962.2
-     - 117.2
-     - 90.0
-   * - 71
-     - 521.9
-     - +5
-     - 980.0
-     - 91.6
-     - 72.3
-   * - 72
-     - 1066.5
-     - -1
-     - 959.6
-     - 107.0
-     - 92.7
-   * - 73
-     - 1260.7
-     - -3
-     - 951.2
-     - 103.1
-     - 101.0
-   * - 74
-     - 766.7
-     - +2
-     - 955.9
-     - 94.6
-     - 96.4
-   * - 75
-     - 864.9
-     - +2
-     - 1046.1
-     - 90.6
-     - 6.2
-   * - 76
-     - 2078.9
-     - -10
-     - 1026.5
-     - 105.2
-     - 25.8
-   * - 77
-     - 688.0
-     - +3
-     - 972.9
-     - 94.9
-     - 79.4
-   * - 78
-     - 1317.2
-     - -3
-     - 990.4
-     - 108.9
-     - 61.9
-   * - 79
-     - 870.1
-     - +2
-     - 1051.5
-     - 90.7
-     - 0.7
-   * - 80
-     - 1366.2
-     - -4
-     - 951.7
-     - 103.6
-     - 100.6
-   * - 81
-     - 1035.7
-     - 0
-     - 1010.7
-     - 
-     - 41.6
-   * - 82
-     - 819.4
-     - +2
-     - 1021.0
-     - 100.8
-     - 31.3
-   * - 83
-     - 750.4
-     - +3
-     - 1024.2
-     - 91.2
-     - 28.1
-   * - 84
-     - 525.8
-     - +4
-     - 959.5
-     - 108.4
-     - 92.7
-   * - 85
-     - 805.9
-     - +2
-     - 1008.6
-     - 101.4
-     - 43.6
-   * - 86
-     - 1125.4
-     - -1
-     - 1029.1
-     - 96.3
-     - 23.2
-   * - 87
-     - 769.2
-     - +2
-     - 968.3
-     - 99.6
-     - 84.0
-   * - 88
-     - 995.8
-     - 0
-     - 969.9
-     - 
+     - 964.9
      - 82.4
-   * - 89
-     - 1143.7
-     - -1
-     - 1034.4
-     - 109.3
-     - 17.8
-   * - 90
-     - 747.2
-     - +3
-     - 1009.9
      - 87.6
-     - 42.3
-   * - 91
-     - 1995.4
-     - -10
-     - 1016.3
-     - 97.9
-     - 36.0
-   * - 92
-     - 698.7
-     - +3
-     - 1018.0
-     - 106.5
-     - 34.2
-   * - 93
-     - 1085.9
-     - -1
-     - 970.5
-     - 115.3
-     - 81.8
-   * - 94
-     - 827.1
-     - +2
-     - 1048.2
-     - 110.5
-     - 4.1
-   * - 95
-     - 1751.7
-     - -7
-     - 965.5
-     - 112.3
-     - 86.8
-   * - 96
-     - 916.5
+   * - 22
+     - 935.0
      - +1
-     - 1028.7
-     - 112.2
-     - 23.5
-   * - 97
-     - 1028.2
-     - 0
-     - 1009.1
-     - 
-     - 43.1
-   * - 98
-     - 1928.4
-     - -8
-     - 1035.3
-     - 111.6
-     - 16.9
-   * - 99
-     - 1414.6
+     - 1028.3
+     - 93.3
+     - 24.2
+   * - 23
+     - 700.2
+     - +3
+     - 1012.8
+     - 104.2
+     - 39.7
+   * - 24
+     - 1469.4
      - -4
-     - 1000.0
-     - 103.7
-     - 52.2
-   * - 100
-     - 1312.4
+     - 1014.6
+     - 113.7
+     - 38.0
+   * - 25
+     - 1324.0
      - -3
+     - 1025.6
+     - 99.5
+     - 26.9
+   * - 26
+     - 1152.6
+     - -1
+     - 1045.3
+     - 107.4
+     - 7.3
+   * - 27
+     - 1188.2
+     - -2
+     - 976.6
+     - 105.8
+     - 76.0
+   * - 28
+     - 1984.5
+     - -10
+     - 988.4
+     - 99.6
+     - 64.2
+   * - 29
+     - 680.5
+     - +3
+     - 968.9
+     - 96.1
+     - 83.7
+   * - 30
+     - 1473.6
+     - -5
+     - 981.2
+     - 98.5
+     - 71.4
+   * - 31
+     - 770.2
+     - +2
+     - 955.6
+     - 92.7
+     - 96.9
+   * - 32
+     - 631.1
+     - +4
+     - 1044.1
+     - 103.2
+     - 8.5
+   * - 33
+     - 970.1
+     - 0
+     - 952.9
+     - 
+     - 99.7
+   * - 34
+     - 807.2
+     - +2
+     - 980.1
+     - 86.5
+     - 72.4
+   * - 35
+     - 1273.6
+     - -3
+     - 954.2
+     - 106.5
+     - 98.4
+   * - 36
+     - 1051.0
+     - -1
+     - 943.6
+     - 107.4
+     - 108.9
+   * - 37
+     - 583.1
+     - +4
+     - 983.8
+     - 100.2
+     - 68.8
+   * - 38
+     - 1377.8
+     - -4
+     - 973.6
+     - 101.0
+     - 79.0
+   * - 39
+     - 368.8
+     - +6
+     - 1002.9
+     - 105.7
+     - 49.6
+   * - 40
+     - 1017.2
+     - 0
+     - 999.2
+     - 
+     - 53.4
+   * - 41
+     - 479.1
+     - +6
+     - 1032.6
+     - 92.3
+     - 19.9
+   * - 42
+     - 1131.8
+     - -1
+     - 1023.9
+     - 107.9
+     - 28.7
+   * - 43
+     - 1100.4
+     - -1
+     - 998.8
+     - 101.6
+     - 53.8
+   * - 44
+     - 243.2
+     - +7
+     - 939.5
+     - 99.5
+     - 113.0
+   * - 45
+     - 712.7
+     - +2
+     - 931.2
+     - 109.2
+     - 121.3
+   * - 46
+     - 855.2
+     - +1
+     - 948.6
+     - 93.5
+     - 103.9
+   * - 47
+     - 404.0
+     - +6
+     - 1009.1
+     - 100.8
+     - 43.5
+   * - 48
+     - 1256.3
+     - -3
+     - 957.1
+     - 99.7
+     - 95.4
+   * - 49
+     - 761.7
+     - +2
+     - 950.2
+     - 94.2
+     - 102.4
+   * - 50
+     - 592.3
+     - +4
+     - 958.6
+     - 91.6
+     - 94.0
+   * - 51
+     - 1335.9
+     - -3
+     - 1022.8
+     - 104.4
+     - 29.8
+   * - 52
+     - 1555.8
+     - -5
+     - 1006.7
+     - 109.8
+     - 45.8
+   * - 53
+     - 463.2
+     - +6
+     - 1007.8
+     - 90.8
+     - 44.7
+   * - 54
+     - 426.4
+     - +6
+     - 1025.8
+     - 99.9
+     - 26.7
+   * - 55
+     - 888.6
+     - +1
+     - 972.8
+     - 84.2
+     - 79.8
+   * - 56
+     - 838.0
+     - +2
+     - 996.5
+     - 79.2
+     - 56.1
+   * - 57
+     - 1114.5
+     - -1
+     - 989.6
+     - 124.9
+     - 63.0
+   * - 58
+     - 616.2
+     - +4
+     - 1015.6
+     - 99.8
+     - 36.9
+   * - 59
+     - 963.8
+     - 0
+     - 944.0
+     - 
+     - 108.5
+   * - 60
+     - 759.1
+     - +2
+     - 960.0
+     - 100.4
+     - 92.6
+   * - 61
+     - 973.4
+     - 0
+     - 956.7
+     - 
+     - 95.9
+   * - 62
+     - 790.7
+     - +2
+     - 995.8
+     - 102.5
+     - 56.8
+   * - 63
+     - 884.8
+     - +1
+     - 968.2
+     - 83.4
+     - 84.3
+   * - 64
+     - 783.1
+     - +2
+     - 981.3
+     - 99.1
+     - 71.3
+   * - 65
+     - 771.6
+     - +2
+     - 968.0
+     - 98.2
+     - 84.6
+   * - 66
+     - 1232.5
+     - -2
+     - 1004.4
+     - 114.0
+     - 48.2
+   * - 67
+     - 1417.4
+     - -4
+     - 1001.9
+     - 103.9
+     - 50.7
+   * - 68
+     - 767.7
+     - +2
+     - 954.9
+     - 93.6
+     - 97.7
+   * - 69
+     - 1396.2
+     - -4
+     - 950.7
+     - 111.4
+     - 101.9
+   * - 70
+     - 937.0
+     - +1
+     - 1018.5
+     - 81.6
+     - 34.0
+   * - 71
+     - 422.2
+     - +5
+     - 950.8
+     - 105.7
+     - 101.8
+   * - 72
+     - 1246.4
+     - -3
+     - 943.0
+     - 101.1
+     - 109.5
+   * - 73
+     - 1561.9
+     - -5
+     - 987.2
+     - 114.9
+     - 65.3
+   * - 74
+     - 870.9
+     - +1
+     - 951.8
+     - 80.9
+     - 100.7
+   * - 75
+     - 783.0
+     - +2
+     - 983.3
+     - 100.2
+     - 69.3
+   * - 76
+     - 1232.4
+     - -2
+     - 1015.2
+     - 108.6
+     - 37.4
+   * - 77
+     - 656.9
+     - +3
+     - 966.8
+     - 103.3
+     - 85.7
+   * - 78
+     - 981.3
+     - 0
+     - 961.2
+     - 
+     - 91.3
+   * - 79
+     - 1266.9
+     - -3
+     - 956.3
+     - 103.5
+     - 96.2
+   * - 80
+     - 1428.0
+     - -4
+     - 952.1
+     - 119.0
+     - 100.4
+   * - 81
+     - 1536.2
+     - -5
+     - 962.3
+     - 114.8
+     - 90.2
+   * - 82
+     - 1511.4
+     - -5
+     - 957.2
+     - 110.8
+     - 95.4
+   * - 83
+     - 937.3
+     - +1
+     - 1036.0
+     - 98.6
+     - 16.6
+   * - 84
+     - 777.7
+     - +2
+     - 972.4
+     - 97.3
+     - 80.2
+   * - 85
+     - 1531.0
+     - -5
+     - 999.0
+     - 106.4
+     - 53.5
+   * - 86
+     - 824.1
+     - +2
+     - 1011.4
+     - 93.6
+     - 41.1
+   * - 87
+     - 352.8
+     - +6
+     - 979.4
+     - 104.4
+     - 73.1
+   * - 88
+     - 1065.3
+     - 0
+     - 1039.5
+     - 
+     - 13.0
+   * - 89
+     - 1601.6
+     - -6
+     - 996.6
+     - 100.8
+     - 56.0
+   * - 90
      - 981.9
-     - 110.2
-     - 70.4
+     - 0
+     - 966.4
+     - 
+     - 86.1
+   * - 91
+     - 999.0
+     - 0
+     - 983.6
+     - 
+     - 69.0
+   * - 92
+     - 1348.8
+     - -3
+     - 1030.0
+     - 106.3
+     - 22.5
+   * - 93
+     - 839.3
+     - +2
+     - 1000.4
+     - 80.5
+     - 52.1
+   * - 94
+     - 654.2
+     - +3
+     - 951.9
+     - 99.2
+     - 100.7
+   * - 95
+     - 879.7
+     - +1
+     - 962.7
+     - 83.1
+     - 89.8
+   * - 96
+     - 350.7
+     - +6
+     - 965.1
+     - 102.4
+     - 87.4
+   * - 97
+     - 1119.0
+     - -1
+     - 1021.3
+     - 97.7
+     - 31.3
+   * - 98
+     - 1531.0
+     - -5
+     - 974.4
+     - 111.3
+     - 78.2
+   * - 99
+     - 1359.0
+     - -4
+     - 938.3
+     - 105.2
+     - 114.2
+   * - 100
+     - 1007.4
+     - 0
+     - 991.3
+     - 
+     - 61.2

@@ -593,7 +593,8 @@ Targets of the production trim
 The targets of the production trim, each from the run named:
 
 - Met: the trimmed spread over 100 samples of ``make dispersion`` at tt, 32.4 e- rms (28.5 to
-  37.6 e-) against 35 e- and 33 e- aimed (doc/dispersion.rst); the model population as
+  37.6 e-) against 35 e- and 33 e- aimed (the run of 3c332aa; 31.2 e- on 2bc52bd,
+  doc/dispersion.rst); the model population as
   production runs it, 31.97 e- rms at tt over 100,000 pixels (37 e-, 35 e- aimed) with
   99.991 % in range, and at most 38.2 e- at any corner over 10,000 (40 e-), every corner 100 %
   in range and 99.9942 % by integration (doc/population.rst, the model bench of the README's
@@ -854,8 +855,8 @@ budget's slope for added capacitance (0.03 ns a fF) did not show. Hole mode's IB
 
 Cf also scales the offsets and the DAC's step in carriers. The rule's LSB at tt rose from 105.1
 to 114.1 e-, and the clean-clone CI run of 220d6e8 trimmed CI's 30 samples to 42.0 e- against
-the limit of 40 e- (36.8 e- over the 99 samples of ``make dispersion`` that signoff kept, 32.4 e-
-on the circuit before). The added dummy also moved every later device's mismatch draw, so the
+the limit of 40 e- (36.8 e- over the 99 samples of ``make dispersion`` that signoff kept, 31.2 e-
+on the kept circuit in the run of 2bc52bd). The added dummy also moved every later device's mismatch draw, so the
 30 pixels differed from the earlier run's. The same run found the dummy's new via beside the
 island's VSS tap (via.1a_b, a cut 0.165 um long where the two overlap), and the island's bench
 did not finish in 45 minutes at any corner ("The island's benches starved at the lower

@@ -3,7 +3,7 @@ Hole-mode rows outside CI
 
 .. Written by make holes through benches/holes_record.py. Edit the generator, not this file.
 
-make holes ran on the tree of ec6f2c5, with POL high, the tester's VCAL levels exchanged and
+make holes ran on the tree of 2bc52bd, with POL high, the tester's VCAL levels exchanged and
 every drawn block extracted, except the headroom bench, which names devices as in the schematic
 and runs on it. The trimmed spread takes 30 mismatch samples at tt with the seeds of CI's own
 30, so its pixels are the same draws as the electron-mode row's. IB_TRIM is 10.39 nA and the
@@ -96,11 +96,11 @@ Island
      - 7.55
    * - ss_cold
      - 0
-     - 15.9
+     - 15.8
      - 6.64
    * - ss_hot
      - 0
-     - 19.0
+     - 18.8
      - 6.70
    * - ff_cold
      - 0
@@ -108,7 +108,7 @@ Island
      - 8.41
    * - ff_hot
      - 0
-     - 13.5
+     - 13.4
      - 8.60
 
 Headroom

@@ -4,7 +4,7 @@ Trim search over a model population
 .. Written by make population through egrix/population.py. Edit the generator, not this file.
 
 The trim search of rtl/egrix_trim_search.sv was run in Verilator on 100,000 model pixels in each
-mode with 330 injections a decision, the production count, on the tree of ec6f2c5. A model pixel
+mode with 330 injections a decision, the production count, on the tree of 2bc52bd. A model pixel
 has no slow loop to recover, so the harness (rtl/harness/egrix_population.cpp) runs the search
 with 8 cycles between injections and 1 cycle of settling after a code change. On the chip a slot
 of 330 injections 20 us apart after 40 us of settling takes 6.64 ms, so the six slots of a pixel
@@ -91,7 +91,7 @@ Results
    noise_free_rms_e, 30.38, "trimmed rms had every decision been noise-free (e-)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 148.9, "CPU time of the harness (s)"
+   search_cpu_s, 368, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330
@@ -197,7 +197,7 @@ Results
    noise_free_rms_e, 29.1, "trimmed rms had every decision been noise-free (h+)"
    codes_off_noise_free, 0, "pixels more than one code from the noise-free search"
    search_cycles, 1584500000, "clock cycles of the search"
-   search_cpu_s, 157.1, "CPU time of the harness (s)"
+   search_cpu_s, 400.1, "CPU time of the harness (s)"
 
 The share in range is 99.9910 %, so the goal of at least 99.99 % is met. The trimmed figures
 leave out the pixels that are out of range, because production masks them. The noise of 330

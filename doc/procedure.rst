@@ -94,11 +94,12 @@ Steps
    decisions adds at most 12 e- in quadrature to the trimmed spread: N must be at least
    (pi/2) W squared over (12 e-) squared, where W is the S-curve width, the noise that a
    decision sees through the discriminator. The widest S-curve is at ss_hot: the model's
-   169.1 e- needs 312 injections, and the transistors' 174.2 +- 6.6 e- needs 332 (307 to 358
-   within its standard error), so the count stays at 330, which adds 12.0 e- at the
-   transistors' width (``make scurve`` on a1f9f96, estimates from .noise on the channel with
-   every block extracted, doc/scurve.rst). A decision errs only where the threshold at the code
-   it tests lies within about W over sqrt(N) of the charge, and the pixel then ends one code
+   173.7 e- needs 329 injections, and the transistors' 175.0 +- 6.7 e- needs 334 (309 to 360
+   within its standard error), so the count stays at 330, set by the model's width. At the
+   transistors' central width it adds 12.1 e-, 0.6 % over the aim and within the width's
+   standard error (``make scurve`` on 2bc52bd, estimates from .noise on the channel with every
+   block extracted, doc/scurve.rst). A decision errs only where the threshold at the code it
+   tests lies within about W over sqrt(N) of the charge, and the pixel then ends one code
    off whichever bit erred, so every decision takes the same N.
 
    Every pixel takes six slots: five decisions and a sixth in which check is high. The tester
@@ -258,15 +259,15 @@ Figures of the production trim
      - Source
    * - Trimmed spread, model population as production runs it, tt
      - 32.1 e- rms, 30.9 h+ rms in hole mode
-     - ``make population`` on ec6f2c5, 100,000 model pixels in each mode with the S-curve width
+     - ``make population`` on 2bc52bd, 100,000 model pixels in each mode with the S-curve width
        on every decision, 99.991 % in range in each (doc/population.rst)
    * - Trimmed spread on transistors, noise-free search, tt
-     - 32.4 e- rms (28.5 to 37.6 e-)
-     - ``make dispersion`` on 61aa526, before the exchange, 100 samples at 8.79 nA
+     - 31.2 e- rms (27.4 to 36.3 e-)
+     - ``make dispersion`` on 2bc52bd, 100 samples at 8.79 nA
        (doc/dispersion.rst)
    * - The same over CI's 30 samples
      - 32.3 e- rms (25.7 to 43.4 e-), 29.3 h+ rms (23.3 to 39.3 h+) in hole mode
-     - trim_mc in the README's CI run, and in ``make holes`` on ec6f2c5 (doc/holes.rst)
+     - trim_mc in the README's CI run, and in ``make holes`` on 2bc52bd (doc/holes.rst)
    * - The same with the S-curve width on every decision, each corner
      - 32.1, 40.3, 37.9, 27.9 and 26.9 e- rms at tt, ss_cold, ss_hot, ff_cold and ff_hot
      - the model bench in the README's CI run, 10,000 model pixels a corner, every one in range,

@@ -3,15 +3,15 @@ Double-pulse resolution and count rate on transistors
 
 .. Written by make rate through benches/rate_record.py from build/rate/tt. Edit the generator, not this file.
 
-A 6000 e- hit holds HIT high for 145 ns at tt, and the Krummenacher return then undershoots the
+A 6000 e- hit holds HIT high for 146 ns at tt, and the Krummenacher return then undershoots the
 baseline and rings back before OUT settles. A second hit in that time sees a moved baseline, so
 its threshold differs from that of a single hit, and a hit that comes while HIT is still high is
 not counted at all. We measured both effects with the rate bench (benches/rate.py), run by make
 rate through signoff sim at tt on the channel with every drawn block extracted, on the tree of
-7f0d1e5. Every figure here comes from transistors (extracted blocks) at tt, not from the model.
-VTH was tuned so that a single 1000 e- hit just fires (730.0 mV), as the channel bench does, and
+2bc52bd. Every figure here comes from transistors (extracted blocks) at tt, not from the model.
+VTH was tuned so that a single 1000 e- hit just fires (729.8 mV), as the channel bench does, and
 stayed there for every run. Charges are the step source's steps in the channel's own
-calibration, whose single-hit threshold the channel bench's method reads as 998.0 e- at the
+calibration, whose single-hit threshold the channel bench's method reads as 987.7 e- at the
 source.
 
 Double-pulse resolution
@@ -25,7 +25,7 @@ channel's 2 ns maximum step. The resolution is the interval beyond which the sec
 stays within 10 % of the single hit's, found on the grid below and refined by bisection between
 the last grid point out of tolerance and the next.
 
-The double-pulse resolution is 434.4 ns (out of tolerance at 432.8 ns). "Not counted" means that
+The double-pulse resolution is 550.0 ns (out of tolerance at 546.9 ns). "Not counted" means that
 no second charge up to 20000 e- made HIT rise again, because HIT was still high from the first
 hit.
 
@@ -45,136 +45,136 @@ hit.
      - none
      - 1
    * - 190.0
-     - 3077
-     - +207.9 %
+     - 3125
+     - +212.7 %
      - 17
    * - 200.0
-     - 2915
-     - +191.7 %
+     - 2958
+     - +196.0 %
      - 17
    * - 210.0
-     - 2702
-     - +170.4 %
+     - 2738
+     - +174.0 %
      - 17
    * - 220.0
-     - 2462
-     - +146.3 %
+     - 2488
+     - +149.0 %
      - 17
    * - 230.0
-     - 2211
-     - +121.2 %
+     - 2227
+     - +122.8 %
      - 17
    * - 240.0
-     - 1962
-     - +96.3 %
+     - 1970
+     - +97.1 %
      - 17
    * - 250.0
-     - 1727
-     - +72.8 %
+     - 1726
+     - +72.7 %
      - 17
    * - 260.0
-     - 1513
-     - +51.4 %
+     - 1505
+     - +50.6 %
      - 17
    * - 270.0
-     - 1324
-     - +32.5 %
+     - 1310
+     - +31.1 %
      - 17
    * - 280.0
-     - 1162
-     - +16.3 %
+     - 1144
+     - +14.4 %
      - 17
    * - 290.0
-     - 1027
-     - +2.8 %
+     - 1006
+     - +0.6 %
      - 9
    * - 300.0
-     - 916
-     - -8.3 %
-     - 12
-   * - 310.0
-     - 828
-     - -17.2 %
-     - 12
-   * - 320.0
-     - 762
-     - -23.7 %
-     - 12
-   * - 330.0
-     - 712
-     - -28.8 %
-     - 12
-   * - 340.0
-     - 680
-     - -32.0 %
-     - 12
-   * - 350.0
-     - 661
-     - -33.9 %
-     - 12
-   * - 360.0
-     - 655
-     - -34.4 %
-     - 12
-   * - 370.0
-     - 663
-     - -33.7 %
-     - 12
-   * - 380.0
-     - 682
-     - -31.8 %
-     - 12
-   * - 390.0
-     - 708
-     - -29.2 %
-     - 12
-   * - 425.0
-     - 856
-     - -14.4 %
-     - 12
-   * - 431.2 (refined)
-     - 886
-     - -11.4 %
-     - 12
-   * - 432.8 (refined)
      - 893
      - -10.6 %
      - 12
-   * - 434.4 (refined)
-     - 901
-     - -9.8 %
+   * - 310.0
+     - 803
+     - -19.6 %
      - 12
-   * - 437.5 (refined)
-     - 916
-     - -8.3 %
+   * - 320.0
+     - 736
+     - -26.4 %
+     - 12
+   * - 330.0
+     - 685
+     - -31.4 %
+     - 12
+   * - 340.0
+     - 652
+     - -34.8 %
+     - 12
+   * - 350.0
+     - 633
+     - -36.7 %
+     - 12
+   * - 360.0
+     - 627
+     - -37.2 %
+     - 12
+   * - 370.0
+     - 635
+     - -36.5 %
+     - 12
+   * - 380.0
+     - 652
+     - -34.8 %
+     - 12
+   * - 390.0
+     - 682
+     - -31.8 %
+     - 12
+   * - 425.0
+     - 839
+     - -16.0 %
      - 12
    * - 450.0
-     - 969
-     - -3.0 %
+     - 962
+     - -3.8 %
      - 9
    * - 500.0
-     - 1095
-     - +9.6 %
+     - 1104
+     - +10.5 %
+     - 17
+   * - 525.0 (refined)
+     - 1115
+     - +11.5 %
+     - 17
+   * - 537.5 (refined)
+     - 1109
+     - +11.0 %
+     - 17
+   * - 543.8 (refined)
+     - 1104
+     - +10.5 %
+     - 17
+   * - 546.9 (refined)
+     - 1101
+     - +10.1 %
      - 17
    * - 550.0
-     - 1088
-     - +8.9 %
+     - 1098
+     - +9.9 %
      - 17
    * - 600.0
-     - 1037
-     - +3.8 %
-     - 9
+     - 1041
+     - +4.1 %
+     - 17
    * - 650.0
-     - 1003
-     - +0.4 %
+     - 1001
+     - +0.1 %
      - 9
    * - 700.0
-     - 999
-     - +0.0 %
+     - 996
+     - -0.4 %
      - 9
    * - 800.0
-     - 1019
-     - +2.0 %
+     - 1021
+     - +2.1 %
      - 9
    * - 900.0
      - 1021
@@ -201,7 +201,7 @@ hit.
      - +1.9 %
      - 9
 
-Beyond the resolution the second threshold comes closest to the tolerance at 500 ns (+9.6 %). At
+Beyond the resolution the second threshold comes closest to the tolerance at 600 ns (+4.1 %). At
 the three longest intervals (1400 to 2000 ns) it is +1.9 % off the single hit's, and the grid
 does not reach the interval where that offset ends.
 
@@ -221,7 +221,7 @@ baseline shift is OUT before a hit that follows a 1.5 us gap less OUT before the
 averaged over the last half of the warm-up and over the counted span.
 
 The trains take a 10 ns maximum step. At 1 MHz the same train at 2 ns counted 214 of 247 hits,
-and at 10 ns 214 of 247, in 427 and 144 s of CPU.
+and at 10 ns 214 of 247, in 597 and 213 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -264,26 +264,26 @@ and at 10 ns 214 of 247, in 427 and 144 s of CPU.
      - 214
      - 13.4
      - 9.4 to 18.2
-     - -4.3
-     - -5.5
+     - -4.2
+     - -5.4
    * - 1.5
      - 1.349
      - 247
      - 200
      - 19.0
      - 14.3 to 24.5
-     - -6.4
-     - -8.1
+     - -6.3
+     - -7.9
    * - 2.5
      - 2.406
      - 246
      - 172
      - 30.1
      - 24.4 to 36.2
-     - -10.1
-     - -12.8
+     - -9.9
+     - -12.6
 
-The baseline was still falling during the count, by up to 2.7 mV more in the counted span than
+The baseline was still falling during the count, by up to 2.6 mV more in the counted span than
 in the late warm-up (at 2.5 MHz), because the slow loop had not settled within these trains. The
 losses are therefore those of the first 102 to 1133 us of a beam after the warm-up, with OUT's
 baseline up to 13 mV low.
@@ -323,13 +323,13 @@ each share of the grid, the refinement and each train ran in a process of its ow
    * - Setting
      - Value
    * - Tree
-     - 7f0d1e5
+     - 2bc52bd
    * - Corner
      - tt (1.8 V, 27 C), every drawn block extracted
    * - Hit charge
      - 6000 e-
    * - Threshold
-     - 1000 e- single hit, VTH 730.0 mV
+     - 1000 e- single hit, VTH 729.8 mV
    * - Pair decision
      - 300 ns after the second step, 2 ns maximum step
    * - Train seed
@@ -339,7 +339,7 @@ each share of the grid, the refinement and each train ran in a process of its ow
    * - Train step
      - 10 ns maximum, 2 ns at 1 MHz for the check
    * - Worker CPU
-     - 37.8 CPU-minutes in 14.1 minutes
+     - 59.2 CPU-minutes in 23.6 minutes
 
 .. figure:: datasheet_rate.png
 

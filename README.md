@@ -110,18 +110,19 @@ The S-curve and the noise hits are taken on the extracted channel with seeded re
 input-referred densities that the scurve bench's own .noise run finds, at the charge source and
 (the discriminator's own) at VTH, because ngspice's devices are silent in transient. The model's
 one noise figure takes the same densities through the pole of the discriminator's rising delay
-at its least overdrive (egrix/model.py). `make scurve` on a1f9f96, before the exchange,
-confirmed it at every corner (doc/scurve.rst).
+at its least overdrive (egrix/model.py). `make scurve` on 2bc52bd confirmed it at every
+corner, the model's width within -3.6 % to +2.9 % of the transistors' (doc/scurve.rst).
 
 The Krummenacher return undershoots and rings back (doc/design_review.rst, R62), because the
 pair's tail node cannot follow OUT back down on the tail current alone (R63, the tail bench), so
-a hit soon after another sees its threshold moved: `make rate` finds a double-pulse resolution of 434 ns
-and a count rate of 0.69 MHz at 10 % loss at tt on transistors (doc/rate.rst, on 7f0d1e5). A
+a hit soon after another sees its threshold moved: `make rate` on 2bc52bd finds a double-pulse
+resolution of 550 ns, set by the return's second lobe, and a count rate of 0.69 MHz at 10 % loss
+at tt on transistors, and with POL high 369 ns and 0.63 MHz (doc/rate.rst, doc/rate_holes.rst). A
 discharge boosted while HIT is high was tried on the schematic and not kept, because with the
 boost steered in the CSA phase margin fell to 27 to 56 deg at ff_cold (doc/failures.rst).
 
 The untrimmed spread of these 30 samples is 385 e-, against 381 e- over the 200 samples of
-doc/mismatch.rst (347 to 423 e-) and over the 100 of doc/dispersion.rst (335 to 443 e-). The
+doc/mismatch.rst (347 to 423 e-) and 375 e- over the 100 of doc/dispersion.rst (329 to 435 e-). The
 model bench's budget from device sensitivities in the same run is 397 e- at tt, and its 10,000
 model pixels trim to 32.1 e- rms as production runs them, with the S-curve width on every
 decision, all in range.
@@ -140,7 +141,7 @@ on recorded pulses) are judged in electron mode only.
 
 | Row (POL high) | Limit | tt | Worst | At | Judged by |
 |---|---|---|---|---|---|
-| dispersion: trimmed spread at the rule's 10.39 nA | at most 40 h+ rms | 29.3 h+ (23.3 to 39.3) | | tt, CI's 30 seeds | `make holes` on ec6f2c5 |
+| dispersion: trimmed spread at the rule's 10.39 nA | at most 40 h+ rms | 29.3 h+ (23.3 to 39.3) | | tt, CI's 30 seeds | `make holes` on 2bc52bd |
 | dispersion_mean | 940 to 1060 h+ | 998.7 h+ | | tt, the same | the same |
 | trim_range: codes used | at most 12 | 11 | | tt, the same | the same |
 | untrimmed (reported) | none | 434 h+ rms | | tt, the same | the same |
@@ -162,7 +163,7 @@ on recorded pulses) are judged in electron mode only.
 | return_undershoot_e_holes (reported): that return as input charge | none | 774 h+ | 850 h+ | ff_hot | CI |
 | return_lobe_holes (reported): the second lobe over a 1000-hole threshold's height (aim under 25 %) | none | 17.6 % | 25.8 % | ff_cold | CI |
 | inject function_holes: the switch with VCAL_LO above VCAL_HI | 0 errors | 0 | 0 | every corner | CI (signoff/inject.toml) |
-| island function with POL high | 0 errors | 0 | 0 | every corner | `make holes` on ec6f2c5 |
+| island function with POL high | 0 errors | 0 | 0 | every corner | `make holes` on 2bc52bd |
 | rtl_bench's hole-mode cases | 0 failures | 0 | | no corner | CI, within rtl_bench |
 
 The hole-mode rows of CI are binding rows of the channel's configuration rather than goals,
@@ -355,7 +356,7 @@ trims 100,000 pixels at tt in each mode.
 
 The LSBs are those of the channel's own threshold search (the dac bench's), and the rule's
 full-scale shift is 3.93 offset sigmas at every corner. By integration 99.9942 % of pixels end
-in range at every corner; `make population` on ec6f2c5 trims 100,000 pixels at tt to 32.1 e- rms
+in range at every corner; `make population` on 2bc52bd trims 100,000 pixels at tt to 32.1 e- rms
 and, in hole mode, 30.9 h+ rms, with 99.991 % in range in each (doc/population.rst). The DAC's
 step is proportional to IB_TRIM within 1.0 % and linear within 0.07 % over 7.5 to 9.5 nA at tt,
 ss_cold and ff_cold (`signoff sim signoff/egrix.toml dac` at those corners on the tree of
@@ -364,7 +365,7 @@ bd3f68d); above 9.5 nA, where hole mode's rule sets it, the proportion was not m
 On transistors, trim_mc runs at the rule's 8.79 nA and the LSB of 105.09 e- that the channel's
 search measures there, typed in from doc/population.rst. Over CI's 30 samples it gives 32.3 e-
 rms (25.7 to 43.4 e-) with codes up to 7 in magnitude, and over the 100 samples of `make
-dispersion` (on 61aa526, before the exchange) 32.4 e- rms (28.5 to 37.6 e-) (doc/dispersion.rst).
+dispersion` on 2bc52bd 31.2 e- rms (27.4 to 36.3 e-) (doc/dispersion.rst).
 In hole mode it runs at 10.39 nA and 100.25 h+, and over the same 30 seeds gives 29.3 h+ rms
 (23.3 to 39.3 h+) with codes up to 11 (`make holes`, doc/holes.rst). The untrimmed spread is
 381 e- over the 200 samples of doc/mismatch.rst (347 to 423 e-, on the tree of 7e56a99), 385 e-
