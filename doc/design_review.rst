@@ -1289,7 +1289,8 @@ is half of the pair, whose area sets the offset.
 The kept circuit's shares are those of the noise budget above.
 
 The final preamplifier is therefore the kept circuit, and its tail criterion stands as before. The
-tail bench of the clean-clone CI run of 7b899c4 prints, at every corner on the extracted channel:
+tail bench of the clean-clone CI run of 7b899c4 prints, at every corner on the extracted channel
+(the run of 8ef2fdf printed the same):
 
 .. list-table::
    :header-rows: 1

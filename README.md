@@ -30,7 +30,8 @@ island at a 100 um pitch that shares one bias block and one trim search.
 
 Every figure in this section comes from one `bash .ci/run` on a clean clone of commit 55661b8,
 run beside ../shared with CI=true, the machine's own environment and a new empty HOME, unless it
-names another run. All seven `signoff run`s ended SIGNOFF PASS. Every row of the channel's
+names another run. All seven `signoff run`s ended SIGNOFF PASS. The later clean-clone runs of
+7b899c4 and 8ef2fdf (CI time, below) gave every row the same figure and passed as well. Every row of the channel's
 configuration that the run of c23b229 also judged gives the same figure to the printed digit,
 and the cosimulation's search and check charges moved with its corrected LSB (1061.5 to
 1056.8 e- and 938.5 to 943.2 e-), its errors staying 0. Three figures moved elsewhere: the discriminator's own walk row, on the pulses that `make pulses` regenerated (55.5
@@ -206,6 +207,16 @@ pixel's, and no IN couples to HIT, INJ or a trim line.
 
 ### CI time
 
+The `bash .ci/run` of 8ef2fdf (the records of the kept preamplifier made again on 2bc52bd; no
+circuit, bench or row changed since 7b899c4) ran on a clean clone with `env -i`, so with the
+operating system's own python3, and an empty HOME. It ended with all seven `signoff run`s
+SIGNOFF PASS and 350 tests, and every row's, goal's and fault's text equal to the run of
+7b899c4's. It took 58 min 22 s of wall on 8 cores, 28 minutes past the 30 minutes aimed at, for
+the reasons given for the run of 55661b8 below, with a memory peak of 17.5 GB (free's used
+memory every 10 s). It is the first run here of the Makefile that starts the island's benches
+at the channel's priority, and nothing was reniced by hand. The 350 tests are five fewer than
+7b899c4's because 7f38088 removed the code that those five covered.
+
 The `bash .ci/run` of 7b899c4 (the same circuit as 55661b8's, after the operating point tried for
 the margins was withdrawn, doc/design_review.rst) ended with all seven `signoff run`s SIGNOFF
 PASS and 355 tests, and every row's figure equal to the run of 55661b8's. It took 56 min 13 s of
@@ -276,6 +287,8 @@ earlier runs:
 
 | Commit | PATH's python3 | Wall | User CPU |
 |---|---|---|---|
+| 8ef2fdf (records made again since 7b899c4), env -i | the operating system's own (3.13), empty HOME | 58 min 22 s | not taken; every row's figure equal to the run of 7b899c4, memory peak 17.5 GB |
+| 7b899c4 | the normal PATH's (3.11), a new empty HOME | 56 min 13 s | not taken; the island reniced by hand at 20 min, memory peak 16.0 GB |
 | 5440369 (docs only since 55661b8), env -i | the operating system's own (3.13), empty HOME | 48 min 14 s | not taken; every row's figure equal to the run of 55661b8 |
 | 55661b8 | the normal PATH's (3.11), a new empty HOME | 47 min 11 s | not taken (380 CPU-minutes of benches), memory peak 17.4 GB |
 | c23b229 | the normal PATH's (3.11), a new empty HOME | 28 min 46 s | 209 CPU-minutes, memory peak 16.3 GB |
