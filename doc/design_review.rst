@@ -1288,8 +1288,7 @@ resized to a lower share within the kit's bins and the phase margin (doc/failure
 is half of the pair, whose area sets the offset.
 The kept circuit's shares are those of the noise budget above.
 
-The final preamplifier is therefore the kept circuit, and its tail criterion stands as before. The
-tail bench of the clean-clone CI run of 7b899c4 prints, at every corner on the extracted channel
+The kept circuit's tail criterion stands as before. The tail bench of the clean-clone CI run of 7b899c4 prints, at every corner on the extracted channel
 (the run of 8ef2fdf printed the same):
 
 .. list-table::
@@ -1636,17 +1635,16 @@ of equal units the smallest.
      - 90.4
 
 The smallest is the booster's load at ss_cold, 58.7 mV with electrons and 59.2 mV with holes
-(doc/failures.rst), and with POL high at code -15 the DAC's largest units keep 57.0 mV, so every
+(doc/failures.rst), and with POL high at code -15 the units of the DAC's bit 3 keep 57.0 mV, so every
 device keeps at least 50 mV at idle. The DAC's units carry no current at code 0.
 
 The same bench follows the devices through a 6000-carrier pulse at code 0. At ss_cold the least
 margin in the pulse is 54.3 mV (the booster's load) with electrons and 55.6 mV with holes. At
 ff_hot, where OUT swings 152.8 mV, the discriminator's input device XM1, whose gate is OUT in
-electron mode, falls to -55.1 mV: its source follows OUT up while the clamps hold its drain,
-TRIM_A, near the trip point, so it leaves saturation only while OUT is well past the threshold
-and the pair has already switched. At the trailing crossing OUT is back at VTH, where XM1's
-margin is its idle 299 mV. Of the preamplifier's devices the least in that pulse is the tail's,
-126.2 mV, past the baseline.
+electron mode, falls to -55.1 mV, out of saturation, at its least over the pulse; at idle its
+margin is 299 mV at code 0. The bench prints only the least margin over the pulse, so when XM1
+leaves saturation and which of its nodes moves were not looked at. Of the preamplifier's
+devices the least in that pulse is the tail's, 126.2 mV, past the baseline.
 
 The simulations moved these figures of the plan. The input device is 10/0.3 at 3.1 uA, with 25
 load units of 125 nA, and the booster takes one unit. Cf is 1.65 um square (6.5 fF at tt), the

@@ -611,8 +611,8 @@ The targets of the production trim, each from the run named:
   still leaves out the threshold slope's own spread (doc/design_review.rst, P4).
 - The untrimmed spread target of the drawn channel (346 e-) was judged on CI's 30 samples
   (343 e-). On the records it is 381 e- over the 200 samples of doc/mismatch.rst (347 to
-  423 e-, on the tree of 7e56a99) and 381 e- over the 100 of doc/dispersion.rst (335 to
-  443 e-), so that target is missed; the model's budget is 394.8 e-.
+  423 e-, on the tree of 7e56a99) and 375 e- over the 100 of doc/dispersion.rst (329 to
+  435 e-, on 2bc52bd; 381 e- on 3c332aa), so that target is missed; the model's budget is 394.8 e-.
 
 Boosted discharge that rings in its boosted state
 -------------------------------------------------
@@ -908,3 +908,16 @@ circuit. The change to the record's generator was not kept, because it judged th
 instead of taking signoff's verdict, so a voided sample still stops the target and the run has
 to be made again.
 
+
+The return's second lobe sets the double-pulse resolution
+---------------------------------------------------------
+
+``make rate`` on 2bc52bd gave a double-pulse resolution of 550 ns in electron mode, where the
+run of 7f0d1e5 gave 434 ns. The second hit's threshold comes back within 10 % of the single
+hit's at about 437 ns, but the return's second lobe then raises it by up to 11.5 % (at 525 ns),
+past the tolerance, where it reached +9.6 % on 7f0d1e5. The cause is the ringing return of the
+Krummenacher loop, whose tail node lags OUT (R63); which change since 7f0d1e5 raised the lobe
+was not looked into. No fix is kept: the lighter tail that damped the return failed the trimmed
+spread (above), so the lobe stays, and the resolution stands with the return's aims in
+signoff/pending (damping). With POL high the lobe stays within the tolerance, and the
+resolution is 369 ns.
