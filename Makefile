@@ -75,7 +75,7 @@ build/lef/egrix_%.lef: build/gds/egrix_%.gds cells/egrix_%.spice layout/write_le
 lef: $(LEFS)
 
 # the committed pictures of the layouts, remade by hand after a layout change
-doc/layout_%.png: build/gds/egrix_%.gds layout/render_png.py
+doc/records/layout_%.png: build/gds/egrix_%.gds layout/render_png.py
 	$(PYTHON_EXE) layout/render_png.py $< $@
 
 # TESTS
@@ -128,23 +128,37 @@ headroom: rtl layout
 datasheet: rtl layout population-harness
 	signoff sim signoff/egrix.toml model --corner tt --out build/datasheet/model
 	signoff sim signoff/egrix.toml datasheet --corner tt --out build/datasheet/transistors
-	$(PYTHON) benches/datasheet_plots.py build/datasheet doc
+	$(PYTHON) records/datasheet_plots.py build/datasheet doc/records
+
+# DATASHEET CHARACTERISTICS in both modes from the run folders of the last `make check` (CI) and
+# of `make holes`, naming the commit that the CI run was made on
+CI_COMMIT ?= $(shell git rev-parse --short HEAD)
+
+characteristics:
+	$(PYTHON) records/datasheet_table.py build/signoff build/holes $(CI_COMMIT) \
+	  doc/records/datasheet_characteristics.rst
+
+# CPU TIME of every bench in each mode, from the run folders of the last `make signoff`
+cpu-table:
+	$(PYTHON) records/cpu_table.py build/signoff
+
+.PHONY: characteristics cpu-table
 
 # PREAMPLIFIER PULSES at OUT and its output capacitance at every corner, which the discriminator's
 # walk bench replays from tests/cases/; rerun after a change to the preamplifier
 pulses: rtl layout
 	signoff sim signoff/egrix.toml pulses zout --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/pulses
-	$(PYTHON) benches/pulses_record.py build/pulses tests/cases
+	$(PYTHON) records/pulses_record.py build/pulses tests/cases
 
 # UNTRIMMED SPREAD, 200 fixed-seed samples of the offset bench at tt against the model's budget,
-# recorded in doc/mismatch.rst
+# recorded in doc/records/mismatch.rst
 mismatch: rtl layout population-harness
 	signoff sim signoff/egrix.toml offset --corner tt --samples 200 --out build/mismatch/offset
 	signoff sim signoff/egrix.toml model --corner tt --out build/mismatch/model
-	$(PYTHON) benches/mismatch_record.py build/mismatch/offset build/mismatch/model doc/mismatch.rst
+	$(PYTHON) records/mismatch_record.py build/mismatch/offset build/mismatch/model doc/records/mismatch.rst
 
 # TRIMMED SPREAD ON TRANSISTORS, 100 samples of trim_mc at tt on a seed that CI does not use,
-# recorded in doc/dispersion.rst (about 4 CPU-hours)
+# recorded in doc/records/dispersion.rst (about 4 CPU-hours)
 DISPERSION_SEED := 20261
 DISPERSION_SAMPLES := 100
 JOBS ?= 8
@@ -152,13 +166,13 @@ JOBS ?= 8
 dispersion: rtl layout
 	signoff sim signoff/egrix.toml trim_mc --corner tt --samples $(DISPERSION_SAMPLES) \
 	  --seed $(DISPERSION_SEED) -j $(JOBS) --out build/dispersion/run
-	$(PYTHON) benches/dispersion_record.py build/dispersion/run doc/dispersion.rst $(DISPERSION_SEED)
+	$(PYTHON) records/dispersion_record.py build/dispersion/run doc/records/dispersion.rst $(DISPERSION_SEED)
 
 .PHONY: dispersion
 
 # S-CURVE AND NOISE HITS ON TRANSISTORS at every corner, one corner at a time on eight workers,
 # with counts at 2.5 and 3 ENC, beside the model bench at the same corners; recorded in
-# doc/scurve.rst with the datasheet's S-curve and noise-hit plots
+# doc/records/scurve.rst with the datasheet's S-curve and noise-hit plots
 SCURVE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 scurve: rtl layout population-harness
@@ -168,13 +182,13 @@ scurve: rtl layout population-harness
 	done
 	signoff sim signoff/egrix.toml model --corner $$(echo $(SCURVE_CORNERS) | tr ' ' ,) \
 	  -j 5 --out build/scurve/model
-	$(PYTHON) benches/scurve_record.py build/scurve doc/scurve.rst
+	$(PYTHON) records/scurve_record.py build/scurve doc/records/scurve.rst
 
 .PHONY: scurve
 
 # HOLE-MODE ROWS OUTSIDE CI: the trimmed spread over 30 samples at tt (the seeds of CI's own
 # samples, so the same pixels as its electron-mode run) and the island's row at every corner,
-# both with POL high, and the hole-mode headroom at ss_cold; recorded in doc/holes.rst
+# both with POL high, and the hole-mode headroom at ss_cold; recorded in doc/records/holes.rst
 HOLE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 # the island's five corners on five cores and the samples on three beside them, then the rest
@@ -187,31 +201,31 @@ holes: rtl layout
 	signoff sim signoff/egrix.toml headroom --corner ss_cold --schematic --at pol=1 \
 	  --out build/holes/headroom > build/holes/headroom.log 2>&1
 	@for run in island trim_mc; do [ "$$(cat build/holes/$$run.rc)" = 0 ] || { cat build/holes/$$run.log; exit 1; }; done
-	$(PYTHON) benches/holes_record.py build/holes doc/holes.rst
+	$(PYTHON) records/holes_record.py build/holes doc/records/holes.rst
 
 .PHONY: holes
 
 # DOUBLE-PULSE RESOLUTION AND COUNT RATE ON TRANSISTORS at tt on three workers, with electrons
-# and then with holes (POL high), recorded in doc/rate.rst and doc/rate_holes.rst with their
+# and then with holes (POL high), recorded in doc/records/rate.rst and doc/records/rate_holes.rst with their
 # datasheet plots; the bench has no row, so CI never runs it. Both runs come before the records,
 # so a record can be written again without a run.
 rate: layout
 	signoff sim signoff/egrix.toml rate --corner tt --out build/rate/tt
 	signoff sim signoff/egrix.toml rate --corner tt --at pol=1 --out build/rate/tt_holes
-	$(PYTHON) benches/rate_record.py build/rate/tt doc/rate.rst
-	$(PYTHON) benches/rate_record.py build/rate/tt_holes doc/rate_holes.rst
+	$(PYTHON) records/rate_record.py build/rate/tt doc/records/rate.rst
+	$(PYTHON) records/rate_record.py build/rate/tt_holes doc/records/rate_holes.rst
 
 .PHONY: rate
 
 # SENSITIVITY BUDGET on the extracted channel in both modes: ToT, ENC, the CSA phase margin, power,
 # headroom and the return against one step of IB_KRUM, IB_DISC, IB_PRE, Cf and the tail's
-# capacitance, each given to the benches as a parameter; recorded in doc/budget.rst (about 50
+# capacitance, each given to the benches as a parameter; recorded in doc/records/budget.rst (about 50
 # CPU-minutes on three workers)
 BUDGET_JOBS ?= 3
 
 budget: rtl layout
-	$(PYTHON) benches/budget_record.py run build/budget --jobs $(BUDGET_JOBS)
-	$(PYTHON) benches/budget_record.py record build/budget doc/budget.rst
+	$(PYTHON) records/budget_record.py run build/budget --jobs $(BUDGET_JOBS)
+	$(PYTHON) records/budget_record.py record build/budget doc/records/budget.rst
 
 .PHONY: budget
 
@@ -241,10 +255,10 @@ population-check: $(POPULATION_HARNESS)
 	$(PYTHON) -m egrix.population --pixels 10000
 
 # 100,000 pixels with the spreads of the model bench at tt, recorded with their figures in
-# doc/population.rst
+# doc/records/population.rst
 population: $(POPULATION_HARNESS) rtl layout
 	signoff sim signoff/egrix.toml model --corner tt --out build/population/model
-	$(PYTHON) -m egrix.population --pixels 100000 --jobs 2 --record doc/population.rst \
+	$(PYTHON) -m egrix.population --pixels 100000 --jobs 2 --record doc/records/population.rst \
 	  --spreads-from build/population/model/spec/model/tt/model_record.npz
 
 .PHONY: population-harness population-check population
@@ -255,10 +269,10 @@ island-flow:
 	FLOW_CORES=2 sh flow/run.sh build/flow_island flow/island/config.mk
 
 # ISLAND TRIM SEARCH on transistors at tt, the island extracted whole, recorded in
-# doc/island_trim.rst; the bench has no row, so CI never runs it (about 13 CPU-minutes, with at
+# doc/records/island_trim.rst; the bench has no row, so CI never runs it (about 13 CPU-minutes, with at
 # most three ngspice processes at once)
 island-trim: rtl layout $(ISLAND_LOGIC)
 	signoff sim signoff/island.toml island_trim --corner tt --out build/island_trim/run
-	$(PYTHON) benches/island_trim_record.py build/island_trim/run doc/island_trim.rst
+	$(PYTHON) records/island_trim_record.py build/island_trim/run doc/records/island_trim.rst
 
 .PHONY: island-flow island-trim

@@ -15,7 +15,7 @@ Vq q_src 0 PWL(0 1.2 100n 1.2 101n {1.2+qstep*(1-2*pol)}) ac 1
 .control
 * OUTPUT NOISE
 * A points-per-summary of 1 lists each device's integrated output noise in noise2, which
-* benches/noise.py reads from noise_totals.raw to split ENC squared by device group.
+* benches/noise_groups.py reads from noise_totals.raw to split ENC squared by device group.
 noise v(xdut.out) vq dec 20 1k 10g 1
 setplot noise1
 let noise_gain = onoise_spectrum[60] / inoise_spectrum[60]

@@ -17,7 +17,7 @@ SAME_DRAW = 50e-6            # volts; another draw moves these nodes by millivol
                              # comparator node of a pixel at its trip point by microvolts
 
 # IB_TRIM AND LSB OF THE CHIP'S RULE AT TT
-# Typed in from the make population record (doc/population.rst, the model bench at tt on the
+# Typed in from the make population record (doc/records/population.rst, the model bench at tt on the
 # tree it names), as the tester sets them before the search: rule_ib_trim_na and
 # rule_search_lsb_e, the LSB of the channel's own threshold search at that current.
 IB_TRIM = 8.79e-9

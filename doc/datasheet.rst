@@ -201,9 +201,9 @@ signoff/egrix.toml, whose benches simulate all five blocks as their drawn and ex
 netlists. The rows that take the DAC at codes -15 and +15 run at their mode's IB_TRIM ceiling.
 Charges are in electrons or in holes, as the mode collects.
 
-.. include:: datasheet_characteristics.rst
+.. include:: records/datasheet_characteristics.rst
 
-The table above is written by benches/datasheet_table.py from the run folders of the
+The table above is written by records/datasheet_table.py from the run folders of the
 clean-clone CI run of 7b899c4, whose seven configurations ended SIGNOFF PASS, and, for the
 hole-mode trimmed spread, of ``make holes`` on 2bc52bd, both on the preamplifier of 1fa030f. The figures below come
 from the records that each row names.
@@ -223,19 +223,19 @@ from the records that each row names.
      - 27.4 / 31.2 / 36.3
      - not run with POL high
      - e- rms
-     - channel, tt only, doc/dispersion.rst on 2bc52bd; min and max the 95 % interval
+     - channel, tt only, doc/records/dispersion.rst on 2bc52bd; min and max the 95 % interval
    * - Threshold spread after trim, as production runs it
      - 100,000 model pixels at 330 injections a decision, IB_TRIM by the rule
      - - / 32.1 / -
      - - / 30.9 / -
      - carriers rms
-     - model, ``make population`` on 2bc52bd at tt, 99.991 % in range in each mode (doc/population.rst)
+     - model, ``make population`` on 2bc52bd at tt, 99.991 % in range in each mode (doc/records/population.rst)
    * - Threshold spread before trim
      - 200 samples of ``make mismatch``
      - 347 / 381 / 423
      - not run with POL high
      - e- rms
-     - channel, tt only, doc/mismatch.rst on 7e56a99; min and max the 95 % interval
+     - channel, tt only, doc/records/mismatch.rst on 7e56a99; min and max the 95 % interval
    * - Discriminator idle current
      - 18 mV below its trip point
      - 638 (ss_cold) / 660 / 725 (ff_hot)
@@ -320,7 +320,7 @@ scurve bench drives seeded records of the input-referred densities from its own 
 the charge source, and the discriminator's own at VTH) into the extracted channel, and fits the
 S-curve of 1400 injections. The model takes the same densities through the pole of the
 discriminator's rising delay at its least overdrive (egrix/model.py). From ``make scurve`` on
-2bc52bd (doc/scurve.rst), estimates from .noise:
+2bc52bd (doc/records/scurve.rst), estimates from .noise:
 
 .. list-table::
    :header-rows: 1
@@ -575,7 +575,7 @@ The design aims are an undershoot of at most 10 % and a second lobe under 25 %, 
 missed (signoff/pending, damping).
 
 The same return sets the channel's rate. ``make rate`` on 2bc52bd measured it on transistors at
-tt, every block extracted, in both modes (doc/rate.rst, doc/rate_holes.rst):
+tt, every block extracted, in both modes (doc/records/rate.rst, doc/records/rate_holes.rst):
 
 .. list-table::
    :header-rows: 1
@@ -615,48 +615,48 @@ Curves
 
 The curves show electron mode, and the rate plots both modes.
 
-.. figure:: datasheet_tot.png
+.. figure:: records/datasheet_tot.png
 
    ToT against charge at a 1000 e- threshold, transistors and model.
 
-.. figure:: datasheet_s_curve.png
+.. figure:: records/datasheet_s_curve.png
 
    S-curve at a 1000 e- threshold at tt, transistors with seeded noise from .noise
    (``make scurve`` on 2bc52bd), its fit and the model's.
 
-.. figure:: datasheet_noise_hits.png
+.. figure:: records/datasheet_noise_hits.png
 
    Noise-hit rate a pixel against threshold at tt and ss_hot, the model and the counts on
    transistors (``make scurve`` on 2bc52bd), estimates from .noise.
 
-.. figure:: datasheet_noise.png
+.. figure:: records/datasheet_noise.png
 
    Noise density at OUT from .noise, and the decision noise through its pole.
 
-.. figure:: datasheet_dac.png
+.. figure:: records/datasheet_dac.png
 
    Threshold shift against trim code on the nominal pixel, transistors and model.
 
-.. figure:: datasheet_thresholds.png
+.. figure:: records/datasheet_thresholds.png
 
    Thresholds of the model population at code 0 and after the search.
 
-.. figure:: datasheet_rate.png
+.. figure:: records/datasheet_rate.png
 
    The second hit's threshold against its interval after a 6000 e- hit, and the counted rate
    of Poisson trains, transistors at tt (``make rate``).
 
-.. figure:: datasheet_rate_holes.png
+.. figure:: records/datasheet_rate_holes.png
 
    The same with POL high, after a 6000 h+ hit (``make rate``).
 
-.. figure:: layout_preamp.png
+.. figure:: records/layout_preamp.png
 
    The drawn preamplifier, made by layout/render_png.py from layout/egrix_preamp.py.
 
 The plots come from `make datasheet` on the tree of commit 2bc52bd, which runs the model bench
 and benches/datasheet.py at tt with `signoff sim` on the channel with every drawn block
-extracted, and draws them with benches/datasheet_plots.py. The model converts the DAC's trip
+extracted, and draws them with records/datasheet_plots.py. The model converts the DAC's trip
 shifts to electrons with the threshold's own slope from the dac bench's search, so its LSB
 lies within 1.5 % of the transistors' at every corner (model bench, the run above).
 
@@ -701,24 +701,24 @@ the extracted netlists, both of the CI run of 55661b8.
 
 The wiring is each net's capacitance to every other net in the block's extracted netlist.
 
-.. figure:: layout_preamp.png
+.. figure:: records/layout_preamp.png
 
    The drawn preamplifier, made by layout/render_png.py from layout/egrix_preamp.py.
 
-.. figure:: layout_disc.png
+.. figure:: records/layout_disc.png
 
    The drawn discriminator with the polarity exchange at its left, made by layout/render_png.py
    from layout/egrix_disc.py.
 
-.. figure:: layout_trimdac.png
+.. figure:: records/layout_trimdac.png
 
    The drawn trim DAC, made by layout/render_png.py from layout/egrix_trimdac.py.
 
-.. figure:: layout_inject.png
+.. figure:: records/layout_inject.png
 
    The drawn injection switch, made by layout/render_png.py from layout/egrix_inject.py.
 
-.. figure:: layout_bias.png
+.. figure:: records/layout_bias.png
 
    The drawn bias block, made by layout/render_png.py from layout/egrix_bias.py.
 
@@ -813,7 +813,7 @@ and no IN couples to HIT, INJ, INJ_EN or a trim line.
 
 POL runs beside the other shared lines to every pixel's discriminator. In hole mode the same
 bench, with POL high and hole mode's settings, gives the figures below (``make holes`` on
-2bc52bd, doc/holes.rst). The disturbance is then a neighbour's OUT falling below its baseline,
+2bc52bd, doc/records/holes.rst). The disturbance is then a neighbour's OUT falling below its baseline,
 toward its threshold, in holes.
 
 .. list-table::
@@ -870,6 +870,6 @@ toward its threshold, in holes.
        utilisation, no route violation, setup and hold slack 17.8 and 0.64 ns (slow), 19.3 and
        0.19 ns (fast)
 
-.. figure:: layout_island.png
+.. figure:: records/layout_island.png
 
    The drawn 2x2 island, made by layout/render_png.py from layout/egrix_island.py.

@@ -487,7 +487,7 @@ on commit 74306b7, where the island is extracted whole, unless they name another
    * - I6
      - moderate
      - ``make island-trim`` agrees with each pixel's threshold sweep on 4 of 4 pixels at tt
-       (doc/island_trim.rst), but in one mismatch draw on the schematic island (``signoff sim``
+       (doc/records/island_trim.rst), but in one mismatch draw on the schematic island (``signoff sim``
        of the same bench with ``--at MC_MM_SWITCH=1``) pixel 1 kept code -8, whose static
        threshold is 1076.9 e-, above the 1061.5 e- search charge (the sweep gives -9). A
        1.5 us record of the static decision at -8 does not fire either, so the 300 ns decision
@@ -536,12 +536,12 @@ figures at all five.
        983.6 e- (999.7 e- on 3c332aa's tree, before the charge was read without the step
        source's standing current, a change of 15 e- in the calibration's charge,
        doc/failures.rst; how much of the 16 e- that change makes was not measured).
-     - the dispersion rows, ``make dispersion`` (doc/dispersion.rst)
+     - the dispersion rows, ``make dispersion`` (doc/records/dispersion.rst)
    * - R53
      - serious
      - 64 injections a decision at a fixed 9.5 nA left the model population at 42.9 e- at tt.
      - 330 injections a decision at the rule's IB_TRIM. The model population as production
-       runs it ends at 32.0 e- at tt over 100,000 pixels (doc/population.rst) and at 38.2,
+       runs it ends at 32.0 e- at tt over 100,000 pixels (doc/records/population.rst) and at 38.2,
        37.3, 27.8 and 26.7 e- at ss_cold, ss_hot, ff_cold and ff_hot over 10,000 (model bench
        at every corner), all below 40 e-.
      - the model bench's population at every corner, ``make population``
@@ -549,7 +549,7 @@ figures at all five.
      - moderate
      - The untrimmed spread was judged on one favourable 30-sample draw.
      - The README, the datasheet and doc/failures.rst quote it from the 200-sample record
-       (381 e-, 347 to 423 e-, doc/mismatch.rst, on the tree of 7e56a99) and from the 100
+       (381 e-, 347 to 423 e-, doc/records/mismatch.rst, on the tree of 7e56a99) and from the 100
        samples of ``make dispersion`` (375 e-, 329 to 435 e-, on 2bc52bd), each with its interval,
        beside CI's 30.
      - ``make mismatch``, ``make dispersion``
@@ -715,7 +715,7 @@ Review of the tester's noise
 A tester sees a pixel's noise as the width of its S-curve and as hits with no charge, both
 through the discriminator's large-signal decision. R61 and V3 to V6 of the plan are taken into
 the design as below, and N1 to N4 were met on the way. The figures come from ``make scurve`` on
-2bc52bd (doc/scurve.rst: 1400 injections at every corner on six workers, the model bench beside
+2bc52bd (doc/records/scurve.rst: 1400 injections at every corner on six workers, the model bench beside
 it), from two earlier ``signoff sim`` runs of the scurve bench at tt with 1300 injections on
 eight workers on the working tree that became f9a6a6d, and from the probes named in each entry,
 all on the channel with every drawn block extracted. Every noise figure is an estimate from
@@ -870,7 +870,7 @@ The return itself is now measured by the damping bench at every corner on the ex
        10 % and 25 %). Three damping tries on the schematic (a lighter pair, a zero from FB to
        the tail, less current in the boosted state) each failed a row or an aim
        (doc/failures.rst). The double-pulse resolution (434 ns) and the count rate at 10 % loss
-       (0.69 MHz) at tt are recorded by ``make rate`` (doc/rate.rst).
+       (0.69 MHz) at tt are recorded by ``make rate`` (doc/records/rate.rst).
      - return_undershoot, return_lobe, ``make rate``; signoff/pending, damping
 
 Review of the hole-collection mode
@@ -882,7 +882,7 @@ carries POL to its four pixels as a shared line. Every row that the polarity cha
 with POL high, as binding rows of signoff/egrix.toml and signoff/inject.toml at the
 specification's limits, on the extracted channel at every corner where the row runs in electron
 mode. The trimmed spread's 30 samples and the island's row in hole mode do not fit in CI's time
-and are recorded by ``make holes`` (doc/holes.rst). R60, V1, V2 and V6 of the plan are taken into
+and are recorded by ``make holes`` (doc/records/holes.rst). R60, V1, V2 and V6 of the plan are taken into
 the design as below, and E1 and H1 to H4 were met on the way. Figures without a run named come from
 ``signoff sim`` of the named benches with POL high at the five corners on 402c74e, every drawn
 block extracted; the README's CI run gives the same figures.
@@ -922,7 +922,7 @@ block extracted; the README's CI run gives the same figures.
        the rows that the polarity changes run again, and the model bench and the inject bench
        take both modes in one session. The trimmed spread's 30 samples and the island's row in
        hole mode run in ``make holes``, whose record is committed.
-     - the README's CPU table, doc/holes.rst
+     - the README's CPU table, doc/records/holes.rst
    * - V6
      - moderate
      - Lowering VCAL_LO for the end check adds an LSB in electron mode.
@@ -1032,7 +1032,7 @@ became f2bf54f, every drawn block extracted, and the CI run of 55661b8 gives the
      - The binding rows pass with 1.1 to 5.5 % at their worst corner in one mode.
      - The sensitivity budget below, in both modes, from ``make budget``. The targets of 5 %
        are not met by this step and stand in signoff/pending (margins).
-     - ``make budget`` (doc/budget.rst)
+     - ``make budget`` (doc/records/budget.rst)
    * - R66
      - moderate
      - Typed-in constants and document figures no longer matched the circuit.
@@ -1096,7 +1096,7 @@ VSS in the benches' fixtures), and read each figure's change. The committed circ
 edited. The steps are small enough to read as slopes, and a pair of settings is not additive
 where a figure is near a corner of its curve.
 
-.. include:: budget.rst
+.. include:: records/budget.rst
 
 What the budget says:
 
@@ -1329,7 +1329,7 @@ Offset budget at tt
 -------------------
 
 The model bench's budget at tt on the channel with all three blocks extracted (the CI run that
-the README names, benches/model.py): each matched device shifted by its own Vth sigma, the trip
+the README names, benches/model_parameters.py): each matched device shifted by its own Vth sigma, the trip
 and baseline shifts per mV of Vth, and its part of the 394 e- rms offset spread, converted with
 the threshold's slope of 14.07 uV/e. The extracted netlist splits a device into its fingers;
 fingers of one device are added here, and the names are the schematic's.
@@ -1397,7 +1397,7 @@ fingers of one device are added here, and the names are the schematic's.
 
 Two thirds of the spread is still the Krummenacher pair, whose gates are IN and FB (R45), and a
 quarter the discriminator's pair, whose larger sizes cost phase margin (doc/failures.rst). The
-model's 394 e- lies above trim_mc's 343 e- over 30 samples; doc/mismatch.rst holds 200 samples of
+model's 394 e- lies above trim_mc's 343 e- over 30 samples; doc/records/mismatch.rst holds 200 samples of
 the offset bench against the model.
 
 Headroom

@@ -186,13 +186,13 @@ aimed at; every other corner gives 100 %. The model's offset spread (510 e- rms 
 geometry factor for narrow NMOS is up to 2.2, and its LSB (98 e- at tt, against 119 e- from the
 dac bench) converts volts to electrons at the pulse's peak, so the model's DAC covers 2.9 sigma
 where the transistors' covers 3.7. The 100,000-pixel run of ``make population`` with the tt
-spreads gives 99.70 % in range and 36.0 e- rms after trim (doc/population.rst). The model bench
+spreads gives 99.70 % in range and 36.0 e- rms after trim (doc/records/population.rst). The model bench
 at every corner covers it.
 
 With the conversion of R37, the narrower spread and every block drawn, the model bench's 10,000
 pixels end 100 % in range at every corner, and ``make population`` on the tree of the README's
 records trims 100,000 pixels to 99.9990 % in range (one pixel at +15) and 42.8 e- rms, 35.7 e-
-of it noise-free (doc/population.rst). The goal is met.
+of it noise-free (doc/records/population.rst). The goal is met.
 
 A clock tree on HIT
 -------------------
@@ -394,7 +394,7 @@ README names unless it says otherwise:
 - Met: untrimmed spread 343 e- rms over 30 samples (346 e- at most), codes used 7 (10 at most),
   the DAC's range at least 4.4 sigma at every corner, ToT 177.5 ns at ss_hot at the worst code
   (185 ns), CSA phase margin 65.8 deg at ff_hot (62 deg), power 8.20 uW at tt (8.5 uW), the
-  model population 100 % in range at every corner (10,000 pixels; doc/population.rst for
+  model population 100 % in range at every corner (10,000 pixels; doc/records/population.rst for
   100,000 at tt).
 - Missed, with three recorded attempts each: the LSB, 122.9 e- at tt (104 e-), and the trimmed
   spread, 34.7 e- rms (33 e-), both in "The LSB set again"; walk, 69.5 ns at ss_cold (65 ns),
@@ -547,7 +547,7 @@ print nothing. The bench therefore checks every edge of inject, check, INJ_EN an
 the tester's schedule in clock cycles from pixel 0's INJ_EN rise, within 5 ns, and it still
 replays each decision against HIT. ``make island-trim`` on 3c3429e with these changes put no
 edge off the schedule. It gave 20 injections, 4 of 4 codes agreeing with the threshold sweeps and
-0 errors on the island extracted whole (doc/island_trim.rst). The step back itself comes from
+0 errors on the island extracted whole (doc/records/island_trim.rst). The step back itself comes from
 d_cosim, which cannot take back a time step that the analog solver abandons after the logic has
 run ahead.
 
@@ -594,10 +594,10 @@ The targets of the production trim, each from the run named:
 
 - Met: the trimmed spread over 100 samples of ``make dispersion`` at tt, 32.4 e- rms (28.5 to
   37.6 e-) against 35 e- and 33 e- aimed (the run of 3c332aa; 31.2 e- on 2bc52bd,
-  doc/dispersion.rst); the model population as
+  doc/records/dispersion.rst); the model population as
   production runs it, 31.97 e- rms at tt over 100,000 pixels (37 e-, 35 e- aimed) with
   99.991 % in range, and at most 38.2 e- at any corner over 10,000 (40 e-), every corner 100 %
-  in range and 99.9942 % by integration (doc/population.rst, the model bench of the README's
+  in range and 99.9942 % by integration (doc/records/population.rst, the model bench of the README's
   CI run); the model's noise-free spread at tt, 30.26 e-, within 3 e- of the transistors'
   32.4 e-; the rule's LSB at tt, 104.5 e- (about 113 e-); the time of a pixel, 39.8 ms (40 ms),
   and of an island, 159.4 ms (160 ms).
@@ -610,8 +610,8 @@ The targets of the production trim, each from the run named:
   each preamplifier's local load diode added in the island's work (I1); the model's pixel step
   still leaves out the threshold slope's own spread (doc/design_review.rst, P4).
 - The untrimmed spread target of the drawn channel (346 e-) was judged on CI's 30 samples
-  (343 e-). On the records it is 381 e- over the 200 samples of doc/mismatch.rst (347 to
-  423 e-, on the tree of 7e56a99) and 375 e- over the 100 of doc/dispersion.rst (329 to
+  (343 e-). On the records it is 381 e- over the 200 samples of doc/records/mismatch.rst (347 to
+  423 e-, on the tree of 7e56a99) and 375 e- over the 100 of doc/records/dispersion.rst (329 to
   435 e-, on 2bc52bd; 381 e- on 3c332aa), so that target is missed; the model's budget is 394.8 e-.
 
 Boosted discharge that rings in its boosted state
@@ -734,7 +734,7 @@ Krummenacher tail 41.1 mV beyond Vdsat while 6000 holes took OUT down, the discr
 44.0 mV, and the DAC's units 41.0 mV at code -15, where VTH sat at 686 mV, against the bench's
 aim of 50 mV. In hole mode the pulse and VTH both lie below the baseline, so the pair's common
 source and the DAC's cascode gate sit lower than in electron mode. Hole mode's VREF_KRUM is now
-0.74 V, and every margin is 55.6 mV or more (make holes, doc/holes.rst).
+0.74 V, and every margin is 55.6 mV or more (make holes, doc/records/holes.rst).
 
 CI past the machine's memory
 ----------------------------

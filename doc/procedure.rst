@@ -98,7 +98,7 @@ Steps
    within its standard error), so the count stays at 330, set by the model's width. At the
    transistors' central width it adds 12.1 e-, 0.6 % over the aim and within the width's
    standard error (``make scurve`` on 2bc52bd, estimates from .noise on the channel with every
-   block extracted, doc/scurve.rst). A decision errs only where the threshold at the code it
+   block extracted, doc/records/scurve.rst). A decision errs only where the threshold at the code it
    tests lies within about W over sqrt(N) of the charge, and the pixel then ends one code
    off whichever bit erred, so every decision takes the same N.
 
@@ -242,10 +242,10 @@ high in the CI run of 55661b8 gives a shift of 45 to 84 h+ at 10 nA over the cor
 for leakage up to 10 nA.
 
 At tt the rule in hole mode asks for 10.39 nA, where the channel's own search measures an LSB of
-100.25 h+ (the model bench on 175746c, doc/population.rst), and 9.53 to 10.96 nA over the
+100.25 h+ (the model bench on 175746c, doc/records/population.rst), and 9.53 to 10.96 nA over the
 corners (the CI run that the README names), so hole mode's ceiling is 11 nA. The DAC's step was
 measured proportional to IB_TRIM only up to 9.5 nA. The 30 samples of ``make holes`` trim to
-29.3 h+ rms with codes from -6 to +11 (doc/holes.rst).
+29.3 h+ rms with codes from -6 to +11 (doc/records/holes.rst).
 
 Figures of the production trim
 ------------------------------
@@ -260,14 +260,14 @@ Figures of the production trim
    * - Trimmed spread, model population as production runs it, tt
      - 32.1 e- rms, 30.9 h+ rms in hole mode
      - ``make population`` on 2bc52bd, 100,000 model pixels in each mode with the S-curve width
-       on every decision, 99.991 % in range in each (doc/population.rst)
+       on every decision, 99.991 % in range in each (doc/records/population.rst)
    * - Trimmed spread on transistors, noise-free search, tt
      - 31.2 e- rms (27.4 to 36.3 e-)
      - ``make dispersion`` on 2bc52bd, 100 samples at 8.79 nA
-       (doc/dispersion.rst)
+       (doc/records/dispersion.rst)
    * - The same over CI's 30 samples
      - 32.3 e- rms (25.7 to 43.4 e-), 29.3 h+ rms (23.3 to 39.3 h+) in hole mode
-     - trim_mc in the README's CI run, and in ``make holes`` on 2bc52bd (doc/holes.rst)
+     - trim_mc in the README's CI run, and in ``make holes`` on 2bc52bd (doc/records/holes.rst)
    * - The same with the S-curve width on every decision, each corner
      - 32.1, 40.3, 37.9, 27.9 and 26.9 e- rms at tt, ss_cold, ss_hot, ff_cold and ff_hot
      - the model bench in the README's CI run, 10,000 model pixels a corner, every one in range,

@@ -10,6 +10,7 @@ import time
 import numpy as np
 
 from egrix import model
+from egrix.provenance import header
 from egrix.model import dac_shift_e, threshold_e
 
 
@@ -410,7 +411,7 @@ def record_source(path):
     except KeyError:
         netlist = "a netlist that the record does not name"
     folder = os.path.relpath(os.path.dirname(os.path.abspath(path)), ROOT)
-    return f"the model bench's own simulations at {corner} on {netlist} (benches/model.py, " \
+    return f"the model bench's own simulations at {corner} on {netlist} (benches/model_parameters.py, " \
            f"the run in {folder})"
 
 
@@ -444,9 +445,8 @@ def record(path, pixels, trims, seed=POPULATION_SEED, noise_seed=NOISE_SEED, sou
     title = "Trim search over a model population"
     slot_ms = (SETTLE_US + INJECTIONS * SPACING_US) * 1e-3
     lines = [
+        header("population", "egrix/population.py", f"a run on {commit or tree_commit()}"), "",
         title, "=" * len(title), "",
-        ".. Written by make population through egrix/population.py. Edit the generator, not "
-        "this file.", "",
         f"The trim search of rtl/egrix_trim_search.sv was run in Verilator on {pixels:,} model "
         f"pixels{' in each mode' if len(trims) > 1 else ''} with {INJECTIONS} injections a "
         f"decision, the production count, on the tree of {commit or tree_commit()}. A model "

@@ -16,8 +16,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from egrix import measure  # noqa: E402
 from egrix.bench import STEP_EDGE, STEP_TIME, read_figures  # noqa: E402
 from egrix.population import tree_commit  # noqa: E402
+from egrix.provenance import header  # noqa: E402
 
-SOURCE = "benches/rate_record.py"
+SOURCE = "records/rate_record.py"
 LEAD = 2e-6              # the trains' first hit is drawn from here, as in benches/rate.py
 FIGURES = ("single_threshold_e", "channel_threshold_e", "vth_mv", "resolution_ns",
            "resolution_failing_ns", "rate_10pct_mhz", "dead_time_non_paralysable_ns",
@@ -194,9 +195,8 @@ def write(root, folder, out, figures, record, words, commit):
                "every hit and the step source rises to inject them. " if holes else "")
     mode = " with POL high (--at pol=1)" if holes else ""
     text = [
+        header("rate", SOURCE, f"the run in {os.path.normpath(root)} on {commit}"), "",
         title, "=" * len(title), "",
-        f".. Written by make rate through {SOURCE} from {os.path.normpath(root)}. Edit the "
-        "generator, not this file.", "",
         f"{opening}A {charge:.0f} {unit} hit holds HIT high for "
         f"{first_width(record) * 1e9:.0f} ns at tt, and the Krummenacher return "
         f"then {return_text(record, words)}. A second hit in that "

@@ -1,7 +1,7 @@
 """Runs and writes the sensitivity budget of `make budget`.
 
-    python3 benches/budget_record.py run FOLDER [--jobs N]
-    python3 benches/budget_record.py record FOLDER RECORD
+    python3 records/budget_record.py run FOLDER [--jobs N]
+    python3 records/budget_record.py record FOLDER RECORD
 """
 import argparse
 import concurrent.futures
@@ -18,8 +18,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from egrix.bench import read_figures  # noqa: E402
 from holes_record import table  # noqa: E402
 from egrix.population import tree_commit  # noqa: E402
+from egrix.provenance import header as record_header  # noqa: E402
 
-SOURCE = "benches/budget_record.py"
+SOURCE = "records/budget_record.py"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/egrix.toml"
 
@@ -200,8 +201,8 @@ def headroom_table(folder):
 def record(folder, path, commit=None):
     found = budget(folder)
     commit = commit or tree_commit()
-    lines = [f".. Written by make budget through {SOURCE} from {folder}, and included by "
-             "doc/design_review.rst. Edit the generator, not this file.", "",
+    lines = [record_header("budget", SOURCE, f"the runs in {folder} on {commit}"), "",
+             ".. Included by doc/design_review.rst.", "",
              f"Each setting was moved by one step from the tester's in both modes on {commit}, "
              "every block extracted (the headroom bench on the schematic, whose operating point is the "
              "extracted one's), and each figure's change is given per nA or per fF of the setting. "

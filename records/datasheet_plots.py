@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix import model
 
-SOURCE = "benches/datasheet_plots.py"
+SOURCE = "records/datasheet_plots.py"
 THRESHOLD = 1000.0
 
 

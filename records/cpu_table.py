@@ -1,6 +1,6 @@
 """Table of CPU time a bench and a mode, from the run folders of one signoff run.
 
-    python3 benches/cpu_table.py build/signoff
+    python3 records/cpu_table.py build/signoff
 
 A bench that runs ngspice through egrix/spice.py logs each process's CPU time; a plain deck
 logs none, so its run is timed from its command line to the last file written, and marked as

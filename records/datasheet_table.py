@@ -1,6 +1,6 @@
 """Writes the datasheet's electrical characteristics in both modes from one CI run and make holes.
 
-    python3 benches/datasheet_table.py BUILD_SIGNOFF BUILD_HOLES COMMIT doc/datasheet_characteristics.rst
+    python3 records/datasheet_table.py BUILD_SIGNOFF BUILD_HOLES COMMIT doc/records/datasheet_characteristics.rst
 """
 import csv
 import os
@@ -14,8 +14,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from egrix.bench import read_figures  # noqa: E402
 from holes_record import trim_samples  # noqa: E402
+from egrix.provenance import header  # noqa: E402
 
-SOURCE = "benches/datasheet_table.py"
+SOURCE = "records/datasheet_table.py"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
 # (parameter, conditions, electron row, hole row, unit, digits, source)
@@ -167,8 +168,7 @@ def main():
                      f"- / {holes_trim[row]:.{digits}f} / -", unit,
                      f"channel, tt only; electrons in CI, holes in make holes; {limit}"])
 
-    lines = [f".. Written by {SOURCE} from the CI run of {commit} and make holes. Edit the "
-             "generator, not this file.", ""]
+    lines = [header("characteristics", SOURCE, f"the CI run of {commit} and make holes"), ""]
     lines += table(rows)
     with open(out, "w") as handle:
         handle.write("\n".join(lines).rstrip() + "\n")

@@ -14,8 +14,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from egrix import model  # noqa: E402
 from egrix.bench import read_figures  # noqa: E402
 from egrix.population import tree_commit  # noqa: E402
+from egrix.provenance import header  # noqa: E402
 
-SOURCE = "benches/scurve_record.py"
+SOURCE = "records/scurve_record.py"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 FIGURES = ("enc_e", "width_e", "width_error_pct", "fifty_e", "fifty_error_e", "offset_e",
            "noise_free_fifty_e", "injections", "strays", "quiet_threshold_e", "quiet_hits",
@@ -60,7 +61,7 @@ def spoken(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def write(out, runs, commit, cpu_minutes, count):
+def write(root, out, runs, commit, cpu_minutes, count):
     width_rows, hit_rows = [], []
     skipped = [corner for corner in CORNERS if corner not in runs]
     for corner, (figures, _, parameters) in runs.items():
@@ -81,9 +82,9 @@ def write(out, runs, commit, cpu_minutes, count):
                 f"{rate / 1e3:.1f}", f"{ratio(rate, figures, name):.2f}"])
     title = "S-curve and noise hits on transistors"
     text = [
+        header("scurve", SOURCE, f"the runs in {os.path.normpath(root)} on {commit}"), "",
         title, "=" * len(title), "",
-        f".. Written by make scurve through {SOURCE}. Edit the generator, not this file.", "",
-        f"The scurve bench (benches/scurve.py) was run at {spoken(runs)} on the channel with "
+        f"The scurve bench (benches/noisy_scurve.py) was run at {spoken(runs)} on the channel with "
         f"every drawn block extracted, on the tree of {commit}, and the model bench at the same "
         "corners. "
         + (f"It was not run at {spoken(skipped)} for this record. " if skipped else "") +
@@ -191,7 +192,7 @@ def main():
     counts = {workers(root, corner) for corner in corners}
     if len(counts) != 1:
         raise SystemExit(f"the corners ran with {sorted(counts)} workers")
-    write(out, runs, commit, cpu, counts.pop())
+    write(root, out, runs, commit, cpu, counts.pop())
     worst = max(corners, key=lambda corner: runs[corner][0]["width_e"])
     plots(runs, os.path.dirname(out), worst)
 

@@ -13,8 +13,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from egrix.bench import read_figures  # noqa: E402
 from egrix.measure import sigma_interval  # noqa: E402
 from egrix.population import tree_commit  # noqa: E402
+from egrix.provenance import header  # noqa: E402
 
-SOURCE = "benches/holes_record.py"
+SOURCE = "records/holes_record.py"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
@@ -104,8 +105,8 @@ def main():
                         "margin_plus15_mv"))
 
     lines = [
+        header("holes", SOURCE, f"the runs in {os.path.normpath(build)} on {commit}"), "",
         "Hole-mode rows outside CI", "=========================", "",
-        f".. Written by make holes through {SOURCE}. Edit the generator, not this file.", "",
         f"make holes ran on the tree of {commit}, with POL high, the tester's VCAL levels "
         "exchanged and every drawn block extracted, except the headroom bench, which names "
         "devices as in the schematic and runs on it. The trimmed spread takes 30 mismatch "

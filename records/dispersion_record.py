@@ -13,9 +13,10 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from egrix.bench import read_figures  # noqa: E402
 from egrix.measure import sigma_interval  # noqa: E402
 from egrix.population import tree_commit  # noqa: E402
+from egrix.provenance import header  # noqa: E402
 from egrix.search import TARGET  # noqa: E402
 
-SOURCE = "benches/dispersion_record.py"
+SOURCE = "records/dispersion_record.py"
 FIGURES = ("ib_trim_na", "lsb_e", "untrimmed_e", "code", "threshold_e", "out_of_range",
            "decision_errors")
 
@@ -78,8 +79,8 @@ def main():
     step_spread = float(np.std(step, ddof=1) / np.mean(step))
 
     lines = [
+        header("dispersion", SOURCE, f"the runs in {os.path.normpath(run)} on {commit}"), "",
         "Trimmed threshold spread on transistors", "=======================================", "",
-        f".. Written by make dispersion through {SOURCE}. Edit the generator, not this file.", "",
         f"The trim_mc bench ran {len(found)} mismatch samples at tt (signoff's seed {seed}, which "
         f"CI does not use) on the tree of {commit}, the channel as signoff/egrix.toml "
         "builds it with every drawn block extracted. Each sample is one pixel. The tester's "

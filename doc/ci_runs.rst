@@ -1,0 +1,352 @@
+CI runs and CPU time
+====================
+
+
+The ``bash .ci/run`` of 8ef2fdf (the records of the kept preamplifier made again on 2bc52bd; no
+circuit, bench or row changed since 7b899c4) ran on a clean clone with ``env -i``, so with the
+operating system's own python3, and an empty HOME. It ended with all seven ``signoff run`` commands
+SIGNOFF PASS and 350 tests, and every row's, goal's and fault's text equal to the run of
+7b899c4's. It took 58 min 22 s of wall on 8 cores, 28 minutes past the 30 minutes aimed at, for
+the reasons given for the run of 55661b8 below, with a memory peak of 17.5 GB (free's used
+memory every 10 s). It is the first run here of the Makefile that starts the island's benches
+at the channel's priority, and nothing was reniced by hand. The 350 tests are five fewer than
+7b899c4's because 7f38088 removed the code that those five covered.
+
+The ``bash .ci/run`` of 7b899c4 (the same circuit as 55661b8's, after the operating point tried for
+the margins was withdrawn, doc/design_review.rst) ended with all seven ``signoff run`` commands SIGNOFF
+PASS and 355 tests, and every row's figure equal to the run of 55661b8's. It took 56 min 13 s of
+wall on 8 cores with a memory peak of 16.0 GB. At 20 minutes the island's benches, which that
+tree's Makefile ran at the lower priority, were reniced by hand to the channel's priority, as
+the Makefile of e94483b now starts them, because at a tenth of a core each they ran past their
+45-minute time-out in the run of 220d6e8.
+
+The ``bash .ci/run`` of 55661b8 above took 47 min 11 s of wall on 8 cores, with nothing else on the
+machine, 17 minutes past the 30 minutes aimed at. Its memory peaked at 17.4 GB of the machine's
+23 GB (free's used memory every 10 s). The whole run's user CPU was not taken; the benches'
+own CPU adds up to 380 CPU-minutes in the table below, against 221 in the run of c23b229. The
+rows new in this run (the damping bench with POL high, the tail bench and the pulses bench at tt
+for the snapshot goals) add 7.6 CPU-minutes of it. The rest is the same benches taking longer on
+this machine: the damping bench's electron runs, whose code did not change, took 3.5 against 2.2
+CPU-minutes, the model bench 59.8 against 36.4, trim_mc 48.2 against 26.8 and the island bench
+32.6 against 19.9, about 1.6 to 1.8 times as long for each run. No count of injections, samples
+or corners was cut to get under the aim. The table is `python3 records/cpu_table.py
+build/signoff` on that run's folders: a bench that drives ngspice through egrix/spice.py logs
+each process's CPU, and a plain deck is timed from its command line to its last file, which for
+the configurations run at a lower priority beside the channel's (the preamplifier's noise deck)
+counts the time it waited.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Mode
+     - Runs
+     - CPU-min
+     - Timed by
+   * - bias
+     - startup
+     - electrons
+     - 5
+     - 3.1
+     - process CPU
+   * - disc
+     - walk
+     - electrons
+     - 5
+     - 18.2
+     - process CPU
+   * - egrix
+     - channel
+     - electrons
+     - 5
+     - 12.0
+     - process CPU
+   * - egrix
+     - channel
+     - holes
+     - 5
+     - 10.7
+     - process CPU
+   * - egrix
+     - cosim
+     - electrons
+     - 1
+     - 5.2
+     - process CPU
+   * - egrix
+     - cosim
+     - holes
+     - 1
+     - 5.3
+     - process CPU
+   * - egrix
+     - damping
+     - electrons
+     - 5
+     - 3.5
+     - process CPU
+   * - egrix
+     - damping
+     - holes
+     - 5
+     - 4.5
+     - process CPU
+   * - egrix
+     - flow
+     - electrons
+     - 1
+     - 6.1
+     - wall
+   * - egrix
+     - leakage
+     - electrons
+     - 5
+     - 4.3
+     - process CPU
+   * - egrix
+     - leakage
+     - holes
+     - 5
+     - 6.4
+     - process CPU
+   * - egrix
+     - model
+     - electrons
+     - 5
+     - 59.8
+     - process CPU
+   * - egrix
+     - noise
+     - electrons
+     - 5
+     - 5.1
+     - wall
+   * - egrix
+     - noise
+     - holes
+     - 5
+     - 7.8
+     - wall
+   * - egrix
+     - power
+     - electrons
+     - 1
+     - 0.5
+     - wall
+   * - egrix
+     - power
+     - holes
+     - 1
+     - 0.4
+     - wall
+   * - egrix
+     - pulses
+     - electrons
+     - 1
+     - 1.6
+     - process CPU
+   * - egrix
+     - rtl
+     - electrons
+     - 1
+     - 1.4
+     - wall
+   * - egrix
+     - scurve
+     - electrons
+     - 1
+     - 50.4
+     - process CPU
+   * - egrix
+     - stability
+     - electrons
+     - 5
+     - 1.2
+     - wall
+   * - egrix
+     - stability
+     - holes
+     - 5
+     - 1.4
+     - wall
+   * - egrix
+     - tail
+     - electrons
+     - 5
+     - 1.5
+     - process CPU
+   * - egrix
+     - tot
+     - electrons
+     - 5
+     - 7.8
+     - process CPU
+   * - egrix
+     - tot
+     - holes
+     - 5
+     - 7.6
+     - process CPU
+   * - egrix
+     - trim_mc
+     - electrons
+     - 30
+     - 48.2
+     - process CPU
+   * - egrix
+     - walk
+     - electrons
+     - 5
+     - 7.9
+     - process CPU
+   * - egrix
+     - walk
+     - holes
+     - 5
+     - 7.5
+     - process CPU
+   * - inject
+     - inject
+     - electrons
+     - 5
+     - 10.5
+     - process CPU
+   * - island
+     - island
+     - electrons
+     - 5
+     - 32.6
+     - process CPU
+   * - preamp
+     - noise
+     - electrons
+     - 5
+     - 46.8
+     - wall
+   * - trimdac
+     - steps
+     - electrons
+     - 35
+     - 0.9
+     - process CPU
+   * - all
+     - all
+     - electrons
+     - 
+     - 328.6
+     - 
+   * - all
+     - all
+     - holes
+     - 
+     - 51.6
+     - 
+
+
+The same table for the run of c23b229 (28 min 46 s of wall, 209 CPU-minutes) gave 190.4
+CPU-minutes in electron mode and 30.1 in hole mode, with no damping bench in hole mode and no tail
+or pulses bench.
+
+``make holes`` holds what did not fit: the 30 trim_mc samples in hole mode (25.2 CPU-minutes) and
+the island's five corners in hole mode (14.9 CPU-minutes), with the headroom bench (0.5), by the
+same table on its run folders; in CI they would have taken the run past 30 minutes. The
+earlier runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - PATH's python3
+     - Wall
+     - User CPU
+   * - 8ef2fdf (records made again since 7b899c4), env -i
+     - the operating system's own (3.13), empty HOME
+     - 58 min 22 s
+     - not taken; every row's figure equal to the run of 7b899c4, memory peak 17.5 GB
+   * - 7b899c4
+     - the normal PATH's (3.11), a new empty HOME
+     - 56 min 13 s
+     - not taken; the island reniced by hand at 20 min, memory peak 16.0 GB
+   * - 5440369 (docs only since 55661b8), env -i
+     - the operating system's own (3.13), empty HOME
+     - 48 min 14 s
+     - not taken; every row's figure equal to the run of 55661b8
+   * - 55661b8
+     - the normal PATH's (3.11), a new empty HOME
+     - 47 min 11 s
+     - not taken (380 CPU-minutes of benches), memory peak 17.4 GB
+   * - c23b229
+     - the normal PATH's (3.11), a new empty HOME
+     - 28 min 46 s
+     - 209 CPU-minutes, memory peak 16.3 GB
+   * - e683610, env -i
+     - the operating system's own (3.13), empty HOME
+     - 28 min 24 s
+     - 204 CPU-minutes, memory peak 15.9 GB
+   * - e683610 (review since c23b229: cosim's reporting, the datasheet generator, comments, docs)
+     - the normal PATH's (3.11), a new empty HOME
+     - 28 min 18 s
+     - 199 CPU-minutes, memory peak 17.2 GB
+   * - 083d2f9, stopped after the kernel killed an island process
+     - the normal PATH's (3.11), a new empty HOME
+     - stopped after about 22 min
+     - not taken
+   * - 17370e0, stopped after the kernel killed three model processes
+     - the normal PATH's (3.11), a new empty HOME
+     - stopped after about 22 min
+     - not taken
+   * - de09793 (tests, docs and the rate bench's interval since 54fb819), env -i
+     - the operating system's own (3.13), empty HOME
+     - 20 min 35 s
+     - 150 CPU-minutes
+   * - de09793
+     - the normal PATH's (3.11), a new empty HOME
+     - 23 min 5 s
+     - 167 CPU-minutes
+   * - c98cdd1, env -i
+     - the operating system's own (3.13), empty HOME
+     - 19 min 36 s
+     - 139 CPU-minutes
+   * - d4e4bee (docs only since 3868b99), env -i
+     - the operating system's own (3.13), empty HOME
+     - 22 min 28 s
+     - 157 CPU-minutes
+   * - 3868b99
+     - the normal PATH's (3.11), a new empty HOME
+     - 22 min 42 s
+     - 160 CPU-minutes
+   * - 9de85ad
+     - the operating system's own (3.13), empty HOME
+     - 20 min 46 s
+     - 150 CPU-minutes
+   * - 9de85ad
+     - the normal PATH's (3.11), a new temporary HOME
+     - 19 min 33 s
+     - 136 CPU-minutes
+   * - 7f950d6
+     - the operating system's own (3.13)
+     - 18 min 2 s
+     - 122 CPU-minutes
+   * - b1e2db8, the landing run
+     - not known
+     - 31 min 55 s
+     - not known
+   * - c459e8e, with other runs on the machine
+     - the operating system's own (3.13)
+     - 47 min 0 s
+     - 281 CPU-minutes
+   * - e2faf29
+     - the operating system's own (3.13)
+     - 27 min 53 s
+     - 176 CPU-minutes
+   * - c5efeb0
+     - the normal PATH's (3.11)
+     - 30 min 51 s
+     - 188 CPU-minutes
+   * - 9c555b1, the configurations beside the channel's at a lower priority
+     - the normal PATH's (3.11)
+     - 29 min 5 s
+     - 202 CPU-minutes
+
+
