@@ -20,7 +20,7 @@ tree's Makefile ran at the lower priority, were reniced by hand to the channel's
 the Makefile of e94483b now starts them, because at a tenth of a core each they ran past their
 45-minute time-out in the run of 220d6e8.
 
-The ``bash .ci/run`` of 55661b8 above took 47 min 11 s of wall on 8 cores, with nothing else on the
+The ``bash .ci/run`` of 55661b8 took 47 min 11 s of wall on 8 cores, with nothing else on the
 machine, 17 minutes past the 30 minutes aimed at. Its memory peaked at 17.4 GB of the machine's
 23 GB (free's used memory every 10 s). The whole run's user CPU was not taken; the benches'
 own CPU adds up to 380 CPU-minutes in the table below, against 221 in the run of c23b229. The

@@ -10,7 +10,7 @@ Configurations
      - Extracted
      - Verdict and figures of that run
    * - signoff/egrix.toml
-     - the whole channel: every row of the first table but the last three, the hole-mode rows of the second marked CI, the goals on the S-curve and on the snapshots, four planted faults
+     - the whole channel: every row of the first table of doc/results.rst but the last three, the hole-mode rows of its second marked CI, the goals on the S-curve and on the snapshots, four planted faults
      - all five blocks
      - SIGNOFF PASS; 40 of 40 rows met, 13 of 13 goal items, its four planted faults caught
    * - signoff/preamp.toml

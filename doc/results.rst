@@ -1,7 +1,7 @@
 Results by corner
 =================
 
-Every figure in this section comes from one ``bash .ci/run`` on a clean clone of commit 55661b8,
+Every figure on this page comes from one ``bash .ci/run`` on a clean clone of commit 55661b8,
 run beside ../shared with CI=true, the machine's own environment and a new empty HOME, unless it
 names another run. All seven ``signoff run`` commands ended SIGNOFF PASS. The later clean-clone runs of
 7b899c4 and 8ef2fdf (doc/ci_runs.rst) gave every row the same figure and passed as well. Every row of the channel's

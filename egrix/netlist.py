@@ -57,34 +57,9 @@ class Mismatch:
         return values[1] - values[0]
 
 
-def devices(netlist, blocks):
-    """MOS instances of the listed blocks: (block, instance, kind, W, L)."""
-    found = []
+def instance_lines(netlist):
+    """(block, words) of every instance line inside a subcircuit, lowercased, comments cut."""
     block = None
-    for line in open(netlist):
-        words = re.split(r"[$;]", line, maxsplit=1)[0].split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            block = words[1]
-        elif head == ".ends":
-            block = None
-        elif block in blocks and head.startswith("x"):
-            kinds = [word[len("sky130_fd_pr__"):] for word in words
-                     if word.lower() in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")]
-            if kinds:
-                sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
-                found.append((block, head, kinds[0].lower(), float(sizes["w"]), float(sizes["l"])))
-    for block in blocks:
-        if not any(entry[0] == block for entry in found):
-            raise SystemExit(f"no MOS of {block} in the netlist")
-    return found
-
-
-def bit0_unit(netlist):
-    """The DAC's bit-0 unit, by its nodes: its schematic and extracted names differ."""
-    block, found = None, []
     for line in open(netlist):
         words = re.split(r"[$;]", line, maxsplit=1)[0].lower().split()
         if not words:
@@ -93,8 +68,31 @@ def bit0_unit(netlist):
             block = words[1]
         elif words[0] == ".ends":
             block = None
-        elif block == "egrix_trimdac" and words[0].startswith("x") and words[1:3] == ["bit0", "nb_trim"]:
-            found.append(words[0])
+        elif block is not None and words[0].startswith("x"):
+            yield block, words
+
+
+def devices(netlist, blocks):
+    """MOS instances of the listed blocks: (block, instance, kind, W, L)."""
+    found = []
+    for block, words in instance_lines(netlist):
+        if block not in blocks:
+            continue
+        kinds = [word[len("sky130_fd_pr__"):] for word in words
+                 if word in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")]
+        if kinds:
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            found.append((block, words[0], kinds[0], float(sizes["w"]), float(sizes["l"])))
+    for block in blocks:
+        if not any(entry[0] == block for entry in found):
+            raise SystemExit(f"no MOS of {block} in the netlist")
+    return found
+
+
+def bit0_unit(netlist):
+    """The DAC's bit-0 unit, by its nodes: its schematic and extracted names differ."""
+    found = [words[0] for block, words in instance_lines(netlist)
+             if block == "egrix_trimdac" and words[1:3] == ["bit0", "nb_trim"]]
     if len(found) != 1:
         raise SystemExit(f"{len(found)} bit-0 units in the trim DAC")
     return found[0]
@@ -105,17 +103,8 @@ def dac_units(netlist):
 
     The unit mismatch covers the units, and a dummy's drain, gate and source are one net.
     """
-    block, found = None, set()
-    for line in open(netlist):
-        words = re.split(r"[$;]", line, maxsplit=1)[0].lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            block = words[1]
-        elif words[0] == ".ends":
-            block = None
-        elif block == "egrix_trimdac" and words[0].startswith("x") and words[2] == "nb_trim":
-            found.add((words[0], words[1]))
+    found = {(words[0], words[1]) for block, words in instance_lines(netlist)
+             if block == "egrix_trimdac" and words[2] == "nb_trim"}
     units = [name for name, drain in found if drain.startswith("bit")]
     if len(units) != 15 or any(drain != "nb_trim" for name, drain in found if name not in units):
         raise SystemExit(f"{len(units)} units in the trim DAC, not 15, or a device of another kind")
@@ -124,18 +113,8 @@ def dac_units(netlist):
 
 def gates(netlist, block):
     """Instance name to gate net of every device of one block."""
-    current, found = None, {}
-    for line in open(netlist):
-        words = re.split(r"[$;]", line, maxsplit=1)[0].lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            current = words[1]
-        elif words[0] == ".ends":
-            current = None
-        elif current == block and words[0].startswith("x") and len(words) > 3:
-            found[words[0]] = words[2]
-    return found
+    return {words[0]: words[2] for current, words in instance_lines(netlist)
+            if current == block and len(words) > 3}
 
 
 def instances(path):
