@@ -7,7 +7,7 @@ Egrix discriminator and trim DAC alone: edge delays against overdrive and slope,
 * above it. The DAC is at code 0. With tau = 2 ns at the source, OUT rises 10-90 % in about
 * 22 ns, against 18 ns for 1200 e- in the channel.
 .include cells/egrix_channel.spice
-.param pol=0 vth=0.74 ib_trim=9.5n idle=-18m tau=2n slope=0.4e6
+.param pol=0 vth={tester_vth} ib_trim={ib_trim_ceiling} idle=-18m tau=2n slope=0.4e6
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src VDD 1
 .include benches/fixture/discriminator.spice

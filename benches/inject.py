@@ -6,12 +6,12 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix import measure, search
-from egrix.bench import emit, environment
+from egrix.bench import ELECTRONS, HOLES, emit, environment
 from egrix.spice import Session
 
 # TESTER LEVELS
-# VCAL_HI is 1.0 V, and VCAL_LO follows the tester's injection scale at tt.
-VCAL_HI = 1.0
+# VCAL_HI is the tester's, and VCAL_LO follows the tester's injection scale at tt.
+VCAL_HI = ELECTRONS["vcal_hi"]
 LEVELS = {
     "target": VCAL_HI - search.VOLTS_PER_ELECTRON * search.TARGET,
     "search": VCAL_HI - search.VOLTS_PER_ELECTRON * (search.TARGET + search.LSB / 2),
@@ -100,6 +100,9 @@ def delivered(time, current, edge):
 
 
 def main():
+    # one deck carries both modes' levels on a single VCAL_HI
+    if HOLES["vcal_hi"] != VCAL_HI:
+        raise SystemExit("the tester's VCAL_HI differs between the modes, and the bench holds one")
     vdd = float(environment("SIGNOFF_VDD"))
     folder = environment("SIGNOFF_DIR")
     os.chdir(folder)

@@ -767,7 +767,7 @@ def main():
     # given way to the discriminator's.
     channel.load()
     channel.polarity(True)
-    # the rule scales steps measured at 9.5 nA, so the DAC stays there, below hole mode's ceiling
+    # the rule scales steps measured at the electrons' ceiling, so the DAC stays there
     channel.set(ib_trim=IB_TRIM_CEILING)
     channel.calibrate()
     holes_rest = baseline(channel)

@@ -2,7 +2,7 @@ Egrix supply power at idle with the trim DAC at full code, every bench current d
 .include cells/egrix_channel.spice
 .param pol=0
 * VTH 40 mV from the baseline on the signal's side, so the discriminator idles in either mode
-.param vref_krum={0.72+0.02*pol} vth={vref_krum+0.04*(1-2*pol)} vcal_hi=1.0 vcal_lo={0.935+0.13*pol} ileak=0 inj_en=0 inj_level=0 ib_trim={9.5n+1.5n*pol}
+.param vref_krum={tester_vref_krum} vth={vref_krum+0.04*(1-2*pol)} vcal_hi={tester_vcal_hi} vcal_lo={tester_vcal_lo} ileak=0 inj_en=0 inj_level=0 ib_trim={ib_trim_ceiling}
 .param trim0=1 trim1=1 trim2=1 trim3=1 trim_sign=1 qstep=0
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src VDD 1

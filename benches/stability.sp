@@ -1,7 +1,7 @@
 Egrix loop gains of the preamplifier in .ac, by Tian's method, with the channel's loads
 .param pol=0
 * VTH far from the signal's side holds the discriminator idle in either mode
-.param vref_krum={0.72+0.02*pol} vth={vref_krum+0.18*(1-2*pol)} vcal_hi=1.0 vcal_lo={0.935+0.13*pol} ileak=0 inj_en=0 inj_level=0 ib_trim={9.5n+1.5n*pol}
+.param vref_krum={tester_vref_krum} vth={vref_krum+0.18*(1-2*pol)} vcal_hi={tester_vcal_hi} vcal_lo={tester_vcal_lo} ileak=0 inj_en=0 inj_level=0 ib_trim={ib_trim_ceiling}
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim_sign=0
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src VDD 1

@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from egrix.bench import IB_TRIM_CEILING, ROOT, emit, environment, trim_levels
+from egrix.bench import ELECTRONS, IB_TRIM_CEILING, ROOT, emit, environment, trim_levels
 from egrix.spice import Session
 
 # DISCRIMINATOR LOAD VOLTAGES (TRIM_A, TRIM_B) at its static trip point with the DAC at code 0,
@@ -17,7 +17,7 @@ IDLE = {
     "ff_cold": (0.5505, 0.8435),
     "ff_hot": (0.5057, 0.9392),
 }
-VCAS = 0.74                 # the channel's VTH
+VCAS = ELECTRONS["vth"]      # the channel's VTH
 BITS = ("trim0", "trim1", "trim2", "trim3", "trim_sign")
 SAVED = ("vtrim_a#branch", "vtrim_b#branch", "xdut.sum", "xdut.steer")
 

@@ -1,8 +1,8 @@
 Egrix output impedance at OUT, the discriminator's input replaced by the baseline
 * An ac current into OUT with the channel's loads otherwise in place; the discriminator's OUT pin
-* sits on a fixed 0.72 V, so the capacitance read at high frequency is the preamplifier's side.
+* sits on VREF_KRUM, so the capacitance read at high frequency is the preamplifier's side.
 .param pol=0
-.param vref_krum={0.72+0.02*pol} vth=0.74 vcal_hi=1.0 vcal_lo=0.935 ileak=0 inj_en=0 inj_level=0 ib_trim={9.5n+1.5n*pol}
+.param vref_krum={tester_vref_krum} vth={tester_vth} vcal_hi={tester_vcal_hi} vcal_lo={tester_vcal_lo} ileak=0 inj_en=0 inj_level=0 ib_trim={ib_trim_ceiling}
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim_sign=0
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src VDD 1
@@ -14,7 +14,7 @@ Xbias IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias
 Xinject INJ INJ_EN VCAL_HI VCAL_LO CAL VDD 0 egrix_inject
 Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM VDD 0 egrix_preamp
 Xdisc DISC_IN VTH POL TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
-Vdisc_in DISC_IN 0 0.72
+Vdisc_in DISC_IN 0 {vref_krum}
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM VTH TRIM_A TRIM_B VDD 0 egrix_trimdac
 Cwire_out OUT 0 5f
 Cwire_trim_a TRIM_A 0 0.8f

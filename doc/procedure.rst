@@ -37,6 +37,10 @@ Test conditions
      - 40 MHz
      - 25 ns, the period the flow closes timing at
 
+The benches take these settings, and those of hole collection below, from one file of SPICE
+parameters (benches/fixture/tester.spice), where each is written once for each mode. The Python
+benches read it through egrix/settings.py, so a setting is changed in that file alone.
+
 Steps
 -----
 

@@ -5,32 +5,30 @@ import time
 
 import numpy as np
 
-from egrix import measure
+from egrix import measure, settings
 from egrix.spice import Session
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# TESTER SETTINGS, read from benches/fixture/tester.spice
+ELECTRONS = settings.tester(0)
+HOLES = settings.tester(1)
+IB_TRIM_CEILING = ELECTRONS["ib_trim_ceiling"]
+HOLE_IB_TRIM_CEILING = HOLES["ib_trim_ceiling"]
+HOLE_VREF_KRUM = HOLES["vref_krum"]
+# the levels that the tester sets in each mode, the rest the bench's own
+TESTER_LEVELS = ("vref_krum", "vth", "vcal_hi", "vcal_lo")
+
 DEFAULTS = {
     "pol": 0,           # the chip's polarity bit: 0 collects electrons, 1 holes
-    "vref_krum": 0.72,
-    "vth": 0.74,
-    "vcal_hi": 1.0,
-    "vcal_lo": 0.935,
+    **{name: ELECTRONS[name] for name in TESTER_LEVELS},
     "ileak": 0.0,
     "inj_en": 0,
     "inj_level": 0,
     "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 0, "trim_sign": 0,
     "qstep": -0.016,
-    "ib_trim": 9.5e-9,   # the rule's ceiling; trim_mc runs at the rule's setting at tt
+    "ib_trim": IB_TRIM_CEILING,   # trim_mc runs at the rule's setting at tt
 }
-IB_TRIM_CEILING = 9.5e-9
-# In hole mode the DAC's step is about a fifth smaller in carriers, and the rule asks for up to
-# 10.96 nA over the corners (the model bench), so hole mode's ceiling is 11 nA.
-HOLE_IB_TRIM_CEILING = 11e-9
-# Hole mode's tester sets VREF_KRUM 20 mV higher: with holes the pulse and VTH lie below the
-# baseline, and at 0.72 V the Krummenacher tail, the discriminator's tail and the DAC's units kept
-# only 41 mV beyond Vdsat at ss_cold (the headroom bench).
-HOLE_VREF_KRUM = 0.74
 
 FINGERPRINT = ("xdut.out", "xdut.trim_a", "xdut.trim_b", "xdut.pb_krum",
                "ib_pre", "ib_krum", "ib_disc", "ib_trim")
@@ -182,10 +180,8 @@ class Channel:
         # a row's at = {pol = 1} reaches the bench as SIGNOFF_POL
         params.setdefault("pol", polarity_parameter())
         if params["pol"]:
-            # the tester exchanges the levels, so that INJ's rise carries holes
-            self.params["vcal_lo"] = 2 * DEFAULTS["vcal_hi"] - DEFAULTS["vcal_lo"]
+            self.params.update({name: HOLES[name] for name in TESTER_LEVELS})
             self.params["ib_trim"] = HOLE_IB_TRIM_CEILING
-            self.params["vref_krum"] = HOLE_VREF_KRUM
         self.params.update(params)
         self.budget = budget_parameters()
         self.extra = extra

@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from egrix import model
+from egrix import model, settings
 from egrix.model import dac_shift_e, threshold_e
 
 
@@ -25,7 +25,7 @@ INJECTIONS = 330           # the harness's timing, which the Makefile sets
 SPACING = 8
 SETTLE = 1
 GOAL_IN_RANGE = 99.99      # percent
-IB_TRIM_CEILING = 9.5e-9   # amperes; the model bench measures the DAC here
+IB_TRIM_CEILING = settings.tester(0)["ib_trim_ceiling"]   # the model bench measures the DAC here
 SETTLE_US = 40.0           # the chip's timing: settling after a code change and
 SPACING_US = 20.0          # the time from one injection to the next
 

@@ -242,7 +242,7 @@ def test_rule_puts_the_goal_within_range():
     rule = population.chip_rule(STEPPED)
     assert rule.share_within == pytest.approx(0.9999, abs=1e-8)
     assert rule.share_in_range > rule.share_within
-    assert rule.ib_trim_a == pytest.approx(9.5e-9 * rule.lsb_e / STEPPED.lsb_e)
+    assert rule.ib_trim_a == pytest.approx(population.IB_TRIM_CEILING * rule.lsb_e / STEPPED.lsb_e)
     assert 4.1 < rule.k < 4.3
 
 
