@@ -262,3 +262,14 @@ island-trim: rtl layout $(ISLAND_LOGIC)
 	$(PYTHON) benches/island_trim_record.py build/island_trim/run doc/island_trim.rst
 
 .PHONY: island-flow island-trim
+
+# BEHAVIOURAL VIEW of the channel and the island: its parameter file from the model bench at
+# every corner, five workers at about 2.3 GB each
+BEHAVIOURAL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+behavioural: rtl layout population-harness
+	signoff sim signoff/egrix.toml model --corner $(BEHAVIOURAL_CORNERS) -j 5 \
+	  --out build/behavioural/model
+	$(PYTHON) records/behavioural_parameters.py build/behavioural/model behavioural/egrix_parameters.svh
+
+.PHONY: behavioural

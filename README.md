@@ -436,6 +436,7 @@ On a fresh machine, from the project's root:
 | `make holes` | runs the hole-mode rows that do not fit in CI's time, with POL high: trim_mc over CI's 30 seeds at tt at hole mode's rule, the island's row at every corner, and the headroom bench at ss_cold, and records them in doc/holes.rst (about 2 CPU-hours) |
 | `python3 benches/cpu_table.py build/signoff` | prints the CPU time of every bench in each mode from the run folders of the last `signoff run`s |
 | `python3 benches/datasheet_table.py build/signoff build/holes COMMIT doc/datasheet_characteristics.rst` | writes the datasheet's electrical characteristics in both modes from the run folders of a CI run and of `make holes` |
+| `make behavioural` | runs the model bench at every corner on five workers and writes behavioural/egrix_parameters.svh, the behavioural view's parameters and the model's check values, with records/behavioural_parameters.py |
 | `make rate` | measures the double-pulse resolution and the count rate at 10 % loss on transistors at tt on three workers, with electrons and then with holes, and records them in doc/rate.rst and doc/rate_holes.rst with the datasheet's rate plots (about 74 CPU-minutes a mode); doc/rate.rst is from the electron-mode run on 7f0d1e5, and no hole-mode record has been made on the present circuit |
 | `bash .ci/run` | installs what the project uses, then builds everything and runs every test: the Python tests and `signoff run` on each configuration in `signoff/`, side by side, each log printed in turn |
 
@@ -453,6 +454,7 @@ On a fresh machine, from the project's root:
 | egrix_island | cells/egrix_island.spice, layout/egrix_island.py | IN0..3 HIT0..3 INJ INJ_EN0..3 VCAL_HI VCAL_LO TRIM0_p..TRIM3_p TRIM_SIGN_p for each pixel p POL VTH VREF_KRUM IB_PRE IB_KRUM IB_DISC IB_TRIM VDD VSS |
 | egrix_trim_search | rtl/egrix_trim_search.sv | clk rst_n start hit inject check trim_sign trim_mag[3:0] done out_of_range |
 | egrix_island_search | rtl/egrix_island_search.sv | clk rst_n start hit[3:0] inject check inj_en[3:0] trim_sign[3:0] trim_mag[3:0][3:0] done out_of_range[3:0] |
+| egrix_channel, egrix_island (behavioural views) | behavioural/egrix_channel.sv, behavioural/egrix_island.sv, behavioural/egrix_parameters.svh | the schematic's pins, for digital simulation only (Behavioural view of the channel and the island) |
 
 Each bench current's pin on egrix_bias is also its bias line (IB_PRE is NB_LOAD, IB_KRUM is
 NB_KRUM, IB_DISC is NB_DISC, IB_TRIM is NB_TRIM). Each preamplifier copies NB_LOAD into a PMOS
@@ -539,7 +541,7 @@ Verilator, from a library that ngspice's vlnggen builds.
 | scurve | benches/scurve.py, `make scurve` | the S-curve through the discriminator on transistors with seeded noise records from .noise: width_e and its standard error, offset_e (50 % point less that of the same train noise-free), width_over_enc, and the noise hits with no charge at 350 e- (quiet_hits, quiet_rate_hz with its 95 % interval); eight workers, 1400 injections |
 | rate | benches/rate.py, `make rate` | the double-pulse resolution (resolution_ns: the interval after a 6000 e- hit beyond which a second hit's threshold stays within 10 % of a single hit's, with the threshold at each interval) and the count rate at 10 % loss of Poisson trains of 6000 e- hits (rate_10pct_mhz), with the dead times of the paralysable and non-paralysable models; three workers, no row |
 | model | benches/model.py | the model's parameters from block simulations at the corner with the offset and step budgets, tot_error_pct against the transistors' ToT, the decision noise (decision_width_e, noise_hit_rate_quiet_hz at 350 e-, one_hz_threshold_e), the chip's IB_TRIM rule from its spreads and from emulated scans, the population trimmed in Verilator at the rule's LSB and 330 injections a decision with the S-curve width on each, noise_hit_rate_hz of its trimmed pixels, injections_needed, the search's time a pixel, an island and a chip |
-| rtl | benches/rtl.sh | failures, reset_unknowns (Icarus), and decided_right_percent, the share of noisy decisions kept right a quarter LSB below the charge (no bar) |
+| rtl | benches/rtl.sh | failures, reset_unknowns (Icarus), and decided_right_percent, the share of noisy decisions kept right a quarter LSB below the charge (no bar); failures include the behavioural view's checks against the model and the two searches run against the view (Behavioural view of the channel and the island, Checks) |
 | flow | benches/flow.py, flow/ | route_violations, setup and hold slack at the slow and fast corners, derate_pct, period_ns (OpenROAD) |
 | datasheet | benches/datasheet.py | ToT against charge and the DAC's transfer on transistors at tt, for the plots (no row) |
 | preamp noise | benches/preamp_noise.sp, in signoff/preamp.toml | enc_e of the drawn preamplifier alone |
