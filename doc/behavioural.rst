@@ -221,6 +221,7 @@ from each record and writes the file with the check values computed by the model
 generator fails on a missing corner, a record that does not load, a record without hole mode, a
 record of another corner, and a check point that would fire with no time over threshold.
 
-The committed file was written by the generator from the model bench's records of the CI run of
-commit a7c56e8, every block extracted, and not by a run of ``make behavioural``. The figures
-above are from the same records and that run's tot and walk rows.
+The committed file was written by ``make behavioural`` on commit aff8124, every block
+extracted, in 5.3 minutes on five workers. The generator run on the model bench's records of the
+CI run of commit a7c56e8 wrote the same file but for the commit in its second line. The tot and
+walk rows above are from that CI run.
