@@ -71,7 +71,7 @@ Verilator, from a library that ngspice's vlnggen builds.
      - the model's parameters from block simulations at the corner with the offset and step budgets, tot_error_pct against the transistors' ToT, the decision noise (decision_width_e, noise_hit_rate_quiet_hz at 350 e-, one_hz_threshold_e), the chip's IB_TRIM rule from its spreads and from emulated scans, the population trimmed in Verilator at the rule's LSB and 330 injections a decision with the S-curve width on each, noise_hit_rate_hz of its trimmed pixels, injections_needed, the search's time a pixel, an island and a chip
    * - rtl
      - benches/rtl.sh
-     - failures, reset_unknowns (Icarus), and decided_right_percent, the share of noisy decisions kept right a quarter LSB below the charge (no bar)
+     - failures, reset_unknowns (Icarus), and decided_right_percent, the share of noisy decisions kept right a quarter LSB below the charge (no bar); failures include the behavioural view's checks against the model and the two searches run against the view (doc/behavioural.rst)
    * - flow
      - benches/flow.py, flow/
      - route_violations, setup and hold slack at the slow and fast corners, derate_pct, period_ns (OpenROAD)
@@ -195,6 +195,9 @@ Blocks and the bench's inputs
    * - egrix_island_search
      - rtl/egrix_island_search.sv
      - clk rst_n start hit[3:0] inject check inj_en[3:0] trim_sign[3:0] trim_mag[3:0][3:0] done out_of_range[3:0]
+   * - egrix_channel, egrix_island (behavioural views)
+     - behavioural/egrix_channel.sv, behavioural/egrix_island.sv, behavioural/egrix_parameters.svh
+     - the schematic's pins, for digital simulation only (doc/behavioural.rst)
 
 
 Each bench current's pin on egrix_bias is also its bias line (IB_PRE is NB_LOAD, IB_KRUM is
@@ -299,8 +302,13 @@ On a fresh machine, from the project's root:
      - runs the scurve bench at every corner with noise-hit counts at 2.5 and 3 ENC, and the model bench at the same corners, and records the widths, offsets and counts beside the model's in doc/records/scurve.rst with the datasheet's S-curve and noise-hit plots (about 3 CPU-hours); ``make scurve SCURVE_CORNERS="tt ss_hot"`` runs some corners, and the record names those it left out
    * - ``make holes``
      - runs the hole-mode rows that do not fit in CI's time, with POL high: trim_mc over CI's 30 seeds at tt at hole mode's rule, the island's row at every corner, and the headroom bench at ss_cold, and records them in doc/records/holes.rst (about 2 CPU-hours)
-   * - ``python3 records/cpu_table.py build/signoff``
+   * - ``make behavioural``
+     - runs the model bench at every corner on five workers and writes behavioural/egrix_parameters.svh, the behavioural view's parameters and the model's check values, with records/behavioural_parameters.py
+   * - ``make characteristics``
+     - writes doc/records/datasheet_characteristics.rst, the datasheet's electrical characteristics in both modes, from the run folders of the last CI run (build/signoff) and of ``make holes`` (build/holes), naming the commit given as CI_COMMIT
+   * - ``make cpu-table``
      - prints the CPU time of every bench in each mode from the run folders of the last ``signoff run`` commands
-   * - ``python3 records/datasheet_table.py build/signoff build/holes COMMIT doc/records/datasheet_characteristics.rst``
-     - writes the datasheet's electrical characteristics in both modes from the run folders of a CI run and of ``make holes``
-
+   * - ``make rate``
+     - measures the double-pulse resolution and the count rate at 10 % loss on transistors at tt on three workers, with electrons and then with holes, and records them in doc/records/rate.rst and doc/records/rate_holes.rst with the datasheet's rate plots (about 74 CPU-minutes a mode); both records are from the runs on 2bc52bd
+   * - ``bash .ci/run``
+     - installs what the project uses, then builds everything and runs every test: the Python tests and ``signoff run`` on each configuration in ``signoff/``, side by side, each log printed in turn
