@@ -92,10 +92,9 @@ def main():
     # the extracted island comes in the netlist; on the schematic the island's file adds it
     cells = () if ".subckt egrix_island" in netlist else ("egrix_island.spice",)
     quiet_steps = "\n".join(f"Vq{pixel} q_src{pixel} 0 1.8" for pixel in range(1, PIXELS))
-    # three copies of the extracted island took 2.4 GB a process, past the machine's memory in CI
     island = Channel("2x2 island from a supply ramp", params={"ramp": 1}, supply=supply,
                      cells=cells, dut="island.spice", extra=quiet_steps,
-                     save=("hit", OUT_NETS[0], "vq#branch"), replace=True)
+                     save=("hit", OUT_NETS[0], "vq#branch"))
     vth = island.tune_threshold(1000.0)
 
     hits = train()

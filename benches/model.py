@@ -543,10 +543,8 @@ def main():
 
     # CHANNEL
     # The bench takes both modes itself, electrons first, whatever the row's POL.
-    # a dozen circuits in both modes took 2.3 GB a process, and five of them beside the
-    # island's runs took CI past the machine's memory
     channel = Channel("model: preamplifier pulse, leakage, noise and time over threshold",
-                      params={"pol": 0}, replace=True)
+                      params={"pol": 0})
     vdd = channel.vdd
     # block instances by their local names, which the discriminator's fixture shares, and
     # their paths in the channel

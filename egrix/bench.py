@@ -171,7 +171,7 @@ class Channel:
 
     def __init__(self, title, extra="", drivers=True, save=("hit", "xdut.out", "vq#branch"),
                  supply="Vdd vdd_src 0 {vdd}", step=None, params=None, guess=True,
-                 cells=("egrix_channel.spice",), dut="dut.spice", replace=False):
+                 cells=("egrix_channel.spice",), dut="dut.spice"):
         self.folder = environment("SIGNOFF_DIR")
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.header = environment("SIGNOFF_HEADER")
@@ -200,8 +200,6 @@ class Channel:
         os.chdir(self.folder)      # ngspice writes its model checks to the working folder
         self.log = open(os.path.join(self.folder, "ngspice.log"), "w", buffering=1)
         self.spice = Session(self.log)
-        # each deck then replaces the circuit before it (egrix/spice.py)
-        self.spice.replace = replace
         self.electrons_per_volt = None
         self.calibrated_for = None      # the charge of the last calibration on this circuit
         self.runs = 0

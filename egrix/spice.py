@@ -47,7 +47,6 @@ class Session:
         self.log = log
         self.dead = False
         self.loaded = False
-        self.replace = False
         library = ctypes.CDLL(os.environ.get("EGRIX_LIBNGSPICE", "libngspice.so.0"))
         library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
@@ -90,13 +89,14 @@ class Session:
         return [line.split(" ", 1)[1] if " " in line else "" for line in new]
 
     def load(self, path):
-        """Source a deck; with replace set, it becomes the session's one circuit.
+        """Source a deck, which becomes the session's one circuit.
 
-        ngspice keeps every circuit it has sourced, and an extracted channel holds hundreds of
-        megabytes. The cosimulation's hole-mode search at +15 ended one code low when its
-        circuits before had been removed, so only a bench that sets replace drops them.
+        ngspice keeps every circuit that it has sourced, and an extracted channel holds hundreds
+        of megabytes, so the circuit before is removed first. Every bench that was run both ways
+        printed the same figures with its circuits kept or removed (Design failures, "The +15
+        pixel with its circuits removed").
         """
-        if self.replace and self.loaded:
+        if self.loaded:
             self.command("destroy all")
             self.command("remcirc")
         self.command(f"source {path}")
