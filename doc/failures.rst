@@ -748,8 +748,50 @@ bench now removes each circuit before sourcing the next (Session.replace): at ss
 peaked at 360 MB, and its 164 figures came out equal to those of a run that kept every circuit.
 The second run then lost an island process the same way: three copies of the extracted island
 took 2.4 GB each, and with the removal the island bench peaked at 846 MB at tt in hole mode with
-its 19 figures equal to those of make holes. The same removal in the cosim bench made its
-hole-mode pixel at +15 end one code low, so only these two benches remove circuits.
+its 19 figures equal to those of make holes. A run of the cosim bench with the removal was
+then seen to end its hole-mode pixel at +15 one code low, but that did not happen again, and
+every bench now removes its circuits (the next note).
+
+The +15 pixel with its circuits removed
+---------------------------------------
+
+The note above records that the cosim bench's hole-mode pixel at +15 ended one code low once
+its circuits were removed, so at first only the model and island benches removed them. We could
+not make that happen again. ``signoff sim`` of cosim at tt with POL high on a7c56e8, extracted,
+printed the same 18 figures with every circuit kept and with each one removed before the next
+(top_vth_mv 752.203, top_sweep_code and top_code +15, top_check_charge_e 943.2, held_code +12,
+errors 0). Every deck of its three processes was the same text in both runs, and the ngspice
+logs differed only in CPU times and in the progress lines that ngspice prints on a timer. On
+c23b229, the tree that the note above was written on, the run gave top_vth_mv 752.21 and
+top_code +15 with errors 0 with the circuits kept, with the removal set in the Channel
+constructor, and with it set after the constructor as the model bench first had it.
+
+We then tested each way in which an earlier circuit could reach the pixel at +15, on a7c56e8 at
+tt in hole mode:
+
+- The pixel's search record (HIT, the logic's outputs and both VCAL levels, 10865 points) was
+  bit-identical with the circuits before kept, with them removed, and with its search deck
+  sourced as the first circuit of a new session. The .nodeset lines, the options and d_cosim's
+  Icarus logic therefore carry nothing over from another circuit.
+- The tuned VTH was 752.2031996 mV with the circuits kept and removed, so the calibration and
+  the near bracket of the tune ran the same way.
+- The bench makes every setting with alter and never re-parses, so no alterparam or reset
+  reaches another circuit.
+- With mismatch on (tt_mm, seed 7), the fingerprint of a reloaded channel was the same to 1 nV
+  with the first circuit kept or removed, because the seed option is read again at every source.
+- The pixel sits far from a decision edge. For the injected charge its threshold is 999.8 h+ at
+  code +15 and 886.1 h+ at code +14, so the search charge of 1056.8 h+ fires with 57 h+ to spare
+  and the end check's 943.2 h+ stays 56.6 h+ below the threshold. Ending at +14 would take a
+  shift of 0.84 mV in VTH. In electron mode the thresholds are 999.8 e- and 880.3 e-.
+
+No log was kept of the run behind the old note, so what else differed in it is not known. The
+right result is +15 in range in both modes, because that is what the pixel's own thresholds at
+codes +15 and +14 give. Session.load now removes every circuit before it sources the next deck,
+and the replace flag is gone (703dcb5). On that commit at tt, extracted, tot, walk, leakage,
+channel and damping in both modes, pulses, the headroom bench on the schematic in both modes
+and the discriminator's walk bench printed the same 140 figures as on a7c56e8, and cosim printed
+the same 18 figures in each mode. Its largest process peaked at 297 MB in hole mode, against
+795 MB with its circuits kept.
 
 Hole mode's search LSB measured at the wrong IB_TRIM
 ----------------------------------------------------
