@@ -1,6 +1,226 @@
 CI runs and CPU time
 ====================
 
+The ``bash .ci/run`` of a7c56e8, on a clean clone beside ../shared with CI=true, an empty HOME
+and the machine's environment, took 26 min 37 s of wall on 8 cores and ended with all seven
+``signoff run`` commands SIGNOFF PASS and 350 tests. The electron-mode rows of doc/results.rst's first
+table from leakage to the flow were read against this run's and are equal to their printed
+digit. The other tables were not compared with it. Each bench timed by its process's CPU took 2.1 to
+2.8 times less CPU than in the run of 55661b8 (2.4 times on average), 144.5 CPU-minutes in
+electron mode and 21.6 in hole mode by ``make cpu-table`` on its run folders, against 328.6 and
+51.6. No count of injections, samples or corners changed between the two, so the difference is
+the machine's. This run is the reference for the moves between
+folders that followed it. Three helpers' simulations ran beside it, and its memory was not
+logged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Mode
+     - Runs
+     - CPU-min
+     - Timed by
+   * - bias
+     - startup
+     - electrons
+     - 5
+     - 1.4
+     - process CPU
+   * - disc
+     - walk
+     - electrons
+     - 5
+     - 7.4
+     - process CPU
+   * - egrix
+     - channel
+     - electrons
+     - 5
+     - 5.1
+     - process CPU
+   * - egrix
+     - channel
+     - holes
+     - 5
+     - 4.3
+     - process CPU
+   * - egrix
+     - cosim
+     - electrons
+     - 1
+     - 2.3
+     - process CPU
+   * - egrix
+     - cosim
+     - holes
+     - 1
+     - 2.1
+     - process CPU
+   * - egrix
+     - damping
+     - electrons
+     - 5
+     - 1.4
+     - process CPU
+   * - egrix
+     - damping
+     - holes
+     - 5
+     - 1.6
+     - process CPU
+   * - egrix
+     - flow
+     - electrons
+     - 1
+     - 3.4
+     - wall
+   * - egrix
+     - leakage
+     - electrons
+     - 5
+     - 1.9
+     - process CPU
+   * - egrix
+     - leakage
+     - holes
+     - 5
+     - 2.7
+     - process CPU
+   * - egrix
+     - model
+     - electrons
+     - 5
+     - 24.8
+     - process CPU
+   * - egrix
+     - noise
+     - electrons
+     - 5
+     - 2.2
+     - wall
+   * - egrix
+     - noise
+     - holes
+     - 5
+     - 3.8
+     - wall
+   * - egrix
+     - power
+     - electrons
+     - 1
+     - 0.2
+     - wall
+   * - egrix
+     - power
+     - holes
+     - 1
+     - 0.3
+     - wall
+   * - egrix
+     - pulses
+     - electrons
+     - 1
+     - 0.6
+     - process CPU
+   * - egrix
+     - rtl
+     - electrons
+     - 1
+     - 0.8
+     - wall
+   * - egrix
+     - scurve
+     - electrons
+     - 1
+     - 18.7
+     - process CPU
+   * - egrix
+     - stability
+     - electrons
+     - 5
+     - 0.6
+     - wall
+   * - egrix
+     - stability
+     - holes
+     - 5
+     - 0.7
+     - wall
+   * - egrix
+     - tail
+     - electrons
+     - 5
+     - 0.6
+     - process CPU
+   * - egrix
+     - tot
+     - electrons
+     - 5
+     - 3.2
+     - process CPU
+   * - egrix
+     - tot
+     - holes
+     - 5
+     - 3.0
+     - process CPU
+   * - egrix
+     - trim_mc
+     - electrons
+     - 30
+     - 21.6
+     - process CPU
+   * - egrix
+     - walk
+     - electrons
+     - 5
+     - 3.2
+     - process CPU
+   * - egrix
+     - walk
+     - holes
+     - 5
+     - 3.0
+     - process CPU
+   * - inject
+     - inject
+     - electrons
+     - 5
+     - 5.1
+     - process CPU
+   * - island
+     - island
+     - electrons
+     - 5
+     - 13.0
+     - process CPU
+   * - preamp
+     - noise
+     - electrons
+     - 5
+     - 26.5
+     - wall
+   * - trimdac
+     - steps
+     - electrons
+     - 35
+     - 0.5
+     - process CPU
+   * - all
+     - all
+     - electrons
+     - 
+     - 144.5
+     - 
+   * - all
+     - all
+     - holes
+     - 
+     - 21.6
+     - 
+
 
 The ``bash .ci/run`` of 8ef2fdf (the records of the kept preamplifier made again on 2bc52bd; no
 circuit, bench or row changed since 7b899c4) ran on a clean clone with ``env -i``, so with the
