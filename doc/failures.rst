@@ -786,7 +786,7 @@ tt in hole mode:
 
 The same holds on 083d2f9, the commit that added the removal, with the removal switched on
 for every bench in a copy: cosim at tt with POL high printed top_vth_mv 752.205, top_code +15,
-top_check_charge_e 938.5, held_code +12 and errors 0, the same 18 figures as with the circuits
+top_check_charge_e 938.5, held_code +12 and errors 0, the same 15 figures as with the circuits
 kept. No log was kept of the run behind the old note, so what else differed in it is not known. The
 right result is +15 in range in both modes, because that is what the pixel's own thresholds at
 codes +15 and +14 give. Session.load now removes every circuit before it sources the next deck,
