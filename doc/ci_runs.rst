@@ -1,6 +1,227 @@
 CI runs and CPU time
 ====================
 
+The ``bash .ci/run`` of 3506c57, after the moves between folders, the one file of tester
+settings, the removal of every circuit before the next and the behavioural view, ran on a clean
+clone beside ../shared with ``env -i``, so with the operating system's own python3, CI=true and
+an empty HOME. All seven ``signoff run`` commands ended SIGNOFF PASS, with 425 tests, in 23 min
+37 s of wall on 8 cores and a memory peak of 13.8 GB (free's used memory every 10 s), within the
+30 minutes aimed at. Nothing else ran on the machine. Every ``name = number`` line of the 151
+bench logs equals that of the run of a7c56e8 below, except the CPU times and the island bench's
+own wall time, and so does every row of each configuration's values.csv. Every check item of
+the seven reports reads the same but one: the planted fault of the search's end check is caught
+with 79 failures of rtl_bench instead of 49, because the RTL bench now also runs both searches
+against the behavioural view. The benches took 152.1 CPU-minutes in electron mode and 24.0 in
+hole mode (``make cpu-table``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Mode
+     - Runs
+     - CPU-min
+     - Timed by
+   * - bias
+     - startup
+     - electrons
+     - 5
+     - 1.6
+     - process CPU
+   * - disc
+     - walk
+     - electrons
+     - 5
+     - 7.8
+     - process CPU
+   * - egrix
+     - channel
+     - electrons
+     - 5
+     - 5.5
+     - process CPU
+   * - egrix
+     - channel
+     - holes
+     - 5
+     - 5.9
+     - process CPU
+   * - egrix
+     - cosim
+     - electrons
+     - 1
+     - 2.3
+     - process CPU
+   * - egrix
+     - cosim
+     - holes
+     - 1
+     - 2.5
+     - process CPU
+   * - egrix
+     - damping
+     - electrons
+     - 5
+     - 1.7
+     - process CPU
+   * - egrix
+     - damping
+     - holes
+     - 5
+     - 1.7
+     - process CPU
+   * - egrix
+     - flow
+     - electrons
+     - 1
+     - 2.9
+     - wall
+   * - egrix
+     - leakage
+     - electrons
+     - 5
+     - 2.1
+     - process CPU
+   * - egrix
+     - leakage
+     - holes
+     - 5
+     - 3.1
+     - process CPU
+   * - egrix
+     - model
+     - electrons
+     - 5
+     - 27.4
+     - process CPU
+   * - egrix
+     - noise
+     - electrons
+     - 5
+     - 1.7
+     - wall
+   * - egrix
+     - noise
+     - holes
+     - 5
+     - 2.5
+     - wall
+   * - egrix
+     - power
+     - electrons
+     - 1
+     - 0.2
+     - wall
+   * - egrix
+     - power
+     - holes
+     - 1
+     - 0.1
+     - wall
+   * - egrix
+     - pulses
+     - electrons
+     - 1
+     - 0.7
+     - process CPU
+   * - egrix
+     - rtl
+     - electrons
+     - 1
+     - 0.7
+     - wall
+   * - egrix
+     - scurve
+     - electrons
+     - 1
+     - 21.4
+     - process CPU
+   * - egrix
+     - stability
+     - electrons
+     - 5
+     - 0.6
+     - wall
+   * - egrix
+     - stability
+     - holes
+     - 5
+     - 0.6
+     - wall
+   * - egrix
+     - tail
+     - electrons
+     - 5
+     - 0.7
+     - process CPU
+   * - egrix
+     - tot
+     - electrons
+     - 5
+     - 3.2
+     - process CPU
+   * - egrix
+     - tot
+     - holes
+     - 5
+     - 3.6
+     - process CPU
+   * - egrix
+     - trim_mc
+     - electrons
+     - 30
+     - 22.4
+     - process CPU
+   * - egrix
+     - walk
+     - electrons
+     - 5
+     - 3.2
+     - process CPU
+   * - egrix
+     - walk
+     - holes
+     - 5
+     - 4.1
+     - process CPU
+   * - inject
+     - inject
+     - electrons
+     - 5
+     - 5.5
+     - process CPU
+   * - island
+     - island
+     - electrons
+     - 5
+     - 14.4
+     - process CPU
+   * - preamp
+     - noise
+     - electrons
+     - 5
+     - 25.6
+     - wall
+   * - trimdac
+     - steps
+     - electrons
+     - 35
+     - 0.5
+     - process CPU
+   * - all
+     - all
+     - electrons
+     - 
+     - 152.1
+     - 
+   * - all
+     - all
+     - holes
+     - 
+     - 24.0
+     - 
+
 The ``bash .ci/run`` of a7c56e8, on a clean clone beside ../shared with CI=true, an empty HOME
 and the machine's environment, took 26 min 37 s of wall on 8 cores and ended with all seven
 ``signoff run`` commands SIGNOFF PASS and 350 tests. The electron-mode rows of doc/results.rst's first

@@ -4,7 +4,7 @@ Results by corner
 Every figure on this page comes from one ``bash .ci/run`` on a clean clone of commit 55661b8,
 run beside ../shared with CI=true, the machine's own environment and a new empty HOME, unless it
 names another run. All seven ``signoff run`` commands ended SIGNOFF PASS. The later clean-clone runs of
-7b899c4 and 8ef2fdf (doc/ci_runs.rst) gave every row the same figure and passed as well. Every row of the channel's
+7b899c4, 8ef2fdf, a7c56e8 and 3506c57 (doc/ci_runs.rst) gave every row the same figure and passed as well. Every row of the channel's
 configuration that the run of c23b229 also judged gives the same figure to the printed digit,
 and the cosimulation's search and check charges moved with its corrected LSB (1061.5 to
 1056.8 e- and 938.5 to 943.2 e-), its errors staying 0. Three figures moved elsewhere: the discriminator's own walk row, on the pulses that ``make pulses`` regenerated (55.5

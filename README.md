@@ -27,7 +27,7 @@ pitch that shares one bias block and one trim search.
 ## Results
 
 The worst corner of each row, every drawn block extracted, from `bash .ci/run` on a clean clone
-of RUN_COMMIT (CI=true, an empty HOME). The hole-mode trimmed spread comes from `make holes` on
+of 3506c57 (CI=true, an empty HOME, the operating system's own python3). The hole-mode spreads come from `make holes` on
 2bc52bd and the double-pulse resolution from `make rate` on 2bc52bd. doc/results.rst gives every
 corner and the tt figures.
 
@@ -85,7 +85,14 @@ and Python 3.11 or newer with the packages in `requirements.txt`.
 
 ## Verdict
 
-RUN_VERDICT
+The `bash .ci/run` of 3506c57, on a clean clone beside ../shared, ended with all seven
+configurations SIGNOFF PASS and 425 tests, in 23 min 37 s of wall on 8 cores with a memory peak
+of 13.8 GB. Every figure that its benches printed equals that of the run of a7c56e8 before the
+moves between folders, except the CPU times and the island bench's own wall time, and so does
+every row, goal and fault of each report but one: the planted fault of the search's end check
+is now caught with 79 failures of rtl_bench instead of 49, because the RTL bench also runs the
+searches against the behavioural view. What is still short of an aim stands in
+`signoff/pending`.
 
 - doc/datasheet.rst: pins, operating conditions, characteristics, curves and layout
 - doc/results.rst: every row at every corner in both modes, the island, the trim and the discriminator
