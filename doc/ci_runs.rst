@@ -6,7 +6,7 @@ settings, the removal of every circuit before the next and the behavioural view,
 clone beside ../shared with ``env -i``, so with the operating system's own python3, CI=true and
 an empty HOME. All seven ``signoff run`` commands ended SIGNOFF PASS, with 425 tests, in 23 min
 37 s of wall on 8 cores and a memory peak of 13.8 GB (free's used memory every 10 s), within the
-30 minutes aimed at. Nothing else ran on the machine. Every ``name = number`` line of the 151
+30 minutes aimed at. Two cosim runs of an older commit ran beside it for its first 8 minutes. Every ``name = number`` line of the 151
 bench logs equals that of the run of a7c56e8 below, except the CPU times and the island bench's
 own wall time, and so does every row of each configuration's values.csv. Every check item of
 the seven reports reads the same but one: the planted fault of the search's end check is caught
