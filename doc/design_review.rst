@@ -8,7 +8,7 @@ met while the first cut was built and simulated, and R20 to R34 come from a revi
 cut's netlists and waveforms and of the changed plan. The plan's figures that the simulations
 moved are listed after the table. Every figure from R13 on comes from a ``signoff sim`` run of
 the named bench, at the corner or over the samples named, on the schematic unless it says
-extracted; the signed-off figures are the README's.
+extracted; the signed-off figures are those of doc/results.rst.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ extracted; the signed-off figures are the README's.
        starting from power-up.
      - One ngspice session a sample, benches start from an operating point, only the channel
        bench ramps the supply, faults on short rows. See R14 for the logic's clock.
-     - wall time of the signoff run, in the README
+     - wall time of the signoff run, in doc/ci_runs.rst
    * - R9
      - minor
      - From a supply ramp LP slews at Ikrum/2 into C_LP, so OUT stays railed for up to 170 us.
@@ -247,7 +247,7 @@ extracted; the signed-off figures are the README's.
      - The harness runs the search with SPACING 35 and SETTLE 1 in Verilator, built by make
        before signoff runs. 10,000 pixels take 1.1e8 cycles and about 10 s of CPU at each corner
        of the model bench.
-     - CI wall time in the README
+     - CI wall time in doc/ci_runs.rst
    * - R31
      - moderate
      - Rice's rate from the spectrum at OUT does not converge.
@@ -918,11 +918,11 @@ block extracted; the README's CI run gives the same figures.
    * - V2
      - serious
      - A hole-mode copy of every bench would take CI past 30 minutes on 8 cores.
-     - The README's table gives the CPU time of each bench in each mode from its CI run. Only
+     - doc/ci_runs.rst gives the CPU time of each bench in each mode from its CI run. Only
        the rows that the polarity changes run again, and the model bench and the inject bench
        take both modes in one session. The trimmed spread's 30 samples and the island's row in
        hole mode run in ``make holes``, whose record is committed.
-     - the README's CPU table, doc/records/holes.rst
+     - the CPU table of doc/ci_runs.rst, doc/records/holes.rst
    * - V6
      - moderate
      - Lowering VCAL_LO for the end check adds an LSB in electron mode.
