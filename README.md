@@ -27,9 +27,9 @@ pitch that shares one bias block and one trim search.
 ## Results
 
 The worst corner of each row, every drawn block extracted, from `bash .ci/run` on a clean clone
-of 3506c57 (CI=true, an empty HOME, the operating system's own python3). The hole-mode spreads come from `make holes` on
-2bc52bd and the double-pulse resolution from `make rate` on 2bc52bd. doc/results.rst gives every
-corner and the tt figures.
+of 3506c57 (CI=true, an empty HOME, the operating system's own python3). The hole-mode spreads
+come from `make holes` on 2bc52bd and the double-pulse resolution from `make rate` on 2bc52bd.
+doc/results.rst gives every corner and the tt figures.
 
 | Row | Limit | Electrons | Holes (POL high) |
 |---|---|---|---|
