@@ -1,6 +1,11 @@
 CI runs and CPU time
 ====================
 
+The ``bash .ci/run`` of 1c8e3de (docs only since 3506c57), on a clean clone with ``env -i`` and
+an empty HOME, ended with all seven ``signoff run`` commands SIGNOFF PASS and 425 tests in
+21 min 10 s of wall, with a memory peak of 13.4 GB. Every figure of its 151 bench logs equals that
+of the run of a7c56e8, CPU times and the island bench's own wall time aside.
+
 The ``bash .ci/run`` of 3506c57, after the moves between folders, the one file of tester
 settings, the removal of every circuit before the next and the behavioural view, ran on a clean
 clone beside ../shared with ``env -i``, so with the operating system's own python3, CI=true and
