@@ -1,6 +1,13 @@
 CI runs and CPU time
 ====================
 
+The ``bash .ci/run`` of 87ccd2f (the model bench's offset and step budgets moved into
+egrix/mismatch.py since 1c8e3de), on a clean clone with ``env -i`` and an empty HOME, ended with
+all seven ``signoff run`` commands SIGNOFF PASS and 428 tests in 20 min 20 s of wall, with a
+memory peak of 13.0 GB. Every figure of its 151 bench logs, every row of its values.csv files and
+every check item equals that of the run of 3506c57 below, CPU times and the island bench's own
+wall time aside.
+
 The ``bash .ci/run`` of 1c8e3de (docs only since 3506c57), on a clean clone with ``env -i`` and
 an empty HOME, ended with all seven ``signoff run`` commands SIGNOFF PASS and 425 tests in
 21 min 10 s of wall, with a memory peak of 13.4 GB. Every figure of its 151 bench logs equals that
