@@ -55,7 +55,7 @@ doc/results.rst gives every corner and the tt figures.
 | rtl/ | the trim search and the island search, synthesisable, and their d_cosim wrappers | hand |
 | behavioural/ | the simulation-only SystemVerilog view of egrix_channel and egrix_island; its parameter file | hand; the parameter file by `make behavioural` |
 | benches/ | what a signoff row runs: plain ngspice decks, bench scripts, and fixture/ with the sensor, the drivers and the tester's settings (fixture/tester.spice) | hand |
-| egrix/ | the library that the benches share: the ngspice session, threshold searches, measurements, the model, the population, the netlist readers | hand |
+| egrix/ | the library that the benches share: the ngspice session, threshold searches, measurements, the model, the population, the netlist readers, the mismatch budgets and the reader of the tester's settings | hand |
 | records/ | the generators that make targets run after signoff to write committed records and plots | hand |
 | signoff/ | one configuration a block and the channel; the locked *.limits.toml copies; `pending`, the figures not yet met | hand; *.limits.toml copied from the lock |
 | tests/ | pytest tests, the RTL testbenches (tests/rtl/), the planted faults (tests/faults/) | hand |
