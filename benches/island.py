@@ -94,7 +94,7 @@ def main():
     quiet_steps = "\n".join(f"Vq{pixel} q_src{pixel} 0 1.8" for pixel in range(1, PIXELS))
     island = Channel("2x2 island from a supply ramp", params={"ramp": 1}, supply=supply,
                      cells=cells, dut="island.spice", extra=quiet_steps,
-                     save=("hit", OUT_NETS[0], "vq#branch"))
+                     save=("hit", OUT_NETS[0], "vq#branch"), out_node=OUT_NETS[0])
     vth = island.tune_threshold(1000.0)
 
     hits = train()

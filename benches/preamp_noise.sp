@@ -16,7 +16,7 @@ Vq q_src 0 PWL(0 1.2 100n 1.2 101n {1.2+qstep}) ac 1
 * BLOCKS, the preamplifier's loops closed at its pins
 Xbias IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias
 Xinject INJ INJ_EN VCAL_HI VCAL_LO CAL VDD 0 egrix_inject
-Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM VDD 0 egrix_preamp
+Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM POL VDD 0 egrix_preamp
 Xdisc OUT VTH POL TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM VTH TRIM_A TRIM_B VDD 0 egrix_trimdac
 

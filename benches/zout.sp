@@ -12,7 +12,7 @@ Vq q_src 0 1.2
 .include cells/egrix_preamp.spice
 Xbias IB_PRE IB_KRUM IB_DISC IB_TRIM PB_KRUM VDD 0 egrix_bias
 Xinject INJ INJ_EN VCAL_HI VCAL_LO CAL VDD 0 egrix_inject
-Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM VDD 0 egrix_preamp
+Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM IB_KRUM IB_PRE PB_KRUM POL VDD 0 egrix_preamp
 Xdisc DISC_IN VTH POL TRIM_A TRIM_B IB_DISC HIT VDD 0 egrix_disc
 Vdisc_in DISC_IN 0 {vref_krum}
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN IB_TRIM VTH TRIM_A TRIM_B VDD 0 egrix_trimdac

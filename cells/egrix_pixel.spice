@@ -5,7 +5,7 @@
 
 Xinject INJ INJ_EN VCAL_HI VCAL_LO CAL VDD VSS egrix_inject
 * the preamplifier is drawn with its three loops open, and they close here
-Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM NB_KRUM NB_LOAD PB_KRUM VDD VSS egrix_preamp
+Xpreamp IN OUT OUT BO BO LO LO CAL VREF_KRUM NB_KRUM NB_LOAD PB_KRUM POL VDD VSS egrix_preamp
 Xdisc OUT VTH POL TRIM_A TRIM_B NB_DISC HIT VDD VSS egrix_disc
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM_SIGN NB_TRIM VTH TRIM_A TRIM_B VDD VSS egrix_trimdac
 .ends egrix_pixel

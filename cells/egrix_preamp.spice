@@ -1,4 +1,4 @@
-.subckt egrix_preamp IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM NB_LOAD PB_KRUM VDD VSS
+.subckt egrix_preamp IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM NB_LOAD PB_KRUM POL VDD VSS
 
 * INPUT AND REGULATED CASCODE
 XMinput input_drain IN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 3.1 uA at the edge of weak inversion, 70 uS at tt
@@ -53,10 +53,21 @@ XMtail1 tail NB_KRUM tail_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=
 XMtail2 tail_stack NB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SLOW LEAKAGE LOOP
-XMhalf1 LO PB_KRUM half_1 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one PB_KRUM unit is four in series
-XMhalf2 half_1 PB_KRUM half_2 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhalf3 half_2 PB_KRUM half_3 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhalf4 half_3 PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LO's load is three units of a quarter of the tail: two always on, so that M2 idles at half the
+* tail with electrons, and a third that POL adds, so that with holes M2 idles at 3/4 and M1 at 1/4.
+XMlo_a1 LO PB_KRUM lo_a1 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one PB_KRUM unit is four in series
+XMlo_a2 lo_a1 PB_KRUM lo_a2 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlo_a3 lo_a2 PB_KRUM lo_a3 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlo_a4 lo_a3 PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlo_b1 LO PB_KRUM lo_b1 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlo_b2 lo_b1 PB_KRUM lo_b2 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlo_b3 lo_b2 PB_KRUM lo_b3 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlo_b4 lo_b3 PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlo_c1 lo_c0 PB_KRUM lo_c1 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlo_c2 lo_c1 PB_KRUM lo_c2 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlo_c3 lo_c2 PB_KRUM lo_c3 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlo_c4 lo_c3 PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSlo LO POL lo_c0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * M_N is one long device because a series stack adds channel noise above 1 MHz, where its inner nodes are shorted by gate capacitance.
 XMN IN LI VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XClp1 VDD LO VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_LP, 3.6 pF with XClp2 at tt

@@ -169,7 +169,7 @@ class Channel:
 
     def __init__(self, title, extra="", drivers=True, save=("hit", "xdut.out", "vq#branch"),
                  supply="Vdd vdd_src 0 {vdd}", step=None, params=None, guess=True,
-                 cells=("egrix_channel.spice",), dut="dut.spice"):
+                 cells=("egrix_channel.spice",), dut="dut.spice", out_node="xdut.out"):
         self.folder = environment("SIGNOFF_DIR")
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.header = environment("SIGNOFF_HEADER")
@@ -198,6 +198,8 @@ class Channel:
         self.spice = Session(self.log)
         self.electrons_per_volt = None
         self.calibrated_for = None      # the charge of the last calibration on this circuit
+        self.out_node = out_node
+        self.idle_out = None            # OUT's level at rest on this circuit and its settings
         self.runs = 0
         self.decks = 0
         self.guess = guess
@@ -258,6 +260,7 @@ class Channel:
         for key, value in changes.items():
             setattr(self, key, value)
         self.calibrated_for = None
+        self.idle_out = None
         lines = [f"* {self.title}", f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {ROOT}/cells/{name}" for name in self.cells]
         lines += [f".param {key}={value:.9g}" for key, value in self.params.items()]
@@ -302,6 +305,7 @@ class Channel:
             self.params[key] = value
             if key not in KEEP_CALIBRATION:
                 self.calibrated_for = None
+                self.idle_out = None
             # the parameter too, so that a later re-parse keeps the altered source
             self.spice.command(f"alterparam {key}={value:.9g}")
             command = self._alter(key, value)
@@ -393,6 +397,7 @@ class Channel:
         self.spice.command(f"alterparam mc_mm_switch={1 if on else 0}")
         self.spice.command("reset")
         self.calibrated_for = None
+        self.idle_out = None
 
     def injection_threshold(self, low=0.005, high=0.25, resolution=2e-5, steps=24):
         """VCAL step in volts at which the on-chip injection starts to fire.
@@ -411,15 +416,36 @@ class Channel:
 
     # THRESHOLD
 
+    def baseline(self):
+        """OUT's level at rest, before the step, on the present circuit and settings.
+
+        It sits above VREF_KRUM by n U_T ln((1 - p) / p), p being M1's share of the tail at
+        rest: a few mV with electrons and about 40 mV with holes.
+        """
+        if self.idle_out is None:
+            nodes = tuple(self.save) + (() if self.out_node in self.save else (self.out_node,))
+            self.spice.command("save " + " ".join(nodes))
+            self.spice.command("destroy all")
+            self.spice.command(f"tran {MAX_STEP:g} {STEP_TIME - STEP_EDGE:g}")
+            self.runs += 1
+            time_, out = self.spice.vector("time"), self.spice.vector(self.out_node)
+            self.spice.command("save " + " ".join(self.save))
+            rest = time_ >= time_[-1] / 2
+            if np.count_nonzero(rest) < 2:
+                raise measure.MeasureError("the record holds no rest before the step")
+            self.idle_out = float(np.mean(out[rest]))
+        return self.idle_out
+
     def tune_threshold(self, target=1000.0, span=(-0.02, 0.15), resolution=2e-5, steps=24,
                        near=None):
         """Highest VTH at which the target charge still fires; the channel is left there.
 
         In hole mode OUT falls, and it is the lowest VTH. span holds the offsets of VTH from
-        VREF_KRUM, away from the signal's side and toward it. near, a (low, high) range of
-        VTH where it is expected, is tried first.
+        OUT's baseline, away from the signal's side and toward it; an end of it that does not
+        bracket the threshold is an error. near, a (low, high) range of VTH where it is
+        expected, is tried first.
         """
-        vref = self.params["vref_krum"]
+        vref = self.baseline()
         # calibrated once for each charge on a circuit (see KEEP_CALIBRATION)
         if self.calibrated_for != target:
             self.calibrate(target / self.electrons_per_volt if self.electrons_per_volt else 0.016)
