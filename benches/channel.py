@@ -16,6 +16,7 @@ TRAIN = [(0e-6, 300.0, False), (20e-6, 1500.0, True), (40e-6, 3000.0, True),
          (110e-6, 50000.0, True), (160e-6, 1500.0, True)]
 RISING = [1, 2, 3, 4]           # ToT must rise along these hits
 TAIL = 30e-6
+SETTLED = 1e-3          # volts of OUT from its level before the train, about 7 % of a 1000 e- threshold
 
 
 def judge(time, hit, level):
@@ -47,6 +48,27 @@ def judge(time, hit, level):
     return errors, widths
 
 
+def settle_time(time, out):
+    """Time from the ramp's end until OUT stays within SETTLED of its level before the train.
+
+    The slow loop pulls LO down from near VDD with the tail less LO's load, so it starts more
+    slowly in hole mode, where the load is three quarters of the tail.
+    """
+    start = RAMP + WAIT
+    rest = (time >= start - 10e-6) & (time < start)
+    if np.count_nonzero(rest) < 2:
+        raise measure.MeasureError("no rest before the train")
+    level = float(np.mean(out[rest]))
+    before = time < start
+    away = np.nonzero(before & (np.abs(out - level) > SETTLED))[0]
+    if len(away) == 0:
+        return 0.0
+    last = away[-1]
+    if time[last] >= start - 10e-6:
+        raise measure.MeasureError("OUT is still moving in the rest before the train")
+    return max(0.0, float(time[last + 1]) - RAMP)
+
+
 def main():
     channel = Channel("whole channel from a supply ramp", params={"ramp": 1},
                       supply="Vdd vdd_src 0 PWL(0 {vdd*ramp} " f"{RAMP:g}" " {vdd})")
@@ -65,6 +87,7 @@ def main():
         if expected and np.isfinite(width):
             print(f"ToT at {offset * 1e6:.0f} us, {electrons:.0f} e-: {width * 1e9:.1f} ns")
     emit("vth_mv", vth * 1e3)
+    emit("settle_us", settle_time(wave["time"], wave["xdut.out"]) * 1e6)
     emit("errors", errors)
 
 

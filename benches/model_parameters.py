@@ -352,10 +352,10 @@ def main():
             emit(f"search_{name}_ms", value)
 
     # HOLES
-    # POL changes the pulse and its return, the threshold's slope, the decision's noise and the
-    # discriminator with OUT on G2, so these are taken again in the same session. The offset's
-    # device parts, the gain, the first stage and the DAC units are the electron mode's, and
-    # only the offset's composition differs. The channel is loaded afresh, its circuit having
+    # POL changes the pulse and its return, the threshold's slope, the decision's noise, the
+    # discriminator with OUT on G2 and M1's share of the tail, so these are taken again in the
+    # same session. The discriminator's device parts of the offset, the gain, the first stage
+    # and the DAC units are the electron mode's. The channel is loaded afresh, its circuit having
     # given way to the discriminator's.
     channel.load()
     channel.polarity(True)
@@ -363,6 +363,16 @@ def main():
     channel.set(ib_trim=IB_TRIM_CEILING)
     channel.calibrate()
     holes_rest = baseline(channel)
+    # with M1 at a quarter of the tail, the ratio of LO's load to the tail moves the baseline
+    # twice as far as with electrons
+    holes_baseline_shift = {}
+    for (block, name, kind, width, length), sigma in zip(every, sigmas):
+        if block in channel_blocks:
+            with Shift(channel.spice, mos_path(f"{in_channel[block]}.", name, kind), sigma):
+                holes_baseline_shift[block, name] = baseline(channel) - holes_rest
+
+    stage("hole baseline offset", began)
+
     holes_leakage = leakage_v_per_a(channel, holes_rest)
     holes_pulses = preamplifier_pulses(channel)
     holes_peak_gain, holes_peak_offset, holes_low_peak, holes_low_charge = peak_line(holes_pulses)
@@ -407,9 +417,9 @@ def main():
 
     stage("hole edge delays", began)
 
-    holes_shifts = offset_shifts(every, trip_shift, baseline_shift, sigmas, True)
+    holes_shifts = offset_shifts(every, trip_shift, holes_baseline_shift, sigmas, True)
     holes_offset_sigma = model.offset_sigma_e(holes_shifts, sigmas, holes_threshold_slope)
-    offset_budget(every, trip_shift, baseline_shift, sigmas, holes_threshold_slope,
+    offset_budget(every, trip_shift, holes_baseline_shift, sigmas, holes_threshold_slope,
                   holes_offset_sigma, holes=True)
     holes_frequency, holes_density = holes_noise["frequency"], holes_noise["out"]
     if not np.allclose(holes_frequency, frequency, rtol=1e-9):

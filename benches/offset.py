@@ -22,16 +22,22 @@ STEP = 0.1e-3                # volts; the trip is interpolated between points
 
 
 def trip(channel):
-    """VTH at which HIT crosses VDD/2 in a rising sweep, and OUT at rest."""
+    """VTH at which HIT crosses VDD/2 in a rising sweep, and OUT at rest.
+
+    HIT falls through the sweep with electrons and rises with holes, where the discriminator's
+    inputs are exchanged.
+    """
     channel.spice.command("destroy all")
     channel.spice.command("save hit xdut.out")
     channel.spice.command(f"dc vth {SPAN[0]:g} {SPAN[1]:g} {STEP:g}")
     vth = channel.spice.vector("v-sweep")
     hit = channel.spice.vector("hit")
     out = channel.spice.vector("xdut.out")
-    if not (hit[0] > channel.vdd / 2 > hit[-1]):
-        raise SystemExit(f"HIT did not fall across the sweep ({hit[0]:.3f} V to {hit[-1]:.3f} V)")
-    levels = measure.crossings(vth, hit, channel.vdd / 2, -1)
+    direction = 1 if channel.holes else -1
+    if not (direction * hit[-1] > direction * channel.vdd / 2 > direction * hit[0]):
+        change = "rise" if channel.holes else "fall"
+        raise SystemExit(f"HIT did not {change} across the sweep ({hit[0]:.3f} V to {hit[-1]:.3f} V)")
+    levels = measure.crossings(vth, hit, channel.vdd / 2, direction)
     if len(levels) != 1:
         raise SystemExit(f"HIT crossed VDD/2 {len(levels)} times in the sweep")
     level = float(levels[0])

@@ -21,9 +21,10 @@ Cwire_trim_a TRIM_A 0 0.8f
 Cwire_trim_b TRIM_B 0 0.8f
 
 * SENSITIVITY BUDGET, as in benches/fixture/dut.spice
-.param extra_cf=0 extra_tail=0
+.param extra_cf=0 extra_tail=0 extra_out=0
 Cextra_cf IN FB {extra_cf}
 Cextra_tail xpreamp.tail 0 {extra_tail}
+Cextra_out OUT 0 {extra_out}
 
 * PROBES, driver side first: a 0 V source in series and a current into the driver side
 * (one probe at a time carries an AC stimulus, so the other loops stay closed)

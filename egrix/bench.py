@@ -93,7 +93,8 @@ def polarity_parameter():
 
 # settings that a sensitivity-budget run gives as parameters (make budget); the fixtures' own
 # values stand otherwise
-BUDGET_SETTINGS = ("delta_ib_pre", "delta_ib_krum", "delta_ib_disc", "extra_cf", "extra_tail")
+BUDGET_SETTINGS = ("delta_ib_pre", "delta_ib_krum", "delta_ib_disc", "extra_cf", "extra_tail",
+                   "extra_out")
 
 
 def budget_parameters():

@@ -30,7 +30,8 @@ CASES = (("IB_KRUM", "delta_ib_krum", 2e-9, "nA"),
          ("IB_DISC", "delta_ib_disc", 5e-9, "nA"),
          ("IB_PRE", "delta_ib_pre", -10e-9, "nA"),
          ("Cf", "extra_cf", 1e-15, "fF"),
-         ("tail capacitance", "extra_tail", 5e-15, "fF"))
+         ("tail capacitance", "extra_tail", 5e-15, "fF"),
+         ("OUT capacitance", "extra_out", 10e-15, "fF"))
 UNITS = {"nA": 1e-9, "fF": 1e-15}
 
 # RUNS of each case: (folder, benches, corners, extra arguments); the rows with at = {pol = 1}
