@@ -3,14 +3,14 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from primitives import IMPLANT, STRAP, STRAP_GAP, STRIP, Canvas, Mos, tap, vias  # noqa: E402
+from primitives import IMPLANT, STRAP, STRAP_GAP, Canvas, Mos, poly_contact, stack_array, tap, vias  # noqa: E402
 
 # DEVICE SIZES (um), one line a device group of cells/egrix_bias.spice
 CAP = dict(w=4, l=12, fingers=3)    # XCpre, XCkrum, XCdisc, XCtrim, XChalf: W=12 L=12 as three fingers
 PRE = dict(w=1, l=20, units=1)      # XMpre, the pixel's load sink
 KRUM = dict(w=1, l=20, units=2)     # XMkrum1 and XMkrum2 in series, the preamplifier's tail
 HALF_N = dict(w=1, l=20, units=2)   # XMhalf1 and XMhalf2, a tail unit
-HALF_P = dict(w=1, l=16, units=4)   # XMhalf_a1 to a4 and XMhalf_b1 to b4, the preamplifier's Ikrum/2 stack
+QUARTER = dict(w=1, l=16)           # XMq_a1 to XMq_d4, four stacks of four in series, the unit of LO's load
 DISC = dict(w=1, l=2, units=4, strings=4)   # XMdisc_a1 to d4, the discriminator's tail unit 4 x 4
 TRIM = dict(w=1, l=8, units=2, strings=2)   # XMtrim_a1 to b2, the DAC's unit 2 x 2
 
@@ -87,7 +87,7 @@ def draw():
         y = device.top + ROW_GAP
         taps.append(y)
 
-    # KRUMMENACHER TAIL REFERENCE and the tail unit that sinks the half current
+    # KRUMMENACHER TAIL REFERENCE and the tail unit that sinks the four quarter-current stacks
     cap = capacitor("n", y)
     krum, pads = diode(cap, KRUM, straps=("bottom", "top"))
     pins["IB_KRUM"] = line_out(pads)
@@ -104,43 +104,20 @@ def draw():
     vss_rail = taps[0] + TAP / 2
     c.box("met1", 0, vss_rail - 0.145, RIGHT, vss_rail + 0.145)
 
-    # PMOS HALF-CURRENT STACKS
-    # Two units a row, a pair of rows a stack around one strap: the lower row holds units 1
-    # and 2 from VDD, the upper row 3 and 4 with the diode's drain at its right end.
+    # PMOS QUARTER-CURRENT STACKS above their line capacitor, matched as LO's load in the preamplifier
+    # The gate spine stays right of x = 26, because the island's shared lines cross the block's
+    # left part on met3.
     well_y = taps[-1] + TAP + 0.6
     n_taps = [well_y + 0.3]
     half_cap = capacitor("p", n_taps[0])
-    rows = []
-    lower_y = half_cap.top + SHARED
-    for pair in range(2):
-        lower = [Mos(c, "p", LEFT + k * (HALF_P["l"] + 2 * STRIP + UNIT_GAP), lower_y, HALF_P["w"], HALF_P["l"], 1)
-                 for k in range(2)]
-        upper_y = lower[0].top + SHARED
-        upper = [Mos(c, "p", unit.x, upper_y, HALF_P["w"], HALF_P["l"], 1) for unit in lower]
-        for unit in lower:
-            if pair == 0:
-                unit.strap([0], "bottom", [])
-            unit.strap([0], "top", [])
-        for unit in upper[:1]:
-            unit.strap([0], "bottom", [])
-        drain = upper[1].strips[-1]
-        line = upper[1].strap([0], "bottom", [drain])
-        c.box("poly", lower[0].gates[0], line - STRAP / 2, lower[1].gates[0] + HALF_P["l"], line + STRAP / 2)
-        m1((drain, line), (drain, upper_y))
-        middle = [row[0].y + HALF_P["w"] / 2 for row in (lower, upper)]
-        for row in (lower, upper):
-            c.box("met1", row[0].strips[1] - 0.13, row[0].y, row[1].strips[0] + 0.13, row[0].top)
-            c.box("psdm", row[0].x - IMPLANT, row[0].y - IMPLANT, row[1].right + IMPLANT, row[0].top + IMPLANT)
-        # unit 2's drain to unit 3's source on met2, past the strap
-        inner = lower[1].strips[-1], upper[0].strips[0]
-        vias(c, inner[0], middle[0], "met1", "met2")
-        vias(c, inner[1], middle[1], "met1", "met2")
-        m2((inner[0], middle[0]), (inner[1], middle[0]), (inner[1], middle[1]))
-        vdd_from = half_cap.top if pair == 0 else n_taps[-1] + TAP / 2
-        m1((lower[0].strips[0], vdd_from), (lower[0].strips[0], lower_y))
-        rows.append((drain, middle[1]))
-        n_taps.append(upper[0].top + ROW_GAP)
-        lower_y = n_taps[-1] + TAP + TAP_GAP
+    spine_x = 30.0
+    cap_line = half_cap.top + STRAP_GAP + STRAP / 2
+    poly_contact(c, spine_x, cap_line)
+    vias(c, spine_x, cap_line, "met1", "met3")
+    n_taps.append(half_cap.top + STRAP_GAP + STRAP + 0.35)
+    array = stack_array(c, LEFT, n_taps[-1] + TAP + 0.35 + STRAP + STRAP_GAP, QUARTER["w"], QUARTER["l"],
+                        "abcd", 0.345, spine_x)
+    n_taps.append(array["top"] + 0.35)
 
     for tap_y in n_taps:
         tap(c, "n", 0.2, tap_y, RIGHT - 0.2, tap_y + TAP)
@@ -149,13 +126,21 @@ def draw():
     c.box("met1", 0, vdd_rail - 0.145, RIGHT, vdd_rail + 0.145)
     c.box("nwell", 0, well_y, RIGHT, n_taps[-1] + TAP + 0.2)
 
-    # PB_KRUM from the NMOS tail unit up to both PMOS diodes
-    for x, y_row in rows:
-        vias(c, x, y_row, "met1", "met3")
-    m3(half_drain, (half_drain[0], rows[0][1]), rows[0], rows[1])
-    vias(c, half_drain[0], rows[0][1], "met2", "met3")
-    m2((half_drain[0], rows[0][1]), (RIGHT - 0.1, rows[0][1]))
-    pins["PB_KRUM"] = (RIGHT - 0.1, rows[0][1])
+    # PB_KRUM: the four diodes' drains on one track, the gate spine and the NMOS tail unit
+    track = array["track"]
+    ends = array["outputs"]
+    for end in ends.values():
+        m1(end, (track, end[1]))
+        vias(c, track, end[1], "met1", "met2")
+    first = ends["a"]
+    m2((track, first[1]), (track, ends["d"][1]))
+    spine = array["spine"][0]
+    c.wire("met3", [(spine_x, cap_line), spine, (track, spine[1])], 0.3)
+    vias(c, track, spine[1], "met2", "met3")
+    m3(half_drain, (half_drain[0], first[1]))
+    vias(c, half_drain[0], first[1], "met2", "met3")
+    m2((track, first[1]), (RIGHT - 0.1, first[1]))
+    pins["PB_KRUM"] = (RIGHT - 0.1, first[1])
 
     # PORT LABELS
     for name, (x, y_pin) in pins.items():

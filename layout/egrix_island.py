@@ -168,6 +168,8 @@ def draw_pixel(layout, pixel):
     tap("VTH", *dac.at(9.805, 0.45), "met1")
     tap("VTH", *disc.pin("VTH"), "met3")
     tap("POL", *disc.pin("POL"), "met3")
+    # The preamplifier's POL tap crosses the bias block on met4 between the heights of its pins.
+    tap("POL", *preamp.pin("POL"), "met1")
     nb_krum, vref = preamp.at(0.35, 2.475), preamp.at(0.35, 5.825)
     m2(preamp.pin("NB_KRUM"), nb_krum, preamp.at(0.35, -1.6), preamp.at(-0.6, -1.6))
     vias(c, *vref, "met2", "met3")
@@ -185,7 +187,7 @@ def draw_pixel(layout, pixel):
     for net in ("VCAL_LO", "VCAL_HI"):
         tap(net, *inject.at(0.25, inject.own(net)[1]), "met3")
 
-    # the preamplifier's load and half-current lines cross it below the bump pad
+    # the preamplifier's NB_LOAD and PB_KRUM lines cross it below the bump pad
     nb_load = preamp.pin("NB_LOAD")
     m3(nb_load, (17.6, nb_load[1]), (17.6, 35.4))
     tap("IB_PRE", 17.6, 35.4, "met3")

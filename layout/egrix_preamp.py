@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from primitives import IMPLANT, PAD, STRAP, STRAP_GAP, STRIP, WELL, CUT, Canvas, Mos, column, mim, poly_contact, sheet, tap, vias  # noqa: E402
+from primitives import IMPLANT, PAD, STRAP, STRAP_GAP, STRIP, WELL, CUT, Canvas, Mos, column, mim, poly_contact, sheet, stack_array, tap, vias  # noqa: E402
 
 # DEVICE SIZES (um), one line a device of cells/egrix_preamp.spice
 INPUT = dict(w=10, l=0.3, fingers=2)          # XMinput
@@ -13,7 +13,8 @@ BOOSTER_LOAD = dict(w=0.5, l=20)              # XMbooster_load, drawn in the loa
 LOAD = dict(w=0.5, l=20, units=25)            # XMload1 to XMload25
 PAIR = dict(w=1, l=2)                         # XM1 and XM2, each
 TAIL = dict(w=1, l=20, units=2)               # XMtail1 and XMtail2 in series
-HALF = dict(w=1, l=16, units=4)               # XMhalf1 to XMhalf4 in series
+LO_UNIT = dict(w=1, l=16)                     # XMlo_a1 to XMlo_c4, three stacks of four in series
+SWITCH = dict(w=0.42, l=0.5)                  # XSlo
 MN = dict(w=0.5, l=20)                        # XMN
 CLP = dict(w=20, l=20, units=2)               # XClp1 and XClp2
 CF = dict(w=1.65, l=1.65)                     # XCf
@@ -48,7 +49,7 @@ def draw():
     band_top = 14.5
 
     # SUBSTRATE TIE AND TAIL STACK
-    # Mirror units (tail, Ikrum/2 stack) keep the channel along x with the source on the left,
+    # Mirror units (the tail and LO's load) keep the channel along x with the source on the left,
     # as their references in egrix_bias must.
     units = TAIL["units"]
     tail = Mos(c, "n", 0.5, 1.15, TAIL["w"], TAIL["l"], units, metal=[True] + [False] * (units - 1) + [True])
@@ -198,43 +199,46 @@ def draw():
     c.box("met1", mn_x, rows["source"] - 0.145, sheet_right, high_tap + 0.35)
     m1((clp1.strips[-1], high_tap + 0.2), (mn_x, high_tap + 0.2))
 
-    # IKRUM/2 STACK above the sheet, one unit a row from half1 (drain on LO) up to half4 (source on VDD)
-    # Each drain is joined to the source of the unit below, half_2 on met3 so that it crosses the others.
-    stack = []
-    y = high_tap + 1.0
-    for k in range(HALF["units"]):
-        unit = Mos(c, "p", sheet_x + (k % 2) * 0.7, y, HALF["w"], HALF["l"], 1)
-        stack.append(unit)
-        y = unit.top + (2 * STRAP_GAP + STRAP if k % 2 == 0 else 1.2)
-    pb_krum = []
-    for lower, upper in zip(stack[::2], stack[1::2]):
-        pb_krum.append((lower.gate_centre(0), lower.strap([0], "top", [lower.gate_centre(0)])))
-        upper.strap([0], "bottom", [])
-    m1(pb_krum[0], pb_krum[-1])
-    centre = [unit.y + HALF["w"] / 2 for unit in stack]
-    for k in range(HALF["units"] - 1):
-        lower, upper = stack[k], stack[k + 1]
-        start, end = (lower.strips[0], centre[k]), (upper.strips[-1], centre[k + 1])
-        if k % 2 == 0:
-            turn = upper.top + 0.5 if k + 1 == HALF["units"] - 1 else upper.top + 0.8
-            vias(c, start[0], start[1], "met1", "met2")
-            vias(c, end[0], end[1], "met1", "met2")
-            m2(start, (start[0], turn), (end[0], turn), end)
-        else:
-            turn = lower.top + 0.4
-            vias(c, start[0], start[1], "met1", "met3")
-            vias(c, end[0], end[1], "met1", "met3")
-            m3(start, (start[0], turn), (end[0], turn), end)
-    vdd_half = (stack[-1].strips[0], centre[-1])
-    m1(vdd_half, (clp2.strips[-1], vdd_half[1]))
+    # LO'S LOAD above C_LP and the sheet: stacks a and b on LO, c through XSlo
+    array = stack_array(c, clp_x, top_tap + 0.41 + 0.35 + STRAP + STRAP_GAP, LO_UNIT["w"], LO_UNIT["l"],
+                        "abc", well_tap + 0.205, 29.5)
+    array_tap = array["top"] + 0.35
+    tap(c, "n", well_tap, array_tap, array["right"], array_tap + 0.41)
+    tap(c, "n", well_tap, top_tap + 0.41, well_tap + 0.41, array_tap)
+    c.box("met1", well_tap, top_tap, well_tap + 0.41, array_tap + 0.41)
+    lo_track = array["track"]
+    for stack in "ab":
+        end = array["outputs"][stack]
+        m1(end, (lo_track, end[1]))
+        vias(c, lo_track, end[1], "met1", "met2")
 
-    # LO riser from the pair to C_LP and on to half1's drain
-    lo_end = (stack[0].strips[-1], centre[0])
+    # XSLO beside stack c, outside the well, its body tied to VSS by a tap of its own
+    lo_c0 = array["outputs"]["c"]
+    switch = Mos(c, "n", lo_track + 0.82, lo_c0[1] - SWITCH["w"] / 2, SWITCH["w"], SWITCH["l"], 1)
+    m1(lo_c0, (switch.strips[0], lo_c0[1]))
+    vias(c, switch.strips[1], lo_c0[1], "met1", "met2")
+    pol = (switch.gate_centre(0), switch.strap([0], "bottom", [switch.gate_centre(0)]))
+    body = switch.right + 0.67
+    tap(c, "p", body, lo_c0[1] - 1.0, body + 0.41, lo_c0[1] + 1.0)
+
+    # VSS for the switch's tap, up the block's right edge from the substrate tie
+    vss_riser = sheet_right + 1.2
+    c.box("met1", vss_x, 0.2, vss_riser + 0.15, 0.61)
+    c.wire("met1", [(vss_riser, 0.4), (vss_riser, lo_c0[1] + 0.8), (body + 0.205, lo_c0[1] + 0.8)], 0.3)
+
+    # PB_KRUM from the array's spine down to its pin, which stays at the height of the island's tap
+    pb_krum = (array["spine"][0][0], 37.755)
+    vias(c, pb_krum[0], pb_krum[1], "met1", "met3")
+    m3(pb_krum, array["spine"][0])
+
+    # LO riser from the pair to C_LP, on past CLOAD to the array's track and the switch
+    lo_riser = 27.0
+    lo_turn = top_tap + 0.75
     c.box("met1", lo_x - 0.16, lo_bar - 0.14, b[2] + 0.13, lo_bar + 0.14)
     vias(c, lo_x, lo_bar, "met1", "met2")
     vias(c, lo_pad[0], lo_pad[1], "met1", "met2")
-    vias(c, lo_end[0], lo_end[1], "met1", "met2")
-    m2((lo_x, lo_bar), lo_pad, (lo_end[0], lo_pad[1]), lo_end)
+    m2((lo_x, lo_bar), lo_pad, (lo_riser, lo_pad[1]), (lo_riser, lo_turn), (lo_track, lo_turn),
+       (lo_track, lo_c0[1]), (switch.strips[1], lo_c0[1]))
 
     # IN riser from the pair to the input gate and M_N's drain
     vias(c, in_x, in_foot, "met1", "met2")
@@ -258,7 +262,7 @@ def draw():
     vias(c, nb_load_pad[0], nb_load_pad[1], "met1", "met3")
     m3(nb_load_pad, (nb_load_x, nb_load_pad[1]), (nb_load_x, pb_load[1]))
 
-    # CLOAD in the corner above the Ikrum/2 stack, its diffusion on VDD
+    # CLOAD in the corner under LO's load, its diffusion on VDD
     cload_x = sheet_right - CLOAD["l"] - 2 * STRIP
     cload = Mos(c, "p", cload_x, top_tap - 0.42 - CLOAD["w"], CLOAD["w"], CLOAD["l"], 1)
     for x in cload.strips:
@@ -277,6 +281,7 @@ def draw():
 
     # N-WELL
     c.box("nwell", 0.0, low_tap - WELL, sheet_right + 0.8, top_tap + 0.41 + WELL)
+    c.box("nwell", 0.0, top_tap, array["right"] + WELL, array_tap + 0.41 + WELL)
 
     # BIAS PINS
     vias(c, vref[0], vref[1], "met1", "met2")
@@ -291,7 +296,7 @@ def draw():
             ("BO", "met1", (bo_x, booster.y + 0.3)), ("BI", "met1", bi),
             ("LO", "met2", (lo_x, li_pad[1])), ("LI", "met1", li_pad),
             ("CAL", "met2", cal), ("VREF_KRUM", "met2", (0.2, vref[1])), ("NB_KRUM", "met2", (0.2, nb_krum[1])),
-            ("NB_LOAD", "met3", (nb_load_x, pb_load[1])), ("PB_KRUM", "met1", pb_krum[0]),
+            ("NB_LOAD", "met3", (nb_load_x, pb_load[1])), ("PB_KRUM", "met1", pb_krum), ("POL", "met1", pol),
             ("VDD", "met1", (20.0, top_tap + 0.2)), ("VSS", "met1", (20.0, 0.4))):
         c.label(text, layer, x, y)
     return c

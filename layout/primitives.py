@@ -245,3 +245,72 @@ def sheet(c, x, y, count, w, l, drain_groups):
     c.box("poly", right + 0.13, mid - 0.165, right + 0.615, mid + 0.165)
     poly_contact(c, right + 0.45, mid)
     return columns, ends, (right + 0.45, mid), right
+
+
+# MATCHED STACKS (um)
+UNIT_GAP = 0.27      # between the two units of a row
+ROW_SPACE = 0.5      # between rows that share no strap
+TRACK_PITCH = 0.6
+
+
+def stack_array(c, x, y, w, l, stacks, vdd_x, spine_x):
+    """Series stacks of four equal PMOS units, two units a row with every source on the left,
+    between rows of dummies on VDD.
+
+    A stack's output row (its two units nearest the output, which is the row's right end) lies
+    in the lower half and its supply row (VDD at the left end) in the mirrored place of the
+    upper half, so that every stack is centred on the array. The node between the two rows
+    runs on met2 to a track right of the array, the shortest span innermost, so that no met2
+    crosses another.
+    """
+    unit_length = l + 2 * STRIP
+    right = x + 2 * unit_length + UNIT_GAP
+    count = len(stacks)
+    rows, row_y = [], y
+    for index in range(2 * count + 2):
+        units = [Mos(c, "p", x, row_y, w, l, 1), Mos(c, "p", x + unit_length + UNIT_GAP, row_y, w, l, 1)]
+        c.box("met1", units[0].strips[1] - 0.13, row_y, units[1].strips[0] + 0.13, row_y + w)
+        rows.append(units)
+        shares = index % 2 == 1 and index < 2 * count
+        row_y += w + (2 * STRAP_GAP + STRAP if shares else ROW_SPACE)
+    c.box("psdm", x - IMPLANT, y - IMPLANT, right + IMPLANT, rows[-1][0].top + IMPLANT)
+    centre = [units[0].y + w / 2 for units in rows]
+    left_end, right_end = x + STRIP / 2, right - STRIP / 2
+
+    # GATE STRAPS
+    spine = []
+    for lower, upper in zip(rows[1:-1:2], rows[2:-1:2]):
+        for unit in lower:
+            line = unit.strap([0], "top", [])
+        for unit in upper:
+            unit.strap([0], "bottom", [])
+        c.box("poly", lower[0].gates[0] + l, line - STRAP / 2, lower[1].gates[0], line + STRAP / 2)
+        poly_contact(c, spine_x, line)
+        vias(c, spine_x, line, "met1", "met3")
+        spine.append((spine_x, line))
+    c.wire("met3", [spine[0], spine[-1]], 0.3)
+
+    # DUMMIES, gate, source and drain on VDD
+    for units, side in ((rows[0], "bottom"), (rows[-1], "top")):
+        for unit in units:
+            line = unit.strap([0], side, [unit.gate_centre(0)])
+        c.box("poly", units[0].gates[0] + l, line - STRAP / 2, units[1].gates[0], line + STRAP / 2)
+        c.wire("met1", [(vdd_x, line), (right_end, line)], 0.29)
+        edge = units[0].bottom if side == "bottom" else units[0].top
+        for strip in (units[0].strips[0], units[1].strips[1]):
+            c.wire("met1", [(strip, edge), (strip, line)], 0.26)
+        c.box("met1", units[0].strips[1] - 0.13, edge, units[1].strips[0] + 0.13, line)
+
+    # SUPPLY ENDS AND THE NODE BETWEEN EACH STACK'S ROWS
+    outputs = {}
+    for k, name in enumerate(stacks):
+        output, supply = centre[1 + k], centre[2 * count - k]
+        track = right + 0.5 + (count - 1 - k) * TRACK_PITCH
+        c.wire("met1", [(left_end, supply), (vdd_x, supply)])
+        vias(c, left_end, output, "met1", "met2")
+        c.wire("met2", [(left_end, output), (track, output), (track, supply)])
+        vias(c, track, supply, "met1", "met2")
+        c.wire("met1", [(right_end, supply), (track, supply)])
+        outputs[name] = (right_end, output)
+    return {"right": right, "outputs": outputs, "spine": spine, "track": right + 0.5 + count * TRACK_PITCH,
+            "top": rows[-1][0].top + STRAP_GAP + STRAP}
