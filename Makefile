@@ -124,11 +124,14 @@ headroom: rtl layout
 	@cat build/headroom/ss_cold/spec/headroom/ss_cold/command.log build/headroom/ff_hot/spec/headroom/ff_hot/command.log \
 	  build/headroom/ss_cold_holes/spec/headroom/ss_cold_pol_1.0/command.log
 
-# DATASHEET PLOTS, from the model bench and the datasheet bench at tt; the PNGs are committed
+# DATASHEET PLOTS, from the model bench and the datasheet bench at tt and the CSA loop's gain at
+# ff_hot in both modes, where its phase margin is least; the PNGs are committed
 datasheet: rtl layout population-harness
+	signoff sim signoff/egrix.toml stability --corner ff_hot --at pol=0,1 --out build/datasheet/stability
 	signoff sim signoff/egrix.toml model --corner tt --out build/datasheet/model
 	signoff sim signoff/egrix.toml datasheet --corner tt --out build/datasheet/transistors
 	$(PYTHON) records/datasheet_plots.py build/datasheet doc/records
+	$(PYTHON) records/loop_gain_plot.py build/datasheet/stability ff_hot doc/records/datasheet_loop_gain.png
 
 # DATASHEET CHARACTERISTICS in both modes from the run folders of the last `make check` (CI) and
 # of `make holes`, naming the commit that the CI run was made on

@@ -51,6 +51,16 @@ let phase = 180/pi*ph(t)
 meas ac csa_fc when gain=1 fall=last
 meas ac csa_phase find phase at=csa_fc
 let csa_pm = 180 - abs(csa_phase)
+* the loop's curve for the datasheet, headed by the POL level that the circuit ran at
+let gain_db = db(t)
+let phase_deg = phase
+let pol_level = @vpol[dc] / @vdd[dc]
+echo "# pol $&pol_level" > csa_loop.txt
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+wrdata csa_loop.txt gain_db phase_deg
+unset appendwrite
 alter icsa acmag = 0
 
 * BOOSTER LOOP
@@ -87,6 +97,8 @@ let leakage_pm = 180 - abs(leakage_phase)
 let csa_mhz = ac2.csa_fc / 1e6
 echo "csa_fc_mhz = $&csa_mhz"
 echo "csa_pm_deg = $&ac2.csa_pm"
+let booster_mhz = ac4.booster_fc / 1e6
+echo "booster_fc_mhz = $&booster_mhz"
 echo "booster_pm_deg = $&ac4.booster_pm"
 let leakage_khz = ac6.leakage_fc / 1e3
 echo "leakage_fc_khz = $&leakage_khz"
