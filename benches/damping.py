@@ -14,6 +14,38 @@ RECORD = 2.5e-6         # the second lobe peaks within 0.5 us at every corner
 THRESHOLD = 1000.0
 
 
+def return_figures(found, charges=CHARGES, threshold=THRESHOLD):
+    """Each charge's return over its own peak and its second lobe over a threshold's height,
+    then the worse of each over the charges.
+
+    found maps each charge to its pulse_return shape with the delivered electrons. The height
+    of a threshold hit comes from the smallest charge, where OUT is linear.
+    """
+    missing = [charge for charge in charges if charge not in found]
+    if missing:
+        raise measure.MeasureError("no pulse for " + ", ".join(f"{charge:.0f}" for charge in missing))
+    for charge in charges:
+        shape = found[charge]
+        measure.finite(**{key: shape[key] for key in ("peak", "undershoot", "lobe", "electrons")})
+        if not shape["peak"] > 0 or not shape["electrons"] > 0:
+            raise measure.MeasureError(f"the pulse of {charge:.0f} has no peak or no charge")
+        if shape["undershoot"] < 0 or shape["lobe"] < 0:
+            raise measure.MeasureError(f"the return of {charge:.0f} is not a magnitude")
+    small = found[min(charges)]
+    gain = small["peak"] / small["electrons"]
+    height = threshold * gain
+    figures = {"gain_uv_per_e": gain * 1e6}
+    for charge in charges:
+        tag = f"{charge:.0f}e"
+        figures[f"undershoot_{tag}_pct"] = 100 * found[charge]["undershoot"] / found[charge]["peak"]
+        figures[f"lobe_{tag}_pct"] = 100 * found[charge]["lobe"] / height
+    tags = [f"{charge:.0f}e" for charge in charges]
+    figures["undershoot_pct"] = max(figures[f"undershoot_{tag}_pct"] for tag in tags)
+    figures["undershoot_e"] = max(found[charge]["undershoot"] for charge in charges) / gain
+    figures["second_lobe_pct"] = max(figures[f"lobe_{tag}_pct"] for tag in tags)
+    return figures
+
+
 def main():
     channel = Channel("return of OUT after a hit")
     channel.tune_threshold(THRESHOLD)
@@ -31,17 +63,9 @@ def main():
                         f"hit_{tag}": wave["hit"]})
     np.savez(os.path.join(channel.folder, "damping_waves.npz"), **records)
 
-    # the OUT height of a threshold hit, from the smaller charge where OUT is linear
-    small = found[CHARGES[0]]
-    gain = small["peak"] / small["electrons"]
-    height = THRESHOLD * gain
     carrier = "holes" if channel.holes else "e-"
-    undershoot_pct = []
-    lobe_pct = []
     for electrons in CHARGES:
         shape = found[electrons]
-        undershoot_pct.append(100 * shape["undershoot"] / shape["peak"])
-        lobe_pct.append(100 * shape["lobe"] / height)
         tag = f"{electrons:.0f}e"
         print(f"{electrons:.0f} {carrier}: peak {shape['peak'] * 1e3:.1f} mV, undershoot "
               f"{shape['undershoot'] * 1e3:.1f} mV at {shape['undershoot_at'] * 1e9:.0f} ns, "
@@ -55,10 +79,8 @@ def main():
           f"{overload['undershoot_at'] * 1e9:.0f} ns")
     emit("undershoot_overload_mv", overload["undershoot"] * 1e3)
 
-    emit("gain_uv_per_e", gain * 1e6)
-    emit("undershoot_pct", max(undershoot_pct))
-    emit("undershoot_e", max(found[electrons]["undershoot"] for electrons in CHARGES) / gain)
-    emit("second_lobe_pct", max(lobe_pct))
+    for name, value in return_figures(found).items():
+        emit(name, value)
 
 
 if __name__ == "__main__":

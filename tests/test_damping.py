@@ -1,8 +1,14 @@
+import os
+import sys
+
 import numpy as np
 import pytest
 
-from egrix import measure
-from egrix.measure import MeasureError
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import damping  # noqa: E402
+from egrix import measure  # noqa: E402
+from egrix.measure import MeasureError  # noqa: E402
 
 STEP = 100e-9
 BASELINE = 0.65
@@ -112,3 +118,49 @@ def test_garbled_records_are_refused():
         measure.pulse_return(t, v, float("nan"), 1)
     with pytest.raises(MeasureError):
         measure.pulse_return(np.stack([t, t]), np.stack([v, v]), STEP, 1)
+
+
+# EACH CHARGE'S RETURN
+
+def shape(peak, undershoot, lobe, electrons):
+    return {"peak": peak, "undershoot": undershoot, "lobe": lobe, "electrons": electrons,
+            "peak_at": 50e-9, "undershoot_at": 250e-9, "lobe_at": 600e-9}
+
+
+# 20 uV a carrier at 1500, so a 1000-carrier threshold stands 20 mV high
+RETURNS = {1500.0: shape(0.030, 0.006, 0.002, 1500.0),
+           6000.0: shape(0.100, 0.015, 0.001, 6000.0)}
+
+
+def test_each_charge_and_the_worse():
+    figures = damping.return_figures(RETURNS)
+    assert figures["gain_uv_per_e"] == pytest.approx(20.0)
+    assert figures["undershoot_1500e_pct"] == pytest.approx(20.0)
+    assert figures["undershoot_6000e_pct"] == pytest.approx(15.0)
+    assert figures["lobe_1500e_pct"] == pytest.approx(10.0)
+    assert figures["lobe_6000e_pct"] == pytest.approx(5.0)
+    assert figures["undershoot_pct"] == pytest.approx(20.0)
+    assert figures["second_lobe_pct"] == pytest.approx(10.0)
+    assert figures["undershoot_e"] == pytest.approx(750.0)
+
+
+def test_the_worse_follows_the_larger_charge():
+    returns = dict(RETURNS)
+    returns[6000.0] = shape(0.100, 0.040, 0.004, 6000.0)
+    figures = damping.return_figures(returns)
+    assert figures["undershoot_pct"] == figures["undershoot_6000e_pct"] == pytest.approx(40.0)
+    assert figures["second_lobe_pct"] == figures["lobe_6000e_pct"] == pytest.approx(20.0)
+
+
+def test_missing_charge_is_refused():
+    with pytest.raises(MeasureError, match="6000"):
+        damping.return_figures({1500.0: RETURNS[1500.0]})
+
+
+@pytest.mark.parametrize("key, value", [("peak", 0.0), ("peak", float("nan")), ("electrons", 0.0),
+                                        ("undershoot", -0.001), ("lobe", None)])
+def test_garbled_shape_is_refused(key, value):
+    returns = {charge: dict(found) for charge, found in RETURNS.items()}
+    returns[6000.0][key] = value
+    with pytest.raises(MeasureError):
+        damping.return_figures(returns)
