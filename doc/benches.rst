@@ -23,7 +23,7 @@ Verilator, from a library that ngspice's vlnggen builds.
      - power_uw (idle, trim DAC at full code)
    * - stability
      - benches/stability.sp
-     - csa_pm_deg, booster_pm_deg, leakage_pm_deg (Tian's method)
+     - each loop's crossover beside its phase margin (csa_fc_mhz and csa_pm_deg, booster_fc_mhz and booster_pm_deg, leakage_fc_khz and leakage_pm_deg, Tian's method), and the CSA loop's gain in dB and phase in degrees against frequency in csa_loop.txt in the run folder, under a line that gives the POL level
    * - tot
      - benches/tot.py
      - threshold_e, tot_ns, the worst of codes -15, 0 and +15 with VTH tuned again at each
@@ -50,7 +50,7 @@ Verilator, from a library that ngspice's vlnggen builds.
      - errors over the hit train from a supply ramp
    * - damping
      - benches/damping.py
-     - OUT's return after 1500, 6000 and 50000 carriers with VTH at the 1000-carrier threshold, each pulse measured on its own side (OUT rises for electrons and falls for holes): each peak, the return past the baseline and its time, and the second lobe on the pulse's side in mV; undershoot_pct (the worse over the peak), undershoot_e (the larger return over the gain a carrier) and second_lobe_pct (over a 1000-carrier threshold's height), in both modes
+     - OUT's return after 1500, 6000 and 50000 carriers with VTH at the 1000-carrier threshold, each pulse measured on its own side (OUT rises for electrons and falls for holes): each peak, the return past the baseline and its time, and the second lobe on the pulse's side in mV; each charge's return over its own peak (undershoot_1500e_pct, undershoot_6000e_pct) and second lobe over a 1000-carrier threshold's height (lobe_1500e_pct, lobe_6000e_pct); undershoot_pct and second_lobe_pct (the worse of the two), undershoot_e (the larger return over the gain a carrier), in both modes
    * - tail
      - benches/tail.py
      - the Krummenacher tail node's moving capacitance part by part (the upper tail device's drain, M1's and M2's sources, the dummy, the junctions, the wiring to fixed nets) from the extracted preamplifier's devices and wiring at the operating point, the tail current, OUT's mean return slope between 80 % and 20 % of the peak after 6000 e-, slew_ratio (their product over the tail current) and coupling ((Cgs2 + Cw) / (Cgs2 + Cw + C)); electron mode
@@ -291,7 +291,7 @@ On a fresh machine, from the project's root:
    * - ``make budget``
      - moves IB_KRUM, IB_DISC and IB_PRE by one step each and adds capacitance across Cf and on the Krummenacher tail, each as a parameter of the benches, and records ToT, ENC, the CSA phase margin, power, headroom, the return and tail_slew_ratio against each in both modes, with the Krummenacher headroom table, in doc/records/budget.rst (about 50 CPU-minutes on three workers); under each mode's table it solves for the Cf and IB_KRUM that meet 63 deg at ff_hot and 190 ns at ss_hot, and gives the ENC that costs
    * - ``make datasheet``
-     - remakes the datasheet's plots in doc/records/ from the model bench and benches/datasheet.py at tt
+     - remakes the datasheet's plots in doc/records/ from the model bench and benches/datasheet.py at tt, and the CSA loop's gain and phase at ff_hot in both modes, with each crossover and phase margin marked, from two stability runs (datasheet_loop_gain.png, records/loop_gain_plot.py)
    * - ``sh flow/run.sh``
      - takes the trim search through the stock OpenROAD flow on sky130hd into build/flow, on FLOW_CORES cores (4 unless set)
    * - ``make island-flow``
