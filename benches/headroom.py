@@ -36,15 +36,18 @@ PULSE = 6000.0
 # signal-path devices that carry current at idle and must stay saturated; of a series stack,
 # which acts as one long device, the device at its drain end
 PREAMP = (["xminput", "xmcascode", "xmbooster", "xmbooster_load", "xm1", "xm2", "xmtail1",
-           "xmhalf1", "xmn", "xmload_diode", "xmload_sink"]
+           "xmlo_a1", "xmlo_b1", "xmn", "xmload_diode", "xmload_sink"]
           + [f"xmload{unit}" for unit in range(1, 26)])
+# LO's third load unit carries current only with POL high
+HOLE_PREAMP = ["xmlo_c1"]
 DISC = ["xm1", "xm2", "xla", "xlb", "xpu", "xpr", "xnb"] + [f"xt{unit}" for unit in range(1, 11)]
 # the DAC's units carry current only in the bits that are on, all of them at -15 and +15
 DAC = [f"xu{bit}_{unit}" for bit in range(4) for unit in range(1, 2 ** bit + 1)]
 
 
-def devices(code):
-    names = [("xpreamp", name) for name in PREAMP] + [("xdisc", name) for name in DISC]
+def devices(code, holes=False):
+    names = [("xpreamp", name) for name in PREAMP + (HOLE_PREAMP if holes else [])]
+    names += [("xdisc", name) for name in DISC]
     if code != 0:
         names += [("xtrim", name) for name in DAC]
     return names
@@ -151,20 +154,20 @@ def main():
     for code in CODES:
         channel.set(**trim_levels(code))
         vth = channel.tune_threshold(TARGET, span=DAC_SPAN)
-        found = margins(channel, devices(code), kinds)
+        found = margins(channel, devices(code, channel.holes), kinds)
         print(f"code {code:+d}, VTH {vth * 1e3:.1f} mV: |Vds| - |Vdsat| in mV")
-        for block, name in devices(code):
+        for block, name in devices(code, channel.holes):
             margin = found[(block, name)]
             flag = "" if margin >= AIM_MV else f"  below {AIM_MV:.0f} mV"
             print(f"  {block}.{name:16s} {margin:8.1f}{flag}")
-        low = min(devices(code), key=lambda key: found[key])
+        low = min(devices(code, channel.holes), key=lambda key: found[key])
         worst[code] = found[low]
         print(f"  smallest: {low[0]}.{low[1]} {found[low]:.1f} mV")
 
     # THROUGH A PULSE at code 0
     channel.set(**trim_levels(0))
     channel.tune_threshold(TARGET, span=DAC_SPAN)
-    during = [device for device in devices(0) if device != ("xdisc", "xpu")]
+    during = [device for device in devices(0, channel.holes) if device != ("xdisc", "xpu")]
     wave, records, extra = pulse_records(channel, during, kinds)
     time, out = wave["time"].real, wave["xdut.out"].real
     after = time > STEP_TIME
