@@ -20,7 +20,7 @@ Verilator, from a library that ngspice's vlnggen builds.
      - enc_e, and each device group's share of ENC squared (noise_share_*_pct) from ngspice's device totals
    * - power
      - benches/power.sp
-     - power_uw (idle, trim DAC at full code)
+     - power_uw (idle, trim DAC at full code, VTH 40 mV from OUT's baseline on the signal's side), with that baseline_mv and vth_mv from the operating point
    * - stability
      - benches/stability.sp
      - each loop's crossover beside its phase margin (csa_fc_mhz and csa_pm_deg, booster_fc_mhz and booster_pm_deg, leakage_fc_khz and leakage_pm_deg, Tian's method), and the CSA loop's gain in dB and phase in degrees against frequency in csa_loop.txt in the run folder, under a line that gives the POL level
