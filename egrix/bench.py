@@ -47,7 +47,7 @@ MAX_STEP = 2e-9         # ToT and edges agree with a 0.5 ns step within 0.1 ns
 DECIDE_STEP = 5e-9      # fire or not: thresholds at this step agree with 2 ns within 1 e- (tt,
                         # ss_hot, ff_hot at codes 0 and -15), and a run takes 30 % less CPU
 CALIBRATION_STEP = 0.5e-9
-DAC_SPAN = (-0.06, 0.15)  # VTH from 60 mV below to 150 mV above VREF_KRUM; at +15 the target fires below the baseline
+DAC_SPAN = (-0.06, 0.15)  # VTH from 60 mV on the far side of OUT's baseline to 150 mV on the signal's side; at +15 the target fires with VTH on the far side
 EXTREME_CODES = (-15, 0, 15)  # a trimmed pixel can sit at either end of the DAC
 MIRROR_HALF = 5e-3      # volts; a guess that misses costs only the runs of the wider search
 THRESHOLD_HALF = 40.0   # electrons; a channel tuned for the target fires within a few e- of it
