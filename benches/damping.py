@@ -12,6 +12,7 @@ CHARGES = (1500.0, 6000.0)
 OVERLOAD = 50000.0
 RECORD = 2.5e-6         # the second lobe peaks within 0.5 us at every corner
 THRESHOLD = 1000.0
+TAIL = "xdut.xpixel.xpreamp.tail"     # the Krummenacher tail, kept with the waves
 
 
 def return_figures(found, charges=CHARGES, threshold=THRESHOLD):
@@ -47,7 +48,7 @@ def return_figures(found, charges=CHARGES, threshold=THRESHOLD):
 
 
 def main():
-    channel = Channel("return of OUT after a hit")
+    channel = Channel("return of OUT after a hit", save=("hit", "xdut.out", "vq#branch", TAIL))
     channel.tune_threshold(THRESHOLD)
 
     # OUT falls for holes, so each pulse is measured on its own side
@@ -60,7 +61,7 @@ def main():
         found[electrons]["electrons"] = wave["electrons"]
         tag = f"{electrons:.0f}"
         records.update({f"time_{tag}": wave["time"], f"out_{tag}": wave["xdut.out"],
-                        f"hit_{tag}": wave["hit"]})
+                        f"hit_{tag}": wave["hit"], f"tail_{tag}": wave[TAIL]})
     np.savez(os.path.join(channel.folder, "damping_waves.npz"), **records)
 
     carrier = "holes" if channel.holes else "e-"

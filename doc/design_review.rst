@@ -1655,3 +1655,144 @@ stays at 24 nA, and 26 nA in hole mode. The discriminator's tail is ten bias uni
 tt) rather than the planned 0.6 uA, and IB_TRIM is set for each chip by the rule of R57 and R58, at most 9.5 nA, and IB_DISC is 52 nA (P2). The bias block has no series
 filter resistors (see doc/failures.rst): each bench current enters the diode that is its own
 bias line.
+
+Hole mode's split
+-----------------
+
+The preamplifier's frequency plan (R67 to R70, read on a clean clone of a7c56e8) and one
+reading of its first version (K1 to K5) led to the circuit below. With holes, the slow loop holds
+M2 at LO's load current, so M1 idles at p = 1 - I_LO / I_tail of the tail, and it is M1's idle
+current (with M_N's, equal to it) that sets the Krummenacher network's parallel noise, while the
+discharge of a hole pulse is the tail less M_N's idle, (1 - p) I_tail. LO's load is now three
+equal stacks of four 1/16 PMOS, each a quarter of the tail: two always on LO, and the third
+through XSlo, an NMOS switch whose gate is POL. So p is 1/2 with electrons, as before, and 1/4
+with holes. The bias block's PB_KRUM generator sinks one tail unit's IB_KRUM from four such stacks
+in parallel, so every stack of the pixel is a copy of one of its own. The three stacks share a
+centroid in one array with dummies at its ends (layout/primitives.py, stack_array), and the
+generator's four stacks are the same array. POL is already an island line, so the island shares
+no new line. Electron mode keeps its circuit: two quarter stacks carry what one half stack did.
+
+Figures come from ``signoff sim`` of each bench at its corner on 1c2b249, every drawn block
+extracted, against the CI run of 87ccd2f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Electrons, before
+     - Electrons, split
+     - Holes, before
+     - Holes, split
+     - Target
+   * - ENC, ss_hot
+     - 176.8 e-
+     - 176.7 e-
+     - 178.1 h+
+     - 153.6 h+
+     - 160 (holes)
+   * - ToT, code -15, ss_hot
+     - 179.3 ns
+     - 179.4 ns
+     - 191.0 ns
+     - 183.6 ns
+     - 190
+   * - CSA phase margin, ff_hot (crossover)
+     - 63.3 deg
+     - 63.3 deg (5.74 MHz)
+     - 61.4 deg
+     - 68.9 deg (5.78 MHz)
+     - 63
+   * - CSA phase margin, ff_cold (crossover)
+     - 66.3 deg
+     - 66.3 deg (6.74 MHz)
+     - 63.3 deg
+     - 70.7 deg (6.78 MHz)
+     - 63
+   * - power, tt
+     - 8.36 uW
+     - 8.36 uW
+     - 8.71 uW
+     - 8.45 uW
+     - 8.55
+
+Hole mode's settings are IB_KRUM 26 nA, as before, and IB_DISC 52 nA, the electrons' value instead
+of 62 nA. The discharge is now 19.5 nA instead of 13 nA, and the 10 nA of IB_DISC that hole mode
+needed for ToT went back to power. Tried on the extracted channel at ss_hot, ToT and ENC were
+183.6 ns and 153.6 h+ at 26 and 52 nA, 182.2 ns and 153.6 h+ at 26 and 55 nA, 188.8 ns and
+152.6 h+ at 25 and 52 nA, and 187.4 ns and 152.6 h+ at 25 and 55 nA. Each nA of IB_KRUM buys
+about 5 ns of ToT for 1 h+ of ENC, so 26 nA keeps ToT 6.4 ns inside its target and ENC 6.4 h+
+inside its. ENC misses the aim of 150 h+. Cf stays at 6.5 fF, because electron mode holds its
+ToT and phase-margin targets with 0.1 ns and 0.3 deg to spare and a larger Cf would take them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Id
+     - Finding
+     - What the split does with it
+   * - R67
+     - The CSA loop's phase falls to about -165 deg near 1 MHz in the Krummenacher network and
+       recovers toward -100 deg at 10 to 20 MHz, where the crossover lies.
+     - With holes, g_k falls with p (1 - p) I_tail from 6.5 to 4.9 nA's worth, and the margin at
+       ff_hot rises from 61.4 to 68.9 deg at an unchanged crossover. The stability bench prints
+       each loop's crossover beside its margin, and the datasheet carries the CSA loop's gain
+       and phase at ff_hot in both modes. Electron mode's network is unchanged.
+   * - R68
+     - The return rings even in the pair's linear range.
+     - The damping bench prints the 1500- and 6000-carrier returns in both modes at every
+       corner. The split does not damp the hole return: at ff_cold the 1500-hole pulse returns
+       31.8 % past its baseline (28.9 % before) and the 6000-hole pulse's second lobe is 35.2 %
+       of a 1000-hole threshold's height (25.8 % before), because the faster discharge drives
+       the same network harder and the tail lags OUT's return as before (R63). Electron mode's
+       figures are unchanged (41.8 and 42.6 % return, 49.9 % lobe at ff_cold). The aims stay
+       stretch rows.
+   * - R69
+     - OUT's capacitance is inside the loop and is the noise filter.
+     - OUT's capacitance is a lever of ``make budget``, each fF added from OUT to VSS (the
+       budget's table, doc/records/budget.rst). XCshape stays, because both modes share it and
+       electron mode holds its ENC only with it.
+   * - R70
+     - Hole mode idles M1 at half the tail.
+     - M1 idles at a quarter of the tail with holes, so ENC at ss_hot falls from 178.1 to
+       153.6 h+ and ToT from 191.0 to 183.6 ns, with IB_DISC 10 nA lower. Leakage into IN is
+       now compensated up to M1's idle current, 6.4 nA at tt (the leakage bench's range_na in
+       hole mode), against 13 nA before and the specification's 1 nA.
+   * - K1
+     - An RC after OUT stays inside the loop.
+     - No filter follows OUT; the shaping pole stays in the loop.
+   * - K2
+     - The split multiplies the ratio error between LO's load and the tail into the baseline by
+       1/(2p), twice at p = 1/4.
+     - Over 200 fixed-seed samples of the offset bench in hole mode at tt on the schematic
+       (the split of f24d73c, and de3d2b3 with the same bench before it), OUT's baseline
+       spread 4.78 mV with the split against 4.28 mV before and the threshold offset 6.05
+       against 5.59 mV, on different draws because the netlist's devices changed.
+       The model bench's hole-mode budget, taken again in hole mode, puts the tail and its copy
+       in the bias block at 15.5 % of the offset's variance (XMtail1 5.7 %, the generator's
+       XMhalf1 5.5 %, their lower devices 4.3 %) and LO's stacks under 0.5 % each, and gives
+       327 h+ against electron mode's 333 e-, because hole mode's threshold slope is larger
+       (the model bench at tt on the schematic of f24d73c). So the stacks were drawn in one common-centroid array, and the tail's area was not grown by
+       (1/(2p)) squared: four times the tail's area halves its part, about 6 % of the offset's
+       sigma, but doubles the upper tail device's width, whose channel noise is almost all of
+       the tail's 14 % of ENC squared above 1 MHz, where the stack's inner node is shorted.
+   * - K3
+     - A MOS resistor at OUT's level varies about seven times.
+     - No MOS resistor is used in the signal path.
+   * - K4
+     - A 0.5 V electron baseline puts the DAC's SUM node and the discriminator's tail in triode.
+     - Electron mode keeps its baseline and pair.
+   * - K5
+     - With M1 at p I_tail, LO is pulled from near VDD after the supply ramp by the tail less
+       LO's load, a quarter of the tail with holes.
+     - The channel bench prints settle_us, the time from the ramp's end until OUT stays within
+       1 mV of its level before the train. On the schematic it is 233 us with holes and 162 us
+       with electrons at tt (223 and 155 us at ss_cold), against the bench's and the
+       procedure's 0.5 ms wait, which therefore stays.
+
+OUT's baseline now sits n U_T ln((1 - p)/p) above VREF_KRUM: 44.9 mV with holes at tt and 0.2 mV
+with electrons. Every threshold search of the benches is centred on OUT's baseline, which the
+channel reads at rest before it searches (egrix/bench.py, Channel.baseline), and an end of a span
+that does not bracket the threshold stays an error. The power deck sets VTH 40 mV from the
+measured baseline, and the tester's idle VTH with holes is 0.765 V, 20 mV below the baseline.
+VREF_KRUM stays at 0.74 V with holes, which the headroom table holds at ss_cold.

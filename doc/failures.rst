@@ -966,3 +966,37 @@ was not looked into. No fix is kept: the lighter tail that damped the return fai
 spread (above), so the lobe stays, and the resolution stands with the return's aims in
 signoff/pending (damping). With POL high the lobe stays within the tolerance, and the
 resolution is 369 ns.
+
+
+Threshold searches about VREF_KRUM after the split
+--------------------------------------------------
+
+With LO's load at three quarters of the tail in hole mode, the tot bench stopped at ss_hot with
+"does not fire at the high end 0.06": its VTH span was counted from VREF_KRUM, and OUT's baseline
+now sits about 45 mV above it with holes, so at code -15 the threshold lay outside the span.
+Every threshold search of the channel benches is now counted from OUT's baseline, read at rest
+on the same circuit before the search (Channel.baseline), and an end that does not bracket the
+threshold is still an error. The power deck had the same cause. Its VTH stood 40 mV from
+VREF_KRUM, which is 80 mV from the hole-mode baseline, and power read 9.06 uW at tt against 9 uW.
+The deck now sets VTH 40 mV from the baseline that it reads at its operating point, and gives
+8.45 uW.
+
+The offset bench in hole mode
+-----------------------------
+
+The offset bench had only run with electrons. With POL high it stopped on every sample with
+"HIT did not fall across the sweep", because the exchanged discriminator raises HIT as VTH rises
+past OUT. It now expects HIT to rise through the sweep with holes and to fall with electrons, and
+its 200-sample hole-mode run is part of ``make mismatch``.
+
+The hole return after the split
+-------------------------------
+
+The split did not damp the hole return; it made it larger. At ff_cold on the extracted channel
+(the damping bench on 1c2b249), the 1500-hole pulse returns 31.8 % past its baseline against
+28.9 % before, and the 6000-hole pulse's second lobe reaches 35.2 % of a 1000-hole threshold's
+height against 25.8 %. The discharge during the return is 19.5 nA instead of 13 nA, and OUT's
+overshoot past the baseline after 6000 holes grew from about 18 to 30 mV, while the tail node
+still lags OUT by about 20 ns on the way back (R63). A lower IB_KRUM in hole mode would slow the
+return but costs 5 ns of ToT a nA, and 25 nA already leaves ToT only 1.2 ns inside its target.
+The return's aims stay stretch rows, with electron mode's return, in signoff/pending (damping).
