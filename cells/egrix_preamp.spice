@@ -53,9 +53,12 @@ XMtail1 tail NB_KRUM tail_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=
 XMtail2 tail_stack NB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SLOW LEAKAGE LOOP
-* LO's load is three units of a quarter of the tail: two always on, so that M2 idles at half the
-* tail with electrons, and a third that POL adds, so that with holes M2 idles at 3/4 and M1 at 1/4.
-XMlo_a1 LO PB_KRUM lo_a1 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one PB_KRUM unit is four in series
+* LO's load is three stacks of a quarter of the tail. Two always drive LO, so M1 idles at half the
+* tail with electrons, whose discharge is M1's idle current. POL adds the third, so with holes M1
+* idles at a quarter while the discharge is three quarters: the parallel noise of half the
+* current for 1.5 times the return. A smaller share would multiply the ratio error of load and
+* tail into the baseline further, by 1/p.
+XMlo_a1 LO PB_KRUM lo_a1 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a copy of one generator stack, four in series
 XMlo_a2 lo_a1 PB_KRUM lo_a2 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlo_a3 lo_a2 PB_KRUM lo_a3 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlo_a4 lo_a3 PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -67,7 +70,7 @@ XMlo_c1 lo_c0 PB_KRUM lo_c1 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29
 XMlo_c2 lo_c1 PB_KRUM lo_c2 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlo_c3 lo_c2 PB_KRUM lo_c3 VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlo_c4 lo_c3 PB_KRUM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSlo LO POL lo_c0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSlo LO POL lo_c0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; on with holes, and with electrons its gate sits below LO
 * M_N is one long device because a series stack adds channel noise above 1 MHz, where its inner nodes are shorted by gate capacitance.
 XMN IN LI VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XClp1 VDD LO VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; C_LP, 3.6 pF with XClp2 at tt
