@@ -199,6 +199,10 @@ def headroom_table(folder):
     return table(header, body)
 
 
+# ENC's 5 % target in each mode, and hole mode's, which its own split set lower
+ENC_TARGET = {False: 171, True: 160}
+
+
 def record(folder, path, commit=None):
     found = budget(folder)
     commit = commit or tree_commit()
@@ -211,10 +215,12 @@ def record(folder, path, commit=None):
                                        for name, _, step, unit in CASES) + ".", ""]
     for holes in (False, True):
         rows, base, slopes = found[holes]
+        carrier = "h+" if holes else "e-"
         lines += ["**Holes (POL high)**" if holes else "**Electrons**", ""]
         header = ["Figure", "Tester's setting"] + [f"per {unit} of {name}" for name, _, _, unit in CASES]
         body = []
         for label, _, _, _, unit, decimals in rows:
+            unit = carrier if unit == "e-" else unit
             cells = [f"{label} ({unit})" if unit else label, f"{base[label]:.{decimals}f}"]
             cells += [f"{slopes[name][label]:+.{decimals + 1}f}" for name, _, _, _ in CASES]
             body.append(cells)
@@ -228,7 +234,8 @@ def record(folder, path, commit=None):
             lines += [f"By these slopes, Cf {moves['Cf']:+.2f} fF and IB_KRUM {moves['IB_KRUM']:+.2f} nA "
                       f"put the CSA phase margin at ff_hot at {TARGET_PAIR[0][1]:.0f} deg and ToT at "
                       f"{TARGET_PAIR[1][1]:.0f} ns, and ENC at ss_hot then reaches "
-                      f"{figures['ENC, ss_hot']:.1f} e- (180 e- at most, 171 e- the target) with the "
+                      f"{figures['ENC, ss_hot']:.1f} {carrier} (180 at most, {ENC_TARGET[holes]} "
+                      f"the target) with the "
                       f"phase margin at ff_cold at {figures['CSA phase margin, ff_cold']:.1f} deg.", ""]
     lines += ["**Krummenacher headroom.** The headroom bench of the base case follows each "
               "device through a 6000-carrier pulse at code 0, with VTH tuned for 1000 carriers. Each figure is the idle value and the "
