@@ -20,12 +20,11 @@ SAME_DRAW = 50e-6            # volts; another draw moves these nodes by millivol
 # Typed in from the make population record (doc/records/population.rst, the model bench at tt on the
 # tree it names), as the tester sets them before the search: rule_ib_trim_na and
 # rule_search_lsb_e, the LSB of the channel's own threshold search at that current.
-IB_TRIM = 8.79e-9
-SEARCH_LSB = 105.09
-# the same rule applied to the population in hole mode, above the electrons' ceiling of 9.5 nA
-# and under hole mode's 11 nA
-HOLE_IB_TRIM = 10.39e-9
-HOLE_SEARCH_LSB = 100.25
+IB_TRIM = 8.76e-9
+SEARCH_LSB = 104.81
+# the same rule applied to the population in hole mode
+HOLE_IB_TRIM = 9.48e-9
+HOLE_SEARCH_LSB = 103.93
 
 
 def same_draw(reference, values, stage):
