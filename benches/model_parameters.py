@@ -24,7 +24,7 @@ import trim_mc  # noqa: E402
 THRESHOLD = 1000.0
 CHARGE = 6000.0
 GATE_SHIFT = 1e-3    # the DAC unit's shift; every other device is shifted by its own sigma
-LEAKAGE = 1e-9
+LEAKAGE = model.LEAKAGE_A
 POPULATION_PIXELS = 10000
 
 

@@ -17,25 +17,29 @@ TABLES = (("rise_overdrive_v", "rise_delay_s"), ("fall_slope_v_per_s", "fall_del
           ("pulse_charge_e", "pulse_peak_v"), ("pulse_charge_e", "pulse_slope_v_per_s"))
 POSITIVE = ("peak_gain_v_per_e", "return_e_per_s", "discharge_slope_v_per_s", "enc_e",
             "offset_sigma_e", "noise_sigma_v", "crossing_hz", "decision_gain_v_per_e")
+LEAKAGE_A = 1e-9    # the model bench's leakage, the specification's end of range
 
 
 @dataclasses.dataclass(frozen=True)
 class Parameters:
-    """The channel at one corner in one mode, every field taken from that corner's block
-    simulations in that mode.
+    """The channel at one corner in one mode, from that corner's block simulations.
 
     With POL high the channel collects holes: OUT falls from its baseline and drives the
-    pair's diode side, so the pulse, its return and the discriminator's edges are each mode's
-    own. Charges are counted in the mode's carriers, and levels, peaks, overdrives and slopes
-    are magnitudes of OUT's excursion from its baseline toward the signal's side.
+    pair's diode side, and M1 idles at a quarter of the tail instead of half. The pulse, its
+    return, the leakage move, the threshold's slope, the DAC's steps, the noise and the
+    discriminator's edges are then taken again, as are the baseline's parts of the offset.
+    The discriminator's parts of the offset, step_mismatch, gain_sigma and stage_sigma are
+    taken with electrons only and serve both modes. Charges are counted in the mode's
+    carriers, and levels, peaks, overdrives and slopes are magnitudes of OUT's excursion from
+    its baseline toward the signal's side.
     """
 
     corner: str
     holes: bool                     # the mode, POL high
     peak_gain_v_per_e: float        # growth of the OUT peak per carrier near threshold
     peak_offset_v: float            # OUT peak of the line through the two threshold charges at 0 e-
-    return_e_per_s: float           # discharge current of Cf at full switching, in carriers
-    discharge_slope_v_per_s: float  # return slope of OUT at that current, q I / Cf
+    return_e_per_s: float           # fitted return beyond a level, carriers a second
+    discharge_slope_v_per_s: float  # OUT's return slope, 25 to 75 % of the largest peak
     lag_charge_e: float             # charge at no time beyond a level, the level's own charge removed
     fire_overdrive_v: float         # least peak overdrive that fires on the threshold's pulse
     pulse_charge_e: np.ndarray
@@ -204,9 +208,10 @@ def threshold_shift_v(pair_shift_v, baseline_shift_v, holes):
     """A device's shift of the threshold referred to OUT, from its two effects.
 
     pair_shift_v is its move of the OUT level at which the pair trips with OUT on G1, and
-    baseline_shift_v its move of OUT's baseline. With the inputs exchanged the pair needs the
-    same imbalance to trip, so its part keeps its sign; a baseline that rises nears VTH for
-    electrons but leaves it for holes, whose VTH lies below.
+    baseline_shift_v its move of OUT's baseline in the same mode. With the inputs exchanged
+    the pair needs the same imbalance to trip, so its part keeps its sign, and the model bench
+    takes it with electrons for both modes. A baseline that rises nears VTH for electrons but
+    leaves it for holes, whose VTH lies below.
     """
     return pair_shift_v - polarity_sign(holes) * baseline_shift_v
 
@@ -298,8 +303,20 @@ def leakage_shift_e(leakage_a, parameters):
     """Threshold shift with leakage: the baseline moves toward a fixed VTH.
 
     Leakage flows out of IN for electrons and raises the baseline, and into IN for holes and
-    lowers it, so in either mode it lowers the threshold.
+    lowers it, so in either mode it lowers the threshold. The move is linear and taken at
+    LEAKAGE_A, so more leakage, or leakage the other way, is refused. It holds only the
+    baseline's part: at 1 nA at tt on the extracted channel the leakage bench's shift was
+    4.1 e- and 6.8 h+, against 2.8 e- and 5.1 h+ from this function.
+
+    With holes the slow loop meets leakage by lowering M_N's idle current, which is M1's
+    quarter of the tail, and the shift grows faster than linear well before that current is
+    used up. At tt M_N idled at 6.1 nA, the baseline had moved 5 mV at 6.4 nA, and the
+    leakage bench's shift was 130 h+ at 6 nA.
     """
+    measure.finite(leakage_a=leakage_a)
+    if not 0 <= leakage_a <= LEAKAGE_A:
+        raise measure.MeasureError(f"the leakage move is taken from 0 to {LEAKAGE_A * 1e9:g} nA, "
+                                   f"not at {leakage_a * 1e9:g} nA")
     return -parameters.leakage_v_per_a * leakage_a / parameters.peak_gain_v_per_e
 
 
@@ -313,14 +330,19 @@ def enc_e(frequency, density, peak_gain_v_per_e):
 def over_level_s(charge_e, level_v, parameters):
     """Time OUT spends beyond a level: the charge beyond it returned at the return current.
 
-    The Krummenacher pair returns either polarity at Ikrum/2: for electrons M1 turns off and
-    leaves M_N's Ikrum/2 into IN, for holes M1 takes the whole tail and sinks Ikrum against
-    it. The current is the same in both modes and the pulse's shape about it is not, so each
-    mode has its own return current and lag charge.
+    For electrons M1 turns off and M_N's idle current, half the tail, returns the charge. For
+    holes M1 sinks most of the tail against M_N's idle quarter, so each mode has its own
+    return current and lag charge from its own pulses. At tt on the extracted channel, with
+    OUT back at three quarters of a 10000-carrier peak, the net return into IN was 11.4 nA
+    with electrons and 14.0 nA with holes. With holes M1 then carried 20.1 nA of the tail's
+    25.3 nA and M2 1.8 nA, and the remaining 3.5 nA reached the tail node capacitively as OUT
+    returned, so holes returned well below the 19.6 nA that the idle currents suggest.
 
     The pair is not fully switched while OUT moves out and nears the level, so the return
     current is the slope of charge against time beyond the level, and lag_charge_e takes
-    up the difference; it comes out negative when the pulse returns faster at first.
+    up the difference; it comes out negative when the pulse returns faster at first. Between
+    4500 and 10000 carriers the model bench fits 15.9 nA for electrons and 23.6 nA for holes
+    at tt, above the net currents, with lag charges of -8525 e- and -14809 h+.
     """
     above = charge_e - parameters.lag_charge_e - level_v * (
         parameters.return_e_per_s / parameters.discharge_slope_v_per_s)

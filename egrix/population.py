@@ -26,7 +26,7 @@ INJECTIONS = 330           # the harness's timing, which the Makefile sets
 SPACING = 8
 SETTLE = 1
 GOAL_IN_RANGE = 99.99      # percent
-IB_TRIM_CEILING = settings.tester(0)["ib_trim_ceiling"]   # the model bench measures the DAC here
+IB_TRIM_CEILING = settings.tester(0)["ib_trim_ceiling"]   # the model bench measures the DAC here in either mode
 SETTLE_US = 40.0           # the chip's timing: settling after a code change and
 SPACING_US = 20.0          # the time from one injection to the next
 
@@ -470,11 +470,12 @@ def record(path, pixels, trims, seed=POPULATION_SEED, noise_seed=NOISE_SEED, sou
             "In hole mode (POL high) charges, thresholds and weights are counted in holes (h+). POL "
             "exchanges only the discriminator's inputs and the DAC acts after the exchange, so a "
             "set code raises the threshold in either mode and the search and its harness are the "
-            "same. The hole-mode spreads are the model bench's with POL high: the offset has the "
-            "same device parts with the preamplifier's baseline entering with the opposite sign, "
-            "and the LSB and S-curve width follow the hole pulse and the discriminator with OUT on "
-            "its other input. The DAC unit mismatch and the pixel gain and first stage spreads are "
-            "the electron mode's."
+            "same. The hole-mode spreads are the model bench's with POL high. The offset adds "
+            "the discriminator's device parts, taken with electrons, to the baseline's parts taken "
+            "again with POL high, where M1 idles at a quarter of the tail, and the baseline's parts "
+            "enter with the opposite sign. The LSB and S-curve width follow the hole pulse and the "
+            "discriminator with OUT on its other input. The DAC unit mismatch and the pixel gain "
+            "and first stage spreads are the electron mode's."
             + (" Both modes are drawn from the same seeds, and the shared spreads of the full-scale "
                "shift give the rule the same number of offset sigmas in both, so the same pixels "
                "fall out of range, decision noise aside." if len(trims) > 1 else ""), ""]

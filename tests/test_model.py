@@ -351,6 +351,19 @@ def test_leakage_lowers_the_threshold_in_either_mode():
     assert model.leakage_shift_e(1e-9, holes) == pytest.approx(-1e-3 / 12e-6)
 
 
+def test_leakage_below_the_bench_point_is_linear():
+    parameters = model.Parameters(**record())
+    assert model.leakage_shift_e(0.5e-9, parameters) == pytest.approx(-0.5e-3 / 15e-6)
+    assert model.leakage_shift_e(0.0, parameters) == 0.0
+
+
+@pytest.mark.parametrize("leakage", [1.5e-9, 6e-9, -1e-9, float("nan"), float("inf")])
+def test_leakage_beyond_the_bench_point_or_the_other_way_is_refused(leakage):
+    parameters = model.Parameters(**record(holes=True))
+    with pytest.raises(MeasureError):
+        model.leakage_shift_e(leakage, parameters)
+
+
 def test_hole_tot_follows_its_own_pulse_and_discriminator():
     # with OUT on G2 the trailing edge comes 16 ns later, and the pulse returns at 6e10 h+/s
     electrons = model.Parameters(**record())
