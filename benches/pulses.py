@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from egrix import measure
-from egrix.bench import STEP_TIME, Channel, emit
+from egrix.bench import STEP_TIME, Channel, emit, polarity_parameter
 from disc_walk import pulses as recorded_pulses
 
 CHARGES = (1000, 1200, 6000)
@@ -34,6 +34,11 @@ def table(corner, vth, waves):
 
 
 def main():
+    # The snapshot in tests/cases and the walk bench that replays it hold electron pulses, and
+    # the table reads OUT above its baseline, so a run with POL high is refused.
+    if polarity_parameter() != 0:
+        raise SystemExit("the pulses bench runs in electron mode only: the pulses recorded in "
+                         "tests/cases are electron mode's")
     channel = Channel("preamplifier pulses at OUT")
     vth = channel.tune_threshold(1000.0)
     emit("vth_mv", vth * 1e3)
