@@ -999,4 +999,6 @@ height against 25.8 %. The discharge during the return is 19.5 nA instead of 13 
 overshoot past the baseline after 6000 holes grew from about 18 to 30 mV, while the tail node
 still lags OUT by about 20 ns on the way back (R63). A lower IB_KRUM in hole mode would slow the
 return but costs 5 ns of ToT a nA, and 25 nA already leaves ToT only 1.2 ns inside its target.
-The return's aims stay stretch rows, with electron mode's return, in signoff/pending (damping).
+The larger return also lengthens hole mode's double-pulse resolution at tt from 369 to 401 ns
+(``make rate`` on f9d7f6c), where electron mode's stays at 550 ns. The return's aims stay stretch
+rows, with electron mode's return, in signoff/pending (damping).
