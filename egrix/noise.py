@@ -121,12 +121,21 @@ def is_dummy(device):
     return is_mos(device) and device.nets[0] == device.nets[1] == device.nets[2]
 
 
-def signature(device):
-    """Model and nets, with drain and source in either order for a MOS."""
+INNER = "inner"
+
+
+def signature(device, named=None):
+    """Model and nets, with drain and source in either order for a MOS.
+
+    A net outside named, when it is given, stands as INNER: the inner nodes of equal series
+    stacks in parallel have no name in the extracted netlist, because LVS cannot tell one stack
+    from the other.
+    """
+    nets = device.nets if named is None else tuple(net if net in named else INNER for net in device.nets)
     if is_mos(device):
-        drain, gate, source, body = device.nets
+        drain, gate, source, body = nets
         return device.model, gate, frozenset((drain, source)), body
-    return (device.model,) + device.nets
+    return (device.model,) + nets
 
 
 def size(device):
@@ -156,16 +165,18 @@ def map_roles(schematic, drawn, roles, dummy=REST):
     """{drawn instance: group}, each drawn device matched to the schematic device it came from.
 
     A device drawn as fingers matches one schematic device by the sum of its widths, and
-    identical schematic devices (the load units) match as a set. A drawn MOS with gate, drain
-    and source on one net that matches nothing is a dummy.
+    identical schematic devices (the load units) match as a set. Nets that only one of the two
+    netlists names are inner nets, so the devices of equal stacks match as a set too. A drawn MOS
+    with gate, drain and source on one net that matches nothing is a dummy.
     """
     names = {name.lower(): group for name, group in roles.items()}
+    named = {net for device in schematic for net in device.nets} & {net for device in drawn for net in device.nets}
     wanted = {}
     for device in schematic:
         group = names.pop(device.name.lower(), None)
         if group is None:
             raise NoiseError(f"schematic device {device.name} is in no group")
-        entry = wanted.setdefault(signature(device), {"group": group, "size": 0.0, "drawn": 0.0,
+        entry = wanted.setdefault(signature(device, named), {"group": group, "size": 0.0, "drawn": 0.0,
                                                      "length": length(device), "names": []})
         if entry["group"] != group:
             raise NoiseError(f"{device.name} and {entry['names'][0]} share their nets but not their group")
@@ -181,7 +192,7 @@ def map_roles(schematic, drawn, roles, dummy=REST):
         name = device.name.lower()
         if name in groups:
             raise NoiseError(f"drawn device {device.name} appears twice")
-        entry = wanted.get(signature(device))
+        entry = wanted.get(signature(device, named))
         if entry is None:
             if not is_dummy(device):
                 raise NoiseError(f"drawn device {describe(device)} matches no schematic device")

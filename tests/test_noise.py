@@ -198,3 +198,31 @@ def test_shares_refuse_an_unmapped_or_silent_device():
         noise.shares(devices, total, "xdut.xamp", groups, required=["X7"], order=ORDER)
     with pytest.raises(NoiseError, match="no noise of xdut.xpreamp.x0"):
         noise.shares(devices, total, "xdut.xpreamp", groups, required=["X0"], order=ORDER)
+
+
+STACKS = """
+.subckt pair A G VDD
+XMa1 A G a1 VDD pfet W=1 L=16
+XMa2 a1 G VDD VDD pfet W=1 L=16
+XMb1 A G b1 VDD pfet W=1 L=16
+XMb2 b1 G VDD VDD pfet W=1 L=16
+.ends pair
+"""
+STACKS_DRAWN = """
+.subckt pair A G VDD
+X0 A G net_1 VDD pfet w=1 l=16
+X1 net_1 G VDD VDD pfet w=1 l=16
+X2 net_2 G VDD VDD pfet w=1 l=16
+X3 A G net_2 VDD pfet w=1 l=16
+.ends pair
+"""
+
+
+def test_equal_stacks_with_unnamed_inner_nets_match_as_a_set():
+    roles = {"XMa1": "upper", "XMb1": "upper", "XMa2": "lower", "XMb2": "lower"}
+    groups = noise.map_roles(noise.subcircuit(STACKS, "pair"), noise.subcircuit(STACKS_DRAWN, "pair"), roles)
+    assert groups == {"x0": "upper", "x3": "upper", "x1": "lower", "x2": "lower"}
+    # a lower device drawn on the output is still refused
+    wrong = STACKS_DRAWN.replace("X2 net_2 G VDD", "X2 A G VDD")
+    with pytest.raises(NoiseError, match="matches no schematic device|come to"):
+        noise.map_roles(noise.subcircuit(STACKS, "pair"), noise.subcircuit(wrong, "pair"), roles)
