@@ -153,12 +153,18 @@ pulses: rtl layout
 	signoff sim signoff/egrix.toml pulses zout --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/pulses
 	$(PYTHON) records/pulses_record.py build/pulses tests/cases
 
-# UNTRIMMED SPREAD, 200 fixed-seed samples of the offset bench at tt against the model's budget,
-# recorded in doc/records/mismatch.rst
+# UNTRIMMED SPREAD, 200 fixed-seed samples of the offset bench at tt in each mode (POL low, then
+# high) against the model's budgets, recorded in doc/records/mismatch.rst
+MISMATCH_JOBS ?= 3
+
 mismatch: rtl layout population-harness
-	signoff sim signoff/egrix.toml offset --corner tt --samples 200 --out build/mismatch/offset
+	signoff sim signoff/egrix.toml offset --corner tt --samples 200 -j $(MISMATCH_JOBS) \
+	  --out build/mismatch/offset
+	signoff sim signoff/egrix.toml offset --corner tt --samples 200 --at pol=1 -j $(MISMATCH_JOBS) \
+	  --out build/mismatch/offset_holes
 	signoff sim signoff/egrix.toml model --corner tt --out build/mismatch/model
-	$(PYTHON) records/mismatch_record.py build/mismatch/offset build/mismatch/model doc/records/mismatch.rst
+	$(PYTHON) records/mismatch_record.py build/mismatch/offset build/mismatch/offset_holes \
+	  build/mismatch/model doc/records/mismatch.rst
 
 # TRIMMED SPREAD ON TRANSISTORS, 100 samples of trim_mc at tt on a seed that CI does not use,
 # recorded in doc/records/dispersion.rst (about 4 CPU-hours)

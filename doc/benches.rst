@@ -285,7 +285,7 @@ On a fresh machine, from the project's root:
    * - ``make dispersion``
      - runs trim_mc over 100 samples at tt on a seed that CI does not use and records the trimmed and untrimmed spreads with their intervals, the codes and each pixel's step and residual in doc/records/dispersion.rst (about 4 CPU-hours)
    * - ``make mismatch``
-     - runs the offset bench over 200 fixed-seed samples at tt and records the untrimmed spread with its 95 % interval, beside the model's, in doc/records/mismatch.rst
+     - runs the offset bench over 200 fixed-seed samples at tt in each mode, on three workers, and records the untrimmed spread of each part with its 95 % interval, beside the model's, in doc/records/mismatch.rst, with the model's largest offset parts in hole mode beside the same devices' parts with electrons
    * - ``make pulses``
      - records the preamplifier's pulses and output capacitance at every corner into tests/cases/, for the discriminator's walk bench; rerun after any change to the preamplifier, because goals of signoff/egrix.toml compare the recorded baseline and 6000 e- peak at tt with a fresh run
    * - ``make budget``

@@ -1,64 +1,269 @@
 """Writes the untrimmed-spread record of `make mismatch` from its signoff run folders."""
+import fnmatch
 import glob
+import math
 import os
+import re
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix.bench import read_figures  # noqa: E402
-from egrix.measure import sigma_interval  # noqa: E402
+from egrix.measure import MeasureError, sigma_interval  # noqa: E402
 from egrix.provenance import header  # noqa: E402
 
 SOURCE = "records/mismatch_record.py"
+LEAST_SAMPLES = 30
+PARTS = (("offset_mv", "Threshold offset"), ("baseline_mv", "OUT baseline"),
+         ("disc_mv", "Discriminator"))
+BUDGET_COLUMNS = "block device kind W L trip_mv_per_mv baseline_mv_per_mv sigma_mv part_e share_pct"
+# parts are printed to 0.1 carrier, so their sum of squares meets the model's total this closely
+TOTAL_TOLERANCE = 0.01
 
 
-def one(folder, bench, corner="tt"):
-    logs = glob.glob(os.path.join(folder, "spec", bench, corner, "command.log"))
+class Mode(NamedTuple):
+    name: str
+    folder: str                # run folder under spec/offset, before _sample_N
+    slope: str
+    total: str
+    budget: str
+    unit: str
+
+
+ELECTRONS = Mode("electrons", "tt", "threshold_slope_uv_per_e", "offset_sigma_e", "budget", "e-")
+HOLES = Mode("holes", "tt_pol_1.0", "threshold_slope_holes_uv_per_e", "offset_sigma_holes_e",
+             "budget_holes", "h+")
+
+# budget groups, each with its exact count of devices
+GROUPS = (
+    ("Krummenacher pair", "egrix_preamp", "xm[12]", 2),
+    ("Krummenacher tail", "egrix_preamp", "xmtail[12]", 2),
+    ("Tail copy in the bias block", "egrix_bias", "xmhalf[12]", 2),
+    ("LO's load", "egrix_preamp", "xmlo_*", 12),
+    ("Quarter-current diodes", "egrix_bias", "xmq_*", 16),
+    ("Discriminator input pair", "egrix_disc", "xm[12]", 2),
+    ("Discriminator load", "egrix_disc", "xl[ab]", 2),
+)
+
+
+def figures(log, wanted):
+    try:
+        found = read_figures(log)
+    except ValueError as error:
+        raise SystemExit(f"{log}: a figure is not a number ({error})")
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise SystemExit(f"{log}: no {', '.join(missing)}")
+    bad = [name for name in wanted if not math.isfinite(found[name])]
+    if bad:
+        raise SystemExit(f"{log}: {', '.join(bad)} not finite")
+    return found
+
+
+# OFFSET SAMPLES
+
+def offset_samples(run, mode):
+    """Each sample's figures by sample number; the numbers must run from 1 without a gap."""
+    pattern = os.path.join(run, "spec", "offset", f"{mode.folder}_sample_*", "command.log")
+    found = {}
+    for log in glob.glob(pattern):
+        match = re.search(rf"{re.escape(mode.folder)}_sample_(\d+){re.escape(os.sep)}command\.log$", log)
+        if match:
+            found[int(match.group(1))] = figures(log, [name for name, _ in PARTS])
+    if len(found) < LEAST_SAMPLES:
+        raise SystemExit(f"{len(found)} {mode.name} offset samples under {run}, "
+                         f"{LEAST_SAMPLES} or more are needed")
+    if sorted(found) != list(range(1, len(found) + 1)):
+        raise SystemExit(f"{mode.name} offset samples under {run} are not numbered 1 to {len(found)}")
+    return found
+
+
+def spreads(samples):
+    """Sigma and its 95 % interval of each part, in mV."""
+    result = {}
+    for name, _ in PARTS:
+        values = [samples[number][name] for number in sorted(samples)]
+        try:
+            result[name] = sigma_interval(values)
+        except MeasureError as error:
+            raise SystemExit(f"{name}: {error}")
+    return result
+
+
+# MODEL BENCH
+
+def model_log(run):
+    logs = glob.glob(os.path.join(run, "spec", "model", "tt", "command.log"))
     if len(logs) != 1:
-        raise SystemExit(f"no single {bench} log under {folder}")
-    return read_figures(logs[0])
+        raise SystemExit(f"no single model log at tt under {run}")
+    return logs[0]
 
 
-def main():
-    offset_run, model_run, out = sys.argv[1], sys.argv[2], sys.argv[3]
-    logs = sorted(glob.glob(os.path.join(offset_run, "spec", "offset", "tt_sample_*", "command.log")))
-    samples = [read_figures(log) for log in logs]
-    if len(samples) < 30 or any(not {"offset_mv", "baseline_mv", "disc_mv"} <= set(s) for s in samples):
-        raise SystemExit(f"{len(samples)} offset samples, or a sample without its figures")
-    model = one(model_run, "model")
-    slope = model["threshold_slope_uv_per_e"] * 1e-3      # mV per electron
+def budget(log, mode):
+    """The model bench's budget rows of one mode, as {(block, device): part in carriers}."""
+    label = f"{mode.budget}:"
+    heads, parts = 0, {}
+    with open(log) as handle:
+        lines = handle.readlines()
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0] != label:
+            continue
+        if " ".join(fields[1:]) == BUDGET_COLUMNS:
+            heads += 1
+            continue
+        if len(fields) != 11:
+            raise SystemExit(f"{log}, line {number}: {len(fields) - 1} budget fields, not 10")
+        try:
+            values = [float(field) for field in fields[4:]]
+        except ValueError:
+            raise SystemExit(f"{log}, line {number}: not a number in {line.strip()}")
+        key = (fields[1], fields[2])
+        if key in parts:
+            raise SystemExit(f"{log}, line {number}: {key[0]} {key[1]} listed twice")
+        part = values[5]
+        if not math.isfinite(part) or part < 0:
+            raise SystemExit(f"{log}, line {number}: part {part} is not a finite magnitude")
+        parts[key] = part
+    if heads != 1 or not parts:
+        raise SystemExit(f"{log}: {heads} {label} headers and {len(parts)} rows, "
+                         "one header and its rows are needed")
+    return parts
+
+
+def model_mode(log, mode):
+    found = figures(log, (mode.slope, mode.total))
+    slope = found[mode.slope]
+    if slope <= 0:
+        raise SystemExit(f"{log}: {mode.slope} = {slope:g}, a positive slope is needed")
+    parts = budget(log, mode)
+    total = found[mode.total]
+    summed = math.sqrt(sum(part ** 2 for part in parts.values()))
+    if abs(summed / total - 1) > TOTAL_TOLERANCE:
+        raise SystemExit(f"{log}: the {mode.budget} parts add to {summed:.1f} {mode.unit} rms, "
+                         f"not the {mode.total} of {total:.1f}")
+    return slope * 1e-3, total, parts        # mV a carrier
+
+
+def groups(parts):
+    """Each group's root-sum-square part, the devices it holds, and the rest's part."""
+    left = dict(parts)
     rows = []
-    for name, title in (("offset_mv", "Threshold offset"), ("baseline_mv", "OUT baseline"),
-                        ("disc_mv", "Discriminator")):
-        values = np.array([s[name] for s in samples])
-        sigma, low, high = sigma_interval(values)
-        rows.append((title, sigma, low, high))
-    total, low, high = rows[0][1:]
-    lines = [
-        header("mismatch", SOURCE, f"the runs in {os.path.normpath(offset_run)} and "
-               f"{os.path.normpath(model_run)}"), "",
-        "Untrimmed threshold spread", "==========================", "",
-        f"The offset bench ran {len(samples)} fixed-seed mismatch samples at tt on the channel as "
-        "signoff/egrix.toml builds it (the drawn blocks extracted, the rest schematic). Each sample's "
-        "static trip point is split into the OUT baseline's move and the discriminator's own part. "
-        f"Millivolts become electrons through the threshold slope of the model bench's run at tt "
-        f"({slope * 1e3:.2f} uV/e), and the 95 % interval of each sigma is the chi-square interval.", "",
-        ".. list-table::", "   :header-rows: 1", "",
-        "   * - Part", "     - Sigma (mV)", "     - 95 % interval (mV)", "     - Sigma (e-)",
-        "     - 95 % interval (e-)"]
-    for title, sigma, low_mv, high_mv in rows:
-        lines += [f"   * - {title}", f"     - {sigma:.2f}", f"     - {low_mv:.2f} to {high_mv:.2f}",
-                  f"     - {sigma / slope:.0f}", f"     - {low_mv / slope:.0f} to {high_mv / slope:.0f}"]
-    model_sigma = model["offset_sigma_e"]
-    inside = low / slope <= model_sigma <= high / slope
-    lines += ["", f"The model bench's offset spread at tt, from its gate-shift budget, is "
-              f"{model_sigma:.0f} e- rms, {'inside' if inside else 'outside'} that interval."]
+    for title, block, pattern, count in GROUPS:
+        names = sorted(device for (owner, device) in parts
+                       if owner == block and fnmatch.fnmatchcase(device, pattern))
+        if len(names) != count:
+            raise SystemExit(f"{title}: {len(names)} devices match {block} {pattern}, not {count}")
+        rows.append((title, block, pattern, names,
+                     math.sqrt(sum(left.pop((block, name)) ** 2 for name in names))))
+    rest = math.sqrt(sum(part ** 2 for part in left.values()))
+    return rows, rest, len(left)
+
+
+# RECORD
+
+def table(head, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [head] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}".rstrip() for cell in row[1:]]
+    return lines + [""]
+
+
+def with_interval(sigma, low, high, scale, digits):
+    return f"{sigma / scale:.{digits}f} ({low / scale:.{digits}f} to {high / scale:.{digits}f})"
+
+
+def agreement(electrons, holes):
+    """Whether each mode's model figure lies in its samples' interval, as a sentence."""
+    inside = [low / slope <= total <= high / slope for total, (_, low, high), slope in (electrons, holes)]
+    if all(inside):
+        return "Both lie inside the samples' intervals."
+    if not any(inside):
+        return "Both lie outside the samples' intervals."
+    first, second = ("electron", "hole") if inside[0] else ("hole", "electron")
+    return f"The {first} figure lies inside its samples' interval and the {second} figure outside."
+
+
+def render(runs, electrons, holes):
+    """The record's lines from each mode's (samples, slope in mV, model total, budget)."""
+    count = len(electrons[0])
+    e_spread, h_spread = spreads(electrons[0]), spreads(holes[0])
+    e_slope, e_total, e_parts = electrons[1:]
+    h_slope, h_total, h_parts = holes[1:]
+    common = sorted(set(electrons[0]) & set(holes[0]))
+    pair = np.corrcoef([electrons[0][n]["offset_mv"] for n in common],
+                       [holes[0][n]["offset_mv"] for n in common])[0, 1]
+
+    lines = [header("mismatch", SOURCE, "the runs in " + ", ".join(runs[:-1]) + " and " + runs[-1]), "",
+             "Untrimmed threshold spread", "==========================", "",
+             f"The offset bench ran {count} fixed-seed mismatch samples at tt in each mode, with POL "
+             "low for electrons and high for holes, on the channel as signoff/egrix.toml builds it "
+             "(the drawn blocks extracted, the rest schematic). A sample number is a seed, so sample "
+             "N is the same pixel in both modes. Each sample's static trip point is split into the "
+             "OUT baseline's move and the discriminator's own part. Millivolts become carriers "
+             "through each mode's threshold slope from the model bench's run at tt "
+             f"({e_slope * 1e3:.2f} uV/e- and {h_slope * 1e3:.2f} uV/h+), and the 95 % interval "
+             "of each sigma is the chi-square interval.", ""]
+    rows = []
+    for name, title in PARTS:
+        rows.append([title, with_interval(*e_spread[name], 1, 2),
+                     with_interval(*e_spread[name], e_slope, 0),
+                     with_interval(*h_spread[name], 1, 2), with_interval(*h_spread[name], h_slope, 0)])
+    rows.append(["Model budget, threshold offset", f"{e_total * e_slope:.2f}", f"{e_total:.0f}",
+                 f"{h_total * h_slope:.2f}", f"{h_total:.0f}"])
+    lines += table(["Part", "Electrons, sigma (mV)", "Electrons, sigma (e-)", "Holes, sigma (mV)",
+                    "Holes, sigma (h+)"], rows)
+    verdict = agreement((e_total, e_spread["offset_mv"], e_slope), (h_total, h_spread["offset_mv"], h_slope))
+    lines += [f"The model bench's gate-shift budget gives {e_total:.0f} e- rms with electrons and "
+              f"{h_total:.0f} h+ rms with holes. {verdict} The threshold offsets of the same pixel "
+              f"in the two modes have a correlation coefficient of {pair:.2f}.", ""]
+
+    if set(e_parts) != set(h_parts):
+        raise SystemExit("the two budgets do not list the same devices")
+    e_groups, e_rest, _ = groups(e_parts)
+    h_groups, h_rest, left = groups(h_parts)
+    lines += ["Largest parts in hole mode", "--------------------------", "",
+              "The model bench lists each matched device's part of the offset spread in each mode. "
+              "Its largest parts with holes are grouped below, beside the same devices with "
+              "electrons. A group's part is the root sum of squares of its devices' parts, and its "
+              "share is its fraction of the offset variance.", ""]
+    order = sorted(range(len(GROUPS)), key=lambda index: -h_groups[index][4])
+    rows = []
+    for index in order:
+        title, block, pattern, names, h_part = h_groups[index]
+        e_part = e_groups[index][4]
+        devices = ", ".join(names) if len(names) <= 2 else f"{pattern} ({len(names)})"
+        rows.append([title, f"{block} {devices}", f"{e_part:.0f}", f"{100 * (e_part / e_total) ** 2:.1f}",
+                     f"{h_part:.0f}", f"{100 * (h_part / h_total) ** 2:.1f}"])
+    rows.append([f"Every other device ({left})", "", f"{e_rest:.0f}",
+                 f"{100 * (e_rest / e_total) ** 2:.1f}", f"{h_rest:.0f}",
+                 f"{100 * (h_rest / h_total) ** 2:.1f}"])
+    rows.append(["All devices", "", f"{e_total:.0f}", "100", f"{h_total:.0f}", "100"])
+    lines += table(["Part", "Devices", "Electrons (e- rms)", "Share (%)", "Holes (h+ rms)", "Share (%)"],
+                   rows)
+    return lines
+
+
+def main(argv):
+    if len(argv) != 5:
+        raise SystemExit("usage: mismatch_record.py OFFSET_RUN OFFSET_HOLES_RUN MODEL_RUN RECORD")
+    offset_run, holes_run, model_run, out = argv[1:]
+    electrons = offset_samples(offset_run, ELECTRONS)
+    holes = offset_samples(holes_run, HOLES)
+    if len(electrons) != len(holes):
+        raise SystemExit(f"{len(electrons)} electron samples and {len(holes)} hole samples; "
+                         "both modes need the same samples")
+    log = model_log(model_run)
+    lines = render([os.path.normpath(run) for run in (offset_run, holes_run, model_run)],
+                   (electrons, *model_mode(log, ELECTRONS)), (holes, *model_mode(log, HOLES)))
+    text = "\n".join(lines).rstrip("\n") + "\n"
     with open(out, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print("\n".join(lines))
+        handle.write(text)
+    print(text, end="")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)
