@@ -1,11 +1,10 @@
 """Writes the untrimmed-spread record of `make mismatch` from its signoff run folders."""
-import fnmatch
 import glob
 import math
 import os
 import re
 import sys
-from typing import NamedTuple
+from collections import namedtuple
 
 import numpy as np
 
@@ -13,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from egrix.bench import read_figures  # noqa: E402
 from egrix.measure import MeasureError, sigma_interval  # noqa: E402
+from egrix.noise import NoiseError, is_mos, subcircuit  # noqa: E402
 from egrix.provenance import header  # noqa: E402
 
 SOURCE = "records/mismatch_record.py"
@@ -24,29 +24,32 @@ BUDGET_COLUMNS = "block device kind W L trip_mv_per_mv baseline_mv_per_mv sigma_
 TOTAL_TOLERANCE = 0.01
 
 
-class Mode(NamedTuple):
-    name: str
-    folder: str                # run folder under spec/offset, before _sample_N
-    slope: str
-    total: str
-    budget: str
-    unit: str
-
-
+# folder is the run folder under spec/offset, before _sample_N
+Mode = namedtuple("Mode", "name folder slope total budget unit")
 ELECTRONS = Mode("electrons", "tt", "threshold_slope_uv_per_e", "offset_sigma_e", "budget", "e-")
 HOLES = Mode("holes", "tt_pol_1.0", "threshold_slope_holes_uv_per_e", "offset_sigma_holes_e",
              "budget_holes", "h+")
 
-# budget groups, each with its exact count of devices
+# BUDGET GROUPS
+# Extracted devices carry Magic's names, so a group is found by its connections in the netlist
+# that the model bench simulated: the MOS of one kind with the gate on one of its gate nets, whose
+# channels chain to an anchor net through nets other than the rails. Its summed gate area must
+# equal the schematic's, which also holds for a device drawn as fingers.
+Group = namedtuple("Group", "title block kind gates anchors schematic area")
+
 GROUPS = (
-    ("Krummenacher pair", "egrix_preamp", "xm[12]", 2),
-    ("Krummenacher tail", "egrix_preamp", "xmtail[12]", 2),
-    ("Tail copy in the bias block", "egrix_bias", "xmhalf[12]", 2),
-    ("LO's load", "egrix_preamp", "xmlo_*", 12),
-    ("Quarter-current diodes", "egrix_bias", "xmq_*", 16),
-    ("Discriminator input pair", "egrix_disc", "xm[12]", 2),
-    ("Discriminator load", "egrix_disc", "xl[ab]", 2),
+    Group("Krummenacher pair", "egrix_preamp", "nfet", {"vref_krum", "fb"}, {"tail"}, "XM1, XM2", 4.0),
+    Group("Krummenacher tail", "egrix_preamp", "nfet", {"nb_krum"}, {"tail"}, "XMtail1, XMtail2", 40.0),
+    Group("Tail copy in the bias block", "egrix_bias", "nfet", {"ib_krum"}, {"pb_krum"},
+          "XMhalf1, XMhalf2", 40.0),
+    Group("LO's load", "egrix_preamp", "pfet", {"pb_krum"}, {"lo", "lo_c0"}, "XMlo_a1 to XMlo_c4", 192.0),
+    Group("Quarter-current diodes", "egrix_bias", "pfet", {"pb_krum"}, {"pb_krum"}, "XMq_a1 to XMq_d4",
+          256.0),
+    Group("Discriminator input pair", "egrix_disc", "nfet", {"g1", "g2"}, {"tail"}, "XM1, XM2", 8.0),
+    Group("Discriminator load", "egrix_disc", "pfet", {"trim_b"}, {"trim_a", "trim_b"}, "XLA, XLB", 8.0),
 )
+RAILS = {"vdd", "vss"}
+AREA_TOLERANCE = 0.01      # as LVS compares W and L
 
 
 def figures(log, wanted):
@@ -103,7 +106,7 @@ def model_log(run):
 
 
 def budget(log, mode):
-    """The model bench's budget rows of one mode, as {(block, device): part in carriers}."""
+    """The model bench's budget rows of one mode, as {(block, device): (part, gate area)}."""
     label = f"{mode.budget}:"
     heads, parts = 0, {}
     with open(log) as handle:
@@ -124,10 +127,10 @@ def budget(log, mode):
         key = (fields[1], fields[2])
         if key in parts:
             raise SystemExit(f"{log}, line {number}: {key[0]} {key[1]} listed twice")
-        part = values[5]
+        width, length, part = values[0], values[1], values[5]
         if not math.isfinite(part) or part < 0:
             raise SystemExit(f"{log}, line {number}: part {part} is not a finite magnitude")
-        parts[key] = part
+        parts[key] = (part, width * length)
     if heads != 1 or not parts:
         raise SystemExit(f"{log}: {heads} {label} headers and {len(parts)} rows, "
                          "one header and its rows are needed")
@@ -141,25 +144,60 @@ def model_mode(log, mode):
         raise SystemExit(f"{log}: {mode.slope} = {slope:g}, a positive slope is needed")
     parts = budget(log, mode)
     total = found[mode.total]
-    summed = math.sqrt(sum(part ** 2 for part in parts.values()))
+    summed = math.sqrt(sum(part ** 2 for part, _ in parts.values()))
     if abs(summed / total - 1) > TOTAL_TOLERANCE:
         raise SystemExit(f"{log}: the {mode.budget} parts add to {summed:.1f} {mode.unit} rms, "
                          f"not the {mode.total} of {total:.1f}")
     return slope * 1e-3, total, parts        # mV a carrier
 
 
-def groups(parts):
-    """Each group's root-sum-square part, the devices it holds, and the rest's part."""
+def netlist_devices(netlist, blocks):
+    """{block: [Device]} of the MOS in each block of the simulated netlist."""
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SystemExit(f"no netlist of the model run: {error}")
+    try:
+        return {block: [device for device in subcircuit(text, block) if is_mos(device)]
+                for block in blocks}
+    except NoiseError as error:
+        raise SystemExit(f"{netlist}: {error}")
+
+
+def members(group, devices):
+    """Names of the group's devices, by gate, kind and chained channels from its anchors."""
+    candidates = [device for device in devices
+                  if device.model.endswith(f"{group.kind}_01v8") and device.nets[1] in group.gates]
+    reached, chosen = set(group.anchors), set()
+    grown = True
+    while grown:
+        grown = False
+        for device in candidates:
+            channel = {device.nets[0], device.nets[2]}
+            if device.name.lower() not in chosen and channel & reached:
+                chosen.add(device.name.lower())
+                reached |= channel - RAILS
+                grown = True
+    return chosen
+
+
+def groups(parts, devices):
+    """Each group's root-sum-square part and drawn device count, and the rest's part and count."""
     left = dict(parts)
     rows = []
-    for title, block, pattern, count in GROUPS:
-        names = sorted(device for (owner, device) in parts
-                       if owner == block and fnmatch.fnmatchcase(device, pattern))
-        if len(names) != count:
-            raise SystemExit(f"{title}: {len(names)} devices match {block} {pattern}, not {count}")
-        rows.append((title, block, pattern, names,
-                     math.sqrt(sum(left.pop((block, name)) ** 2 for name in names))))
-    rest = math.sqrt(sum(part ** 2 for part in left.values()))
+    for group in GROUPS:
+        names = members(group, devices[group.block])
+        missing = [name for name in names if (group.block, name) not in parts]
+        if missing:
+            raise SystemExit(f"{group.title}: {', '.join(sorted(missing))} not in the budget")
+        area = sum(parts[(group.block, name)][1] for name in names)
+        if abs(area / group.area - 1) > AREA_TOLERANCE:
+            raise SystemExit(f"{group.title}: {len(names)} devices of {area:g} um2 in {group.block}, "
+                             f"the schematic's {group.schematic} hold {group.area:g} um2")
+        rows.append((group, len(names),
+                     math.sqrt(sum(left.pop((group.block, name))[0] ** 2 for name in names))))
+    rest = math.sqrt(sum(part ** 2 for part, _ in left.values()))
     return rows, rest, len(left)
 
 
@@ -187,16 +225,13 @@ def agreement(electrons, holes):
     return f"The {first} figure lies inside its samples' interval and the {second} figure outside."
 
 
-def render(runs, electrons, holes):
+def render(runs, electrons, holes, devices):
     """The record's lines from each mode's (samples, slope in mV, model total, budget)."""
     count = len(electrons[0])
     e_spread, h_spread = spreads(electrons[0]), spreads(holes[0])
     e_slope, e_total, e_parts = electrons[1:]
     h_slope, h_total, h_parts = holes[1:]
-    common = sorted(set(electrons[0]) & set(holes[0]))
-    pair = np.corrcoef([electrons[0][n]["offset_mv"] for n in common],
-                       [holes[0][n]["offset_mv"] for n in common])[0, 1]
-
+    numbers = sorted(electrons[0])
     lines = [header("mismatch", SOURCE, "the runs in " + ", ".join(runs[:-1]) + " and " + runs[-1]), "",
              "Untrimmed threshold spread", "==========================", "",
              f"The offset bench ran {count} fixed-seed mismatch samples at tt in each mode, with POL "
@@ -209,41 +244,44 @@ def render(runs, electrons, holes):
              "of each sigma is the chi-square interval.", ""]
     rows = []
     for name, title in PARTS:
+        pair = np.corrcoef([electrons[0][number][name] for number in numbers],
+                           [holes[0][number][name] for number in numbers])[0, 1]
         rows.append([title, with_interval(*e_spread[name], 1, 2),
                      with_interval(*e_spread[name], e_slope, 0),
-                     with_interval(*h_spread[name], 1, 2), with_interval(*h_spread[name], h_slope, 0)])
+                     with_interval(*h_spread[name], 1, 2), with_interval(*h_spread[name], h_slope, 0),
+                     f"{pair:.2f}"])
     rows.append(["Model budget, threshold offset", f"{e_total * e_slope:.2f}", f"{e_total:.0f}",
-                 f"{h_total * h_slope:.2f}", f"{h_total:.0f}"])
+                 f"{h_total * h_slope:.2f}", f"{h_total:.0f}", ""])
     lines += table(["Part", "Electrons, sigma (mV)", "Electrons, sigma (e-)", "Holes, sigma (mV)",
-                    "Holes, sigma (h+)"], rows)
+                    "Holes, sigma (h+)", "Correlation of the modes"], rows)
     verdict = agreement((e_total, e_spread["offset_mv"], e_slope), (h_total, h_spread["offset_mv"], h_slope))
     lines += [f"The model bench's gate-shift budget gives {e_total:.0f} e- rms with electrons and "
-              f"{h_total:.0f} h+ rms with holes. {verdict} The threshold offsets of the same pixel "
-              f"in the two modes have a correlation coefficient of {pair:.2f}.", ""]
+              f"{h_total:.0f} h+ rms with holes. {verdict} The last column is the correlation "
+              "coefficient of the same pixel's figures in the two modes.", ""]
 
     if set(e_parts) != set(h_parts):
         raise SystemExit("the two budgets do not list the same devices")
-    e_groups, e_rest, _ = groups(e_parts)
-    h_groups, h_rest, left = groups(h_parts)
+    e_groups, e_rest, _ = groups(e_parts, devices)
+    h_groups, h_rest, left = groups(h_parts, devices)
     lines += ["Largest parts in hole mode", "--------------------------", "",
               "The model bench lists each matched device's part of the offset spread in each mode. "
               "Its largest parts with holes are grouped below, beside the same devices with "
               "electrons. A group's part is the root sum of squares of its devices' parts, and its "
-              "share is its fraction of the offset variance.", ""]
-    order = sorted(range(len(GROUPS)), key=lambda index: -h_groups[index][4])
+              "share is its fraction of the offset variance. The drawn devices are those of the "
+              "netlist that the model bench simulated.", ""]
+    order = sorted(range(len(GROUPS)), key=lambda index: -h_groups[index][2])
     rows = []
     for index in order:
-        title, block, pattern, names, h_part = h_groups[index]
-        e_part = e_groups[index][4]
-        devices = ", ".join(names) if len(names) <= 2 else f"{pattern} ({len(names)})"
-        rows.append([title, f"{block} {devices}", f"{e_part:.0f}", f"{100 * (e_part / e_total) ** 2:.1f}",
-                     f"{h_part:.0f}", f"{100 * (h_part / h_total) ** 2:.1f}"])
-    rows.append([f"Every other device ({left})", "", f"{e_rest:.0f}",
-                 f"{100 * (e_rest / e_total) ** 2:.1f}", f"{h_rest:.0f}",
-                 f"{100 * (h_rest / h_total) ** 2:.1f}"])
-    rows.append(["All devices", "", f"{e_total:.0f}", "100", f"{h_total:.0f}", "100"])
-    lines += table(["Part", "Devices", "Electrons (e- rms)", "Share (%)", "Holes (h+ rms)", "Share (%)"],
-                   rows)
+        group, drawn, h_part = h_groups[index]
+        e_part = e_groups[index][2]
+        rows.append([group.title, f"{group.block} {group.schematic}", f"{drawn}", f"{e_part:.0f}",
+                     f"{100 * (e_part / e_total) ** 2:.1f}", f"{h_part:.0f}",
+                     f"{100 * (h_part / h_total) ** 2:.1f}"])
+    rows.append(["Every other device", "", f"{left}", f"{e_rest:.0f}", f"{100 * (e_rest / e_total) ** 2:.1f}",
+                 f"{h_rest:.0f}", f"{100 * (h_rest / h_total) ** 2:.1f}"])
+    rows.append(["All devices", "", f"{len(h_parts)}", f"{e_total:.0f}", "100", f"{h_total:.0f}", "100"])
+    lines += table(["Part", "Schematic devices", "Drawn devices", "Electrons (e- rms)", "Share (%)",
+                    "Holes (h+ rms)", "Share (%)"], rows)
     return lines
 
 
@@ -257,8 +295,10 @@ def main(argv):
         raise SystemExit(f"{len(electrons)} electron samples and {len(holes)} hole samples; "
                          "both modes need the same samples")
     log = model_log(model_run)
+    devices = netlist_devices(os.path.join(os.path.dirname(log), "cells.spice"),
+                              {group.block for group in GROUPS})
     lines = render([os.path.normpath(run) for run in (offset_run, holes_run, model_run)],
-                   (electrons, *model_mode(log, ELECTRONS)), (holes, *model_mode(log, HOLES)))
+                   (electrons, *model_mode(log, ELECTRONS)), (holes, *model_mode(log, HOLES)), devices)
     text = "\n".join(lines).rstrip("\n") + "\n"
     with open(out, "w") as handle:
         handle.write(text)
