@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from egrix.bench import read_figures  # noqa: E402
 from egrix.measure import MeasureError, sigma_interval  # noqa: E402
 from egrix.noise import NoiseError, is_mos, subcircuit  # noqa: E402
+from egrix.population import tree_commit  # noqa: E402
 from egrix.provenance import header  # noqa: E402
 
 SOURCE = "records/mismatch_record.py"
@@ -225,14 +226,15 @@ def agreement(electrons, holes):
     return f"The {first} figure lies inside its samples' interval and the {second} figure outside."
 
 
-def render(runs, electrons, holes, devices):
+def render(runs, electrons, holes, devices, commit="the working tree"):
     """The record's lines from each mode's (samples, slope in mV, model total, budget)."""
     count = len(electrons[0])
     e_spread, h_spread = spreads(electrons[0]), spreads(holes[0])
     e_slope, e_total, e_parts = electrons[1:]
     h_slope, h_total, h_parts = holes[1:]
     numbers = sorted(electrons[0])
-    lines = [header("mismatch", SOURCE, "the runs in " + ", ".join(runs[:-1]) + " and " + runs[-1]), "",
+    lines = [header("mismatch", SOURCE, "the runs in " + ", ".join(runs[:-1]) + " and " + runs[-1]
+                    + f" on {commit}"), "",
              "Untrimmed threshold spread", "==========================", "",
              f"The offset bench ran {count} fixed-seed mismatch samples at tt in each mode, with POL "
              "low for electrons and high for holes, on the channel as signoff/egrix.toml builds it "
@@ -286,9 +288,11 @@ def render(runs, electrons, holes, devices):
 
 
 def main(argv):
-    if len(argv) != 5:
-        raise SystemExit("usage: mismatch_record.py OFFSET_RUN OFFSET_HOLES_RUN MODEL_RUN RECORD")
-    offset_run, holes_run, model_run, out = argv[1:]
+    if len(argv) not in (5, 6):
+        raise SystemExit("usage: mismatch_record.py OFFSET_RUN OFFSET_HOLES_RUN MODEL_RUN RECORD [COMMIT]")
+    offset_run, holes_run, model_run, out = argv[1:5]
+    # the tree that the runs were made on, when the record is written on another
+    commit = argv[5] if len(argv) == 6 else tree_commit()
     electrons = offset_samples(offset_run, ELECTRONS)
     holes = offset_samples(holes_run, HOLES)
     if len(electrons) != len(holes):
@@ -298,7 +302,8 @@ def main(argv):
     devices = netlist_devices(os.path.join(os.path.dirname(log), "cells.spice"),
                               {group.block for group in GROUPS})
     lines = render([os.path.normpath(run) for run in (offset_run, holes_run, model_run)],
-                   (electrons, *model_mode(log, ELECTRONS)), (holes, *model_mode(log, HOLES)), devices)
+                   (electrons, *model_mode(log, ELECTRONS)), (holes, *model_mode(log, HOLES)), devices,
+                   commit)
     text = "\n".join(lines).rstrip("\n") + "\n"
     with open(out, "w") as handle:
         handle.write(text)
