@@ -172,10 +172,14 @@ DISPERSION_SEED := 20261
 DISPERSION_SAMPLES := 100
 JOBS ?= 8
 
+# A row that the 100 samples miss still gets its record, and the target then fails with signoff's
+# status.
 dispersion: rtl layout
 	signoff sim signoff/egrix.toml trim_mc --corner tt --samples $(DISPERSION_SAMPLES) \
-	  --seed $(DISPERSION_SEED) -j $(JOBS) --out build/dispersion/run
-	$(PYTHON) records/dispersion_record.py build/dispersion/run doc/records/dispersion.rst $(DISPERSION_SEED)
+	  --seed $(DISPERSION_SEED) -j $(JOBS) --out build/dispersion/run; status=$$?; \
+	  [ $$status -le 1 ] || exit $$status; \
+	  $(PYTHON) records/dispersion_record.py build/dispersion/run doc/records/dispersion.rst \
+	    $(DISPERSION_SEED) || exit 1; exit $$status
 
 .PHONY: dispersion
 

@@ -1002,3 +1002,18 @@ return but costs 5 ns of ToT a nA, and 25 nA already leaves ToT only 1.2 ns insi
 The larger return also lengthens hole mode's double-pulse resolution at tt from 369 to 401 ns
 (``make rate`` on f9d7f6c), where electron mode's stays at 550 ns. The return's aims stay stretch
 rows, with electron mode's return, in signoff/pending (damping).
+
+A pixel at the DAC's end in make dispersion
+-------------------------------------------
+
+``make dispersion`` on f9d7f6c (100 samples on seed 20261) trimmed to 29.3 e- rms, but one pixel
+needed code -15, beyond the trim_range row's 12, so signoff's run ended with that row missed and
+the target stopped before its record. The pixel's untrimmed threshold was 2616 e-. Over its 100
+pixels the untrimmed spread was 521 e- rms (457 to 605), where the 200 fixed-seed samples of
+``make mismatch`` on the same circuit give 371 e- (338 to 411) and the model bench 396 e-. The
+offset bench on the same 100 seeds gave 6.95 mV rms, against 5.16 mV over the default seeds and
+5.42 mV over the first 59 samples of seed 20262, so the seed set itself draws a wider spread on
+this netlist, and that pixel is its worst (-19.9 mV). The seeds were kept. The target now writes
+its record when signoff's run ends with a row missed, the record counts the pixels beyond code 12,
+and the target then fails with signoff's status. The row stands in signoff/pending
+(dispersion_range).

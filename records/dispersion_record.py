@@ -17,6 +17,7 @@ from egrix.provenance import header  # noqa: E402
 from egrix.search import TARGET  # noqa: E402
 
 SOURCE = "records/dispersion_record.py"
+RANGE_LIMIT = 12
 FIGURES = ("ib_trim_na", "lsb_e", "untrimmed_e", "code", "threshold_e", "out_of_range",
            "decision_errors")
 
@@ -49,11 +50,13 @@ def main():
     parser.add_argument("out")
     parser.add_argument("seed")
     parser.add_argument("--tree", default=None, help="the repository that the run was made in")
+    parser.add_argument("--commit", default=None, help="the commit that the run was made on, when "
+                        "the record is written on a later tree")
     parser.add_argument("--settings", help="IB_TRIM in nA and LSB in e- of a run whose bench "
                         "printed neither, as 9.5,123")
     args = parser.parse_args()
     run, out, seed = args.run, args.out, args.seed
-    commit = tree_commit(args.tree) if args.tree else tree_commit()
+    commit = args.commit or (tree_commit(args.tree) if args.tree else tree_commit())
     given = None
     if args.settings:
         ib_trim, lsb = (float(value) for value in args.settings.split(","))
@@ -94,6 +97,8 @@ def main():
         ["Untrimmed spread (e- rms)", f"{raw:.0f}", f"{raw_low:.0f} to {raw_high:.0f}"],
         ["Trimmed mean (e-)", f"{trimmed.mean():.1f}", ""],
         ["Largest code magnitude", f"{np.abs(codes).max()}", ""],
+        [f"Pixels beyond code {RANGE_LIMIT} (trim_range's limit on CI's 30 samples)",
+         f"{int((np.abs(codes) > RANGE_LIMIT).sum())} of {len(found)}", ""],
         ["Pixels outside half an LSB of the target", f"{int(outside.sum())} of {len(found)}", ""],
         ["Residual below the search charge (e-)",
          f"{residual.min():.0f} to {residual.max():.0f}", ""],
