@@ -1012,7 +1012,7 @@ the target stopped before its record. The pixel's untrimmed threshold was 2616 e
 pixels the untrimmed spread was 521 e- rms (457 to 605), where the 200 fixed-seed samples of
 ``make mismatch`` on the same circuit give 371 e- (338 to 411) and the model bench 396 e-. The
 offset bench on the same 100 seeds gave 6.95 mV rms, against 5.16 mV over the default seeds and
-5.42 mV over the first 59 samples of seed 20262, so the seed set itself draws a wider spread on
+5.28 mV over 100 samples of seed 20262, so the seed set itself draws a wider spread on
 this netlist, and that pixel is its worst (-19.9 mV). The seeds were kept. The target now writes
 its record when signoff's run ends with a row missed, the record counts the pixels beyond code 12,
 and the target then fails with signoff's status. The row stands in signoff/pending
