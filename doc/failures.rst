@@ -1011,7 +1011,7 @@ needed code -15, beyond the trim_range row's 12, so signoff's run ended with tha
 the target stopped before its record. The pixel's untrimmed threshold was 2616 e-. Over its 100
 pixels the untrimmed spread was 521 e- rms (457 to 605), where the 200 fixed-seed samples of
 ``make mismatch`` on the same circuit give 371 e- (338 to 411) and the model bench 396 e-. The
-offset bench on the same 100 seeds gave 6.95 mV rms, against 5.16 mV over the default seeds and
+offset bench on the same 100 seeds gave 6.87 mV rms, against 5.16 mV over the default seeds and
 5.28 mV over 100 samples of seed 20262, so the seed set itself draws a wider spread on
 this netlist, and that pixel is its worst (-19.9 mV). The seeds were kept. The target now writes
 its record when signoff's run ends with a row missed, the record counts the pixels beyond code 12,
