@@ -145,9 +145,9 @@ def plot(curves, corner, view, path):
     phase_axes.set_ylim(-200, 200)
     phase_axes.set_yticks(range(-180, 181, 90))
     phase_axes.grid(True, which="both", alpha=0.3)
-    figure.text(0.99, 0.01, f"{view}, {corner}; the bar is the phase margin at the crossover; "
+    figure.text(0.99, 0.01, f"{view}, {corner}; the bar is the phase margin at the crossover\n"
                 f"made by {SOURCE}", ha="right", va="bottom", fontsize=7, color="0.4")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(path, dpi=110, metadata={"Software": SOURCE})
     plt.close(figure)
 
