@@ -34,8 +34,8 @@ against slope) are interpolated in the logarithm of their abscissa and held at t
 the model does. Pulses that overlap merge into one.
 
 A threshold whose trip level lies at or past OUT's baseline holds HIT high. With the committed
-parameters this happens below 279 to 387 carriers, depending on corner and mode, so at the
-1000-carrier target and no offset the codes from -6 down hold HIT high at tt with electrons. The
+parameters this happens below 270 to 386 carriers, depending on corner and mode, so at the
+1000-carrier target and no offset the lowest codes hold HIT high. The
 model population of the trim search takes 0 e- as that bound instead. An unknown POL or trim bit
 makes HIT unknown.
 
@@ -134,7 +134,8 @@ own decisions on the view's thresholds, and a result in range must fire at its c
 the next code up.
 
 The bench at the commit that added the view checked 636 items at the five corners and found 0
-failures. Altered copies of the view each gave failures: the ToT 2 % long, the threshold 1.5
+failures, and 633 items with 0 failures in the CI run of ce0331f, on the parameters after hole
+mode's split. Altered copies of the view each gave failures: the ToT 2 % long, the threshold 1.5
 carriers high, the DAC's rows or bits exchanged, two trim pins swapped, the overdrive 5 % high,
 the tables interpolated in the charge itself, the injection 2 % low, and POL or INJ_EN ignored.
 So did the search's planted end-check fault.
@@ -153,64 +154,64 @@ on transistors (the worst of codes -15, 0 and +15 with VTH tuned for 1000 carrie
      - walk row (ns)
    * - tt
      - electrons
-     - 149.55
-     - 148.59
+     - 149.72
+     - 148.75
      - 37.14
-     - 55.74
+     - 55.73
    * - ss_cold
      - electrons
-     - 159.27
-     - 157.45
-     - 49.63
-     - 65.86
+     - 159.41
+     - 157.65
+     - 49.64
+     - 65.88
    * - ss_hot
      - electrons
-     - 177.09
-     - 179.28
-     - 38.51
-     - 58.60
+     - 177.29
+     - 179.38
+     - 38.50
+     - 58.57
    * - ff_cold
      - electrons
-     - 135.29
-     - 133.71
-     - 30.54
-     - 49.81
+     - 135.45
+     - 133.87
+     - 30.55
+     - 49.84
    * - ff_hot
      - electrons
-     - 140.17
-     - 141.67
-     - 22.88
-     - 42.24
+     - 140.33
+     - 141.83
+     - 22.87
+     - 42.23
    * - tt
      - holes
-     - 156.42
-     - 157.31
-     - 30.30
-     - 47.34
+     - 143.80
+     - 146.28
+     - 35.05
+     - 55.45
    * - ss_cold
      - holes
-     - 178.82
-     - 179.60
-     - 44.10
-     - 60.21
+     - 175.36
+     - 175.96
+     - 55.44
+     - 73.85
    * - ss_hot
      - holes
-     - 188.23
-     - 191.02
-     - 33.72
-     - 52.67
+     - 179.17
+     - 183.65
+     - 39.99
+     - 61.18
    * - ff_cold
      - holes
-     - 137.10
-     - 136.93
-     - 24.65
-     - 42.18
+     - 123.07
+     - 124.80
+     - 27.52
+     - 48.69
    * - ff_hot
      - holes
-     - 146.33
-     - 146.19
-     - 22.31
-     - 39.45
+     - 132.01
+     - 133.86
+     - 25.22
+     - 44.96
 
 Parameter file
 --------------
@@ -221,7 +222,6 @@ from each record and writes the file with the check values computed by the model
 generator fails on a missing corner, a record that does not load, a record without hole mode, a
 record of another corner, and a check point that would fire with no time over threshold.
 
-The committed file was written by ``make behavioural`` on commit aff8124, every block
-extracted, in 5.3 minutes on five workers. The generator run on the model bench's records of the
-CI run of commit a7c56e8 wrote the same file but for the commit in its second line. The tot and
-walk rows above are from that CI run.
+The committed file was written by ``make behavioural`` on commit 457926a, after hole mode's split,
+every block extracted. The view's figures above are those that the RTL bench printed in the CI
+run of commit ce0331f, which holds that file, and the tot and walk rows are from the same run.
