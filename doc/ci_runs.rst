@@ -1,6 +1,15 @@
 CI runs and CPU time
 ====================
 
+The ``bash .ci/run`` of ce0331f, after hole mode's split of the Krummenacher pair (LO's load
+as three quarter-tail stacks, the third added by POL, and hole mode's IB_DISC at 52 nA), on a
+clean clone with ``env -i`` and an empty HOME, ended with all seven ``signoff run`` commands
+SIGNOFF PASS and 490 tests in 31 min 22 s of wall, with a memory peak of 14.2 GB. The model bench
+at five corners, the datasheet bench and two 100-sample offset runs of its own records ran beside
+it for most of its first 25 minutes, so its wall and CPU times are not those of a quiet machine.
+Electron mode's figures are those of the run of 87ccd2f within 0.1 %, and hole mode's moved with
+the split (doc/design_review.rst, Hole mode's split; doc/results.rst).
+
 The ``bash .ci/run`` of 87ccd2f (the model bench's offset and step budgets moved into
 egrix/mismatch.py since 1c8e3de), on a clean clone with ``env -i`` and an empty HOME, ended with
 all seven ``signoff run`` commands SIGNOFF PASS and 428 tests in 20 min 20 s of wall, with a
