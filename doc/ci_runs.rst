@@ -7,7 +7,7 @@ clean clone with ``env -i`` and an empty HOME, ended with all seven ``signoff ru
 SIGNOFF PASS and 490 tests in 31 min 22 s of wall, with a memory peak of 14.2 GB. The model bench
 at five corners, the datasheet bench and two 100-sample offset runs of its own records ran beside
 it for most of its first 25 minutes, so its wall and CPU times are not those of a quiet machine.
-Electron mode's ENC, ToT, phase margins and power are those of the run of 87ccd2f within 0.1 %.
+Electron mode's ENC, ToT, phase margins and power are those of the run of 87ccd2f within 0.2 %.
 The rows that take mismatch samples moved in both modes, because the added devices change every
 sample's draw, and hole mode's other rows moved with the split (doc/design_review.rst, Hole
 mode's split; doc/results.rst).
