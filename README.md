@@ -27,24 +27,36 @@ pitch that shares one bias block and one trim search.
 ## Results
 
 The worst corner of each row, every drawn block extracted, from `bash .ci/run` on a clean clone
-of 3506c57 (CI=true, an empty HOME, the operating system's own python3). The hole-mode spreads
-come from `make holes` on 2bc52bd and the double-pulse resolution from `make rate` on 2bc52bd.
+of ce0331f (CI=true, an empty HOME, the operating system's own python3). The hole-mode spreads
+come from `make holes` on 1f8b635 and the double-pulse resolution from `make rate` on f9d7f6c.
 doc/results.rst gives every corner and the tt figures.
 
 | Row | Limit | Electrons | Holes (POL high) |
 |---|---|---|---|
-| Trimmed threshold spread at 1000 carriers, tt | at most 40 rms | 32.3 e- (30 samples) | 29.3 h+ (30 samples) |
-| Untrimmed spread, tt (reported) | none | 385 e- | 434 h+ |
-| Threshold shift, 0 to 1 nA leakage | at most 100 | 5.5 e- (ss_hot) | 5.5 h+ (ss_hot) |
-| ENC, 100 fF, estimate from .noise | at most 180 | 176.8 e- (ss_hot) | 178.1 h+ (ss_hot) |
-| ToT, 6000 carriers at 1000 | at most 200 ns | 179.3 ns (ss_hot) | 191.0 ns (ss_hot) |
-| Time walk, 1200 to 6000 carriers | at most 100 ns | 65.9 ns (ss_cold) | 60.2 ns (ss_cold) |
-| Supply power, tt | at most 9 uW | 8.36 uW | 8.71 uW |
-| Model against transistors on ToT | at most 10 % | 2.48 % (ff_cold) | 1.58 % (ff_hot) |
-| CSA phase margin | at least 60 deg | 63.3 deg (ff_hot) | 61.4 deg (ff_hot) |
+| Trimmed threshold spread at 1000 carriers, tt | at most 40 rms | 31.5 e- (30 samples) | 33.3 h+ (30 samples) |
+| Untrimmed spread, tt (reported) | none | 466 e- | 403 h+ |
+| Threshold shift, 0 to 1 nA leakage | at most 100 | 5.6 e- (ss_hot) | 9.4 h+ (ss_hot) |
+| ENC, 100 fF, estimate from .noise | at most 180 | 176.7 e- (ss_hot) | 153.6 h+ (ss_hot) |
+| ToT, 6000 carriers at 1000 | at most 200 ns | 179.4 ns (ss_hot) | 183.6 ns (ss_hot) |
+| Time walk, 1200 to 6000 carriers | at most 100 ns | 65.9 ns (ss_cold) | 73.8 ns (ss_cold) |
+| Supply power, tt | at most 9 uW | 8.36 uW | 8.45 uW |
+| Model against transistors on ToT | at most 10 % | 2.47 % (ff_cold) | 1.63 % (ff_hot) |
+| CSA phase margin | at least 60 deg | 63.3 deg (ff_hot) | 68.9 deg (ff_hot) |
 | Whole channel and trim search, errors | 0 | 0 | 0 |
-| Return undershoot over the peak (aim 10 %) | none | 42.6 % (ff_cold) | 28.9 % (ff_cold) |
-| Double-pulse resolution, tt (reported) | none | 550 ns | 369 ns |
+| Return undershoot over the peak (aim 10 %) | none | 42.6 % (ff_cold) | 31.8 % (ff_cold) |
+| Double-pulse resolution, tt (reported) | none | 550 ns | 401 ns |
+
+**What moved with hole mode's split.** With POL high, LO's load is now three quarters of the
+Krummenacher tail instead of half, so M1 idles at a quarter of the tail while holes discharge at
+three quarters. Against the CI run of 87ccd2f, hole mode's ENC fell from 178.1 to 153.6 h+, its
+ToT from 191.0 to 183.6 ns with IB_DISC back at the electrons' 52 nA (from 62 nA), its CSA phase
+margin rose from 61.4 to 68.9 deg and its power fell from 8.71 to 8.45 uW. What it gave up: the
+walk at ss_cold rose from 60.2 to 73.8 ns with the lower IB_DISC, the return rings harder (31.8
+against 28.9 % at ff_cold, and 401 against 369 ns of double-pulse resolution), and leakage into
+IN is compensated up to M1's idle current, 6.3 to 6.5 nA over the corners, instead of 13 nA. Electron mode keeps
+its circuit and its ENC, ToT, phase margins and power within 0.2 %. The spreads moved in both
+modes because the added devices change every mismatch sample's draw (doc/design_review.rst, Hole
+mode's split).
 
 ## Folders
 
@@ -85,14 +97,11 @@ and Python 3.11 or newer with the packages in `requirements.txt`.
 
 ## Verdict
 
-The `bash .ci/run` of 3506c57, on a clean clone beside ../shared, ended with all seven
-configurations SIGNOFF PASS and 425 tests, in 23 min 37 s of wall on 8 cores with a memory peak
-of 13.8 GB. Every figure that its benches printed equals that of the run of a7c56e8 before the
-moves between folders, except the CPU times and the island bench's own wall time, and so does
-every row, goal and fault of each report but one: the planted fault of the search's end check
-is now caught with 79 failures of rtl_bench instead of 49, because the RTL bench also runs the
-searches against the behavioural view. What is still short of an aim stands in
-`signoff/pending`.
+The `bash .ci/run` of ce0331f, on a clean clone beside ../shared, ended with all seven
+configurations SIGNOFF PASS and 490 tests, in 31 min 22 s of wall on 8 cores with a memory peak
+of 14.2 GB, with records of the split running beside it (doc/ci_runs.rst). What is still short
+of an aim stands in `signoff/pending`: electron mode's ENC against its 5 % target of 171 e-,
+the return's aims in both modes, and the rows listed there.
 
 - doc/datasheet.rst: pins, operating conditions, characteristics, curves and layout
 - doc/results.rst: every row at every corner in both modes, the island, the trim and the discriminator
