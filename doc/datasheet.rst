@@ -6,8 +6,8 @@ charge-sensitive preamplifier with Krummenacher feedback integrates the electron
 the sensor, or its holes with POL high, and returns to its baseline at constant current, so the width of the discriminator's
 pulse (time over threshold, ToT) measures the charge. A two-stage discriminator with a
 push-pull output drives HIT, a 4-bit-plus-sign current DAC trims each channel's threshold, and a
-successive-approximation trim search on the chip sets the code in production
-(doc/procedure.rst). Charge injection and local bias mirrors complete the channel.
+successive-approximation trim search on the chip sets the code in production (Production trim
+procedure). Charge injection and local bias mirrors complete the channel.
 
 Block diagram
 -------------
@@ -72,12 +72,12 @@ Pins
      - trim sign, high raises the threshold
    * - VTH
      - input
-     - about 10 mV above VREF_KRUM, below it with POL high
+     - about 10 mV above OUT's baseline, about 11 mV below it with POL high
      - threshold voltage, set once a chip
    * - VREF_KRUM
      - input
      - 0.72 V, 0.74 V with POL high
-     - baseline of the preamplifier output
+     - sets the preamplifier's baseline, which lies about 45 mV above it with POL high
    * - IB_PRE
      - bias
      - NMOS diode to VSS, 125 nA in
@@ -88,7 +88,7 @@ Pins
      - Krummenacher tail, sets the return current
    * - IB_DISC
      - bias
-     - NMOS diode array to VSS, 52 nA in, 62 nA with POL high
+     - NMOS diode array to VSS, 52 nA in
      - discriminator
    * - IB_TRIM
      - bias
@@ -133,19 +133,20 @@ and capacitance) and ff_cold and ff_hot (1.98 V, 0 and 70 C, low resistance and 
 Bias and reference inputs
 -------------------------
 
-Each bias current enters the diode that is its own bias line in egrix_bias, and every line has
-a MOS capacitor of 0.8 to 1.0 pF at tt. IB_PRE enters an NMOS diode, and each preamplifier copies
+Each bias current enters the diode that is its own bias line in egrix_bias, and every line has a
+MOS capacitor of 0.8 to 1.0 pF at tt. IB_PRE enters an NMOS diode, and each preamplifier copies
 that line into a PMOS load diode of its own with its own 1.0 pF, so pixels share no line whose
-loads' drains swing with OUT. VTH is tuned once a chip so that the population's median fires
-at the 1000 e- target with every code at 0, 729.8 mV at tt. The injection scale is 55.6 mV of
-VCAL step per 1000 e- at tt, and moves with the MIM corner. IB_TRIM is set for each chip from
-VTH scans of its pixels (doc/procedure.rst). The chip's rule on the model bench's spreads gives
-8.79 nA at tt (8.74 nA from the model bench's emulation of the tester's scans) and 8.04 to
-9.31 nA over the corners, and 10.39 nA at tt and 9.53 to 10.96 nA in hole mode (the model bench
-in the CI run of 55661b8). The rows that take the DAC at codes -15 and +15 are held at each
-mode's ceiling, 9.5 nA and 11 nA. The
-NB_DISC and NB_TRIM diodes are series-parallel arrays of their copies' units, which keeps every
-pixel's DAC step within 3.6 % rms of the others at tt.
+loads' drains swing with OUT. VTH is tuned once a chip so that the population's median fires at the
+1000-carrier target with every code at 0, 729.9 mV at tt with electrons and 773.5 mV with holes on
+the nominal pixel (the channel bench in the CI run of ce0331f, every drawn block extracted). The
+injection scale is 55.6 mV of VCAL step per 1000 carriers at tt in both modes (the cosim bench of
+the same run), and moves with the MIM corner. IB_TRIM is set for each chip from VTH scans of its
+pixels (Production trim procedure, step 4). The chip's rule on the model bench's spreads gives
+8.76 nA at tt (8.71 nA from the model bench's emulation of the tester's scans) and 8.02 to
+9.28 nA over the corners, and 9.48 nA at tt and 8.67 to 10.05 nA in hole mode (the model bench in
+the same run). The rows that take the DAC at codes -15 and +15 are held at each mode's ceiling,
+9.5 nA and 11 nA. The NB_DISC and NB_TRIM diodes are series-parallel arrays of their copies'
+units, which keeps every pixel's DAC step within 3.6 % rms of the others at tt.
 
 The channel has two settings, one a mode, which the tester sets with POL:
 
@@ -164,11 +165,11 @@ The channel has two settings, one a mode, which the tester sets with POL:
    * - IB_KRUM
      - 24 nA
      - 26 nA
-     - the return is slower with holes (doc/failures.rst)
+     - hole mode's ToT, 183.6 ns at ss_hot against the 190 ns target
    * - IB_DISC
      - 52 nA
-     - 62 nA
-     - HIT's fall comes through the pair's mirror with holes
+     - 52 nA
+     -
    * - VREF_KRUM
      - 0.72 V
      - 0.74 V
@@ -176,37 +177,41 @@ The channel has two settings, one a mode, which the tester sets with POL:
    * - IB_TRIM ceiling
      - 9.5 nA
      - 11 nA
-     - the DAC's step is about a fifth smaller in holes
+     - the DAC's step is 7.5 to 9.5 % smaller in holes, and the rule asks for 10.05 nA at ff_cold
    * - VTH at tt
-     - 729.8 mV
-     - 729.1 mV
-     - the median's 1000-carrier threshold, on the signal's side of the baseline
+     - 729.9 mV
+     - 773.5 mV
+     - the median's 1000-carrier threshold, on the signal's side of OUT's baseline
    * - VCAL_LO
      - below VCAL_HI
      - above VCAL_HI
      - INJ's rise carries the mode's carriers
 
+The VTH, ToT and DAC figures in the table come from the channel, tot and model benches of the CI
+run of ce0331f, every drawn block extracted.
+
 A discharge boosted while HIT is high would allow a lower idle IB_KRUM and settings for low
 noise and low power, but with the boost steered in the CSA phase margin fell to 27 to 56 deg at
 ff_cold on the schematic preamplifier and bias block of a study on 40c4488, so it was not kept
-(doc/failures.rst).
+(Design failures, Boosted discharge that rings in its boosted state).
 
 Electrical characteristics
 --------------------------
 
 Each row is given in both modes: electrons with POL low, and holes with POL high at hole mode's
-settings (VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC 62 nA, IB_TRIM's ceiling 11 nA). Typ is tt; min and max are over
-the five corners, with the corner in brackets. "Channel" means the channel's configuration,
-signoff/egrix.toml, whose benches simulate all five blocks as their drawn and extracted
-netlists. The rows that take the DAC at codes -15 and +15 run at their mode's IB_TRIM ceiling.
-Charges are in electrons or in holes, as the mode collects.
+settings (VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC 52 nA, IB_TRIM's ceiling 11 nA). Typ is tt; min
+and max are over the five corners, with the corner in brackets. "Channel" means the channel's
+configuration, signoff/egrix.toml, whose benches simulate all five blocks as their drawn and
+extracted netlists. The rows that take the DAC at codes -15 and +15 run at their mode's IB_TRIM
+ceiling. Charges are in electrons or in holes, as the mode collects.
 
 .. include:: records/datasheet_characteristics.rst
 
 The table above is written by records/datasheet_table.py from the run folders of the
-clean-clone CI run of 7b899c4, whose seven configurations ended SIGNOFF PASS, and, for the
-hole-mode trimmed spread, of ``make holes`` on 2bc52bd, both on the preamplifier of 1fa030f. The figures below come
-from the records that each row names.
+clean-clone CI run of ce0331f, whose seven configurations ended SIGNOFF PASS, and, for the
+hole-mode rows of the 30 trimmed samples, of ``make holes`` on 1f8b635. Both trees hold the same
+circuit, with the split Krummenacher pair. The figures below come from the records that each row
+names.
 
 .. list-table::
    :header-rows: 1
@@ -219,23 +224,24 @@ from the records that each row names.
      - Unit
      - Source
    * - Threshold spread after trim
-     - 100 mismatch samples of ``make dispersion``, IB_TRIM by the rule
-     - 27.4 / 31.2 / 36.3
+     - 100 mismatch samples of ``make dispersion`` (seed 20261), IB_TRIM by the rule
+     - 25.7 / 29.3 / 34.1
      - not run with POL high
      - e- rms
-     - channel, tt only, doc/records/dispersion.rst on 2bc52bd; min and max the 95 % interval
+     - channel, tt only, ``make dispersion`` on f9d7f6c; min and max the 95 % interval, one
+       pixel at code -15
    * - Threshold spread after trim, as production runs it
      - 100,000 model pixels at 330 injections a decision, IB_TRIM by the rule
-     - - / 32.1 / -
-     - - / 30.9 / -
+     - - / 32.0 / -
+     - - / 31.1 / -
      - carriers rms
-     - model, ``make population`` on 2bc52bd at tt, 99.991 % in range in each mode (doc/records/population.rst)
+     - model, ``make population`` on 941e5cf at tt, 99.991 % in range in each mode
    * - Threshold spread before trim
      - 200 samples of ``make mismatch``
-     - 347 / 381 / 423
-     - not run with POL high
-     - e- rms
-     - channel, tt only, doc/records/mismatch.rst on 7e56a99; min and max the 95 % interval
+     - 338 / 371 / 411
+     - 378 / 415 / 460
+     - carriers rms
+     - channel, tt only, ``make mismatch`` on 5187cb5; min and max the 95 % interval
    * - Discriminator idle current
      - 18 mV below its trip point
      - 638 (ss_cold) / 660 / 725 (ff_hot)
@@ -259,68 +265,94 @@ from the records that each row names.
      - 141.4 (ff_cold) / 147.9 / 175.0 (ss_hot)
      - not run with POL high
      - e- rms
-     - transistors with seeded noise, ``make scurve`` on 2bc52bd
+     - transistors with seeded noise, ``make scurve`` on 2bc52bd, before the split
    * - Threshold for 1 Hz of noise hits a pixel
      - 
      - 750 (ff_cold) / 833 / 945 (ss_hot)
      - not run with POL high
      - e-
-     - model, ``make scurve`` on 2bc52bd
+     - model, ``make scurve`` on 2bc52bd, before the split
 
 Noise
 ~~~~~
 
 ENC squared splits between the devices of the preamplifier as below, from ngspice's device
-totals of the noise bench (``signoff sim`` at every corner on the tree of 9d83816, before the
-bias diodes were stacked, whose share is in the rest):
+totals of the noise bench in the CI run of ce0331f, every drawn block extracted. ENC is 155.8 e-
+and 134.4 h+ at tt, and 176.7 e- and 153.6 h+ at ss_hot.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 15 15 15 15
 
    * - Part
-     - tt
-     - ss_hot
+     - Electrons, tt
+     - Electrons, ss_hot
+     - Holes, tt
+     - Holes, ss_hot
    * - Input device, channel noise
-     - 27.6 %
-     - 29.4 %
+     - 26.7 %
+     - 28.4 %
+     - 33.7 %
+     - 35.4 %
    * - Input device, flicker noise
      - 12.0 %
-     - 11.8 %
+     - 11.7 %
+     - 15.6 %
+     - 15.0 %
    * - Krummenacher M1 (reference side)
-     - 20.8 %
-     - 19.1 %
+     - 21.1 %
+     - 19.2 %
+     - 19.6 %
+     - 18.3 %
    * - Krummenacher tail
-     - 13.8 %
-     - 13.9 %
+     - 14.2 %
+     - 14.2 %
+     - 7.1 %
+     - 6.8 %
    * - M_N
-     - 11.3 %
-     - 10.8 %
+     - 11.6 %
+     - 11.0 %
+     - 8.9 %
+     - 8.6 %
    * - Krummenacher M2 (OUT side)
-     - 5.5 %
-     - 5.9 %
-   * - The 25 load units and the local load diode
+     - 5.7 %
+     - 6.0 %
+     - 4.1 %
      - 4.3 %
-     - 4.4 %
+   * - The 25 load units, the local load diode, its sink and its capacitor
+     - 4.2 %
+     - 4.3 %
+     - 5.2 %
+     - 5.3 %
    * - Booster and its load
-     - 2.9 %
      - 2.7 %
+     - 2.6 %
+     - 3.3 %
+     - 3.2 %
    * - Cascode
-     - 1.8 %
+     - 1.7 %
+     - 2.1 %
      - 1.9 %
-   * - The rest (slow loop, capacitors, bias, discriminator, DAC, injection)
-     - 0.1 %
-     - 0.2 %
+     - 2.7 %
+   * - The rest (LO's stacks and switch, capacitors, bias, discriminator, DAC, injection)
+     - 0.3 %
+     - 0.4 %
+     - 0.5 %
+     - 0.4 %
 
-The Krummenacher M1, its tail and M_N carry the parallel noise of Ikrum/2 into IN, almost half
-of ENC squared, and that current also sets the discharge that ToT measures.
+The Krummenacher M1, its tail and M_N carry the network's parallel noise into IN. With
+electrons M1 idles at half the tail, Ikrum/2, which is also the discharge that ToT measures, and
+the three make 46.8 % of ENC squared at tt. With holes M1 idles at a quarter of the tail while
+the discharge is three quarters of it, so the three make 35.6 % of a smaller total, and the
+input device's channel and flicker noise rise to 49.4 %.
 
 A tester sees the noise as the width of each pixel's S-curve and as hits with no charge. The
 scurve bench drives seeded records of the input-referred densities from its own .noise run (at
 the charge source, and the discriminator's own at VTH) into the extracted channel, and fits the
 S-curve of 1400 injections. The model takes the same densities through the pole of the
-discriminator's rising delay at its least overdrive (egrix/model.py). From ``make scurve`` on
-2bc52bd (doc/records/scurve.rst), estimates from .noise:
+discriminator's rising delay at its least overdrive (egrix/model.py). The table comes from
+``make scurve`` on 2bc52bd, before the split, in electron mode (the record "S-curve and noise hits
+on transistors"), and its figures are estimates from .noise:
 
 .. list-table::
    :header-rows: 1
@@ -363,90 +395,102 @@ discriminator's rising delay at its least overdrive (egrix/model.py). From ``mak
      - -12.7 +- 8.4
      - 835
 
-The ENC here is the scurve bench's own, its .noise over the peak gain of a 500 e- pulse, and
-lies 0.2 to 0.5 e- above the noise bench's in the CI run of 7b899c4, which takes the gain from a
-smaller step. The offset is the 50 % point less that of the same train without noise. The
-model's Rice rate is 0.78 to 1.53 times the noise hits counted at 2.5 and 3 ENC, above the count
-in eight of ten, so its rate and its 1 Hz threshold mostly err on the high side.
+The ENC here is the scurve bench's own, its .noise over the peak gain of a 500 e- pulse, and lies
+0.3 to 0.6 e- above the noise bench's in the CI run of ce0331f, which takes the gain from a smaller
+step. That run's scurve row repeats tt on the split's circuit, with a width of 148.8 e- against the
+model's 152.2 e-. The offset is the 50 % point less that of the same train without noise. The
+model's Rice rate is 0.78 to 1.53 times the noise hits counted at 2.5 and 3 ENC, above the count in
+eight of ten, so its rate and its 1 Hz threshold mostly err on the high side.
 
 Threshold shift with more leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The specification's leakage range ends at 1 nA. The leakage bench of the same CI run also steps
-the detector leakage further, with VTH left where it was tuned at 0 nA: out of IN to 5 and 10 nA
-in electron mode, and into IN to the idle Ikrum/2 in hole mode, 13 nA at hole mode's 26 nA,
-where the slow loop runs out of range. The shifts are in e- for electrons and in holes for holes.
+The specification's leakage range ends at 1 nA. The leakage bench of the CI run of ce0331f
+also steps the detector leakage further, with VTH left where it was tuned at 0 nA: out of IN to
+5 and 10 nA in electron mode, and into IN to 2, 4, 5 and 6 nA in hole mode. With holes the slow
+loop compensates leakage only up to M1's idle current, a quarter of the tail, and the last
+column gives the leakage into IN at which OUT's baseline has moved 5 mV (range_na). The shifts
+are in e- for electrons and in holes for holes, every drawn block extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 11 11 11 11 11 11 11 11
+   :widths: 10 9 9 9 9 9 9 9 9 10
 
    * - Corner
      - 1 nA, electrons
      - 5 nA
      - 10 nA
      - 1 nA, holes
+     - 2 nA
+     - 4 nA
      - 5 nA
-     - 10 nA
-     - 12 nA
-     - 13 nA
+     - 6 nA
+     - Range, holes (nA)
    * - tt
-     - 4.2
+     - 4.1
      - 16.9
      - 30.8
-     - 3.8
-     - 20.7
-     - 59.4
-     - 105.0
-     - 598.1
+     - 6.8
+     - 14.9
+     - 37.3
+     - 58.9
+     - 130.0
+     - 6.38
    * - ss_cold
-     - 4.9
-     - 22.4
-     - 41.7
-     - 5.3
-     - 27.8
-     - 77.2
-     - 134.4
-     - no threshold
-   * - ss_hot
      - 5.5
+     - 23.2
+     - 42.4
+     - 9.3
+     - 19.7
+     - 49.9
+     - 76.1
+     - 155.7
+     - 6.46
+   * - ss_hot
+     - 5.6
      - 24.9
      - 45.8
-     - 5.5
-     - 31.0
-     - 84.3
-     - 143.8
-     - 663.0
+     - 9.4
+     - 20.8
+     - 51.7
+     - 79.5
+     - 150.6
+     - 6.46
    * - ff_cold
      - 3.0
-     - 12.4
-     - 22.4
-     - 2.5
-     - 15.9
-     - 45.4
-     - 84.0
-     - 550.5
+     - 12.3
+     - 23.2
+     - 4.9
+     - 11.5
+     - 29.3
+     - 47.2
+     - 163.1
+     - 6.27
    * - ff_hot
      - 3.0
-     - 14.1
+     - 13.7
      - 24.9
-     - 2.9
-     - 17.2
-     - 50.0
-     - 90.3
-     - 438.0
+     - 5.9
+     - 12.3
+     - 32.3
+     - 51.7
+     - 134.2
+     - 6.27
 
-At 13 nA in hole mode the ss_cold pixel fires with no charge, so it has no threshold.
+At 6 nA in hole mode the shift exceeds the leakage row's 100 carriers at every corner, and at
+5 nA it stays within it at every corner (80 h+ at most, at ss_hot), so hole mode is specified
+for leakage into IN up to 5 nA.
 
 Return after a hit
 ~~~~~~~~~~~~~~~~~~
 
-OUT returns to its baseline at constant current, then goes past it and rings back
-(doc/design_review.rst, R62 and R63). With electrons OUT rises and undershoots, and with holes
-it falls and overshoots, so a hit that arrives during that return sees its threshold raised by
-the return's charge, and one that arrives on the second lobe sees it lowered. The figures come
-from the damping bench in the CI run of 55661b8, every drawn block extracted, VTH at the
-1000-carrier threshold, each pulse measured on its own side.
+OUT returns to its baseline at constant current, then goes past it and rings back (Design
+review, R62 and R63). With electrons OUT rises and undershoots, and with holes it falls and
+overshoots, so a hit that arrives during that return sees its threshold raised by the return's
+charge, and one that arrives on the second lobe sees it lowered. The figures come from the
+damping bench in the CI run of ce0331f, every drawn block extracted, VTH at the 1000-carrier
+threshold, each pulse measured on its own side. A threshold's height is 1000 carriers at the
+1500-carrier pulse's gain.
 
 .. list-table::
    :header-rows: 1
@@ -462,50 +506,62 @@ from the damping bench in the CI run of 55661b8, every drawn block extracted, VT
      - 27.1, 8.8
      - 22.8, 6.6
      - 22.5, 5.5
-     - 32.7, 13.6
+     - 32.7, 13.7
      - 32.1, 11.9
+   * - 1500 e-: return over the peak (%)
+     - 32.6
+     - 29.1
+     - 24.4
+     - 41.8
+     - 37.1
+   * - 1500 e-: second lobe over a 1000-carrier threshold's height (%)
+     - 10.1
+     - 7.6
+     - 5.4
+     - 16.6
+     - 14.0
    * - 6000 e-: peak, return past the baseline (mV)
-     - 115.3, 40.0
-     - 93.5, 30.5
+     - 115.4, 40.0
+     - 93.6, 30.5
      - 90.2, 24.4
-     - 144.2, 61.5
-     - 131.7, 54.6
+     - 144.3, 61.4
+     - 131.7, 54.5
    * - 6000 e-: return at (ns after the charge)
-     - 222
+     - 223
      - 244
-     - 263
-     - 202
+     - 264
+     - 201
      - 216
    * - 6000 e-: second lobe (mV)
      - 6.5
      - 4.5
      - 3.2
-     - 10.9
+     - 11.0
      - 10.2
-   * - 50000 e-: return past the baseline (mV)
-     - 85.5
-     - 69.2
-     - 63.4
-     - 114.9
-     - 118.1
-   * - Return over the peak, the worse charge (%)
-     - 34.7
+   * - 6000 e-: return over the peak (%)
+     - 34.6
      - 32.6
      - 27.0
      - 42.6
      - 41.4
-   * - Return as input charge (e-)
-     - 2197
-     - 1990
-     - 1613
-     - 2801
-     - 2530
-   * - Second lobe over a 1000-carrier threshold's height (%)
+   * - 6000 e-: second lobe over a 1000-carrier threshold's height (%)
      - 35.9
-     - 29.2
+     - 29.3
      - 21.2
-     - 49.8
-     - 47.2
+     - 49.9
+     - 47.3
+   * - 50000 e-: return past the baseline (mV)
+     - 85.1
+     - 68.9
+     - 63.1
+     - 114.5
+     - 117.7
+   * - 6000 e-: return as input charge (e-)
+     - 2194
+     - 1988
+     - 1611
+     - 2797
+     - 2527
 
 .. list-table::
    :header-rows: 1
@@ -518,64 +574,80 @@ from the damping bench in the CI run of 55661b8, every drawn block extracted, VT
      - ff_cold
      - ff_hot
    * - 1500 holes: peak, return past the baseline (mV)
-     - 27.2, 6.4
-     - 22.8, 4.8
-     - 22.6, 4.2
-     - 32.5, 9.4
-     - 32.0, 8.8
+     - 29.1, 6.9
+     - 23.9, 4.5
+     - 24.0, 3.9
+     - 35.2, 11.2
+     - 34.8, 10.3
+   * - 1500 holes: return over the peak (%)
+     - 23.7
+     - 18.9
+     - 16.4
+     - 31.8
+     - 29.5
+   * - 1500 holes: second lobe over a 1000-carrier threshold's height (%)
+     - 7.0
+     - 4.2
+     - 3.0
+     - 13.5
+     - 11.5
    * - 6000 holes: peak, return past the baseline (mV)
-     - 108.9, 14.1
-     - 92.1, 11.7
-     - 91.0, 10.6
-     - 129.8, 17.8
-     - 127.8, 18.3
+     - 114.5, 21.6
+     - 95.5, 15.4
+     - 95.2, 13.9
+     - 137.4, 30.7
+     - 136.2, 31.2
    * - 6000 holes: return at (ns after the charge)
-     - 216
-     - 243
-     - 261
-     - 187
-     - 203
+     - 209
+     - 232
+     - 258
+     - 178
+     - 197
    * - 6000 holes: second lobe (mV)
-     - 3.2
+     - 4.1
      - 2.1
      - 1.6
-     - 5.6
-     - 5.4
+     - 8.3
+     - 7.8
+   * - 6000 holes: return over the peak (%)
+     - 18.9
+     - 16.1
+     - 14.6
+     - 22.3
+     - 22.9
+   * - 6000 holes: second lobe over a 1000-carrier threshold's height (%)
+     - 21.0
+     - 13.2
+     - 10.1
+     - 35.2
+     - 33.2
    * - 50000 holes: return past the baseline (mV)
-     - 16.6
-     - 15.8
-     - 14.4
-     - 20.8
-     - 19.0
-   * - Return over the peak, the worse charge (%)
-     - 23.6
-     - 21.2
-     - 18.4
-     - 28.9
-     - 27.5
-   * - Return as input charge (holes)
-     - 774
-     - 760
-     - 694
-     - 812
-     - 850
-   * - Second lobe over a 1000-carrier threshold's height (%)
-     - 17.6
-     - 13.6
-     - 10.4
-     - 25.8
-     - 25.2
+     - 30.2
+     - 24.0
+     - 22.4
+     - 50.6
+     - 44.8
+   * - 6000 holes: return as input charge (holes)
+     - 1102
+     - 957
+     - 862
+     - 1295
+     - 1333
 
-With holes the return is smaller against the pulse, and the 1500-hole pulse sets the worse
-figure, where 6000 e- sets it with electrons. The tail bench of the same run gives the cause in
-electron mode: the Krummenacher tail's moving capacitance slewed at OUT's return needs 1.48 times
-the tail current at tt, 0.97 to 1.96 over the corners (tail_slew_ratio).
+With holes the return is smaller against the pulse, and the 1500-hole pulse sets the larger
+return, where 6000 e- sets it with electrons. The 6000-carrier pulse sets the larger second lobe
+in both modes. The split made the hole return larger than before (Design failures, The hole
+return after the split). The tail bench of the same run gives the cause in electron mode: the
+Krummenacher tail's moving capacitance slewed at OUT's return needs 1.48 times the tail current
+at tt, 0.97 to 1.96 over the corners (tail_slew_ratio).
 
-The design aims are an undershoot of at most 10 % and a second lobe under 25 %, and both are
-missed (signoff/pending, damping).
+The design aims are a return of at most 10 % of the peak and a second lobe under 25 %. The
+return misses its aim at every corner in both modes. The lobe meets it only at ss_hot with
+electrons, and at tt, ss_cold and ss_hot with holes (signoff/pending, damping).
 
-The same return sets the channel's rate. ``make rate`` on 2bc52bd measured it on transistors at
-tt, every block extracted, in both modes (doc/records/rate.rst, doc/records/rate_holes.rst):
+The same return sets the channel's rate. ``make rate`` on f9d7f6c measured it on transistors at
+tt, every block extracted, in both modes (the records "Double-pulse resolution and count rate on
+transistors" and its hole-mode counterpart):
 
 .. list-table::
    :header-rows: 1
@@ -585,35 +657,36 @@ tt, every block extracted, in both modes (doc/records/rate.rst, doc/records/rate
      - Electrons, tt
      - Holes, tt
    * - Double-pulse resolution, a second 6000-carrier hit counted with its threshold within 10 %
-     - 550 ns
-     - 369 ns
+     - 550.0 ns
+     - 400.9 ns
    * - Second hit's threshold at 190 ns after a 6000-carrier hit (the shortest counted)
-     - +213 %
-     - +73 %
+     - +212.7 %
+     - +82.6 %
    * - Second hit's threshold at the return's deepest point
-     - -37 % at 360 ns
-     - -19 % at 320 ns
+     - -37.2 % at 360 ns
+     - -22.8 % at 330 ns
    * - Second hit's threshold at the return's second lobe
      - +11.5 % at 525 ns
-     - +6.2 % at 450 ns
+     - +6.2 % at 500 ns
    * - Count rate at 10 % loss, Poisson train of 6000-carrier hits
-     - 0.69 MHz
-     - 0.63 MHz
+     - 0.693 MHz
+     - 0.651 MHz
    * - Dead time, paralysable model fitted to the losses
-     - 149 ns
-     - 163 ns
+     - 149.2 ns
+     - 157.2 ns
 
 In electron mode the second lobe of the return rings past the 10 % tolerance, so the resolution
 is set there, at 550 ns, and not where the undershoot comes back within it (about 437 ns, between
 the grid's 425 and 450 ns). On 7f0d1e5, before the polarity exchange was drawn, the lobe reached
-+9.6 % at 500 ns and the resolution was 434 ns; which change since then moved the lobe was not
-looked into. In hole mode the return's overshoot and lobe are smaller (the damping rows), and the
-resolution is 369 ns.
++9.6 % at 500 ns and the resolution was 434 ns. Which change since then moved the lobe was not
+looked into. In hole mode the lobe stays within the tolerance, and the resolution is set where
+the overshoot comes back within it, at 400.9 ns. It was 369 ns before the split, whose larger
+hole return lengthened it (Design failures, The hole return after the split).
 
 Curves
 ------
 
-The curves show electron mode, and the rate plots both modes.
+The curves show electron mode, and the rate and loop-gain plots both modes.
 
 .. figure:: records/datasheet_tot.png
 
@@ -644,21 +717,31 @@ The curves show electron mode, and the rate plots both modes.
 .. figure:: records/datasheet_rate.png
 
    The second hit's threshold against its interval after a 6000 e- hit, and the counted rate
-   of Poisson trains, transistors at tt (``make rate``).
+   of Poisson trains, transistors at tt (``make rate`` on f9d7f6c).
 
 .. figure:: records/datasheet_rate_holes.png
 
-   The same with POL high, after a 6000 h+ hit (``make rate``).
+   The same with POL high, after a 6000 h+ hit (``make rate`` on f9d7f6c).
+
+.. figure:: records/datasheet_loop_gain.png
+
+   Gain and phase of the CSA loop at ff_hot, where its phase margin is least, in both modes. The
+   crossover is 5.74 MHz with 63.3 deg of margin with electrons and 5.78 MHz with 68.9 deg with
+   holes.
 
 .. figure:: records/layout_preamp.png
 
    The drawn preamplifier, made by layout/render_png.py from layout/egrix_preamp.py.
 
-The plots come from `make datasheet` on the tree of commit 2bc52bd, which runs the model bench
-and benches/datasheet.py at tt with `signoff sim` on the channel with every drawn block
-extracted, and draws them with records/datasheet_plots.py. The model converts the DAC's trip
-shifts to electrons with the threshold's own slope from the dac bench's search, so its LSB
-lies within 1.5 % of the transistors' at every corner (model bench, the run above).
+The ToT, noise, DAC, threshold and loop-gain plots come from ``make datasheet`` on the tree of
+457926a, which runs the model bench and benches/datasheet.py at tt and the stability bench at
+ff_hot in both modes with ``signoff sim`` on the channel with every drawn block extracted, and
+draws them with records/datasheet_plots.py and records/loop_gain_plot.py. The S-curve and
+noise-hit plots come from ``make scurve`` on 2bc52bd, before the split, and the rate plots from
+``make rate`` on f9d7f6c. The model converts the DAC's trip shifts to carriers with the
+threshold's own slope from the dac bench's search, so its LSB lies within 1.5 % of the
+transistors' at every corner with electrons and within 2.3 % with holes (the model bench in the
+CI run of ce0331f).
 
 Layout
 ------
@@ -666,7 +749,7 @@ Layout
 Every block is drawn by a klayout.db script and passes the kit's KLayout DRC deck, Magic's full
 rules and LVS in its own configuration; every bench of the channel simulates the five blocks
 extracted (capacitance only). Areas are bounding boxes with implants, and the wiring comes from
-the extracted netlists, both of the CI run of 55661b8.
+the extracted netlists, both of the CI run of ce0331f.
 
 .. list-table::
    :header-rows: 1
@@ -678,9 +761,9 @@ the extracted netlists, both of the CI run of 55661b8.
      - Extracted wiring
    * - egrix_preamp
      - layout/egrix_preamp.py
-     - 2607 um2 (44.6 x 58.5 um)
-     - IN 10.97 fF (3.67 fF without the 20 um pad), OUT 7.73 fF, FB 4.39 fF, NB_LOAD 8.03 fF,
-       PB_LOAD 35.8 fF
+     - 3273 um2 (45.1 x 72.5 um)
+     - IN 10.97 fF (3.77 fF of it to VSS and 3.76 fF to LO), OUT 7.73 fF, FB 4.39 fF, LO 26.0 fF,
+       NB_LOAD 8.26 fF, PB_KRUM 27.8 fF, the local PB_LOAD 35.3 fF, POL 0.29 fF
    * - egrix_disc
      - layout/egrix_disc.py
      - 340.99 um2 (30.0 x 11.4 um)
@@ -696,8 +779,8 @@ the extracted netlists, both of the CI run of 55661b8.
      - CAL 1.66 fF, INJ 1.24 fF, INJ_EN 1.19 fF
    * - egrix_bias
      - layout/egrix_bias.py
-     - 1823 um2 (42.2 x 43.2 um)
-     - IB_PRE 14.8 fF, IB_KRUM 19.9 fF, PB_KRUM 34.3 fF, IB_DISC 18.9 fF, IB_TRIM 16.5 fF
+     - 2267 um2 (42.2 x 53.7 um)
+     - IB_PRE 14.8 fF, IB_KRUM 19.8 fF, PB_KRUM 50.3 fF, IB_DISC 18.9 fF, IB_TRIM 16.5 fF
 
 The wiring is each net's capacitance to every other net in the block's extracted netlist.
 
@@ -748,12 +831,12 @@ straps.
    +------------------------------------+  | IB_PRE VDD  |  +------------------------------------+
      HIT2 .. INJ_EN2                       +------------+                      HIT3 .. INJ_EN3
 
-Each pixel's PB_LOAD stays inside its preamplifier: the island shares NB_LOAD, an NMOS line
-whose loads' drains do not swing, because a shared PB_LOAD let one pixel's overload move its
-neighbours by 730 e- at ss_cold (doc/failures.rst). The island is extracted whole, so the
-couplings between pixels come from its layout.
+Each pixel's PB_LOAD stays inside its preamplifier: the island shares NB_LOAD, an NMOS line whose
+loads' drains do not swing, because a shared PB_LOAD let one pixel's overload move its neighbours
+by 730 e- at ss_cold (Design failures, Overload kick on the shared load line). The island is
+extracted whole, so the couplings between pixels come from its layout.
 
-The figures below come from ``signoff run signoff/island.toml`` in the CI run of 55661b8, the island
+The figures below come from ``signoff run signoff/island.toml`` in the CI run of ce0331f, the island
 extracted whole (capacitance only), with its bench benches/island.py: all four pixels at code 0
 with VTH tuned for 1000 e- on pixel 0, a 20 us supply ramp and 0.5 ms of wait, then each pixel
 hit in turn with 6000 e- and a 50000 e- overload.
@@ -775,16 +858,16 @@ hit in turn with 6000 e- and a 50000 e- overload.
      - 0
      - 0
    * - Largest disturbance at a neighbour's OUT, e- (a quarter of the threshold is 250 e-)
-     - 55.8
-     - 73.6
-     - 59.4
-     - 49.7
-     - 49.5
+     - 55.7
+     - 72.9
+     - 58.7
+     - 50.9
+     - 50.7
    * - Island power, uW
      - 29.2
      - 25.7
      - 26.0
-     - 32.5
+     - 32.6
      - 33.3
    * - Power a pixel, uW
      - 7.31
@@ -793,28 +876,28 @@ hit in turn with 6000 e- and a 50000 e- overload.
      - 8.14
      - 8.32
    * - Largest movement of IB_DISC and IB_KRUM during the train, mV
-     - 0.91, 0.83
+     - 0.90, 0.83
      - 0.90, 0.83
      - 0.68, 0.70
      - 1.16, 0.94
      - 0.98, 0.88
-   * - Time the bench took, s (CPU-bound wall clock at a lower priority, beside the channel's configuration)
-     - 2552
-     - 2559
-     - 2547
-     - 2570
-     - 2557
+   * - Time the bench took, s (wall clock, beside the other configurations)
+     - 517
+     - 536
+     - 531
+     - 543
+     - 518
 
-The disturbance is the largest rise of a neighbour's OUT above its own baseline while another
-pixel is hit, in electrons of the pixels' own OUT gain at 6000 e- (19.5 uV/e at tt). Every other
-shared line moves less than 0.27 mV (PB_KRUM at ff_cold), IB_PRE 0.08 mV, NB_TRIM 0.014 mV
-and VTH 0.13 mV. In the extracted island no pixel's IN, OUT or HIT couples to another pixel's,
-and no IN couples to HIT, INJ, INJ_EN or a trim line.
+The disturbance is the largest rise of a neighbour's OUT above its own baseline while another pixel
+is hit, in electrons of the pixels' own OUT gain at 6000 e- (19.5 uV/e at tt). Every other shared
+line moves less than 0.25 mV (VDD 0.24 mV at ff_cold, PB_KRUM 0.23 mV at ff_hot), IB_PRE 0.08 mV,
+IB_TRIM 0.013 mV and VTH 0.13 mV. In the extracted island no pixel's IN, OUT or HIT couples to
+another pixel's, and no IN couples to HIT, INJ, INJ_EN or a trim line.
 
-POL runs beside the other shared lines to every pixel's discriminator. In hole mode the same
-bench, with POL high and hole mode's settings, gives the figures below (``make holes`` on
-2bc52bd, doc/records/holes.rst). The disturbance is then a neighbour's OUT falling below its baseline,
-toward its threshold, in holes.
+POL runs beside the other shared lines to every pixel's discriminator. In hole mode the same bench,
+with POL high and hole mode's settings, gives the figures below (``make holes`` on 1f8b635, the
+record "Hole-mode rows outside CI", and the island power from that run's folder). The disturbance
+is then a neighbour's OUT falling below its baseline, toward its threshold, in holes.
 
 .. list-table::
    :header-rows: 1
@@ -833,23 +916,23 @@ toward its threshold, in holes.
      - 0
      - 0
    * - Largest disturbance at a neighbour's OUT, holes
-     - 14.3
-     - 15.8
-     - 18.8
-     - 11.2
-     - 13.4
+     - 15.9
+     - 18.7
+     - 19.7
+     - 12.9
+     - 14.1
    * - Island power, uW
-     - 30.2
-     - 26.5
-     - 26.8
-     - 33.6
-     - 34.4
+     - 29.3
+     - 25.8
+     - 26.0
+     - 32.7
+     - 33.4
    * - Power a pixel, uW
-     - 7.55
-     - 6.64
-     - 6.70
-     - 8.41
-     - 8.60
+     - 7.34
+     - 6.45
+     - 6.51
+     - 8.18
+     - 8.36
 
 .. list-table::
    :header-rows: 1
@@ -862,9 +945,9 @@ toward its threshold, in holes.
    * - Drawn area
      - 33027 um2 (165.3 x 199.8 um bounding box), 8257 um2 a pixel
    * - Wiring in the worst pixel (pex)
-     - IN 11.03 fF, OUT 16.59 fF, TRIM_A 2.38 fF, TRIM_B 9.18 fF, HIT 4.60 fF (the CI run of 55661b8)
+     - IN 11.03 fF, OUT 16.59 fF, TRIM_A 2.38 fF, TRIM_B 9.18 fF, HIT 4.60 fF (the CI run of ce0331f)
    * - IN to OUT
-     - 0.76 fF (the preamplifier alone 0.62 fF)
+     - 0.76 fF (the preamplifier alone 0.62 fF to OUT and FB, which the channel joins)
    * - Shared trim search (``make island-flow``)
      - 5648 um2 of cells, 6477 um2 after routing, on a 121 um square die at 40.8 %
        utilisation, no route violation, setup and hold slack 17.8 and 0.64 ns (slow), 19.3 and
