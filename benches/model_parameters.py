@@ -366,7 +366,7 @@ def main():
     # with M1 at a quarter of the tail, the ratio of LO's load to the tail moves the baseline
     # twice as far as with electrons
     holes_baseline_shift = {}
-    for (block, name, kind, width, length), sigma in zip(every, sigmas):
+    for (block, name, kind, _, _), sigma in zip(every, sigmas):
         if block in channel_blocks:
             with Shift(channel.spice, mos_path(f"{in_channel[block]}.", name, kind), sigma):
                 holes_baseline_shift[block, name] = baseline(channel) - holes_rest
