@@ -1328,11 +1328,13 @@ in signoff/pending (margin_targets, damping).
 Offset budget at tt
 -------------------
 
-The model bench's budget at tt on the channel with all three blocks extracted (the CI run that
-the README names, benches/model_parameters.py): each matched device shifted by its own Vth sigma, the trip
-and baseline shifts per mV of Vth, and its part of the 394 e- rms offset spread, converted with
-the threshold's slope of 14.07 uV/e. The extracted netlist splits a device into its fingers;
-fingers of one device are added here, and the names are the schematic's.
+The model bench's budget at tt in the CI run of ce0331f, on the channel with every drawn block
+extracted (benches/model_parameters.py): each matched device shifted by its own Vth sigma, the
+trip and baseline shifts per mV of Vth, and its part of the 395.8 e- rms offset spread, converted
+with the threshold's slope of 13.97 uV/e. The extracted netlist splits a device into its fingers;
+fingers of one device are added here, and the names are the schematic's. Devices of equal
+stacks whose inner nets the extraction leaves unnamed are matched as a set, so a range is given
+for each stack's four positions.
 
 .. list-table::
    :header-rows: 1
@@ -1348,67 +1350,126 @@ fingers of one device are added here, and the names are the schematic's.
    * - egrix_preamp XM1, XM2 (Krummenacher pair), one finger each
      - 1/2
      - 0
-     - 1.00, -0.99
+     - -0.99, 1.00
      - 3.02
-     - 215, 213
-     - 58.9 %
+     - 214.5, 216.1
+     - 59.2 %
    * - egrix_disc XM1, XM2 (input pair), two fingers each
      - 2/1
-     - -0.50, 0.48
+     - 0.49, -0.49
      - 0
      - 2.80
-     - 99, 95 a finger
-     - 24.2 %
+     - 98.1, 97.3 a finger
+     - 24.4 %
    * - egrix_disc XLA, XLB (mirror load), two fingers each
      - 0.5/4
-     - -0.22, 0.21
+     - 0.22, -0.21
      - 0
      - 4.14
-     - 65, 61 a finger
+     - 63.8, 62.9 a finger
      - 10.2 %
    * - egrix_preamp XMtail1, XMtail2 (Krummenacher tail stack)
      - 1/20
      - 0
      - 0.79, 0.48
      - 0.91
-     - 51, 31
+     - 51.1, 31.3
      - 2.3 %
-   * - egrix_bias XMhalf1, XMhalf2 (the half-current reference stack)
+   * - egrix_bias XMhalf1, XMhalf2 (the tail's copy in the PB_KRUM generator)
      - 1/20
-     - -0.05
+     - 0
      - -0.78, -0.49
      - 0.91
-     - 47, 29
-     - 1.9 %
-   * - egrix_preamp XMhalf1 to XMhalf4 (Ikrum/2 stack)
+     - 50.3, 32.0
+     - 2.3 %
+   * - egrix_preamp XMlo_a1 to XMlo_c4 (LO's load, three quarter-tail stacks)
      - 1/16
      - 0
-     - 0.33 to 0.14
+     - 0.19 to 0.09, the third stack 0
      - 1.46
-     - 35 to 14
-     - 1.4 %
-   * - the other 128 devices
+     - 19.9 to 9.4, the third stack 0
+     - 1.0 %
+   * - egrix_bias XMq_a1 to XMq_d4 (the generator's four quarter-current stacks)
+     - 1/16
+     - 0
+     - -0.09 to -0.04
+     - 1.46
+     - 9.9 to 4.7
+     - 0.5 %
+   * - the other 170 devices
      -
      -
      -
      -
-     - 18 or less each
-     - about 1 %
+     - 15.7 or less each
+     - 0.2 %
 
-Two thirds of the spread is still the Krummenacher pair, whose gates are IN and FB (R45), and a
-quarter the discriminator's pair, whose larger sizes cost phase margin (doc/failures.rst). The
-model's 394 e- lies above trim_mc's 343 e- over 30 samples; doc/records/mismatch.rst holds 200 samples of
-the offset bench against the model.
+With POL high the same bench takes the baseline's parts again, where M1 idles at a quarter of the
+tail and XSlo puts LO's third stack in the load, and keeps the electrons' trip parts, because the
+model takes the pair to need the same imbalance to trip with its inputs exchanged. Its hole-mode
+budget at tt in the same run comes to 390.6 h+ rms through the slope of 15.23 uV/h+:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 20 15
+
+   * - Devices
+     - Baseline per mV
+     - Part (h+)
+     - Share
+   * - egrix_preamp XM1, XM2 (Krummenacher pair)
+     - -0.99, 1.00
+     - 195.8, 198.3
+     - 50.9 %
+   * - egrix_disc XM1, XM2 (input pair), two fingers each
+     - 0
+     - 90.0, 89.2 a finger
+     - 21.0 %
+   * - egrix_disc XLA, XLB (mirror load), two fingers each
+     - 0
+     - 58.5, 57.7 a finger
+     - 8.9 %
+   * - egrix_preamp XMtail1, XMtail2 (Krummenacher tail stack)
+     - 1.56, 0.95
+     - 92.5, 56.2
+     - 7.7 %
+   * - egrix_bias XMhalf1, XMhalf2 (the tail's copy in the PB_KRUM generator)
+     - -1.52, -0.96
+     - 90.5, 57.1
+     - 7.5 %
+   * - egrix_preamp XMlo_a1 to XMlo_c4 (LO's load, all three stacks on)
+     - 0.25 to 0.12
+     - 24.3 to 11.2
+     - 2.2 %
+   * - egrix_bias XMq_a1 to XMq_d4 (the generator's four quarter-current stacks)
+     - -0.19 to -0.09
+     - 18.0 to 8.4
+     - 1.6 %
+   * - the other 170 devices
+     -
+     - 14.4 or less each
+     - 0.2 %
+
+Three fifths of the spread with electrons, and half with holes, is still the Krummenacher pair,
+drawn as one 1/2 finger a device (R45), and about a fifth to a quarter the discriminator's pair,
+whose larger sizes cost phase margin (Design failures, A larger Krummenacher pair or
+discriminator pair). With holes the tail and its copy in the bias block move the baseline twice
+as far per mV (1.56 and -1.52 against 0.79 and -0.78), as K2 expects at p = 1/4, and take 15.2 %
+of the variance against 4.6 % with electrons. LO's load and the generator's stacks take 1.4 %
+with electrons and 3.8 % with holes. The model's 395.8 e- and 390.6 h+ lie inside the 95 %
+intervals of the 200 fixed-seed samples of ``make mismatch`` on 5187cb5 (371 e-, 338 to 411 e-,
+and 415 h+, 378 to 460 h+), and below the 466 e- of CI's 30 samples (371 to 626 e-).
 
 Headroom
 --------
 
-``make headroom`` on the tree of commit 2bc52bd (benches/headroom.py on the schematic, whose
+``make headroom`` on the circuit of commit 1c2b249 (benches/headroom.py on the schematic, whose
 operating point the extracted blocks do not move) gives \|Vds\| - \|Vdsat\| in mV of every
 signal-path device that should be saturated, with VTH tuned for a 1000-carrier threshold at each
 code, in electron mode at ss_cold and ff_hot and with POL high at ss_cold, where OUT falls toward
 the input cascode's edge. Of a series stack it lists the device at the drain end, and of a group
-of equal units the smallest.
+of equal units the smallest. LO's third load stack is listed with POL high only, where XSlo
+joins it to LO.
 
 .. list-table::
    :header-rows: 1
@@ -1440,9 +1501,9 @@ of equal units the smallest.
      - 301
      - 301
      - 301
-     - 221
-     - 221
-     - 221
+     - 263
+     - 263
+     - 263
    * - xpreamp.xmbooster
      - 1194
      - 1194
@@ -1450,9 +1511,9 @@ of equal units the smallest.
      - 964
      - 964
      - 964
-     - 1194
-     - 1194
-     - 1194
+     - 1193
+     - 1193
+     - 1193
    * - xpreamp.xmbooster_load
      - 58.7
      - 58.7
@@ -1460,9 +1521,9 @@ of equal units the smallest.
      - 620
      - 620
      - 620
-     - 59.2
-     - 59.2
-     - 59.2
+     - 60.0
+     - 60.0
+     - 60.0
    * - xpreamp.xm1
      - 425
      - 425
@@ -1470,9 +1531,9 @@ of equal units the smallest.
      - 236
      - 236
      - 236
-     - 411
-     - 411
-     - 411
+     - 391
+     - 391
+     - 391
    * - xpreamp.xm2
      - 363
      - 363
@@ -1480,9 +1541,9 @@ of equal units the smallest.
      - 740
      - 740
      - 740
-     - 342
-     - 342
-     - 342
+     - 369
+     - 369
+     - 369
    * - xpreamp.xmtail1
      - 62.4
      - 62.4
@@ -1490,29 +1551,39 @@ of equal units the smallest.
      - 136
      - 136
      - 136
-     - 73.2
-     - 73.2
-     - 73.2
-   * - xpreamp.xmhalf1
-     - 890
-     - 890
-     - 890
-     - 746
-     - 746
-     - 746
-     - 892
-     - 892
-     - 892
+     - 94.6
+     - 94.6
+     - 94.6
+   * - xpreamp.xmlo_a1, xmlo_b1
+     - 921
+     - 921
+     - 921
+     - 780
+     - 780
+     - 780
+     - 875
+     - 875
+     - 875
+   * - xpreamp.xmlo_c1
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - 875
+     - 875
+     - 875
    * - xpreamp.xmn
      - 874
      - 874
      - 874
-     - 1311
-     - 1311
-     - 1311
-     - 870
-     - 870
-     - 870
+     - 1312
+     - 1312
+     - 1312
+     - 899
+     - 899
+     - 899
    * - xpreamp.xmload_diode
      - 1010
      - 1010
@@ -1540,29 +1611,29 @@ of equal units the smallest.
      - 912
      - 912
      - 912
-     - 548
-     - 548
-     - 548
+     - 506
+     - 506
+     - 506
    * - xdisc.xm1
      - 475
      - 489
      - 495
      - 282
-     - 299
+     - 298
      - 307
-     - 503
-     - 498
-     - 486
+     - 456
+     - 451
+     - 435
    * - xdisc.xm2
      - 230
      - 264
      - 253
      - 622
      - 660
-     - 650
-     - 228
-     - 244
-     - 215
+     - 649
+     - 205
+     - 223
+     - 189
    * - xdisc.xla
      - 778
      - 789
@@ -1570,9 +1641,9 @@ of equal units the smallest.
      - 1227
      - 1239
      - 1224
-     - 752
-     - 765
-     - 750
+     - 772
+     - 786
+     - 771
    * - xdisc.xlb
      - 1018
      - 1012
@@ -1580,9 +1651,9 @@ of equal units the smallest.
      - 882
      - 876
      - 883
-     - 1022
-     - 1017
-     - 1022
+     - 1019
+     - 1013
+     - 1019
    * - xdisc.xpu
      - 1508
      - 1509
@@ -1590,9 +1661,9 @@ of equal units the smallest.
      - 1832
      - 1834
      - 1834
-     - 1503
-     - 1504
-     - 1504
+     - 1508
+     - 1509
+     - 1508
    * - xdisc.xpr
      - 392
      - 392
@@ -1600,9 +1671,9 @@ of equal units the smallest.
      - 976
      - 976
      - 976
-     - 373
-     - 373
-     - 373
+     - 392
+     - 392
+     - 392
    * - xdisc.xnb
      - 600
      - 600
@@ -1610,41 +1681,42 @@ of equal units the smallest.
      - 1083
      - 1083
      - 1083
-     - 588
-     - 588
-     - 588
+     - 600
+     - 600
+     - 600
    * - xdisc.xt1 to 10
      - 100
-     - 88.9
-     - 80.1
-     - 165
+     - 89.0
+     - 80.2
+     - 166
      - 152
      - 141
-     - 80.3
-     - 87.0
-     - 95.6
+     - 120
+     - 128
+     - 139
    * - xtrim.xu, the units that are on
-     - 103
+     - 104
      - off
-     - 66.0
+     - 66.1
      - 179
      - off
      - 139
-     - 57.0
+     - 87.1
      - off
-     - 90.4
+     - 128
 
-The smallest is the booster's load at ss_cold, 58.7 mV with electrons and 59.2 mV with holes
-(doc/failures.rst), and with POL high at code -15 the units of the DAC's bit 3 keep 57.0 mV, so every
-device keeps at least 50 mV at idle. The DAC's units carry no current at code 0.
+The smallest is the booster's load at ss_cold, 58.7 mV with electrons and 60.0 mV with holes
+(Design failures, The booster's load at ss_cold, mended), so every device keeps at least 50 mV
+at idle. With POL high at code -15 the units of the DAC's bit 3 keep 87.1 mV. The DAC's units
+carry no current at code 0.
 
 The same bench follows the devices through a 6000-carrier pulse at code 0. At ss_cold the least
-margin in the pulse is 54.3 mV (the booster's load) with electrons and 55.6 mV with holes. At
-ff_hot, where OUT swings 152.8 mV, the discriminator's input device XM1, whose gate is OUT in
-electron mode, falls to -55.1 mV, out of saturation, at its least over the pulse; at idle its
-margin is 299 mV at code 0. The bench prints only the least margin over the pulse, so when XM1
-leaves saturation and which of its nodes moves were not looked at. Of the preamplifier's
-devices the least in that pulse is the tail's, 126.2 mV, past the baseline.
+margin in the pulse is 54.3 mV (the booster's load) with electrons and 56.5 mV with holes, where
+OUT falls 102.2 mV. At ff_hot, where OUT swings 152.9 mV, the discriminator's input device XM1,
+whose gate is OUT in electron mode, falls to -55.2 mV, out of saturation, at its least over the
+pulse; at idle its margin is 298 mV at code 0. The bench prints only the least margin over the
+pulse, so when XM1 leaves saturation and which of its nodes moves were not looked at. Of the
+preamplifier's devices the least in that pulse is the tail's, 126.3 mV, past the baseline.
 
 The simulations moved these figures of the plan. The input device is 10/0.3 at 3.1 uA, with 25
 load units of 125 nA, and the booster takes one unit. Cf is 1.65 um square (6.5 fF at tt), the
@@ -1672,8 +1744,10 @@ centroid in one array with dummies at its ends (layout/primitives.py, stack_arra
 generator's four stacks are the same array. POL is already an island line, so the island shares
 no new line. Electron mode keeps its circuit: two quarter stacks carry what one half stack did.
 
-Figures come from ``signoff sim`` of each bench at its corner on 1c2b249, every drawn block
-extracted, against the CI run of 87ccd2f.
+The split's figures are those of the CI run of ce0331f, every drawn block extracted, wherever
+that run gives them (ENC, ToT, the CSA phase margins and crossovers, power, the returns, range_na,
+settle_us and OUT's baseline). The others come from ``signoff sim`` of the named bench on 1c2b249,
+whose circuit ce0331f keeps, and the figures before the split from the CI run of 87ccd2f.
 
 .. list-table::
    :header-rows: 1
@@ -1786,13 +1860,14 @@ ToT and phase-margin targets with 0.1 ns and 0.3 deg to spare and a larger Cf wo
      - With M1 at p I_tail, LO is pulled from near VDD after the supply ramp by the tail less
        LO's load, a quarter of the tail with holes.
      - The channel bench prints settle_us, the time from the ramp's end until OUT stays within
-       1 mV of its level before the train. On the schematic it is 233 us with holes and 162 us
-       with electrons at tt (223 and 155 us at ss_cold), against the bench's and the
-       procedure's 0.5 ms wait, which therefore stays.
+       1 mV of its level before the train. On the extracted channel it is 224 us with holes and
+       158 us with electrons at tt (214 and 150 us at ss_cold, and at most 239 us, at ss_hot
+       with holes), against the bench's and the procedure's 0.5 ms wait, which therefore stays.
 
-OUT's baseline now sits n U_T ln((1 - p)/p) above VREF_KRUM: 44.9 mV with holes at tt and 0.2 mV
-with electrons. Every threshold search of the benches is centred on OUT's baseline, which the
-channel reads at rest before it searches (egrix/bench.py, Channel.baseline), and an end of a span
-that does not bracket the threshold stays an error. The power deck sets VTH 40 mV from the
-measured baseline, and the tester's idle VTH with holes is 0.765 V, 20 mV below the baseline.
-VREF_KRUM stays at 0.74 V with holes, which the headroom table holds at ss_cold.
+OUT's baseline now sits n U_T ln((1 - p)/p) above VREF_KRUM: 44.8 mV with holes at tt and 0.1 mV
+with electrons, as the power deck reads it at its operating point. Every threshold search of the
+benches is centred on OUT's baseline, which the channel reads at rest before it searches
+(egrix/bench.py, Channel.baseline), and an end of a span that does not bracket the threshold
+stays an error. The power deck sets VTH 40 mV from the measured baseline, and the tester's idle
+VTH with holes is 0.765 V, 20 mV below the baseline. VREF_KRUM stays at 0.74 V with holes, which
+the headroom table holds at ss_cold.
