@@ -32,7 +32,7 @@ Verilator, from a library that ngspice's vlnggen builds.
      - threshold_e, walk_ns, the worst of codes -15, 0 and +15
    * - leakage
      - benches/leakage.py
-     - threshold_e, shift_e, and the shifts at 5 and 10 nA, in hole mode (leakage into IN) at 5, 10, 12 and 13 nA, up to the idle Ikrum/2
+     - threshold_e, shift_e (0 to 1 nA) and the shifts at 5 and 10 nA; in hole mode, with leakage into IN, the shifts at 2, 4, 5 and 6 nA, up to M1's idle current, and range_na, the leakage that moves OUT's baseline by 5 mV; a swept current whose threshold is not found is printed and has no figure
    * - dac
      - benches/dac.py
      - lsb_e, range_e and both end shifts at the 9.5 nA ceiling, the LSB and range at 8.5 and 7.5 nA, and the LSB's deviation from proportional and from linear in IB_TRIM (no row)
@@ -41,16 +41,16 @@ Verilator, from a library that ngspice's vlnggen builds.
      - the discriminator and DAC alone: static trip point, rising delay at 3 and 30 mV of peak overdrive, trailing delay on a 0.4 mV/ns ramp and on a step, HIT's 10-90 % edges, idle current (no row)
    * - headroom
      - benches/headroom.py, ``make headroom``
-     - |Vds| - |Vdsat| of the signal-path devices at ss_cold and ff_hot, DAC at -15, 0 and +15, then the least over a 6000 e- pulse, and the Krummenacher table (VREF_KRUM, M_N's overdrive, M2's Vds and margin, M1's, the tail's and the input cascode's margins) idle, in the pulse and past the baseline; in hole mode at ss_cold in ``make holes`` and ``make budget`` (no row, schematic names)
+     - \|Vds\| - \|Vdsat\| of the signal-path devices at ss_cold and ff_hot, DAC at -15, 0 and +15, then the least over a 6000 e- pulse, and the Krummenacher table (VREF_KRUM, M_N's overdrive, M2's Vds and margin, M1's, the tail's and the input cascode's margins) idle, in the pulse and past the baseline; in hole mode at ss_cold in ``make headroom``, ``make holes`` and ``make budget``, with LO's third load stack, which carries current only with POL high (no row, schematic names)
    * - offset
      - benches/offset.py
-     - static threshold offset of a mismatch sample, split into the OUT baseline and the discriminator (no row, ``--samples 30``)
+     - static threshold offset of a mismatch sample in either mode (offset_mv), split into the OUT baseline's move (baseline_mv) and the discriminator's part (disc_mv); HIT falls through the VTH sweep with electrons and rises with holes (no row, ``make mismatch``)
    * - channel
      - benches/channel.py
-     - errors over the hit train from a supply ramp
+     - errors over the hit train from a supply ramp, vth_mv, and settle_us, the time from the ramp's end until OUT stays within 1 mV of its level before the train
    * - damping
      - benches/damping.py
-     - OUT's return after 1500, 6000 and 50000 carriers with VTH at the 1000-carrier threshold, each pulse measured on its own side (OUT rises for electrons and falls for holes): each peak, the return past the baseline and its time, and the second lobe on the pulse's side in mV; each charge's return over its own peak (undershoot_1500e_pct, undershoot_6000e_pct) and second lobe over a 1000-carrier threshold's height (lobe_1500e_pct, lobe_6000e_pct); undershoot_pct and second_lobe_pct (the worse of the two), undershoot_e (the larger return over the gain a carrier), in both modes
+     - OUT's return after 1500, 6000 and 50000 carriers with VTH at the 1000-carrier threshold, each pulse measured on its own side (OUT rises for electrons and falls for holes): each peak, the return past the baseline and its time, and the second lobe on the pulse's side in mV; each charge's return over its own peak (undershoot_1500e_pct, undershoot_6000e_pct) and second lobe over a 1000-carrier threshold's height (lobe_1500e_pct, lobe_6000e_pct); undershoot_pct and second_lobe_pct (the worse of the two), undershoot_e (the larger return over the gain a carrier), gain_uv_per_e and undershoot_overload_mv, in both modes; the waves, with the Krummenacher tail node, go to damping_waves.npz in the run folder
    * - tail
      - benches/tail.py
      - the Krummenacher tail node's moving capacitance part by part (the upper tail device's drain, M1's and M2's sources, the dummy, the junctions, the wiring to fixed nets) from the extracted preamplifier's devices and wiring at the operating point, the tail current, OUT's mean return slope between 80 % and 20 % of the peak after 6000 e-, slew_ratio (their product over the tail current) and coupling ((Cgs2 + Cw) / (Cgs2 + Cw + C)); electron mode
@@ -59,19 +59,19 @@ Verilator, from a library that ngspice's vlnggen builds.
      - errors of the trim search on transistors at tt, with a second pixel whose HIT idles high and a third that needs +15, each in its own process
    * - trim_mc
      - benches/trim_mc.py
-     - threshold_e, untrimmed_e, code_magnitude over 30 mismatch samples, at the IB_TRIM and LSB of the chip's rule at tt
+     - threshold_e, untrimmed_e, code_magnitude over 30 mismatch samples, at the IB_TRIM and LSB of the chip's rule at tt in the run's mode (``make holes`` with POL high)
    * - scurve
      - benches/noisy_scurve.py, ``make scurve``
-     - the S-curve through the discriminator on transistors with seeded noise records from .noise: width_e and its standard error, offset_e (50 % point less that of the same train noise-free), width_over_enc, and the noise hits with no charge at 350 e- (quiet_hits, quiet_rate_hz with its 95 % interval); eight workers, 1400 injections
+     - the S-curve through the discriminator on transistors with seeded noise records from .noise: width_e and its standard error, offset_e (50 % point less that of the same train noise-free), width_over_enc, and the noise hits with no charge at 350 e- (quiet_hits, quiet_rate_hz with its 95 % interval); six workers, 1400 injections
    * - rate
      - benches/rate.py, ``make rate``
      - the double-pulse resolution (resolution_ns: the interval after a 6000 e- hit beyond which a second hit's threshold stays within 10 % of a single hit's, with the threshold at each interval) and the count rate at 10 % loss of Poisson trains of 6000 e- hits (rate_10pct_mhz), with the dead times of the paralysable and non-paralysable models; three workers, no row
    * - model
      - benches/model_parameters.py
-     - the model's parameters from block simulations at the corner with the offset and step budgets, tot_error_pct against the transistors' ToT, the decision noise (decision_width_e, noise_hit_rate_quiet_hz at 350 e-, one_hz_threshold_e), the chip's IB_TRIM rule from its spreads and from emulated scans, the population trimmed in Verilator at the rule's LSB and 330 injections a decision with the S-curve width on each, noise_hit_rate_hz of its trimmed pixels, injections_needed, the search's time a pixel, an island and a chip
+     - the model's parameters from block simulations at the corner in both modes (the hole-mode figures carry _holes), with the offset budget of each mode (budget and budget_holes lines) and the step budget, tot_error_pct against the transistors' ToT, the decision noise (decision_width_e, noise_hit_rate_quiet_hz at 350 e-, one_hz_threshold_e), the chip's IB_TRIM rule from its spreads and from emulated scans, and in hole mode from its spreads, beside the IB_TRIM and LSB typed into trim_mc, the population trimmed in Verilator at the rule's LSB and 330 injections a decision with the S-curve width on each, noise_hit_rate_hz of its trimmed pixels, injections_needed, the search's time a pixel, an island and a chip
    * - rtl
      - benches/rtl.sh
-     - failures, reset_unknowns (Icarus), and decided_right_percent, the share of noisy decisions kept right a quarter LSB below the charge (no bar); failures include the behavioural view's checks against the model and the two searches run against the view (doc/behavioural.rst)
+     - failures, reset_unknowns (Icarus), and decided_right_percent, the share of noisy decisions kept right a quarter LSB below the charge (no bar); failures include the behavioural view's checks against the model and the two searches run against the view (Behavioural view of the channel and the island)
    * - flow
      - benches/flow.py, flow/
      - route_violations, setup and hold slack at the slow and fast corners, derate_pct, period_ns (OpenROAD)
@@ -89,7 +89,7 @@ Verilator, from a library that ngspice's vlnggen builds.
      - errors (steps under half an LSB), lsb_na and each bit's weight, the drawn DAC alone at the discriminator's load voltages
    * - pulses, zout
      - benches/pulses.py, benches/zout.sp
-     - the preamplifier's pulses at OUT and its output capacitance, which ``make pulses`` records for the disc walk bench, and the recorded baseline and 6000 e- peak beside the fresh ones, which goals compare at tt
+     - the preamplifier's pulses at OUT and its output capacitance, which ``make pulses`` records for the disc walk bench, and the recorded baseline and 6000 e- peak beside the fresh ones, which goals compare at tt; electron mode only, and the pulses bench refuses POL high, because tests/cases and the walk bench that replays it hold electron pulses
    * - disc_idle
      - benches/disc_idle.sp
      - TRIM_A and TRIM_B at the discriminator's trip point, the steps bench's levels (no row)
@@ -98,7 +98,7 @@ Verilator, from a library that ngspice's vlnggen builds.
      - errors of the drawn injection switch alone: the charge of every INJ edge into a held node through a Cinj-sized MIM, against Cinj (VCAL_HI - VCAL_LO) with the MIM's capacitance measured in the same run, at the tester's VCAL levels, and with INJ_EN low; errors_holes the same with the levels exchanged
    * - startup
      - benches/startup.py, in signoff/bias.toml
-     - errors of the drawn bias block alone from a 20 us supply ramp, its lines loaded by four pixels' schematics (benches/fixture/bias_load.spice): lines not within 1 % of their operating point 0.5 ms later, each line's settling time
+     - errors of the drawn bias block alone from a 20 us supply ramp, its lines loaded by four pixels' schematics in electron mode, every POL tied low (benches/fixture/bias_load.spice): lines not within 1 % of their operating point 0.5 ms later, each line's settling time
    * - island
      - benches/island.py, in signoff/island.toml
      - errors of the drawn island, extracted whole: each pixel hit in turn with 6000 e- and 50000 e- after a supply ramp, missed or extra hits in the pixel hit and any hit in a neighbour; the largest disturbance at a neighbour's OUT in electrons, each shared line's largest movement, the island's power and the bench's time
@@ -108,25 +108,31 @@ Verilator, from a library that ngspice's vlnggen builds.
 
 
 In hole mode a row's ``at = {pol = 1}`` sets the deck parameter pol, or SIGNOFF_POL for a bench
-script. The bench fixture then drives POL high, steps holes into the sensor, sets VTH on the
-other side of the baseline, exchanges the tester's VCAL levels and takes hole mode's settings
-(VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC 62 nA, the IB_TRIM ceiling at 11 nA); the leakage source then pushes
-current into IN. The model bench and the inject bench take both modes in one session.
+script. The bench fixture then drives POL high, steps holes into the sensor, exchanges the
+tester's VCAL levels and takes hole mode's settings (VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC
+52 nA, the IB_TRIM ceiling at 11 nA, VTH 0.765 V until a bench tunes it); the leakage source then
+pushes current into IN. The model bench and the inject bench take both modes in one session.
 
-``make budget`` gives the benches five more parameters in the same way: delta_ib_pre,
+Every threshold search is centred on OUT's baseline, which ``Channel.baseline`` reads at rest on
+the same circuit and settings before the search, because with holes the baseline sits about
+45 mV above VREF_KRUM. A search span is counted from that baseline, away from the signal's side
+and toward it, and an end of the span that does not bracket the threshold is an error. The power
+deck reads the baseline at its operating point and sets VTH 40 mV from it on the signal's side.
+
+``make budget`` gives the benches six more parameters in the same way: delta_ib_pre,
 delta_ib_krum and delta_ib_disc move the bench currents (benches/fixture/bench_currents.spice),
-and extra_cf and extra_tail add capacitance across Cf and from the Krummenacher tail to VSS
-(benches/fixture/dut.spice, benches/stability.sp). All five are zero in every row. A step's
-charge that comes during an earlier hit's recovery is read against a run of the same train
-Planted faults
---------------
-
-without that step (``Channel.injected_at``), because the earlier hit's return through the charge
-capacitor is in the step source's current.
+and extra_cf, extra_tail and extra_out add capacitance across Cf, from the Krummenacher tail to
+VSS and from OUT to VSS (benches/fixture/dut.spice, benches/stability.sp). All six are zero in
+every row. A step's charge that comes during an earlier hit's recovery is read against a run of
+the same train without that step (``Channel.injected_at``), because the earlier hit's return
+through the charge capacitor is in the step source's current.
 
 The benches that search for a threshold drive one ngspice session through its shared library
 (``egrix/spice.py``), with the threshold searches in ``egrix/bench.py`` and the measurements in
 ``egrix/measure.py``. ``tests/`` holds their tests with known answers.
+
+Planted faults
+--------------
 
 Planted faults, each a patch that signoff applies to a copy:
 
@@ -167,7 +173,7 @@ Blocks and the bench's inputs
      - Ports
    * - egrix_preamp
      - cells/egrix_preamp.spice, layout/egrix_preamp.py
-     - IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM NB_LOAD PB_KRUM VDD VSS
+     - IN OUT FB BO BI LO LI CAL VREF_KRUM NB_KRUM NB_LOAD PB_KRUM POL VDD VSS
    * - egrix_disc
      - cells/egrix_disc.spice, layout/egrix_disc.py
      - OUT VTH POL TRIM_A TRIM_B NB_DISC HIT VDD VSS
@@ -197,7 +203,7 @@ Blocks and the bench's inputs
      - clk rst_n start hit[3:0] inject check inj_en[3:0] trim_sign[3:0] trim_mag[3:0][3:0] done out_of_range[3:0]
    * - egrix_channel, egrix_island (behavioural views)
      - behavioural/egrix_channel.sv, behavioural/egrix_island.sv, behavioural/egrix_parameters.svh
-     - the schematic's pins, for digital simulation only (doc/behavioural.rst)
+     - the schematic's pins, for digital simulation only (Behavioural view of the channel and the island)
 
 
 Each bench current's pin on egrix_bias is also its bias line (IB_PRE is NB_LOAD, IB_KRUM is
@@ -224,19 +230,19 @@ The bench supplies these:
      - 24 nA, 26 nA with POL high
      - current source with 10 Gohm
    * - IB_DISC
-     - 52 nA, 62 nA with POL high
+     - 52 nA in both modes
      - current source with 10 Gohm
    * - IB_TRIM
-     - 9.5 nA, the ceiling of the chip's rule, 11 nA with POL high, in every bench but trim_mc, which runs at the rule's 8.79 nA at tt, 10.39 nA with POL high (doc/records/population.rst)
+     - 9.5 nA, the ceiling of the chip's rule, 11 nA with POL high, in every bench but trim_mc, which runs at the rule's 8.76 nA at tt, 9.48 nA with POL high (the model bench at tt on the split, which ``make population`` on 941e5cf confirms)
      - current source with 10 Gohm
    * - VREF_KRUM
      - 0.72 V, 0.74 V with POL high
      - 1 kohm and 10 pF
    * - VTH
-     - tuned per corner for 1000 carriers, 729.8 mV at tt (9.8 mV above VREF_KRUM, 14.2 uV per electron), 729.1 mV with POL high (10.9 mV below, 14.7 uV per hole); cosim bench of the CI run above, extracted blocks
+     - tuned per corner for 1000 carriers from 0.74 V, 0.765 V with POL high: 729.9 mV at tt (9.9 mV above VREF_KRUM, 14.2 uV per electron), 773.5 mV with POL high (33.5 mV above VREF_KRUM and below OUT's baseline, 15.2 uV per hole); the cosim bench in the CI run of ce0331f, extracted blocks
      - 1 kohm and 10 pF
    * - VCAL_HI, VCAL_LO
-     - 1.0 V, and 55.6 mV lower for 1000 e- at tt, 55.7 mV higher for 1000 holes (the tester's scale, measured on the nominal pixel by the same cosim bench)
+     - 1.0 V, and 55.6 mV lower for 1000 e- at tt, 55.6 mV higher for 1000 holes (the tester's scale, measured on the nominal pixel by the same cosim bench)
      - 1 kohm and 10 pF
    * - POL
      - 0 or VDD through 1 kohm, from the run's parameter pol
@@ -252,13 +258,14 @@ The bench supplies these:
 The trim search runs at 40 MHz with one injection a decision on transistors, the code changing
 2 us after each injection and the next injection 20 us after each code change (40 us in
 production), and every search takes six slots, so it ends 132 us after its start. The island's
-search on transistors (``make island-trim``) has the same slots. Its injections use the channel's own LSB at the
-bench's IB_TRIM: 113.6 e- at 9.5 nA (search charge 1056.8 e-, the model bench's search LSB at
-tt, which a goal compares) in the cosim bench in both modes, while the hole-mode search measures
-91.6 h+ at 11 nA (signoff/pending, hole_mode); doc/records/island_trim.rst's run of the island's search
-took 123 e- (1061.5 e-), the LSB typed before;
-105.09 e- at 8.79 nA (1052.5 e-) in trim_mc, and 100.25 h+ at 10.39 nA in trim_mc with POL high. The channel
-bench ramps the supply in 20 us and waits 0.5 ms before its first hit.
+search on transistors (``make island-trim``) has the same slots. Its injections use the
+channel's own LSB at the bench's IB_TRIM. The cosim bench takes 113.6 e- in both modes (search
+charge 1056.8 e-), the model bench's search LSB at 9.5 nA at tt, which a goal compares, while
+its hole-mode run sits at 11 nA and the model bench measures hole mode's search LSB at 9.5 nA
+only, 104.2 h+ at tt (signoff/pending, hole_mode). The record of the island's search took 123 e-
+(1061.5 e-), the LSB typed before. trim_mc takes 104.81 e- at 8.76 nA (1052.4 e-), and
+103.93 h+ at 9.48 nA with POL high. The channel bench ramps the supply in 20 us and waits
+0.5 ms before its first hit.
 
 Make targets
 ------------
@@ -277,21 +284,21 @@ On a fresh machine, from the project's root:
    * - ``make lef``
      - writes a LEF abstract of every drawn block and of the island into build/lef/ with Magic's ``lef write`` (layout/write_lef.tcl): the schematic's ports become pins and every other shape an obstruction; each analog configuration's lef check judges them
    * - ``make sim``
-     - builds the logic and the layout and simulates the whole channel at tt, every bench but the mismatch run, and prints its figures
+     - builds the logic and the layout and simulates the whole channel at tt with the noise, power, stability, tot, walk, leakage, channel and cosim benches, in electron mode, and prints their figures
    * - ``make headroom``
      - prints the signal path's headroom at ss_cold and ff_hot with the DAC at -15, 0 and +15, then through a 6000 e- pulse, and the same in hole mode at ss_cold
    * - ``make population``
      - runs the model bench at tt, sets IB_TRIM by the chip's rule from its spreads, trims 100,000 model pixels with the search in Verilator at 330 injections a decision and records the result in doc/records/population.rst (trim_mc types its IB_TRIM and LSB from this record)
    * - ``make dispersion``
-     - runs trim_mc over 100 samples at tt on a seed that CI does not use and records the trimmed and untrimmed spreads with their intervals, the codes and each pixel's step and residual in doc/records/dispersion.rst (about 4 CPU-hours)
+     - runs trim_mc over 100 samples at tt on a seed that CI does not use and records the trimmed and untrimmed spreads with their intervals, the codes, the pixels beyond code 12 and each pixel's step and residual in doc/records/dispersion.rst (about 4 CPU-hours); when signoff's run ends with a row missed, the target still writes the record and then fails with signoff's status
    * - ``make mismatch``
-     - runs the offset bench over 200 fixed-seed samples at tt in each mode, on three workers, and records the untrimmed spread of each part with its 95 % interval, beside the model's, in doc/records/mismatch.rst, with the model's largest offset parts in hole mode beside the same devices' parts with electrons
+     - runs the offset bench over 200 fixed-seed samples at tt in each mode (POL low, then high), on three workers, and the model bench at tt, and records the untrimmed spread of each part with its 95 % interval in each mode, beside the model's, in doc/records/mismatch.rst, with the model's largest offset parts in hole mode beside the same devices' parts with electrons
    * - ``make pulses``
      - records the preamplifier's pulses and output capacitance at every corner into tests/cases/, for the discriminator's walk bench; rerun after any change to the preamplifier, because goals of signoff/egrix.toml compare the recorded baseline and 6000 e- peak at tt with a fresh run
    * - ``make budget``
-     - moves IB_KRUM, IB_DISC and IB_PRE by one step each and adds capacitance across Cf and on the Krummenacher tail, each as a parameter of the benches, and records ToT, ENC, the CSA phase margin, power, headroom, the return and tail_slew_ratio against each in both modes, with the Krummenacher headroom table, in doc/records/budget.rst (about 50 CPU-minutes on three workers); under each mode's table it solves for the Cf and IB_KRUM that meet 63 deg at ff_hot and 190 ns at ss_hot, and gives the ENC that costs
+     - moves IB_KRUM, IB_DISC and IB_PRE by one step each and adds capacitance across Cf, on the Krummenacher tail and on OUT, each as a parameter of the benches, and records ToT, ENC, the CSA phase margin, power, headroom, the return and tail_slew_ratio against each in both modes, with the Krummenacher headroom table, in doc/records/budget.rst (about 50 CPU-minutes on three workers); under each mode's table it solves for the Cf and IB_KRUM that meet 63 deg at ff_hot and 190 ns at ss_hot, and gives the ENC that costs
    * - ``make datasheet``
-     - remakes the datasheet's plots in doc/records/ from the model bench and benches/datasheet.py at tt, and the CSA loop's gain and phase at ff_hot in both modes, with each crossover and phase margin marked, from two stability runs (datasheet_loop_gain.png, records/loop_gain_plot.py)
+     - remakes the datasheet's plots in doc/records/ from the model bench and benches/datasheet.py at tt, and runs the stability bench at ff_hot in both modes for the CSA loop's gain and phase, with each crossover and phase margin marked (datasheet_loop_gain.png, records/loop_gain_plot.py)
    * - ``sh flow/run.sh``
      - takes the trim search through the stock OpenROAD flow on sky130hd into build/flow, on FLOW_CORES cores (4 unless set)
    * - ``make island-flow``
@@ -299,7 +306,7 @@ On a fresh machine, from the project's root:
    * - ``make island-trim``
      - runs the island's search in Verilator through d_cosim on the extracted island at tt, the four pixels in turn, and records the four codes against a threshold sweep in doc/records/island_trim.rst (a record; ngspice's vlnggen builds the library)
    * - ``make scurve``
-     - runs the scurve bench at every corner with noise-hit counts at 2.5 and 3 ENC, and the model bench at the same corners, and records the widths, offsets and counts beside the model's in doc/records/scurve.rst with the datasheet's S-curve and noise-hit plots (about 3 CPU-hours); ``make scurve SCURVE_CORNERS="tt ss_hot"`` runs some corners, and the record names those it left out
+     - runs the scurve bench at every corner with noise-hit counts at 2.5 and 3 ENC, and the model bench at the same corners, and records the widths, offsets and counts beside the model's in doc/records/scurve.rst with the datasheet's S-curve and noise-hit plots (377 CPU-minutes in the workers of the run on 2bc52bd); ``make scurve SCURVE_CORNERS="tt ss_hot"`` runs some corners, and the record names those it left out
    * - ``make holes``
      - runs the hole-mode rows that do not fit in CI's time, with POL high: trim_mc over CI's 30 seeds at tt at hole mode's rule, the island's row at every corner, and the headroom bench at ss_cold, and records them in doc/records/holes.rst (about 2 CPU-hours)
    * - ``make behavioural``
@@ -309,6 +316,6 @@ On a fresh machine, from the project's root:
    * - ``make cpu-table``
      - prints the CPU time of every bench in each mode from the run folders of the last ``signoff run`` commands
    * - ``make rate``
-     - measures the double-pulse resolution and the count rate at 10 % loss on transistors at tt on three workers, with electrons and then with holes, and records them in doc/records/rate.rst and doc/records/rate_holes.rst with the datasheet's rate plots (about 74 CPU-minutes a mode); both records are from the runs on 2bc52bd
+     - measures the double-pulse resolution and the count rate at 10 % loss on transistors at tt on three workers, with electrons and then with holes, and records them in doc/records/rate.rst and doc/records/rate_holes.rst with the datasheet's rate plots (about 35 CPU-minutes a mode in its workers); both records are from the runs on f9d7f6c
    * - ``bash .ci/run``
      - installs what the project uses, then builds everything and runs every test: the Python tests and ``signoff run`` on each configuration in ``signoff/``, side by side, each log printed in turn
