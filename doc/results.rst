@@ -10,10 +10,10 @@ below replace those of the CI run of 55661b8.
 The hole-mode rows moved with the split. ENC at ss_hot fell from 178.1 to 153.6 h+, ToT from
 191.0 to 183.6 ns and power from 8.71 to 8.45 uW, and the CSA phase margin at ff_hot rose from
 61.4 to 68.9 deg. The leakage shift at 1 nA rose from 5.5 to 9.4 h+ at ss_hot, because 1 nA is
-now a larger part of M_N's idle current, and the return past the baseline at ff_cold grew from
-28.9 to 31.8 % (the faster discharge, Design failures, The hole return after the split). The walk
-rose from 60.2 to 73.8 ns at ss_cold, with IB_DISC back at 52 nA from 62 nA; which of the two
-changes caused it was not separated.
+now a larger part of M_N's idle current, and with the faster discharge the return past the
+baseline at ff_cold grew from 28.9 to 31.8 % (Design failures, The hole return after the split).
+The walk rose from 60.2 to 73.8 ns at ss_cold, with IB_DISC back at 52 nA from 62 nA; whether the
+split or the lower IB_DISC caused it was not separated.
 
 Electron mode's rows stay within 0.5 % wherever the figure does not depend on a mismatch draw.
 The leakage shift, a difference of two threshold searches, moved by up to 0.6 e- (4.9 to 5.5 e-
@@ -578,13 +578,13 @@ on 1f8b635:
 
 The disturbance is the largest move of a neighbour's OUT from its baseline toward its threshold
 while another pixel takes 6000 or 50000 carriers, in carriers of the pixels' own OUT gain,
-against a quarter of the 1000 threshold. The island's bench takes a 100 ns step, which its own
-comment finds moves the disturbance by up to 3.3 e-, and the electron-mode disturbance moved by
-up to 1.2 e- against the CI run of 55661b8. One trim search serves the island
-(rtl/egrix_island_search.sv): 5648 um2 of cells, 6477 um2 after routing, on a 121 um square die
-(``make island-flow`` on the tree of commit 479c656), against 40,000 um2 for the island. The
-datasheet gives the rest (Egrix readout channel, Island), and the Production trim procedure how
-the search maps onto the island.
+against a quarter of the 1000 threshold. The island's bench takes a 100 ns maximum step, which
+gave a disturbance within 3.3 e- of a 20 ns step (the bench's own note), and the electron-mode
+disturbance moved by up to 1.2 e- against the CI run of 55661b8. One trim search serves the
+island (rtl/egrix_island_search.sv): 5648 um2 of cells, 6477 um2 after routing, on a 121 um
+square die (``make island-flow`` on the tree of commit 479c656), against 40,000 um2 for the
+island. The datasheet gives the rest (Egrix readout channel, Island), and the Production trim
+procedure how the search maps onto the island.
 
 Trim
 ----
