@@ -183,7 +183,7 @@ dispersion: rtl layout
 
 .PHONY: dispersion
 
-# S-CURVE AND NOISE HITS ON TRANSISTORS at every corner, one corner at a time on eight workers,
+# S-CURVE AND NOISE HITS ON TRANSISTORS at every corner, one corner at a time on six workers,
 # with counts at 2.5 and 3 ENC, beside the model bench at the same corners; recorded in
 # doc/records/scurve.rst with the datasheet's S-curve and noise-hit plots
 SCURVE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot

@@ -91,6 +91,8 @@ def transistor_tot(channel):
 
 
 def stage(name, began):
+    # stdout first, so that a figure line is never cut by the progress line in a shared log
+    sys.stdout.flush()
     print(f"{name}: {time.process_time() - began:.1f} s of CPU so far", file=sys.stderr, flush=True)
 
 
