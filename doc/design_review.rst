@@ -1790,13 +1790,15 @@ whose circuit ce0331f keeps, and the figures before the split from the CI run of
      - 8.55
 
 Hole mode's settings are IB_KRUM 26 nA, as before, and IB_DISC 52 nA, the electrons' value instead
-of 62 nA. The discharge is now 19.5 nA instead of 13 nA, and the 10 nA of IB_DISC that hole mode
-needed for ToT went back to power. Tried on the extracted channel at ss_hot, ToT and ENC were
+of 62 nA. By the idle currents the discharge is now three quarters of the tail, 19.5 nA, instead
+of half, 13 nA, and the 10 nA of IB_DISC that hole mode needed for ToT went back to power. Tried on the extracted channel at ss_hot, ToT and ENC were
 183.6 ns and 153.6 h+ at 26 and 52 nA, 182.2 ns and 153.6 h+ at 26 and 55 nA, 188.8 ns and
 152.6 h+ at 25 and 52 nA, and 187.4 ns and 152.6 h+ at 25 and 55 nA. Each nA of IB_KRUM buys
 about 5 ns of ToT for 1 h+ of ENC, so 26 nA keeps ToT 6.4 ns inside its target and ENC 6.4 h+
-inside its. ENC misses the aim of 150 h+. Cf stays at 6.5 fF, because electron mode holds its
-ToT and phase-margin targets with 0.1 ns and 0.3 deg to spare and a larger Cf would take them.
+inside its. ENC misses the aim of 150 h+. Cf stays at 6.5 fF. Electron mode holds its phase-margin
+target at ff_hot with 0.3 deg to spare, so a smaller Cf would miss it, and a larger one costs ToT
+(11.8 ns a fF with electrons in the budget) and the trimmed spread, which the larger Cf tried
+before failed (Operating point from the budget).
 
 .. list-table::
    :header-rows: 1
