@@ -1832,26 +1832,27 @@ before failed (Operating point from the budget).
      - Hole mode idles M1 at half the tail.
      - M1 idles at a quarter of the tail with holes, so ENC at ss_hot falls from 178.1 to
        153.6 h+ and ToT from 191.0 to 183.6 ns, with IB_DISC 10 nA lower. Leakage into IN is
-       now compensated up to M1's idle current, 6.4 nA at tt (the leakage bench's range_na in
-       hole mode), against 13 nA before and the specification's 1 nA.
+       now compensated up to M1's idle current, 6.27 to 6.46 nA over the corners (the leakage
+       bench's range_na in hole mode, the CI run of ce0331f), against 13 nA before and the
+       specification's 1 nA.
    * - K1
      - An RC after OUT stays inside the loop.
      - No filter follows OUT; the shaping pole stays in the loop.
    * - K2
      - The split multiplies the ratio error between LO's load and the tail into the baseline by
        1/(2p), twice at p = 1/4.
-     - Over 200 fixed-seed samples of the offset bench in hole mode at tt on the schematic
-       (the split of f24d73c, and de3d2b3 with the same bench before it), OUT's baseline
-       spread 4.78 mV with the split against 4.28 mV before and the threshold offset 6.05
-       against 5.59 mV, on different draws because the netlist's devices changed.
-       The model bench's hole-mode budget, taken again in hole mode, puts the tail and its copy
-       in the bias block at 15.5 % of the offset's variance (XMtail1 5.7 %, the generator's
-       XMhalf1 5.5 %, their lower devices 4.3 %) and LO's stacks under 0.5 % each, and gives
-       327 h+ against electron mode's 333 e-, because hole mode's threshold slope is larger
-       (the model bench at tt on the schematic of f24d73c). So the stacks were drawn in one common-centroid array, and the tail's area was not grown by
-       (1/(2p)) squared: four times the tail's area halves its part, about 6 % of the offset's
-       sigma, but doubles the upper tail device's width, whose channel noise is almost all of
-       the tail's 14 % of ENC squared above 1 MHz, where the stack's inner node is shorted.
+     - Over the 200 fixed-seed samples a mode of ``make mismatch`` on 5187cb5 (doc/records/mismatch.rst,
+       extracted), the hole-mode threshold offset spreads 415 h+ (378 to 460) and OUT's baseline
+       4.98 mV, against 371 e- and 4.38 mV with electrons, and the 30 samples of ``make holes``
+       on 1f8b635 give 403 h+ against 434 h+ before the split. The model bench's hole-mode
+       budget, taken again in hole mode, gives 391 h+ against electron mode's 396 e-, and puts
+       the tail at 7.7 % of the offset's variance and its copy in the bias block at 7.5 %
+       (2.3 % each with electrons), LO's stacks at 2.2 % and the generator's stacks at 1.6 %. So
+       the stacks were drawn in one common-centroid array, and the tail's area was not grown by
+       (1/(2p)) squared: four times the tail's area would halve its part, about 4 % of the
+       offset's sigma, but doubles the upper tail device's width, whose channel noise is almost
+       all of the tail's 14 % of ENC squared at ss_hot with electrons, above 1 MHz where the
+       stack's inner node is shorted.
    * - K3
      - A MOS resistor at OUT's level varies about seven times.
      - No MOS resistor is used in the signal path.
