@@ -1849,7 +1849,7 @@ before failed (Operating point from the budget).
        the tail at 7.7 % of the offset's variance and its copy in the bias block at 7.5 %
        (2.3 % each with electrons), LO's stacks at 2.2 % and the generator's stacks at 1.6 %. So
        the stacks were drawn in one common-centroid array, and the tail's area was not grown by
-       (1/(2p)) squared: four times the tail's area would halve its part, about 4 % of the
+       (1/(2p)) squared: four times the tail's area would halve its part, about 3 % of the
        offset's sigma, but doubles the upper tail device's width, whose channel noise is almost
        all of the tail's 14 % of ENC squared at ss_hot with electrons, above 1 MHz where the
        stack's inner node is shorted.
