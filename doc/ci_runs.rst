@@ -1,6 +1,225 @@
 CI runs and CPU time
 ====================
 
+The ``bash .ci/run`` of f4a984a (the model bench's population given its S-curve width again, and
+records and documents, since ce0331f), on a clean clone with ``env -i`` and an empty HOME, ended
+with all seven ``signoff run`` commands SIGNOFF PASS and 490 tests in 32 min 16 s of wall, with a
+memory peak of 14.6 GB. The model bench of the S-curve record ran beside it on two workers for
+its first 15 minutes. Every row of its values.csv files equals that of the run of ce0331f but
+noise_hits, whose model population now takes the S-curve width of 152 e- at tt where the run of
+ce0331f took 1 e-. The benches took 219.4 CPU-minutes in electron mode and 27.2 in hole mode
+(``make cpu-table``). Most benches took a third to a half more CPU than in the run of 3506c57
+(the model bench 42.9 against 27.4 minutes, trim_mc 33.4 against 22.4, the island 21.7 against
+14.4); this run shared the machine, and no run of the split was made on a quiet one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Mode
+     - Runs
+     - CPU-min
+     - Timed by
+   * - bias
+     - startup
+     - electrons
+     - 5
+     - 2.5
+     - process CPU
+   * - disc
+     - walk
+     - electrons
+     - 5
+     - 9.1
+     - process CPU
+   * - egrix
+     - channel
+     - electrons
+     - 5
+     - 6.3
+     - process CPU
+   * - egrix
+     - channel
+     - holes
+     - 5
+     - 5.9
+     - process CPU
+   * - egrix
+     - cosim
+     - electrons
+     - 1
+     - 2.9
+     - process CPU
+   * - egrix
+     - cosim
+     - holes
+     - 1
+     - 3.0
+     - process CPU
+   * - egrix
+     - damping
+     - electrons
+     - 5
+     - 1.9
+     - process CPU
+   * - egrix
+     - damping
+     - holes
+     - 5
+     - 2.4
+     - process CPU
+   * - egrix
+     - flow
+     - electrons
+     - 1
+     - 2.7
+     - wall
+   * - egrix
+     - leakage
+     - electrons
+     - 5
+     - 2.9
+     - process CPU
+   * - egrix
+     - leakage
+     - holes
+     - 5
+     - 4.3
+     - process CPU
+   * - egrix
+     - model
+     - electrons
+     - 5
+     - 42.9
+     - process CPU
+   * - egrix
+     - noise
+     - electrons
+     - 5
+     - 3.0
+     - wall
+   * - egrix
+     - noise
+     - holes
+     - 5
+     - 2.2
+     - wall
+   * - egrix
+     - power
+     - electrons
+     - 1
+     - 0.2
+     - wall
+   * - egrix
+     - power
+     - holes
+     - 1
+     - 0.1
+     - wall
+   * - egrix
+     - pulses
+     - electrons
+     - 1
+     - 0.8
+     - process CPU
+   * - egrix
+     - rtl
+     - electrons
+     - 1
+     - 0.6
+     - wall
+   * - egrix
+     - scurve
+     - electrons
+     - 1
+     - 27.1
+     - process CPU
+   * - egrix
+     - stability
+     - electrons
+     - 5
+     - 0.6
+     - wall
+   * - egrix
+     - stability
+     - holes
+     - 5
+     - 0.7
+     - wall
+   * - egrix
+     - tail
+     - electrons
+     - 5
+     - 1.0
+     - process CPU
+   * - egrix
+     - tot
+     - electrons
+     - 5
+     - 5.3
+     - process CPU
+   * - egrix
+     - tot
+     - holes
+     - 5
+     - 4.3
+     - process CPU
+   * - egrix
+     - trim_mc
+     - electrons
+     - 30
+     - 33.4
+     - process CPU
+   * - egrix
+     - walk
+     - electrons
+     - 5
+     - 5.4
+     - process CPU
+   * - egrix
+     - walk
+     - holes
+     - 5
+     - 4.4
+     - process CPU
+   * - inject
+     - inject
+     - electrons
+     - 5
+     - 6.3
+     - process CPU
+   * - island
+     - island
+     - electrons
+     - 5
+     - 21.7
+     - process CPU
+   * - preamp
+     - noise
+     - electrons
+     - 5
+     - 42.2
+     - wall
+   * - trimdac
+     - steps
+     - electrons
+     - 35
+     - 0.6
+     - process CPU
+   * - all
+     - all
+     - electrons
+     - 
+     - 219.4
+     - 
+   * - all
+     - all
+     - holes
+     - 
+     - 27.2
+     - 
+
 The ``bash .ci/run`` of ce0331f, after hole mode's split of the Krummenacher pair (LO's load
 as three quarter-tail stacks, the third added by POL, and hole mode's IB_DISC at 52 nA), on a
 clean clone with ``env -i`` and an empty HOME, ended with all seven ``signoff run`` commands

@@ -27,7 +27,7 @@ pitch that shares one bias block and one trim search.
 ## Results
 
 The worst corner of each row, every drawn block extracted, from `bash .ci/run` on a clean clone
-of ce0331f (CI=true, an empty HOME, the operating system's own python3). The hole-mode spreads
+of f4a984a (CI=true, an empty HOME, the operating system's own python3). The hole-mode spreads
 come from `make holes` on 1f8b635 and the double-pulse resolution from `make rate` on f9d7f6c.
 doc/results.rst gives every corner and the tt figures.
 
@@ -97,11 +97,11 @@ and Python 3.11 or newer with the packages in `requirements.txt`.
 
 ## Verdict
 
-The `bash .ci/run` of ce0331f, on a clean clone beside ../shared, ended with all seven
-configurations SIGNOFF PASS and 490 tests, in 31 min 22 s of wall on 8 cores with a memory peak
-of 14.2 GB, with records of the split running beside it (doc/ci_runs.rst). What is still short
-of an aim stands in `signoff/pending`: electron mode's ENC against its 5 % target of 171 e-,
-the return's aims in both modes, and the rows listed there.
+The `bash .ci/run` of f4a984a, on a clean clone beside ../shared, ended with all seven
+configurations SIGNOFF PASS and 490 tests, in 32 min 16 s of wall on 8 cores with a memory peak
+of 14.6 GB, with the S-curve record's model runs beside it for its first 15 minutes
+(doc/ci_runs.rst). What is still short of an aim stands in `signoff/pending`: electron mode's
+ENC against its 5 % target of 171 e-, the return's aims in both modes, and the rows listed there.
 
 - doc/datasheet.rst: pins, operating conditions, characteristics, curves and layout
 - doc/results.rst: every row at every corner in both modes, the island, the trim and the discriminator
