@@ -262,16 +262,17 @@ names.
      - the same
    * - S-curve width, an estimate from .noise
      - 1000 e- threshold, through the discriminator
-     - 141.4 (ff_cold) / 147.9 / 175.0 (ss_hot)
+     - 148.8 at tt, 174.9 at ss_hot
      - not run with POL high
      - e- rms
-     - transistors with seeded noise, ``make scurve`` on 2bc52bd, before the split
+     - transistors with seeded noise, ``make scurve`` on 815af00 at tt and ss_hot only;
+       ss_cold, ff_cold and ff_hot were not run again on the split
    * - Threshold for 1 Hz of noise hits a pixel
      - 
-     - 750 (ff_cold) / 833 / 945 (ss_hot)
-     - not run with POL high
+     - 749 (ff_cold) / 832 / 944 (ss_hot)
+     - not taken with POL high
      - e-
-     - model, ``make scurve`` on 2bc52bd, before the split
+     - model, the CI run of f4a984a
 
 Noise
 ~~~~~
@@ -351,8 +352,10 @@ scurve bench drives seeded records of the input-referred densities from its own 
 the charge source, and the discriminator's own at VTH) into the extracted channel, and fits the
 S-curve of 1400 injections. The model takes the same densities through the pole of the
 discriminator's rising delay at its least overdrive (egrix/model.py). The table comes from
-``make scurve`` on 2bc52bd, before the split, in electron mode (the record "S-curve and noise hits
-on transistors"), and its figures are estimates from .noise:
+``make scurve`` on 815af00 in electron mode, with the model bench on c3d6902 (the record "S-curve
+and noise hits on transistors"), and the 1 Hz threshold from the model bench in the CI run of
+f4a984a. Its figures are estimates from .noise. The record was made on the split at tt and
+ss_hot only, and ss_cold, ff_cold and ff_hot were not run again on the split.
 
 .. list-table::
    :header-rows: 1
@@ -365,42 +368,28 @@ on transistors"), and its figures are estimates from .noise:
      - Offset (e-)
      - 1 Hz at (e-)
    * - tt
-     - 156.2
-     - 147.9 +- 5.7
-     - 152.3
-     - -10.5 +- 8.2
-     - 833
-   * - ss_cold
-     - 159.4
-     - 158.8 +- 6.1
-     - 158.7
-     - -11.4 +- 8.4
-     - 863
+     - 156.1
+     - 148.8 +- 5.7
+     - 152.2
+     - -9.4 +- 8.2
+     - 832
    * - ss_hot
-     - 177.2
-     - 175.0 +- 6.7
-     - 173.7
+     - 177.1
+     - 174.9 +- 6.7
+     - 173.6
      - -6.9 +- 9.3
-     - 945
-   * - ff_cold
-     - 142.2
-     - 141.4 +- 5.4
-     - 136.2
-     - -7.3 +- 7.5
-     - 750
-   * - ff_hot
-     - 158.7
-     - 156.5 +- 6.0
-     - 152.1
-     - -12.7 +- 8.4
-     - 835
+     - 944
 
 The ENC here is the scurve bench's own, its .noise over the peak gain of a 500 e- pulse, and lies
-0.3 to 0.6 e- above the noise bench's in the CI run of ce0331f, which takes the gain from a smaller
-step. That run's scurve row repeats tt on the split's circuit, with a width of 148.8 e- against the
-model's 152.2 e-. The offset is the 50 % point less that of the same train without noise. The
-model's Rice rate is 0.78 to 1.53 times the noise hits counted at 2.5 and 3 ENC, above the count in
-eight of ten, so its rate and its 1 Hz threshold mostly err on the high side.
+0.3 e- at tt and 0.4 e- at ss_hot above the noise bench's in the CI run of ce0331f, which takes
+the gain from a smaller step. The CI runs of ce0331f and f4a984a repeat the scurve bench at tt
+with the same 148.8 e-. The offset is the 50 % point less that of the same train without noise.
+The model's Rice rate is 1.03 to 1.50 times the noise hits counted at 2.5 and 3 ENC at tt and
+ss_hot, above the count in all four, so its rate and its 1 Hz threshold err on the high side
+there. The model's 1 Hz threshold at the other corners is 863 e- at ss_cold, 749 e- at ff_cold
+and 835 e- at ff_hot (the CI run of f4a984a). Before the split, ``make scurve`` on 2bc52bd found
+the model's width within -3.6 % to -0.1 % of the transistors' at ss_cold, ff_cold and ff_hot,
+and the model's rate below the count at 3 ENC at ff_cold and ff_hot (0.78 and 0.95 times).
 
 Threshold shift with more leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -695,12 +684,12 @@ The curves show electron mode, and the rate and loop-gain plots both modes.
 .. figure:: records/datasheet_s_curve.png
 
    S-curve at a 1000 e- threshold at tt, transistors with seeded noise from .noise
-   (``make scurve`` on 2bc52bd), its fit and the model's.
+   (``make scurve`` on 815af00), its fit and the model's.
 
 .. figure:: records/datasheet_noise_hits.png
 
    Noise-hit rate a pixel against threshold at tt and ss_hot, the model and the counts on
-   transistors (``make scurve`` on 2bc52bd), estimates from .noise.
+   transistors (``make scurve`` on 815af00), estimates from .noise.
 
 .. figure:: records/datasheet_noise.png
 
@@ -737,8 +726,8 @@ The ToT, noise, DAC, threshold and loop-gain plots come from ``make datasheet`` 
 457926a, which runs the model bench and benches/datasheet.py at tt and the stability bench at
 ff_hot in both modes with ``signoff sim`` on the channel with every drawn block extracted, and
 draws them with records/datasheet_plots.py and records/loop_gain_plot.py. The S-curve and
-noise-hit plots come from ``make scurve`` on 2bc52bd, before the split, and the rate plots from
-``make rate`` on f9d7f6c. The model converts the DAC's trip shifts to carriers with the
+noise-hit plots come from ``make scurve`` on 815af00 at tt and ss_hot, on the split, and the rate
+plots from ``make rate`` on f9d7f6c. The model converts the DAC's trip shifts to carriers with the
 threshold's own slope from the dac bench's search, so its LSB lies within 1.5 % of the
 transistors' at every corner with electrons and within 2.3 % with holes (the model bench in the
 CI run of ce0331f).

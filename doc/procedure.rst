@@ -103,12 +103,14 @@ Steps
    tt), and pulse start. Every decision takes 330 injections, so that the noise of the decisions
    adds at most 12 e- in quadrature to the trimmed spread: N must be at least (pi/2) W squared over
    (12 e-) squared, where W is the S-curve width, the noise that a decision sees through the
-   discriminator. The widest S-curve is at ss_hot: the model's 173.7 e- needs 329 injections, and
-   the transistors' 175.0 +- 6.7 e- needs 334 (309 to 360 within its standard error), so the count
+   discriminator. The widest S-curve is at ss_hot: the model's 173.6 e- needs 329 injections, and
+   the transistors' 174.9 +- 6.7 e- needs 334 (309 to 360 within its standard error), so the count
    stays at 330, set by the model's width. At the transistors' central width it adds 12.1 e-, 0.6 %
-   over the aim and within the width's standard error (``make scurve`` on 2bc52bd, before the
-   split, estimates from .noise on the channel with every block extracted). With holes the model's
-   widest decision noise is 145.5 h+ at ss_hot (the model bench in the CI run of ce0331f), so 330
+   over the aim and within the width's standard error (``make scurve`` on 815af00 with the model
+   bench on c3d6902, estimates from .noise on the channel with every block extracted). That record
+   covers tt and ss_hot only. ss_cold, ff_cold and ff_hot were not run again on the split, and the
+   model's width there is at most 158.6 e- (the model bench in the CI run of ce0331f). With holes
+   the model's widest decision noise is 145.5 h+ at ss_hot (the same run), so 330
    injections serve both modes. A decision errs only where the threshold at the code it tests lies
    within about W over sqrt(N) of the charge, and the pixel then ends one code off whichever bit
    erred, so every decision takes the same N.
@@ -290,14 +292,14 @@ Figures of the production trim
    * - The same over CI's 30 samples
      - 31.5 e- rms, 33.3 h+ rms (26.6 to 44.8 h+) in hole mode
      - trim_mc in the CI run of ce0331f, and in ``make holes`` on 1f8b635 at 9.48 nA
-   * - The same with the S-curve width on every decision, each corner
-     - 30.3, 38.6, 36.0, 26.3 and 24.8 e- rms at tt, ss_cold, ss_hot, ff_cold and ff_hot
-     - the model bench in the CI run of ce0331f, 10,000 model pixels a corner, every one in
+   * - The same on model pixels with the S-curve width on every decision, each corner
+     - 32.0, 40.1, 37.8, 27.8 and 26.8 e- rms at tt, ss_cold, ss_hot, ff_cold and ff_hot
+     - the model bench in the CI run of f4a984a, 10,000 model pixels a corner, every one in
        range, electron mode
    * - Noise-hit rate a trimmed pixel
-     - 2.8e-3 Hz at tt, 0.31 Hz at ss_hot
-     - the same model benches, estimates from .noise, with 1 Hz a pixel at 832 e- at tt and
-       944 e- at ss_hot
+     - 3.0e-3 Hz at tt, 0.32 Hz at ss_hot
+     - the same model benches in the CI run of f4a984a, estimates from .noise, with 1 Hz a pixel
+       at 832 e- at tt and 944 e- at ss_hot
    * - Time of a pixel, of an island, of a 256 x 256 chip
      - 39.8 ms, 159.4 ms, 159.4 ms
      - the timing above

@@ -24,8 +24,8 @@ every later device's mismatch draw, so CI's 30 samples are other pixels than bef
 untrimmed spread is 466 e- against 385 e-, and the trimmed spread 31.5 e- against 32.3 e-.
 trim_mc now runs at the rule's settings on the split: 8.76 nA and 104.81 e- with electrons (8.79
 nA and 105.09 e- before) and 9.48 nA and 103.93 h+ with holes (10.39 nA and 100.25 h+). The model
-population's trimmed spread and noise-hit rates moved for another reason, given under Trim. What
-is still short of an aim of the design is listed in ``signoff/pending``.
+population's trimmed spread and noise-hit rates come from the CI run of f4a984a, for the reason
+given under Trim. What is still short of an aim of the design is listed in ``signoff/pending``.
 
 In the channel's configuration every bench simulates all five blocks as their drawn and extracted
 netlists (capacitance only), joined by the wire estimates between blocks in egrix_channel, which
@@ -140,10 +140,10 @@ failures, Charge read through the step source's standing current).
      - model against the same
    * - noise_hits (reported): a trimmed pixel's noise-hit rate, an estimate from .noise
      - none
-     - 2.8e-3 Hz
-     - 0.31 Hz
+     - 3.0e-3 Hz
+     - 0.32 Hz
      - ss_hot
-     - model, 10,000 trimmed pixels (see Trim)
+     - model, 10,000 trimmed pixels, the CI run of f4a984a (see Trim)
    * - scurve_width (reported): S-curve width through the discriminator, 1400 injections
      - none
      - 148.8 e- +- 3.8 %
@@ -318,9 +318,11 @@ The S-curve and the noise hits are taken on the extracted channel with seeded re
 input-referred densities that the scurve bench's own .noise run finds, at the charge source and
 (the discriminator's own) at VTH, because ngspice's devices are silent in transient. The model's
 one noise figure takes the same densities through the pole of the discriminator's rising delay at
-its least overdrive (egrix/model.py). ``make scurve`` on 2bc52bd, before the split and in
-electron mode, confirmed it at every corner, the model's width within -3.6 % to +2.9 % of the
-transistors'.
+its least overdrive (egrix/model.py). ``make scurve`` on 815af00, on the split and in electron
+mode with the model bench on c3d6902, confirmed it at tt and ss_hot, the model's width +2.2 % and
+-0.7 % from the transistors' 148.8 and 174.9 e-. ss_cold, ff_cold and ff_hot were not run again
+on the split. Before the split, ``make scurve`` on 2bc52bd put the model's width within -3.6 % to
+-0.1 % of the transistors' at those three corners.
 
 The Krummenacher return undershoots and rings back (Design review, R62), because the pair's tail
 node cannot follow OUT back down on the tail current alone (R63, the tail bench), so a hit soon
@@ -333,8 +335,9 @@ to 27 to 56 deg at ff_cold (Design failures, Boosted discharge that rings in its
 The untrimmed spread of these 30 samples is 466 e- (371 to 626 e-), against 371 e- over the 200
 samples of ``make mismatch`` on 5187cb5 (338 to 411 e-) and 521 e- over the 100 of ``make
 dispersion`` on f9d7f6c (457 to 605 e-), each set drawing its own pixels. The model bench's
-budget from device sensitivities in the same run is 395.8 e- at tt, and its 10,000 model pixels
-trim to 30.3 e- rms, all in range, without the decision noise that production adds (Trim below).
+budget from device sensitivities in the same run is 395.8 e- at tt. Its 10,000 model pixels trim
+to 30.3 e- rms without the decision noise that production adds and to 32.0 e- rms with it, all in
+range (the latter from the CI run of f4a984a; Trim below).
 
 Hole mode
 ---------
@@ -596,7 +599,8 @@ own offset within their own full-scale shift. The model bench applies that rule 
 from its own simulations there: the offset spread from its gate-shift budget, the DAC's steps,
 and each pixel's step spread from its gain, its first stage and its units. It then trims 10,000
 model pixels with the SystemVerilog search in Verilator at the rule's LSB, with 330 injections a
-decision. From the CI run of ce0331f:
+decision. From the CI run of ce0331f, except the production column and the share in range, which
+come from the CI run of f4a984a:
 
 .. list-table::
    :header-rows: 1
@@ -616,7 +620,7 @@ decision. From the CI run of ce0331f:
      - 8.76 nA
      - 104.8 e-
      - 8.71 nA
-     - 30.3 e-
+     - 32.0 e-
      - 30.3 e-
      - 100 %
    * - ss_cold
@@ -625,7 +629,7 @@ decision. From the CI run of ce0331f:
      - 9.19 nA
      - 132.8 e-
      - 9.14 nA
-     - 38.6 e-
+     - 40.1 e-
      - 38.6 e-
      - 100 %
    * - ss_hot
@@ -634,7 +638,7 @@ decision. From the CI run of ce0331f:
      - 8.02 nA
      - 124.9 e-
      - 7.97 nA
-     - 36.0 e-
+     - 37.8 e-
      - 36.0 e-
      - 100 %
    * - ff_cold
@@ -643,7 +647,7 @@ decision. From the CI run of ce0331f:
      - 9.28 nA
      - 91.2 e-
      - 9.23 nA
-     - 26.3 e-
+     - 27.8 e-
      - 26.3 e-
      - 100 %
    * - ff_hot
@@ -652,26 +656,25 @@ decision. From the CI run of ce0331f:
      - 8.11 nA
      - 85.9 e-
      - 8.06 nA
-     - 24.8 e-
+     - 26.8 e-
      - 24.8 e-
      - 100 %
 
-In this run the model population took a decision noise of 1.0 e- rms instead of the model's
-S-curve width: the population file that the model bench writes at each corner reads width_e 1.0,
-because a later loop of the model bench (benches/model_parameters.py) reuses the variable that
-held the width. Its production column therefore equals the noise-free one, and the noise_hits row
-is taken over that narrower population. With the width on every decision the same bench gave
-32.1, 40.3, 37.9, 27.9 and 26.9 e- in the CI run of 55661b8, and ``make population`` on 941e5cf,
-which takes the model's width from the model bench's record, trims 100,000 pixels at tt to 32.0
-e- rms. The trimmed spread at ss_cold with decision noise was therefore not measured on the
-split. In the CI run of 55661b8 it was 40.3 e-, above the 40 e- that the specification sets at tt
-(signoff/pending).
+In the CI run of ce0331f the model population took a decision noise of 1.0 e- rms instead of the
+model's S-curve width, because a later loop of the model bench (benches/model_parameters.py)
+reused the variable that held the width, so its trimmed spread equalled the noise-free one. The
+bench was corrected in c3d6902, and the CI run of f4a984a, whose rows equal those of ce0331f
+except noise_hits, gives the production column above, against 32.1, 40.3, 37.9, 27.9 and 26.9 e-
+in the CI run of 55661b8. With the width on every decision the model population trims to 32.0 e-
+rms at tt, as ``make population`` on 941e5cf does with 100,000 pixels. At ss_cold it trims to
+40.1 e-, above the 40 e- that the specification sets, which applies at typical on transistors,
+where CI's 30 samples trim to 31.5 e-.
 
-The model's S-curve width at the five corners is 152.2, 158.6, 173.6, 136.2 and 152.0 e-, a
-trimmed pixel's noise-hit rate in this run 2.8e-3, 1.7e-2, 0.31, 1.7e-5 and 2.4e-3 Hz, and the
-rate reaches 1 Hz a pixel at 832, 863, 944, 749 and 835 e-. The widest S-curve, at ss_hot, needs
-329 injections a decision for 12 e- of added noise, within the production count of 330
-(Production trim procedure, Steps).
+The model's S-curve width at the five corners is 152.2, 158.6, 173.6, 136.2 and 152.0 e-. In the
+CI run of f4a984a a trimmed pixel's noise-hit rate is 3.0e-3, 1.7e-2, 0.32, 1.9e-5 and 2.5e-3
+Hz, and the rate reaches 1 Hz a pixel at 832, 863, 944, 749 and 835 e-. The widest S-curve, at
+ss_hot, needs 329 injections a decision for 12 e- of added noise, within the production count of
+330 (Production trim procedure, Steps).
 
 In hole mode the same bench gives an offset spread of 391, 494, 463, 343 and 320 h+, an LSB at
 9.5 nA of 102.6, 124.4, 132.7, 85.1 and 90.4 h+, and a rule of 9.48, 9.91, 8.67, 10.05 and 8.80
