@@ -208,10 +208,12 @@ ceiling. Charges are in electrons or in holes, as the mode collects.
 .. include:: records/datasheet_characteristics.rst
 
 The table above is written by records/datasheet_table.py from the run folders of the
-clean-clone CI run of ce0331f, whose seven configurations ended SIGNOFF PASS, and, for the
+clean-clone CI run of f4a984a, whose seven configurations ended SIGNOFF PASS, and, for the
 hole-mode rows of the 30 trimmed samples, of ``make holes`` on 1f8b635. Both trees hold the same
-circuit, with the split Krummenacher pair. The figures below come from the records that each row
-names.
+circuit, with the split Krummenacher pair. The CI run of f4a984a holds the model bench's fix of
+c3d6902, so its model population takes the model's S-curve width on every decision. Its other
+rows equal those of the CI run of ce0331f that the rest of this page cites. The figures below
+come from the records that each row names.
 
 .. list-table::
    :header-rows: 1
