@@ -306,7 +306,7 @@ On a fresh machine, from the project's root:
    * - ``make island-trim``
      - runs the island's search in Verilator through d_cosim on the extracted island at tt, the four pixels in turn, and records the four codes against a threshold sweep in doc/records/island_trim.rst (a record; ngspice's vlnggen builds the library)
    * - ``make scurve``
-     - runs the scurve bench at every corner with noise-hit counts at 2.5 and 3 ENC, and the model bench at the same corners, and records the widths, offsets and counts beside the model's in doc/records/scurve.rst with the datasheet's S-curve and noise-hit plots (377 CPU-minutes in the workers of the run on 2bc52bd); ``make scurve SCURVE_CORNERS="tt ss_hot"`` runs some corners, and the record names those it left out
+     - runs the scurve bench at every corner with noise-hit counts at 2.5 and 3 ENC, and the model bench at the same corners, and records the widths, offsets and counts beside the model's in doc/records/scurve.rst with the datasheet's S-curve and noise-hit plots (377 CPU-minutes in the workers of the run on 2bc52bd at five corners, 70 at tt and ss_hot on 815af00); ``make scurve SCURVE_CORNERS="tt ss_hot"`` runs some corners, and the record names those it left out
    * - ``make holes``
      - runs the hole-mode rows that do not fit in CI's time, with POL high: trim_mc over CI's 30 seeds at tt at hole mode's rule, the island's row at every corner, and the headroom bench at ss_cold, and records them in doc/records/holes.rst (about 2 CPU-hours)
    * - ``make behavioural``

@@ -715,8 +715,8 @@ Review of the tester's noise
 A tester sees a pixel's noise as the width of its S-curve and as hits with no charge, both
 through the discriminator's large-signal decision. R61 and V3 to V6 of the plan are taken into
 the design as below, and N1 to N4 were met on the way. The figures come from ``make scurve`` on
-2bc52bd (doc/records/scurve.rst: 1400 injections at every corner on six workers, the model bench beside
-it), from two earlier ``signoff sim`` runs of the scurve bench at tt with 1300 injections on
+2bc52bd, before hole mode's split (1400 injections at every corner on six workers, the model bench
+beside it; doc/records/scurve.rst now holds the run on the split at tt and ss_hot), from two earlier ``signoff sim`` runs of the scurve bench at tt with 1300 injections on
 eight workers on the working tree that became f9a6a6d, and from the probes named in each entry,
 all on the channel with every drawn block extracted. Every noise figure is an estimate from
 .noise.
