@@ -51,12 +51,12 @@ Krummenacher tail instead of half, so M1 idles at a quarter of the tail while ho
 three quarters. Against the CI run of 87ccd2f, hole mode's ENC fell from 178.1 to 153.6 h+, its
 ToT from 191.0 to 183.6 ns with IB_DISC back at the electrons' 52 nA (from 62 nA), its CSA phase
 margin rose from 61.4 to 68.9 deg and its power fell from 8.71 to 8.45 uW. What it gave up: the
-walk at ss_cold rose from 60.2 to 73.8 ns with the lower IB_DISC, the return rings harder (31.8
-against 28.9 % at ff_cold, and 401 against 369 ns of double-pulse resolution), and leakage into
-IN is compensated up to M1's idle current, 6.3 to 6.5 nA over the corners, instead of 13 nA. Electron mode keeps
-its circuit and its ENC, ToT, phase margins and power within 0.2 %. The spreads moved in both
-modes because the added devices change every mismatch sample's draw (doc/design_review.rst, Hole
-mode's split).
+walk at ss_cold rose from 60.2 to 73.8 ns (the split and the lower IB_DISC were not run apart),
+the return rings harder (31.8 against 28.9 % at ff_cold, and 401 against 369 ns of double-pulse
+resolution), and leakage into IN is compensated up to M1's idle current, 6.3 to 6.5 nA over the
+corners, instead of 13 nA. Electron mode keeps its circuit and its ENC, ToT, phase margins and
+power within 0.2 %. The spreads moved in both modes because the added devices change every
+mismatch sample's draw (doc/design_review.rst, Hole mode's split).
 
 ## Folders
 
