@@ -725,7 +725,8 @@ The curves show electron mode, and the rate and loop-gain plots both modes.
    The drawn preamplifier, made by layout/render_png.py from layout/egrix_preamp.py.
 
 The ToT, noise, DAC, threshold and loop-gain plots come from ``make datasheet`` on the tree of
-457926a, which runs the model bench and benches/datasheet.py at tt and the stability bench at
+081a8c3 (the threshold plot's population with the model's S-curve width, the others equal to those
+of 457926a), which runs the model bench and benches/datasheet.py at tt and the stability bench at
 ff_hot in both modes with ``signoff sim`` on the channel with every drawn block extracted, and
 draws them with records/datasheet_plots.py and records/loop_gain_plot.py. The S-curve and
 noise-hit plots come from ``make scurve`` on 815af00 at tt and ss_hot, on the split, and the rate
