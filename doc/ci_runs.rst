@@ -1,16 +1,20 @@
 CI runs and CPU time
 ====================
 
-The ``bash .ci/run`` of f4a984a (the model bench's population given its S-curve width again, and
-records and documents, since ce0331f), on a clean clone with ``env -i`` and an empty HOME, ended
-with all seven ``signoff run`` commands SIGNOFF PASS and 490 tests in 32 min 16 s of wall, with a
-memory peak of 14.6 GB. The model bench of the S-curve record ran beside it on two workers for
-its first 15 minutes. Every row of its values.csv files equals that of the run of ce0331f but
-noise_hits, whose model population now takes the S-curve width of 152 e- at tt where the run of
-ce0331f took 1 e-. The benches took 219.4 CPU-minutes in electron mode and 27.2 in hole mode
-(``make cpu-table``). Most benches took a third to a half more CPU than in the run of 3506c57
-(the model bench 42.9 against 27.4 minutes, trim_mc 33.4 against 22.4, the island 21.7 against
-14.4); this run shared the machine, and no run of the split was made on a quiet one:
+The ``bash .ci/run`` of d2004ed (records and documents since f4a984a), on a clean clone with
+``env -i`` and an empty HOME and nothing else running, ended with all seven ``signoff run``
+commands SIGNOFF PASS and 490 tests in 28 min 55 s of wall, with a memory peak of 14.0 GB. Every
+row of its values.csv files equals that of the run of f4a984a. The benches took 208.4 CPU-minutes
+in electron mode and 25.0 in hole mode (``make cpu-table``), against 152.1 and 24.0 in the run of
+3506c57 before the split. The discriminator's own walk bench, whose circuit did not change, took
+9.1 against 7.8 minutes, 17 % more, so part of the rise is the machine's. The model bench took
+44.6 against 27.4 minutes. At tt its stage times give 116 s of CPU to the stage that loads the
+channel again with POL high and takes the hole-mode baseline parts of the offset, one operating
+point for each device of the preamplifier, the bias block and the injection switch, and 92 s to
+the hole-mode threshold slope against 36 s to the electrons'.
+trim_mc took 30.1 against 22.4 minutes and the island 20.0 against 14.4; where the rest of their
+rise comes from (the added devices, or the third stack's inner nodes, which float with
+electrons) was not looked into.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +29,7 @@ ce0331f took 1 e-. The benches took 219.4 CPU-minutes in electron mode and 27.2 
      - startup
      - electrons
      - 5
-     - 2.5
+     - 2.4
      - process CPU
    * - disc
      - walk
@@ -37,37 +41,37 @@ ce0331f took 1 e-. The benches took 219.4 CPU-minutes in electron mode and 27.2 
      - channel
      - electrons
      - 5
-     - 6.3
+     - 6.1
      - process CPU
    * - egrix
      - channel
      - holes
      - 5
-     - 5.9
+     - 4.7
      - process CPU
    * - egrix
      - cosim
      - electrons
+     - 1
+     - 2.7
+     - process CPU
+   * - egrix
+     - cosim
+     - holes
      - 1
      - 2.9
      - process CPU
    * - egrix
-     - cosim
-     - holes
-     - 1
-     - 3.0
-     - process CPU
-   * - egrix
      - damping
      - electrons
      - 5
-     - 1.9
+     - 2.1
      - process CPU
    * - egrix
      - damping
      - holes
      - 5
-     - 2.4
+     - 2.5
      - process CPU
    * - egrix
      - flow
@@ -79,43 +83,43 @@ ce0331f took 1 e-. The benches took 219.4 CPU-minutes in electron mode and 27.2 
      - leakage
      - electrons
      - 5
-     - 2.9
+     - 2.8
      - process CPU
    * - egrix
      - leakage
      - holes
      - 5
-     - 4.3
+     - 4.6
      - process CPU
    * - egrix
      - model
      - electrons
      - 5
-     - 42.9
+     - 44.6
      - process CPU
    * - egrix
      - noise
      - electrons
      - 5
-     - 3.0
+     - 2.9
      - wall
    * - egrix
      - noise
      - holes
      - 5
-     - 2.2
+     - 1.8
      - wall
    * - egrix
      - power
      - electrons
      - 1
-     - 0.2
+     - 0.3
      - wall
    * - egrix
      - power
      - holes
      - 1
-     - 0.1
+     - 0.2
      - wall
    * - egrix
      - pulses
@@ -133,43 +137,43 @@ ce0331f took 1 e-. The benches took 219.4 CPU-minutes in electron mode and 27.2 
      - scurve
      - electrons
      - 1
-     - 27.1
+     - 28.2
      - process CPU
    * - egrix
      - stability
      - electrons
      - 5
-     - 0.6
+     - 0.5
      - wall
    * - egrix
      - stability
      - holes
      - 5
-     - 0.7
+     - 0.5
      - wall
    * - egrix
      - tail
      - electrons
      - 5
-     - 1.0
+     - 1.1
      - process CPU
    * - egrix
      - tot
      - electrons
      - 5
-     - 5.3
+     - 5.6
      - process CPU
    * - egrix
      - tot
      - holes
      - 5
-     - 4.3
+     - 4.2
      - process CPU
    * - egrix
      - trim_mc
      - electrons
      - 30
-     - 33.4
+     - 30.1
      - process CPU
    * - egrix
      - walk
@@ -181,7 +185,7 @@ ce0331f took 1 e-. The benches took 219.4 CPU-minutes in electron mode and 27.2 
      - walk
      - holes
      - 5
-     - 4.4
+     - 3.6
      - process CPU
    * - inject
      - inject
@@ -193,32 +197,42 @@ ce0331f took 1 e-. The benches took 219.4 CPU-minutes in electron mode and 27.2 
      - island
      - electrons
      - 5
-     - 21.7
+     - 20.0
      - process CPU
    * - preamp
      - noise
      - electrons
      - 5
-     - 42.2
+     - 33.8
      - wall
    * - trimdac
      - steps
      - electrons
      - 35
-     - 0.6
+     - 0.5
      - process CPU
    * - all
      - all
      - electrons
      - 
-     - 219.4
+     - 208.4
      - 
    * - all
      - all
      - holes
      - 
-     - 27.2
+     - 25.0
      - 
+
+The ``bash .ci/run`` of f4a984a (the model bench's population given its S-curve width again, and
+records and documents, since ce0331f), on a clean clone with ``env -i`` and an empty HOME, ended
+with all seven ``signoff run`` commands SIGNOFF PASS and 490 tests in 32 min 16 s of wall, with a
+memory peak of 14.6 GB. The model bench of the S-curve record ran beside it on two workers for
+its first 15 minutes. Every row of its values.csv files equals that of the run of ce0331f but
+noise_hits, whose model population now takes the S-curve width of 152 e- at tt where the run of
+ce0331f took 1 e-. The benches took 219.4 CPU-minutes in electron mode and 27.2 in hole mode
+(``make cpu-table``).
+
 
 The ``bash .ci/run`` of ce0331f, after hole mode's split of the Krummenacher pair (LO's load
 as three quarter-tail stacks, the third added by POL, and hole mode's IB_DISC at 52 nA), on a
