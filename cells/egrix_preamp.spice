@@ -2,7 +2,7 @@
 
 * INPUT AND REGULATED CASCODE
 XMinput input_drain IN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 3.1 uA at the edge of weak inversion, 70 uS at tt
-XMcascode OUT BI input_drain VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; narrow to keep OUT light (66 deg of CSA phase margin at ff_hot extracted), wide enough to lower BO
+XMcascode OUT BI input_drain VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; narrow to keep OUT light (63.3 deg of CSA phase margin at ff_hot extracted), wide enough to lower BO
 XMbooster BO input_drain VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for a low input drain, so BO leaves its load 59 mV above Vdsat at ss_cold, with 55 deg of booster phase margin at ff_cold extracted
 XMbooster_load BO PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -42,14 +42,14 @@ XMload_sink PB_LOAD NB_LOAD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=
 XCload VDD PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.0 pF at tt
 
 * CAPACITORS
-XCf IN FB sky130_fd_pr__cap_mim_m3_1 W=1.65 L=1.65 ; 6.5 fF at tt, the smallest that keeps 65 deg at ff_hot
+XCf IN FB sky130_fd_pr__cap_mim_m3_1 W=1.65 L=1.65 ; 6.5 fF at tt, the smallest that keeps 63 deg at ff_hot (63.3 deg extracted)
 XCinj IN CAL sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XCshape OUT VSS sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; 10 fF, slows the rise so the noise bandwidth falls faster than the peak
 
 * KRUMMENACHER FEEDBACK
 XM1 IN VREF_KRUM tail VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 LO FB tail VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtail1 tail NB_KRUM tail_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one NB_KRUM unit is two in series, wide for the ratio to the half current
+XMtail1 tail NB_KRUM tail_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one NB_KRUM unit is two in series, wide for the ratio to LO's quarter stacks
 XMtail2 tail_stack NB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SLOW LEAKAGE LOOP

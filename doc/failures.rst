@@ -1017,3 +1017,27 @@ this netlist, and that pixel is its worst (-19.9 mV). The seeds were kept. The t
 its record when signoff's run ends with a row missed, the record counts the pixels beyond code 12,
 and the target then fails with signoff's status. The row stands in signoff/pending
 (dispersion_range).
+
+The noise shares on the split's extracted preamplifier
+------------------------------------------------------
+
+With LO's load drawn as three equal stacks, the noise bench's post step stopped at ss_hot with
+"drawn device X3 ... matches no schematic device", so the enc rows had no value, although the
+deck had printed ENC (``signoff sim`` on 1c2b249, extracted). LVS cannot tell equal parallel
+stacks apart, so the extracted netlist leaves their inner nets unnamed, and the mapping matched
+devices by net names. Nets that only one of the two netlists names are now inner nets, so the
+devices of equal stacks match as a set (egrix/noise.py, map_roles), with a test of two such
+stacks and of a device drawn on the wrong net.
+
+The model population without its decision noise
+-----------------------------------------------
+
+The loop that takes hole mode's baseline parts of the offset in the model bench unpacked each
+device's width into the name that held the S-curve width, so the bench's model population took
+a width of 1 e- instead of about 152 e- at tt (the chip's rule took it too, but its IB_TRIM came
+out the same in both runs below). The rows that read the population were met all the same: in the
+CI run of ce0331f the trimmed spread with decision noise equalled the noise-free one (30.3 e- at
+tt) and the noise-hit rates were low by 4 to 8 %. The loop
+now discards the width it does not use (c3d6902), and in the CI run of f4a984a every row equals
+ce0331f's but noise_hits, and the trimmed spread with decision noise is 32.0 e- at tt and 40.1 e-
+at ss_cold. The datasheet's threshold plot was made again.
