@@ -35,8 +35,8 @@ PULSE = 6000.0
 
 # signal-path devices that carry current at idle and must stay saturated; of a series stack,
 # which acts as one long device, the device at its drain end
-PREAMP = (["xminput", "xmcascode", "xmbooster", "xmbooster_load", "xm1", "xm2", "xmtail1",
-           "xmlo_a1", "xmlo_b1", "xmn", "xmload_diode", "xmload_sink"]
+PREAMP = (["xminput", "xmcascode", "xmbooster", "xmbooster_load", "xm1", "xm2", "xmtail_cascode",
+           "xmtail1", "xmlo_a1", "xmlo_b1", "xmn", "xmload_diode", "xmload_sink"]
           + [f"xmload{unit}" for unit in range(1, 26)])
 # LO's third load unit carries current only with POL high
 HOLE_PREAMP = ["xmlo_c1"]
@@ -125,6 +125,8 @@ TABLE = (("m_n_overdrive", "M_N overdrive |Vgs| - |Vth|", ("extra", "m_n_overdri
          ("m2_margin", "M2 |Vds| - |Vdsat|", ("margin", ("xpreamp", "xm2"))),
          ("m1_margin", "M1 |Vds| - |Vdsat|", ("margin", ("xpreamp", "xm1"))),
          ("tail_margin", "tail |Vds| - |Vdsat|", ("margin", ("xpreamp", "xmtail1"))),
+         ("tail_cascode_margin", "tail cascode |Vds| - |Vdsat|",
+          ("margin", ("xpreamp", "xmtail_cascode"))),
          ("cascode_margin", "input cascode |Vds| - |Vdsat|", ("margin", ("xpreamp", "xmcascode"))))
 
 

@@ -31,6 +31,7 @@ PREAMP_ROLES = {
     "XCshape": REST,
     "XM1": "krum_m1",
     "XM2": "krum_m2",
+    "XMtail_cascode": "krum_tail",
     "XMtail1": "krum_tail",
     "XMtail2": "krum_tail",
     **{f"XMlo_{unit}{n}": REST for unit in "abc" for n in range(1, 5)},
