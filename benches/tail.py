@@ -21,11 +21,12 @@ TAIL = "tail"
 # bias and reference lines, the virtual ground and the nodes that the booster regulates, the
 # slow loop behind C_LP, the injection line, and the tail stack's inner node, which the upper
 # tail device holds from its own drain. Those next to the tail moved less than 2 % of OUT's fall
-# between 80 % and 20 % of the peak at tt, BO the most. A net in neither list stops the bench.
+# between 80 % and 20 % of the peak at tt, BO the most. The tail cascode's source is taken as
+# fixed too, with no measurement of its own movement. A net in neither list stops the bench.
 MOVING = {"out", "fb"}
 FIXED = {"vdd", "vss", "vref_krum", "nb_krum", "nb_load", "pb_krum", "pb_load", "in",
          "input_drain", "bi", "bo", "lo", "li", "half_1", "half_2", "half_3", "cal",
-         "tail_stack"}
+         "tail_stack", "tail_cascode"}
 
 TERMINALS = "dgsb"
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,

@@ -44,6 +44,7 @@ XCload VDD PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=
 * CAPACITORS
 XCf IN FB sky130_fd_pr__cap_mim_m3_1 W=1.65 L=1.65 ; 6.5 fF at tt, the smallest that keeps 63 deg at ff_hot (63.3 deg extracted)
 XCinj IN CAL sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XCshape OUT VSS sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 ; 10 fF, slows the rise so the noise bandwidth falls faster than the peak
 
 * KRUMMENACHER FEEDBACK
 XM1 IN VREF_KRUM tail VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
