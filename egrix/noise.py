@@ -28,7 +28,6 @@ PREAMP_ROLES = {
     "XCload": "loads",
     "XCf": REST,
     "XCinj": REST,
-    "XCshape": REST,
     "XM1": "krum_m1",
     "XM2": "krum_m2",
     "XMtail_cascode": "krum_tail",

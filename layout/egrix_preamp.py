@@ -13,13 +13,13 @@ BOOSTER_LOAD = dict(w=0.5, l=20)              # XMbooster_load, drawn in the loa
 LOAD = dict(w=0.5, l=20, units=25)            # XMload1 to XMload25
 PAIR = dict(w=1, l=2)                         # XM1 and XM2, each
 TAIL = dict(w=1, l=20, units=2)               # XMtail1 and XMtail2 in series
+TAIL_CASCODE = dict(w=6, l=0.5, fingers=6)    # XMtail_cascode
 LO_UNIT = dict(w=1, l=16)                     # XMlo_a1 to XMlo_c4, three stacks of four in series
 SWITCH = dict(w=0.42, l=0.5)                  # XSlo
 MN = dict(w=0.5, l=20)                        # XMN
 CLP = dict(w=20, l=20, units=2)               # XClp1 and XClp2
 CF = dict(w=1.65, l=1.65)                     # XCf
 CINJ = dict(w=1, l=1)                         # XCinj
-CSHAPE = dict(w=2.1, l=2.1)                   # XCshape
 LOAD_DIODE = dict(w=0.5, l=20)                # XMload_diode, drawn in the load sheet
 SINK = dict(w=1, l=20)                        # XMload_sink
 CLOAD = dict(w=12, l=12)                      # XCload
@@ -76,7 +76,29 @@ def draw():
         m1((row.gate_centre(g), gy), (tie, gy), (tie, end))
     for x in (a[0], a[1], b[0]):
         m1((x, tail_bar), (x, vref_row.bottom))
-    m1((a[0], tail_bar), (tail.strips[-1], tail_bar), (tail.strips[-1], tail.top))
+    m1((a[0], tail_bar), (b[0], tail_bar))
+
+    # TAIL CASCODE left of the pair, drains up and over to the dummy's strip on the tail, sources
+    # down to a bar from the stack's drain, gates on NB_KRUM through the tail's own strap
+    fingers = TAIL_CASCODE["fingers"]
+    cascode_length = fingers * TAIL_CASCODE["l"] + (fingers + 1) * STRIP
+    tail_cascode = Mos(c, "n", vref_row.x - 0.4 - cascode_length, 4.5, TAIL_CASCODE["w"] / fingers,
+                       TAIL_CASCODE["l"], fingers)
+    c.box("nsdm", tail_cascode.right, 4.5 - IMPLANT, vref_row.x, vref_row.top + IMPLANT)
+    drains, sources = tail_cascode.strips[1::2], tail_cascode.strips[0::2]
+    drain_bar = tail_cascode.top + 0.3
+    for x in drains:
+        m1((x, tail_cascode.top), (x, drain_bar))
+    m1((drains[0], drain_bar), (a[0], drain_bar), (a[0], vref_row.top))
+    source_bar = 3.0
+    for x in sources:
+        m1((x, tail_cascode.bottom), (x, source_bar))
+    m1((sources[0], source_bar), (tail.strips[-1], source_bar), (tail.strips[-1], tail.top))
+    cascode_gate = tail_cascode.x - 0.45
+    gate_y = tail_cascode.strap(range(fingers), "bottom", [cascode_gate])
+    strap_y = tail.top + STRAP_GAP + STRAP / 2
+    poly_contact(c, cascode_gate, strap_y)
+    m1((cascode_gate, gate_y), (cascode_gate, strap_y))
     for x in (b[1], b[2]):
         m1((x, fb_row.top), (x, lo_bar))
     in_foot = vref_row.top - 0.16
@@ -164,12 +186,7 @@ def draw():
     vias(c, fb_pad[0], fb_pad[1], "met1", "met3")
     m3(fb_end, (fb_end[0], fb_pad[1]), (fb_x, fb_pad[1]), (fb_x, out_stack))
 
-    # CSHAPE, top plate on OUT, bottom plate on VSS through the booster's right source
-    cshape = (out_x + 0.25 + 1.415, 10.6)
-    vss_cap = mim(c, cshape[0], cshape[1], CSHAPE["w"], CSHAPE["l"], "bottom")
-    vias(c, out_x, out_stack, "met1", "met4")
-    m4((out_x, out_stack), (cshape[0] + 0.075, out_stack))
-    vias(c, booster.strips[2], vss_cap[1], "met1", "met3")
+    vias(c, out_x, out_stack, "met1", "met3")
 
     # C_LP, two halves sharing one gate strap on LO, an n tap along the left
     half = CLP["units"] // 2
