@@ -60,31 +60,39 @@ def draw():
     m1((tail.strips[0], 0.4), (tail.strips[0], tail.bottom))
 
     # KRUMMENACHER PAIR
-    # Dummy, M1, M2 and dummy in one row, each device one finger with its source on the left.
-    # The diffusion breaks after M1's drain so that both keep that orientation. The left dummy
-    # sits on the tail and the right one on LO.
+    # Dummy, M1, M2 and dummy in one row, each device one finger on a diffusion of its own with
+    # its source on the left. The left dummy is tied whole to VSS, so that its gate capacitance
+    # stays off the tail, and the right one to LO.
     pitch = PAIR["l"] + STRIP
-    vref_row = Mos(c, "n", in_x - STRIP / 2 - 2 * pitch, 4.5, PAIR["w"], PAIR["l"], 2)
-    fb_row = Mos(c, "n", vref_row.right + 0.27, 4.5, PAIR["w"], PAIR["l"], 2)
-    c.box("nsdm", vref_row.right, 4.5 - IMPLANT, fb_row.x, fb_row.top + IMPLANT)
+    gap = 0.27
+    vref_row = Mos(c, "n", in_x - STRIP / 2 - pitch, 4.5, PAIR["w"], PAIR["l"], 1)
+    tail_dummy = Mos(c, "n", vref_row.x - gap - pitch - STRIP, 4.5, PAIR["w"], PAIR["l"], 1)
+    fb_row = Mos(c, "n", vref_row.right + gap, 4.5, PAIR["w"], PAIR["l"], 1)
+    lo_dummy = Mos(c, "n", fb_row.right + gap, 4.5, PAIR["w"], PAIR["l"], 1)
+    c.box("nsdm", tail_dummy.right, 4.5 - IMPLANT, lo_dummy.x, lo_dummy.top + IMPLANT)
     a, b = vref_row.strips, fb_row.strips
-    vref = (vref_row.gate_centre(1), vref_row.strap([1], "top", [vref_row.gate_centre(1)]))
+    vref = (vref_row.gate_centre(0), vref_row.strap([0], "top", [vref_row.gate_centre(0)]))
     fb_pad = (fb_row.gate_centre(0), fb_row.strap([0], "bottom", [fb_row.gate_centre(0)]))
     tail_bar, lo_bar = 3.6, 6.6
-    for row, g, tie, end in ((vref_row, 0, a[0], tail_bar), (fb_row, 1, b[2], lo_bar)):
-        gy = row.strap([g], "top", [row.gate_centre(g)])
-        m1((row.gate_centre(g), gy), (tie, gy), (tie, end))
-    for x in (a[0], a[1], b[0]):
+    gy = lo_dummy.strap([0], "top", [lo_dummy.gate_centre(0)])
+    m1((lo_dummy.gate_centre(0), gy), (lo_dummy.strips[1], gy), (lo_dummy.strips[1], lo_bar))
+    vss_gate = (tail_dummy.gate_centre(0), tail_dummy.strap([0], "bottom", [tail_dummy.gate_centre(0)]))
+    m1((tail_dummy.strips[0], tail_dummy.bottom), (tail_dummy.strips[0], vss_gate[1]),
+       (tail_dummy.strips[1], vss_gate[1]), (tail_dummy.strips[1], tail_dummy.bottom))
+    vias(c, vss_gate[0], vss_gate[1], "met1", "met2")
+    vias(c, vss_gate[0], 0.4, "met1", "met2")
+    m2(vss_gate, (vss_gate[0], 0.4))
+    for x in (a[0], b[0]):
         m1((x, tail_bar), (x, vref_row.bottom))
     m1((a[0], tail_bar), (b[0], tail_bar))
 
-    # TAIL CASCODE left of the pair, drains up and over to the dummy's strip on the tail, sources
-    # down to a bar from the stack's drain, gates on NB_KRUM through the tail's own strap
+    # TAIL CASCODE left of the pair, drains up and over to M1's source, sources down to a bar
+    # from the stack's drain, gates on NB_KRUM at the tail's own pad
     fingers = TAIL_CASCODE["fingers"]
     cascode_length = fingers * TAIL_CASCODE["l"] + (fingers + 1) * STRIP
-    tail_cascode = Mos(c, "n", vref_row.x - 0.4 - cascode_length, 4.5, TAIL_CASCODE["w"] / fingers,
+    tail_cascode = Mos(c, "n", tail_dummy.x - 0.4 - cascode_length, 4.5, TAIL_CASCODE["w"] / fingers,
                        TAIL_CASCODE["l"], fingers)
-    c.box("nsdm", tail_cascode.right, 4.5 - IMPLANT, vref_row.x, vref_row.top + IMPLANT)
+    c.box("nsdm", tail_cascode.right, 4.5 - IMPLANT, tail_dummy.x, tail_dummy.top + IMPLANT)
     drains, sources = tail_cascode.strips[1::2], tail_cascode.strips[0::2]
     drain_bar = tail_cascode.top + 0.3
     for x in drains:
@@ -94,12 +102,9 @@ def draw():
     for x in sources:
         m1((x, tail_cascode.bottom), (x, source_bar))
     m1((sources[0], source_bar), (tail.strips[-1], source_bar), (tail.strips[-1], tail.top))
-    cascode_gate = tail_cascode.x - 0.45
-    gate_y = tail_cascode.strap(range(fingers), "bottom", [cascode_gate])
-    strap_y = tail.top + STRAP_GAP + STRAP / 2
-    poly_contact(c, cascode_gate, strap_y)
-    m1((cascode_gate, gate_y), (cascode_gate, strap_y))
-    for x in (b[1], b[2]):
+    gate_y = tail_cascode.strap(range(fingers), "bottom", [nb_krum[0]])
+    m1((nb_krum[0], gate_y), nb_krum)
+    for x in (b[1], lo_dummy.strips[0], lo_dummy.strips[1]):
         m1((x, fb_row.top), (x, lo_bar))
     in_foot = vref_row.top - 0.16
 
@@ -108,7 +113,7 @@ def draw():
     in_pad = (in_x, input_device.strap(range(INPUT["fingers"]), "bottom", [in_x]))
 
     # CASCODE AND BOOSTER
-    cascode = Mos(c, "n", fb_row.right + 0.65, 4.5, CASCODE["w"] / CASCODE["fingers"], CASCODE["l"],
+    cascode = Mos(c, "n", lo_dummy.right + 0.65, 4.5, CASCODE["w"] / CASCODE["fingers"], CASCODE["l"],
                   CASCODE["fingers"])
     bi = (cascode.right + 0.35, cascode.strap(range(CASCODE["fingers"]), "bottom", [cascode.right + 0.35]))
     booster = Mos(c, "n", bi[0] + 0.68, 4.5, BOOSTER["w"] / BOOSTER["fingers"], BOOSTER["l"], BOOSTER["fingers"])
@@ -251,7 +256,7 @@ def draw():
     # LO riser from the pair to C_LP, on past CLOAD to the array's track and the switch
     lo_riser = 27.0
     lo_turn = top_tap + 0.75
-    c.box("met1", lo_x - 0.16, lo_bar - 0.14, b[2] + 0.13, lo_bar + 0.14)
+    c.box("met1", lo_x - 0.16, lo_bar - 0.14, lo_dummy.strips[1] + 0.13, lo_bar + 0.14)
     vias(c, lo_x, lo_bar, "met1", "met2")
     vias(c, lo_pad[0], lo_pad[1], "met1", "met2")
     m2((lo_x, lo_bar), lo_pad, (lo_riser, lo_pad[1]), (lo_riser, lo_turn), (lo_track, lo_turn),
