@@ -100,7 +100,7 @@ def net_class(net):
 
 
 def tail_devices(devices):
-    """The tail's devices by their role: the tail device, M1, M2 and the dummies."""
+    """The tail's devices by their role: the tail device's fingers, M1, M2 and the dummies."""
     roles = {"tail": [], "m1": [], "m2": [], "dummy": []}
     for device in devices:
         name, nets, model, parameters = device
@@ -125,7 +125,9 @@ def tail_devices(devices):
             roles["m2"].append(device)
         else:
             raise measure.MeasureError(f"{name} on the tail has its gate on {gate}")
-    for role in ("tail", "m1", "m2"):
+    if not roles["tail"]:
+        raise measure.MeasureError("no tail device on the tail")
+    for role in ("m1", "m2"):
         if len(roles[role]) != 1:
             raise measure.MeasureError(f"{len(roles[role])} candidates for {role} on the tail")
     return roles
@@ -326,7 +328,8 @@ def main():
         figures["c_added_ff"] = channel.budget["extra_tail"]
     moving = sum(figures.values())
     gate_source = device_sum("m2", ("coupling",))
-    current = abs(parts["tail"][0]["id"])
+    # the cascode's fingers carry the tail current between them
+    current = sum(abs(part["id"]) for part in parts["tail"])
     for name, farads in figures.items():
         emit(name, farads * 1e15)
     emit("c_moving_ff", moving * 1e15)
@@ -336,7 +339,7 @@ def main():
 
     # RETURN AFTER 6000 e-
     currents = {role: f"@m.{INSTANCE}.{found[0][0]}.m{found[0][2]}[id]"
-                for role, found in roles.items() if role != "dummy"}
+                for role, found in roles.items() if role not in ("dummy", "tail")}
     channel.spice.command("save " + " ".join(currents.values()))
     wave = channel.hit_at(CHARGE, stop=STEP_TIME + RECORD)
     for role, vector in currents.items():
