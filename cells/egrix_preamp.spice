@@ -50,7 +50,7 @@ XM1 IN VREF_KRUM tail VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.5
 XM2 LO FB tail VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The cascode's gate is on NB_KRUM, so it costs no current, and the tail node carries its small
 * drain in place of the upper tail device's.
-XMtail_cascode tail NB_KRUM tail_cascode VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=0.87 as=1.16 pd=7.74 ps=10.32 ; six fingers, wide for a low Vgs, so the tail source below keeps its Vds
+XMtail_cascode tail NB_KRUM tail_cascode VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; four fingers, wide for a low Vgs, so the tail source below keeps its Vds
 XMtail1 tail_cascode NB_KRUM tail_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one NB_KRUM unit is two in series, wide for the ratio to LO's quarter stacks
 XMtail2 tail_stack NB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
