@@ -42,7 +42,7 @@ XMload_sink PB_LOAD NB_LOAD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=
 XCload VDD PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.0 pF at tt
 
 * CAPACITORS
-XCf IN FB sky130_fd_pr__cap_mim_m3_1 W=1.65 L=1.65 ; 6.5 fF at tt, the smallest that keeps 63 deg at ff_hot (63.3 deg extracted)
+XCf IN FB sky130_fd_pr__cap_mim_m3_1 W=1.79 L=1.79 ; 7.5 fF at tt, for the return's damping
 XCinj IN CAL sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 
 * KRUMMENACHER FEEDBACK
@@ -50,7 +50,7 @@ XM1 IN VREF_KRUM tail VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.5
 XM2 LO FB tail VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The cascode's gate is on NB_KRUM, so it costs no current, and the tail node carries its small
 * drain in place of the upper tail device's.
-XMtail_cascode tail NB_KRUM tail_cascode VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; four fingers, wide for a low Vgs, so the tail source below keeps its Vds
+XMtail_cascode tail NB_KRUM tail_cascode VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=0.87 as=1.16 pd=7.74 ps=10.32 ; six fingers, wide for a low Vgs, so the tail source below keeps its Vds
 XMtail1 tail_cascode NB_KRUM tail_stack VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one NB_KRUM unit is two in series, wide for the ratio to LO's quarter stacks
 XMtail2 tail_stack NB_KRUM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

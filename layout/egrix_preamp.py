@@ -13,12 +13,12 @@ BOOSTER_LOAD = dict(w=0.5, l=20)              # XMbooster_load, drawn in the loa
 LOAD = dict(w=0.5, l=20, units=25)            # XMload1 to XMload25
 PAIR = dict(w=1, l=2)                         # XM1 and XM2, each
 TAIL = dict(w=1, l=20, units=2)               # XMtail1 and XMtail2 in series
-TAIL_CASCODE = dict(w=4, l=0.5, fingers=4)    # XMtail_cascode
+TAIL_CASCODE = dict(w=6, l=0.5, fingers=6)    # XMtail_cascode
 LO_UNIT = dict(w=1, l=16)                     # XMlo_a1 to XMlo_c4, three stacks of four in series
 SWITCH = dict(w=0.42, l=0.5)                  # XSlo
 MN = dict(w=0.5, l=20)                        # XMN
 CLP = dict(w=20, l=20, units=2)               # XClp1 and XClp2
-CF = dict(w=1.65, l=1.65)                     # XCf
+CF = dict(w=1.79, l=1.79)                     # XCf
 CINJ = dict(w=1, l=1)                         # XCinj
 LOAD_DIODE = dict(w=0.5, l=20)                # XMload_diode, drawn in the load sheet
 SINK = dict(w=1, l=20)                        # XMload_sink
