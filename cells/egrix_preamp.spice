@@ -42,7 +42,7 @@ XMload_sink PB_LOAD NB_LOAD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=
 XCload VDD PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.0 pF at tt
 
 * CAPACITORS
-XCf IN FB sky130_fd_pr__cap_mim_m3_1 W=1.79 L=1.79 ; 7.5 fF at tt, for the return's damping
+XCf IN FB sky130_fd_pr__cap_mim_m3_1 W=1.73 L=1.73 ; 7.0 fF at tt, larger for the return's damping, as far as ToT at ss_cold allows
 XCinj IN CAL sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 
 * KRUMMENACHER FEEDBACK

@@ -18,7 +18,7 @@ LO_UNIT = dict(w=1, l=16)                     # XMlo_a1 to XMlo_c4, three stacks
 SWITCH = dict(w=0.42, l=0.5)                  # XSlo
 MN = dict(w=0.5, l=20)                        # XMN
 CLP = dict(w=20, l=20, units=2)               # XClp1 and XClp2
-CF = dict(w=1.79, l=1.79)                     # XCf
+CF = dict(w=1.73, l=1.73)                     # XCf
 CINJ = dict(w=1, l=1)                         # XCinj
 LOAD_DIODE = dict(w=0.5, l=20)                # XMload_diode, drawn in the load sheet
 SINK = dict(w=1, l=20)                        # XMload_sink
