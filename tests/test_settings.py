@@ -212,7 +212,7 @@ def python_side(path):
 
 @pytest.mark.parametrize("old, new, mode, setting, value", [
     ("ib_trim_ceiling_holes=11n", "ib_trim_ceiling_holes=13n", "holes", "ib_trim_ceiling", 13e-9),
-    ("vref_krum_electrons=0.72", "vref_krum_electrons=0.70", "electrons", "vref_krum", 0.70),
+    ("vref_krum_electrons=0.87", "vref_krum_electrons=0.85", "electrons", "vref_krum", 0.85),
 ])
 def test_one_setting_changed(tmp_path, old, new, mode, setting, value):
     original = open(os.path.join(FIXTURE, "tester.spice")).read()
