@@ -98,8 +98,8 @@ def draw_pixel(layout, pixel):
     inject = place(layout, pixel, "egrix_inject", (0, False), preamp.pin("CAL")[0] - 5.81, 78.0)
 
     # PREAMPLIFIER LOOPS, drawn open in the block and closed here
-    x1, y1 = preamp.at(28.335, 10.75)
-    x2, y2 = preamp.at(29.47, 11.15)
+    x1, y1 = preamp.at(28.895, 10.75)
+    x2, y2 = preamp.at(30.03, 11.15)
     c.box("met3", x1, y1, x2, y2)
     bo, bi = preamp.pin("BO"), preamp.pin("BI")
     vias(c, *bo, "met1", "met2")
@@ -113,7 +113,7 @@ def draw_pixel(layout, pixel):
     # end to its polarity exchange
     # A first route along the bump pad's edge added 0.53 fF between IN and OUT, 8 % of Cf.
     out, disc_out = preamp.pin("OUT"), disc.pin("OUT")
-    turn, edge = preamp.at(29.22, 4.0), (preamp.box.right + 0.33, 0)
+    turn, edge = preamp.at(29.78, 4.0), (preamp.box.right + 0.33, 0)
     vias(c, disc_out[0], disc_out[1], "met3", "met4")
     m4(out, turn, (edge[0], turn[1]), (edge[0], disc_out[1]), disc_out)
 

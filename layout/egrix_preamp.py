@@ -191,7 +191,8 @@ def draw():
     vias(c, fb_pad[0], fb_pad[1], "met1", "met3")
     m3(fb_end, (fb_end[0], fb_pad[1]), (fb_x, fb_pad[1]), (fb_x, out_stack))
 
-    vias(c, out_x, out_stack, "met1", "met3")
+    # OUT leaves the block on met4, which the island routes round the pair
+    vias(c, out_x, out_stack, "met1", "met4")
 
     # C_LP, two halves sharing one gate strap on LO, an n tap along the left
     half = CLP["units"] // 2
