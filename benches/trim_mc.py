@@ -24,7 +24,7 @@ IB_TRIM = 9.76e-9
 SEARCH_LSB = 116.60
 # the same rule applied to the population in hole mode
 HOLE_IB_TRIM = 9.68e-9
-HOLE_SEARCH_LSB = 103.21
+HOLE_SEARCH_LSB = 116.87
 
 
 def same_draw(reference, values, stage):

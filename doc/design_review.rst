@@ -1874,3 +1874,244 @@ benches is centred on OUT's baseline, which the channel reads at rest before it 
 stays an error. The power deck sets VTH 40 mV from the measured baseline, and the tester's idle
 VTH with holes is 0.765 V, 20 mV below the baseline. VREF_KRUM stays at 0.74 V with holes, which
 the headroom table holds at ss_cold.
+
+Electron mode's return
+----------------------
+
+With electrons the OUT-gated M2 carries the tail through the pulse, so the tail node rides OUT
+and its capacitance sets how the return ends (R63), and the network's own damping is about 0.5
+(R68). We tried the plan's three candidates on the schematic first (a complementary PMOS pair
+behind NMOS followers, a cascode under the tail, an unbalanced pair), judged at ff_cold for the
+return, ff_hot and ff_cold for the CSA phase margin and ss_hot for ToT and ENC. The cascode was
+the one kept. It was then drawn and tried on the extracted preamplifier, where the return is
+much worse than on the schematic: today's circuit undershoots 41.8 % after 1500 e- at ff_cold
+extracted against 32.0 % on the schematic, and 8 fF added on the schematic's tail gives 44.6 %,
+so most of the difference is the drawn tail's dummy and wiring. Every choice after the first cut
+was therefore made on the extracted preamplifier, with ``signoff sim`` of one bench at one
+corner and the budget's levers as bench parameters.
+
+The circuit kept:
+
+- **A cascode under the tail.** XMtail_cascode, W6 L0.5 in six fingers, sits between the tail
+  node and the upper tail device, with its gate on NB_KRUM. It costs no current and no bias
+  line. A wide device takes a small Vgs, so the two tail units below it keep their Vds. The tail
+  node now carries the cascode's drain (1.7 fF) in place of the upper tail device's 12.7 fF.
+- **The pair's dummies on diffusions of their own.** The dummy beside M1 shared M1's source
+  diffusion with every terminal on the tail (3.9 fF). Each dummy now stands on its own
+  diffusion, M1's tied whole to VSS and M2's to LO, so M1 and M2 both have a diffusion break on
+  each side.
+- **XCshape removed.** OUT is about 10 fF lighter, and the shaping pole stays in the loop (K1).
+- **Cf 1.73 um** (7.0 fF at tt, from 6.5 fF). The return's damping rises with the square root of
+  Cf over the tail's capacitance, and ToT at ss_cold sets how far Cf may go (below).
+- **Tester settings.** VREF_KRUM 0.87 V with electrons and 0.88 V with holes (from 0.72 and 0.74
+  V), VTH idle 0.89 and 0.905 V, IB_DISC 57 nA with electrons (52 before), and the electrons'
+  IB_TRIM ceiling 11 nA (9.5 before). IB_KRUM stays 24 and 26 nA.
+
+The tail bench at tt gives a moving capacitance of 13.0 fF (26 to 28 fF before): the cascode
+1.7 fF, M1 4.2 fF, M2 0.8 fF, junctions 3.4 fF and wiring 3.0 fF. tail_slew_ratio is 0.76.
+
+Candidates on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All on the schematic, with today's tester settings unless the row says otherwise. Undershoot is
+after 1500 and 6000 carriers, the second lobe after 6000, both at ff_cold. The phase margin is at
+ff_hot and ff_cold, ToT at ss_hot and code -15, ENC at ss_hot. Cells left blank were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 8 12 10 10 10 10
+
+   * - Candidate
+     - Undershoot, e- (%)
+     - Lobe, e- (%)
+     - Phase margin, e- (deg)
+     - ToT, e- (ns)
+     - ENC, e-
+     - Phase margin, h+ (deg)
+     - ENC, h+
+   * - Today's circuit
+     - 32.0 / 23.0
+     - 23.8
+     - 59.7 / 62.9
+     - 168.3
+     - 168.7
+     - 63.6 / 65.6
+     - 148.8
+   * - (a) PMOS pair W2 L2 behind W2 L2 NMOS followers, p = 1/3, M_Np W0.5 L20
+     - 41.6 / 29.3
+     - 70.9
+     - 86.9 / 87.2
+     - 287.2
+     - 164.5
+     - 57.8 / 58.8
+     -
+   * - (a) with M_Np W2 L20 and IB_KRUM +12 nA
+     - 56.6 / 40.0
+     - 122.5
+     - 85.1
+     - 212.8
+     - 178.0
+     -
+     -
+   * - (a) with the PMOS tail's stacks behind a W0.5 L10 cascode
+     - 33.9 / 25.4
+     - 47.1
+     - 83.9
+     - 293.5
+     - 159.5
+     -
+     -
+   * - (a) with p = 1/8 and IB_KRUM 48 nA
+     - 58.2 / 67.8
+     - 104.6
+     -
+     - 198.8
+     -
+     -
+     -
+   * - (b) tail cascode W2 L0.5, gate on NB_KRUM
+     - 20.9 / -
+     - 9.2
+     - 58.5 / 58.8
+     - 177.6
+     - 161.6
+     - 64.0 / 64.7
+     - 145.1
+   * - (b) the same without XCshape
+     - 18.1 / -
+     - 5.1
+     - 62.4 / 62.8
+     - 177.4
+     - 167.1
+     - 68.5 / 69.2
+     - 151.7
+   * - (c) p = 3/4
+     - 18.1 / 31.2
+     - 0.6
+     - 66.6 / 69.0
+     - 161.2
+     - 187.8
+     - 63.6 / 65.6
+     - 148.8
+   * - (c) p = 2/3, IB_KRUM -7 nA
+     - 15.4 / 19.9
+     - 0.4
+     - 69.8 / 71.9
+     - 201.7
+     - 172.1
+     -
+     -
+   * - (c) p = 2/3, IB_KRUM -5.8 nA
+     -
+     -
+     -
+     - 191.3
+     - 173.7
+     -
+     -
+
+The headroom margins of (b) at ss_cold were 12 mV for the cascode and 12 mV for the tail unit
+below it at VREF_KRUM 0.72 V.
+
+What each candidate showed:
+
+- **(a) The complementary pair.** Its followers' outputs sit 0.17 to 0.24 V, so the PMOS pair fits
+  at today's baseline, and the CSA phase margin rises to 84 to 87 deg. But the pair switches
+  softly: the NMOS follower's body effect passes 0.69 of OUT's swing (68 mV of a 99 mV pulse at
+  ff_cold), and the PMOS pair's n is larger, so a 6000 e- pulse never takes the whole tail into
+  M1p and the return runs in the pair's linear range. ToT at ss_hot is 287 ns at today's current
+  and 213 ns at 36 nA. The leakage sink from IN must be an NMOS, and in these models an NMOS in
+  weak inversion makes about 1.8 times 2qI of channel noise at ss_hot, against 0.6 times for a
+  PMOS (single devices at 6 to 14 nA, 1 MHz, by .noise), so M_Np alone is 34 to 38 % of ENC
+  squared. The PMOS tail's three stacks put their drains on the tail node, and the return rang
+  worse than today's (a 71 % lobe). With an ideal current in place of the stacks it fell to 27.0
+  and 17.8 % with a 24.1 % lobe, and behind a cascode to 33.9 and 25.4 %. Followers tied to their
+  own sources, which a deep n-well would allow, gave 256 ns. The candidate was dropped: no
+  setting gave ToT under 200 ns with ENC under 180 e-.
+- **(c) The unbalanced pair.** M1 above half the tail removes the ringing, and ToT follows the
+  discharge, which is M_N's idle current, p I_tail. At equal ToT, p = 2/3 cost about 11 e- of
+  ENC more than p = 1/2 (172.1 against 161 to 168 e-), because the tail's noise reaches IN in
+  proportion to p. It was dropped on ENC.
+- **(b) The cascode.** It removed the upper tail device's drain from the tail node without current
+  or bias, and it was kept. On the schematic alone it missed the phase margin, which the lighter
+  OUT restored, and the headroom at ss_cold, which VREF_KRUM restored.
+
+On the extracted preamplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim`` on the drawn preamplifier, electron mode, with figures at ff_cold for the return
+(ff_hot where it is worse), ff_hot for the margin, and ss_hot and ss_cold for ToT at code -15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 10 10 9
+
+   * - Step
+     - Undershoot (%)
+     - Lobe (%)
+     - Phase margin (deg)
+     - ToT, ss_hot / ss_cold (ns)
+     - ENC (e-)
+   * - Today's circuit, extracted
+     - 41.8 / 42.6
+     - 49.9
+     - 63.3
+     - 179.4 / 157.7
+     - 176.8
+   * - Cascode W6, XCshape removed, VREF_KRUM 0.82 V
+     - 35.5 / 38.7
+     - 39.0
+     - 67.6
+     - 170.1 / -
+     - 176.6
+   * - and the tail's dummy off the tail
+     - 25.9 / 23.2
+     - 21.3
+     - 62.6
+     - 176.6 / -
+     - 174.3
+   * - and 0.8 fF across Cf (a bench capacitor)
+     - 20.7 / 18.6 (ff_hot 20.3 / 22.2)
+     - 13.2
+     - 68.1
+     - 186.9 / 209.6
+     - 176.1
+   * - Cascode W4: ToT rises as the tail lightens
+     - 16.4 / 17.3 (ff_hot)
+     - 8.2
+     - 68.2
+     - 193.4 / -
+     - 175.3
+   * - Cf drawn 1.79 um, VREF_KRUM 0.86 V
+     - 18.2 / 16.9 (ff_hot 18.1 / 19.7)
+     - 10.8
+     - 70.2
+     - 192.8 / 204.7
+     - 177.4
+   * - Cf 1.73 um, VREF_KRUM 0.87 V, IB_DISC 57 nA (kept)
+     - 21.5 / 20.0 (ff_hot 21.2 / 23.1)
+     - 15.6
+     - 67.2
+     - 179.4 / 185.4
+     - 175.4
+
+Two effects set the end point:
+
+- **The damped return slows the discriminator at ss_cold.** Today's return undershoots past the
+  baseline, which gives the discriminator a large overdrive as OUT crosses VTH on its way down.
+  The damped return approaches the baseline slowly, the overdrive stays near the threshold's
+  height, and HIT falls about 130 ns after OUT crosses VTH at ss_cold (60 ns today). ToT at
+  ss_cold went from 157.7 to 204.7 ns with Cf at 1.79 um, over the tot row's limit. It falls with
+  VREF_KRUM (196.1, 189.5 and 184.2 ns at 0.88, 0.90 and 0.92 V with Cf at 1.79 um) and with
+  IB_DISC (5 nA: -5 ns).
+- **VREF_KRUM's ceiling is M1's Vds at ff_hot.** VREF_KRUM lifts the tail node and the cascode's
+  Vds, and it shortens ToT at ss_cold, but M1's drain is IN, so M1 keeps only 14 mV beyond Vdsat
+  at ff_hot at 0.90 V. At 0.87 V it keeps about 44 mV, and the discriminator's VTH-side device
+  keeps its margin with holes. The discriminator's OUT-side input device leaves saturation at the
+  top of a 6000 e- pulse at ss_cold (-9 mV at 0.90 V), while HIT is high.
+
+So Cf was taken as far as ToT at ss_cold allows with 4 ns to spare, and the undershoot aim is
+missed by 1 to 3 % at ff_hot and ff_cold. The electrons' ENC target (171 e-) is missed as before:
+the attempts here reached 174 e- with every other row met, and at fixed ToT the parallel noise
+follows the discharge current whatever the candidate, because each nA of discharge brings the
+pair's, the tail's and M_N's shot noise with it.

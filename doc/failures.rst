@@ -1041,3 +1041,67 @@ tt) and the noise-hit rates were low by 4 to 8 %. The loop
 now discards the width it does not use (c3d6902), and in the CI run of f4a984a every row equals
 ce0331f's but noise_hits, and the trimmed spread with decision noise is 32.0 e- at tt and 40.1 e-
 at ss_cold. The datasheet's threshold plot was made again.
+
+The complementary pair behind followers
+---------------------------------------
+
+The electron-mode PMOS pair was tried on the schematic behind two W2 L2 NMOS followers from OUT
+and VREF_KRUM, with its tail from LO's three quarter stacks, a sink on LO and an NMOS leakage sink
+M_Np from IN (Design review, Electron mode's return, for the figures). Its CSA phase margin rose
+to 84 to 87 deg with electrons, but ToT at ss_hot was 287 ns, because the follower passes 0.69 of
+OUT's swing and the pair never takes the whole tail into M1p. M_Np, an NMOS at IN, made a third of
+ENC squared: in these models an NMOS current source in weak inversion makes about 1.8 times 2qI
+of channel noise at ss_hot and a PMOS about 0.6 times. The stacks' drains on the tail node rang
+the return harder than today's circuit (a 71 % lobe). The raised current, a cascoded PMOS tail, a
+smaller share and followers tied to their sources each mended one figure and lost another, and
+none reached ToT under 200 ns with ENC under 180 e-, so the candidate was not drawn.
+
+The unbalanced pair costs ENC
+-----------------------------
+
+M1 at two thirds or three quarters of the tail in electron mode removed the ringing on the
+schematic, but at equal ToT it cost about 11 e- of ENC at ss_hot against p = 1/2 (172.1 e- at
+201.7 ns with IB_KRUM 7 nA lower, 173.7 e- at 191.3 ns), because electrons discharge at M_N's
+idle current, p I_tail, and the tail's noise reaches IN in proportion to p. It was not drawn.
+
+The schematic understates the drawn return
+------------------------------------------
+
+The first cut of the tail cascode (W2 L0.5 with XCshape removed) met the undershoot aim on the
+schematic at ff_cold (18.1 %), and drawn with W6 it undershot 35.5 % after 1500 e- and 38.7 %
+after 6000 e- on the extracted preamplifier. Today's circuit shows the same gap, 32.0 % on the
+schematic against 41.8 % extracted, and 8 fF on the schematic's tail gives 44.6 %: the drawn
+tail carried the pair's dummy (3.9 fF, every terminal on the tail) and wiring that the schematic
+lacks. The dummy was moved onto a diffusion of its own on VSS, and every later step was tried on
+the extracted preamplifier with bench parameters before it was drawn.
+
+The damped return slows the discriminator at ss_cold
+----------------------------------------------------
+
+With Cf drawn at 1.79 um and VREF_KRUM at 0.86 V, the electrons' return met the undershoot aim at
+every corner (19.7 % at worst, ff_hot), but ToT at ss_cold and code -15 was 204.7 ns, over the tot
+row's limit, against 157.7 ns for today's circuit (``signoff sim`` of tot on the extracted
+preamplifier). Today's return dives 30 mV past the baseline and overdrives the discriminator as
+OUT crosses VTH; the damped return comes back to the baseline slowly, and HIT falls about 130 ns
+after OUT crosses VTH at ss_cold, against 60 ns. A higher VREF_KRUM and IB_DISC shorten the
+release, but M1 leaves saturation at ff_hot above about 0.87 V and the power target allows about
+5 nA of IB_DISC. Cf went back to 1.73 um, which keeps ToT at ss_cold inside its target and leaves
+the undershoot 1 to 3 % over its aim.
+
+The island's loop closure at fixed coordinates
+----------------------------------------------
+
+The island closes the preamplifier's OUT to FB with a met3 bar, and routes OUT from a turn point,
+both at coordinates typed in the block's frame. The pair's dummies on their own diffusions moved
+the input cascode, and so OUT and FB, 0.56 um to the right, and the island's LVS found OUT open
+and its DRC met3 spacing errors at the bar. Removing XCshape had also taken OUT's via stack down
+from met4, where the island's OUT route starts. The bar and the turn moved with the block, and
+OUT's stack reaches met4 again.
+
+The noise deck at ff_cold needed more iterations
+------------------------------------------------
+
+signoff/preamp.toml's noise deck printed no ENC at ff_cold on the cascoded preamplifier ("the
+noise analysis ran at another operating point"), because ngspice's operating point took the
+transient fallback within 1000 iterations. The configuration's itl1 went to 5000, which gave
+the operating point and 133.7 e- in the same deck.
