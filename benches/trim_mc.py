@@ -20,11 +20,11 @@ SAME_DRAW = 50e-6            # volts; another draw moves these nodes by millivol
 # Typed in from the make population record (doc/records/population.rst, the model bench at tt on the
 # tree it names), as the tester sets them before the search: rule_ib_trim_na and
 # rule_search_lsb_e, the LSB of the channel's own threshold search at that current.
-IB_TRIM = 9.76e-9
-SEARCH_LSB = 116.60
+IB_TRIM = 9.26e-9
+SEARCH_LSB = 119.55
 # the same rule applied to the population in hole mode
-HOLE_IB_TRIM = 9.68e-9
-HOLE_SEARCH_LSB = 116.87
+HOLE_IB_TRIM = 9.69e-9
+HOLE_SEARCH_LSB = 121.56
 
 
 def same_draw(reference, values, stage):

@@ -12,7 +12,7 @@ TARGET = 1000.0         # electrons
 # Typed in from the benches that measure them. The cosim bench prints both beside its own
 # figures, typed_search_lsb_e for the model bench's search_lsb_e and typed_vcal_target_mv
 # for its vcal_target_mv.
-LSB = 131.4             # electrons a code at the 11 nA ceiling, from the channel's own search
+LSB = 142.0             # electrons a code at the 11 nA ceiling, from the channel's own search
 VOLTS_PER_ELECTRON = 55.63e-6  # VCAL step against the bench's charge source, for the inject bench
 
 LOGIC = "build/rtl/egrix_trim_search_cosim.vvp"
