@@ -1904,8 +1904,9 @@ The circuit kept:
 - **Cf 1.73 um** (7.0 fF at tt, from 6.5 fF). The return's damping rises with the square root of
   Cf over the tail's capacitance, and ToT at ss_cold sets how far Cf may go (below).
 - **Tester settings.** VREF_KRUM 0.87 V with electrons and 0.88 V with holes (from 0.72 and 0.74
-  V), VTH idle 0.89 and 0.905 V, IB_DISC 57 nA with electrons (52 before), and the electrons'
-  IB_TRIM ceiling 11 nA (9.5 before). IB_KRUM stays 24 and 26 nA.
+  V), VTH idle 0.89 and 0.905 V, IB_DISC 54 nA with electrons (52 before), and the electrons'
+  IB_TRIM ceiling 11 nA (9.5 before), because the chip's rule asks for 9.76 nA at tt since Cf
+  grew. IB_KRUM stays 24 and 26 nA.
 
 The tail bench at tt gives a moving capacitance of 13.0 fF (26 to 28 fF before): the cascode
 1.7 fF, M1 4.2 fF, M2 0.8 fF, junctions 3.4 fF and wiring 3.0 fF. tail_slew_ratio is 0.76.
@@ -2088,12 +2089,18 @@ On the extracted preamplifier
      - 70.2
      - 192.8 / 204.7
      - 177.4
-   * - Cf 1.73 um, VREF_KRUM 0.87 V, IB_DISC 57 nA (kept)
+   * - Cf 1.73 um, VREF_KRUM 0.87 V, IB_DISC 57 nA
      - 21.5 / 20.0 (ff_hot 21.2 / 23.1)
      - 15.6
      - 67.2
      - 179.4 / 185.4
      - 175.4
+   * - The same with IB_DISC 54 nA (kept)
+     -
+     -
+     -
+     - 180.2 / 188.1
+     -
 
 Two effects set the end point:
 
@@ -2110,8 +2117,19 @@ Two effects set the end point:
   keeps its margin with holes. The discriminator's OUT-side input device leaves saturation at the
   top of a 6000 e- pulse at ss_cold (-9 mV at 0.90 V), while HIT is high.
 
-So Cf was taken as far as ToT at ss_cold allows with 4 ns to spare, and the undershoot aim is
-missed by 1 to 3 % at ff_hot and ff_cold. The electrons' ENC target (171 e-) is missed as before:
+**Headroom.** ``make headroom`` on 2b5eac6 (the schematic at the kept settings) gives at idle and
+every code at least 56.1 mV beyond Vdsat at ss_cold (the upper tail unit, 55.5 mV with holes),
+90.7 mV for the tail cascode, and at ff_hot 74.2 mV for the tail unit and 112.4 mV for M1. In a
+6000 e- pulse three devices drop below the 50 mV aim, each while HIT is high: M1 to 32.3 mV at
+ff_hot, as the tail rides OUT up and M1 carries almost nothing, and the discriminator's OUT-side
+input device to 7.5 mV at ss_cold and -87.3 mV at ff_hot at the top of the pulse, where its
+source follows OUT toward its drain. The tot and walk rows pass at every corner with
+it. The table under Headroom above is the circuit of 1c2b249.
+
+So Cf was taken as far as ToT at ss_cold allows, and IB_DISC as far as the power target allows:
+at 57 nA electron mode drew 8.62 uW at tt with the DAC at full code at the new 11 nA ceiling, and
+at 54 nA 8.53 uW with ToT 188.1 ns at ss_cold. The undershoot aim is missed by 1 to 3 % at ff_hot
+and ff_cold. The electrons' ENC target (171 e-) is missed as before:
 the attempts here reached 174 e- with every other row met, and at fixed ToT the parallel noise
 follows the discharge current whatever the candidate, because each nA of discharge brings the
 pair's, the tail's and M_N's shot noise with it.

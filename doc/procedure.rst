@@ -22,13 +22,13 @@ Test conditions
      - 1.8 V (1.62 to 1.98 V)
      - 
    * - IB_PRE, IB_KRUM, IB_DISC
-     - 125 nA, 24 nA, 52 nA (hole mode 125 nA, 26 nA, 52 nA)
+     - 125 nA, 24 nA, 54 nA (hole mode 125 nA, 26 nA, 52 nA)
      - each from a high-impedance source
    * - IB_TRIM
-     - set for each chip in step 4, at most 9.5 nA (11 nA in hole mode)
+     - set for each chip in step 4, at most 11 nA
      - the same
    * - VREF_KRUM
-     - 0.72 V
+     - 0.87 V (hole mode 0.88 V)
      - sets OUT's baseline
    * - VCAL_HI
      - 1.0 V
@@ -219,16 +219,14 @@ chip, and the steps above then run with these changes:
      - Electron mode
      - Hole mode
    * - Bias
-     - IB_KRUM 24 nA, IB_DISC 52 nA
+     - IB_KRUM 24 nA, IB_DISC 54 nA
      - IB_KRUM 26 nA, IB_DISC 52 nA, IB_KRUM raised for the ToT of a hole pulse
    * - VREF_KRUM
-     - 0.72 V
-     - 0.74 V, for the headroom of the tails and the DAC with the pulse and VTH below OUT's
-       baseline, which lies about 45 mV above VREF_KRUM
+     - 0.87 V
+     - 0.88 V; OUT's baseline lies about 45 mV above VREF_KRUM
    * - IB_TRIM ceiling
-     - 9.5 nA
-     - 11 nA, because the DAC's step is smaller in holes and the rule asks for more than
-       9.5 nA at ff_cold
+     - 11 nA
+     - 11 nA
    * - Injection levels
      - VCAL_LO below VCAL_HI
      - VCAL_LO above VCAL_HI, so that INJ's rise carries holes inside the capture window
