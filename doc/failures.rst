@@ -1105,3 +1105,25 @@ signoff/preamp.toml's noise deck printed no ENC at ff_cold on the cascoded pream
 noise analysis ran at another operating point"), because ngspice's operating point took the
 transient fallback within 1000 iterations. The configuration's itl1 went to 5000, which gave
 the operating point and 133.7 e- in the same deck.
+
+A planted fault that stopped the channel
+----------------------------------------
+
+The first fault planted for the tail cascode took its gate to VSS. The pair then had no tail
+current, and every run of the tot row ended in an error ("does not fire at the high end"), which
+signoff does not count as the row going from pass to fail, so the faults check failed in the
+signoff run of ecf8985. The fault is now the cascode drawn with one finger of its six, in the
+schematic and the layout script alike: the tail unit below it leaves saturation at ss_cold and
+ToT at code -15 rises to 214.5 ns there and 200.4 ns at ss_hot (``signoff sim`` of tot on the
+patched tree), over the row's limit.
+
+The chip's rule above the electrons' IB_TRIM ceiling
+----------------------------------------------------
+
+With Cf at 1.73 um the model bench's rule asked for 9.78 nA at tt in electron mode, above the 9.5 nA
+ceiling that the tester may set, because the offsets and the DAC's step in carriers grow with
+Cf. The ceiling is now 11 nA in both modes, as it was in hole mode. The rows that run the DAC at
+codes -15 and +15 take the ceiling, so electron mode's power at tt rose by about 0.09 uW, and with
+IB_DISC at 57 nA it was 8.62 uW against the 8.55 uW target; IB_DISC went to 54 nA. The rule's
+IB_TRIM and LSB that trim_mc types in follow IB_DISC as well (9.76 nA and 116.6 e- at 57 nA, 9.26
+nA and 119.5 e- at 54 nA at tt), so they were typed again after the last change of IB_DISC.
