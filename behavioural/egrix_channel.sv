@@ -23,7 +23,7 @@ module egrix_channel #(
     input  wire  IB_PRE,     // not modelled: the model bench's bias
     input  wire  IB_KRUM,    // not modelled: the model bench's bias
     input  wire  IB_DISC,    // not modelled: the model bench's bias
-    input  wire  IB_TRIM,    // not modelled: the DAC steps are those at 9.5 nA
+    input  wire  IB_TRIM,    // not modelled: the DAC steps are those at 11 nA
     input  wire  VDD,        // not modelled
     input  wire  VSS         // not modelled
 );

@@ -75,7 +75,7 @@ Ports
      - not modelled, the view holds the model bench's settings
    * - IB_TRIM
      - wire
-     - not modelled, the DAC steps are those at 9.5 nA
+     - not modelled, the DAC steps are those at 11 nA, the ceiling
    * - VDD, VSS
      - wire
      - not modelled

@@ -1909,7 +1909,9 @@ The circuit kept:
   grew. IB_KRUM stays 24 and 26 nA.
 
 The tail bench at tt gives a moving capacitance of 13.0 fF (26 to 28 fF before): the cascode
-1.7 fF, M1 4.2 fF, M2 0.8 fF, junctions 3.4 fF and wiring 3.0 fF. tail_slew_ratio is 0.76.
+1.7 fF, M1 4.2 fF, M2 0.8 fF, junctions 3.4 fF and wiring 3.0 fF (``signoff sim`` of the tail bench
+with Cf at 1.65 um). In the CI run of 73329ff tail_slew_ratio is 0.64 at tt and 0.40 to 0.91 over
+the corners (1.48 and 0.97 to 1.96 before).
 
 Candidates on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2095,12 +2097,12 @@ On the extracted preamplifier
      - 67.2
      - 179.4 / 185.4
      - 175.4
-   * - The same with IB_DISC 54 nA (kept)
-     -
-     -
-     -
+   * - The same with IB_DISC 54 nA (kept; the CI run of 73329ff)
+     - 21.4 / 20.0 (ff_hot 21.1 / 23.0)
+     - 15.6
+     - 67.1
      - 180.2 / 188.1
-     -
+     - 175.3
 
 Two effects set the end point:
 

@@ -27,36 +27,40 @@ pitch that shares one bias block and one trim search.
 ## Results
 
 The worst corner of each row, every drawn block extracted, from `bash .ci/run` on a clean clone
-of f4a984a (CI=true, an empty HOME, the operating system's own python3). The hole-mode spreads
-come from `make holes` on 1f8b635 and the double-pulse resolution from `make rate` on f9d7f6c.
-doc/results.rst gives every corner and the tt figures.
+of 4c5581d (CI=true, an empty HOME, the operating system's own python3). The hole-mode spreads
+come from `make holes` and the double-pulse resolution from `make rate`, both on 2b5eac6, whose
+circuit and settings 4c5581d keeps. doc/results.rst gives every corner and the tt figures.
 
 | Row | Limit | Electrons | Holes (POL high) |
 |---|---|---|---|
-| Trimmed threshold spread at 1000 carriers, tt | at most 40 rms | 31.5 e- (30 samples) | 33.3 h+ (30 samples) |
-| Untrimmed spread, tt (reported) | none | 466 e- | 403 h+ |
-| Threshold shift, 0 to 1 nA leakage | at most 100 | 5.6 e- (ss_hot) | 9.4 h+ (ss_hot) |
-| ENC, 100 fF, estimate from .noise | at most 180 | 176.7 e- (ss_hot) | 153.6 h+ (ss_hot) |
-| ToT, 6000 carriers at 1000 | at most 200 ns | 179.4 ns (ss_hot) | 183.6 ns (ss_hot) |
-| Time walk, 1200 to 6000 carriers | at most 100 ns | 65.9 ns (ss_cold) | 73.8 ns (ss_cold) |
-| Supply power, tt | at most 9 uW | 8.36 uW | 8.45 uW |
-| Model against transistors on ToT | at most 10 % | 2.47 % (ff_cold) | 1.63 % (ff_hot) |
-| CSA phase margin | at least 60 deg | 63.3 deg (ff_hot) | 68.9 deg (ff_hot) |
+| Trimmed threshold spread at 1000 carriers, tt | at most 40 rms | 33.3 e- (30 samples) | HOLE_TRIMMED |
+| Untrimmed spread, tt (reported) | none | 421 e- | HOLE_UNTRIMMED |
+| Threshold shift, 0 to 1 nA leakage | at most 100 | 7.3 e- (ss_hot) | 12.0 h+ (ss_hot) |
+| ENC, 100 fF, estimate from .noise | at most 180 | 175.3 e- (ss_hot) | 155.0 h+ (ss_hot) |
+| ToT, 6000 carriers at 1000 | at most 200 ns | 188.1 ns (ss_cold) | 175.6 ns (ss_cold) |
+| Time walk, 1200 to 6000 carriers | at most 100 ns | 66.5 ns (ss_cold) | 63.0 ns (ss_cold) |
+| Supply power, tt | at most 9 uW | 8.53 uW | 8.48 uW |
+| Model against transistors on ToT | at most 10 % | 4.76 % (ss_hot) | 7.01 % (ff_hot) |
+| CSA phase margin | at least 60 deg | 67.1 deg (ff_hot) | 73.3 deg (ff_hot) |
 | Whole channel and trim search, errors | 0 | 0 | 0 |
-| Return undershoot over the peak (aim 10 %) | none | 42.6 % (ff_cold) | 31.8 % (ff_cold) |
-| Double-pulse resolution, tt (reported) | none | 550 ns | 401 ns |
+| Return undershoot over the peak (aim 10 %) | none | 23.0 % (ff_hot) | 16.2 % (ff_cold) |
+| Return's second lobe over a threshold's height (aim 25 %) | none | 15.6 % (ff_hot) | 8.1 % (ff_cold) |
+| Double-pulse resolution, tt (reported) | none | 243.1 ns | 216.2 ns |
 
-**What moved with hole mode's split.** With POL high, LO's load is now three quarters of the
-Krummenacher tail instead of half, so M1 idles at a quarter of the tail while holes discharge at
-three quarters. Against the CI run of 87ccd2f, hole mode's ENC fell from 178.1 to 153.6 h+, its
-ToT from 191.0 to 183.6 ns with IB_DISC back at the electrons' 52 nA (from 62 nA), its CSA phase
-margin rose from 61.4 to 68.9 deg and its power fell from 8.71 to 8.45 uW. What it gave up: the
-walk at ss_cold rose from 60.2 to 73.8 ns (the split and the lower IB_DISC were not run apart),
-the return rings harder (31.8 against 28.9 % at ff_cold, and 401 against 369 ns of double-pulse
-resolution), and leakage into IN is compensated up to M1's idle current, 6.3 to 6.5 nA over the
-corners, instead of 13 nA. Electron mode keeps its circuit and its ENC, ToT, phase margins and
-power within 0.2 %. The spreads moved in both modes because the added devices change every
-mismatch sample's draw (doc/design_review.rst, Hole mode's split).
+**What moved with the damped electron return.** A cascode under the Krummenacher tail (W6 L0.5,
+its gate on NB_KRUM), the pair's dummies on diffusions of their own and XCshape removed took the
+tail node's moving capacitance from 26 to 13.0 fF at tt, and Cf went from 6.5 to 7.0 fF. VREF_KRUM
+is now 0.87 V with electrons and 0.88 V with holes, IB_DISC 54 nA with electrons, and the IB_TRIM
+ceiling 11 nA in both modes. Against the CI run of f4a984a, electron mode's undershoot at its worst
+corner fell from 42.6 to 23.0 % and its second lobe from 49.9 to 15.6 %, and the double-pulse
+resolution from 550 to 243 ns (401 to 216 ns with holes). The CSA phase margin rose from 63.3 to
+67.1 deg (68.9 to 73.3 deg with holes), ENC fell from 176.7 to 175.3 e-, and hole mode's ENC rose
+from 153.6 to 155.0 h+. What it gave up: ToT's worst corner is now ss_cold, where the damped return
+slows the discriminator's release (188.1 ns, 179.4 ns at ss_hot before), the walk at ss_cold rose
+from 65.9 to 66.5 ns, power from 8.36 to 8.53 uW, and with Cf the model bench's offset sigma rose
+from 396 to 448 e- and the rule's LSB at tt from 104.8 to 119.5 e- (CI's 30 samples spread 421 e-
+against 466 e-, another draw). The undershoot misses the 20 % that this work aimed
+at by 1 to 3 % at ff_hot and ff_cold (doc/design_review.rst, Electron mode's return).
 
 ## Folders
 
