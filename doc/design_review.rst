@@ -1905,8 +1905,8 @@ The circuit kept:
   Cf over the tail's capacitance, and ToT at ss_cold sets how far Cf may go (below).
 - **Tester settings.** VREF_KRUM 0.87 V with electrons and 0.88 V with holes (from 0.72 and 0.74
   V), VTH idle 0.89 and 0.905 V, IB_DISC 54 nA with electrons (52 before), and the electrons'
-  IB_TRIM ceiling 11 nA (9.5 before), because the chip's rule asks for 9.76 nA at tt since Cf
-  grew. IB_KRUM stays 24 and 26 nA.
+  IB_TRIM ceiling 11 nA (9.5 before), because since Cf grew the chip's rule asks for up to 9.78 nA
+  over the corners (ff_cold; 9.26 nA at tt, make behavioural on 2b5eac6). IB_KRUM stays 24 and 26 nA.
 
 The tail bench at tt gives a moving capacitance of 13.0 fF (26 to 28 fF before): the cascode
 1.7 fF, M1 4.2 fF, M2 0.8 fF, junctions 3.4 fF and wiring 3.0 fF (``signoff sim`` of the tail bench

@@ -1126,4 +1126,6 @@ Cf. The ceiling is now 11 nA in both modes, as it was in hole mode. The rows tha
 codes -15 and +15 take the ceiling, so electron mode's power at tt rose by about 0.09 uW, and with
 IB_DISC at 57 nA it was 8.62 uW against the 8.55 uW target; IB_DISC went to 54 nA. The rule's
 IB_TRIM and LSB that trim_mc types in follow IB_DISC as well (9.76 nA and 116.6 e- at 57 nA, 9.26
-nA and 119.5 e- at 54 nA at tt), so they were typed again after the last change of IB_DISC.
+nA and 119.5 e- at 54 nA at tt), so they were typed again after the last change of IB_DISC. At
+54 nA the rule asks for 8.48 to 9.78 nA over the corners, the most at ff_cold (make behavioural on
+2b5eac6), so the 11 nA ceiling stays.
