@@ -10,9 +10,9 @@ Configurations
      - Extracted
      - Verdict and figures of that run
    * - signoff/egrix.toml
-     - the whole channel: every row of the first table of doc/results.rst but the last three, the hole-mode rows of its second marked CI, the goals on the S-curve and on the snapshots, four planted faults
+     - the whole channel: every row of the first table of doc/results.rst but the last three, the hole-mode rows of its second marked CI, the goals on the S-curve and on the snapshots, five planted faults
      - all five blocks
-     - SIGNOFF PASS; 40 of 40 rows met, 13 of 13 goal items, its four planted faults caught
+     - SIGNOFF PASS; 40 of 40 rows met, 13 of 13 goal items, its five planted faults caught
    * - signoff/preamp.toml
      - the drawn preamplifier alone: drc (the kit's KLayout deck and Magic's full rules), lvs, pex, lef, its enc row with the discriminator's input as load, one layout fault
      - egrix_preamp

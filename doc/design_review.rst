@@ -2074,12 +2074,12 @@ On the extracted preamplifier
      - 176.6 / -
      - 174.3
    * - and 0.8 fF across Cf (a bench capacitor)
-     - 20.7 / 18.6 (ff_hot 20.3 / 22.2)
-     - 13.2
-     - 68.1
-     - 186.9 / 209.6
-     - 176.1
-   * - Cascode W4: ToT rises as the tail lightens
+     - 19.2 / 17.2 (ff_hot 18.8 / 20.6)
+     - 11.1
+     - 69.5
+     - 190.5 / 209.6
+     - 176.7
+   * - Cascode W4, VREF_KRUM 0.84 V, 0.8 fF across Cf: ToT rises as the tail lightens
      - 16.4 / 17.3 (ff_hot)
      - 8.2
      - 68.2
