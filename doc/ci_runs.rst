@@ -1,6 +1,235 @@
 CI runs and CPU time
 ====================
 
+On a clean clone with ``env -i`` and an empty HOME, the CI run of 73329ff (``bash .ci/run``) is the
+first on the tail cascode, with the pair's dummies on diffusions of their own, XCshape removed, Cf
+at 1.73 um and the kept tester settings (Design review, Electron mode's return). Its 490 tests
+passed, and it ended with rc 2 after 39 min 50 s of wall, with a memory peak of 20.8 GB. Six of the
+seven ``signoff run`` commands ended SIGNOFF PASS (bias, disc, inject, island, preamp and trimdac).
+signoff/egrix.toml ended SIGNOFF FAIL on one goal, pulses_peak_snapshot: the 6000 e- peak that
+tests/cases records, 101.797 mV, lies 0.25 % from the fresh run's 101.539 mV, where 0.2 % is
+allowed. Its other checks passed, among them the spec check (40 of 40 items), 12 of the 13 goals
+and all five planted faults. The pulses were recorded again in 4c5581d.
+
+Other benches shared the machine. ``make rate`` ran beside the run for its first 23 minutes and
+``make holes`` after its first 32 minutes, and 1.6 GB was in use when it started, so its times and
+its memory peak are not those of a quiet machine. The benches took 268.0 CPU-minutes in electron
+mode and 26.6 in hole mode (``make cpu-table``), against 208.4 and 25.0 in the run of d2004ed. The
+preamplifier's own noise bench, timed by wall, took 59.8 against 33.8 minutes, 10.7 to 12.9 a
+corner against 6.5 to 7.0, and its deck's operating point may now take up to 5000 Newton iterations
+(Design failures, The noise deck at ff_cold needed more iterations). The island took 33.7 against
+20.0 minutes, 10.1 and 9.9 of them at ff_cold and ff_hot against 3.8 and 4.0, and the model bench
+51.2 against 44.6. Whether the circuit or the shared machine caused these rises was not looked
+into.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Mode
+     - Runs
+     - CPU-min
+     - Timed by
+   * - bias
+     - startup
+     - electrons
+     - 5
+     - 2.7
+     - process CPU
+   * - disc
+     - walk
+     - electrons
+     - 5
+     - 9.5
+     - process CPU
+   * - egrix
+     - channel
+     - electrons
+     - 5
+     - 7.4
+     - process CPU
+   * - egrix
+     - channel
+     - holes
+     - 5
+     - 5.2
+     - process CPU
+   * - egrix
+     - cosim
+     - electrons
+     - 1
+     - 3.6
+     - process CPU
+   * - egrix
+     - cosim
+     - holes
+     - 1
+     - 2.7
+     - process CPU
+   * - egrix
+     - damping
+     - electrons
+     - 5
+     - 2.2
+     - process CPU
+   * - egrix
+     - damping
+     - holes
+     - 5
+     - 2.1
+     - process CPU
+   * - egrix
+     - flow
+     - electrons
+     - 1
+     - 3.7
+     - wall
+   * - egrix
+     - leakage
+     - electrons
+     - 5
+     - 3.8
+     - process CPU
+   * - egrix
+     - leakage
+     - holes
+     - 5
+     - 4.8
+     - process CPU
+   * - egrix
+     - model
+     - electrons
+     - 5
+     - 51.2
+     - process CPU
+   * - egrix
+     - noise
+     - electrons
+     - 5
+     - 6.5
+     - wall
+   * - egrix
+     - noise
+     - holes
+     - 5
+     - 1.7
+     - wall
+   * - egrix
+     - power
+     - electrons
+     - 1
+     - 0.6
+     - wall
+   * - egrix
+     - power
+     - holes
+     - 1
+     - 0.2
+     - wall
+   * - egrix
+     - pulses
+     - electrons
+     - 1
+     - 0.7
+     - process CPU
+   * - egrix
+     - rtl
+     - electrons
+     - 1
+     - 0.8
+     - wall
+   * - egrix
+     - scurve
+     - electrons
+     - 1
+     - 24.3
+     - process CPU
+   * - egrix
+     - stability
+     - electrons
+     - 5
+     - 0.8
+     - wall
+   * - egrix
+     - stability
+     - holes
+     - 5
+     - 1.0
+     - wall
+   * - egrix
+     - tail
+     - electrons
+     - 5
+     - 0.8
+     - process CPU
+   * - egrix
+     - tot
+     - electrons
+     - 5
+     - 7.0
+     - process CPU
+   * - egrix
+     - tot
+     - holes
+     - 5
+     - 4.4
+     - process CPU
+   * - egrix
+     - trim_mc
+     - electrons
+     - 30
+     - 34.7
+     - process CPU
+   * - egrix
+     - walk
+     - electrons
+     - 5
+     - 6.8
+     - process CPU
+   * - egrix
+     - walk
+     - holes
+     - 5
+     - 4.5
+     - process CPU
+   * - inject
+     - inject
+     - electrons
+     - 5
+     - 6.9
+     - process CPU
+   * - island
+     - island
+     - electrons
+     - 5
+     - 33.7
+     - process CPU
+   * - preamp
+     - noise
+     - electrons
+     - 5
+     - 59.8
+     - wall
+   * - trimdac
+     - steps
+     - electrons
+     - 35
+     - 0.6
+     - process CPU
+   * - all
+     - all
+     - electrons
+     - 
+     - 268.0
+     - 
+   * - all
+     - all
+     - holes
+     - 
+     - 26.6
+     - 
+
 The ``bash .ci/run`` of d2004ed (records and documents since f4a984a), on a clean clone with
 ``env -i`` and an empty HOME and nothing else running, ended with all seven ``signoff run``
 commands SIGNOFF PASS and 490 tests in 28 min 55 s of wall, with a memory peak of 14.0 GB. Every
