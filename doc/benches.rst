@@ -35,13 +35,13 @@ Verilator, from a library that ngspice's vlnggen builds.
      - threshold_e, shift_e (0 to 1 nA) and the shifts at 5 and 10 nA; in hole mode, with leakage into IN, the shifts at 2, 4, 5 and 6 nA, up to M1's idle current, and range_na, the leakage that moves OUT's baseline by 5 mV; a swept current whose threshold is not found is printed and has no figure
    * - dac
      - benches/dac.py
-     - lsb_e, range_e and both end shifts at the 9.5 nA ceiling, the LSB and range at 8.5 and 7.5 nA, and the LSB's deviation from proportional and from linear in IB_TRIM (no row)
+     - lsb_e, range_e and both end shifts at the 11 nA ceiling, the LSB and range at 8.5 and 7.5 nA, and the LSB's deviation from proportional and from linear in IB_TRIM (no row)
    * - disc
      - benches/disc.sp
      - the discriminator and DAC alone: static trip point, rising delay at 3 and 30 mV of peak overdrive, trailing delay on a 0.4 mV/ns ramp and on a step, HIT's 10-90 % edges, idle current (no row)
    * - headroom
      - benches/headroom.py, ``make headroom``
-     - \|Vds\| - \|Vdsat\| of the signal-path devices at ss_cold and ff_hot, DAC at -15, 0 and +15, then the least over a 6000 e- pulse, and the Krummenacher table (VREF_KRUM, M_N's overdrive, M2's Vds and margin, M1's, the tail's and the input cascode's margins) idle, in the pulse and past the baseline; in hole mode at ss_cold in ``make headroom``, ``make holes`` and ``make budget``, with LO's third load stack, which carries current only with POL high (no row, schematic names)
+     - \|Vds\| - \|Vdsat\| of the signal-path devices at ss_cold and ff_hot, DAC at -15, 0 and +15, then the least over a 6000 e- pulse, and the Krummenacher table (VREF_KRUM, M_N's overdrive, M2's Vds and margin, M1's, the tail's, the tail cascode's and the input cascode's margins) idle, in the pulse and past the baseline; in hole mode at ss_cold in ``make headroom``, ``make holes`` and ``make budget``, with LO's third load stack, which carries current only with POL high (no row, schematic names)
    * - offset
      - benches/offset.py
      - static threshold offset of a mismatch sample in either mode (offset_mv), split into the OUT baseline's move (baseline_mv) and the discriminator's part (disc_mv); HIT falls through the VTH sweep with electrons and rises with holes (no row, ``make mismatch``)
@@ -53,7 +53,7 @@ Verilator, from a library that ngspice's vlnggen builds.
      - OUT's return after 1500, 6000 and 50000 carriers with VTH at the 1000-carrier threshold, each pulse measured on its own side (OUT rises for electrons and falls for holes): each peak, the return past the baseline and its time, and the second lobe on the pulse's side in mV; each charge's return over its own peak (undershoot_1500e_pct, undershoot_6000e_pct) and second lobe over a 1000-carrier threshold's height (lobe_1500e_pct, lobe_6000e_pct); undershoot_pct and second_lobe_pct (the worse of the two), undershoot_e (the larger return over the gain a carrier), gain_uv_per_e and undershoot_overload_mv, in both modes; the waves, with the Krummenacher tail node, go to damping_waves.npz in the run folder
    * - tail
      - benches/tail.py
-     - the Krummenacher tail node's moving capacitance part by part (the upper tail device's drain, M1's and M2's sources, the dummy, the junctions, the wiring to fixed nets) from the extracted preamplifier's devices and wiring at the operating point, the tail current, OUT's mean return slope between 80 % and 20 % of the peak after 6000 e-, slew_ratio (their product over the tail current) and coupling ((Cgs2 + Cw) / (Cgs2 + Cw + C)); electron mode
+     - the Krummenacher tail node's moving capacitance part by part (the tail cascode's drain, its six fingers taken as one device, M1's and M2's sources, any dummy on the tail, the junctions, the wiring to fixed nets, among them the cascode's source) from the extracted preamplifier's devices and wiring at the operating point, the tail current (the sum of the fingers' currents), OUT's mean return slope between 80 % and 20 % of the peak after 6000 e-, slew_ratio (their product over the tail current) and coupling ((Cgs2 + Cw) / (Cgs2 + Cw + C)); electron mode
    * - cosim
      - benches/cosim.py
      - errors of the trim search on transistors at tt, with a second pixel whose HIT idles high and a third that needs +15, each in its own process
@@ -80,7 +80,7 @@ Verilator, from a library that ngspice's vlnggen builds.
      - ToT against charge and the DAC's transfer on transistors at tt, for the plots (no row)
    * - preamp noise
      - benches/preamp_noise.sp, in signoff/preamp.toml
-     - enc_e of the drawn preamplifier alone
+     - enc_e of the drawn preamplifier alone; the configuration sets itl1 to 5000, because the operating point at ff_cold takes more than 1000 iterations since the tail cascode
    * - disc walk
      - benches/disc_walk.py, in signoff/disc.toml
      - walk_ns of the drawn discriminator and DAC alone, on the preamplifier's recorded pulses (tests/cases/, ``make pulses``)
@@ -108,10 +108,10 @@ Verilator, from a library that ngspice's vlnggen builds.
 
 
 In hole mode a row's ``at = {pol = 1}`` sets the deck parameter pol, or SIGNOFF_POL for a bench
-script. The bench fixture then drives POL high, steps holes into the sensor, exchanges the
-tester's VCAL levels and takes hole mode's settings (VREF_KRUM 0.74 V, IB_KRUM 26 nA, IB_DISC
-52 nA, the IB_TRIM ceiling at 11 nA, VTH 0.765 V until a bench tunes it); the leakage source then
-pushes current into IN. The model bench and the inject bench take both modes in one session.
+script. The bench fixture then drives POL high, steps holes into the sensor, exchanges the tester's
+VCAL levels and takes hole mode's settings (VREF_KRUM 0.88 V, IB_KRUM 26 nA, IB_DISC 52 nA, the
+IB_TRIM ceiling at 11 nA, VTH 0.905 V until a bench tunes it); the leakage source then pushes
+current into IN. The model bench and the inject bench take both modes in one session.
 
 Every threshold search is centred on OUT's baseline, which ``Channel.baseline`` reads at rest on
 the same circuit and settings before the search, because with holes the baseline sits about
@@ -149,7 +149,7 @@ Planted faults, each a patch that signoff applies to a copy:
      - bit 3 of the DAC drawn with seven units, schematic and script
      - monotonic of the trim DAC
    * - tests/faults/layout_cf_cinj_swapped.patch
-     - Cf and Cinj drawn at each other's size
+     - Cf and Cinj drawn at each other's size, Cf as a 1 um unit and Cinj as Cf's 1.73 um plate
      - lvs of the preamplifier
    * - tests/faults/logic_end_check_inverted.patch
      - the search's end check taken with the wrong sense
@@ -160,6 +160,9 @@ Planted faults, each a patch that signoff applies to a copy:
    * - tests/faults/krum_reference_one_unit.patch
      - the Krummenacher reference diode drawn as one unit of a two-unit stack, in the schematic and the layout script, so the return current falls
      - tot, a figure the model computes from the return current
+   * - tests/faults/tail_cascode_one_finger.patch
+     - the Krummenacher tail cascode drawn with one finger of its six, in the schematic and in the layout script, which the fault's build runs, so the tail unit below it leaves saturation at ss_cold
+     - tot: 218.0 ns at ss_cold in the CI run of 73329ff
 
 
 Blocks and the bench's inputs
@@ -230,16 +233,16 @@ The bench supplies these:
      - 24 nA, 26 nA with POL high
      - current source with 10 Gohm
    * - IB_DISC
-     - 52 nA in both modes
+     - 54 nA, 52 nA with POL high
      - current source with 10 Gohm
    * - IB_TRIM
-     - 9.5 nA, the ceiling of the chip's rule, 11 nA with POL high, in every bench but trim_mc, which runs at the rule's 8.76 nA at tt, 9.48 nA with POL high (the model bench at tt on the split, which ``make population`` on 941e5cf confirms)
+     - 11 nA, the ceiling of the chip's rule in both modes, in every bench but trim_mc, which runs at the rule's 9.26 nA at tt, 9.69 nA with POL high (the model bench at tt, which ``make population`` on 2b5eac6 confirms)
      - current source with 10 Gohm
    * - VREF_KRUM
-     - 0.72 V, 0.74 V with POL high
+     - 0.87 V, 0.88 V with POL high
      - 1 kohm and 10 pF
    * - VTH
-     - tuned per corner for 1000 carriers from 0.74 V, 0.765 V with POL high: 729.9 mV at tt (9.9 mV above VREF_KRUM, 14.2 uV per electron), 773.5 mV with POL high (33.5 mV above VREF_KRUM and below OUT's baseline, 15.2 uV per hole); the cosim bench in the CI run of ce0331f, extracted blocks
+     - tuned per corner for 1000 carriers from 0.89 V, 0.905 V with POL high: 878.3 mV at tt (8.3 mV above VREF_KRUM, 12.6 uV per electron), 916.6 mV with POL high (36.6 mV above VREF_KRUM and below OUT's baseline, 13.2 uV per hole); the cosim bench in the CI run of 73329ff, extracted blocks
      - 1 kohm and 10 pF
    * - VCAL_HI, VCAL_LO
      - 1.0 V, and 55.6 mV lower for 1000 e- at tt, 55.6 mV higher for 1000 holes (the tester's scale, measured on the nominal pixel by the same cosim bench)
@@ -255,17 +258,17 @@ The bench supplies these:
      - 1 ohm
 
 
-The trim search runs at 40 MHz with one injection a decision on transistors, the code changing
-2 us after each injection and the next injection 20 us after each code change (40 us in
-production), and every search takes six slots, so it ends 132 us after its start. The island's
-search on transistors (``make island-trim``) has the same slots. Its injections use the
-channel's own LSB at the bench's IB_TRIM. The cosim bench takes 113.6 e- in both modes (search
-charge 1056.8 e-), the model bench's search LSB at 9.5 nA at tt, which a goal compares, while
-its hole-mode run sits at 11 nA and the model bench measures hole mode's search LSB at 9.5 nA
-only, 104.2 h+ at tt (signoff/pending, hole_mode). The record of the island's search took 123 e-
-(1061.5 e-), the LSB typed before. trim_mc takes 104.81 e- at 8.76 nA (1052.4 e-), and
-103.93 h+ at 9.48 nA with POL high. The channel bench ramps the supply in 20 us and waits
-0.5 ms before its first hit.
+The trim search runs at 40 MHz with one injection a decision on transistors, the code changing 2 us
+after each injection and the next injection 20 us after each code change (40 us in production), and
+every search takes six slots, so it ends 132 us after its start. The island's search on transistors
+(``make island-trim``) has the same slots. Its injections use the channel's own LSB at the bench's
+IB_TRIM. The cosim bench takes 142.0 e- in both modes (search charge 1071 e-), the model bench's
+search LSB at the 11 nA ceiling at tt, which a goal compares. With POL high the channel's own
+search measures 138.0 h+ at 11 nA at tt (the model bench in the CI run of 73329ff), and no goal
+compares the cosimulation's LSB in hole mode. The record of the island's search, made on 3c3429e
+before the tail cascode, took 123 e- (1061.5 e-), the LSB typed then. trim_mc takes 119.55 e- at
+9.26 nA (1059.8 e-), and 121.56 h+ at 9.69 nA with POL high. The channel bench ramps the supply in
+20 us and waits 0.5 ms before its first hit.
 
 Make targets
 ------------
@@ -316,6 +319,6 @@ On a fresh machine, from the project's root:
    * - ``make cpu-table``
      - prints the CPU time of every bench in each mode from the run folders of the last ``signoff run`` commands
    * - ``make rate``
-     - measures the double-pulse resolution and the count rate at 10 % loss on transistors at tt on three workers, with electrons and then with holes, and records them in doc/records/rate.rst and doc/records/rate_holes.rst with the datasheet's rate plots (about 35 CPU-minutes a mode in its workers); both records are from the runs on f9d7f6c
+     - measures the double-pulse resolution and the count rate at 10 % loss on transistors at tt on three workers, with electrons and then with holes, and records them in doc/records/rate.rst and doc/records/rate_holes.rst with the datasheet's rate plots (31 CPU-minutes with electrons and 40 with holes in its workers on 2b5eac6); both records are from the runs on 2b5eac6
    * - ``bash .ci/run``
      - installs what the project uses, then builds everything and runs every test: the Python tests and ``signoff run`` on each configuration in ``signoff/``, side by side, each log printed in turn
