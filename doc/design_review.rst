@@ -1895,7 +1895,7 @@ The circuit kept:
 - **A cascode under the tail.** XMtail_cascode, W6 L0.5 in six fingers, sits between the tail
   node and the upper tail device, with its gate on NB_KRUM. It costs no current and no bias
   line. A wide device takes a small Vgs, so the two tail units below it keep their Vds. The tail
-  node now carries the cascode's drain (1.7 fF) in place of the upper tail device's 12.7 fF.
+  node now carries the cascode's drain (1.6 fF) in place of the upper tail device's 12.7 fF.
 - **The pair's dummies on diffusions of their own.** The dummy beside M1 shared M1's source
   diffusion with every terminal on the tail (3.9 fF). Each dummy now stands on its own
   diffusion, M1's tied whole to VSS and M2's to LO, so M1 and M2 both have a diffusion break on
@@ -1908,10 +1908,10 @@ The circuit kept:
   IB_TRIM ceiling 11 nA (9.5 before), because since Cf grew the chip's rule asks for up to 9.78 nA
   over the corners (ff_cold; 9.26 nA at tt, make behavioural on 2b5eac6). IB_KRUM stays 24 and 26 nA.
 
-The tail bench at tt gives a moving capacitance of 13.0 fF (26 to 28 fF before): the cascode
-1.7 fF, M1 4.2 fF, M2 0.8 fF, junctions 3.4 fF and wiring 3.0 fF (``signoff sim`` of the tail bench
-with Cf at 1.65 um). In the CI run of 73329ff tail_slew_ratio is 0.64 at tt and 0.40 to 0.91 over
-the corners (1.48 and 0.97 to 1.96 before).
+In the CI run of 73329ff the tail bench at tt gives a moving capacitance of 12.8 fF (26 to 28 fF
+before): the cascode 1.6 fF, M1 4.2 fF, M2 0.7 fF, junctions 3.4 fF and wiring 3.0 fF, with no
+dummy on the tail. tail_slew_ratio is 0.64 at tt and 0.40 to 0.91 over the corners (1.48 and 0.97
+to 1.96 before).
 
 Candidates on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

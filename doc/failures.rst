@@ -1114,8 +1114,8 @@ current, and every run of the tot row ended in an error ("does not fire at the h
 signoff does not count as the row going from pass to fail, so the faults check failed in the
 signoff run of ecf8985. The fault is now the cascode drawn with one finger of its six, in the
 schematic and the layout script alike: the tail unit below it leaves saturation at ss_cold and
-ToT at code -15 rises to 214.5 ns there and 200.4 ns at ss_hot (``signoff sim`` of tot on the
-patched tree), over the row's limit.
+ToT at code -15 rises to 218.0 ns there, over the row's limit at two of the five corners (the
+faults check of the CI run of 73329ff).
 
 The chip's rule above the electrons' IB_TRIM ceiling
 ----------------------------------------------------
