@@ -743,8 +743,8 @@ The curves show electron mode, and the rate and loop-gain plots both modes.
 
 .. figure:: records/layout_preamp.png
 
-   The drawn preamplifier before the tail cascode, made by layout/render_png.py from
-   layout/egrix_preamp.py on 1f68c40.
+   The drawn preamplifier with the tail cascode left of the Krummenacher pair, made by
+   layout/render_png.py from layout/egrix_preamp.py on 12aba3d.
 
 The ToT, noise, DAC, threshold and loop-gain plots come from ``make datasheet`` on the tree of
 081a8c3 (the threshold plot's population with the model's S-curve width, the others equal to those
@@ -800,8 +800,8 @@ The wiring is each net's capacitance to every other net in the block's extracted
 
 .. figure:: records/layout_preamp.png
 
-   The drawn preamplifier before the tail cascode, made by layout/render_png.py from
-   layout/egrix_preamp.py on 1f68c40.
+   The drawn preamplifier with the tail cascode left of the Krummenacher pair, made by
+   layout/render_png.py from layout/egrix_preamp.py on 12aba3d.
 
 .. figure:: records/layout_disc.png
 
@@ -971,5 +971,4 @@ is then a neighbour's OUT falling below its baseline, toward its threshold, in h
 
 .. figure:: records/layout_island.png
 
-   The drawn 2x2 island before the tail cascode, made by layout/render_png.py from
-   layout/egrix_island.py on 1f68c40.
+   The drawn 2x2 island, made by layout/render_png.py from layout/egrix_island.py on 12aba3d.
