@@ -162,7 +162,7 @@ Planted faults, each a patch that signoff applies to a copy:
      - tot, a figure the model computes from the return current
    * - tests/faults/tail_cascode_one_finger.patch
      - the Krummenacher tail cascode drawn with one finger of its six, in the schematic and in the layout script, which the fault's build runs, so the tail unit below it leaves saturation at ss_cold
-     - tot: 218.0 ns at ss_cold in the CI run of 73329ff
+     - tot: 218.0 ns at ss_cold in the CI run of 4c5581d
 
 
 Blocks and the bench's inputs
@@ -242,7 +242,7 @@ The bench supplies these:
      - 0.87 V, 0.88 V with POL high
      - 1 kohm and 10 pF
    * - VTH
-     - tuned per corner for 1000 carriers from 0.89 V, 0.905 V with POL high: 878.3 mV at tt (8.3 mV above VREF_KRUM, 12.6 uV per electron), 916.6 mV with POL high (36.6 mV above VREF_KRUM and below OUT's baseline, 13.2 uV per hole); the cosim bench in the CI run of 73329ff, extracted blocks
+     - tuned per corner for 1000 carriers from 0.89 V, 0.905 V with POL high: 878.3 mV at tt (8.3 mV above VREF_KRUM, 12.6 uV per electron), 916.6 mV with POL high (36.6 mV above VREF_KRUM and below OUT's baseline, 13.2 uV per hole); the cosim bench in the CI run of 4c5581d, extracted blocks
      - 1 kohm and 10 pF
    * - VCAL_HI, VCAL_LO
      - 1.0 V, and 55.6 mV lower for 1000 e- at tt, 55.6 mV higher for 1000 holes (the tester's scale, measured on the nominal pixel by the same cosim bench)
@@ -264,7 +264,7 @@ every search takes six slots, so it ends 132 us after its start. The island's se
 (``make island-trim``) has the same slots. Its injections use the channel's own LSB at the bench's
 IB_TRIM. The cosim bench takes 142.0 e- in both modes (search charge 1071 e-), the model bench's
 search LSB at the 11 nA ceiling at tt, which a goal compares. With POL high the channel's own
-search measures 138.0 h+ at 11 nA at tt (the model bench in the CI run of 73329ff), and no goal
+search measures 138.0 h+ at 11 nA at tt (the model bench in the CI run of 4c5581d), and no goal
 compares the cosimulation's LSB in hole mode. The record of the island's search, made on 3c3429e
 before the tail cascode, took 123 e- (1061.5 e-), the LSB typed then. trim_mc takes 119.55 e- at
 9.26 nA (1059.8 e-), and 121.56 h+ at 9.69 nA with POL high. The channel bench ramps the supply in

@@ -1,6 +1,13 @@
 CI runs and CPU time
 ====================
 
+The CI run of 4c5581d, on a clean clone with ``env -i`` and an empty HOME, passed: its 490 tests
+passed and all seven ``signoff run`` commands ended SIGNOFF PASS, with 40 of 40 rows, 13 of 13
+goals and all five planted faults in signoff/egrix.toml, in 29 min 35 s of wall with a memory peak
+of 15.4 GB. ``make holes``, ``make scurve`` and ``make datasheet`` ran beside it at the lowest
+priority. Every row of its values.csv equals the run of 73329ff below but pulses_recorded_peak,
+which 4c5581d recorded again, so the pages cite the figures as the CI run of 4c5581d.
+
 On a clean clone with ``env -i`` and an empty HOME, the CI run of 73329ff (``bash .ci/run``) is the
 first on the tail cascode, with the pair's dummies on diffusions of their own, XCshape removed, Cf
 at 1.73 um and the kept tester settings (Design review, Electron mode's return). Its 490 tests

@@ -138,7 +138,7 @@ MOS capacitor of 0.8 to 1.0 pF at tt. IB_PRE enters an NMOS diode, and each prea
 that line into a PMOS load diode of its own with its own 1.0 pF, so pixels share no line whose
 loads' drains swing with OUT. VTH is tuned once a chip so that the population's median fires at the
 1000-carrier target with every code at 0, 878.3 mV at tt with electrons and 916.6 mV with holes on
-the nominal pixel (the channel bench in the CI run of 73329ff, every drawn block extracted). The
+the nominal pixel (the channel bench in the CI run of 4c5581d, every drawn block extracted). The
 injection scale is 55.6 mV of VCAL step per 1000 carriers at tt in both modes (the cosim bench of
 the same run), and moves with the MIM corner. IB_TRIM is set for each chip from VTH scans of its
 pixels (Production trim procedure, step 4). The chip's rule on the model bench's spreads gives
@@ -191,7 +191,7 @@ The channel has two settings, one a mode, which the tester sets with POL:
      - INJ's rise carries the mode's carriers
 
 The VTH, ToT, power and DAC figures in the table come from the channel, tot, power and model
-benches of the CI run of 73329ff, every drawn block extracted.
+benches of the CI run of 4c5581d, every drawn block extracted.
 
 A discharge boosted while HIT is high would allow a lower idle IB_KRUM and settings for low
 noise and low power, but with the boost steered in the CSA phase margin fell to 27 to 56 deg at
@@ -215,7 +215,7 @@ run of f4a984a, whose seven configurations ended SIGNOFF PASS, and, for the hole
 30 trimmed samples, of ``make holes`` on 1f8b635. Both trees hold the circuit before the tail
 cascode, with the split Krummenacher pair and the tester settings of then (VREF_KRUM 0.72 and
 0.74 V, IB_DISC 52 nA, the electrons' IB_TRIM ceiling at 9.5 nA), so the table gives that circuit's
-figures. The rest of this page cites the CI run of 73329ff, on the circuit with the tail cascode,
+figures. The rest of this page cites the CI run of 4c5581d, on the circuit with the tail cascode,
 and the records that each row below names.
 
 .. list-table::
@@ -272,20 +272,20 @@ and the records that each row below names.
      - 139.3 at tt; 174.9 at ss_hot before the tail cascode
      - not run with POL high
      - e- rms
-     - transistors with seeded noise, the CI run of 73329ff at tt and ``make scurve`` on 815af00
+     - transistors with seeded noise, the CI run of 4c5581d at tt and ``make scurve`` on 815af00
        at ss_hot; ss_cold, ff_cold and ff_hot not run on the split
    * - Threshold for 1 Hz of noise hits a pixel
      - 
      - 702 (ff_cold) / 803 / 925 (ss_hot)
      - not taken with POL high
      - e-
-     - model, the CI run of 73329ff
+     - model, the CI run of 4c5581d
 
 Noise
 ~~~~~
 
 ENC squared splits between the devices of the preamplifier as below, from ngspice's device totals
-of the noise bench in the CI run of 73329ff, every drawn block extracted. ENC is 150.6 e- and
+of the noise bench in the CI run of 4c5581d, every drawn block extracted. ENC is 150.6 e- and
 134.1 h+ at tt, and 175.3 e- and 155.0 h+ at ss_hot.
 
 .. list-table::
@@ -359,7 +359,7 @@ bench drives seeded records of the input-referred densities from its own .noise 
 source, and the discriminator's own at VTH) into the extracted channel, and fits the S-curve of
 1400 injections. The model takes the same densities through the pole of the discriminator's rising
 delay at its least overdrive (egrix/model.py). The tt row comes from the scurve and model benches
-in the CI run of 73329ff. The ss_hot row comes from ``make scurve`` on 815af00 in electron mode,
+in the CI run of 4c5581d. The ss_hot row comes from ``make scurve`` on 815af00 in electron mode,
 with the model bench on c3d6902 (the record "S-curve and noise hits on transistors"), and its 1 Hz
 threshold from the model bench in the CI run of f4a984a, all on the circuit before the tail
 cascode. The figures are estimates from .noise. ss_cold, ff_cold and ff_hot were not run on
@@ -395,14 +395,14 @@ offset is the 50 % point less that of the same train without noise. At tt the mo
 1 Hz threshold err on the high side there. Before the tail cascode, ``make scurve`` on 815af00
 found the model's rate 1.03 to 1.50 times the counts at 2.5 and 3 ENC at tt and ss_hot. The model's
 1 Hz threshold on the circuit with the tail cascode is 881 e- at ss_cold, 925 e- at ss_hot, 702 e-
-at ff_cold and 788 e- at ff_hot (the CI run of 73329ff). Before the split, ``make scurve`` on
+at ff_cold and 788 e- at ff_hot (the CI run of 4c5581d). Before the split, ``make scurve`` on
 2bc52bd found the model's width within -3.6 % to -0.1 % of the transistors' at ss_cold, ff_cold and
 ff_hot, and the model's rate below the count at 3 ENC at ff_cold and ff_hot (0.78 and 0.95 times).
 
 Threshold shift with more leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The specification's leakage range ends at 1 nA. The leakage bench of the CI run of 73329ff also
+The specification's leakage range ends at 1 nA. The leakage bench of the CI run of 4c5581d also
 steps the detector leakage further, with VTH left where it was tuned at 0 nA: out of IN to 5 and
 10 nA in electron mode, and into IN to 2, 4, 5 and 6 nA in hole mode. With holes the slow loop
 compensates leakage only up to M1's idle current, a quarter of the tail, and the last column gives
@@ -489,7 +489,7 @@ a hit that arrives during that return sees its threshold raised by the return's 
 that arrives on the second lobe sees it lowered. The tail cascode and the pair's dummies on
 diffusions of their own lighten the tail node, so the return is damped, and the larger Cf damps it
 further, as far as ToT at ss_cold allows (Design review, Electron mode's return). The figures come
-from the damping bench in the CI run of 73329ff, every drawn block extracted, VTH at the
+from the damping bench in the CI run of 4c5581d, every drawn block extracted, VTH at the
 1000-carrier threshold, each pulse measured on its own side. A threshold's height is 1000 carriers
 at the 1500-carrier pulse's gain.
 
@@ -639,7 +639,7 @@ With holes the return is smaller against the pulse, and the 1500-hole pulse sets
 at every corner. With electrons 1500 e- sets it at ss_hot and ff_cold and 6000 e- at tt, ss_cold
 and ff_hot. The 6000-carrier pulse sets the larger second lobe in both modes. Against the CI run of
 f4a984a, before the tail cascode, the return at tt fell from 34.6 to 14.7 % of the peak with
-electrons and from 23.7 to 9.1 % with holes. The tail bench of the CI run of 73329ff gives the
+electrons and from 23.7 to 9.1 % with holes. The tail bench of the CI run of 4c5581d gives the
 cause in electron mode. The Krummenacher tail's moving capacitance at tt is 12.8 fF against 26.3 fF
 before, made of the cascode's drain (1.56 fF), M1 (4.24 fF), M2 (0.73 fF), the junctions (3.35 fF)
 and the wiring (2.97 fF), with no dummy on the tail. Slewed at OUT's return it needs 0.64 times the
@@ -654,7 +654,7 @@ The second lobe stays under 25 % at every corner in both modes, 15.6 % at worst 
 ff_hot (signoff/pending, damping).
 
 The same return sets the channel's rate. ``make rate`` on 2b5eac6, the circuit and settings of
-the CI run of 73329ff, measured it on transistors at tt, every block extracted, in both modes (the
+the CI run of 4c5581d, measured it on transistors at tt, every block extracted, in both modes (the
 records "Double-pulse resolution and count rate on transistors" and its hole-mode counterpart):
 
 .. list-table::
@@ -738,7 +738,7 @@ The curves show electron mode, and the rate and loop-gain plots both modes.
 
    Gain and phase of the CSA loop at ff_hot, where its phase margin is least, in both modes, on
    the circuit before the tail cascode. Its crossover was 5.74 MHz with 63.3 deg of margin with
-   electrons and 5.78 MHz with 68.9 deg with holes. In the CI run of 73329ff the crossover at
+   electrons and 5.78 MHz with 68.9 deg with holes. In the CI run of 4c5581d the crossover at
    ff_hot is 7.69 MHz with 67.1 deg with electrons and 7.92 MHz with 73.3 deg with holes.
 
 .. figure:: records/layout_preamp.png
@@ -755,7 +755,7 @@ S-curve and noise-hit plots come from ``make scurve`` on 815af00 at tt and ss_ho
 before the tail cascode, and the rate plots from ``make rate`` on 2b5eac6, on the circuit with it.
 The model converts the DAC's trip shifts to carriers with the threshold's own slope from the dac
 bench's search, so its LSB lies within 2.5 % of the transistors' at every corner with electrons and
-within 5.2 % with holes (the model bench in the CI run of 73329ff).
+within 5.2 % with holes (the model bench in the CI run of 4c5581d).
 
 Layout
 ------
@@ -763,7 +763,7 @@ Layout
 Every block is drawn by a klayout.db script and passes the kit's KLayout DRC deck, Magic's full
 rules and LVS in its own configuration; every bench of the channel simulates the five blocks
 extracted (capacitance only). Areas are bounding boxes with implants, and the wiring comes from the
-extracted netlists, both of the CI run of 73329ff.
+extracted netlists, both of the CI run of 4c5581d.
 
 .. list-table::
    :header-rows: 1
@@ -851,7 +851,7 @@ loads' drains do not swing, because a shared PB_LOAD let one pixel's overload mo
 by 730 e- at ss_cold (Design failures, Overload kick on the shared load line). The island is
 extracted whole, so the couplings between pixels come from its layout.
 
-The figures below come from ``signoff run signoff/island.toml`` in the CI run of 73329ff, the
+The figures below come from ``signoff run signoff/island.toml`` in the CI run of 4c5581d, the
 island extracted whole (capacitance only), with its bench benches/island.py: all four pixels at
 code 0 with VTH tuned for 1000 e- on pixel 0, a 20 us supply ramp and 0.5 ms of wait, then each
 pixel hit in turn with 6000 e- and a 50000 e- overload.
@@ -961,7 +961,7 @@ is then a neighbour's OUT falling below its baseline, toward its threshold, in h
    * - Drawn area
      - 33027 um2 (165.3 x 199.8 um bounding box), 8257 um2 a pixel
    * - Wiring in the worst pixel (pex)
-     - IN 11.06 fF, OUT 15.86 fF, TRIM_A 2.38 fF, TRIM_B 9.18 fF, HIT 4.60 fF (the CI run of 73329ff)
+     - IN 11.06 fF, OUT 15.86 fF, TRIM_A 2.38 fF, TRIM_B 9.18 fF, HIT 4.60 fF (the CI run of 4c5581d)
    * - IN to OUT
      - 0.79 fF (the preamplifier alone 0.65 fF to OUT and FB, which the channel joins)
    * - Shared trim search (``make island-flow``)

@@ -1908,7 +1908,7 @@ The circuit kept:
   IB_TRIM ceiling 11 nA (9.5 before), because since Cf grew the chip's rule asks for up to 9.78 nA
   over the corners (ff_cold; 9.26 nA at tt, make behavioural on 2b5eac6). IB_KRUM stays 24 and 26 nA.
 
-In the CI run of 73329ff the tail bench at tt gives a moving capacitance of 12.8 fF (26 to 28 fF
+In the CI run of 4c5581d the tail bench at tt gives a moving capacitance of 12.8 fF (26 to 28 fF
 before): the cascode 1.6 fF, M1 4.2 fF, M2 0.7 fF, junctions 3.4 fF and wiring 3.0 fF, with no
 dummy on the tail. tail_slew_ratio is 0.64 at tt and 0.40 to 0.91 over the corners (1.48 and 0.97
 to 1.96 before).
@@ -2097,7 +2097,7 @@ On the extracted preamplifier
      - 67.2
      - 179.4 / 185.4
      - 175.4
-   * - The same with IB_DISC 54 nA (kept; the CI run of 73329ff)
+   * - The same with IB_DISC 54 nA (kept; the CI run of 4c5581d)
      - 21.4 / 20.0 (ff_hot 21.1 / 23.0)
      - 15.6
      - 67.1

@@ -1115,7 +1115,7 @@ signoff does not count as the row going from pass to fail, so the faults check f
 signoff run of ecf8985. The fault is now the cascode drawn with one finger of its six, in the
 schematic and the layout script alike: the tail unit below it leaves saturation at ss_cold and
 ToT at code -15 rises to 218.0 ns there, over the row's limit at two of the five corners (the
-faults check of the CI run of 73329ff).
+faults check of the CI run of 4c5581d).
 
 The chip's rule above the electrons' IB_TRIM ceiling
 ----------------------------------------------------

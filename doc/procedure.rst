@@ -49,13 +49,13 @@ Steps
    bias line capacitors settle over that time. The channel bench's first hit comes 0.5 ms after a
    20 us ramp, with no error at any corner in either mode. OUT settles within 1 mV of its resting
    level at most 174 us after the ramp with electrons and 251 us with holes (settle_us, both at
-   ss_hot, in the CI run of 73329ff on the extracted channel), so the wait is 1.99 times the
+   ss_hot, in the CI run of 4c5581d on the extracted channel), so the wait is 1.99 times the
    slowest settling, against 2.09 times in the CI run of ce0331f before the tail cascode. Hole mode
    settles more slowly because the slow loop pulls LO down from near VDD with the tail less LO's
    load, a quarter of the tail.
 
 2. **Injection scale.** One injection puts Q = Cinj (VCAL_HI - VCAL_LO) on IN. At tt 1000 e- needs
-   a step of 55.6 mV (cosim bench in the CI run of 73329ff, measured on the nominal pixel against
+   a step of 55.6 mV (cosim bench in the CI run of 4c5581d, measured on the nominal pixel against
    the bench's charge source). Cinj is a 1 um MIM whose value moves by up to 30 % over the
    capacitor corners, so the scale is calibrated once a wafer against a known charge and stored
    with the wafer's records.
@@ -65,7 +65,7 @@ Steps
    target before trim (878.3 mV at tt, about 8 mV above OUT's baseline of 870.5 mV). Repeat at
    2000 e-: the median's move is the chip's slope, about 12.6 mV per 1000 e- at tt. VTH then stays
    at the 1000 e- setting for the rest of the test. These figures are the nominal pixel's in the
-   channel, cosim and power benches of the CI run of 73329ff.
+   channel, cosim and power benches of the CI run of 4c5581d.
 
 4. **Trim range.** IB_TRIM scales every step of every pixel's DAC, so the tester sets it from the
    chip it measures. With IB_TRIM at its ceiling of 11 nA and a fixed 1000 e- injection, find for
@@ -76,7 +76,7 @@ Steps
    1000 e- less the DAC's 2108 e- at -15), where HIT is held high, and at code 0 about 11 % of
    pixels lie below 3 ENC, where noise hits swamp the count (an offset sigma of 448 e- and an ENC
    of 150.6 e- put that share below 452 e-). These figures are the model bench's and the noise
-   bench's at tt in the CI run of 73329ff.
+   bench's at tt in the CI run of 4c5581d.
 
    - The offset sigma and the relative spread of the full-scale shifts are each taken as half
      the distance between their 16th and 84th percentiles, so the low tail does not bias them.
@@ -97,7 +97,7 @@ Steps
    and an LSB of 117.0 e-, against 9.26 nA and 117.7 e- from the spreads themselves, and the
    channel's own threshold search measures an LSB of 119.5 e- at 9.26 nA. The rule asks for 8.48 to
    9.78 nA over the five corners, more than 9.5 nA at ss_cold and ff_cold, so the ceiling is 11 nA
-   (the model bench in the CI run of 73329ff; Design failures, The chip's rule above the electrons'
+   (the model bench in the CI run of 4c5581d; Design failures, The chip's rule above the electrons'
    IB_TRIM ceiling). The rows of the specification that take the DAC at codes -15 and +15 (tot,
    walk and power) are judged at the 11 nA ceiling, the worst case.
 
@@ -106,11 +106,11 @@ Steps
    most 12 e- in quadrature to the trimmed spread: N must be at least (pi/2) W squared over (12 e-)
    squared, where W is the S-curve width, the noise that a decision sees through the discriminator.
    The model's widest S-curve is at ss_hot, 169.1 e-, which needs 312 injections, and with holes
-   145.3 h+, also at ss_hot (the model bench in the CI run of 73329ff), so 330 injections serve
+   145.3 h+, also at ss_hot (the model bench in the CI run of 4c5581d), so 330 injections serve
    both modes. On transistors the width at ss_hot was last measured before the tail cascode,
    174.9 +- 6.7 e- (``make scurve`` on 815af00 with the model bench on c3d6902, estimates from
    .noise on the channel with every block extracted), which needs 334 injections (309 to 360 within
-   its standard error) and at 330 adds 12.1 e-, 0.6 % over the aim. At tt the CI run of 73329ff
+   its standard error) and at 330 adds 12.1 e-, 0.6 % over the aim. At tt the CI run of 4c5581d
    puts the transistors' width at 139.3 e-, and the model's 145.9 e- lies 4.8 % above it. ss_cold,
    ff_cold and ff_hot have not been run on transistors since the split. A decision errs only where
    the threshold at the code it tests lies within about W over sqrt(N) of the charge, and the pixel
@@ -249,7 +249,7 @@ hole-mode settings are set before step 1, and POL never moves during a measureme
 mode on a powered chip was not simulated.
 
 The VTH and baseline figures in the table are those of the channel and power benches in
-the CI run of 73329ff, on the extracted channel. In that run ToT with holes is 175.6 ns at ss_cold
+the CI run of 4c5581d, on the extracted channel. In that run ToT with holes is 175.6 ns at ss_cold
 and 175.3 ns at ss_hot, against the 190 ns target that IB_KRUM's 26 nA is set for.
 
 The injection scale in hole mode is 55.6 mV of VCAL step per 1000 holes at tt (cosim bench with POL
@@ -263,7 +263,7 @@ therefore specified for leakage up to 4 nA, where the specification asks for 1 n
 cascode the shift at 5 nA stayed within 80 h+ (the CI run of ce0331f).
 
 At tt the rule in hole mode asks for 9.69 nA, where the channel's own search measures an LSB of
-121.6 h+, and 8.84 to 10.27 nA over the corners (the model bench in the CI run of 73329ff). The
+121.6 h+, and 8.84 to 10.27 nA over the corners (the model bench in the CI run of 4c5581d). The
 11 nA ceiling, the same in both modes, therefore covers the rule at every corner, with 0.73 nA to
 spare at ff_cold. The DAC's step was measured proportional to IB_TRIM only up to 9.5 nA, before the
 tail cascode, and the rule exceeds that at tt, ss_cold and ff_cold in hole mode. The 30 samples of
@@ -290,11 +290,11 @@ Figures of the production trim
        8.76 nA, one of which needed code -15, beyond the 12 that the trim_range row allows
    * - The same over CI's 30 samples
      - 33.3 e- rms (26.5 to 44.8 e-), 33.3 h+ rms (26.6 to 44.8 h+) in hole mode
-     - trim_mc in the CI run of 73329ff at 9.26 nA, and in ``make holes`` on 1f8b635 at 9.48 nA
+     - trim_mc in the CI run of 4c5581d at 9.26 nA, and in ``make holes`` on 1f8b635 at 9.48 nA
        before the tail cascode
    * - The same on model pixels with the S-curve width on every decision, each corner
      - 35.8, 47.4, 42.7, 30.7 and 30.2 e- rms at tt, ss_cold, ss_hot, ff_cold and ff_hot
-     - the model bench in the CI run of 73329ff, 10,000 model pixels a corner, every one in
+     - the model bench in the CI run of 4c5581d, 10,000 model pixels a corner, every one in
        range, electron mode
    * - Noise-hit rate a trimmed pixel
      - 7.3e-4 Hz at tt, 0.20 Hz at ss_hot

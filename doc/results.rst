@@ -1,7 +1,7 @@
 Results by corner
 =================
 
-Every figure on this page comes from the CI run of 73329ff, one ``bash .ci/run`` on a clean clone
+Every figure on this page comes from the CI run of 4c5581d, one ``bash .ci/run`` on a clean clone
 of that commit, unless it names another run. Its 490 Python tests passed, and six of the seven
 ``signoff run`` commands ended SIGNOFF PASS, in 2390 s. signoff/egrix.toml passed its spec check
 and ended SIGNOFF FAIL on one goal, because the 6000 e- peak that tests/cases records lay 0.25 %
@@ -550,7 +550,7 @@ shared lines, and every pin at the island's top or bottom edge (doc/records/layo
 Each preamplifier copies the shared NMOS line NB_LOAD into its own load diode, because a shared
 PB_LOAD let one pixel's 50000 e- overload move its neighbours by 730 e- at ss_cold (Design
 failures, Overload kick on the shared load line). POL runs beside the other shared lines. The
-island's row, on the island extracted whole, in the CI run of 73329ff and, with POL high, in ``make
+island's row, on the island extracted whole, in the CI run of 4c5581d and, with POL high, in ``make
 holes`` on 1f8b635 before the tail cascode:
 
 .. list-table::
@@ -613,7 +613,7 @@ within their own full-scale shift. The model bench applies that rule at every co
 simulations there: the offset spread from its gate-shift budget, the DAC's steps, and each pixel's
 step spread from its gain, its first stage and its units. It then trims 10,000 model pixels with
 the SystemVerilog search in Verilator at the rule's LSB, with 330 injections a decision. From
-the CI run of 73329ff:
+the CI run of 4c5581d:
 
 .. list-table::
    :header-rows: 1

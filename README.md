@@ -101,11 +101,11 @@ and Python 3.11 or newer with the packages in `requirements.txt`.
 
 ## Verdict
 
-The `bash .ci/run` of d2004ed, on a clean clone beside ../shared with nothing else running, ended
-with all seven configurations SIGNOFF PASS and 490 tests, in 28 min 55 s of wall on 8 cores with
-a memory peak of 14.0 GB (doc/ci_runs.rst); every row equals that of the run of f4a984a above.
-What is still short of an aim stands in `signoff/pending`: electron mode's ENC against its 5 %
-target of 171 e-, the return's aims in both modes, and the rows listed there.
+The `bash .ci/run` of 4c5581d, on a clean clone beside ../shared, ended with all seven
+configurations SIGNOFF PASS and 490 tests, in 29 min 35 s of wall on 8 cores with a memory peak of
+15.4 GB, with records running beside it at the lowest priority (doc/ci_runs.rst). What is still
+short of an aim stands in `signoff/pending`: electron mode's ENC against its 5 % target of 171 e-,
+the return's undershoot aim in both modes, and the rows listed there.
 
 - doc/datasheet.rst: pins, operating conditions, characteristics, curves and layout
 - doc/results.rst: every row at every corner in both modes, the island, the trim and the discriminator
