@@ -910,9 +910,8 @@ IB_TRIM 0.015 mV, VREF_KRUM 0.06 mV and VTH 0.13 mV. In the extracted island no 
 HIT couples to another pixel's, and no IN couples to HIT, INJ, INJ_EN or a trim line.
 
 POL runs beside the other shared lines to every pixel's discriminator. In hole mode the same bench,
-with POL high and hole mode's settings, gives the figures below (``make holes`` on 1f8b635 before
-the tail cascode, the record "Hole-mode rows outside CI", and the island power from that run's
-folder). The disturbance
+with POL high and hole mode's settings, gives the figures below (``make holes`` on ee40cbf, the
+record "Hole-mode rows outside CI", and the island power from that run's folder). The disturbance
 is then a neighbour's OUT falling below its baseline, toward its threshold, in holes.
 
 .. list-table::
@@ -932,11 +931,11 @@ is then a neighbour's OUT falling below its baseline, toward its threshold, in h
      - 0
      - 0
    * - Largest disturbance at a neighbour's OUT, holes
-     - 15.9
-     - 18.7
-     - 19.7
-     - 12.9
-     - 14.1
+     - 17.2
+     - 20.3
+     - 21.0
+     - 13.7
+     - 14.8
    * - Island power, uW
      - 29.3
      - 25.8
@@ -945,10 +944,10 @@ is then a neighbour's OUT falling below its baseline, toward its threshold, in h
      - 33.4
    * - Power a pixel, uW
      - 7.34
-     - 6.45
+     - 6.46
      - 6.51
      - 8.18
-     - 8.36
+     - 8.35
 
 .. list-table::
    :header-rows: 1

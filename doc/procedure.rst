@@ -267,8 +267,8 @@ At tt the rule in hole mode asks for 9.69 nA, where the channel's own search mea
 11 nA ceiling, the same in both modes, therefore covers the rule at every corner, with 0.73 nA to
 spare at ff_cold. The DAC's step was measured proportional to IB_TRIM only up to 9.5 nA, before the
 tail cascode, and the rule exceeds that at tt, ss_cold and ff_cold in hole mode. The 30 samples of
-``make holes`` on 1f8b635, before the tail cascode, trim to 33.3 h+ rms at 9.48 nA with codes from
--8 to +7 (the record "Hole-mode rows outside CI").
+``make holes`` on ee40cbf trim to 38.6 h+ rms at 9.69 nA with codes from -5 to +7 (the record
+"Hole-mode rows outside CI").
 
 Figures of the production trim
 ------------------------------
@@ -289,9 +289,8 @@ Figures of the production trim
      - ``make dispersion`` on f9d7f6c before the tail cascode, 100 samples of seed 20261 at
        8.76 nA, one of which needed code -15, beyond the 12 that the trim_range row allows
    * - The same over CI's 30 samples
-     - 33.3 e- rms (26.5 to 44.8 e-), 33.3 h+ rms (26.6 to 44.8 h+) in hole mode
-     - trim_mc in the CI run of 4c5581d at 9.26 nA, and in ``make holes`` on 1f8b635 at 9.48 nA
-       before the tail cascode
+     - 33.3 e- rms (26.5 to 44.8 e-), 38.6 h+ rms (30.8 to 51.9 h+) in hole mode
+     - trim_mc in the CI run of 4c5581d at 9.26 nA, and in ``make holes`` on ee40cbf at 9.69 nA
    * - The same on model pixels with the S-curve width on every decision, each corner
      - 35.8, 47.4, 42.7, 30.7 and 30.2 e- rms at tt, ss_cold, ss_hot, ff_cold and ff_hot
      - the model bench in the CI run of 4c5581d, 10,000 model pixels a corner, every one in

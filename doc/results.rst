@@ -362,8 +362,7 @@ settings (VREF_KRUM 0.88 V, IB_KRUM 26 nA, IB_DISC 52 nA, the IB_TRIM ceiling at
 above VCAL_HI, VTH 0.905 V before it is tuned). CI judges every row that the polarity changes again
 with POL high, as binding rows of signoff/egrix.toml and signoff/inject.toml at the specification's
 limits, at every corner where the row runs in electron mode. The rows that do not fit in CI's time
-are judged by ``make holes``, last run on 1f8b635 before the tail cascode (its record, Hole-mode
-rows outside CI), so those rows are of the circuit before it. The rows not listed here (the logic
+are judged by ``make holes`` on ee40cbf (its record, Hole-mode rows outside CI). The rows not listed here (the logic
 and flow rows, the S-curve rows, the tail's criterion, the pulses' snapshot goals, the
 preamplifier's, the DAC's and the bias block's own configurations, and the discriminator's walk on
 recorded pulses) are judged in electron mode only.
@@ -377,27 +376,27 @@ recorded pulses) are judged in electron mode only.
      - Worst
      - At
      - Judged by
-   * - dispersion: trimmed spread at the rule's 9.48 nA
+   * - dispersion: trimmed spread at the rule's 9.69 nA
      - at most 40 h+ rms
-     - 33.3 h+ (26.6 to 44.8)
+     - 38.6 h+ (30.8 to 51.9)
      - 
      - tt, CI's 30 seeds
-     - ``make holes`` on 1f8b635, before the tail cascode
+     - ``make holes`` on ee40cbf
    * - dispersion_mean
      - 940 to 1060 h+
-     - 988.1 h+
+     - 996.3 h+
      - 
      - tt, the same
      - the same
    * - trim_range: codes used
      - at most 12
-     - 8
+     - 7
      - 
      - tt, the same
      - the same
    * - untrimmed (reported)
      - none
-     - 403 h+ rms
+     - 393 h+ rms
      - 
      - tt, the same
      - the same
@@ -514,7 +513,7 @@ recorded pulses) are judged in electron mode only.
      - 0
      - 0
      - every corner
-     - ``make holes`` on 1f8b635, before the tail cascode
+     - ``make holes`` on ee40cbf
    * - rtl_bench's hole-mode cases
      - 0 failures
      - 0
@@ -551,7 +550,7 @@ Each preamplifier copies the shared NMOS line NB_LOAD into its own load diode, b
 PB_LOAD let one pixel's 50000 e- overload move its neighbours by 730 e- at ss_cold (Design
 failures, Overload kick on the shared load line). POL runs beside the other shared lines. The
 island's row, on the island extracted whole, in the CI run of 4c5581d and, with POL high, in ``make
-holes`` on 1f8b635 before the tail cascode:
+holes`` on ee40cbf:
 
 .. list-table::
    :header-rows: 1
@@ -566,32 +565,32 @@ holes`` on 1f8b635 before the tail cascode:
      - 46.8 e-
      - 29.4 uW
      - 7.36 uW
-     - 15.9 h+
+     - 17.2 h+
      - 7.34 uW
    * - ss_cold
      - 39.1 e-
      - 25.9 uW
      - 6.47 uW
-     - 18.7 h+
-     - 6.45 uW
+     - 20.3 h+
+     - 6.46 uW
    * - ss_hot
      - 44.8 e-
      - 26.1 uW
      - 6.53 uW
-     - 19.7 h+
+     - 21.0 h+
      - 6.51 uW
    * - ff_cold
      - 46.4 e-
      - 32.8 uW
      - 8.20 uW
-     - 12.9 h+
+     - 13.7 h+
      - 8.18 uW
    * - ff_hot
      - 54.4 e-
      - 33.5 uW
      - 8.37 uW
-     - 14.1 h+
-     - 8.36 uW
+     - 14.8 h+
+     - 8.35 uW
 
 The disturbance is the largest move of a neighbour's OUT from its baseline toward its threshold
 while another pixel takes 6000 or 50000 carriers, in carriers of the pixels' own OUT gain, against
@@ -709,11 +708,11 @@ search measures there, typed in from the model bench at tt (``make population`` 
 the same). Over CI's 30 samples it gives 33.3 e- rms (26.5 to 44.8 e-) with codes from -5 to +7.
 Over the 100 samples of ``make dispersion`` on f9d7f6c, before the tail cascode, it gave 29.3 e-
 rms (25.7 to 34.1 e-), where one pixel needed code -15 (signoff/pending, dispersion_range). In hole
-mode ``make holes`` on 1f8b635, also before the tail cascode, ran it at 9.48 nA and 103.93 h+ over
-the same 30 seeds, with 33.3 h+ rms (26.6 to 44.8 h+) and codes up to 8. The untrimmed spread is
+mode ``make holes`` on ee40cbf ran it at 9.69 nA and 121.56 h+ over the same 30 seeds, with
+38.6 h+ rms (30.8 to 51.9 h+) and codes from -5 to +7. The untrimmed spread is
 421 e- (335 to 566 e-) over CI's 30 samples, against 371 e- over the 200 samples of ``make
-mismatch`` on 5187cb5 (338 to 411 e-) and 403 h+ over the same 30 in hole mode in ``make holes``,
-both before the tail cascode. The model's budget is 448.3 e- and 451.3 h+.
+mismatch`` on 5187cb5 (338 to 411 e-), before the tail cascode, and 393 h+ (313 to 528 h+) over
+the same 30 in hole mode in ``make holes`` on ee40cbf. The model's budget is 448.3 e- and 451.3 h+.
 
 Discriminator
 -------------

@@ -28,13 +28,13 @@ pitch that shares one bias block and one trim search.
 
 The worst corner of each row, every drawn block extracted, from `bash .ci/run` on a clean clone
 of 4c5581d (CI=true, an empty HOME, the operating system's own python3). The hole-mode spreads
-come from `make holes` and the double-pulse resolution from `make rate`, both on 2b5eac6, whose
-circuit and settings 4c5581d keeps. doc/results.rst gives every corner and the tt figures.
+come from `make holes` on ee40cbf and the double-pulse resolution from `make rate` on 2b5eac6,
+whose circuit and settings are 4c5581d's. doc/results.rst gives every corner and the tt figures.
 
 | Row | Limit | Electrons | Holes (POL high) |
 |---|---|---|---|
-| Trimmed threshold spread at 1000 carriers, tt | at most 40 rms | 33.3 e- (30 samples) | HOLE_TRIMMED |
-| Untrimmed spread, tt (reported) | none | 421 e- | HOLE_UNTRIMMED |
+| Trimmed threshold spread at 1000 carriers, tt | at most 40 rms | 33.3 e- (30 samples) | 38.6 h+ (30 samples) |
+| Untrimmed spread, tt (reported) | none | 421 e- | 393 h+ |
 | Threshold shift, 0 to 1 nA leakage | at most 100 | 7.3 e- (ss_hot) | 12.0 h+ (ss_hot) |
 | ENC, 100 fF, estimate from .noise | at most 180 | 175.3 e- (ss_hot) | 155.0 h+ (ss_hot) |
 | ToT, 6000 carriers at 1000 | at most 200 ns | 188.1 ns (ss_cold) | 175.6 ns (ss_cold) |
