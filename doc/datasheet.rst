@@ -211,12 +211,10 @@ Charges are in electrons or in holes, as the mode collects.
 .. include:: records/datasheet_characteristics.rst
 
 The table above is written by records/datasheet_table.py from the run folders of the clean-clone CI
-run of f4a984a, whose seven configurations ended SIGNOFF PASS, and, for the hole-mode rows of the
-30 trimmed samples, of ``make holes`` on 1f8b635. Both trees hold the circuit before the tail
-cascode, with the split Krummenacher pair and the tester settings of then (VREF_KRUM 0.72 and
-0.74 V, IB_DISC 52 nA, the electrons' IB_TRIM ceiling at 9.5 nA), so the table gives that circuit's
-figures. The rest of this page cites the CI run of 4c5581d, on the circuit with the tail cascode,
-and the records that each row below names.
+run of 4c5581d, whose seven configurations ended SIGNOFF PASS, and, for the hole-mode rows of the
+30 trimmed samples, of ``make holes`` on ee40cbf, both on the circuit with the tail cascode and the
+kept tester settings. The rest of this page cites the same CI run and the records that each row
+below names.
 
 .. list-table::
    :header-rows: 1
