@@ -49,7 +49,7 @@ whose circuit and settings are 4c5581d's. doc/results.rst gives every corner and
 
 **What moved with the damped electron return.** A cascode under the Krummenacher tail (W6 L0.5,
 its gate on NB_KRUM), the pair's dummies on diffusions of their own and XCshape removed took the
-tail node's moving capacitance from 26 to 13.0 fF at tt, and Cf went from 6.5 to 7.0 fF. VREF_KRUM
+tail node's moving capacitance from 26 to 12.8 fF at tt, and Cf went from 6.5 to 7.0 fF. VREF_KRUM
 is now 0.87 V with electrons and 0.88 V with holes, IB_DISC 54 nA with electrons, and the IB_TRIM
 ceiling 11 nA in both modes. Against the CI run of f4a984a, electron mode's undershoot at its worst
 corner fell from 42.6 to 23.0 % and its second lobe from 49.9 to 15.6 %, and the double-pulse
@@ -59,7 +59,8 @@ from 153.6 to 155.0 h+. What it gave up: ToT's worst corner is now ss_cold, wher
 slows the discriminator's release (188.1 ns, 179.4 ns at ss_hot before), the walk at ss_cold rose
 from 65.9 to 66.5 ns, power from 8.36 to 8.53 uW, and with Cf the model bench's offset sigma rose
 from 396 to 448 e- and the rule's LSB at tt from 104.8 to 119.5 e- (CI's 30 samples spread 421 e-
-against 466 e-, another draw). The undershoot misses the 20 % that this work aimed
+against 466 e-, another draw), and hole mode's trimmed spread over the same 30 seeds rose from 33.3
+to 38.6 h+. The undershoot misses the 20 % that this work aimed
 at by 1 to 3 % at ff_hot and ff_cold (doc/design_review.rst, Electron mode's return).
 
 ## Folders
