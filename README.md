@@ -59,8 +59,8 @@ from 153.6 to 155.0 h+. What it gave up: ToT's worst corner is now ss_cold, wher
 slows the discriminator's release (188.1 ns, 179.4 ns at ss_hot before), the walk at ss_cold rose
 from 65.9 to 66.5 ns, power from 8.36 to 8.53 uW, and with Cf the model bench's offset sigma rose
 from 396 to 448 e- and the rule's LSB at tt from 104.8 to 119.5 e- (CI's 30 samples spread 421 e-
-against 466 e-, another draw), and hole mode's trimmed spread over the same 30 seeds rose from 33.3
-to 38.6 h+. The undershoot misses the 20 % that this work aimed
+against 466 e-, another draw), and hole mode's trimmed spread over CI's 30 seeds rose from 33.3 to
+38.6 h+ (the added devices change every later draw). The undershoot misses the 20 % that this work aimed
 at by 1 to 3 % at ff_hot and ff_cold (doc/design_review.rst, Electron mode's return).
 
 ## Folders
