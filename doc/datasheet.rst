@@ -734,10 +734,10 @@ The curves show electron mode, and the rate and loop-gain plots both modes.
 
 .. figure:: records/datasheet_loop_gain.png
 
-   Gain and phase of the CSA loop at ff_hot, where its phase margin is least, in both modes, on
-   the circuit before the tail cascode. Its crossover was 5.74 MHz with 63.3 deg of margin with
-   electrons and 5.78 MHz with 68.9 deg with holes. In the CI run of 4c5581d the crossover at
-   ff_hot is 7.69 MHz with 67.1 deg with electrons and 7.92 MHz with 73.3 deg with holes.
+   Gain and phase of the CSA loop at ff_hot, where its phase margin is least, in both modes: the
+   crossover is 7.69 MHz with 67.1 deg of margin with electrons and 7.92 MHz with 73.3 deg with
+   holes (5.74 MHz and 63.3 deg, 5.78 MHz and 68.9 deg before the tail cascode and the lighter
+   OUT).
 
 .. figure:: records/layout_preamp.png
 
@@ -745,8 +745,7 @@ The curves show electron mode, and the rate and loop-gain plots both modes.
    layout/render_png.py from layout/egrix_preamp.py on 12aba3d.
 
 The ToT, noise, DAC, threshold and loop-gain plots come from ``make datasheet`` on the tree of
-081a8c3 (the threshold plot's population with the model's S-curve width, the others equal to those
-of 457926a), before the tail cascode, which runs the model bench and benches/datasheet.py at tt and
+cd5acd8, whose circuit and settings are 4c5581d's, which runs the model bench and benches/datasheet.py at tt and
 the stability bench at ff_hot in both modes with ``signoff sim`` on the channel with every drawn
 block extracted, and draws them with records/datasheet_plots.py and records/loop_gain_plot.py. The
 S-curve and noise-hit plots come from ``make scurve`` on 815af00 at tt and ss_hot, on the split
