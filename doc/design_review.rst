@@ -1918,49 +1918,56 @@ Candidates on the schematic
 
 All on the schematic, with today's tester settings unless the row says otherwise. Undershoot is
 after 1500 and 6000 carriers, the second lobe after 6000, both at ff_cold. The phase margin is at
-ff_hot and ff_cold, ToT at ss_hot and code -15, ENC at ss_hot. Cells left blank were not run.
+ff_hot and ff_cold, ToT at ss_hot at codes -15, 0 and +15, ENC at ss_hot, and the hole return at
+ff_cold too. Cells
+left blank were not run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 8 12 10 10 10 10
+   :widths: 24 10 7 12 10 14 7 9 7
 
    * - Candidate
      - Undershoot, e- (%)
      - Lobe, e- (%)
+     - Return, h+: undershoot, lobe (%)
      - Phase margin, e- (deg)
-     - ToT, e- (ns)
+     - ToT, e-, codes -15 / 0 / +15 (ns)
      - ENC, e-
      - Phase margin, h+ (deg)
      - ENC, h+
    * - Today's circuit
      - 32.0 / 23.0
      - 23.8
+     - 25.8 / 16.8, 17.9
      - 59.7 / 62.9
-     - 168.3
+     - 168.3 / 162.0 / 158.3
      - 168.7
      - 63.6 / 65.6
      - 148.8
    * - (a) PMOS pair W2 L2 behind W2 L2 NMOS followers, p = 1/3, M_Np W0.5 L20
      - 41.6 / 29.3
      - 70.9
+     - 29.8 / 20.8, 25.5
      - 86.9 / 87.2
-     - 287.2
+     - 287.2 / 280.1 / 277.3
      - 164.5
      - 57.8 / 58.8
      -
    * - (a) with M_Np W2 L20 and IB_KRUM +12 nA
      - 56.6 / 40.0
      - 122.5
-     - 85.1
-     - 212.8
+     -
+     - 85.1 (ff_hot)
+     - 212.8 / 207.2 / 203.5
      - 178.0
      -
      -
    * - (a) with the PMOS tail's stacks behind a W0.5 L10 cascode
      - 33.9 / 25.4
      - 47.1
-     - 83.9
-     - 293.5
+     -
+     - 83.9 (ff_hot)
+     - 293.5 / 285.9 / 283.3
      - 159.5
      -
      -
@@ -1968,39 +1975,44 @@ ff_hot and ff_cold, ToT at ss_hot and code -15, ENC at ss_hot. Cells left blank 
      - 58.2 / 67.8
      - 104.6
      -
-     - 198.8
+     -
+     - 198.8 / 193.6 / 189.6
      -
      -
      -
    * - (b) tail cascode W2 L0.5, gate on NB_KRUM
-     - 20.9 / -
+     - 20.9 (the worse)
      - 9.2
+     - 18.9, 8.4
      - 58.5 / 58.8
-     - 177.6
+     - 177.6 / 170.3 / 166.9
      - 161.6
      - 64.0 / 64.7
      - 145.1
    * - (b) the same without XCshape
-     - 18.1 / -
+     - 18.1 (the worse)
      - 5.1
+     - 15.3, 4.5
      - 62.4 / 62.8
-     - 177.4
+     - 177.4 / 169.5 / 166.2
      - 167.1
      - 68.5 / 69.2
      - 151.7
    * - (c) p = 3/4
      - 18.1 / 31.2
      - 0.6
+     - as today's
      - 66.6 / 69.0
-     - 161.2
+     - 161.2 / 154.1 / 150.3
      - 187.8
      - 63.6 / 65.6
      - 148.8
    * - (c) p = 2/3, IB_KRUM -7 nA
      - 15.4 / 19.9
      - 0.4
+     -
      - 69.8 / 71.9
-     - 201.7
+     - 201.7 / 193.7 / 190.5
      - 172.1
      -
      -
@@ -2008,7 +2020,8 @@ ff_hot and ff_cold, ToT at ss_hot and code -15, ENC at ss_hot. Cells left blank 
      -
      -
      -
-     - 191.3
+     -
+     - 191.3 / 183.7 / 180.3
      - 173.7
      -
      -
