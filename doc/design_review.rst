@@ -1919,8 +1919,7 @@ Candidates on the schematic
 All on the schematic, with today's tester settings unless the row says otherwise. Undershoot is
 after 1500 and 6000 carriers, the second lobe after 6000, both at ff_cold. The phase margin is at
 ff_hot and ff_cold, ToT at ss_hot at codes -15, 0 and +15, ENC at ss_hot, and the hole return at
-ff_cold too. Cells
-left blank were not run.
+ff_cold too. Cells left blank were not run.
 
 .. list-table::
    :header-rows: 1
