@@ -2044,9 +2044,10 @@ What each candidate showed:
   own sources, which a deep n-well would allow, gave 256 ns. The candidate was dropped: no
   setting gave ToT under 200 ns with ENC under 180 e-.
 - **(c) The unbalanced pair.** M1 above half the tail removes the ringing, and ToT follows the
-  discharge, which is M_N's idle current, p I_tail. At equal ToT, p = 2/3 cost about 11 e- of
-  ENC more than p = 1/2 (172.1 against 161 to 168 e-), because the tail's noise reaches IN in
-  proportion to p. It was dropped on ENC.
+  discharge, which is M_N's idle current, p I_tail. At equal ToT, p = 2/3 cost about 10 e- of
+  ENC against p = 1/2 (with the tail cascode and VREF_KRUM 0.82 V on the schematic, 177.1 e- at
+  192.3 ns against 167.5 e- at 189.3 ns), because the tail's noise reaches IN in proportion to p.
+  It was dropped on ENC.
 - **(b) The cascode.** It removed the upper tail device's drain from the tail node without current
   or bias, and it was kept. On the schematic alone it missed the phase margin, which the lighter
   OUT restored, and the headroom at ss_cold, which VREF_KRUM restored.

@@ -1060,9 +1060,10 @@ The unbalanced pair costs ENC
 -----------------------------
 
 M1 at two thirds or three quarters of the tail in electron mode removed the ringing on the
-schematic, but at equal ToT it cost about 11 e- of ENC at ss_hot against p = 1/2 (172.1 e- at
-201.7 ns with IB_KRUM 7 nA lower, 173.7 e- at 191.3 ns), because electrons discharge at M_N's
-idle current, p I_tail, and the tail's noise reaches IN in proportion to p. It was not drawn.
+schematic, but at equal ToT it cost about 10 e- of ENC at ss_hot against p = 1/2 (with the tail
+cascode, 177.1 e- at 192.3 ns against 167.5 e- at 189.3 ns; without it 173.7 e- at 191.3 ns with
+IB_KRUM 5.8 nA lower), because electrons discharge at M_N's idle current, p I_tail, and the
+tail's noise reaches IN in proportion to p. It was not drawn.
 
 The schematic understates the drawn return
 ------------------------------------------
