@@ -1130,3 +1130,14 @@ IB_TRIM and LSB that trim_mc types in follow IB_DISC as well (9.76 nA and 116.6 
 nA and 119.5 e- at 54 nA at tt), so they were typed again after the last change of IB_DISC. At
 54 nA the rule asks for 8.48 to 9.78 nA over the corners, the most at ff_cold (make behavioural on
 2b5eac6), so the 11 nA ceiling stays.
+
+A noise-free train off a step at ff_cold
+----------------------------------------
+
+``make scurve`` on the kept circuit stopped at ff_cold: the scurve bench's noise-free train missed
+1018.2 e- above a hit at 1015.6 e-, an overlap of 2.6 e- against the 2 e- that the bench accepts,
+so the corner has no S-curve or noise-hit figures and ff_hot was not run after it. The record
+holds tt, ss_cold and ss_hot. The damped return comes back to the baseline more slowly than
+before, so a charge's history 1.4 us later may move a noise-free threshold further than the
+earlier circuit's did; that was not measured. The bench was left as it is, and the two corners
+stand in signoff/pending (records).
