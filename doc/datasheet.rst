@@ -358,11 +358,11 @@ bench drives seeded records of the input-referred densities from its own .noise 
 source, and the discriminator's own at VTH) into the extracted channel, and fits the S-curve of
 1400 injections. The model takes the same densities through the pole of the discriminator's rising
 delay at its least overdrive (egrix/model.py). The tt row comes from the scurve and model benches
-in the CI run of 4c5581d. The ss_hot row comes from ``make scurve`` on 09f8585 in electron mode
-(the record "S-curve and noise hits on transistors"), and its 1 Hz threshold from the model bench
-in the CI run of 4c5581d, all on the circuit with the tail
-cascode. The figures are estimates from .noise. ss_cold, ff_cold and ff_hot were not run on
-transistors on the split.
+in the CI run of 4c5581d. The ss_cold and ss_hot rows come from ``make scurve`` on 09f8585 in
+electron mode (the record "S-curve and noise hits on transistors"), and their 1 Hz thresholds from
+the model bench in the CI run of 4c5581d, all on the circuit with the tail cascode. The figures are
+estimates from .noise. At ff_cold the scurve bench refused its noise-free train, and ff_hot was not
+run.
 
 .. list-table::
    :header-rows: 1
@@ -380,12 +380,18 @@ transistors on the split.
      - 145.9
      - -6.3 +- 7.8
      - 803
-   * - ss_hot, before the tail cascode
-     - 177.1
-     - 174.9 +- 6.7
-     - 173.6
-     - -6.9 +- 9.3
-     - 944
+   * - ss_cold
+     - 160.4
+     - 151.6 +- 5.8
+     - 161.1
+     - -9.9 +- 8.4
+     - 881
+   * - ss_hot
+     - 176.1
+     - 163.3 +- 6.3
+     - 169.1
+     - -3.8 +- 9.2
+     - 925
 
 The ENC here is the scurve bench's own, its .noise over the peak gain of a 500 e- pulse, and at tt
 lies 0.1 e- above the noise bench's in the same run, which takes the gain from a smaller step. The
