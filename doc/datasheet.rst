@@ -228,11 +228,11 @@ below names.
      - Source
    * - Threshold spread after trim
      - 100 mismatch samples of ``make dispersion`` (seed 20261), IB_TRIM by the rule
-     - 25.7 / 29.3 / 34.1
+     - 30.4 / 34.6 / 40.2
      - not run with POL high
      - e- rms
-     - channel, tt only, ``make dispersion`` on f9d7f6c before the tail cascode; min and max
-       the 95 % interval, one pixel at code -15
+     - channel, tt only, ``make dispersion`` on 948285b; min and max the 95 % interval, codes
+       up to 10
    * - Threshold spread after trim, as production runs it
      - 100,000 model pixels at 330 injections a decision, IB_TRIM by the rule
      - - / 35.7 / -

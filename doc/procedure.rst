@@ -284,9 +284,8 @@ Figures of the production trim
      - ``make population`` on 2b5eac6, 100,000 model pixels in each mode with the S-curve width
        on every decision, 99.991 % in range in each
    * - Trimmed spread on transistors, noise-free search, tt
-     - 29.3 e- rms (25.7 to 34.1 e-)
-     - ``make dispersion`` on f9d7f6c before the tail cascode, 100 samples of seed 20261 at
-       8.76 nA, one of which needed code -15, beyond the 12 that the trim_range row allows
+     - 34.6 e- rms (30.4 to 40.2 e-)
+     - ``make dispersion`` on 948285b, 100 samples of seed 20261 at 9.26 nA, codes up to 10
    * - The same over CI's 30 samples
      - 33.3 e- rms (26.5 to 44.8 e-), 38.6 h+ rms (30.8 to 51.9 h+) in hole mode
      - trim_mc in the CI run of 4c5581d at 9.26 nA, and in ``make holes`` on ee40cbf at 9.69 nA

@@ -349,9 +349,8 @@ with the boost steered in the CSA phase margin fell to 27 to 56 deg at ff_cold (
 Boosted discharge that rings in its boosted state).
 
 The untrimmed spread of these 30 samples is 421 e- (335 to 566 e-), against 371 e- over the 200
-samples of ``make mismatch`` on 5187cb5 (338 to 411 e-) and 521 e- over the 100 of ``make
-dispersion`` on f9d7f6c (457 to 605 e-), both before the tail cascode, each set drawing its own
-pixels. The model bench's budget from device sensitivities in the same run is 448.3 e- at tt. Its
+samples of ``make mismatch`` on 5187cb5 (338 to 411 e-), before the tail cascode, and 416 e- over
+the 100 of ``make dispersion`` on 948285b (365 to 483 e-), each set drawing its own pixels. The model bench's budget from device sensitivities in the same run is 448.3 e- at tt. Its
 10,000 model pixels trim to 34.4 e- rms without the decision noise that production adds and to
 35.8 e- rms with it, all in range (Trim below).
 
@@ -708,8 +707,8 @@ the proportion was not measured.
 On transistors, trim_mc runs at the rule's 9.26 nA and the LSB of 119.55 e- that the channel's
 search measures there, typed in from the model bench at tt (``make population`` on 2b5eac6 gives
 the same). Over CI's 30 samples it gives 33.3 e- rms (26.5 to 44.8 e-) with codes from -5 to +7.
-Over the 100 samples of ``make dispersion`` on f9d7f6c, before the tail cascode, it gave 29.3 e-
-rms (25.7 to 34.1 e-), where one pixel needed code -15 (signoff/pending, dispersion_range). In hole
+Over the 100 samples of ``make dispersion`` on 948285b it gives 34.6 e- rms (30.4 to 40.2 e-),
+with codes up to 10 (29.3 e- before the tail cascode, where one pixel needed code -15). In hole
 mode ``make holes`` on ee40cbf ran it at 9.69 nA and 121.56 h+ over the same 30 seeds, with
 38.6 h+ rms (30.8 to 51.9 h+) and codes from -5 to +7. The untrimmed spread is
 421 e- (335 to 566 e-) over CI's 30 samples, against 371 e- over the 200 samples of ``make
