@@ -1015,8 +1015,9 @@ offset bench on the same 100 seeds gave 6.87 mV rms, against 5.16 mV over the de
 5.28 mV over 100 samples of seed 20262, so the seed set itself draws a wider spread on
 this netlist, and that pixel is its worst (-19.9 mV). The seeds were kept. The target now writes
 its record when signoff's run ends with a row missed, the record counts the pixels beyond code 12,
-and the target then fails with signoff's status. The row stands in signoff/pending
-(dispersion_range).
+and the target then fails with signoff's status. On the circuit with the tail cascode
+``make dispersion`` on 948285b used codes up to 10 on the same seeds, and the pending row
+dispersion_range was removed.
 
 The noise shares on the split's extracted preamplifier
 ------------------------------------------------------
