@@ -270,9 +270,8 @@ below names.
      - 139.3 at tt; 163.3 at ss_hot, the widest of tt, ss_cold and ss_hot
      - not run with POL high
      - e- rms
-     - transistors with seeded noise, the CI run of 4c5581d at tt and ``make scurve`` on 09f8585
-       at ss_cold and ss_hot; ff_cold refused (a noise-free train off a step by 2.6 e-) and ff_hot
-       not run
+     - transistors with seeded noise, the CI run of 4c5581d at tt and ``make scurve`` on 7ab8908
+       at ss_cold, ss_hot and ff_hot; ff_cold refused (a noise-free train off a step by 2.6 e-)
    * - Threshold for 1 Hz of noise hits a pixel
      - 
      - 702 (ff_cold) / 803 / 925 (ss_hot)
@@ -358,11 +357,10 @@ bench drives seeded records of the input-referred densities from its own .noise 
 source, and the discriminator's own at VTH) into the extracted channel, and fits the S-curve of
 1400 injections. The model takes the same densities through the pole of the discriminator's rising
 delay at its least overdrive (egrix/model.py). The tt row comes from the scurve and model benches
-in the CI run of 4c5581d. The ss_cold and ss_hot rows come from ``make scurve`` on 09f8585 in
+in the CI run of 4c5581d. The ss_cold, ss_hot and ff_hot rows come from ``make scurve`` on 7ab8908 in
 electron mode (the record "S-curve and noise hits on transistors"), and their 1 Hz thresholds from
 the model bench in the CI run of 4c5581d, all on the circuit with the tail cascode. The figures are
-estimates from .noise. At ff_cold the scurve bench refused its noise-free train, and ff_hot was not
-run.
+estimates from .noise. At ff_cold the scurve bench refused its noise-free train.
 
 .. list-table::
    :header-rows: 1
@@ -392,13 +390,19 @@ run.
      - 169.1
      - -3.8 +- 9.2
      - 925
+   * - ff_hot
+     - 151.2
+     - 143.3 +- 5.5
+     - 142.7
+     - +0.5 +- 7.9
+     - 788
 
 The ENC here is the scurve bench's own, its .noise over the peak gain of a 500 e- pulse, and at tt
 lies 0.1 e- above the noise bench's in the same run, which takes the gain from a smaller step. The
 offset is the 50 % point less that of the same train without noise. At tt the model's Rice rate at
 350 e- is 1.46 times the 87 noise hits counted on transistors, above the count, so its rate and its
-1 Hz threshold err on the high side there. ``make scurve`` on 09f8585 finds the model's rate 1.66
-to 2.49 times the counts at 2.5 and 3 ENC at tt, ss_cold and ss_hot (1.03 to 1.50 times at tt and
+1 Hz threshold err on the high side there. ``make scurve`` on 7ab8908 finds the model's rate 1.17
+to 2.49 times the counts at 2.5 and 3 ENC at tt, ss_cold, ss_hot and ff_hot (1.03 to 1.50 times at tt and
 ss_hot before the tail cascode). The model's
 1 Hz threshold on the circuit with the tail cascode is 881 e- at ss_cold, 925 e- at ss_hot, 702 e-
 at ff_cold and 788 e- at ff_hot (the CI run of 4c5581d). Before the split, ``make scurve`` on
@@ -712,12 +716,12 @@ The curves show electron mode, and the rate and loop-gain plots both modes.
 .. figure:: records/datasheet_s_curve.png
 
    S-curve at a 1000 e- threshold at tt, transistors with seeded noise from .noise
-   (``make scurve`` on 09f8585), its fit and the model's.
+   (``make scurve`` on 7ab8908), its fit and the model's.
 
 .. figure:: records/datasheet_noise_hits.png
 
    Noise-hit rate a pixel against threshold at tt, ss_cold and ss_hot, the model and the counts on
-   transistors (``make scurve`` on 09f8585), estimates from .noise.
+   transistors (``make scurve`` on 7ab8908), estimates from .noise.
 
 .. figure:: records/datasheet_noise.png
 
@@ -756,7 +760,7 @@ The ToT, noise, DAC, threshold and loop-gain plots come from ``make datasheet`` 
 cd5acd8, whose circuit and settings are 4c5581d's, which runs the model bench and benches/datasheet.py at tt and
 the stability bench at ff_hot in both modes with ``signoff sim`` on the channel with every drawn
 block extracted, and draws them with records/datasheet_plots.py and records/loop_gain_plot.py. The
-S-curve and noise-hit plots come from ``make scurve`` on 09f8585 at tt, ss_cold and ss_hot, and the
+S-curve and noise-hit plots come from ``make scurve`` on 7ab8908 at tt, ss_cold, ss_hot and ff_hot, and the
 rate plots from ``make rate`` on 2b5eac6, on the circuit with it.
 The model converts the DAC's trip shifts to carriers with the threshold's own slope from the dac
 bench's search, so its LSB lies within 2.5 % of the transistors' at every corner with electrons and

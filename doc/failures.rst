@@ -1137,8 +1137,8 @@ A noise-free train off a step at ff_cold
 
 ``make scurve`` on the kept circuit stopped at ff_cold: the scurve bench's noise-free train missed
 1018.2 e- above a hit at 1015.6 e-, an overlap of 2.6 e- against the 2 e- that the bench accepts,
-so the corner has no S-curve or noise-hit figures and ff_hot was not run after it. The record
-holds tt, ss_cold and ss_hot. The damped return comes back to the baseline more slowly than
+so the corner has no S-curve or noise-hit figures; ff_hot, run on its own after it, passed. The
+record holds tt, ss_cold, ss_hot and ff_hot. The damped return comes back to the baseline more slowly than
 before, so a charge's history 1.4 us later may move a noise-free threshold further than the
-earlier circuit's did; that was not measured. The bench was left as it is, and the two corners
-stand in signoff/pending (records).
+earlier circuit's did; that was not measured. The bench was left as it is, and the corner stands
+in signoff/pending (records).

@@ -107,7 +107,7 @@ Steps
    squared, where W is the S-curve width, the noise that a decision sees through the discriminator.
    The model's widest S-curve is at ss_hot, 169.1 e-, which needs 312 injections, and with holes
    145.3 h+, also at ss_hot (the model bench in the CI run of 4c5581d), so 330 injections serve
-   both modes. On transistors the width at ss_hot is 163.3 +- 6.3 e- (``make scurve`` on 09f8585,
+   both modes. On transistors the width at ss_hot is 163.3 +- 6.3 e- (``make scurve`` on 7ab8908,
    estimates from .noise on the channel with every block extracted), which needs 291 injections
    (269 to 314 within its standard error) and at 330 adds 11.3 e-. At tt the CI run of 4c5581d
    puts the transistors' width at 139.3 e-, and the model's 145.9 e- lies 4.8 % above it. ss_cold,

@@ -332,10 +332,10 @@ input-referred densities that the scurve bench's own .noise run finds, at the ch
 (the discriminator's own) at VTH, because ngspice's devices are silent in transient. The model's
 one noise figure takes the same densities through the pole of the discriminator's rising delay at
 its least overdrive (egrix/model.py). At tt the model's width is 145.9 e-, 4.8 % above the
-transistors' 139.3 e-. ``make scurve`` on 09f8585 puts it 6.2 % and 3.5 % above the transistors'
-151.6 and 163.3 e- at ss_cold and ss_hot. At ff_cold the scurve bench refused its noise-free train,
-which missed 1018.2 e- above a hit at 1015.6 e-, beyond the 2 e- of overlap that it accepts, and
-ff_hot was not run (Design failures, A noise-free train off a step at ff_cold). Before the split
+transistors' 139.3 e-. ``make scurve`` on 7ab8908 puts it 6.2 % and 3.5 % above the transistors'
+151.6 and 163.3 e- at ss_cold and ss_hot, and 0.4 % below their 143.3 e- at ff_hot. At ff_cold the
+scurve bench refused its noise-free train, which missed 1018.2 e- above a hit at 1015.6 e-, beyond
+the 2 e- of overlap that it accepts (Design failures, A noise-free train off a step at ff_cold). Before the split
 ``make scurve`` on 2bc52bd put the model within -3.6 % to -0.1 % of the transistors' at ss_cold,
 ff_cold and ff_hot.
 
