@@ -3,7 +3,7 @@
 * INPUT AND REGULATED CASCODE
 XMinput input_drain IN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 3.1 uA at the edge of weak inversion, 70 uS at tt
 XMcascode OUT BI input_drain VSS sky130_fd_pr__nfet_01v8 W=5 L=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; narrow to keep OUT light (67.1 deg of CSA phase margin at ff_hot extracted), wide enough to lower BO
-XMbooster BO input_drain VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for a low input drain, so BO leaves its load 59 mV above Vdsat at ss_cold, with 54 deg of booster phase margin at ff_cold extracted
+XMbooster BO input_drain VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for a low input drain, so BO leaves its load 57 mV above Vdsat at ss_cold, with 54 deg of booster phase margin at ff_cold extracted
 XMbooster_load BO PB_LOAD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT LOAD

@@ -1142,3 +1142,12 @@ record holds tt, ss_cold, ss_hot and ff_hot. The damped return comes back to the
 before, so a charge's history 1.4 us later may move a noise-free threshold further than the
 earlier circuit's did; that was not measured. The bench was left as it is, and the corner stands
 in signoff/pending (records).
+
+The pulses snapshot after OUT's via stack
+-----------------------------------------
+
+The first clean-clone CI run of the kept circuit, on 73329ff, failed one goal only,
+pulses_peak_snapshot: the 6000 e- peak that tests/cases recorded lay 0.25 % from a fresh run,
+where 0.2 % is allowed. make pulses had run before OUT's via stack was taken back up to met4 for
+the island, which added a little capacitance on OUT. The pulses were recorded again (4c5581d),
+and that CI run passed.

@@ -17,7 +17,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 def test_every_corner_holds_the_three_pulses(corner):
     shapes, baseline, preamp_c = disc_walk.pulses(corner)
     assert sorted(shapes) == [1000, 1200, 6000]
-    assert 0.7 < baseline < 1.0
+    assert 0.8 < baseline < 0.95
     assert 30e-15 < preamp_c < 80e-15
     peaks = [np.max(shapes[q][1]) for q in (1000, 1200, 6000)]
     assert peaks == sorted(peaks) and peaks[0] > 0.01
