@@ -73,7 +73,7 @@ Pins
    * - VTH
      - input
      - about 8 mV above OUT's baseline, about 9 mV below it with POL high
-     - threshold voltage, set once a chip
+     - threshold voltage, set once a chip at its operating supply and temperature
    * - VREF_KRUM
      - input
      - 0.87 V, 0.88 V with POL high
@@ -133,20 +133,20 @@ and capacitance) and ff_cold and ff_hot (1.98 V, 0 and 70 C, low resistance and 
 Bias and reference inputs
 -------------------------
 
-Each bias current enters the diode that is its own bias line in egrix_bias, and every line has a
-MOS capacitor of 0.8 to 1.0 pF at tt. IB_PRE enters an NMOS diode, and each preamplifier copies
-that line into a PMOS load diode of its own with its own 1.0 pF, so pixels share no line whose
-loads' drains swing with OUT. VTH is tuned once a chip so that the population's median fires at the
-1000-carrier target with every code at 0, 878.3 mV at tt with electrons and 916.6 mV with holes on
-the nominal pixel (the channel bench in the CI run of 4c5581d, every drawn block extracted). The
-injection scale is 55.6 mV of VCAL step per 1000 carriers at tt in both modes (the cosim bench of
-the same run), and moves with the MIM corner. IB_TRIM is set for each chip from VTH scans of its
-pixels (Production trim procedure, step 4). The chip's rule on the model bench's spreads gives
-9.26 nA at tt (9.21 nA from the model bench's emulation of the tester's scans) and 8.48 to 9.78 nA
-over the corners, and 9.69 nA at tt and 8.84 to 10.27 nA in hole mode (the model bench in the same
-run). The rows that take the DAC at codes -15 and +15 are held at the ceiling of 11 nA in both
-modes. The NB_DISC and NB_TRIM diodes are series-parallel arrays of their copies' units, which
-keeps every pixel's DAC step within 3.6 % rms of the others at tt.
+Each bias current enters the diode that is its own bias line in egrix_bias, and every line has a MOS
+capacitor of 0.8 to 1.0 pF at tt. IB_PRE enters an NMOS diode, and each preamplifier copies that
+line into a PMOS load diode of its own with its own 1.0 pF, so pixels share no line whose loads'
+drains swing with OUT. VTH is tuned once a chip, at its operating supply and temperature, so that
+the population's median fires at the 1000-carrier target with every code at 0, 878.3 mV at tt with
+electrons and 916.6 mV with holes on the nominal pixel (the channel bench in the CI run of 4c5581d,
+every drawn block extracted). The injection scale is 55.6 mV of VCAL step per 1000 carriers at tt in
+both modes (the cosim bench of the same run), and moves with the MIM corner. IB_TRIM is set for each
+chip from VTH scans of its pixels (Production trim procedure, step 4). The chip's rule on the model
+bench's spreads gives 9.26 nA at tt (9.21 nA from the model bench's emulation of the tester's scans)
+and 8.48 to 9.78 nA over the corners, and 9.69 nA at tt and 8.84 to 10.27 nA in hole mode (the model
+bench in the same run). The rows that take the DAC at codes -15 and +15 are held at the ceiling of
+11 nA in both modes. The NB_DISC and NB_TRIM diodes are series-parallel arrays of their copies'
+units, which keeps every pixel's DAC step within 3.6 % rms of the others at tt.
 
 The channel has two settings, one a mode, which the tester sets with POL:
 

@@ -304,6 +304,8 @@ Figures of the production trim
 Retest
 ------
 
-The codes are valid for the VTH and bias settings they were found with. A change of VTH moves
+The codes are valid for the VTH and bias settings, and the supply and temperature, they were found
+with. A move of supply or temperature shifts every threshold and widens the trimmed spread, so the
+procedure runs at the chip's operating supply and temperature. A change of VTH moves
 every threshold by about 1000 e- per 12.6 mV at tt, so it needs a new S-curve check, and a change
 of IB_TRIM scales every code's step and needs a new search.
