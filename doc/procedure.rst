@@ -20,7 +20,7 @@ Test conditions
      - Note
    * - VDD
      - 1.8 V (1.62 to 1.98 V)
-     - 
+     - the chip's operating supply (Retest)
    * - IB_PRE, IB_KRUM, IB_DISC
      - 125 nA, 24 nA, 54 nA (hole mode 125 nA, 26 nA, 52 nA)
      - each from a high-impedance source
@@ -305,7 +305,7 @@ Retest
 ------
 
 The codes are valid for the VTH and bias settings, and the supply and temperature, they were found
-with. A move of supply or temperature shifts every threshold and widens the trimmed spread, so the
-procedure runs at the chip's operating supply and temperature. A change of VTH moves
-every threshold by about 1000 e- per 12.6 mV at tt, so it needs a new S-curve check, and a change
-of IB_TRIM scales every code's step and needs a new search.
+with. A move of supply or temperature shifts every threshold and can widen the trimmed spread, so
+the procedure runs at the chip's operating supply and temperature. A change of VTH moves every
+threshold by about 1000 e- per 12.6 mV at tt, so it needs a new S-curve check, and a change of
+IB_TRIM scales every code's step and needs a new search.
